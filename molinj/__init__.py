@@ -1,0 +1,1 @@
+"""molinj: scripts, benches and measurements of the injection-locked clock multiplier."""
