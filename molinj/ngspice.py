@@ -101,5 +101,8 @@ def read_wrdata(path, columns):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 * columns or data.shape[0] < 2:
         raise SimulationError(f"{path} holds {data.shape} values, not {columns} vectors")
+    # drop the repeated time points that ngspice writes at breakpoints
+    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
+    data = data[keep]
     time = data[:, 0]
     return time, [data[:, 2 * k + 1] for k in range(columns)]

@@ -1,0 +1,205 @@
+"""Clock measurements from simulator waveforms."""
+
+import math
+
+import numpy as np
+
+# Resample the spur record at four times the usual 64 points per output period,
+# because clk_out edges last only tens of ps and the coarser grid moves the
+# sidebands by 0.1 to 0.2 dB against the carrier.
+POINTS_PER_PERIOD = 256
+WHOLE_CYCLE_TOLERANCE = 1e-3
+DIRECTIONS = ("rise", "fall")
+
+
+def _record(time, signal):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or signal.ndim != 1:
+        raise ValueError("time and signal must be one-dimensional")
+    if len(time) != len(signal):
+        raise ValueError(f"time has {len(time)} samples but signal has {len(signal)}")
+    if len(time) < 2:
+        raise ValueError(f"a record needs at least 2 samples, not {len(time)}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise ValueError("the record holds NaN or inf")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    return time, signal
+
+
+def _edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name} holds NaN or inf")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return edges
+
+
+def _finite(value, name):
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    return value
+
+
+def _positive(value, name):
+    value = _finite(value, name)
+    if value <= 0:
+        raise ValueError(f"{name} must be positive, not {value}")
+    return value
+
+
+def crossings(time, signal, level, direction):
+    """Times where signal crosses level, interpolated between samples."""
+    time, signal = _record(time, signal)
+    level = _finite(level, "level")
+    if direction not in DIRECTIONS:
+        raise ValueError(f"direction must be 'rise' or 'fall', not {direction!r}")
+
+    # A sample exactly at the level counts as above it, so a signal that only
+    # touches the level gives one rise and one fall at the same instant.
+    above = signal >= level
+    if direction == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+
+    # interpolate inside each crossing step
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def rising_edges(time, signal, vdd):
+    """Rising crossings of vdd/2."""
+    return crossings(time, signal, _positive(vdd, "vdd") / 2, "rise")
+
+
+def falling_edges(time, signal, vdd):
+    """Falling crossings of vdd/2."""
+    return crossings(time, signal, _positive(vdd, "vdd") / 2, "fall")
+
+
+def cycle_table(ref_edges, out_edges):
+    """Output edge count and aligned-edge phase of every whole reference cycle."""
+    ref_edges = _edges(ref_edges, "ref_edges")
+    out_edges = _edges(out_edges, "out_edges")
+    if len(ref_edges) < 2:
+        raise ValueError("ref_edges hold no whole reference cycle")
+
+    # count output edges in [ref k, ref k+1)
+    starts = np.searchsorted(out_edges, ref_edges, side="left")
+    counts = np.diff(starts)
+
+    # pick the nearest output edge
+    # An edge on one side only is taken when it lies within half the median output
+    # period, because a nearer edge could otherwise lie on the side the record lacks.
+    spacing = np.median(np.diff(out_edges)) if len(out_edges) > 1 else 0.0
+    table = []
+    for k, ref in enumerate(ref_edges[:-1]):
+        after = starts[k]
+        lead = out_edges[after - 1] - ref if after > 0 else -math.inf
+        lag = out_edges[after] - ref if after < len(out_edges) else math.inf
+        phase = lag if lag <= -lead else lead
+        if (after == 0 or after == len(out_edges)) and not abs(phase) < spacing / 2:
+            raise ValueError(f"reference cycle {k} at {ref:.6e} s has no nearest output edge in the record")
+        table.append((int(counts[k]), float(phase)))
+    return table
+
+
+def _window(table, first, last):
+    if int(first) != first or int(last) != last:
+        raise ValueError(f"cycles {first} to {last} are not whole numbers")
+    first, last = int(first), int(last)
+    if first < 0 or last <= first:
+        raise ValueError(f"cycles {first} to {last} are not a window")
+    if last > len(table):
+        raise ValueError(f"cycles {first} to {last} run past the record's {len(table)} cycles")
+    return first, last
+
+
+def phase_error(ref_edges, out_edges, first, last):
+    """Mean aligned-edge phase over reference cycles first to last - 1."""
+    table = cycle_table(ref_edges, out_edges)
+    first, last = _window(table, first, last)
+    return float(np.mean([phase for _, phase in table[first:last]]))
+
+
+def settled_cycles(ref_edges, out_edges, ratio, window, tolerance):
+    """Reference cycles at the end of the record that are in lock."""
+    table = cycle_table(ref_edges, out_edges)
+    first, last = _window(table, *window)
+    mean = float(np.mean([phase for _, phase in table[first:last]]))
+    tolerance = _finite(tolerance, "tolerance")
+    if tolerance < 0:
+        raise ValueError(f"tolerance must not be negative, not {tolerance}")
+
+    # count back from the last whole cycle
+    settled = 0
+    for count, phase in reversed(table):
+        if count != ratio or abs(phase - mean) > tolerance:
+            break
+        settled += 1
+    return settled
+
+
+def reference_spur(time, signal, f_ref, f_out, start, stop):
+    """Larger reference sideband of the output in dBc."""
+    time, signal = _record(time, signal)
+    f_ref = _positive(f_ref, "f_ref")
+    f_out = _positive(f_out, "f_out")
+    start = _finite(start, "start")
+    stop = _finite(stop, "stop")
+    if f_out <= f_ref:
+        raise ValueError(f"f_out {f_out:.6e} Hz must be above f_ref {f_ref:.6e} Hz")
+    if stop <= start:
+        raise ValueError(f"stop {stop:.6e} s is not after start {start:.6e} s")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"the record {time[0]:.6e} to {time[-1]:.6e} s does not cover {start:.6e} to {stop:.6e} s")
+    cycles = (stop - start) * f_ref
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > WHOLE_CYCLE_TOLERANCE:
+        raise ValueError(f"{start:.6e} to {stop:.6e} s holds {cycles:.4f} reference cycles, not a whole number")
+
+    # resample onto a uniform grid
+    # The grid leaves out the stop point, because the record is one period of a
+    # waveform that repeats every whole number of reference cycles.
+    points = math.ceil((stop - start) * f_out * POINTS_PER_PERIOD)
+    offset = np.arange(points) * ((stop - start) / points)
+    uniform = np.interp(start + offset, time, signal)
+    uniform -= uniform.mean()
+
+    # evaluate the three bins
+    # No window is applied, because the record holds whole reference cycles and
+    # f_out is a multiple of f_ref, which puts all three frequencies exactly on DFT bins.
+    def magnitude(frequency):
+        return abs(np.dot(uniform, np.exp(-2j * np.pi * frequency * offset)))
+
+    carrier = magnitude(f_out)
+    if carrier == 0:
+        raise ValueError(f"the record has no component at {f_out:.6e} Hz")
+    sideband = max(magnitude(f_out - f_ref), magnitude(f_out + f_ref))
+    if sideband == 0:
+        return -math.inf
+    return 20 * math.log10(sideband / carrier)
+
+
+def duty_cycle(time, signal, vdd, start, stop):
+    """High time over period in percent, averaged over whole periods."""
+    time, signal = _record(time, signal)
+    start = _finite(start, "start")
+    stop = _finite(stop, "stop")
+    rises = rising_edges(time, signal, vdd)
+    falls = falling_edges(time, signal, vdd)
+
+    # keep whole periods inside the window
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < 2:
+        raise ValueError(f"{start:.6e} to {stop:.6e} s holds no whole period")
+
+    # Rises and falls alternate, so the first fall after each rise ends its high time.
+    ends = falls[np.searchsorted(falls, rises[:-1], side="right")]
+    periods = np.diff(rises)
+    return float(np.mean((ends - rises[:-1]) / periods) * 100)

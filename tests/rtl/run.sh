@@ -1,0 +1,43 @@
+#!/usr/bin/env bash
+# Tracking loop RTL testbenches
+set -euo pipefail
+
+here="$(cd "$(dirname "$0")" && pwd)"
+rtl="$(cd "$here/../../rtl" && pwd)"
+build="$(mktemp -d "${TMPDIR:-/tmp}/molinj_rtl.XXXXXX")"
+trap 'rm -rf "$build"' EXIT
+
+sources=("$rtl/ftl.sv" "$rtl/dsm.sv" "$rtl/align.sv" "$rtl/molinj_track.sv")
+total_passed=0
+total_failed=0
+
+for bench in tb_ftl tb_dsm tb_align tb_track; do
+  # compile
+  echo "compiling $bench"
+  iverilog -g2012 -Wall -o "$build/$bench.vvp" -s "$bench" "${sources[@]}" "$here/$bench.sv"
+
+  # run, keeping the exit code of vvp
+  echo "running $bench"
+  status=0
+  vvp -n "$build/$bench.vvp" > "$build/$bench.log" 2>&1 || status=$?
+  cat "$build/$bench.log"
+
+  # read the bench's own count
+  counts="$(grep -E "^$bench: [0-9]+ passed, [0-9]+ failed$" "$build/$bench.log" | tail -n 1 || true)"
+  if [[ -z "$counts" ]]; then
+    echo "$bench printed no count" >&2
+    total_failed=$((total_failed + 1))
+    continue
+  fi
+  passed="$(sed -E 's/.*: ([0-9]+) passed.*/\1/' <<< "$counts")"
+  failed="$(sed -E 's/.* ([0-9]+) failed$/\1/' <<< "$counts")"
+  if [[ "$status" -ne 0 && "$failed" -eq 0 ]]; then
+    echo "$bench: vvp exited with $status" >&2
+    failed=1
+  fi
+  total_passed=$((total_passed + passed))
+  total_failed=$((total_failed + failed))
+done
+
+echo "rtl: $total_passed passed, $total_failed failed"
+[[ "$total_failed" -eq 0 ]]

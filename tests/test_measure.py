@@ -1,0 +1,336 @@
+"""Clock measurement tests."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from molinj import measure  # noqa: E402
+
+VDD = 1.8
+F_REF = 50e6
+T_REF = 1 / F_REF
+RATIO = 15
+F_OUT = RATIO * F_REF
+T_OUT = 1 / F_OUT
+EDGE = 60e-12
+FIRST_REF = 5e-9
+REF_EDGES = 41
+JUDGED = (30, 40)
+
+
+def sample_times(stop, step, seed):
+    """Non-uniform simulator-like time points from 0 to stop."""
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.5, 1.5, int(2 * stop / step) + 10)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= stop]
+
+
+def pulse_train(time, rises, falls):
+    """Piecewise-linear 0/VDD wave with EDGE-long ramps centred on the given crossings."""
+    corners = [(edge - EDGE / 2, 0.0) for edge in rises] + [(edge + EDGE / 2, VDD) for edge in rises]
+    corners += [(edge - EDGE / 2, VDD) for edge in falls] + [(edge + EDGE / 2, 0.0) for edge in falls]
+    corners.sort()
+    return np.interp(time, [t for t, _ in corners], [v for _, v in corners])
+
+
+def clock(time, period, first, duty=0.5):
+    """Pulse train of one period whose rises start at first, covering the record."""
+    first = first - period * math.floor((first - time[0] - EDGE) / period)
+    rises = np.arange(first, time[-1] - EDGE, period)
+    return pulse_train(time, rises, rises + duty * period)
+
+
+def reference_and_output(delay, seed=1):
+    """A 50 MHz reference and a clean 750 MHz output delayed from it."""
+    stop = FIRST_REF + (REF_EDGES - 1) * T_REF + T_REF / 4
+    time = sample_times(stop, 10e-12, seed)
+    ref = clock(time, T_REF, FIRST_REF)
+    out = clock(time, T_OUT, FIRST_REF + delay)
+    return time, ref, out
+
+
+def locked_train(phases, ratio=RATIO):
+    """Reference edges and output edges whose aligned edge in cycle k sits phases[k] from it."""
+    ref = FIRST_REF + T_REF * np.arange(len(phases))
+    out = [ref[0] + phases[0] - j * T_OUT for j in range(3, 0, -1)]
+    for edge, phase in zip(ref, phases):
+        out += [edge + phase + j * T_OUT for j in range(ratio)]
+    return ref, np.array(out)
+
+
+def bessel(order, x, terms=12):
+    return sum((-1) ** k / (math.factorial(k) * math.factorial(k + order)) * (x / 2) ** (2 * k + order)
+               for k in range(terms))
+
+
+def modulated(time, beta, depth=0.0):
+    """750 MHz clock with 50 MHz sinusoidal phase and amplitude modulation."""
+    reference = 2 * np.pi * F_REF * time
+    phase = 2 * np.pi * F_OUT * time + beta * np.sin(reference)
+    swing = np.clip(np.sin(phase) / (np.pi * F_OUT * EDGE), -1, 1)
+    return VDD / 2 * (1 + (1 + depth * np.cos(reference)) * swing)
+
+
+def spur_record(beta, depth=0.0, start=2.3e-9, cycles=10, seed=3):
+    stop = start + cycles * T_REF
+    time = sample_times(stop + 1e-9, 8e-12, seed)
+    return time, modulated(time, beta, depth), start, stop
+
+
+# crossings
+
+def test_crossings_interpolate_both_directions():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    signal = [0.0, 2.0, 0.0, 4.0, 3.0]
+    np.testing.assert_allclose(measure.crossings(time, signal, 1.0, "rise"), [0.5, 2.25])
+    np.testing.assert_allclose(measure.crossings(time, signal, 1.0, "fall"), [1.5])
+    np.testing.assert_allclose(measure.crossings(time, signal, 3.5, "fall"), [3.5])
+
+
+def test_crossings_count_a_touch_once_each_way():
+    time = [0.0, 1.0, 2.0]
+    signal = [0.0, 1.0, 0.0]
+    assert list(measure.crossings(time, signal, 1.0, "rise")) == [1.0]
+    assert list(measure.crossings(time, signal, 1.0, "fall")) == [1.0]
+
+
+def test_rising_and_falling_edges_of_a_40_percent_clock():
+    time = sample_times(40e-9, 10e-12, 5)
+    expected = 3e-9 + T_OUT * np.arange(-2, 27)
+    signal = pulse_train(time, expected, expected + 0.4 * T_OUT)
+    rises = measure.rising_edges(time, signal, VDD)
+    falls = measure.falling_edges(time, signal, VDD)
+    np.testing.assert_allclose(rises, expected, rtol=0, atol=1e-15)
+    np.testing.assert_allclose(falls, expected + 0.4 * T_OUT, rtol=0, atol=1e-15)
+
+
+@pytest.mark.parametrize("time, signal, direction", [
+    ([], [], "rise"),
+    ([0.0], [1.0], "rise"),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], "rise"),
+    ([0.0, 1.0, 2.0], [0.0, math.nan, 2.0], "rise"),
+    ([0.0, math.inf, 2.0], [0.0, 1.0, 2.0], "rise"),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 2.0], "rise"),
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 2.0], "fall"),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], "up"),
+])
+def test_crossings_reject_garbled_records(time, signal, direction):
+    with pytest.raises(ValueError):
+        measure.crossings(time, signal, 0.5, direction)
+
+
+# cycle table and phase error
+
+@pytest.mark.parametrize("delay", [40e-12, -40e-12, 300e-12, -300e-12])
+def test_phase_error_of_a_delayed_clock(delay):
+    time, ref, out = reference_and_output(delay)
+    ref_edges = measure.rising_edges(time, ref, VDD)
+    out_edges = measure.rising_edges(time, out, VDD)
+    assert len(ref_edges) == REF_EDGES
+    table = measure.cycle_table(ref_edges, out_edges)
+    assert [count for count, _ in table] == [RATIO] * (REF_EDGES - 1)
+    np.testing.assert_allclose([phase for _, phase in table], delay, rtol=0, atol=1e-15)
+    assert measure.phase_error(ref_edges, out_edges, *JUDGED) == pytest.approx(delay, abs=1e-15)
+    assert measure.settled_cycles(ref_edges, out_edges, RATIO, JUDGED, 25e-12) == REF_EDGES - 1
+
+
+@pytest.mark.parametrize("offset", [-0.2e-9, 0.2e-9, -0.6e-9, 0.6e-9])
+def test_nearest_edge_on_either_side(offset):
+    ref, out = locked_train([offset] * 11)
+    table = measure.cycle_table(ref, out)
+    assert [count for count, _ in table] == [RATIO] * 10
+    np.testing.assert_allclose([phase for _, phase in table], offset, rtol=0, atol=1e-18)
+
+
+def test_nearest_edge_before_the_reference_edge():
+    table = measure.cycle_table([10.0, 20.0, 30.0], [9.3, 10.5, 19.5, 20.3, 25.0])
+    assert table == [(2, pytest.approx(0.5)), (2, pytest.approx(0.3))]
+    table = measure.cycle_table([10.0, 20.0, 30.0], [9.7, 10.5, 19.6, 20.5, 25.0])
+    assert table == [(2, pytest.approx(-0.3)), (2, pytest.approx(-0.4))]
+
+
+def test_nearest_edge_at_the_ends_of_the_record():
+    out = [1.05, 1.25, 1.45, 1.65, 1.85, 2.05, 2.25, 2.45, 2.65, 2.85, 2.95]
+    table = measure.cycle_table([1.0, 2.0, 3.0, 4.0], out)
+    assert table == [(5, pytest.approx(0.05)), (6, pytest.approx(0.05)), (0, pytest.approx(-0.05))]
+
+
+def test_cycle_counts_include_the_start_edge_only():
+    table = measure.cycle_table([0.0, 10.0, 20.0], [-5.0, 0.0, 5.0, 10.0, 15.0, 25.0])
+    assert table == [(2, 0.0), (2, 0.0)]
+
+
+def test_phase_error_window_follows_range():
+    phases = np.zeros(42)
+    phases[30:40] = 10e-12
+    phases[40] = 500e-12
+    phases[29] = -500e-12
+    ref, out = locked_train(phases)
+    assert measure.phase_error(ref, out, 30, 40) == pytest.approx(10e-12, abs=1e-18)
+    assert measure.phase_error(ref, out, 39, 40) == pytest.approx(10e-12, abs=1e-18)
+    assert measure.phase_error(ref, out, 29, 31) == pytest.approx(-245e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("ref, out", [
+    ([], [1.0, 2.0]),
+    ([1.0, 2.0], []),
+    ([1.0], [0.5, 1.5]),
+    ([1.0, 3.0, 2.0], [0.0, 1.0, 2.0, 3.0, 4.0]),
+    ([1.0, 2.0, 3.0], [0.0, 2.0, 1.0, 3.0, 4.0]),
+    ([1.0, 2.0, 2.0], [0.0, 1.0, 2.0, 3.0]),
+    ([1.0, 2.0, 3.0], [0.0, math.nan, 2.0, 3.0]),
+    ([1.0, 2.0, 3.0], [1.7, 2.7, 3.7]),
+    ([1.0, 2.0, 3.0], [1.5, 2.5, 3.5]),
+    ([1.0, 2.0, 3.0], [0.3, 1.3]),
+    ([1.0, 2.0, 3.0], [1.1]),
+])
+def test_cycle_table_rejects_bad_edges(ref, out):
+    with pytest.raises(ValueError):
+        measure.cycle_table(ref, out)
+
+
+@pytest.mark.parametrize("first, last", [(30, 41), (35, 35), (36, 35), (-1, 10)])
+def test_phase_error_rejects_windows_outside_the_record(first, last):
+    ref, out = locked_train([0.0] * 41)
+    with pytest.raises(ValueError):
+        measure.phase_error(ref, out, first, last)
+
+
+# settled cycles
+
+def test_settled_cycles_stop_at_a_missing_edge():
+    ref, out = locked_train([20e-12] * 41)
+    missing = np.argmin(np.abs(out - (ref[33] + 7 * T_OUT)))
+    out = np.delete(out, missing)
+    table = measure.cycle_table(ref, out)
+    assert table[33][0] == RATIO - 1
+    assert measure.settled_cycles(ref, out, RATIO, JUDGED, 25e-12) == 6
+
+
+def test_settled_cycles_stop_at_an_extra_edge():
+    ref, out = locked_train([20e-12] * 41)
+    out = np.sort(np.append(out, ref[36] + 7.5 * T_OUT))
+    assert measure.cycle_table(ref, out)[36][0] == RATIO + 1
+    assert measure.settled_cycles(ref, out, RATIO, JUDGED, 25e-12) == 3
+
+
+def test_settled_cycles_need_the_exact_ratio():
+    ref, out = locked_train([20e-12] * 41)
+    assert measure.settled_cycles(ref, out, RATIO, JUDGED, 25e-12) == 40
+    assert measure.settled_cycles(ref, out, RATIO - 1, JUDGED, 25e-12) == 0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_cycles_of_a_wandering_phase(sign):
+    # Keep every phase off zero, because an aligned edge that moves across its
+    # reference edge changes the counts of both cycles beside it.
+    phases = sign * (1e-12 + 3e-12 * (39 - np.minimum(np.arange(41.0), 39)))
+    ref, out = locked_train(phases)
+
+    # mean 14.5 ps over cycles 30..39, cycles 27..39 within 25 ps of it
+    assert measure.phase_error(ref, out, *JUDGED) == pytest.approx(sign * 14.5e-12, abs=1e-18)
+    assert measure.settled_cycles(ref, out, RATIO, JUDGED, 25e-12) == 13
+    assert measure.settled_cycles(ref, out, RATIO, JUDGED, 12.5e-12) == 0
+
+
+def test_settled_cycles_stop_at_one_outlier():
+    phases = np.zeros(41)
+    phases[35] = 40e-12
+    ref, out = locked_train(phases)
+    assert measure.settled_cycles(ref, out, RATIO, JUDGED, 25e-12) == 4
+
+
+def test_settled_cycles_reject_a_long_window():
+    ref, out = locked_train([0.0] * 31)
+    with pytest.raises(ValueError):
+        measure.settled_cycles(ref, out, RATIO, JUDGED, 25e-12)
+
+
+# reference spur
+
+def test_spur_of_phase_modulation_at_35_dbc():
+    beta = 0.0356
+    expected = 20 * math.log10(bessel(1, beta) / bessel(0, beta))
+    assert expected == pytest.approx(-35, abs=0.02)
+    time, signal, start, stop = spur_record(beta)
+    spur = measure.reference_spur(time, signal, F_REF, F_OUT, start, stop)
+    assert spur == pytest.approx(expected, abs=0.3)
+
+
+def test_spur_of_a_clean_clock():
+    time, signal, start, stop = spur_record(0.0)
+    assert measure.reference_spur(time, signal, F_REF, F_OUT, start, stop) < -80
+
+
+@pytest.mark.parametrize("beta", [0.02, -0.02])
+def test_spur_takes_the_larger_sideband(beta):
+    # AM of depth m adds m/2 to both sidebands while PM adds +beta/2 above and -beta/2 below
+    depth = 0.03
+    common = depth / 2 * (bessel(0, abs(beta)) + bessel(2, abs(beta)))
+    larger = (bessel(1, abs(beta)) + common) / bessel(0, abs(beta))
+    smaller = (common - bessel(1, abs(beta))) / bessel(0, abs(beta))
+    assert 20 * math.log10(larger / smaller) > 10
+    time, signal, start, stop = spur_record(beta, depth)
+    spur = measure.reference_spur(time, signal, F_REF, F_OUT, start, stop)
+    assert spur == pytest.approx(20 * math.log10(larger), abs=0.3)
+
+
+def test_spur_accepts_a_near_whole_record():
+    time, signal, start, stop = spur_record(0.0356)
+    measure.reference_spur(time, signal, F_REF, F_OUT, start, stop + 0.0005 * T_REF)
+
+
+@pytest.mark.parametrize("shift_start, shift_stop", [
+    (0.0, 0.002 * T_REF),
+    (0.0, 0.5 * T_REF),
+    (0.0, T_REF),
+    (-2.4e-9, -2.4e-9),
+    (0.0, -10 * T_REF),
+])
+def test_spur_rejects_bad_windows(shift_start, shift_stop):
+    time, signal, start, stop = spur_record(0.0356)
+    with pytest.raises(ValueError):
+        measure.reference_spur(time, signal, F_REF, F_OUT, start + shift_start, stop + shift_stop)
+
+
+def test_spur_rejects_a_garbled_record():
+    time, signal, start, stop = spur_record(0.0356)
+    signal[1000] = math.nan
+    with pytest.raises(ValueError):
+        measure.reference_spur(time, signal, F_REF, F_OUT, start, stop)
+    with pytest.raises(ValueError):
+        measure.reference_spur(time[::-1], signal, F_REF, F_OUT, start, stop)
+
+
+# duty cycle
+
+@pytest.mark.parametrize("duty", [0.4, 0.6])
+def test_duty_cycle(duty):
+    time = sample_times(60e-9, 10e-12, 7)
+    signal = clock(time, T_OUT, 1e-9, duty)
+    assert measure.duty_cycle(time, signal, VDD, 10e-9, 50e-9) == pytest.approx(100 * duty, abs=1e-6)
+
+
+@pytest.mark.parametrize("early, late", [(0.4, 0.6), (0.6, 0.4)])
+def test_duty_cycle_uses_only_the_window(early, late):
+    time = sample_times(60e-9, 10e-12, 8)
+    rises = 1e-9 + T_OUT * np.arange(40)
+    falls = rises + np.where(rises < 30e-9, early, late) * T_OUT
+    signal = pulse_train(time, rises, falls)
+    assert measure.duty_cycle(time, signal, VDD, 30e-9, 50e-9) == pytest.approx(100 * late, abs=1e-6)
+    assert measure.duty_cycle(time, signal, VDD, 1e-9, 28e-9) == pytest.approx(100 * early, abs=1e-6)
+
+
+def test_duty_cycle_rejects_a_window_without_a_whole_period():
+    time = sample_times(60e-9, 10e-12, 9)
+    signal = clock(time, T_OUT, 1e-9)
+    with pytest.raises(ValueError):
+        measure.duty_cycle(time, signal, VDD, 10e-9, 10e-9 + 0.9 * T_OUT)
+    with pytest.raises(ValueError):
+        measure.duty_cycle(time, signal[:-1], VDD, 10e-9, 50e-9)
