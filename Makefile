@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt_25C_1v80
 CONFIG := signoff/molinj.toml
 
-.PHONY: all tables test rtl-test ring loop injection signoff pending clean
+.PHONY: all tables test rtl-test ring loop injection loop-plot signoff pending clean
 
 all: test
 
@@ -19,12 +19,23 @@ test:
 rtl-test:
 	bash tests/rtl/run.sh
 
+RATIO ?= 15
+
 # one bench at one corner
-ring loop:
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+ring:
+	signoff sim $(CONFIG) ring --corner $(CORNER) --out build/sim/ring_$(CORNER)
 
 injection:
-	SIGNOFF_HEADER=build/header_$(CORNER).spice $(PYTHON) benches/injection.py --corner $(CORNER)
+	mkdir -p build
+	$(PYTHON) -c "import sys; sys.path.insert(0, 'scripts'); from pathlib import Path; import os; from sizing_tables import write_header; write_header('$(CORNER)', Path(os.environ.get('PDK_ROOT', '/opt/pdk')), Path('build'))"
+	$(PYTHON) benches/injection.py --corner $(CORNER) --netlist spice/ring.spice --netlist spice/injarray.spice --work build/sim/injection_$(CORNER)
+
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(RATIO) --out build/sim/loop_$(CORNER)
+
+# locked loop at tt with its lock-transient plot
+loop-plot: loop
+	$(PYTHON) scripts/plot_loop.py $$(dirname $$(ls build/sim/loop_$(CORNER)/*/loop/*/cycles.csv | head -1))
 
 # whole sign-off
 signoff:

@@ -23,7 +23,8 @@ STEP_S = 100e-12
 JUDGED = (30, 40)
 PRESET_TOLERANCE = 0.015e-2
 PRESET_RUNS = 3
-TRIM_RETRY = 50e-12
+LOCK_CORRECTION = 0.1
+TRIM_PRESET = 16
 FILTER_NODE = "v(xcore.xbias.pfinef)"
 PRE_FALL = 0.5e-9
 GO_TIME = 1e-9
@@ -55,8 +56,10 @@ class Bench:
         self.work.mkdir(parents=True, exist_ok=True)
         self.header, self.netlist = ngspice.signoff_paths()
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-        self.f_target = ratio * F_REF
-        self.t_out = 1 / self.f_target
+        self.f_out = ratio * F_REF
+        self.t_out = 1 / self.f_out
+        # free-running just below N x 50 MHz, so each injection corrects by the lock point's c
+        self.f_target = self.f_out / (1 + LOCK_CORRECTION * self.t_out / 10 * F_REF)
         self.kit = ngspice.kit_cells(BENCH_CELLS)
         self.runs = 0
 
@@ -211,7 +214,7 @@ class Bench:
         for bit in range(6):
             parts.append(self.driven(f"fine{bit}", times, [(fine >> bit) & 1 for _, fine in points]))
         for bit in range(5):
-            parts.append(self.driven(f"dly{bit}", [], [(16 >> bit) & 1]))
+            parts.append(self.driven(f"dly{bit}", [], [(TRIM_PRESET >> bit) & 1]))
         stop = SWEEP_START + len(points) * dwell
         parts.append(self.reference([FIRST_EDGE + k * T_REF for k in range(int(stop / T_REF) + 1)]))
         parts.append(self.core([f"fine{k}" for k in range(6)], [f"dly{k}" for k in range(5)]))
@@ -222,40 +225,63 @@ class Bench:
         time, (clk, *values) = self.edges(name, len(vectors))
         freqs = np.array([self.frequency(time, clk, SWEEP_START + k * dwell + settle, SWEEP_START + (k + 1) * dwell)
                           for k in range(len(points))])
-        return freqs, [value[0] for value in values]
+        return freqs, time, clk, values
 
     def static_point(self, band, fine):
         """Free-running frequency and filter voltage at one static code, filters in place."""
-        freqs, probes = self.sweep(f"code_{band}_{fine}", [(band, fine)], 30e-9, 10e-9, fast=0,
-                                   step=self.t_out / 50, probes=[FILTER_NODE])
-        say(f"band {band} fine {fine}: {freqs[0] / 1e6:.3f} MHz, filter {probes[0]:.4f} V")
-        return freqs[0], probes[0]
+        freqs, time, clk, (filter_voltage, ref, refs, r5) = self.sweep(
+            f"code_{band}_{fine}", [(band, fine)], 30e-9, 10e-9, fast=0, step=self.t_out / 40,
+            probes=[FILTER_NODE, "v(ref_pin)", "v(xcore.refs)", "v(xcore.r5)"])
+        delays = self.path_delays(time, clk, ref, refs, r5)
+        say(f"band {band} fine {fine}: {freqs[0] / 1e6:.3f} MHz, filter {filter_voltage[0]:.4f} V,"
+            f" refs {delays[0] * 1e12:.0f} ps after ref, clk_out {delays[1] * 1e12:.0f} ps after r5")
+        return freqs[0], filter_voltage[0], delays
+
+    def path_delays(self, time, clk, ref, refs, r5):
+        """Delay from the ref pin to refs, and from r5 to clk_out, both on rising edges."""
+        ref_edges = measure.rising_edges(time, ref, self.vdd)
+        refs_edges = measure.rising_edges(time, refs, self.vdd)
+        later = refs_edges[refs_edges > ref_edges[-1]]
+        if len(later) == 0:
+            raise ngspice.SimulationError("no refs edge after the last reference edge")
+        r5_edges = measure.rising_edges(time, r5, self.vdd)
+        clk_edges = measure.rising_edges(time, clk, self.vdd)
+        r5_edges = r5_edges[r5_edges > SWEEP_START]
+        following = np.searchsorted(clk_edges, r5_edges)
+        valid = following < len(clk_edges)
+        if valid.sum() < 3:
+            raise ngspice.SimulationError("too few r5 and clk_out edge pairs")
+        return later[0] - ref_edges[-1], float(np.median(clk_edges[following[valid]] - r5_edges[valid]))
 
     def find_presets(self):
         """Find band, fine word and the filter voltage from static codes on the full deck."""
-        bands, _ = self.sweep("band", [(band, 32) for band in range(16)], 12e-9, 4e-9, step=25e-12)
-        say("band sweep at fine 32, filters bypassed: " + " ".join(f"{f / 1e6:.0f}" for f in bands))
-        band = int(np.argmin(np.abs(bands - self.f_target)))
-        codes = np.array([8, 32, 56])
-        freqs, _ = self.sweep("fine", [(band, code) for code in codes], 12e-9, 4e-9)
-        say(f"band {band}: fine {codes.tolist()} give " + " ".join(f"{f / 1e6:.2f}" for f in freqs) + " MHz")
-        fit = np.polyfit(codes, freqs, 2)
-        roots = np.roots(fit - np.array([0, 0, self.f_target]))
-        real = [r.real for r in roots if abs(r.imag) < 1e-9 and -8 <= r.real <= 71]
-        if not real:
-            raise ngspice.SimulationError(f"band {band} does not reach {self.f_target / 1e6:.1f} MHz in its fine span")
-        code = int(np.clip(np.floor(min(real, key=lambda r: abs(r - 32))), 0, 62))
-
-        # bracket the target between two adjacent static codes
         points = {}
 
-        def frequency_at(fine):
-            if fine not in points:
-                points[fine] = self.static_point(band, fine)
-            return points[fine][0]
+        def frequency_at(band, fine):
+            if (band, fine) not in points:
+                points[band, fine] = self.static_point(band, fine)
+            return points[band, fine][0]
 
+        # search the band at mid fine code
+        band = 0
+        for bit in (8, 4, 2, 1):
+            if frequency_at(band + bit, 32) <= self.f_target:
+                band += bit
+
+        # estimate the fine code from the upper or lower half of the band
+        if frequency_at(band, 32) <= self.f_target <= frequency_at(band, 63) or band == 15:
+            ends = (32, 63)
+        else:
+            band += 1
+            ends = (0, 32)
+        low, high = frequency_at(band, ends[0]), frequency_at(band, ends[1])
+        estimate = ends[0] + (self.f_target - low) / (high - low) * (ends[1] - ends[0])
+        code = int(np.clip(np.floor(estimate), 0, 62))
+        say(f"band {band}: fine estimate {estimate:.2f}")
+
+        # bracket the target between two adjacent static codes
         for attempt in range(PRESET_RUNS):
-            low, high = frequency_at(code), frequency_at(code + 1)
+            low, high = frequency_at(band, code), frequency_at(band, code + 1)
             if low <= self.f_target <= high:
                 break
             jump = int(np.floor((self.f_target - low) / (high - low))) if high > low else 1
@@ -263,14 +289,19 @@ class Bench:
         else:
             raise ngspice.SimulationError(
                 f"{PRESET_RUNS} steps did not bracket {self.f_target / 1e6:.3f} MHz between two fine codes of band {band}")
-        (low, v_low), (high, v_high) = points[code], points[code + 1]
+        (low, v_low, delays), (high, v_high, _) = points[band, code], points[band, code + 1]
         fraction = (self.f_target - low) / (high - low)
         word = int(round((code + fraction) * 256))
         voltage = v_low + (word / 256 - code) * (v_high - v_low)
         lsb = (high - low) / self.f_target
         # the word's 1/256 step and the straight line between the two measured codes bound the error
         error = abs(word / 256 - code - fraction) * lsb
-        return band, word, voltage, error, lsb
+
+        # trim so that an edge locked at the early sampler's instant leaves clk_out on the ref pin
+        predicted = (delays[0] + delays[1] + self.t_out / 2) % self.t_out - self.t_out / 2
+        dly = int(np.clip(TRIM_PRESET - round(predicted / (self.t_out / 80)), 0, 31))
+        say(f"predicted phase error at trim {TRIM_PRESET}: {predicted * 1e12:.1f} ps, trim {dly}")
+        return band, word, voltage, error, lsb, dly
 
     # locked loop
 
@@ -293,7 +324,7 @@ class Bench:
         parts.append(f".ic {FILTER_NODE}={voltage:.6f}")
         stop = ref_edges[CYCLES] + 0.5 * self.t_out
         vectors = ["v(ref_pin)", "v(clk_out)", "i(vdda)", FILTER_NODE] + [f"v(dly{k})" for k in range(5)]
-        parts.append(self.control(stop, self.t_out / 50, vectors, name))
+        parts.append(self.control(stop, self.t_out / 40, vectors, name))
         self.simulate(name, "\n".join(parts))
         time, (ref, clk, current, filter_voltage, *dly_bits) = self.edges(name, len(vectors))
         if abs(filter_voltage[0] - voltage) > 1e-3:
@@ -303,11 +334,15 @@ class Bench:
     def judge(self, time, ref, clk, current):
         ref_edges = measure.rising_edges(time, ref, self.vdd)
         out_edges = measure.rising_edges(time, clk, self.vdd)
-        table = measure.cycle_table(ref_edges, out_edges)
+        if len(ref_edges) < CYCLES + 1:
+            raise ngspice.SimulationError(f"only {len(ref_edges)} reference edges in the record")
+        # cycle 0 is the one whose edge releases the ring, so it has no aligned edge
+        cycles = ref_edges[1:CYCLES + 1]
         first, last = JUDGED
-        phase = measure.phase_error(ref_edges, out_edges, first, last)
-        settled = measure.settled_cycles(ref_edges, out_edges, self.ratio, JUDGED, 25e-12)
-        spur = measure.reference_spur(time, clk, F_REF, self.f_target, ref_edges[first], ref_edges[last])
+        table = [(None, None)] + list(measure.cycle_table(cycles, out_edges))
+        phase = measure.phase_error(cycles, out_edges, first - 1, last - 1)
+        settled = measure.settled_cycles(cycles, out_edges, self.ratio, (first - 1, last - 1), 25e-12)
+        spur = measure.reference_spur(time, clk, F_REF, self.f_out, ref_edges[first], ref_edges[last])
         window = (time >= ref_edges[first]) & (time <= ref_edges[last])
         power = -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * self.vdd
         return table, phase, settled, spur, power
@@ -327,30 +362,25 @@ def main():
         return 0
     try:
         bench = Bench(ratio, ngspice.work_dir())
-        band, word, voltage, error, lsb = bench.find_presets()
+        band, word, voltage, error, lsb, dly = bench.find_presets()
         print(f"preset_band = {band}")
         print(f"preset_word = {word / 256:.4f}")
         print(f"fine_lsb_pct = {lsb * 100:.4f}")
+        print(f"preset_detuning_pct = {(bench.f_target / bench.f_out - 1) * 100:.4f}")
         print(f"preset_error_pct = {error * 100:.5f}")
         if abs(error) > PRESET_TOLERANCE:
             raise ngspice.SimulationError(f"free-running error {error * 100:.4f} % is over the preset budget")
         offset = -START_ERROR * bench.t_out
-        dly = 16
-        for attempt in range(2):
-            time, ref, clk, current, dly_bits = bench.locked_run(band, word, voltage, dly, DEFAULT_WORD_STRENGTH, offset)
-            table, phase, settled, spur, power = bench.judge(time, ref, clk, current)
-            final_dly = dly_code(time, dly_bits, bench.vdd)
-            say(f"trim {dly} -> {final_dly}: phase error {phase * 1e12:.1f} ps, settled {settled}")
-            if abs(phase) < TRIM_RETRY or attempt == 1:
-                break
-            dly = int(min(max(round(final_dly - phase / (bench.t_out / 80)), 0), 31))
+        time, ref, clk, current, dly_bits = bench.locked_run(band, word, voltage, dly, DEFAULT_WORD_STRENGTH, offset)
+        table, phase, settled, spur, power = bench.judge(time, ref, clk, current)
+        say(f"trim {dly} -> {dly_code(time, dly_bits, bench.vdd)}: phase error {phase * 1e12:.1f} ps, settled {settled}")
         rows = ["cycle,edges,phase_ps"]
-        for k, row in enumerate(table):
-            say(f"cycle {k:2d}: {row[0]} edges, phase {row[1] * 1e12:7.1f} ps")
-            rows.append(f"{k},{row[0]},{row[1] * 1e12:.2f}")
+        for k, (count, cycle_phase) in enumerate(table[1:], start=1):
+            say(f"cycle {k:2d}: {count} edges, phase {cycle_phase * 1e12:7.1f} ps")
+            rows.append(f"{k},{count},{cycle_phase * 1e12:.2f}")
         (bench.work / "cycles.csv").write_text("\n".join(rows) + "\n")
         print(f"preset_dly = {dly}")
-        print(f"start_phase_error_ps = {table[0][1] * 1e12:.1f}")
+        print(f"start_phase_error_ps = {table[1][1] * 1e12:.1f}")
         print(f"phase_error_ps = {phase * 1e12:.2f}")
         print(f"settled_cycles = {settled}")
         print(f"ref_spur_dbc = {spur:.2f}")

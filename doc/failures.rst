@@ -1,0 +1,214 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Entries are grouped by block, in the order the work met
+them.
+
+Sizing tables
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Operating-point values vanished from the table run.
+     - In ngspice, vectors made with ``let`` after ``op`` are lost once an ``ac`` plot becomes current.
+     - Each value is echoed with a tag right after its own analysis.
+   * - The ff run stopped on a negative gm of the L = 0.5 pfet at 1 pA.
+     - Numerical noise in deep weak inversion.
+     - Rows are chosen first, from 1 nA/um up, and only the kept rows are checked.
+   * - A 1:1 pfet to nfet width ratio needed a pfet diode voltage above the supply at high current.
+     - The pfet at L = 0.3 and 0.5 carries about a quarter of the nfet's current.
+     - The table's stage uses pfet widths four times the nfet's.
+   * - The tabulated stage with L = 0.3 switches reaches only 215 ps (466 MHz ring) at 160 uA/um.
+     - Above about 60 uA/um the switches, not the starving devices, set the delay.
+     - Recorded for the ring's sizing, which moved to wider and shorter switches where speed needs them.
+
+Tracking logic
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - A counter behind d_cosim advanced twice a clock.
+     - An ``adc_bridge`` with ``in_low`` below ``in_high`` passes each edge through X, and Icarus takes
+       0 to X to 1 as two rising edges.
+     - One threshold, ``in_low = in_high = vdd/2``.
+   * - Bus bits arrived reversed in the co-simulation.
+     - ngspice's Icarus shim maps each bus most significant bit first.
+     - The bridge lists ``fine5`` to ``fine0`` and ``dly4`` to ``dly0``.
+   * - Codes stayed unknown when ``rst_n`` rose before the first ``refc`` edge.
+     - d_cosim starts its inputs at 0 without an event, so the asynchronous reset never acted.
+     - A kit ``dfrtp_1`` in the bridge holds ``rst_n`` low until the first ``refc`` edge.
+   * - The reset test flagged known outputs as unknown.
+     - In Icarus 13, ``$isunknown`` of a concatenation returned 1 with both parts known.
+     - The test checks each output on its own.
+   * - The logic ran one cycle late in some runs.
+     - Releasing the reset at a ``refc`` edge races the reset flop.
+     - Benches release ``rst_n`` at least 0.3 ns away from a ``refc`` edge.
+
+Measurement code
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - A wandering-phase test returned 1 settled cycle.
+     - Its phase crossed zero, which moved the aligned edge into the previous cycle.
+     - The test phases keep one sign.
+   * - Two planted mistakes (a shifted count interval, an included window end) still passed.
+     - The test edge trains did not differ at the interval ends.
+     - A train that differs at the ends, and a record with a 41st cycle holding an outlier.
+   * - Requiring output edges on both sides of every reference edge failed a record whose ``clk_out`` starts
+       just after the first reference edge.
+     - The ring starts only when the first reference edge releases ``run``.
+     - A one-sided nearest edge is accepted within half an output period.
+
+Ring
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The first cut reached only 250 MHz at 20 uA and topped out near 1.1 GHz.
+     - The gate load of L = 0.3 switches dominated, and the L = 0.3 pfet (threshold about 0.94 V) starved
+       the pull-up.
+     - Switches at L = 0.15, 0.3 um of nfet and 0.6 um of pfet a unit of current.
+   * - Equal stages saturated between 700 and 960 MHz.
+     - Stages 1 and 5 carry the heavy loads of r1 and r5 and were twice as slow as the others.
+     - Stage effort balanced with 6, 6, 8, 10 and 17 units.
+   * - pbias fell to 0.22 V at 100 uA with a pfet unit of W = 4.
+     - Too little pfet width for the unit current at L = 0.5.
+     - W = 6 a unit, which keeps pbias at 0.32 V or more at every corner.
+   * - r5 duty cycle was 51.6 % at tt.
+     - Stage 5 fell slower than it rose.
+     - Stage 5 at 0.4 um of nfet and 0.45 um of pfet a unit.
+   * - The first published f(Iu) table was about 10 % slow.
+     - 70 fF on r5 was estimated from the gate area alone.
+     - The table was remade with 40 fF. The ring bench keeps a heavier 60 fF until the real blocks load it.
+   * - Bench periods wandered by 1 to 2 %.
+     - A poor period guess gave 16 steps a cycle, and single-unit bias diodes took 100 ns to settle
+       against 1.2 pF of pbias gates.
+     - A period guess from the f(Iu) fit with 50 steps a cycle, and eight-unit diodes with filter
+       capacitors in the bench.
+
+Bias DAC
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - A finger count given as ``m=`` on a subcircuit instance was ignored for some cells.
+     - ngspice 45 behaviour with ``m`` on user subcircuits.
+     - The count is a subcircuit parameter placed on the kit device lines.
+   * - The standby bias took microseconds to recover at wake.
+     - Scaling the reference diode left about 10 pF of gates on a 1 uA node.
+     - The DAC itself is not scaled in standby; only finger groups further down switch off.
+   * - Standby fingers kicked the filter capacitors by 86 mV at wake.
+     - Switched devices on the filter nodes.
+     - Nothing on a filter node or the sum node is switched.
+   * - 12 output-diode fingers of W = 0.5 sat 93 mV away from one W = 6 finger.
+     - Narrow-width effect; below W = 0.42 the kit has no model.
+     - Full-current output diodes, with nbias and pbias allowed to drop in standby.
+   * - Iu was 5 % off 40 ns after a wake.
+     - 38 fingers switching on the sum node.
+     - The pbias sinks moved to their own held node.
+   * - Iu moved by 1.6 % for 50 ns when ``fast`` fell.
+     - Channel charge of the bypass gates on the filter capacitors.
+     - Half-size dummy gates, larger MIM capacitors and DAC mirrors in strong inversion.
+   * - The ring's start-up slipped by 150 ps.
+     - Single-unit output diodes let the start-up kick move the bias.
+     - Output diodes carry twice Iu.
+   * - A linear band DAC could not give both the range and a band step of 10 % or less at 750 MHz.
+     - The ring's frequency flattens with current.
+     - A knee from band 8 adds current a step, with a matching boost of the fine DAC.
+   * - A V/R reference over ``xhigh_po`` followed only the resistor corner.
+     - ngspice drops that resistor's temperature coefficient.
+     - A PTAT reference over ``res_high_po``, which rises at ss where the ring is slowest.
+   * - A pfet of W = 0.42, L = 20 stopped the ss run with a model error.
+     - No model bin for that size.
+     - Two L = 8 devices in series.
+
+Divider
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The bench's starved clock source gave no full swing.
+     - At 0.75 V of gate drive the kit pfet at L = 0.5 (threshold near 1 V) barely conducts.
+     - The bench drive is set per corner for 150 ps edges.
+   * - The first-edge check could not work above 1.1 GHz.
+     - The 0.9 ns latency is longer than a period there.
+     - The delay after the 8th falling r3 edge is measured and checked to stay constant.
+   * - ngspice stopped with "timestep too small" at the end of single-start runs.
+     - The stop time fell on a breakpoint of the run source.
+     - Those runs end half a period earlier.
+
+Loop bench and integration
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - ngspice exited 1 with "no simulations run" after a good transient.
+     - In batch mode, a control block without ``quit`` falls through to the netlist's own analyses.
+     - Every control block ends with ``quit``.
+   * - The measurement code refused a record as "not strictly increasing".
+     - ``wrdata`` repeats the time point at each breakpoint.
+     - ``read_wrdata`` drops the repeated points.
+   * - The loop with stand-ins stopped on "timestep too small" in the output buffer.
+     - The stand-in's ``adc_bridge`` had a gap between its thresholds and drove ``clk_out`` from an ideal
+       source.
+     - A smooth behavioural buffer with a series resistor. Stand-in decks run with gear.
+   * - A swept preset search, with the filters bypassed by ``fast`` and codes changed every 12 ns, gave
+       frequencies that were not monotonic in band or fine code on the transistor bias DAC.
+     - ``fast`` barely speeds the band filter at low band codes, so the bias had not settled.
+     - Every preset point is a static code with the filters in place, from its own operating point.
+   * - A free-running check of the modulated word missed the target by 1.2 to 1.5 fine LSB, and its
+       error moved between runs.
+     - The logic's codes are unknown at the operating point, so the fine filter started far off and
+       settled with a time constant of about 200 ns, and ten cycles of modulator dither still leave
+       about 0.03 % of noise.
+     - The word is interpolated between two adjacent static codes that bracket the target, and the fine
+       filter node starts at the interpolated voltage (``.ic``).
+   * - With stand-ins, the loop held exactly N edges a cycle but the phase wandered by ±40 ps and no
+       cycle settled.
+     - The presets put the free-running frequency exactly on N × 50 MHz, where the lock sits at the foot
+       of c(δ) and the correction, and with it the restoring force, is zero.
+     - The free-running target is set below N × 50 MHz by a correction of 0.1τ a reference cycle, so the
+       edge locks on the slope.
+   * - The measurement code found no aligned edge for the first reference cycle.
+     - The ring starts on that cycle's edge, more than half an output period later.
+     - Cycles are counted from the edge after the release.
+   * - A loop run took about 30 minutes in place of the few minutes planned.
+     - About 30 to 60 ms a time point for some 750 kit devices and the kit cells of the bench, and a 20 s
+       operating point with gmin stepping.
+     - None yet. CI runs the loop benches in parallel, and the README gives the wall time.

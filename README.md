@@ -1,0 +1,99 @@
+# molinj
+
+molinj is an injection-locked clock multiplier for SKY130 at 1.8 V. Each tile of a many-core accelerator
+takes the shared 50 MHz reference and multiplies it by N = 8 to 15, so its `clk_out` runs from 400 to
+750 MHz. A five-stage current-starved inverter ring is pulled into phase once every reference cycle by
+switched-delay injection: one stage has a parallel array of tristate inverters that conducts only while the
+last ring tap equals the delayed reference, inside a short window. A slow digital frequency-tracking loop
+keeps the free-running ring just below N × 50 MHz, and a second slow loop trims the reference delay so that
+`clk_out` lines up with the `ref` pin.
+
+## Block diagram
+
+```
+ ref ─► pulsegate: receiver, τ-scaled chain, trim dly ── win·str, refx ─► injarray ══ r5→r1 ══╗
+          │ refs         │ refb          │ run                  ▲ str[3:0]                  ║
+          ▼              ▼               ▼                      │                    ┌──────╨──────┐
+   early sampler    lag sampler ◄─ receiver replica ◄─ clk_out ◄┼─── outbuf (oe) ◄───┤ ring r1..r5 │
+          │ early        │ lag                                  │                    └──────▲──────┘
+          ▼              ▼                                      │                    pbias, nbias
+   tracking logic: FTL + ΔΣ ─► fine[5:0] ─► biasdac ◄─ band[3:0], fast, low            │
+                   alignment ─► dly[4:0] ─► pulsegate          └──────────────────────┘
+                                                      divider (÷N, TSPC first cell) ◄─ r3 ─► fdiv
+```
+
+## Results
+
+Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads);
+nothing has been extracted from a layout yet, and the loop model does not exist yet. The run column names
+the bench and corner that produced each figure. The full table of the last sign-off run is in
+`build/signoff/molinj/spec/table.md` after `signoff run signoff/molinj.toml`.
+
+RESULTS_TABLE
+
+Rows of the specification that are not met or not built yet are listed, each with its reason, in
+`signoff/pending`, which CI prints. The design failures met so far, with their causes and fixes, are in
+`doc/failures.rst`, and the review of the plan is in `doc/design_review.rst`.
+
+![Tuning curves](doc/tuning_curves.png)
+
+![Lock transient](doc/lock_transient.png)
+
+## Blocks
+
+| block | file | content |
+|---|---|---|
+| ring | `spice/ring.spice` | five starved stages, stage 1 a NAND with `run` |
+| injarray | `spice/injarray.spice` | 15 XNOR-enabled tristate stacks from r5 to r1 in groups of 1, 2, 4 and 8 |
+| pulsegate | `spice/pulsegate.spice` | reference receiver, τ-scaled chain with 5-bit trim, taps for `refs`, `refx`, `win` and the `run` release |
+| sampler | `spice/sampler.spice` | early sampler (r5 at `refs`) and lag sampler (`clk_out` through a receiver replica at `refb`) |
+| biasdac | `spice/biasdac.spice` | PTAT reference over a kit resistor, 4-bit band DAC, 6-bit fine DAC, filters with `fast` bypass, standby scaling |
+| divider | `spice/divider.spice` | three ÷2/3 cells, the first in TSPC logic |
+| outbuf | `spice/outbuf.spice` | output buffer with `oe` |
+| core | `spice/molinj_core.spice` | the analog level above the blocks, with the wire loads between them |
+| logic | `rtl/*.sv` | FTL integrator, second-order ΔΣ into `fine`, alignment integrator into `dly` |
+
+The sizing comments beside the devices cite the tables in `tables/`, which `scripts/sizing_tables.py`
+generates from ngspice sweeps of the kit's devices (`make tables`).
+
+## Benches
+
+| bench | command | what it does |
+|---|---|---|
+| ring | `make ring CORNER=...` | free-running ring and bias DAC over every band at fine codes 0 and 63; prints `band_min_mhz`, `band_max_mhz`, `band_overlap_pct` |
+| injection | `make injection CORNER=...` | c(δ) of one injection at N = 8 and 15, default word and word 15; prints the slope, foot, plateau, c at the early sampler's instant and the largest advance of a falling r5 edge |
+| loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the logic through d_cosim; finds its presets from static codes on the same deck, starts with a phase error, takes a 100 ps reference step at cycle 20 and runs 40 cycles |
+
+The loop bench prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc` and `analog_power_mw`, and
+also its presets (`preset_band`, `preset_word`, `preset_dly`, `preset_error_pct`, `fine_lsb_pct`).
+`model_error_pct` waits for the loop model. The presets put the free-running frequency 0.1τ a reference
+cycle below N × 50 MHz, so that the edge locks on the slope of c(δ) rather than at its foot, and the trim
+is chosen so that an edge locked at the early sampler's instant leaves `clk_out` on the `ref` pin.
+
+## Running it
+
+You need the SKY130 PDK in `$PDK_ROOT` (sky130A), ngspice 45, Icarus Verilog, Yosys and the `signoff` tool
+on your `PATH`. `signoff` is the project's sign-off: it runs the benches at every corner and holds each
+figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed is on the list in `signoff/pending`.
+
+Set up the Python packages once:
+
+```
+python3 -m venv build/venv && build/venv/bin/pip install numpy scipy matplotlib pytest && export PATH=$PWD/build/venv/bin:$PATH
+```
+
+Run the main job, the locked transistor loop at the typical corner with its lock-transient plot:
+
+```
+make loop-plot
+```
+
+Run the tests:
+
+```
+make test
+```
+
+`bash .ci/run` does both set-up and tests, then runs `signoff run signoff/molinj.toml` whole and prints
+`signoff/pending`.
