@@ -230,7 +230,7 @@ class Bench:
     def static_point(self, band, fine):
         """Free-running frequency and filter voltage at one static code, filters in place."""
         freqs, time, clk, (filter_voltage, ref, refs, r5) = self.sweep(
-            f"code_{band}_{fine}", [(band, fine)], 30e-9, 10e-9, fast=0, step=self.t_out / 40,
+            f"code_{band}_{fine}", [(band, fine)], 20e-9, 8e-9, fast=0, step=self.t_out / 40,
             probes=[FILTER_NODE, "v(ref_pin)", "v(xcore.refs)", "v(xcore.r5)"])
         delays = self.path_delays(time, clk, ref, refs, r5)
         say(f"band {band} fine {fine}: {freqs[0] / 1e6:.3f} MHz, filter {filter_voltage[0]:.4f} V,"
