@@ -269,7 +269,9 @@ class Bench:
                 band += bit
 
         # estimate the fine code from the upper or lower half of the band
-        if frequency_at(band, 32) <= self.f_target <= frequency_at(band, 63) or band == 15:
+        if frequency_at(band, 32) > self.f_target:
+            ends = (0, 32)
+        elif self.f_target <= frequency_at(band, 63) or band == 15:
             ends = (32, 63)
         else:
             band += 1
