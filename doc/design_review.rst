@@ -22,8 +22,8 @@ names the run that covers it; where that run belongs to later work, the row says
      - Every unit is a single stack with r5, refx and g on device gates (N(r5)·N(refx)·N(g) to ground,
        P(r5)·P(refx)·P(g̅) to the supply). Only g = win·str[i] passes through a gate, and it settles before
        refx.
-     - Injection bench c(δ) at N = 8 and 15, default word and word 15, at tt (this release). The ss and ff
-       runs and the ``lock_corners`` row are pending.
+     - Injection bench c(δ) at N = 8 and 15, default word and word 15 (``make injection``), and the
+       ``lock_corners`` row of the loop bench at every corner.
    * - R2
      - At tt, a window that opens two stage delays before refx enables the array while both inputs are low,
        which speeds falling r5 edges. The lock slope collapses and at N = 8 a second stable point half a
@@ -31,8 +31,8 @@ names the run that covers it; where that run belongs to later work, the row says
      - blocks the spur and lock at the corners
      - g reaches the array together with refx, so refx is high for the whole window and the pull-up half
        never conducts while it is open.
-     - Injection bench prints the largest advance of a falling r5 edge (this release). The start-phase sweep
-       of 16 points comes with the loop model.
+     - The injection bench prints the largest advance of a falling r5 edge. The start-phase sweep of 16
+       points comes with the loop model.
    * - R3
      - At tt and N = 15, a lock point at mid-slope with word 15 corrects about 40 ps every reference cycle,
        a 50 MHz sawtooth on ``clk_out`` at −30.5 dBc.
@@ -49,7 +49,7 @@ names the run that covers it; where that run belongs to later work, the row says
      - Two samplers with two jobs. The early sampler holds the edge on the slope for the FTL, and the lag
        sampler compares ``clk_out`` with the reference so that an alignment integrator trims the τ-scaled
        chain (τ/8 steps over 4τ), stored per ratio.
-     - ``phase_error`` in the loop bench at N = 8 and 15. The ss and ff runs are pending.
+     - ``phase_error`` in the loop bench at N = 8 and 15 at every corner.
    * - R5
      - On a wake at N = 15, a restart error of a quarter period with a one-sided, bounded correction takes
        8 to 41 cycles to lock. A ``run`` released by a logic flop varies by 3.4τ over the corners, and the
@@ -74,8 +74,8 @@ names the run that covers it; where that run belongs to later work, the row says
      - blocks the lock rows, risks jitter
      - FTL step of 1/256 LSB, fine pole at 2 MHz or lower, and presets of the transistor loop within
        0.015 % of the free-running frequency.
-     - The logic's testbench checks the step size. The loop bench checks its presets on the same deck and
-       prints ``preset_error_pct``. The long run to the limit cycle comes with the model.
+     - The logic's testbench checks the step size. The loop bench finds its presets from static codes on
+       the same deck and prints ``preset_error_pct``. The long run to the limit cycle comes with the model.
    * - R8
      - A power deck with the logic as kit cells, run from presets to lock, takes about 60 minutes.
      - blocks the power rows
@@ -87,7 +87,8 @@ names the run that covers it; where that run belongs to later work, the row says
      - risks ``band_high``
      - The top is budgeted at 1.25 GHz or more on the tt schematic with wire loads, with a fine span of 1.2
        band steps or more.
-     - Ring bench at tt, ss and ff on the schematic. The extracted run comes with the layout.
+     - Ring bench at tt, ss and ff on the schematic, with estimated loads on r1, r3 and r5. The extracted
+       run comes with the layout.
    * - R10
      - After a lost lock at tt, N = 15, the fine search starts at code 32 and runs ``clk_out`` 2.9 % fast for
        a whole count. A calibration that can't succeed retries every 4 µs for ever.

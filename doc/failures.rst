@@ -212,3 +212,67 @@ Loop bench and integration
      - About 30 to 60 ms a time point for some 750 kit devices and the kit cells of the bench, and a 20 s
        operating point with gmin stepping.
      - None yet. CI runs the loop benches in parallel, and the README gives the wall time.
+
+Stand-ins and swaps
+-------------------
+
+The loop was first closed with every analog block as a behavioural stand-in (``tests/cases/standins``,
+run by ``scripts/swap_study.py``) at tt_25C_1v80, N = 15. It held exactly 15 output edges in every
+reference cycle from cycle 5 on, but its phase wandered over about ±40 ps in cycles 30 to 40, so no cycle
+counted as settled, and its phase error was −192 ps with the trim moved from 16 to 19 by the alignment
+loop. That run found the detuning fault listed above. A run with the transistor ring and the other
+stand-ins, and one with every block on transistors but the pulse gate, were started and stopped before
+their locked runs: the first was stopped to free cores, and the second met a bias DAC that was still being
+tuned, whose band sweep was not monotonic. The swap of each block on its own was not run to the end,
+because one loop run with stand-ins took about 40 minutes. The step from stand-ins to the committed deck
+was therefore taken for all blocks at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The stand-in netlist with transistor blocks stopped on an unknown kit subcircuit.
+     - The sign-off tool appends the kit cells that listed blocks use, and the study's netlist did not.
+     - ``swap_study.py`` appends them the same way.
+   * - The stand-in bias DAC has no node ``pfinef``, which the loop bench starts by ``.ic``.
+     - The stand-in named its filter node differently.
+     - The stand-in's node was renamed.
+
+Injection array
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - A falling r5 edge was sped up by 11 ps.
+     - g̅ from a plain inverter let the pull-up conduct before refx rose.
+     - g̅ = NAND(g, delayed g), which falls only after refx is high.
+   * - With three inverters for g̅, the pull-up conducted after the window.
+     - g̅ stayed low 290 ps after g fell, past the end of refx.
+     - The NAND form, which releases one gate after g.
+   * - g̅ never fell at ss.
+     - The delay pair at L = 0.5 outlasted the window.
+     - L = 0.3.
+   * - The eight-unit group's g rose in 120 ps (50 to 90 %).
+     - One and2_1 drove eight units.
+     - and2_2 for the four-unit group and and2_4 for the eight-unit group.
+   * - Falling edges near refx were advanced by 15 to 24 ps.
+     - With r5 next to r1 in the stack, a window that met r5 low reset the node under r5.
+     - g is next to r1, and a reset device driven by NOR(win, g) clears the node below it.
+   * - c(δ) taken right after start-up was off by up to 10 ps.
+     - The bench's bias was still settling.
+     - A warm-up start that is not used, and 16-finger bias diodes with 1 pF MIM.
+   * - Many injections in one free-running run diverged on the falling side of c(δ).
+     - The predicted schedule drifted from the real edges.
+     - The ring restarts from rest for every injection, aligned on the edge one period before the
+       injected one, and the bench prints the residual.
+   * - c(δ) moved by up to 6 ps between 150 and 300 steps a period.
+     - Too few steps for the edge's shape.
+     - 200 steps a period, within 1 ps of 600 on the slope.

@@ -29,7 +29,17 @@ nothing has been extracted from a layout yet, and the loop model does not exist 
 the bench and corner that produced each figure. The full table of the last sign-off run is in
 `build/signoff/molinj/spec/table.md` after `signoff run signoff/molinj.toml`.
 
-RESULTS_TABLE
+| row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source and run |
+|---|---|---|---|---|---|
+| band_low, band 0 at fine 0 | at most 390 MHz | 284.5 MHz | 326.9 MHz | 269.5 MHz | schematic, ring bench in `signoff run` |
+| band_high, band 15 at fine 63 | at least 770 MHz | 1332.8 MHz | 1080.2 MHz | 1671.8 MHz | schematic, ring bench in `signoff run` |
+| band_overlap | at least 10 % | 26.9 % | 25.4 % | 27.3 % | schematic, ring bench in `signoff run` |
+| loop rows (phase_error, ref_spur, lock_typical, lock_corners) | see `signoff/pending` | LOOP_TT | | | schematic, loop bench in `signoff run` |
+
+The ring bench loads r5, r1 and r3 with estimated capacitors (60, 18 and 5 fF) in place of the blocks that
+follow the ring; the loop bench's static preset runs measure the fully loaded ring in the core. At
+tt_25C_1v80 and N = 15 the loop bench found band 3 and a fine word of 55.18 for a free-running frequency
+0.067 % below 750 MHz, with a fine LSB of 0.162 % there (schematic, loop bench, tt_25C_1v80, N = 15).
 
 Rows of the specification that are not met or not built yet are listed, each with its reason, in
 `signoff/pending`, which CI prints. The design failures met so far, with their causes and fixes, are in
@@ -96,4 +106,25 @@ make test
 ```
 
 `bash .ci/run` does both set-up and tests, then runs `signoff run signoff/molinj.toml` whole and prints
-`signoff/pending`.
+`signoff/pending`. On this machine's eight cores, shared with other design work, the sign-off run took more than an hour; the loop bench's runs take 40 to 70 minutes each and run in parallel.
+
+Other targets: `make tables` regenerates the sizing tables, `make ring CORNER=ss_125C_1v71` runs one bench at
+one corner, `make injection` runs the injection bench, and `make rtl-test` runs the logic's testbenches
+alone. `scripts/swap_study.py` runs the loop with behavioural stand-ins (`tests/cases/standins`) in place
+of any set of blocks.
+
+## Repository
+
+| path | content |
+|---|---|
+| `spice/` | the analog blocks, one subcircuit a file, and the core above them |
+| `rtl/` | the tracking logic in SystemVerilog |
+| `benches/` | the command benches that `signoff` runs, and the co-simulation bridge in `benches/lib` |
+| `molinj/` | ngspice helpers and the measurement code (phase error, settled cycles, reference spur, duty cycle) |
+| `scripts/` | sizing tables, plots and the stand-in study |
+| `tests/` | pytest tests of the measurement code, the logic's Icarus testbenches, stand-ins and the planted ring fault |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review, the design failures and the plots |
+
+The planted fault `tests/faults/ring_switch_length.patch` draws stage 5's pull-down switch at ten times its
+length; `signoff run` applies it to a copy and checks that the ring bench's `band_high` row then fails.
