@@ -276,3 +276,31 @@ Injection array
    * - c(δ) moved by up to 6 ps between 150 and 300 steps a period.
      - Too few steps for the edge's shape.
      - 200 steps a period, within 1 ps of 600 on the slope.
+
+Pulse gate
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The stand-in aborted with "timestep too small" where the window fell.
+     - Coincident XSPICE bridge events.
+     - No XSPICE in the stand-in; ideal delays are matched lossless lines with ``rel=100 abs=100``.
+   * - A release through uniform chain stages put the first r5 edge early, by an amount that moved with
+       the bias.
+     - Uniform starved stages track the ring's τ only within 5 to 7 % between 400 and 750 MHz, about
+       0.5τ over ten stages, and the ring's first edge comes about 11.2τ after ``run``.
+     - The release starts a copy of the ring from rest, through a copy of the gate that raises ``run``.
+   * - A one-unit trim bank stepped 0.17τ while larger banks stepped 0.11τ a unit.
+     - The transmission gate's own charge, once a bank.
+     - 0.42 um of gate a unit in every bank and an 8-unit first trim stage.
+   * - The coarse trim step on the release node was 0.27τ.
+     - A 10-unit bank.
+     - 9 units.
+   * - refx led by 4.3τ and g came up to 300 ps late in the first cuts.
+     - Kit gates and large inverters driven by slow starved edges.
+     - refx is the copy's r5 itself, and win comes from a starved NAND and an inverter.
