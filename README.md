@@ -34,7 +34,7 @@ the bench and corner that produced each figure. The full table of the last sign-
 | band_low, band 0 at fine 0 | at most 390 MHz | 284.5 MHz | 326.9 MHz | 269.5 MHz | schematic, ring bench in `signoff run` |
 | band_high, band 15 at fine 63 | at least 770 MHz | 1332.8 MHz | 1080.2 MHz | 1671.8 MHz | schematic, ring bench in `signoff run` |
 | band_overlap | at least 10 % | 26.9 % | 25.4 % | 27.3 % | schematic, ring bench in `signoff run` |
-| loop rows (phase_error, ref_spur, lock_typical, lock_corners) | see `signoff/pending` | LOOP_TT | | | schematic, loop bench in `signoff run` |
+| loop rows (phase_error, ref_spur, lock_typical, lock_corners) | ±70 ps, −35 dBc, 10 cycles | not yet read: the first fresh-clone run of the 40-cycle loop had not finished when this was written | | | schematic, loop bench in `signoff run` |
 
 The ring bench loads r5, r1 and r3 with estimated capacitors (60, 18 and 5 fF) in place of the blocks that
 follow the ring; the loop bench's static preset runs measure the fully loaded ring in the core. At
@@ -47,7 +47,7 @@ Rows of the specification that are not met or not built yet are listed, each wit
 
 ![Tuning curves](doc/tuning_curves.png)
 
-![Lock transient](doc/lock_transient.png)
+The lock-transient plot (`make loop-plot`) is made from the loop bench's `cycles.csv`; it is not committed yet because no finished run was read.
 
 ## Blocks
 
