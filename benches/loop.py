@@ -26,9 +26,11 @@ PRESET_RUNS = 3
 LOCK_CORRECTION = 0.1
 TRIM_PRESET = 16
 FILTER_NODE = "v(xcore.xbias.pfinef)"
+PRE_RISE = 0.2e-9
 PRE_FALL = 0.5e-9
-GO_TIME = 1e-9
-FIRST_EDGE = 3e-9
+# The pulse's chain and window have died out before go rises.
+GO_TIME = 4e-9
+FIRST_EDGE = 6e-9
 SWEEP_START = FIRST_EDGE + 9e-9
 START_ERROR = 0.2
 METHOD = os.environ.get("LOOP_METHOD", "trap")
@@ -116,8 +118,10 @@ class Bench:
         """Drive the ref pin through a kit clock buffer from a source with real edges."""
         rise = 150e-12
         high = T_REF / 2
-        # start high and fall once before go rises, so the release sees a whole reference cycle
-        points = [f"0 {self.vdd}", f"{PRE_FALL:.4e} {self.vdd}", f"{PRE_FALL + rise:.4e} 0"]
+        # One short pulse before go rises: its refc edge resets the logic to its presets, and its
+        # fall lets the release see a whole reference cycle.
+        points = ["0 0", f"{PRE_RISE:.4e} 0", f"{PRE_RISE + rise:.4e} {self.vdd}",
+                  f"{PRE_FALL:.4e} {self.vdd}", f"{PRE_FALL + rise:.4e} 0"]
         for edge in edges:
             start = edge - rise / 2
             points += [f"{start:.6e} 0", f"{start + rise:.6e} {self.vdd}",
@@ -136,12 +140,13 @@ class Bench:
         result = subprocess.run(command, capture_output=True, text=True)
         if result.returncode != 0:
             raise ngspice.SimulationError(f"iverilog failed: {result.stderr.strip()}")
-        fragment = (ROOT / "benches/lib/track_cosim.spice").read_text().replace("@VVP@", str(vvp))
+        # ngspice folds model strings to lower case, so the vvp file is named relative to the run folder
+        fragment = (ROOT / "benches/lib/track_cosim.spice").read_text().replace("@VVP@", vvp.name)
         enables = self.ties_logic(ftl_enable, align_enable)
         return "\n".join([
             fragment,
             "* tracking logic",
-            "v_rst rst_src 0 pwl(0 0 4n 0 4.1n {vdd})",
+            "v_rst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})",
             "r_rst rst_src rst_in 1k",
             "x_rst rst_in 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2",
             enables,
@@ -331,10 +336,17 @@ class Bench:
         time, (ref, clk, current, filter_voltage, *dly_bits) = self.edges(name, len(vectors))
         if abs(filter_voltage[0] - voltage) > 1e-3:
             raise ngspice.SimulationError(f"the fine filter started at {filter_voltage[0]:.4f} V, not {voltage:.4f} V")
+        # the logic must drive its preset trim before the release edge
+        early = np.searchsorted(time, ref_edges[0])
+        started = sum((1 << k) for k, trace in enumerate(dly_bits) if trace[early] > self.vdd / 2)
+        if started != dly:
+            raise ngspice.SimulationError(f"the logic drove trim {started} at the release edge, not its preset {dly}")
         return time, ref, clk, current, dly_bits
 
     def judge(self, time, ref, clk, current):
+        # the pulse before go is not a cycle of the run
         ref_edges = measure.rising_edges(time, ref, self.vdd)
+        ref_edges = ref_edges[ref_edges > GO_TIME]
         out_edges = measure.rising_edges(time, clk, self.vdd)
         if len(ref_edges) < CYCLES + 1:
             raise ngspice.SimulationError(f"only {len(ref_edges)} reference edges in the record")
@@ -358,7 +370,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["loop", "model"])
     args = parser.parse_args()
-    ratio = int(os.environ.get("SIGNOFF_RATIO", "15"))
+    ratio = round(float(os.environ.get("SIGNOFF_RATIO", "15")))
     if args.mode == "model":
         say("the loop model is not built yet, so no model figure is printed")
         return 0

@@ -13,7 +13,7 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 FATAL = re.compile(
     r"^(?:Error|ERROR|.*\berror\b:|.*Fatal|.*fatal error|.*doAnalyses|.*Timestep too small"
     r"|.*simulation\(s\) aborted|.*could not find a valid modelname|.*measure.*failed|.*meas.*failed"
-    r"|.*Unknown subckt|.*unknown subckt)",
+    r"|.*Unknown subckt|.*unknown subckt|.*Unable to open input file|.*mismatched XSPICE/co-simulator)",
     re.IGNORECASE,
 )
 MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")

@@ -6,30 +6,30 @@
 * with the window closed r1 sees no node inside the stack and refx, which is high for
 * half a reference period, cannot reach r1. refx comes next, so that g opens onto n1
 * alone and its charge kick on r1 stays small; r5 sits above the starving device.
-.subckt injarray_unit r5 refx g gb reset r1 pbias nbias vdd vss
+.subckt injarray_unit r5 refx g gb reset r1 pbias nbias vdd vss units=1
 * pull-down stack
 * minimum width keeps the charge that g shares with r1 small
-xn_g r1 g n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_g r1 g n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
 * n1 held at vss while the window is closed, so that g always opens onto the same
 * charge; a window that met r5 low would otherwise leave n1 high and kick r1 up at the
 * next opening, which advances a falling edge there
-xn_reset n1 reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn_refx n1 refx n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_reset n1 reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xn_refx n1 refx n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
 * 0.5 um carries 213 uA at full drive (tables/nfet_l0p15.csv, vgs 1.800), ten times the
 * unit's current, so the starving device sets the current; small for the load on r5
-xn_r5 n2 r5 n3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xn_r5 n2 r5 n3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={units}
 * 1 Iu, L = 0.5 as the bias diode; 15 units give 15 Iu against 6 Iu in ring stage 1
-xn_starve n3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_starve n3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units}
 
 * pull-up stack
 * r5 next to r1, so p1 is cut from r1 while r5 is high and the edges of gb cannot kick
 * a falling r1; minimum widths for the load on r5 and r1, because gb is low only while
 * refx is high and this half never conducts
-xp_r5 r1 r5 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_gb p1 gb p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_refx p2 refx p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_r5 r1 r5 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xp_gb p1 gb p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+xp_refx p2 refx p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
 * on pbias, L = 0.5 as the bias diode
-xp_starve p3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_starve p3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units}
 .ends
 
 * reset of n1
@@ -85,21 +85,12 @@ xreset2 win g2 reset2 vdd vss injarray_reset
 xreset3 win g3 reset3 vdd vss injarray_reset
 
 * units, weights 1, 2, 4, 8
-xu0 r5 refx g0 gb0 reset0 r1 pbias nbias vdd vss injarray_unit
-xu1 r5 refx g1 gb1 reset1 r1 pbias nbias vdd vss injarray_unit
-xu2 r5 refx g1 gb1 reset1 r1 pbias nbias vdd vss injarray_unit
-xu3 r5 refx g2 gb2 reset2 r1 pbias nbias vdd vss injarray_unit
-xu4 r5 refx g2 gb2 reset2 r1 pbias nbias vdd vss injarray_unit
-xu5 r5 refx g2 gb2 reset2 r1 pbias nbias vdd vss injarray_unit
-xu6 r5 refx g2 gb2 reset2 r1 pbias nbias vdd vss injarray_unit
-xu7 r5 refx g3 gb3 reset3 r1 pbias nbias vdd vss injarray_unit
-xu8 r5 refx g3 gb3 reset3 r1 pbias nbias vdd vss injarray_unit
-xu9 r5 refx g3 gb3 reset3 r1 pbias nbias vdd vss injarray_unit
-xu10 r5 refx g3 gb3 reset3 r1 pbias nbias vdd vss injarray_unit
-xu11 r5 refx g3 gb3 reset3 r1 pbias nbias vdd vss injarray_unit
-xu12 r5 refx g3 gb3 reset3 r1 pbias nbias vdd vss injarray_unit
-xu13 r5 refx g3 gb3 reset3 r1 pbias nbias vdd vss injarray_unit
-xu14 r5 refx g3 gb3 reset3 r1 pbias nbias vdd vss injarray_unit
+* A group is its units in parallel, each device with m equal to the group's units; the stack
+* nodes of equal units sit at equal voltages, so this is the same circuit with fewer devices.
+xu0 r5 refx g0 gb0 reset0 r1 pbias nbias vdd vss injarray_unit units=1
+xu1 r5 refx g1 gb1 reset1 r1 pbias nbias vdd vss injarray_unit units=2
+xu2 r5 refx g2 gb2 reset2 r1 pbias nbias vdd vss injarray_unit units=4
+xu3 r5 refx g3 gb3 reset3 r1 pbias nbias vdd vss injarray_unit units=8
 
 * wire loads
 * estimated at 0.1 fF/um on met1: 40 um rows for r5, r1 and refx, the enables
