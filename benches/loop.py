@@ -21,17 +21,26 @@ CYCLES = 40
 STEP_CYCLE = 20
 STEP_S = 100e-12
 JUDGED = (30, 40)
-PRESET_TOLERANCE = 0.015e-2
 PRESET_RUNS = 3
+# The free-running ring is at least 0.1 tau a reference cycle slow, so the edge locks on the
+# slope of c(delta) rather than at its foot.
 LOCK_CORRECTION = 0.1
 TRIM_PRESET = 16
-FILTER_NODE = "v(xcore.xbias.pfinef)"
+# The fine filter and the fine DAC diode both start at the word's voltages, as a wake from standby
+# leaves them. The diode alone, left at the operating point's code 0, pulls the filter 3 mV in 6 ns.
+FINE_NODES = ["v(xcore.xbias.pfinef)", "v(xcore.xbias.pfine)"]
+# One reference pulse before the run: its rising edge resets the logic, go rises during it, and its
+# falling edge arms the release, so the next rising edge starts the ring once the pulse's chain has
+# died out.
 PRE_RISE = 0.2e-9
-PRE_FALL = 0.5e-9
-# The pulse's chain and window have died out before go rises.
-GO_TIME = 4e-9
+GO_TIME = 1.5e-9
+PRE_FALL = 2.5e-9
+# the bridge holds the codes at their reset values until the logic has taken its reset
+HOLD_TIME = 1.2e-9
 FIRST_EDGE = 6e-9
-SWEEP_START = FIRST_EDGE + 9e-9
+START_LIMIT = 5e-9
+# a static point runs through the release cycle and one whole reference cycle
+STATIC_CYCLES = 2
 START_ERROR = 0.2
 METHOD = os.environ.get("LOOP_METHOD", "trap")
 DEFAULT_WORD_STRENGTH = 8
@@ -60,10 +69,11 @@ class Bench:
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
         self.f_out = ratio * F_REF
         self.t_out = 1 / self.f_out
-        # free-running just below N x 50 MHz, so each injection corrects by the lock point's c
+        # the highest free-running frequency the presets may give
         self.f_target = self.f_out / (1 + LOCK_CORRECTION * self.t_out / 10 * F_REF)
         self.kit = ngspice.kit_cells(BENCH_CELLS)
         self.runs = 0
+        self.session = None
 
     # deck pieces
 
@@ -118,8 +128,7 @@ class Bench:
         """Drive the ref pin through a kit clock buffer from a source with real edges."""
         rise = 150e-12
         high = T_REF / 2
-        # One short pulse before go rises: its refc edge resets the logic to its presets, and its
-        # fall lets the release see a whole reference cycle.
+        # the pulse before the run
         points = ["0 0", f"{PRE_RISE:.4e} 0", f"{PRE_RISE + rise:.4e} {self.vdd}",
                   f"{PRE_FALL:.4e} {self.vdd}", f"{PRE_FALL + rise:.4e} 0"]
         for edge in edges:
@@ -142,18 +151,31 @@ class Bench:
             raise ngspice.SimulationError(f"iverilog failed: {result.stderr.strip()}")
         # ngspice folds model strings to lower case, so the vvp file is named relative to the run folder
         fragment = (ROOT / "benches/lib/track_cosim.spice").read_text().replace("@VVP@", vvp.name)
+        fragment = fragment.replace("\n@HOLD@\n", "\n" + self.hold(word >> 8, dly) + "\n")
         enables = self.ties_logic(ftl_enable, align_enable)
         return "\n".join([
             fragment,
             "* tracking logic",
             "v_rst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})",
+            f"v_start start 0 pwl(0 0 {HOLD_TIME:.3e} 0 {HOLD_TIME + 100e-12:.3e} {{vdd}})",
             "r_rst rst_src rst_in 1k",
             "x_rst rst_in 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2",
             enables,
-            "xtrack refc rst_n ftl_en align_en early lag fine0 fine1 fine2 fine3 fine4 fine5"
+            "xtrack refc rst_n start ftl_en align_en early lag fine0 fine1 fine2 fine3 fine4 fine5"
             " dly0 dly1 dly2 dly3 dly4 vddd 0 track_cosim",
             "",
         ])
+
+    def hold(self, fine, dly):
+        """Gates that give each code bit its reset value until start rises."""
+        lines = []
+        for name, value, width in (("fine", fine, 6), ("dly", dly, 5)):
+            for bit in range(width):
+                if (value >> bit) & 1:
+                    lines.append(f"a_hold_{name}{bit} [d_{name}{bit} d_start_bar] h_{name}{bit} track_or")
+                else:
+                    lines.append(f"a_hold_{name}{bit} [d_{name}{bit} d_start] h_{name}{bit} track_and")
+        return "\n".join(lines)
 
     def ties_logic(self, ftl_enable, align_enable):
         lines = []
@@ -198,68 +220,113 @@ class Bench:
         time, values = ngspice.read_wrdata(self.work / f"{name}.dat", columns)
         return time, values
 
-    def frequency(self, time, signal, start, stop):
-        edges = measure.rising_edges(time, signal, self.vdd)
-        edges = edges[(edges >= start) & (edges <= stop)]
-        if len(edges) < 3:
-            raise ngspice.SimulationError(f"only {len(edges)} clk_out edges between {start} and {stop}")
-        return (len(edges) - 1) / (edges[-1] - edges[0])
+    def cycle_frequency(self, time, clk, ref):
+        """Free-running frequency over the first whole reference cycle after the release."""
+        ref_edges = measure.rising_edges(time, ref, self.vdd)
+        ref_edges = ref_edges[ref_edges > FIRST_EDGE + T_REF / 2]
+        clk_edges = measure.rising_edges(time, clk, self.vdd)
+        if len(ref_edges) < 2:
+            raise ngspice.SimulationError(f"only {len(ref_edges)} reference edges after the release cycle")
+        # From the first clk_out edge after one reference edge to the first after the next, so the
+        # count holds exactly one pass of the reference path and its kick on the ring.
+        first = np.searchsorted(clk_edges, ref_edges[0])
+        last = np.searchsorted(clk_edges, ref_edges[1])
+        if last >= len(clk_edges) or last - first < 3:
+            raise ngspice.SimulationError(f"{max(last - first, 0)} clk_out edges in the measured reference cycle")
+        return (last - first) / (clk_edges[last] - clk_edges[first])
 
     # preset search
 
-    def sweep(self, name, points, dwell, settle, fast=1, step=15e-12, probes=()):
-        """Free-running clk_out frequency at each (band, fine) point in turn, injection off."""
-        times = [SWEEP_START + dwell * (k + 1) for k in range(len(points) - 1)]
-        codes = self.static_codes(0, 0, fast)
+    def held(self, pin):
+        """A code pin from a DC source that the static session alters, through a kit buffer."""
+        return (f"v_{pin} {pin}_src 0 dc 0\n"
+                f"r_{pin} {pin}_src {pin}_in 1k\n"
+                f"x_{pin} {pin}_in 0 0 vddd vddd {pin} sky130_fd_sc_hd__buf_2\n")
+
+    def static_deck(self):
+        """The core with static codes and injection off, for one session of preset points."""
+        codes = self.static_codes(0, 0, 0)
         for bit in range(4):
             codes.pop(f"band{bit}")
-        parts = [self.preamble(f"molinj {name} sweep"), self.ties(codes)]
-        for bit in range(4):
-            parts.append(self.driven(f"band{bit}", times, [(band >> bit) & 1 for band, _ in points]))
-        for bit in range(6):
-            parts.append(self.driven(f"fine{bit}", times, [(fine >> bit) & 1 for _, fine in points]))
-        for bit in range(5):
-            parts.append(self.driven(f"dly{bit}", [], [(TRIM_PRESET >> bit) & 1]))
-        stop = SWEEP_START + len(points) * dwell
-        parts.append(self.reference([FIRST_EDGE + k * T_REF for k in range(int(stop / T_REF) + 1)]))
+        parts = [self.preamble("molinj static codes"), self.ties(codes)]
+        parts += [self.held(f"band{bit}") for bit in range(4)]
+        parts += [self.held(f"fine{bit}") for bit in range(6)]
+        parts += [self.driven(f"dly{bit}", [], [(TRIM_PRESET >> bit) & 1]) for bit in range(5)]
+        parts.append(self.reference([FIRST_EDGE + k * T_REF for k in range(STATIC_CYCLES + 1)]))
         parts.append(self.core([f"fine{k}" for k in range(6)], [f"dly{k}" for k in range(5)]))
         parts.append(self.release())
-        vectors = ["v(clk_out)", *probes]
-        parts.append(self.control(stop, step, vectors, name))
-        self.simulate(name, "\n".join(parts))
-        time, (clk, *values) = self.edges(name, len(vectors))
-        freqs = np.array([self.frequency(time, clk, SWEEP_START + k * dwell + settle, SWEEP_START + (k + 1) * dwell)
-                          for k in range(len(points))])
-        return freqs, time, clk, values
+        parts.append(".end\n")
+        return "\n".join(parts)
 
     def static_point(self, band, fine):
-        """Free-running frequency and filter voltage at one static code, filters in place."""
-        freqs, time, clk, (filter_voltage, ref, refs, r5) = self.sweep(
-            f"code_{band}_{fine}", [(band, fine)], 20e-9, 8e-9, fast=0, step=self.t_out / 40,
-            probes=[FILTER_NODE, "v(ref_pin)", "v(xcore.refs)", "v(xcore.r5)"])
+        """Free-running frequency and fine-path voltages at one static code, filters in place."""
+        if self.session is None:
+            say("loading the static-code deck")
+            self.session = ngspice.Session(self.static_deck(), self.work, "static")
+            self.session.command(f"option method={METHOD}")
+        name = f"code_{band}_{fine}"
+        self.runs += 1
+        say(f"running {name}")
+        for bit in range(4):
+            self.session.command(f"alter v_band{bit} dc={self.vdd * ((band >> bit) & 1)}")
+        for bit in range(6):
+            self.session.command(f"alter v_fine{bit} dc={self.vdd * ((fine >> bit) & 1)}")
+
+        # each analysis starts from its own operating point at the new code
+        stop = FIRST_EDGE + STATIC_CYCLES * T_REF + 1.5 * self.t_out + 0.2e-9
+        step = self.t_out / 40
+        vectors = ["v(clk_out)", "v(ref_pin)", "v(xcore.refs)", "v(xcore.r5)", *FINE_NODES]
+        self.session.command(f"tran {step:.3e} {stop:.4e} 0 {step:.3e}")
+        self.session.command(f"wrdata {name}.dat {' '.join(vectors)}")
+        self.session.command("destroy all")
+        time, (clk, ref, refs, r5, *fine_path) = self.edges(name, len(vectors))
+        voltages = np.array([trace[0] for trace in fine_path])
+        self.check_start(time, r5)
+        frequency = self.cycle_frequency(time, clk, ref)
         delays = self.path_delays(time, clk, ref, refs, r5)
-        say(f"band {band} fine {fine}: {freqs[0] / 1e6:.3f} MHz, filter {filter_voltage[0]:.4f} V,"
+        say(f"band {band} fine {fine}: {frequency / 1e6:.3f} MHz, filter {voltages[0]:.4f} V,"
             f" refs {delays[0] * 1e12:.0f} ps after ref, clk_out {delays[1] * 1e12:.0f} ps after r5")
-        return freqs[0], filter_voltage[0], delays
+        return frequency, voltages, delays
+
+    def check_start(self, time, signal):
+        """The ring must start on the release edge, not a reference cycle later."""
+        edges = measure.rising_edges(time, signal, self.vdd)
+        # The pulse before the run opens a window on the stopped ring, which can glitch r5 once.
+        edges = edges[edges > FIRST_EDGE]
+        if len(edges) == 0 or edges[0] > FIRST_EDGE + START_LIMIT:
+            first = f"{edges[0] * 1e9:.2f} ns" if len(edges) else "never"
+            raise ngspice.SimulationError(f"the ring started {first}, not within {START_LIMIT * 1e9:.0f} ns"
+                                          f" of the release edge at {FIRST_EDGE * 1e9:.0f} ns")
 
     def path_delays(self, time, clk, ref, refs, r5):
         """Delay from the ref pin to refs, and from r5 to clk_out, both on rising edges."""
         ref_edges = measure.rising_edges(time, ref, self.vdd)
+        ref_edges = ref_edges[ref_edges > GO_TIME]
         refs_edges = measure.rising_edges(time, refs, self.vdd)
-        later = refs_edges[refs_edges > ref_edges[-1]]
-        if len(later) == 0:
-            raise ngspice.SimulationError("no refs edge after the last reference edge")
+        # the last reference edge whose refs edge falls inside the record
+        paired = [edge for edge in ref_edges if np.any((refs_edges > edge) & (refs_edges < edge + T_REF))]
+        if not paired:
+            raise ngspice.SimulationError("no reference edge with its refs edge in the record")
+        later = refs_edges[refs_edges > paired[-1]]
         r5_edges = measure.rising_edges(time, r5, self.vdd)
         clk_edges = measure.rising_edges(time, clk, self.vdd)
-        r5_edges = r5_edges[r5_edges > SWEEP_START]
+        r5_edges = r5_edges[r5_edges > FIRST_EDGE + T_REF / 2]
         following = np.searchsorted(clk_edges, r5_edges)
         valid = following < len(clk_edges)
         if valid.sum() < 3:
             raise ngspice.SimulationError("too few r5 and clk_out edge pairs")
-        return later[0] - ref_edges[-1], float(np.median(clk_edges[following[valid]] - r5_edges[valid]))
+        return later[0] - paired[-1], float(np.median(clk_edges[following[valid]] - r5_edges[valid]))
 
     def find_presets(self):
-        """Find band, fine word and the filter voltage from static codes on the full deck."""
+        """Find band, fine word and the fine-path voltages from static codes on the full deck."""
+        try:
+            return self.search()
+        finally:
+            if self.session is not None:
+                self.session.close()
+                self.session = None
+
+    def search(self):
         points = {}
 
         def frequency_at(band, fine):
@@ -296,19 +363,18 @@ class Bench:
         else:
             raise ngspice.SimulationError(
                 f"{PRESET_RUNS} steps did not bracket {self.f_target / 1e6:.3f} MHz between two fine codes of band {band}")
-        (low, v_low, delays), (high, v_high, _) = points[band, code], points[band, code + 1]
-        fraction = (self.f_target - low) / (high - low)
-        word = int(round((code + fraction) * 256))
-        voltage = v_low + (word / 256 - code) * (v_high - v_low)
+        # Start on the whole code below the target. A fraction would set the modulator dithering
+        # from the first cycle, and the fine DAC's switching error under dither (up to 0.8 codes,
+        # and several codes at a major carry) would move the ring by more than the correction.
+        (low, voltages, delays), (high, _, _) = points[band, code], points[band, code + 1]
+        word = code * 256
         lsb = (high - low) / self.f_target
-        # the word's 1/256 step and the straight line between the two measured codes bound the error
-        error = abs(word / 256 - code - fraction) * lsb
 
         # trim so that an edge locked at the early sampler's instant leaves clk_out on the ref pin
         predicted = (delays[0] + delays[1] + self.t_out / 2) % self.t_out - self.t_out / 2
         dly = int(np.clip(TRIM_PRESET - round(predicted / (self.t_out / 80)), 0, 31))
         say(f"predicted phase error at trim {TRIM_PRESET}: {predicted * 1e12:.1f} ps, trim {dly}")
-        return band, word, voltage, error, lsb, dly
+        return band, word, voltages, low, lsb, dly
 
     # locked loop
 
@@ -319,7 +385,7 @@ class Bench:
             edges.append(FIRST_EDGE + k * T_REF + offset + (STEP_S if k >= STEP_CYCLE else 0))
         return edges
 
-    def locked_run(self, band, word, voltage, dly, strength, offset):
+    def locked_run(self, band, word, voltages, dly, strength, offset):
         name = f"loop_{self.runs}"
         ref_edges = self.reference_edges(offset)
         parts = [self.preamble("molinj transistor loop"), self.ties(self.static_codes(band, strength, 0))]
@@ -327,15 +393,17 @@ class Bench:
         parts.append(self.reference(ref_edges))
         parts.append(self.core([f"fine{k}" for k in range(6)], [f"dly{k}" for k in range(5)]))
         parts.append(self.release())
-        # start the fine filter at the word's voltage, as a wake from standby leaves it
-        parts.append(f".ic {FILTER_NODE}={voltage:.6f}")
+        parts.append(".ic " + " ".join(f"{node}={value:.6f}" for node, value in zip(FINE_NODES, voltages)))
         stop = ref_edges[CYCLES] + 0.5 * self.t_out
-        vectors = ["v(ref_pin)", "v(clk_out)", "i(vdda)", FILTER_NODE] + [f"v(dly{k})" for k in range(5)]
+        vectors = ["v(ref_pin)", "v(clk_out)", "i(vdda)", *FINE_NODES] + [f"v(dly{k})" for k in range(5)]
         parts.append(self.control(stop, self.t_out / 40, vectors, name))
         self.simulate(name, "\n".join(parts))
-        time, (ref, clk, current, filter_voltage, *dly_bits) = self.edges(name, len(vectors))
-        if abs(filter_voltage[0] - voltage) > 1e-3:
-            raise ngspice.SimulationError(f"the fine filter started at {filter_voltage[0]:.4f} V, not {voltage:.4f} V")
+        time, (ref, clk, current, *traces) = self.edges(name, len(vectors))
+        fine_path, dly_bits = traces[:len(FINE_NODES)], traces[len(FINE_NODES):]
+        for node, trace, value in zip(FINE_NODES, fine_path, voltages):
+            if abs(trace[0] - value) > 1e-3:
+                raise ngspice.SimulationError(f"{node} started at {trace[0]:.4f} V, not {value:.4f} V")
+        self.check_start(time, clk)
         # the logic must drive its preset trim before the release edge
         early = np.searchsorted(time, ref_edges[0])
         started = sum((1 << k) for k, trace in enumerate(dly_bits) if trace[early] > self.vdd / 2)
@@ -376,16 +444,14 @@ def main():
         return 0
     try:
         bench = Bench(ratio, ngspice.work_dir())
-        band, word, voltage, error, lsb, dly = bench.find_presets()
+        band, word, voltages, free_running, lsb, dly = bench.find_presets()
         print(f"preset_band = {band}")
         print(f"preset_word = {word / 256:.4f}")
         print(f"fine_lsb_pct = {lsb * 100:.4f}")
-        print(f"preset_detuning_pct = {(bench.f_target / bench.f_out - 1) * 100:.4f}")
-        print(f"preset_error_pct = {error * 100:.5f}")
-        if abs(error) > PRESET_TOLERANCE:
-            raise ngspice.SimulationError(f"free-running error {error * 100:.4f} % is over the preset budget")
+        print(f"preset_detuning_pct = {(free_running / bench.f_out - 1) * 100:.4f}")
+        print(f"preset_correction_ps = {(bench.f_out / free_running - 1) * T_REF * 1e12:.2f}")
         offset = -START_ERROR * bench.t_out
-        time, ref, clk, current, dly_bits = bench.locked_run(band, word, voltage, dly, DEFAULT_WORD_STRENGTH, offset)
+        time, ref, clk, current, dly_bits = bench.locked_run(band, word, voltages, dly, DEFAULT_WORD_STRENGTH, offset)
         table, phase, settled, spur, power = bench.judge(time, ref, clk, current)
         say(f"trim {dly} -> {dly_code(time, dly_bits, bench.vdd)}: phase error {phase * 1e12:.1f} ps, settled {settled}")
         rows = ["cycle,edges,phase_ps"]

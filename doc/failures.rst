@@ -147,6 +147,22 @@ Bias DAC
    * - A pfet of W = 0.42, L = 20 stopped the ss run with a model error.
      - No model bin for that size.
      - Two L = 8 devices in series.
+   * - Under the modulator's dither the fine filter sat far from the mean of the two codes it
+       alternated between: 8.6 mV (7.5 codes) low for 55 and 56 at tt, band 3, with the ring as load.
+     - A switched-off atom's drain fell to ground, and at each turn-on its L = 8 channel took its charge
+       from the fine diode node. The atom current is 22 nA, so a femtocoulomb at 50 MHz is already
+       two atoms of current error.
+     - Each fine atom is steered through a short cascode to the fine diode or to a dump diode of the same
+       size, so the long device's drain holds still. The same test then gave +0.8 codes at 55 and 56,
+       −0.15 codes at 46 and 47 and −4.6 codes at the major carry from 31 to 32.
+   * - That error is still larger than the loop's correction, and the steering cannot remove it.
+     - The charge on the switched nodes is set by the voltage between the fine diode and the dump
+       diode, which changes with the code; a two-finger dump diode turned +0.8 codes into −1.9 codes at
+       55 and 56 and −12 codes at the major carry.
+     - Not fixed in the bias DAC. The loop bench starts on a whole fine code, where the modulator holds
+       its code, so the dither starts only as the frequency-tracking loop moves the word. A fine DAC with
+       atoms far above 22 nA, or a dump node held at the fine diode's voltage, is listed in
+       ``signoff/pending``.
 
 Divider
 -------
@@ -208,6 +224,57 @@ Loop bench and integration
    * - The measurement code found no aligned edge for the first reference cycle.
      - The ring starts on that cycle's edge, more than half an output period later.
      - Cycles are counted from the edge after the release.
+   * - The first transistor loop in CI (tt_25C_1v80, N = 15) settled 0 cycles, held 13 or 14 output
+       edges a reference cycle and gave a 50 MHz sideband of +6 dBc.
+     - ngspice folds a model's string parameters to lower case, so the vvp path in a corner folder
+       such as ``tt_25C_1v80`` was not found. The logic never ran, every fine and trim bit stayed at 0,
+       and the fine filter drifted from its preset towards code 0. The log's "Unable to open input file"
+       and port-count warnings were not among the lines the bench treats as failures.
+     - The vvp file is named relative to the run folder; both warnings now fail the run, and the bench
+       checks that the logic drives its preset trim at the release edge.
+   * - The logic's codes sat at 0 until the first ``refc`` edge, which came with the release edge, so the
+       fine filter ran 3 ns on code 0 after its preset.
+     - The logic resets only on a ``refc`` edge, and the reference started high.
+     - One reference pulse at 0.2 ns resets the logic to its presets; go rises at 4 ns and the release
+       edge comes at 6 ns, after the pulse's chain and window have died out.
+   * - With that pulse, every static point measured a ring that had started a reference cycle late, just
+       after its own start-up (717 MHz in place of 714 MHz at band 3, fine 32).
+     - The release takes ``go`` on a falling reference edge and starts the ring on the next rising one. The
+       first cut raised ``go`` after the pulse had fallen, and the earlier deck had worked only because
+       ``go`` won a race with the first falling edge's trim chain.
+     - ``go`` rises during the pulse (1.5 ns) and the pulse falls at 2.5 ns, so the 6 ns edge releases the
+       ring. Every static point and the locked run now check that the ring starts within 5 ns of that edge.
+   * - In the locked run the pulse's window glitched the stopped ring once, and ``clk_out`` rose at 4.1 ns.
+     - The window opens on every reference edge, also while ``run`` is low; the ring then rests with r5 and
+       refx high, so the array pulls r1 low against the NAND's small ``run`` pull-up.
+     - The start check ignores edges before the release edge. The pulse gate does not yet hold the window
+       shut while ``run`` is low, which a stopped ring in standby needs (listed in ``signoff/pending``).
+   * - The fine filter moved 3 mV (2.5 fine codes) in the first 6 ns of the locked run.
+     - Only the filter node was preset. The fine DAC's diode node started at the operating point's code 0
+       (0.817 V) and fell to 0.635 V when the logic's code arrived, then recovered over tens of ns through
+       the filter resistor.
+     - Both the filter node and the DAC diode node start at the word's voltages, interpolated between the
+       two static codes that bracket the target.
+   * - With both nodes preset, the DAC diode node still fell from 0.751 V to 0.586 V when the logic's first
+       code arrived, and the filter followed.
+     - d_cosim sends no output before its first input event, so the operating point saw fine code 0. The
+       55 atoms switched on at 0.8 ns found their internal nodes at ground and took their charge from the
+       diode node, whose 0.6 pF of gate recovers with a time constant of about 15 ns.
+     - The bridge holds each code bit at the logic's reset value until 1.2 ns (after the logic's reset at
+       the pulse's ``refc`` edge), so the operating point and the first nanosecond see the preset codes.
+       The same charge taken at every switched-on atom group makes the fine DAC's glitch largest at a
+       major carry, which the modulator's dither crosses every reference cycle near such a code; the bias
+       DAC keeps this for now.
+   * - Moving every reference edge by 7 to 19 ps moved a static point's measured frequency by 0.03 to
+       0.05 % (tt_25C_1v80, band 3, fine 56).
+     - At 40 steps an output period the ring's simulated frequency depends on where the time points fall
+       (20 steps a period read 0.7 % lower), and the reference path's breakpoints move them.
+     - Not removed. The frequency is taken over one whole reference cycle, the preset error printed is the
+       interpolation bound alone, and the detuning of 0.067 % below N × 50 MHz is kept larger than this
+       spread. The static points now share one ngspice session, so the 30 s parse is paid once.
+   * - ``signoff sim --at ratio=15`` stopped the loop bench on ``int('15.0')``.
+     - The tool passes the ratio as a decimal.
+     - The bench rounds the number it reads.
    * - A loop run took about 30 minutes in place of the few minutes planned.
      - About 30 to 60 ms a time point for some 750 kit devices and the kit cells of the bench, and a 20 s
        operating point with gmin stepping.

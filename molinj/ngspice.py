@@ -77,6 +77,68 @@ def run(deck, workdir, name):
     return text
 
 
+class Session:
+    """One ngspice process in pipe mode, for several analyses of one circuit with altered sources."""
+
+    MARK = "@@molinj-done@@"
+
+    def __init__(self, deck, workdir, name):
+        self.workdir = Path(workdir)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.deck_path = self.workdir / f"{name}.sp"
+        self.log_path = self.workdir / f"{name}.log"
+        self.deck_path.write_text(deck)
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", self.deck_path.name], cwd=self.workdir, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+        )
+        self.command("set noaskquit")
+        self.command("set num_threads=1")
+
+    def command(self, text):
+        """Send one command, wait for its output and raise on any line that voids it."""
+        try:
+            self.process.stdin.write(f"{text}\necho {self.MARK}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice stopped before '{text}'; see {self.log_path}") from None
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                self.log.flush()
+                raise SimulationError(f"ngspice stopped during '{text}'; see {self.log_path}")
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        self.log.write(output)
+        self.log.flush()
+        bad = [line for line in lines if FATAL.match(line.strip())]
+        if bad:
+            raise SimulationError(f"ngspice reported on {self.deck_path}: {bad[0].strip()} (see {self.log_path})")
+        return output
+
+    def close(self):
+        rest = ""
+        if self.process.poll() is None:
+            try:
+                rest, _ = self.process.communicate("quit\n")
+            except (BrokenPipeError, ValueError):
+                self.process.wait()
+        self.log.write(rest or "")
+        self.log.close()
+        return self.process.returncode
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()
+
+
 def measures(log, required=()):
     """Return the 'name = value' results in a log; raise if a required one is missing."""
     found = {}

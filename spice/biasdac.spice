@@ -8,6 +8,19 @@ xswitch out enable mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xatom mid gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={fingers}
 .ends
 
+* steered current atom
+* The atom's current goes to out or to dump through a cascode, so the long atom's drain holds
+* still. A switched atom whose drain moved with its switch traded about 2 fF of channel charge an
+* atom with out at every turn-on, which held the fine filter 4 to 8 mV low under the modulator's
+* dither.
+.subckt biasdac_steer out dump gate cascode enable enable_bar vss fingers=1
+xswitch out enable top vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
+xdump dump enable_bar top vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
+* short cascode, so the node that moves between out and dump carries little charge
+xcascode top cascode mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
+xatom mid gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={fingers}
+.ends
+
 * current atom behind two switches
 .subckt biasdac_atom2 out gate enable1 enable2 vss fingers=1
 xswitch1 out enable1 mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
@@ -103,19 +116,39 @@ xknee2 pband nref band3 band2 vss biasdac_atom2 fingers=68
 * fine DAC
 * One atom a step, 47 nA of Iu, so 63 steps span 1.4 band steps. From band 8 up three more atoms a
 * step keep the span above the larger band steps. The idle atoms keep the fine diode conducting.
+* The fine atoms are steered, because the modulator switches them every reference cycle.
 xfineidle pfine nref vdd vss biasdac_atom fingers=16
-xfine0 pfine nref fine0 vss biasdac_atom fingers=1
-xfine1 pfine nref fine1 vss biasdac_atom fingers=2
-xfine2 pfine nref fine2 vss biasdac_atom fingers=4
-xfine3 pfine nref fine3 vss biasdac_atom fingers=8
-xfine4 pfine nref fine4 vss biasdac_atom fingers=16
-xfine5 pfine nref fine5 vss biasdac_atom fingers=32
+xfine0 pfine pdump nref ncas fine0 fine0b vss biasdac_steer fingers=1
+xfine1 pfine pdump nref ncas fine1 fine1b vss biasdac_steer fingers=2
+xfine2 pfine pdump nref ncas fine2 fine2b vss biasdac_steer fingers=4
+xfine3 pfine pdump nref ncas fine3 fine3b vss biasdac_steer fingers=8
+xfine4 pfine pdump nref ncas fine4 fine4b vss biasdac_steer fingers=16
+xfine5 pfine pdump nref ncas fine5 fine5b vss biasdac_steer fingers=32
+* the boost atoms switch only in bands 8 to 15, above the specified range, and are not steered
 xboost0 pfine nref band3 fine0 vss biasdac_atom2 fingers=3
 xboost1 pfine nref band3 fine1 vss biasdac_atom2 fingers=6
 xboost2 pfine nref band3 fine2 vss biasdac_atom2 fingers=12
 xboost3 pfine nref band3 fine3 vss biasdac_atom2 fingers=24
 xboost4 pfine nref band3 fine4 vss biasdac_atom2 fingers=48
 xboost5 pfine nref band3 fine5 vss biasdac_atom2 fingers=96
+
+* fine code inverters
+xinvfine0 fine0 fine0b vdd vss biasdac_inv
+xinvfine1 fine1 fine1b vdd vss biasdac_inv
+xinvfine2 fine2 fine2b vdd vss biasdac_inv
+xinvfine3 fine3 fine3b vdd vss biasdac_inv
+xinvfine4 fine4 fine4b vdd vss biasdac_inv
+xinvfine5 fine5 fine5b vdd vss biasdac_inv
+
+* dump diode
+* the fine diode's size, so the switched nodes sit near pfine
+xpdump pdump pdump vdd biasdac_dacfinger fingers=15
+
+* cascode bias
+* a copy of the core current into a long diode sets ncas about 0.65 V, which leaves the atoms'
+* drains near 0.25 V, above their saturation voltage
+xcasref ncas y vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcasdiode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DAC diodes
 xpband pband pband vdd biasdac_dacfinger fingers=4
@@ -178,6 +211,8 @@ cwpband pband vss 4f
 cwpfine pfine vss 4f
 cwpbandf pbandf vss 4f
 cwpfinef pfinef vss 4f
+cwpdump pdump vss 4f
+cwncas ncas vss 4f
 cwsum sum vss 4f
 cwmir mir vss 3f
 cwpn pn vss 3f

@@ -5,7 +5,7 @@
 * must be molinj_track alone, because the Icarus shim takes the first root
 * module's ports.
 
-.subckt track_cosim refc rst_n ftl_en align_en early lag fine0 fine1 fine2 fine3 fine4 fine5
+.subckt track_cosim refc rst_n start ftl_en align_en early lag fine0 fine1 fine2 fine3 fine4 fine5
 + dly0 dly1 dly2 dly3 dly4 vdd vss
 
 * input loads
@@ -50,8 +50,19 @@ a_logic [d_refc d_rst_n d_ftl_en d_align_en d_early d_lag]
 + [d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_dly4 d_dly3 d_dly2 d_dly1 d_dly0] track_logic
 .model track_logic d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=1p
 
+* preset hold
+* d_cosim sends no output before its first input event, so at the operating point every code
+* would read 0 and the fine DAC would start far from the word. Until start rises, each code bit
+* is the logic's reset value. The bench puts one gate a bit in place of the line below.
+a_start [start] [d_start] track_adc
+a_start_bar d_start d_start_bar track_inverter
+.model track_inverter d_inverter(rise_delay=1p fall_delay=1p)
+.model track_and d_and(rise_delay=1p fall_delay=1p)
+.model track_or d_or(rise_delay=1p fall_delay=1p)
+@HOLD@
+
 * output bridges
-a_outputs [d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5 d_dly0 d_dly1 d_dly2 d_dly3 d_dly4]
+a_outputs [h_fine0 h_fine1 h_fine2 h_fine3 h_fine4 h_fine5 h_dly0 h_dly1 h_dly2 h_dly3 h_dly4]
 + [fine0_drive fine1_drive fine2_drive fine3_drive fine4_drive fine5_drive
 + dly0_drive dly1_drive dly2_drive dly3_drive dly4_drive] track_dac
 .model track_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
