@@ -38,7 +38,8 @@ PRE_FALL = 2.5e-9
 # the bridge holds the codes at their reset values until the logic has taken its reset
 HOLD_TIME = 1.2e-9
 FIRST_EDGE = 6e-9
-START_LIMIT = 5e-9
+# half a reference cycle, so a start a whole cycle late is caught at the slowest codes too
+START_LIMIT = T_REF / 2
 # a static point runs through the release cycle and one whole reference cycle
 STATIC_CYCLES = 2
 START_ERROR = 0.2

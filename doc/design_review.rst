@@ -75,7 +75,9 @@ names the run that covers it; where that run belongs to later work, the row says
      - FTL step of 1/256 LSB, fine pole at 2 MHz or lower, and presets of the transistor loop within
        0.015 % of the free-running frequency.
      - The logic's testbench checks the step size. The loop bench finds its presets from static codes on
-       the same deck and prints ``preset_error_pct``. The long run to the limit cycle comes with the model.
+       the same deck and starts on a whole fine code, so it has no interpolation error; its static
+       frequencies still move by 0.03 to 0.05 % with the placement of the time points, which is more than
+       the 0.015 % budget. The long run to the limit cycle comes with the model.
    * - R8
      - A power deck with the logic as kit cells, run from presets to lock, takes about 60 minutes.
      - blocks the power rows
@@ -102,3 +104,68 @@ names the run that covers it; where that run belongs to later work, the row says
      - risks ``ratio_step_lock``
      - A ratio change stops the ring, loads the new entry and restarts as a wake does, about 14 cycles.
      - Comes with the loop model and the sequencer.
+
+Second review
+-------------
+
+A second reading of the plan found six more cases. Each held for the plan as written. The last column
+says what was built for it; the rules for the logic that is not built yet are stated here, and those cases
+stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - Calibration runs with ``oe`` low, so ``clk_out`` never toggles, the lag sampler reads a constant and
+       the alignment loop runs ``dly`` to one end. Every stored trim then starts up to 4τ from alignment.
+     - blocks ``phase_error`` after calibration and ``wake_lock``
+     - The output buffer drives a second output, a copy of its output stage with the same load, that
+       ``oe`` never gates, and the lag sampler reads that copy.
+     - See ``signoff/pending`` (``case_lag_with_oe_low``) for the state of the buffer and its bench.
+   * - C2
+     - A parked tile that cools by 10 °C drifts about 0.5 % while its ring is stopped and its code frozen.
+       Injection only advances edges, so at wake the ring is outside its lock range, and the FTL needs
+       hundreds of cycles.
+     - blocks ``wake_lock`` after drift
+     - In standby the logic restarts the ring at intervals with ``oe`` low so that the FTL refreshes the
+       code, and that duty is counted in the standby power. The wake row is run after a temperature and
+       supply change as well.
+     - Not built yet (standby logic and model), listed as ``case_standby_drift``.
+   * - C3
+     - A band step while tracking at 750 MHz reaches the ring through the faster band filter before the
+       fine step that offsets it, so the ring runs about 4 % fast for tens of ns and slips cycles with
+       ``oe`` high.
+     - blocks clock integrity in tracking
+     - A band step is made as a ratio change: ``oe`` low, ring stopped, bias settled with ``fast``, then a
+       restart.
+     - Not built yet (sequencer and model), listed as ``case_band_step``.
+   * - C4
+     - ``oe`` or ``go`` switched on a reference edge while ``clk_out`` is high cuts its pulse to a runt,
+       which some tile flops take as an edge and others do not.
+     - blocks clock integrity at every stop and start
+     - ``oe`` is retimed in the output buffer by a latch that is open only while the clock is low, the
+       logic drops ``go`` one reference cycle after ``oe`` and raises ``oe`` only with the ring running, and
+       the benches check the shortest pulse at each stop and start.
+     - See ``signoff/pending`` (``case_oe_runt``) for the state of the buffer, its bench and the logic.
+   * - C5
+     - The fine LSB in percent is about twice as large at 400 MHz as at 750 MHz, so drift counted in fine
+       codes at N = 8 and added to the N = 15 entry is about half of what is needed, and a code near 63
+       overflows.
+     - blocks ``ratio_step_lock`` after drift
+     - The drift correction is scaled by the new N over the old, counts the band steps made since
+       calibration, and carries into the band when the fine code leaves its range. The ratio-step row is
+       run after drift as well.
+     - Not built yet (sequencer and model), listed as ``case_ratio_drift``.
+   * - C6
+     - After drift, a lost lock reruns the fine search in the old band, which cannot reach the target, and
+       the loop parks for good with calibration failed although the next band would lock.
+     - blocks recovery
+     - A failed fine search reruns the full band search for that ratio before calibration is reported
+       failed. The logic bench gets a case where only the adjacent band can lock.
+     - Not built yet (sequencer and logic bench), listed as ``case_recovery_band``.

@@ -272,6 +272,18 @@ Loop bench and integration
      - Not removed. The frequency is taken over one whole reference cycle, the preset error printed is the
        interpolation bound alone, and the detuning of 0.067 % below N × 50 MHz is kept larger than this
        spread. The static points now share one ngspice session, so the 30 s parse is paid once.
+   * - The start check stopped the tt, N = 8 preset search at band 0, fine 0, whose ring started 5.1 ns
+       after the release edge.
+     - A limit of 5 ns is shorter than the start of a ring near 285 MHz.
+     - Half a reference cycle, which still catches a start a whole cycle late.
+   * - At ss_125C_1v71 the full core's lowest code (band 0, fine 0) runs at 430 MHz, so the N = 8 search
+       finds no preset below 399.5 MHz.
+     - The ring bench loads the ring with estimated capacitors that are heavier than the real blocks;
+       in the core the ring runs about 26 % faster at the same codes (band 3, fine 63: 757 MHz in the core
+       at tt against 600 MHz in the ring bench), so the ring bench's 327 MHz at ss does not hold.
+     - Not fixed yet. The band DAC's base current must come down by about a sixth so that band 0 reaches
+       below 390 MHz in the core at ss, and the ring bench's loads must follow the real blocks. Listed in
+       ``signoff/pending``.
    * - ``signoff sim --at ratio=15`` stopped the loop bench on ``int('15.0')``.
      - The tool passes the ratio as a decimal.
      - The bench rounds the number it reads.

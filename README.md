@@ -31,15 +31,26 @@ the bench and corner that produced each figure. The full table of the last sign-
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source and run |
 |---|---|---|---|---|---|
-| band_low, band 0 at fine 0 | at most 390 MHz | 284.5 MHz | 326.9 MHz | 269.5 MHz | schematic, ring bench in `signoff run` |
-| band_high, band 15 at fine 63 | at least 770 MHz | 1332.8 MHz | 1080.2 MHz | 1671.8 MHz | schematic, ring bench in `signoff run` |
-| band_overlap | at least 10 % | 26.9 % | 25.4 % | 27.3 % | schematic, ring bench in `signoff run` |
-| loop rows (phase_error, ref_spur, lock_typical, lock_corners) | ±70 ps, −35 dBc, 10 cycles | not yet read: the first fresh-clone run of the 40-cycle loop had not finished when this was written | | | schematic, loop bench in `signoff run` |
+| band_low, band 0 at fine 0 | at most 390 MHz | 284.5 MHz | 326.9 MHz | 269.5 MHz | schematic, ring bench (`make ring CORNER=...`) |
+| band_high, band 15 at fine 63 | at least 770 MHz | 1332.6 MHz | 1080.1 MHz | 1671.5 MHz | schematic, ring bench |
+| band_overlap | at least 10 % | 24.9 % | 24.7 % | 24.9 % | schematic, ring bench |
+| lock_typical, N = 15 | at least 10 cycles | 15 cycles, met | | | schematic, loop bench (`make loop`), tt, N = 15 |
+| phase_error, N = 15 | ±70 ps | −83.1 ps, missed | | | schematic, loop bench, tt, N = 15 |
+| ref_spur, N = 15 | at most −35 dBc | −33.2 dBc, missed | | | schematic, loop bench, tt, N = 15 |
+| analog supply power, N = 15 | | 1.04 mW | | | schematic, loop bench, tt, N = 15 (core without the logic) |
+| phase_error and settled cycles, N = 8 | ±70 ps, 10 cycles | −432.9 ps, 0 cycles | no preset | | schematic, loop bench, N = 8 |
+
+In the tt, N = 15 run the loop bench chose band 3 and fine code 57 (749.13 MHz free-running, 0.116 % below
+750 MHz, a correction of 23 ps a reference cycle) and trim 7, with a fine LSB of 0.162 %. The ring held
+exactly 15 output cycles in every reference cycle after the second, took the 100 ps reference step at cycle
+20 back within about 10 cycles, and stayed within ±6 ps of its mean over cycles 30 to 39 while the
+alignment loop walked the trim from 7 to 11. At N = 8 the same run held 8 edges a cycle but slipped once
+at cycle 29, and at ss the full core's lowest code runs at 430 MHz, so N = 8 has no preset there.
 
 The ring bench loads r5, r1 and r3 with estimated capacitors (60, 18 and 5 fF) in place of the blocks that
-follow the ring; the loop bench's static preset runs measure the fully loaded ring in the core. At
-tt_25C_1v80 and N = 15 the loop bench found band 3 and a fine word of 55.18 for a free-running frequency
-0.067 % below 750 MHz, with a fine LSB of 0.162 % there (schematic, loop bench, tt_25C_1v80, N = 15).
+follow the ring, which are heavier than the real blocks: at the same codes the full core in the loop bench
+runs about 26 % faster (band 3, fine 63: 757 MHz against 600 MHz at tt). The band_low figures above hold
+for the ring bench only; `signoff/pending` lists the core's 430 MHz floor at ss.
 
 Rows of the specification that are not met or not built yet are listed, each with its reason, in
 `signoff/pending`, which CI prints. The design failures met so far, with their causes and fixes, are in
@@ -47,7 +58,7 @@ Rows of the specification that are not met or not built yet are listed, each wit
 
 ![Tuning curves](doc/tuning_curves.png)
 
-The lock-transient plot (`make loop-plot`) is made from the loop bench's `cycles.csv`; it is not committed yet because no finished run was read.
+![Lock transient](doc/lock_transient.png)
 
 ## Blocks
 
@@ -75,10 +86,16 @@ generates from ngspice sweeps of the kit's devices (`make tables`).
 | loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the logic through d_cosim; finds its presets from static codes on the same deck, starts with a phase error, takes a 100 ps reference step at cycle 20 and runs 40 cycles |
 
 The loop bench prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc` and `analog_power_mw`, and
-also its presets (`preset_band`, `preset_word`, `preset_dly`, `preset_error_pct`, `fine_lsb_pct`).
-`model_error_pct` waits for the loop model. The presets put the free-running frequency 0.1τ a reference
-cycle below N × 50 MHz, so that the edge locks on the slope of c(δ) rather than at its foot, and the trim
-is chosen so that an edge locked at the early sampler's instant leaves `clk_out` on the `ref` pin.
+also its presets (`preset_band`, `preset_word`, `preset_dly`, `preset_detuning_pct`,
+`preset_correction_ps`, `fine_lsb_pct`). `model_error_pct` waits for the loop model. The static preset
+points run in one ngspice session, each from its own operating point, and each frequency is taken over one
+whole reference cycle. The presets are the whole fine code just below a free-running frequency 0.1τ a
+reference cycle below N × 50 MHz, so that the edge locks on the slope of c(δ) rather than at its foot; a
+whole code keeps the modulator from dithering at the start, because the fine DAC's switching error under
+dither is still larger than that correction (`doc/failures.rst`). The trim is chosen so that an edge
+locked at the early sampler's instant leaves `clk_out` on the `ref` pin. Before the run, one reference
+pulse resets the logic, which the bridge holds at its reset codes until then, and the fine filter and the
+fine DAC's diode start at the preset code's voltages.
 
 ## Running it
 
@@ -106,7 +123,9 @@ make test
 ```
 
 `bash .ci/run` does both set-up and tests, then runs `signoff run signoff/molinj.toml` whole and prints
-`signoff/pending`. On this machine's eight cores, shared with other design work, the sign-off run took more than an hour; the loop bench's runs take 40 to 70 minutes each and run in parallel.
+`signoff/pending`. The sign-off run takes about an hour on eight cores: six loop bench runs (three corners,
+N = 8 and 15) of about 10 minutes of preset points and 40 to 55 minutes of locked run each go in parallel.
+On two cores it would take over two hours.
 
 Other targets: `make tables` regenerates the sizing tables, `make ring CORNER=ss_125C_1v71` runs one bench at
 one corner, `make injection` runs the injection bench, and `make rtl-test` runs the logic's testbenches
