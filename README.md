@@ -68,7 +68,7 @@ Rows of the specification that are not met or not built yet are listed, each wit
 | injarray | `spice/injarray.spice` | 15 XNOR-enabled tristate stacks from r5 to r1 in groups of 1, 2, 4 and 8 |
 | pulsegate | `spice/pulsegate.spice` | reference receiver, τ-scaled chain with 5-bit trim, taps for `refs`, `refx`, `win` and the `run` release |
 | sampler | `spice/sampler.spice` | early sampler (r5 at `refs`) and lag sampler (`clk_out` through a receiver replica at `refb`) |
-| biasdac | `spice/biasdac.spice` | PTAT reference over a kit resistor, 4-bit band DAC, 6-bit fine DAC, filters with `fast` bypass, standby scaling |
+| biasdac | `spice/biasdac.spice` | PTAT reference over a kit resistor, 4-bit band DAC, 6-bit fine DAC with steered, cascoded atoms, filters with `fast` bypass, standby scaling |
 | divider | `spice/divider.spice` | three ÷2/3 cells, the first in TSPC logic |
 | outbuf | `spice/outbuf.spice` | output buffer with `oe` |
 | core | `spice/molinj_core.spice` | the analog level above the blocks, with the wire loads between them |
