@@ -38,7 +38,8 @@ the bench and corner that produced each figure. The full table of the last sign-
 | phase_error, N = 15 | ±70 ps | −83.1 ps, missed | | | schematic, loop bench, tt, N = 15 |
 | ref_spur, N = 15 | at most −35 dBc | −33.2 dBc, missed | | | schematic, loop bench, tt, N = 15 |
 | analog supply power, N = 15 | | 1.04 mW | | | schematic, loop bench, tt, N = 15 (core without the logic) |
-| phase_error and settled cycles, N = 8 | ±70 ps, 10 cycles | −432.9 ps, 0 cycles | no preset | | schematic, loop bench, N = 8 |
+| phase_error and settled cycles, N = 8 | ±70 ps, 10 cycles | −432.9 ps, 0 cycles | no preset | −211.0 ps, 3 cycles | schematic, loop bench, N = 8 |
+| phase_error and settled cycles, N = 15 at ss and ff | ±70 ps, 10 cycles | | −25.7 ps, 12 cycles | −122.0 ps, 14 cycles | schematic, loop bench in the fresh-clone `bash .ci/run` |
 
 In the tt, N = 15 run the loop bench chose band 3 and fine code 57 (749.13 MHz free-running, 0.116 % below
 750 MHz, a correction of 23 ps a reference cycle) and trim 7, with a fine LSB of 0.162 %. The ring held
@@ -123,9 +124,10 @@ make test
 ```
 
 `bash .ci/run` does both set-up and tests, then runs `signoff run signoff/molinj.toml` whole and prints
-`signoff/pending`. The sign-off run takes about an hour on eight cores: six loop bench runs (three corners,
-N = 8 and 15) of about 10 minutes of preset points and 40 to 55 minutes of locked run each go in parallel.
-On two cores it would take over two hours.
+`signoff/pending`. In a fresh clone on this machine's eight cores it took 101 minutes: 92 minutes for the
+rows (six loop bench runs, three corners at N = 8 and 15, in parallel, the longest at ff, N = 15) and
+6 minutes for the planted fault. That is close to CI's 120-minute limit, and on two cores it would not
+fit.
 
 Other targets: `make tables` regenerates the sizing tables, `make ring CORNER=ss_125C_1v71` runs one bench at
 one corner, `make injection` runs the injection bench, and `make rtl-test` runs the logic's testbenches
