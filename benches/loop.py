@@ -114,16 +114,20 @@ class Bench:
             lines.append(f"xtie_{pin} 0 0 vddd vddd {high} {low} sky130_fd_sc_hd__conb_1")
         return "\n".join(lines) + "\n"
 
+    def buffered(self, pin, source):
+        """Drive one code pin through a kit buffer from a source behind 1 kohm."""
+        return (f"v_{pin} {pin}_src 0 {source}\n"
+                f"r_{pin} {pin}_src {pin}_in 1k\n"
+                f"x_{pin} {pin}_in 0 0 vddd vddd {pin} sky130_fd_sc_hd__buf_2\n")
+
     def driven(self, pin, times, levels):
-        """Drive one code pin through a kit buffer from a stepped source."""
+        """Drive one code pin from a stepped source."""
         points = [f"0 {self.vdd * levels[0]}", f"1e-12 {self.vdd * levels[0]}"]
         for time, before, after in zip(times, levels, levels[1:]):
             if after != before:
                 points.append(f"{time:.4e} {self.vdd * before}")
                 points.append(f"{time + 100e-12:.4e} {self.vdd * after}")
-        return (f"v_{pin} {pin}_src 0 pwl({' '.join(points)})\n"
-                f"r_{pin} {pin}_src {pin}_in 1k\n"
-                f"x_{pin} {pin}_in 0 0 vddd vddd {pin} sky130_fd_sc_hd__buf_2\n")
+        return self.buffered(pin, f"pwl({' '.join(points)})")
 
     def reference(self, edges):
         """Drive the ref pin through a kit clock buffer from a source with real edges."""
@@ -238,20 +242,15 @@ class Bench:
 
     # preset search
 
-    def held(self, pin):
-        """A code pin from a DC source that the static session alters, through a kit buffer."""
-        return (f"v_{pin} {pin}_src 0 dc 0\n"
-                f"r_{pin} {pin}_src {pin}_in 1k\n"
-                f"x_{pin} {pin}_in 0 0 vddd vddd {pin} sky130_fd_sc_hd__buf_2\n")
-
     def static_deck(self):
         """The core with static codes and injection off, for one session of preset points."""
         codes = self.static_codes(0, 0, 0)
         for bit in range(4):
             codes.pop(f"band{bit}")
         parts = [self.preamble("molinj static codes"), self.ties(codes)]
-        parts += [self.held(f"band{bit}") for bit in range(4)]
-        parts += [self.held(f"fine{bit}") for bit in range(6)]
+        # DC sources, which the session alters from point to point
+        parts += [self.buffered(f"band{bit}", "dc 0") for bit in range(4)]
+        parts += [self.buffered(f"fine{bit}", "dc 0") for bit in range(6)]
         parts += [self.driven(f"dly{bit}", [], [(TRIM_PRESET >> bit) & 1]) for bit in range(5)]
         parts.append(self.reference([FIRST_EDGE + k * T_REF for k in range(STATIC_CYCLES + 1)]))
         parts.append(self.core([f"fine{k}" for k in range(6)], [f"dly{k}" for k in range(5)]))

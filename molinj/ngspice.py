@@ -71,10 +71,15 @@ def run(deck, workdir, name):
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck_path}; see {log_path}")
+    check_output(text, deck_path, log_path)
+    return text
+
+
+def check_output(text, deck_path, log_path):
+    """Raise on the first ngspice line that voids a run."""
     bad = [line for line in text.splitlines() if FATAL.match(line.strip())]
     if bad:
         raise SimulationError(f"ngspice reported on {deck_path}: {bad[0].strip()} (see {log_path})")
-    return text
 
 
 class Session:
@@ -93,8 +98,13 @@ class Session:
             ["ngspice", "-p", self.deck_path.name], cwd=self.workdir, text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
         )
-        self.command("set noaskquit")
-        self.command("set num_threads=1")
+        # a deck that fails to load must not leave its process behind
+        try:
+            self.command("set noaskquit")
+            self.command("set num_threads=1")
+        except SimulationError:
+            self.close()
+            raise
 
     def command(self, text):
         """Send one command, wait for its output and raise on any line that voids it."""
@@ -116,9 +126,7 @@ class Session:
         output = "".join(lines)
         self.log.write(output)
         self.log.flush()
-        bad = [line for line in lines if FATAL.match(line.strip())]
-        if bad:
-            raise SimulationError(f"ngspice reported on {self.deck_path}: {bad[0].strip()} (see {self.log_path})")
+        check_output(output, self.deck_path, self.log_path)
         return output
 
     def close(self):

@@ -145,8 +145,8 @@ xinvfine5 fine5 fine5b vdd vss biasdac_inv
 xpdump pdump pdump vdd biasdac_dacfinger fingers=15
 
 * cascode bias
-* a copy of the core current into a long diode sets ncas about 0.65 V, which leaves the atoms'
-* drains near 0.25 V, above their saturation voltage
+* a copy of the core current into a long diode sets ncas near 0.72 V at tt, which leaves the
+* atoms' drains near 0.17 V, above their saturation voltage
 xcasref ncas y vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcasdiode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

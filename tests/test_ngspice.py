@@ -71,3 +71,20 @@ def test_stopped_process_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="stopped"):
         session.command("tran 10p 10n")
     session.close()
+
+
+def test_failed_load_leaves_no_process(tmp_path, monkeypatch):
+    started = []
+    popen = ngspice.subprocess.Popen
+
+    def record(*args, **kwargs):
+        process = popen(*args, **kwargs)
+        started.append(process)
+        return process
+
+    monkeypatch.setattr(ngspice.subprocess, "Popen", record)
+    deck = "broken\nx1 a b nosuch\nr1 a 0 1k\n.end\n"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.Session(deck, tmp_path, "broken")
+    assert len(started) == 1
+    assert started[0].poll() is not None
