@@ -146,8 +146,8 @@ def settled_cycles(ref_edges, out_edges, ratio, window, tolerance):
     return settled
 
 
-def reference_spur(time, signal, f_ref, f_out, start, stop):
-    """Larger reference sideband of the output in dBc."""
+def reference_sidebands(time, signal, f_ref, f_out, start, stop):
+    """Sidebands at f_out - k f_ref and f_out + k f_ref, k = 1 to N - 1, in dBc."""
     time, signal = _record(time, signal)
     f_ref = _positive(f_ref, "f_ref")
     f_out = _positive(f_out, "f_out")
@@ -155,6 +155,11 @@ def reference_spur(time, signal, f_ref, f_out, start, stop):
     stop = _finite(stop, "stop")
     if f_out <= f_ref:
         raise ValueError(f"f_out {f_out:.6e} Hz must be above f_ref {f_ref:.6e} Hz")
+    ratio = round(f_out / f_ref)
+    if abs(f_out / f_ref - ratio) > WHOLE_CYCLE_TOLERANCE:
+        raise ValueError(f"f_out {f_out:.6e} Hz is not a whole multiple of f_ref {f_ref:.6e} Hz")
+    if ratio < 2:
+        raise ValueError(f"f_out {f_out:.6e} Hz leaves no sideband between the carrier and f_ref")
     if stop <= start:
         raise ValueError(f"stop {stop:.6e} s is not after start {start:.6e} s")
     if start < time[0] or stop > time[-1]:
@@ -171,19 +176,25 @@ def reference_spur(time, signal, f_ref, f_out, start, stop):
     uniform = np.interp(start + offset, time, signal)
     uniform -= uniform.mean()
 
-    # evaluate the three bins
+    # evaluate the carrier and sideband bins
     # No window is applied, because the record holds whole reference cycles and
-    # f_out is a multiple of f_ref, which puts all three frequencies exactly on DFT bins.
+    # f_out is a multiple of f_ref, which puts every frequency exactly on a DFT bin.
     def magnitude(frequency):
         return abs(np.dot(uniform, np.exp(-2j * np.pi * frequency * offset)))
 
     carrier = magnitude(f_out)
     if carrier == 0:
         raise ValueError(f"the record has no component at {f_out:.6e} Hz")
-    sideband = max(magnitude(f_out - f_ref), magnitude(f_out + f_ref))
-    if sideband == 0:
-        return -math.inf
-    return 20 * math.log10(sideband / carrier)
+    orders = np.arange(1, ratio)
+    sidebands = np.array([[magnitude(f_out - k * f_ref), magnitude(f_out + k * f_ref)] for k in orders])
+    with np.errstate(divide="ignore"):
+        return orders, 20 * np.log10(sidebands / carrier)
+
+
+def reference_spur(time, signal, f_ref, f_out, start, stop):
+    """Largest reference sideband of the output in dBc, over every order up to N - 1."""
+    _, levels = reference_sidebands(time, signal, f_ref, f_out, start, stop)
+    return float(levels.max())
 
 
 def duty_cycle(time, signal, vdd, start, stop):

@@ -69,18 +69,20 @@ def bessel(order, x, terms=12):
                for k in range(terms))
 
 
-def modulated(time, beta, depth=0.0):
-    """750 MHz clock with 50 MHz sinusoidal phase and amplitude modulation."""
+def modulated(time, beta, depth=0.0, harmonics=()):
+    """750 MHz clock with 50 MHz sinusoidal phase and amplitude modulation, and phase tones at k x 50 MHz."""
     reference = 2 * np.pi * F_REF * time
     phase = 2 * np.pi * F_OUT * time + beta * np.sin(reference)
+    for order, index in harmonics:
+        phase = phase + index * np.sin(order * reference)
     swing = np.clip(np.sin(phase) / (np.pi * F_OUT * EDGE), -1, 1)
     return VDD / 2 * (1 + (1 + depth * np.cos(reference)) * swing)
 
 
-def spur_record(beta, depth=0.0, start=2.3e-9, cycles=10, seed=3):
+def spur_record(beta, depth=0.0, start=2.3e-9, cycles=10, seed=3, harmonics=()):
     stop = start + cycles * T_REF
     time = sample_times(stop + 1e-9, 8e-12, seed)
-    return time, modulated(time, beta, depth), start, stop
+    return time, modulated(time, beta, depth, harmonics), start, stop
 
 
 # crossings
@@ -279,6 +281,30 @@ def test_spur_takes_the_larger_sideband(beta):
     time, signal, start, stop = spur_record(beta, depth)
     spur = measure.reference_spur(time, signal, F_REF, F_OUT, start, stop)
     assert spur == pytest.approx(20 * math.log10(larger), abs=0.3)
+
+
+@pytest.mark.parametrize("order", [2, RATIO - 1])
+def test_spur_takes_the_largest_order(order):
+    # a tone at k x f_ref three times the first one's index must set the spur
+    first, tone = 0.01, 0.03
+    time, signal, start, stop = spur_record(first, harmonics=[(order, tone)])
+    spur = measure.reference_spur(time, signal, F_REF, F_OUT, start, stop)
+    assert spur == pytest.approx(20 * math.log10(bessel(1, tone) / bessel(0, tone)), abs=0.3)
+    orders, levels = measure.reference_sidebands(time, signal, F_REF, F_OUT, start, stop)
+    assert list(orders) == list(range(1, RATIO))
+    assert levels[0].max() == pytest.approx(20 * math.log10(bessel(1, first) / bessel(0, first)), abs=0.3)
+
+
+def test_spur_ignores_harmonics_of_the_carrier():
+    # a tone at N x f_ref lands on DC and 2 f_out, which are no reference sidebands
+    time, signal, start, stop = spur_record(0.0, harmonics=[(RATIO, 0.05)])
+    assert measure.reference_spur(time, signal, F_REF, F_OUT, start, stop) < -80
+
+
+def test_spur_rejects_an_output_off_the_reference_grid():
+    time, signal, start, stop = spur_record(0.0356)
+    with pytest.raises(ValueError):
+        measure.reference_spur(time, signal, F_REF, F_OUT + 0.4 * F_REF, start, stop)
 
 
 def test_spur_accepts_a_near_whole_record():
