@@ -203,3 +203,40 @@ def duty_cycle(time, signal, vdd, start, stop):
     ends = falls[np.searchsorted(falls, rises[:-1], side="right")]
     periods = np.diff(rises)
     return float(np.mean((ends - rises[:-1]) / periods) * 100)
+
+
+def edge_count(time, signal, vdd, start, stop):
+    """Crossings of vdd/2 either way inside [start, stop)."""
+    start = _finite(start, "start")
+    stop = _finite(stop, "stop")
+    if stop <= start:
+        raise ValueError(f"the window {start:.6e} to {stop:.6e} s is empty")
+    edges = np.concatenate([rising_edges(time, signal, vdd), falling_edges(time, signal, vdd)])
+    return int(np.count_nonzero((edges >= start) & (edges < stop)))
+
+
+def first_edge_after(edges, instant, name="edges"):
+    """The first edge later than instant."""
+    edges = np.asarray(edges, dtype=float)
+    instant = _finite(instant, "instant")
+    later = edges[edges > instant]
+    if len(later) == 0:
+        raise ValueError(f"{name} hold no edge after {instant:.6e} s")
+    return float(later[0])
+
+
+def supply_power(time, current, voltage, start, stop):
+    """Mean power a source delivers over [start, stop]; ngspice counts its delivered current negative."""
+    time, current = _record(time, current)
+    voltage = _positive(voltage, "voltage")
+    start = _finite(start, "start")
+    stop = _finite(stop, "stop")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"the window {start:.6e} to {stop:.6e} s is not inside the record")
+
+    # integrate over the window with its ends interpolated
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, current)
+    charge = np.trapezoid(values, points)
+    return float(-charge / (stop - start) * voltage)

@@ -334,3 +334,49 @@ def test_duty_cycle_rejects_a_window_without_a_whole_period():
         measure.duty_cycle(time, signal, VDD, 10e-9, 10e-9 + 0.9 * T_OUT)
     with pytest.raises(ValueError):
         measure.duty_cycle(time, signal[:-1], VDD, 10e-9, 50e-9)
+
+
+# edge counts, delays and supply power
+
+def test_edge_count_takes_both_directions_inside_the_window():
+    time = sample_times(60e-9, 10e-12, 10)
+    signal = pulse_train(time, [10e-9, 30e-9], [20e-9, 40e-9])
+    assert measure.edge_count(time, signal, VDD, 0.0, 60e-9) == 4
+    assert measure.edge_count(time, signal, VDD, 15e-9, 35e-9) == 2
+    assert measure.edge_count(time, signal, VDD, 41e-9, 60e-9) == 0
+
+
+def test_edge_count_ignores_a_runt_below_half_supply():
+    time = sample_times(20e-9, 10e-12, 11)
+    signal = 0.4 * VDD * pulse_train(time, [5e-9], [6e-9]) / VDD
+    assert measure.edge_count(time, signal, VDD, 0.0, 20e-9) == 0
+
+
+def test_edge_count_rejects_an_empty_window():
+    time = sample_times(20e-9, 10e-12, 12)
+    with pytest.raises(ValueError):
+        measure.edge_count(time, np.zeros_like(time), VDD, 5e-9, 5e-9)
+
+
+def test_first_edge_after_an_instant():
+    assert measure.first_edge_after([1e-9, 2e-9, 3e-9], 2e-9) == pytest.approx(3e-9)
+    with pytest.raises(ValueError):
+        measure.first_edge_after([1e-9, 2e-9], 2e-9)
+
+
+def test_supply_power_of_a_steady_current():
+    time = sample_times(40e-9, 10e-12, 13)
+    current = np.full_like(time, -50e-6)
+    assert measure.supply_power(time, current, VDD, 2e-9, 32e-9) == pytest.approx(90e-6, rel=1e-9)
+
+
+def test_supply_power_of_one_charge_a_cycle():
+    time = np.linspace(0, 40e-9, 40001)
+    pulses = sum(np.where(np.abs(time - edge) < 0.5e-9, -100e-6, 0.0) for edge in (5e-9, 25e-9))
+    assert measure.supply_power(time, pulses, VDD, 0.0, 40e-9) == pytest.approx(100e-15 * VDD / 20e-9, rel=1e-2)
+
+
+def test_supply_power_rejects_a_window_outside_the_record():
+    time = sample_times(20e-9, 10e-12, 14)
+    with pytest.raises(ValueError):
+        measure.supply_power(time, np.zeros_like(time), VDD, 5e-9, 30e-9)

@@ -1,0 +1,275 @@
+#!/usr/bin/env python3
+"""Pulse gate bench."""
+
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from molinj import measure, ngspice  # noqa: E402
+
+T_REF = 20e-9
+EDGE = 150e-12
+# reference rising edges: two cycles with go low, the cycle go rises before, the release edge
+FIRST_REF = 5e-9
+REST_CYCLES = 2
+SETTLE_EDGE = FIRST_REF + REST_CYCLES * T_REF
+RELEASE_EDGE = SETTLE_EDGE + T_REF
+# go rises in the low phase before the settle edge, so it leads the release edge by over a cycle
+GO_LEAD = 1e-9
+GO_TIME = SETTLE_EDGE - GO_LEAD
+# the run ends once refs, refx and win have followed the release edge at the slowest corner
+AFTER_RELEASE = 6e-9
+STEP = 20e-12
+
+# codes of the core's preset at tt, N = 15, with the loop's default strength and trim
+BAND = 3
+FINE = 57
+STRENGTH = 8
+TRIM = 16
+DIVIDER = 7
+
+BENCH_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__conb_1",
+               "sky130_fd_sc_hd__buf_2"]
+BENCH_BLOCKS = ["pulsegate", "injarray"]
+# The other blocks of the core load the pulse gate and bias it. signoff hands this bench only its
+# own cells, so they come from the source tree.
+LOAD_BLOCKS = ["ring", "sampler", "biasdac", "divider", "outbuf"]
+REST_NETS = ["refs", "refx", "win", "run"]
+# inside the pulse gate, logged to show where an edge stops
+CHAIN_NETS = ["xgate.release", "xgate.copy_r5", "xgate.window_bar"]
+
+
+def say(text):
+    print(f"pulsegate: {text}", file=sys.stderr, flush=True)
+
+
+def fail(text):
+    print(f"pulsegate: error: {text}", file=sys.stderr, flush=True)
+    sys.exit(1)
+
+
+def supply_voltage(header_text):
+    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header_text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        fail("the header sets no .param vdd")
+    return float(match.group(1))
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def tie(pin, level):
+    high, low = (pin, f"{pin}_nc") if level else (f"{pin}_nc", pin)
+    return f"xtie_{pin} 0 0 vdda vdda {high} {low} sky130_fd_sc_hd__conb_1"
+
+
+def reference_source(vdd):
+    """PWL points of the reference: rising edges from FIRST_REF, half a cycle high."""
+    points = ["0 0"]
+    edge = FIRST_REF
+    while edge <= RELEASE_EDGE:
+        start = edge - EDGE / 2
+        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {vdd}",
+                   f"{start + T_REF / 2:.6e} {vdd}", f"{start + T_REF / 2 + EDGE:.6e} 0"]
+        edge += T_REF
+    return f"pwl({' '.join(points)})"
+
+
+def defines(text, cell):
+    return re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.MULTILINE | re.IGNORECASE) is not None
+
+
+def load_blocks(netlist_text):
+    """Source files of the load blocks the netlist lacks, and the kit cells they and the bench need."""
+    files = []
+    for block in LOAD_BLOCKS:
+        if defines(netlist_text, block):
+            continue
+        path = ROOT / "spice" / f"{block}.spice"
+        if not path.is_file():
+            fail(f"{path} does not exist")
+        files.append(path)
+    used = set(BENCH_CELLS)
+    for path in files:
+        used.update(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*$", path.read_text(), re.MULTILINE))
+    missing = sorted(cell for cell in used if not defines(netlist_text, cell))
+    return files, missing
+
+
+def deck(header, netlist, loads, kit_text, vdd, stop, vectors):
+    codes = {f"band{k}": bit for k, bit in enumerate(bits(BAND, 4))}
+    codes.update({f"fine{k}": bit for k, bit in enumerate(bits(FINE, 6))})
+    codes.update({f"str{k}": bit for k, bit in enumerate(bits(STRENGTH, 4))})
+    codes.update({f"dly{k}": bit for k, bit in enumerate(bits(TRIM, 5))})
+    codes.update({f"divp{k}": bit for k, bit in enumerate(bits(DIVIDER, 3))})
+    codes.update(fast=0, low=0, oe=1)
+    ties = "\n".join(tie(pin, level) for pin, level in codes.items())
+    band = " ".join(f"band{k}" for k in range(4))
+    fine = " ".join(f"fine{k}" for k in range(6))
+    strength = " ".join(f"str{k}" for k in range(4))
+    trim = " ".join(f"dly{k}" for k in range(5))
+    divider = " ".join(f"divp{k}" for k in range(3))
+    return f"""pulse gate bench
+.include {header}
+.include {netlist}
+{chr(10).join(f".include {path}" for path in loads)}
+{kit_text}
+.options method=trap
+
+* supplies
+* the pulse gate alone on vgate, so its current is measured apart from the blocks it drives
+vdda vdda 0 {vdd}
+vgate vgate 0 {vdd}
+
+* static codes
+{ties}
+
+* reference through a kit clock buffer
+vref ref_src 0 {reference_source(vdd)}
+rref ref_src ref_in 100
+xref ref_in 0 0 vdda vdda ref_pin sky130_fd_sc_hd__clkbuf_4
+
+* go through a kit buffer
+vgo go_src 0 pwl(0 0 {GO_TIME:.6e} 0 {GO_TIME + 100e-12:.6e} {vdd})
+rgo go_src go_in 1k
+xgo go_in 0 0 vdda vdda go sky130_fd_sc_hd__buf_2
+
+* pulse gate and the blocks it drives, connected as in the core
+xgate ref_pin {trim} go refb refs refx win run refc pbias nbias vgate 0 pulsegate
+xbias {band} {fine} fast low pbias nbias vdda 0 biasdac
+xring run r1 r2 r3 r4 r5 pbias nbias vdda 0 ring
+xinj r5 refx win {strength} r1 pbias nbias vdda 0 injarray
+xsamp r5 refs early clk_out refb lag vdda 0 sampler
+xdiv r3 {divider} run fdiv vdda 0 divider
+xout r5 oe clk_out vdda 0 outbuf
+
+* core wire loads
+cw_r5 r5 0 3f
+cw_r1 r1 0 2f
+cw_r3 r3 0 2f
+cw_pbias pbias 0 8f
+cw_nbias nbias 0 8f
+cw_refb refb 0 3f
+cw_refs refs 0 2f
+cw_refx refx 0 3f
+cw_win win 0 2f
+cw_run run 0 3f
+cw_clk_out clk_out 0 3f
+
+* next stages outside the core
+* refc drives the logic's clock root, clk_out its load as in the loop bench
+xrefc_root refc 0 0 vdda vdda refc_tree sky130_fd_sc_hd__clkbuf_4
+xload clk_out 0 0 vdda vdda clk_load sky130_fd_sc_hd__clkbuf_16
+cload clk_load 0 200f
+xbuf_fdiv fdiv 0 0 vdda vdda fdiv_buf sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}
+wrdata pulsegate.dat {' '.join(vectors)}
+quit
+.endc
+.end
+"""
+
+
+def main():
+    try:
+        header, netlist = ngspice.signoff_paths()
+    except ngspice.SimulationError as error:
+        fail(str(error))
+    work = ngspice.work_dir()
+    corner = os.environ.get("SIGNOFF_CORNER", header.stem)
+    say(f"corner {corner}, header {header}, netlist {netlist}, work {work}")
+    vdd = supply_voltage(header.read_text())
+    text = netlist.read_text()
+    for cell in BENCH_BLOCKS:
+        if not defines(text, cell):
+            fail(f"{netlist} defines no .subckt {cell}")
+    loads, missing = load_blocks(text)
+    try:
+        kit_text = ngspice.kit_cells(missing) if missing else ""
+    except ngspice.SimulationError as error:
+        fail(str(error))
+    say(f"load blocks from the source tree: {', '.join(path.stem for path in loads) or 'none'}")
+
+    # simulate rest, settle cycle and release
+    stop = RELEASE_EDGE + AFTER_RELEASE
+    nets = ["ref_pin", "go", *REST_NETS, "r5", *CHAIN_NETS]
+    vectors = [f"v({net})" for net in nets] + ["i(vgate)"]
+    say(f"go low to {GO_TIME * 1e9:.1f} ns, settle edge {SETTLE_EDGE * 1e9:.1f} ns,"
+        f" release edge {RELEASE_EDGE * 1e9:.1f} ns, stop {stop * 1e9:.1f} ns")
+    try:
+        ngspice.run(deck(header.resolve(), netlist.resolve(), loads, kit_text, vdd, stop, vectors), work, "pulsegate")
+        time, traces = ngspice.read_wrdata(work / "pulsegate.dat", len(vectors))
+    except ngspice.SimulationError as error:
+        fail(str(error))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"ngspice took {(cpu.ru_utime + cpu.ru_stime) / 60:.2f} CPU minutes")
+    wave = dict(zip(nets, traces))
+    current = traces[-1]
+
+    try:
+        # count edges while go is low
+        rest = {net: measure.edge_count(time, wave[net], vdd, 0.0, GO_TIME) for net in REST_NETS}
+        chain = {net: measure.edge_count(time, wave[net], vdd, 0.0, GO_TIME) for net in CHAIN_NETS}
+        say("edges while go is low: " + ", ".join(f"{net} {count}" for net, count in {**rest, **chain}.items()))
+
+        # power over whole reference cycles while go is low
+        power_start = FIRST_REF - T_REF / 8
+        standby = measure.supply_power(time, current, vdd, power_start, power_start + REST_CYCLES * T_REF)
+
+        # the ring must not move before the release edge
+        ref_edges = measure.rising_edges(time, wave["ref_pin"], vdd)
+        release_pin = measure.first_edge_after(ref_edges, RELEASE_EDGE - T_REF / 4, "ref_pin")
+        settle_pin = measure.first_edge_after(ref_edges, SETTLE_EDGE - T_REF / 4, "ref_pin")
+        early_r5 = measure.edge_count(time, wave["r5"], vdd, 0.0, release_pin)
+        early_run = measure.edge_count(time, wave["run"], vdd, 0.0, release_pin)
+
+        # delays from the ref pin on the settle and release edges
+        delays = {}
+        for label, pin_edge in (("settle", settle_pin), ("release", release_pin)):
+            for net in ("refs", "refx", "win", "run"):
+                if label == "settle" and net == "run":
+                    continue
+                edge = measure.first_edge_after(measure.rising_edges(time, wave[net], vdd), pin_edge, net)
+                delays[label, net] = edge - pin_edge
+        for label in ("settle", "release"):
+            say(f"{label} edge: " + ", ".join(f"{net} {delay * 1e12:.1f} ps"
+                                             for (which, net), delay in delays.items() if which == label))
+        run_edge = release_pin + delays["release", "run"]
+    except ValueError as error:
+        fail(str(error))
+
+    rest_edges = sum(rest.values())
+    print(f"rest_edges = {rest_edges}")
+    print(f"standby_uw = {standby * 1e6:.3f}")
+    print(f"release_delay_ps = {delays['release', 'run'] * 1e12:.1f}")
+    print(f"refs_delay_ps = {delays['release', 'refs'] * 1e12:.1f}")
+    print(f"refx_delay_ps = {delays['release', 'refx'] * 1e12:.1f}")
+    print(f"win_delay_ps = {delays['release', 'win'] * 1e12:.1f}")
+    print(f"early_r5_edges = {early_r5}")
+
+    # judge
+    problems = []
+    if rest_edges:
+        problems.append(f"{rest_edges} edges on {', '.join(REST_NETS)} while go was low")
+    if early_run:
+        problems.append(f"run moved {early_run} times before the release edge")
+    if early_r5:
+        problems.append(f"r5 moved {early_r5} times before the release edge")
+    if not release_pin < run_edge < release_pin + T_REF / 2:
+        problems.append(f"run rose {(run_edge - release_pin) * 1e9:.2f} ns after the release edge")
+    for problem in problems:
+        print(f"pulsegate: {problem}", file=sys.stderr, flush=True)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
