@@ -231,19 +231,22 @@ def main():
         settle_pin = measure.first_edge_after(ref_edges, SETTLE_EDGE - T_REF / 4, "ref_pin")
         early_r5 = measure.edge_count(time, wave["r5"], vdd, 0.0, release_pin)
         early_run = measure.edge_count(time, wave["run"], vdd, 0.0, release_pin)
+        settle_windows = measure.edge_count(time, wave["win"], vdd, GO_TIME, release_pin)
+        say(f"win edges between go rising and the release edge: {settle_windows}")
 
         # delays from the ref pin on the settle and release edges
         delays = {}
         for label, pin_edge in (("settle", settle_pin), ("release", release_pin)):
-            for net in ("refs", "refx", "win", "run"):
-                if label == "settle" and net == "run":
-                    continue
+            for net in ("refs", "refx", "win", "run") if label == "release" else ("refs", "refx"):
                 edge = measure.first_edge_after(measure.rising_edges(time, wave[net], vdd), pin_edge, net)
                 delays[label, net] = edge - pin_edge
         for label in ("settle", "release"):
             say(f"{label} edge: " + ", ".join(f"{net} {delay * 1e12:.1f} ps"
                                              for (which, net), delay in delays.items() if which == label))
         run_edge = release_pin + delays["release", "run"]
+        win_open = release_pin + delays["release", "win"]
+        win_close = measure.first_edge_after(measure.falling_edges(time, wave["win"], vdd), win_open, "win")
+        say(f"release edge: window open {(win_close - win_open) * 1e12:.1f} ps")
     except ValueError as error:
         fail(str(error))
 

@@ -194,6 +194,27 @@ xmp_switch node enable_bar bank vdd sky130_fd_pr__pfet_01v8 w=2.73 l=0.15 ad=0.7
 xmn_load vss bank vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13
 .ends
 
+.subckt pulsegate_close_gate in armed_bar out pbias nbias vdd vss
+* starving devices
+* copy of ring stage 2, six units
+xmp_bias pull_up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=6
+xmn_bias pull_down nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
+
+* nor with armed_bar
+* the ring's switches, so the window closes as before once armed
+xmp_switch out in gate_mid vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmn_switch out in pull_down vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* Series device above the switch, off the output, so the timed fall keeps its load. It is
+* static once armed and only the untimed rise passes it, so 1.8 um suffices.
+xmp_armed gate_mid armed_bar pull_up vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* holds the close input low, and so the window shut, until the arm flop is set; minimum width
+xmn_armed out armed_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire load
+* the ring's estimate for this node
+c_wire out vss 2f
+.ends
+
 .subckt pulsegate_window open close window_bar pbias nbias vdd vss
 * starving devices
 * 6 units; with the load on window_bar they set when g opens
@@ -236,7 +257,10 @@ xcoarse_three coarse3_bar vss vss vdd vdd coarse3 sky130_fd_sc_hd__inv_1
 * trim chain
 * Banks sit on the two nodes that fall at the reference's rising edge, because a unit there
 * gives a larger and more even step than on a rising node.
-xtrim1 refb trim1 pbias nbias vdd vss pulsegate_ring_second
+* The first stage is a copy of ring stage 1, a nand with go, so go low holds trim1 high and
+* release high, as between a falling and a rising reference edge: the chain, the ring copy and
+* the window then rest, and go rising while ref is low passes no edge.
+xtrim1 refb go trim1 pbias nbias vdd vss pulsegate_ring_first
 xtrim2 trim1 trim2 pbias nbias vdd vss pulsegate_ring_second
 xtrim3 trim2 release pbias nbias vdd vss pulsegate_ring_fourth
 xfine_one trim1 dly0 dly0_bar vdd vss pulsegate_bank_one
@@ -245,6 +269,12 @@ xfine_four trim1 dly2 dly2_bar vdd vss pulsegate_bank_four
 xcoarse_first trim1 coarse1 coarse1_bar vdd vss pulsegate_bank_eight
 xcoarse_second release dly4 coarse2_bar vdd vss pulsegate_bank_release
 xcoarse_third release coarse3 coarse3_bar vdd vss pulsegate_bank_release
+* The nand's stack junctions share trim1's charge and take about 0.85 tau off the falling edge,
+* so trim units, always on, give back that delay in units that scale with tau: six on trim1
+* and one on the rising trim2, where a unit gives a smaller step (seven on trim1 overshoot).
+xfixed_four trim1 vdd vss vdd vss pulsegate_bank_four
+xfixed_two trim1 vdd vss vdd vss pulsegate_bank_two
+xfixed_one trim2 vdd vss vdd vss pulsegate_bank_one
 
 * run release
 * go is taken on the reference's falling edge, half a cycle from the refc edge that moves it,
@@ -295,10 +325,12 @@ xmp_refx refx refx_early vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1
 
 * window
 * Opened by the copy's r3 through a starved nand and an inverter, and closed three stages later.
-* The array's and gates add a fixed delay that the opening leads by at tt.
+* The array's and gates add a fixed delay that the opening leads by at tt. The closing stage
+* holds the window shut until the arm flop is set, so the edge that settles the chain after go
+* rises opens no window on the stopped ring.
 xclose1 copy_r8 close1 pbias nbias vdd vss pulsegate_stage
 xclose2 close1 close2 pbias nbias vdd vss pulsegate_stage
-xclose3 close2 window_close pbias nbias vdd vss pulsegate_ring_second
+xclose3 close2 armed_bar window_close pbias nbias vdd vss pulsegate_close_gate
 xmn_load_close1 vss close1 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xmn_load_close2 vss close2 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xwindow copy_r8 window_close window_bar pbias nbias vdd vss pulsegate_window
