@@ -30,14 +30,14 @@ TRIM_PRESET = 16
 # leaves them. The diode alone, left at the operating point's code 0, pulls the filter 3 mV in 6 ns.
 FINE_NODES = ["v(xcore.xbias.pfinef)", "v(xcore.xbias.pfine)"]
 # One reference pulse before the run: its rising edge resets the logic, go rises during it, and its
-# falling edge arms the release, so the next rising edge starts the ring once the pulse's chain has
-# died out.
+# falling edge arms the release. The pulse gate rests its chain while go is low, so the release edge
+# comes over a reference cycle after go, once the chain has passed the pulse and settled.
 PRE_RISE = 0.2e-9
 GO_TIME = 1.5e-9
 PRE_FALL = 2.5e-9
 # the bridge holds the codes at their reset values until the logic has taken its reset
 HOLD_TIME = 1.2e-9
-FIRST_EDGE = 6e-9
+FIRST_EDGE = GO_TIME + T_REF + 0.5e-9
 # half a reference cycle, so a start a whole cycle late is caught at the slowest codes too
 START_LIMIT = T_REF / 2
 # a static point runs through the release cycle and one whole reference cycle
@@ -291,8 +291,10 @@ class Bench:
     def check_start(self, time, signal):
         """The ring must start on the release edge, not a reference cycle later."""
         edges = measure.rising_edges(time, signal, self.vdd)
-        # The pulse before the run opens a window on the stopped ring, which can glitch r5 once.
-        edges = edges[edges > FIRST_EDGE]
+        moved = np.sort(np.concatenate([edges, measure.falling_edges(time, signal, self.vdd)]))
+        if len(moved) and moved[0] <= FIRST_EDGE:
+            raise ngspice.SimulationError(f"the ring moved at {moved[0] * 1e9:.2f} ns, before the release edge"
+                                          f" at {FIRST_EDGE * 1e9:.0f} ns")
         if len(edges) == 0 or edges[0] > FIRST_EDGE + START_LIMIT:
             first = f"{edges[0] * 1e9:.2f} ns" if len(edges) else "never"
             raise ngspice.SimulationError(f"the ring started {first}, not within {START_LIMIT * 1e9:.0f} ns"

@@ -269,9 +269,9 @@ xfine_four trim1 dly2 dly2_bar vdd vss pulsegate_bank_four
 xcoarse_first trim1 coarse1 coarse1_bar vdd vss pulsegate_bank_eight
 xcoarse_second release dly4 coarse2_bar vdd vss pulsegate_bank_release
 xcoarse_third release coarse3 coarse3_bar vdd vss pulsegate_bank_release
-* The nand's stack junctions share trim1's charge and take about 0.85 tau off the falling edge,
-* so trim units, always on, give back that delay in units that scale with tau: six on trim1
-* and one on the rising trim2, where a unit gives a smaller step (seven on trim1 overshoot).
+* The nand's stack junctions share trim1's charge and take nearly a stage off its falling edge,
+* so trim units, always on, give that delay back in units that scale with tau: six on trim1 and
+* one on the rising trim2, where a unit gives a smaller step, because seven on trim1 overshoot.
 xfixed_four trim1 vdd vss vdd vss pulsegate_bank_four
 xfixed_two trim1 vdd vss vdd vss pulsegate_bank_two
 xfixed_one trim2 vdd vss vdd vss pulsegate_bank_one
@@ -279,6 +279,8 @@ xfixed_one trim2 vdd vss vdd vss pulsegate_bank_one
 * run release
 * go is taken on the reference's falling edge, half a cycle from the refc edge that moves it,
 * and held a stage after the next rising edge, once release has set run; go low clears both at once.
+* go must rise a reference cycle or more before the release edge, so the chain's first edges after
+* rest have passed and its bias has settled before it times the restart.
 xarm release go go vss vss vdd vdd armed armed_bar sky130_fd_sc_hd__dfrbp_1
 xhold_stage release hold_clock pbias nbias vdd vss pulsegate_stage
 xhold hold_clock armed go vss vss vdd vdd held held_bar sky130_fd_sc_hd__dfrbp_1
