@@ -35,10 +35,9 @@ DIVIDER = 7
 
 BENCH_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__conb_1",
                "sky130_fd_sc_hd__buf_2"]
-BENCH_BLOCKS = ["pulsegate", "injarray"]
+BENCH_BLOCKS = ["ring", "injarray", "pulsegate", "sampler", "biasdac", "divider", "outbuf"]
 # The other blocks of the core load the pulse gate and bias it. signoff hands this bench only its
 # own cells, so they come from the source tree.
-LOAD_BLOCKS = ["ring", "sampler", "biasdac", "divider", "outbuf"]
 REST_NETS = ["refs", "refx", "win", "run"]
 # inside the pulse gate, logged to show where an edge stops
 CHAIN_NETS = ["xgate.release", "xgate.copy_r5", "xgate.window_bar"]
@@ -85,24 +84,13 @@ def defines(text, cell):
     return re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.MULTILINE | re.IGNORECASE) is not None
 
 
-def load_blocks(netlist_text):
-    """Source files of the load blocks the netlist lacks, and the kit cells they and the bench need."""
-    files = []
-    for block in LOAD_BLOCKS:
-        if defines(netlist_text, block):
-            continue
-        path = ROOT / "spice" / f"{block}.spice"
-        if not path.is_file():
-            fail(f"{path} does not exist")
-        files.append(path)
-    used = set(BENCH_CELLS)
-    for path in files:
-        used.update(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*$", path.read_text(), re.MULTILINE))
-    missing = sorted(cell for cell in used if not defines(netlist_text, cell))
-    return files, missing
+def kit_cells_used(netlist_text):
+    """Kit cells the bench and the netlist's blocks need that the netlist lacks."""
+    used = set(BENCH_CELLS) | set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*$", netlist_text, re.MULTILINE))
+    return sorted(cell for cell in used if not defines(netlist_text, cell))
 
 
-def deck(header, netlist, loads, kit_text, vdd, stop, vectors):
+def deck(header, netlist, kit_text, vdd, stop, vectors):
     codes = {f"band{k}": bit for k, bit in enumerate(bits(BAND, 4))}
     codes.update({f"fine{k}": bit for k, bit in enumerate(bits(FINE, 6))})
     codes.update({f"str{k}": bit for k, bit in enumerate(bits(STRENGTH, 4))})
@@ -118,7 +106,6 @@ def deck(header, netlist, loads, kit_text, vdd, stop, vectors):
     return f"""pulse gate bench
 .include {header}
 .include {netlist}
-{chr(10).join(f".include {path}" for path in loads)}
 {kit_text}
 .options method=trap
 
@@ -192,12 +179,11 @@ def main():
     for cell in BENCH_BLOCKS:
         if not defines(text, cell):
             fail(f"{netlist} defines no .subckt {cell}")
-    loads, missing = load_blocks(text)
+    missing = kit_cells_used(text)
     try:
         kit_text = ngspice.kit_cells(missing) if missing else ""
     except ngspice.SimulationError as error:
         fail(str(error))
-    say(f"load blocks from the source tree: {', '.join(path.stem for path in loads) or 'none'}")
 
     # simulate rest, settle cycle and release
     stop = RELEASE_EDGE + AFTER_RELEASE
@@ -206,7 +192,7 @@ def main():
     say(f"go low to {GO_TIME * 1e9:.1f} ns, settle edge {SETTLE_EDGE * 1e9:.1f} ns,"
         f" release edge {RELEASE_EDGE * 1e9:.1f} ns, stop {stop * 1e9:.1f} ns")
     try:
-        ngspice.run(deck(header.resolve(), netlist.resolve(), loads, kit_text, vdd, stop, vectors), work, "pulsegate")
+        ngspice.run(deck(header.resolve(), netlist.resolve(), kit_text, vdd, stop, vectors), work, "pulsegate")
         time, traces = ngspice.read_wrdata(work / "pulsegate.dat", len(vectors))
     except ngspice.SimulationError as error:
         fail(str(error))
