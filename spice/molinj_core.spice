@@ -13,11 +13,11 @@ xinj r5 refx win str0 str1 str2 str3 r1 pbias nbias vdd vss injarray
 
 * reference path
 xgate ref dly0 dly1 dly2 dly3 dly4 go refb refs refx win run refc pbias nbias vdd vss pulsegate
-xsamp r5 refs early clk_out refb lag vdd vss sampler
+xsamp r5 refs early clk_lag refb lag vdd vss sampler
 
 * outputs
 xdiv r3 divp0 divp1 divp2 run fdiv vdd vss divider
-xout r5 oe clk_out vdd vss outbuf
+xout r5 oe clk_out clk_lag vdd vss outbuf
 
 * wire loads
 * estimated runs between blocks on met1 and met2 at about 0.1 fF/um
@@ -32,4 +32,5 @@ cw_refx refx vss 3f
 cw_win win vss 2f
 cw_run run vss 3f
 cw_clk_out clk_out vss 3f
+cw_clk_lag clk_lag vss 3f
 .ends
