@@ -203,3 +203,76 @@ def duty_cycle(time, signal, vdd, start, stop):
     ends = falls[np.searchsorted(falls, rises[:-1], side="right")]
     periods = np.diff(rises)
     return float(np.mean((ends - rises[:-1]) / periods) * 100)
+
+
+def pulse_widths(time, signal, vdd, start, stop):
+    """High and low times between successive vdd/2 crossings inside the window."""
+    time, signal = _record(time, signal)
+    start = _finite(start, "start")
+    stop = _finite(stop, "stop")
+    if stop <= start:
+        raise ValueError(f"stop {stop:.6e} s is not after start {start:.6e} s")
+
+    # merge rises and falls in time order
+    rises = rising_edges(time, signal, vdd)
+    falls = falling_edges(time, signal, vdd)
+    edges = np.concatenate((rises, falls))
+    rising = np.concatenate((np.ones(len(rises), bool), np.zeros(len(falls), bool)))
+    order = np.argsort(edges, kind="stable")
+    edges, rising = edges[order], rising[order]
+    inside = (edges >= start) & (edges <= stop)
+    edges, rising = edges[inside], rising[inside]
+    if len(edges) < 2:
+        raise ValueError(f"{start:.6e} to {stop:.6e} s holds no whole pulse")
+
+    # A high time runs from a rise to the next fall, a low time from a fall to the next rise.
+    widths = np.diff(edges)
+    return widths[rising[:-1]], widths[~rising[:-1]]
+
+
+def edge_skew(reference_edges, other_edges):
+    """Largest distance from a reference edge to the nearest other edge."""
+    reference_edges = _edges(reference_edges, "reference_edges")
+    other_edges = _edges(other_edges, "other_edges")
+    if len(other_edges) < 2:
+        raise ValueError("other_edges need at least 2 edges to set their spacing")
+
+    # An edge farther than half the other train's spacing has no partner there.
+    spacing = np.median(np.diff(other_edges))
+    after = np.clip(np.searchsorted(other_edges, reference_edges), 1, len(other_edges) - 1)
+    nearest = np.minimum(np.abs(other_edges[after] - reference_edges),
+                         np.abs(other_edges[after - 1] - reference_edges))
+    lonely = np.flatnonzero(nearest >= spacing / 2)
+    if len(lonely):
+        raise ValueError(f"reference edge at {reference_edges[lonely[0]]:.6e} s has no other edge"
+                         f" within half the spacing of {spacing:.6e} s")
+    return float(np.max(nearest))
+
+
+def runt_count(time, signal, vdd, low=0.1, high=0.9):
+    """Excursions that leave one rail band and return to it without reaching the other."""
+    time, signal = _record(time, signal)
+    vdd = _positive(vdd, "vdd")
+    low, high = _finite(low, "low"), _finite(high, "high")
+    if not 0 < low < high < 1:
+        raise ValueError(f"bands {low} and {high} must satisfy 0 < low < high < 1")
+
+    # walk the record with hysteresis between the two bands
+    level = np.where(signal <= low * vdd, -1, np.where(signal >= high * vdd, 1, 0))
+    banded = np.flatnonzero(level != 0)
+    if len(banded) == 0:
+        raise ValueError("the record never reaches either rail band")
+    state = level[banded[0]]
+    left = False
+    runts = 0
+    for value in level[banded[0]:]:
+        if value == state:
+            if left:
+                runts += 1
+            left = False
+        elif value == 0:
+            left = True
+        else:
+            state = value
+            left = False
+    return runts

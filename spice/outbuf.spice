@@ -53,17 +53,17 @@ xmp_slave_hold_clock enable clock_bar slave_hold_p vdd sky130_fd_pr__pfet_01v8 w
 
 * enable gate
 * enable on the bottom device, so the switching input sits next to the output
-* data pfet 2.0 balances the chain's rise and fall delays at tt; the enable pfet is off in use and kept small
+* data pfet 1.4 makes the high time of clk_out equal to that of r5 at tt; the enable pfet is off in use and kept small
 xmn_gate_top gate_out r5_true gate_mid vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xmn_gate_enable gate_mid enable vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xmp_gate_data gate_out r5_true vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_gate_data gate_out r5_true vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xmp_gate_enable gate_out enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * lag gate
 * the enable gate with its enable tied high, so both outputs see the same stack and drain load
 xmn_lag_top lag_out r5_true lag_mid vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xmn_lag_enable lag_mid vdd vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xmp_lag_data lag_out r5_true vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_lag_data lag_out r5_true vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xmp_lag_enable lag_out vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output driver

@@ -334,3 +334,145 @@ def test_duty_cycle_rejects_a_window_without_a_whole_period():
         measure.duty_cycle(time, signal, VDD, 10e-9, 10e-9 + 0.9 * T_OUT)
     with pytest.raises(ValueError):
         measure.duty_cycle(time, signal[:-1], VDD, 10e-9, 50e-9)
+
+
+# pulse widths
+
+def test_pulse_widths_of_a_40_percent_clock():
+    time = sample_times(30e-9, 10e-12, 10)
+    signal = clock(time, T_OUT, 1e-9, 0.4)
+    highs, lows = measure.pulse_widths(time, signal, VDD, 5e-9, 25e-9)
+    assert len(highs) > 10 and len(lows) > 10
+    assert highs == pytest.approx(np.full(len(highs), 0.4 * T_OUT), abs=1e-15)
+    assert lows == pytest.approx(np.full(len(lows), 0.6 * T_OUT), abs=1e-15)
+
+
+@pytest.mark.parametrize("short_high_first", [True, False])
+def test_pulse_widths_keep_a_short_high_and_a_short_low_apart(short_high_first):
+    rises = 1e-9 + T_OUT * np.arange(20)
+    falls = rises + T_OUT / 2
+    high_at, low_at = (5, 12) if short_high_first else (12, 5)
+    falls[high_at] = rises[high_at] + 150e-12
+    rises[low_at + 1] = falls[low_at] + 250e-12
+    time = sample_times(30e-9, 5e-12, 11)
+    highs, lows = measure.pulse_widths(time, pulse_train(time, rises, falls), VDD, 0.5e-9, 29e-9)
+    assert highs.min() == pytest.approx(150e-12, abs=1e-15)
+    assert lows.min() == pytest.approx(250e-12, abs=1e-15)
+    assert np.sort(highs)[1] == pytest.approx(T_OUT / 2, abs=1e-15)
+
+
+def test_pulse_widths_use_only_the_window():
+    rises = 1e-9 + T_OUT * np.arange(20)
+    falls = rises + np.where(rises < 10e-9, 0.3, 0.5) * T_OUT
+    time = sample_times(30e-9, 10e-12, 12)
+    highs, _ = measure.pulse_widths(time, pulse_train(time, rises, falls), VDD, 10e-9, 29e-9)
+    assert highs.min() == pytest.approx(0.5 * T_OUT, abs=1e-15)
+
+
+def test_pulse_widths_reject_garbled_input():
+    time = sample_times(30e-9, 10e-12, 13)
+    signal = clock(time, T_OUT, 1e-9)
+    with pytest.raises(ValueError):
+        measure.pulse_widths(time, signal, VDD, 10e-9, 10e-9 + 0.4 * T_OUT)
+    with pytest.raises(ValueError):
+        measure.pulse_widths(time, signal, VDD, 20e-9, 10e-9)
+    with pytest.raises(ValueError):
+        measure.pulse_widths(time[::-1], signal, VDD, 5e-9, 25e-9)
+    broken = signal.copy()
+    broken[500] = math.nan
+    with pytest.raises(ValueError):
+        measure.pulse_widths(time, broken, VDD, 5e-9, 25e-9)
+
+
+# edge skew
+
+def test_edge_skew_of_a_delayed_train():
+    reference = 1e-9 + T_OUT * np.arange(30)
+    assert measure.edge_skew(reference, reference + 0.3e-12) == pytest.approx(0.3e-12, abs=1e-18)
+    assert measure.edge_skew(reference, reference - 0.3e-12) == pytest.approx(0.3e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("offsets", [(0.2e-12, -0.5e-12), (-0.5e-12, 0.2e-12)])
+def test_edge_skew_takes_the_largest_in_either_order(offsets):
+    reference = 1e-9 + T_OUT * np.arange(30)
+    other = reference.copy()
+    other[7] += offsets[0]
+    other[21] += offsets[1]
+    assert measure.edge_skew(reference, other) == pytest.approx(0.5e-12, abs=1e-18)
+    assert measure.edge_skew(other, reference) == pytest.approx(0.5e-12, abs=1e-18)
+
+
+def test_edge_skew_of_a_gated_reference_against_a_whole_train():
+    other = 1e-9 + T_OUT * np.arange(30)
+    reference = other[[3, 4, 5, 17, 18]] + np.array([0.1, -0.2, 0.0, 0.4, 0.1]) * 1e-12
+    assert measure.edge_skew(reference, other) == pytest.approx(0.4e-12, abs=1e-18)
+
+
+def test_edge_skew_rejects_garbled_input():
+    reference = 1e-9 + T_OUT * np.arange(30)
+    with pytest.raises(ValueError):
+        measure.edge_skew(reference, reference[:10])
+    with pytest.raises(ValueError):
+        measure.edge_skew(reference, reference + T_OUT / 2)
+    with pytest.raises(ValueError):
+        measure.edge_skew([], reference)
+    with pytest.raises(ValueError):
+        measure.edge_skew(reference, reference[:1])
+    with pytest.raises(ValueError):
+        measure.edge_skew(reference[::-1], reference)
+    broken = reference.copy()
+    broken[4] = math.nan
+    with pytest.raises(ValueError):
+        measure.edge_skew(reference, broken)
+
+
+# runts
+
+def runt_record(peak, high_going):
+    """A clean clock with one extra excursion to peak times VDD in its low or its high phase."""
+    time = sample_times(20e-9, 5e-12, 14)
+    signal = clock(time, T_OUT, 1e-9)
+    centre = 1e-9 + 6 * T_OUT + (0.75 if high_going else 0.25) * T_OUT
+    bump = np.clip(1 - np.abs(time - centre) / 100e-12, 0, None)
+    if high_going:
+        return time, signal + peak * VDD * bump
+    return time, signal - (1 - peak) * VDD * bump
+
+
+def test_runt_count_of_a_clean_clock():
+    time = sample_times(20e-9, 5e-12, 15)
+    assert measure.runt_count(time, clock(time, T_OUT, 1e-9), VDD) == 0
+
+
+@pytest.mark.parametrize("high_going, peak", [(True, 0.3), (True, 0.6), (False, 0.7), (False, 0.4)])
+def test_runt_count_finds_one_excursion_each_way(high_going, peak):
+    time, signal = runt_record(peak, high_going)
+    assert measure.runt_count(time, signal, VDD) == 1
+
+
+@pytest.mark.parametrize("high_going, peak", [(True, 0.95), (False, 0.05)])
+def test_runt_count_passes_a_whole_pulse(high_going, peak):
+    time, signal = runt_record(peak, high_going)
+    assert measure.runt_count(time, signal, VDD) == 0
+
+
+def test_runt_count_ignores_a_record_that_starts_between_the_bands():
+    time = sample_times(20e-9, 5e-12, 16)
+    signal = clock(time, T_OUT, 1e-9)
+    signal[time < 0.5e-9] = VDD / 2
+    assert measure.runt_count(time, signal, VDD) == 0
+
+
+def test_runt_count_rejects_garbled_input():
+    time = sample_times(20e-9, 5e-12, 17)
+    signal = clock(time, T_OUT, 1e-9)
+    with pytest.raises(ValueError):
+        measure.runt_count(time, np.full(len(time), VDD / 2), VDD)
+    with pytest.raises(ValueError):
+        measure.runt_count(time, signal, VDD, low=0.9, high=0.1)
+    with pytest.raises(ValueError):
+        measure.runt_count(time, signal, -VDD)
+    broken = signal.copy()
+    broken[200] = math.inf
+    with pytest.raises(ValueError):
+        measure.runt_count(time, broken, VDD)
