@@ -70,7 +70,7 @@ def core_wires():
 
 
 def oe_events():
-    """Time of every oe edge as a fraction of the first r5 period, and its direction."""
+    """Time of every oe edge in output periods from the first r5 rise, and its direction."""
     events = []
     for phase in range(PHASES):
         for rising in (True, False):

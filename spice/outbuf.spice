@@ -8,7 +8,7 @@ xmn_input r5_bar r5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xmp_input r5_bar r5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second inverter
-* 1.5 times the first: it drives both gates and the retiming clock, about 9 um of gate
+* 1.5 times the first: it drives both gates and the retiming clock, about 7 um of gate
 xmn_second r5_true r5_bar vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
 xmp_second r5_true r5_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
