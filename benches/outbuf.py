@@ -197,12 +197,14 @@ def check_gating(bench, time, oe, clk_out, clk_lag, r5):
     if abs(len(lag_rises) - len(r5_rises)) > 1:
         fail(f"clk_lag rises {len(lag_rises)} times against {len(r5_rises)} r5 rises")
 
-    # clk_out: from two cycles after each oe edge, a pulse on every clk_lag pulse while oe is high, none while low
-    # The flop takes oe at the next falling edge and the gate opens on the rise after it, at most 1.5 cycles on.
+    # clk_out: a pulse on every clk_lag pulse while oe is high, none while low
+    # The flop takes oe at the next falling edge and the gate opens on the rise after it, 1.5 cycles on at
+    # most. The last quarter cycle of each window is left out, so a gate that answers oe at once is judged
+    # by its pulse widths.
     windows = list(zip(oe_edges, np.append(oe_edges[1:], bench.stop)))
     for index, (begin, end) in enumerate(windows):
         high = index % 2 == 0
-        lags = lag_rises[(lag_rises >= begin + 2 * T_OUT) & (lag_rises < end)]
+        lags = lag_rises[(lag_rises >= begin + 1.75 * T_OUT) & (lag_rises < end - T_OUT / 4)]
         if len(lags) == 0:
             fail(f"the oe window from {begin:.4e} s holds no settled cycle")
         matched = [np.any(np.abs(out_rises - edge) < T_OUT / 4) for edge in lags]
@@ -273,7 +275,9 @@ def main():
         fail(str(error))
 
     # r5 load from the charge of one rise and one fall
-    load = (abs(values["q_rise"]) + abs(values["q_fall"])) / (2 * vdd)
+    if not values["q_rise"] > 0 > values["q_fall"]:
+        fail(f"r5 charges {values['q_rise']:.3e} C on a rise and {values['q_fall']:.3e} C on a fall")
+    load = (values["q_rise"] - values["q_fall"]) / (2 * vdd)
 
     print(f"min_pulse_ps = {min(highs.min(), lows.min()) * 1e12:.2f}")
     print(f"runt_count = {runts}")
