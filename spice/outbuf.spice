@@ -81,7 +81,7 @@ xmp_lag_driver clk_lag lag_out vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1
 * receiver stand-in on clk_out, the lag sampler's first replica inverter
 xmn_receiver_load vss clk_out vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmp_receiver_load vdd clk_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-* clkbuf_16 stand-in on clk_lag, its four input fingers in one device each
+* clkbuf_16 stand-in on clk_lag, its four input fingers merged into one device of each type
 xmn_clkbuf_load vss clk_lag vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmp_clkbuf_load vdd clk_lag vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
