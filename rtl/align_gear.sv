@@ -1,0 +1,125 @@
+// Alignment integrator with acquisition gear
+
+`timescale 1ps/1ps
+
+module align_gear #(
+  parameter logic [4:0] PRESET_DLY = 5'd16,
+  parameter int         DEAD_BAND  = 8,
+  parameter int         DWELL      = 16
+) (
+  input  logic       refc,
+  input  logic       rst_n,
+  input  logic       enable,
+  input  logic       load,
+  input  logic [4:0] load_dly,
+  input  logic       acquire,
+  input  logic [1:0] load_gear,
+  input  logic       lag,
+  output logic [4:0] dly,
+  output logic       tracking
+);
+
+  localparam int WIDTH = $clog2(DEAD_BAND + 1) + 1;
+  localparam logic signed [WIDTH-1:0] ONE = 1;
+  localparam int DWELL_BITS = $clog2(DWELL);
+
+  logic lag_meta;
+  logic lag_sync;
+  logic [1:0] filled;
+  logic signed [WIDTH-1:0] tally;
+  logic signed [WIDTH-1:0] tally_next;
+
+  logic [1:0] gear;
+  logic [DWELL_BITS-1:0] dwell;
+  logic [DWELL_BITS:0] votes;
+  logic last_up;
+  logic have_last;
+  logic up;
+  logic [4:0] step;
+  logic [5:0] raised;
+
+  // resample lag
+  always_ff @(posedge refc or negedge rst_n) begin
+    if (!rst_n) begin
+      lag_meta <= 1'b0;
+      lag_sync <= 1'b0;
+      filled   <= 2'b00;
+    end else begin
+      lag_meta <= lag;
+      lag_sync <= lag_meta;
+      if (load || !enable)
+        filled <= 2'b00;
+      else
+        filled <= {filled[0], 1'b1};
+    end
+  end
+
+  assign tally_next = lag_sync ? tally + ONE : tally - ONE;
+  assign step       = 5'd1 << gear;
+  assign up         = votes > DWELL_BITS'(DWELL / 4) || (votes == DWELL_BITS'(DWELL / 4) && lag_sync);
+  assign raised     = {1'b0, dly} + {1'b0, step};
+
+  // acquire by halving steps, then track with a dead band
+  // In acquisition the last half of each dwell votes, because the locked
+  // edge takes several reference cycles to follow a trim step that moves
+  // refx later: injection only advances edges, so the edge waits for the
+  // slow ring's own drift.
+  always_ff @(posedge refc or negedge rst_n) begin
+    if (!rst_n) begin
+      dly       <= PRESET_DLY;
+      tracking  <= 1'b1;
+      tally     <= '0;
+      gear      <= 2'd0;
+      dwell     <= '0;
+      votes     <= '0;
+      last_up   <= 1'b0;
+      have_last <= 1'b0;
+    end else if (load) begin
+      dly       <= load_dly;
+      tracking  <= !acquire;
+      tally     <= '0;
+      gear      <= load_gear;
+      dwell     <= '0;
+      votes     <= '0;
+      have_last <= 1'b0;
+    end else if (!enable) begin
+      tally <= '0;
+      dwell <= '0;
+      votes <= '0;
+    end else if (filled[1]) begin
+      if (tracking) begin
+        if (tally_next == DEAD_BAND) begin
+          tally <= '0;
+          if (dly != 5'd31)
+            dly <= dly + 5'd1;
+        end else if (tally_next == -DEAD_BAND) begin
+          tally <= '0;
+          if (dly != 5'd0)
+            dly <= dly - 5'd1;
+        end else begin
+          tally <= tally_next;
+        end
+      end else begin
+        dwell <= dwell + 1'b1;
+        if (dwell >= DWELL_BITS'(DWELL / 2) && lag_sync)
+          votes <= votes + 1'b1;
+        if (dwell == DWELL_BITS'(DWELL - 1)) begin
+          votes     <= '0;
+          last_up   <= up;
+          have_last <= 1'b1;
+          if (have_last && up != last_up) begin
+            if (gear == 2'd0)
+              tracking <= 1'b1;
+            else
+              gear <= gear - 2'd1;
+          end
+          if (up)
+            dly <= raised[5] ? 5'd31 : raised[4:0];
+          else
+            dly <= (dly > step) ? dly - step : 5'd0;
+        end
+      end
+    end
+  end
+
+endmodule

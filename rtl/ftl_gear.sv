@@ -1,0 +1,94 @@
+// Frequency-tracking integrator with acquisition gear
+
+`timescale 1ps/1ps
+
+module ftl_gear #(
+  parameter logic [13:0] PRESET_WORD = 14'd8192,
+  parameter int          GEAR_CYCLES = 12,
+  parameter logic [13:0] SLIP_STEP   = 14'd64
+) (
+  input  logic        refc,
+  input  logic        rst_n,
+  input  logic        enable,
+  input  logic        load,
+  input  logic [13:0] load_word,
+  input  logic [3:0]  load_gear,
+  input  logic        early,
+  input  logic        slip_slow,
+  input  logic        slip_fast,
+  output logic [13:0] word,
+  output logic [3:0]  gear
+);
+
+  localparam logic [13:0] WORD_MAX = 14'h3fff;
+  localparam int DWELL_BITS = $clog2(GEAR_CYCLES + 1);
+
+  logic early_meta;
+  logic early_sync;
+  logic [1:0] filled;
+  logic [DWELL_BITS-1:0] dwell;
+  logic [13:0] step;
+  logic [1:0] masked;
+
+  assign step = 14'd1 << gear;
+
+  // resample early
+  // Loading or freezing the loop empties the resampling flops, so a decision
+  // taken on a stopped ring never moves the word.
+  always_ff @(posedge refc or negedge rst_n) begin
+    if (!rst_n) begin
+      early_meta <= 1'b0;
+      early_sync <= 1'b0;
+      filled     <= 2'b00;
+    end else begin
+      early_meta <= early;
+      early_sync <= early_meta;
+      if (load || !enable)
+        filled <= 2'b00;
+      else
+        filled <= {filled[0], 1'b1};
+    end
+  end
+
+  // step the word, halving the step on a schedule
+  // Each gear is held for GEAR_CYCLES decisions, about twice the loop's delay
+  // through the resampling flops, the modulator and the fine pole, so the
+  // word is within reach of the next, smaller step before it is taken. In
+  // acquisition a slipped cycle on the counter outranks the early sampler,
+  // whose decisions mean nothing while the ring slips, and holds the gear.
+  always_ff @(posedge refc or negedge rst_n) begin
+    if (!rst_n) begin
+      word   <= PRESET_WORD;
+      gear   <= 4'd0;
+      dwell  <= '0;
+      masked <= 2'd0;
+    end else if (load) begin
+      word   <= load_word;
+      gear   <= load_gear;
+      dwell  <= '0;
+      masked <= 2'd3;
+    end else if (enable && filled[1]) begin
+      if (masked != 2'd0)
+        masked <= masked - 2'd1;
+      if (gear != 4'd0 && masked == 2'd0 && slip_fast) begin
+        word  <= (word > SLIP_STEP) ? word - SLIP_STEP : 14'd0;
+        dwell <= '0;
+      end else if (gear != 4'd0 && masked == 2'd0 && slip_slow) begin
+        word  <= (WORD_MAX - word > SLIP_STEP) ? word + SLIP_STEP : WORD_MAX;
+        dwell <= '0;
+      end else if (early_sync)
+        word <= (word > step) ? word - step : 14'd0;
+      else
+        word <= (WORD_MAX - word > step) ? word + step : WORD_MAX;
+      if (gear != 4'd0 && !(masked == 2'd0 && (slip_fast || slip_slow))) begin
+        if (dwell == DWELL_BITS'(GEAR_CYCLES - 1)) begin
+          dwell <= '0;
+          gear  <= gear - 4'd1;
+        end else begin
+          dwell <= dwell + 1'b1;
+        end
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,789 @@
+// Sequencer
+
+`timescale 1ps/1ps
+
+module sequencer #(
+  parameter int ACQ_SHORT_CYCLES = 24,
+  parameter int REFRESH_RUN      = 20,
+  parameter int ACQ_TIMEOUT      = 240,
+  parameter int LOCK_TIMEOUT     = 64,
+  parameter logic [3:0] CAL_GEAR   = 4'd4,
+  parameter logic [3:0] SHORT_GEAR = 4'd3,
+  parameter logic [3:0] REFRESH_GEAR = 4'd3
+) (
+  input  logic        refc,
+  input  logic        rst_n,
+
+  input  logic [3:0]  ratio,
+  input  logic        standby,
+  input  logic        refresh_due,
+  output logic        parked,
+
+  input  logic        enable,
+  input  logic        start_cal,
+  input  logic        ftl_enable,
+  input  logic        align_enable,
+  input  logic        inj_enable,
+  input  logic [3:0]  strength,
+  input  logic        override,
+  input  logic [3:0]  override_band,
+  input  logic [5:0]  override_fine,
+
+  input  logic        locked,
+  input  logic        lost,
+  output logic        detect,
+
+  output logic        bs_start_full,
+  output logic        bs_start_fine,
+  output logic [3:0]  bs_ratio,
+  output logic [3:0]  bs_band_in,
+  output logic        bs_hint_valid,
+  output logic [3:0]  bs_hint_band,
+  output logic        bs_reuse_valid,
+  output logic [13:0] bs_hint_step_up,
+  output logic [13:0] bs_hint_step_down,
+  input  logic        bs_active,
+  input  logic [3:0]  bs_band,
+  input  logic [5:0]  bs_fine,
+  input  logic        bs_fast,
+  input  logic        bs_done,
+  input  logic        bs_ok,
+  input  logic [13:0] bs_word,
+  input  logic [13:0] bs_step_up,
+  input  logic [13:0] bs_step_down,
+  input  logic [13:0] bs_park_word,
+  input  logic        bs_park_oe,
+
+  output logic        meas_start,
+  input  logic        meas_busy,
+
+  input  logic [13:0] word,
+  input  logic [3:0]  gear,
+  output logic        ftl_run,
+  output logic        ftl_load,
+  output logic [13:0] ftl_load_word,
+  output logic [3:0]  ftl_load_gear,
+
+  input  logic [4:0]  dly,
+  input  logic        align_tracking,
+  output logic        align_run,
+  output logic        align_load,
+  output logic [4:0]  align_load_dly,
+  output logic        align_acquire,
+  output logic [1:0]  align_load_gear,
+
+  output logic        table_write,
+  output logic [2:0]  table_write_entry,
+  output logic        table_write_failed,
+  output logic        table_write_park_oe,
+  output logic [3:0]  table_write_band,
+  output logic [13:0] table_write_word,
+  output logic [4:0]  table_write_dly,
+  output logic [13:0] table_write_step_up,
+  output logic [13:0] table_write_step_down,
+  output logic [2:0]  table_entry,
+  input  logic        entry_failed,
+  input  logic        entry_park_oe,
+  input  logic [3:0]  entry_band,
+  input  logic [13:0] entry_word,
+  input  logic [4:0]  entry_dly,
+  input  logic [13:0] entry_step_up,
+  input  logic [13:0] entry_step_down,
+  input  logic        present_failed,
+  input  logic [13:0] present_word,
+  input  logic [3:0]  present_band,
+  input  logic [13:0] present_step_up,
+  input  logic [13:0] present_step_down,
+  output logic [2:0]  present_entry,
+
+  output logic [3:0]  band,
+  output logic        fine_hold,
+  output logic [5:0]  fine_code,
+  output logic        fast,
+  output logic        low,
+  output logic [3:0]  str,
+  output logic        go,
+  output logic        oe,
+  output logic [2:0]  div_p,
+  output logic        lock,
+  output logic        cal_done,
+  output logic        cal_failed,
+  output logic        ratio_error,
+  output logic [2:0]  state_code
+);
+
+  typedef enum logic [3:0] {
+    IDLE, CAL_START, CAL_SEARCH, CAL_ACQ, MOVE, ACQ_SHORT, TRACK, STANDBY,
+    REFRESH, RECOVER_FINE, RECOVER_BAND, RECOVER_ACQ, PARK, OVERRIDE
+  } state_t;
+
+  typedef enum logic [2:0] {
+    LOAD_NONE, LOAD_FRESH, LOAD_DRIFT, LOAD_STEP_UP, LOAD_STEP_DOWN, LOAD_SEARCH, LOAD_PARK, LOAD_FIXED,
+    LOAD_REFRESH
+  } load_t;
+
+  localparam logic [13:0] WORD_MAX     = 14'h3fff;
+  localparam logic [13:0] SLOW_MARGIN  = 14'd256;
+  localparam logic [5:0]  STEP_HIGH    = 6'd59;
+  localparam logic [5:0]  STEP_LOW     = 6'd4;
+
+  state_t state;
+  state_t resume;
+  load_t  load_kind;
+  logic   move_stop;
+  logic   move_start;
+  logic   move_low;
+  logic [2:0] move_step;
+  logic [8:0] timer;
+  logic   locked_once;
+  logic   search_full;
+  logic   searching;
+  logic   cal_running;
+  logic   entry_ok;
+
+  logic [3:0] ratio_held;
+  logic [2:0] requested;
+  logic [2:0] cal_entry;
+  logic signed [16:0] carry;
+
+  logic [3:0]  park_band;
+  logic [13:0] park_word;
+  logic        park_oe;
+  logic [13:0] found_step_up;
+  logic [13:0] found_step_down;
+
+  logic signed [18:0] drift;
+  logic signed [18:0] moved;
+  logic [13:0] held_word;
+  logic [6:0]  rounded;
+  logic [5:0]  rounded_code;
+  logic [13:0] step_for_up;
+  logic [13:0] step_for_down;
+  logic        settled;
+
+  logic [3:0] op_band;
+  logic       op_hold;
+  logic [5:0] op_fine;
+  logic       op_fast;
+  logic       go_next;
+  logic       go_hold_n;
+
+  // sample the requested ratio
+  // Values below 8 are ignored, so the present ratio stays and the sticky
+  // error bit is raised.
+  always_ff @(posedge refc or negedge rst_n) begin
+    if (!rst_n) begin
+      ratio_held  <= 4'd8;
+      requested   <= 3'd0;
+      ratio_error <= 1'b0;
+    end else begin
+      ratio_held  <= ratio;
+      ratio_error <= !ratio_held[3];
+      if (ratio_held[3])
+        requested <= ratio_held[2:0];
+    end
+  end
+
+  // round the word for a held code
+  assign held_word    = ftl_load ? ftl_load_word : word;
+  assign rounded      = {1'b0, held_word[13:8]} + {6'd0, held_word[7]};
+  assign rounded_code = rounded[6] ? 6'd63 : rounded[5:0];
+
+  // carry the drift since calibration in fine codes, unscaled
+  assign drift = $signed({5'd0, word}) - $signed({5'd0, present_word}) + $signed({{2{carry[16]}}, carry});
+  assign moved = $signed({5'd0, entry_word}) + drift;
+
+  // choose the measured step of the band crossed
+  assign step_for_up   = (band == present_band - 4'd1) ? present_step_down : present_step_up;
+  assign step_for_down = (band == present_band + 4'd1) ? present_step_up : present_step_down;
+
+  assign settled  = locked && gear == 4'd0 && align_tracking;
+  assign parked   = state == STANDBY;
+  assign detect   = go && (state == CAL_ACQ || state == ACQ_SHORT || state == TRACK || state == RECOVER_ACQ
+                           || state == REFRESH);
+  assign entry_ok = !entry_failed;
+
+  assign bs_ratio   = cal_running ? {1'b1, cal_entry} : {1'b1, present_entry};
+  assign bs_band_in    = band;
+  assign bs_hint_valid     = !(cal_running && cal_entry == 3'd0);
+  assign bs_reuse_valid    = cal_running && cal_entry != 3'd0;
+  assign bs_hint_step_up   = found_step_up;
+  assign bs_hint_step_down = found_step_down;
+  assign bs_hint_band  = op_band;
+  assign table_entry = requested;
+
+  // read the state for STATUS
+  always_comb begin
+    case (state)
+      IDLE:                              state_code = 3'd0;
+      CAL_START, CAL_SEARCH, CAL_ACQ:    state_code = 3'd1;
+      MOVE, ACQ_SHORT:                   state_code = cal_running ? 3'd1 : 3'd2;
+      TRACK:                             state_code = 3'd3;
+      STANDBY, REFRESH:                  state_code = 3'd4;
+      RECOVER_FINE, RECOVER_BAND,
+      RECOVER_ACQ:                       state_code = 3'd5;
+      PARK:                              state_code = 3'd6;
+      default:                           state_code = 3'd7;
+    endcase
+  end
+
+  // hand the codes to the band search while it runs
+  always_comb begin
+    if (searching && bs_active) begin
+      band      = bs_band;
+      fine_hold = 1'b1;
+      fine_code = bs_fine;
+      fast      = bs_fast;
+    end else begin
+      band      = op_band;
+      fine_hold = op_hold;
+      fine_code = op_fine;
+      fast      = op_fast;
+    end
+  end
+
+  // drop go a cycle after reset drops oe
+  // The go flop has no asynchronous reset. It holds through the first edge
+  // in reset and drops on the second, so the output buffer has a whole
+  // reference cycle to hold clk_out low before the ring stops.
+  always_ff @(posedge refc) begin
+    go_hold_n <= rst_n;
+    go        <= go_hold_n && (rst_n ? go_next : go);
+  end
+
+  // start a move: stop the ring, load codes, restart it
+  task automatic begin_move(input state_t target, input load_t kind, input logic stop, input logic start,
+                            input logic to_low);
+    state      <= MOVE;
+    resume     <= target;
+    load_kind  <= kind;
+    move_stop  <= stop;
+    move_start <= start;
+    move_low   <= to_low;
+    move_step  <= 3'd0;
+    ftl_run    <= 1'b0;
+    align_run  <= 1'b0;
+    if (stop) begin
+      oe      <= 1'b0;
+      lock    <= 1'b0;
+      go_next <= 1'b0;
+    end
+  endtask
+
+  // load the codes of a move
+  task automatic load_codes();
+    case (load_kind)
+      LOAD_FRESH, LOAD_DRIFT: begin
+        present_entry <= requested;
+        div_p         <= requested;
+        if (entry_failed) begin
+          park_band <= entry_band;
+          park_word <= entry_word;
+          park_oe   <= entry_park_oe;
+          op_band   <= entry_band;
+          op_fine   <= entry_word[13:8];
+          op_hold   <= 1'b1;
+          str       <= 4'd0;
+          resume    <= PARK;
+        end else begin
+          op_band        <= entry_band;
+          op_hold        <= 1'b0;
+          ftl_load       <= 1'b1;
+          ftl_load_gear  <= SHORT_GEAR;
+          align_load     <= 1'b1;
+          align_load_dly <= entry_dly;
+          align_acquire  <= 1'b0;
+          carry          <= '0;
+          ftl_load_word  <= entry_word;
+          if (load_kind == LOAD_DRIFT) begin
+            if (moved < 0 && entry_band != 4'd0) begin
+              op_band <= entry_band - 4'd1;
+              carry   <= -$signed({3'd0, entry_step_down});
+              ftl_load_word <= clamp_word(moved + $signed({5'd0, entry_step_down}) - $signed({5'd0, SLOW_MARGIN}));
+            end else if (moved > $signed({5'd0, WORD_MAX}) && entry_band != 4'd15) begin
+              op_band <= entry_band + 4'd1;
+              carry   <= $signed({3'd0, entry_step_up});
+              ftl_load_word <= clamp_word(moved - $signed({5'd0, entry_step_up}) - $signed({5'd0, SLOW_MARGIN}));
+            end else begin
+              ftl_load_word <= clamp_word(moved);
+            end
+          end
+        end
+      end
+      LOAD_STEP_UP: begin
+        op_band       <= band + 4'd1;
+        carry         <= carry + $signed({3'd0, step_for_up});
+        ftl_load      <= 1'b1;
+        ftl_load_gear <= SHORT_GEAR;
+        ftl_load_word <= clamp_word($signed({5'd0, word}) - $signed({5'd0, step_for_up})
+                                    - $signed({5'd0, SLOW_MARGIN}));
+      end
+      LOAD_STEP_DOWN: begin
+        op_band       <= band - 4'd1;
+        carry         <= carry - $signed({3'd0, step_for_down});
+        ftl_load      <= 1'b1;
+        ftl_load_gear <= SHORT_GEAR;
+        ftl_load_word <= clamp_word($signed({5'd0, word}) + $signed({5'd0, step_for_down})
+                                    - $signed({5'd0, SLOW_MARGIN}));
+      end
+      LOAD_SEARCH: begin
+        op_band       <= bs_band;
+        op_hold       <= 1'b0;
+        ftl_load      <= 1'b1;
+        ftl_load_gear <= CAL_GEAR;
+        if (search_full) begin
+          align_load      <= 1'b1;
+          align_acquire   <= 1'b1;
+          if (cal_running && cal_entry == 3'd0) begin
+            align_load_dly  <= 5'd16;
+            align_load_gear <= 2'd2;
+          end else begin
+            align_load_dly  <= dly;
+            align_load_gear <= 2'd1;
+          end
+        end
+      end
+      LOAD_PARK: begin
+        op_band <= park_band;
+        op_fine <= park_word[13:8];
+        op_hold <= 1'b1;
+        str     <= 4'd0;
+      end
+      LOAD_REFRESH: begin
+        ftl_load      <= 1'b1;
+        ftl_load_word <= word;
+        ftl_load_gear <= REFRESH_GEAR;
+      end
+      LOAD_FIXED: begin
+        op_band <= override_band;
+        op_fine <= override_fine;
+        op_hold <= 1'b1;
+        str     <= 4'd0;
+      end
+      default: ;
+    endcase
+  endtask
+
+  // finish a move in its target state
+  task automatic finish_move();
+    state       <= resume;
+    timer       <= 9'd0;
+    locked_once <= 1'b0;
+    case (resume)
+      ACQ_SHORT: begin
+        ftl_run <= 1'b1;
+        str     <= inj_enable ? strength : 4'd0;
+      end
+      CAL_ACQ, RECOVER_ACQ: begin
+        ftl_run   <= 1'b1;
+        align_run <= 1'b1;
+        str       <= inj_enable ? strength : 4'd0;
+      end
+      TRACK: enter_track();
+      REFRESH: begin
+        ftl_run <= ftl_enable;
+        str     <= inj_enable ? strength : 4'd0;
+      end
+      PARK: oe <= park_oe;
+      default: ;
+    endcase
+  endtask
+
+  // step through a move
+  // oe drops first and go one cycle later, so the output buffer ends its
+  // pulse before the ring stops. A restart holds fast and the full bias for
+  // two cycles, then raises go, and the next reference edge releases run.
+  task automatic run_move();
+    move_step <= move_step + 3'd1;
+    case (move_step)
+      3'd0: begin
+        if (move_stop)
+          go_next <= 1'b0;
+        load_codes();
+      end
+      3'd1: begin
+        if (move_low) begin
+          low     <= 1'b1;
+          op_hold <= 1'b1;
+          op_fine <= rounded_code;
+        end
+        if (!move_start)
+          finish_move();
+      end
+      3'd2: begin
+        low     <= 1'b0;
+        op_fast <= 1'b1;
+        op_hold <= resume == PARK || resume == OVERRIDE || resume == CAL_SEARCH;
+      end
+      3'd4: begin
+        op_fast <= 1'b0;
+        go_next <= 1'b1;
+      end
+      3'd6: finish_move();
+      default: ;
+    endcase
+  endtask
+
+  // raise oe and track
+  task automatic enter_track();
+    state       <= TRACK;
+    oe          <= 1'b1;
+    timer       <= 9'd0;
+    locked_once <= locked;
+    ftl_run     <= ftl_enable;
+    align_run   <= align_enable;
+    str         <= inj_enable ? strength : 4'd0;
+  endtask
+
+  // keep what a band search found
+  task automatic accept_search();
+    found_step_up   <= bs_step_up;
+    found_step_down <= bs_step_down;
+    park_band       <= bs_band;
+    park_word       <= bs_park_word;
+    park_oe         <= bs_park_oe;
+    op_band         <= bs_band;
+    ftl_load_word   <= bs_word;
+  endtask
+
+  // store a calibrated entry
+  task automatic store_entry(input logic [2:0] entry);
+    table_write           <= 1'b1;
+    table_write_entry     <= entry;
+    table_write_failed    <= 1'b0;
+    table_write_park_oe   <= 1'b1;
+    table_write_band      <= band;
+    table_write_word      <= word;
+    table_write_dly       <= dly;
+    table_write_step_up   <= found_step_up;
+    table_write_step_down <= found_step_down;
+  endtask
+
+  // store an entry that parks
+  task automatic store_failed(input logic [2:0] entry, input logic [3:0] failed_band,
+                              input logic [13:0] failed_word, input logic failed_oe);
+    table_write           <= 1'b1;
+    table_write_entry     <= entry;
+    table_write_failed    <= 1'b1;
+    table_write_park_oe   <= failed_oe;
+    table_write_band      <= failed_band;
+    table_write_word      <= failed_word;
+    table_write_dly       <= 5'd16;
+    table_write_step_up   <= 14'd0;
+    table_write_step_down <= 14'd0;
+    cal_failed            <= 1'b1;
+  endtask
+
+  // go on to the next ratio, or load the requested one
+  task automatic next_calibration();
+    ftl_run   <= 1'b0;
+    align_run <= 1'b0;
+    str       <= 4'd0;
+    if (cal_entry == 3'd7) begin
+      cal_running <= 1'b0;
+      cal_done    <= 1'b1;
+      if (standby)
+        begin_move(STANDBY, LOAD_FRESH, 1'b1, 1'b0, 1'b1);
+      else
+        begin_move(ACQ_SHORT, LOAD_FRESH, 1'b1, 1'b1, 1'b0);
+    end else begin
+      cal_entry <= cal_entry + 3'd1;
+      state     <= CAL_SEARCH;
+    end
+  endtask
+
+  function automatic logic [13:0] clamp_word(input logic signed [18:0] value);
+    if (value < 0)
+      return 14'd0;
+    else if (value > $signed({5'd0, WORD_MAX}))
+      return WORD_MAX;
+    else
+      return value[13:0];
+  endfunction
+
+  // run the sequence
+  always_ff @(posedge refc or negedge rst_n) begin
+    if (!rst_n) begin
+      state           <= IDLE;
+      resume          <= IDLE;
+      load_kind       <= LOAD_NONE;
+      move_stop       <= 1'b0;
+      move_start      <= 1'b0;
+      move_low        <= 1'b0;
+      move_step       <= 3'd0;
+      timer           <= 9'd0;
+      locked_once     <= 1'b0;
+      search_full     <= 1'b0;
+      searching       <= 1'b0;
+      cal_running     <= 1'b0;
+      cal_entry       <= 3'd0;
+      present_entry   <= 3'd0;
+      carry           <= '0;
+      park_band       <= 4'd0;
+      park_word       <= 14'd0;
+      park_oe         <= 1'b0;
+      found_step_up   <= 14'd0;
+      found_step_down <= 14'd0;
+      op_band         <= 4'd0;
+      op_hold         <= 1'b1;
+      op_fine         <= 6'd32;
+      op_fast         <= 1'b0;
+      low             <= 1'b1;
+      str             <= 4'd0;
+      go_next         <= 1'b0;
+      oe              <= 1'b0;
+      div_p           <= 3'd0;
+      lock            <= 1'b0;
+      cal_done        <= 1'b0;
+      cal_failed      <= 1'b0;
+      ftl_run         <= 1'b0;
+      ftl_load        <= 1'b0;
+      ftl_load_word   <= 14'd0;
+      ftl_load_gear   <= 4'd0;
+      align_run       <= 1'b0;
+      align_load      <= 1'b0;
+      align_load_dly  <= 5'd16;
+      align_acquire   <= 1'b0;
+      align_load_gear <= 2'd0;
+      bs_start_full   <= 1'b0;
+      bs_start_fine   <= 1'b0;
+      meas_start      <= 1'b0;
+      table_write           <= 1'b0;
+      table_write_entry     <= 3'd0;
+      table_write_failed    <= 1'b0;
+      table_write_park_oe   <= 1'b0;
+      table_write_band      <= 4'd0;
+      table_write_word      <= 14'd0;
+      table_write_dly       <= 5'd16;
+      table_write_step_up   <= 14'd0;
+      table_write_step_down <= 14'd0;
+    end else begin
+      ftl_load      <= 1'b0;
+      align_load    <= 1'b0;
+      bs_start_full <= 1'b0;
+      bs_start_fine <= 1'b0;
+      meas_start    <= 1'b0;
+      table_write   <= 1'b0;
+      timer         <= timer + 9'd1;
+      lock          <= locked && state == TRACK;
+      if (locked)
+        locked_once <= 1'b1;
+
+      // leave for calibration, disable or override from any state
+      if (start_cal && enable) begin
+        cal_running <= 1'b1;
+        cal_done    <= 1'b0;
+        cal_failed  <= 1'b0;
+        cal_entry   <= 3'd0;
+        state       <= CAL_START;
+        oe          <= 1'b0;
+        lock        <= 1'b0;
+        ftl_run     <= 1'b0;
+        align_run   <= 1'b0;
+      end else if (!enable && state != IDLE && !(state == MOVE && resume == IDLE)) begin
+        begin_move(IDLE, LOAD_NONE, 1'b1, 1'b0, 1'b1);
+      end else if (override && !cal_running && state != OVERRIDE
+                   && !(state == MOVE && resume == OVERRIDE)) begin
+        begin_move(OVERRIDE, LOAD_FIXED, 1'b1, 1'b1, 1'b0);
+      end else begin
+        case (state)
+          IDLE: begin
+            go_next <= 1'b0;
+            low     <= 1'b1;
+            if (enable && !cal_done) begin
+              cal_running <= 1'b1;
+              cal_entry   <= 3'd0;
+              state       <= CAL_START;
+            end else if (enable && !standby) begin
+              begin_move(ACQ_SHORT, LOAD_FRESH, 1'b1, 1'b1, 1'b0);
+            end
+          end
+
+          // start the ring with injection off for the first search
+          CAL_START: begin
+            str     <= 4'd0;
+            op_band <= 4'd8;
+            op_fine <= 6'd32;
+            op_hold <= 1'b1;
+            begin_move(CAL_SEARCH, LOAD_NONE, 1'b1, 1'b1, 1'b0);
+          end
+
+          // search the band of one ratio
+          CAL_SEARCH: begin
+            div_p <= cal_entry;
+            str   <= 4'd0;
+            if (!searching) begin
+              searching     <= 1'b1;
+              bs_start_full <= 1'b1;
+              timer         <= 9'd0;
+            end else if (bs_done) begin
+              searching <= 1'b0;
+              accept_search();
+              if (bs_ok) begin
+                search_full <= 1'b1;
+                begin_move(CAL_ACQ, LOAD_SEARCH, 1'b1, 1'b1, 1'b0);
+              end else begin
+                store_failed(cal_entry, bs_band, bs_park_word, bs_park_oe);
+                next_calibration();
+              end
+            end
+          end
+
+          // acquire the fine word and the trim, then store them
+          CAL_ACQ: begin
+            if (settled) begin
+              store_entry(cal_entry);
+              next_calibration();
+            end else if (timer == 9'(ACQ_TIMEOUT)) begin
+              store_failed(cal_entry, park_band, park_word, park_oe);
+              next_calibration();
+            end
+          end
+
+          MOVE: run_move();
+
+          // let the FTL acquire with oe low, then raise oe
+          ACQ_SHORT: begin
+            if (timer == 9'(ACQ_SHORT_CYCLES)) begin
+              enter_track();
+            end
+          end
+
+          TRACK: begin
+            ftl_run   <= ftl_enable;
+            align_run <= align_enable;
+            str       <= inj_enable ? strength : 4'd0;
+            if (lost || (!locked_once && timer == 9'(LOCK_TIMEOUT))) begin
+              oe          <= 1'b0;
+              lock        <= 1'b0;
+              ftl_run     <= 1'b0;
+              align_run   <= 1'b0;
+              str         <= 4'd0;
+              search_full <= 1'b0;
+              state       <= RECOVER_FINE;
+            end else if (standby) begin
+              begin_move(STANDBY, LOAD_NONE, 1'b1, 1'b0, 1'b1);
+            end else if (requested != present_entry) begin
+              begin_move(ACQ_SHORT, LOAD_DRIFT, 1'b1, 1'b1, 1'b0);
+            end else if (word[13:8] >= STEP_HIGH && band != 4'd15) begin
+              begin_move(ACQ_SHORT, LOAD_STEP_UP, 1'b1, 1'b1, 1'b0);
+            end else if (word[13:8] <= STEP_LOW && band != 4'd0) begin
+              begin_move(ACQ_SHORT, LOAD_STEP_DOWN, 1'b1, 1'b1, 1'b0);
+            end
+          end
+
+          // wait parked, refreshing the word at each interval
+          STANDBY: begin
+            if (!standby) begin
+              if (requested != present_entry)
+                begin_move(ACQ_SHORT, LOAD_DRIFT, 1'b0, 1'b1, 1'b0);
+              else if (present_failed)
+                begin_move(PARK, LOAD_PARK, 1'b0, 1'b1, 1'b0);
+              else
+                begin_move(TRACK, LOAD_NONE, 1'b0, 1'b1, 1'b0);
+            end else if (refresh_due && !present_failed) begin
+              begin_move(REFRESH, LOAD_REFRESH, 1'b0, 1'b1, 1'b0);
+            end
+          end
+
+          // touch up the word with oe low
+          // The refresh starts at 1/32 code and halves after 12 cycles, so
+          // 20 cycles can follow 0.5 code, while the tracking step alone would
+          // follow 20/256 code, less than a ms of drift at 0.05 % a ms.
+          REFRESH: begin
+            ftl_run <= ftl_enable;
+            str     <= inj_enable ? strength : 4'd0;
+            if (timer == 9'(REFRESH_RUN))
+              begin_move(STANDBY, LOAD_NONE, 1'b1, 1'b0, 1'b1);
+          end
+
+          // rerun the fine search in the present band
+          RECOVER_FINE: begin
+            if (!searching) begin
+              searching     <= 1'b1;
+              bs_start_fine <= 1'b1;
+            end else if (bs_done) begin
+              searching <= 1'b0;
+              park_band <= band;
+              park_word <= bs_park_word;
+              park_oe   <= bs_park_oe;
+              if (bs_ok) begin
+                ftl_load_word <= bs_word;
+                begin_move(RECOVER_ACQ, LOAD_SEARCH, 1'b1, 1'b1, 1'b0);
+              end else begin
+                state <= RECOVER_BAND;
+              end
+            end
+          end
+
+          // rerun the band search when the fine search fails
+          RECOVER_BAND: begin
+            str <= 4'd0;
+            if (!searching) begin
+              searching     <= 1'b1;
+              search_full   <= 1'b1;
+              bs_start_full <= 1'b1;
+            end else if (bs_done) begin
+              searching <= 1'b0;
+              accept_search();
+              if (bs_ok) begin
+                begin_move(RECOVER_ACQ, LOAD_SEARCH, 1'b1, 1'b1, 1'b0);
+              end else begin
+                store_failed(present_entry, bs_band, bs_park_word, bs_park_oe);
+                begin_move(PARK, LOAD_PARK, 1'b1, 1'b1, 1'b0);
+              end
+            end
+          end
+
+          // acquire after a search, store a new entry or give up
+          RECOVER_ACQ: begin
+            if (settled) begin
+              if (search_full) begin
+                store_entry(present_entry);
+                carry <= '0;
+              end
+              enter_track();
+            end else if (timer == 9'(ACQ_TIMEOUT)) begin
+              if (search_full) begin
+                store_failed(present_entry, park_band, park_word, park_oe);
+                begin_move(PARK, LOAD_PARK, 1'b1, 1'b1, 1'b0);
+              end else begin
+                ftl_run   <= 1'b0;
+                align_run <= 1'b0;
+                str       <= 4'd0;
+                state     <= RECOVER_BAND;
+              end
+            end
+          end
+
+          // hold the park code free-running with injection off
+          PARK: begin
+            cal_failed <= 1'b1;
+            str        <= 4'd0;
+            ftl_run    <= 1'b0;
+            align_run  <= 1'b0;
+            oe         <= park_oe;
+            if (standby)
+              begin_move(STANDBY, LOAD_NONE, 1'b1, 1'b0, 1'b1);
+            else if (requested != present_entry)
+              begin_move(ACQ_SHORT, LOAD_FRESH, 1'b1, 1'b1, 1'b0);
+          end
+
+          // hold the manual codes and count
+          OVERRIDE: begin
+            op_band <= override_band;
+            op_fine <= override_fine;
+            op_hold <= 1'b1;
+            if (!meas_busy && !meas_start)
+              meas_start <= 1'b1;
+            if (!override)
+              begin_move(ACQ_SHORT, LOAD_FRESH, 1'b1, 1'b1, 1'b0);
+          end
+
+          default: state <= IDLE;
+        endcase
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,410 @@
+// Logic bench cases
+
+  // calibrate from reset and lock on the requested ratio
+  task automatic start_locked(input logic [3:0] n);
+    int taken;
+    ratio = n;
+    reset_logic();
+    wait_calibrated(100.0);
+    wait_lock(200, taken);
+  endtask
+
+  // clk_lag against the lag sampler's instant, averaged over cycles in lock
+  task automatic check_alignment(input int number);
+    real offset, sum, wrapped;
+    sum = 0.0;
+    for (int cycle = 0; cycle < number; cycle++) begin
+      @(posedge refc);
+      #1;
+      wrapped = core.t_last_rise + 150.0 - ($realtime - 1.0 + 300.0 - 20000.0);
+      offset = wrapped - core.period * $floor(wrapped / core.period + 0.5);
+      sum += offset;
+    end
+    offset = sum / number;
+    $display("%s: clk_lag %0.1f ps from the lag sampler's instant (tau %0.1f ps)", case_name, offset, core.tau);
+    if (offset > 0.5 * core.tau || offset < -0.5 * core.tau)
+      fail($sformatf("clk_lag %0.1f ps off the reference", offset));
+  endtask
+
+  task automatic expect_locked(input string when);
+    if (!lock)
+      fail($sformatf("no lock %s", when));
+    if (!oe)
+      fail($sformatf("oe low %s", when));
+  endtask
+
+  // cold calibration of every ratio
+  task automatic case_cold_calibration();
+    int taken;
+    ratio = 4'd12;
+    reset_logic();
+    wait_calibrated(100.0);
+    check_table();
+    wait_lock(200, taken);
+    $display("%s: lock %0d cycles after calibration", case_name, taken);
+    if (div_p != 3'd4)
+      fail($sformatf("div_p %0d for N = 12", div_p));
+    cycles(300);
+    expect_locked("after 300 cycles of tracking");
+    check_alignment(64);
+  endtask
+
+  // ratio steps after drift, both ways
+  task automatic ratio_step(input logic [3:0] n);
+    int taken;
+    int oe_low_cycles;
+    ratio = n;
+    oe_low_cycles = 0;
+    taken = 0;
+    while (oe && taken < 10) begin
+      cycles(1);
+      taken++;
+    end
+    while (!oe && oe_low_cycles < 400) begin
+      cycles(1);
+      oe_low_cycles++;
+    end
+    wait_lock(200, taken);
+    $display("%s: N = %0d, oe low for %0d cycles, lock %0d cycles later, band %0d word %0.3f", case_name, n,
+             oe_low_cycles, taken, band, dut.word / 256.0);
+    if (oe_low_cycles < 20)
+      fail($sformatf("oe rose %0d cycles into the ratio change", oe_low_cycles));
+    if (oe_low_cycles + taken > 100)
+      fail($sformatf("ratio step to N = %0d took %0d cycles", n, oe_low_cycles + taken));
+    if (div_p != n - 8)
+      fail($sformatf("div_p %0d for N = %0d", div_p, n));
+  endtask
+
+  task automatic case_ratio_steps();
+    start_locked(4'd8);
+    ramp_drift(-0.0065, 2000);
+    cycles(200);
+    expect_locked("after the drift at N = 8");
+    $display("%s: drift -0.65 %%, N = 8 word %0.3f against %0.3f stored", case_name, dut.word / 256.0,
+             dut.entries.word[0] / 256.0);
+    ratio_step(4'd15);
+    cycles(200);
+    expect_locked("200 cycles after the step to N = 15");
+    ramp_drift(0.0065, 2000);
+    cycles(200);
+    ratio_step(4'd8);
+    cycles(200);
+    expect_locked("200 cycles after the step to N = 8");
+  endtask
+
+  // standby and wake
+  task automatic enter_standby(output int go_delay);
+    int waited;
+    standby = 1'b1;
+    waited = 0;
+    while (oe && waited < 10) begin
+      cycles(1);
+      waited++;
+    end
+    go_delay = 0;
+    while (go && go_delay < 10) begin
+      cycles(1);
+      go_delay++;
+    end
+    #100;
+  endtask
+
+  task automatic wake(output int taken);
+    int fast_cycles;
+    standby = 1'b0;
+    fast_cycles = 0;
+    while (!go && fast_cycles < 20) begin
+      @(posedge refc);
+      #100;
+      if (fast && !go)
+        fast_cycles++;
+    end
+    if (fast_cycles != 2)
+      fail($sformatf("fast held for %0d cycles before go", fast_cycles));
+    taken = 0;
+    while (!lock && taken < 100) begin
+      cycles(1);
+      taken++;
+    end
+    if (!lock)
+      fail("no lock 100 cycles after wake");
+  endtask
+
+  task automatic case_standby_wake();
+    int go_delay, taken;
+    logic [13:0] word_before;
+    start_locked(4'd12);
+    cycles(100);
+    word_before = dut.word;
+    enter_standby(go_delay);
+    if (go_delay != 1)
+      fail($sformatf("go dropped %0d cycles after oe", go_delay));
+    if (!low)
+      fail("low not set in standby");
+    if (fine != ((word_before + 14'd128) >> 8) && fine != ((dut.word + 14'd128) >> 8))
+      fail($sformatf("standby fine %0d, not the rounded word %0.3f", fine, dut.word / 256.0));
+    cycles(500);
+    if (go || oe)
+      fail("ring running in standby");
+    wake(taken);
+    $display("%s: lock %0d cycles after go", case_name, taken);
+    cycles(200);
+    expect_locked("200 cycles after wake");
+  endtask
+
+  // drift while parked, with refreshes
+  task automatic case_standby_refresh();
+    int go_delay, taken, rises_before;
+    start_locked(4'd15);
+    cycles(100);
+    enter_standby(go_delay);
+    rises_before = go_rises;
+    // drift 0.18 % over 3 ms, a little above the stated 0.05 % a ms
+    ramp_drift(0.0018, 150000);
+    $display("%s: %0d refreshes in 3 ms", case_name, go_rises - rises_before);
+    if (go_rises - rises_before < 2 || go_rises - rises_before > 4)
+      fail($sformatf("%0d refreshes in 3 ms", go_rises - rises_before));
+    wake(taken);
+    $display("%s: lock %0d cycles after go, word %0.3f against %0.3f stored", case_name, taken,
+             dut.word / 256.0, dut.entries.word[7] / 256.0);
+    cycles(200);
+    expect_locked("200 cycles after wake");
+  endtask
+
+  // band step in tracking, made as a ratio change
+  task automatic case_band_step();
+    logic [3:0] band_before;
+    int taken;
+    start_locked(4'd11);
+    band_before = band;
+    $display("%s: N = 11 band %0d word %0.3f", case_name, band, dut.word / 256.0);
+    ramp_drift(-0.012, 6000);
+    taken = 0;
+    while (!lock && taken < 200) begin
+      cycles(1);
+      taken++;
+    end
+    cycles(300);
+    $display("%s: band %0d word %0.3f after the drift", case_name, band, dut.word / 256.0);
+    if (band != band_before + 4'd1)
+      fail($sformatf("band %0d after a drift of -1.2 %%, was %0d", band, band_before));
+    expect_locked("after the band step");
+  endtask
+
+  // lost lock that only the adjacent band recovers
+  task automatic case_lost_lock();
+    logic [3:0] band_before;
+    logic [3:0] band_expected;
+    int taken;
+    logic [7:0] value;
+    real word_now;
+    start_locked(4'd13);
+    band_before = band;
+    word_now = dut.word / 256.0;
+
+    // move the ring so that its own band would need the word 40 codes away
+    if (word_now >= 24.0) begin
+      core.drift = core.code_mhz(band, word_now) / core.code_mhz(band, word_now + 40.0) - 1.0;
+      band_expected = band + 4'd1;
+    end else begin
+      core.drift = core.code_mhz(band, word_now) / core.code_mhz(band, word_now - 40.0) - 1.0;
+      band_expected = band - 4'd1;
+    end
+    $display("%s: band %0d word %0.3f, drift %0.2f %%", case_name, band, word_now, core.drift * 100.0);
+    taken = 0;
+    while (lock && taken < 50) begin
+      cycles(1);
+      taken++;
+    end
+    if (lock)
+      fail("lock kept after a 10 % drop");
+    wait_lock(1500, taken);
+    $display("%s: band %0d before, %0d after, relock in %0d cycles", case_name, band_before, band, taken);
+    if (band != band_expected)
+      fail($sformatf("band %0d after recovery, was %0d", band, band_before));
+    read_register(4'd2, value);
+    if (!value[1])
+      fail("STATUS shows no loss of lock");
+    if (value[3])
+      fail("STATUS shows calibration failed after a recovery");
+    cycles(200);
+    expect_locked("200 cycles after recovery");
+  endtask
+
+  // calibration that cannot succeed
+  task automatic case_cal_fails();
+    logic [7:0] value;
+    logic [3:0] band_parked;
+    logic [5:0] fine_parked;
+    int oe_changes_before;
+    // put the top of the last band at 720 MHz, out of reach of N = 15
+    core.scale = 720.0 / core.f_high[15];
+    ratio = 4'd15;
+    reset_logic();
+    wait_calibrated(100.0);
+    cycles(50);
+    read_register(4'd2, value);
+    $display("%s: STATUS %02x, band %0d fine %0d, oe %0d, free-running %0.2f MHz", case_name, value, band, fine, oe,
+             core.f_eff);
+    if (!value[3])
+      fail("calibration failed not reported");
+    if (value[7:5] != 3'd6)
+      fail($sformatf("state %0d, not parked", value[7:5]));
+    if (!oe)
+      fail("oe low when parked");
+    if (str != 4'd0)
+      fail("injection on when parked");
+    if (core.f_eff > 750.0)
+      fail($sformatf("parked above 750 MHz (%0.2f MHz)", core.f_eff));
+    band_parked = band;
+    fine_parked = fine;
+    oe_changes_before = oe_changes;
+    cycles(3000);
+    if (band != band_parked || fine != fine_parked || oe_changes != oe_changes_before || dut.search.active)
+      fail("the parked loop retried");
+    if (lock)
+      fail("lock reported when parked");
+  endtask
+
+  // ratio outside 8 to 15
+  task automatic case_bad_ratio();
+    logic [7:0] value;
+    int oe_changes_before;
+    start_locked(4'd10);
+    oe_changes_before = oe_changes;
+    ratio = 4'd5;
+    cycles(100);
+    read_register(4'd2, value);
+    if (!value[4])
+      fail("STATUS.ratio_err not set");
+    if (div_p != 3'd2)
+      fail($sformatf("div_p %0d after a bad ratio", div_p));
+    if (oe_changes != oe_changes_before)
+      fail("oe moved on a bad ratio");
+    expect_locked("with a bad ratio");
+    ratio = 4'd10;
+    cycles(4);
+    write_register(4'd2, 8'h10);
+    read_register(4'd2, value);
+    if (value[4])
+      fail("STATUS.ratio_err not cleared by writing 1");
+  endtask
+
+  // reset in lock
+  task automatic case_reset_in_lock();
+    int taken;
+    start_locked(4'd14);
+    cycles(100);
+    @(posedge refc);
+    #7300;
+    rst_n = 1'b0;
+    #1;
+    if (oe)
+      fail("oe high in reset");
+    cycles(1);
+    #100;
+    if (!go)
+      fail("go dropped with oe in the same cycle");
+    cycles(1);
+    #100;
+    if (go)
+      fail("go high two cycles into reset");
+    cycles(3);
+    rst_n = 1'b1;
+    wait_calibrated(100.0);
+    wait_lock(200, taken);
+    cycles(100);
+    expect_locked("after the second calibration");
+  endtask
+
+  // standby during calibration
+  task automatic case_standby_calibrating();
+    int taken;
+    ratio = 4'd9;
+    reset_logic();
+    cycles(500);
+    standby = 1'b1;
+    wait_calibrated(100.0);
+    cycles(20);
+    if (go || oe)
+      fail("ring running after calibration with standby requested");
+    check_table();
+    cycles(200);
+    wake(taken);
+    cycles(100);
+    expect_locked("after wake");
+  endtask
+
+  // registers and the override sweep
+  task automatic case_registers();
+    logic [7:0] value;
+    int expected, counted;
+    start_locked(4'd12);
+    read_register(4'd0, value);
+    if (value != 8'h1d)
+      fail($sformatf("CTRL reads %02x", value));
+    read_register(4'd1, value);
+    if (value != 8'd8)
+      fail($sformatf("INJ reads %02x", value));
+    write_register(4'd1, 8'd11);
+    cycles(4);
+    read_register(4'd1, value);
+    if (value != 8'd11 || str != 4'd11)
+      fail($sformatf("INJ reads %02x, str %0d", value, str));
+    write_register(4'd1, 8'd8);
+    read_register(4'd2, value);
+    if (value[0] != 1'b1 || value[2] != 1'b1 || value[7:5] != 3'd3)
+      fail($sformatf("STATUS reads %02x in lock", value));
+    read_register(4'd7, value);
+    if (value != {2'd0, fine} && value != {2'd0, fine} + 1 && value + 1 != {2'd0, fine})
+      fail($sformatf("CODE reads %0d against fine %0d", value, fine));
+    write_register(4'd3, 8'd4);
+    read_register(4'd3, value);
+    if (value != 8'd4)
+      fail($sformatf("TSEL reads %0d", value));
+
+    // sweep the manual codes free-running
+    write_register(4'd9, 8'd3);
+    write_register(4'd10, 8'd10);
+    write_register(4'd8, 8'd1);
+    for (int point = 0; point < 4; point++) begin
+      write_register(4'd9, 8'(2 + 4 * point));
+      write_register(4'd10, 8'(10 + 15 * point));
+      cycles(150);
+      read_register(4'd11, value);
+      counted = value;
+      read_register(4'd12, value);
+      counted += 256 * value;
+      expected = $rtoi(core.code_mhz(2 + 4 * point, 10.0 + 15 * point) * 64.0 / 50.0 + 0.5);
+      $display("%s: override band %0d fine %0d counts %0d, model %0d", case_name, 2 + 4 * point, 10 + 15 * point,
+               counted, expected);
+      if (counted < expected - 2 || counted > expected + 2)
+        fail($sformatf("FCNT %0d against %0d", counted, expected));
+      if (oe)
+        fail("oe high in override");
+      if (band != 4'(2 + 4 * point) || fine != 6'(10 + 15 * point))
+        fail("override codes not on band and fine");
+    end
+    write_register(4'd8, 8'd0);
+    wait_lock(300, counted);
+    cycles(100);
+    expect_locked("after the override");
+  endtask
+
+  task automatic run_case(input string name);
+    if (name == "cold_calibration") case_cold_calibration();
+    else if (name == "ratio_steps") case_ratio_steps();
+    else if (name == "standby_wake") case_standby_wake();
+    else if (name == "standby_refresh") case_standby_refresh();
+    else if (name == "band_step") case_band_step();
+    else if (name == "lost_lock") case_lost_lock();
+    else if (name == "cal_fails") case_cal_fails();
+    else if (name == "bad_ratio") case_bad_ratio();
+    else if (name == "reset_in_lock") case_reset_in_lock();
+    else if (name == "standby_calibrating") case_standby_calibrating();
+    else if (name == "registers") case_registers();
+    else begin
+      $display("FATAL: no case %s", name);
+      $fatal(1);
+    end
+  endtask
