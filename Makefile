@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt_25C_1v80
 CONFIG := signoff/molinj.toml
 
-.PHONY: all tables test rtl-test ring loop injection loop-plot signoff pending clean
+.PHONY: all tables test rtl-test ring loop injection loop-plot logic synth signoff pending clean
 
 all: test
 
@@ -20,6 +20,21 @@ rtl-test:
 	bash tests/rtl/run.sh
 
 RATIO ?= 15
+
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# logic bench around the core model in Icarus
+logic:
+	$(PYTHON) benches/logic.py
+
+# logic synthesis to sky130hd at tt, failing on any latch or warning
+# abc needs a writable TMPDIR.
+synth:
+	mkdir -p build/synth
+	cp $(LIBERTY) build/synth/cells.lib
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -e '.*' -s scripts/synth_logic.ys
+	@if grep -E -i "^warning|[0-9]+ warnings" build/synth/yosys.log | grep -v " 0 warnings"; then echo "synth: warnings in build/synth/yosys.log"; exit 1; fi
+	@grep -E "Chip area|cells$$" build/synth/stat.txt | head -3
 
 # one bench at one corner
 ring:

@@ -117,7 +117,7 @@ module sequencer #(
     REFRESH, RECOVER_FINE, RECOVER_BAND, RECOVER_ACQ, PARK, OVERRIDE
   } state_t;
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     LOAD_NONE, LOAD_FRESH, LOAD_DRIFT, LOAD_STEP_UP, LOAD_STEP_DOWN, LOAD_SEARCH, LOAD_PARK, LOAD_FIXED,
     LOAD_REFRESH
   } load_t;
@@ -391,17 +391,15 @@ module sequencer #(
 
   // step through a move
   // oe drops first and go one cycle later, so the output buffer ends its
-  // pulse before the ring stops. A restart holds fast and the full bias for
-  // two cycles, then raises go, and the next reference edge releases run.
+  // pulse before the ring stops. The codes load a cycle later still, once a
+  // table write of the cycle before has landed. A restart holds fast and the
+  // full bias for two cycles, then raises go, and the next reference edge
+  // releases run.
   task automatic run_move();
     move_step <= move_step + 3'd1;
     case (move_step)
-      3'd0: begin
-        if (move_stop)
-          go_next <= 1'b0;
-        load_codes();
-      end
-      3'd1: begin
+      3'd1: load_codes();
+      3'd2: begin
         if (move_low) begin
           low     <= 1'b1;
           op_hold <= 1'b1;
@@ -410,16 +408,16 @@ module sequencer #(
         if (!move_start)
           finish_move();
       end
-      3'd2: begin
+      3'd3: begin
         low     <= 1'b0;
         op_fast <= 1'b1;
         op_hold <= resume == PARK || resume == OVERRIDE || resume == CAL_SEARCH;
       end
-      3'd4: begin
+      3'd5: begin
         op_fast <= 1'b0;
         go_next <= 1'b1;
       end
-      3'd6: finish_move();
+      3'd7: finish_move();
       default: ;
     endcase
   endtask
