@@ -67,7 +67,7 @@ def parse_reset(text):
 
 
 def compile_bench(top, sources, output):
-    command = ["iverilog", "-g2012", "-o", str(output), "-s", top, *map(str, sources)]
+    command = ["iverilog", "-g2012", "-I", str(BENCH), "-o", str(output), "-s", top, *map(str, sources)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed on {top}: {result.stderr.strip()}")

@@ -39,9 +39,12 @@ module analog_core (
   real f_low [16];
   real f_high [16];
 
-  // injection correction c(delta), both in tau, on a uniform grid of delta
-  real c_default [256];
-  real c_full [256];
+  // injection correction c(delta), both in tau, on a uniform grid of delta,
+  // at N = 8 and 15, default word and word 15
+  real c_low_default [256];
+  real c_low_full [256];
+  real c_high_default [256];
+  real c_high_full [256];
   int  c_points;
   real c_first;
   real c_step;
@@ -90,7 +93,7 @@ module analog_core (
 
   function automatic void load_injection(input string path);
     int file, status;
-    real delta, c8, c15;
+    real delta, low_default, low_full, high_default, high_full;
     string header;
     file = $fopen(path, "r");
     if (file == 0) begin
@@ -104,13 +107,15 @@ module analog_core (
       $fatal(1);
     end
     for (int row = 0; row < c_points; row++) begin
-      status = $fscanf(file, "%f %f %f\n", delta, c8, c15);
-      if (status != 3) begin
+      status = $fscanf(file, "%f %f %f %f %f\n", delta, low_default, low_full, high_default, high_full);
+      if (status != 5) begin
         $display("FATAL: injection table %s row %0d unreadable", path, row);
         $fatal(1);
       end
-      c_default[row] = c8;
-      c_full[row]    = c15;
+      c_low_default[row]  = low_default;
+      c_low_full[row]     = low_full;
+      c_high_default[row] = high_default;
+      c_high_full[row]    = high_full;
     end
     $fclose(file);
   endfunction
@@ -120,22 +125,29 @@ module analog_core (
     return f_low[band_code] * ((f_high[band_code] / f_low[band_code]) ** (fine_code / 63.0)) * scale * (1.0 + drift);
   endfunction
 
-  // advance of one injection, in ps
-  function automatic real correction(input real delta_tau, input int strength);
-    real position, c8, c15, fraction;
+  function automatic real between(input real first, input real second, input real fraction);
+    return first + fraction * (second - first);
+  endfunction
+
+  // advance of one injection, in ps, between the ratios and words measured
+  function automatic real correction(input real delta_tau, input int strength, input int ratio);
+    real position, fraction, weight, c_default, c_full;
     int index;
     if (strength == 0)
       return 0.0;
     position = (delta_tau - c_first) / c_step;
     if (position < 0.0 || position >= c_points - 1)
       return 0.0;
-    index    = int'($floor(position));
-    fraction = position - index;
-    c8  = c_default[index] + fraction * (c_default[index + 1] - c_default[index]);
-    c15 = c_full[index] + fraction * (c_full[index + 1] - c_full[index]);
+    index     = int'($floor(position));
+    fraction  = position - index;
+    weight    = (ratio - 8) / 7.0;
+    c_default = between(between(c_low_default[index], c_low_default[index + 1], fraction),
+                        between(c_high_default[index], c_high_default[index + 1], fraction), weight);
+    c_full    = between(between(c_low_full[index], c_low_full[index + 1], fraction),
+                        between(c_high_full[index], c_high_full[index + 1], fraction), weight);
     if (strength <= 8)
-      return c8 * strength / 8.0 * tau;
-    return (c8 + (c15 - c8) * (strength - 8) / 7.0) * tau;
+      return c_default * strength / 8.0 * tau;
+    return between(c_default, c_full, (strength - 8) / 7.0) * tau;
   endfunction
 
   function automatic logic [4:0] gray(input int value);
@@ -304,14 +316,16 @@ module analog_core (
             delta = (t_last_rise - $realtime) / tau;
             if (delta < c_first || delta > 0.0)
               delta = (t_rise - $realtime) / tau;
-            advance = correction(delta, str);
-            if (advance > 0.0) begin
+            advance = correction(delta, str, div_p + 8);
+            if (advance != 0.0) begin
               injections++;
               if (t_rise - advance < $realtime)
                 advance = t_rise - $realtime;
-              t_rise = t_rise - advance;
-              if (t_fall < t_rise && t_fall - advance > $realtime)
+              if (t_fall < t_rise && t_fall - advance < $realtime)
+                advance = t_fall - $realtime;
+              if (t_fall < t_rise)
                 t_fall = t_fall - advance;
+              t_rise = t_rise - advance;
             end
           end
         end

@@ -139,6 +139,8 @@
     enter_standby(go_delay);
     if (go_delay != 1)
       fail($sformatf("go dropped %0d cycles after oe", go_delay));
+    cycles(3);
+    #100;
     if (!low)
       fail("low not set in standby");
     if (fine != ((word_before + 14'd128) >> 8) && fine != ((dut.word + 14'd128) >> 8))

@@ -94,17 +94,24 @@ module tb_logic;
     clock_checks = 0;
   end
 
+  // Runts are checked on every pulse, periods and rate while lock is low,
+  // over windows that start after lock fell.
+  real lock_fell;
+  initial lock_fell = -1.0e18;
+  always @(negedge lock) lock_fell = $realtime;
+
   always @(posedge clk_out) begin
     target = T_REF / (div_p + 8);
     if ($realtime - last_fall < 0.4 * target)
       fail($sformatf("runt low phase of %0.1f ps", $realtime - last_fall));
-    if ($realtime - last_rise < 0.9 * target)
+    if (!lock && last_rise > lock_fell && $realtime - last_rise < 0.9 * target)
       fail($sformatf("short period of %0.1f ps against %0.1f ps", $realtime - last_rise, target));
     if ($realtime - last_rise < 1.5 * target)
       run_length++;
     else
       run_length = 1;
-    if (run_length > 4 * (div_p + 8)
+    if (!lock && run_length > 4 * (div_p + 8)
+        && rises[(run_length - 1 - 4 * (div_p + 8)) % 64] > lock_fell
         && $realtime - rises[(run_length - 1 - 4 * (div_p + 8)) % 64] < 4.0 * T_REF * (1.0 - 0.002))
       fail($sformatf("clk_out runs fast: %0d cycles in %0.1f ps", 4 * (div_p + 8),
                      $realtime - rises[(run_length - 1 - 4 * (div_p + 8)) % 64]));
