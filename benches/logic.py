@@ -28,6 +28,7 @@ CASES = [
     ("band_step", "ladder"),
     ("lost_lock", "ring"),
     ("lost_lock", "ladder"),
+    ("lost_lock_park", "ladder"),
     ("cal_fails", "ring"),
     ("bad_ratio", "ladder"),
     ("reset_in_lock", "ring"),

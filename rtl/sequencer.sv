@@ -139,7 +139,6 @@ module sequencer #(
   logic   search_full;
   logic   searching;
   logic   cal_running;
-  logic   entry_ok;
 
   logic [3:0] ratio_held;
   logic [2:0] requested;
@@ -201,7 +200,6 @@ module sequencer #(
   assign parked   = state == STANDBY;
   assign detect   = go && (state == CAL_ACQ || state == ACQ_SHORT || state == TRACK || state == RECOVER_ACQ
                            || state == REFRESH);
-  assign entry_ok = !entry_failed;
 
   assign bs_ratio   = cal_running ? {1'b1, cal_entry} : {1'b1, present_entry};
   assign bs_band_in    = band;

@@ -11,14 +11,12 @@
 
   // clk_lag against the lag sampler's instant, averaged over cycles in lock
   task automatic check_alignment(input int number);
-    real offset, sum, wrapped;
+    real offset, sum;
     sum = 0.0;
     for (int cycle = 0; cycle < number; cycle++) begin
       @(posedge refc);
       #1;
-      wrapped = core.t_last_rise + 150.0 - ($realtime - 1.0 + 300.0 - 20000.0);
-      offset = wrapped - core.period * $floor(wrapped / core.period + 0.5);
-      sum += offset;
+      sum += lag_offset();
     end
     offset = sum / number;
     $display("%s: clk_lag %0.1f ps from the lag sampler's instant (tau %0.1f ps)", case_name, offset, core.tau);
@@ -233,6 +231,34 @@
     expect_locked("200 cycles after recovery");
   endtask
 
+  // lost lock that no band recovers
+  task automatic case_lost_lock_park();
+    logic [7:0] value;
+    int taken;
+    int oe_changes_before;
+    start_locked(4'd15);
+    core.scale = 700.0 / core.f_high[15];
+    taken = 0;
+    while (dut.control.state != dut.control.PARK && taken < 3000) begin
+      cycles(1);
+      taken++;
+    end
+    cycles(20);
+    read_register(4'd2, value);
+    $display("%s: parked %0d cycles after the loss, STATUS %02x, band %0d fine %0d, %0.2f MHz", case_name, taken,
+             value, band, fine, core.f_eff);
+    if (value[7:5] != 3'd6 || !value[3] || !value[1])
+      fail($sformatf("STATUS %02x after a failed recovery", value));
+    if (!oe || str != 4'd0 || lock)
+      fail("parked without oe, with injection or with lock");
+    if (core.f_eff > 750.0)
+      fail($sformatf("parked above 750 MHz (%0.2f MHz)", core.f_eff));
+    oe_changes_before = oe_changes;
+    cycles(2000);
+    if (oe_changes != oe_changes_before || dut.search.active)
+      fail("the parked loop retried");
+  endtask
+
   // calibration that cannot succeed
   task automatic case_cal_fails();
     logic [7:0] value;
@@ -401,6 +427,7 @@
     else if (name == "band_step") case_band_step();
     else if (name == "lost_lock") case_lost_lock();
     else if (name == "cal_fails") case_cal_fails();
+    else if (name == "lost_lock_park") case_lost_lock_park();
     else if (name == "bad_ratio") case_bad_ratio();
     else if (name == "reset_in_lock") case_reset_in_lock();
     else if (name == "standby_calibrating") case_standby_calibrating();

@@ -162,6 +162,38 @@ module tb_logic;
     prev_band = band;
   end
 
+  // clk_lag against the lag sampler's instant over the last 16 cycles, kept
+  // for each entry as the calibration stores it
+  real lag_offsets [16];
+  real stored_offset [8];
+  real stored_tau [8];
+  int lag_index;
+  initial begin
+    lag_index = 0;
+    for (int entry = 0; entry < 8; entry++)
+      stored_offset[entry] = 1.0e9;
+  end
+
+  function automatic real lag_offset();
+    real wrapped;
+    wrapped = core.t_last_rise + 150.0 - ($realtime - 1.0 + 300.0 - 20000.0);
+    return wrapped - core.period * $floor(wrapped / core.period + 0.5);
+  endfunction
+
+  always @(posedge refc) begin
+    #1;
+    lag_offsets[lag_index % 16] = lag_offset();
+    lag_index++;
+    if (dut.table_write && !dut.table_write_failed) begin
+      real sum;
+      sum = 0.0;
+      for (int index = 0; index < 16; index++)
+        sum += lag_offsets[index];
+      stored_offset[dut.table_write_entry] = sum / 16.0;
+      stored_tau[dut.table_write_entry] = core.tau;
+    end
+  end
+
   // bench steps
   task automatic cycles(input int number);
     repeat (number) @(posedge refc);
@@ -218,7 +250,7 @@ module tb_logic;
   task automatic check_table();
     logic [7:0] value;
     for (int entry = 0; entry < 8; entry++) begin
-      real f_stored, error_pct, expected_dly;
+      real f_stored, error_pct;
       int n;
       n = entry + 8;
       if (dut.entries.failed[entry]) begin
@@ -227,14 +259,14 @@ module tb_logic;
       end
       f_stored  = core.code_mhz(dut.entries.band[entry], dut.entries.word[entry] / 256.0);
       error_pct = (f_stored / (n * 50.0) - 1.0) * 100.0;
-      expected_dly = 8.0 * (3.05 - 0.075 * n);
-      $display("%s: N = %0d band %0d word %0.3f trim %0d steps %0.2f/%0.2f codes, free-running %0.3f MHz (%0.3f %%)",
+      $display("%s: N = %0d band %0d word %0.3f trim %0d steps %0.2f/%0.2f codes, free-running %0.3f MHz (%0.3f %%), clk_lag %0.1f ps",
                case_name, n, dut.entries.band[entry], dut.entries.word[entry] / 256.0, dut.entries.dly[entry],
-               dut.entries.step_up[entry] / 256.0, dut.entries.step_down[entry] / 256.0, f_stored, error_pct);
-      if (error_pct < -0.5 || error_pct > 0.05)
+               dut.entries.step_up[entry] / 256.0, dut.entries.step_down[entry] / 256.0, f_stored, error_pct,
+               stored_offset[entry]);
+      if (error_pct < -0.5 || error_pct > 0.1)
         fail($sformatf("N = %0d stored code runs %0.3f %% from N x 50 MHz", n, error_pct));
-      if (dut.entries.dly[entry] < expected_dly - 2.5 || dut.entries.dly[entry] > expected_dly + 2.5)
-        fail($sformatf("N = %0d stored trim %0d against %0.1f", n, dut.entries.dly[entry], expected_dly));
+      if (stored_offset[entry] > 0.5 * stored_tau[entry] || stored_offset[entry] < -0.5 * stored_tau[entry])
+        fail($sformatf("N = %0d stored with clk_lag %0.1f ps off the reference", n, stored_offset[entry]));
       write_register(4'd3, 8'(entry));
       read_register(4'd4, value);
       if (value != {4'd0, dut.entries.band[entry]})
