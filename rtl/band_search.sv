@@ -7,6 +7,7 @@ module band_search #(
 ) (
   input  logic        refc,
   input  logic        rst_n,
+  input  logic        abort,
   input  logic        start_full,
   input  logic        start_fine,
   input  logic        hint_valid,
@@ -190,7 +191,11 @@ module band_search #(
         settle   <= 3'd0;
       end
 
-      case (phase)
+      if (abort) begin
+        phase     <= IDLE;
+        measuring <= 1'b0;
+        dividing  <= 1'b0;
+      end else case (phase)
         IDLE: begin
           have_low  <= 1'b0;
           have_high <= 1'b0;

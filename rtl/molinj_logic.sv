@@ -40,9 +40,9 @@ module molinj_logic #(
   logic meas_busy, meas_done, seq_meas_start, bs_meas_start, bs_meas_long;
   logic [10:0] meas_total;
 
-  logic detect, locked, lost;
+  logic detect, locked, lost, lock_lost;
 
-  logic bs_start_full, bs_start_fine, bs_active, bs_fast, bs_done, bs_ok, bs_park_oe;
+  logic bs_abort, bs_start_full, bs_start_fine, bs_active, bs_fast, bs_done, bs_ok, bs_park_oe;
   logic bs_hint_valid, bs_reuse_valid;
   logic [13:0] bs_hint_step_up, bs_hint_step_down;
   logic [3:0] bs_ratio, bs_band_in, bs_band, bs_hint_band;
@@ -91,7 +91,7 @@ module molinj_logic #(
     .cfg_write       (cfg_write),
     .cfg_rdata       (cfg_rdata),
     .lock            (lock),
-    .lost            (lost && detect),
+    .lost            (lock_lost),
     .cal_done        (cal_done),
     .cal_failed      (cal_failed),
     .ratio_error     (ratio_error),
@@ -140,6 +140,7 @@ module molinj_logic #(
   band_search search (
     .refc       (refc),
     .rst_n      (reset_n),
+    .abort      (bs_abort),
     .start_full (bs_start_full),
     .start_fine (bs_start_fine),
     .hint_valid (bs_hint_valid),
@@ -268,6 +269,7 @@ module molinj_logic #(
     .locked                (locked),
     .lost                  (lost),
     .detect                (detect),
+    .bs_abort              (bs_abort),
     .bs_start_full         (bs_start_full),
     .bs_start_fine         (bs_start_fine),
     .bs_ratio              (bs_ratio),
@@ -336,6 +338,7 @@ module molinj_logic #(
     .oe                    (oe),
     .div_p                 (div_p),
     .lock                  (lock),
+    .lock_lost             (lock_lost),
     .cal_done              (cal_done),
     .cal_failed            (cal_failed),
     .ratio_error           (ratio_error),

@@ -33,6 +33,7 @@ module sequencer #(
   input  logic        lost,
   output logic        detect,
 
+  output logic        bs_abort,
   output logic        bs_start_full,
   output logic        bs_start_fine,
   output logic [3:0]  bs_ratio,
@@ -106,6 +107,7 @@ module sequencer #(
   output logic        oe,
   output logic [2:0]  div_p,
   output logic        lock,
+  output logic        lock_lost,
   output logic        cal_done,
   output logic        cal_failed,
   output logic        ratio_error,
@@ -541,9 +543,11 @@ module sequencer #(
       align_load_dly  <= 5'd16;
       align_acquire   <= 1'b0;
       align_load_gear <= 2'd0;
+      bs_abort        <= 1'b0;
       bs_start_full   <= 1'b0;
       bs_start_fine   <= 1'b0;
       meas_start      <= 1'b0;
+      lock_lost       <= 1'b0;
       table_write           <= 1'b0;
       table_write_entry     <= 3'd0;
       table_write_failed    <= 1'b0;
@@ -556,6 +560,8 @@ module sequencer #(
     end else begin
       ftl_load      <= 1'b0;
       align_load    <= 1'b0;
+      bs_abort      <= 1'b0;
+      lock_lost     <= 1'b0;
       bs_start_full <= 1'b0;
       bs_start_fine <= 1'b0;
       meas_start    <= 1'b0;
@@ -566,7 +572,11 @@ module sequencer #(
         locked_once <= 1'b1;
 
       // leave for calibration, disable or override from any state
+      // A search under way is abandoned, so its result never lands in the
+      // state that follows.
       if (start_cal && enable) begin
+        bs_abort    <= 1'b1;
+        searching   <= 1'b0;
         cal_running <= 1'b1;
         cal_done    <= 1'b0;
         cal_failed  <= 1'b0;
@@ -577,9 +587,14 @@ module sequencer #(
         ftl_run     <= 1'b0;
         align_run   <= 1'b0;
       end else if (!enable && state != IDLE && !(state == MOVE && resume == IDLE)) begin
+        bs_abort    <= 1'b1;
+        searching   <= 1'b0;
+        cal_running <= 1'b0;
         begin_move(IDLE, LOAD_NONE, 1'b1, 1'b0, 1'b1);
       end else if (override && !cal_running && state != OVERRIDE
                    && !(state == MOVE && resume == OVERRIDE)) begin
+        bs_abort  <= 1'b1;
+        searching <= 1'b0;
         begin_move(OVERRIDE, LOAD_FIXED, 1'b1, 1'b1, 1'b0);
       end else begin
         case (state)
@@ -650,6 +665,7 @@ module sequencer #(
             align_run <= align_enable;
             str       <= inj_enable ? strength : 4'd0;
             if (lost || (!locked_once && timer == 9'(LOCK_TIMEOUT))) begin
+              lock_lost   <= 1'b1;
               oe          <= 1'b0;
               lock        <= 1'b0;
               ftl_run     <= 1'b0;

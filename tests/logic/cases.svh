@@ -34,6 +34,7 @@
   // cold calibration of every ratio
   task automatic case_cold_calibration();
     int taken;
+    logic [7:0] value;
     ratio = 4'd12;
     reset_logic();
     wait_calibrated(100.0);
@@ -45,6 +46,9 @@
     cycles(300);
     expect_locked("after 300 cycles of tracking");
     check_alignment(64);
+    read_register(4'd2, value);
+    if (value != 8'h65)
+      fail($sformatf("STATUS reads %02x in lock after calibration", value));
   endtask
 
   // ratio steps after drift, both ways
@@ -417,6 +421,27 @@
     wait_lock(300, counted);
     cycles(100);
     expect_locked("after the override");
+
+    // disable, enable and recalibrate through CTRL
+    write_register(4'd0, 8'h1c);
+    cycles(10);
+    if (go || oe || lock)
+      fail("ring running with CTRL.enable low");
+    read_register(4'd2, value);
+    if (value[7:5] != 3'd0)
+      fail($sformatf("state %0d with CTRL.enable low", value[7:5]));
+    write_register(4'd0, 8'h1d);
+    wait_lock(300, counted);
+    cycles(50);
+    expect_locked("after CTRL.enable rises again");
+    write_register(4'd0, 8'h1f);
+    cycles(10);
+    if (dut.cal_done || oe)
+      fail("CTRL.start did not restart calibration with oe low");
+    wait_calibrated(100.0);
+    wait_lock(300, counted);
+    cycles(50);
+    expect_locked("after a calibration started through CTRL");
   endtask
 
   task automatic run_case(input string name);
