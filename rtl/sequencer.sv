@@ -284,7 +284,8 @@ module sequencer #(
           op_fine   <= entry_word[13:8];
           op_hold   <= 1'b1;
           str       <= 4'd0;
-          resume    <= PARK;
+          if (resume != STANDBY)
+            resume <= PARK;
         end else begin
           op_band        <= entry_band;
           op_hold        <= 1'b0;
