@@ -154,6 +154,24 @@
     $display("%s: lock %0d cycles after go", case_name, taken);
     cycles(200);
     expect_locked("200 cycles after wake");
+
+    // change the ratio while parked, so the wake is a ratio change
+    enter_standby(go_delay);
+    ratio = 4'd9;
+    cycles(300);
+    if (go || oe)
+      fail("ratio change in standby started the ring");
+    standby = 1'b0;
+    taken = 0;
+    while (!lock && taken < 200) begin
+      cycles(1);
+      taken++;
+    end
+    $display("%s: N = 9 after a wake with a new ratio, lock %0d cycles after the wake", case_name, taken);
+    if (div_p != 3'd1)
+      fail($sformatf("div_p %0d after a wake at N = 9", div_p));
+    cycles(200);
+    expect_locked("200 cycles after a wake with a new ratio");
   endtask
 
   // drift while parked, with refreshes
