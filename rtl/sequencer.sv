@@ -414,10 +414,8 @@ module sequencer #(
         op_fast <= 1'b1;
         op_hold <= resume == PARK || resume == OVERRIDE || resume == CAL_SEARCH;
       end
-      3'd5: begin
-        op_fast <= 1'b0;
-        go_next <= 1'b1;
-      end
+      3'd4: go_next <= 1'b1;
+      3'd5: op_fast <= 1'b0;
       3'd7: finish_move();
       default: ;
     endcase
