@@ -97,9 +97,11 @@ module band_search #(
   assign meas_start    = measuring && !counting && settle == 3'(SETTLE_CYCLES) && !meas_busy;
   assign meas_long     = !(phase == SAR || phase == WALK);
 
-  // reuse the steps of the ratio before when it used this band or the one below
+  // reuse the steps of the ratio before when it used this band
+  // A step measured from the band below is in that band's fine codes, which
+  // differ from this band's unless every LSB is the same share of f.
   assign need_up   = !(reuse && hint_band == band);
-  assign need_down = !(reuse && (hint_band == band || hint_band == band - 4'd1)) && band != 4'd0;
+  assign need_down = !(reuse && hint_band == band) && band != 4'd0;
 
   // pick the pair of counts of each division
   // Each result is 63 codes times a ratio of logarithms, ln(upper/lower)
@@ -298,8 +300,6 @@ module band_search #(
           if (reuse && hint_band == band) begin
             step_up   <= hint_step_up;
             step_down <= hint_step_down;
-          end else if (reuse && hint_band == band - 4'd1) begin
-            step_down <= hint_step_up;
           end
           if (!full) begin
             measuring <= 1'b0;

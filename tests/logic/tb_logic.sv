@@ -246,6 +246,22 @@ module tb_logic;
       fail($sformatf("no lock within %0d cycles", limit));
   endtask
 
+  // measured band steps against the model's, in fine codes
+  task automatic check_steps(input int n, input int band_code, input real up, input real down);
+    real span, true_up, true_down;
+    span = $ln(core.f_high[band_code] / core.f_low[band_code]);
+    if (band_code < 15) begin
+      true_up = 63.0 * $ln(core.f_low[band_code + 1] / core.f_low[band_code]) / span;
+      if (up - true_up > 1.0 || up - true_up < -1.0)
+        fail($sformatf("N = %0d step up %0.2f codes against %0.2f", n, up, true_up));
+    end
+    if (band_code > 0) begin
+      true_down = 63.0 * $ln(core.f_high[band_code] / core.f_high[band_code - 1]) / span;
+      if (down - true_down > 1.0 || down - true_down < -1.0)
+        fail($sformatf("N = %0d step down %0.2f codes against %0.2f", n, down, true_down));
+    end
+  endtask
+
   // stored entries against the model
   task automatic check_table();
     logic [7:0] value;
@@ -267,6 +283,7 @@ module tb_logic;
         fail($sformatf("N = %0d stored code runs %0.3f %% from N x 50 MHz", n, error_pct));
       if (stored_offset[entry] > 0.5 * stored_tau[entry] || stored_offset[entry] < -0.5 * stored_tau[entry])
         fail($sformatf("N = %0d stored with clk_lag %0.1f ps off the reference", n, stored_offset[entry]));
+      check_steps(n, dut.entries.band[entry], dut.entries.step_up[entry] / 256.0, dut.entries.step_down[entry] / 256.0);
       write_register(4'd3, 8'(entry));
       read_register(4'd4, value);
       if (value != {4'd0, dut.entries.band[entry]})
