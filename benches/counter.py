@@ -3,8 +3,8 @@
 
 import os
 import re
+import resource
 import sys
-import time as clock
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,19 +25,20 @@ SOURCE_EDGE = 100e-12
 RUN_RISE = 1e-9
 TAP_START = 1.5e-9
 # ring cycles in each full window after the first, partial one: two slipped windows
-SLIPS = (0, 0, +1, 0, 0, -1, 0)
+SLIPS = (0, +1, 0, -1, 0)
 # run falls this long after the reference edge that follows the last window
 STOP_DELAY = 2e-9
-STEPS_PER_PERIOD = 50
+# the reads fall 15 ns from any edge, so the step only has to follow the edges
+STEPS_PER_PERIOD = 30
 SETTLED_LIMIT = 10e-9
 
-BENCH_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1"]
+BENCH_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"]
 
 # next-stage and wire loads
 LOADS = [
-    ("cw_tap", "tap", "2f", "ring wire on r4"),
-    ("cw_refs", "refs", "2f", "core wire on refs"),
-    ("cw_run", "run", "3f", "core wire on run"),
+    ("cw_tap", "tap_drive", "2f", "ring wire on r4"),
+    ("cw_refs", "refs_drive", "2f", "core wire on refs"),
+    ("cw_run", "run_drive", "3f", "core wire on run"),
 ] + [(f"cw_cnt{bit}", f"cnt{bit}", "10f", "about 100 um of met2 to the logic") for bit in range(counter.BITS)]
 
 
@@ -55,6 +56,11 @@ def supply_voltage(header_text):
     if not match:
         fail("the header sets no .param vdd")
     return float(match.group(1))
+
+
+def cpu_seconds(since):
+    now = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (now.ru_utime - since.ru_utime) + (now.ru_stime - since.ru_stime)
 
 
 def plan(ratio):
@@ -95,11 +101,14 @@ def plan(ratio):
 class Bench:
     """One deck a ratio: the counter driven by kit buffers, loaded by the logic's flops."""
 
-    def __init__(self, header, netlist, work):
+    def __init__(self, header, netlist, work, corner):
         self.header = header
         self.netlist = netlist
         self.work = work
-        self.vdd = supply_voltage(header.read_text())
+        header_text = header.read_text()
+        self.vdd = supply_voltage(header_text)
+        if corner not in header_text.splitlines()[0] or f"corners/{corner.split('_')[0]}" not in header_text:
+            fail(f"the header {header} does not set up corner {corner}")
         text = netlist.read_text()
         match = re.search(r"^\s*\.subckt\s+counter\s.*?^\s*\.ends", text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
         if not match:
@@ -131,13 +140,12 @@ class Bench:
         falls = [(one + two) / 2 for one, two in zip(rises, rises[1:])] + [rises[-1] + period / 2]
         tap = self.pulses(rises, falls)
         refs_points = self.pulses(refs, [edge + T_REF / 2 for edge in refs[:-1]])
-        logic_clock = self.pulses(clocks, [edge + T_REF / 2 for edge in clocks])
         run = [(0.0, 0.0), (RUN_RISE, 0.0), (RUN_RISE + SOURCE_EDGE, self.vdd),
                (stop, self.vdd), (stop + SOURCE_EDGE, 0.0)]
         end = clocks[-1] + 1e-9
         step = T_REF / (max(ratio + slip for slip in SLIPS) * STEPS_PER_PERIOD)
         loads = "\n".join(f"* {about}\n{name} {node} 0 {value}" for name, node, value, about in LOADS)
-        logic = "\n".join(f"x_logic{bit} refc cnt{bit} 0 0 vddd vddd logic{bit} sky130_fd_sc_hd__dfxtp_1"
+        logic = "\n".join(f"x_logic{bit} cnt{bit} 0 0 vddd vddd logic{bit} sky130_fd_sc_hd__inv_1"
                           for bit in range(counter.BITS))
         outputs = " ".join(f"cnt{bit}" for bit in range(counter.BITS))
         waves = " ".join(f"v(cnt{bit})" for bit in range(counter.BITS))
@@ -156,17 +164,16 @@ vcnt vdd_counter 0 {self.vdd}
 {self.source("tap", tap)}
 {self.source("refs", refs_points)}
 {self.source("run", run)}
-{self.source("refc", logic_clock)}
 * meters on the counter's inputs
 vmeter_tap tap_drive tap 0
 vmeter_refs refs_drive refs 0
 vmeter_run run_drive run 0
-vmeter_refc refc_drive refc 0
 
 * counter
 xcounter tap refs run {outputs} vdd_counter 0 counter
 
-* logic flops
+* logic inputs
+* an inv_1 for each flop's D pin, whose gate is larger than the pin's
 {logic}
 
 * loads
@@ -190,7 +197,7 @@ wrdata counter_n{ratio}.dat {waves}
         middle = min(rises, key=lambda edge: abs(edge - 0.5 * (power_window[0] + power_window[1])))
         charge_window = (middle - period / 4, middle + period / 4)
         name = f"counter_n{ratio}"
-        started = clock.process_time()
+        started = resource.getrusage(resource.RUSAGE_CHILDREN)
         log = ngspice.run(self.deck(ratio, rises, refs, clocks, stop, power_window, charge_window), self.work, name)
         values = ngspice.measures(log, required=("i_counter", "q_tap", "q_refs"))
         time, waves = ngspice.read_wrdata(self.work / f"{name}.dat", counter.BITS)
@@ -205,7 +212,7 @@ wrdata counter_n{ratio}.dat {waves}
             "power": -values["i_counter"] * self.vdd,
             "tap_load": values["q_tap"] / self.vdd,
             "refs_load": values["q_refs"] / self.vdd,
-            "cpu": clock.process_time() - started,
+            "cpu": cpu_seconds(started),
         }
 
 
@@ -217,7 +224,7 @@ def main():
     work = ngspice.work_dir()
     corner = os.environ.get("SIGNOFF_CORNER", header.stem)
     say(f"corner {corner}, header {header}, netlist {netlist}, work {work}")
-    bench = Bench(header.resolve(), netlist.resolve(), work.resolve())
+    bench = Bench(header.resolve(), netlist.resolve(), work.resolve(), corner)
 
     # run both ratios
     results = {}
@@ -230,7 +237,7 @@ def main():
         say(f"N = {ratio}: {result['rises']} tap cycles, reads {result['reads']}")
         say(f"N = {ratio}: expected {result['expected']} then 0 after run falls")
         say(f"N = {ratio}: {result['power'] * 1e6:.1f} uW, tap {result['tap_load'] * 1e15:.2f} fF, "
-            f"refs {result['refs_load'] * 1e15:.2f} fF, {result['cpu']:.1f} s of bench CPU")
+            f"refs {result['refs_load'] * 1e15:.2f} fF, {result['cpu']:.1f} s of ngspice CPU")
 
     # judge the reads
     errors = 0

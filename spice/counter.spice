@@ -3,14 +3,15 @@
 * TSPC flop, q = d and q_bar = not d at the rising clk edge, both 0 and 1 while run is low
 .subckt counter_flop d clk q q_bar run vdd vss
 * sampling stage
-* the divider's first-cell flop, which runs at the ring's top at every corner
+* the divider's first-cell flop, with its clocked pull-ups at the smallest width, because the clock
+* gates of eight flops take most of the counter's power
 xmp_d top_x d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_x_clock x clk top_x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_x_clock x clk top_x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_d x d vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * precharge and evaluate
 * nmos pair twice the output stage's, so y falls before q_bar can dip when it stays high
-xmp_y y clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmp_y y clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_y y x foot_y vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn_y_clock foot_y clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -62,15 +63,6 @@ xmp_a mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd
 xmp_b y b mid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xmn_a y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_b y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends
-
-.subckt counter_nor3 a b c y vdd vss
-xmp_a upper a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmp_b lower b upper vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmp_c y c lower vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmn_a y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_b y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_c y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
 * y = not (a and b or c)
@@ -125,9 +117,9 @@ c_s s vss 0.3f
 * smallest input inverter, pmos twice the nmos for a threshold near mid-supply, about 1.6 fF on the tap
 xmp_tap tap_bar tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn_tap tap_bar tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* drives the clock gates of eight flops and the strobe gate, about 40 fF with wire
-xmp_clock clk tap_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xmn_clock clk tap_bar vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* drives the clock gates of eight flops, about 30 fF with wire
+xmp_clock clk tap_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_clock clk tap_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * refs on the tap
 * The first rising clk edge that finds refs high ends the count window; load is high for the tap cycle after it.
@@ -176,10 +168,9 @@ xnext4 g4_bar hold4 load next4 vdd vss counter_aoi21
 xg4 next4 clk g4 g4_bar run vdd vss counter_flop
 
 * read strobe
-* high for the tap's low half-period after sampled rises, when every count bit is half a period from
-* its last change and from its next
-xstrobe sampled_bar delayed clk strobe vdd vss counter_nor3
-xstrobe_bar strobe hold_clock_bar vdd vss counter_inv
+* high for the tap's low half-period while load is high, when every count bit is half a period from
+* its last change and from its next; tap_bar leads clk, so the strobe ends before load can move
+xstrobe load tap_bar hold_clock_bar vdd vss counter_nand2
 xstrobe_clock hold_clock_bar hold_clock vdd vss counter_inv
 xrun_inv run clear vdd vss counter_inv
 
@@ -193,7 +184,7 @@ xhold_cnt4 g4 hold_clock hold_clock_bar clear cnt4 vdd vss counter_hold
 
 * wire loads
 * estimated at 0.1 fF/um on met1 from the run of each net in a block about 30 um across
-c_tap_bar tap_bar vss 0.3f
+c_tap_bar tap_bar vss 0.5f
 c_clk clk vss 4f
 c_sampled sampled vss 0.5f
 c_sampled_bar sampled_bar vss 0.5f
