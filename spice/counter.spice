@@ -65,6 +65,15 @@ xmn_a y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xmn_b y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
+.subckt counter_nor3 a b c y vdd vss
+xmp_a upper a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmp_b lower b upper vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmp_c y c lower vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmn_a y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_b y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_c y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
 * y = not (a and b or c)
 .subckt counter_aoi21 a b c y vdd vss
 xmp_a mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -87,8 +96,8 @@ xmn_c y c stack_cd vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885
 xmn_d stack_cd d vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 .ends
 
-* static flop, q = d at the rising ck edge, cleared while rst is high
-.subckt counter_hold d ck ck_bar rst q vdd vss
+* static flop, q = d at the rising ck edge, cleared while rst is high; q_bar is the feedback node
+.subckt counter_hold d ck ck_bar rst q q_bar vdd vss
 * master, open while ck is low
 * Its node holds for one tap half-period at most, so it has no feedback.
 xmn_master d ck_bar m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -98,110 +107,129 @@ xmaster_inv m m_bar vdd vss counter_inv
 * slave, open while ck is high
 xmn_slave m_bar ck s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_slave m_bar ck_bar s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xslave_nor s rst q vdd vss counter_nor2
+xslave_nor s rst q_int vdd vss counter_nor2
 
 * slave feedback, closed while ck is low
-* smallest inverter, so the master overdrives it through the slave gate
-xmp_feedback s_feedback q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_feedback s_feedback q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_loop s_feedback ck_bar s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_loop s_feedback ck s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* q_int drives nothing but this inverter, so the loop settles within a strobe of 300 ps at ss
+xfeedback q_int q_bar vdd vss counter_inv
+xmn_loop q_bar ck_bar s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_loop q_bar ck s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output
+* drives the logic's wire and pin and a decoder input, about 15 fF
+xmp_out q q_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmn_out q q_bar vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * wire loads
 c_m m vss 0.3f
 c_s s vss 0.3f
+c_q_int q_int vss 0.2f
 .ends
 
 .subckt counter tap refs run cnt0 cnt1 cnt2 cnt3 cnt4 vdd vss
 * tap buffer
-* smallest input inverter, pmos twice the nmos for a threshold near mid-supply, about 1.6 fF on the tap
-xmp_tap tap_bar tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn_tap tap_bar tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* drives the clock gates of eight flops, about 30 fF with wire
-xmp_clock clk tap_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_clock clk tap_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pmos twice the nmos for a threshold near mid-supply; 0.65 um, because the smallest inverter left clk
+* 180 ps behind the tap with 250 ps edges at ss, too slow for the strobe at 1.5 GHz
+xmp_tap tap_bar tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmn_tap tap_bar tap vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* drives the clock gates of seven flops and the strobe gate, about 35 fF with wire
+xmp_clock clk tap_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xmn_clock clk tap_bar vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * refs on the tap
 * The first rising clk edge that finds refs high ends the count window; load is high for the tap cycle after it.
 xsample refs clk sampled sampled_bar run vdd vss counter_flop
 xdelay sampled clk delayed delayed_bar run vdd vss counter_flop
-xload sampled_bar delayed load vdd vss counter_nor2
-xload_inv load load_bar vdd vss counter_inv
+* load_bar falls through an nmos stack, the fastest way from the sampling edge to the strobe
+xload_bar sampled delayed_bar load_bar vdd vss counter_nand2
+xload load_bar load vdd vss counter_inv
 
-* parity
-* odd is the binary count's lowest bit; it stops high at the top code 10000, so the count saturates at 31
-xlow01 g0 g1 low01 vdd vss counter_nor2
-xlow23 g2 g3 low23 vdd vss counter_nor2
-xtop g4 low01 low23 top_bar vdd vss counter_nand3
-xnext_odd load_bar odd top_bar next_odd vdd vss counter_nand3
-xodd next_odd clk odd odd_bar run vdd vss counter_flop
+* count
+* The two low bits are a Johnson pair (00 01 11 10): j0 is the Gray code's bit 0, and j1 gives bit 1
+* once the upper bits' parity is applied after the read. The upper three bits are a Gray counter of
+* the pair's turns, stepped on the edge that leaves 10; their next code settles over the three cycles
+* before, so only the step enable is on a one-cycle path. The count stops at 31 (Gray 10000).
+xnext_j0 load_bar j1 next_j0 vdd vss counter_nand2
+xj0 next_j0 clk j0 j0_bar run vdd vss counter_flop
+xstay_j1 top j1 j0 stay_j1 vdd vss counter_aoi21
+xnext_j1 load stay_j1 next_j1 vdd vss counter_nor2
+xj1 next_j1 clk j1 j1_bar run vdd vss counter_flop
 
-* gray bit 0, toggled when odd is low; 1 after load
-xdiff0 g0 odd g0_bar odd_bar diff0 vdd vss counter_aoi22
-xnext0 load_bar diff0 next0 vdd vss counter_nand2
-xg0 next0 clk g0 g0_bar run vdd vss counter_flop
+* step enable
+xtop u2_bar u1 u0 top vdd vss counter_nor3
+xtop_bar top top_bar vdd vss counter_inv
+xstep j1_bar j0 top step vdd vss counter_nor3
+xstep_bar j1 j0_bar top_bar step_bar vdd vss counter_nand3
 
-* gray bit 1, toggled when odd and g0 are high; 0 after load
-xhold1 odd g0 hold1 vdd vss counter_nand2
-xturn1 hold1 turn1 vdd vss counter_inv
-xsame1 g1 hold1 g1_bar turn1 same1 vdd vss counter_aoi22
-xnext1 load same1 next1 vdd vss counter_nor2
-xg1 next1 clk g1 g1_bar run vdd vss counter_flop
+* upper next code
+xparity01 u0 u1 u0_bar u1_bar parity01 vdd vss counter_aoi22
+xparity01_bar parity01 parity01_bar vdd vss counter_inv
+xparity parity01 u2 parity01_bar u2_bar parity vdd vss counter_aoi22
+xparity_bar parity parity_bar vdd vss counter_inv
+xnext_code0 u0 parity_bar u0_bar parity code0 vdd vss counter_aoi22
+xkeep1 parity u0 keep1 vdd vss counter_nand2
+xturn1 keep1 turn1 vdd vss counter_inv
+xnext_code1 u1 turn1 u1_bar keep1 code1 vdd vss counter_aoi22
+xkeep2 parity u0_bar keep2 vdd vss counter_nand2
+xturn2 keep2 turn2 vdd vss counter_inv
+xnext_code2 u2 turn2 u2_bar keep2 code2 vdd vss counter_aoi22
 
-* gray bit 2, toggled on 0011 below it with odd high
-xhold2 odd g0_bar g1 hold2 vdd vss counter_nand3
-xturn2 hold2 turn2 vdd vss counter_inv
-xsame2 g2 hold2 g2_bar turn2 same2 vdd vss counter_aoi22
-xnext2 load same2 next2 vdd vss counter_nor2
-xg2 next2 clk g2 g2_bar run vdd vss counter_flop
-
-* gray bit 3, toggled on 100 below it with odd high
-xhold3 odd low01 g2 hold3 vdd vss counter_nand3
-xturn3 hold3 turn3 vdd vss counter_inv
-xsame3 g3 hold3 g3_bar turn3 same3 vdd vss counter_aoi22
-xnext3 load same3 next3 vdd vss counter_nor2
-xg3 next3 clk g3 g3_bar run vdd vss counter_flop
-
-* gray bit 4, set on 000 below it with odd high and never cleared but by load
-xhold4 odd low01 g2_bar hold4 vdd vss counter_nand3
-xnext4 g4_bar hold4 load next4 vdd vss counter_aoi21
-xg4 next4 clk g4 g4_bar run vdd vss counter_flop
+* upper flops
+xstay_u0 step code0 step_bar u0 stay_u0 vdd vss counter_aoi22
+xnext_u0 load stay_u0 next_u0 vdd vss counter_nor2
+xu0 next_u0 clk u0 u0_bar run vdd vss counter_flop
+xstay_u1 step code1 step_bar u1 stay_u1 vdd vss counter_aoi22
+xnext_u1 load stay_u1 next_u1 vdd vss counter_nor2
+xu1 next_u1 clk u1 u1_bar run vdd vss counter_flop
+xstay_u2 step code2 step_bar u2 stay_u2 vdd vss counter_aoi22
+xnext_u2 load stay_u2 next_u2 vdd vss counter_nor2
+xu2 next_u2 clk u2 u2_bar run vdd vss counter_flop
 
 * read strobe
-* high for the tap's low half-period while load is high, when every count bit is half a period from
-* its last change and from its next; tap_bar leads clk, so the strobe ends before load can move
-xstrobe load tap_bar hold_clock_bar vdd vss counter_nand2
+* high for clk's low half-period while load is high, when every count bit is half a period from
+* its last change and from its next
+xstrobe load_bar clk strobe vdd vss counter_nor2
+xstrobe_bar strobe hold_clock_bar vdd vss counter_inv
 xstrobe_clock hold_clock_bar hold_clock vdd vss counter_inv
 xrun_inv run clear vdd vss counter_inv
 
 * output register
 * static, because it holds for a whole reference cycle and through a stopped ring
-xhold_cnt0 g0 hold_clock hold_clock_bar clear cnt0 vdd vss counter_hold
-xhold_cnt1 g1 hold_clock hold_clock_bar clear cnt1 vdd vss counter_hold
-xhold_cnt2 g2 hold_clock hold_clock_bar clear cnt2 vdd vss counter_hold
-xhold_cnt3 g3 hold_clock hold_clock_bar clear cnt3 vdd vss counter_hold
-xhold_cnt4 g4 hold_clock hold_clock_bar clear cnt4 vdd vss counter_hold
+xhold_j0 j0 hold_clock hold_clock_bar clear cnt0 held_j0_bar vdd vss counter_hold
+xhold_j1 j1 hold_clock hold_clock_bar clear held_j1 held_j1_bar vdd vss counter_hold
+xhold_u0 u0 hold_clock hold_clock_bar clear cnt2 held_u0_bar vdd vss counter_hold
+xhold_u1 u1 hold_clock hold_clock_bar clear cnt3 held_u1_bar vdd vss counter_hold
+xhold_u2 u2 hold_clock hold_clock_bar clear cnt4 held_u2_bar vdd vss counter_hold
+
+* gray bit 1, the pair's high bit after the upper parity
+* settles within a nanosecond of the read, long before the logic clock
+xlow_pair held_j1 cnt2 held_j1_bar held_u0_bar low_pair vdd vss counter_aoi22
+xlow_pair_bar low_pair low_pair_bar vdd vss counter_inv
+xhigh_pair cnt3 cnt4 held_u1_bar held_u2_bar high_pair vdd vss counter_aoi22
+xhigh_pair_bar high_pair high_pair_bar vdd vss counter_inv
+xcnt1 low_pair high_pair low_pair_bar high_pair_bar cnt1 vdd vss counter_aoi22
 
 * wire loads
 * estimated at 0.1 fF/um on met1 from the run of each net in a block about 30 um across
-c_tap_bar tap_bar vss 0.5f
+c_tap_bar tap_bar vss 0.3f
 c_clk clk vss 4f
 c_sampled sampled vss 0.5f
-c_sampled_bar sampled_bar vss 0.5f
-c_delayed delayed vss 0.5f
+c_delayed_bar delayed_bar vss 0.5f
 c_load load vss 1.5f
-c_load_bar load_bar vss 1f
-c_odd odd vss 1.5f
-c_odd_bar odd_bar vss 0.5f
-c_g0 g0 vss 1.5f
-c_g0_bar g0_bar vss 1f
-c_g1 g1 vss 1.5f
-c_g2 g2 vss 1.5f
-c_g2_bar g2_bar vss 1f
-c_g3 g3 vss 1f
-c_g4 g4 vss 1.5f
-c_low01 low01 vss 1f
+c_load_bar load_bar vss 1.5f
+c_strobe strobe vss 0.3f
+c_j0 j0 vss 1.5f
+c_j1 j1 vss 1.5f
+c_j1_bar j1_bar vss 0.5f
+c_top top vss 1f
+c_step step vss 1.5f
+c_step_bar step_bar vss 1.5f
+c_parity parity vss 1f
+c_u0 u0 vss 1.5f
+c_u1 u1 vss 1.5f
+c_u2 u2 vss 1.5f
 c_hold_clock hold_clock vss 2f
 c_hold_clock_bar hold_clock_bar vss 2f
 c_clear clear vss 2f
+c_held_j1 held_j1 vss 0.5f
 .ends
