@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt_25C_1v80
 CONFIG := signoff/molinj.toml
 
-.PHONY: all tables test rtl-test ring loop injection loop-plot signoff pending clean
+.PHONY: all tables test rtl-test ring counter loop injection loop-plot signoff pending clean
 
 all: test
 
@@ -24,6 +24,9 @@ RATIO ?= 15
 # one bench at one corner
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER) --out build/sim/ring_$(CORNER)
+
+counter:
+	signoff sim $(CONFIG) counter --corner $(CORNER) --out build/sim/counter_$(CORNER)
 
 injection:
 	mkdir -p build

@@ -29,7 +29,7 @@ SLIPS = (0, +1, 0, -1, 0)
 # run falls this long after the reference edge that follows the last window
 STOP_DELAY = 2e-9
 # the reads fall 15 ns from any edge, so the step only has to follow the edges
-STEPS_PER_PERIOD = 30
+STEPS_PER_PERIOD = 20
 SETTLED_LIMIT = 10e-9
 
 BENCH_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"]
@@ -153,7 +153,7 @@ class Bench:
 .include {self.header}
 .include {self.netlist}
 {self.kit_text}
-.options method=trap
+.options method=trap klu
 
 * supplies
 * the counter alone on vcnt, for its power
@@ -185,6 +185,7 @@ tran {step:.4g} {end:.6g} 0 {step:.4g}
 meas tran i_counter avg i(vcnt) from={power_window[0]:.6e} to={power_window[1]:.6e}
 meas tran q_tap integ i(vmeter_tap) from={charge_window[0]:.6e} to={charge_window[1]:.6e}
 meas tran q_refs integ i(vmeter_refs) from={refs[1] - T_REF / 4:.6e} to={refs[1] + T_REF / 4:.6e}
+meas tran q_run integ i(vmeter_run) from={RUN_RISE - SOURCE_EDGE:.6e} to={TAP_START:.6e}
 wrdata counter_n{ratio}.dat {waves}
 .endc
 .end
@@ -199,7 +200,7 @@ wrdata counter_n{ratio}.dat {waves}
         name = f"counter_n{ratio}"
         started = resource.getrusage(resource.RUSAGE_CHILDREN)
         log = ngspice.run(self.deck(ratio, rises, refs, clocks, stop, power_window, charge_window), self.work, name)
-        values = ngspice.measures(log, required=("i_counter", "q_tap", "q_refs"))
+        values = ngspice.measures(log, required=("i_counter", "q_tap", "q_refs", "q_run"))
         time, waves = ngspice.read_wrdata(self.work / f"{name}.dat", counter.BITS)
         reads = counter.read_codes(time, waves, clocks, self.vdd)
         settled = counter.settled_before(time, waves, clocks, self.vdd)
@@ -212,6 +213,7 @@ wrdata counter_n{ratio}.dat {waves}
             "power": -values["i_counter"] * self.vdd,
             "tap_load": values["q_tap"] / self.vdd,
             "refs_load": values["q_refs"] / self.vdd,
+            "run_load": values["q_run"] / self.vdd,
             "cpu": cpu_seconds(started),
         }
 
@@ -237,21 +239,28 @@ def main():
         say(f"N = {ratio}: {result['rises']} tap cycles, reads {result['reads']}")
         say(f"N = {ratio}: expected {result['expected']} then 0 after run falls")
         say(f"N = {ratio}: {result['power'] * 1e6:.1f} uW, tap {result['tap_load'] * 1e15:.2f} fF, "
-            f"refs {result['refs_load'] * 1e15:.2f} fF, {result['cpu']:.1f} s of ngspice CPU")
+            f"refs {result['refs_load'] * 1e15:.2f} fF, run {result['run_load'] * 1e15:.2f} fF, "
+            f"{result['cpu']:.1f} s of ngspice CPU")
 
     # judge the reads
+    # A read that moved less than SETTLED_LIMIT before the logic clock counts as wrong.
     errors = 0
     slipped_right = 0
     settled = []
     for ratio, result in results.items():
         judged = result["expected"] + [0]
-        errors += counter.count_errors(result["reads"], judged)
-        slipped = [(read, want) for read, want in zip(result["reads"], judged)
+        late = [index for index, (value, want) in enumerate(zip(result["settled"], judged))
+                if want is not None and value < SETTLED_LIMIT]
+        reads = [None if index in late else read for index, read in enumerate(result["reads"])]
+        errors += counter.count_errors(reads, judged)
+        slipped = [(read, want) for read, want in zip(reads, judged)
                    if want is not None and want in (ratio - 1, ratio + 1)]
         if len(slipped) != 2:
             fail(f"N = {ratio}: the plan holds {len(slipped)} slipped windows, not 2")
         slipped_right += sum(1 for read, want in slipped if read == want)
         settled += [value for value, want in zip(result["settled"], judged) if want is not None]
+        if late:
+            say(f"N = {ratio}: reads {late} moved less than {SETTLED_LIMIT * 1e9:.0f} ns before the logic clock")
     exact = int(errors == 0 and slipped_right == 2 * len(RATIOS))
     power = results[POWER_RATIO]
     print(f"reads_exact = {exact}")
@@ -260,9 +269,8 @@ def main():
     print(f"power_uw_n8 = {results[8]['power'] * 1e6:.2f}")
     print(f"tap_load_ff = {max(result['tap_load'] for result in results.values()) * 1e15:.2f}")
     print(f"refs_load_ff = {max(result['refs_load'] for result in results.values()) * 1e15:.2f}")
+    print(f"run_load_ff = {max(result['run_load'] for result in results.values()) * 1e15:.2f}")
     print(f"settled_ns = {min(settled) * 1e9:.2f}")
-    if min(settled) < SETTLED_LIMIT:
-        say(f"a read changed {min(settled) * 1e9:.2f} ns before the logic clock, under {SETTLED_LIMIT * 1e9:.0f} ns")
 
 
 if __name__ == "__main__":
