@@ -99,7 +99,7 @@ def plan(ratio):
 
 
 class Bench:
-    """One deck a ratio: the counter driven by kit buffers, loaded by the logic's flops."""
+    """One deck a ratio: the counter driven by kit buffers, loaded like the logic's flop inputs."""
 
     def __init__(self, header, netlist, work, corner):
         self.header = header
