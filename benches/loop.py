@@ -47,6 +47,7 @@ METHOD = os.environ.get("LOOP_METHOD", "trap")
 DEFAULT_WORD_STRENGTH = 8
 BENCH_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__dfrtp_1",
                "sky130_fd_sc_hd__buf_2"]
+COUNT_NETS = [f"cnt{bit}" for bit in range(5)]
 STATIC_PINS = ["band0", "band1", "band2", "band3", "fast", "low", "str0", "str1", "str2", "str3",
                "go", "oe", "divp0", "divp1", "divp2"]
 
@@ -67,7 +68,9 @@ class Bench:
         self.work = work
         self.work.mkdir(parents=True, exist_ok=True)
         self.header, self.netlist = ngspice.signoff_paths()
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        if "SIGNOFF_VDD" not in os.environ:
+            raise ngspice.SimulationError("SIGNOFF_VDD is not set; run the bench under signoff")
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.f_out = ratio * F_REF
         self.t_out = 1 / self.f_out
         # the highest free-running frequency the presets may give
@@ -94,7 +97,7 @@ class Bench:
     def core(self, fine_nets, dly_nets):
         pins = " ".join(["ref_pin", "band0", "band1", "band2", "band3", *fine_nets, "fast", "low",
                          "str0", "str1", "str2", "str3", *dly_nets, "go", "oe", "divp0", "divp1", "divp2",
-                         "clk_out", "early", "lag", "fdiv", "refc", "vdda", "0"])
+                         "clk_out", "early", "lag", "fdiv", "refc", *COUNT_NETS, "vdda", "0"])
         return "\n".join([
             "* device under test",
             f"xcore {pins} molinj_core",
@@ -103,6 +106,7 @@ class Bench:
             "cload clk_load 0 200f",
             "* loads of the logic-side outputs",
             "xbuf_fdiv fdiv 0 0 vddd vddd fdiv_buf sky130_fd_sc_hd__buf_2",
+            *(f"xbuf_{net} {net} 0 0 vddd vddd {net}_buf sky130_fd_sc_hd__buf_2" for net in COUNT_NETS),
             "",
         ])
 

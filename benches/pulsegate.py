@@ -35,7 +35,7 @@ DIVIDER = 7
 
 BENCH_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__conb_1",
                "sky130_fd_sc_hd__buf_2"]
-BENCH_BLOCKS = ["ring", "injarray", "pulsegate", "sampler", "biasdac", "divider", "outbuf"]
+BENCH_BLOCKS = ["ring", "injarray", "pulsegate", "sampler", "biasdac", "divider", "outbuf", "counter"]
 # The other blocks of the core load the pulse gate and bias it. signoff hands this bench only its
 # own cells, so they come from the source tree.
 REST_NETS = ["refs", "refx", "win", "run"]
@@ -132,14 +132,16 @@ xgate ref_pin {trim} go refb refs refx win run refc pbias nbias vgate 0 pulsegat
 xbias {band} {fine} fast low pbias nbias vdda 0 biasdac
 xring run r1 r2 r3 r4 r5 pbias nbias vdda 0 ring
 xinj r5 refx win {strength} r1 pbias nbias vdda 0 injarray
-xsamp r5 refs early clk_out refb lag vdda 0 sampler
+xsamp r5 refs early clk_lag refb lag vdda 0 sampler
 xdiv r3 {divider} run fdiv vdda 0 divider
-xout r5 oe clk_out vdda 0 outbuf
+xout r5 oe clk_out clk_lag vdda 0 outbuf
+xcnt r4 refs run cnt0 cnt1 cnt2 cnt3 cnt4 vdda 0 counter
 
 * core wire loads
 cw_r5 r5 0 3f
 cw_r1 r1 0 2f
 cw_r3 r3 0 2f
+cw_r4 r4 0 2f
 cw_pbias pbias 0 8f
 cw_nbias nbias 0 8f
 cw_refb refb 0 3f
@@ -148,6 +150,7 @@ cw_refx refx 0 3f
 cw_win win 0 2f
 cw_run run 0 3f
 cw_clk_out clk_out 0 3f
+cw_clk_lag clk_lag 0 3f
 
 * next stages outside the core
 * refc drives the logic's clock root, clk_out its load as in the loop bench
@@ -155,6 +158,16 @@ xrefc_root refc 0 0 vdda vdda refc_tree sky130_fd_sc_hd__clkbuf_4
 xload clk_out 0 0 vdda vdda clk_load sky130_fd_sc_hd__clkbuf_16
 cload clk_load 0 200f
 xbuf_fdiv fdiv 0 0 vdda vdda fdiv_buf sky130_fd_sc_hd__buf_2
+xbuf_cnt0 cnt0 0 0 vdda vdda cnt0_buf sky130_fd_sc_hd__buf_2
+cw_cnt0 cnt0 0 10f
+xbuf_cnt1 cnt1 0 0 vdda vdda cnt1_buf sky130_fd_sc_hd__buf_2
+cw_cnt1 cnt1 0 10f
+xbuf_cnt2 cnt2 0 0 vdda vdda cnt2_buf sky130_fd_sc_hd__buf_2
+cw_cnt2 cnt2 0 10f
+xbuf_cnt3 cnt3 0 0 vdda vdda cnt3_buf sky130_fd_sc_hd__buf_2
+cw_cnt3 cnt3 0 10f
+xbuf_cnt4 cnt4 0 0 vdda vdda cnt4_buf sky130_fd_sc_hd__buf_2
+cw_cnt4 cnt4 0 10f
 
 .control
 set num_threads=1

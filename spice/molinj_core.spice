@@ -2,7 +2,7 @@
 
 .subckt molinj_core ref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fast low
 + str0 str1 str2 str3 dly0 dly1 dly2 dly3 dly4 go oe divp0 divp1 divp2
-+ clk_out early lag fdiv refc vdd vss
++ clk_out early lag fdiv refc cnt0 cnt1 cnt2 cnt3 cnt4 vdd vss
 
 * bias
 xbias band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fast low pbias nbias vdd vss biasdac
@@ -18,12 +18,14 @@ xsamp r5 refs early clk_lag refb lag vdd vss sampler
 * outputs
 xdiv r3 divp0 divp1 divp2 run fdiv vdd vss divider
 xout r5 oe clk_out clk_lag vdd vss outbuf
+xcnt r4 refs run cnt0 cnt1 cnt2 cnt3 cnt4 vdd vss counter
 
 * wire loads
 * estimated runs between blocks on met1 and met2 at about 0.1 fF/um
 cw_r5 r5 vss 3f
 cw_r1 r1 vss 2f
 cw_r3 r3 vss 2f
+cw_r4 r4 vss 2f
 cw_pbias pbias vss 8f
 cw_nbias nbias vss 8f
 cw_refb refb vss 3f
@@ -33,4 +35,10 @@ cw_win win vss 2f
 cw_run run vss 3f
 cw_clk_out clk_out vss 3f
 cw_clk_lag clk_lag vss 3f
+* runs of about 100 um from the counter to the logic
+cw_cnt0 cnt0 vss 10f
+cw_cnt1 cnt1 vss 10f
+cw_cnt2 cnt2 vss 10f
+cw_cnt3 cnt3 vss 10f
+cw_cnt4 cnt4 vss 10f
 .ends
