@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from sizing_tables import parse_corner, write_header  # noqa: E402
 from molinj import ngspice  # noqa: E402
 
-BLOCKS = ["ring", "injarray", "pulsegate", "sampler", "biasdac", "divider", "outbuf"]
+BLOCKS = ["ring", "injarray", "pulsegate", "sampler", "biasdac", "divider", "outbuf", "counter"]
 STANDINS = ROOT / "tests/cases/standins"
 
 
@@ -37,8 +37,10 @@ def main():
 
     # assemble the netlist
     parts = []
+    # a block without a stand-in is always taken as transistors
     for block in BLOCKS:
-        source = ROOT / "spice" / f"{block}.spice" if block in chosen else STANDINS / f"{block}.spice"
+        standin = STANDINS / f"{block}.spice"
+        source = standin if block not in chosen and standin.is_file() else ROOT / "spice" / f"{block}.spice"
         parts.append(source.read_text())
     # add the kit cells that the blocks use, as the sign-off tool does
     text = "\n".join(parts)
