@@ -44,6 +44,8 @@ START_LIMIT = T_REF / 2
 STATIC_CYCLES = 2
 START_ERROR = 0.2
 METHOD = os.environ.get("LOOP_METHOD", "trap")
+# ngspice's default, which the static-code decks run at
+TRUNCATION_TOLERANCE = 7
 DEFAULT_WORD_STRENGTH = 8
 BENCH_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__dfrtp_1",
                "sky130_fd_sc_hd__buf_2"]
@@ -194,9 +196,13 @@ class Bench:
         return self.driven("go", [GO_TIME], [0, 1])
 
     def control(self, stop, step, vectors, name, extra=""):
+        # ngspice lowers trtol from 7 to 1 for the whole circuit once any XSPICE device is in it,
+        # which took 2.4 times the time points of the static-code deck. xtrtol keeps the static
+        # points' tolerance, so the presets and the locked run integrate the ring alike.
         return "\n".join([
             ".control",
             "set num_threads=1",
+            f"set xtrtol={TRUNCATION_TOLERANCE}",
             f"option method={METHOD}",
             f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
             f"wrdata {name}.dat {' '.join(vectors)}",
@@ -397,7 +403,9 @@ class Bench:
         stop = ref_edges[CYCLES] + 0.5 * self.t_out
         vectors = ["v(ref_pin)", "v(clk_out)", "i(vdda)", *FINE_NODES] + [f"v(dly{k})" for k in range(5)]
         parts.append(self.control(stop, self.t_out / 40, vectors, name))
-        self.simulate(name, "\n".join(parts))
+        log = self.simulate(name, "\n".join(parts))
+        if f"Override trtol to {TRUNCATION_TOLERANCE}" not in log:
+            raise ngspice.SimulationError(f"ngspice did not confirm trtol {TRUNCATION_TOLERANCE} for the XSPICE devices")
         time, (ref, clk, current, *traces) = self.edges(name, len(vectors))
         fine_path, dly_bits = traces[:len(FINE_NODES)], traces[len(FINE_NODES):]
         for node, trace, value in zip(FINE_NODES, fine_path, voltages):
