@@ -44,8 +44,8 @@ START_LIMIT = T_REF / 2
 STATIC_CYCLES = 2
 START_ERROR = 0.2
 METHOD = os.environ.get("LOOP_METHOD", "trap")
-# ngspice's default, which the static-code decks run at
-TRUNCATION_TOLERANCE = 7
+# ngspice's trtol for any circuit with an XSPICE device, which the locked deck states outright
+TRUNCATION_TOLERANCE = 1
 DEFAULT_WORD_STRENGTH = 8
 BENCH_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__dfrtp_1",
                "sky130_fd_sc_hd__buf_2"]
@@ -196,9 +196,10 @@ class Bench:
         return self.driven("go", [GO_TIME], [0, 1])
 
     def control(self, stop, step, vectors, name, extra=""):
-        # ngspice lowers trtol from 7 to 1 for the whole circuit once any XSPICE device is in it,
-        # which took 2.4 times the time points of the static-code deck. xtrtol keeps the static
-        # points' tolerance, so the presets and the locked run integrate the ring alike.
+        # ngspice lowers trtol from 7 to 1 for the whole circuit once any XSPICE device is in it, which
+        # costs this deck 2.4 times the time points of the static-code deck. Keep 1: at this step,
+        # trtol 7 runs the ring about 0.2 % slower, enough to move the locked loop's figures. The
+        # static points, with no XSPICE device, run at 7.
         return "\n".join([
             ".control",
             "set num_threads=1",
