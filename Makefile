@@ -52,8 +52,9 @@ loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(RATIO) --out build/sim/loop_$(CORNER)
 
 # locked loop at tt with its lock-transient plot
-loop-plot: loop
-	$(PYTHON) scripts/plot_loop.py $$(dirname $$(ls build/sim/loop_$(CORNER)/*/loop/*/cycles.csv | head -1))
+loop-plot:
+	LOOP_RUN=long signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(RATIO) --out build/sim/loop_long_$(CORNER)
+	$(PYTHON) scripts/plot_loop.py $$(dirname $$(ls build/sim/loop_long_$(CORNER)/*/loop/*/cycles.csv | head -1))
 
 # whole sign-off
 signoff:

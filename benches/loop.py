@@ -17,10 +17,14 @@ from molinj import measure, ngspice  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
-CYCLES = 40
-STEP_CYCLE = 20
+# Sign-off runs the short shape, 25 cycles with the step at cycle 8, to keep each corner's run
+# under 30 minutes alone; make loop-plot runs the long one with LOOP_RUN=long.
+RUN_SHAPES = {"short": (25, 8, (15, 25)), "long": (40, 20, (30, 40))}
+RUN_SHAPE = os.environ.get("LOOP_RUN", "short")
+if RUN_SHAPE not in RUN_SHAPES:
+    sys.exit(f"loop: LOOP_RUN must be one of {', '.join(RUN_SHAPES)}, not {RUN_SHAPE!r}")
+CYCLES, STEP_CYCLE, JUDGED = RUN_SHAPES[RUN_SHAPE]
 STEP_S = 100e-12
-JUDGED = (30, 40)
 PRESET_RUNS = 3
 # The free-running ring is at least 0.1 tau a reference cycle slow, so the edge locks on the
 # slope of c(delta) rather than at its foot.
