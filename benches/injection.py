@@ -77,8 +77,9 @@ class Bench:
     """Decks around the ring and the injection array at one corner."""
 
     def __init__(self, header, netlists, work):
-        self.header = Path(header)
-        self.netlists = [Path(path) for path in netlists]
+        # ngspice runs inside the work folder, so relative paths would not resolve there
+        self.header = Path(header).resolve()
+        self.netlists = [Path(path).resolve() for path in netlists]
         self.work = Path(work)
         self.work.mkdir(parents=True, exist_ok=True)
         text = self.header.read_text()
