@@ -25,10 +25,12 @@ RATIO ?= 15
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER) --out build/sim/ring_$(CORNER)
 
+INJECTION_RATIOS ?= 15,8
+
 injection:
 	mkdir -p build
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'scripts'); from pathlib import Path; import os; from sizing_tables import write_header; write_header('$(CORNER)', Path(os.environ.get('PDK_ROOT', '/opt/pdk')), Path('build'))"
-	$(PYTHON) benches/injection.py --corner $(CORNER) --netlist spice/ring.spice --netlist spice/injarray.spice --work build/sim/injection_$(CORNER)
+	$(PYTHON) benches/injection.py --corner $(CORNER) --netlist spice/ring.spice --netlist spice/injarray.spice --work build/sim/injection_$(CORNER) --ratios $(INJECTION_RATIOS)
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(RATIO) --out build/sim/loop_$(CORNER)

@@ -442,6 +442,8 @@ def main():
     parser.add_argument("--work", help="run folder, when SIGNOFF_DIR is not set")
     parser.add_argument("--corner", help="corner name, for a header at build/header_CORNER.spice")
     parser.add_argument("--default-word", type=int, default=DEFAULT_WORD)
+    parser.add_argument("--ratios", default=",".join(str(ratio) for ratio in RATIOS),
+                        help="comma-separated ratios, default 15,8")
     parser.add_argument("--plot", help="PNG of c(delta), default c_delta.png in the run folder")
     args = parser.parse_args()
 
@@ -459,7 +461,10 @@ def main():
             if not Path(path).is_file():
                 raise ngspice.SimulationError(f"netlist {path} does not exist")
         bench = Bench(header, netlists, work)
-        figures, curves = run_bench(bench, args.default_word)
+        ratios = [int(ratio) for ratio in args.ratios.split(",")]
+        if not ratios or any(ratio not in RATIOS for ratio in ratios):
+            raise ValueError(f"ratios {args.ratios} are not among {RATIOS}")
+        figures, curves = run_bench(bench, args.default_word, ratios)
     except (ngspice.SimulationError, ValueError, OSError) as failure:
         print(f"injection: {failure}", file=sys.stderr)
         return 1
@@ -469,7 +474,7 @@ def main():
     return 0
 
 
-def run_bench(bench, default_word):
+def run_bench(bench, default_word, ratios=RATIOS):
     figures = []
     timing = bench.enable_timing()
     say("enable timing: " + ", ".join(f"{key} {value * 1e12:.1f} ps" for key, value in timing.items()))
@@ -482,7 +487,7 @@ def run_bench(bench, default_word):
 
     words = [default_word] if default_word == FULL_WORD else [default_word, FULL_WORD]
     curves, falling_max = {}, -np.inf
-    for ratio in RATIOS:
+    for ratio in ratios:
         f_target = ratio * F_REF
         current, period, _ = bench.calibrate(f_target)
         tau = period / 10
