@@ -86,6 +86,8 @@ def main():
 
         # measure one static code
         if args.free_only:
+            # 40 steps a period at the top of the range, where the ring runs near 1.35 GHz
+            bench.t_out = loop.T_REF / 27
             frequency, _, _ = bench.static_point(args.band, args.fine)
             bench.session.close()
             print(f"free_running_mhz = {frequency / 1e6:.3f}")
