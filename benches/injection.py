@@ -443,8 +443,12 @@ def main():
     parser.add_argument("--default-word", type=int, default=DEFAULT_WORD)
     parser.add_argument("--ratios", default=",".join(str(ratio) for ratio in RATIOS),
                         help="comma-separated ratios, default 15,8")
+    parser.add_argument("--window-tau", type=float, default=WINDOW_TAU,
+                        help="time from refx to the closing of g, default 2.5 tau")
     parser.add_argument("--plot", help="PNG of c(delta), default c_delta.png in the run folder")
     args = parser.parse_args()
+    global WINDOW_TAU
+    WINDOW_TAU = args.window_tau
 
     header = os.environ.get("SIGNOFF_HEADER") or args.header
     if not header and args.corner:
