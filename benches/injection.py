@@ -435,6 +435,7 @@ def falling_targets(tau):
 
 
 def main():
+    global WINDOW_TAU
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--header", help="corner header, when SIGNOFF_HEADER is not set")
     parser.add_argument("--netlist", action="append", help="cell netlist (repeat), when SIGNOFF_NETLIST is not set")
@@ -447,7 +448,6 @@ def main():
                         help="time from refx to the closing of g, default 2.5 tau")
     parser.add_argument("--plot", help="PNG of c(delta), default c_delta.png in the run folder")
     args = parser.parse_args()
-    global WINDOW_TAU
     WINDOW_TAU = args.window_tau
 
     header = os.environ.get("SIGNOFF_HEADER") or args.header
