@@ -93,7 +93,7 @@ class Bench:
         missing = [cell for cell in BENCH_CELLS + ARRAY_CELLS if f".subckt {cell} " not in defined]
         self.kit = ngspice.kit_cells(missing) if missing else ""
         self.runs = 0
-        self.refx_margin = np.inf
+        self.pull_up_margin = np.inf
         self.templates = {}
 
     # deck pieces
@@ -181,9 +181,9 @@ class Bench:
         parts.append("* r5 held low, so the stacks stay off\nv_r5 r5 vss 0\nc_r1 r1 vss 30f\n")
         parts.append("".join(f"{name} {net} vss {value}\n" for name, net, value, _ in LOADS if net in ("refx", "win")))
         parts.append("xinj r5 refx win str0 str1 str2 str3 r1 pbias nbias vdd vss injarray\n")
-        vectors = ["v(refx)", "v(win)", "v(xinj.g0)", "v(xinj.g3)"]
+        vectors = ["v(refx)", "v(win)", "v(xinj.g0)", "v(xinj.g3)", "v(xinj.gb3)"]
         parts.append(self.control(start + 2 * width, 2e-12, vectors, "timing"))
-        time, (refx, win, g0, g3) = self.simulate("timing", "\n".join(parts), vectors)
+        time, (refx, win, g0, g3, gb3) = self.simulate("timing", "\n".join(parts), vectors)
         half, settled = self.vdd / 2, 0.9 * self.vdd
 
         def first(signal, level, rising):
@@ -198,6 +198,8 @@ class Bench:
             "g3_rise": first(g3, half, True) - start,
             "g3_settled": first(g3, settled, True) - start,
             "g0_rise": first(g0, half, True) - start,
+            "gb3_fall": first(gb3, half, False) - start,
+            "gb3_rise": first(gb3, half, True) - start - width,
             "g3_fall": first(g3, half, False) - start - width,
             "refx_fall": first(refx, half, False) - start - width,
         }
@@ -282,8 +284,8 @@ class Bench:
             win_edges.append((arrival - timing["g3_settled"], arrival + WINDOW_TAU * tau - timing["g3_fall"]))
         name = f"{case}_{self.runs}"
         group = max(bit for bit in range(4) if (word >> bit) & 1)
-        vectors = ["v(r5)", "v(refx)", f"v(xinj.g{group})"]
-        time, (r5, refx, g) = self.ring_deck(f"injection sweep {case}", unit_current, word, refx_edges,
+        vectors = ["v(r5)", "v(refx)", f"v(xinj.g{group})", f"v(xinj.gb{group})"]
+        time, (r5, refx, g, gb) = self.ring_deck(f"injection sweep {case}", unit_current, word, refx_edges,
                                                  win_edges, every[-1] + length, period / STEPS_PER_PERIOD,
                                                  vectors, name, runs)
         half = self.vdd / 2
@@ -291,8 +293,10 @@ class Bench:
         arrivals = crossings(time, refx, half)
         opened = crossings(time, g, 0.9 * self.vdd)
         closed = crossings(time, g, half, rising=False)
+        pull_up_on = crossings(time, gb, half, rising=False)
+        pull_up_off = crossings(time, gb, half)
         departures = crossings(time, refx, half, rising=False)
-        counts = {len(arrivals), len(opened), len(closed), len(departures)}
+        counts = {len(arrivals), len(opened), len(closed), len(pull_up_on), len(pull_up_off), len(departures)}
         if counts != {len(targets)}:
             raise ngspice.SimulationError(f"{name}: {len(arrivals)} refx edges and {len(opened)} windows"
                                           f" for {len(targets)} injections")
@@ -301,11 +305,10 @@ class Bench:
         if np.any(early > 0.1 * tau * 1e12) or np.any(np.abs(width - WINDOW_TAU) > 0.25):
             raise ngspice.SimulationError(f"{name}: window misplaced (g settles {early.max():.1f} ps after refx,"
                                           f" closes {width.min():.2f}..{width.max():.2f} tau after it)")
-        # The array has no pull-up half because refx stays high until the window has shut.
-        margin = float(np.min(departures - closed))
+        margin = min(float(np.min(pull_up_on - arrivals)), float(np.min(departures - pull_up_off)))
         if margin <= 0:
-            raise ngspice.SimulationError(f"{name}: refx falls {-margin * 1e12:.1f} ps before the window shuts")
-        self.refx_margin = min(self.refx_margin, margin)
+            raise ngspice.SimulationError(f"{name}: gb is low while refx is low ({margin * 1e12:.1f} ps)")
+        self.pull_up_margin = min(self.pull_up_margin, margin)
 
         # edges of each start against those of the start without injection
         # A start inherits up to a few ps of phase from the previous one's stop, so each start is
@@ -484,6 +487,8 @@ def run_bench(bench, default_word, ratios=RATIOS):
     figures += [
         ("win_to_g_settled_ps", (timing["g3_settled"] - timing["win"]) * 1e12),
         ("win_to_g_spread_ps", (timing["g3_rise"] - timing["g0_rise"]) * 1e12),
+        ("g_to_gb_ps", (timing["gb3_fall"] - timing["g3_rise"]) * 1e12),
+        ("g_to_gb_release_ps", (timing["gb3_rise"] - timing["g3_fall"]) * 1e12),
     ]
 
     words = [default_word] if default_word == FULL_WORD else [default_word, FULL_WORD]
@@ -535,7 +540,7 @@ def run_bench(bench, default_word, ratios=RATIOS):
                 falling_max = max(falling_max, worst)
                 curves[f"n{ratio}_falling"] = (falling.delta / tau, falling.advance)
     figures += [("default_word", default_word), ("falling_advance_max_ps", falling_max * 1e12),
-                ("refx_after_window_ps", bench.refx_margin * 1e12)]
+                ("pull_up_margin_ps", bench.pull_up_margin * 1e12)]
     if falling_max > FALLING_LIMIT:
         say(f"a falling r5 edge is sped up by {falling_max * 1e12:.2f} ps")
     return figures, curves
