@@ -438,7 +438,6 @@ def falling_targets(tau):
 
 
 def main():
-    global WINDOW_TAU
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--header", help="corner header, when SIGNOFF_HEADER is not set")
     parser.add_argument("--netlist", action="append", help="cell netlist (repeat), when SIGNOFF_NETLIST is not set")
@@ -447,11 +446,8 @@ def main():
     parser.add_argument("--default-word", type=int, default=DEFAULT_WORD)
     parser.add_argument("--ratios", default=",".join(str(ratio) for ratio in RATIOS),
                         help="comma-separated ratios, default 15,8")
-    parser.add_argument("--window-tau", type=float, default=WINDOW_TAU,
-                        help="time from refx to the closing of g, default 2.5 tau")
     parser.add_argument("--plot", help="PNG of c(delta), default c_delta.png in the run folder")
     args = parser.parse_args()
-    WINDOW_TAU = args.window_tau
 
     header = os.environ.get("SIGNOFF_HEADER") or args.header
     if not header and args.corner:
