@@ -26,8 +26,8 @@ xn_starve n3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 * a falling r1; minimum widths for the load on r5 and r1
 * gb is low only while refx is high, so this half carries no current from vdd, yet it is
 * kept: without it c(delta) at the default word falls by about 30 ps at N = 15 and 70 to
-* 90 ps at N = 8 on the slope (injection bench, tt), and c = 20 ps moves from -1.56 to
-* -1.11 tau, off the early sampler's instant
+* 90 ps at N = 8 on the slope (injection bench, tt), and at N = 15 c reaches 20 ps at
+* -1.11 tau in place of -1.56 tau, the early sampler's instant
 xp_r5 r1 r5 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
 xp_gb p1 gb p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
 xp_refx p2 refx p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
