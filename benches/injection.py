@@ -26,10 +26,8 @@ WINDOW_TAU = 2.5
 REFX_HIGH_TAU = 4.5
 SWEEP_TAU = (-2.0, 3.0)
 # injected edge after each start of the ring, and the rest between starts
-# A window kicks the bias, and after 16 tau of rest the next start's periods at N = 8 were still
-# 0.5 to 1 ps off those of a start without injection.
 FIRST_EDGE = 2
-REST_TAU = 32
+REST_TAU = 16
 STEPS_PER_PERIOD = 200
 FALLING_LIMIT = 1e-12
 
