@@ -26,6 +26,8 @@ def say(text):
 
 def prepare(corner, ratio, folder, injarray):
     """Write the cell netlist and corner header, and point the loop bench at them."""
+    # ngspice runs inside the folder, so every path handed to the decks is absolute
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     sources = {block: ROOT / "spice" / f"{block}.spice" for block in BLOCKS}
     sources["injarray"] = injarray
