@@ -28,6 +28,7 @@ xn_starve n3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 * kept: without it c(delta) at the default word falls by about 30 ps at N = 15 and 70 to
 * 90 ps at N = 8 on the slope (injection bench, tt), and at N = 15 c reaches 20 ps at
 * -1.11 tau in place of -1.56 tau, the early sampler's instant
+* it costs 7 fF on r5, 11 fF on r1 and 7 % of the core's top (band 15, fine 63, tt)
 xp_r5 r1 r5 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
 xp_gb p1 gb p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
 xp_refx p2 refx p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
