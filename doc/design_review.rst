@@ -97,7 +97,8 @@ names the run that covers it; where that run belongs to later work, the row says
      - risks ``logic_bench``
      - ``oe`` holds ``clk_out`` low during every search. After one failed re-search the loop parks with
        injection off on the nearest code below N × 50 MHz, reports calibration failed and stops retrying.
-     - Comes with the logic's testbench.
+     - Logic bench ``lost_lock``, ``lost_lock_park`` and ``cal_fails``, which check every ``clk_out``
+       period and the rate while lock is low, and that no retry comes for 2,000 to 3,000 cycles.
    * - R11
      - A ratio step at N = 15 with the ring running through the change can land the edge anywhere in the
        period and close at the detuning rate, up to about 1.2 µs.
@@ -109,8 +110,7 @@ Second review
 -------------
 
 A second reading of the plan found six more cases. Each held for the plan as written. The last column
-says what was built for it; the rules for the logic that is not built yet are stated here, and those cases
-stand in ``signoff/pending``.
+says what covers it; what is not built yet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,9 @@ stand in ``signoff/pending``.
      - blocks ``phase_error`` after calibration and ``wake_lock``
      - The output buffer drives a second output, a copy of its output stage with the same load, that
        ``oe`` never gates, and the lag sampler reads that copy.
-     - See ``signoff/pending`` (``case_lag_with_oe_low``) for the state of the buffer and its bench.
+     - Output buffer bench ``lag_skew_ps`` (0.25, 0.31 and 0.17 ps at tt, ss and ff, schematic) and its
+       check that ``clk_lag`` toggles through every ``oe``-low window; the logic bench's
+       ``cold_calibration`` checks the stored entries' lag balance.
    * - C2
      - A parked tile that cools by 10 °C drifts about 0.5 % while its ring is stopped and its code frozen.
        Injection only advances edges, so at wake the ring is outside its lock range, and the FTL needs
@@ -136,7 +138,8 @@ stand in ``signoff/pending``.
      - In standby the logic restarts the ring at intervals with ``oe`` low so that the FTL refreshes the
        code, and that duty is counted in the standby power. The wake row is run after a temperature and
        supply change as well.
-     - Not built yet (standby logic and model), listed as ``case_standby_drift``.
+     - Logic bench ``standby_refresh``. The wake after drift in the model is not built yet
+       (``case_standby_drift``).
    * - C3
      - A band step while tracking at 750 MHz reaches the ring through the faster band filter before the
        fine step that offsets it, so the ring runs about 4 % fast for tens of ns and slips cycles with
@@ -144,28 +147,206 @@ stand in ``signoff/pending``.
      - blocks clock integrity in tracking
      - A band step is made as a ratio change: ``oe`` low, ring stopped, bias settled with ``fast``, then a
        restart.
-     - Not built yet (sequencer and model), listed as ``case_band_step``.
+     - Logic bench ``band_step``, and its check on every cycle that the band never moves with ``oe``
+       high. The model's run is not built yet (``case_band_step``).
    * - C4
      - ``oe`` or ``go`` switched on a reference edge while ``clk_out`` is high cuts its pulse to a runt,
        which some tile flops take as an edge and others do not.
      - blocks clock integrity at every stop and start
-     - ``oe`` is retimed in the output buffer by a latch that is open only while the clock is low, the
+     - ``oe`` is retimed in the output buffer by a flop clocked from r5, so it acts only just after a
+       falling edge (see D7), the
        logic drops ``go`` one reference cycle after ``oe`` and raises ``oe`` only with the ring running, and
        the benches check the shortest pulse at each stop and start.
-     - See ``signoff/pending`` (``case_oe_runt``) for the state of the buffer, its bench and the logic.
+     - Output buffer bench ``min_pulse_ps`` and ``runt_count`` over 16 ``oe`` phases at tt, ss and ff;
+       the logic bench's runt and go-after-oe checks in every case.
    * - C5
      - The fine LSB in percent is about twice as large at 400 MHz as at 750 MHz, so drift counted in fine
        codes at N = 8 and added to the N = 15 entry is about half of what is needed, and a code near 63
        overflows.
      - blocks ``ratio_step_lock`` after drift
-     - The drift correction is scaled by the new N over the old, counts the band steps made since
-       calibration, and carries into the band when the fine code leaves its range. The ratio-step row is
-       run after drift as well.
-     - Not built yet (sequencer and model), listed as ``case_ratio_drift``.
+     - First fixed by scaling the drift by the new N over the old. Once the fine LSB became a share of f,
+       that scaling was wrong (E1), so the drift is carried in fine codes unscaled and into the band by
+       each band's step as measured at calibration.
+     - Logic bench ``ratio_steps`` after drift (see E1, which replaces the scaling by N). The model's
+       run is not built yet (``case_ratio_drift``).
    * - C6
      - After drift, a lost lock reruns the fine search in the old band, which cannot reach the target, and
        the loop parks for good with calibration failed although the next band would lock.
      - blocks recovery
      - A failed fine search reruns the full band search for that ratio before calibration is reported
        failed. The logic bench gets a case where only the adjacent band can lock.
-     - Not built yet (sequencer and logic bench), listed as ``case_recovery_band``.
+     - Logic bench ``lost_lock`` on both of its tables, where only the adjacent band can lock.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as a designer reads it at a review: every netlist, the benches, the
+co-simulation bridge, the plots, the pending list and CI. Figures are those of its fresh-clone CI run
+unless a rerun is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The ring bench hung estimated capacitors on r5, r1 and r3 that were heavier than the blocks they
+       stood for. The core ran 757 MHz at band 3, fine 63 against 600 MHz on the bench (tt), and band 0,
+       fine 0 ran 430 MHz in the core at ss against 327 MHz on the bench, so ``band_low`` held only for
+       the bench.
+     - a binding row met on a deck that is not the product
+     - The ring bench measures the ring inside the core, loaded by the real injection array (injection
+       off), samplers, output buffer, divider and counter.
+     - @D1@
+   * - D2
+     - N = 8 locked at no corner (tt slipped at cycle 29, ff settled 3 cycles, ss had no preset). The
+       fine LSB was a fixed current, 0.59 % of f at band 0 against 0.16 % at 750 MHz.
+     - blocks ``lock_corners`` and ``phase_error`` at N = 8
+     - The fine step becomes a share of the band current. The slip's cause was found first: at N = 8,
+       c(δ) sits 0.2τ to 0.35τ later than at N = 15 and has a retarding lobe of −72 to −86 ps near
+       −2.2τ, so the early sampler's instant at −1.55τ lies at the foot (c = −13, −7 and −40 ps at tt,
+       ss and ff) and the FTL steers the edge where only the lobe restores it. The lock point must
+       depend on the ratio, about −1.2τ at N = 8.
+     - Injection bench at N = 8 at tt, ss and ff (``make injection INJECTION_RATIOS=8``); a short
+       static-code core run at tt, N = 8 (``scripts/static_lock.py``). @D2@
+   * - D3
+     - Under the modulator's dither the fine DAC erred by 0.8 codes at 55/56 and 4.6 codes at 31/32, so
+       the loop had to start on whole codes and locked 23 ps up the slope at tt, N = 15 (spur −33.2 dBc).
+     - blocks ``ref_spur``, lock at N = 8 and jitter
+     - Dither error of 0.1 code or less at every carry.
+     - @D3@
+   * - D4
+     - The pulse gate opened the window on every reference edge while ``run`` was low, so the array
+       pulled r1 of the stopped ring against its pull-up and r5 glitched before the release; the start
+       check skipped those edges.
+     - risks false starts and standby power
+     - ``go`` gates the chain's first stage (a copy of ring stage 1 as a NAND with ``go``), the window
+       stays shut until the release is armed, and ``go`` rises a reference cycle before the release
+       edge. The start check fails on any r5 or ``clk_out`` edge before the release.
+     - Pulse gate bench (``rest_edges`` and the early r5 edges, 0 at tt, ss and ff, against 12 and 6
+       before, schematic); the loop bench's start check.
+   * - D5
+     - The trim came from a prediction of static delays, and the alignment loop walked it from 7 to 11
+       in 40 cycles at tt, N = 15 and ended at −83.1 ps.
+     - blocks ``phase_error``
+     - The trim becomes the logic's calibration result, found in the model at that corner.
+     - Not built yet: the loop bench still predicts its trim (``loop_presets_from_bisection`` in
+       ``signoff/pending``).
+   * - D6
+     - In standby the chain, ring copy and window stages switched on both reference edges, about 65 µW.
+     - risks ``standby_power``
+     - As D4: only the receiver and ``refc`` switch while ``go`` is low.
+     - Pulse gate bench ``standby_uw``: 6.8, 6.5 and 7.4 µW at tt, ss and ff against 106.7 µW before
+       (schematic).
+   * - D7
+     - The output buffer's lag copy and the ``oe`` retiming were built on a side branch that never
+       landed.
+     - blocks ``phase_error`` after calibration and clock integrity
+     - Both are built in main. The retiming is a flop of two clocked-inverter latches clocked from r5, so
+       the enable moves just after a falling edge, because a single latch let a late ``oe`` edge through
+       after the clock rose.
+     - Output buffer bench at tt, ss and ff (``min_pulse_ps`` over 16 ``oe`` phases, ``runt_count``,
+       ``lag_skew_ps``, ``duty_pct``). The loop bench runs on ``clk_lag``.
+   * - D8
+     - CI took 101 of its 120 minutes, six loop runs of about 90 minutes under load.
+     - blocks every landing
+     - The time points were traced to ngspice, which lowers trtol from 7 to 1 for the whole circuit once
+       any XSPICE device is present; the co-simulation itself adds none. trtol 1 stays, because at a
+       step of t_out/40 trtol 7 runs the ring 0.35 % slow against a quarter-step run. The sign-off loop
+       runs 25 cycles with the step at cycle 8, and the 40-cycle run is ``make loop-plot``.
+     - 66 ns variant decks of the loop bench at tt, N = 15; CI wall time in the README.
+   * - D9
+     - The loop bench found its presets by bisection on its own deck, so what locked was the bench's
+       calibration, not the product's.
+     - hides calibration faults
+     - The model's calibration gives the codes.
+     - Not built yet (``loop_presets_from_bisection``).
+   * - D10
+     - The pull-up half of each injection unit never conducts, yet loads r5 and r1.
+     - risks ``band_high`` after extraction
+     - Kept, with its measured effect. Removing it lowered c(δ) on the slope by about 30 ps at N = 15 and
+       70 to 90 ps at N = 8 and put the early sampler's instant at c = −5 ps at N = 15. It costs 7 fF on
+       r5, 11 fF on r1 and 7 % of the core's top frequency.
+     - Injection bench at tt with and without the half; ``scripts/array_load.py``; a core static point
+       at band 15, fine 63.
+   * - D11
+     - The reference chain passes about 20 starved stages on the ring's bias, whose noise reaches
+       ``clk_out`` inside the injection's bandwidth, and the budget lumped it with the receiver.
+     - risks ``jitter``
+     - The noise budget counts the chain as its own source.
+     - @D11@
+   * - D12
+     - The spur row read only the first pair of sidebands, while the second pair stood 2 dB higher.
+     - blocks ``ref_spur``
+     - The spur is the largest sideband at f_out ± k·f_ref for every k up to N − 1.
+     - Measurement tests on synthetic trains with a tone at k = 2 and at k = N − 1; ``ref_spur`` in the
+       loop bench. Why the second pair exceeds the first is not found yet (``spur_second_order``).
+
+Review of the second revision
+-----------------------------
+
+The revised plan was read with the first loop's files and its cases worked by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - With the fine LSB a fixed share of f, scaling drift by 15/8 on a ratio step restarts the ring 3.5
+       codes fast after 4 codes of drift, which never locks, and the band carry needs each band's step
+       in codes to 0.6 code.
+     - blocks ``ratio_step_lock``
+     - Drift is carried in fine codes unscaled, each band's step is measured in codes at calibration,
+       and every ratio change and band step ends with a short FTL acquisition with ``oe`` low.
+     - Logic bench ``ratio_steps`` on the present table and on a 9 % ladder after −0.65 % drift; the
+       measured band steps come within 0.7 code of the ladder's 50.7, one code allowed. The model's run
+       after drift is not built yet.
+   * - E2
+     - Counting ``fdiv`` cannot see a slipped cycle of a ring 0.5 % off, so lock is declared falsely.
+     - blocks lock detection and recovery
+     - A ring-cycle counter read every reference cycle; lock is 16 reads of exactly N, loss is one other
+       read.
+     - Counter bench at tt, ss and ff (``reads_exact``, ``count_errors``: exact at N = 8 and 15, one
+       window of N + 1 and one of N − 1); ``tb_lock_detect``; the logic bench's lost-lock cases.
+   * - E3
+     - A linear band DAC cannot give range, 10 % overlap and a constant-share LSB together.
+     - blocks ``band_overlap``
+     - A geometric band ladder, each band about 9 % above the one below.
+     - @E3@
+   * - E4
+     - A refresh running the whole FTL acquisition costs 27 to 36 µW in standby.
+     - blocks ``standby_power``
+     - Refresh at an interval set from a stated drift rate, each a short touch-up with ``oe`` low.
+     - Logic bench ``standby_refresh``. Because 20 cycles at 1/256 code move only 0.08 code, the
+       refresh starts at 1/32 code and halves after 12 cycles. The power bench is not built yet.
+   * - E5
+     - The revised loop bench repeated the ring sweep and ran 40 cycles, so every loop run stayed over 30
+       minutes alone.
+     - blocks every landing
+     - The 25-cycle run with the step at cycle 8; each bench measures only what its run needs.
+     - Each bench's minutes and CI's wall time in the README.
+   * - E6
+     - At N = 8 one trim step exceeds the 20 % the agreement row allows, so a trim step in one run and
+       not the other decides ``model_agreement``.
+     - risks ``model_agreement``
+     - The alignment is frozen and the FTL kept in tracking gear in both runs through the comparison.
+     - @E6@
+   * - E7
+     - A band search on ``fdiv`` counts takes 160 to 240 µs for eight ratios.
+     - risks the model's run time
+     - The band search uses the counter, whose reads abut, so M reads resolve 1/(M·N).
+     - Logic bench ``cold_calibration``: all eight ratios in 76 to 78 µs around the core model.
+   * - E8
+     - A top of 1.25 GHz at tt leaves about 714 MHz at ss after extraction.
+     - risks ``band_high`` and ``drawn_ring_top``
+     - The top is budgeted at 1.3 GHz or more at ss on the core's loads before extraction.
+     - @E8@
