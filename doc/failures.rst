@@ -291,6 +291,16 @@ Loop bench and integration
      - About 30 to 60 ms a time point for some 750 kit devices and the kit cells of the bench, and a 20 s
        operating point with gmin stepping.
      - None yet. CI runs the loop benches in parallel, and the README gives the wall time.
+   * - The loop deck with the logic in co-simulation took 5,419 time points and 1,526 rejections over its first
+       66 ns against 2,226 and 89 with static codes (schematic, tt, N = 15, band 3, fine 57), 3.6 s of CPU a
+       simulated ns against 1.6 to 1.9.
+     - ngspice lowers trtol from 7 to 1 for the whole circuit once any XSPICE device is present; one adc_bridge
+       on a static node gives the static-code deck the same 5,364 points. The co-simulation, the bridges'
+       delays and edges, the hold gates and the injection add none.
+     - Not cut. At t_out/40, trtol 7 runs the ring 0.35 % below a quarter-step run against 0.13 % at trtol 1,
+       and the loop bench at tt, N = 15 with trtol 7 moved the phase error from −83.1 to +37.1 ps, the settled
+       cycles from 15 to 12 and the spur from −33.2 to −29.3 dBc. The locked deck states trtol 1 and fails if
+       ngspice does not confirm it. The sign-off loop runs 25 cycles instead of 40.
 
 Stand-ins and swaps
 -------------------
@@ -355,6 +365,23 @@ Injection array
    * - c(δ) moved by up to 6 ps between 150 and 300 steps a period.
      - Too few steps for the edge's shape.
      - 200 steps a period, within 1 ps of 600 on the slope.
+   * - The transistor loop at N = 8 locked at no corner: tt slipped a cycle at cycle 29 and settled none, ff
+       settled 3.
+     - At N = 8, c(δ) sits 0.2τ (tt, ss) to 0.35τ (ff) later than at N = 15 and has a retarding lobe of −72 to
+       −86 ps near −2.2τ, so the early sampler's instant at −1.55τ gives c = −13, −7 and −40 ps (tt, ss, ff)
+       and the FTL steers the edge where only the lobe restores it. The plateau (231 to 250 ps) exceeds the 99
+       ps the tt preset needs. The fine LSB at band 0, codes 7 to 8, is 0.59 % (118 ps a reference cycle), so a
+       dither error of 0.6 code is already deeper than the lobe.
+     - Not fixed in the array. The lock point must depend on the ratio (about −1.2τ at N = 8, −1.55τ at N =
+       15), and a fine LSB of 0.17 % keeps a whole-code start within 59 ps a cycle. A stronger default word
+       does not move the foot.
+   * - Removing the pull-up half, which carries no current, lowered c(δ) on the slope by about 30 ps at N = 15
+       and 70 to 90 ps at N = 8, and left c = −5 ps at the early sampler's instant at N = 15.
+     - The half still acts on r1 through its stack nodes, though it never conducts from vdd.
+     - The half stays, at a cost of 7 fF on r5, 11 fF on r1 and 7 % of the core's top at band 15, fine 63 (tt).
+   * - ``make injection`` stopped on a missing ``spice/ring.spice``.
+     - ngspice runs inside the run folder, and the target passed relative paths.
+     - The bench resolves every path.
 
 Pulse gate
 ----------
@@ -383,3 +410,87 @@ Pulse gate
    * - refx led by 4.3τ and g came up to 300 ps late in the first cuts.
      - Kit gates and large inverters driven by slow starved edges.
      - refx is the copy's r5 itself, and win comes from a starved NAND and an inverter.
+   * - With ``go`` low, the pulse gate bench counted 12 edges on refs, refx and win at tt, r5 moved 6 times
+       before the release, and the gate took 106.7 µW.
+     - The chain ran on every reference edge whatever ``go`` was.
+     - ``go`` gates the chain's first stage, and the window stays shut until the release is armed: no edge, and
+       6.8 µW (pulse gate bench, schematic, tt).
+   * - A NAND with ``go`` as the chain's first stage made refs, refx, win and ``run`` 113 ps early at tt.
+     - The junctions of the NAND's series stack share the first trim node's charge.
+     - Seven always-on trim units, six on the first trim node and one on the second, bring every delay back
+       within 2 ps.
+   * - Switching the first stage's starving nfet gate off the nbias rail through a pass gate made that stage
+       about 105 ps faster.
+     - The gate, cut off from the rail, was pulled up 90 mV during each edge.
+     - Dropped for the NAND, which is a copy of a ring stage.
+
+Output buffer
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - With the lag copy and a wider second inverter, clk_out ran at 46.8 % duty at tt with r5 at 48.3 %.
+     - The kit buffer standing in for the ring took 1.7 % off r5, and with the gate's data pfet at 2.0 µm the
+       rising path was about 20 ps slower than the falling one.
+     - The bench trims its source so that r5 is at 50 %, and both gates' data pfets are 1.4 µm: 50.0, 49.0 and
+       50.9 % at tt, ss and ff (output buffer bench, schematic).
+   * - The first 16-phase oe sweep took 6.6 CPU minutes at tt.
+     - A 1 ps step over 150 ns.
+     - A 4 ps step, which moved the skew by 0.005 ps in a 20 ns run; 2.2 CPU minutes.
+   * - The bench's gating check flagged an unretimed gate as mis-gated instead of reporting its cut pulses.
+     - The check ran up to the next oe edge, where an unretimed gate answers at once.
+     - It judges from 1.75 cycles after each oe edge to a quarter cycle before the next; the same fault then
+       gives a 139.75 ps pulse and one runt.
+
+Counter
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The first counter (5-bit Gray with a parity flop) lost counts at 1.5 GHz at ss (N = 30).
+     - Its toggle path, a NAND, an inverter, an AOI22 XOR and a NOR after the parity flop, took over 667 ps at
+       ss.
+     - A Johnson pair for the two low bits and three upper Gray bits stepped by a one-gate enable, whose next
+       code settles over three cycles; Gray bit 1 is formed after the read.
+   * - No count was read at 1.5 GHz at ss: the read strobe was a 0.08 V runt.
+     - The load signal rose 350 ps after the sampling edge while the strobe was timed by the inverted tap,
+       which leads the clock by about 180 ps.
+     - The inverted load comes from an nfet stack, the strobe is NOR(inverted load, clock), and the input
+       inverter is 0.65 µm.
+   * - The held register kept a 1 where the new bit was 0 at 1.5 GHz at ss (read 26 for 30).
+     - The slave's NOR drove the pin and the decoder, so it had not flipped within the 300 ps strobe, and the
+       feedback pulled it back.
+     - The NOR drives only the feedback inverter, and a separate inverter drives the pin.
+   * - The counter bench took 3.9 CPU minutes at tt.
+     - Five kit flop loads, seven windows and 50 steps a cycle.
+     - Inverter stand-ins for the flop inputs, five windows and 20 steps a cycle: 1.2 to 1.6 minutes.
+
+Control logic
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The FTL acquisition locked nowhere around the core model.
+     - The count estimate was linear while the fine law is geometric (1.6 codes off in band 1), and a first
+       gear of half a code with about 7 cycles of loop delay put the ring fast, where injection cannot hold it.
+     - A log-ratio estimate aimed 1.5 counts slow, a first gear of 1/16 code, and counter slips acted on ahead
+       of the early sampler.
+   * - The alignment acquisition ran the trim to its top.
+     - refx moved later faster than the edge could follow, because the edge follows only by the slow ring's
+       drift.
+     - It starts from the previous ratio's trim, with steps of 2 and 16-cycle dwells that vote on the last 8.
