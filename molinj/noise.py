@@ -1,0 +1,897 @@
+"""Jitter budget, estimated from simulated sensitivities and device noise."""
+
+import argparse
+import importlib.util
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+from molinj import measure, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+ESTIMATE = ("an estimate from simulated sensitivities and device noise: ngspice devices are silent in"
+            " transient, so no run here shows random jitter, and the figures combine the ring's impulse"
+            " sensitivity from charge kicks with .noise spectra at the cycle's bias points")
+
+F_REF = 50e6
+RATIO = 15
+BAND_LOW = 10e3
+BAND_HIGH = 25e6
+INTEGRATION_POINTS = 600
+
+# injection slope at the lock point: injection bench, tt_25C_1v80, N = 15, default word 8
+DEFAULT_SLOPE = 0.0
+
+BAND_BITS = 4
+FINE_BITS = 6
+BANDS = 16
+FINE_MIDDLE = 32
+FINE_TOP = 63
+# fine codes between the two runs that measure the fine LSB
+LSB_SPAN = 8
+
+# free-running runs of the code search
+SEARCH_STEPS = 60
+SETTLE_CYCLES = 24
+MEASURE_CYCLES = 16
+SETTLE_TOLERANCE = 1e-3
+RAIL_OFFSET = 1e-3
+
+# impulse sensitivity runs
+ISF_STEPS = 200
+KICKS = 24
+KICK_CHARGE = 1e-15
+KICK_WIDTH = 20e-12
+KICK_EVERY = 3
+LEAD_CYCLES = 8
+LINEARITY_NODE = "r5"
+LINEARITY_TOLERANCE = 0.1
+RING_NODES = ("r1", "r2", "r3", "r4", "r5")
+RING_HELD = ("run", "pbias", "nbias") + RING_NODES
+
+# bias points of the cycle
+NOISE_PHASES = 25
+NOISE_SWEEP = "dec 5 1e3 1e9"
+PHASE_GRID = 400
+
+START_DELAY = 1e-9
+START_EDGE = 50e-12
+
+# reference chain, ref pin to refx and refs, as (input net, output net, paths)
+CHAIN_STAGES = [
+    ("ref", "ref_bar", "refx refs"),
+    ("ref_bar", "refb", "refx refs"),
+    ("refb", "trim1", "refx refs"),
+    ("trim1", "trim2", "refx refs"),
+    ("trim2", "release", "refx refs"),
+    ("release", "run_replica", "refx refs"),
+    ("run_replica", "copy_r1", "refx refs"),
+    ("copy_r1", "copy_r2", "refx refs"),
+    ("copy_r2", "copy_r3", "refx refs"),
+    ("copy_r3", "copy_r4", "refx refs"),
+    ("copy_r4", "copy_r5", "refx refs"),
+    ("copy_r5", "copy_r6", "refx refs"),
+    ("copy_r6", "copy_r7", "refx refs"),
+    ("copy_r7", "copy_r8", "refx refs"),
+    ("copy_r8", "copy_r9", "refx refs"),
+    ("copy_r9", "copy_r10", "refx"),
+    ("copy_r10", "refx_early", "refx"),
+    ("refx_early", "refx", "refx"),
+    ("copy_r9", "refs", "refs"),
+]
+CHAIN_TRIM = 16
+CHAIN_LOADS = [("c_refx_next", "refx", "35f", "injection array gates and wire"),
+               ("c_refs_next", "refs", "5f", "early sampler clock and wire"),
+               ("c_win_next", "win", "25f", "injection array and gates and wire"),
+               ("c_refb_next", "refb", "5f", "lag sampler and wire")]
+REF_EDGE = 3e-9
+REF_RISE = 100e-12
+
+# output buffer, r5 to clk_out
+BUFFER_STAGES = [("r5", "r5_bar"), ("r5_bar", "r5_true"), ("r5_true", "gate_out"), ("gate_out", "clk_out")]
+BUFFER_LOAD = "200f"
+
+# fine filter of the bias DAC, input and output nets
+FINE_FILTER = ("pfine", "pfinef")
+
+# held and released resistances of the stage decks
+HELD = 1e-3
+FREE = 1e12
+
+KIT = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16"]
+
+SOURCES = ("ring", "bias", "reference_chain", "fine_quantization", "output_buffer")
+
+
+def say(text):
+    print(f"noise: {text}", file=sys.stderr, flush=True)
+
+
+# transfer functions
+
+def unit_delay(frequency, f_ref=F_REF):
+    return np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) / f_ref)
+
+
+def h_oscillator(frequency, slope, f_ref=F_REF):
+    """Ring noise to clk_out under injection once a reference cycle."""
+    z1 = unit_delay(frequency, f_ref)
+    return (1 - z1) / (1 - (1 - slope) * z1)
+
+
+def h_reference(frequency, slope, f_ref=F_REF):
+    """Timing noise of refx to clk_out."""
+    z1 = unit_delay(frequency, f_ref)
+    return slope * z1 / (1 - (1 - slope) * z1)
+
+
+def quantization_spectrum(frequency, lsb_share, f_pole, f_ref=F_REF):
+    """Fractional frequency PSD (1/Hz) of the second-order modulator's code error through the fine pole."""
+    frequency = np.asarray(frequency, dtype=float)
+    ntf = (2 * np.sin(np.pi * frequency / f_ref)) ** 4
+    codes = ntf / 12 * 2 / f_ref
+    hold = np.sinc(frequency / f_ref) ** 2
+    pole = 1 / (1 + (frequency / f_pole) ** 2)
+    return lsb_share ** 2 * codes * hold * pole
+
+
+def excess_time(frequency_noise, frequency):
+    """Excess-time PSD (s^2/Hz) of a fractional frequency PSD."""
+    return np.asarray(frequency_noise) / (2 * np.pi * np.asarray(frequency)) ** 2
+
+
+def phase_noise_dbc(s_x, f_out):
+    """Single-sideband phase noise of a one-sided excess-time PSD."""
+    return 10 * np.log10((2 * np.pi * f_out) ** 2 * np.asarray(s_x) / 2)
+
+
+def integrated_rms(frequency, s_x, low=BAND_LOW, high=BAND_HIGH):
+    """rms of a one-sided PSD between two offsets, trapezoids in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    s_x = np.asarray(s_x, dtype=float)
+    if frequency.shape != s_x.shape or frequency.ndim != 1 or len(frequency) < 2:
+        raise ValueError("frequency and PSD must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(s_x)) and np.all(s_x >= 0)):
+        raise ValueError("the PSD holds negative, NaN or inf values")
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency is not strictly increasing")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise ValueError(f"the PSD covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, not {low:.3g} to {high:.3g}")
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    f, s = frequency[inside], s_x[inside]
+    integrand = s * f
+    return math.sqrt(float(np.sum(np.diff(np.log(f)) * (integrand[1:] + integrand[:-1]) / 2)))
+
+
+def offset_grid(low=BAND_LOW, high=BAND_HIGH, points=INTEGRATION_POINTS):
+    return np.geomspace(low, high, points)
+
+
+def log_interpolate(frequency, known_frequency, known_value):
+    """Interpolate a positive spectrum in log-log, flat beyond its ends."""
+    known_value = np.asarray(known_value, dtype=float)
+    if np.any(known_value <= 0) or not np.all(np.isfinite(known_value)):
+        raise ValueError("a spectrum to interpolate must be positive and finite")
+    return np.exp(np.interp(np.log(frequency), np.log(known_frequency), np.log(known_value)))
+
+
+# device noise
+
+def fit_white_flicker(frequency, psd):
+    """Fit S(f) = white + flicker / f in relative error; return white, flicker and the worst misfit."""
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if len(frequency) < 4 or frequency.shape != psd.shape:
+        raise ValueError("a noise fit needs four or more points of frequency and PSD")
+    if not (np.all(np.isfinite(psd)) and np.all(psd > 0)):
+        raise ValueError("the noise spectrum holds zero, negative, NaN or inf values")
+    design = np.column_stack([1 / psd, 1 / (frequency * psd)])
+    (white, flicker), *_ = np.linalg.lstsq(design, np.ones_like(psd), rcond=None)
+    white, flicker = max(white, 0.0), max(flicker, 0.0)
+    model = white + flicker / frequency
+    error = float(np.max(np.abs(model / psd - 1)))
+    return white, flicker, error
+
+
+def stage_jitter(delay, white, flicker, current):
+    """Per-edge white variance (s^2) and flicker coefficient (s^2, times 1/f) of one starved stage."""
+    if delay <= 0 or current <= 0:
+        raise ValueError(f"a stage needs a positive delay and current, not {delay:.3g} s and {current:.3g} A")
+    return delay * white / (2 * current ** 2), delay ** 2 * flicker / current ** 2
+
+
+def edge_train_spectrum(frequency, variance, flicker, edge_rate):
+    """One-sided excess-time PSD of per-edge timing noise: white over 0 to half the edge rate, plus 1/f."""
+    frequency = np.asarray(frequency, dtype=float)
+    return 2 * variance / edge_rate + flicker / frequency
+
+
+# impulse sensitivity
+
+def isf_from_edges(reference_edges, kicked_edges, kick_times, charge, width):
+    """Gamma (s/C) at the phase of each kick, from rising-edge times with and without the kicks.
+
+    Each kick's shift is the edge-time difference settled before the next kick minus the one
+    before the kick; returns phase (0 to 1 from a rising edge), gamma and the settling error
+    (s/C) between the last two edges before the next kick.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    kicked_edges = np.asarray(kicked_edges, dtype=float)
+    kick_times = np.asarray(kick_times, dtype=float)
+    if len(reference_edges) != len(kicked_edges):
+        raise ValueError(f"the kicked run has {len(kicked_edges)} rising edges, the reference {len(reference_edges)}")
+    period = float(np.median(np.diff(reference_edges)))
+    difference = kicked_edges - reference_edges
+    if np.any(np.abs(difference) > period / 4):
+        raise ValueError("a kicked edge moved by more than a quarter period, so the edges cannot be paired")
+    starts = kick_times - width / 2
+    ends = np.append(starts[1:], reference_edges[-1] + period)
+    phases, gammas, settling = [], [], []
+    for start, end, centre in zip(starts, ends, kick_times):
+        before = np.nonzero(reference_edges < start)[0]
+        after = np.nonzero(reference_edges < end)[0]
+        if len(before) == 0 or len(after) == 0 or after[-1] < before[-1] + 3:
+            raise ValueError(f"the kick at {centre * 1e9:.3f} ns has no edge before it or too few after it")
+        first, last = before[-1], after[-1]
+        local = reference_edges[first + 1] - reference_edges[first]
+        phases.append(((centre - reference_edges[first]) / local) % 1.0)
+        gammas.append((difference[last] - difference[first]) / charge)
+        settling.append((difference[last] - difference[last - 1]) / charge)
+    return np.array(phases), np.array(gammas), np.array(settling)
+
+
+def periodic_resample(phase, value, grid):
+    order = np.argsort(phase)
+    return np.interp(grid, np.asarray(phase)[order], np.asarray(value)[order], period=1.0)
+
+
+def ring_frequency_noise(gamma, white, flicker, rising):
+    """White (1/Hz) and flicker (times 1/f) parts of the ring's fractional frequency noise.
+
+    gamma, white, flicker and rising hold one row a node on a uniform phase grid. The white part
+    is the cycle mean of gamma^2 S_w; the flicker part takes the pull-up and pull-down networks
+    of each stage as independent sources, each weighted by gamma over the phases where its node
+    rises or falls.
+    """
+    white_part = float(np.sum(np.mean(gamma ** 2 * white, axis=1)))
+    root = gamma * np.sqrt(flicker)
+    flicker_part = float(np.sum(np.mean(root * rising, axis=1) ** 2 + np.mean(root * ~rising, axis=1) ** 2))
+    return white_part, flicker_part
+
+
+# netlist handling
+
+def subckt_body(text, name):
+    """Ports and element lines of one .subckt, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\s*\.ends", joined,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise ngspice.SimulationError(f"the netlist defines no .subckt {name}")
+    ports = [word for word in match.group(1).split() if "=" not in word]
+    lines = [line for line in match.group(2).splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    return ports, lines
+
+
+def body_nets(lines):
+    nets = set()
+    for line in lines:
+        words = line.split()
+        for word in words[1:]:
+            if "=" in word:
+                break
+            nets.add(word.lower())
+    return nets
+
+
+def supply_voltage(header):
+    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ngspice.SimulationError(f"the header {header} sets no .param vdd")
+    return float(match.group(1))
+
+
+def load_ring_bench():
+    spec = importlib.util.spec_from_file_location("ring_bench", ROOT / "benches" / "ring.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def noise_spectrum(session, output, name, workdir):
+    """Run one .noise and return frequency and output noise PSD."""
+    session.command(f"noise v({output}) v_supply {NOISE_SWEEP}")
+    session.command("setplot previous")
+    session.command(f"wrdata {name}.dat onoise_spectrum")
+    session.command("destroy all")
+    frequency, (density,) = ngspice.read_wrdata(Path(workdir) / f"{name}.dat", 1)
+    return frequency, density ** 2
+
+
+def operating_current(session, source):
+    output = session.command(f"op\nprint i({source})")
+    match = re.search(rf"i\({re.escape(source)}\)\s*=\s*([-+0-9.eE]+)", output, re.IGNORECASE)
+    session.command("destroy all")
+    if not match:
+        raise ngspice.SimulationError(f"no current of {source} in the operating point")
+    return float(match.group(1))
+
+
+class Budget:
+    """The decks of the budget at one corner, run one after another."""
+
+    def __init__(self, header, netlist, work, ratio=RATIO):
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.work = Path(work).resolve()
+        self.work.mkdir(parents=True, exist_ok=True)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise ngspice.SimulationError(f"{path} does not exist")
+        self.vdd = supply_voltage(self.header)
+        self.text = self.netlist.read_text()
+        for cell in ("ring", "biasdac", "pulsegate", "outbuf"):
+            subckt_body(self.text, cell)
+        missing = [cell for cell in KIT if not re.search(rf"^\s*\.subckt\s+{cell}\s", self.text, re.MULTILINE | re.IGNORECASE)]
+        self.kit = ngspice.kit_cells(missing) if missing else ""
+        self.ring_bench = load_ring_bench()
+        self.f_target = ratio * F_REF
+        self.figures = {}
+
+    def preamble(self, title):
+        return f"{title}\n.include {self.header}\n.include {self.netlist}\n{self.kit}\nv_supply vdd 0 {self.vdd}\n"
+
+    def code_sources(self, band, fine):
+        bits = [(band >> k) & 1 for k in range(BAND_BITS)] + [(fine >> k) & 1 for k in range(FINE_BITS)]
+        names = [f"band{k}" for k in range(BAND_BITS)] + [f"fine{k}" for k in range(FINE_BITS)]
+        lines = [f"v_{name} {name} 0 dc {self.vdd * bit}" for name, bit in zip(names, bits)]
+        return "\n".join(lines + ["v_fast fast 0 dc 0", "v_low low 0 dc 0"]) + "\n", " ".join(names)
+
+    # ring and bias DAC
+
+    def ring_deck(self, band, fine, kicks=None):
+        sources, pins = self.code_sources(band, fine)
+        loads = "\n".join(f"* {about}\n{name} {node} 0 {value}" for name, node, value, about in self.ring_bench.LOADS)
+        kick = ""
+        if kicks is not None:
+            points = ["0 0"]
+            for centre in kicks:
+                points += [f"{centre - KICK_WIDTH / 2:.6e} 0", f"{centre:.6e} 1", f"{centre + KICK_WIDTH / 2:.6e} 0"]
+            kick = f"* kick waveform, one volt at each peak\nv_kick kick 0 pwl({' '.join(points)})\n"
+            kick += "".join(f"g_kick_{node} 0 {node} kick 0 0\n" for node in RING_NODES)
+        return f"""{self.preamble('noise budget ring run')}
+* codes
+{sources}
+* start
+vstart start 0 pwl(0 0 {START_DELAY:.4g} 0 {START_DELAY + START_EDGE:.4g} {self.vdd})
+xrun start 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
+
+* bias and ring, with offset sources on the rails
+xbias {pins} fast low pbias_dac nbias_dac vdd 0 biasdac
+v_pbias_offset pbias pbias_dac dc 0
+v_nbias_offset nbias nbias_dac dc 0
+xring run r1 r2 r3 r4 r5 pbias nbias vdd 0 ring
+
+* loads
+{loads}
+{kick}
+.end
+"""
+
+    def free_run(self, session, band, fine, pbias_offset=0.0, nbias_offset=0.0):
+        """Free-running frequency at a code, the run sized for the target frequency."""
+        for bit in range(BAND_BITS):
+            session.command(f"alter v_band{bit} dc={self.vdd * ((band >> bit) & 1)}")
+        for bit in range(FINE_BITS):
+            session.command(f"alter v_fine{bit} dc={self.vdd * ((fine >> bit) & 1)}")
+        session.command(f"alter v_pbias_offset dc={pbias_offset}")
+        session.command(f"alter v_nbias_offset dc={nbias_offset}")
+        period = 1 / self.f_target
+        step = period / SEARCH_STEPS
+        stop = START_DELAY + (SETTLE_CYCLES + MEASURE_CYCLES + 2) * period / 0.9
+        name = f"free_b{band}_f{fine}_p{pbias_offset * 1e3:+.0f}_n{nbias_offset * 1e3:+.0f}"
+        session.command(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}")
+        session.command(f"wrdata {name}.dat v(r5)")
+        session.command("destroy all")
+        self.runs += 1
+        time, (r5,) = ngspice.read_wrdata(self.work / f"{name}.dat", 1)
+        edges = measure.rising_edges(time, r5, self.vdd)
+        edges = edges[edges > START_DELAY]
+        if len(edges) < SETTLE_CYCLES + MEASURE_CYCLES + 1:
+            if len(edges) < 4:
+                raise ngspice.SimulationError(f"band {band} fine {fine}: the ring gave {len(edges)} edges")
+            # too slow to fill the window, so below the target by ten percent or more
+            frequency = (len(edges) - 2) / (edges[-1] - edges[1])
+            say(f"band {band} fine {fine}: {frequency / 1e6:.1f} MHz (short window)")
+            return frequency
+        window = edges[SETTLE_CYCLES:SETTLE_CYCLES + MEASURE_CYCLES + 1]
+        half = MEASURE_CYCLES // 2
+        first = (window[half] - window[0]) / half
+        second = (window[-1] - window[half]) / (MEASURE_CYCLES - half)
+        if abs(first - second) / first > SETTLE_TOLERANCE:
+            raise ngspice.SimulationError(f"band {band} fine {fine}: the period still moves by "
+                                          f"{abs(first - second) / first * 100:.2f} % after {SETTLE_CYCLES} cycles")
+        frequency = MEASURE_CYCLES / (window[-1] - window[0])
+        say(f"band {band} fine {fine} rails {pbias_offset * 1e3:+.0f}/{nbias_offset * 1e3:+.0f} mV: {frequency / 1e6:.3f} MHz")
+        return frequency
+
+    def operating_code(self):
+        """Static band and fine code just below the target, fine LSB and the rails' gains."""
+        with ngspice.Session(self.ring_deck(0, FINE_MIDDLE), self.work, "search") as session:
+            session.command("option method=trap")
+            points = {}
+
+            def at(band, fine):
+                if (band, fine) not in points:
+                    points[band, fine] = self.free_run(session, band, fine)
+                return points[band, fine]
+
+            # search the band at the middle fine code
+            band = 0
+            for bit in (8, 4, 2, 1):
+                if at(band + bit, FINE_MIDDLE) <= self.f_target:
+                    band += bit
+            if at(band, FINE_MIDDLE) > self.f_target:
+                raise ngspice.SimulationError(f"band 0 fine {FINE_MIDDLE} already runs above {self.f_target / 1e6:.0f} MHz")
+
+            # measure the fine LSB in that band
+            lsb = (at(band, FINE_MIDDLE + LSB_SPAN) / at(band, FINE_MIDDLE)) ** (1 / LSB_SPAN) - 1
+            if not 0 < lsb < 0.02:
+                raise ngspice.SimulationError(f"band {band}: fine LSB of {lsb * 100:.3f} % of f")
+
+            # predict the fine code, then step to the last code below the target
+            fine = FINE_MIDDLE + math.floor(math.log(self.f_target / at(band, FINE_MIDDLE)) / math.log1p(lsb))
+            if fine > FINE_TOP:
+                if band + 1 >= BANDS:
+                    raise ngspice.SimulationError(f"band {band} fine {FINE_TOP} cannot reach {self.f_target / 1e6:.0f} MHz")
+                band += 1
+                fine = FINE_MIDDLE + math.floor(math.log(self.f_target / at(band, FINE_MIDDLE)) / math.log1p(lsb))
+            fine = min(max(fine, 0), FINE_TOP)
+            for _ in range(4):
+                if at(band, fine) > self.f_target and fine > 0:
+                    fine -= 1
+                elif fine < FINE_TOP and at(band, fine + 1) <= self.f_target:
+                    fine += 1
+                else:
+                    break
+            f0 = at(band, fine)
+            if f0 > self.f_target or f0 < self.f_target * (1 - 3 * lsb):
+                raise ngspice.SimulationError(f"no code within three LSB below the target: band {band} fine {fine} at {f0 / 1e6:.3f} MHz")
+
+            # fine LSB at the operating code
+            other = fine - LSB_SPAN if fine >= LSB_SPAN else fine + LSB_SPAN
+            lsb = (max(at(band, fine), at(band, other)) / min(at(band, fine), at(band, other))) ** (1 / LSB_SPAN) - 1
+
+            # ring gain of each rail
+            gains = {}
+            for rail in ("pbias", "nbias"):
+                offsets = {f"{rail}_offset": RAIL_OFFSET}
+                high = self.free_run(session, band, fine, **offsets)
+                offsets = {f"{rail}_offset": -RAIL_OFFSET}
+                low = self.free_run(session, band, fine, **offsets)
+                gains[rail] = (high - low) / (2 * RAIL_OFFSET)
+        say(f"operating code band {band} fine {fine}: {f0 / 1e6:.3f} MHz, fine LSB {lsb * 100:.4f} % of f,"
+            f" gains {gains['pbias'] / 1e9:.3f} and {gains['nbias'] / 1e9:.3f} MHz/mV on pbias and nbias")
+        return band, fine, f0, lsb, gains
+
+    def impulse_sensitivity(self, band, fine, f0):
+        """Gamma of each ring node, and the unkicked cycle's waveforms at the noise phases."""
+        period = 1 / f0
+        kicks = np.array([START_DELAY + (LEAD_CYCLES + KICK_EVERY * k + k / KICKS) * period for k in range(KICKS)])
+        stop = kicks[-1] + (KICK_EVERY + 1) * period
+        step = period / ISF_STEPS
+        peak = 2 * KICK_CHARGE / KICK_WIDTH
+        result = {}
+        with ngspice.Session(self.ring_deck(band, fine, kicks), self.work, "isf") as session:
+            session.command("option method=trap")
+
+            def run(name, node=None, scale=1.0):
+                for each in RING_NODES:
+                    session.command(f"alter g_kick_{each} gain={peak * scale if each == node else 0}")
+                vectors = [f"v({net})" for net in RING_HELD]
+                session.command(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}")
+                session.command(f"wrdata {name}.dat {' '.join(vectors)}")
+                session.command("destroy all")
+                self.runs += 1
+                time, values = ngspice.read_wrdata(self.work / f"{name}.dat", len(vectors))
+                waves = dict(zip(RING_HELD, values))
+                edges = measure.rising_edges(time, waves["r5"], self.vdd)
+                return time, waves, edges[edges > START_DELAY]
+
+            say("running the unkicked reference")
+            time, waves, reference = run("isf_reference")
+            for node in RING_NODES:
+                say(f"kicking {node} with {KICK_CHARGE * 1e15:.2f} fC {KICKS} times")
+                _, _, kicked = run(f"isf_{node}", node)
+                phase, gamma, settling = isf_from_edges(reference, kicked, kicks, KICK_CHARGE, KICK_WIDTH)
+                worst = float(np.max(np.abs(settling)) / np.max(np.abs(gamma)))
+                if worst > 0.05:
+                    raise ngspice.SimulationError(f"{node}: kicks not settled, {worst * 100:.1f} % of the largest shift"
+                                                  f" still moving before the next kick")
+                result[node] = (phase, gamma)
+                say(f"{node}: gamma from {gamma.min() * 1e12 / 1e15:.3f} to {gamma.max() * 1e12 / 1e15:.3f} ps/fC")
+
+            # check linearity at half the charge
+            _, _, kicked = run("isf_half", LINEARITY_NODE, 0.5)
+            _, half, _ = isf_from_edges(reference, kicked, kicks, KICK_CHARGE / 2, KICK_WIDTH)
+            full = result[LINEARITY_NODE][1]
+            deviation = float(np.sqrt(np.mean((half - full) ** 2)) / np.sqrt(np.mean(full ** 2)))
+            self.figures["isf_linearity_error"] = deviation
+            say(f"{LINEARITY_NODE} at half the charge: gamma differs by {deviation * 100:.1f} % rms")
+            if deviation > LINEARITY_TOLERANCE:
+                raise ngspice.SimulationError(f"the kicks are not small: gamma at half the charge differs by {deviation * 100:.1f} %")
+
+        # sample the last unkicked cycle
+        first, last = reference[-2], reference[-1]
+        instants = first + np.arange(NOISE_PHASES) / NOISE_PHASES * (last - first)
+        points = {net: np.interp(instants, time, waves[net]) for net in RING_HELD}
+        slopes = {net: np.interp(instants, time, np.gradient(waves[net], time)) for net in RING_NODES}
+        return result, points, slopes
+
+    def ring_noise(self, points):
+        """White and flicker noise current into each ring node at each phase."""
+        held = "\n".join(f"v_{net} {net} 0 dc {points[net][0]:.6f}" for net in RING_HELD)
+        probes = "\n".join(f"h_{node} probe_{node} 0 v_{node} 1" for node in RING_NODES)
+        deck = f"""{self.preamble('noise budget ring stages at the cycle bias points')}
+* every ring node and rail held at one phase of the unkicked cycle
+{held}
+* output current of each stage
+{probes}
+xring run r1 r2 r3 r4 r5 pbias nbias vdd 0 ring
+.end
+"""
+        white = np.zeros((len(RING_NODES), NOISE_PHASES))
+        flicker = np.zeros_like(white)
+        worst = 0.0
+        with ngspice.Session(deck, self.work, "ring_noise") as session:
+            for phase in range(NOISE_PHASES):
+                for net in RING_HELD:
+                    session.command(f"alter v_{net} dc={points[net][phase]:.6f}")
+                for row, node in enumerate(RING_NODES):
+                    frequency, psd = noise_spectrum(session, f"probe_{node}", f"ring_noise_{node}", self.work)
+                    self.runs += 1
+                    white[row, phase], flicker[row, phase], error = fit_white_flicker(frequency, psd)
+                    worst = max(worst, error)
+        self.figures["ring_noise_fit_error"] = worst
+        say(f"ring noise at {NOISE_PHASES} phases: white {white.mean() * 1e24:.3g} pA^2/Hz mean,"
+            f" flicker {flicker.mean() * 1e18:.3g} pA^2 mean, largest fit error {worst * 100:.0f} %")
+        if worst > 0.3:
+            raise ngspice.SimulationError(f"white plus 1/f misfits a ring noise spectrum by {worst * 100:.0f} %")
+        return white, flicker
+
+    def bias_noise(self, band, fine, f0, gains):
+        """Fractional frequency noise of the bias DAC through the ring's gain on each rail."""
+        sources, pins = self.code_sources(band, fine)
+        deck = f"""{self.preamble('noise budget bias DAC')}
+* codes
+{sources}
+* the stopped ring as the load on the rails
+v_run run 0 dc 0
+xbias {pins} fast low pbias nbias vdd 0 biasdac
+xring run r1 r2 r3 r4 r5 pbias nbias vdd 0 ring
+
+* fractional frequency from the rails
+e_pbias_share weighted 0 pbias 0 {gains['pbias'] / f0:.6e}
+e_nbias_share frequency weighted nbias 0 {gains['nbias'] / f0:.6e}
+.end
+"""
+        with ngspice.Session(deck, self.work, "bias_noise") as session:
+            frequency, psd = noise_spectrum(session, "frequency", "bias_noise_spectrum", self.work)
+            self.runs += 1
+        say(f"bias noise: {math.sqrt(psd[0]) * 1e6:.3g} ppm/rtHz at {frequency[0]:.0f} Hz,"
+            f" {math.sqrt(psd[-1]) * 1e9:.3g} ppb/rtHz at {frequency[-1]:.3g} Hz")
+        return frequency, psd
+
+    def fine_pole(self, band, fine):
+        """Pole of the fine filter from an AC run of the flattened bias DAC."""
+        _, lines = subckt_body(self.text, "biasdac")
+        nets = body_nets(lines)
+        for net in FINE_FILTER:
+            if net not in nets:
+                raise ngspice.SimulationError(f"the bias DAC has no net {net}, so the fine pole cannot be measured")
+        sources, _ = self.code_sources(band, fine)
+        deck = f"""{self.preamble('noise budget fine filter pole')}
+v_ground vss 0 0
+v_pbias_load pbias 0 dc 0.6
+v_nbias_load nbias 0 dc 0.8
+{sources}
+* the bias DAC, flattened
+{chr(10).join(lines)}
+i_probe 0 {FINE_FILTER[0]} dc 0 ac 1
+.end
+"""
+        with ngspice.Session(deck, self.work, "fine_pole") as session:
+            session.command("ac dec 40 1e3 1e9")
+            session.command(f"let ratio = mag(v({FINE_FILTER[1]}) / v({FINE_FILTER[0]}))")
+            session.command("wrdata fine_pole.dat ratio")
+            session.command("destroy all")
+            self.runs += 1
+        frequency, (ratio,) = ngspice.read_wrdata(self.work / "fine_pole.dat", 1)
+        below = np.nonzero(ratio < 1 / math.sqrt(2))[0]
+        if len(below) == 0 or below[0] == 0 or abs(ratio[0] - 1) > 0.02:
+            raise ngspice.SimulationError("the fine filter shows no single pole between 1 kHz and 1 GHz")
+        k = below[0]
+        pole = float(np.exp(np.interp(1 / math.sqrt(2), [ratio[k], ratio[k - 1]],
+                                      [math.log(frequency[k]), math.log(frequency[k - 1])])))
+        say(f"fine filter pole {pole / 1e6:.3f} MHz")
+        return pole
+
+    # stage decks for the reference chain and the output buffer
+
+    def stage_timing(self, name, deck, probes, stages, stop, step, start):
+        vectors = [probes[net] for net in probes]
+        ngspice.run(deck + f"""
+.control
+set num_threads=1
+option method=trap
+tran {step:.3e} {stop:.4e} 0 {step:.3e}
+wrdata {name}.dat {' '.join(vectors)}
+.endc
+.end
+""", self.work, name)
+        self.runs += 1
+        time, values = ngspice.read_wrdata(self.work / f"{name}.dat", len(vectors))
+        waves = dict(zip(probes, values))
+        half = self.vdd / 2
+        timing = {}
+        for source, target in stages:
+            t_in = self.first_crossing(time, waves[source], half, start, f"{name} {source}")
+            t_out = self.first_crossing(time, waves[target], half, t_in, f"{name} {target}")
+            timing[source, target] = (t_out - t_in, float(np.interp(t_out, time, waves[source])))
+        return timing
+
+    @staticmethod
+    def first_crossing(time, signal, level, after, label):
+        found = []
+        for direction in ("rise", "fall"):
+            edges = measure.crossings(time, signal, level, direction)
+            found += list(edges[edges > after])
+        if not found:
+            raise ngspice.SimulationError(f"{label}: no crossing after {after * 1e9:.3f} ns")
+        return min(found)
+
+    def stage_noise(self, name, cell, fixed, timing):
+        """Per-stage white and flicker noise current and current at each stage's switching point."""
+        _, lines = subckt_body(self.text, cell)
+        nets = body_nets(lines)
+        stage_nets = sorted({net for pair in timing for net in pair})
+        for net in stage_nets:
+            if net not in nets:
+                raise ngspice.SimulationError(f"{cell} has no net {net}; update the stage list")
+        holds = "\n".join(f"r_hold_{net} {net} hold_{net} {FREE:g}\nv_hold_{net} hold_{net} 0 dc {self.vdd}\n"
+                          f"h_probe_{net} probe_{net} 0 v_hold_{net} 1" for net in stage_nets)
+        deck = f"""{self.preamble(f'noise budget {cell} stages')}
+v_ground vss 0 0
+{fixed}
+* a hold on each stage net, released at {FREE:g} ohm and closed at {HELD:g} ohm
+{holds}
+* {cell}, flattened
+{chr(10).join(lines)}
+.end
+"""
+        result = {}
+        with ngspice.Session(deck, self.work, name) as session:
+            for (source, target), (delay, v_in) in timing.items():
+                session.command(f"alter v_hold_{source} dc={v_in:.6f}")
+                session.command(f"alter v_hold_{target} dc={self.vdd / 2:.6f}")
+                session.command(f"alter r_hold_{source} = {HELD:g}")
+                session.command(f"alter r_hold_{target} = {HELD:g}")
+                current = abs(operating_current(session, f"v_hold_{target}"))
+                frequency, psd = noise_spectrum(session, f"probe_{target}", f"{name}_{target}", self.work)
+                self.runs += 1
+                white, flicker, error = fit_white_flicker(frequency, psd)
+                if error > 0.3:
+                    raise ngspice.SimulationError(f"{cell} {source} to {target}: white plus 1/f misfits by {error * 100:.0f} %")
+                for net in (source, target):
+                    session.command(f"alter r_hold_{net} = {FREE:g}")
+                    session.command(f"alter v_hold_{net} dc={self.vdd}")
+                variance, flicker_time = stage_jitter(delay, white, flicker, current)
+                result[source, target] = (delay, current, white, flicker, variance, flicker_time)
+                say(f"{cell} {source} to {target}: {delay * 1e12:.1f} ps at {current * 1e6:.2f} uA,"
+                    f" {math.sqrt(variance) * 1e15:.1f} fs rms an edge, flicker corner"
+                    f" {flicker / white / 1e6 if white > 0 else float('inf'):.2f} MHz")
+        return result
+
+    def reference_chain(self, rails):
+        """Per-edge white variance and flicker coefficient of the refx path, and of refs."""
+        ports, _ = subckt_body(self.text, "pulsegate")
+        expected = ["ref", "dly0", "dly1", "dly2", "dly3", "dly4", "go", "refb", "refs", "refx", "win",
+                    "run", "refc", "pbias", "nbias", "vdd", "vss"]
+        if [port.lower() for port in ports] != expected:
+            raise ngspice.SimulationError(f"the pulse gate's ports changed to {' '.join(ports)}")
+        trim = "\n".join(f"v_dly{k} dly{k} 0 dc {self.vdd * ((CHAIN_TRIM >> k) & 1)}" for k in range(5))
+        fixed = f"""v_go go 0 dc {self.vdd}
+v_pbias pbias 0 dc {rails['pbias']:.6f}
+v_nbias nbias 0 dc {rails['nbias']:.6f}
+{trim}
+"""
+        loads = "\n".join(f"* {about}\n{name} {node} 0 {value}" for name, node, value, about in CHAIN_LOADS)
+        ref = (f"v_ref_source ref_source 0 pwl(0 0 {REF_EDGE:.4e} 0 {REF_EDGE + REF_RISE:.4e} {self.vdd})\n"
+               f"x_ref_buffer ref_source 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4\n")
+        deck = f"""{self.preamble('noise budget reference chain timing')}
+{fixed}
+* ref through a kit clock buffer
+{ref}
+xpg ref dly0 dly1 dly2 dly3 dly4 go refb refs refx win run refc pbias nbias vdd 0 pulsegate
+{loads}
+"""
+        stages = [(source, target) for source, target, _ in CHAIN_STAGES]
+        probes = {}
+        for net in {net for pair in stages for net in pair}:
+            probes[net] = f"v({net})" if net in expected else f"v(xpg.{net})"
+        timing = self.stage_timing("chain_timing", deck, probes, stages, REF_EDGE + 6e-9, 2e-12, REF_EDGE)
+        stages_noise = self.stage_noise("chain_noise", "pulsegate", fixed, timing)
+        paths = {}
+        for path in ("refx", "refs"):
+            members = [(s, t) for s, t, on in CHAIN_STAGES if path in on.split()]
+            delay = sum(stages_noise[m][0] for m in members)
+            variance = sum(stages_noise[m][4] for m in members)
+            flicker = sum(stages_noise[m][5] for m in members)
+            paths[path] = (delay, variance, flicker)
+            say(f"ref to {path}: {len(members)} stages, {delay * 1e9:.3f} ns, white {math.sqrt(variance) * 1e15:.0f} fs rms an edge")
+        return paths, stages_noise
+
+    def output_buffer(self, r5_time, r5_wave):
+        """Per-edge white variance and flicker coefficient of the buffer from r5 to clk_out."""
+        ports, _ = subckt_body(self.text, "outbuf")
+        if [port.lower() for port in ports] != ["r5", "oe", "clk_out", "vdd", "vss"]:
+            raise ngspice.SimulationError(f"the output buffer's ports changed to {' '.join(ports)}")
+        points = " ".join(f"{t:.6e} {v:.5f}" for t, v in zip(r5_time, r5_wave))
+        fixed = f"v_oe oe 0 dc {self.vdd}\n"
+        deck = f"""{self.preamble('noise budget output buffer timing')}
+{fixed}
+* r5 as the ring drives it in the unkicked cycle
+v_r5 r5 0 pwl({points})
+xbuf r5 oe clk_out vdd 0 outbuf
+* the kit's clkbuf_16 with 200 fF on its output
+xload clk_out 0 0 vdd vdd load_out sky130_fd_sc_hd__clkbuf_16
+c_load load_out 0 {BUFFER_LOAD}
+"""
+        probes = {net: (f"v({net})" if net in ("r5", "clk_out") else f"v(xbuf.{net})")
+                  for net in {net for pair in BUFFER_STAGES for net in pair}}
+        start = r5_time[0]
+        timing = self.stage_timing("buffer_timing", deck, probes, BUFFER_STAGES, r5_time[-1], 1e-12, start)
+        stages_noise = self.stage_noise("buffer_noise", "outbuf", fixed, timing)
+        delay = sum(value[0] for value in stages_noise.values())
+        variance = sum(value[4] for value in stages_noise.values())
+        flicker = sum(value[5] for value in stages_noise.values())
+        say(f"r5 to clk_out: {delay * 1e12:.1f} ps, white {math.sqrt(variance) * 1e15:.0f} fs rms an edge")
+        return delay, variance, flicker
+
+
+def jitter_budget(header, netlist, work, ratio=RATIO, slope=DEFAULT_SLOPE):
+    """Jitter of clk_out from 10 kHz to 25 MHz by source, ps rms.
+
+    The figures are an estimate from simulated sensitivities and device noise: ngspice devices are
+    silent in transient, so the ring's impulse sensitivity comes from small charge kicks and the
+    sources from .noise at the cycle's bias points. Returns a dict with jitter_rms_ps, sources (ps
+    rms each), figures (the measured parameters), the phase-noise curves by source (dBc/Hz against
+    offset) and the CPU minutes of the run.
+    """
+    if not 0 < slope < 2:
+        raise ValueError(f"the injection slope must lie between 0 and 2, not {slope}")
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall = clock.time()
+    budget = Budget(header, netlist, work, ratio)
+    budget.runs = 0
+    figures = budget.figures
+
+    # find the operating code
+    band, fine, f0, lsb, gains = budget.operating_code()
+    figures.update(band=band, fine=fine, f_ring_mhz=f0 / 1e6, fine_lsb_pct=lsb * 100,
+                   gain_pbias_mhz_per_mv=gains["pbias"] / 1e9, gain_nbias_mhz_per_mv=gains["nbias"] / 1e9)
+
+    # measure the impulse sensitivity
+    isf, points, slopes = budget.impulse_sensitivity(band, fine, f0)
+    grid = np.arange(PHASE_GRID) / PHASE_GRID
+    phases = np.arange(NOISE_PHASES) / NOISE_PHASES
+    gamma = np.array([periodic_resample(*isf[node], grid) for node in RING_NODES])
+
+    # device noise at the cycle's bias points
+    white, flicker = budget.ring_noise(points)
+    white_grid = np.array([periodic_resample(phases, row, grid) for row in white])
+    flicker_grid = np.array([periodic_resample(phases, row, grid) for row in flicker])
+    rising = np.array([periodic_resample(phases, slopes[node], grid) > 0 for node in RING_NODES])
+    ring_white, ring_flicker = ring_frequency_noise(gamma, white_grid, flicker_grid, rising)
+    figures.update(ring_white_per_hz=ring_white, ring_flicker=ring_flicker)
+
+    # bias DAC noise and fine filter
+    bias_frequency, bias_psd = budget.bias_noise(band, fine, f0, gains)
+    pole = budget.fine_pole(band, fine)
+    figures["fine_pole_mhz"] = pole / 1e6
+
+    # reference chain and output buffer
+    rails = {rail: float(np.mean(points[rail])) for rail in ("pbias", "nbias")}
+    paths, _ = budget.reference_chain(rails)
+    figures.update(refx_delay_ns=paths["refx"][0] * 1e9, refs_delay_ns=paths["refs"][0] * 1e9)
+    cycle = np.linspace(0, 1, 201)
+    period = 1 / f0
+    r5_time = START_DELAY + cycle * 1.5 * period
+    r5_wave = np.interp(cycle * 1.5 * period, phases * period, points["r5"], period=period)
+    buffer_delay, buffer_variance, buffer_flicker = budget.output_buffer(r5_time, r5_wave)
+    figures["buffer_delay_ps"] = buffer_delay * 1e12
+
+    # excess time at clk_out by source
+    f = offset_grid()
+    h_osc = np.abs(h_oscillator(f, slope)) ** 2
+    h_ref = np.abs(h_reference(f, slope)) ** 2
+    _, refx_variance, refx_flicker = paths["refx"]
+    free = {
+        "ring": excess_time(ring_white + ring_flicker / f, f),
+        "bias": excess_time(log_interpolate(f, bias_frequency, bias_psd), f),
+        "fine_quantization": excess_time(quantization_spectrum(f, lsb, pole), f),
+    }
+    spectra = {name: value * h_osc for name, value in free.items()}
+    spectra["reference_chain"] = edge_train_spectrum(f, refx_variance, refx_flicker, F_REF) * h_ref
+    spectra["output_buffer"] = edge_train_spectrum(f, buffer_variance, buffer_flicker, f0)
+
+    sources = {name: integrated_rms(f, spectra[name]) * 1e12 for name in SOURCES}
+    total = math.sqrt(sum(value ** 2 for value in sources.values()))
+    curves = {"offset_hz": f, "ring_free_running": phase_noise_dbc(free["ring"], f0)}
+    curves.update({name: phase_noise_dbc(spectra[name], f0) for name in SOURCES})
+    curves["total"] = phase_noise_dbc(sum(spectra.values()), f0)
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime) / 60
+    say(f"{budget.runs} analyses, {cpu:.2f} CPU minutes in ngspice, {(clock.time() - wall) / 60:.2f} minutes of wall time")
+    figures.update(slope=slope, ratio=ratio, analyses=budget.runs)
+    return {"jitter_rms_ps": total, "sources": sources, "figures": figures, "curves": curves,
+            "cpu_minutes": cpu, "note": ESTIMATE}
+
+
+def write_curves(curves, path):
+    names = list(curves)
+    table = np.column_stack([curves[name] for name in names])
+    np.savetxt(path, table, delimiter=",", header=",".join(names), comments="", fmt="%.6e")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Jitter budget of clk_out, " + ESTIMATE)
+    parser.add_argument("--ratio", type=int, default=RATIO)
+    parser.add_argument("--slope", type=float, default=DEFAULT_SLOPE)
+    parser.add_argument("--plot", default=str(ROOT / "doc" / "phase_noise.png"))
+    parser.add_argument("--run-name", default=os.environ.get("SIGNOFF_CORNER", ""),
+                        help="run named on the plot")
+    args = parser.parse_args(argv)
+    try:
+        header, netlist = ngspice.signoff_paths()
+        work = ngspice.work_dir("build/work/noise")
+        say(f"header {header}, netlist {netlist}, work {work}")
+        say(ESTIMATE)
+        result = jitter_budget(header, netlist, work, args.ratio, args.slope)
+    except (ngspice.SimulationError, ValueError, OSError) as failure:
+        print(f"noise: error: {failure}", file=sys.stderr, flush=True)
+        return 1
+
+    # report by source
+    print(f"jitter_rms_ps = {result['jitter_rms_ps']:.4f}")
+    for name, value in result["sources"].items():
+        print(f"jitter_{name}_ps = {value:.4f}")
+    print(f"noise_cpu_minutes = {result['cpu_minutes']:.2f}")
+    for name, value in result["figures"].items():
+        say(f"{name} = {value:.6g}")
+    say("these figures are " + ESTIMATE)
+
+    # plot the curves
+    table = Path(work) / "phase_noise.csv"
+    write_curves(result["curves"], table)
+    run_name = args.run_name or Path(header).stem
+    command = [sys.executable, str(ROOT / "scripts" / "plot_noise.py"), str(table), args.plot,
+               "--title", f"clk_out at {result['figures']['f_ring_mhz']:.0f} MHz, schematic, {run_name},"
+               f" slope {args.slope:g}: {result['jitter_rms_ps']:.2f} ps rms (estimate)"]
+    if subprocess.run(command).returncode != 0:
+        print("noise: error: the phase-noise plot failed", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
