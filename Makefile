@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt_25C_1v80
 CONFIG := signoff/molinj.toml
 
-.PHONY: all tables test rtl-test ring loop injection loop-plot signoff pending clean
+.PHONY: all tables test rtl-test ring loop injection noise loop-plot signoff pending clean
 
 all: test
 
@@ -29,6 +29,14 @@ injection:
 	mkdir -p build
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'scripts'); from pathlib import Path; import os; from sizing_tables import write_header; write_header('$(CORNER)', Path(os.environ.get('PDK_ROOT', '/opt/pdk')), Path('build'))"
 	$(PYTHON) benches/injection.py --corner $(CORNER) --netlist spice/ring.spice --netlist spice/injarray.spice --work build/sim/injection_$(CORNER)
+
+# jitter budget at one corner, with doc/phase_noise.png
+noise:
+	mkdir -p build/noise
+	$(PYTHON) -c "import sys; sys.path.insert(0, 'scripts'); from pathlib import Path; import os; from sizing_tables import write_header; write_header('$(CORNER)', Path(os.environ.get('PDK_ROOT', '/opt/pdk')), Path('build'))"
+	cat spice/ring.spice spice/biasdac.spice spice/pulsegate.spice spice/outbuf.spice > build/noise/cells.spice
+	SIGNOFF_HEADER=build/header_$(CORNER).spice SIGNOFF_NETLIST=build/noise/cells.spice SIGNOFF_DIR=build/sim/noise_$(CORNER) \
+		SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m molinj.noise
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(RATIO) --out build/sim/loop_$(CORNER)

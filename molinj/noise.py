@@ -28,7 +28,7 @@ BAND_HIGH = 25e6
 INTEGRATION_POINTS = 600
 
 # injection slope at the lock point: injection bench, tt_25C_1v80, N = 15, default word 8
-DEFAULT_SLOPE = 0.0
+DEFAULT_SLOPE = 0.494
 
 BAND_BITS = 4
 FINE_BITS = 6
@@ -47,7 +47,7 @@ RAIL_OFFSET = 1e-3
 
 # impulse sensitivity runs
 ISF_STEPS = 200
-KICKS = 24
+KICKS = 30
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 20e-12
 KICK_EVERY = 3
@@ -58,8 +58,9 @@ RING_NODES = ("r1", "r2", "r3", "r4", "r5")
 RING_HELD = ("run", "pbias", "nbias") + RING_NODES
 
 # bias points of the cycle
-NOISE_PHASES = 25
-NOISE_SWEEP = "dec 5 1e3 1e9"
+NOISE_PHASES = 30
+NOISE_SWEEP = "dec 10 1e3 1e9"
+WHITE_FROM = 1e8
 PHASE_GRID = 400
 
 START_DELAY = 1e-9
@@ -183,35 +184,45 @@ def log_interpolate(frequency, known_frequency, known_value):
     return np.exp(np.interp(np.log(frequency), np.log(known_frequency), np.log(known_value)))
 
 
+def tabulated(frequency, known_frequency, known_value):
+    """Interpolate a tabulated spectrum that may hold zeros, in log-log above a floor."""
+    known_value = np.asarray(known_value, dtype=float)
+    floor = max(float(np.max(known_value)), 1e-300) * 1e-12
+    return log_interpolate(frequency, known_frequency, np.maximum(known_value, floor))
+
+
 # device noise
 
-def fit_white_flicker(frequency, psd):
-    """Fit S(f) = white + flicker / f in relative error; return white, flicker and the worst misfit."""
+def split_white_flicker(frequency, psd, white_from=WHITE_FROM):
+    """White floor and the low-frequency excess over it, tabulated.
+
+    The kit's flicker noise falls as 1/f^0.8 to 1/f^1.0 by device, so the excess is kept as
+    simulated rather than fitted with one slope. The floor is the lowest density at or above
+    white_from, where the excess is below a percent.
+    """
     frequency = np.asarray(frequency, dtype=float)
     psd = np.asarray(psd, dtype=float)
     if len(frequency) < 4 or frequency.shape != psd.shape:
-        raise ValueError("a noise fit needs four or more points of frequency and PSD")
+        raise ValueError("a noise spectrum needs four or more points of frequency and PSD")
     if not (np.all(np.isfinite(psd)) and np.all(psd > 0)):
         raise ValueError("the noise spectrum holds zero, negative, NaN or inf values")
-    design = np.column_stack([1 / psd, 1 / (frequency * psd)])
-    (white, flicker), *_ = np.linalg.lstsq(design, np.ones_like(psd), rcond=None)
-    white, flicker = max(white, 0.0), max(flicker, 0.0)
-    model = white + flicker / frequency
-    error = float(np.max(np.abs(model / psd - 1)))
-    return white, flicker, error
+    high = frequency >= white_from
+    if np.count_nonzero(high) < 2 or np.count_nonzero(~high) < 2:
+        raise ValueError(f"the noise spectrum must reach below and above {white_from:.3g} Hz")
+    white = float(np.min(psd[high]))
+    return white, np.maximum(psd - white, 0.0)
 
 
 def stage_jitter(delay, white, flicker, current):
-    """Per-edge white variance (s^2) and flicker coefficient (s^2, times 1/f) of one starved stage."""
+    """Per-edge white variance (s^2) and delay flicker spectrum (s^2/Hz) of one starved stage."""
     if delay <= 0 or current <= 0:
         raise ValueError(f"a stage needs a positive delay and current, not {delay:.3g} s and {current:.3g} A")
-    return delay * white / (2 * current ** 2), delay ** 2 * flicker / current ** 2
+    return delay * white / (2 * current ** 2), delay ** 2 * np.asarray(flicker) / current ** 2
 
 
-def edge_train_spectrum(frequency, variance, flicker, edge_rate):
-    """One-sided excess-time PSD of per-edge timing noise: white over 0 to half the edge rate, plus 1/f."""
-    frequency = np.asarray(frequency, dtype=float)
-    return 2 * variance / edge_rate + flicker / frequency
+def edge_train_spectrum(variance, flicker, edge_rate):
+    """One-sided excess-time PSD of per-edge timing noise: white over 0 to half the edge rate, plus flicker."""
+    return 2 * variance / edge_rate + np.asarray(flicker)
 
 
 # impulse sensitivity
@@ -254,17 +265,18 @@ def periodic_resample(phase, value, grid):
 
 
 def ring_frequency_noise(gamma, white, flicker, rising):
-    """White (1/Hz) and flicker (times 1/f) parts of the ring's fractional frequency noise.
+    """White (1/Hz) and flicker (1/Hz at each tabulated frequency) parts of the ring's frequency noise.
 
-    gamma, white, flicker and rising hold one row a node on a uniform phase grid. The white part
-    is the cycle mean of gamma^2 S_w; the flicker part takes the pull-up and pull-down networks
-    of each stage as independent sources, each weighted by gamma over the phases where its node
-    rises or falls.
+    gamma, white and rising hold one row a node on a uniform phase grid, flicker one row a node
+    and one column a frequency behind the phase. The white part is the cycle mean of
+    gamma^2 S_w; the flicker part takes the pull-up and pull-down networks of each stage as
+    independent sources, each weighted by gamma over the phases where its node rises or falls.
     """
     white_part = float(np.sum(np.mean(gamma ** 2 * white, axis=1)))
-    root = gamma * np.sqrt(flicker)
-    flicker_part = float(np.sum(np.mean(root * rising, axis=1) ** 2 + np.mean(root * ~rising, axis=1) ** 2))
-    return white_part, flicker_part
+    root = gamma[:, :, None] * np.sqrt(flicker)
+    up = np.mean(root * rising[:, :, None], axis=1) ** 2
+    down = np.mean(root * ~rising[:, :, None], axis=1) ** 2
+    return white_part, np.sum(up + down, axis=0)
 
 
 # netlist handling
@@ -308,7 +320,7 @@ def load_ring_bench():
 
 def noise_spectrum(session, output, name, workdir):
     """Run one .noise and return frequency and output noise PSD."""
-    session.command(f"noise v({output}) v_supply {NOISE_SWEEP}")
+    session.command(f"noise v({output}) v_noise_input {NOISE_SWEEP}")
     session.command("setplot previous")
     session.command(f"wrdata {name}.dat onoise_spectrum")
     session.command("destroy all")
@@ -340,14 +352,18 @@ class Budget:
         self.text = self.netlist.read_text()
         for cell in ("ring", "biasdac", "pulsegate", "outbuf"):
             subckt_body(self.text, cell)
-        missing = [cell for cell in KIT if not re.search(rf"^\s*\.subckt\s+{cell}\s", self.text, re.MULTILINE | re.IGNORECASE)]
+        used = set(KIT) | {name.lower() for name in re.findall(r"\b(sky130_fd_sc_hd__\w+)", self.text)}
+        defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", self.text, re.MULTILINE | re.IGNORECASE)}
+        missing = sorted(used - defined)
         self.kit = ngspice.kit_cells(missing) if missing else ""
         self.ring_bench = load_ring_bench()
         self.f_target = ratio * F_REF
         self.figures = {}
 
     def preamble(self, title):
-        return f"{title}\n.include {self.header}\n.include {self.netlist}\n{self.kit}\nv_supply vdd 0 {self.vdd}\n"
+        # .noise needs an input with an AC value; this one drives nothing
+        return (f"{title}\n.include {self.header}\n.include {self.netlist}\n{self.kit}\nv_supply vdd 0 {self.vdd}\n"
+                f"v_noise_input noise_input 0 dc 0 ac 1\n")
 
     def code_sources(self, band, fine):
         bits = [(band >> k) & 1 for k in range(BAND_BITS)] + [(fine >> k) & 1 for k in range(FINE_BITS)]
@@ -362,11 +378,17 @@ class Budget:
         loads = "\n".join(f"* {about}\n{name} {node} 0 {value}" for name, node, value, about in self.ring_bench.LOADS)
         kick = ""
         if kicks is not None:
-            points = ["0 0"]
-            for centre in kicks:
-                points += [f"{centre - KICK_WIDTH / 2:.6e} 0", f"{centre:.6e} 1", f"{centre + KICK_WIDTH / 2:.6e} 0"]
-            kick = f"* kick waveform, one volt at each peak\nv_kick kick 0 pwl({' '.join(points)})\n"
+            def waveform(times):
+                points = ["0 0"]
+                for centre in times:
+                    points += [f"{centre - KICK_WIDTH / 2:.6e} 0", f"{centre:.6e} 1", f"{centre + KICK_WIDTH / 2:.6e} 0"]
+                return " ".join(points)
+
+            kick = f"* kick waveform, one volt at each peak\nv_kick kick 0 pwl({waveform(kicks)})\n"
             kick += "".join(f"g_kick_{node} 0 {node} kick 0 0\n" for node in RING_NODES)
+            kick += (f"* the first half of the kicks alone, for the linearity run\n"
+                     f"v_kick_half kick_half 0 pwl({waveform(kicks[:len(kicks) // 2])})\n"
+                     f"g_kick_half 0 {LINEARITY_NODE} kick_half 0 0\n")
         return f"""{self.preamble('noise budget ring run')}
 * codes
 {sources}
@@ -466,11 +488,11 @@ xring run r1 r2 r3 r4 r5 pbias nbias vdd 0 ring
             if f0 > self.f_target or f0 < self.f_target * (1 - 3 * lsb):
                 raise ngspice.SimulationError(f"no code within three LSB below the target: band {band} fine {fine} at {f0 / 1e6:.3f} MHz")
 
-            # fine LSB at the operating code
+            # measure the fine LSB at the operating code
             other = fine - LSB_SPAN if fine >= LSB_SPAN else fine + LSB_SPAN
             lsb = (max(at(band, fine), at(band, other)) / min(at(band, fine), at(band, other))) ** (1 / LSB_SPAN) - 1
 
-            # ring gain of each rail
+            # measure the ring's gain on each rail
             gains = {}
             for rail in ("pbias", "nbias"):
                 offsets = {f"{rail}_offset": RAIL_OFFSET}
@@ -493,18 +515,20 @@ xring run r1 r2 r3 r4 r5 pbias nbias vdd 0 ring
         with ngspice.Session(self.ring_deck(band, fine, kicks), self.work, "isf") as session:
             session.command("option method=trap")
 
-            def run(name, node=None, scale=1.0):
+            def run(name, node=None, half=False, end=stop):
                 for each in RING_NODES:
-                    session.command(f"alter g_kick_{each} gain={peak * scale if each == node else 0}")
+                    session.command(f"alter g_kick_{each} gain={peak if each == node else 0}")
+                session.command(f"alter g_kick_half gain={peak / 2 if half else 0}")
                 vectors = [f"v({net})" for net in RING_HELD]
-                session.command(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}")
+                session.command(f"tran {step:.4e} {end:.4e} 0 {step:.4e}")
                 session.command(f"wrdata {name}.dat {' '.join(vectors)}")
                 session.command("destroy all")
                 self.runs += 1
                 time, values = ngspice.read_wrdata(self.work / f"{name}.dat", len(vectors))
                 waves = dict(zip(RING_HELD, values))
                 edges = measure.rising_edges(time, waves["r5"], self.vdd)
-                return time, waves, edges[edges > START_DELAY]
+                # an edge near the end may leave the record in one run and not the other
+                return time, waves, edges[(edges > START_DELAY) & (edges < end - period / 10)]
 
             say("running the unkicked reference")
             time, waves, reference = run("isf_reference")
@@ -519,10 +543,13 @@ xring run r1 r2 r3 r4 r5 pbias nbias vdd 0 ring
                 result[node] = (phase, gamma)
                 say(f"{node}: gamma from {gamma.min() * 1e12 / 1e15:.3f} to {gamma.max() * 1e12 / 1e15:.3f} ps/fC")
 
-            # check linearity at half the charge
-            _, _, kicked = run("isf_half", LINEARITY_NODE, 0.5)
-            _, half, _ = isf_from_edges(reference, kicked, kicks, KICK_CHARGE / 2, KICK_WIDTH)
-            full = result[LINEARITY_NODE][1]
+            # check linearity at half the charge over the first half of the kicks
+            count = KICKS // 2
+            end = kicks[count - 1] + (KICK_EVERY + 1) * period
+            _, _, kicked = run("isf_half", half=True, end=end)
+            early = reference[reference < end - period / 10]
+            _, half, _ = isf_from_edges(early, kicked, kicks[:count], KICK_CHARGE / 2, KICK_WIDTH)
+            full = result[LINEARITY_NODE][1][:count]
             deviation = float(np.sqrt(np.mean((half - full) ** 2)) / np.sqrt(np.mean(full ** 2)))
             self.figures["isf_linearity_error"] = deviation
             say(f"{LINEARITY_NODE} at half the charge: gamma differs by {deviation * 100:.1f} % rms")
@@ -534,7 +561,10 @@ xring run r1 r2 r3 r4 r5 pbias nbias vdd 0 ring
         instants = first + np.arange(NOISE_PHASES) / NOISE_PHASES * (last - first)
         points = {net: np.interp(instants, time, waves[net]) for net in RING_HELD}
         slopes = {net: np.interp(instants, time, np.gradient(waves[net], time)) for net in RING_NODES}
-        return result, points, slopes
+
+        # keep r5 from a quarter period before its rising edge to the next one, for the buffer
+        segment = (time >= first - (last - first) / 4) & (time <= last)
+        return result, points, slopes, (time[segment], waves["r5"][segment])
 
     def ring_noise(self, points):
         """White and flicker noise current into each ring node at each phase."""
@@ -549,8 +579,7 @@ xring run r1 r2 r3 r4 r5 pbias nbias vdd 0 ring
 .end
 """
         white = np.zeros((len(RING_NODES), NOISE_PHASES))
-        flicker = np.zeros_like(white)
-        worst = 0.0
+        flicker = None
         with ngspice.Session(deck, self.work, "ring_noise") as session:
             for phase in range(NOISE_PHASES):
                 for net in RING_HELD:
@@ -558,14 +587,15 @@ xring run r1 r2 r3 r4 r5 pbias nbias vdd 0 ring
                 for row, node in enumerate(RING_NODES):
                     frequency, psd = noise_spectrum(session, f"probe_{node}", f"ring_noise_{node}", self.work)
                     self.runs += 1
-                    white[row, phase], flicker[row, phase], error = fit_white_flicker(frequency, psd)
-                    worst = max(worst, error)
-        self.figures["ring_noise_fit_error"] = worst
+                    if flicker is None:
+                        flicker = np.zeros((len(RING_NODES), NOISE_PHASES, len(frequency)))
+                    elif len(frequency) != flicker.shape[2]:
+                        raise ngspice.SimulationError(f"{node}: a noise run returned {len(frequency)} frequencies")
+                    white[row, phase], flicker[row, phase] = split_white_flicker(frequency, psd)
+        at = int(np.argmin(np.abs(frequency - 1e6)))
         say(f"ring noise at {NOISE_PHASES} phases: white {white.mean() * 1e24:.3g} pA^2/Hz mean,"
-            f" flicker {flicker.mean() * 1e18:.3g} pA^2 mean, largest fit error {worst * 100:.0f} %")
-        if worst > 0.3:
-            raise ngspice.SimulationError(f"white plus 1/f misfits a ring noise spectrum by {worst * 100:.0f} %")
-        return white, flicker
+            f" flicker {flicker[:, :, at].mean() * 1e24:.3g} pA^2/Hz mean at {frequency[at] / 1e6:.2f} MHz")
+        return frequency, white, flicker
 
     def bias_noise(self, band, fine, f0, gains):
         """Fractional frequency noise of the bias DAC through the ring's gain on each rail."""
@@ -600,8 +630,6 @@ e_nbias_share frequency weighted nbias 0 {gains['nbias'] / f0:.6e}
         sources, _ = self.code_sources(band, fine)
         deck = f"""{self.preamble('noise budget fine filter pole')}
 v_ground vss 0 0
-v_pbias_load pbias 0 dc 0.6
-v_nbias_load nbias 0 dc 0.8
 {sources}
 * the bias DAC, flattened
 {chr(10).join(lines)}
@@ -687,17 +715,16 @@ v_ground vss 0 0
                 current = abs(operating_current(session, f"v_hold_{target}"))
                 frequency, psd = noise_spectrum(session, f"probe_{target}", f"{name}_{target}", self.work)
                 self.runs += 1
-                white, flicker, error = fit_white_flicker(frequency, psd)
-                if error > 0.3:
-                    raise ngspice.SimulationError(f"{cell} {source} to {target}: white plus 1/f misfits by {error * 100:.0f} %")
+                white, flicker = split_white_flicker(frequency, psd)
                 for net in (source, target):
                     session.command(f"alter r_hold_{net} = {FREE:g}")
                     session.command(f"alter v_hold_{net} dc={self.vdd}")
                 variance, flicker_time = stage_jitter(delay, white, flicker, current)
                 result[source, target] = (delay, current, white, flicker, variance, flicker_time)
+                corner = frequency[np.nonzero(flicker > white)[0][-1]] if np.any(flicker > white) else frequency[0]
                 say(f"{cell} {source} to {target}: {delay * 1e12:.1f} ps at {current * 1e6:.2f} uA,"
-                    f" {math.sqrt(variance) * 1e15:.1f} fs rms an edge, flicker corner"
-                    f" {flicker / white / 1e6 if white > 0 else float('inf'):.2f} MHz")
+                    f" {math.sqrt(variance) * 1e15:.1f} fs rms an edge, flicker corner {corner / 1e6:.3g} MHz")
+        self.stage_frequency = frequency
         return result
 
     def reference_chain(self, rails):
@@ -744,7 +771,9 @@ xpg ref dly0 dly1 dly2 dly3 dly4 go refb refs refx win run refc pbias nbias vdd 
         ports, _ = subckt_body(self.text, "outbuf")
         if [port.lower() for port in ports] != ["r5", "oe", "clk_out", "vdd", "vss"]:
             raise ngspice.SimulationError(f"the output buffer's ports changed to {' '.join(ports)}")
-        points = " ".join(f"{t:.6e} {v:.5f}" for t, v in zip(r5_time, r5_wave))
+        # the unkicked cycle's r5, moved to start after a settled operating point
+        shifted = r5_time - r5_time[0] + START_DELAY
+        points = f"0 {r5_wave[0]:.5f} " + " ".join(f"{t:.6e} {v:.5f}" for t, v in zip(shifted, r5_wave))
         fixed = f"v_oe oe 0 dc {self.vdd}\n"
         deck = f"""{self.preamble('noise budget output buffer timing')}
 {fixed}
@@ -757,8 +786,7 @@ c_load load_out 0 {BUFFER_LOAD}
 """
         probes = {net: (f"v({net})" if net in ("r5", "clk_out") else f"v(xbuf.{net})")
                   for net in {net for pair in BUFFER_STAGES for net in pair}}
-        start = r5_time[0]
-        timing = self.stage_timing("buffer_timing", deck, probes, BUFFER_STAGES, r5_time[-1], 1e-12, start)
+        timing = self.stage_timing("buffer_timing", deck, probes, BUFFER_STAGES, shifted[-1], 1e-12, START_DELAY)
         stages_noise = self.stage_noise("buffer_noise", "outbuf", fixed, timing)
         delay = sum(value[0] for value in stages_noise.values())
         variance = sum(value[4] for value in stages_noise.values())
@@ -790,48 +818,46 @@ def jitter_budget(header, netlist, work, ratio=RATIO, slope=DEFAULT_SLOPE):
                    gain_pbias_mhz_per_mv=gains["pbias"] / 1e9, gain_nbias_mhz_per_mv=gains["nbias"] / 1e9)
 
     # measure the impulse sensitivity
-    isf, points, slopes = budget.impulse_sensitivity(band, fine, f0)
+    isf, points, slopes, r5_cycle = budget.impulse_sensitivity(band, fine, f0)
     grid = np.arange(PHASE_GRID) / PHASE_GRID
     phases = np.arange(NOISE_PHASES) / NOISE_PHASES
     gamma = np.array([periodic_resample(*isf[node], grid) for node in RING_NODES])
 
-    # device noise at the cycle's bias points
-    white, flicker = budget.ring_noise(points)
+    # read the device noise at the cycle's bias points
+    noise_frequency, white, flicker = budget.ring_noise(points)
     white_grid = np.array([periodic_resample(phases, row, grid) for row in white])
-    flicker_grid = np.array([periodic_resample(phases, row, grid) for row in flicker])
+    flicker_grid = np.stack([np.column_stack([periodic_resample(phases, column, grid) for column in node.T])
+                             for node in flicker])
     rising = np.array([periodic_resample(phases, slopes[node], grid) > 0 for node in RING_NODES])
     ring_white, ring_flicker = ring_frequency_noise(gamma, white_grid, flicker_grid, rising)
-    figures.update(ring_white_per_hz=ring_white, ring_flicker=ring_flicker)
+    figures["ring_white_per_hz"] = ring_white
 
-    # bias DAC noise and fine filter
+    # measure the bias DAC's noise and the fine pole
     bias_frequency, bias_psd = budget.bias_noise(band, fine, f0, gains)
     pole = budget.fine_pole(band, fine)
     figures["fine_pole_mhz"] = pole / 1e6
 
-    # reference chain and output buffer
+    # time the reference chain and the output buffer
     rails = {rail: float(np.mean(points[rail])) for rail in ("pbias", "nbias")}
     paths, _ = budget.reference_chain(rails)
     figures.update(refx_delay_ns=paths["refx"][0] * 1e9, refs_delay_ns=paths["refs"][0] * 1e9)
-    cycle = np.linspace(0, 1, 201)
-    period = 1 / f0
-    r5_time = START_DELAY + cycle * 1.5 * period
-    r5_wave = np.interp(cycle * 1.5 * period, phases * period, points["r5"], period=period)
-    buffer_delay, buffer_variance, buffer_flicker = budget.output_buffer(r5_time, r5_wave)
+    buffer_delay, buffer_variance, buffer_flicker = budget.output_buffer(*r5_cycle)
     figures["buffer_delay_ps"] = buffer_delay * 1e12
 
-    # excess time at clk_out by source
+    # sum the excess time at clk_out by source
     f = offset_grid()
     h_osc = np.abs(h_oscillator(f, slope)) ** 2
     h_ref = np.abs(h_reference(f, slope)) ** 2
     _, refx_variance, refx_flicker = paths["refx"]
     free = {
-        "ring": excess_time(ring_white + ring_flicker / f, f),
+        "ring": excess_time(ring_white + tabulated(f, noise_frequency, ring_flicker), f),
         "bias": excess_time(log_interpolate(f, bias_frequency, bias_psd), f),
         "fine_quantization": excess_time(quantization_spectrum(f, lsb, pole), f),
     }
     spectra = {name: value * h_osc for name, value in free.items()}
-    spectra["reference_chain"] = edge_train_spectrum(f, refx_variance, refx_flicker, F_REF) * h_ref
-    spectra["output_buffer"] = edge_train_spectrum(f, buffer_variance, buffer_flicker, f0)
+    stage_frequency = budget.stage_frequency
+    spectra["reference_chain"] = edge_train_spectrum(refx_variance, tabulated(f, stage_frequency, refx_flicker), F_REF) * h_ref
+    spectra["output_buffer"] = edge_train_spectrum(buffer_variance, tabulated(f, stage_frequency, buffer_flicker), f0)
 
     sources = {name: integrated_rms(f, spectra[name]) * 1e12 for name in SOURCES}
     total = math.sqrt(sum(value ** 2 for value in sources.values()))

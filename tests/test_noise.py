@@ -75,28 +75,32 @@ def test_quantization_follows_the_fine_pole():
     assert with_pole / open_pole == pytest.approx([0.5, 0.2], rel=1e-9)
 
 
-def test_white_flicker_fit_recovers_its_parts():
-    f = np.geomspace(1e3, 1e9, 31)
-    white, flicker = 4e-24, 3e-18
-    found_white, found_flicker, error = noise.fit_white_flicker(f, white + flicker / f)
-    assert found_white == pytest.approx(white, rel=1e-6)
-    assert found_flicker == pytest.approx(flicker, rel=1e-6)
-    assert error < 1e-6
+def test_white_floor_and_flicker_excess_are_split():
+    f = np.geomspace(1e3, 1e9, 61)
+    white, flicker = 4e-24, 3e-17 / f ** 0.85
+    found_white, found_flicker = noise.split_white_flicker(f, white + flicker)
+    # the floor holds the flicker left at 1 GHz, a fraction of a percent
+    assert found_white == pytest.approx(white, rel=5e-3)
+    low = f <= 1e6
+    assert np.allclose(found_flicker[low], flicker[low], rtol=1e-3)
 
 
-def test_white_flicker_fit_refuses_a_garbled_spectrum():
-    f = np.geomspace(1e3, 1e9, 31)
+def test_white_flicker_split_refuses_a_garbled_spectrum():
+    f = np.geomspace(1e3, 1e9, 61)
     psd = 1e-24 + 1e-18 / f
     psd[3] = 0
     with pytest.raises(ValueError):
-        noise.fit_white_flicker(f, psd)
+        noise.split_white_flicker(f, psd)
     with pytest.raises(ValueError):
-        noise.fit_white_flicker(f[:3], psd[:3])
+        noise.split_white_flicker(f[:3], psd[:3])
+    with pytest.raises(ValueError):
+        noise.split_white_flicker(f[f < 1e7], (1e-24 + 1e-18 / f)[f < 1e7])
 
 
 def test_starved_stage_jitter():
     # sigma^2 = t_d S_w / (2 I^2) and t_d^2 K / I^2
     variance, flicker = noise.stage_jitter(100e-12, 2e-24, 1e-18, 20e-6)
+    flicker = float(flicker)
     assert variance == pytest.approx(100e-12 * 2e-24 / (2 * 400e-12), rel=1e-12)
     assert flicker == pytest.approx(1e-20 * 1e-18 / 400e-12, rel=1e-12)
     with pytest.raises(ValueError):
@@ -105,7 +109,7 @@ def test_starved_stage_jitter():
 
 def test_edge_train_white_part_holds_the_edge_variance():
     f = np.linspace(1, F_REF / 2, 1001)
-    spectrum = noise.edge_train_spectrum(f, (1e-12) ** 2, 0.0, F_REF)
+    spectrum = noise.edge_train_spectrum((1e-12) ** 2, np.zeros_like(f), F_REF)
     assert np.trapezoid(spectrum, f) == pytest.approx(1e-24, rel=1e-4)
 
 
@@ -153,12 +157,14 @@ def test_ring_noise_mean_of_gamma_squared():
     grid = np.arange(400) / 400
     gamma = np.array([2e3 * np.sin(2 * np.pi * grid)])
     white = np.full_like(gamma, 1e-23)
-    flicker = np.full_like(gamma, 1e-17)
+    flicker = np.full(gamma.shape + (2,), 1e-17)
+    flicker[:, :, 1] = 4e-17
     rising = np.sin(2 * np.pi * grid)[None, :] < 0
     white_part, flicker_part = noise.ring_frequency_noise(gamma, white, flicker, rising)
     assert white_part == pytest.approx(0.5 * 4e6 * 1e-23, rel=1e-3)
     # each half-cycle of a sine averages to 1/pi of its peak
-    assert flicker_part == pytest.approx(2 * (2e3 * math.sqrt(1e-17) / math.pi) ** 2, rel=1e-3)
+    expected = 2 * (2e3 * math.sqrt(1e-17) / math.pi) ** 2
+    assert flicker_part == pytest.approx([expected, 4 * expected], rel=1e-3)
 
 
 def test_budget_refuses_missing_inputs(tmp_path):
