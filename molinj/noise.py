@@ -61,6 +61,7 @@ RING_HELD = ("run", "pbias", "nbias") + RING_NODES
 NOISE_PHASES = 30
 NOISE_SWEEP = "dec 10 1e3 1e9"
 WHITE_FROM = 1e8
+CONTRIBUTION_AT = 1e5
 PHASE_GRID = 400
 
 START_DELAY = 1e-9
@@ -326,6 +327,24 @@ def noise_spectrum(session, output, name, workdir):
     session.command("destroy all")
     frequency, (density,) = ngspice.read_wrdata(Path(workdir) / f"{name}.dat", 1)
     return frequency, density ** 2
+
+
+def device_shares(path):
+    """Shares of the output noise power by device and mechanism, largest first, from an ASCII raw file."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        names = [line.split()[1] for line in lines[lines.index("Variables:") + 1:lines.index("Values:")]]
+        values = [float(word) for word in " ".join(lines[lines.index("Values:") + 1:]).split()[1:len(names) + 1]]
+    except (ValueError, IndexError) as error:
+        raise ngspice.SimulationError(f"{path} is not a noise summary: {error}") from None
+    if len(values) != len(names) or "onoise_spectrum" not in names:
+        raise ngspice.SimulationError(f"{path} holds no output noise spectrum")
+    total = values[names.index("onoise_spectrum")] ** 2
+    # a device vector without a mechanism suffix repeats the sum of its mechanisms
+    parts = [(name, value ** 2 / total) for name, value in zip(names, values)
+             if name.startswith("onoise") and name != "onoise_spectrum"
+             and re.search(r"\.(1overf|id|thermal)$|_1overf$|_thermal$", name)]
+    return sorted(parts, key=lambda part: -part[1])
 
 
 def operating_current(session, source):
@@ -616,8 +635,21 @@ e_nbias_share frequency weighted nbias 0 {gains['nbias'] / f0:.6e}
         with ngspice.Session(deck, self.work, "bias_noise") as session:
             frequency, psd = noise_spectrum(session, "frequency", "bias_noise_spectrum", self.work)
             self.runs += 1
+
+            # list the largest device contributions at one offset
+            session.command("set filetype=ascii")
+            session.command(f"noise v(frequency) v_noise_input dec 1 {CONTRIBUTION_AT:g} {10 * CONTRIBUTION_AT:g} 1")
+            session.command("setplot previous")
+            session.command("write bias_noise_devices.raw")
+            session.command("destroy all")
+            self.runs += 1
         say(f"bias noise: {math.sqrt(psd[0]) * 1e6:.3g} ppm/rtHz at {frequency[0]:.0f} Hz,"
             f" {math.sqrt(psd[-1]) * 1e9:.3g} ppb/rtHz at {frequency[-1]:.3g} Hz")
+        shares = device_shares(self.work / "bias_noise_devices.raw")
+        for name, share in shares[:4]:
+            device = re.sub(r"^onoise(_r)?\.(m\.)?|\.msky130_fd_pr__\w+", "", name)
+            say(f"bias noise at {CONTRIBUTION_AT / 1e3:.0f} kHz: {share * 100:.1f} % from {device}")
+        self.figures["bias_largest_share_pct"] = shares[0][1] * 100
         return frequency, psd
 
     def fine_pole(self, band, fine):
@@ -807,6 +839,7 @@ def jitter_budget(header, netlist, work, ratio=RATIO, slope=DEFAULT_SLOPE):
     if not 0 < slope < 2:
         raise ValueError(f"the injection slope must lie between 0 and 2, not {slope}")
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started_self = resource.getrusage(resource.RUSAGE_SELF)
     wall = clock.time()
     budget = Budget(header, netlist, work, ratio)
     budget.runs = 0
@@ -860,6 +893,11 @@ def jitter_budget(header, netlist, work, ratio=RATIO, slope=DEFAULT_SLOPE):
     spectra["output_buffer"] = edge_train_spectrum(buffer_variance, tabulated(f, stage_frequency, buffer_flicker), f0)
 
     sources = {name: integrated_rms(f, spectra[name]) * 1e12 for name in SOURCES}
+    figures["jitter_ring_white_ps"] = integrated_rms(f, excess_time(np.full_like(f, ring_white), f) * h_osc) * 1e12
+    figures["jitter_ring_flicker_ps"] = integrated_rms(
+        f, excess_time(tabulated(f, noise_frequency, ring_flicker), f) * h_osc) * 1e12
+    figures["jitter_reference_chain_white_ps"] = integrated_rms(f, np.full_like(f, 2 * refx_variance / F_REF) * h_ref) * 1e12
+    figures["refx_edge_white_fs"] = math.sqrt(refx_variance) * 1e15
     total = math.sqrt(sum(value ** 2 for value in sources.values()))
     curves = {"offset_hz": f, "ring_free_running": phase_noise_dbc(free["ring"], f0)}
     curves.update({name: phase_noise_dbc(spectra[name], f0) for name in SOURCES})
@@ -867,7 +905,9 @@ def jitter_budget(header, netlist, work, ratio=RATIO, slope=DEFAULT_SLOPE):
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime) / 60
-    say(f"{budget.runs} analyses, {cpu:.2f} CPU minutes in ngspice, {(clock.time() - wall) / 60:.2f} minutes of wall time")
+    itself = resource.getrusage(resource.RUSAGE_SELF)
+    cpu += (itself.ru_utime + itself.ru_stime - started_self.ru_utime - started_self.ru_stime) / 60
+    say(f"{budget.runs} analyses, {cpu:.2f} CPU minutes, {(clock.time() - wall) / 60:.2f} minutes of wall time")
     figures.update(slope=slope, ratio=ratio, analyses=budget.runs)
     return {"jitter_rms_ps": total, "sources": sources, "figures": figures, "curves": curves,
             "cpu_minutes": cpu, "note": ESTIMATE}
@@ -910,6 +950,7 @@ def main(argv=None):
     table = Path(work) / "phase_noise.csv"
     write_curves(result["curves"], table)
     run_name = args.run_name or Path(header).stem
+    run_name = f"{run_name}, make noise"
     command = [sys.executable, str(ROOT / "scripts" / "plot_noise.py"), str(table), args.plot,
                "--title", f"clk_out at {result['figures']['f_ring_mhz']:.0f} MHz, schematic, {run_name},"
                f" slope {args.slope:g}: {result['jitter_rms_ps']:.2f} ps rms (estimate)"]

@@ -41,11 +41,12 @@ def main():
     # draw one curve a source
     figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     for name in names[1:]:
-        style = {"total": dict(color="black", linewidth=1.8),
+        style = {"total": dict(color="black", linewidth=1.2, linestyle=(0, (4, 2))),
                  "ring_free_running": dict(color="grey", linestyle="--", linewidth=0.9)}.get(name, dict(linewidth=1.1))
         axis.semilogx(offset, data[name], label=LABELS.get(name, name), **style)
     axis.set_xlim(offset[0], offset[-1])
-    axis.set_ylim(max(np.nanmin(data["total"]) - 40, -200), np.nanmax(data["total"]) + 20)
+    lowest = min(float(np.nanmin(data[name])) for name in names[1:] if name != "ring_free_running")
+    axis.set_ylim(max(lowest - 5, -180), np.nanmax(data["total"]) + 15)
     axis.set_xlabel("offset from the carrier (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
     axis.set_title(args.title, fontsize=8)

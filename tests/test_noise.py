@@ -192,3 +192,44 @@ def test_flattened_body_lists_its_nets():
     assert ports == ["a", "b", "vdd", "vss"]
     assert lines == ["xm b a vss vss sky130_fd_pr__nfet_01v8 w=1  l=0.15"]
     assert noise.body_nets(lines) == {"b", "a", "vss", "sky130_fd_pr__nfet_01v8"}
+
+
+RAW = """Title: bias
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 6
+No. Points: 1
+Variables:
+	0	frequency	frequency grid=3
+	1	onoise.m.xa.msky130_fd_pr__nfet_01v8	voltage-density
+	2	onoise.m.xa.msky130_fd_pr__nfet_01v8.1overf	voltage-density
+	3	onoise.m.xa.msky130_fd_pr__nfet_01v8.id	voltage-density
+	4	onoise_r.xr.rbody_thermal	voltage-density
+	5	onoise_spectrum	voltage-density
+Values:
+ 0	1e5
+	3e-6
+	2e-6
+	1e-6
+	2e-6
+	3e-6
+"""
+
+
+def test_device_shares_rank_the_mechanisms(tmp_path):
+    path = tmp_path / "devices.raw"
+    path.write_text(RAW)
+    shares = noise.device_shares(path)
+    assert [name for name, _ in shares] == ["onoise.m.xa.msky130_fd_pr__nfet_01v8.1overf", "onoise_r.xr.rbody_thermal",
+                                           "onoise.m.xa.msky130_fd_pr__nfet_01v8.id"]
+    assert [share for _, share in shares] == pytest.approx([4 / 9, 4 / 9, 1 / 9])
+
+
+def test_device_shares_refuse_a_garbled_file(tmp_path):
+    path = tmp_path / "devices.raw"
+    path.write_text(RAW.replace("onoise_spectrum", "inoise_spectrum"))
+    with pytest.raises(ngspice.SimulationError):
+        noise.device_shares(path)
+    path.write_text("Title: nothing\n")
+    with pytest.raises(ngspice.SimulationError):
+        noise.device_shares(path)
