@@ -378,6 +378,8 @@ class Budget:
         self.ring_bench = load_ring_bench()
         self.f_target = ratio * F_REF
         self.figures = {}
+        self.runs = 0
+        self.stage_frequency = None
 
     def preamble(self, title):
         # .noise needs an input with an AC value; this one drives nothing
@@ -842,7 +844,6 @@ def jitter_budget(header, netlist, work, ratio=RATIO, slope=DEFAULT_SLOPE):
     started_self = resource.getrusage(resource.RUSAGE_SELF)
     wall = clock.time()
     budget = Budget(header, netlist, work, ratio)
-    budget.runs = 0
     figures = budget.figures
 
     # find the operating code
@@ -892,6 +893,7 @@ def jitter_budget(header, netlist, work, ratio=RATIO, slope=DEFAULT_SLOPE):
     spectra["reference_chain"] = edge_train_spectrum(refx_variance, tabulated(f, stage_frequency, refx_flicker), F_REF) * h_ref
     spectra["output_buffer"] = edge_train_spectrum(buffer_variance, tabulated(f, stage_frequency, buffer_flicker), f0)
 
+    # integrate each source, then the white and flicker parts of the ring and chain
     sources = {name: integrated_rms(f, spectra[name]) * 1e12 for name in SOURCES}
     figures["jitter_ring_white_ps"] = integrated_rms(f, excess_time(np.full_like(f, ring_white), f) * h_osc) * 1e12
     figures["jitter_ring_flicker_ps"] = integrated_rms(
@@ -899,6 +901,8 @@ def jitter_budget(header, netlist, work, ratio=RATIO, slope=DEFAULT_SLOPE):
     figures["jitter_reference_chain_white_ps"] = integrated_rms(f, np.full_like(f, 2 * refx_variance / F_REF) * h_ref) * 1e12
     figures["refx_edge_white_fs"] = math.sqrt(refx_variance) * 1e15
     total = math.sqrt(sum(value ** 2 for value in sources.values()))
+
+    # collect the phase-noise curves
     curves = {"offset_hz": f, "ring_free_running": phase_noise_dbc(free["ring"], f0)}
     curves.update({name: phase_noise_dbc(spectra[name], f0) for name in SOURCES})
     curves["total"] = phase_noise_dbc(sum(spectra.values()), f0)
