@@ -28,7 +28,7 @@ ring:
 injection:
 	mkdir -p build
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'scripts'); from pathlib import Path; import os; from sizing_tables import write_header; write_header('$(CORNER)', Path(os.environ.get('PDK_ROOT', '/opt/pdk')), Path('build'))"
-	$(PYTHON) benches/injection.py --corner $(CORNER) --netlist spice/ring.spice --netlist spice/injarray.spice --work build/sim/injection_$(CORNER)
+	$(PYTHON) benches/injection.py --corner $(CORNER) --netlist $(CURDIR)/spice/ring.spice --netlist $(CURDIR)/spice/injarray.spice --work build/sim/injection_$(CORNER)
 
 # jitter budget at one corner, with doc/phase_noise.png
 noise:
