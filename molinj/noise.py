@@ -27,7 +27,9 @@ BAND_LOW = 10e3
 BAND_HIGH = 25e6
 INTEGRATION_POINTS = 600
 
-# injection slope at the lock point: injection bench, tt_25C_1v80, N = 15, default word 8
+# Injection slope at the lock point from the injection bench at tt_25C_1v80, N = 15, default word 8.
+# That run stopped at N = 8, word 15, before printing its figures, so the slope is the bench's own
+# local quadratic fit at the early sampler's instant applied to its saved c(delta) curve.
 DEFAULT_SLOPE = 0.494
 
 BAND_BITS = 4
@@ -837,6 +839,10 @@ def jitter_budget(header, netlist, work, ratio=RATIO, slope=DEFAULT_SLOPE):
     sources from .noise at the cycle's bias points. Returns a dict with jitter_rms_ps, sources (ps
     rms each), figures (the measured parameters), the phase-noise curves by source (dBc/Hz against
     offset) and the CPU minutes of the run.
+
+    Left out: the FTL's tracking of slow wander (its 1/256 LSB steps slew too slowly to matter in
+    the band), the injection array's own noise, and the bias rails' noise on the chain's delay,
+    which adds to the bias term by about the chain's delay over a reference period.
     """
     if not 0 < slope < 2:
         raise ValueError(f"the injection slope must lie between 0 and 2, not {slope}")
