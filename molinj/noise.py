@@ -842,7 +842,8 @@ def jitter_budget(header, netlist, work, ratio=RATIO, slope=DEFAULT_SLOPE):
 
     Left out: the FTL's tracking of slow wander (its 1/256 LSB steps slew too slowly to matter in
     the band), the injection array's own noise, and the bias rails' noise on the chain's delay,
-    which adds to the bias term by about the chain's delay over a reference period.
+    which adds coherently to the bias term about s times the chain's delay over a reference period
+    (6 % at tt).
     """
     if not 0 < slope < 2:
         raise ValueError(f"the injection slope must lie between 0 and 2, not {slope}")
