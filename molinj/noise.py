@@ -907,6 +907,11 @@ def jitter_budget(header, netlist, work, ratio=RATIO, slope=DEFAULT_SLOPE):
         f, excess_time(tabulated(f, noise_frequency, ring_flicker), f) * h_osc) * 1e12
     figures["jitter_reference_chain_white_ps"] = integrated_rms(f, np.full_like(f, 2 * refx_variance / F_REF) * h_ref) * 1e12
     figures["refx_edge_white_fs"] = math.sqrt(refx_variance) * 1e15
+    for row, node in enumerate(RING_NODES):
+        part = slice(row, row + 1)
+        node_white, node_flicker = ring_frequency_noise(gamma[part], white_grid[part], flicker_grid[part], rising[part])
+        node_spectrum = excess_time(node_white + tabulated(f, noise_frequency, node_flicker), f) * h_osc
+        figures[f"jitter_ring_{node}_ps"] = integrated_rms(f, node_spectrum) * 1e12
     total = math.sqrt(sum(value ** 2 for value in sources.values()))
 
     # collect the phase-noise curves
