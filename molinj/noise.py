@@ -91,11 +91,14 @@ CHAIN_STAGES = [
     ("refx_early", "refx", "refx"),
     ("copy_r9", "refs", "refs"),
 ]
+# middle trim word
 CHAIN_TRIM = 16
+# estimated loads outside the pulse gate
 CHAIN_LOADS = [("c_refx_next", "refx", "35f", "injection array gates and wire"),
                ("c_refs_next", "refs", "5f", "early sampler clock and wire"),
                ("c_win_next", "win", "25f", "injection array and gates and wire"),
                ("c_refb_next", "refb", "5f", "lag sampler and wire")]
+# ref edge at the kit clock buffer's input
 REF_EDGE = 3e-9
 REF_RISE = 100e-12
 
@@ -106,7 +109,8 @@ BUFFER_LOAD = "200f"
 # fine filter of the bias DAC, input and output nets
 FINE_FILTER = ("pfine", "pfinef")
 
-# held and released resistances of the stage decks
+# A stage net is held by closing its resistor to a source, whose current then carries the stage's
+# noise; released, the resistor leaves the net to its driver. One deck thus serves every stage.
 HELD = 1e-3
 FREE = 1e12
 
