@@ -278,7 +278,9 @@ unless a rerun is named.
        ``clk_out`` inside the injection's bandwidth, and the budget lumped it with the receiver.
      - risks ``jitter``
      - The noise budget counts the chain as its own source.
-     - @D11@
+     - ``make noise`` at tt on the schematic: 18 stages from ``ref`` to ``refx``, 2.32 ns, 1.0 ps rms an
+       edge, 0.60 ps at ``clk_out``, within its share. The ``jitter`` row fails on the bias DAC (93.6 ps
+       of 93.7, an estimate); see ``bias_noise`` in ``signoff/pending``.
    * - D12
      - The spur row read only the first pair of sidebands, while the second pair stood 2 dB higher.
      - blocks ``ref_spur``

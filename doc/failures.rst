@@ -494,3 +494,33 @@ Control logic
      - refx moved later faster than the edge could follow, because the edge follows only by the slow ring's
        drift.
      - It starts from the previous ratio's trim, with steps of 2 and 16-cycle dwells that vote on the last 8.
+
+Noise budget
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - White plus 1/f fits of the ring's stage noise currents missed by up to 60 %.
+     - The kit's flicker noise falls as 1/f^0.8 to 1/f^1.0 by device and bias, so one 1/f term cannot hold it
+       over six decades.
+     - The white floor is the lowest density from 100 MHz up, and the excess below it is kept as simulated at
+       each phase and frequency.
+   * - ``.noise`` stopped with "ac input not found" when the supply was its input.
+     - ngspice's noise analysis needs an input source with an AC value.
+     - Each noise deck has a zero-volt source with AC 1 that drives nothing.
+   * - The bias DAC's device summary read ngspice's constants instead of noise.
+     - A one-frequency ``.noise`` makes no integrated-noise plot, so ``setplot previous`` left the noise plots.
+     - The summary runs at two frequencies and reads the first.
+   * - The jitter budget at tt gives 93.6 ps from the bias DAC against its 2.5 ps share.
+     - The ring's currents come from a 0.37 µA reference, 22 nA atoms and Iu/16 mirrors of 0.5 µm² devices
+       after the 1 to 3 MHz filters, and the sum diode's flicker is 63 % of the rail noise at 100 kHz. The
+       injection passes frequency noise below about s·f_ref/2π as y·T_ref/s, so a 2.5 ps share allows about 60
+       ppm rms of frequency wander up to 4 MHz, against about 1 ppm/√Hz at 1 MHz. Sixteen times the area in
+       every sink finger still gives 62 ps.
+     - Open (``bias_noise`` in ``signoff/pending``): a filter at the ring's starving gates with a pole well
+       below 10 kHz, bypassed by ``fast``, with larger devices or currents after it.
