@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt_25C_1v80
 CONFIG := signoff/molinj.toml
 
-.PHONY: all tables test rtl-test ring loop injection loop-plot signoff pending clean
+.PHONY: all tables test rtl-test osdi ring loop injection model loop-plot signoff pending clean
 
 all: test
 
@@ -19,6 +19,13 @@ test:
 rtl-test:
 	bash tests/rtl/run.sh
 
+# oscillator model for the behavioural loop
+osdi: build/model/oscillator.osdi
+
+build/model/oscillator.osdi: model/oscillator.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 RATIO ?= 15
 
 # one bench at one corner
@@ -29,6 +36,9 @@ injection:
 	mkdir -p build
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'scripts'); from pathlib import Path; import os; from sizing_tables import write_header; write_header('$(CORNER)', Path(os.environ.get('PDK_ROOT', '/opt/pdk')), Path('build'))"
 	$(PYTHON) benches/injection.py --corner $(CORNER) --netlist spice/ring.spice --netlist spice/injarray.spice --work build/sim/injection_$(CORNER)
+
+model: osdi
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model_$(CORNER)
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(RATIO) --out build/sim/loop_$(CORNER)

@@ -1,0 +1,74 @@
+// Ring oscillator phase model
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module molinj_oscillator(out, run, win, band, fine, fast);
+  inout out, run, win, band, fine, fast;
+  electrical out, run, win, band, fine, fast;
+  electrical phase_x, phase_y, band_filtered, fine_filtered;
+
+  // frequency ladder
+  parameter real f_center = 750e6 from (0:inf);
+  parameter real band_center = 0;
+  parameter real fine_center = 32;
+  parameter real band_gain = 0.09;
+  parameter real fine_gain = 0.0017;
+
+  // bias filter poles
+  parameter real tau_band = 200e-9 from (0:inf);
+  parameter real tau_fine = 200e-9 from (0:inf);
+  parameter real tau_fast = 2e-9 from (0:inf);
+
+  // injection
+  parameter real coupling = 0 from [0:inf);
+  parameter real weight = 1 from [0:inf);
+  parameter real theta_center = 0.3;
+  parameter real kappa = 50 from (0:inf);
+
+  // rest and output
+  parameter real theta_rest = 1.5;
+  parameter real t_hold = 1e-12 from (0:inf);
+  parameter real vdd = 1.8 from (0:inf);
+  parameter real sharpness = 8 from (0:inf);
+
+  real running, window, bypass, tau_band_now, tau_fine_now, frequency, sensitivity;
+  real omega_center, rate, radius, cos_shift, x, y;
+
+  analog begin
+    // decode the control pins
+    running = 0.5 * (1 + tanh(40 * (V(run) / vdd - 0.5)));
+    window = V(win) / vdd;
+    bypass = 0.5 * (1 + tanh(40 * (V(fast) / vdd - 0.5)));
+
+    // filter the band and fine codes
+    tau_band_now = tau_band + bypass * (tau_fast - tau_band);
+    tau_fine_now = tau_fine + bypass * (tau_fast - tau_fine);
+    I(band_filtered) <+ tau_band_now * ddt(V(band_filtered)) + V(band_filtered) - V(band);
+    I(fine_filtered) <+ tau_fine_now * ddt(V(fine_filtered)) + V(fine_filtered) - V(fine);
+
+    // free-running frequency of the filtered codes
+    frequency = f_center * exp(band_gain * (V(band_filtered) - band_center)
+                               + fine_gain * (V(fine_filtered) - fine_center));
+
+    // advance the phase, with the injection's extended-Adler term
+    // The phase is held as the point (cos theta, sin theta), so every state stays bounded and the
+    // simulator's relative tolerances keep their meaning over thousands of cycles.
+    x = V(phase_x);
+    y = V(phase_y);
+    radius = x * x + y * y;
+    cos_shift = x * cos(theta_center) + y * sin(theta_center);
+    sensitivity = exp(kappa * (cos_shift - 1));
+    rate = `M_TWO_PI * frequency + weight * coupling * window * sensitivity;
+    omega_center = `M_TWO_PI * f_center;
+    I(phase_x) <+ ddt(x) / omega_center
+                  - running * (-rate * y + omega_center * (1 - radius) * x) / omega_center
+                  - (1 - running) * (cos(theta_rest) - x) / (t_hold * omega_center);
+    I(phase_y) <+ ddt(y) / omega_center
+                  - running * (rate * x + omega_center * (1 - radius) * y) / omega_center
+                  - (1 - running) * (sin(theta_rest) - y) / (t_hold * omega_center);
+
+    // r5 as a smooth function of the phase
+    V(out) <+ 0.5 * vdd * (1 + tanh(sharpness * y));
+  end
+endmodule
