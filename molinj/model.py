@@ -1,0 +1,809 @@
+"""Behavioural loop model."""
+
+import math
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from molinj import measure, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+OSCILLATOR_SOURCE = ROOT / "model/oscillator.va"
+LOGIC_FRAGMENT = ROOT / "model/track_logic.spice"
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+DEFAULT_WORD = 8
+TRIM_CENTER = 16
+TRIM_PROBE = 24
+FINE_CENTER = 32
+FINE_SPAN_BAND_STEPS = 1.15
+BAND_STEP_GUESS = math.log(1.09)
+BAND_PROBE = 8
+BAND_TRIES = 3
+
+# static points: ring settles for 8 ns after the release, then one whole reference cycle is counted
+SETTLE_TIME = 8e-9
+STEPS_PER_PERIOD = 40
+
+# injection sweep in tau, finer on the slope
+SWEEP_SLOPE = (-2.25, 0.5, 0.125)
+SWEEP_PLATEAU = (0.5, 3.0, 0.5)
+
+# window edges of the model, both in the fit and in the deck
+WINDOW_RAMP = 20e-12
+# The injection bench's window closes 2.5 tau after refx.
+FIT_WINDOW_TAU = 2.5
+FIT_STEPS = 600
+
+# sampler bench
+SAMPLER_OFFSETS = np.arange(-60e-12, 60.1e-12, 3e-12)
+SAMPLER_SPACING = 1e-9
+SAMPLER_EDGE = 60e-12
+
+# bias pole bench
+POLE_STEP_TIME = 50e-9
+POLE_RECORD = 1.5e-6
+
+# loop deck
+REF_RAMP = 1e-12
+LOGIC_DELAY = 1e-12
+# XSPICE's smallest delay
+GATE_DELAY = 1e-12
+TRIM_BITS = 5
+CLOCK_TO_Q = 50e-12
+DAC_EDGE = 50e-12
+OUTPUT_SHARPNESS = 8
+MAX_STEP = 4e-12
+
+
+def say(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+# fits
+
+def _finite_array(values, name, minimum):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < minimum:
+        raise ValueError(f"{name} needs at least {minimum} values, not {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds NaN or inf")
+    return values
+
+
+def log_linear_fit(codes, frequencies, center):
+    """Frequency at center and d(ln f)/d(code) from points of one ladder."""
+    codes = _finite_array(codes, "codes", 2)
+    frequencies = _finite_array(frequencies, "frequencies", 2)
+    if len(codes) != len(frequencies):
+        raise ValueError(f"{len(codes)} codes but {len(frequencies)} frequencies")
+    if np.any(frequencies <= 0):
+        raise ValueError("a frequency is not positive")
+    if np.ptp(codes) == 0:
+        raise ValueError("all points sit at one code")
+    gain, intercept = np.polyfit(codes - center, np.log(frequencies), 1)
+    return float(math.exp(intercept)), float(gain)
+
+
+def pole_fit(time, signal, start):
+    """Time constant of a single-pole step response that begins at start."""
+    time = _finite_array(time, "time", 8)
+    signal = _finite_array(signal, "signal", 8)
+    if len(time) != len(signal):
+        raise ValueError(f"{len(time)} times but {len(signal)} values")
+    after = time >= start
+    if np.count_nonzero(after) < 8:
+        raise ValueError("too few samples after the step")
+    t, v = time[after] - start, signal[after]
+    final = v[-1]
+    swing = v[0] - final
+    if abs(swing) < 1e-6:
+        raise ValueError("the record holds no step")
+    # fit ln of the remaining error between 90 % and 10 % of the swing
+    remaining = (v - final) / swing
+    usable = (remaining < 0.9) & (remaining > 0.1)
+    if np.count_nonzero(usable) < 4:
+        raise ValueError("the step does not settle inside the record")
+    slope, _ = np.polyfit(t[usable], np.log(remaining[usable]), 1)
+    if slope >= 0:
+        raise ValueError("the step response grows")
+    return float(-1 / slope)
+
+
+def sampler_instant(offsets, decisions):
+    """Data offset at which a sampler stops reading the early edge as early."""
+    offsets = _finite_array(offsets, "offsets", 3)
+    decisions = np.asarray(decisions)
+    if decisions.shape != offsets.shape:
+        raise ValueError(f"{len(offsets)} offsets but {decisions.size} decisions")
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("offsets are not increasing")
+    decisions = decisions.astype(bool)
+    flips = np.flatnonzero(decisions[:-1] != decisions[1:])
+    if len(flips) != 1 or not decisions[0] or decisions[-1]:
+        raise ValueError(f"the decisions flip {len(flips)} times, not once from early to late")
+    index = flips[0]
+    return float(0.5 * (offsets[index] + offsets[index + 1]))
+
+
+def least_squares(residual, guess, iterations=60):
+    """Levenberg-Marquardt with a forward-difference Jacobian, for a handful of parameters."""
+    x = np.asarray(guess, dtype=float)
+    r = residual(x)
+    cost = float(r @ r)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((len(r), len(x)))
+        for k in range(len(x)):
+            shifted = x.copy()
+            shifted[k] += 1e-6 * max(1.0, abs(x[k]))
+            jacobian[:, k] = (residual(shifted) - r) / (shifted[k] - x[k])
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ r
+        while True:
+            trial = x - np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), gradient)
+            r_trial = residual(trial)
+            cost_trial = float(r_trial @ r_trial)
+            if np.isfinite(cost_trial) and cost_trial < cost:
+                converged = cost - cost_trial < 1e-12 * max(cost, 1e-30)
+                x, r, cost = trial, r_trial, cost_trial
+                damping = max(damping / 3, 1e-9)
+                break
+            damping *= 4
+            if damping > 1e9:
+                return x
+        if converged:
+            break
+    return x
+
+
+def window_shape(time, close, ramp):
+    """Injection window from 0 to close, each edge a linear ramp centred on its instant."""
+    opening = np.clip((time + ramp / 2) / ramp, 0, 1)
+    closing = np.clip((close + ramp / 2 - time) / ramp, 0, 1)
+    return opening * closing
+
+
+def sensitivity(theta, theta_center, kappa):
+    return np.exp(kappa * (np.cos(theta - theta_center) - 1))
+
+
+def injection_advance(delta, frequency, coupling, theta_center, kappa, close, ramp=WINDOW_RAMP, steps=FIT_STEPS):
+    """Edge time after the window opens and the advance of the next edge, from the phase equation.
+
+    delta is where each edge would fall without injection."""
+    delta = np.asarray(delta, dtype=float)
+    omega = 2 * math.pi * frequency
+    start, stop = -ramp, close + ramp
+    dt = (stop - start) / steps
+
+    def rate(time, theta):
+        return omega + coupling * window_shape(time, close, ramp) * sensitivity(theta, theta_center, kappa)
+
+    # advance the phase through the window (RK4)
+    theta = omega * (start - delta)
+    edge = np.where(delta < start, delta, np.nan)
+    time = start
+    for _ in range(steps):
+        k1 = rate(time, theta)
+        k2 = rate(time + dt / 2, theta + dt / 2 * k1)
+        k3 = rate(time + dt / 2, theta + dt / 2 * k2)
+        k4 = rate(time + dt, theta + dt * k3)
+        following = theta + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        crossed = (theta < 0) & (following >= 0)
+        edge = np.where(crossed, time - theta / (following - theta) * dt, edge)
+        theta, time = following, time + dt
+    edge = np.where(np.isnan(edge), delta, edge)
+    advance = (theta - omega * (stop - delta)) / omega
+    return edge, advance
+
+
+@dataclass
+class InjectionFit:
+    coupling: float
+    theta_center: float
+    kappa: float
+    rms: float
+
+    def advance(self, delta, frequency, close):
+        return injection_advance(delta, frequency, self.coupling, self.theta_center, self.kappa, close)
+
+
+def fit_injection(delta, advance, frequency, close):
+    """Fit the phase equation's injection term to a measured c(delta)."""
+    delta = _finite_array(delta, "delta", 8)
+    advance = _finite_array(advance, "advance", 8)
+    frequency = float(frequency)
+    if len(delta) != len(advance):
+        raise ValueError(f"{len(delta)} delta values but {len(advance)} advances")
+    if not math.isfinite(frequency) or frequency <= 0:
+        raise ValueError(f"frequency {frequency} is not positive")
+    if np.any(np.diff(delta) <= 0):
+        raise ValueError("delta is not increasing")
+    omega = 2 * math.pi * frequency
+    plateau = float(np.max(advance))
+    if plateau <= 0:
+        raise ValueError("c(delta) never advances an edge")
+
+    # start from the slope's half point and its 20 to 80 % width
+    rising = np.flatnonzero(advance >= plateau / 2)[0]
+    if rising == 0:
+        raise ValueError("c(delta) has no rising slope inside the sweep")
+
+    def crossing(level):
+        index = np.flatnonzero(advance[:rising + 1] >= level)[0]
+        if index == 0:
+            return delta[0]
+        d0, d1 = delta[index - 1], delta[index]
+        c0, c1 = advance[index - 1], advance[index]
+        return d0 + (level - c0) * (d1 - d0) / (c1 - c0)
+
+    half = crossing(plateau / 2)
+    width = max(crossing(0.8 * plateau) - crossing(0.2 * plateau), 0.02 / omega)
+    sigma = omega * width / 1.683
+    kappa = 1 / sigma ** 2
+    coupling = plateau * omega ** 2 / math.sqrt(2 * math.pi / kappa)
+    guess = np.array([math.log(coupling / omega), -omega * half, math.log(kappa)])
+    scale = max(plateau, 1e-12)
+
+    def residual(x):
+        edge, model = injection_advance(delta, frequency, omega * math.exp(x[0]), x[1], math.exp(x[2]), close)
+        # the measured delta is the edge's own time, so compare at the model's own edge times
+        return (np.interp(delta, edge, model) - advance) / scale
+
+    best = least_squares(residual, guess)
+    coupling, theta_center, kappa = omega * math.exp(best[0]), float(best[1]), math.exp(best[2])
+    rms = float(np.sqrt(np.mean(residual(best) ** 2)) * scale)
+    return InjectionFit(coupling, theta_center, kappa, rms)
+
+
+# block measurements
+
+@dataclass
+class CorePoint:
+    band: int
+    fine: int
+    trim: int
+    frequency: float
+    delays: dict
+
+
+@dataclass
+class RatioBlocks:
+    ratio: int
+    band: int
+    word: int
+    trim: int
+    f_target: float
+    f_center: float
+    fine_center: float
+    fine_gain: float
+    band_gain: float
+    tau_fine: float
+    delays: dict
+    injection: InjectionFit
+    tau: float
+    c_delta: tuple = field(default=(None, None))
+
+
+def edges_after(edges, time, limit):
+    later = edges[(edges > time) & (edges < time + limit)]
+    if len(later) == 0:
+        raise ngspice.SimulationError(f"no edge within {limit * 1e9:.1f} ns after {time * 1e9:.2f} ns")
+    return float(later[0])
+
+
+class Blocks:
+    """Block measurements at one corner on the core's own decks."""
+
+    VECTORS = ["v(ref_pin)", "v(clk_out)", "v(xcore.r5)", "v(xcore.refs)", "v(xcore.refx)", "v(xcore.win)",
+               "v(xcore.run)", "v(xcore.refb)", "v(refc)", "v(fdiv)"]
+
+    def __init__(self, core, injection_module, work, first_edge, go_time, lock_correction):
+        self.core = core
+        self.injection_module = injection_module
+        self.work = Path(work)
+        self.first_edge = first_edge
+        self.go_time = go_time
+        self.lock_correction = lock_correction
+        self.vdd = core.vdd
+        self.points = {}
+        self.session = None
+        self.minutes = {}
+
+    def timed(self, part, function, *args):
+        start = cpu_seconds()
+        try:
+            return function(*args)
+        finally:
+            self.minutes[part] = self.minutes.get(part, 0.0) + (cpu_seconds() - start) / 60
+
+    # static core points
+
+    def static_deck(self):
+        core = self.core
+        codes = {f"str{k}": 0 for k in range(4)}
+        codes.update(fast=0, low=0, oe=1)
+        parts = [core.preamble("molinj static codes for the loop model"), core.ties(codes)]
+        # DC sources, which the session alters from point to point
+        for pin in ([f"band{k}" for k in range(4)] + [f"fine{k}" for k in range(6)]
+                    + [f"dly{k}" for k in range(5)] + [f"divp{k}" for k in range(3)]):
+            parts.append(core.buffered(pin, "dc 0"))
+        parts.append(core.reference([self.first_edge, self.first_edge + T_REF]))
+        parts.append(core.core([f"fine{k}" for k in range(6)], [f"dly{k}" for k in range(5)]))
+        parts.append(core.release())
+        parts.append(".end\n")
+        return "\n".join(parts)
+
+    def point(self, band, fine, trim, ratio, f_guess):
+        key = (band, fine, trim)
+        if key in self.points:
+            return self.points[key]
+        if self.session is None:
+            say("loading the static-code deck")
+            self.session = ngspice.Session(self.static_deck(), self.work, "model_static")
+            self.session.command("option method=trap")
+        for name, value, width in (("band", band, 4), ("fine", fine, 6), ("dly", trim, 5), ("divp", ratio - 8, 3)):
+            for bit, level in enumerate(bits(value, width)):
+                self.session.command(f"alter v_{name}{bit} dc={self.vdd * level}")
+        name = f"static_{band}_{fine}_{trim}"
+        say(f"running {name}")
+        period = 1 / f_guess
+        stop = self.first_edge + SETTLE_TIME + T_REF + 1.5 * period + 0.3e-9
+        step = period / STEPS_PER_PERIOD
+        self.session.command(f"tran {step:.3e} {stop:.4e} 0 {step:.3e}")
+        self.session.command(f"wrdata {name}.dat {' '.join(self.VECTORS)}")
+        self.session.command("destroy all")
+        time, values = ngspice.read_wrdata(self.work / f"{name}.dat", len(self.VECTORS))
+        (self.work / f"{name}.dat").unlink()
+        frequency, delays = self.analyse(time, dict(zip(self.VECTORS, values)))
+        say(f"band {band} fine {fine} trim {trim}: {frequency / 1e6:.3f} MHz, refs {delays['refs'] * 1e12:.0f} ps,"
+            f" refx {delays['refx'] * 1e12:.0f} ps, clk_out {delays['buffer'] * 1e12:.0f} ps after r5")
+        self.points[key] = CorePoint(band, fine, trim, frequency, delays)
+        return self.points[key]
+
+    def analyse(self, time, traces):
+        vdd = self.vdd
+
+        def rising(name):
+            return measure.rising_edges(time, traces[name], vdd)
+
+        def falling(name):
+            return measure.falling_edges(time, traces[name], vdd)
+
+        ref = rising("v(ref_pin)")
+        ref = ref[ref > self.go_time]
+        if len(ref) != 2:
+            raise ngspice.SimulationError(f"{len(ref)} reference edges after go, not 2")
+        release_edge, timing_edge = ref
+
+        # count one whole reference cycle of clk_out after the ring has settled
+        clk = rising("v(clk_out)")
+        first = np.searchsorted(clk, release_edge + SETTLE_TIME)
+        last = np.searchsorted(clk, release_edge + SETTLE_TIME + T_REF)
+        if last >= len(clk) or last - first < 3:
+            raise ngspice.SimulationError(f"{max(last - first, 0)} clk_out edges in the counted reference cycle")
+        frequency = (last - first) / (clk[last] - clk[first])
+
+        # delays from the ref pin at the second edge, with the ring running
+        limit = T_REF / 2
+        delays = {name: edges_after(rising(f"v(xcore.{name})"), timing_edge, limit) - timing_edge
+                  for name in ("refs", "refx", "win", "refb")}
+        win_rise = timing_edge + delays["win"]
+        delays["win_close"] = edges_after(falling("v(xcore.win)"), win_rise, limit) - timing_edge
+        delays["refc"] = edges_after(rising("v(refc)"), timing_edge, limit) - timing_edge
+
+        # release of run and the ring's first rising edge after it
+        run = rising("v(xcore.run)")
+        run = run[run > self.go_time]
+        if len(run) != 1:
+            raise ngspice.SimulationError(f"run rose {len(run)} times after go, not once")
+        delays["release"] = run[0] - release_edge
+        r5 = rising("v(xcore.r5)")
+        delays["first_edge"] = edges_after(r5, run[0], limit) - run[0]
+
+        # buffer and divider delays from the r5 edge before each output edge
+        settled = r5[r5 > release_edge + SETTLE_TIME]
+        following = np.searchsorted(clk, settled)
+        valid = following < len(clk)
+        if valid.sum() < 3:
+            raise ngspice.SimulationError("too few r5 and clk_out edge pairs")
+        delays["buffer"] = float(np.median(clk[following[valid]] - settled[valid]))
+        fdiv = rising("v(fdiv)")
+        fdiv = fdiv[fdiv > release_edge + SETTLE_TIME]
+        if len(fdiv) < 2:
+            raise ngspice.SimulationError(f"{len(fdiv)} fdiv edges in the counted cycle")
+        before = np.searchsorted(r5, fdiv) - 1
+        delays["divider"] = float(np.median(fdiv - r5[before]))
+        return frequency, delays
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
+
+    # codes of one ratio
+
+    def f_target(self, ratio):
+        f_out = ratio * F_REF
+        return f_out / (1 + self.lock_correction / (10 * f_out) * F_REF)
+
+    def band_gain(self):
+        centre = [(p.band, p.frequency) for p in self.points.values() if p.fine == FINE_CENTER and p.trim == TRIM_CENTER]
+        if len({band for band, _ in centre}) < 2:
+            return BAND_STEP_GUESS
+        bands, frequencies = zip(*centre)
+        return log_linear_fit(bands, frequencies, 0)[1]
+
+    def codes(self, ratio):
+        """Band, fine slope and preset code for one ratio from a few static points."""
+        target = self.f_target(ratio)
+        probe = self.point(BAND_PROBE, FINE_CENTER, TRIM_CENTER, ratio, target)
+        reference = probe
+        for attempt in range(BAND_TRIES):
+            gain = self.band_gain()
+            band = int(np.clip(round(reference.band + math.log(target / reference.frequency) / gain), 0, 15))
+            reference = self.point(band, FINE_CENTER, TRIM_CENTER, ratio, target)
+            reach = 0.5 * FINE_SPAN_BAND_STEPS * self.band_gain()
+            miss = math.log(target / reference.frequency)
+            if abs(miss) < reach or (band == 0 and miss < 0) or (band == 15 and miss > 0):
+                break
+        else:
+            raise ngspice.SimulationError(f"no band reaches {target / 1e6:.2f} MHz in {BAND_TRIES} tries")
+
+        # estimate the code from the ladder, then measure the slope there
+        gain_guess = FINE_SPAN_BAND_STEPS * self.band_gain() / 63
+        estimate = FINE_CENTER + math.log(target / reference.frequency) / gain_guess
+        probe_code = int(np.clip(round(estimate), 0, 63))
+        if probe_code == FINE_CENTER:
+            probe_code = FINE_CENTER + 8
+        near = self.point(band, probe_code, TRIM_CENTER, ratio, target)
+        f_near, fine_gain = log_linear_fit([FINE_CENTER, probe_code], [reference.frequency, near.frequency],
+                                           probe_code)
+        if fine_gain <= 0:
+            raise ngspice.SimulationError(f"band {band}: the ring slows as the fine code rises")
+        code = math.floor(probe_code + math.log(target / f_near) / fine_gain)
+        if code < 0 or code > 62:
+            raise ngspice.SimulationError(f"band {band} reaches {target / 1e6:.2f} MHz only at fine code {code}")
+        say(f"N = {ratio}: band {band}, fine {code} (target {target / 1e6:.3f} MHz,"
+            f" fine LSB {fine_gain * 100:.3f} %)")
+        return band, code, near, fine_gain
+
+    def trim_step(self, band, fine, ratio, target):
+        centre = self.point(band, fine, TRIM_CENTER, ratio, target)
+        probe = self.point(band, fine, TRIM_PROBE, ratio, target)
+        shifts = [(probe.delays[name] - centre.delays[name]) / (TRIM_PROBE - TRIM_CENTER)
+                  for name in ("refs", "refx", "win", "release")]
+        if np.ptp(shifts) > 0.25 * np.mean(shifts) or np.mean(shifts) <= 0:
+            raise ngspice.SimulationError("the trim moves refs, refx, win and the release unequally: "
+                                          + ", ".join(f"{shift * 1e12:.2f}" for shift in shifts) + " ps a step")
+        return float(np.mean(shifts)), centre.frequency
+
+    # c(delta) on the ring and injection array
+
+    def injection(self, ratio):
+        bench = self.injection_bench()
+        current, period, _ = bench.calibrate(ratio * F_REF)
+        tau = period / 10
+        grid = list(np.arange(*SWEEP_SLOPE)) + list(np.arange(SWEEP_PLATEAU[0], SWEEP_PLATEAU[1] + 0.01, SWEEP_PLATEAU[2]))
+        targets = sorted(set(round(value * tau * 1e15) / 1e15 for value in grid))
+        delta, advance, _ = bench.sweep(f"model_n{ratio}", current, DEFAULT_WORD, period, self.timing, targets)
+        order = np.argsort(delta)
+        delta, advance = delta[order], advance[order]
+        close = FIT_WINDOW_TAU * tau
+        fit = fit_injection(delta, advance, 1 / period, close)
+        say(f"N = {ratio}: c(delta) fit with coupling {fit.coupling:.4g} rad/s, centre {fit.theta_center:.3f} rad,"
+            f" kappa {fit.kappa:.1f}, rms {fit.rms * 1e12:.2f} ps over {len(delta)} points")
+        return fit, tau, (delta, advance)
+
+    def injection_bench(self):
+        if not hasattr(self, "_injection"):
+            header, netlist = ngspice.signoff_paths()
+            self._injection = self.injection_module.Bench(header, [netlist], self.work / "injection")
+            self.timing = self._injection.enable_timing()
+        return self._injection
+
+    # samplers
+
+    def sampler_instants(self):
+        """Data offsets, against their clocks, at which the early and lag flops flip."""
+        core = self.core
+        vdd = self.vdd
+        count = len(SAMPLER_OFFSETS)
+
+        def source(name, edges, high):
+            points = ["0 0"]
+            for edge in edges:
+                points += [f"{edge - SAMPLER_EDGE / 2:.6e} 0", f"{edge + SAMPLER_EDGE / 2:.6e} {vdd}",
+                           f"{edge + high - SAMPLER_EDGE / 2:.6e} {vdd}", f"{edge + high + SAMPLER_EDGE / 2:.6e} 0"]
+            return f"v_{name} {name} 0 pwl({' '.join(points)})\n"
+
+        clocks = [1e-9 + k * SAMPLER_SPACING for k in range(count)]
+        data = [clock + offset for clock, offset in zip(clocks, SAMPLER_OFFSETS)]
+        parts = [core.preamble("molinj sampler instants")]
+        parts += [source("r5", data, 0.4e-9), source("clk_out", data, 0.4e-9),
+                  source("refs", clocks, 0.3e-9), source("refb", clocks, 0.3e-9)]
+        parts.append("xsampler r5 refs early clk_out refb lag vdda 0 sampler\n"
+                     "xload_early early 0 0 vddd vddd early_load sky130_fd_sc_hd__buf_2\n"
+                     "xload_lag lag 0 0 vddd vddd lag_load sky130_fd_sc_hd__buf_2\n")
+        stop = clocks[-1] + SAMPLER_SPACING
+        parts.append(core.control(stop, 1e-12, ["v(early)", "v(lag)"], "sampler"))
+        ngspice.run("\n".join(parts), self.work, "sampler")
+        time, (early, lag) = ngspice.read_wrdata(self.work / "sampler.dat", 2)
+        read = np.searchsorted(time, np.array(clocks) + 0.8 * SAMPLER_SPACING)
+        instants = {name: sampler_instant(SAMPLER_OFFSETS, trace[read] > vdd / 2)
+                    for name, trace in (("early", early), ("lag", lag))}
+        say(f"sampler instants: early {instants['early'] * 1e12:.1f} ps, lag {instants['lag'] * 1e12:.1f} ps")
+        return instants
+
+    # bias poles
+
+    def bias_poles(self, band, fine):
+        """Time constants of the band and fine filters from one step of each code."""
+        core = self.core
+        parts = [core.preamble("molinj bias filter poles")]
+        high = fine ^ 8
+        for bit, level in enumerate(bits(band, 4)):
+            parts.append(core.buffered(f"band{bit}", f"dc {self.vdd * level}"))
+        for bit in range(6):
+            before, after = (fine >> bit) & 1, (high >> bit) & 1
+            parts.append(core.driven(f"fine{bit}", [POLE_STEP_TIME], [before, after]))
+        parts.append(core.ties({"fast": 0, "low": 0}))
+        parts.append("xbias band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fast low pbias nbias vdda 0"
+                     " biasdac\n* ring loads\ncpbias pbias vdda 1p\ncnbias nbias 0 1p\n")
+        parts.append(core.control(POLE_STEP_TIME + POLE_RECORD, 1e-9, ["v(xbias.pfinef)"], "poles"))
+        ngspice.run("\n".join(parts), self.work, "poles")
+        time, (filtered,) = ngspice.read_wrdata(self.work / "poles.dat", 1)
+        tau_fine = pole_fit(time, filtered, POLE_STEP_TIME + 0.1e-9)
+        say(f"fine filter: {tau_fine * 1e9:.1f} ns ({1 / (2 * math.pi * tau_fine) / 1e6:.2f} MHz)")
+        return tau_fine
+
+    # all of one corner
+
+    def measure(self, ratios):
+        results = {}
+        try:
+            for ratio in ratios:
+                band, code, near, fine_gain = self.timed("ring and pulse gate", self.codes, ratio)
+                results[ratio] = (band, code, near, fine_gain, self.band_gain())
+            first = ratios[0]
+            band, code, near, _, _ = results[first]
+            step, f_step = self.timed("ring and pulse gate", self.trim_step, band, near.fine, first,
+                                      self.f_target(first))
+            say(f"trim step {step * 1e12:.2f} ps at N = {first}, {step * f_step * 100:.2f} % of the period")
+        finally:
+            self.timed("ring and pulse gate", self.close)
+        instants = self.timed("samplers", self.sampler_instants)
+        tau_fine = self.timed("bias filter", self.bias_poles, *results[first][:2])
+        blocks = {}
+        for ratio in ratios:
+            band, code, near, fine_gain, band_gain = results[ratio]
+            fit, tau, curve = self.timed("injection", self.injection, ratio)
+            delays = dict(near.delays)
+            # the trim step scales with tau, so it follows the ring's period from ratio to ratio
+            delays["trim_step"] = step * f_step / near.frequency
+            delays.update({f"sampler_{name}": value for name, value in instants.items()})
+            delays["window_open"] = self.timing["g3_rise"] - self.timing["win"]
+            delays["window_close"] = self.timing["g3_fall"] - self.timing["win"]
+            t_out = 1 / (ratio * F_REF)
+            predicted = (delays["refs"] + delays["buffer"] + t_out / 2) % t_out - t_out / 2
+            trim = int(np.clip(TRIM_CENTER - round(predicted / delays["trim_step"]), 0, 31))
+            blocks[ratio] = RatioBlocks(ratio, band, code * 256, trim, self.f_target(ratio), near.frequency,
+                                        near.fine, fine_gain, band_gain, tau_fine, delays, fit, tau, curve)
+        for part, minutes in self.minutes.items():
+            say(f"{part}: {minutes:.2f} CPU minutes")
+        return blocks
+
+
+# loop deck
+
+class LoopModel:
+    """Behavioural loop of one ratio: phase oscillator, XSPICE reference path and the RTL."""
+
+    def __init__(self, blocks, vdd, work, osdi, first_edge, go_time, hold_time, strength=DEFAULT_WORD):
+        self.blocks = blocks
+        self.vdd = vdd
+        self.work = Path(work)
+        self.osdi = Path(osdi)
+        self.first_edge = first_edge
+        self.go_time = go_time
+        self.hold_time = hold_time
+        self.strength = strength
+        self.ratio = blocks.ratio
+        self.t_out = 1 / (self.ratio * F_REF)
+        self.runs = 0
+
+    # reference path
+
+    def delay(self, name, seconds):
+        if seconds <= 0:
+            raise ngspice.SimulationError(f"the model's {name} delay is {seconds * 1e12:.1f} ps, not positive")
+        return f".model {name} d_buffer(rise_delay={seconds:.6e} fall_delay={seconds:.6e} input_load=0)"
+
+    def reference_path(self):
+        d = self.blocks.delays
+        step = d["trim_step"]
+        # The bridge puts each reference event at the end of its ramp, the trim chain adds an and and
+        # an or gate a bit, and the window and run bridges reach mid-swing half a ramp after their events.
+        base = TRIM_CENTER * step + REF_RAMP / 2 + GATE_DELAY + 2 * TRIM_BITS * GATE_DELAY
+        receiver = REF_RAMP / 2 + GATE_DELAY
+        opening = max(d["refx"], d["win"] + d["window_open"]) - base - WINDOW_RAMP / 2 - GATE_DELAY
+        closing = d["win_close"] + d["window_close"] - base - WINDOW_RAMP / 2 - 2 * GATE_DELAY
+        # Each sampler's instant is put on its clock; its data arrives two gate delays after the edge.
+        early_clock = d["refs"] - base + d["sampler_early"] + 2 * GATE_DELAY
+        lag_clock = d["refb"] - receiver + d["sampler_lag"] + GATE_DELAY
+        lines = ["* trim chain", f".model gate_and d_and(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)",
+                 f".model gate_or d_or(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)",
+                 f".model gate_inverter d_inverter(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)"]
+        signal = "d_ref"
+        for bit in range(5):
+            lines += [
+                f"a_trim_tap{bit} {signal} trim_tap{bit} trim_step{bit}",
+                self.delay(f"trim_step{bit}", step * 2 ** bit),
+                f"a_trim_bar{bit} h_dly{bit} trim_bar{bit} gate_inverter",
+                f"a_trim_pick{bit} [trim_tap{bit} h_dly{bit}] trim_pick{bit} gate_and",
+                f"a_trim_keep{bit} [{signal} trim_bar{bit}] trim_keep{bit} gate_and",
+                f"a_trim_out{bit} [trim_pick{bit} trim_keep{bit}] trim_out{bit} gate_or",
+            ]
+            signal = f"trim_out{bit}"
+        lines += [
+            "* chain taps",
+            f"a_refs {signal} refs_clock path_refs", self.delay("path_refs", early_clock),
+            f"a_open {signal} window_open path_open", self.delay("path_open", opening),
+            f"a_close {signal} window_close path_close", self.delay("path_close", closing),
+            "a_close_bar window_close window_close_bar gate_inverter",
+            "a_window [window_open window_close_bar] d_win gate_and",
+            f"a_release {signal} release path_release", self.delay("path_release", d["release"] - base - WINDOW_RAMP / 2 - GATE_DELAY),
+            "a_run d_go release NULL NULL d_run run_bar run_flop",
+            f".model run_flop d_dff(clk_delay={GATE_DELAY} set_delay={GATE_DELAY} reset_delay={GATE_DELAY} ic=0"
+            f" rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} data_load=0 clk_load=0 set_load=0 reset_load=0)",
+            "* receiver taps",
+            "a_refb d_ref refb_clock path_refb", self.delay("path_refb", lag_clock),
+            "a_refc d_ref d_refc path_refc", self.delay("path_refc", d["refc"] - receiver),
+            "* samplers",
+            "a_early_data r5_d early_data path_early_data", self.delay("path_early_data", GATE_DELAY),
+            "a_early early_data refs_clock NULL NULL d_early early_bar flop",
+            "a_lag_data clk_out_d lag_data path_lag_data", self.delay("path_lag_data", GATE_DELAY),
+            "a_lag lag_data refb_clock NULL NULL d_lag lag_bar flop",
+            f".model flop d_dff(clk_delay={CLOCK_TO_Q} set_delay={CLOCK_TO_Q} reset_delay={CLOCK_TO_Q} ic=0"
+            f" rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} data_load=0 clk_load=0 set_load=0 reset_load=0)",
+            "* output buffer and divider",
+            "a_buffer r5_d clk_out_d path_buffer", self.delay("path_buffer", d["buffer"] - GATE_DELAY),
+            "a_divider r5_d fdiv_d divider",
+            f".model divider d_fdiv(div_factor={self.ratio} high_cycles={self.ratio // 2} i_count=0"
+            f" rise_delay={d['divider']:.6e} fall_delay={d['divider']:.6e} freq_in_load=0)",
+        ]
+        return "\n".join(lines)
+
+    def oscillator(self):
+        b = self.blocks
+        d = b.delays
+        f = b.f_center
+        rest = (-2 * math.pi * f * d["first_edge"]) % (2 * math.pi)
+        fine_code = " + ".join(f"{2 ** k}*v(fine{k})" for k in range(6))
+        return "\n".join([
+            "* oscillator",
+            f"a_drive [d_run d_win] [run win] drive_bridge",
+            f".model drive_bridge dac_bridge(out_low=0 out_high={self.vdd} out_undef={self.vdd / 2} input_load=0"
+            f" t_rise={WINDOW_RAMP} t_fall={WINDOW_RAMP})",
+            "a_fine [" + " ".join(f"h_fine{k}" for k in range(6)) + "] [" + " ".join(f"fine{k}" for k in range(6))
+            + "] code_bridge",
+            f".model code_bridge dac_bridge(out_low=0 out_high={self.vdd} out_undef={self.vdd / 2} input_load=0"
+            f" t_rise={DAC_EDGE} t_fall={DAC_EDGE})",
+            f"bfine fine_code 0 v=({fine_code})/{self.vdd}",
+            f"vband band_code 0 dc {b.band}",
+            "vfast fast 0 dc 0",
+            "nring r5 run win band_code fine_code fast molinj_oscillator",
+            f".model molinj_oscillator molinj_oscillator f_center={f:.9e} band_center={b.band}"
+            f" fine_center={b.fine_center} band_gain={b.band_gain:.6e} fine_gain={b.fine_gain:.6e}"
+            f" tau_band={b.tau_fine:.4e} tau_fine={b.tau_fine:.4e} tau_fast=2e-9"
+            f" coupling={b.injection.coupling:.6e} weight={self.strength / DEFAULT_WORD}"
+            f" theta_center={b.injection.theta_center:.6f} kappa={b.injection.kappa:.4f}"
+            f" theta_rest={rest:.6f} vdd={self.vdd} sharpness={OUTPUT_SHARPNESS}",
+            "a_r5 [r5] [r5_d] bridge_in",
+        ])
+
+    def logic(self, word, trim, ftl_enable, align_enable):
+        vvp = self.work / f"model_track_{self.ratio}_{self.runs}.vvp"
+        sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+        command = ["iverilog", "-g2012", "-s", "molinj_track", "-o", str(vvp),
+                   f"-Pmolinj_track.PRESET_WORD={word}", f"-Pmolinj_track.PRESET_DLY={trim}", *sources]
+        result = subprocess.run(command, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise ngspice.SimulationError(f"iverilog failed: {result.stderr.strip()}")
+        hold = []
+        for name, value, width in (("fine", word >> 8, 6), ("dly", trim, 5)):
+            for bit in range(width):
+                gate, start = ("track_or", "d_start_bar") if (value >> bit) & 1 else ("track_and", "d_start")
+                hold.append(f"a_hold_{name}{bit} [d_{name}{bit} {start}] h_{name}{bit} {gate}")
+        # ngspice folds model strings to lower case, so the vvp file is named relative to the run folder
+        fragment = LOGIC_FRAGMENT.read_text().replace("@VVP@", vvp.name).replace("@HOLD@", "\n".join(hold))
+        pins = " ".join(["d_refc", "d_rst_n", "d_ftl_en", "d_align_en", "d_early", "d_lag", "d_start"]
+                        + [f"h_fine{k}" for k in range(6)] + [f"h_dly{k}" for k in range(5)])
+        return "\n".join([
+            fragment,
+            "* logic controls",
+            f"vrst rst 0 pwl(0 0 2n 0 2.1n {self.vdd})",
+            f"vstart start 0 pwl(0 0 {self.hold_time:.3e} 0 {self.hold_time + 100e-12:.3e} {self.vdd})",
+            f"vftl ftl_en 0 dc {self.vdd * ftl_enable}",
+            f"valign align_en 0 dc {self.vdd * align_enable}",
+            "a_controls [rst start ftl_en align_en] [d_rst_n d_start d_ftl_en d_align_en] bridge_in",
+            f"xlogic {pins} model_logic",
+        ])
+
+    def reference(self, edges):
+        high = T_REF / 2
+        points = ["0 0", f"{0.2e-9:.4e} 0", f"{0.2e-9 + REF_RAMP:.4e} {self.vdd}",
+                  f"{2.5e-9:.4e} {self.vdd}", f"{2.5e-9 + REF_RAMP:.4e} 0"]
+        for edge in edges:
+            start = edge - REF_RAMP / 2
+            points += [f"{start:.7e} 0", f"{start + REF_RAMP:.7e} {self.vdd}",
+                       f"{start + high:.7e} {self.vdd}", f"{start + high + REF_RAMP:.7e} 0"]
+        return "\n".join([
+            "* reference pin and go",
+            f"vref ref_pin 0 pwl({' '.join(points)})",
+            f"vgo go 0 pwl(0 0 {self.go_time:.4e} 0 {self.go_time + 100e-12:.4e} {self.vdd})",
+            "a_reference [ref_pin go] [d_ref d_go] bridge_in",
+            f".model bridge_in adc_bridge(in_low={self.vdd / 2} in_high={self.vdd / 2}"
+            f" rise_delay={GATE_DELAY} fall_delay={GATE_DELAY})",
+        ])
+
+    def deck(self, edges, word, trim, ftl_enable, align_enable, name):
+        stop = edges[-1] + 0.5 * self.t_out
+        parts = [f"molinj loop model, N = {self.ratio}", self.reference(edges), self.reference_path(),
+                 self.oscillator(), self.logic(word, trim, ftl_enable, align_enable),
+                 ".control", "set num_threads=1", f"pre_osdi {self.osdi}", "option method=trap",
+                 f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+                 f"wrdata {name}.dat v(r5) v(fine_code)", "quit", ".endc", ".end", ""]
+        return "\n".join(parts)
+
+    def edges(self, cycles, offset, step_cycle=None, step=0.0):
+        """Edge 0 releases the ring; the later edges carry the start phase error and the step."""
+        edges = [self.first_edge]
+        for k in range(1, cycles + 2):
+            late = step if step_cycle is not None and k >= step_cycle else 0.0
+            edges.append(self.first_edge + k * T_REF + offset + late)
+        return edges
+
+    def run(self, cycles, offset, step_cycle=None, step=0.0, word=None, trim=None, ftl_enable=1, align_enable=0):
+        """Cycle table of clk_out against the ref pin, from the release edge on."""
+        word = self.blocks.word if word is None else word
+        trim = self.blocks.trim if trim is None else trim
+        edges = self.edges(cycles, offset, step_cycle, step)
+        name = f"model_n{self.ratio}_{self.runs}"
+        self.runs += 1
+        ngspice.run(self.deck(edges, word, trim, ftl_enable, align_enable, name), self.work, name)
+        time, (r5, fine) = ngspice.read_wrdata(self.work / f"{name}.dat", 2)
+        (self.work / f"{name}.dat").unlink()
+        out_edges = measure.rising_edges(time, r5, self.vdd) + self.blocks.delays["buffer"]
+        out_edges = out_edges[out_edges > edges[0]]
+        if len(out_edges) < 3:
+            raise ngspice.SimulationError(f"{name}: the model's ring never started")
+        table = measure.cycle_table(np.array(edges[1:cycles + 1]), out_edges)
+        return edges[1:cycles + 1], out_edges, table, (time, fine)
+
+
+def oscillator_library(work):
+    """Compile the oscillator model from source into the run folder."""
+    if shutil.which("openvaf") is None:
+        raise ngspice.SimulationError("openvaf is not on PATH, so the oscillator model cannot be built")
+    target = Path(work) / "oscillator.osdi"
+    result = subprocess.run(["openvaf", str(OSCILLATOR_SOURCE), "-o", str(target)], capture_output=True, text=True)
+    if result.returncode != 0 or not target.is_file():
+        raise ngspice.SimulationError(f"openvaf failed on {OSCILLATOR_SOURCE}: {result.stderr.strip()}")
+    return target
+
+
+def cpu_seconds():
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
