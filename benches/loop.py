@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from molinj import measure, ngspice  # noqa: E402
+from molinj import measure, model, ngspice  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -440,8 +440,7 @@ def main():
     args = parser.parse_args()
     ratio = round(float(os.environ.get("SIGNOFF_RATIO", "15")))
     if args.mode == "model":
-        say("the loop model is not built yet, so no model figure is printed")
-        return 0
+        return model.bench(sys.modules[__name__], ngspice.work_dir())
     try:
         bench = Bench(ratio, ngspice.work_dir())
         band, word, voltages, free_running, lsb, dly = bench.find_presets()

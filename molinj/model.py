@@ -234,8 +234,8 @@ def fit_injection(delta, advance, frequency, close):
         raise ValueError("c(delta) never advances an edge")
 
     # start from the slope's half point and its 20 to 80 % width
-    rising = np.flatnonzero(advance >= plateau / 2)[0]
-    if rising == 0:
+    rising = np.flatnonzero(advance >= 0.9 * plateau)[0]
+    if advance[0] >= 0.2 * plateau:
         raise ValueError("c(delta) has no rising slope inside the sweep")
 
     def crossing(level):
@@ -569,12 +569,20 @@ class Blocks:
     # all of one corner
 
     def measure(self, ratios):
-        results = {}
+        """Blocks of every ratio that has codes; a ratio without them is kept in failures."""
+        results, self.failures = {}, {}
         try:
             for ratio in ratios:
-                band, code, near, fine_gain = self.timed("ring and pulse gate", self.codes, ratio)
+                try:
+                    band, code, near, fine_gain = self.timed("ring and pulse gate", self.codes, ratio)
+                except ngspice.SimulationError as failure:
+                    say(f"N = {ratio}: {failure}")
+                    self.failures[ratio] = str(failure)
+                    continue
                 results[ratio] = (band, code, near, fine_gain, self.band_gain())
-            first = ratios[0]
+            if not results:
+                raise ngspice.SimulationError("no ratio has codes at this corner")
+            first = next(iter(results))
             band, code, near, _, _ = results[first]
             step, f_step = self.timed("ring and pulse gate", self.trim_step, band, near.fine, first,
                                       self.f_target(first))
@@ -584,7 +592,7 @@ class Blocks:
         instants = self.timed("samplers", self.sampler_instants)
         tau_fine = self.timed("bias filter", self.bias_poles, *results[first][:2])
         blocks = {}
-        for ratio in ratios:
+        for ratio in results:
             band, code, near, fine_gain, band_gain = results[ratio]
             fit, tau, curve = self.timed("injection", self.injection, ratio)
             delays = dict(near.delays)
@@ -807,3 +815,110 @@ def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+# model bench
+
+SWEEP_PHASES = 16
+SWEEP_CYCLES = 40
+SWEEP_JUDGED = 10
+LOCK_TOLERANCE = 25e-12
+RATIOS = (15, 8)
+
+
+def judge(table, ratio, window):
+    """Mean phase and settled cycles over a window of a model cycle table."""
+    first, last = window
+    phases = [phase for _, phase in table[first:last]]
+    mean = float(np.mean(phases))
+    settled = 0
+    for count, phase in reversed(table):
+        if count != ratio or abs(phase - mean) > LOCK_TOLERANCE:
+            break
+        settled += 1
+    return mean, settled
+
+
+def bench(loop, work):
+    """Measure the blocks at the bench's corner, fit the model and run its loop."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("injection_bench", ROOT / "benches/injection.py")
+    injection = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(injection)
+    start = cpu_seconds()
+    failed = False
+    try:
+        core = loop.Bench(RATIOS[0], work)
+        blocks = Blocks(core, injection, work, loop.FIRST_EDGE, loop.GO_TIME, loop.LOCK_CORRECTION)
+        measured = blocks.measure(RATIOS)
+        failed = bool(blocks.failures)
+        measure_minutes = (cpu_seconds() - start) / 60
+        print(f"model_measure_cpu_minutes = {measure_minutes:.2f}")
+        for part, minutes in blocks.minutes.items():
+            print(f"model_measure_{part.replace(' ', '_')}_cpu_minutes = {minutes:.2f}")
+        osdi = oscillator_library(work)
+        chosen = round(float(__import__("os").environ.get("SIGNOFF_RATIO", "15")))
+        false_locks = 0
+        for ratio, block in measured.items():
+            report_blocks(block)
+            runs_start = cpu_seconds()
+            loop_model = LoopModel(block, core.vdd, work, osdi, loop.FIRST_EDGE, loop.GO_TIME, loop.HOLD_TIME)
+
+            # lock from the codes with a start phase error and a reference step
+            offset = -loop.START_ERROR * loop_model.t_out
+            cycles, _, table, _ = loop_model.run(loop.CYCLES, offset, loop.STEP_CYCLE, loop.STEP_S)
+            window = (loop.JUDGED[0] - 1, loop.JUDGED[1] - 1)
+            lock_phase, settled = judge(table, ratio, window)
+            rows = ["cycle,edges,phase_ps"]
+            for k, (count, phase) in enumerate(table, start=1):
+                say(f"N = {ratio} cycle {k:2d}: {count} edges, phase {phase * 1e12:7.1f} ps")
+                rows.append(f"{k},{count},{phase * 1e12:.2f}")
+            (Path(work) / f"model_cycles_n{ratio}.csv").write_text("\n".join(rows) + "\n")
+            print(f"model_settled_cycles_n{ratio} = {settled}")
+            print(f"model_phase_error_ps_n{ratio} = {lock_phase * 1e12:.2f}")
+            if ratio == chosen:
+                print(f"model_settled_cycles = {settled}")
+                print(f"model_phase_error_ps = {lock_phase * 1e12:.2f}")
+
+            # sweep the start phase over one output period
+            wrong = 0
+            for k in range(SWEEP_PHASES):
+                start_offset = k / SWEEP_PHASES * loop_model.t_out
+                _, _, sweep_table, _ = loop_model.run(SWEEP_CYCLES, start_offset)
+                phase, held = judge(sweep_table, ratio, (SWEEP_CYCLES - SWEEP_JUDGED, SWEEP_CYCLES))
+                locked = held >= SWEEP_JUDGED and abs(phase - lock_phase) <= LOCK_TOLERANCE
+                wrong += not locked
+                say(f"N = {ratio} start {k:2d} ({start_offset * 1e12:6.1f} ps): settles at {phase * 1e12:7.1f} ps,"
+                    f" {held} cycles held{'' if locked else ', not the lock point'}")
+            print(f"false_locks_n{ratio} = {wrong}")
+            false_locks += wrong
+            print(f"model_runs_n{ratio}_cpu_minutes = {(cpu_seconds() - runs_start) / 60:.2f}")
+        if failed:
+            for ratio, failure in blocks.failures.items():
+                say(f"N = {ratio} has no model: {failure}")
+        else:
+            print(f"false_locks = {false_locks}")
+    except (ngspice.SimulationError, ValueError) as failure:
+        say(str(failure))
+        return 1
+    finally:
+        print(f"model_cpu_minutes = {(cpu_seconds() - start) / 60:.2f}")
+    return 1 if failed else 0
+
+
+def report_blocks(block):
+    n = block.ratio
+    d = block.delays
+    figures = [
+        ("band", block.band), ("word", block.word / 256), ("trim", block.trim),
+        ("f_center_mhz", block.f_center / 1e6), ("fine_center", block.fine_center),
+        ("fine_lsb_pct", block.fine_gain * 100), ("band_step_pct", block.band_gain * 100),
+        ("tau_fine_ns", block.tau_fine * 1e9), ("tau_ps", block.tau * 1e12),
+        ("coupling_grad_s", block.injection.coupling / 1e9), ("theta_center", block.injection.theta_center),
+        ("kappa", block.injection.kappa), ("c_fit_rms_ps", block.injection.rms * 1e12),
+        ("trim_step_ps", d["trim_step"] * 1e12),
+    ]
+    figures += [(f"{name}_ps", d[name] * 1e12) for name in
+                ("refs", "refx", "win", "win_close", "refb", "refc", "release", "first_edge", "buffer", "divider",
+                 "sampler_early", "sampler_lag")]
+    for name, value in figures:
+        print(f"model_{name}_n{n} = {value:.6g}")
