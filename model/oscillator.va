@@ -24,7 +24,8 @@ module molinj_oscillator(out, run, win, band, fine, fast);
   parameter real coupling = 0 from [0:inf);
   parameter real weight = 1 from [0:inf);
   parameter real theta_center = 0.3;
-  parameter real kappa = 50 from (0:inf);
+  parameter real kappa = 10 from (0:inf);
+  parameter real shape = 1 from [1:inf);
 
   // rest and output
   parameter real theta_rest = 1.5;
@@ -58,7 +59,7 @@ module molinj_oscillator(out, run, win, band, fine, fast);
     y = V(phase_y);
     radius = x * x + y * y;
     cos_shift = x * cos(theta_center) + y * sin(theta_center);
-    sensitivity = exp(kappa * (cos_shift - 1));
+    sensitivity = exp(-pow(kappa * max(1 - cos_shift, 1e-12), shape));
     rate = `M_TWO_PI * frequency + weight * coupling * window * sensitivity;
     omega_center = `M_TWO_PI * f_center;
     I(phase_x) <+ ddt(x) / omega_center

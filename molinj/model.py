@@ -22,7 +22,7 @@ TRIM_PROBE = 24
 FINE_CENTER = 32
 FINE_SPAN_BAND_STEPS = 1.15
 BAND_STEP_GUESS = math.log(1.09)
-BAND_PROBE = 8
+BAND_PROBE = 4
 BAND_TRIES = 3
 
 # static points: ring settles for 8 ns after the release, then one whole reference cycle is counted
@@ -37,10 +37,13 @@ SWEEP_PLATEAU = (0.5, 3.0, 0.5)
 WINDOW_RAMP = 20e-12
 # The injection bench's window closes 2.5 tau after refx.
 FIT_WINDOW_TAU = 2.5
-FIT_STEPS = 600
+FIT_STEPS = 400
+FOOT_WEIGHT = 3.0
 
 # sampler bench
-SAMPLER_OFFSETS = np.arange(-60e-12, 60.1e-12, 3e-12)
+# The lag flop reads clk_out through the receiver replica, so its instant lies a replica delay early.
+SAMPLER_OFFSETS = {"early": np.linspace(-40e-12, 64e-12, 27), "lag": np.linspace(-190e-12, -30e-12, 27)}
+SAMPLER_STEP = 2e-12
 SAMPLER_SPACING = 1e-9
 SAMPLER_EDGE = 60e-12
 
@@ -172,11 +175,12 @@ def window_shape(time, close, ramp):
     return opening * closing
 
 
-def sensitivity(theta, theta_center, kappa):
-    return np.exp(kappa * (np.cos(theta - theta_center) - 1))
+def sensitivity(theta, theta_center, kappa, shape=1.0):
+    return np.exp(-(kappa * np.maximum(1 - np.cos(theta - theta_center), 1e-12)) ** shape)
 
 
-def injection_advance(delta, frequency, coupling, theta_center, kappa, close, ramp=WINDOW_RAMP, steps=FIT_STEPS):
+def injection_advance(delta, frequency, coupling, theta_center, kappa, close, shape=1.0, ramp=WINDOW_RAMP,
+                      steps=FIT_STEPS):
     """Edge time after the window opens and the advance of the next edge, from the phase equation.
 
     delta is where each edge would fall without injection."""
@@ -186,7 +190,7 @@ def injection_advance(delta, frequency, coupling, theta_center, kappa, close, ra
     dt = (stop - start) / steps
 
     def rate(time, theta):
-        return omega + coupling * window_shape(time, close, ramp) * sensitivity(theta, theta_center, kappa)
+        return omega + coupling * window_shape(time, close, ramp) * sensitivity(theta, theta_center, kappa, shape)
 
     # advance the phase through the window (RK4)
     theta = omega * (start - delta)
@@ -211,10 +215,11 @@ class InjectionFit:
     coupling: float
     theta_center: float
     kappa: float
+    shape: float
     rms: float
 
     def advance(self, delta, frequency, close):
-        return injection_advance(delta, frequency, self.coupling, self.theta_center, self.kappa, close)
+        return injection_advance(delta, frequency, self.coupling, self.theta_center, self.kappa, close, self.shape)
 
 
 def fit_injection(delta, advance, frequency, close):
@@ -251,18 +256,22 @@ def fit_injection(delta, advance, frequency, close):
     sigma = omega * width / 1.683
     kappa = 1 / sigma ** 2
     coupling = plateau * omega ** 2 / math.sqrt(2 * math.pi / kappa)
-    guess = np.array([math.log(coupling / omega), -omega * half, math.log(kappa)])
+    guess = np.array([math.log(coupling / omega), -omega * half, math.log(kappa), 0.7])
     scale = max(plateau, 1e-12)
 
+    # The loop locks on the foot of the slope, so those points weigh most.
+    weight = np.where((delta < half) & (advance < plateau / 2), FOOT_WEIGHT, 1.0)
+
     def residual(x):
-        edge, model = injection_advance(delta, frequency, omega * math.exp(x[0]), x[1], math.exp(x[2]), close)
+        edge, model = injection_advance(delta, frequency, omega * math.exp(x[0]), x[1], math.exp(x[2]), close,
+                                        1 + x[3] ** 2)
         # the measured delta is the edge's own time, so compare at the model's own edge times
-        return (np.interp(delta, edge, model) - advance) / scale
+        return weight * (np.interp(delta, edge, model) - advance) / scale
 
     best = least_squares(residual, guess)
-    coupling, theta_center, kappa = omega * math.exp(best[0]), float(best[1]), math.exp(best[2])
-    rms = float(np.sqrt(np.mean(residual(best) ** 2)) * scale)
-    return InjectionFit(coupling, theta_center, kappa, rms)
+    coupling, theta_center, kappa, shape = omega * math.exp(best[0]), float(best[1]), math.exp(best[2]), 1 + best[3] ** 2
+    rms = float(np.sqrt(np.mean((residual(best) / weight) ** 2)) * scale)
+    return InjectionFit(coupling, theta_center, kappa, shape, rms)
 
 
 # block measurements
@@ -334,27 +343,31 @@ class Blocks:
         codes.update(fast=0, low=0, oe=1)
         parts = [core.preamble("molinj static codes for the loop model"), core.ties(codes)]
         # DC sources, which the session alters from point to point
-        for pin in ([f"band{k}" for k in range(4)] + [f"fine{k}" for k in range(6)]
-                    + [f"dly{k}" for k in range(5)] + [f"divp{k}" for k in range(3)]):
+        for pin in [f"band{k}" for k in range(4)] + [f"fine{k}" for k in range(6)] + [f"divp{k}" for k in range(3)]:
             parts.append(core.buffered(pin, "dc 0"))
+        # The release edge passes the chain at the probe trim and the timing edge at the centre trim,
+        # so every point gives the trim step too.
+        switch = self.first_edge + T_REF / 2
+        for bit in range(5):
+            parts.append(core.driven(f"dly{bit}", [switch], [(TRIM_PROBE >> bit) & 1, (TRIM_CENTER >> bit) & 1]))
         parts.append(core.reference([self.first_edge, self.first_edge + T_REF]))
         parts.append(core.core([f"fine{k}" for k in range(6)], [f"dly{k}" for k in range(5)]))
         parts.append(core.release())
         parts.append(".end\n")
         return "\n".join(parts)
 
-    def point(self, band, fine, trim, ratio, f_guess):
-        key = (band, fine, trim)
+    def point(self, band, fine, ratio, f_guess):
+        key = (band, fine, TRIM_CENTER)
         if key in self.points:
             return self.points[key]
         if self.session is None:
             say("loading the static-code deck")
             self.session = ngspice.Session(self.static_deck(), self.work, "model_static")
             self.session.command("option method=trap")
-        for name, value, width in (("band", band, 4), ("fine", fine, 6), ("dly", trim, 5), ("divp", ratio - 8, 3)):
+        for name, value, width in (("band", band, 4), ("fine", fine, 6), ("divp", ratio - 8, 3)):
             for bit, level in enumerate(bits(value, width)):
                 self.session.command(f"alter v_{name}{bit} dc={self.vdd * level}")
-        name = f"static_{band}_{fine}_{trim}"
+        name = f"static_{band}_{fine}"
         say(f"running {name}")
         period = 1 / f_guess
         stop = self.first_edge + SETTLE_TIME + T_REF + 1.5 * period + 0.3e-9
@@ -365,9 +378,9 @@ class Blocks:
         time, values = ngspice.read_wrdata(self.work / f"{name}.dat", len(self.VECTORS))
         (self.work / f"{name}.dat").unlink()
         frequency, delays = self.analyse(time, dict(zip(self.VECTORS, values)))
-        say(f"band {band} fine {fine} trim {trim}: {frequency / 1e6:.3f} MHz, refs {delays['refs'] * 1e12:.0f} ps,"
+        say(f"band {band} fine {fine}: {frequency / 1e6:.3f} MHz, refs {delays['refs'] * 1e12:.0f} ps,"
             f" refx {delays['refx'] * 1e12:.0f} ps, clk_out {delays['buffer'] * 1e12:.0f} ps after r5")
-        self.points[key] = CorePoint(band, fine, trim, frequency, delays)
+        self.points[key] = CorePoint(band, fine, TRIM_CENTER, frequency, delays)
         return self.points[key]
 
     def analyse(self, time, traces):
@@ -401,12 +414,21 @@ class Blocks:
         delays["win_close"] = edges_after(falling("v(xcore.win)"), win_rise, limit) - timing_edge
         delays["refc"] = edges_after(rising("v(refc)"), timing_edge, limit) - timing_edge
 
-        # release of run and the ring's first rising edge after it
+        # trim step from the release edge's pass at the probe trim
+        probe = {name: edges_after(rising(f"v(xcore.{name})"), release_edge, limit) - release_edge
+                 for name in ("refs", "refx", "win")}
+        shifts = [(probe[name] - delays[name]) / (TRIM_PROBE - TRIM_CENTER) for name in probe]
+        if np.mean(shifts) <= 0 or np.ptp(shifts) > 0.25 * np.mean(shifts):
+            raise ngspice.SimulationError("the trim moves refs, refx and win unequally: "
+                                          + ", ".join(f"{shift * 1e12:.2f}" for shift in shifts) + " ps a step")
+        delays["trim_step"] = float(np.mean(shifts))
+
+        # release of run, at the probe trim, and the ring's first rising edge after it
         run = rising("v(xcore.run)")
         run = run[run > self.go_time]
         if len(run) != 1:
             raise ngspice.SimulationError(f"run rose {len(run)} times after go, not once")
-        delays["release"] = run[0] - release_edge
+        delays["release"] = run[0] - release_edge - (TRIM_PROBE - TRIM_CENTER) * delays["trim_step"]
         r5 = rising("v(xcore.r5)")
         delays["first_edge"] = edges_after(r5, run[0], limit) - run[0]
 
@@ -419,7 +441,7 @@ class Blocks:
         delays["buffer"] = float(np.median(clk[following[valid]] - settled[valid]))
         fdiv = rising("v(fdiv)")
         fdiv = fdiv[fdiv > release_edge + SETTLE_TIME]
-        if len(fdiv) < 2:
+        if len(fdiv) < 1:
             raise ngspice.SimulationError(f"{len(fdiv)} fdiv edges in the counted cycle")
         before = np.searchsorted(r5, fdiv) - 1
         delays["divider"] = float(np.median(fdiv - r5[before]))
@@ -446,12 +468,15 @@ class Blocks:
     def codes(self, ratio):
         """Band, fine slope and preset code for one ratio from a few static points."""
         target = self.f_target(ratio)
-        probe = self.point(BAND_PROBE, FINE_CENTER, TRIM_CENTER, ratio, target)
-        reference = probe
+        known = [p for p in self.points.values() if p.fine == FINE_CENTER]
+        if known:
+            reference = min(known, key=lambda p: abs(math.log(target / p.frequency)))
+        else:
+            reference = self.point(BAND_PROBE, FINE_CENTER, ratio, target)
         for attempt in range(BAND_TRIES):
             gain = self.band_gain()
             band = int(np.clip(round(reference.band + math.log(target / reference.frequency) / gain), 0, 15))
-            reference = self.point(band, FINE_CENTER, TRIM_CENTER, ratio, target)
+            reference = self.point(band, FINE_CENTER, ratio, target)
             reach = 0.5 * FINE_SPAN_BAND_STEPS * self.band_gain()
             miss = math.log(target / reference.frequency)
             if abs(miss) < reach or (band == 0 and miss < 0) or (band == 15 and miss > 0):
@@ -465,7 +490,7 @@ class Blocks:
         probe_code = int(np.clip(round(estimate), 0, 63))
         if probe_code == FINE_CENTER:
             probe_code = FINE_CENTER + 8
-        near = self.point(band, probe_code, TRIM_CENTER, ratio, target)
+        near = self.point(band, probe_code, ratio, target)
         f_near, fine_gain = log_linear_fit([FINE_CENTER, probe_code], [reference.frequency, near.frequency],
                                            probe_code)
         if fine_gain <= 0:
@@ -476,16 +501,6 @@ class Blocks:
         say(f"N = {ratio}: band {band}, fine {code} (target {target / 1e6:.3f} MHz,"
             f" fine LSB {fine_gain * 100:.3f} %)")
         return band, code, near, fine_gain
-
-    def trim_step(self, band, fine, ratio, target):
-        centre = self.point(band, fine, TRIM_CENTER, ratio, target)
-        probe = self.point(band, fine, TRIM_PROBE, ratio, target)
-        shifts = [(probe.delays[name] - centre.delays[name]) / (TRIM_PROBE - TRIM_CENTER)
-                  for name in ("refs", "refx", "win", "release")]
-        if np.ptp(shifts) > 0.25 * np.mean(shifts) or np.mean(shifts) <= 0:
-            raise ngspice.SimulationError("the trim moves refs, refx, win and the release unequally: "
-                                          + ", ".join(f"{shift * 1e12:.2f}" for shift in shifts) + " ps a step")
-        return float(np.mean(shifts)), centre.frequency
 
     # c(delta) on the ring and injection array
 
@@ -501,7 +516,7 @@ class Blocks:
         close = FIT_WINDOW_TAU * tau
         fit = fit_injection(delta, advance, 1 / period, close)
         say(f"N = {ratio}: c(delta) fit with coupling {fit.coupling:.4g} rad/s, centre {fit.theta_center:.3f} rad,"
-            f" kappa {fit.kappa:.1f}, rms {fit.rms * 1e12:.2f} ps over {len(delta)} points")
+            f" kappa {fit.kappa:.2f}, shape {fit.shape:.2f}, rms {fit.rms * 1e12:.2f} ps over {len(delta)} points")
         return fit, tau, (delta, advance)
 
     def injection_bench(self):
@@ -517,7 +532,7 @@ class Blocks:
         """Data offsets, against their clocks, at which the early and lag flops flip."""
         core = self.core
         vdd = self.vdd
-        count = len(SAMPLER_OFFSETS)
+        count = len(SAMPLER_OFFSETS["early"])
 
         def source(name, edges, high):
             points = ["0 0"]
@@ -527,19 +542,20 @@ class Blocks:
             return f"v_{name} {name} 0 pwl({' '.join(points)})\n"
 
         clocks = [1e-9 + k * SAMPLER_SPACING for k in range(count)]
-        data = [clock + offset for clock, offset in zip(clocks, SAMPLER_OFFSETS)]
+        early_data = [clock + offset for clock, offset in zip(clocks, SAMPLER_OFFSETS["early"])]
+        lag_data = [clock + offset for clock, offset in zip(clocks, SAMPLER_OFFSETS["lag"])]
         parts = [core.preamble("molinj sampler instants")]
-        parts += [source("r5", data, 0.4e-9), source("clk_out", data, 0.4e-9),
+        parts += [source("r5", early_data, 0.4e-9), source("clk_out", lag_data, 0.4e-9),
                   source("refs", clocks, 0.3e-9), source("refb", clocks, 0.3e-9)]
         parts.append("xsampler r5 refs early clk_out refb lag vdda 0 sampler\n"
                      "xload_early early 0 0 vddd vddd early_load sky130_fd_sc_hd__buf_2\n"
                      "xload_lag lag 0 0 vddd vddd lag_load sky130_fd_sc_hd__buf_2\n")
         stop = clocks[-1] + SAMPLER_SPACING
-        parts.append(core.control(stop, 1e-12, ["v(early)", "v(lag)"], "sampler"))
+        parts.append(core.control(stop, SAMPLER_STEP, ["v(early)", "v(lag)"], "sampler"))
         ngspice.run("\n".join(parts), self.work, "sampler")
         time, (early, lag) = ngspice.read_wrdata(self.work / "sampler.dat", 2)
         read = np.searchsorted(time, np.array(clocks) + 0.8 * SAMPLER_SPACING)
-        instants = {name: sampler_instant(SAMPLER_OFFSETS, trace[read] > vdd / 2)
+        instants = {name: sampler_instant(SAMPLER_OFFSETS[name], trace[read] > vdd / 2)
                     for name, trace in (("early", early), ("lag", lag))}
         say(f"sampler instants: early {instants['early'] * 1e12:.1f} ps, lag {instants['lag'] * 1e12:.1f} ps")
         return instants
@@ -583,10 +599,6 @@ class Blocks:
             if not results:
                 raise ngspice.SimulationError("no ratio has codes at this corner")
             first = next(iter(results))
-            band, code, near, _, _ = results[first]
-            step, f_step = self.timed("ring and pulse gate", self.trim_step, band, near.fine, first,
-                                      self.f_target(first))
-            say(f"trim step {step * 1e12:.2f} ps at N = {first}, {step * f_step * 100:.2f} % of the period")
         finally:
             self.timed("ring and pulse gate", self.close)
         instants = self.timed("samplers", self.sampler_instants)
@@ -596,8 +608,8 @@ class Blocks:
             band, code, near, fine_gain, band_gain = results[ratio]
             fit, tau, curve = self.timed("injection", self.injection, ratio)
             delays = dict(near.delays)
-            # the trim step scales with tau, so it follows the ring's period from ratio to ratio
-            delays["trim_step"] = step * f_step / near.frequency
+            say(f"N = {ratio}: trim step {delays['trim_step'] * 1e12:.2f} ps,"
+                f" {delays['trim_step'] * near.frequency * 100:.2f} % of the period")
             delays.update({f"sampler_{name}": value for name, value in instants.items()})
             delays["window_open"] = self.timing["g3_rise"] - self.timing["win"]
             delays["window_close"] = self.timing["g3_fall"] - self.timing["win"]
@@ -714,7 +726,7 @@ class LoopModel:
             f" fine_center={b.fine_center} band_gain={b.band_gain:.6e} fine_gain={b.fine_gain:.6e}"
             f" tau_band={b.tau_fine:.4e} tau_fine={b.tau_fine:.4e} tau_fast=2e-9"
             f" coupling={b.injection.coupling:.6e} weight={self.strength / DEFAULT_WORD}"
-            f" theta_center={b.injection.theta_center:.6f} kappa={b.injection.kappa:.4f}"
+            f" theta_center={b.injection.theta_center:.6f} kappa={b.injection.kappa:.4f} shape={b.injection.shape:.4f}"
             f" theta_rest={rest:.6f} vdd={self.vdd} sharpness={OUTPUT_SHARPNESS}",
             "a_r5 [r5] [r5_d] bridge_in",
         ])
@@ -884,7 +896,7 @@ def bench(loop, work):
             for k in range(SWEEP_PHASES):
                 start_offset = k / SWEEP_PHASES * loop_model.t_out
                 _, _, sweep_table, _ = loop_model.run(SWEEP_CYCLES, start_offset)
-                phase, held = judge(sweep_table, ratio, (SWEEP_CYCLES - SWEEP_JUDGED, SWEEP_CYCLES))
+                phase, held = judge(sweep_table, ratio, (SWEEP_CYCLES - 1 - SWEEP_JUDGED, SWEEP_CYCLES - 1))
                 locked = held >= SWEEP_JUDGED and abs(phase - lock_phase) <= LOCK_TOLERANCE
                 wrong += not locked
                 say(f"N = {ratio} start {k:2d} ({start_offset * 1e12:6.1f} ps): settles at {phase * 1e12:7.1f} ps,"
@@ -914,7 +926,7 @@ def report_blocks(block):
         ("fine_lsb_pct", block.fine_gain * 100), ("band_step_pct", block.band_gain * 100),
         ("tau_fine_ns", block.tau_fine * 1e9), ("tau_ps", block.tau * 1e12),
         ("coupling_grad_s", block.injection.coupling / 1e9), ("theta_center", block.injection.theta_center),
-        ("kappa", block.injection.kappa), ("c_fit_rms_ps", block.injection.rms * 1e12),
+        ("kappa", block.injection.kappa), ("shape", block.injection.shape), ("c_fit_rms_ps", block.injection.rms * 1e12),
         ("trim_step_ps", d["trim_step"] * 1e12),
     ]
     figures += [(f"{name}_ps", d[name] * 1e12) for name in

@@ -89,6 +89,7 @@ def test_sampler_instant_refuses_anything_but_one_flip(decisions):
 
 def test_weak_injection_advances_by_the_integral_of_the_sensitivity():
     coupling, centre, kappa = 1e8, 0.3, 40.0
+    # with shape 1 the sensitivity is a von Mises bump, whose integral is known
     omega = 2 * math.pi * F_RING
     _, advance = model.injection_advance(np.array([0.0]), F_RING, coupling, centre, kappa, CLOSE)
     expected = coupling / omega ** 2 * 2 * math.pi * math.exp(-kappa) * np.i0(kappa)
@@ -103,24 +104,25 @@ def test_injection_only_advances_edges_inside_the_window():
     assert abs(advance[2]) < 1e-15
 
 
-def synthetic_curve(coupling, centre, kappa):
+def synthetic_curve(coupling, centre, kappa, shape=2.5):
     delta = np.arange(-2.25, 3.01, 0.125) * TAU
-    edge, advance = model.injection_advance(delta, F_RING, coupling, centre, kappa, CLOSE)
+    edge, advance = model.injection_advance(delta, F_RING, coupling, centre, kappa, CLOSE, shape)
     return edge, advance
 
 
 def test_fit_injection_recovers_known_parameters():
-    coupling, centre, kappa = 6e9, 0.35, 60.0
-    delta, advance = synthetic_curve(coupling, centre, kappa)
+    coupling, centre, kappa, shape = 6e9, 0.6, 8.0, 2.5
+    delta, advance = synthetic_curve(coupling, centre, kappa, shape)
     fit = model.fit_injection(delta, advance, F_RING, CLOSE)
     assert fit.coupling == pytest.approx(coupling, rel=0.02)
     assert fit.theta_center == pytest.approx(centre, abs=0.01)
     assert fit.kappa == pytest.approx(kappa, rel=0.05)
+    assert fit.shape == pytest.approx(shape, rel=0.05)
     assert fit.rms < 0.2e-12
 
 
 def test_fit_injection_tells_a_doubled_curve_apart():
-    delta, advance = synthetic_curve(3e9, 0.35, 60.0)
+    delta, advance = synthetic_curve(3e9, 0.6, 8.0)
     single = model.fit_injection(delta, advance, F_RING, CLOSE)
     double = model.fit_injection(delta, 2 * advance, F_RING, CLOSE)
     assert double.coupling > 1.7 * single.coupling
@@ -128,7 +130,7 @@ def test_fit_injection_tells_a_doubled_curve_apart():
 
 @pytest.mark.parametrize("garble", ["reversed", "nan", "flat", "short"])
 def test_fit_injection_refuses_a_garbled_curve(garble):
-    delta, advance = synthetic_curve(6e9, 0.35, 60.0)
+    delta, advance = synthetic_curve(6e9, 0.6, 8.0)
     if garble == "reversed":
         delta = delta[::-1]
     elif garble == "nan":
