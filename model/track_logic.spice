@@ -1,6 +1,6 @@
 * tracking logic for the loop model
 
-* The bench replaces @VVP@ with a vvp file compiled from rtl/ with iverilog -g2012 -s molinj_track
+* The bench names in sim_args a vvp file compiled from rtl/ with iverilog -g2012 -s molinj_track
 * and the presets as -P parameters, and puts one hold gate a code bit below. Every port is digital, so
 * the sequencer can take this subcircuit's place with its own pins.
 .subckt model_logic d_refc d_rst_n d_ftl_en d_align_en d_early d_lag d_start

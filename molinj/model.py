@@ -39,6 +39,7 @@ WINDOW_RAMP = 20e-12
 FIT_WINDOW_TAU = 2.5
 FIT_STEPS = 400
 FOOT_WEIGHT = 3.0
+SHAPE_MAX = 8.0
 
 # sampler bench
 # The lag flop reads clk_out through the receiver replica, so its instant lies a replica delay early.
@@ -222,6 +223,11 @@ class InjectionFit:
         return injection_advance(delta, frequency, self.coupling, self.theta_center, self.kappa, close, self.shape)
 
 
+def shape_of(x):
+    """Shape exponent from 1 to SHAPE_MAX."""
+    return 1 + (SHAPE_MAX - 1) * x * x / (1 + x * x)
+
+
 def fit_injection(delta, advance, frequency, close):
     """Fit the phase equation's injection term to a measured c(delta)."""
     delta = _finite_array(delta, "delta", 8)
@@ -237,6 +243,16 @@ def fit_injection(delta, advance, frequency, close):
     plateau = float(np.max(advance))
     if plateau <= 0:
         raise ValueError("c(delta) never advances an edge")
+
+    # keep the curve from its last point at or below zero before the slope
+    # The phase term only advances edges, so the retarded edges well before the window (down to
+    # -70 ps at N = 8) are left out of the fit.
+    peak = int(np.argmax(advance))
+    below = np.flatnonzero(advance[:peak] <= 0)
+    if len(below):
+        delta, advance = delta[below[-1]:], np.maximum(advance[below[-1]:], 0)
+    if len(delta) < 8:
+        raise ValueError(f"only {len(delta)} points of c(delta) from its foot on")
 
     # start from the slope's half point and its 20 to 80 % width
     rising = np.flatnonzero(advance >= 0.9 * plateau)[0]
@@ -256,7 +272,7 @@ def fit_injection(delta, advance, frequency, close):
     sigma = omega * width / 1.683
     kappa = 1 / sigma ** 2
     coupling = plateau * omega ** 2 / math.sqrt(2 * math.pi / kappa)
-    guess = np.array([math.log(coupling / omega), -omega * half, math.log(kappa), 0.7])
+    guess = np.array([math.log(coupling / omega), -omega * half, math.log(kappa), 0.5])
     scale = max(plateau, 1e-12)
 
     # The loop locks on the foot of the slope, so those points weigh most.
@@ -264,12 +280,12 @@ def fit_injection(delta, advance, frequency, close):
 
     def residual(x):
         edge, model = injection_advance(delta, frequency, omega * math.exp(x[0]), x[1], math.exp(x[2]), close,
-                                        1 + x[3] ** 2)
+                                        shape_of(x[3]))
         # the measured delta is the edge's own time, so compare at the model's own edge times
         return weight * (np.interp(delta, edge, model) - advance) / scale
 
     best = least_squares(residual, guess)
-    coupling, theta_center, kappa, shape = omega * math.exp(best[0]), float(best[1]), math.exp(best[2]), 1 + best[3] ** 2
+    coupling, theta_center, kappa, shape = omega * math.exp(best[0]), float(best[1]), math.exp(best[2]), shape_of(best[3])
     rms = float(np.sqrt(np.mean((residual(best) / weight) ** 2)) * scale)
     return InjectionFit(coupling, theta_center, kappa, shape, rms)
 
@@ -513,6 +529,8 @@ class Blocks:
         delta, advance, _ = bench.sweep(f"model_n{ratio}", current, DEFAULT_WORD, period, self.timing, targets)
         order = np.argsort(delta)
         delta, advance = delta[order], advance[order]
+        np.savetxt(self.work / f"c_delta_model_n{ratio}.csv", np.column_stack([delta * 1e12, advance * 1e12]),
+                   delimiter=",", fmt="%.4f", header="delta_ps,advance_ps")
         close = FIT_WINDOW_TAU * tau
         fit = fit_injection(delta, advance, 1 / period, close)
         say(f"N = {ratio}: c(delta) fit with coupling {fit.coupling:.4g} rad/s, centre {fit.theta_center:.3f} rad,"
@@ -660,6 +678,9 @@ class LoopModel:
         # Each sampler's instant is put on its clock; its data arrives two gate delays after the edge.
         early_clock = d["refs"] - base + d["sampler_early"] + 2 * GATE_DELAY
         lag_clock = d["refb"] - receiver + d["sampler_lag"] + GATE_DELAY
+        # The phase holds less than one turn at rest, so whole periods between the release and the
+        # core's first rising r5 edge move into the release delay.
+        release = d["release"] + math.floor(self.blocks.f_center * d["first_edge"]) / self.blocks.f_center
         lines = ["* trim chain", f".model gate_and d_and(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)",
                  f".model gate_or d_or(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)",
                  f".model gate_inverter d_inverter(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)"]
@@ -681,7 +702,7 @@ class LoopModel:
             f"a_close {signal} window_close path_close", self.delay("path_close", closing),
             "a_close_bar window_close window_close_bar gate_inverter",
             "a_window [window_open window_close_bar] d_win gate_and",
-            f"a_release {signal} release path_release", self.delay("path_release", d["release"] - base - WINDOW_RAMP / 2 - GATE_DELAY),
+            f"a_release {signal} release path_release", self.delay("path_release", release - base - WINDOW_RAMP / 2 - GATE_DELAY),
             "a_run d_go release NULL NULL d_run run_bar run_flop",
             f".model run_flop d_dff(clk_delay={GATE_DELAY} set_delay={GATE_DELAY} reset_delay={GATE_DELAY} ic=0"
             f" rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} data_load=0 clk_load=0 set_load=0 reset_load=0)",
@@ -707,7 +728,7 @@ class LoopModel:
         b = self.blocks
         d = b.delays
         f = b.f_center
-        rest = (-2 * math.pi * f * d["first_edge"]) % (2 * math.pi)
+        rest = 2 * math.pi * (1 - (f * d["first_edge"]) % 1)
         fine_code = " + ".join(f"{2 ** k}*v(fine{k})" for k in range(6))
         return "\n".join([
             "* oscillator",
@@ -780,7 +801,10 @@ class LoopModel:
         stop = edges[-1] + 0.5 * self.t_out
         parts = [f"molinj loop model, N = {self.ratio}", self.reference(edges), self.reference_path(),
                  self.oscillator(), self.logic(word, trim, ftl_enable, align_enable),
-                 ".control", "set num_threads=1", f"pre_osdi {self.osdi}", "option method=trap",
+                 ".control", "set num_threads=1", f"pre_osdi {self.osdi}",
+                 # Trap rings on the stiff hold of the stopped phase and cuts the step to 0.1 ps for
+                 # nanoseconds after a release, so the model integrates with gear.
+                 "option method=gear",
                  f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
                  f"wrdata {name}.dat v(r5) v(fine_code)", "quit", ".endc", ".end", ""]
         return "\n".join(parts)
