@@ -1,13 +1,17 @@
 """Behavioural loop model."""
 
+import importlib.util
 import math
+import os
+import resource
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
 from molinj import measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,7 +58,6 @@ POLE_RECORD = 1.5e-6
 
 # loop deck
 REF_RAMP = 1e-12
-LOGIC_DELAY = 1e-12
 # XSPICE's smallest delay
 GATE_DELAY = 1e-12
 TRIM_BITS = 5
@@ -296,7 +299,6 @@ def fit_injection(delta, advance, frequency, close):
 class CorePoint:
     band: int
     fine: int
-    trim: int
     frequency: float
     delays: dict
 
@@ -316,7 +318,6 @@ class RatioBlocks:
     delays: dict
     injection: InjectionFit
     tau: float
-    c_delta: tuple = field(default=(None, None))
 
 
 def edges_after(edges, time, limit):
@@ -343,6 +344,9 @@ class Blocks:
         self.points = {}
         self.session = None
         self.minutes = {}
+        self.bench = None
+        self.timing = None
+        self.failures = {}
 
     def timed(self, part, function, *args):
         start = cpu_seconds()
@@ -373,7 +377,7 @@ class Blocks:
         return "\n".join(parts)
 
     def point(self, band, fine, ratio, f_guess):
-        key = (band, fine, TRIM_CENTER)
+        key = (band, fine)
         if key in self.points:
             return self.points[key]
         if self.session is None:
@@ -396,7 +400,7 @@ class Blocks:
         frequency, delays = self.analyse(time, dict(zip(self.VECTORS, values)))
         say(f"band {band} fine {fine}: {frequency / 1e6:.3f} MHz, refs {delays['refs'] * 1e12:.0f} ps,"
             f" refx {delays['refx'] * 1e12:.0f} ps, clk_out {delays['buffer'] * 1e12:.0f} ps after r5")
-        self.points[key] = CorePoint(band, fine, TRIM_CENTER, frequency, delays)
+        self.points[key] = CorePoint(band, fine, frequency, delays)
         return self.points[key]
 
     def analyse(self, time, traces):
@@ -475,7 +479,7 @@ class Blocks:
         return f_out / (1 + self.lock_correction / (10 * f_out) * F_REF)
 
     def band_gain(self):
-        centre = [(p.band, p.frequency) for p in self.points.values() if p.fine == FINE_CENTER and p.trim == TRIM_CENTER]
+        centre = [(p.band, p.frequency) for p in self.points.values() if p.fine == FINE_CENTER]
         if len({band for band, _ in centre}) < 2:
             return BAND_STEP_GUESS
         bands, frequencies = zip(*centre)
@@ -538,11 +542,11 @@ class Blocks:
         return fit, tau, (delta, advance)
 
     def injection_bench(self):
-        if not hasattr(self, "_injection"):
+        if self.bench is None:
             header, netlist = ngspice.signoff_paths()
-            self._injection = self.injection_module.Bench(header, [netlist], self.work / "injection")
-            self.timing = self._injection.enable_timing()
-        return self._injection
+            self.bench = self.injection_module.Bench(header, [netlist], self.work / "injection")
+            self.timing = self.bench.enable_timing()
+        return self.bench
 
     # samplers
 
@@ -624,7 +628,7 @@ class Blocks:
         blocks = {}
         for ratio in results:
             band, code, near, fine_gain, band_gain = results[ratio]
-            fit, tau, curve = self.timed("injection", self.injection, ratio)
+            fit, tau, _ = self.timed("injection", self.injection, ratio)
             delays = dict(near.delays)
             say(f"N = {ratio}: trim step {delays['trim_step'] * 1e12:.2f} ps,"
                 f" {delays['trim_step'] * near.frequency * 100:.2f} % of the period")
@@ -847,7 +851,6 @@ def oscillator_library(work):
 
 
 def cpu_seconds():
-    import resource
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
@@ -876,7 +879,6 @@ def judge(table, ratio, window):
 
 def bench(loop, work):
     """Measure the blocks at the bench's corner, fit the model and run its loop."""
-    import importlib.util
     spec = importlib.util.spec_from_file_location("injection_bench", ROOT / "benches/injection.py")
     injection = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(injection)
@@ -892,7 +894,7 @@ def bench(loop, work):
         for part, minutes in blocks.minutes.items():
             print(f"model_measure_{part.replace(' ', '_')}_cpu_minutes = {minutes:.2f}")
         osdi = oscillator_library(work)
-        chosen = round(float(__import__("os").environ.get("SIGNOFF_RATIO", "15")))
+        chosen = round(float(os.environ.get("SIGNOFF_RATIO", "15")))
         false_locks = 0
         for ratio, block in measured.items():
             report_blocks(block)
