@@ -639,7 +639,7 @@ class Blocks:
             predicted = (delays["refs"] + delays["buffer"] + t_out / 2) % t_out - t_out / 2
             trim = int(np.clip(TRIM_CENTER - round(predicted / delays["trim_step"]), 0, 31))
             blocks[ratio] = RatioBlocks(ratio, band, code * 256, trim, self.f_target(ratio), near.frequency,
-                                        near.fine, fine_gain, band_gain, tau_fine, delays, fit, tau, curve)
+                                        near.fine, fine_gain, band_gain, tau_fine, delays, fit, tau)
         for part, minutes in self.minutes.items():
             say(f"{part}: {minutes:.2f} CPU minutes")
         return blocks
