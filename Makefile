@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt_25C_1v80
 CONFIG := signoff/molinj.toml
 
-.PHONY: all tables test rtl-test ring counter loop injection noise loop-plot logic synth signoff pending clean
+.PHONY: all tables test rtl-test osdi ring counter loop injection noise model loop-plot logic synth signoff pending clean
 
 all: test
 
@@ -18,6 +18,13 @@ test:
 
 rtl-test:
 	bash tests/rtl/run.sh
+
+# oscillator model for the behavioural loop
+osdi: build/model/oscillator.osdi
+
+build/model/oscillator.osdi: model/oscillator.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 RATIO ?= 15
 
@@ -57,6 +64,9 @@ noise:
 	cat spice/ring.spice spice/biasdac.spice spice/pulsegate.spice spice/outbuf.spice > build/noise/cells.spice
 	SIGNOFF_HEADER=build/header_$(CORNER).spice SIGNOFF_NETLIST=build/noise/cells.spice SIGNOFF_DIR=build/sim/noise_$(CORNER) \
 		SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m molinj.noise
+
+model: osdi
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model_$(CORNER)
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(RATIO) --out build/sim/loop_$(CORNER)
