@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from molinj import measure, ngspice
+from molinj import measure, ngspice, noise
 
 ROOT = Path(__file__).resolve().parent.parent
 OSCILLATOR_SOURCE = ROOT / "model/oscillator.va"
@@ -935,6 +935,18 @@ def bench(loop, work):
                 say(f"N = {ratio} has no model: {failure}")
         else:
             print(f"false_locks = {false_locks}")
+
+        # estimate the jitter, whose row is judged at tt alone
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        if corner.startswith("tt"):
+            header, netlist = ngspice.signoff_paths()
+            budget = noise.jitter_budget(header, netlist, Path(work) / "noise")
+            print(f"jitter_rms_ps = {budget['jitter_rms_ps']:.3f}")
+            for name, value in budget["sources"].items():
+                print(f"jitter_{name}_ps = {value:.3f}")
+            say(f"the jitter figures are {noise.ESTIMATE}")
+        else:
+            say(f"the jitter budget runs at tt alone, where its row is judged, not at {corner or 'this corner'}")
     except (ngspice.SimulationError, ValueError) as failure:
         say(str(failure))
         return 1
