@@ -2,50 +2,66 @@
 """Ring bench."""
 
 import csv
-import math
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from molinj import ngspice  # noqa: E402
+from molinj import measure, ngspice, tuning  # noqa: E402
 
-BANDS = range(16)
+BANDS = list(range(16))
 FINE_CODES = (0, 63)
-FINE_BITS = 6
-BAND_BITS = 4
+LSB_TARGETS_HZ = (400e6, 750e6)
+CORE = ROOT / "spice/molinj_core.spice"
 
-# cycles left out after run rises, then cycles measured
-SKIP_CYCLES = 24
-MEASURE_CYCLES = 16
+# Each core pin by name: "tie" pins are held by a kit tie cell at the level given, "code" pins by an
+# altered source through a kit buffer, "load" pins drive a kit buffer, and the rest are named below.
+# A new core pin is one line here.
+CORE_PINS = {
+    "ref": ("ref", None), "go": ("go", None), "vdd": ("supply", "vdda"), "vss": ("supply", "0"),
+    "band0": ("code", None), "band1": ("code", None), "band2": ("code", None), "band3": ("code", None),
+    "fine0": ("code", None), "fine1": ("code", None), "fine2": ("code", None), "fine3": ("code", None),
+    "fine4": ("code", None), "fine5": ("code", None),
+    "fast": ("tie", 0), "low": ("tie", 0), "oe": ("tie", 1),
+    "str0": ("tie", 0), "str1": ("tie", 0), "str2": ("tie", 0), "str3": ("tie", 0),
+    "dly0": ("tie", 0), "dly1": ("tie", 0), "dly2": ("tie", 0), "dly3": ("tie", 0), "dly4": ("tie", 0),
+    "divp0": ("tie", 1), "divp1": ("tie", 1), "divp2": ("tie", 1),
+    "clk_out": ("clock", None), "early": ("load", None), "lag": ("load", None), "fdiv": ("load", None),
+    "refc": ("load", None),
+}
+
+# run from the first rising r5 edge after the release
+SKIP_CYCLES = 4
+MEASURE_CYCLES = 6
 STEPS_PER_CYCLE = 50
 # the two halves of the window must agree this closely, else the ring has not settled
 SETTLE_TOLERANCE = 1e-3
-
-# first point only: its period is not known yet, so the run covers down to FIRST_LOW_HZ at
-# the step of FIRST_HIGH_HZ; later points are sized from a prediction off the points before
-FIRST_LOW_HZ = 220e6
-FIRST_HIGH_HZ = 450e6
-# a point may run this much faster or slower than predicted
-MARGIN = 1.15
-# fine span of band 0 before any is measured, as a frequency ratio
-FIRST_SPAN = 1.45
+# A point may run this much faster than predicted (the step) or slower (the run's length).
+STEP_MARGIN = 1.03
+LENGTH_MARGIN = 1.05
+FIRST_GUESS_HZ = 450e6
+FIRST_SPAN = 1.15
 RETRIES = 2
 
-START_DELAY = 1e-9
-START_EDGE = 50e-12
+# The reference rests high at the operating point, go rises, and the reference's falling edge arms
+# the release; its next rising edge releases run. The reference then stays high, so the pulse gate's
+# chain makes one pass and rests while the ring is measured, and with str at 0 no window reaches the
+# ring. The chain runs on the ring's bias, so its delay and the ring's start scale with the period:
+# the release comes ARM_PERIODS after the arming edge, and the run allows START_PERIODS after it for
+# the first r5 edge. The trim is held at 0, its shortest chain.
+GO_TIME = 0.1e-9
+ARM_EDGE = 0.4e-9
+ARM_PERIODS = 1.5
+START_PERIODS = 2.5
+REF_EDGE = 150e-12
+CODE_EDGE = 100e-12
 
-BENCH_CELLS = ["sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__buf_2"]
-
-# estimated next-stage loads until the real blocks are placed here
-LOADS = [
-    ("c_r5_next", "r5", "60f", "injection array, early sampler and output buffer inputs with core wiring"),
-    ("c_r1_next", "r1", "18f", "injection array output with core wiring"),
-    ("c_r3_next", "r3", "5f", "divider input with core wiring"),
-]
+BENCH_CELLS = ["sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4",
+               "sky130_fd_sc_hd__clkbuf_16"]
 
 
 def say(text):
@@ -64,14 +80,22 @@ def supply_voltage(header_text):
     return float(match.group(1))
 
 
-def code_nets(band, fine):
-    """Tie-cell outputs for the band and fine pins, bit 0 first."""
-    bits = [(band >> k) & 1 for k in range(BAND_BITS)] + [(fine >> k) & 1 for k in range(FINE_BITS)]
-    return ["hi" if bit else "lo" for bit in bits]
+def subckt_pins(text, name):
+    """Pin names of one subcircuit, continuation lines included."""
+    match = re.search(rf"^\s*\.subckt\s+{name}\s+((?:.*\n\+.*)*.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        fail(f"{CORE} defines no .subckt {name}")
+    return re.sub(r"\n\+", " ", match.group(1)).split()
+
+
+def code_levels(band, fine):
+    levels = {f"band{k}": (band >> k) & 1 for k in range(4)}
+    levels.update({f"fine{k}": (fine >> k) & 1 for k in range(6)})
+    return levels
 
 
 class Bench:
-    """One deck a point: biasdac and ring, codes from a tie cell, run from a kit buffer."""
+    """One ngspice session of the analog core with injection off; each point alters the codes."""
 
     def __init__(self, header, netlist, work):
         self.header = header
@@ -79,107 +103,125 @@ class Bench:
         self.work = work
         self.vdd = supply_voltage(header.read_text())
         text = netlist.read_text()
-        for cell in ("ring", "biasdac"):
+        for cell in ("ring", "biasdac", "injarray", "pulsegate", "sampler", "divider", "outbuf"):
             if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.MULTILINE | re.IGNORECASE):
                 fail(f"{netlist} defines no .subckt {cell}")
         missing = [cell for cell in BENCH_CELLS
                    if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.MULTILINE | re.IGNORECASE)]
         self.kit_text = ngspice.kit_cells(missing) if missing else ""
+        self.pins = subckt_pins(CORE.read_text(), "molinj_core")
+        unknown = [pin for pin in self.pins if pin not in CORE_PINS]
+        if unknown:
+            fail(f"the core has pins the bench does not drive or load: {', '.join(unknown)}")
+        self.session = None
+        self.cpu = 0.0
 
-    def deck(self, band, fine, step, stop, skip):
-        codes = " ".join(code_nets(band, fine))
-        half = self.vdd / 2
-        first = skip + 1
-        middle = first + MEASURE_CYCLES // 2
-        last = first + MEASURE_CYCLES
-        loads = "\n".join(f"* {about}\n{name} {node} 0 {value}" for name, node, value, about in LOADS)
-        return f"""ring bench band {band} fine {fine}
-.include {self.header}
-.include {self.netlist}
-{self.kit_text}
-.options method=trap klu
+    def deck(self):
+        lines = ["ring bench on the analog core", f".include {self.header}", f".include {self.netlist}",
+                 f".include {CORE}", self.kit_text, "* supplies", f"vdda vdda 0 {self.vdd}",
+                 f"vddd vddd 0 {self.vdd}", ""]
+        nets = []
+        for pin in self.pins:
+            kind, value = CORE_PINS[pin]
+            if kind == "supply":
+                nets.append(value)
+                continue
+            net = {"ref": "ref_pin"}.get(pin, pin)
+            nets.append(net)
+            if kind == "tie":
+                high, low = (net, f"{net}_nc") if value else (f"{net}_nc", net)
+                lines.append(f"xtie_{pin} 0 0 vddd vddd {high} {low} sky130_fd_sc_hd__conb_1")
+            elif kind == "code":
+                lines += [f"v_{pin} {pin}_src 0 dc 0", f"r_{pin} {pin}_src {pin}_in 1k",
+                          f"x_{pin} {pin}_in 0 0 vddd vddd {pin} sky130_fd_sc_hd__buf_2"]
+            elif kind == "load":
+                lines.append(f"xload_{pin} {net} 0 0 vddd vddd {pin}_load sky130_fd_sc_hd__buf_2")
+            elif kind == "clock":
+                lines += [f"xload_{pin} {net} 0 0 vddd vddd {pin}_load sky130_fd_sc_hd__clkbuf_16",
+                          f"cload_{pin} {pin}_load 0 200f"]
+            elif kind == "ref":
+                lines += ["* reference through a kit clock buffer", f"vref ref_src 0 {self.reference(2e-9)}",
+                          "rref ref_src ref_in 100",
+                          "xref ref_in 0 0 vddd vddd ref_pin sky130_fd_sc_hd__clkbuf_4"]
+            elif kind == "go":
+                pwl = f"0 0 {GO_TIME:.4e} 0 {GO_TIME + CODE_EDGE:.4e} {self.vdd}"
+                lines += [f"v_go go_src 0 pwl({pwl})", "r_go go_src go_in 1k",
+                          "x_go go_in 0 0 vddd vddd go sky130_fd_sc_hd__buf_2"]
+        lines += ["* device under test", f"xcore {' '.join(nets)} molinj_core", ".end", ""]
+        return "\n".join(lines)
 
-* supply
-vsupply vdd 0 {self.vdd}
+    def reference(self, low_time):
+        """One low pulse of the reference, falling at ARM_EDGE."""
+        return f"pulse({self.vdd} 0 {ARM_EDGE:.4e} {REF_EDGE:.4e} {REF_EDGE:.4e} {low_time:.4e} 1)"
 
-* codes
-* one tie cell holds every code pin, fast and low are held low
-xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
+    def open(self):
+        say("loading the core deck")
+        self.session = ngspice.Session(self.deck(), self.work, "ring")
+        self.session.command("option method=trap klu")
 
-* start
-* run rises through a kit buffer after the operating point, so the ring starts from rest with r5 high
-vstart start 0 pwl(0 0 {START_DELAY:.4g} 0 {START_DELAY + START_EDGE:.4g} {self.vdd})
-xrun start 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
 
-* bias and ring
-xbias {codes} lo lo pbias nbias vdd 0 biasdac
-xring run r1 r2 r3 r4 r5 pbias nbias vdd 0 ring
-
-* loads
-{loads}
-
-.control
-set num_threads=1
-tran {step:.4g} {stop:.4g} 0 {step:.4g}
-meas tran t_first when v(r5)={half:.6g} rise={first}
-meas tran t_middle when v(r5)={half:.6g} rise={middle}
-meas tran t_last when v(r5)={half:.6g} rise={last}
-.endc
-.end
-"""
+    def run(self, band, fine, step, release, stop):
+        name = f"band{band:02d}_fine{fine:02d}"
+        for pin, level in code_levels(band, fine).items():
+            self.session.command(f"alter v_{pin} dc={level * self.vdd}")
+        low_time = release - ARM_EDGE - REF_EDGE
+        self.session.command(f"alter @vref[pulse] = [ {self.reference(low_time)[6:-1]} ]")
+        self.session.command(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}")
+        self.session.command(f"wrdata {name}.dat v(xcore.r5) v(ref_pin)")
+        self.session.command("destroy all")
+        return ngspice.read_wrdata(self.work / f"{name}.dat", 2)
 
     def point(self, band, fine, guess):
         """Free-running frequency at one code; guess is a predicted frequency, or None."""
-        if guess is None:
-            step = 1 / (STEPS_PER_CYCLE * FIRST_HIGH_HZ)
-            period_bound = 1 / FIRST_LOW_HZ
-        else:
-            step = 1 / (STEPS_PER_CYCLE * MARGIN * guess)
-            period_bound = MARGIN / guess
-        name = f"band{band:02d}_fine{fine:02d}"
+        # the first point has no prediction, so its run is long enough for a ring twice as slow
+        step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * (guess or FIRST_GUESS_HZ))
+        period_bound = LENGTH_MARGIN / guess if guess else 2 / FIRST_GUESS_HZ
         skip = SKIP_CYCLES
         for attempt in range(RETRIES + 1):
-            stop = START_DELAY + (skip + MEASURE_CYCLES + 2) * period_bound
-            try:
-                log = ngspice.run(self.deck(band, fine, step, stop, skip), self.work, name)
-                values = ngspice.measures(log, required=("t_first", "t_middle", "t_last"))
-            except ngspice.SimulationError as error:
-                if "meas" in str(error).lower() and attempt < RETRIES:
+            release = ARM_EDGE + ARM_PERIODS * period_bound
+            stop = release + (START_PERIODS + skip + MEASURE_CYCLES) * period_bound
+            times, (r5, ref) = self.run(band, fine, step, release, stop)
+            edges = measure.rising_edges(times, r5, self.vdd)
+            rises = measure.rising_edges(times, ref, self.vdd)
+            if len(rises) != 1:
+                fail(f"band {band} fine {fine}: {len(rises)} rising reference edges, not the release alone")
+            started = edges[edges > rises[0]]
+            if len(started) == 0 or started[0] > rises[0] + START_PERIODS * period_bound:
+                fail(f"band {band} fine {fine}: the ring did not start within {START_PERIODS} periods"
+                     " of the release edge")
+            if len(started) < skip + MEASURE_CYCLES + 1:
+                if attempt < RETRIES:
                     say(f"band {band} fine {fine}: the run ended before the last counted edge, doubling it")
                     period_bound *= 2
                     continue
-                fail(f"band {band} fine {fine}: {error}")
-            first, middle, last = values["t_first"], values["t_middle"], values["t_last"]
-            if not (START_DELAY < first < middle < last <= stop):
-                fail(f"band {band} fine {fine}: crossings out of order ({first}, {middle}, {last}); see {self.work / name}.log")
-            period = (last - first) / MEASURE_CYCLES
-            if period / step < STEPS_PER_CYCLE * 0.9 and attempt < RETRIES:
-                say(f"band {band} fine {fine}: only {period / step:.0f} steps a cycle, rerunning finer")
-                step = period / STEPS_PER_CYCLE
-                period_bound = MARGIN * period
-                continue
-            if period / step < STEPS_PER_CYCLE * 0.9:
-                fail(f"band {band} fine {fine}: only {period / step:.0f} steps a cycle after {RETRIES} reruns")
-            half_one = (middle - first) / (MEASURE_CYCLES // 2)
-            half_two = (last - middle) / (MEASURE_CYCLES - MEASURE_CYCLES // 2)
-            drift = abs(half_one - half_two) / period
-            if drift > SETTLE_TOLERANCE and attempt < RETRIES:
-                say(f"band {band} fine {fine}: the period still moves by {drift * 100:.2f} %, skipping more cycles")
-                skip *= 2
-                period_bound = MARGIN * period
-                continue
+                fail(f"band {band} fine {fine}: {len(started)} r5 edges after {RETRIES} reruns")
+            frequency, drift = tuning.ring_frequency(started, rises[0], skip, MEASURE_CYCLES)
+            steps = 1 / (frequency * step)
+            if steps < STEPS_PER_CYCLE * 0.9:
+                if attempt < RETRIES:
+                    say(f"band {band} fine {fine}: only {steps:.0f} steps a cycle, rerunning finer")
+                    step = 1 / (frequency * STEPS_PER_CYCLE)
+                    period_bound = LENGTH_MARGIN / frequency
+                    continue
+                fail(f"band {band} fine {fine}: only {steps:.0f} steps a cycle after {RETRIES} reruns")
             if drift > SETTLE_TOLERANCE:
-                fail(f"band {band} fine {fine}: the period still moves by {drift * 100:.2f} % across the window")
-            frequency = 1 / period
-            if not math.isfinite(frequency) or frequency <= 0:
-                fail(f"band {band} fine {fine}: no usable period")
+                if attempt < RETRIES:
+                    say(f"band {band} fine {fine}: the period still moves by {drift * 100:.3f} %, skipping more cycles")
+                    skip *= 2
+                    period_bound = LENGTH_MARGIN / frequency
+                    continue
+                fail(f"band {band} fine {fine}: the period still moves by {drift * 100:.3f} % across the window")
             return frequency
         fail(f"band {band} fine {fine}: no result after {RETRIES} reruns")
 
 
 def predict(frequency, band, fine):
     """Guess a point's frequency from the points already measured, to size its run."""
-    low, high = FINE_CODES[0], FINE_CODES[-1]
+    low, high = FINE_CODES
     if fine == high:
         if (band, low) not in frequency:
             return None
@@ -203,13 +245,23 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", header.stem)
     say(f"corner {corner}, header {header}, netlist {netlist}, work {work}")
     bench = Bench(header.resolve(), netlist.resolve(), work.resolve())
+    started = time.process_time()
 
     # sweep every band at both ends of the fine code
     frequency = {}
-    for band in BANDS:
-        for fine in FINE_CODES:
-            value = frequency[(band, fine)] = bench.point(band, fine, predict(frequency, band, fine))
-            say(f"band {band} fine {fine}: {value / 1e6:.2f} MHz")
+    try:
+        bench.open()
+        for band in BANDS:
+            for fine in FINE_CODES:
+                value = frequency[(band, fine)] = bench.point(band, fine, predict(frequency, band, fine))
+                say(f"band {band} fine {fine}: {value / 1e6:.2f} MHz")
+    except (ngspice.SimulationError, ValueError) as error:
+        bench.close()
+        fail(str(error))
+    bench.close()
+    children = os.times()
+    say(f"ngspice used {(children.children_user + children.children_system) / 60:.2f} CPU minutes,"
+        f" the bench {(time.process_time() - started) / 60:.2f}")
 
     # write the tuning curve
     table = work / "ring_tuning.csv"
@@ -221,19 +273,31 @@ def main():
     say(f"tuning curve in {table}")
 
     # figures
-    low = frequency[(BANDS[0], FINE_CODES[0])]
-    high = frequency[(BANDS[-1], FINE_CODES[-1])]
-    overlaps = []
-    for band in BANDS[:-1]:
-        span = frequency[(band, FINE_CODES[-1])] - frequency[(band, FINE_CODES[0])]
-        if span <= 0:
-            fail(f"band {band}: the fine span is not positive ({span / 1e6:.3f} MHz)")
-        overlap = (frequency[(band, FINE_CODES[-1])] - frequency[(band + 1, FINE_CODES[0])]) / span * 100
-        overlaps.append(overlap)
+    try:
+        low, high, overlaps = tuning.band_figures(frequency, BANDS, *FINE_CODES)
+    except ValueError as error:
+        fail(str(error))
+    for band, overlap in zip(BANDS, overlaps):
         say(f"band {band} to {band + 1}: overlap {overlap:.1f} % of the fine span")
+    for band in BANDS:
+        share = tuning.lsb_share(frequency[band, FINE_CODES[0]], frequency[band, FINE_CODES[-1]],
+                                 FINE_CODES[-1] - FINE_CODES[0])
+        say(f"band {band}: fine LSB {share * 100:.3f} % of f")
     print(f"band_min_mhz = {low / 1e6:.2f}")
     print(f"band_max_mhz = {high / 1e6:.2f}")
     print(f"band_overlap_pct = {min(overlaps):.2f}")
+
+    # fine step at the ends of the specified range
+    for target in LSB_TARGETS_HZ:
+        try:
+            band = tuning.band_near(frequency, BANDS, *FINE_CODES, target)
+        except ValueError as error:
+            say(f"{error}, so fine_lsb_{target / 1e6:.0f}_pct is not printed")
+            continue
+        share = tuning.lsb_share(frequency[band, FINE_CODES[0]], frequency[band, FINE_CODES[-1]],
+                                 FINE_CODES[-1] - FINE_CODES[0])
+        say(f"{target / 1e6:.0f} MHz lies in band {band}")
+        print(f"fine_lsb_{target / 1e6:.0f}_pct = {share * 100:.4f}")
 
 
 if __name__ == "__main__":
