@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt_25C_1v80
 CONFIG := signoff/molinj.toml
 
-.PHONY: all tables test rtl-test ring loop injection loop-plot signoff pending clean
+.PHONY: all tables test rtl-test ring loop injection dither loop-plot signoff pending clean
 
 all: test
 
@@ -29,6 +29,13 @@ injection:
 	mkdir -p build
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'scripts'); from pathlib import Path; import os; from sizing_tables import write_header; write_header('$(CORNER)', Path(os.environ.get('PDK_ROOT', '/opt/pdk')), Path('build'))"
 	$(PYTHON) benches/injection.py --corner $(CORNER) --netlist spice/ring.spice --netlist spice/injarray.spice --work build/sim/injection_$(CORNER)
+
+# fine DAC under dither at the band nearest 750 MHz
+DITHER_BAND ?= 9
+dither:
+	mkdir -p build
+	$(PYTHON) -c "import sys; sys.path.insert(0, 'scripts'); from pathlib import Path; import os; from sizing_tables import write_header; write_header('$(CORNER)', Path(os.environ.get('PDK_ROOT', '/opt/pdk')), Path('build'))"
+	$(PYTHON) benches/dither.py --corner $(CORNER) --band $(DITHER_BAND) --work build/sim/dither_$(CORNER)
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(RATIO) --out build/sim/loop_$(CORNER)

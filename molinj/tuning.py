@@ -48,10 +48,10 @@ def lsb_share(low, high, codes):
 
 
 def dither_error(static_low, static_high, dithered):
-    """Error of the dithered mean against the mean of the two static codes, in codes."""
+    """Error of the dithered mean against the mean of the two static codes, in codes of the upper one's sign."""
     step = static_high - static_low
-    if not step > 0:
-        raise ValueError(f"the upper code is not faster than the lower ({step:.6g})")
+    if not abs(step) > 0:
+        raise ValueError(f"the two static codes give one level ({static_low:.6g})")
     error = (dithered - (static_low + static_high) / 2) / step
     if not math.isfinite(error):
         raise ValueError("the dither error is not finite")

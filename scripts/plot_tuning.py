@@ -30,9 +30,10 @@ def main():
 
     # mark the required coverage
     axis.axhspan(390, 770, color="grey", alpha=0.12, label="390 to 770 MHz")
+    axis.set_yscale("log")
     axis.set_xlabel("band code")
     axis.set_ylabel("free-running frequency (MHz)")
-    axis.set_title("ring and bias DAC, schematic, ring bench", fontsize=10)
+    axis.set_title("ring in the analog core, injection off: schematic, ring bench", fontsize=10)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()

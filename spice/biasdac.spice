@@ -2,29 +2,49 @@
 
 * current atom and its switch
 .subckt biasdac_atom out gate enable vss fingers=1
-* W/L = 1/16 puts the 22 nA atom at the edge of weak inversion; L = 8 for matching and output resistance;
-* a minimum switch drops microvolts at 22 nA
+* W/L = 1/16 puts the 21 nA atom at the edge of weak inversion; L = 8 for matching and output resistance;
+* a minimum switch drops microvolts at 21 nA
 xswitch out enable mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
 xatom mid gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={fingers}
 .ends
 
-* steered current atom
-* The atom's current goes to out or to dump through a cascode, so the long atom's drain holds
-* still. A switched atom whose drain moved with its switch traded about 2 fF of channel charge an
-* atom with out at every turn-on, which held the fine filter 4 to 8 mV low under the modulator's
-* dither.
+* steered fine unit
+* The unit's current goes to out or to dump through a switch and a cascode of its own on each
+* side, so the node between the switches holds still whatever out and dump do. Its voltage then
+* carries no charge from one side to the other at a code change; with one shared cascode below
+* the switches, that node swung with the difference of out and dump and moved 0.8 to 4.6 codes of
+* charge into the fine filter under the modulator's dither.
 .subckt biasdac_steer out dump gate cascode enable enable_bar vss fingers=1
-xswitch out enable top vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
-xdump dump enable_bar top vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
-* short cascode, so the node that moves between out and dump carries little charge
-xcascode top cascode mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
-xatom mid gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={fingers}
+* W/L = 1/4 keeps 5 to 450 nA a unit in weak to moderate inversion with the area of an atom
+xunit mid gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={fingers}
+xswitch out_side enable mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
+xdump dump_side enable_bar mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
+* short cascodes, so the switched nodes carry little charge
+xcascode_out out cascode out_side vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
+xcascode_dump dump cascode dump_side vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
 .ends
 
 * current atom behind two switches
 .subckt biasdac_atom2 out gate enable1 enable2 vss fingers=1
 xswitch1 out enable1 mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
 xswitch2 mid1 enable2 mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
+xatom mid gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={fingers}
+.ends
+
+* current atom behind three switches
+.subckt biasdac_atom3 out gate enable1 enable2 enable3 vss fingers=1
+xswitch1 out enable1 mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
+xswitch2 mid1 enable2 mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
+xswitch3 mid2 enable3 mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
+xatom mid gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={fingers}
+.ends
+
+* current atom behind four switches
+.subckt biasdac_atom4 out gate enable1 enable2 enable3 enable4 vss fingers=1
+xswitch1 out enable1 mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
+xswitch2 mid1 enable2 mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
+xswitch3 mid2 enable3 mid3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
+xswitch4 mid3 enable4 mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
 xatom mid gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={fingers}
 .ends
 
@@ -37,18 +57,18 @@ xunit out gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 
 * sink finger and its switch
 .subckt biasdac_sink out gate enable vss fingers=1
-* up to 5.5 uA a finger saturates near 0.15 V (tables/nfet_l0p5.csv, vgs 0.750 to 0.825), because
-* pbias falls to 0.36 V at ss, band 15; L = 0.5 keeps the load on the shared gates small
-xswitch out enable mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={fingers}
-xunit mid gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={fingers}
+* W = 2, twice the first loop's finger, because Iu reaches about 140 uA at ss, band 15, fine 63,
+* and pbias falls toward 0.3 V there; L = 0.5 keeps the load on the shared gates small
+xswitch out enable mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={fingers}
+xunit mid gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={fingers}
 .ends
 
 * source finger and its switch
 .subckt biasdac_source out gate enable vdd fingers=1
-* W = 2 at up to 5.5 uA a finger (tables/pfet_l0p5.csv, vgs 1.125) stays saturated at ss, band 15,
-* with 0.26 V across the unit against a saturation voltage of 0.24 V
-xunit mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={fingers}
-xswitch out enable mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={fingers}
+* W = 4, twice the first loop's finger, so that nbias can rise to 1.5 V at ss, band 15, fine 63,
+* where the ring's starving devices are nearly fully on
+xunit mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={fingers}
+xswitch out enable mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m={fingers}
 .ends
 
 * transmission gate
@@ -97,40 +117,79 @@ xkickp2 kick sense kickp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1
 xkick y kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reference diode
-* 17 atoms at the core current set 22 nA an atom
+* 18 atoms at the core current set 21 nA an atom
 xrefout nref y vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnref nref nref vdd vss biasdac_atom fingers=17
+xnref nref nref vdd vss biasdac_atom fingers=18
 
-* band DAC
-* Six atoms a band step, 2.1 uA of Iu. From band 8 up the knee adds 17 atoms a step, because the
-* ring's frequency flattens with current there; band 7 to 8 is still a six-atom step.
-xbase pband nref vdd vss biasdac_atom fingers=13
-xband0 pband nref band0 vss biasdac_atom fingers=6
-xband1 pband nref band1 vss biasdac_atom fingers=12
-xband2 pband nref band2 vss biasdac_atom fingers=24
-xband3 pband nref band3 vss biasdac_atom fingers=48
-xknee0 pband nref band3 band0 vss biasdac_atom2 fingers=17
-xknee1 pband nref band3 band1 vss biasdac_atom2 fingers=34
-xknee2 pband nref band3 band2 vss biasdac_atom2 fingers=68
+* band ladder
+* Each band is about 8.3 % of f above the one below at ss, 125 C, from 365 MHz at band 0, fine 0
+* to 1.32 GHz at band 15, fine 63, on the core's loads. The ring's f(I) flattens from f ~ I^0.63 at
+* the bottom to about I^0.15 at the top (ring bench and a swept-current run at ss), so the current
+* steps grow from 13 % a band to 67 %, and no fixed ratio or binary DAC gives both ends. The current
+* is any function of the four bits written as a sum of products: one atom group for each subset of
+* the bits, switched by all of its bits in series, of as many atoms as that subset's coefficient.
+* 44 atoms at band 0 keep the rounding of the small groups within 1 % of every band's current.
+* The four-bit group is 36 atoms below the ladder's value: the fine path compresses at band 14,
+* fine 63, and the full group left band 14 to 15 with 7.6 % overlap at tt and 11.9 % at ss.
+xband_base pband nref vdd vss biasdac_atom fingers=44
+xband_0 pband nref band0 vss biasdac_atom fingers=6
+xband_1 pband nref band1 vss biasdac_atom fingers=13
+xband_2 pband nref band2 vss biasdac_atom fingers=29
+xband_3 pband nref band3 vss biasdac_atom fingers=81
+xband_01 pband nref band0 band1 vss biasdac_atom2 fingers=2
+xband_02 pband nref band0 band2 vss biasdac_atom2 fingers=4
+xband_12 pband nref band1 band2 vss biasdac_atom2 fingers=9
+xband_03 pband nref band0 band3 vss biasdac_atom2 fingers=16
+xband_13 pband nref band1 band3 vss biasdac_atom2 fingers=32
+xband_23 pband nref band2 band3 vss biasdac_atom2 fingers=102
+xband_012 pband nref band0 band1 band2 vss biasdac_atom3 fingers=2
+xband_013 pband nref band0 band1 band3 vss biasdac_atom3 fingers=15
+xband_023 pband nref band0 band2 band3 vss biasdac_atom3 fingers=18
+xband_123 pband nref band1 band2 band3 vss biasdac_atom3 fingers=80
+xband_0123 pband nref band0 band1 band2 band3 vss biasdac_atom4 fingers=93
+
+* fine reference ladder
+* The fine unit is a share of its band's current, set band by band in a second ladder of the same
+* form, so that 63 units span 1.25 of that band's steps in current. The span and the band step
+* then flatten together on the ring's f(I), which keeps every overlap near 20 % of the fine span
+* at every corner and the fine LSB near 0.16 % of f at ss and 0.18 % at tt.
+xfref_base pfref nref vdd vss biasdac_atom fingers=8
+xfref_0 pfref nref band0 vss biasdac_atom fingers=1
+xfref_1 pfref nref band1 vss biasdac_atom fingers=2
+xfref_2 pfref nref band2 vss biasdac_atom fingers=6
+xfref_3 pfref nref band3 vss biasdac_atom fingers=22
+xfref_02 pfref nref band0 band2 vss biasdac_atom2 fingers=2
+xfref_12 pfref nref band1 band2 vss biasdac_atom2 fingers=4
+xfref_03 pfref nref band0 band3 vss biasdac_atom2 fingers=5
+xfref_13 pfref nref band1 band3 vss biasdac_atom2 fingers=22
+xfref_23 pfref nref band2 band3 vss biasdac_atom2 fingers=48
+xfref_012 pfref nref band0 band1 band2 vss biasdac_atom3 fingers=1
+xfref_013 pfref nref band0 band1 band3 vss biasdac_atom3 fingers=8
+xfref_023 pfref nref band0 band2 band3 vss biasdac_atom3 fingers=76
+xfref_123 pfref nref band1 band2 band3 vss biasdac_atom3 fingers=195
+xfref_0123 pfref nref band0 band1 band2 band3 vss biasdac_atom4 fingers=234
+
+* fine reference mirror
+* 8 fingers carry up to 16 uA at band 15; the copy into the unit diode is 1:1
+xpfref pfref pfref vdd biasdac_dacfinger fingers=8
+xfrefout ncas pfref vdd biasdac_dacfinger fingers=8
+* A cascode diode stacked on the unit diode sets ncas one cascode gate-source voltage above nfref
+* at the unit's own current, so the units' drains sit at the diode's voltage at every band and
+* the cascodes stay saturated from 5 nA to 450 nA a unit.
+xncas ncas ncas nfref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
+xnfref nfref nfref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
 
 * fine DAC
-* One atom a step, 47 nA of Iu, so 63 steps span 1.4 band steps. From band 8 up three more atoms a
-* step keep the span above the larger band steps. The idle atoms keep the fine diode conducting.
-* The fine atoms are steered, because the modulator switches them every reference cycle.
-xfineidle pfine nref vdd vss biasdac_atom fingers=16
-xfine0 pfine pdump nref ncas fine0 fine0b vss biasdac_steer fingers=1
-xfine1 pfine pdump nref ncas fine1 fine1b vss biasdac_steer fingers=2
-xfine2 pfine pdump nref ncas fine2 fine2b vss biasdac_steer fingers=4
-xfine3 pfine pdump nref ncas fine3 fine3b vss biasdac_steer fingers=8
-xfine4 pfine pdump nref ncas fine4 fine4b vss biasdac_steer fingers=16
-xfine5 pfine pdump nref ncas fine5 fine5b vss biasdac_steer fingers=32
-* the boost atoms switch only in bands 8 to 15, above the specified range, and are not steered
-xboost0 pfine nref band3 fine0 vss biasdac_atom2 fingers=3
-xboost1 pfine nref band3 fine1 vss biasdac_atom2 fingers=6
-xboost2 pfine nref band3 fine2 vss biasdac_atom2 fingers=12
-xboost3 pfine nref band3 fine3 vss biasdac_atom2 fingers=24
-xboost4 pfine nref band3 fine4 vss biasdac_atom2 fingers=48
-xboost5 pfine nref band3 fine5 vss biasdac_atom2 fingers=96
+* A unit is 1/32 of the fine reference, 5.2 nA at band 0 and tt, 7.6 nA at band 3. The idle units keep the fine diode
+* conducting at code 0, and as many on the dump diode keep the two near one voltage.
+xfineidle pfine pfine nfref ncas vdd vss vss biasdac_steer fingers=16
+xdumpidle pdump pdump nfref ncas vdd vss vss biasdac_steer fingers=16
+xfine0 pfine pdump nfref ncas fine0 fine0b vss biasdac_steer fingers=1
+xfine1 pfine pdump nfref ncas fine1 fine1b vss biasdac_steer fingers=2
+xfine2 pfine pdump nfref ncas fine2 fine2b vss biasdac_steer fingers=4
+xfine3 pfine pdump nfref ncas fine3 fine3b vss biasdac_steer fingers=8
+xfine4 pfine pdump nfref ncas fine4 fine4b vss biasdac_steer fingers=16
+xfine5 pfine pdump nfref ncas fine5 fine5b vss biasdac_steer fingers=32
 
 * fine code inverters
 xinvfine0 fine0 fine0b vdd vss biasdac_inv
@@ -141,22 +200,18 @@ xinvfine4 fine4 fine4b vdd vss biasdac_inv
 xinvfine5 fine5 fine5b vdd vss biasdac_inv
 
 * dump diode
-* the fine diode's size, so the switched nodes sit near pfine
-xpdump pdump pdump vdd biasdac_dacfinger fingers=15
-
-* cascode bias
-* a copy of the core current into a long diode sets ncas near 0.72 V at tt, which leaves the
-* atoms' drains near 0.17 V, above their saturation voltage
-xcasref ncas y vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcasdiode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the fine diode's size, so the dump side sits near pfine
+xpdump pdump pdump vdd biasdac_dacfinger fingers=32
 
 * DAC diodes
-xpband pband pband vdd biasdac_dacfinger fingers=4
-xpfine pfine pfine vdd biasdac_dacfinger fingers=15
+* up to 1.2 uA a finger: 12 band fingers carry up to 14 uA, 32 fine fingers up to 35 uA at band 15
+* (0.6 uA at band 3)
+xpband pband pband vdd biasdac_dacfinger fingers=12
+xpfine pfine pfine vdd biasdac_dacfinger fingers=32
 
 * band filter
-* 50 kohm and 0.46 pF with the diode's own resistance: a pole of 0.6 to 3.1 MHz, higher with the band code
-xrband pband pbandf vss sky130_fd_pr__res_xhigh_po w=0.69 l=16
+* 200 kohm and 0.46 pF: a pole of 1.4 to 1.7 MHz, as the band diode's resistance falls with the band code
+xrband pband pbandf vss sky130_fd_pr__res_xhigh_po w=0.69 l=64
 xcband pbandf vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xtgband pband pbandf fast fastb vdd vss biasdac_tgate
 
@@ -167,10 +222,10 @@ xcfine pfinef vdd sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xtgfine pfine pfinef fast fastb vdd vss biasdac_tgate
 
 * sum
-* Band gain 1 and fine gain 2/15 into a diode that carries Iu/16. Nothing on the filter capacitors
+* Band gain 1/4 and fine gain 1/8 into a diode that carries Iu/16. Nothing on the filter capacitors
 * or on sum is switched by low, so neither moves in standby.
-xtband sum pbandf vdd biasdac_dacfinger fingers=4
-xtfine sum pfinef vdd biasdac_dacfinger fingers=2
+xtband sum pbandf vdd biasdac_dacfinger fingers=3
+xtfine sum pfinef vdd biasdac_dacfinger fingers=4
 xsum sum sum vdd vss biasdac_sink fingers=1
 
 * mirror node
@@ -182,7 +237,7 @@ xmirlow mir mir low vdd biasdac_source fingers=7
 
 * nbias output
 * 32 fingers give 2*Iu; in standby only the half-size keep finger stays on
-xnkeep nbias mir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnkeep nbias mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnsource nbias mir low vdd biasdac_source fingers=31
 * Two units of the ring's starving NMOS (W = 1, L = 0.5) carry 2*Iu, which halves the slip from
 * the ring's start-up kick against a single unit (tables/nfet_l0p5.csv: 0.93 V at 21 uA).
@@ -197,16 +252,23 @@ xpnlow pn pn lowb vss biasdac_sink fingers=7
 
 * pbias output
 * 32 sinks give 2*Iu; in standby only the half-size keep finger stays on
-xpkeep pbias pn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpkeep pbias pn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpsink pbias pn lowb vss biasdac_sink fingers=31
 * two units of the ring's starving PMOS (W = 6, L = 0.5) carry 2*Iu (tables/pfet_l0p5.csv: 3.4 uA/um
 * lies between the 1.125 and 1.200 V rows)
 xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2
 
 * wire loads
-* estimated from run lengths on met1 at about 0.1 fF/um: nref crosses the atom array (120 um),
-* the DAC and filter nets 40 um, the mirror nets 30 um, the control nets 40 and 30 um
-cwnref nref vss 12f
+* estimated from run lengths on met1 at about 0.1 fF/um: nref crosses both ladders (300 um),
+* the band bits run 150 um along them, the DAC and filter nets 40 um, the mirror nets 30 um, the
+* control nets 40 and 30 um
+cwnref nref vss 30f
+cwband0 band0 vss 15f
+cwband1 band1 vss 15f
+cwband2 band2 vss 15f
+cwband3 band3 vss 15f
+cwpfref pfref vss 4f
+cwnfref nfref vss 4f
 cwpband pband vss 4f
 cwpfine pfine vss 4f
 cwpbandf pbandf vss 4f

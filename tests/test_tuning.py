@@ -102,6 +102,12 @@ def test_dither_error_in_codes():
     assert tuning.dither_error(1.00, 1.02, 1.0) == pytest.approx(-0.5)
 
 
-def test_dither_error_needs_a_rising_step():
-    with pytest.raises(ValueError, match="not faster"):
-        tuning.dither_error(1.02, 1.00, 1.01)
+def test_dither_error_of_a_falling_level():
+    # a diode voltage falls as the code rises; half a code toward the upper level reads +0.5
+    assert tuning.dither_error(0.85, 0.84, 0.84) == pytest.approx(0.5)
+    assert tuning.dither_error(0.85, 0.84, 0.849) == pytest.approx(-0.4)
+
+
+def test_dither_error_needs_two_levels():
+    with pytest.raises(ValueError, match="one level"):
+        tuning.dither_error(1.0, 1.0, 1.0)
