@@ -114,7 +114,9 @@ class Bench:
         if unknown:
             fail(f"the core has pins the bench does not drive or load: {', '.join(unknown)}")
         self.session = None
-        self.cpu = 0.0
+        # The bias settles over more ring cycles at ss and ff than at tt, so each point starts from
+        # the skip that the point before needed.
+        self.skip = SKIP_CYCLES
 
     def deck(self):
         lines = ["ring bench on the analog core", f".include {self.header}", f".include {self.netlist}",
@@ -180,7 +182,7 @@ class Bench:
         # the first point has no prediction, so its run is long enough for a ring twice as slow
         step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * (guess or FIRST_GUESS_HZ))
         period_bound = LENGTH_MARGIN / guess if guess else 2 / FIRST_GUESS_HZ
-        skip = SKIP_CYCLES
+        skip = self.skip
         for attempt in range(RETRIES + 1):
             release = ARM_EDGE + ARM_PERIODS * period_bound
             stop = release + (START_PERIODS + skip + MEASURE_CYCLES) * period_bound
@@ -215,6 +217,7 @@ class Bench:
                     period_bound = LENGTH_MARGIN / frequency
                     continue
                 fail(f"band {band} fine {fine}: the period still moves by {drift * 100:.3f} % across the window")
+            self.skip = skip
             return frequency
         fail(f"band {band} fine {fine}: no result after {RETRIES} reruns")
 
