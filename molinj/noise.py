@@ -1,7 +1,6 @@
 """Jitter budget, estimated from simulated sensitivities and device noise."""
 
 import argparse
-import importlib.util
 import math
 import os
 import re
@@ -318,11 +317,13 @@ def supply_voltage(header):
     return float(match.group(1))
 
 
-def load_ring_bench():
-    spec = importlib.util.spec_from_file_location("ring_bench", ROOT / "benches" / "ring.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+# The ring's loads in this budget's own ring deck, estimated as capacitors: the ring bench now
+# measures the ring inside the core on its real loads, but the kicked runs here need the ring alone.
+RING_LOADS = [
+    ("c_r5_next", "r5", "60f", "injection array, early sampler and output buffer inputs with core wiring"),
+    ("c_r1_next", "r1", "18f", "injection array output with core wiring"),
+    ("c_r3_next", "r3", "5f", "divider input with core wiring"),
+]
 
 
 def noise_spectrum(session, output, name, workdir):
@@ -381,7 +382,6 @@ class Budget:
         defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", self.text, re.MULTILINE | re.IGNORECASE)}
         missing = sorted(used - defined)
         self.kit = ngspice.kit_cells(missing) if missing else ""
-        self.ring_bench = load_ring_bench()
         self.f_target = ratio * F_REF
         self.figures = {}
         self.runs = 0
@@ -402,7 +402,7 @@ class Budget:
 
     def ring_deck(self, band, fine, kicks=None):
         sources, pins = self.code_sources(band, fine)
-        loads = "\n".join(f"* {about}\n{name} {node} 0 {value}" for name, node, value, about in self.ring_bench.LOADS)
+        loads = "\n".join(f"* {about}\n{name} {node} 0 {value}" for name, node, value, about in RING_LOADS)
         kick = ""
         if kicks is not None:
             def waveform(times):
