@@ -33,12 +33,14 @@ TRIM_PRESET = 16
 # The fine filter and the fine DAC diode both start at the word's voltages, as a wake from standby
 # leaves them. The diode alone, left at the operating point's code 0, pulls the filter 3 mV in 6 ns.
 FINE_NODES = ["v(xcore.xbias.pfinef)", "v(xcore.xbias.pfine)"]
-# One reference pulse before the run: its rising edge resets the logic, go rises during it, and its
-# falling edge arms the release. The pulse gate rests its chain while go is low, so the release edge
-# comes over a reference cycle after go, once the chain has passed the pulse and settled.
+# One reference pulse of half a cycle before the run: its rising edge resets the logic, go rises
+# during it, and its falling edge arms the release. The pulse gate rests its chain while go is low and
+# passes go's rise as a rising reference edge, so the falling edge must come a whole chain pass after
+# go: at 1 ns the two edges died in the chain at the slowest bands (band 4 at tt, about 420 MHz), and
+# run rose only a cycle late. The release edge comes over a reference cycle after go.
 PRE_RISE = 0.2e-9
 GO_TIME = 1.5e-9
-PRE_FALL = 2.5e-9
+PRE_FALL = PRE_RISE + T_REF / 2
 # the bridge holds the codes at their reset values until the logic has taken its reset
 HOLD_TIME = 1.2e-9
 FIRST_EDGE = GO_TIME + T_REF + 0.5e-9

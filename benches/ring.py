@@ -5,6 +5,7 @@ import csv
 import os
 import re
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -36,28 +37,37 @@ CORE_PINS = {
 }
 
 # run from the first rising r5 edge after the release
-SKIP_CYCLES = 4
-MEASURE_CYCLES = 6
-STEPS_PER_CYCLE = 50
-# the two halves of the window must agree this closely, else the ring has not settled
-SETTLE_TOLERANCE = 1e-3
+SKIP_CYCLES = 3
+MEASURE_CYCLES = 4
+STEPS_PER_CYCLE = 32
+# The two halves of the window must agree this closely, else the ring has not settled. The bias
+# still moves for some cycles after the start at the lowest bands (0.12 to 0.14 % across the window
+# at ff, band 0); 0.3 % of f is 2 % of a band's fine span, so the overlap is known to about that.
+SETTLE_TOLERANCE = 3e-3
 # A point may run this much faster than predicted (the step) or slower (the run's length).
 STEP_MARGIN = 1.03
 LENGTH_MARGIN = 1.05
-FIRST_GUESS_HZ = 450e6
+# Three ngspice sessions, one thread each, sweep three groups of bands side by side, the groups
+# chosen so that each simulates about as many nanoseconds. The first point of each has no
+# prediction, so its step is sized for the fastest ring it may meet and its run for one half as fast.
+GROUPS = [list(range(0, 3)), list(range(3, 8)), list(range(8, 16))]
+FIRST_FASTEST_HZ = {0: 450e6, 3: 600e6, 8: 900e6}
 FIRST_SPAN = 1.15
 RETRIES = 2
 
-# The reference rests high at the operating point, go rises, and the reference's falling edge arms
-# the release; its next rising edge releases run. The reference then stays high, so the pulse gate's
-# chain makes one pass and rests while the ring is measured, and with str at 0 no window reaches the
-# ring. The chain runs on the ring's bias, so its delay and the ring's start scale with the period:
-# the release comes ARM_PERIODS after the arming edge, and the run allows START_PERIODS after it for
+# The reference rests high at the operating point and go rises, which the pulse gate's first stage
+# passes down its chain as a rising reference edge. The reference falls GO_PERIODS later, once that
+# edge has left the chain, and the falling edge arms the release; the next rising edge, ARM_PERIODS
+# later, releases run. The pulse gate needs go a whole pass of its chain before the arming edge: a
+# reference falling 0.3 ns after go made a pulse that the chain swallowed, so run never rose. The
+# reference then stays high, so the chain rests while the ring is measured, and with str at 0 no
+# window reaches the ring. The chain runs on the ring's bias, so its delay and the ring's start
+# scale with the period; the run allows START_PERIODS after the release edge for the chain's pass and
 # the first r5 edge. The trim is held at 0, its shortest chain.
 GO_TIME = 0.1e-9
-ARM_EDGE = 0.4e-9
-ARM_PERIODS = 1.5
-START_PERIODS = 2.5
+GO_PERIODS = 2
+ARM_PERIODS = 2
+START_PERIODS = 3
 REF_EDGE = 150e-12
 CODE_EDGE = 100e-12
 
@@ -98,7 +108,8 @@ def code_levels(band, fine):
 class Bench:
     """One ngspice session of the analog core with injection off; each point alters the codes."""
 
-    def __init__(self, header, netlist, work):
+    def __init__(self, header, netlist, work, name="ring"):
+        self.name = name
         self.header = header
         self.netlist = netlist
         self.work = work
@@ -143,7 +154,7 @@ class Bench:
                 lines += [f"xload_{pin} {net} 0 0 vddd vddd {pin}_load sky130_fd_sc_hd__clkbuf_16",
                           f"cload_{pin} {pin}_load 0 200f"]
             elif kind == "ref":
-                lines += ["* reference through a kit clock buffer", f"vref ref_src 0 {self.reference(2e-9)}",
+                lines += ["* reference through a kit clock buffer", f"vref ref_src 0 {self.reference(2e-9, 2e-9)}",
                           "rref ref_src ref_in 100",
                           "xref ref_in 0 0 vddd vddd ref_pin sky130_fd_sc_hd__clkbuf_4"]
             elif kind == "go":
@@ -153,13 +164,13 @@ class Bench:
         lines += ["* device under test", f"xcore {' '.join(nets)} molinj_core", ".end", ""]
         return "\n".join(lines)
 
-    def reference(self, low_time):
-        """One low pulse of the reference, falling at ARM_EDGE."""
-        return f"pulse({self.vdd} 0 {ARM_EDGE:.4e} {REF_EDGE:.4e} {REF_EDGE:.4e} {low_time:.4e} 1)"
+    def reference(self, fall, low_time):
+        """One low pulse of the reference, falling at fall."""
+        return f"pulse({self.vdd} 0 {fall:.4e} {REF_EDGE:.4e} {REF_EDGE:.4e} {low_time:.4e} 1)"
 
     def open(self):
         say("loading the core deck")
-        self.session = ngspice.Session(self.deck(), self.work, "ring")
+        self.session = ngspice.Session(self.deck(), self.work, self.name)
         self.session.command("option method=trap klu")
 
     def close(self):
@@ -167,27 +178,29 @@ class Bench:
             self.session.close()
             self.session = None
 
-    def run(self, band, fine, step, release, stop):
+    def run(self, band, fine, step, fall, release, stop):
         name = f"band{band:02d}_fine{fine:02d}"
         for pin, level in code_levels(band, fine).items():
             self.session.command(f"alter v_{pin} dc={level * self.vdd}")
-        low_time = release - ARM_EDGE - REF_EDGE
-        self.session.command(f"alter @vref[pulse] = [ {self.reference(low_time)[6:-1]} ]")
+        low_time = release - fall - REF_EDGE
+        self.session.command(f"alter @vref[pulse] = [ {self.reference(fall, low_time)[6:-1]} ]")
         self.session.command(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}")
         self.session.command(f"wrdata {name}.dat v(xcore.r5) v(ref_pin)")
         self.session.command("destroy all")
         return ngspice.read_wrdata(self.work / f"{name}.dat", 2)
 
-    def point(self, band, fine, guess):
-        """Free-running frequency at one code; guess is a predicted frequency, or None."""
-        # the first point has no prediction, so its run is long enough for a ring twice as slow
-        step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * (guess or FIRST_GUESS_HZ))
-        period_bound = LENGTH_MARGIN / guess if guess else 2 / FIRST_GUESS_HZ
+    def point(self, band, fine, guess, fastest=None):
+        """Free-running frequency at one code; guess is a predicted frequency, or None and the fastest
+        frequency the point may have."""
+        # a point without a prediction runs long enough for a ring half as fast as the fastest
+        step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * (guess or fastest))
+        period_bound = LENGTH_MARGIN / guess if guess else 2 / fastest
         skip = self.skip
         for attempt in range(RETRIES + 1):
-            release = ARM_EDGE + ARM_PERIODS * period_bound
+            fall = GO_TIME + CODE_EDGE + GO_PERIODS * period_bound
+            release = fall + ARM_PERIODS * period_bound
             stop = release + (START_PERIODS + skip + MEASURE_CYCLES) * period_bound
-            times, (r5, ref) = self.run(band, fine, step, release, stop)
+            times, (r5, ref) = self.run(band, fine, step, fall, release, stop)
             edges = measure.rising_edges(times, r5, self.vdd)
             rises = measure.rising_edges(times, ref, self.vdd)
             if len(rises) != 1:
@@ -248,21 +261,44 @@ def main():
     work = ngspice.work_dir()
     corner = os.environ.get("SIGNOFF_CORNER", header.stem)
     say(f"corner {corner}, header {header}, netlist {netlist}, work {work}")
-    bench = Bench(header.resolve(), netlist.resolve(), work.resolve())
     started = time.process_time()
 
-    # sweep every band at both ends of the fine code
-    frequency = {}
-    try:
-        bench.open()
-        for band in BANDS:
-            for fine in FINE_CODES:
-                value = frequency[(band, fine)] = bench.point(band, fine, predict(frequency, band, fine))
-                say(f"band {band} fine {fine}: {value / 1e6:.2f} MHz")
-    except (ngspice.SimulationError, ValueError) as error:
-        bench.close()
-        fail(str(error))
-    bench.close()
+    # sweep every band at both ends of the fine code, the two groups of bands side by side
+    results = [{} for _ in GROUPS]
+    errors = [None for _ in GROUPS]
+
+    benches = [Bench(header.resolve(), netlist.resolve(), work.resolve(), f"ring_bands{bands[0]}to{bands[-1]}")
+               for bands in GROUPS]
+
+    def sweep(index):
+        bands = GROUPS[index]
+        bench = benches[index]
+        frequency = results[index]
+        try:
+            bench.open()
+            for band in bands:
+                for fine in FINE_CODES:
+                    guess = predict(frequency, band, fine)
+                    value = frequency[(band, fine)] = bench.point(band, fine, guess, FIRST_FASTEST_HZ.get(band))
+                    say(f"band {band} fine {fine}: {value / 1e6:.2f} MHz")
+        except (ngspice.SimulationError, ValueError) as error:
+            errors[index] = str(error)
+        except SystemExit:
+            errors[index] = f"the sweep of bands {bands[0]} to {bands[-1]} stopped"
+        finally:
+            bench.close()
+
+    threads = [threading.Thread(target=sweep, args=(index,)) for index in range(len(GROUPS))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    for error in errors:
+        if error is not None:
+            fail(error)
+    frequency = {key: value for group in results for key, value in group.items()}
+    if sorted(frequency) != sorted((band, fine) for band in BANDS for fine in FINE_CODES):
+        fail("the sweep left codes unmeasured")
     children = os.times()
     say(f"ngspice used {(children.children_user + children.children_system) / 60:.2f} CPU minutes,"
         f" the bench {(time.process_time() - started) / 60:.2f}")

@@ -341,7 +341,8 @@ The revised plan was read with the first loop's files and its cases worked by ar
        not the other decides ``model_agreement``.
      - risks ``model_agreement``
      - The alignment is frozen and the FTL kept in tracking gear in both runs through the comparison.
-     - @E6@
+     - Not built yet: the loop bench does not yet run the model from its own codes or compare the two
+       (``model_agreement`` in ``signoff/pending``).
    * - E7
      - A band search on ``fdiv`` counts takes 160 to 240 µs for eight ratios.
      - risks the model's run time

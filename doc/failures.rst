@@ -106,6 +106,21 @@ Ring
        against 1.2 pF of pbias gates.
      - A period guess from the f(Iu) fit with 50 steps a cycle, and eight-unit diodes with filter
        capacitors in the bench.
+   * - The ring bench with estimated capacitors on r5, r1 and r3 put band 0, fine 0 at 327 MHz at ss,
+       while the same code in the whole core ran 430 MHz.
+     - The capacitors were heavier than the blocks they stood for.
+     - The ring bench measures the ring inside the core on its real loads, in one ngspice session a group
+       of bands.
+   * - On the core with the gated pulse gate the ring bench's first point never started: no r5 edge in
+       62 ns.
+     - The bench let the reference fall 0.3 ns after ``go`` rose. The chain's first stage passes ``go``
+       rising as a rising reference edge, and the short pulse of the two edges died in the chain, so
+       the arm flop never saw the release's rising edge.
+     - The reference falls 2.5 ring periods after ``go`` and rises 2.5 periods later, and the bench
+       allows 3 periods from that edge to the first r5 edge (1.7 periods at ss, band 0).
+   * - The ring bench took 22 to 26 CPU minutes a corner in one session.
+     - 32 restarts of the whole core, each of about 15 ring periods at 50 steps a period.
+     - Two sessions side by side, the lower and upper eight bands, each one ngspice thread.
 
 Bias DAC
 --------
@@ -163,6 +178,16 @@ Bias DAC
        its code, so the dither starts only as the frequency-tracking loop moves the word. A fine DAC with
        atoms far above 22 nA, or a dump node held at the fine diode's voltage, is listed in
        ``signoff/pending``.
+   * - With the fine step made a share of each band's current (a second ladder of the band bits sets
+       the fine unit), each fine unit steered through its own pair of switches and cascodes, the dither
+       bench at tt, band 9 (ring in the core as load, codes alternating every reference cycle, 800 ns)
+       gave +2.5 codes at 15/16, +6.4 codes at 31/32 and +1.0 code at 55/56 (``make dither``).
+     - Not found. The cascodes now hold the node between the switches, so what remains is not the
+       charge of that node; the dithered filter sits below both static codes, so the switching draws
+       more charge from the fine diode than it returns, most at the major carry, where six units move
+       at once.
+     - Not fixed. Next: a make-before-break overlap of each unit's two switches, and a dump node driven
+       by a follower of the fine diode, each tried on the dither bench alone.
 
 Divider
 -------
@@ -524,3 +549,28 @@ Noise budget
        every sink finger still gives 62 ps.
      - Open (``bias_noise`` in ``signoff/pending``): a filter at the ring's starving gates with a pole well
        below 10 kHz, bypassed by ``fast``, with larger devices or currents after it.
+
+Loop model
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The model's transient cut its step to 0.1 ps for nanoseconds after each release.
+     - Trapezoidal integration rings on the stiff hold that keeps the stopped oscillator's phase at rest.
+     - The model deck integrates with gear (``option method=gear``); the transistor decks keep trap.
+   * - The injection term, a von Mises bump in phase, could not follow c(δ) at N = 8: its slope foot came out
+       too soft and the fit missed the foot where the loop locks.
+     - At N = 8 the measured slope rises more steeply from its foot than at N = 15, and the fit weighed every
+       point alike, including edges retarded by up to 70 ps well before the window, which the term cannot
+       make.
+     - A shape exponent from 1 to 8 on the bump, the fit started at the last point at or below zero before
+       the slope, and the foot's points weighed three times.
+   * - The model's first edge came a whole number of periods off the core's.
+     - The phase at rest holds less than one turn, so the release delay measured on transistors, several
+       periods long at low bands, could not be expressed as a rest phase alone.
+     - Whole periods between the release and the core's first rising r5 edge move into the release delay.
