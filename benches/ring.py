@@ -37,13 +37,14 @@ CORE_PINS = {
 }
 
 # run from the first rising r5 edge after the release
-SKIP_CYCLES = 3
-MEASURE_CYCLES = 4
-STEPS_PER_CYCLE = 32
-# The two halves of the window must agree this closely, else the ring has not settled. The bias
-# still moves for some cycles after the start at the lowest bands (0.12 to 0.14 % across the window
-# at ff, band 0); 0.3 % of f is 2 % of a band's fine span, so the overlap is known to about that.
-SETTLE_TOLERANCE = 3e-3
+SKIP_CYCLES = 4
+MEASURE_CYCLES = 6
+STEPS_PER_CYCLE = 50
+# The two halves of the window must agree this closely, else the ring has not settled. The overlap
+# of two bands is a difference of two points, so it is sensitive: at tt, four measured cycles after
+# three skipped with a 0.3 % tolerance moved the least overlap from 16.3 % to 13.9 %, and the same at
+# 32 steps a cycle to 13.4 %.
+SETTLE_TOLERANCE = 1e-3
 # A point may run this much faster than predicted (the step) or slower (the run's length).
 STEP_MARGIN = 1.03
 LENGTH_MARGIN = 1.05
@@ -65,8 +66,8 @@ RETRIES = 2
 # scale with the period; the run allows START_PERIODS after the release edge for the chain's pass and
 # the first r5 edge. The trim is held at 0, its shortest chain.
 GO_TIME = 0.1e-9
-GO_PERIODS = 2
-ARM_PERIODS = 2
+GO_PERIODS = 2.5
+ARM_PERIODS = 2.5
 START_PERIODS = 3
 REF_EDGE = 150e-12
 CODE_EDGE = 100e-12

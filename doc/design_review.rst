@@ -201,7 +201,9 @@ unless a rerun is named.
      - a binding row met on a deck that is not the product
      - The ring bench measures the ring inside the core, loaded by the real injection array (injection
        off), samplers, output buffer, divider and counter.
-     - @D1@
+     - Ring bench at tt, ss and ff (``make ring CORNER=...``, schematic), on the core deck with injection
+       off: band 0, fine 0 at 273.9 and 322.4 MHz at tt and ss (@FF_LOW@ at ff), against 430 MHz in the
+       whole core at ss before. The pulse gate is in the deck too, at rest after one pass.
    * - D2
      - N = 8 locked at no corner (tt slipped at cycle 29, ff settled 3 cycles, ss had no preset). The
        fine LSB was a fixed current, 0.59 % of f at band 0 against 0.16 % at 750 MHz.
@@ -212,13 +214,17 @@ unless a rerun is named.
        ss and ff) and the FTL steers the edge where only the lobe restores it. The lock point must
        depend on the ratio, about −1.2τ at N = 8.
      - Injection bench at N = 8 at tt, ss and ff (``make injection INJECTION_RATIOS=8``); a short
-       static-code core run at tt, N = 8 (``scripts/static_lock.py``). @D2@
+       static-code core run at tt, N = 8 (``scripts/static_lock.py``). The fine LSB on the ring bench:
+       0.18 % of f at 400 MHz and 0.20 % at 750 MHz at tt, 0.18 % and 0.16 % at ss (@FF_LSB@ at ff). The
+       per-ratio lock point is not built (``injection_lock_point_n8``).
    * - D3
      - Under the modulator's dither the fine DAC erred by 0.8 codes at 55/56 and 4.6 codes at 31/32, so
        the loop had to start on whole codes and locked 23 ps up the slope at tt, N = 15 (spur −33.2 dBc).
      - blocks ``ref_spur``, lock at N = 8 and jitter
      - Dither error of 0.1 code or less at every carry.
-     - @D3@
+     - Dither bench at tt, band 9 (``make dither``, schematic, ring in the core as load): +2.5 codes at
+       15/16, +6.4 at 31/32 and +1.0 at 55/56, so not met (``fine_dac_dither``); the cause is not found
+       (``doc/failures.rst``, Bias DAC).
    * - D4
      - The pulse gate opened the window on every reference edge while ``run`` was low, so the array
        pulled r1 of the stopped ring against its pull-up and r5 glitched before the release; the start
@@ -323,7 +329,8 @@ The revised plan was read with the first loop's files and its cases worked by ar
      - A linear band DAC cannot give range, 10 % overlap and a constant-share LSB together.
      - blocks ``band_overlap``
      - A geometric band ladder, each band about 9 % above the one below.
-     - @E3@
+     - Ring bench at tt, ss and ff: least overlap 16.3 % and 16.9 % at tt and ss (@FF_OVERLAP@ at ff),
+       each band 9.8 to 14.9 % of f above the one below at tt and 7.3 to 10.1 % at ss.
    * - E4
      - A refresh running the whole FTL acquisition costs 27 to 36 µW in standby.
      - blocks ``standby_power``
@@ -352,4 +359,5 @@ The revised plan was read with the first loop's files and its cases worked by ar
      - A top of 1.25 GHz at tt leaves about 714 MHz at ss after extraction.
      - risks ``band_high`` and ``drawn_ring_top``
      - The top is budgeted at 1.3 GHz or more at ss on the core's loads before extraction.
-     - @E8@
+     - Ring bench: band 15, fine 63 at 1583 MHz at tt, 1238 MHz at ss (@FF_HIGH@ at ff). The 1.3 GHz at ss
+       is not met (``ring_top_ss`` in ``signoff/pending``).

@@ -115,12 +115,21 @@ Ring
        62 ns.
      - The bench let the reference fall 0.3 ns after ``go`` rose. The chain's first stage passes ``go``
        rising as a rising reference edge, and the short pulse of the two edges died in the chain, so
-       the arm flop never saw the release's rising edge.
+       the arm flop never saw the release's rising edge. The loop bench's static decks had the same
+       1 ns gap, which the model bench's first point (band 4 at tt, about 420 MHz) met: run rose a
+       reference cycle late.
      - The reference falls 2.5 ring periods after ``go`` and rises 2.5 periods later, and the bench
-       allows 3 periods from that edge to the first r5 edge (1.7 periods at ss, band 0).
-   * - The ring bench took 22 to 26 CPU minutes a corner in one session.
-     - 32 restarts of the whole core, each of about 15 ring periods at 50 steps a period.
-     - Two sessions side by side, the lower and upper eight bands, each one ngspice thread.
+       allows 3 periods from that edge to the first r5 edge (1.7 periods at ss, band 0). The loop
+       bench's reference falls half a reference cycle after its first rise.
+   * - The ring bench took 22 to 26 CPU minutes a corner in one session, about as long in wall time.
+     - 32 restarts of the whole core, each of about 18 ring periods at 50 steps a period, 7 of them
+       before the ring started while the pulse gate's chain passed the release.
+     - Three sessions side by side (bands 0 to 2, 3 to 7 and 8 to 15, about equal in simulated time),
+       each one ngspice thread, which cut the wall time to 15 to 18 minutes at tt on a loaded machine;
+       the CPU minutes stay (35 to 47). Shorter windows or 32 steps a period moved the least overlap at
+       tt by 2.4 to 2.9 points (16.3 % to 13.9 % and 13.4 %), and a core without the pulse gate, the
+       ring started from ``go`` by a kit buffer, ran bands 0 to 3 up to 1.2 % fast (the chain loads
+       the bias rails) for 15 % less CPU, so none of the three was kept.
 
 Bias DAC
 --------
@@ -326,6 +335,14 @@ Loop bench and integration
        and the loop bench at tt, N = 15 with trtol 7 moved the phase error from −83.1 to +37.1 ps, the settled
        cycles from 15 to 12 and the spur from −33.2 to −29.3 dBc. The locked deck states trtol 1 and fails if
        ngspice does not confirm it. The sign-off loop runs 25 cycles instead of 40.
+   * - The 25-cycle loop run at tt, N = 15 did not end within the bench's 90 minutes with the new bias DAC
+       on a machine running eight other simulations: 24 minutes of static points, then over 65 of the
+       locked run at trtol 1. A 60 ns cut of the locked deck cost the same 460 s of CPU with the former
+       bias DAC and the new one, so the time is the locked deck's, not the DAC's.
+     - trtol 1 in the locked deck, and about 7.7 s of CPU a simulated ns on a loaded machine.
+     - The locked deck sets trtol 7, as the static points that set its presets run; at trtol 1 the ring
+       ran about 0.2 % faster than at its preset's static point, more than the preset's detuning. The
+       absolute frequency of every transistor bench then carries the same 0.35 % of step error.
 
 Stand-ins and swaps
 -------------------
