@@ -26,9 +26,10 @@ GO_TIME = SETTLE_EDGE - GO_LEAD
 AFTER_RELEASE = 6e-9
 STEP = 20e-12
 
-# codes of the core's preset at tt, N = 15, with the loop's default strength and trim
-BAND = 3
-FINE = 57
+# codes of the core's preset at tt, N = 15 (loop bench: band 9, fine 49, 748.7 MHz free-running on the
+# geometric band ladder), with the loop's default strength and trim
+BAND = 9
+FINE = 49
 STRENGTH = 8
 TRIM = 16
 DIVIDER = 7
