@@ -74,6 +74,16 @@ Measurement code
        just after the first reference edge.
      - The ring starts only when the first reference edge releases ``run``.
      - A one-sided nearest edge is accepted within half an output period.
+   * - The loop at tt, N = 15 (trtol 7) held its phase within 4 ps from cycle 13 to 21, yet read 5 settled
+       cycles: cycle 19 counted 14 edges and cycle 7 16, with no slip in the phase.
+     - Each cycle counted the output edges from its reference edge to the next, so an aligned edge sitting
+       on its reference edge (phase −3.7 ps, then +0.1 ps) fell into one cycle or the other with a
+       picosecond of jitter. The wandering-phase test above had met the same fault and kept its phases
+       off zero instead.
+     - A cycle's window starts half an output period before its aligned edge, so the count is the number
+       of output periods between aligned edges; a slip still shows as N ± 1. The same record then reads 15
+       edges in every cycle and 14 settled cycles. A test with the aligned edge crossing its reference
+       edge every cycle.
 
 Ring
 ----

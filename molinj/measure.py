@@ -84,21 +84,25 @@ def falling_edges(time, signal, vdd):
 
 
 def cycle_table(ref_edges, out_edges):
-    """Output edge count and aligned-edge phase of every whole reference cycle."""
+    """Output edge count and aligned-edge phase of every whole reference cycle.
+
+    A cycle's count is the number of output edges from its aligned edge, the one nearest its
+    reference edge, up to the next cycle's aligned edge: each window starts half an output period
+    before the aligned edge, so an edge that sits on its reference edge is counted once, in one
+    cycle, whichever side jitter puts it. A slip moves the aligned edge by a period and shows as
+    N - 1 or N + 1. The last reference edge closes its window from the phase of the cycle before.
+    """
     ref_edges = _edges(ref_edges, "ref_edges")
     out_edges = _edges(out_edges, "out_edges")
     if len(ref_edges) < 2:
         raise ValueError("ref_edges hold no whole reference cycle")
 
-    # count output edges in [ref k, ref k+1)
-    starts = np.searchsorted(out_edges, ref_edges, side="left")
-    counts = np.diff(starts)
-
     # pick the nearest output edge
     # An edge on one side only is taken when it lies within half the median output
     # period, because a nearer edge could otherwise lie on the side the record lacks.
+    starts = np.searchsorted(out_edges, ref_edges, side="left")
     spacing = np.median(np.diff(out_edges)) if len(out_edges) > 1 else 0.0
-    table = []
+    phases = []
     for k, ref in enumerate(ref_edges[:-1]):
         after = starts[k]
         lead = out_edges[after - 1] - ref if after > 0 else -math.inf
@@ -106,8 +110,12 @@ def cycle_table(ref_edges, out_edges):
         phase = lag if lag <= -lead else lead
         if (after == 0 or after == len(out_edges)) and not abs(phase) < spacing / 2:
             raise ValueError(f"reference cycle {k} at {ref:.6e} s has no nearest output edge in the record")
-        table.append((int(counts[k]), float(phase)))
-    return table
+        phases.append(float(phase))
+
+    # count output edges between window starts half an output period before the aligned edges
+    bounds = np.array([ref + phase - spacing / 2 for ref, phase in zip(ref_edges, phases + phases[-1:])])
+    counts = np.diff(np.searchsorted(out_edges, bounds, side="left"))
+    return [(int(count), phase) for count, phase in zip(counts, phases)]
 
 
 def _window(table, first, last):

@@ -151,16 +151,19 @@ def test_nearest_edge_on_either_side(offset):
 
 
 def test_nearest_edge_before_the_reference_edge():
+    # The median spacing is 2.95, so the windows start 1.475 before each aligned edge and the last
+    # window closes from the second cycle's phase, taking in the edge at 25.0.
     table = measure.cycle_table([10.0, 20.0, 30.0], [9.3, 10.5, 19.5, 20.3, 25.0])
-    assert table == [(2, pytest.approx(0.5)), (2, pytest.approx(0.3))]
+    assert table == [(2, pytest.approx(0.5)), (3, pytest.approx(0.3))]
     table = measure.cycle_table([10.0, 20.0, 30.0], [9.7, 10.5, 19.6, 20.5, 25.0])
-    assert table == [(2, pytest.approx(-0.3)), (2, pytest.approx(-0.4))]
+    assert table == [(2, pytest.approx(-0.3)), (3, pytest.approx(-0.4))]
 
 
 def test_nearest_edge_at_the_ends_of_the_record():
     out = [1.05, 1.25, 1.45, 1.65, 1.85, 2.05, 2.25, 2.45, 2.65, 2.85, 2.95]
     table = measure.cycle_table([1.0, 2.0, 3.0, 4.0], out)
-    assert table == [(5, pytest.approx(0.05)), (6, pytest.approx(0.05)), (0, pytest.approx(-0.05))]
+    # windows from 0.95, 1.95, 2.85 and, from the third cycle's phase, 3.85
+    assert table == [(5, pytest.approx(0.05)), (4, pytest.approx(0.05)), (2, pytest.approx(-0.05))]
 
 
 def test_cycle_counts_include_the_start_edge_only():
@@ -222,6 +225,16 @@ def test_settled_cycles_stop_at_an_extra_edge():
     assert measure.settled_cycles(ref, out, RATIO, JUDGED, 25e-12) == 3
 
 
+@pytest.mark.parametrize("jitter", [1e-12, 3e-12])
+def test_counts_of_an_edge_that_sits_on_its_reference_edge(jitter):
+    # The aligned edge crosses its reference edge from cycle to cycle, as a locked loop with no phase
+    # error does; a window that started at the reference edge counted N - 1 and N + 1 here.
+    phases = jitter * np.where(np.arange(41) % 2 == 0, 1.0, -1.0)
+    ref, out = locked_train(phases)
+    assert [count for count, _ in measure.cycle_table(ref, out)] == [RATIO] * 40
+    assert measure.settled_cycles(ref, out, RATIO, JUDGED, 25e-12) == 40
+
+
 def test_settled_cycles_need_the_exact_ratio():
     ref, out = locked_train([20e-12] * 41)
     assert measure.settled_cycles(ref, out, RATIO, JUDGED, 25e-12) == 40
@@ -230,8 +243,6 @@ def test_settled_cycles_need_the_exact_ratio():
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_settled_cycles_of_a_wandering_phase(sign):
-    # Keep every phase off zero, because an aligned edge that moves across its
-    # reference edge changes the counts of both cycles beside it.
     phases = sign * (1e-12 + 3e-12 * (39 - np.minimum(np.arange(41.0), 39)))
     ref, out = locked_train(phases)
 
