@@ -201,8 +201,8 @@ unless a rerun is named.
      - a binding row met on a deck that is not the product
      - The ring bench measures the ring inside the core, loaded by the real injection array (injection
        off), samplers, output buffer, divider and counter.
-     - Ring bench at tt, ss and ff (``make ring CORNER=...``, schematic), on the core deck with injection
-       off: band 0, fine 0 at 273.9 and 322.4 MHz at tt and ss (250.0 MHz at ff), against 430 MHz in the
+     - Ring bench at tt, ss and ff (``make ring CORNER=...``, schematic, fresh-clone CI run), on the core
+       deck with injection off: band 0, fine 0 at 273.9, 322.4 and 250.0 MHz at tt, ss and ff, against 430 MHz in the
        whole core at ss before. The pulse gate is in the deck too, at rest after one pass.
    * - D2
      - N = 8 locked at no corner (tt slipped at cycle 29, ff settled 3 cycles, ss had no preset). The
@@ -334,8 +334,10 @@ The revised plan was read with the first loop's files and its cases worked by ar
      - A linear band DAC cannot give range, 10 % overlap and a constant-share LSB together.
      - blocks ``band_overlap``
      - A geometric band ladder, each band about 9 % above the one below.
-     - Ring bench at tt, ss and ff: least overlap 16.3 % and 16.9 % at tt and ss (14.0 % at ff),
-       each band 9.8 to 14.9 % of f above the one below at tt and 7.3 to 10.1 % at ss.
+     - Ring bench at tt, ss and ff in the fresh-clone CI run: least overlap 14.2 %, 14.4 % and 14.0 %,
+       each band 9.8 to 14.9 % of f above the one below at tt and 7.3 to 10.1 % at ss (development runs
+       in one session). The overlap moves by about two points with the run's step and window (16.3 % at
+       tt in one session).
    * - E4
      - A refresh running the whole FTL acquisition costs 27 to 36 µW in standby.
      - blocks ``standby_power``
@@ -364,5 +366,5 @@ The revised plan was read with the first loop's files and its cases worked by ar
      - A top of 1.25 GHz at tt leaves about 714 MHz at ss after extraction.
      - risks ``band_high`` and ``drawn_ring_top``
      - The top is budgeted at 1.3 GHz or more at ss on the core's loads before extraction.
-     - Ring bench: band 15, fine 63 at 1583 MHz at tt, 1238 MHz at ss (2045 MHz at ff). The 1.3 GHz at ss
+     - Ring bench (fresh-clone CI run): band 15, fine 63 at 1583, 1238 and 2045 MHz at tt, ss and ff. The 1.3 GHz at ss
        is not met (``ring_top_ss`` in ``signoff/pending``).

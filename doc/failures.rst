@@ -353,6 +353,10 @@ Loop bench and integration
      - The locked deck sets trtol 7, as the static points that set its presets run; at trtol 1 the ring
        ran about 0.2 % faster than at its preset's static point, more than the preset's detuning. The
        absolute frequency of every transistor bench then carries the same 0.35 % of step error.
+   * - In the fresh-clone CI run the loop bench at ff, N = 8 stopped at its start check: the ring moved at
+       0.88 ns, before the release edge at 22 ns.
+     - Not traced yet; the static points at the same corner and ratio started on their release edges.
+     - Open (``lock_corners`` and ``phase_error`` in ``signoff/pending``).
 
 Stand-ins and swaps
 -------------------

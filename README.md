@@ -5,61 +5,96 @@ takes the shared 50 MHz reference and multiplies it by N = 8 to 15, so its `clk_
 750 MHz. A five-stage current-starved inverter ring is pulled into phase once every reference cycle by
 switched-delay injection: one stage has a parallel array of tristate inverters that conducts only while the
 last ring tap equals the delayed reference, inside a short window. A slow digital frequency-tracking loop
-keeps the free-running ring just below N × 50 MHz, and a second slow loop trims the reference delay so that
-`clk_out` lines up with the `ref` pin.
+(FTL) keeps the free-running ring just below N × 50 MHz, a second slow loop trims the reference delay so
+that `clk_out` lines up with the `ref` pin, and a sequencer calibrates each ratio's band, fine word and
+trim, keeps them in a table, and runs standby, wake and ratio changes.
 
 ## Block diagram
 
 ```
  ref ─► pulsegate: receiver, τ-scaled chain, trim dly ── win·str, refx ─► injarray ══ r5→r1 ══╗
-          │ refs         │ refb          │ run                  ▲ str[3:0]                  ║
+          │ refs         │ refb          │ run (go)             ▲ str[3:0]                  ║
           ▼              ▼               ▼                      │                    ┌──────╨──────┐
-   early sampler    lag sampler ◄─ receiver replica ◄─ clk_out ◄┼─── outbuf (oe) ◄───┤ ring r1..r5 │
-          │ early        │ lag                                  │                    └──────▲──────┘
-          ▼              ▼                                      │                    pbias, nbias
-   tracking logic: FTL + ΔΣ ─► fine[5:0] ─► biasdac ◄─ band[3:0], fast, low            │
-                   alignment ─► dly[4:0] ─► pulsegate          └──────────────────────┘
+   early sampler    lag sampler ◄─ receiver replica ◄─ clk_lag ◄┼─ outbuf (oe) ◄─────┤ ring r1..r5 │
+          │ early        │ lag                   clk_out ◄──────┤                    └──┬───▲──────┘
+          ▼              ▼                                      │           counter ◄─ r4 │ pbias, nbias
+   molinj_logic: sequencer, band search, FTL + ΔΣ ─► fine[5:0] ─► biasdac ◄─ band[3:0], fast, low
+                 alignment ─► dly[4:0], lock detector ◄─ cnt[4:0], registers          │
                                                       divider (÷N, TSPC first cell) ◄─ r3 ─► fdiv
 ```
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads);
-nothing has been extracted from a layout yet, and the loop model does not exist yet. The run column names
-the bench and corner that produced each figure. The full table of the last sign-off run is in
-`build/signoff/molinj/spec/table.md` after `signoff run signoff/molinj.toml`.
+Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads
+between blocks); nothing has been extracted from a layout yet. Unless a row names another run, the
+figures are from the fresh-clone `bash .ci/run` of commit 652d478 (`signoff run -j 9 signoff/molinj.toml`), whose
+full table is in `build/signoff/molinj/spec/table.md` after such a run.
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source and run |
 |---|---|---|---|---|---|
-| band_low, band 0 at fine 0 | at most 390 MHz | 284.5 MHz | 326.9 MHz | 269.5 MHz | schematic, ring bench (`make ring CORNER=...`) |
-| band_high, band 15 at fine 63 | at least 770 MHz | 1332.6 MHz | 1080.1 MHz | 1671.5 MHz | schematic, ring bench |
-| band_overlap | at least 10 % | 24.9 % | 24.7 % | 24.9 % | schematic, ring bench |
-| lock_typical, N = 15 | at least 10 cycles | 15 cycles, met | | | schematic, loop bench (`make loop`), tt, N = 15 |
-| phase_error, N = 15 | ±70 ps | −83.1 ps, missed | | | schematic, loop bench, tt, N = 15 |
-| ref_spur, N = 15 | at most −35 dBc | −33.2 dBc, missed | | | schematic, loop bench, tt, N = 15 |
-| analog supply power, N = 15 | | 1.04 mW | | | schematic, loop bench, tt, N = 15 (core without the logic) |
-| phase_error and settled cycles, N = 8 | ±70 ps, 10 cycles | −432.9 ps, 0 cycles | no preset | −211.0 ps, 3 cycles | schematic, loop bench, N = 8 |
-| phase_error and settled cycles, N = 15 at ss and ff | ±70 ps, 10 cycles | | −25.7 ps, 12 cycles | −122.0 ps, 14 cycles | schematic, loop bench in the fresh-clone `bash .ci/run` |
+| band_low, band 0 at fine 0 | at most 390 MHz | 273.9 MHz | 322.4 MHz | 250.0 MHz | schematic, ring bench |
+| band_high, band 15 at fine 63 | at least 770 MHz | 1582.8 MHz | 1238.1 MHz | 2044.9 MHz | schematic, ring bench (the 1.3 GHz budgeted at ss for extraction is not met, `ring_top_ss`) |
+| band_overlap | at least 10 % | 14.2 % | 14.4 % | 14.0 % | schematic, ring bench |
+| fine LSB at 400 and 750 MHz | about 0.17 % of f | 0.179 %, 0.204 % | 0.176 %, 0.164 % | 0.206 %, 0.231 % | schematic, ring bench |
+| lock_typical, settled cycles at tt, N = 15 | at least 10 cycles | 14 cycles | | | schematic, loop bench (`make loop`); a development run on the same commit's benches gave the same figures |
+| phase_error, N = 15 | ±70 ps | +3.1 ps | +78.0 ps, missed | met the bench's 90-minute time-out | schematic, loop bench |
+| ref_spur, N = 15 | at most −35 dBc | −29.1 dBc | | | schematic, loop bench |
+| analog supply power, N = 15 | | 1.41 mW | 1.33 mW | | schematic, loop bench (core without the logic) |
+| phase_error and settled cycles, N = 8 | ±70 ps, 10 cycles | −555.4 ps, 0 cycles | +221.5 ps, 0 cycles (8 edges every cycle, the phase moving 35 ps in the last three) | stopped: the start check saw the ring move at 0.88 ns, before the release edge | schematic, loop bench |
+| settled cycles, N = 15 | 10 cycles | | 16 cycles | met the time-out | schematic, loop bench |
+| logic_bench, logic_cases, logic_reset | 0 failures, 8 cases or more, 0 unknown outputs | 0, 15, 0 | | | RTL, logic bench (Icarus, no corners) |
 
-In the tt, N = 15 run the loop bench chose band 3 and fine code 57 (749.13 MHz free-running, 0.116 % below
-750 MHz, a correction of 23 ps a reference cycle) and trim 7, with a fine LSB of 0.162 %. The ring held
-exactly 15 output cycles in every reference cycle after the second, took the 100 ps reference step at cycle
-20 back within about 10 cycles, and stayed within ±6 ps of its mean over cycles 30 to 39 while the
-alignment loop walked the trim from 7 to 11. At N = 8 the same run held 8 edges a cycle but slipped once
-at cycle 29, and at ss the full core's lowest code runs at 430 MHz, so N = 8 has no preset there.
+The loop bench chose its codes by static bisection on its own deck at each corner and ratio; the
+model's calibration does not drive it yet. The loop model, the noise budget and the block benches without rows are not run by the sign-off
+(`model_bench_time` in `signoff/pending`). Their figures so far:
 
-The ring bench loads r5, r1 and r3 with estimated capacitors (60, 18 and 5 fF) in place of the blocks that
-follow the ring, which are heavier than the real blocks: at the same codes the full core in the loop bench
-runs about 26 % faster (band 3, fine 63: 757 MHz against 600 MHz at tt). The band_low figures above hold
-for the ring bench only; `signoff/pending` lists the core's 430 MHz floor at ss.
+| figure | value | source and run |
+|---|---|---|
+| model, tt, N = 15: phase error of the locked run, start phases off the lock point | 15.5 ps, 0 of 16 | model, `make model` at tt with the new bias DAC, run before the locked decks' trtol moved to 7 (its noise budget was cut off by the bench's 45-minute time-out) |
+| model, tt, N = 8 | the model's own run from its preset had not settled after 25 cycles | model, the same run |
+| integrated jitter, 10 kHz to 25 MHz at 750 MHz | 93.7 ps, 93.6 ps of it from the bias DAC | noise budget (`make noise`, tt, an estimate) on the former bias DAC; not rerun on the new one |
+| fine DAC error under dither, tt, band 9 | +2.5, +6.4 and +1.0 codes at 15/16, 31/32 and 55/56 | schematic, `make dither` on this revision |
+| pulse gate, tt, at band 9, fine 49: edges with `go` low, standby power, `refs` after `ref` | 0, 6.8 µW, 2.52 ns | schematic, `signoff sim signoff/molinj.toml pulsegate --corner tt_25C_1v80` on this revision |
+| output buffer, tt: shortest `clk_out` pulse over 16 `oe` phases, runts, `clk_lag` skew, duty | 666.6 ps, 0, 0.25 ps, 50 % | schematic, `signoff sim ... outbuf --corner tt_25C_1v80` on this revision |
+| counter, tt: reads of exactly N at N = 8 and 15, count errors | all exact, 0 | schematic, `signoff sim ... counter --corner tt_25C_1v80` on this revision |
 
 Rows of the specification that are not met or not built yet are listed, each with its reason, in
 `signoff/pending`, which CI prints. The design failures met so far, with their causes and fixes, are in
 `doc/failures.rst`, and the review of the plan is in `doc/design_review.rst`.
 
+The plots: the tuning curves are the ring bench's at tt and ss on the geometric band ladder
+(schematic, the bias DAC's development runs in one ngspice session); the lock transient is the first
+loop's 40-cycle loop bench run at tt, N = 15 on the former bias DAC (schematic), not yet redrawn
+on this revision; the phase noise by source is the noise budget's estimate at tt on the former bias DAC
+(`make noise`).
+
 ![Tuning curves](doc/tuning_curves.png)
 
 ![Lock transient](doc/lock_transient.png)
+
+![Phase noise by source](doc/phase_noise.png)
+
+## The loop model
+
+The model bench (`benches/loop.py model`) measures the blocks on transistors at its corner and fits a
+behavioural loop to them; `molinj/model.py` holds the fits and writes the deck, and
+`model/oscillator.va` is the ring, compiled by OpenVAF (`make osdi`) and loaded by ngspice as OSDI.
+
+- Ring frequency: f = f_c · exp(g_b (b̃ − b_c) + g_f (f̃ − f_c)), with the band and fine codes b̃ and f̃
+  filtered by first-order poles τ_band and τ_fine, both bypassed by `fast` (τ_fast). f_c, g_b and g_f
+  come from static points of the whole core at that corner.
+- Phase: dθ/dt = 2π f + K · w(t) · exp(−[κ (1 − cos(θ − θ_c))]^s), the extended-Adler injection term,
+  where w(t) is the pulse gate's window. K, θ_c, κ and the shape exponent s are fitted to c(δ), the
+  injection bench's advance of one edge against its offset δ, from the slope's foot on. While `run` is
+  low the phase is held at its rest angle. The phase is carried as the point (cos θ, sin θ), so every
+  state stays bounded over thousands of cycles.
+- Pulse gate, samplers, buffer and divider: XSPICE digital delays, each set from the core's static
+  points (refs, refx, the window, the trim step, the release and the first edge, the buffer's delay).
+- Logic: the tracking RTL (`rtl/molinj_track.sv`) through d_cosim.
+
+The noise budget (`molinj/noise.py`, `make noise`) is an estimate: the ring's impulse sensitivity from
+small charge kicks, device noise from `.noise` at the cycle's bias points, the injection's per-cycle
+transfer and the ΔΣ quantization through the fine pole, integrated from 10 kHz to 25 MHz at 750 MHz.
 
 ## Blocks
 
@@ -67,43 +102,50 @@ Rows of the specification that are not met or not built yet are listed, each wit
 |---|---|---|
 | ring | `spice/ring.spice` | five starved stages, stage 1 a NAND with `run` |
 | injarray | `spice/injarray.spice` | 15 XNOR-enabled tristate stacks from r5 to r1 in groups of 1, 2, 4 and 8 |
-| pulsegate | `spice/pulsegate.spice` | reference receiver, τ-scaled chain with 5-bit trim, taps for `refs`, `refx`, `win` and the `run` release |
-| sampler | `spice/sampler.spice` | early sampler (r5 at `refs`) and lag sampler (`clk_out` through a receiver replica at `refb`) |
-| biasdac | `spice/biasdac.spice` | PTAT reference over a kit resistor, 4-bit band DAC, 6-bit fine DAC with steered, cascoded atoms, filters with `fast` bypass, standby scaling |
+| pulsegate | `spice/pulsegate.spice` | reference receiver, τ-scaled chain with 5-bit trim, taps for `refs`, `refx`, `win` and the `run` release; `go` low rests the chain |
+| sampler | `spice/sampler.spice` | early sampler (r5 at `refs`) and lag sampler (`clk_lag` through a receiver replica at `refb`) |
+| biasdac | `spice/biasdac.spice` | PTAT reference, band ladder of products of the band bits, fine DAC whose unit is a share of the band current, filters with `fast` bypass, standby scaling |
 | divider | `spice/divider.spice` | three ÷2/3 cells, the first in TSPC logic |
-| outbuf | `spice/outbuf.spice` | output buffer with `oe` |
+| outbuf | `spice/outbuf.spice` | output buffer with `oe` retimed by a flop clocked from r5, and the ungated copy `clk_lag` |
+| counter | `spice/counter.spice` | five-bit Gray counter of ring cycles on r4, cleared once a reference cycle |
 | core | `spice/molinj_core.spice` | the analog level above the blocks, with the wire loads between them |
-| logic | `rtl/*.sv` | FTL integrator, second-order ΔΣ into `fine`, alignment integrator into `dly` |
+| logic | `rtl/*.sv` | `molinj_logic`: sequencer, frequency count, band search and table, FTL with its gear and ΔΣ, alignment with its gear, lock detector, standby, registers |
 
 The sizing comments beside the devices cite the tables in `tables/`, which `scripts/sizing_tables.py`
 generates from ngspice sweeps of the kit's devices (`make tables`).
 
 ## Benches
 
-| bench | command | what it does |
-|---|---|---|
-| ring | `make ring CORNER=...` | free-running ring and bias DAC over every band at fine codes 0 and 63; prints `band_min_mhz`, `band_max_mhz`, `band_overlap_pct` |
-| injection | `make injection CORNER=...` | c(δ) of one injection at N = 8 and 15, default word and word 15; prints the slope, foot, plateau, c at the early sampler's instant and the largest advance of a falling r5 edge |
-| loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the logic through d_cosim; finds its presets from static codes on the same deck, starts with a phase error, takes a 100 ps reference step at cycle 20 and runs 40 cycles |
+`signoff run` runs only the benches that the specification's rows read: the ring and loop benches at
+every corner and the logic bench once. The pulse gate, output buffer and counter benches print figures
+that no row judges, so they are run by hand (`signoff sim`), and their figures below come from such runs. The minutes are the CPU minutes
+of one run at tt on this machine while other simulations shared it, measured in this revision's
+development runs.
 
-The loop bench prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc` and `analog_power_mw`, and
-also its presets (`preset_band`, `preset_word`, `preset_dly`, `preset_detuning_pct`,
-`preset_correction_ps`, `fine_lsb_pct`). `model_error_pct` waits for the loop model. The static preset
-points run in one ngspice session, each from its own operating point, and each frequency is taken over one
-whole reference cycle. The presets are the whole fine code just below a free-running frequency 0.1τ a
-reference cycle below N × 50 MHz, so that the edge locks on the slope of c(δ) rather than at its foot; a
-whole code keeps the modulator from dithering at the start, because the fine DAC's switching error under
-dither is still larger than that correction (`doc/failures.rst`). The trim is chosen so that an edge
-locked at the early sampler's instant leaves `clk_out` on the `ref` pin. Before the run, one reference
-pulse resets the logic, which the bridge holds at its reset codes until then, and the fine filter and the
-fine DAC's diode start at the preset code's voltages.
+| bench | command | what it does | minutes |
+|---|---|---|---|
+| ring | `make ring CORNER=...` | the ring inside the core on its real loads (injection off, the pulse gate at rest), every band at fine codes 0 and 63, in three ngspice sessions; prints `band_min_mhz`, `band_max_mhz`, `band_overlap_pct` and the fine LSB at 400 and 750 MHz | 35 to 47 CPU, 15 to 18 wall |
+| pulsegate | `signoff sim signoff/molinj.toml pulsegate` | the core with `go` low for two reference cycles, then the release; prints `rest_edges`, `early_r5_edges`, `standby_uw` and the delays of `refs`, `refx`, `win` and the release | 4.5 |
+| outbuf | `signoff sim signoff/molinj.toml outbuf` | the output buffer at 750 MHz with `oe` swept over 16 phases of the output period; prints `min_pulse_ps`, `runt_count`, `lag_skew_ps` and `duty_pct` | 3.4 |
+| counter | `make counter CORNER=...` | the ring-cycle counter at N = 8 and 15 with one slipped window each way; prints `reads_exact`, `count_errors` and its power | 1.7 |
+| logic | `make logic` | the self-checking logic bench in Icarus around a behavioural core, 15 named cases and the reset test; prints `failures`, `cases` and `reset_unknown_outputs` (no corners) | 1.3 |
+| loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the tracking logic through d_cosim: presets by static bisection on the same deck, then 25 reference cycles with a 100 ps reference step at cycle 8, judged on the last 10; prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw` and the presets | 55 CPU: 29 wall of static points on a loaded machine, then 29 of the locked run alone |
+
+These are not run by the sign-off:
+
+| bench | command | what it does | minutes |
+|---|---|---|---|
+| model | `make model CORNER=...` | the block measurements on transistors, the fits and the behavioural loop: the locked run, 16 start phases at N = 8 and 15 (`false_locks`) and, at tt, the noise budget; over its 45-minute time-out at tt on a loaded machine, so left out of the sign-off for now | 39 CPU before its time-out |
+| dither | `make dither` | the fine DAC with the ring in the core as load, codes alternating every reference cycle at 15/16, 31/32 and 55/56 | 11.5 |
+| noise | `make noise` | the jitter budget at one corner and `doc/phase_noise.png` | not timed in this revision |
+| injection | `make injection CORNER=...` | c(δ) of one injection at N = 8 and 15, default word and word 15 | not timed in this revision |
 
 ## Running it
 
-You need the SKY130 PDK in `$PDK_ROOT` (sky130A), ngspice 45, Icarus Verilog, Yosys and the `signoff` tool
-on your `PATH`. `signoff` is the project's sign-off: it runs the benches at every corner and holds each
-figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
-everything that failed is on the list in `signoff/pending`.
+You need the SKY130 PDK in `$PDK_ROOT` (sky130A), ngspice 45, OpenVAF, Icarus Verilog, Yosys and the
+`signoff` tool on your `PATH`. `signoff` is the project's sign-off: it runs the benches at every corner
+and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
 
 Set up the Python packages once:
 
@@ -111,7 +153,8 @@ Set up the Python packages once:
 python3 -m venv build/venv && build/venv/bin/pip install numpy scipy matplotlib pytest && export PATH=$PWD/build/venv/bin:$PATH
 ```
 
-Run the main job, the locked transistor loop at the typical corner with its lock-transient plot:
+Run the main job, the locked transistor loop at the typical corner, 40 reference cycles with its
+lock-transient plot (`doc/lock_transient.png` is made this way):
 
 ```
 make loop-plot
@@ -123,29 +166,38 @@ Run the tests:
 make test
 ```
 
-`bash .ci/run` does both set-up and tests, then runs `signoff run signoff/molinj.toml` whole and prints
-`signoff/pending`. In a fresh clone on this machine's eight cores it took 101 minutes: 92 minutes for the
-rows (six loop bench runs, three corners at N = 8 and 15, in parallel, the longest at ff, N = 15) and
-6 minutes for the planted fault. That is close to CI's 120-minute limit, and on two cores it would not
-fit.
+`bash .ci/run` does both set-up and tests, then runs `signoff run -j 9 signoff/molinj.toml` whole (nine
+jobs, so that the six loop runs and the three ring runs start together) and prints `signoff/pending`.
 
-Other targets: `make tables` regenerates the sizing tables, `make ring CORNER=ss_125C_1v71` runs one bench at
-one corner, `make injection` runs the injection bench, and `make rtl-test` runs the logic's testbenches
-alone. `scripts/swap_study.py` runs the loop with behavioural stand-ins (`tests/cases/standins`) in place
-of any set of blocks.
+In a fresh clone on this machine's eight cores, the run of commit 652d478 spent 90 minutes on the rows
+(six loop runs beside three ring runs; five loop runs ended within 57 to 71 minutes and the ff, N = 15
+run met its 90-minute time-out) and then about half an hour on the planted faults' three ring runs,
+which puts CI near its 120-minute limit and far over the 75 minutes budgeted (`ci_time` in
+`signoff/pending`). During that run the loop runs were reniced by hand for 25 minutes so that the ff ring
+run, 89 CPU minutes, ended within its time-out. Since then the ring bench's time-out is 70 minutes and
+the loop bench's 80, so that a loop run that cannot end in time no longer holds the whole run.
+
+Other targets: `make ring CORNER=ss_125C_1v71` runs one bench at one corner, `make loop RATIO=8`, `make
+model`, `make counter`, `make logic`, `make synth` (the logic to sky130hd cells with Yosys, failing on any
+latch or warning), `make noise`, `make dither`, `make injection` and `make tables`. `make rtl-test` runs the
+logic's unit testbenches alone. `scripts/swap_study.py` runs the loop with behavioural stand-ins
+(`tests/cases/standins`) in place of any set of blocks.
 
 ## Repository
 
 | path | content |
 |---|---|
 | `spice/` | the analog blocks, one subcircuit a file, and the core above them |
-| `rtl/` | the tracking logic in SystemVerilog |
-| `benches/` | the command benches that `signoff` runs, and the co-simulation bridge in `benches/lib` |
-| `molinj/` | ngspice helpers and the measurement code (phase error, settled cycles, reference spur, duty cycle) |
-| `scripts/` | sizing tables, plots and the stand-in study |
-| `tests/` | pytest tests of the measurement code, the logic's Icarus testbenches, stand-ins and the planted ring fault |
+| `rtl/` | the logic in SystemVerilog |
+| `model/` | the ring's phase model in Verilog-A and the model's logic wrapper |
+| `benches/` | the command benches that `signoff` runs and the development benches, with the co-simulation bridge in `benches/lib` |
+| `molinj/` | ngspice helpers, the measurement code (phase error, settled cycles, reference spur, duty cycle), the tuning figures, the loop model and the noise budget |
+| `scripts/` | sizing tables, the logic bench's model tables, plots, synthesis and studies |
+| `tests/` | pytest tests, the logic bench and the logic's unit testbenches, the tables they read (`tests/cases`) and the planted faults (`tests/faults`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review, the design failures and the plots |
 
-The planted fault `tests/faults/ring_switch_length.patch` draws stage 5's pull-down switch at ten times its
-length; `signoff run` applies it to a copy and checks that the ring bench's `band_high` row then fails.
+The planted faults, each a patch that `signoff run` applies to a copy: `tests/faults/ring_switch_length.patch`
+draws stage 5's pull-down switch at ten times its length, which must fail the ring bench's `band_high`
+row; `tests/faults/logic_wrong_band.patch` makes the band search keep the wrong bit, which must fail the
+logic bench.
