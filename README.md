@@ -36,12 +36,12 @@ full table is in `build/signoff/molinj/spec/table.md` after such a run.
 | band_high, band 15 at fine 63 | at least 770 MHz | 1582.8 MHz | 1238.1 MHz | 2044.9 MHz | schematic, ring bench (the 1.3 GHz budgeted at ss for extraction is not met, `ring_top_ss`) |
 | band_overlap | at least 10 % | 14.2 % | 14.4 % | 14.0 % | schematic, ring bench |
 | fine LSB at 400 and 750 MHz | about 0.17 % of f | 0.179 %, 0.204 % | 0.176 %, 0.164 % | 0.206 %, 0.231 % | schematic, ring bench |
-| lock_typical, settled cycles at tt, N = 15 | at least 10 cycles | 14 cycles | | | schematic, loop bench (`make loop`); a development run on the same commit's benches gave the same figures |
-| phase_error, N = 15 | ±70 ps | +3.1 ps | +78.0 ps, missed | met the bench's 90-minute time-out | schematic, loop bench |
+| lock_typical, settled cycles at tt, N = 15 | at least 10 cycles | 14 cycles | | | schematic, loop bench (`make loop`); a development run of the same deck, its cycles counted again with the corrected count, gave the same figures |
+| phase_error, N = 15 | ±70 ps | +3.1 ps | +78.0 ps, missed | not measured: the run met the bench's 90-minute time-out | schematic, loop bench |
 | ref_spur, N = 15 | at most −35 dBc | −29.1 dBc | | | schematic, loop bench |
 | analog supply power, N = 15 | | 1.41 mW | 1.33 mW | | schematic, loop bench (core without the logic) |
 | phase_error and settled cycles, N = 8 | ±70 ps, 10 cycles | −555.4 ps, 0 cycles | +221.5 ps, 0 cycles (8 edges every cycle, the phase moving 35 ps in the last three) | stopped: the start check saw the ring move at 0.88 ns, before the release edge | schematic, loop bench |
-| settled cycles, N = 15 | 10 cycles | | 16 cycles | met the time-out | schematic, loop bench |
+| settled cycles, N = 15 | 10 cycles | | 16 cycles | not measured (time-out) | schematic, loop bench |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases or more, 0 unknown outputs | 0, 15, 0 | | | RTL, logic bench (Icarus, no corners) |
 
 The loop bench chose its codes by static bisection on its own deck at each corner and ratio; the
