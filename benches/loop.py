@@ -26,6 +26,23 @@ if RUN_SHAPE not in RUN_SHAPES:
 CYCLES, STEP_CYCLE, JUDGED = RUN_SHAPES[RUN_SHAPE]
 STEP_S = 100e-12
 PRESET_RUNS = 3
+# The band ladder is geometric, each band about 9 % of f above the one below, and one fine code is
+# about 0.17 % of f (the architecture's plan). The search guesses from these, corrects the guess from
+# each point, and scouts on short points that end within the release cycle; only the last two codes
+# are run as whole static points.
+BAND_STEP = 1.09
+FINE_STEP = 0.0017
+FIRST_BAND = 8
+SEARCH_FINE = 32
+SCOUT_POINTS = 6
+# A scout skips the ring's first cycles after the release and counts this many after them, across
+# the next reference edge where the ratio is low (injection is off). Counted within the release cycle
+# alone, N = 8's scouts held two cycles and read band 3 1.2 % fast. Its run allows the ring's start
+# and a ring a quarter slower than the output.
+SCOUT_SKIP = 3
+SCOUT_CYCLES = 6
+SCOUT_START = 2
+SCOUT_MARGIN = 1.25
 # The free-running ring is at least 0.1 tau a reference cycle slow, so the edge locks on the
 # slope of c(delta) rather than at its foot.
 LOCK_CORRECTION = 0.1
@@ -50,6 +67,8 @@ START_LIMIT = T_REF / 2
 STATIC_CYCLES = 2
 START_ERROR = 0.2
 METHOD = os.environ.get("LOOP_METHOD", "trap")
+# KLU took a fifth off a three-cycle locked run at tt, N = 15 (132 to 104 s of analysis)
+SOLVER = "klu"
 # ngspice's trtol for any circuit with an XSPICE device, which the locked deck states outright: 7,
 # ngspice's own default, the same as the static points that set the presets
 TRUNCATION_TOLERANCE = 7
@@ -216,7 +235,7 @@ class Bench:
             ".control",
             "set num_threads=1",
             f"set xtrtol={TRUNCATION_TOLERANCE}",
-            f"option method={METHOD}",
+            f"option method={METHOD} {SOLVER}",
             f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
             f"wrdata {name}.dat {' '.join(vectors)}",
             extra,
@@ -277,19 +296,23 @@ class Bench:
         parts.append(".end\n")
         return "\n".join(parts)
 
-    def static_point(self, band, fine):
-        """Free-running frequency and fine-path voltages at one static code, filters in place."""
+    def set_codes(self, kind, band, fine):
+        """Open the static-code session if need be and alter its code sources; return the point's name."""
         if self.session is None:
             say("loading the static-code deck")
             self.session = ngspice.Session(self.static_deck(), self.work, "static")
-            self.session.command(f"option method={METHOD}")
-        name = f"code_{band}_{fine}"
+            self.session.command(f"option method={METHOD} {SOLVER}")
         self.runs += 1
-        say(f"running {name}")
         for bit in range(4):
             self.session.command(f"alter v_band{bit} dc={self.vdd * ((band >> bit) & 1)}")
         for bit in range(6):
             self.session.command(f"alter v_fine{bit} dc={self.vdd * ((fine >> bit) & 1)}")
+        return f"{kind}_{band}_{fine}"
+
+    def static_point(self, band, fine):
+        """Free-running frequency and fine-path voltages at one static code, filters in place."""
+        name = self.set_codes("code", band, fine)
+        say(f"running {name}")
 
         # each analysis starts from its own operating point at the new code
         stop = FIRST_EDGE + STATIC_CYCLES * T_REF + 1.5 * self.t_out + 0.2e-9
@@ -306,6 +329,25 @@ class Bench:
         say(f"band {band} fine {fine}: {frequency / 1e6:.3f} MHz, filter {voltages[0]:.4f} V,"
             f" refs {delays[0] * 1e12:.0f} ps after ref, clk_out {delays[1] * 1e12:.0f} ps after r5")
         return frequency, voltages, delays
+
+    def scout_point(self, band, fine):
+        """Free-running frequency at one static code, counted within the release cycle."""
+        name = self.set_codes("scout", band, fine)
+        stop = FIRST_EDGE + (SCOUT_START + SCOUT_SKIP + SCOUT_CYCLES) * SCOUT_MARGIN * self.t_out
+        step = self.t_out / 40
+        self.session.command(f"tran {step:.3e} {stop:.4e} 0 {step:.3e}")
+        self.session.command(f"wrdata {name}.dat v(xcore.r5)")
+        self.session.command("destroy all")
+        time, (r5,) = self.edges(name, 1)
+        self.check_start(time, r5)
+        edges = measure.rising_edges(time, r5, self.vdd)
+        edges = edges[edges > FIRST_EDGE][SCOUT_SKIP:SCOUT_SKIP + SCOUT_CYCLES + 1]
+        if len(edges) < SCOUT_CYCLES + 1:
+            raise ngspice.SimulationError(f"band {band} fine {fine}: {max(len(edges) - 1, 0)} r5 cycles to count,"
+                                          f" not {SCOUT_CYCLES}")
+        frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+        say(f"scout band {band} fine {fine}: {frequency / 1e6:.3f} MHz over {len(edges) - 1} cycles")
+        return frequency
 
     def check_start(self, time, signal):
         """The ring must start on the release edge, not a reference cycle later."""
@@ -349,37 +391,68 @@ class Bench:
 
     def search(self):
         points = {}
+        scouts = {}
 
         def frequency_at(band, fine):
             if (band, fine) not in points:
                 points[band, fine] = self.static_point(band, fine)
             return points[band, fine][0]
 
-        # search the band at mid fine code
-        band = 0
-        for bit in (8, 4, 2, 1):
-            if frequency_at(band + bit, 32) <= self.f_target:
-                band += bit
+        def scout(band, fine):
+            if (band, fine) not in scouts:
+                if len(scouts) >= SCOUT_POINTS:
+                    raise ngspice.SimulationError(f"{SCOUT_POINTS} scouted codes did not place"
+                                                  f" {self.f_target / 1e6:.3f} MHz in a band")
+                scouts[band, fine] = self.scout_point(band, fine)
+            return scouts[band, fine]
 
-        # estimate the fine code from the upper or lower half of the band
-        if frequency_at(band, 32) > self.f_target:
-            ends = (0, 32)
-        elif self.f_target <= frequency_at(band, 63) or band == 15:
-            ends = (32, 63)
-        else:
-            band += 1
-            ends = (0, 32)
-        low, high = frequency_at(band, ends[0]), frequency_at(band, ends[1])
-        estimate = ends[0] + (self.f_target - low) / (high - low) * (ends[1] - ends[0])
+        # The band whose middle fine code lies nearest the target, on the ladder's step between the
+        # two nearest scouted bands.
+        band = FIRST_BAND
+        while True:
+            frequency = scout(band, SEARCH_FINE)
+            others = sorted((abs(other - band), other) for other, fine in scouts if fine == SEARCH_FINE and other != band)
+            step = BAND_STEP
+            if others:
+                other = others[0][1]
+                step = (frequency / scouts[other, SEARCH_FINE]) ** (1 / (band - other))
+            move = int(round(math.log(self.f_target / frequency) / math.log(step))) if step > 1 else 0
+            target_band = int(np.clip(band + move, 0, 15))
+            if (target_band, SEARCH_FINE) in scouts:
+                # back to a band already scouted: the guess has settled
+                band, frequency = target_band, scouts[target_band, SEARCH_FINE]
+                break
+            band = target_band
+
+        # the fine code by the secant through the band's scouted codes
+        lsb = FINE_STEP
+        fine, estimate = SEARCH_FINE, SEARCH_FINE + math.log(self.f_target / frequency) / math.log(1 + FINE_STEP)
+        while abs(estimate - fine) >= 1 and 0 <= estimate <= 63:
+            fine = int(np.clip(round(estimate), 0, 63))
+            other = scout(band, fine)
+            lsb = (other / frequency) ** (1 / (fine - SEARCH_FINE)) - 1 if fine != SEARCH_FINE else lsb
+            if not lsb > 0:
+                raise ngspice.SimulationError(f"band {band}: fine {fine} runs no faster than fine {SEARCH_FINE}"
+                                              f" ({other / 1e6:.3f} against {frequency / 1e6:.3f} MHz)")
+            estimate = fine + math.log(self.f_target / other) / math.log(1 + lsb)
+        if estimate < 0 and band > 0 or estimate > 63 and band < 15:
+            raise ngspice.SimulationError(f"{self.f_target / 1e6:.3f} MHz lies outside band {band}'s fine span"
+                                          f" (code {estimate:.1f})")
         code = int(np.clip(np.floor(estimate), 0, 62))
-        say(f"band {band}: fine estimate {estimate:.2f}")
+        scouted_lsb = lsb
+        say(f"band {band}: fine estimate {estimate:.2f}, scouted LSB {lsb * 100:.3f} %")
 
         # bracket the target between two adjacent static codes
         for attempt in range(PRESET_RUNS):
             low, high = frequency_at(band, code), frequency_at(band, code + 1)
             if low <= self.f_target <= high:
                 break
-            jump = int(np.floor((self.f_target - low) / (high - low))) if high > low else 1
+            # Move by the scouted LSB, at least a code: one fine step of 0.011 % (band 3, codes 25 to 26
+            # at tt) sent the former search, which moved by the measured step, to the end of the band.
+            if self.f_target < low:
+                jump = -max(1, math.ceil(math.log(low / self.f_target) / math.log(1 + scouted_lsb)))
+            else:
+                jump = 1 + math.floor(math.log(self.f_target / high) / math.log(1 + scouted_lsb))
             code = int(np.clip(code + jump, 0, 62))
         else:
             raise ngspice.SimulationError(
@@ -416,17 +489,23 @@ class Bench:
         parts.append(self.release())
         parts.append(".ic " + " ".join(f"{node}={value:.6f}" for node, value in zip(FINE_NODES, voltages)))
         stop = ref_edges[CYCLES] + 0.5 * self.t_out
-        vectors = ["v(ref_pin)", "v(clk_out)", "i(vdda)", *FINE_NODES] + [f"v(dly{k})" for k in range(5)]
+        vectors = ["v(ref_pin)", "v(clk_out)", "i(vdda)", "v(xcore.r5)", *FINE_NODES] + [f"v(dly{k})" for k in range(5)]
         parts.append(self.control(stop, self.t_out / 40, vectors, name))
         log = self.simulate(name, "\n".join(parts))
         if f"Override trtol to {TRUNCATION_TOLERANCE}" not in log:
             raise ngspice.SimulationError(f"ngspice did not confirm trtol {TRUNCATION_TOLERANCE} for the XSPICE devices")
-        time, (ref, clk, current, *traces) = self.edges(name, len(vectors))
+        time, (ref, clk, current, r5, *traces) = self.edges(name, len(vectors))
         fine_path, dly_bits = traces[:len(FINE_NODES)], traces[len(FINE_NODES):]
         for node, trace, value in zip(FINE_NODES, fine_path, voltages):
             if abs(trace[0] - value) > 1e-3:
                 raise ngspice.SimulationError(f"{node} started at {trace[0]:.4f} V, not {value:.4f} V")
-        self.check_start(time, clk)
+        # The ring must start on the release edge. clk_out is counted apart: the output buffer's oe flop
+        # has no reset, so clk_out may settle from its operating point before the ring runs.
+        self.check_start(time, r5)
+        moved = np.concatenate([measure.rising_edges(time, clk, self.vdd), measure.falling_edges(time, clk, self.vdd)])
+        self.early_clk_edges = int(np.sum(moved < ref_edges[0]))
+        if self.early_clk_edges:
+            say(f"clk_out crossed mid-supply {self.early_clk_edges} times before the release edge")
         # the logic must drive its preset trim before the release edge
         early = np.searchsorted(time, ref_edges[0])
         started = sum((1 << k) for k, trace in enumerate(dly_bits) if trace[early] > self.vdd / 2)
@@ -482,6 +561,7 @@ def main():
             rows.append(f"{k},{count},{cycle_phase * 1e12:.2f}")
         (bench.work / "cycles.csv").write_text("\n".join(rows) + "\n")
         print(f"preset_dly = {dly}")
+        print(f"clk_out_edges_before_release = {bench.early_clk_edges}")
         print(f"start_phase_error_ps = {table[1][1] * 1e12:.1f}")
         print(f"phase_error_ps = {phase * 1e12:.2f}")
         print(f"settled_cycles = {settled}")

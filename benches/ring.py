@@ -5,7 +5,6 @@ import csv
 import os
 import re
 import sys
-import threading
 import time
 from pathlib import Path
 
@@ -48,11 +47,10 @@ SETTLE_TOLERANCE = 1e-3
 # A point may run this much faster than predicted (the step) or slower (the run's length).
 STEP_MARGIN = 1.03
 LENGTH_MARGIN = 1.05
-# Three ngspice sessions, one thread each, sweep three groups of bands side by side, the groups
-# chosen so that each simulates about as many nanoseconds. The first point of each has no
-# prediction, so its step is sized for the fastest ring it may meet and its run for one half as fast.
-GROUPS = [list(range(0, 3)), list(range(3, 8)), list(range(8, 16))]
-FIRST_FASTEST_HZ = {0: 450e6, 3: 600e6, 8: 900e6}
+# One ngspice session of one thread sweeps the bands from the lowest up, since signoff runs its bench
+# runs side by side. Only the first point has no prediction, so its step is sized for the fastest ring
+# it may meet and its run for one half as fast.
+FIRST_FASTEST_HZ = 450e6
 FIRST_SPAN = 1.15
 RETRIES = 2
 
@@ -127,8 +125,9 @@ class Bench:
         if unknown:
             fail(f"the core has pins the bench does not drive or load: {', '.join(unknown)}")
         self.session = None
-        # The bias settles over more ring cycles at ss and ff than at tt, so each point starts from
-        # the skip that the point before needed.
+        # The bias settles over more ring cycles at ss and ff than at tt, so each point runs long
+        # enough for the skip that the point before needed, and is measured on its earliest settled
+        # window.
         self.skip = SKIP_CYCLES
 
     def deck(self):
@@ -197,7 +196,9 @@ class Bench:
         step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * (guess or fastest))
         period_bound = LENGTH_MARGIN / guess if guess else 2 / fastest
         skip = self.skip
-        for attempt in range(RETRIES + 1):
+        # the first point's rerun at its own step is not one of its retries
+        last = RETRIES + (guess is None)
+        for attempt in range(last + 1):
             fall = GO_TIME + CODE_EDGE + GO_PERIODS * period_bound
             release = fall + ARM_PERIODS * period_bound
             stop = release + (START_PERIODS + skip + MEASURE_CYCLES) * period_bound
@@ -211,30 +212,51 @@ class Bench:
                 fail(f"band {band} fine {fine}: the ring did not start within {START_PERIODS} periods"
                      " of the release edge")
             if len(started) < skip + MEASURE_CYCLES + 1:
-                if attempt < RETRIES:
+                if attempt < last:
                     say(f"band {band} fine {fine}: the run ended before the last counted edge, doubling it")
                     period_bound *= 2
                     continue
                 fail(f"band {band} fine {fine}: {len(started)} r5 edges after {RETRIES} reruns")
-            frequency, drift = tuning.ring_frequency(started, rises[0], skip, MEASURE_CYCLES)
+            frequency, drift, used = self.settled_window(started, rises[0], skip)
             steps = 1 / (frequency * step)
             if steps < STEPS_PER_CYCLE * 0.9:
-                if attempt < RETRIES:
+                if attempt < last:
                     say(f"band {band} fine {fine}: only {steps:.0f} steps a cycle, rerunning finer")
                     step = 1 / (frequency * STEPS_PER_CYCLE)
                     period_bound = LENGTH_MARGIN / frequency
                     continue
                 fail(f"band {band} fine {fine}: only {steps:.0f} steps a cycle after {RETRIES} reruns")
+            if guess is None and attempt == 0:
+                # The first point's step was sized for the fastest ring; it is run again at the step
+                # every other point gets from its prediction.
+                guess = frequency
+                step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * frequency)
+                period_bound = LENGTH_MARGIN / frequency
+                skip = used if drift <= SETTLE_TOLERANCE else skip * 2
+                continue
             if drift > SETTLE_TOLERANCE:
-                if attempt < RETRIES:
-                    say(f"band {band} fine {fine}: the period still moves by {drift * 100:.3f} %, skipping more cycles")
+                if attempt < last:
+                    say(f"band {band} fine {fine}: the period still moves by {drift * 100:.3f} % after"
+                        f" {skip} skipped cycles, skipping more")
                     skip *= 2
                     period_bound = LENGTH_MARGIN / frequency
                     continue
                 fail(f"band {band} fine {fine}: the period still moves by {drift * 100:.3f} % across the window")
+            skip = used
             self.skip = skip
             return frequency
         fail(f"band {band} fine {fine}: no result after {RETRIES} reruns")
+
+    @staticmethod
+    def settled_window(edges, start, skip):
+        """The earliest window, from SKIP_CYCLES up to skip cycles skipped, whose halves agree.
+
+        Returns its frequency, drift and skip; when none agrees, those of the last window."""
+        for used in range(min(SKIP_CYCLES, skip), skip + 1):
+            frequency, drift = tuning.ring_frequency(edges, start, used, MEASURE_CYCLES)
+            if drift <= SETTLE_TOLERANCE:
+                break
+        return frequency, drift, used
 
 
 def predict(frequency, band, fine):
@@ -264,42 +286,20 @@ def main():
     say(f"corner {corner}, header {header}, netlist {netlist}, work {work}")
     started = time.process_time()
 
-    # sweep every band at both ends of the fine code, the two groups of bands side by side
-    results = [{} for _ in GROUPS]
-    errors = [None for _ in GROUPS]
-
-    benches = [Bench(header.resolve(), netlist.resolve(), work.resolve(), f"ring_bands{bands[0]}to{bands[-1]}")
-               for bands in GROUPS]
-
-    def sweep(index):
-        bands = GROUPS[index]
-        bench = benches[index]
-        frequency = results[index]
-        try:
-            bench.open()
-            for band in bands:
-                for fine in FINE_CODES:
-                    guess = predict(frequency, band, fine)
-                    value = frequency[(band, fine)] = bench.point(band, fine, guess, FIRST_FASTEST_HZ.get(band))
-                    say(f"band {band} fine {fine}: {value / 1e6:.2f} MHz")
-        except (ngspice.SimulationError, ValueError) as error:
-            errors[index] = str(error)
-        except SystemExit:
-            errors[index] = f"the sweep of bands {bands[0]} to {bands[-1]} stopped"
-        finally:
-            bench.close()
-
-    threads = [threading.Thread(target=sweep, args=(index,)) for index in range(len(GROUPS))]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    for error in errors:
-        if error is not None:
-            fail(error)
-    frequency = {key: value for group in results for key, value in group.items()}
-    if sorted(frequency) != sorted((band, fine) for band in BANDS for fine in FINE_CODES):
-        fail("the sweep left codes unmeasured")
+    # sweep every band at both ends of the fine code
+    bench = Bench(header.resolve(), netlist.resolve(), work.resolve())
+    frequency = {}
+    try:
+        bench.open()
+        for band in BANDS:
+            for fine in FINE_CODES:
+                guess = predict(frequency, band, fine)
+                frequency[band, fine] = bench.point(band, fine, guess, None if guess else FIRST_FASTEST_HZ)
+                say(f"band {band} fine {fine}: {frequency[band, fine] / 1e6:.2f} MHz")
+    except (ngspice.SimulationError, ValueError) as error:
+        fail(str(error))
+    finally:
+        bench.close()
     children = os.times()
     say(f"ngspice used {(children.children_user + children.children_system) / 60:.2f} CPU minutes,"
         f" the bench {(time.process_time() - started) / 60:.2f}")
