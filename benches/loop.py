@@ -25,20 +25,21 @@ if RUN_SHAPE not in RUN_SHAPES:
     sys.exit(f"loop: LOOP_RUN must be one of {', '.join(RUN_SHAPES)}, not {RUN_SHAPE!r}")
 CYCLES, STEP_CYCLE, JUDGED = RUN_SHAPES[RUN_SHAPE]
 STEP_S = 100e-12
-PRESET_RUNS = 3
-# The band ladder is geometric, each band about 9 % of f above the one below, and one fine code is
-# about 0.17 % of f (the architecture's plan). The search guesses from these, corrects the guess from
-# each point, and scouts on short points that end within the release cycle; only the last two codes
-# are run as whole static points.
-BAND_STEP = 1.09
-FINE_STEP = 0.0017
-FIRST_BAND = 8
+PRESET_RUNS = 4
+# The search starts from the ladder as the ring bench measures it at tt: band 0 near 300 MHz at mid
+# fine code, each band about 11 % above the one below, and one fine code about 0.19 % of f. Short
+# scouted points at mid fine code place the band; whole static points then bracket the target
+# between two adjacent fine codes.
+BAND_ZERO_HZ = 300e6
+BAND_STEP = 1.11
+FINE_STEP = 0.0019
 SEARCH_FINE = 32
-SCOUT_POINTS = 6
+SCOUT_POINTS = 4
 # A scout skips the ring's first cycles after the release and counts this many after them, across
-# the next reference edge where the ratio is low (injection is off). Counted within the release cycle
-# alone, N = 8's scouts held two cycles and read band 3 1.2 % fast. Its run allows the ring's start
-# and a ring a quarter slower than the output.
+# the next reference edge where the ratio is low (injection is off). The bias still settles then, so
+# scouts read fast (0.2 % at tt, N = 15, and 1 % at N = 8, against whole static points) and only
+# choose the band. Counted within the release cycle alone, N = 8's scouts held two cycles and read
+# band 3 1.2 % fast. Its run allows the ring's start and a ring a quarter slower than the output.
 SCOUT_SKIP = 3
 SCOUT_CYCLES = 6
 SCOUT_START = 2
@@ -331,7 +332,7 @@ class Bench:
         return frequency, voltages, delays
 
     def scout_point(self, band, fine):
-        """Free-running frequency at one static code, counted within the release cycle."""
+        """Free-running frequency at one static code, counted over the first cycles after the release."""
         name = self.set_codes("scout", band, fine)
         stop = FIRST_EDGE + (SCOUT_START + SCOUT_SKIP + SCOUT_CYCLES) * SCOUT_MARGIN * self.t_out
         step = self.t_out / 40
@@ -406,53 +407,42 @@ class Bench:
                 scouts[band, fine] = self.scout_point(band, fine)
             return scouts[band, fine]
 
-        # The band whose middle fine code lies nearest the target, on the ladder's step between the
-        # two nearest scouted bands.
-        band = FIRST_BAND
+        # the band whose middle fine code lies nearest the target, on the step between scouted bands
+        band = int(np.clip(round(math.log(self.f_target / BAND_ZERO_HZ) / math.log(BAND_STEP)), 0, 15))
         while True:
             frequency = scout(band, SEARCH_FINE)
-            others = sorted((abs(other - band), other) for other, fine in scouts if fine == SEARCH_FINE and other != band)
+            others = sorted((abs(other - band), other) for other, _ in scouts if other != band)
             step = BAND_STEP
             if others:
                 other = others[0][1]
                 step = (frequency / scouts[other, SEARCH_FINE]) ** (1 / (band - other))
-            move = int(round(math.log(self.f_target / frequency) / math.log(step))) if step > 1 else 0
-            target_band = int(np.clip(band + move, 0, 15))
+            if not step > 1:
+                raise ngspice.SimulationError(f"bands {band} and {other} do not rise at fine {SEARCH_FINE}")
+            target_band = int(np.clip(band + round(math.log(self.f_target / frequency) / math.log(step)), 0, 15))
             if (target_band, SEARCH_FINE) in scouts:
-                # back to a band already scouted: the guess has settled
                 band, frequency = target_band, scouts[target_band, SEARCH_FINE]
                 break
             band = target_band
 
-        # the fine code by the secant through the band's scouted codes
-        lsb = FINE_STEP
-        fine, estimate = SEARCH_FINE, SEARCH_FINE + math.log(self.f_target / frequency) / math.log(1 + FINE_STEP)
-        while abs(estimate - fine) >= 1 and 0 <= estimate <= 63:
-            fine = int(np.clip(round(estimate), 0, 63))
-            other = scout(band, fine)
-            lsb = (other / frequency) ** (1 / (fine - SEARCH_FINE)) - 1 if fine != SEARCH_FINE else lsb
-            if not lsb > 0:
-                raise ngspice.SimulationError(f"band {band}: fine {fine} runs no faster than fine {SEARCH_FINE}"
-                                              f" ({other / 1e6:.3f} against {frequency / 1e6:.3f} MHz)")
-            estimate = fine + math.log(self.f_target / other) / math.log(1 + lsb)
+        # the first fine code from the ladder's step
+        estimate = SEARCH_FINE + math.log(self.f_target / frequency) / math.log(1 + FINE_STEP)
         if estimate < 0 and band > 0 or estimate > 63 and band < 15:
             raise ngspice.SimulationError(f"{self.f_target / 1e6:.3f} MHz lies outside band {band}'s fine span"
                                           f" (code {estimate:.1f})")
         code = int(np.clip(np.floor(estimate), 0, 62))
-        scouted_lsb = lsb
-        say(f"band {band}: fine estimate {estimate:.2f}, scouted LSB {lsb * 100:.3f} %")
+        say(f"band {band}: fine estimate {estimate:.2f}")
 
         # bracket the target between two adjacent static codes
         for attempt in range(PRESET_RUNS):
             low, high = frequency_at(band, code), frequency_at(band, code + 1)
             if low <= self.f_target <= high:
                 break
-            # Move by the scouted LSB, at least a code: one fine step of 0.011 % (band 3, codes 25 to 26
-            # at tt) sent the former search, which moved by the measured step, to the end of the band.
+            # Move by the ladder's fine step, at least a code: one fine step of 0.011 % (band 3, codes 25
+            # to 26 at tt) sent the former search, which moved by the measured step, to the end of the band.
             if self.f_target < low:
-                jump = -max(1, math.ceil(math.log(low / self.f_target) / math.log(1 + scouted_lsb)))
+                jump = -max(1, math.ceil(math.log(low / self.f_target) / math.log(1 + FINE_STEP)))
             else:
-                jump = 1 + math.floor(math.log(self.f_target / high) / math.log(1 + scouted_lsb))
+                jump = 1 + math.floor(math.log(self.f_target / high) / math.log(1 + FINE_STEP))
             code = int(np.clip(code + jump, 0, 62))
         else:
             raise ngspice.SimulationError(

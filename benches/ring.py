@@ -5,6 +5,7 @@ import csv
 import os
 import re
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -47,10 +48,12 @@ SETTLE_TOLERANCE = 1e-3
 # A point may run this much faster than predicted (the step) or slower (the run's length).
 STEP_MARGIN = 1.03
 LENGTH_MARGIN = 1.05
-# One ngspice session of one thread sweeps the bands from the lowest up, since signoff runs its bench
-# runs side by side. Only the first point has no prediction, so its step is sized for the fastest ring
-# it may meet and its run for one half as fast.
-FIRST_FASTEST_HZ = 450e6
+# Two ngspice sessions, one thread each, sweep the lower seven and upper nine bands side by side,
+# because the lowest bands settle slowest. The first point of each has no prediction, so its step is
+# sized for the fastest ring it may meet and its run for one half as fast, and it is run again at the
+# step its own frequency gives.
+GROUPS = [list(range(0, 7)), list(range(7, 16))]
+FIRST_FASTEST_HZ = {0: 450e6, 7: 800e6}
 FIRST_SPAN = 1.15
 RETRIES = 2
 
@@ -286,20 +289,39 @@ def main():
     say(f"corner {corner}, header {header}, netlist {netlist}, work {work}")
     started = time.process_time()
 
-    # sweep every band at both ends of the fine code
-    bench = Bench(header.resolve(), netlist.resolve(), work.resolve())
-    frequency = {}
-    try:
-        bench.open()
-        for band in BANDS:
-            for fine in FINE_CODES:
-                guess = predict(frequency, band, fine)
-                frequency[band, fine] = bench.point(band, fine, guess, None if guess else FIRST_FASTEST_HZ)
-                say(f"band {band} fine {fine}: {frequency[band, fine] / 1e6:.2f} MHz")
-    except (ngspice.SimulationError, ValueError) as error:
-        fail(str(error))
-    finally:
-        bench.close()
+    # sweep every band at both ends of the fine code, the two groups of bands side by side
+    results = [{} for _ in GROUPS]
+    errors = [None for _ in GROUPS]
+    benches = [Bench(header.resolve(), netlist.resolve(), work.resolve(), f"ring_bands{bands[0]}to{bands[-1]}")
+               for bands in GROUPS]
+
+    def sweep(index):
+        bench, frequency = benches[index], results[index]
+        try:
+            bench.open()
+            for band in GROUPS[index]:
+                for fine in FINE_CODES:
+                    guess = predict(frequency, band, fine)
+                    frequency[band, fine] = bench.point(band, fine, guess, FIRST_FASTEST_HZ.get(band))
+                    say(f"band {band} fine {fine}: {frequency[band, fine] / 1e6:.2f} MHz")
+        except (ngspice.SimulationError, ValueError) as error:
+            errors[index] = str(error)
+        except SystemExit:
+            errors[index] = f"the sweep of bands {GROUPS[index][0]} to {GROUPS[index][-1]} stopped"
+        finally:
+            bench.close()
+
+    threads = [threading.Thread(target=sweep, args=(index,)) for index in range(len(GROUPS))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    for error in errors:
+        if error is not None:
+            fail(error)
+    frequency = {key: value for group in results for key, value in group.items()}
+    if sorted(frequency) != sorted((band, fine) for band in BANDS for fine in FINE_CODES):
+        fail("the sweep left codes unmeasured")
     children = os.times()
     say(f"ngspice used {(children.children_user + children.children_system) / 60:.2f} CPU minutes,"
         f" the bench {(time.process_time() - started) / 60:.2f}")
