@@ -25,7 +25,7 @@ if RUN_SHAPE not in RUN_SHAPES:
     sys.exit(f"loop: LOOP_RUN must be one of {', '.join(RUN_SHAPES)}, not {RUN_SHAPE!r}")
 CYCLES, STEP_CYCLE, JUDGED = RUN_SHAPES[RUN_SHAPE]
 STEP_S = 100e-12
-PRESET_RUNS = 4
+PRESET_STEPS = 8
 # The search starts from the ladder as the ring bench measures it at tt: band 0 near 300 MHz at mid
 # fine code, each band about 11 % above the one below, and one fine code about 0.19 % of f. Short
 # scouted points at mid fine code place the band; whole static points then bracket the target
@@ -432,21 +432,35 @@ class Bench:
         code = int(np.clip(np.floor(estimate), 0, 62))
         say(f"band {band}: fine estimate {estimate:.2f}")
 
-        # bracket the target between two adjacent static codes
-        for attempt in range(PRESET_RUNS):
-            low, high = frequency_at(band, code), frequency_at(band, code + 1)
-            if low <= self.f_target <= high:
-                break
-            # Move by the ladder's fine step, at least a code: one fine step of 0.011 % (band 3, codes 25
-            # to 26 at tt) sent the former search, which moved by the measured step, to the end of the band.
+        # Bracket the target between two adjacent static codes. The code above is run only once the
+        # code below lies within a step and a half of the target. Each move goes by the mean step over
+        # three codes or more, else the ladder's, and at least a code: one fine step of 0.011 % (band 3,
+        # codes 25 to 26 at tt) sent the former search, which moved by the step between adjacent codes,
+        # to the end of the band.
+        def fine_step():
+            # the mean step between the two whole points furthest apart, once three codes or more apart
+            codes = sorted(fine for point_band, fine in points if point_band == band)
+            if len(codes) < 2 or codes[-1] - codes[0] < 3:
+                return FINE_STEP
+            ratio = frequency_at(band, codes[-1]) / frequency_at(band, codes[0])
+            return max(ratio ** (1 / (codes[-1] - codes[0])) - 1, FINE_STEP / 4)
+
+        for attempt in range(PRESET_STEPS):
+            low = frequency_at(band, code)
+            step = math.log(1 + fine_step())
             if self.f_target < low:
-                jump = -max(1, math.ceil(math.log(low / self.f_target) / math.log(1 + FINE_STEP)))
+                code -= max(1, math.ceil(math.log(low / self.f_target) / step))
+            elif math.log(self.f_target / low) / step > 1.5 and code < 62:
+                code += math.floor(math.log(self.f_target / low) / step)
             else:
-                jump = 1 + math.floor(math.log(self.f_target / high) / math.log(1 + FINE_STEP))
-            code = int(np.clip(code + jump, 0, 62))
+                high = frequency_at(band, code + 1)
+                if self.f_target <= high:
+                    break
+                code += 1 + math.floor(math.log(self.f_target / high) / step)
+            code = int(np.clip(code, 0, 62))
         else:
             raise ngspice.SimulationError(
-                f"{PRESET_RUNS} steps did not bracket {self.f_target / 1e6:.3f} MHz between two fine codes of band {band}")
+                f"{PRESET_STEPS} steps did not bracket {self.f_target / 1e6:.3f} MHz between two fine codes of band {band}")
         # Start on the whole code below the target. A fraction would set the modulator dithering
         # from the first cycle, and the fine DAC's switching error under dither (up to 0.8 codes,
         # and several codes at a major carry) would move the ring by more than the correction.

@@ -240,7 +240,7 @@ unless a rerun is named.
        in 40 cycles at tt, N = 15 and ended at −83.1 ps.
      - blocks ``phase_error``
      - The trim becomes the logic's calibration result, found in the model at that corner.
-     - Not built yet: the loop bench still predicts its trim (``loop_presets_from_bisection`` in
+     - Not built yet: the loop bench still predicts its trim (``loop_presets_own_search`` in
        ``signoff/pending``).
    * - D6
      - In standby the chain, ring copy and window stages switched on both reference edges, about 65 µW.
@@ -275,7 +275,7 @@ unless a rerun is named.
        calibration, not the product's.
      - hides calibration faults
      - The model's calibration gives the codes.
-     - Not built yet (``loop_presets_from_bisection``).
+     - Not built yet (``loop_presets_own_search``).
    * - D10
      - The pull-up half of each injection unit never conducts, yet loads r5 and r1.
      - risks ``band_high`` after extraction

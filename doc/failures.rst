@@ -140,6 +140,26 @@ Ring
        tt by 2.4 to 2.9 points (16.3 % to 13.9 % and 13.4 %), and a core without the pulse gate, the
        ring started from ``go`` by a kit buffer, ran bands 0 to 3 up to 1.2 % fast (the chain loads
        the bias rails) for 15 % less CPU, so none of the three was kept.
+   * - In the fresh-clone CI run the three ring sessions read the least overlap at 14.2, 14.4 and 14.0 %
+       (tt, ss, ff) against 16.3 and 16.9 % in one session.
+     - The first point of each session had no prediction, so it ran at a step sized for the fastest ring
+       it might meet, and the overlap is a difference of two points at the sessions' boundaries.
+     - The first point of each session is run again at the step its own frequency gives. One session at
+       tt then read 16.31 % again.
+   * - Three ring sessions beside six loop runs put fifteen ngspice threads on eight cores, and each run
+       took about twice its CPU minutes alone (45.6 against about 20 at tt).
+     - The machine's throughput saturates well below one run a core; the ring bench's threads came on
+       top of signoff's own jobs.
+     - Two sessions (bands 0 to 6 and 7 to 15, the lowest bands settling slowest), and each point is
+       measured on its earliest settled window, so a point that needed a longer skip no longer reruns
+       the points after it at that skip.
+   * - At ff_n40C_1v89 a ring point costs about twice as much as at tt: 40 s for its operating point and
+       7.2 Newton iterations a time point against 4.6 (one development point at band 0 and one at band
+       15, 4,197 time points, 458 s of analysis).
+     - The operating point's dynamic gmin stepping fails at ff and true gmin stepping completes it. Source
+       stepping (gminsteps 0, 25 s) lands on another solution (nref 0.36 V against 0.58 V, pfine 1.82 V
+       against 0.94 V, with the reference core's nodes the same), so it was not taken.
+     - Not cut. The CI's ring run at ff is its longest.
 
 Bias DAC
 --------
@@ -355,8 +375,32 @@ Loop bench and integration
        absolute frequency of every transistor bench then carries the same 0.35 % of step error.
    * - In the fresh-clone CI run the loop bench at ff, N = 8 stopped at its start check: the ring moved at
        0.88 ns, before the release edge at 22 ns.
-     - Not traced yet; the static points at the same corner and ratio started on their release edges.
-     - Open (``lock_corners`` and ``phase_error`` in ``signoff/pending``).
+     - The locked run's start check looked at ``clk_out``, whose retiming flop has no reset, so
+       ``clk_out`` can settle from its operating point before the ring runs; the static points check r5.
+     - The locked run checks r5 for the ring's start and counts ``clk_out``'s crossings before the release
+       apart (``clk_out_edges_before_release``); the flop's reset stays open (``outbuf_reset_state``).
+   * - The fresh-clone CI run of 652d478 did not end within CI's 120 minutes: the rows took 90, and the
+       planted faults' three ring runs were still going.
+     - The loop bench's static bisection ran 7 to 10 whole static points of 64 ns (about 2 minutes each
+       at N = 15 on a loaded machine), its decks ran without KLU, and fifteen ngspice threads shared
+       eight cores.
+     - The presets come from short scouted points, which place the band on the measured ladder, and a
+       bracket of two or three whole static points that moves by the ladder's fine step. KLU took a
+       fifth off a three-cycle locked run (132 to 104 s of analysis at tt, N = 15). The ring bench runs
+       two sessions.
+   * - The first scouts at N = 8, counted within the release cycle, held two ring cycles and read band 3
+       1.2 % fast, so the first whole static point was 1 % below the target.
+     - The ring starts about two periods after the release, and the bias still settles over the
+       first cycles; a reference cycle holds only eight output cycles.
+     - A scout counts six cycles after three skipped, across the next reference edge. Scouts still read
+       fast (0.2 % at tt, N = 15, and 1 % at N = 8 against whole static points), so they only choose
+       the band, and the whole static points set the fine code.
+   * - The bracket of the N = 8 preset jumped from fine 26 to fine 62 at tt.
+     - It moved by the measured step between the two codes, and band 3's step from fine 25 to 26 was
+       0.011 % of f against about 0.19 % (the static points read 394.905, 394.950, 395.503 and 396.272
+       MHz at fine 25 to 28, and 399.282 and 400.416 MHz at fine 32 and 33).
+     - The bracket moves by the ladder's fine step, at least one code. The uneven steps are entered
+       under ``fine_dac_dither``.
 
 Stand-ins and swaps
 -------------------
