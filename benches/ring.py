@@ -48,12 +48,13 @@ SETTLE_TOLERANCE = 1e-3
 # A point may run this much faster than predicted (the step) or slower (the run's length).
 STEP_MARGIN = 1.03
 LENGTH_MARGIN = 1.05
-# Two ngspice sessions, one thread each, sweep the lower seven and upper nine bands side by side,
-# because the lowest bands settle slowest. The first point of each has no prediction, so its step is
-# sized for the fastest ring it may meet and its run for one half as fast, and it is run again at the
-# step its own frequency gives.
-GROUPS = [list(range(0, 7)), list(range(7, 16))]
-FIRST_FASTEST_HZ = {0: 450e6, 7: 800e6}
+# Three ngspice sessions, one thread each, sweep bands 0 to 2, 3 to 7 and 8 to 15 side by side: the
+# lowest bands settle slowest, and at ff_n40C_1v89 a point takes about twice as long as at tt (40 s of
+# operating point and more Newton iterations a time point). The first point of each session has no
+# prediction, so its step is sized for the fastest ring it may meet and its run for one half as fast,
+# and it is run again at the step its own frequency gives.
+GROUPS = [list(range(0, 3)), list(range(3, 8)), list(range(8, 16))]
+FIRST_FASTEST_HZ = {0: 450e6, 3: 600e6, 8: 900e6}
 FIRST_SPAN = 1.15
 RETRIES = 2
 

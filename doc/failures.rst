@@ -150,9 +150,11 @@ Ring
        took about twice its CPU minutes alone (45.6 against about 20 at tt).
      - The machine's throughput saturates well below one run a core; the ring bench's threads came on
        top of signoff's own jobs.
-     - Two sessions (bands 0 to 6 and 7 to 15, the lowest bands settling slowest), and each point is
-       measured on its earliest settled window, so a point that needed a longer skip no longer reruns
-       the points after it at that skip.
+     - Each point is measured on its earliest settled window, so a point that needed a longer skip no
+       longer runs every point after it at that skip, and the loop bench's presets take fewer static
+       points. The three sessions stay, because at ff a ring point costs twice as much as at tt (below):
+       one session took 33.5 CPU minutes at tt, and two sessions at ff ran over 45 minutes of wall time
+       with five other simulations running.
    * - At ff_n40C_1v89 a ring point costs about twice as much as at tt: 40 s for its operating point and
        7.2 Newton iterations a time point against 4.6 (one development point at band 0 and one at band
        15, 4,197 time points, 458 s of analysis).
@@ -386,8 +388,7 @@ Loop bench and integration
        eight cores.
      - The presets come from short scouted points, which place the band on the measured ladder, and a
        bracket of two or three whole static points that moves by the ladder's fine step. KLU took a
-       fifth off a three-cycle locked run (132 to 104 s of analysis at tt, N = 15). The ring bench runs
-       two sessions.
+       fifth off a three-cycle locked run (132 to 104 s of analysis at tt, N = 15).
    * - The first scouts at N = 8, counted within the release cycle, held two ring cycles and read band 3
        1.2 % fast, so the first whole static point was 1 % below the target.
      - The ring starts about two periods after the release, and the bias still settles over the
