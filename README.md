@@ -124,12 +124,12 @@ development runs.
 
 | bench | command | what it does | minutes |
 |---|---|---|---|
-| ring | `make ring CORNER=...` | the ring inside the core on its real loads (injection off, the pulse gate at rest), every band at fine codes 0 and 63, in three ngspice sessions; prints `band_min_mhz`, `band_max_mhz`, `band_overlap_pct` and the fine LSB at 400 and 750 MHz | 35 to 47 CPU, 15 to 18 wall |
+| ring | `make ring CORNER=...` | the ring inside the core on its real loads (injection off, the pulse gate at rest), every band at fine codes 0 and 63, in three ngspice sessions, each point on its earliest settled window; prints `band_min_mhz`, `band_max_mhz`, `band_overlap_pct` and the fine LSB at 400 and 750 MHz | 33.5 CPU at tt in one session with five other simulations running; at ff a point takes about twice as long (40 s of operating point) |
 | pulsegate | `signoff sim signoff/molinj.toml pulsegate` | the core with `go` low for two reference cycles, then the release; prints `rest_edges`, `early_r5_edges`, `standby_uw` and the delays of `refs`, `refx`, `win` and the release | 4.5 |
 | outbuf | `signoff sim signoff/molinj.toml outbuf` | the output buffer at 750 MHz with `oe` swept over 16 phases of the output period; prints `min_pulse_ps`, `runt_count`, `lag_skew_ps` and `duty_pct` | 3.4 |
 | counter | `make counter CORNER=...` | the ring-cycle counter at N = 8 and 15 with one slipped window each way; prints `reads_exact`, `count_errors` and its power | 1.7 |
 | logic | `make logic` | the self-checking logic bench in Icarus around a behavioural core, 15 named cases and the reset test; prints `failures`, `cases` and `reset_unknown_outputs` (no corners) | 1.3 |
-| loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the tracking logic through d_cosim: presets by static bisection on the same deck, then 25 reference cycles with a 100 ps reference step at cycle 8, judged on the last 10; prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw` and the presets | 55 CPU: 29 wall of static points on a loaded machine, then 29 of the locked run alone |
+| loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the tracking logic through d_cosim: presets from short scouted points and a bracket of static points on the same deck, then 25 reference cycles with a 100 ps reference step at cycle 8, judged on the last 10; prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw`, the presets and `clk_out_edges_before_release` | 28 wall at tt, N = 15 with five other simulations running (10 of presets, 17 of the locked run); 16 at tt, N = 8 |
 
 These are not run by the sign-off:
 
