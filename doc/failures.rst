@@ -153,8 +153,8 @@ Ring
      - Each point is measured on its earliest settled window, so a point that needed a longer skip no
        longer runs every point after it at that skip, and the loop bench's presets take fewer static
        points. The three sessions stay, because at ff a ring point costs twice as much as at tt (below):
-       one session took 33.5 CPU minutes at tt, and two sessions at ff ran over 45 minutes of wall time
-       with five other simulations running.
+       one session took 33.5 CPU minutes at tt, and two sessions at ff took 46 minutes of wall time and
+       76.8 CPU minutes with five other simulations running.
    * - At ff_n40C_1v89 a ring point costs about twice as much as at tt: 40 s for its operating point and
        7.2 Newton iterations a time point against 4.6 (one development point at band 0 and one at band
        15, 4,197 time points, 458 s of analysis).
@@ -380,7 +380,9 @@ Loop bench and integration
      - The locked run's start check looked at ``clk_out``, whose retiming flop has no reset, so
        ``clk_out`` can settle from its operating point before the ring runs; the static points check r5.
      - The locked run checks r5 for the ring's start and counts ``clk_out``'s crossings before the release
-       apart (``clk_out_edges_before_release``); the flop's reset stays open (``outbuf_reset_state``).
+       apart (``clk_out_edges_before_release``). The development runs at ff, N = 8 and 15 then ran to the
+       end, the ring starting on its release edge and ``clk_out`` crossing mid-supply once before it. The
+       flop's reset stays open (``outbuf_reset_state``).
    * - The fresh-clone CI run of 652d478 did not end within CI's 120 minutes: the rows took 90, and the
        planted faults' three ring runs were still going.
      - The loop bench's static bisection ran 7 to 10 whole static points of 64 ns (about 2 minutes each
