@@ -261,15 +261,17 @@ unless a rerun is named.
      - CI took 101 of its 120 minutes, six loop runs of about 90 minutes under load.
      - blocks every landing
      - The time points were traced to ngspice, which lowers trtol from 7 to 1 for the whole circuit once
-       any XSPICE device is present; the co-simulation itself adds none. The locked deck now sets trtol
-       back to 7, as its static points run, because at trtol 1 the 25-cycle run at tt, N = 15 did not
-       end within 90 minutes on a loaded machine and ran the ring 0.2 % faster than the static point
-       that set its preset. The sign-off loop runs 25 cycles with the step at cycle 8, and the 40-cycle
-       run is ``make loop-plot``. The ring bench runs its bands in three sessions, and the model bench,
-       over 45 minutes at tt, is left out of the sign-off (``model_bench_time``). CI within 75 minutes
-       is not met yet (``ci_time``).
-     - 66 ns variant decks of the loop bench at tt, N = 15; a 60 ns cut of the locked deck with the
-       former and the new bias DAC (460 s of CPU each); CI wall time in the README.
+       any XSPICE device is present; the co-simulation itself adds none. The locked deck sets trtol back
+       to 7, as its static points run, and runs KLU. The loop bench's static bisection gave way to short
+       scouted points that place the band on the measured ladder and a bracket of two or three whole
+       static points. The ring bench measures each point on its earliest settled window and reruns
+       each session's first point at its own step. At ff a point costs about twice as much as at tt
+       (40 s of operating point, 7.2 Newton iterations a time point against 4.6), so the ff runs are
+       CI's longest. The sign-off loop runs 25 cycles with the step at cycle 8, and the 40-cycle run is
+       ``make loop-plot``. The model bench is left out of the sign-off (``model_bench_time``).
+     - 66 ns variant decks and three-cycle locked decks of the loop bench at tt, N = 15; development
+       runs of both benches at tt, ss and ff; CI wall time in the README (``ci_time`` while over 75
+       minutes).
    * - D9
      - The loop bench found its presets by bisection on its own deck, so what locked was the bench's
        calibration, not the product's.
