@@ -215,8 +215,10 @@ unless a rerun is named.
        depend on the ratio, about −1.2τ at N = 8.
      - Injection bench at N = 8 at tt, ss and ff (``make injection INJECTION_RATIOS=8``); a short
        static-code core run at tt, N = 8 (``scripts/static_lock.py``). The fine LSB on the ring bench:
-       0.18 % of f at 400 MHz and 0.20 % at 750 MHz at tt, 0.18 % and 0.16 % at ss (0.21 % and 0.23 % at ff). The
-       per-ratio lock point is not built (``injection_lock_point_n8``).
+       0.18 % of f at 400 MHz and 0.20 % at 750 MHz at tt, 0.18 % and 0.16 % at ss (0.21 % and 0.23 % at ff). In
+       the core, ``refs`` sits 1.29τ before ``refx`` at N = 8 (loop bench, tt), and a ratio-selected delay of
+       ``refs`` tried on a side branch did not change the N = 8 runaway, whose cause is the fine DAC's
+       error at its major carry, codes 31 and 32 (``n8_major_carry``).
    * - D3
      - Under the modulator's dither the fine DAC erred by 0.8 codes at 55/56 and 4.6 codes at 31/32, so
        the loop had to start on whole codes and locked 23 ps up the slope at tt, N = 15 (spur −33.2 dBc).

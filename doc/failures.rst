@@ -404,6 +404,17 @@ Loop bench and integration
        MHz at fine 25 to 28, and 399.282 and 400.416 MHz at fine 32 and 33).
      - The bracket moves by the ladder's fine step, at least one code. The uneven steps are entered
        under ``fine_dac_dither``.
+   * - The transistor loop at N = 8 held its phase within 75 ps up to cycle 11 at tt and then ran away at
+       about −100 ps a cycle, with or without a ratio-selected delay of ``refs`` (two trim banks switched
+       on at N = 8: −588.9 ps against −637.7 ps, 0 settled cycles in both, development runs on a side
+       branch).
+     - The preset lands on fine 32. The edge sits early of ``refs``, so the FTL lowers the word below 32 and
+       the modulator dithers between codes 31 and 32, where the fine DAC errs about six codes fast; the
+       fine filter fell 8 mV in three cycles, more than the FTL's steps of 1/256 code undo. In the core
+       ``refs`` already sits 1.29τ before ``refx`` at N = 8, not at the injection bench's 1.55τ, so the lock
+       point was not the cause.
+     - Not fixed. The delay of ``refs`` was not merged. A diagnostic run from fine 30 held 8 edges every
+       cycle at +152.5 ps. The fix is the fine DAC's error at its major carry (``fine_dac_dither``).
 
 Stand-ins and swaps
 -------------------
