@@ -229,6 +229,15 @@ Bias DAC
        at once.
      - Not fixed. Next: a make-before-break overlap of each unit's two switches, and a dump node driven
        by a follower of the fine diode, each tried on the dither bench alone.
+   * - The loop bench's static points at tt, band 3 stepped unevenly with the fine code (0.011 % of f from
+       fine 25 to 26, 0.28 % from 32 to 33), and the N = 8 loop ran away where the modulator dithered
+       between codes 31 and 32.
+     - Not the DAC's static steps: operating points of the bias DAC alone at tt, band 3, with a replica of
+       the ring's starving devices as load, step by 0.23 % of the current a code with a largest DNL of
+       0.0075 LSB over all 64 codes. The static points are taken while the bias still settles after the
+       ring's start (the scouts read 1 % faster at N = 8), so the error under dither is the switching's
+       alone.
+     - Not fixed (``fine_dac_dither``).
 
 Divider
 -------
