@@ -155,6 +155,12 @@ Ring
        points. The three sessions stay, because at ff a ring point costs twice as much as at tt (below):
        one session took 33.5 CPU minutes at tt, and two sessions at ff took 46 minutes of wall time and
        76.8 CPU minutes with five other simulations running.
+   * - In a fresh-clone CI run of 9fcb3f5 (nine jobs) the ring run at ff had measured 11 of its 32 points
+       after 26 minutes, on course to pass its 55-minute time-out, and the ring run at tt 20.
+     - Fifteen ngspice threads on eight cores: each point ran several times slower than alone, more than
+       the share of a core accounts for.
+     - The run was stopped. The sign-off runs in seven jobs, so the six loop runs and one ring run start
+       together and each later ring run starts as a run ends, and both benches get 80 minutes.
    * - At ff_n40C_1v89 a ring point costs about twice as much as at tt: 40 s for its operating point and
        7.2 Newton iterations a time point against 4.6 (one development point at band 0 and one at band
        15, 4,197 time points, 458 s of analysis).

@@ -166,8 +166,8 @@ Run the tests:
 make test
 ```
 
-`bash .ci/run` does both set-up and tests, then runs `signoff run -j 9 signoff/molinj.toml` whole (nine
-jobs, so that the six loop runs and the three ring runs start together) and prints `signoff/pending`.
+`bash .ci/run` does both set-up and tests, then runs `signoff run -j 7 signoff/molinj.toml` whole (seven
+jobs: the six loop runs and one ring run start together) and prints `signoff/pending`.
 
 In a fresh clone on this machine's eight cores, the run of commit 652d478 spent 90 minutes on the rows
 (six loop runs beside three ring runs; five loop runs ended within 57 to 71 minutes and the ff, N = 15
