@@ -156,7 +156,7 @@ Ring
        one session took 33.5 CPU minutes at tt, and two sessions at ff took 46 minutes of wall time and
        76.8 CPU minutes with five other simulations running.
    * - In a fresh-clone CI run of 9fcb3f5 (nine jobs) the ring run at ff had measured 11 of its 32 points
-       after 26 minutes, on course to pass its 55-minute time-out, and the ring run at tt 20.
+       after 26 minutes, on course to pass its 55-minute time-out.
      - Fifteen ngspice threads on eight cores: each point ran several times slower than alone, more than
        the share of a core accounts for.
      - The run was stopped. The sign-off runs in seven jobs, so the six loop runs and one ring run start
