@@ -159,8 +159,11 @@ Ring
        after 26 minutes, on course to pass its 55-minute time-out.
      - Fifteen ngspice threads on eight cores: each point ran several times slower than alone, more than
        the share of a core accounts for.
-     - The run was stopped. The sign-off runs in seven jobs, so the six loop runs and one ring run start
-       together and each later ring run starts as a run ends, and both benches get 80 minutes.
+     - The run was stopped, and so was a second one in seven jobs, which signoff fills by corner: it
+       started the tt and ss loop runs and all three ring runs, left the ff loop runs, the longest,
+       waiting, and its ring run at ff had measured 4 points after 17 minutes. The planted ring fault,
+       whose rerun of the ring bench at every corner costs about 100 CPU minutes alone, now runs with
+       ``--release`` only (``fault_ring_release``); CI runs nine jobs, and both benches get 80 minutes.
    * - At ff_n40C_1v89 a ring point costs about twice as much as at tt: 40 s for its operating point and
        7.2 Newton iterations a time point against 4.6 (one development point at band 0 and one at band
        15, 4,197 time points, 458 s of analysis).

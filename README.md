@@ -166,8 +166,9 @@ Run the tests:
 make test
 ```
 
-`bash .ci/run` does both set-up and tests, then runs `signoff run -j 7 signoff/molinj.toml` whole (seven
-jobs: the six loop runs and one ring run start together) and prints `signoff/pending`.
+`bash .ci/run` does both set-up and tests, then runs `signoff run -j 9 signoff/molinj.toml` whole (nine
+jobs, so that every loop and ring run starts at once) and prints `signoff/pending`. The planted ring fault
+runs only with `signoff run --release` (`fault_ring_release` in `signoff/pending`).
 
 In a fresh clone on this machine's eight cores, the run of commit 652d478 spent 90 minutes on the rows
 (six loop runs beside three ring runs; five loop runs ended within 57 to 71 minutes and the ff, N = 15
