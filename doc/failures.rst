@@ -163,7 +163,7 @@ Ring
        started the tt and ss loop runs and all three ring runs, left the ff loop runs, the longest,
        waiting, and its ring run at ff had measured 4 points after 17 minutes. The planted ring fault,
        whose rerun of the ring bench at every corner costs about 100 CPU minutes alone, now runs with
-       ``--release`` only (``fault_ring_release``); CI runs nine jobs, and both benches get 80 minutes.
+       ``--release`` only (``fault_ring_release``); CI runs nine jobs, and both benches get 100 minutes.
    * - At ff_n40C_1v89 a ring point costs about twice as much as at tt: 40 s for its operating point and
        7.2 Newton iterations a time point against 4.6 (one development point at band 0 and one at band
        15, 4,197 time points, 458 s of analysis).
