@@ -272,8 +272,8 @@ unless a rerun is named.
        CI's longest. The sign-off loop runs 25 cycles with the step at cycle 8, and the 40-cycle run is
        ``make loop-plot``. The model bench is left out of the sign-off (``model_bench_time``).
      - 66 ns variant decks and three-cycle locked decks of the loop bench at tt, N = 15; development
-       runs of both benches at tt, ss and ff; CI wall time in the README (``ci_time`` while over 75
-       minutes).
+       runs of both benches at tt, ss and ff; the fresh-clone CI run of ecc7b22, 55 minutes with the ring
+       fault run by ``--release`` only (``ci_time`` and ``fault_ring_release`` in ``signoff/pending``).
    * - D9
      - The loop bench found its presets by bisection on its own deck, so what locked was the bench's
        calibration, not the product's.

@@ -145,7 +145,9 @@ Ring
      - The first point of each session had no prediction, so it ran at a step sized for the fastest ring
        it might meet, and the overlap is a difference of two points at the sessions' boundaries.
      - The first point of each session is run again at the step its own frequency gives. One session at
-       tt then read 16.31 % again.
+       tt then read 16.31 % again, and the three sessions of the CI run of ecc7b22 read 15.95, 16.87 and
+       16.00 % at tt, ss and ff; what still moves tt by 0.36 points between one session and three is not
+       traced.
    * - Three ring sessions beside six loop runs put fifteen ngspice threads on eight cores, and each run
        took about twice its CPU minutes alone (45.6 against about 20 at tt).
      - The machine's throughput saturates well below one run a core; the ring bench's threads came on

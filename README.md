@@ -27,26 +27,27 @@ trim, keeps them in a table, and runs standby, wake and ratio changes.
 
 Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads
 between blocks); nothing has been extracted from a layout yet. Unless a row names another run, the
-figures are from the fresh-clone `bash .ci/run` of commit 652d478 (`signoff run -j 9 signoff/molinj.toml`), whose
+figures are from the fresh-clone `bash .ci/run` of commit ecc7b22 (`signoff run -j 9 signoff/molinj.toml`), whose
 full table is in `build/signoff/molinj/spec/table.md` after such a run.
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source and run |
 |---|---|---|---|---|---|
-| band_low, band 0 at fine 0 | at most 390 MHz | 273.9 MHz | 322.4 MHz | 250.0 MHz | schematic, ring bench |
+| band_low, band 0 at fine 0 | at most 390 MHz | 273.0 MHz | 321.8 MHz | 249.1 MHz | schematic, ring bench |
 | band_high, band 15 at fine 63 | at least 770 MHz | 1582.8 MHz | 1238.1 MHz | 2044.9 MHz | schematic, ring bench (the 1.3 GHz budgeted at ss for extraction is not met, `ring_top_ss`) |
-| band_overlap | at least 10 % | 14.2 % | 14.4 % | 14.0 % | schematic, ring bench |
-| fine LSB at 400 and 750 MHz | about 0.17 % of f | 0.179 %, 0.204 % | 0.176 %, 0.164 % | 0.206 %, 0.231 % | schematic, ring bench |
-| lock_typical, settled cycles at tt, N = 15 | at least 10 cycles | 14 cycles | | | schematic, loop bench (`make loop`); a development run of the same deck, its cycles counted again with the corrected count, gave the same figures |
-| phase_error, N = 15 | ±70 ps | +3.1 ps | +78.0 ps, missed | not measured: the run met the bench's 90-minute time-out | schematic, loop bench |
-| ref_spur, N = 15 | at most −35 dBc | −29.1 dBc | | | schematic, loop bench |
-| analog supply power, N = 15 | | 1.41 mW | 1.33 mW | | schematic, loop bench (core without the logic) |
-| phase_error and settled cycles, N = 8 | ±70 ps, 10 cycles | −555.4 ps, 0 cycles | +221.5 ps, 0 cycles (8 edges every cycle, the phase moving 35 ps in the last three) | stopped: the start check saw the ring move at 0.88 ns, before the release edge | schematic, loop bench |
-| settled cycles, N = 15 | 10 cycles | | 16 cycles | not measured (time-out) | schematic, loop bench |
+| band_overlap | at least 10 % | 15.95 % | 16.87 % | 16.00 % | schematic, ring bench (one session at tt read 16.31 % in a development run) |
+| fine LSB at 400 and 750 MHz | about 0.17 % of f | 0.182 %, 0.204 % | 0.175 %, 0.164 % | 0.209 %, 0.231 % | schematic, ring bench |
+| lock_typical, settled cycles at tt, N = 15 | at least 10 cycles | 14 cycles | | | schematic, loop bench |
+| phase_error, N = 15 | ±70 ps | −1.4 ps | +78.0 ps, missed | +2.1 ps | schematic, loop bench |
+| lock_corners, N = 15 | at least 10 cycles | 14 cycles | 16 cycles | 11 cycles | schematic, loop bench |
+| ref_spur, N = 15 | at most −35 dBc | −29.5 dBc, missed | | | schematic, loop bench |
+| phase_error and lock_corners, N = 8 | ±70 ps, 10 cycles | −574.1 ps, 2 cycles | +187.3 ps, 0 cycles | −216.5 ps, 0 cycles | schematic, loop bench (`n8_major_carry`) |
+| analog supply power, N = 15 and 8 | | 1.41 mW, 0.83 mW | 1.33 mW, 0.77 mW | 1.53 mW, 0.92 mW | schematic, loop bench (core without the logic) |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases or more, 0 unknown outputs | 0, 15, 0 | | | RTL, logic bench (Icarus, no corners) |
 
-The loop bench chose its codes by static bisection on its own deck at each corner and ratio; the
-model's calibration does not drive it yet. The loop model, the noise budget and the block benches without rows are not run by the sign-off
-(`model_bench_time` in `signoff/pending`). Their figures so far:
+The loop bench finds its codes on its own deck at each corner and ratio (scouted points, then a
+bracket of static points); the model's calibration does not drive it yet. The loop model, the noise
+budget and the block benches without rows are not run by the sign-off (`model_bench_time` in
+`signoff/pending`). Their figures so far:
 
 | figure | value | source and run |
 |---|---|---|
@@ -118,18 +119,17 @@ generates from ngspice sweeps of the kit's devices (`make tables`).
 
 `signoff run` runs only the benches that the specification's rows read: the ring and loop benches at
 every corner and the logic bench once. The pulse gate, output buffer and counter benches print figures
-that no row judges, so they are run by hand (`signoff sim`), and their figures below come from such runs. The minutes are the CPU minutes
-of one run at tt on this machine while other simulations shared it, measured in this revision's
-development runs.
+that no row judges, so they are run by hand (`signoff sim`), and their figures below come from such runs. The minutes are wall or CPU minutes on this machine, as each row
+says, with other simulations sharing it.
 
 | bench | command | what it does | minutes |
 |---|---|---|---|
-| ring | `make ring CORNER=...` | the ring inside the core on its real loads (injection off, the pulse gate at rest), every band at fine codes 0 and 63, in three ngspice sessions, each point on its earliest settled window; prints `band_min_mhz`, `band_max_mhz`, `band_overlap_pct` and the fine LSB at 400 and 750 MHz | 33.5 CPU at tt in one session with five other simulations running; at ff a point takes about twice as long (40 s of operating point) |
+| ring | `make ring CORNER=...` | the ring inside the core on its real loads (injection off, the pulse gate at rest), every band at fine codes 0 and 63, in three ngspice sessions, each point on its earliest settled window; prints `band_min_mhz`, `band_max_mhz`, `band_overlap_pct` and the fine LSB at 400 and 750 MHz | 36 to 47 wall in the CI run of ecc7b22 (ff the longest, 90 CPU); 33.5 CPU at tt in one session in a development run; at ff a point takes about twice as long (40 s of operating point) |
 | pulsegate | `signoff sim signoff/molinj.toml pulsegate` | the core with `go` low for two reference cycles, then the release; prints `rest_edges`, `early_r5_edges`, `standby_uw` and the delays of `refs`, `refx`, `win` and the release | 4.5 |
 | outbuf | `signoff sim signoff/molinj.toml outbuf` | the output buffer at 750 MHz with `oe` swept over 16 phases of the output period; prints `min_pulse_ps`, `runt_count`, `lag_skew_ps` and `duty_pct` | 3.4 |
 | counter | `make counter CORNER=...` | the ring-cycle counter at N = 8 and 15 with one slipped window each way; prints `reads_exact`, `count_errors` and its power | 1.7 |
 | logic | `make logic` | the self-checking logic bench in Icarus around a behavioural core, 15 named cases and the reset test; prints `failures`, `cases` and `reset_unknown_outputs` (no corners) | 1.3 |
-| loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the tracking logic through d_cosim: presets from short scouted points and a bracket of static points on the same deck, then 25 reference cycles with a 100 ps reference step at cycle 8, judged on the last 10; prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw`, the presets and `clk_out_edges_before_release` | 28 wall at tt, N = 15 with five other simulations running (10 of presets, 17 of the locked run); 16 at tt, N = 8 |
+| loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the tracking logic through d_cosim: presets from short scouted points and a bracket of static points on the same deck, then 25 reference cycles with a 100 ps reference step at cycle 8, judged on the last 10; prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw`, the presets and `clk_out_edges_before_release` | 34 to 53 wall in the CI run of ecc7b22 (tt, N = 8 36, tt, N = 15 44, ff, N = 15 53); 28 at tt, N = 15 in a development run with five other simulations running |
 
 These are not run by the sign-off:
 
@@ -170,13 +170,12 @@ make test
 jobs, so that every loop and ring run starts at once) and prints `signoff/pending`. The planted ring fault
 runs only with `signoff run --release` (`fault_ring_release` in `signoff/pending`).
 
-In a fresh clone on this machine's eight cores, the run of commit 652d478 spent 90 minutes on the rows
-(six loop runs beside three ring runs; five loop runs ended within 57 to 71 minutes and the ff, N = 15
-run met its 90-minute time-out) and then about half an hour on the planted faults' three ring runs,
-which puts CI near its 120-minute limit and far over the 75 minutes budgeted (`ci_time` in
-`signoff/pending`). During that run the loop runs were reniced by hand for 25 minutes so that the ff ring
-run, 89 CPU minutes, ended within its time-out. Since then the ring bench's time-out is 70 minutes and
-the loop bench's 80, so that a loop run that cannot end in time no longer holds the whole run.
+In a fresh clone on this machine's eight cores, with an empty HOME, the run of commit ecc7b22 took 55
+minutes: a minute of tests, then 52.5 minutes of rows, in which the loop runs took 34 to 53 minutes of
+wall time (the ff runs the longest) and the ring runs 36 to 47, and 54 s of faults. The ring fault, whose
+rerun of the ring bench at every corner would add about 100 CPU minutes, runs only with `signoff run
+--release` (`fault_ring_release` in `signoff/pending`). The head differs from ecc7b22 only in the two
+benches' time-outs (100 minutes in place of 80) and in documents.
 
 Other targets: `make ring CORNER=ss_125C_1v71` runs one bench at one corner, `make loop RATIO=8`, `make
 model`, `make counter`, `make logic`, `make synth` (the logic to sky130hd cells with Yosys, failing on any
