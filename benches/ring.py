@@ -290,7 +290,7 @@ def main():
     say(f"corner {corner}, header {header}, netlist {netlist}, work {work}")
     started = time.process_time()
 
-    # sweep every band at both ends of the fine code, the two groups of bands side by side
+    # sweep every band at both ends of the fine code, each group of bands in its own session
     results = [{} for _ in GROUPS]
     errors = [None for _ in GROUPS]
     benches = [Bench(header.resolve(), netlist.resolve(), work.resolve(), f"ring_bands{bands[0]}to{bands[-1]}")
