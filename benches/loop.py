@@ -503,8 +503,7 @@ class Bench:
         for node, trace, value in zip(FINE_NODES, fine_path, voltages):
             if abs(trace[0] - value) > 1e-3:
                 raise ngspice.SimulationError(f"{node} started at {trace[0]:.4f} V, not {value:.4f} V")
-        # The ring must start on the release edge. clk_out is counted apart: the output buffer's oe flop
-        # has no reset, so clk_out may settle from its operating point before the ring runs.
+        # The ring must start on the release edge. clk_out's crossings before it are counted apart and printed.
         self.check_start(time, r5)
         moved = np.concatenate([measure.rising_edges(time, clk, self.vdd), measure.falling_edges(time, clk, self.vdd)])
         self.early_clk_edges = int(np.sum(moved < ref_edges[0]))

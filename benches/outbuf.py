@@ -146,8 +146,11 @@ v_oe oe_src 0 {oe}
 r_oe oe_src oe_in {SOURCE_OHMS:g}
 x_oe oe_in 0 0 vdd vdd oe sky130_fd_sc_hd__buf_2
 
+* run high, the ring released
+v_run run 0 {self.vdd}
+
 * device under test
-xout r5_pin oe clk_out clk_lag vdd 0 outbuf
+xout r5_pin oe run clk_out clk_lag vdd 0 outbuf
 
 * loads
 * clk_out on the pad buffer, clk_lag and r5 on the project's sampler with its clocks held low

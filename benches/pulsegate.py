@@ -135,7 +135,7 @@ xring run r1 r2 r3 r4 r5 pbias nbias vdda 0 ring
 xinj r5 refx win {strength} r1 pbias nbias vdda 0 injarray
 xsamp r5 refs early clk_lag refb lag vdda 0 sampler
 xdiv r3 {divider} run fdiv vdda 0 divider
-xout r5 oe clk_out clk_lag vdda 0 outbuf
+xout r5 oe run clk_out clk_lag vdda 0 outbuf
 xcnt r4 refs run cnt0 cnt1 cnt2 cnt3 cnt4 vdda 0 counter
 
 * core wire loads

@@ -809,17 +809,17 @@ xpg ref dly0 dly1 dly2 dly3 dly4 go refb refs refx win run refc pbias nbias vdd 
     def output_buffer(self, r5_time, r5_wave):
         """Per-edge white variance and flicker coefficient of the buffer from r5 to clk_out."""
         ports, _ = subckt_body(self.text, "outbuf")
-        if [port.lower() for port in ports] != ["r5", "oe", "clk_out", "clk_lag", "vdd", "vss"]:
+        if [port.lower() for port in ports] != ["r5", "oe", "run", "clk_out", "clk_lag", "vdd", "vss"]:
             raise ngspice.SimulationError(f"the output buffer's ports changed to {' '.join(ports)}")
         # the unkicked cycle's r5, moved to start after a settled operating point
         shifted = r5_time - r5_time[0] + START_DELAY
         points = f"0 {r5_wave[0]:.5f} " + " ".join(f"{t:.6e} {v:.5f}" for t, v in zip(shifted, r5_wave))
-        fixed = f"v_oe oe 0 dc {self.vdd}\n"
+        fixed = f"v_oe oe 0 dc {self.vdd}\nv_run run 0 dc {self.vdd}\n"
         deck = f"""{self.preamble('noise budget output buffer timing')}
 {fixed}
 * r5 as the ring drives it in the unkicked cycle
 v_r5 r5 0 pwl({points})
-xbuf r5 oe clk_out clk_lag vdd 0 outbuf
+xbuf r5 oe run clk_out clk_lag vdd 0 outbuf
 * a kit buffer on clk_lag for the lag sampler's receiver
 xlag clk_lag 0 0 vdd vdd lag_load sky130_fd_sc_hd__buf_2
 * the kit's clkbuf_16 with 200 fF on its output

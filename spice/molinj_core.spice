@@ -17,7 +17,7 @@ xsamp r5 refs early clk_lag refb lag vdd vss sampler
 
 * outputs
 xdiv r3 divp0 divp1 divp2 run fdiv vdd vss divider
-xout r5 oe clk_out clk_lag vdd vss outbuf
+xout r5 oe run clk_out clk_lag vdd vss outbuf
 xcnt r4 refs run cnt0 cnt1 cnt2 cnt3 cnt4 vdd vss counter
 
 * wire loads

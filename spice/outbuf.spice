@@ -1,6 +1,6 @@
 * output buffer
 
-.subckt outbuf r5 oe clk_out clk_lag vdd vss
+.subckt outbuf r5 oe run clk_out clk_lag vdd vss
 * input inverter
 * Twice the minimum width, which halves the duty spread from threshold mismatch on the slow r5 edge and keeps r5 near 4 fF.
 * p/n 2.4 switches near vdd/2. An inverter first keeps the r5 load the same whatever oe is.
@@ -48,8 +48,17 @@ xmn_slave_hold_inv enable_bar enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.
 xmp_slave_hold_inv enable_bar enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn_slave_hold_data slave_hold_n enable_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_slave_hold_clock enable clock slave_hold_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_slave_hold_data slave_hold_p enable_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmp_slave_hold_run slave_hold_run run_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmp_slave_hold_data slave_hold_p enable_bar slave_hold_run vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmp_slave_hold_clock enable clock_bar slave_hold_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* clear while run is low
+* The flop can power up set while the ring is held with r5 high, which would leave clk_out resting high.
+* run_bar pulls the held enable low and switches off the keeper's pull-up, so the clear never fights the keeper.
+* It cannot cut a pulse: the logic drops oe a reference cycle before go, so enable is already low when run falls.
+xmn_run_bar run_bar run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_run_bar run_bar run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn_slave_clear enable run_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * enable gate
 * enable on the bottom device, so the switching input sits next to the output
@@ -93,6 +102,7 @@ c_clock_bar clock_bar vss 0.3f
 c_clock clock vss 0.3f
 c_master master vss 0.2f
 c_enable enable vss 0.3f
+c_run_bar run_bar vss 0.2f
 c_gate_out gate_out vss 0.5f
 c_lag_out lag_out vss 0.5f
 .ends
