@@ -34,6 +34,12 @@ R5_DUTY_TOLERANCE = 0.2
 FIRST_EDGE = 0.5e-9
 # agreement of the Python crossing with ngspice's own measure on the same edge
 CROSS_CHECK = 0.05e-12
+# Power-up run: the held enable starts high with run low, r5 resting high as in the held ring and oe
+# high, so nothing but the clear can bring clk_out low. The rest is judged from REST_SETTLE to run's rise.
+REST_TIME = 3e-9
+REST_SETTLE = 1e-9
+REST_CYCLES = 6
+REST_LOW = 0.1
 
 CORE = ROOT / "spice/molinj_core.spice"
 WIRES = [("cw_r5", "r5"), ("cw_clk_out", "clk_out"), ("cw_clk_lag", "clk_lag")]
@@ -125,7 +131,21 @@ class Bench:
         fall = rise + T_OUT / 2
         stop = FIRST_EDGE + cycles * T_OUT
         return f"""output buffer bench
-.include {self.header}
+{self.circuit(r5, oe, f"{self.vdd}")}
+.control
+set num_threads=1
+tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}
+meas tran q_rise integ i(v_sense) from={rise - quarter:.6e} to={rise + quarter:.6e}
+meas tran q_fall integ i(v_sense) from={fall - quarter:.6e} to={fall + quarter:.6e}
+meas tran t_check when v(clk_lag)={self.vdd / 2:.6g} rise={cycles - 3}
+wrdata {name}.dat v(r5) v(oe) v(clk_out) v(clk_lag)
+.endc
+.end
+"""
+
+    def circuit(self, r5, oe, run):
+        """The buffer with its drives and loads, from the given r5, oe and run sources."""
+        return f""".include {self.header}
 .include {self.netlist}
 {self.kit}
 .options method=trap
@@ -146,8 +166,10 @@ v_oe oe_src 0 {oe}
 r_oe oe_src oe_in {SOURCE_OHMS:g}
 x_oe oe_in 0 0 vdd vdd oe sky130_fd_sc_hd__buf_2
 
-* run high, the ring released
-v_run run 0 {self.vdd}
+* run drive
+v_run run_src 0 {run}
+r_run run_src run_in {SOURCE_OHMS:g}
+x_run run_in 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 
 * device under test
 xout r5_pin oe run clk_out clk_lag vdd 0 outbuf
@@ -159,17 +181,32 @@ cload clk_load 0 200f
 xtie 0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1
 xsamp r5 tie_low early clk_lag tie_low lag vdd 0 sampler
 {core_wires()}
+"""
+
+    def rest_deck(self):
+        """Power-up run: the held enable forced high at the operating point, run low, then the release."""
+        release = REST_TIME
+        times = [release + (k + 1) * T_OUT / 2 for k in range(2 * REST_CYCLES)]
+        r5 = source(times, [1] + [k % 2 for k in range(2 * REST_CYCLES)], self.vdd)
+        run = source([release], [0, 1], self.vdd)
+        stop = release + (REST_CYCLES + 0.5) * T_OUT
+        return f"""output buffer power-up
+{self.circuit(r5, f"{self.vdd}", run)}
+* the flop set at power-up
+.ic v(xout.enable)={self.vdd}
 
 .control
 set num_threads=1
 tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}
-meas tran q_rise integ i(v_sense) from={rise - quarter:.6e} to={rise + quarter:.6e}
-meas tran q_fall integ i(v_sense) from={fall - quarter:.6e} to={fall + quarter:.6e}
-meas tran t_check when v(clk_lag)={self.vdd / 2:.6g} rise={cycles - 3}
-wrdata {name}.dat v(r5) v(oe) v(clk_out) v(clk_lag)
+wrdata outbuf_rest.dat v(r5) v(run) v(clk_out) v(xout.enable)
 .endc
 .end
 """
+
+    def rest(self):
+        """Run the power-up deck and return its record."""
+        ngspice.run(self.rest_deck(), self.work, "outbuf_rest")
+        return ngspice.read_wrdata(self.work / "outbuf_rest.dat", 4)
 
     def trim(self):
         """Set the source's high time so that r5 has a 50 % duty."""
@@ -217,6 +254,45 @@ def check_gating(bench, time, oe, clk_out, clk_lag, r5):
     say(f"clk_out follows oe over {len(windows)} windows, clk_lag toggles in all of them")
 
 
+def check_rest(bench, time, r5, run, clk_out, enable):
+    """Judge the power-up run and return the clear time, the edges and the highest clk_out at rest."""
+    vdd = bench.vdd
+
+    # the forced state must hold at the operating point, or the run proves nothing
+    if enable[0] < 0.9 * vdd or clk_out[0] < 0.9 * vdd:
+        fail(f"the power-up run starts with enable at {enable[0]:.3f} V and clk_out at {clk_out[0]:.3f} V,"
+             f" so the .ic on xout.enable did not set the flop")
+    run_rises = measure.rising_edges(time, run, vdd)
+    if len(run_rises) != 1:
+        fail(f"run rises {len(run_rises)} times in the power-up run, not once")
+    release = run_rises[0]
+    rest = (time >= REST_SETTLE) & (time < release)
+    if r5[rest].min() < 0.9 * vdd:
+        fail(f"r5 fell to {r5[rest].min():.3f} V while the ring was held")
+
+    # the clear must bring clk_out low before the rest window and keep it there
+    falls = measure.falling_edges(time, clk_out, vdd)
+    if len(falls) == 0 or falls[0] >= REST_SETTLE:
+        fail(f"clk_out did not fall from its forced high within {REST_SETTLE * 1e9:.1f} ns with run low")
+    moved = np.concatenate((measure.rising_edges(time, clk_out, vdd), falls))
+    edges = int(np.sum((moved >= REST_SETTLE) & (moved < release)))
+    level = clk_out[rest].max()
+    say(f"power-up: clk_out fell {falls[0] * 1e12:.1f} ps after the forced start, then {edges} edges and"
+        f" at most {level * 1e3:.1f} mV until run rose; enable at most {enable[rest].max() * 1e3:.1f} mV")
+    if edges or level > REST_LOW * vdd:
+        fail(f"clk_out moved {edges} times and reached {level:.3f} V with run low")
+
+    # the clear must let go once run rises, with whole pulses
+    rises = measure.rising_edges(time, clk_out, vdd)
+    pulses = int(np.sum(rises > release))
+    after = time >= release
+    runts = measure.runt_count(time[after], clk_out[after], vdd)
+    if pulses < REST_CYCLES - 2 or runts:
+        fail(f"after run rose clk_out gave {pulses} pulses in {REST_CYCLES} r5 cycles, {runts} runts")
+    say(f"power-up: {pulses} clk_out pulses in {REST_CYCLES} r5 cycles after run rose, no runt")
+    return falls[0], edges, level
+
+
 def main():
     try:
         header, netlist = ngspice.signoff_paths()
@@ -233,6 +309,14 @@ def main():
     except (ngspice.SimulationError, ValueError) as error:
         fail(f"trim run: {error}")
     say(f"r5 duty {duty:.2f} % from a 50 % source, high time moved by {bench.shift * 1e12:.1f} ps")
+
+    # run the power-up check
+    say(f"power-up: enable forced high, run low for {REST_TIME * 1e9:.1f} ns, then {REST_CYCLES} r5 cycles")
+    try:
+        time, (r5, run, clk_out, enable) = bench.rest()
+        clear, rest_edges, rest_level = check_rest(bench, time, r5, run, clk_out, enable)
+    except (ngspice.SimulationError, ValueError) as error:
+        fail(f"power-up run: {error}")
 
     # run the sweep
     say(f"{PHASES} oe phases, each edge {HOLD_CYCLES} cycles after the last, {bench.stop * 1e9:.1f} ns")
@@ -287,6 +371,9 @@ def main():
     print(f"lag_skew_ps = {max(rise_skew, fall_skew) * 1e12:.3f}")
     print(f"duty_pct = {duty:.2f}")
     print(f"r5_load_ff = {load * 1e15:.2f}")
+    print(f"rest_clear_ps = {clear * 1e12:.1f}")
+    print(f"rest_clk_out_edges = {rest_edges}")
+    print(f"rest_clk_out_mv = {rest_level * 1e3:.2f}")
 
 
 if __name__ == "__main__":
