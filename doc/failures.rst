@@ -397,12 +397,12 @@ Loop bench and integration
        absolute frequency of every transistor bench then carries the same 0.35 % of step error.
    * - In the fresh-clone CI run the loop bench at ff, N = 8 stopped at its start check: the ring moved at
        0.88 ns, before the release edge at 22 ns.
-     - The locked run's start check looked at ``clk_out``, whose retiming flop has no reset, so
-       ``clk_out`` can settle from its operating point before the ring runs; the static points check r5.
+     - The locked run's start check looked at ``clk_out``, whose retiming flop had no reset then, so
+       ``clk_out`` could settle from its operating point before the ring ran; the static points check r5.
      - The locked run checks r5 for the ring's start and counts ``clk_out``'s crossings before the release
        apart (``clk_out_edges_before_release``). The development runs at ff, N = 8 and 15 then ran to the
        end, the ring starting on its release edge and ``clk_out`` crossing mid-supply once before it. The
-       flop's reset stays open (``outbuf_reset_state``).
+       flop's clear is described under the output buffer.
    * - The fresh-clone CI run of 652d478 did not end within CI's 120 minutes: the rows took 90, and the
        planted faults' three ring runs were still going.
      - The loop bench's static bisection ran 7 to 10 whole static points of 64 ns (about 2 minutes each
@@ -580,6 +580,16 @@ Output buffer
      - The check ran up to the next oe edge, where an unretimed gate answers at once.
      - It judges from 1.75 cycles after each oe edge to a quarter cycle before the next; the same fault then
        gives a 139.75 ps pulse and one runt.
+   * - clk_out could rest high, without edges, while the ring was held. In the loop bench's development runs
+       at ff it crossed mid-supply once before the release edge.
+     - The oe retiming flop had no reset. With run low the ring rests with r5 high, so a flop that powered up
+       set held the enable gate open.
+     - An nfet driven by an inverted run pulls the slave's held enable low, and a pfet in the keeper's
+       pull-up, driven by the same signal, keeps the keeper from fighting it. The clear cannot cut a pulse,
+       because the logic drops oe a reference cycle before go. With the enable forced high by ``.ic`` and
+       run low, clk_out falls after 330.7, 456.8 and 241.2 ps at tt, ss and ff and then rests at most
+       0.2 mV, without edges, until run rises (output buffer bench, schematic, ``signoff sim ... outbuf``
+       at each corner). The loop bench has not been rerun with the clear.
 
 Counter
 -------

@@ -56,7 +56,8 @@ budget and the block benches without rows are not run by the sign-off (`model_be
 | integrated jitter, 10 kHz to 25 MHz at 750 MHz | 93.7 ps, 93.6 ps of it from the bias DAC | noise budget (`make noise`, tt, an estimate) on the former bias DAC; not rerun on the new one |
 | fine DAC error under dither, tt, band 9 | +2.5, +6.4 and +1.0 codes at 15/16, 31/32 and 55/56 | schematic, `make dither` on this revision |
 | pulse gate, tt, at band 9, fine 49: edges with `go` low, standby power, `refs` after `ref` | 0, 6.8 µW, 2.52 ns | schematic, `signoff sim signoff/molinj.toml pulsegate --corner tt_25C_1v80` on this revision |
-| output buffer, tt: shortest `clk_out` pulse over 16 `oe` phases, runts, `clk_lag` skew, duty | 666.6 ps, 0, 0.25 ps, 50 % | schematic, `signoff sim ... outbuf --corner tt_25C_1v80` on this revision |
+| output buffer at tt, ss and ff: shortest `clk_out` pulse over 16 `oe` phases, runts, `clk_lag` skew, duty | 666.6, 653.6 and 654.5 ps, 0 runts, 0.25, 0.31 and 0.17 ps, 50.0, 49.0 and 50.9 % | schematic, `signoff sim ... outbuf` at each corner on this revision |
+| output buffer at power-up, tt, ss and ff: the held enable forced high with `run` low, then `clk_out`'s fall, its edges and its highest level until `run` rises | falls after 330.7, 456.8 and 241.2 ps, then 0 edges and at most 0.2 mV | schematic, `signoff sim ... outbuf` at each corner on this revision |
 | counter, tt: reads of exactly N at N = 8 and 15, count errors | all exact, 0 | schematic, `signoff sim ... counter --corner tt_25C_1v80` on this revision |
 
 Rows of the specification that are not met or not built yet are listed, each with its reason, in
@@ -107,7 +108,7 @@ transfer and the ΔΣ quantization through the fine pole, integrated from 10 kHz
 | sampler | `spice/sampler.spice` | early sampler (r5 at `refs`) and lag sampler (`clk_lag` through a receiver replica at `refb`) |
 | biasdac | `spice/biasdac.spice` | PTAT reference, band ladder of products of the band bits, fine DAC whose unit is a share of the band current, filters with `fast` bypass, standby scaling |
 | divider | `spice/divider.spice` | three ÷2/3 cells, the first in TSPC logic |
-| outbuf | `spice/outbuf.spice` | output buffer with `oe` retimed by a flop clocked from r5, and the ungated copy `clk_lag` |
+| outbuf | `spice/outbuf.spice` | output buffer with `oe` retimed by a flop clocked from r5 and cleared while `run` is low, and the ungated copy `clk_lag` |
 | counter | `spice/counter.spice` | five-bit Gray counter of ring cycles on r4, cleared once a reference cycle |
 | core | `spice/molinj_core.spice` | the analog level above the blocks, with the wire loads between them |
 | logic | `rtl/*.sv` | `molinj_logic`: sequencer, frequency count, band search and table, FTL with its gear and ΔΣ, alignment with its gear, lock detector, standby, registers |
@@ -126,7 +127,7 @@ says, with other simulations sharing it.
 |---|---|---|---|
 | ring | `make ring CORNER=...` | the ring inside the core on its real loads (injection off, the pulse gate at rest), every band at fine codes 0 and 63, in three ngspice sessions, each point on its earliest settled window; prints `band_min_mhz`, `band_max_mhz`, `band_overlap_pct` and the fine LSB at 400 and 750 MHz | 36 to 47 wall in the CI run of ecc7b22 (ff the longest, 90 CPU); 33.5 CPU at tt in one session in a development run; at ff a point takes about twice as long (40 s of operating point) |
 | pulsegate | `signoff sim signoff/molinj.toml pulsegate` | the core with `go` low for two reference cycles, then the release; prints `rest_edges`, `early_r5_edges`, `standby_uw` and the delays of `refs`, `refx`, `win` and the release | 4.5 |
-| outbuf | `signoff sim signoff/molinj.toml outbuf` | the output buffer at 750 MHz with `oe` swept over 16 phases of the output period; prints `min_pulse_ps`, `runt_count`, `lag_skew_ps` and `duty_pct` | 3.4 |
+| outbuf | `signoff sim signoff/molinj.toml outbuf` | the output buffer at 750 MHz with `oe` swept over 16 phases of the output period, and a power-up run with the held enable forced high while `run` is low; prints `min_pulse_ps`, `runt_count`, `lag_skew_ps`, `duty_pct`, `rest_clear_ps`, `rest_clk_out_edges` and `rest_clk_out_mv` | 2.0 CPU at each corner |
 | counter | `make counter CORNER=...` | the ring-cycle counter at N = 8 and 15 with one slipped window each way; prints `reads_exact`, `count_errors` and its power | 1.7 |
 | logic | `make logic` | the self-checking logic bench in Icarus around a behavioural core, 15 named cases and the reset test; prints `failures`, `cases` and `reset_unknown_outputs` (no corners) | 1.3 |
 | loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the tracking logic through d_cosim: presets from short scouted points and a bracket of static points on the same deck, then 25 reference cycles with a 100 ps reference step at cycle 8, judged on the last 10; prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw`, the presets and `clk_out_edges_before_release` | 34 to 53 wall in the CI run of ecc7b22 (tt, N = 8 36, tt, N = 15 44, ff, N = 15 53); 28 at tt, N = 15 in a development run with five other simulations running |
