@@ -249,6 +249,29 @@ Bias DAC
        ring's start (the scouts read 1 % faster at N = 8), so the error under dither is the switching's
        alone.
      - Not fixed (``fine_dac_dither``).
+   * - The +6.4 codes at 31/32 (tt, band 9) were traced on the dither bench with one carry a run
+       (``benches/dither.py``'s carry at one band, the bias DAC edited on a copy).
+     - The steering switches. With ideal switches in their place the same carry read +0.30 codes at
+       band 9 and −0.09 at band 3. Each finger had its own pair, so the major carry toggled 63 switches
+       at once, and the error rose with the number of fingers toggled (+2.5, +6.4 and +1.0 codes for
+       31, 63 and 15 fingers).
+     - One minimum switch a side for all of a bit's fingers. At ss, band 15, fine 63 bit 5's switch
+       carries 12 uA and drops 87 mV, which leaves the static step from 31 to 32 12 % short there
+       (operating points of the bias DAC with the ring as load). The dither bench at tt, band 9 then read +0.058, −0.085 and +0.040 codes
+       at 15/16, 31/32 and 55/56, and at band 3 −0.053, −0.586 and −0.013.
+   * - Band 3, 31/32 stays at −0.59 codes, and the N = 8 loop at tt, which starts on fine 32 of band 3,
+       locked without a slip but 181 ps late (6 settled cycles): after the reference step the modulator
+       dithered across the carry and the fine filter drifted 1.6 mV, 1.3 codes slow.
+     - Not found. The error does not scale with the unit current (four times the unit, with four
+       times the diodes, read −0.55 and −0.26 codes at bands 3 and 9) or with the fine diode's
+       capacitance (0.6 and 1.2 pF added on ``pfine``: −0.62 and −0.61 at band 3), so it is not a
+       fixed charge a toggle or the diode's curvature. It moves with the skew of the two switch gates:
+       gates switched together read −1.2 and −0.36 codes (bands 3 and 9), the dump gate three
+       inverters late +1.6 and +1.0, and one slow inverter (L = 0.25, 0.4, 0.5) +0.29, −0.18 and +1.17
+       at band 3, so a tuned skew would cancel it at one carry and band only. With a switch a finger,
+       switch gates driven from a 0.8 to 1.2 V rail read +3.3 to −0.42 codes at band 9 at tt, with the zero moving from about
+       1.04 V at ss to 1.18 V at ff.
+     - Not fixed (``fine_dac_dither``). Neither a tuned skew nor a switch rail was kept.
 
 Divider
 -------

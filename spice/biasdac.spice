@@ -9,16 +9,18 @@ xatom mid gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.
 .ends
 
 * steered fine unit
-* The unit's current goes to out or to dump through a switch and a cascode of its own on each
-* side, so the node between the switches holds still whatever out and dump do. Its voltage then
-* carries no charge from one side to the other at a code change; with one shared cascode below
-* the switches, that node swung with the difference of out and dump and moved 0.8 to 4.6 codes of
-* charge into the fine filter under the modulator's dither.
+* The unit's current goes to out or to dump through a switch and a cascode on each side, so the
+* node between the switches holds still whatever out and dump do. One minimum switch a side serves
+* all of a bit's fingers, because every switch that toggles moves the fine filter: with a switch a
+* finger the modulator's dither at the major carry read +6.4 codes (dither bench, tt, band 9), with
+* one a bit -0.09 codes.
 .subckt biasdac_steer out dump gate cascode enable enable_bar vss fingers=1
 * W/L = 1/4 keeps 5 to 450 nA a unit in weak to moderate inversion with the area of an atom
 xunit mid gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={fingers}
-xswitch out_side enable mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
-xdump dump_side enable_bar mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
+* At ss, band 15 the 32 units of bit 5 draw 12 uA through theirs and drop 87 mV, which leaves the
+* static step at the major carry 12 % short there
+xswitch out_side enable mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdump dump_side enable_bar mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * short cascodes, so the switched nodes carry little charge
 xcascode_out out cascode out_side vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
 xcascode_dump dump cascode dump_side vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
