@@ -461,18 +461,20 @@ class Bench:
         else:
             raise ngspice.SimulationError(
                 f"{PRESET_STEPS} steps did not bracket {self.f_target / 1e6:.3f} MHz between two fine codes of band {band}")
-        # Start on the whole code below the target. A fraction would set the modulator dithering
-        # from the first cycle, and the fine DAC's switching error under dither (up to 0.8 codes,
-        # and several codes at a major carry) would move the ring by more than the correction.
-        (low, voltages, delays), (high, _, _) = points[band, code], points[band, code + 1]
-        word = code * 256
+        # Start on the word that puts the free-running ring on the target, between the two codes on
+        # the log of frequency, with the fine filter and diode between their voltages alike.
+        (low, low_voltages, delays), (high, high_voltages, _) = points[band, code], points[band, code + 1]
+        share = int(np.clip(round(math.log(self.f_target / low) / math.log(high / low) * 256), 0, 255))
+        word = code * 256 + share
+        voltages = [a + (b - a) * share / 256 for a, b in zip(low_voltages, high_voltages)]
+        free_running = low * (high / low) ** (share / 256)
         lsb = (high - low) / self.f_target
 
         # trim so that an edge locked at the early sampler's instant leaves clk_out on the ref pin
         predicted = (delays[0] + delays[1] + self.t_out / 2) % self.t_out - self.t_out / 2
         dly = int(np.clip(TRIM_PRESET - round(predicted / (self.t_out / 80)), 0, 31))
         say(f"predicted phase error at trim {TRIM_PRESET}: {predicted * 1e12:.1f} ps, trim {dly}")
-        return band, word, voltages, low, lsb, dly
+        return band, word, voltages, free_running, lsb, dly
 
     # locked loop
 

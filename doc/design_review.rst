@@ -75,9 +75,10 @@ names the run that covers it; where that run belongs to later work, the row says
      - FTL step of 1/256 LSB, fine pole at 2 MHz or lower, and presets of the transistor loop within
        0.015 % of the free-running frequency.
      - The logic's testbench checks the step size. The loop bench finds its presets from static codes on
-       the same deck and starts on a whole fine code, so it has no interpolation error; its static
-       frequencies still move by 0.03 to 0.05 % with the placement of the time points, which is more than
-       the 0.015 % budget. The long run to the limit cycle comes with the model.
+       the same deck and starts on the fractional word that puts the ring on its target, interpolated on
+       the log of frequency between the two codes that bracket it; its static frequencies still move by
+       0.03 to 0.05 % with the placement of the time points, which is more than the 0.015 % budget. The
+       long run to the limit cycle comes with the model.
    * - R8
      - A power deck with the logic as kit cells, run from presets to lock, takes about 60 minutes.
      - blocks the power rows
@@ -224,9 +225,10 @@ unless a rerun is named.
        the loop had to start on whole codes and locked 23 ps up the slope at tt, N = 15 (spur −33.2 dBc).
      - blocks ``ref_spur``, lock at N = 8 and jitter
      - Dither error of 0.1 code or less at every carry.
-     - Dither bench at tt, band 9 (``make dither``, schematic, ring in the core as load): +2.5 codes at
-       15/16, +6.4 at 31/32 and +1.0 at 55/56, so not met (``fine_dac_dither``); the cause is not found
-       (``doc/failures.rst``, Bias DAC).
+     - Dither bench at tt (``make dither``, schematic, ring in the core as load). With one switch a side
+       for each fine bit, band 9 reads +0.058, −0.085 and +0.040 codes at 15/16, 31/32 and 55/56, and
+       band 3 −0.053, −0.586 and −0.013, so the major carry at band 3 is not met (``fine_dac_dither``);
+       with a switch a finger band 9 had read +2.5, +6.4 and +1.0 (Design failures, Bias DAC).
    * - D4
      - The pulse gate opened the window on every reference edge while ``run`` was low, so the array
        pulled r1 of the stopped ring against its pull-up and r5 glitched before the release; the start

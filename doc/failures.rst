@@ -226,8 +226,8 @@ Bias DAC
      - The charge on the switched nodes is set by the voltage between the fine diode and the dump
        diode, which changes with the code; a two-finger dump diode turned +0.8 codes into −1.9 codes at
        55 and 56 and −12 codes at the major carry.
-     - Not fixed in the bias DAC. The loop bench starts on a whole fine code, where the modulator holds
-       its code, so the dither starts only as the frequency-tracking loop moves the word. A fine DAC with
+     - Not fixed in the bias DAC. The loop bench then started on a whole fine code, where the modulator
+       holds its code, so the dither started only as the frequency-tracking loop moved the word. A fine DAC with
        atoms far above 22 nA, or a dump node held at the fine diode's voltage, is listed in
        ``signoff/pending``.
    * - With the fine step made a share of each band's current (a second ladder of the band bits sets
@@ -458,6 +458,19 @@ Loop bench and integration
        point was not the cause.
      - Not fixed. The delay of ``refs`` was not merged. A diagnostic run from fine 30 held 8 edges every
        cycle at +152.5 ps. The fix is the fine DAC's error at its major carry (``fine_dac_dither``).
+   * - With one fine switch a side a bit the N = 8 loop no longer ran away, but it held 8 edges every
+       cycle late: +181.1 ps at tt (6 settled cycles), +199.7 ps at ss and −153.1 ps at ff
+       (development runs, ``signoff sim ... loop --at ratio=8``). At ss, N = 15 the CI run had read
+       +78.0 ps.
+     - The presets started on the whole code below the target, so the free-running ring sat up to a
+       fine LSB (0.24 % at N = 8) below it: the injection had to make up 34 to 38 ps a reference cycle,
+       where 0.1 τ (25 ps at N = 8) was budgeted, so the edge locked later than ``refs``, and the FTL's
+       steps of 1/256 code cannot move it in 25 cycles. At tt, N = 8 the fine filter also drifted 1.4 to 1.6 mV slow after the reference step,
+       as the modulator dithered across band 3's major carry.
+     - The presets start on the fractional word that puts the ring on its target (0.1 τ slow a
+       reference cycle), with the fine filter and diode between the two codes' voltages. Then ss,
+       N = 15 read +55.3 ps with 15 settled cycles and tt, N = 15 −3.0 ps with 12; N = 8 read +140.8 ps
+       at tt and +156.8 ps at ss, still late (``n8_major_carry``).
 
 Stand-ins and swaps
 -------------------
