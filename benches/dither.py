@@ -17,11 +17,14 @@ from molinj import ngspice, tuning  # noqa: E402
 T_REF = 20e-9
 CARRIES = (15, 31, 55)
 DEFAULT_BAND = 3
-# codes alternate every reference cycle from CODE_START for DITHER_CYCLES cycles; the mean is
-# taken over the last MEAN_CYCLES, whole pairs of cycles
+# Codes alternate every reference cycle from CODE_START for DITHER_CYCLES cycles, and the mean is
+# taken over the last MEAN_CYCLES, whole pairs of cycles. When a bit starts to toggle, its idle
+# switched node falls about 140 mV into use and moves the fine reference, which recovers over about
+# a microsecond at band 3: there a 40-cycle run averaged over its last 20 read -0.59 codes at 31/32,
+# and an 80-cycle run over its last 40 -0.02.
 CODE_START = 10e-9
-DITHER_CYCLES = 40
-MEAN_CYCLES = 20
+DITHER_CYCLES = 80
+MEAN_CYCLES = 40
 STATIC_TIME = 100e-9
 STEP = 30e-12
 CODE_EDGE = 100e-12

@@ -225,10 +225,11 @@ unless a rerun is named.
        the loop had to start on whole codes and locked 23 ps up the slope at tt, N = 15 (spur −33.2 dBc).
      - blocks ``ref_spur``, lock at N = 8 and jitter
      - Dither error of 0.1 code or less at every carry.
-     - Dither bench at tt (``make dither``, schematic, ring in the core as load). With one switch a side
-       for each fine bit, band 9 reads +0.058, −0.085 and +0.040 codes at 15/16, 31/32 and 55/56, and
-       band 3 −0.053, −0.586 and −0.013, so the major carry at band 3 is not met (``fine_dac_dither``);
-       with a switch a finger band 9 had read +2.5, +6.4 and +1.0 (Design failures, Bias DAC).
+     - Dither bench at tt (``make dither``, schematic, ring in the core as load, 80 cycles averaged over
+       the last 40). With one switch a side for each fine bit, band 9 reads +0.157, +0.148 and +0.111
+       codes at 15/16, 31/32 and 55/56, and band 3 +0.160, −0.017 and +0.123, so 0.1 code is not met
+       (``fine_dac_dither``); with a switch a finger band 9 had read +2.5, +6.4 and +1.0 on the former
+       40-cycle window (Design failures, Bias DAC).
    * - D4
      - The pulse gate opened the window on every reference edge while ``run`` was low, so the array
        pulled r1 of the stopped ring against its pull-up and r5 glitched before the release; the start

@@ -252,26 +252,34 @@ Bias DAC
    * - The +6.4 codes at 31/32 (tt, band 9) were traced on the dither bench with one carry a run
        (``benches/dither.py``'s carry at one band, the bias DAC edited on a copy).
      - The steering switches. With ideal switches in their place the same carry read +0.30 codes at
-       band 9 and −0.09 at band 3. Each finger had its own pair, so the major carry toggled 63 switches
+       band 9 and −0.09 at band 3 (40-cycle window). Each finger had its own pair, so the major carry toggled 63 switches
        at once, and the error rose with the number of fingers toggled (+2.5, +6.4 and +1.0 codes for
        31, 63 and 15 fingers).
      - One minimum switch a side for all of a bit's fingers. At ss, band 15, fine 63 bit 5's switch
        carries 12 uA and drops 87 mV, which leaves the static step from 31 to 32 12 % short there
        (operating points of the bias DAC with the ring as load). The dither bench at tt, band 9 then read +0.058, −0.085 and +0.040 codes
-       at 15/16, 31/32 and 55/56, and at band 3 −0.053, −0.586 and −0.013.
-   * - Band 3, 31/32 stays at −0.59 codes, and the N = 8 loop at tt, which starts on fine 32 of band 3,
+       at 15/16, 31/32 and 55/56, and at band 3 −0.053, −0.586 and −0.013, on its former 40-cycle
+       window.
+   * - Band 3, 31/32 read −0.59 codes, and the N = 8 loop at tt, which starts on fine 32 of band 3,
        locked without a slip but 181 ps late (6 settled cycles): after the reference step the modulator
        dithered across the carry and the fine filter drifted 1.6 mV, 1.3 codes slow.
-     - Not found. The error does not scale with the unit current (four times the unit, with four
-       times the diodes, read −0.55 and −0.26 codes at bands 3 and 9) or with the fine diode's
-       capacitance (0.6 and 1.2 pF added on ``pfine``: −0.62 and −0.61 at band 3), so it is not a
-       fixed charge a toggle or the diode's curvature. It moves with the skew of the two switch gates:
-       gates switched together read −1.2 and −0.36 codes (bands 3 and 9), the dump gate three
-       inverters late +1.6 and +1.0, and one slow inverter (L = 0.25, 0.4, 0.5) +0.29, −0.18 and +1.17
-       at band 3, so a tuned skew would cancel it at one carry and band only. With a switch a finger,
-       switch gates driven from a 0.8 to 1.2 V rail read +3.3 to −0.42 codes at band 9 at tt, with the zero moving from about
-       1.04 V at ss to 1.18 V at ff.
-     - Not fixed (``fine_dac_dither``). Neither a tuned skew nor a switch rail was kept.
+     - Partly the bench. When bit 5 starts to toggle, its idle switched node falls about 140 mV into
+       use, and the fine reference (``nfref`` dipped 1.3 mV, ``ncas`` rose 5.6 mV) recovers over about a
+       microsecond at band 3, so the filter jumped 1.2 mV slow and was still drifting back at the end of
+       the 40-cycle window. An 80-cycle run averaged over its last 40 read −0.02 codes. Before that was
+       seen, the error was taken for the switching itself and tried against the unit current (four
+       times the unit, with four times the diodes: −0.55 and −0.26 codes at bands 3 and 9), the fine
+       diode's capacitance (0.6 and 1.2 pF added on ``pfine``: −0.62 and −0.61 at band 3) and the skew
+       of the two switch gates (gates switched together −1.2 and −0.36 codes at bands 3 and 9, the dump
+       gate three inverters late +1.6 and +1.0, one slow inverter of L = 0.25, 0.4 and 0.5 +0.29, −0.18
+       and +1.17 at band 3), all on the 40-cycle window. With a switch a finger, switch gates driven
+       from a 0.8 to 1.2 V rail read +3.3 to −0.42 codes at band 9 at tt, with the zero moving from
+       about 1.04 V at ss to 1.18 V at ff.
+     - The dither bench runs 80 cycles and averages the last 40. At tt it reads +0.157, +0.148 and
+       +0.111 codes at 15/16, 31/32 and 55/56 at band 9, and +0.160, −0.017 and +0.123 at band 3: even
+       across the carries, but above 0.1 code (``fine_dac_dither``). Neither a skew nor a switch rail was
+       kept. The loop's drift at N = 8 has the size and time scale of the fine reference's recovery; it
+       was not traced further (``n8_major_carry``).
 
 Divider
 -------

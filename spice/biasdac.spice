@@ -12,8 +12,8 @@ xatom mid gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.
 * The unit's current goes to out or to dump through a switch and a cascode on each side, so the
 * node between the switches holds still whatever out and dump do. One minimum switch a side serves
 * all of a bit's fingers, because every switch that toggles moves the fine filter: with a switch a
-* finger the modulator's dither at the major carry read +6.4 codes (dither bench, tt, band 9), with
-* one a bit -0.09 codes.
+* finger the modulator's dither at the major carry read +6.4 codes (dither bench, tt, band 9, 40
+* cycles), with one a bit +0.15 codes (80 cycles).
 .subckt biasdac_steer out dump gate cascode enable enable_bar vss fingers=1
 * W/L = 1/4 keeps 5 to 450 nA a unit in weak to moderate inversion with the area of an atom
 xunit mid gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={fingers}

@@ -54,7 +54,7 @@ budget and the block benches without rows are not run by the sign-off (`model_be
 | model, tt, N = 15: phase error of the locked run, start phases off the lock point | 15.5 ps, 0 of 16 | model, `make model` at tt with the new bias DAC, run before the locked decks' trtol moved to 7 (its noise budget was cut off by the bench's 45-minute time-out) |
 | model, tt, N = 8 | the model's own run from its preset had not settled after 25 cycles | model, the same run |
 | integrated jitter, 10 kHz to 25 MHz at 750 MHz | 93.7 ps, 93.6 ps of it from the bias DAC | noise budget (`make noise`, tt, an estimate) on the former bias DAC; not rerun on the new one |
-| fine DAC error under dither, tt, at 15/16, 31/32 and 55/56 | band 9: +0.058, −0.085 and +0.040 codes; band 3: −0.053, −0.586 and −0.013 codes | schematic, `make dither` and `make dither DITHER_BAND=3` on the bias DAC with one switch a side a fine bit (before it, with a switch a finger, band 9 read +2.5, +6.4 and +1.0) |
+| fine DAC error under dither, tt, at 15/16, 31/32 and 55/56 | band 9: +0.157, +0.148 and +0.111 codes; band 3: +0.160, −0.017 and +0.123 codes | schematic, `make dither` and `make dither DITHER_BAND=3` on this revision, 80 cycles averaged over the last 40 (with a switch a finger, band 9 read +2.5, +6.4 and +1.0 on the former 40-cycle window) |
 | pulse gate, tt, at band 9, fine 49: edges with `go` low, standby power, `refs` after `ref` | 0, 6.8 µW, 2.52 ns | schematic, `signoff sim signoff/molinj.toml pulsegate --corner tt_25C_1v80` on this revision |
 | output buffer at tt, ss and ff: shortest `clk_out` pulse over 16 `oe` phases, runts, `clk_lag` skew, duty | 666.6, 653.6 and 654.5 ps, 0 runts, 0.25, 0.31 and 0.17 ps, 50.0, 49.0 and 50.9 % | schematic, `signoff sim ... outbuf` at each corner on this revision |
 | output buffer at power-up, tt, ss and ff: the held enable forced high with `run` low, then `clk_out`'s fall, its edges and its highest level until `run` rises | falls after 330.7, 456.8 and 241.2 ps, then 0 edges and at most 0.2 mV | schematic, `signoff sim ... outbuf` at each corner on this revision |
@@ -137,7 +137,7 @@ These are not run by the sign-off:
 | bench | command | what it does | minutes |
 |---|---|---|---|
 | model | `make model CORNER=...` | the block measurements on transistors, the fits and the behavioural loop: the locked run, 16 start phases at N = 8 and 15 (`false_locks`) and, at tt, the noise budget; over its 45-minute time-out at tt on a loaded machine, so left out of the sign-off for now | 39 CPU before its time-out |
-| dither | `make dither` | the fine DAC with the ring in the core as load, codes alternating every reference cycle at 15/16, 31/32 and 55/56 | 10.0 CPU at band 9 in a development run of this revision, with seven other simulations running |
+| dither | `make dither` | the fine DAC with the ring in the core as load, codes alternating every reference cycle for 80 cycles at 15/16, 31/32 and 55/56 | 16 to 17 CPU at bands 3 and 9 in development runs of this revision, with six other simulations running |
 | noise | `make noise` | the jitter budget at one corner and `doc/phase_noise.png` | not timed in this revision |
 | injection | `make injection CORNER=...` | c(δ) of one injection at N = 8 and 15, default word and word 15 | not timed in this revision |
 
