@@ -26,9 +26,12 @@ trim, keeps them in a table, and runs standby, wake and ratio changes.
 ## Results
 
 Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads
-between blocks); nothing has been extracted from a layout yet. Unless a row names another run, the
-figures are from the fresh-clone `bash .ci/run` of commit ecc7b22 (`signoff run -j 9 signoff/molinj.toml`), whose
-full table is in `build/signoff/molinj/spec/table.md` after such a run.
+between blocks); nothing has been extracted from a layout yet. The ring rows are from the fresh-clone
+`bash .ci/run` of commit ecc7b22 (`signoff run -j 9 signoff/molinj.toml`), on the fine DAC's former
+switches (one a finger), whose full table is in `build/signoff/molinj/spec/table.md` after such a run.
+The loop rows are from development runs of this revision, one bench at one corner and ratio
+(`signoff sim signoff/molinj.toml loop --corner CORNER --at ratio=N`, with five to seven other
+simulations running).
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source and run |
 |---|---|---|---|---|---|
@@ -36,16 +39,16 @@ full table is in `build/signoff/molinj/spec/table.md` after such a run.
 | band_high, band 15 at fine 63 | at least 770 MHz | 1582.8 MHz | 1238.1 MHz | 2044.9 MHz | schematic, ring bench (the 1.3 GHz budgeted at ss for extraction is not met, `ring_top_ss`) |
 | band_overlap | at least 10 % | 15.95 % | 16.87 % | 16.00 % | schematic, ring bench (one session at tt read 16.31 % in a development run) |
 | fine LSB at 400 and 750 MHz | about 0.17 % of f | 0.182 %, 0.204 % | 0.175 %, 0.164 % | 0.209 %, 0.231 % | schematic, ring bench |
-| lock_typical, settled cycles at tt, N = 15 | at least 10 cycles | 14 cycles | | | schematic, loop bench |
-| phase_error, N = 15 | ±70 ps | −1.4 ps | +78.0 ps, missed | +2.1 ps | schematic, loop bench |
-| lock_corners, N = 15 | at least 10 cycles | 14 cycles | 16 cycles | 11 cycles | schematic, loop bench |
-| ref_spur, N = 15 | at most −35 dBc | −29.5 dBc, missed | | | schematic, loop bench |
-| phase_error and lock_corners, N = 8 | ±70 ps, 10 cycles | −574.1 ps, 2 cycles | +187.3 ps, 0 cycles | −216.5 ps, 0 cycles | schematic, loop bench (`n8_major_carry`) |
+| lock_typical, settled cycles at tt, N = 15 | at least 10 cycles | 12 cycles | | | schematic, loop bench |
+| phase_error, N = 15 | ±70 ps | −3.0 ps | +55.3 ps | +4.6 ps | schematic, loop bench |
+| lock_corners, N = 15 | at least 10 cycles | 12 cycles | 15 cycles | 12 cycles | schematic, loop bench |
+| ref_spur, N = 15 | at most −35 dBc | −30.5 dBc, missed | −29.1 dBc | −25.7 dBc | schematic, loop bench (the row is judged at tt) |
+| phase_error and lock_corners, N = 8 | ±70 ps, 10 cycles | +140.8 ps, 7 cycles | +156.8 ps, 0 cycles | −149.2 ps, 15 cycles | schematic, loop bench (8 output edges in every cycle at every corner; `n8_major_carry`) |
 | analog supply power, N = 15 and 8 | | 1.41 mW, 0.83 mW | 1.33 mW, 0.77 mW | 1.53 mW, 0.92 mW | schematic, loop bench (core without the logic) |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases or more, 0 unknown outputs | 0, 15, 0 | | | RTL, logic bench (Icarus, no corners) |
 
 The loop bench finds its codes on its own deck at each corner and ratio (scouted points, then a
-bracket of static points); the model's calibration does not drive it yet. The loop model, the noise
+bracket of static points, then the fractional word between the bracket's codes); the model's calibration does not drive it yet. The loop model, the noise
 budget and the block benches without rows are not run by the sign-off (`model_bench_time` in
 `signoff/pending`). Their figures so far:
 
@@ -130,7 +133,7 @@ says, with other simulations sharing it.
 | outbuf | `signoff sim signoff/molinj.toml outbuf` | the output buffer at 750 MHz with `oe` swept over 16 phases of the output period, and a power-up run with the held enable forced high while `run` is low; prints `min_pulse_ps`, `runt_count`, `lag_skew_ps`, `duty_pct`, `rest_clear_ps`, `rest_clk_out_edges` and `rest_clk_out_mv` | 2.0 CPU at each corner |
 | counter | `make counter CORNER=...` | the ring-cycle counter at N = 8 and 15 with one slipped window each way; prints `reads_exact`, `count_errors` and its power | 1.7 |
 | logic | `make logic` | the self-checking logic bench in Icarus around a behavioural core, 15 named cases and the reset test; prints `failures`, `cases` and `reset_unknown_outputs` (no corners) | 1.3 |
-| loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the tracking logic through d_cosim: presets from short scouted points and a bracket of static points on the same deck, then 25 reference cycles with a 100 ps reference step at cycle 8, judged on the last 10; prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw`, the presets and `clk_out_edges_before_release` | 34 to 53 wall in the CI run of ecc7b22 (tt, N = 8 36, tt, N = 15 44, ff, N = 15 53); 28 at tt, N = 15 in a development run with five other simulations running |
+| loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the tracking logic through d_cosim: presets from short scouted points, a bracket of static points on the same deck and the fractional word between them, then 25 reference cycles with a 100 ps reference step at cycle 8, judged on the last 10; prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw`, the presets and `clk_out_edges_before_release` | 17 (N = 8) and 25 (N = 15) wall at tt, 16 and 23 at ss, 36 and 38 at ff in development runs of this revision, with five to seven other simulations running; 34 to 53 wall in the CI run of ecc7b22 |
 
 These are not run by the sign-off:
 
