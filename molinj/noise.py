@@ -815,8 +815,11 @@ xpg ref dly0 dly1 dly2 dly3 dly4 go refb refs refx win run refc pbias nbias vdd 
         shifted = r5_time - r5_time[0] + START_DELAY
         points = f"0 {r5_wave[0]:.5f} " + " ".join(f"{t:.6e} {v:.5f}" for t, v in zip(shifted, r5_wave))
         fixed = f"v_oe oe 0 dc {self.vdd}\nv_run run 0 dc {self.vdd}\n"
+        # The retiming flop can take either state at the operating point, and one r5 cycle may not
+        # clock oe through, so the held enable starts high as it is in lock.
         deck = f"""{self.preamble('noise budget output buffer timing')}
 {fixed}
+.ic v(xbuf.enable)={self.vdd}
 * r5 as the ring drives it in the unkicked cycle
 v_r5 r5 0 pwl({points})
 xbuf r5 oe run clk_out clk_lag vdd 0 outbuf
@@ -829,7 +832,8 @@ c_load load_out 0 {BUFFER_LOAD}
         probes = {net: (f"v({net})" if net in ("r5", "clk_out") else f"v(xbuf.{net})")
                   for net in {net for pair in BUFFER_STAGES for net in pair}}
         timing = self.stage_timing("buffer_timing", deck, probes, BUFFER_STAGES, shifted[-1], 1e-12, START_DELAY)
-        stages_noise = self.stage_noise("buffer_noise", "outbuf", fixed, timing)
+        held = fixed + f"* the held enable high, as in lock\nv_enable enable 0 dc {self.vdd}\n"
+        stages_noise = self.stage_noise("buffer_noise", "outbuf", held, timing)
         delay = sum(value[0] for value in stages_noise.values())
         variance = sum(value[4] for value in stages_noise.values())
         flicker = sum(value[5] for value in stages_noise.values())
