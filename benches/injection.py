@@ -294,16 +294,24 @@ class Bench:
         pull_up_on = crossings(time, gb, half, rising=False)
         pull_up_off = crossings(time, gb, half)
         departures = crossings(time, refx, half, rising=False)
-        counts = {len(arrivals), len(opened), len(closed), len(pull_up_on), len(pull_up_off), len(departures)}
+        # At ss the pull-up gate can stay above mid-supply through every window, so that half never
+        # turns on and cannot conduct while refx is low.
+        pull_up_idle = len(pull_up_on) == 0 and len(pull_up_off) == 0
+        if pull_up_idle:
+            say(f"{name}: the pull-up gate stays above mid-supply (lowest {np.min(gb):.3f} V), so the pull-up half"
+                " never turns on")
+        pulls = set() if pull_up_idle else {len(pull_up_on), len(pull_up_off)}
+        counts = {len(arrivals), len(opened), len(closed), len(departures)} | pulls
         if counts != {len(targets)}:
-            raise ngspice.SimulationError(f"{name}: {len(arrivals)} refx edges and {len(opened)} windows"
-                                          f" for {len(targets)} injections")
+            raise ngspice.SimulationError(f"{name}: {len(arrivals)} refx edges, {len(opened)} windows and"
+                                          f" {len(pull_up_on)} pull-up turn-ons for {len(targets)} injections")
         early = (opened - arrivals) * 1e12
         width = (closed - arrivals) / tau
         if np.any(early > 0.1 * tau * 1e12) or np.any(np.abs(width - WINDOW_TAU) > 0.25):
             raise ngspice.SimulationError(f"{name}: window misplaced (g settles {early.max():.1f} ps after refx,"
                                           f" closes {width.min():.2f}..{width.max():.2f} tau after it)")
-        margin = min(float(np.min(pull_up_on - arrivals)), float(np.min(departures - pull_up_off)))
+        margin = np.inf if pull_up_idle else min(float(np.min(pull_up_on - arrivals)),
+                                                 float(np.min(departures - pull_up_off)))
         if margin <= 0:
             raise ngspice.SimulationError(f"{name}: gb is low while refx is low ({margin * 1e12:.1f} ps)")
         self.pull_up_margin = min(self.pull_up_margin, margin)
