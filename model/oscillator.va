@@ -26,6 +26,8 @@ module molinj_oscillator(out, run, win, band, fine, fast);
   parameter real theta_center = 0.3;
   parameter real kappa = 10 from (0:inf);
   parameter real shape = 1 from [1:inf);
+  parameter real retard = 0 from [0:inf);
+  parameter real shift = 0;
 
   // rest and output
   parameter real theta_rest = 1.5;
@@ -34,7 +36,7 @@ module molinj_oscillator(out, run, win, band, fine, fast);
   parameter real sharpness = 8 from (0:inf);
 
   real running, window, bypass, tau_band_now, tau_fine_now, frequency, sensitivity;
-  real omega_center, rate, radius, cos_shift, x, y;
+  real omega_center, rate, radius, cos_shift, cos_retard, x, y;
 
   analog begin
     // decode the control pins
@@ -59,7 +61,9 @@ module molinj_oscillator(out, run, win, band, fine, fast);
     y = V(phase_y);
     radius = x * x + y * y;
     cos_shift = x * cos(theta_center) + y * sin(theta_center);
-    sensitivity = exp(-pow(kappa * max(1 - cos_shift, 1e-12), shape));
+    cos_retard = x * cos(theta_center + shift) + y * sin(theta_center + shift);
+    sensitivity = exp(-pow(kappa * max(1 - cos_shift, 1e-12), shape))
+                  - retard * exp(-pow(kappa * max(1 - cos_retard, 1e-12), shape));
     rate = `M_TWO_PI * frequency + weight * coupling * window * sensitivity;
     omega_center = `M_TWO_PI * f_center;
     I(phase_x) <+ ddt(x) / omega_center

@@ -25,8 +25,6 @@ TRIM_CENTER = 16
 TRIM_PROBE = 24
 FINE_CENTER = 32
 FINE_SPAN_BAND_STEPS = 1.15
-BAND_STEP_GUESS = math.log(1.09)
-BAND_PROBE = 4
 BAND_TRIES = 3
 
 # static points: ring settles for 8 ns after the release, then one whole reference cycle is counted
@@ -43,6 +41,7 @@ WINDOW_RAMP = 20e-12
 FIT_WINDOW_TAU = 2.5
 FIT_STEPS = 400
 FOOT_WEIGHT = 3.0
+FIT_ITERATIONS = 100
 SHAPE_MAX = 8.0
 
 # sampler bench
@@ -58,6 +57,7 @@ POLE_RECORD = 1.5e-6
 
 # loop deck
 REF_RAMP = 1e-12
+PRE_RISE = 0.2e-9
 # XSPICE's smallest delay
 GATE_DELAY = 1e-12
 TRIM_BITS = 5
@@ -179,12 +179,15 @@ def window_shape(time, close, ramp):
     return opening * closing
 
 
-def sensitivity(theta, theta_center, kappa, shape=1.0):
-    return np.exp(-(kappa * np.maximum(1 - np.cos(theta - theta_center), 1e-12)) ** shape)
+def sensitivity(theta, theta_center, kappa, shape=1.0, retard=0.0, shift=0.0):
+    """Advancing bump at theta_center less a retarding copy of it, retard as large, shift later in phase."""
+    def bump(centre):
+        return np.exp(-(kappa * np.maximum(1 - np.cos(theta - centre), 1e-12)) ** shape)
+    return bump(theta_center) - retard * bump(theta_center + shift)
 
 
-def injection_advance(delta, frequency, coupling, theta_center, kappa, close, shape=1.0, ramp=WINDOW_RAMP,
-                      steps=FIT_STEPS):
+def injection_advance(delta, frequency, coupling, theta_center, kappa, close, shape=1.0, retard=0.0, shift=0.0,
+                      ramp=WINDOW_RAMP, steps=FIT_STEPS):
     """Edge time after the window opens and the advance of the next edge, from the phase equation.
 
     delta is where each edge would fall without injection."""
@@ -194,7 +197,8 @@ def injection_advance(delta, frequency, coupling, theta_center, kappa, close, sh
     dt = (stop - start) / steps
 
     def rate(time, theta):
-        return omega + coupling * window_shape(time, close, ramp) * sensitivity(theta, theta_center, kappa, shape)
+        return omega + coupling * window_shape(time, close, ramp) * sensitivity(theta, theta_center, kappa, shape,
+                                                                               retard, shift)
 
     # advance the phase through the window (RK4)
     theta = omega * (start - delta)
@@ -207,7 +211,8 @@ def injection_advance(delta, frequency, coupling, theta_center, kappa, close, sh
         k4 = rate(time + dt, theta + dt * k3)
         following = theta + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
         crossed = (theta < 0) & (following >= 0)
-        edge = np.where(crossed, time - theta / (following - theta) * dt, edge)
+        moved = np.where(following == theta, 1e-30, following - theta)
+        edge = np.where(crossed, time - theta / moved * dt, edge)
         theta, time = following, time + dt
     edge = np.where(np.isnan(edge), delta, edge)
     advance = (theta - omega * (stop - delta)) / omega
@@ -220,10 +225,13 @@ class InjectionFit:
     theta_center: float
     kappa: float
     shape: float
+    retard: float
+    shift: float
     rms: float
 
     def advance(self, delta, frequency, close):
-        return injection_advance(delta, frequency, self.coupling, self.theta_center, self.kappa, close, self.shape)
+        return injection_advance(delta, frequency, self.coupling, self.theta_center, self.kappa, close, self.shape,
+                                 self.retard, self.shift)
 
 
 def shape_of(x):
@@ -247,20 +255,16 @@ def fit_injection(delta, advance, frequency, close):
     if plateau <= 0:
         raise ValueError("c(delta) never advances an edge")
 
-    # keep the curve from its last point at or below zero before the slope
-    # The phase term only advances edges, so the retarded edges well before the window (down to
-    # -70 ps at N = 8) are left out of the fit.
+    # Every point is fitted: the edges retarded before the slope (down to -70 ps at N = 8) set how fast
+    # an early edge drifts back after a reference step, and the retarding copy of the bump makes them.
     peak = int(np.argmax(advance))
-    below = np.flatnonzero(advance[:peak] <= 0)
-    if len(below):
-        delta, advance = delta[below[-1]:], np.maximum(advance[below[-1]:], 0)
-    if len(delta) < 8:
-        raise ValueError(f"only {len(delta)} points of c(delta) from its foot on")
+    if advance[0] >= 0.2 * plateau:
+        raise ValueError("c(delta) has no rising slope inside the sweep")
+    if peak < 4:
+        raise ValueError(f"only {peak} points of c(delta) before its peak")
 
     # start from the slope's half point and its 20 to 80 % width
     rising = np.flatnonzero(advance >= 0.9 * plateau)[0]
-    if advance[0] >= 0.2 * plateau:
-        raise ValueError("c(delta) has no rising slope inside the sweep")
 
     def crossing(level):
         index = np.flatnonzero(advance[:rising + 1] >= level)[0]
@@ -275,22 +279,28 @@ def fit_injection(delta, advance, frequency, close):
     sigma = omega * width / 1.683
     kappa = 1 / sigma ** 2
     coupling = plateau * omega ** 2 / math.sqrt(2 * math.pi / kappa)
-    guess = np.array([math.log(coupling / omega), -omega * half, math.log(kappa), 0.5])
+    deepest = delta[int(np.argmin(advance[:peak + 1]))]
+    retard = max(-float(np.min(advance[:peak + 1])) / plateau, 1e-3)
+    shift = max(omega * (half - deepest), 0.2)
+    guess = np.array([math.log(coupling / omega), -omega * half, math.log(kappa), 0.5, math.log(retard), math.log(shift)])
     scale = max(plateau, 1e-12)
 
     # The loop locks on the foot of the slope, so those points weigh most.
     weight = np.where((delta < half) & (advance < plateau / 2), FOOT_WEIGHT, 1.0)
 
+    def unpack(x):
+        return (omega * math.exp(x[0]), float(x[1]), math.exp(x[2]), shape_of(x[3]), math.exp(x[4]), math.exp(x[5]))
+
     def residual(x):
-        edge, model = injection_advance(delta, frequency, omega * math.exp(x[0]), x[1], math.exp(x[2]), close,
-                                        shape_of(x[3]))
+        coupling, centre, kappa, shape, retard, shift = unpack(x)
+        edge, model = injection_advance(delta, frequency, coupling, centre, kappa, close, shape, retard, shift)
         # the measured delta is the edge's own time, so compare at the model's own edge times
         return weight * (np.interp(delta, edge, model) - advance) / scale
 
-    best = least_squares(residual, guess)
-    coupling, theta_center, kappa, shape = omega * math.exp(best[0]), float(best[1]), math.exp(best[2]), shape_of(best[3])
+    best = least_squares(residual, guess, iterations=FIT_ITERATIONS)
+    coupling, theta_center, kappa, shape, retard, shift = unpack(best)
     rms = float(np.sqrt(np.mean((residual(best) / weight) ** 2)) * scale)
-    return InjectionFit(coupling, theta_center, kappa, shape, rms)
+    return InjectionFit(coupling, theta_center, kappa, shape, retard, shift, rms)
 
 
 # block measurements
@@ -333,8 +343,9 @@ class Blocks:
     VECTORS = ["v(ref_pin)", "v(clk_out)", "v(xcore.r5)", "v(xcore.refs)", "v(xcore.refx)", "v(xcore.win)",
                "v(xcore.run)", "v(xcore.refb)", "v(refc)", "v(fdiv)"]
 
-    def __init__(self, core, injection_module, work, first_edge, go_time, lock_correction):
+    def __init__(self, core, injection_module, work, first_edge, go_time, lock_correction, ladder):
         self.core = core
+        self.ladder = ladder
         self.injection_module = injection_module
         self.work = Path(work)
         self.first_edge = first_edge
@@ -451,6 +462,12 @@ class Blocks:
         delays["release"] = run[0] - release_edge - (TRIM_PROBE - TRIM_CENTER) * delays["trim_step"]
         r5 = rising("v(xcore.r5)")
         delays["first_edge"] = edges_after(r5, run[0], limit) - run[0]
+        # The ring runs slow for a while after its release, as its start kicks the bias rails, so
+        # the r5 edge nearest the next reference edge is kept to place the model's start.
+        running = r5[r5 > run[0]]
+        nearest = int(np.argmin(np.abs(running - timing_edge)))
+        delays["cycle_edge"] = running[nearest] - run[0]
+        delays["cycle_count"] = nearest
 
         # buffer and divider delays from the r5 edge before each output edge
         settled = r5[r5 > release_edge + SETTLE_TIME]
@@ -481,7 +498,7 @@ class Blocks:
     def band_gain(self):
         centre = [(p.band, p.frequency) for p in self.points.values() if p.fine == FINE_CENTER]
         if len({band for band, _ in centre}) < 2:
-            return BAND_STEP_GUESS
+            return math.log(self.ladder[1])
         bands, frequencies = zip(*centre)
         return log_linear_fit(bands, frequencies, 0)[1]
 
@@ -492,7 +509,10 @@ class Blocks:
         if known:
             reference = min(known, key=lambda p: abs(math.log(target / p.frequency)))
         else:
-            reference = self.point(BAND_PROBE, FINE_CENTER, ratio, target)
+            # first guess from the ladder as the ring bench measures it at tt
+            band_zero, band_step = self.ladder
+            guess = int(np.clip(round(math.log(target / band_zero) / math.log(band_step)), 0, 15))
+            reference = self.point(guess, FINE_CENTER, ratio, target)
         for attempt in range(BAND_TRIES):
             gain = self.band_gain()
             band = int(np.clip(round(reference.band + math.log(target / reference.frequency) / gain), 0, 15))
@@ -538,7 +558,8 @@ class Blocks:
         close = FIT_WINDOW_TAU * tau
         fit = fit_injection(delta, advance, 1 / period, close)
         say(f"N = {ratio}: c(delta) fit with coupling {fit.coupling:.4g} rad/s, centre {fit.theta_center:.3f} rad,"
-            f" kappa {fit.kappa:.2f}, shape {fit.shape:.2f}, rms {fit.rms * 1e12:.2f} ps over {len(delta)} points")
+            f" kappa {fit.kappa:.2f}, shape {fit.shape:.2f}, retard {fit.retard:.3f} at {fit.shift:.3f} rad later,"
+            f" rms {fit.rms * 1e12:.2f} ps over {len(delta)} points")
         return fit, tau, (delta, advance)
 
     def injection_bench(self):
@@ -604,6 +625,27 @@ class Blocks:
         say(f"fine filter: {tau_fine * 1e9:.1f} ns ({1 / (2 * math.pi * tau_fine) / 1e6:.2f} MHz)")
         return tau_fine
 
+    # one ratio at codes found elsewhere
+
+    def at_codes(self, ratio, band, code, f_low, f_high, word, trim):
+        """Blocks of one ratio at a band and whole fine code whose frequencies were measured by the caller."""
+        try:
+            point = self.timed("ring and pulse gate", self.point, band, code, ratio, f_low)
+        finally:
+            self.timed("ring and pulse gate", self.close)
+        instants = self.timed("samplers", self.sampler_instants)
+        tau_fine = self.timed("bias filter", self.bias_poles, band, code)
+        fit, tau, _ = self.timed("injection", self.injection, ratio)
+        delays = dict(point.delays)
+        delays.update({f"sampler_{name}": value for name, value in instants.items()})
+        delays["window_open"] = self.timing["g3_rise"] - self.timing["win"]
+        delays["window_close"] = self.timing["g3_fall"] - self.timing["win"]
+        band_zero, band_step = self.ladder
+        for part, minutes in self.minutes.items():
+            say(f"{part}: {minutes:.2f} CPU minutes")
+        return RatioBlocks(ratio, band, word, trim, self.f_target(ratio), f_low, code, math.log(f_high / f_low),
+                           math.log(band_step), tau_fine, delays, fit, tau)
+
     # all of one corner
 
     def measure(self, ratios):
@@ -662,6 +704,16 @@ class LoopModel:
         self.ratio = blocks.ratio
         self.t_out = 1 / (self.ratio * F_REF)
         self.runs = 0
+        self.drift = 0.0
+
+    def first_ring_edge(self):
+        """Time from run to the first rising r5 edge of a ring that runs at f_center from its start.
+
+        It puts the model's edge on the core's own at the first reference edge after the release,
+        so the slow cycles after the start are folded into it.
+        """
+        d = self.blocks.delays
+        return d["cycle_edge"] - d["cycle_count"] / self.blocks.f_center
 
     # reference path
 
@@ -673,9 +725,10 @@ class LoopModel:
     def reference_path(self):
         d = self.blocks.delays
         step = d["trim_step"]
-        # The bridge puts each reference event at the end of its ramp, the trim chain adds an and and
-        # an or gate a bit, and the window and run bridges reach mid-swing half a ramp after their events.
-        base = TRIM_CENTER * step + REF_RAMP / 2 + GATE_DELAY + 2 * TRIM_BITS * GATE_DELAY
+        # The bridge puts each reference event at the end of its ramp, go's gate and the trim chain add
+        # an and gate and an and and an or gate a bit, and the window and run bridges reach mid-swing
+        # half a ramp after their events.
+        base = TRIM_CENTER * step + REF_RAMP / 2 + 2 * GATE_DELAY + 2 * TRIM_BITS * GATE_DELAY
         receiver = REF_RAMP / 2 + GATE_DELAY
         opening = max(d["refx"], d["win"] + d["window_open"]) - base - WINDOW_RAMP / 2 - GATE_DELAY
         closing = d["win_close"] + d["window_close"] - base - WINDOW_RAMP / 2 - 2 * GATE_DELAY
@@ -683,12 +736,15 @@ class LoopModel:
         early_clock = d["refs"] - base + d["sampler_early"] + 2 * GATE_DELAY
         lag_clock = d["refb"] - receiver + d["sampler_lag"] + GATE_DELAY
         # The phase holds less than one turn at rest, so whole periods between the release and the
-        # core's first rising r5 edge move into the release delay.
-        release = d["release"] + math.floor(self.blocks.f_center * d["first_edge"]) / self.blocks.f_center
+        # model's first rising r5 edge move into the release delay.
+        first_edge = self.first_ring_edge()
+        release = d["release"] + math.floor(self.blocks.f_center * first_edge) / self.blocks.f_center
         lines = ["* trim chain", f".model gate_and d_and(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)",
                  f".model gate_or d_or(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)",
                  f".model gate_inverter d_inverter(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)"]
-        signal = "d_ref"
+        # rest the chain while go is low
+        lines += ["a_chain_go [d_ref d_go] d_chain gate_and", "a_go_bar d_go d_go_bar gate_inverter"]
+        signal = "d_chain"
         for bit in range(5):
             lines += [
                 f"a_trim_tap{bit} {signal} trim_tap{bit} trim_step{bit}",
@@ -705,9 +761,13 @@ class LoopModel:
             f"a_open {signal} window_open path_open", self.delay("path_open", opening),
             f"a_close {signal} window_close path_close", self.delay("path_close", closing),
             "a_close_bar window_close window_close_bar gate_inverter",
-            "a_window [window_open window_close_bar] d_win gate_and",
+            "a_window [window_open window_close_bar d_armed] d_win gate_and",
             f"a_release {signal} release path_release", self.delay("path_release", release - base - WINDOW_RAMP / 2 - GATE_DELAY),
-            "a_run d_go release NULL NULL d_run run_bar run_flop",
+            # go is taken on the chain's falling edge, and the next rising edge sets run; go low
+            # clears both, and the window stays shut until go is taken
+            "a_release_bar release release_bar gate_inverter",
+            "a_arm d_go release_bar NULL d_go_bar d_armed armed_bar run_flop",
+            "a_run d_armed release NULL d_go_bar d_run run_bar run_flop",
             f".model run_flop d_dff(clk_delay={GATE_DELAY} set_delay={GATE_DELAY} reset_delay={GATE_DELAY} ic=0"
             f" rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} data_load=0 clk_load=0 set_load=0 reset_load=0)",
             "* receiver taps",
@@ -731,8 +791,8 @@ class LoopModel:
     def oscillator(self):
         b = self.blocks
         d = b.delays
-        f = b.f_center
-        rest = 2 * math.pi * (1 - (f * d["first_edge"]) % 1)
+        f = b.f_center * (1 + self.drift)
+        rest = 2 * math.pi * (1 - (b.f_center * self.first_ring_edge()) % 1)
         fine_code = " + ".join(f"{2 ** k}*v(fine{k})" for k in range(6))
         return "\n".join([
             "* oscillator",
@@ -752,11 +812,12 @@ class LoopModel:
             f" tau_band={b.tau_fine:.4e} tau_fine={b.tau_fine:.4e} tau_fast=2e-9"
             f" coupling={b.injection.coupling:.6e} weight={self.strength / DEFAULT_WORD}"
             f" theta_center={b.injection.theta_center:.6f} kappa={b.injection.kappa:.4f} shape={b.injection.shape:.4f}"
+            f" retard={b.injection.retard:.6f} shift={b.injection.shift:.6f}"
             f" theta_rest={rest:.6f} vdd={self.vdd} sharpness={OUTPUT_SHARPNESS}",
             "a_r5 [r5] [r5_d] bridge_in",
         ])
 
-    def logic(self, word, trim, ftl_enable, align_enable):
+    def logic(self, word, trim, ftl_enable, align_enable, align_until=None):
         vvp = self.work / f"model_track_{self.ratio}_{self.runs}.vvp"
         sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
         command = ["iverilog", "-g2012", "-s", "molinj_track", "-o", str(vvp),
@@ -779,15 +840,22 @@ class LoopModel:
             f"vrst rst 0 pwl(0 0 2n 0 2.1n {self.vdd})",
             f"vstart start 0 pwl(0 0 {self.hold_time:.3e} 0 {self.hold_time + 100e-12:.3e} {self.vdd})",
             f"vftl ftl_en 0 dc {self.vdd * ftl_enable}",
-            f"valign align_en 0 dc {self.vdd * align_enable}",
+            self.enable_source("valign align_en", align_enable, align_until),
             "a_controls [rst start ftl_en align_en] [d_rst_n d_start d_ftl_en d_align_en] bridge_in",
             f"xlogic {pins} model_logic",
         ])
 
+    def enable_source(self, name, level, until):
+        if until is None or not level:
+            return f"{name} 0 dc {self.vdd * level}"
+        return f"{name} 0 pwl(0 {self.vdd} {until:.6e} {self.vdd} {until + 100e-12:.6e} 0)"
+
     def reference(self, edges):
         high = T_REF / 2
-        points = ["0 0", f"{0.2e-9:.4e} 0", f"{0.2e-9 + REF_RAMP:.4e} {self.vdd}",
-                  f"{2.5e-9:.4e} {self.vdd}", f"{2.5e-9 + REF_RAMP:.4e} 0"]
+        # the pulse before the run, as the loop bench drives it: go rises during it, and its falling
+        # edge arms the release
+        points = ["0 0", f"{PRE_RISE:.4e} 0", f"{PRE_RISE + REF_RAMP:.4e} {self.vdd}",
+                  f"{PRE_RISE + high:.4e} {self.vdd}", f"{PRE_RISE + high + REF_RAMP:.4e} 0"]
         for edge in edges:
             start = edge - REF_RAMP / 2
             points += [f"{start:.7e} 0", f"{start + REF_RAMP:.7e} {self.vdd}",
@@ -801,10 +869,10 @@ class LoopModel:
             f" rise_delay={GATE_DELAY} fall_delay={GATE_DELAY})",
         ])
 
-    def deck(self, edges, word, trim, ftl_enable, align_enable, name):
+    def deck(self, edges, word, trim, ftl_enable, align_enable, name, align_until=None):
         stop = edges[-1] + 0.5 * self.t_out
         parts = [f"molinj loop model, N = {self.ratio}", self.reference(edges), self.reference_path(),
-                 self.oscillator(), self.logic(word, trim, ftl_enable, align_enable),
+                 self.oscillator(), self.logic(word, trim, ftl_enable, align_enable, align_until),
                  ".control", "set num_threads=1", f"pre_osdi {self.osdi}",
                  # Trap rings on the stiff hold of the stopped phase and cuts the step to 0.1 ps for
                  # nanoseconds after a release, so the model integrates with gear.
@@ -821,14 +889,15 @@ class LoopModel:
             edges.append(self.first_edge + k * T_REF + offset + late)
         return edges
 
-    def run(self, cycles, offset, step_cycle=None, step=0.0, word=None, trim=None, ftl_enable=1, align_enable=0):
+    def run(self, cycles, offset, step_cycle=None, step=0.0, word=None, trim=None, ftl_enable=1, align_enable=0,
+            align_until=None):
         """Cycle table of clk_out against the ref pin, from the release edge on."""
         word = self.blocks.word if word is None else word
         trim = self.blocks.trim if trim is None else trim
         edges = self.edges(cycles, offset, step_cycle, step)
         name = f"model_n{self.ratio}_{self.runs}"
         self.runs += 1
-        ngspice.run(self.deck(edges, word, trim, ftl_enable, align_enable, name), self.work, name)
+        ngspice.run(self.deck(edges, word, trim, ftl_enable, align_enable, name, align_until), self.work, name)
         time, (r5, fine) = ngspice.read_wrdata(self.work / f"{name}.dat", 2)
         (self.work / f"{name}.dat").unlink()
         out_edges = measure.rising_edges(time, r5, self.vdd) + self.blocks.delays["buffer"]
@@ -860,7 +929,11 @@ def cpu_seconds():
 SWEEP_PHASES = 16
 SWEEP_CYCLES = 40
 SWEEP_JUDGED = 10
+SWEEP_LONG = 80
 LOCK_TOLERANCE = 25e-12
+WAKE_TOLERANCE = 50e-12
+# A parked ring drifts about 0.05 % in the 1 ms between standby refreshes (1 degree C a ms).
+WAKE_DRIFT = 5e-4
 RATIOS = (15, 8)
 
 
@@ -877,6 +950,54 @@ def judge(table, ratio, window):
     return mean, settled
 
 
+def step_response_error(first, second, step_index, cycles, step):
+    """Largest difference of two phase responses to a reference step, as a share of the step.
+
+    first and second hold the phase of each reference cycle, the step arriving with cycle
+    step_index. Each response is taken from its own phase in the cycle before the step, so a
+    constant offset between the two runs does not count.
+    """
+    if step == 0:
+        raise ValueError("the step is zero")
+    if step_index < 1:
+        raise ValueError("the step needs a cycle before it")
+    rows = []
+    for phases in (first, second):
+        phases = np.asarray(phases, dtype=float)
+        if len(phases) < step_index + cycles:
+            raise ValueError(f"{len(phases)} cycles hold no {cycles} cycles after a step at cycle {step_index}")
+        window = phases[step_index - 1:step_index + cycles]
+        if not np.all(np.isfinite(window)):
+            raise ValueError("a phase in the compared cycles is NaN or inf")
+        rows.append(window[1:] - window[0])
+    return float(np.max(np.abs(rows[0] - rows[1])) / abs(step))
+
+
+def lock_cycles(table, ratio, tolerance=WAKE_TOLERANCE, judged=SWEEP_JUDGED):
+    """Reference cycles from the release edge until every later cycle counts N within tolerance.
+
+    Row k of the table is the cycle of the (k + 1)-th reference edge after the release. The settled
+    phase is the mean of the last judged rows, and a run that has not settled over them has no lock
+    time, which is returned as None.
+    """
+    if len(table) < judged:
+        raise ValueError(f"a cycle table of {len(table)} rows holds no {judged} judged cycles")
+    settled = float(np.mean([phase for _, phase in table[-judged:]]))
+    inside = [count == ratio and abs(phase - settled) <= tolerance for count, phase in table]
+    if not all(inside[-judged:]):
+        return None, settled
+    last_outside = max((k for k, good in enumerate(inside) if not good), default=-1)
+    return last_outside + 2, settled
+
+
+def wake_cycles(table, ratio, lock_phase):
+    """Lock time of a restart, or the run's length where it never settles on the lock point."""
+    cycles, settled = lock_cycles(table, ratio)
+    if cycles is None or abs(settled - lock_phase) > LOCK_TOLERANCE:
+        return len(table) + 1
+    return cycles
+
+
 def bench(loop, work):
     """Measure the blocks at the bench's corner, fit the model and run its loop."""
     spec = importlib.util.spec_from_file_location("injection_bench", ROOT / "benches/injection.py")
@@ -886,7 +1007,8 @@ def bench(loop, work):
     failed = False
     try:
         core = loop.Bench(RATIOS[0], work)
-        blocks = Blocks(core, injection, work, loop.FIRST_EDGE, loop.GO_TIME, loop.LOCK_CORRECTION)
+        blocks = Blocks(core, injection, work, loop.FIRST_EDGE, loop.GO_TIME, loop.LOCK_CORRECTION,
+                        (loop.BAND_ZERO_HZ, loop.BAND_STEP))
         measured = blocks.measure(RATIOS)
         failed = bool(blocks.failures)
         measure_minutes = (cpu_seconds() - start) / 60
@@ -896,6 +1018,7 @@ def bench(loop, work):
         osdi = oscillator_library(work)
         chosen = round(float(os.environ.get("SIGNOFF_RATIO", "15")))
         false_locks = 0
+        wake_lock = 0
         for ratio, block in measured.items():
             report_blocks(block)
             runs_start = cpu_seconds()
@@ -919,22 +1042,43 @@ def bench(loop, work):
 
             # sweep the start phase over one output period
             wrong = 0
+            wakes = []
             for k in range(SWEEP_PHASES):
                 start_offset = k / SWEEP_PHASES * loop_model.t_out
                 _, _, sweep_table, _ = loop_model.run(SWEEP_CYCLES, start_offset)
                 phase, held = judge(sweep_table, ratio, (SWEEP_CYCLES - 1 - SWEEP_JUDGED, SWEEP_CYCLES - 1))
+                # An early start drifts back only at the ring's detuning, so one that has not settled
+                # runs again for longer before it is judged.
+                if held < SWEEP_JUDGED:
+                    say(f"N = {ratio} start {k:2d}: not settled after {SWEEP_CYCLES} cycles, run for {SWEEP_LONG}")
+                    _, _, sweep_table, _ = loop_model.run(SWEEP_LONG, start_offset)
+                    phase, held = judge(sweep_table, ratio, (SWEEP_LONG - 1 - SWEEP_JUDGED, SWEEP_LONG - 1))
                 locked = held >= SWEEP_JUDGED and abs(phase - lock_phase) <= LOCK_TOLERANCE
                 wrong += not locked
+                wake = wake_cycles(sweep_table, ratio, lock_phase)
+                wakes.append(wake)
                 say(f"N = {ratio} start {k:2d} ({start_offset * 1e12:6.1f} ps): settles at {phase * 1e12:7.1f} ps,"
-                    f" {held} cycles held{'' if locked else ', not the lock point'}")
+                    f" {held} cycles held{'' if locked else ', not the lock point'}, within 50 ps after {wake} cycles")
             print(f"false_locks_n{ratio} = {wrong}")
             false_locks += wrong
+
+            # wake on the stored codes after the ring has drifted while parked
+            for drift in (-WAKE_DRIFT, WAKE_DRIFT):
+                loop_model.drift = drift
+                _, _, drift_table, _ = loop_model.run(SWEEP_CYCLES, 0.0)
+                wake = wake_cycles(drift_table, ratio, lock_phase)
+                wakes.append(wake)
+                say(f"N = {ratio} wake after a drift of {drift * 100:+.3f} %: within 50 ps after {wake} cycles")
+            loop_model.drift = 0.0
+            print(f"wake_lock_cycles_n{ratio} = {max(wakes)}")
+            wake_lock = max(wake_lock, max(wakes))
             print(f"model_runs_n{ratio}_cpu_minutes = {(cpu_seconds() - runs_start) / 60:.2f}")
         if failed:
             for ratio, failure in blocks.failures.items():
                 say(f"N = {ratio} has no model: {failure}")
         else:
             print(f"false_locks = {false_locks}")
+            print(f"wake_lock_cycles = {wake_lock}")
 
         # estimate the jitter, whose row is judged at tt alone
         corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -964,11 +1108,13 @@ def report_blocks(block):
         ("fine_lsb_pct", block.fine_gain * 100), ("band_step_pct", block.band_gain * 100),
         ("tau_fine_ns", block.tau_fine * 1e9), ("tau_ps", block.tau * 1e12),
         ("coupling_grad_s", block.injection.coupling / 1e9), ("theta_center", block.injection.theta_center),
-        ("kappa", block.injection.kappa), ("shape", block.injection.shape), ("c_fit_rms_ps", block.injection.rms * 1e12),
+        ("kappa", block.injection.kappa), ("shape", block.injection.shape), ("retard", block.injection.retard),
+        ("shift", block.injection.shift), ("c_fit_rms_ps", block.injection.rms * 1e12),
         ("trim_step_ps", d["trim_step"] * 1e12),
     ]
     figures += [(f"{name}_ps", d[name] * 1e12) for name in
-                ("refs", "refx", "win", "win_close", "refb", "refc", "release", "first_edge", "buffer", "divider",
-                 "sampler_early", "sampler_lag")]
+                ("refs", "refx", "win", "win_close", "refb", "refc", "release", "first_edge", "cycle_edge", "buffer",
+                 "divider", "sampler_early", "sampler_lag")]
+    figures.append(("cycle_count", d["cycle_count"]))
     for name, value in figures:
         print(f"model_{name}_n{n} = {value:.6g}")

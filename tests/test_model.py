@@ -104,9 +104,9 @@ def test_injection_only_advances_edges_inside_the_window():
     assert abs(advance[2]) < 1e-15
 
 
-def synthetic_curve(coupling, centre, kappa, shape=2.5):
+def synthetic_curve(coupling, centre, kappa, shape=2.5, retard=0.0, shift=0.0):
     delta = np.arange(-2.25, 3.01, 0.125) * TAU
-    edge, advance = model.injection_advance(delta, F_RING, coupling, centre, kappa, CLOSE, shape)
+    edge, advance = model.injection_advance(delta, F_RING, coupling, centre, kappa, CLOSE, shape, retard, shift)
     return edge, advance
 
 
@@ -118,7 +118,21 @@ def test_fit_injection_recovers_known_parameters():
     assert fit.theta_center == pytest.approx(centre, abs=0.01)
     assert fit.kappa == pytest.approx(kappa, rel=0.05)
     assert fit.shape == pytest.approx(shape, rel=0.05)
+    assert fit.retard < 0.01
     assert fit.rms < 0.2e-12
+
+
+def test_fit_injection_recovers_a_retarding_lobe():
+    coupling, centre, kappa, shape, retard, shift = 6e9, 0.6, 8.0, 1.5, 0.1, 0.8
+    delta, advance = synthetic_curve(coupling, centre, kappa, shape, retard, shift)
+    assert advance.min() < -3e-12
+    fit = model.fit_injection(delta, advance, F_RING, CLOSE)
+    assert fit.retard == pytest.approx(retard, rel=0.1)
+    assert fit.shift == pytest.approx(shift, rel=0.05)
+    assert fit.rms < 0.5e-12
+    # the one-bump term cannot make the retarded edges
+    plain = model.injection_advance(delta, F_RING, fit.coupling, fit.theta_center, fit.kappa, CLOSE, fit.shape)[1]
+    assert plain.min() > -0.5e-12
 
 
 def test_fit_injection_tells_a_doubled_curve_apart():
@@ -142,3 +156,49 @@ def test_fit_injection_refuses_a_garbled_curve(garble):
         delta, advance = delta[:4], advance[:4]
     with pytest.raises(ValueError):
         model.fit_injection(delta, advance, F_RING, CLOSE)
+
+
+def test_lock_cycles_counts_from_the_release_edge():
+    table = [(15, 300e-12), (15, 120e-12), (14, 60e-12), (15, 40e-12)] + [(15, 10e-12)] * 12
+    cycles, settled = model.lock_cycles(table, 15)
+    assert settled == pytest.approx(10e-12)
+    assert cycles == 4
+
+
+def test_lock_cycles_is_one_for_a_run_locked_from_the_start():
+    table = [(8, 20e-12), (8, -20e-12)] * 8
+    assert model.lock_cycles(table, 8)[0] == 1
+
+
+def test_lock_cycles_catches_a_late_slip_and_a_wandering_end():
+    slipped = [(15, 0.0)] * 20 + [(16, 0.0)] + [(15, 0.0)] * 9
+    assert model.lock_cycles(slipped, 15)[0] is None
+    drifting = [(15, k * 12e-12) for k in range(30)]
+    assert model.lock_cycles(drifting, 15)[0] is None
+
+
+def test_lock_cycles_refuses_a_short_table():
+    with pytest.raises(ValueError):
+        model.lock_cycles([(15, 0.0)] * 5, 15)
+
+
+def test_step_response_error_ignores_a_constant_offset():
+    first = [0.0, 0.0, 100e-12, 60e-12, 30e-12, 10e-12]
+    second = [value + 40e-12 for value in first]
+    assert model.step_response_error(first, second, 2, 4, 100e-12) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_step_response_error_finds_the_largest_difference_in_either_order():
+    first = [5e-12, 5e-12, 105e-12, 65e-12, 35e-12, 15e-12]
+    second = [0.0, 0.0, 100e-12, 80e-12, 30e-12, 10e-12]
+    assert model.step_response_error(first, second, 2, 4, 100e-12) == pytest.approx(0.20)
+    assert model.step_response_error(second, first, 2, 4, 100e-12) == pytest.approx(0.20)
+
+
+def test_step_response_error_refuses_a_short_or_garbled_record():
+    with pytest.raises(ValueError):
+        model.step_response_error([0.0] * 5, [0.0] * 8, 2, 4, 100e-12)
+    with pytest.raises(ValueError):
+        model.step_response_error([0.0, 0.0, float("nan"), 0.0, 0.0, 0.0], [0.0] * 6, 2, 4, 100e-12)
+    with pytest.raises(ValueError):
+        model.step_response_error([0.0] * 6, [0.0] * 6, 2, 4, 0.0)
