@@ -2,6 +2,7 @@
 """Transistor loop bench."""
 
 import argparse
+import importlib.util
 import math
 import os
 import subprocess
@@ -25,6 +26,8 @@ if RUN_SHAPE not in RUN_SHAPES:
     sys.exit(f"loop: LOOP_RUN must be one of {', '.join(RUN_SHAPES)}, not {RUN_SHAPE!r}")
 CYCLES, STEP_CYCLE, JUDGED = RUN_SHAPES[RUN_SHAPE]
 STEP_S = 100e-12
+# cycles after the step over which the model and the transistors are compared
+COMPARED = 15
 PRESET_STEPS = 8
 # The search starts from the ladder as the ring bench measures it at tt: band 0 near 300 MHz at mid
 # fine code, each band about 11 % above the one below, and one fine code about 0.19 % of f. Short
@@ -178,7 +181,7 @@ class Bench:
                 "rref ref_src ref_in 100\n"
                 "xref ref_in 0 0 vddd vddd ref_pin sky130_fd_sc_hd__clkbuf_4\n")
 
-    def logic(self, word, dly, ftl_enable, align_enable):
+    def logic(self, word, dly, ftl_enable, align_enable, align_until=None):
         """Compile the tracking logic with its presets and instantiate it through d_cosim."""
         vvp = self.work / f"track_{self.runs}.vvp"
         sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
@@ -190,7 +193,7 @@ class Bench:
         # ngspice folds model strings to lower case, so the vvp file is named relative to the run folder
         fragment = (ROOT / "benches/lib/track_cosim.spice").read_text().replace("@VVP@", vvp.name)
         fragment = fragment.replace("\n@HOLD@\n", "\n" + self.hold(word >> 8, dly) + "\n")
-        enables = self.ties_logic(ftl_enable, align_enable)
+        enables = self.ties_logic(ftl_enable, align_enable, align_until)
         return "\n".join([
             fragment,
             "* tracking logic",
@@ -215,9 +218,12 @@ class Bench:
                     lines.append(f"a_hold_{name}{bit} [d_{name}{bit} d_start] h_{name}{bit} track_and")
         return "\n".join(lines)
 
-    def ties_logic(self, ftl_enable, align_enable):
+    def ties_logic(self, ftl_enable, align_enable, align_until=None):
         lines = []
         for pin, level in (("ftl_en", ftl_enable), ("align_en", align_enable)):
+            if pin == "align_en" and level and align_until is not None:
+                lines.append(self.driven(pin, [align_until], [1, 0]))
+                continue
             high, low = (pin, f"{pin}_nc") if level else (f"{pin}_nc", pin)
             lines.append(f"xtie_{pin} 0 0 vddd vddd {high} {low} sky130_fd_sc_hd__conb_1")
         return "\n".join(lines)
@@ -469,6 +475,7 @@ class Bench:
         voltages = [a + (b - a) * share / 256 for a, b in zip(low_voltages, high_voltages)]
         free_running = low * (high / low) ** (share / 256)
         lsb = (high - low) / self.f_target
+        self.bracket = (code, low, high)
 
         # trim so that an edge locked at the early sampler's instant leaves clk_out on the ref pin
         predicted = (delays[0] + delays[1] + self.t_out / 2) % self.t_out - self.t_out / 2
@@ -485,11 +492,15 @@ class Bench:
             edges.append(FIRST_EDGE + k * T_REF + offset + (STEP_S if k >= STEP_CYCLE else 0))
         return edges
 
+    def align_until(self, offset):
+        """The alignment freezes half a cycle before the step, so it takes no decision on it."""
+        return self.reference_edges(offset)[STEP_CYCLE] - T_REF / 2
+
     def locked_run(self, band, word, voltages, dly, strength, offset):
         name = f"loop_{self.runs}"
         ref_edges = self.reference_edges(offset)
         parts = [self.preamble("molinj transistor loop"), self.ties(self.static_codes(band, strength, 0))]
-        parts.append(self.logic(word, dly, 1, 1))
+        parts.append(self.logic(word, dly, 1, 1, self.align_until(offset)))
         parts.append(self.reference(ref_edges))
         parts.append(self.core([f"fine{k}" for k in range(6)], [f"dly{k}" for k in range(5)]))
         parts.append(self.release())
@@ -537,6 +548,25 @@ class Bench:
         return table, phase, settled, spur, power
 
 
+def model_comparison(bench, band, word, dly, offset, phases):
+    """The model's run from the same codes with the same step, and its largest difference from phases."""
+    spec = importlib.util.spec_from_file_location("injection_bench", ROOT / "benches/injection.py")
+    injection = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(injection)
+    code, low, high = bench.bracket
+    blocks = model.Blocks(bench, injection, bench.work, FIRST_EDGE, GO_TIME, LOCK_CORRECTION,
+                          (BAND_ZERO_HZ, BAND_STEP))
+    block = blocks.at_codes(bench.ratio, band, code, low, high, word, dly)
+    model.report_blocks(block)
+    osdi = model.oscillator_library(bench.work)
+    loop_model = model.LoopModel(block, bench.vdd, bench.work, osdi, FIRST_EDGE, GO_TIME, HOLD_TIME)
+    _, _, table, _ = loop_model.run(CYCLES, offset, STEP_CYCLE, STEP_S, word, dly, ftl_enable=1, align_enable=1,
+                                    align_until=bench.align_until(offset))
+    model_phases = [phase for _, phase in table]
+    error = model.step_response_error(phases, model_phases, STEP_CYCLE - 1, COMPARED, STEP_S)
+    return table, error
+
+
 def dly_code(time, dly_bits, vdd):
     return sum((1 << k) for k, trace in enumerate(dly_bits) if trace[-1] > vdd / 2)
 
@@ -575,6 +605,24 @@ def main():
     except (ngspice.SimulationError, ValueError) as failure:
         print(f"loop: {failure}", file=sys.stderr)
         return 1
+
+    # The transistor figures above stand whether or not the model runs: a failed model leaves
+    # model_error_pct unprinted, which fails its row.
+    try:
+        phases = [cycle_phase for _, cycle_phase in table[1:]]
+        model_table, error = model_comparison(bench, band, word, dly, offset, phases)
+        rows = ["cycle,edges,phase_ps,model_edges,model_phase_ps"]
+        for k, ((count, cycle_phase), (model_count, model_phase)) in enumerate(zip(table[1:], model_table), start=1):
+            say(f"cycle {k:2d}: transistors {cycle_phase * 1e12:7.1f} ps, model {model_phase * 1e12:7.1f} ps"
+                f" ({model_count} edges)")
+            rows.append(f"{k},{count},{cycle_phase * 1e12:.2f},{model_count},{model_phase * 1e12:.2f}")
+        (bench.work / "cycles.csv").write_text("\n".join(rows) + "\n")
+        first, last = JUDGED
+        model_phase = float(np.mean([phase for _, phase in model_table[first - 1:last - 1]]))
+        print(f"model_phase_error_ps = {model_phase * 1e12:.2f}")
+        print(f"model_error_pct = {error * 100:.2f}")
+    except (ngspice.SimulationError, ValueError) as failure:
+        print(f"loop: the model's comparison failed: {failure}", file=sys.stderr)
     return 0
 
 

@@ -17,6 +17,8 @@ def main():
     parser.add_argument("run", type=Path, help="folder of a loop bench run, holding cycles.csv")
     parser.add_argument("--out", type=Path, default=Path("doc/lock_transient.png"))
     parser.add_argument("--title", default="transistor loop, tt_25C_1v80, N = 15 (schematic)")
+    parser.add_argument("--step", type=int, default=20, help="cycle that takes the reference step")
+    parser.add_argument("--judged", type=int, nargs=2, default=(30, 40), help="first and last judged cycles")
     args = parser.parse_args()
 
     table = args.run / "cycles.csv"
@@ -28,9 +30,11 @@ def main():
 
     # plot the aligned-edge phase error per reference cycle
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    axis.plot(data["cycle"], data["phase_ps"], "o-", markersize=3)
-    axis.axvline(20, color="grey", linestyle=":", label="100 ps reference step")
-    axis.axvspan(30, 40, color="green", alpha=0.1, label="judged cycles")
+    axis.plot(data["cycle"], data["phase_ps"], "o-", markersize=3, label="transistors")
+    if "model_phase_ps" in data.dtype.names:
+        axis.plot(data["cycle"], data["model_phase_ps"], "s--", markersize=3, label="model, same codes")
+    axis.axvline(args.step, color="grey", linestyle=":", label="100 ps reference step")
+    axis.axvspan(*args.judged, color="green", alpha=0.1, label="judged cycles")
     axis.set_xlabel("reference cycle")
     axis.set_ylabel("clk_out minus ref pin (ps)")
     axis.set_title(args.title, fontsize=10)
