@@ -273,7 +273,8 @@ unless a rerun is named.
        each session's first point at its own step. At ff a point costs about twice as much as at tt
        (40 s of operating point, 7.2 Newton iterations a time point against 4.6), so the ff runs are
        CI's longest. The sign-off loop runs 25 cycles with the step at cycle 8, and the 40-cycle run is
-       ``make loop-plot``. The model bench is left out of the sign-off (``model_bench_time``).
+       ``make loop-plot``. The model bench runs in the sign-off, and its block measurements start from
+       the measured band ladder.
      - 66 ns variant decks and three-cycle locked decks of the loop bench at tt, N = 15; development
        runs of both benches at tt, ss and ff; the fresh-clone CI run of ecc7b22, 55 minutes with the ring
        fault run by ``--release`` only (``ci_time`` and ``fault_ring_release`` in ``signoff/pending``).
@@ -282,7 +283,9 @@ unless a rerun is named.
        calibration, not the product's.
      - hides calibration faults
      - The model's calibration gives the codes.
-     - Not built yet (``loop_presets_own_search``).
+     - Not built yet (``loop_presets_own_search``). The loop bench now builds the model at its own band and
+       fine code and runs it from the same codes for ``model_error_pct``, but the codes still come from its
+       bracket of static points.
    * - D10
      - The pull-up half of each injection unit never conducts, yet loads r5 and r1.
      - risks ``band_high`` after extraction
@@ -362,8 +365,9 @@ The revised plan was read with the first loop's files and its cases worked by ar
        not the other decides ``model_agreement``.
      - risks ``model_agreement``
      - The alignment is frozen and the FTL kept in tracking gear in both runs through the comparison.
-     - Not built yet: the loop bench does not yet run the model from its own codes or compare the two
-       (``model_agreement`` in ``signoff/pending``).
+     - Loop bench: both runs freeze the alignment half a reference cycle before the step (the logic's
+       ``align_en`` falls there), and the molinj_track FTL has no other gear. The comparison and its
+       figures are in ``model_agreement`` in ``signoff/pending``.
    * - E7
      - A band search on ``fdiv`` counts takes 160 to 240 µs for eight ratios.
      - risks the model's run time

@@ -704,6 +704,13 @@ Noise budget
    * - The bias DAC's device summary read ngspice's constants instead of noise.
      - A one-frequency ``.noise`` makes no integrated-noise plot, so ``setplot previous`` left the noise plots.
      - The summary runs at two frequencies and reads the first.
+   * - The noise budget stopped at the output buffer ("gate_out: no crossing") once the buffer's retiming
+       flop was cleared while ``run`` is low.
+     - The flop can take either state at the operating point, and the one r5 cycle of the timing deck did not
+       always clock ``oe`` through, so the enable gate held ``clk_out`` still.
+     - The timing deck starts both latches as ``oe`` high leaves them in lock (``.ic``, the master low, since it
+       holds ``oe`` inverted, and the held enable high), and the stage noise deck holds the enable high. Starting
+       the enable alone high did not hold: the slave latch is open while r5 is low and copied the master.
    * - The jitter budget at tt gives 93.6 ps from the bias DAC against its 2.5 ps share.
      - The ring's currents come from a 0.37 µA reference, 22 nA atoms and Iu/16 mirrors of 0.5 µm² devices
        after the 1 to 3 MHz filters, and the sum diode's flicker is 63 % of the rail noise at 100 kHz. The
@@ -737,3 +744,23 @@ Loop model
      - The phase at rest holds less than one turn, so the release delay measured on transistors, several
        periods long at low bands, could not be expressed as a rest phase alone.
      - Whole periods between the release and the core's first rising r5 edge move into the release delay.
+   * - The model's ring started about 20 ns before its release edge, so every run began at an arbitrary
+       phase: at tt, N = 15 its first cycle read −208 ps where the core's read +177 ps from the same codes,
+       and at N = 8 its reference run drifted 49 ps a cycle for 25 cycles without locking.
+     - The model's reference path passed every edge and clocked go straight into run, so the rising edge of
+       the pulse before the run reached the run flop after go had risen. The core rests its chain while go
+       is low, takes go on the chain's falling edge and keeps the window shut until then.
+     - The model's chain is gated by go, an arm flop takes go on the chain's falling edge, the next rising
+       edge sets run, and the window waits for the arm flop. Its pulse before the run is the loop bench's.
+       From the same codes the first cycle then read +235.5 ps (tt, N = 15, injection on), against +241 ps
+       computed from the core's static point without injection.
+   * - After the 100 ps reference step the model drew the early edge back at about 17 ps a cycle where the
+       transistors did at about 30 (tt, N = 15, from the same codes, alignment frozen in both), so the
+       largest difference of the two responses was 25.0 % of the step against the 20 % allowed.
+     - An early edge drifts back at the ring's detuning plus whatever the injection retards it. c(δ) retards
+       edges that arrive well before ``refx`` (−8.6 ps at N = 15 and −72 ps at N = 8), and the fit, whose
+       term could only advance, started at the slope's foot and left them out.
+     - A second bump of the same shape, smaller and later in phase, is subtracted from the first, and every
+       point of c(δ) is fitted. At tt the fit reads −9.3 ps where c(δ) reads −8.6, and the comparison of the
+       same runs gives 8.0 % at N = 15. At N = 8 it gives 140.9 %, because the transistor loop's phase
+       moves on by about 130 ps after the step while the model's settles back (``n8_major_carry``).

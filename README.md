@@ -83,23 +83,43 @@ on this revision; the phase noise by source is the noise budget's estimate at tt
 
 The model bench (`benches/loop.py model`) measures the blocks on transistors at its corner and fits a
 behavioural loop to them; `molinj/model.py` holds the fits and writes the deck, and
-`model/oscillator.va` is the ring, compiled by OpenVAF (`make osdi`) and loaded by ngspice as OSDI.
+`model/oscillator.va` is the ring, compiled by OpenVAF in the bench's run folder and loaded by ngspice
+as OSDI.
 
 - Ring frequency: f = f_c · exp(g_b (b̃ − b_c) + g_f (f̃ − f_c)), with the band and fine codes b̃ and f̃
   filtered by first-order poles τ_band and τ_fine, both bypassed by `fast` (τ_fast). f_c, g_b and g_f
   come from static points of the whole core at that corner.
-- Phase: dθ/dt = 2π f + K · w(t) · exp(−[κ (1 − cos(θ − θ_c))]^s), the extended-Adler injection term,
-  where w(t) is the pulse gate's window. K, θ_c, κ and the shape exponent s are fitted to c(δ), the
-  injection bench's advance of one edge against its offset δ, from the slope's foot on. While `run` is
-  low the phase is held at its rest angle. The phase is carried as the point (cos θ, sin θ), so every
+- Phase: dθ/dt = 2π f + K · w(t) · [h(θ − θ_c) − r · h(θ − θ_c − Δ)] with h(x) = exp(−[κ (1 − cos x)]^s),
+  the extended-Adler injection term, where w(t) is the pulse gate's window. The second bump, r as large
+  and Δ later in phase, retards the edges that arrive well before `refx`. K, θ_c, κ, the shape exponent
+  s, r and Δ are fitted to c(δ), the injection bench's advance of one edge against its offset δ, the
+  slope's foot weighing three times. While `run` is low the phase is held at its rest angle. The phase is carried as the point (cos θ, sin θ), so every
   state stays bounded over thousands of cycles.
+- Start: the chain rests while `go` is low, go is taken on the chain's falling edge, and the next
+  rising edge sets `run`, as in the pulse gate. The first edge is placed so that the model's edge
+  meets the core's at the first reference edge after the release, which folds the ring's slow cycles
+  after its start into one delay.
 - Pulse gate, samplers, buffer and divider: XSPICE digital delays, each set from the core's static
-  points (refs, refx, the window, the trim step, the release and the first edge, the buffer's delay).
+  points (refs, refx, the window, the trim step, the release, the buffer's delay).
 - Logic: the tracking RTL (`rtl/molinj_track.sv`) through d_cosim.
+
+The model bench runs, for N = 8 and 15, a locked run from its codes with the loop bench's start error
+and step, 16 starts spread over one output period (`false_locks`, a start that has not settled after
+40 cycles runs again for 80), and two wakes on the stored codes after the ring has drifted ±0.05 %
+while parked. `wake_lock_cycles` is the largest number of reference cycles, over all of these
+starts, before the phase stays within 50 ps of its settled value. At tt it also runs the noise budget.
 
 The noise budget (`molinj/noise.py`, `make noise`) is an estimate: the ring's impulse sensitivity from
 small charge kicks, device noise from `.noise` at the cycle's bias points, the injection's per-cycle
 transfer and the ΔΣ quantization through the fine pole, integrated from 10 kHz to 25 MHz at 750 MHz.
+
+The loop bench compares the model with the transistors. After its transistor run it measures the
+blocks the model needs at its own band and fine code (one static point for the delays, the samplers,
+the fine pole and c(δ)), takes the frequency and fine step from its own bracket of static points, and
+runs the model from the same band, fine word and trim, with the same start error and step. In both
+runs the alignment is frozen half a reference cycle before the step and the FTL stays in tracking
+gear. `model_error_pct` is the largest difference of the two phase responses over the 15 cycles after
+the step, each taken from its own phase in the cycle before it, as a share of the 100 ps step.
 
 ## Blocks
 
