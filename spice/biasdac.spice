@@ -65,6 +65,15 @@ xswitch out enable mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xunit mid gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={fingers}
 .ends
 
+* long sink finger and its switch
+.subckt biasdac_long_sink out gate enable vss fingers=1
+* W/L = 1/4 at L = 8 puts the sum diode and its copies in strong inversion with 16 um2 a finger, to cut
+* their shot and flicker noise; sum rises to 1.11 V at ss, band 15, fine 63, which leaves the band and
+* fine copies 0.6 V
+xswitch out enable mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={fingers}
+xunit mid gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={fingers}
+.ends
+
 * source finger and its switch
 .subckt biasdac_source out gate enable vdd fingers=1
 * W = 4, twice the first loop's finger, so that nbias can rise to 1.5 V at ss, band 15, fine 63,
@@ -212,30 +221,34 @@ xpband pband pband vdd biasdac_dacfinger fingers=12
 xpfine pfine pfine vdd biasdac_dacfinger fingers=32
 
 * band filter
-* 200 kohm and 0.46 pF: a pole of 1.4 to 1.7 MHz, as the band diode's resistance falls with the band code
+* 200 kohm and 0.29 pF beside the gates of the twelve band copies: a pole of 1.2 to 1.8 MHz at band 11
+* over the corners
 xrband pband pbandf vss sky130_fd_pr__res_xhigh_po w=0.69 l=64
-xcband pbandf vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcband pbandf vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xtgband pband pbandf fast fastb vdd vss biasdac_tgate
 
 * fine filter
-* 250 kohm and 0.59 pF: a pole of 0.55 to 1.1 MHz over the corners, under 2 MHz with low R and C at ff
+* 250 kohm and 0.40 pF beside the gates of the sixteen fine copies: a pole of 0.68 to 1.3 MHz over the
+* corners and codes, under 2 MHz with low R and C at ff
 xrfine pfine pfinef vss sky130_fd_pr__res_xhigh_po w=0.69 l=80
-xcfine pfinef vdd sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcfine pfinef vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xtgfine pfine pfinef fast fastb vdd vss biasdac_tgate
 
 * sum
-* Band gain 1/4 and fine gain 1/8 into a diode that carries Iu/16. Nothing on the filter capacitors
+* Band gain 1 and fine gain 1/2 into a diode that carries Iu/4. Nothing on the filter capacitors
 * or on sum is switched by low, so neither moves in standby.
-xtband sum pbandf vdd biasdac_dacfinger fingers=3
-xtfine sum pfinef vdd biasdac_dacfinger fingers=4
-xsum sum sum vdd vss biasdac_sink fingers=1
+* One short finger at Iu/16 gave 72 % of the rail noise at 100 kHz in the noise budget at tt, so the
+* sum runs at four times the current in long fingers.
+xtband sum pbandf vdd biasdac_dacfinger fingers=12
+xtfine sum pfinef vdd biasdac_dacfinger fingers=16
+xsum sum sum vdd vss biasdac_long_sink fingers=4
 
 * mirror node
-* Eight fingers at Iu/16 each; low leaves one sink and one diode finger, so mir holds its voltage.
-xmsinkon mir sum vdd vss biasdac_sink fingers=1
-xmsinklow mir sum lowb vss biasdac_sink fingers=7
+* Sixteen fingers at Iu/16 each carry Iu; low leaves one sink and one diode finger, so mir holds its voltage.
+xmsinkon mir sum vdd vss biasdac_long_sink fingers=1
+xmsinklow mir sum lowb vss biasdac_long_sink fingers=15
 xmiron mir mir vss vdd biasdac_source fingers=1
-xmirlow mir mir low vdd biasdac_source fingers=7
+xmirlow mir mir low vdd biasdac_source fingers=15
 
 * nbias output
 * 32 fingers give 2*Iu; in standby only the half-size keep finger stays on
@@ -246,11 +259,11 @@ xnsource nbias mir low vdd biasdac_source fingers=31
 xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 
 * pbias node
-* Eight fingers from mir into an eight-finger sink diode; low leaves one of each, so pn holds.
+* Sixteen fingers from mir into a sixteen-finger sink diode; low leaves one of each, so pn holds.
 xqsourceon pn mir vss vdd biasdac_source fingers=1
-xqsourcelow pn mir low vdd biasdac_source fingers=7
+xqsourcelow pn mir low vdd biasdac_source fingers=15
 xpnon pn pn vdd vss biasdac_sink fingers=1
-xpnlow pn pn lowb vss biasdac_sink fingers=7
+xpnlow pn pn lowb vss biasdac_sink fingers=15
 
 * pbias output
 * 32 sinks give 2*Iu; in standby only the half-size keep finger stays on
