@@ -816,10 +816,12 @@ xpg ref dly0 dly1 dly2 dly3 dly4 go refb refs refx win run refc pbias nbias vdd 
         points = f"0 {r5_wave[0]:.5f} " + " ".join(f"{t:.6e} {v:.5f}" for t, v in zip(shifted, r5_wave))
         fixed = f"v_oe oe 0 dc {self.vdd}\nv_run run 0 dc {self.vdd}\n"
         # The retiming flop can take either state at the operating point, and one r5 cycle may not
-        # clock oe through, so the held enable starts high as it is in lock.
+        # clock oe through, so the held enable starts high as it is in lock. The master latch starts
+        # low with it, because the slave is open while r5 is low and would copy a high master's
+        # inverse onto the enable within 0.2 ns.
         deck = f"""{self.preamble('noise budget output buffer timing')}
 {fixed}
-.ic v(xbuf.enable)={self.vdd}
+.ic v(xbuf.enable)={self.vdd} v(xbuf.master)=0
 * r5 as the ring drives it in the unkicked cycle
 v_r5 r5 0 pwl({points})
 xbuf r5 oe run clk_out clk_lag vdd 0 outbuf
