@@ -67,11 +67,12 @@ xunit mid gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 
 * long sink finger and its switch
 .subckt biasdac_long_sink out gate enable vss fingers=1
-* W/L = 1/4 at L = 8 puts the sum diode and its copies in strong inversion with 16 um2 a finger, to cut
-* their shot and flicker noise; sum rises to 1.11 V at ss, band 15, fine 63, which leaves the band and
-* fine copies 0.6 V
+* W/L = 1 at L = 2 gives four times the sink finger's area at the same current a finger, for flicker
+* noise. A W = 2, L = 8 finger cut the noise further, but its channel charge, released into sum when
+* low falls, left the rails 67 fine LSB off 40 ns after a wake against 0.3 LSB for the first loop's
+* finger (tt, band 11, ring stopped).
 xswitch out enable mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={fingers}
-xunit mid gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={fingers}
+xunit mid gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={fingers}
 .ends
 
 * source finger and its switch
@@ -221,27 +222,28 @@ xpband pband pband vdd biasdac_dacfinger fingers=12
 xpfine pfine pfine vdd biasdac_dacfinger fingers=32
 
 * band filter
-* 200 kohm and 0.29 pF beside the gates of the twelve band copies: a pole of 1.2 to 1.8 MHz at band 11
-* over the corners
+* 200 kohm and 0.13 pF beside the gates of the 24 band copies: a pole of 1.0 to 1.6 MHz over the
+* corners and codes
 xrband pband pbandf vss sky130_fd_pr__res_xhigh_po w=0.69 l=64
-xcband pbandf vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcband pbandf vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xtgband pband pbandf fast fastb vdd vss biasdac_tgate
 
 * fine filter
-* 250 kohm and 0.40 pF beside the gates of the sixteen fine copies: a pole of 0.68 to 1.3 MHz over the
+* 250 kohm and 0.20 pF beside the gates of the 32 fine copies: a pole of 0.60 to 1.25 MHz over the
 * corners and codes, under 2 MHz with low R and C at ff
 xrfine pfine pfinef vss sky130_fd_pr__res_xhigh_po w=0.69 l=80
-xcfine pfinef vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcfine pfinef vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xtgfine pfine pfinef fast fastb vdd vss biasdac_tgate
 
 * sum
-* Band gain 1 and fine gain 1/2 into a diode that carries Iu/4. Nothing on the filter capacitors
+* Band gain 2 and fine gain 1 into a diode that carries Iu/2. Nothing on the filter capacitors
 * or on sum is switched by low, so neither moves in standby.
 * One short finger at Iu/16 gave 72 % of the rail noise at 100 kHz in the noise budget at tt, so the
-* sum runs at four times the current in long fingers.
-xtband sum pbandf vdd biasdac_dacfinger fingers=12
-xtfine sum pfinef vdd biasdac_dacfinger fingers=16
-xsum sum sum vdd vss biasdac_long_sink fingers=4
+* sum runs at eight times the current in longer fingers. It stays on in standby, where it adds about
+* 9 uA at tt, band 11.
+xtband sum pbandf vdd biasdac_dacfinger fingers=24
+xtfine sum pfinef vdd biasdac_dacfinger fingers=32
+xsum sum sum vdd vss biasdac_long_sink fingers=8
 
 * mirror node
 * Sixteen fingers at Iu/16 each carry Iu; low leaves one sink and one diode finger, so mir holds its voltage.
@@ -251,12 +253,13 @@ xmiron mir mir vss vdd biasdac_source fingers=1
 xmirlow mir mir low vdd biasdac_source fingers=15
 
 * nbias output
-* 32 fingers give 2*Iu; in standby only the half-size keep finger stays on
+* 95 fingers give 6*Iu; in standby only the half-size keep finger stays on
 xnkeep nbias mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnsource nbias mir low vdd biasdac_source fingers=31
-* Two units of the ring's starving NMOS (W = 1, L = 0.5) carry 2*Iu, which halves the slip from
-* the ring's start-up kick against a single unit (tables/nfet_l0p5.csv: 0.93 V at 21 uA).
-xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xnsource nbias mir low vdd biasdac_source fingers=94
+* Six units of the ring's starving NMOS (W = 1, L = 0.5) carry 6*Iu at the ring's current density
+* (tables/nfet_l0p5.csv: 0.93 V at 21 uA). With two, their flicker noise was the largest share of
+* the rail noise left at 100 kHz (29 % in the noise budget at tt, sum at Iu/4).
+xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
 
 * pbias node
 * Sixteen fingers from mir into a sixteen-finger sink diode; low leaves one of each, so pn holds.
@@ -266,12 +269,12 @@ xpnon pn pn vdd vss biasdac_sink fingers=1
 xpnlow pn pn lowb vss biasdac_sink fingers=15
 
 * pbias output
-* 32 sinks give 2*Iu; in standby only the half-size keep finger stays on
+* 95 sinks give 6*Iu; in standby only the half-size keep finger stays on
 xpkeep pbias pn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpsink pbias pn lowb vss biasdac_sink fingers=31
-* two units of the ring's starving PMOS (W = 6, L = 0.5) carry 2*Iu (tables/pfet_l0p5.csv: 3.4 uA/um
-* lies between the 1.125 and 1.200 V rows)
-xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2
+xpsink pbias pn lowb vss biasdac_sink fingers=94
+* six units of the ring's starving PMOS (W = 6, L = 0.5) carry 6*Iu, as on nbias (tables/pfet_l0p5.csv:
+* 3.4 uA/um lies between the 1.125 and 1.200 V rows)
+xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=6
 
 * wire loads
 * estimated from run lengths on met1 at about 0.1 fF/um: nref crosses both ladders (300 um),
