@@ -69,8 +69,8 @@ xunit mid gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 .subckt biasdac_long_sink out gate enable vss fingers=1
 * W/L = 1 at L = 2 gives four times the sink finger's area at the same current a finger, for flicker
 * noise. A W = 2, L = 8 finger cut the noise further, but its channel charge, released into sum when
-* low falls, left the rails 67 fine LSB off 40 ns after a wake against 0.3 LSB for the first loop's
-* finger (tt, band 11, ring stopped).
+* low falls, left the rails 67 fine LSB off 40 ns after a wake, against 0.3 LSB with the sink finger
+* and 0.2 LSB with this one (tt, band 11, ring stopped).
 xswitch out enable mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={fingers}
 xunit mid gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={fingers}
 .ends
