@@ -454,9 +454,12 @@ class Bench:
         for attempt in range(PRESET_STEPS):
             low = frequency_at(band, code)
             step = math.log(1 + fine_step())
+            # A code above that is already measured decides at once: at ff, band 3, one step of 0.35 %
+            # between codes 58 and 59 read as 1.7 of the ladder's steps, and the search swung between them.
+            known_above = (band, code + 1) in points
             if self.f_target < low:
                 code -= max(1, math.ceil(math.log(low / self.f_target) / step))
-            elif math.log(self.f_target / low) / step > 1.5 and code < 62:
+            elif not known_above and math.log(self.f_target / low) / step > 1.5 and code < 62:
                 code += math.floor(math.log(self.f_target / low) / step)
             else:
                 high = frequency_at(band, code + 1)

@@ -280,6 +280,19 @@ Bias DAC
        across the carries, but above 0.1 code (``fine_dac_dither``). Neither a skew nor a switch rail was
        kept. The loop's drift at N = 8 has the size and time scale of the fine reference's recovery; it
        was not traced further (``n8_major_carry``).
+   * - The jitter budget at tt gave 79.3 ps from the bias DAC (79.5 ps in all) once its buffer step ran.
+     - Low-current stages after the filters: the sum diode, one W = 2, L = 0.5 finger at Iu/16, gave 72 % of
+       the rail noise at 100 kHz, flicker and shot noise together.
+     - The sum runs at Iu/2 in W = 2, L = 2 fingers, mir and pn at Iu, and the rail diodes are six units at
+       6·Iu: 30.3 ps from the bias DAC, 30.9 ps in all (``make noise``, tt, schematic, an estimate), for 0.35 mW
+       more at tt and 17 µW more in standby. The ring bench at tt and ss kept its range and overlap (268.6 and
+       315.5 MHz at the bottom, 16.31 and 16.72 % overlap). Open (``bias_noise``).
+   * - Sum and mirror fingers of W = 2, L = 8 left the rails 67 fine LSB off 40 ns after a wake (tt, band 11,
+       ring stopped), against 0.3 LSB before.
+     - In standby the switched mirror fingers sit in triode with their whole channel charge; when ``low`` falls
+       they saturate and release part of it into sum, whose long gates recover slowly.
+     - W = 2, L = 2 fingers: 0.2 LSB at 40 ns at tt (0.65 at ss). They gave 38.2 against 30.8 ps of bias jitter
+       at equal currents, which the sum at Iu/2 and the six-unit rail diodes win back.
 
 Divider
 -------
@@ -479,6 +492,13 @@ Loop bench and integration
        reference cycle), with the fine filter and diode between the two codes' voltages. Then ss,
        N = 15 read +55.3 ps with 15 settled cycles and tt, N = 15 −3.0 ps with 12; N = 8 read +140.8 ps
        at tt and +156.8 ps at ss, still late (``n8_major_carry``).
+   * - The loop bench at ff, N = 8 stopped with "8 steps did not bracket 399.501 MHz" once the bias DAC's mirror
+       chain changed (CI run of c84f086).
+     - Codes 58 and 59 of band 3 read 398.192 and 399.602 MHz, a step of 0.35 %, and the search took the
+       1.7 ladder steps from code 58 to the target as a reason to move up again, though code 59 was already
+       measured and above it, so it swung between the two codes.
+     - A code above that is already measured decides the bracket at once. ``tests/test_loop_search.py`` runs the
+       search on a made-up ladder with that step and fails on the former search.
 
 Stand-ins and swaps
 -------------------
@@ -711,6 +731,11 @@ Noise budget
      - The timing deck starts both latches as ``oe`` high leaves them in lock (``.ic``, the master low, since it
        holds ``oe`` inverted, and the held enable high), and the stage noise deck holds the enable high. Starting
        the enable alone high did not hold: the slave latch is open while r5 is low and copied the master.
+   * - The budget leaves out the thermal noise of the band and fine filter resistors.
+     - The kit's ``res_xhigh_po`` body is a behavioural resistor, which ngspice's ``.noise`` treats as noiseless.
+       With plain resistors of the same value in the budget's bias deck, by hand at tt, the bias term rose from
+       79.3 to 80.6 ps on the former mirror chain and from 30.3 to 32.9 ps on the present one.
+     - Open (``noise_filter_resistors``): the noise decks should carry each filter resistor's thermal noise.
    * - The jitter budget at tt gives 93.6 ps from the bias DAC against its 2.5 ps share.
      - The ring's currents come from a 0.37 µA reference, 22 nA atoms and Iu/16 mirrors of 0.5 µm² devices
        after the 1 to 3 MHz filters, and the sum diode's flicker is 63 % of the rail noise at 100 kHz. The
