@@ -300,8 +300,9 @@ unless a rerun is named.
      - risks ``jitter``
      - The noise budget counts the chain as its own source.
      - ``make noise`` at tt on the schematic: 18 stages from ``ref`` to ``refx``, 2.32 ns, 1.0 ps rms an
-       edge, 0.60 ps at ``clk_out``, within its share. The ``jitter`` row fails on the bias DAC (93.6 ps
-       of 93.7, an estimate); see ``bias_noise`` in ``signoff/pending``.
+       edge, 0.60 ps at ``clk_out``, within its share. The ``jitter`` row fails on the bias DAC (30.3 ps of
+       30.9 with the quieter mirror chain, 93.6 ps of 93.7 before, an estimate); see ``bias_noise`` in
+       ``signoff/pending``.
    * - D12
      - The spur row read only the first pair of sidebands, while the second pair stood 2 dB higher.
      - blocks ``ref_spur``

@@ -26,37 +26,36 @@ trim, keeps them in a table, and runs standby, wake and ratio changes.
 ## Results
 
 Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads
-between blocks); nothing has been extracted from a layout yet. The ring rows are from the fresh-clone
-`bash .ci/run` of commit ecc7b22 (`signoff run -j 9 signoff/molinj.toml`), on the fine DAC's former
-switches (one a finger), whose full table is in `build/signoff/molinj/spec/table.md` after such a run.
-The loop rows are from development runs of this revision, one bench at one corner and ratio
-(`signoff sim signoff/molinj.toml loop --corner CORNER --at ratio=N`, with five to seven other
-simulations running).
+between blocks) or from the model fitted to it; nothing has been extracted from a layout yet. The
+sign-off (`bash .ci/run`, `signoff run -j 13 signoff/molinj.toml`) runs every row at every corner and
+leaves the whole table in `build/signoff/molinj/spec/table.md`. The figures here are from development
+runs, one bench at one corner and ratio (`signoff sim signoff/molinj.toml BENCH --corner CORNER --at
+ratio=N`, or the make target named), with other simulations sharing the machine. Two revisions of the
+bias DAC appear: the present mirror chain (the sum at Iu/2 in W = 2, L = 2 fingers, mir and pn at Iu,
+six-unit rail diodes) and the former one (a single Iu/16 sum finger), and each row says which.
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source and run |
 |---|---|---|---|---|---|
-| band_low, band 0 at fine 0 | at most 390 MHz | 273.0 MHz | 321.8 MHz | 249.1 MHz | schematic, ring bench |
-| band_high, band 15 at fine 63 | at least 770 MHz | 1582.8 MHz | 1238.1 MHz | 2044.9 MHz | schematic, ring bench (the 1.3 GHz budgeted at ss for extraction is not met, `ring_top_ss`) |
-| band_overlap | at least 10 % | 15.95 % | 16.87 % | 16.00 % | schematic, ring bench (one session at tt read 16.31 % in a development run) |
-| fine LSB at 400 and 750 MHz | about 0.17 % of f | 0.182 %, 0.204 % | 0.175 %, 0.164 % | 0.209 %, 0.231 % | schematic, ring bench |
-| lock_typical, settled cycles at tt, N = 15 | at least 10 cycles | 12 cycles | | | schematic, loop bench |
-| phase_error, N = 15 | ±70 ps | −3.0 ps | +55.3 ps | +4.6 ps | schematic, loop bench |
-| lock_corners, N = 15 | at least 10 cycles | 12 cycles | 15 cycles | 12 cycles | schematic, loop bench |
-| ref_spur, N = 15 | at most −35 dBc | −30.5 dBc, missed | −29.1 dBc | −25.7 dBc | schematic, loop bench (the row is judged at tt) |
-| phase_error and lock_corners, N = 8 | ±70 ps, 10 cycles | +140.8 ps, 7 cycles | +156.8 ps, 0 cycles | −149.2 ps, 15 cycles | schematic, loop bench (8 output edges in every cycle at every corner; `n8_major_carry`) |
-| analog supply power, N = 15 and 8 | | 1.41 mW, 0.83 mW | 1.33 mW, 0.77 mW | 1.53 mW, 0.92 mW | schematic, loop bench (core without the logic) |
+| band_low, band 0 at fine 0 | at most 390 MHz | 268.6 MHz | 315.5 MHz | | schematic, ring bench, present mirror chain (ff not run on it; 249.1 MHz on the former) |
+| band_high, band 15 at fine 63 | at least 770 MHz | 1581.3 MHz | 1236.8 MHz | | schematic, ring bench, present mirror chain (ff 2044.4 MHz on the former; the 1.3 GHz budgeted at ss for extraction is not met, `ring_top_ss`) |
+| band_overlap | at least 10 % | 16.31 % | 16.72 % | | schematic, ring bench, present mirror chain (ff 16.75 % on the former) |
+| lock_typical, settled cycles at tt, N = 15 | at least 10 cycles | 13 cycles | | | schematic, loop bench, present mirror chain, alignment on throughout (14 cycles on the former chain with the alignment frozen from the step, as the loop bench now runs) |
+| phase_error, N = 15 | ±70 ps | −31.6 ps | | | schematic, loop bench, present mirror chain, alignment on throughout (−12.2 ps on the former chain with the alignment frozen from the step) |
+| phase_error and lock_corners, N = 8 | ±70 ps, 10 cycles | +144.5 ps, 8 cycles | | | schematic, loop bench, former mirror chain, alignment frozen from the step (`n8_major_carry`) |
+| ref_spur, N = 15 | at most −35 dBc | −33.8 dBc, missed | | | schematic, loop bench, present mirror chain (−29.9 dBc on the former) |
+| model_agreement, 15 cycles after the step | at most 20 % | 8.0 % (N = 15), 140.9 % (N = 8) | | | loop bench's comparison, former mirror chain: the transistor run against the model from the same codes, alignment frozen in both |
+| analog supply power, N = 15 | | 1.68 mW | | | schematic, loop bench, present mirror chain (1.41 mW on the former, 0.83 mW at N = 8) |
+| false_lock, 16 starts at N = 8 and 15 | 0 starts | 0 | 0 | 0 | model bench, former mirror chain |
+| wake_lock | at most 8 cycles | 26 cycles | 37 cycles | 32 cycles | model bench, former mirror chain: the slowest of 16 starts over an output period (N = 8); a wake from the product's restart phase, also after a ±0.05 % drift, settles in 1 cycle at N = 15 and 3 to 4 at N = 8 |
+| jitter, 10 kHz to 25 MHz at 750 MHz | at most 8 ps | 30.9 ps, 30.3 ps of it from the bias DAC | | | noise budget (`make noise`, an estimate), present mirror chain; 79.5 ps on the former |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases or more, 0 unknown outputs | 0, 15, 0 | | | RTL, logic bench (Icarus, no corners) |
 
 The loop bench finds its codes on its own deck at each corner and ratio (scouted points, then a
-bracket of static points, then the fractional word between the bracket's codes); the model's calibration does not drive it yet. The loop model, the noise
-budget and the block benches without rows are not run by the sign-off (`model_bench_time` in
-`signoff/pending`). Their figures so far:
+bracket of static points, then the fractional word between the bracket's codes); the model's
+calibration does not drive it yet. The blocks without rows:
 
 | figure | value | source and run |
 |---|---|---|
-| model, tt, N = 15: phase error of the locked run, start phases off the lock point | 15.5 ps, 0 of 16 | model, `make model` at tt with the new bias DAC, run before the locked decks' trtol moved to 7 (its noise budget was cut off by the bench's 45-minute time-out) |
-| model, tt, N = 8 | the model's own run from its preset had not settled after 25 cycles | model, the same run |
-| integrated jitter, 10 kHz to 25 MHz at 750 MHz | 93.7 ps, 93.6 ps of it from the bias DAC | noise budget (`make noise`, tt, an estimate) on the former bias DAC; not rerun on the new one |
 | fine DAC error under dither, tt, at 15/16, 31/32 and 55/56 | band 9: +0.157, +0.148 and +0.111 codes; band 3: +0.160, −0.017 and +0.123 codes | schematic, `make dither` and `make dither DITHER_BAND=3` on this revision, 80 cycles averaged over the last 40 (with a switch a finger, band 9 read +2.5, +6.4 and +1.0 on the former 40-cycle window) |
 | pulse gate, tt, at band 9, fine 49: edges with `go` low, standby power, `refs` after `ref` | 0, 6.8 µW, 2.52 ns | schematic, `signoff sim signoff/molinj.toml pulsegate --corner tt_25C_1v80` on this revision |
 | output buffer at tt, ss and ff: shortest `clk_out` pulse over 16 `oe` phases, runts, `clk_lag` skew, duty | 666.6, 653.6 and 654.5 ps, 0 runts, 0.25, 0.31 and 0.17 ps, 50.0, 49.0 and 50.9 % | schematic, `signoff sim ... outbuf` at each corner on this revision |
@@ -68,14 +67,17 @@ Rows of the specification that are not met or not built yet are listed, each wit
 `doc/failures.rst`, and the review of the plan is in `doc/design_review.rst`.
 
 The plots: the tuning curves are the ring bench's at tt and ss on the geometric band ladder
-(schematic, the bias DAC's development runs in one ngspice session); the lock transient is the first
-loop's 40-cycle loop bench run at tt, N = 15 on the former bias DAC (schematic), not yet redrawn
-on this revision; the phase noise by source is the noise budget's estimate at tt on the former bias DAC
-(`make noise`).
+(schematic, the bias DAC's development runs in one ngspice session); the lock transient at N = 15 is the
+first loop's 40-cycle loop bench run at tt on an earlier bias DAC (schematic), not yet redrawn; the lock
+transient at N = 8 is the loop bench's development run at tt on the former mirror chain, the transistors
+beside the model from the same codes, the step at cycle 8; the phase noise by source is the noise
+budget's estimate at tt on the present mirror chain (`make noise`).
 
 ![Tuning curves](doc/tuning_curves.png)
 
 ![Lock transient](doc/lock_transient.png)
+
+![Lock transient at N = 8](doc/lock_transient_n8.png)
 
 ![Phase noise by source](doc/phase_noise.png)
 
@@ -141,10 +143,11 @@ generates from ngspice sweeps of the kit's devices (`make tables`).
 
 ## Benches
 
-`signoff run` runs only the benches that the specification's rows read: the ring and loop benches at
-every corner and the logic bench once. The pulse gate, output buffer and counter benches print figures
-that no row judges, so they are run by hand (`signoff sim`), and their figures below come from such runs. The minutes are wall or CPU minutes on this machine, as each row
-says, with other simulations sharing it.
+`signoff run` runs only the benches that the specification's rows read: the ring, model and loop
+benches at every corner and the logic bench once. The pulse gate, output buffer and counter benches
+print figures that no row judges, so they are run by hand (`signoff sim`), and their figures below come
+from such runs. The minutes are wall or CPU minutes on this machine, as each row says, with other
+simulations sharing it.
 
 | bench | command | what it does | minutes |
 |---|---|---|---|
@@ -153,15 +156,15 @@ says, with other simulations sharing it.
 | outbuf | `signoff sim signoff/molinj.toml outbuf` | the output buffer at 750 MHz with `oe` swept over 16 phases of the output period, and a power-up run with the held enable forced high while `run` is low; prints `min_pulse_ps`, `runt_count`, `lag_skew_ps`, `duty_pct`, `rest_clear_ps`, `rest_clk_out_edges` and `rest_clk_out_mv` | 2.0 CPU at each corner |
 | counter | `make counter CORNER=...` | the ring-cycle counter at N = 8 and 15 with one slipped window each way; prints `reads_exact`, `count_errors` and its power | 1.7 |
 | logic | `make logic` | the self-checking logic bench in Icarus around a behavioural core, 15 named cases and the reset test; prints `failures`, `cases` and `reset_unknown_outputs` (no corners) | 1.3 |
-| loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the tracking logic through d_cosim: presets from short scouted points, a bracket of static points on the same deck and the fractional word between them, then 25 reference cycles with a 100 ps reference step at cycle 8, judged on the last 10; prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw`, the presets and `clk_out_edges_before_release` | 17 (N = 8) and 25 (N = 15) wall at tt, 16 and 23 at ss, 36 and 38 at ff in development runs of this revision, with five to seven other simulations running; 34 to 53 wall in the CI run of ecc7b22 |
+| loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the tracking logic through d_cosim: presets from short scouted points, a bracket of static points on the same deck and the fractional word between them, then 25 reference cycles with a 100 ps reference step at cycle 8, the alignment frozen half a cycle before it, judged on the last 10; then the model at the same codes, with the same start and step, and the comparison; prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw`, `model_error_pct`, the presets and `clk_out_edges_before_release` | 35 (N = 15) and 25 (N = 8) wall at tt in development runs with eight to ten other simulations running, the model's part about 7 CPU minutes of it; the CI run of e3b354b, before the comparison, took 30 to 50 wall |
+| model | `make model CORNER=...` | the block measurements on transistors for N = 8 and 15, the fits and the behavioural loop: the locked run, 16 starts over one output period and two wakes after a drift, and, at tt, the noise budget; prints `false_locks`, `wake_lock_cycles` and, at tt, `jitter_rms_ps` | 30.2 and 32.0 CPU at ss and ff in development runs (17.7 and 20.2 of block measurements), 27 CPU at tt before the noise budget, which took 13 wall alone |
 
 These are not run by the sign-off:
 
 | bench | command | what it does | minutes |
 |---|---|---|---|
-| model | `make model CORNER=...` | the block measurements on transistors, the fits and the behavioural loop: the locked run, 16 start phases at N = 8 and 15 (`false_locks`) and, at tt, the noise budget; over its 45-minute time-out at tt on a loaded machine, so left out of the sign-off for now | 39 CPU before its time-out |
-| dither | `make dither` | the fine DAC with the ring in the core as load, codes alternating every reference cycle for 80 cycles at 15/16, 31/32 and 55/56 | 16 to 17 CPU at bands 3 and 9 in development runs of this revision, with six other simulations running |
-| noise | `make noise` | the jitter budget at one corner and `doc/phase_noise.png` | not timed in this revision |
+| dither | `make dither` | the fine DAC with the ring in the core as load, codes alternating every reference cycle for 80 cycles at 15/16, 31/32 and 55/56 | 16 to 17 CPU at bands 3 and 9 in development runs, with six other simulations running |
+| noise | `make noise` | the jitter budget at one corner and `doc/phase_noise.png` | 12.9 to 13.6 wall at tt, beside one or two other runs |
 | injection | `make injection CORNER=...` | c(δ) of one injection at N = 8 and 15, default word and word 15 | not timed in this revision |
 
 ## Running it
@@ -190,16 +193,18 @@ Run the tests:
 make test
 ```
 
-`bash .ci/run` does both set-up and tests, then runs `signoff run -j 9 signoff/molinj.toml` whole (nine
-jobs, so that every loop and ring run starts at once) and prints `signoff/pending`. The planted ring fault
+`bash .ci/run` does both set-up and tests, then runs `signoff run -j 13 signoff/molinj.toml` whole
+(thirteen jobs, so that every loop, model and ring run and the logic bench start at once) and prints
+`signoff/pending`. The planted ring fault
 runs only with `signoff run --release` (`fault_ring_release` in `signoff/pending`).
 
-In a fresh clone on this machine's eight cores, with an empty HOME, the run of commit ecc7b22 took 55
-minutes: a minute of tests, then 52.5 minutes of rows, in which the loop runs took 34 to 53 minutes of
-wall time (the ff runs the longest) and the ring runs 36 to 47, and 54 s of faults. The ring fault, whose
-rerun of the ring bench at every corner would add about 100 CPU minutes, runs only with `signoff run
---release` (`fault_ring_release` in `signoff/pending`). The head differs from ecc7b22 only in the two
-benches' time-outs (100 minutes in place of 80) and in documents.
+A fresh-clone run of `bash .ci/run` with an empty HOME took 53 minutes for commit e3b354b, before
+the model bench and the loop bench's comparison joined the sign-off: a minute of tests, then 50.5
+minutes of rows and 64 s of faults. The ring fault, whose rerun of the ring bench at every corner would
+add about 100 CPU minutes, runs only with `signoff run --release` (`fault_ring_release` in
+`signoff/pending`). With the model bench (about 30 CPU minutes a corner) and the comparison (about 7
+CPU minutes a loop run), the sign-off holds about 550 CPU minutes, so it needs about 70 minutes on eight
+cores (`ci_time`).
 
 Other targets: `make ring CORNER=ss_125C_1v71` runs one bench at one corner, `make loop RATIO=8`, `make
 model`, `make counter`, `make logic`, `make synth` (the logic to sky130hd cells with Yosys, failing on any
