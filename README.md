@@ -26,29 +26,30 @@ trim, keeps them in a table, and runs standby, wake and ratio changes.
 ## Results
 
 Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads
-between blocks) or from the model fitted to it; nothing has been extracted from a layout yet. The
-sign-off (`bash .ci/run`, `signoff run -j 13 signoff/molinj.toml`) runs every row at every corner and
-leaves the whole table in `build/signoff/molinj/spec/table.md`. The figures here are from development
-runs, one bench at one corner and ratio (`signoff sim signoff/molinj.toml BENCH --corner CORNER --at
-ratio=N`, or the make target named), with other simulations sharing the machine. Two revisions of the
-bias DAC appear: the present mirror chain (the sum at Iu/2 in W = 2, L = 2 fingers, mir and pn at Iu,
-six-unit rail diodes) and the former one (a single Iu/16 sum finger), and each row says which.
+between blocks) or from the model fitted to it; nothing has been extracted from a layout yet. Unless a
+row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit 2c24249 (`signoff run
+-j 13 signoff/molinj.toml`), whose whole table is in `build/signoff/molinj/spec/table.md` after such a
+run. The head differs from 2c24249 only in documents and in the reasons in `signoff/pending`.
 
-| row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source and run |
+| row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source |
 |---|---|---|---|---|---|
-| band_low, band 0 at fine 0 | at most 390 MHz | 268.6 MHz | 315.5 MHz | | schematic, ring bench, present mirror chain (ff not run on it; 249.1 MHz on the former) |
-| band_high, band 15 at fine 63 | at least 770 MHz | 1581.3 MHz | 1236.8 MHz | | schematic, ring bench, present mirror chain (ff 2044.4 MHz on the former; the 1.3 GHz budgeted at ss for extraction is not met, `ring_top_ss`) |
-| band_overlap | at least 10 % | 16.31 % | 16.72 % | | schematic, ring bench, present mirror chain (ff 16.75 % on the former) |
-| lock_typical, settled cycles at tt, N = 15 | at least 10 cycles | 13 cycles | | | schematic, loop bench, present mirror chain, alignment on throughout (14 cycles on the former chain with the alignment frozen from the step, as the loop bench now runs) |
-| phase_error, N = 15 | ±70 ps | −31.6 ps | | | schematic, loop bench, present mirror chain, alignment on throughout (−12.2 ps on the former chain with the alignment frozen from the step) |
-| phase_error and lock_corners, N = 8 | ±70 ps, 10 cycles | +144.5 ps, 8 cycles | | | schematic, loop bench, former mirror chain, alignment frozen from the step (`n8_major_carry`) |
-| ref_spur, N = 15 | at most −35 dBc | −33.8 dBc, missed | | | schematic, loop bench, present mirror chain (−29.9 dBc on the former) |
-| model_agreement, 15 cycles after the step | at most 20 % | 8.0 % (N = 15), 140.9 % (N = 8) | | | loop bench's comparison, former mirror chain: the transistor run against the model from the same codes, alignment frozen in both |
-| analog supply power, N = 15 | | 1.68 mW | | | schematic, loop bench, present mirror chain (1.41 mW on the former, 0.83 mW at N = 8) |
-| false_lock, 16 starts at N = 8 and 15 | 0 starts | 0 | 0 | 0 | model bench, former mirror chain |
-| wake_lock | at most 8 cycles | 26 cycles | 37 cycles | 32 cycles | model bench, former mirror chain: the slowest of 16 starts over an output period (N = 8); a wake from the product's restart phase, also after a ±0.05 % drift, settles in 1 cycle at N = 15 and 3 to 4 at N = 8 |
-| jitter, 10 kHz to 25 MHz at 750 MHz | at most 8 ps | 30.9 ps, 30.3 ps of it from the bias DAC | | | noise budget (`make noise`, an estimate), present mirror chain; 79.5 ps on the former |
+| band_low, band 0 at fine 0 | at most 390 MHz | 268.6 MHz | 315.5 MHz | 245.0 MHz | schematic, ring bench |
+| band_high, band 15 at fine 63 | at least 770 MHz | 1581.3 MHz | 1236.8 MHz | 2042.6 MHz | schematic, ring bench (the 1.3 GHz budgeted at ss for extraction is not met, `ring_top_ss`) |
+| band_overlap | at least 10 % | 16.31 % | 16.72 % | 16.51 % | schematic, ring bench |
+| lock_typical, settled cycles at tt, N = 15 | at least 10 cycles | 14 cycles | | | schematic, loop bench |
+| phase_error, N = 15 | ±70 ps | −36.6 ps | +23.3 ps | +6.1 ps | schematic, loop bench |
+| phase_error, N = 8 | ±70 ps | −191.4 ps, missed | −45.8 ps | +136.8 ps, missed | schematic, loop bench (`n8_major_carry`) |
+| lock_corners, N = 15 and 8 | at least 10 cycles | 14 and 17 cycles | 14 and 12 cycles | 7 and 0 cycles, missed | schematic, loop bench |
+| ref_spur, N = 15 | at most −35 dBc | −34.2 dBc, missed | −35.5 dBc | −28.4 dBc | schematic, loop bench (the row is judged at tt) |
+| model_agreement, N = 15 and 8 | at most 20 % | 15.1 % and 126.2 % | 9.2 % and 48.9 % | 50.6 % and 91.9 % | the loop bench's transistor run against the model from the same codes, alignment frozen in both |
+| analog supply power, N = 15 and 8 | | 1.68 mW, 0.94 mW | 1.61 mW, 0.88 mW | 1.78 mW, 1.04 mW | schematic, loop bench (core without the logic) |
+| false_lock, 16 starts at N = 8 and 15 | 0 starts | 0 | 0 | 0 | model bench |
+| wake_lock, slowest of the starts | at most 8 cycles | 32 cycles, missed | 27 cycles, missed | 48 cycles, missed | model bench: the slowest of 16 starts over an output period; a wake from the product's own restart phase, also after a ±0.05 % drift, settled in 1 cycle at N = 15 and 3 to 4 at N = 8 in the development runs on the former mirror chain |
+| jitter, 10 kHz to 25 MHz at 750 MHz | at most 8 ps | 30.9 ps, missed | | | model bench's noise budget, an estimate; 30.3 ps of it from the bias DAC (`bias_noise`), 79.5 ps in all with the former mirror chain |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases or more, 0 unknown outputs | 0, 15, 0 | | | RTL, logic bench (Icarus, no corners) |
+
+The ratio step, the band table's check, the power rows, the duty cycle and the logic's flow are not
+built yet, and are listed in `signoff/pending`.
 
 The loop bench finds its codes on its own deck at each corner and ratio (scouted points, then a
 bracket of static points, then the fractional word between the bracket's codes); the model's
@@ -69,9 +70,9 @@ Rows of the specification that are not met or not built yet are listed, each wit
 The plots: the tuning curves are the ring bench's at tt and ss on the geometric band ladder
 (schematic, the bias DAC's development runs in one ngspice session); the lock transient at N = 15 is the
 first loop's 40-cycle loop bench run at tt on an earlier bias DAC (schematic), not yet redrawn; the lock
-transient at N = 8 is the loop bench's development run at tt on the former mirror chain, the transistors
-beside the model from the same codes, the step at cycle 8; the phase noise by source is the noise
-budget's estimate at tt on the present mirror chain (`make noise`).
+transient at N = 8 is a development run of the loop bench at tt on the former mirror chain, the
+transistors beside the model from the same codes, the step at cycle 8; the phase noise by source is the
+noise budget's estimate at tt on the present mirror chain (`make noise`).
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -151,13 +152,13 @@ simulations sharing it.
 
 | bench | command | what it does | minutes |
 |---|---|---|---|
-| ring | `make ring CORNER=...` | the ring inside the core on its real loads (injection off, the pulse gate at rest), every band at fine codes 0 and 63, in three ngspice sessions, each point on its earliest settled window; prints `band_min_mhz`, `band_max_mhz`, `band_overlap_pct` and the fine LSB at 400 and 750 MHz | 36 to 47 wall in the CI run of ecc7b22 (ff the longest, 90 CPU); 33.5 CPU at tt in one session in a development run; at ff a point takes about twice as long (40 s of operating point) |
+| ring | `make ring CORNER=...` | the ring inside the core on its real loads (injection off, the pulse gate at rest), every band at fine codes 0 and 63, in three ngspice sessions, each point on its earliest settled window; prints `band_min_mhz`, `band_max_mhz`, `band_overlap_pct` and the fine LSB at 400 and 750 MHz | 39, 40 and 56 wall at tt, ss and ff in the CI run of 2c24249; 33.5 CPU at tt in one session in a development run; at ff a point takes about twice as long (40 s of operating point) |
 | pulsegate | `signoff sim signoff/molinj.toml pulsegate` | the core with `go` low for two reference cycles, then the release; prints `rest_edges`, `early_r5_edges`, `standby_uw` and the delays of `refs`, `refx`, `win` and the release | 4.5 |
 | outbuf | `signoff sim signoff/molinj.toml outbuf` | the output buffer at 750 MHz with `oe` swept over 16 phases of the output period, and a power-up run with the held enable forced high while `run` is low; prints `min_pulse_ps`, `runt_count`, `lag_skew_ps`, `duty_pct`, `rest_clear_ps`, `rest_clk_out_edges` and `rest_clk_out_mv` | 2.0 CPU at each corner |
 | counter | `make counter CORNER=...` | the ring-cycle counter at N = 8 and 15 with one slipped window each way; prints `reads_exact`, `count_errors` and its power | 1.7 |
 | logic | `make logic` | the self-checking logic bench in Icarus around a behavioural core, 15 named cases and the reset test; prints `failures`, `cases` and `reset_unknown_outputs` (no corners) | 1.3 |
-| loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the tracking logic through d_cosim: presets from short scouted points, a bracket of static points on the same deck and the fractional word between them, then 25 reference cycles with a 100 ps reference step at cycle 8, the alignment frozen half a cycle before it, judged on the last 10; then the model at the same codes, with the same start and step, and the comparison; prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw`, `model_error_pct`, the presets and `clk_out_edges_before_release` | 35 (N = 15) and 25 (N = 8) wall at tt in development runs with eight to ten other simulations running, the model's part about 7 CPU minutes of it; the CI run of e3b354b, before the comparison, took 30 to 50 wall |
-| model | `make model CORNER=...` | the block measurements on transistors for N = 8 and 15, the fits and the behavioural loop: the locked run, 16 starts over one output period and two wakes after a drift, and, at tt, the noise budget; prints `false_locks`, `wake_lock_cycles` and, at tt, `jitter_rms_ps` | 30.2 and 32.0 CPU at ss and ff in development runs (17.7 and 20.2 of block measurements), 27 CPU at tt before the noise budget, which took 13 wall alone |
+| loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the tracking logic through d_cosim: presets from short scouted points, a bracket of static points on the same deck and the fractional word between them, then 25 reference cycles with a 100 ps reference step at cycle 8, the alignment frozen half a cycle before it, judged on the last 10; then the model at the same codes, with the same start and step, and the comparison; prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw`, `model_error_pct`, the presets and `clk_out_edges_before_release` | 50 to 67 wall in the CI run of 2c24249 (ff the longest), the model's part about 7 CPU minutes of each; 25 (N = 8) and 35 (N = 15) wall at tt in development runs |
+| model | `make model CORNER=...` | the block measurements on transistors for N = 8 and 15, the fits and the behavioural loop: the locked run, 16 starts over one output period and two wakes after a drift, and, at tt, the noise budget; prints `false_locks`, `wake_lock_cycles` and, at tt, `jitter_rms_ps` | 55 to 68 wall in the CI run of 2c24249; 46.4, 32.2 and 41.8 CPU at tt, ss and ff (21.6, 22.9 and 30.6 of block measurements; at tt the noise budget took about 13) |
 
 These are not run by the sign-off:
 
@@ -198,13 +199,12 @@ make test
 `signoff/pending`. The planted ring fault
 runs only with `signoff run --release` (`fault_ring_release` in `signoff/pending`).
 
-A fresh-clone run of `bash .ci/run` with an empty HOME took 53 minutes for commit e3b354b, before
-the model bench and the loop bench's comparison joined the sign-off: a minute of tests, then 50.5
-minutes of rows and 64 s of faults. The ring fault, whose rerun of the ring bench at every corner would
-add about 100 CPU minutes, runs only with `signoff run --release` (`fault_ring_release` in
-`signoff/pending`). With the model bench (about 30 CPU minutes a corner) and the comparison (about 7
-CPU minutes a loop run), the sign-off holds about 550 CPU minutes, so it needs about 70 minutes on eight
-cores (`ci_time`).
+A fresh-clone run of `bash .ci/run` with an empty HOME took 77 minutes for commit 2c24249 on this
+machine's eight cores: a minute of tests, then 68.7 minutes of rows and 79 s of faults, with the loop
+runs taking 50 to 67 minutes of wall time, the model runs 55 to 68 and the ring runs 39 to 56 beside
+each other. That is over the 75 minutes budgeted (`ci_time`). The ring fault, whose rerun of the ring
+bench at every corner would add about 100 CPU minutes, runs only with `signoff run --release`
+(`fault_ring_release` in `signoff/pending`).
 
 Other targets: `make ring CORNER=ss_125C_1v71` runs one bench at one corner, `make loop RATIO=8`, `make
 model`, `make counter`, `make logic`, `make synth` (the logic to sky130hd cells with Yosys, failing on any
