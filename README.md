@@ -57,8 +57,8 @@ calibration does not drive it yet. The blocks without rows:
 
 | figure | value | source and run |
 |---|---|---|
-| fine DAC error under dither, tt, at 15/16, 31/32 and 55/56 | band 9: +0.157, +0.148 and +0.111 codes; band 3: +0.160, −0.017 and +0.123 codes | schematic, `make dither` and `make dither DITHER_BAND=3` on this revision, 80 cycles averaged over the last 40 (with a switch a finger, band 9 read +2.5, +6.4 and +1.0 on the former 40-cycle window) |
-| pulse gate, tt, at band 9, fine 49: edges with `go` low, standby power, `refs` after `ref` | 0, 6.8 µW, 2.52 ns | schematic, `signoff sim signoff/molinj.toml pulsegate --corner tt_25C_1v80` on this revision |
+| fine DAC error under dither, tt, at 15/16, 31/32 and 55/56 | band 9: +0.154, +0.140 and +0.108 codes; band 3: +0.160, −0.017 and +0.123 codes | schematic, `make dither` on the present mirror chain at band 9, and `make dither DITHER_BAND=3` on the former one, 80 cycles averaged over the last 40 (with a switch a finger, band 9 read +2.5, +6.4 and +1.0 on the former 40-cycle window) |
+| pulse gate, tt, at band 9, fine 49: edges with `go` low, standby power, `refs` after `ref` | 0, 6.8 µW, 2.52 ns | schematic, `signoff sim signoff/molinj.toml pulsegate --corner tt_25C_1v80` on the former mirror chain |
 | output buffer at tt, ss and ff: shortest `clk_out` pulse over 16 `oe` phases, runts, `clk_lag` skew, duty | 666.6, 653.6 and 654.5 ps, 0 runts, 0.25, 0.31 and 0.17 ps, 50.0, 49.0 and 50.9 % | schematic, `signoff sim ... outbuf` at each corner on this revision |
 | output buffer at power-up, tt, ss and ff: the held enable forced high with `run` low, then `clk_out`'s fall, its edges and its highest level until `run` rises | falls after 330.7, 456.8 and 241.2 ps, then 0 edges and at most 0.2 mV | schematic, `signoff sim ... outbuf` at each corner on this revision |
 | counter, tt: reads of exactly N at N = 8 and 15, count errors | all exact, 0 | schematic, `signoff sim ... counter --corner tt_25C_1v80` on this revision |
