@@ -562,7 +562,8 @@ def model_comparison(bench, band, word, dly, offset, phases):
     block = blocks.at_codes(bench.ratio, band, code, low, high, word, dly)
     model.report_blocks(block)
     osdi = model.oscillator_library(bench.work)
-    loop_model = model.LoopModel(block, bench.vdd, bench.work, osdi, FIRST_EDGE, GO_TIME, HOLD_TIME)
+    loop_model = model.LoopModel(block, bench.vdd, bench.work, osdi, FIRST_EDGE, GO_TIME, HOLD_TIME,
+                                 (PRE_RISE, PRE_FALL))
     _, _, table, _ = loop_model.run(CYCLES, offset, STEP_CYCLE, STEP_S, word, dly, ftl_enable=1, align_enable=1,
                                     align_until=bench.align_until(offset))
     model_phases = [phase for _, phase in table]

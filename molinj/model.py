@@ -57,7 +57,6 @@ POLE_RECORD = 1.5e-6
 
 # loop deck
 REF_RAMP = 1e-12
-PRE_RISE = 0.2e-9
 # XSPICE's smallest delay
 GATE_DELAY = 1e-12
 TRIM_BITS = 5
@@ -636,15 +635,19 @@ class Blocks:
         instants = self.timed("samplers", self.sampler_instants)
         tau_fine = self.timed("bias filter", self.bias_poles, band, code)
         fit, tau, _ = self.timed("injection", self.injection, ratio)
+        delays = self.path_delays(point, instants)
+        for part, minutes in self.minutes.items():
+            say(f"{part}: {minutes:.2f} CPU minutes")
+        return RatioBlocks(ratio, band, word, trim, self.f_target(ratio), f_low, code, math.log(f_high / f_low),
+                           math.log(self.ladder[1]), tau_fine, delays, fit, tau)
+
+    def path_delays(self, point, instants):
+        """A static point's delays with the samplers' instants and the window's edges added."""
         delays = dict(point.delays)
         delays.update({f"sampler_{name}": value for name, value in instants.items()})
         delays["window_open"] = self.timing["g3_rise"] - self.timing["win"]
         delays["window_close"] = self.timing["g3_fall"] - self.timing["win"]
-        band_zero, band_step = self.ladder
-        for part, minutes in self.minutes.items():
-            say(f"{part}: {minutes:.2f} CPU minutes")
-        return RatioBlocks(ratio, band, word, trim, self.f_target(ratio), f_low, code, math.log(f_high / f_low),
-                           math.log(band_step), tau_fine, delays, fit, tau)
+        return delays
 
     # all of one corner
 
@@ -671,12 +674,9 @@ class Blocks:
         for ratio in results:
             band, code, near, fine_gain, band_gain = results[ratio]
             fit, tau, _ = self.timed("injection", self.injection, ratio)
-            delays = dict(near.delays)
+            delays = self.path_delays(near, instants)
             say(f"N = {ratio}: trim step {delays['trim_step'] * 1e12:.2f} ps,"
                 f" {delays['trim_step'] * near.frequency * 100:.2f} % of the period")
-            delays.update({f"sampler_{name}": value for name, value in instants.items()})
-            delays["window_open"] = self.timing["g3_rise"] - self.timing["win"]
-            delays["window_close"] = self.timing["g3_fall"] - self.timing["win"]
             t_out = 1 / (ratio * F_REF)
             predicted = (delays["refs"] + delays["buffer"] + t_out / 2) % t_out - t_out / 2
             trim = int(np.clip(TRIM_CENTER - round(predicted / delays["trim_step"]), 0, 31))
@@ -692,8 +692,9 @@ class Blocks:
 class LoopModel:
     """Behavioural loop of one ratio: phase oscillator, XSPICE reference path and the RTL."""
 
-    def __init__(self, blocks, vdd, work, osdi, first_edge, go_time, hold_time, strength=DEFAULT_WORD):
+    def __init__(self, blocks, vdd, work, osdi, first_edge, go_time, hold_time, pre_pulse, strength=DEFAULT_WORD):
         self.blocks = blocks
+        self.pre_pulse = pre_pulse
         self.vdd = vdd
         self.work = Path(work)
         self.osdi = Path(osdi)
@@ -854,8 +855,9 @@ class LoopModel:
         high = T_REF / 2
         # the pulse before the run, as the loop bench drives it: go rises during it, and its falling
         # edge arms the release
-        points = ["0 0", f"{PRE_RISE:.4e} 0", f"{PRE_RISE + REF_RAMP:.4e} {self.vdd}",
-                  f"{PRE_RISE + high:.4e} {self.vdd}", f"{PRE_RISE + high + REF_RAMP:.4e} 0"]
+        rise, fall = self.pre_pulse
+        points = ["0 0", f"{rise:.4e} 0", f"{rise + REF_RAMP:.4e} {self.vdd}",
+                  f"{fall:.4e} {self.vdd}", f"{fall + REF_RAMP:.4e} 0"]
         for edge in edges:
             start = edge - REF_RAMP / 2
             points += [f"{start:.7e} 0", f"{start + REF_RAMP:.7e} {self.vdd}",
@@ -1022,7 +1024,8 @@ def bench(loop, work):
         for ratio, block in measured.items():
             report_blocks(block)
             runs_start = cpu_seconds()
-            loop_model = LoopModel(block, core.vdd, work, osdi, loop.FIRST_EDGE, loop.GO_TIME, loop.HOLD_TIME)
+            loop_model = LoopModel(block, core.vdd, work, osdi, loop.FIRST_EDGE, loop.GO_TIME, loop.HOLD_TIME,
+                                   (loop.PRE_RISE, loop.PRE_FALL))
 
             # lock from the codes with a start phase error and a reference step
             offset = -loop.START_ERROR * loop_model.t_out
