@@ -29,7 +29,9 @@ Every figure below comes from the schematic (kit devices with junction areas and
 between blocks) or from the model fitted to it; nothing has been extracted from a layout yet. Unless a
 row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit 2c24249 (`signoff run
 -j 13 signoff/molinj.toml`), whose whole table is in `build/signoff/molinj/spec/table.md` after such a
-run. The head differs from 2c24249 only in documents and in the reasons in `signoff/pending`.
+run. The head differs from 2c24249 in documents, in the reasons in `signoff/pending` and in a
+refactor of `molinj/model.py` and `benches/loop.py` after which a model deck built from the same
+blocks is the same text.
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source |
 |---|---|---|---|---|---|
