@@ -51,12 +51,18 @@ LENGTH_MARGIN = 1.05
 # Three ngspice sessions, one thread each, sweep bands 0 to 2, 3 to 7 and 8 to 15 side by side: the
 # lowest bands settle slowest, and at ff_n40C_1v89 a point takes about twice as long as at tt (40 s of
 # operating point and more Newton iterations a time point). The first point of each session has no
-# prediction, so its step is sized for the fastest ring it may meet and its run for one half as fast,
-# and it is run again at the step its own frequency gives.
+# prediction, so its step is sized for the fastest ring it may meet and its run for one half as fast.
 GROUPS = [list(range(0, 3)), list(range(3, 8)), list(range(8, 16))]
 FIRST_FASTEST_HZ = {0: 450e6, 3: 600e6, 8: 900e6}
 FIRST_SPAN = 1.15
 RETRIES = 2
+# A first point keeps its run unless its ring gets more than twice STEPS_PER_CYCLE, because a finer
+# step reads the frequency no worse; only a slower run is run again at the step its frequency gives.
+FIRST_STEP_SPAN = 2.0
+
+# The two end points that band_low and band_high read, each in its own session, with the fastest
+# ring each may meet over the corners (band 15, fine 63 read 2043 MHz at ff in the last CI run).
+ENDS = {"low": (0, 0, 450e6), "high": (15, 63, 2200e6)}
 
 # The reference rests high at the operating point and go rises, which the pulse gate's first stage
 # passes down its chain as a rising reference edge. The reference falls GO_PERIODS later, once that
@@ -200,7 +206,7 @@ class Bench:
         step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * (guess or fastest))
         period_bound = LENGTH_MARGIN / guess if guess else 2 / fastest
         skip = self.skip
-        # the first point's rerun at its own step is not one of its retries
+        # a first point reruns only when its step was far finer than the others get
         last = RETRIES + (guess is None)
         for attempt in range(last + 1):
             fall = GO_TIME + CODE_EDGE + GO_PERIODS * period_bound
@@ -230,9 +236,9 @@ class Bench:
                     period_bound = LENGTH_MARGIN / frequency
                     continue
                 fail(f"band {band} fine {fine}: only {steps:.0f} steps a cycle after {RETRIES} reruns")
-            if guess is None and attempt == 0:
-                # The first point's step was sized for the fastest ring; it is run again at the step
-                # every other point gets from its prediction.
+            if guess is None and attempt == 0 and steps > STEPS_PER_CYCLE * FIRST_STEP_SPAN:
+                # The first point's step was sized for the fastest ring; one much slower is run again
+                # at the step every other point gets from its prediction.
                 guess = frequency
                 step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * frequency)
                 period_bound = LENGTH_MARGIN / frequency
@@ -280,39 +286,28 @@ def predict(frequency, band, fine):
     return frequency[(band - 1, low)] * (frequency[(band - 1, high)] / frequency[(band - 1, low)]) ** 0.7
 
 
-def main():
-    try:
-        header, netlist = ngspice.signoff_paths()
-    except ngspice.SimulationError as error:
-        fail(str(error))
-    work = ngspice.work_dir()
-    corner = os.environ.get("SIGNOFF_CORNER", header.stem)
-    say(f"corner {corner}, header {header}, netlist {netlist}, work {work}")
-    started = time.process_time()
-
-    # sweep every band at both ends of the fine code, each group of bands in its own session
-    results = [{} for _ in GROUPS]
-    errors = [None for _ in GROUPS]
-    benches = [Bench(header.resolve(), netlist.resolve(), work.resolve(), f"ring_bands{bands[0]}to{bands[-1]}")
-               for bands in GROUPS]
+def run_sessions(header, netlist, work, jobs):
+    """Run each job (name, [(band, fine, fastest), ...]) in its own ngspice session, side by side."""
+    results = [{} for _ in jobs]
+    errors = [None for _ in jobs]
+    benches = [Bench(header.resolve(), netlist.resolve(), work.resolve(), name) for name, _ in jobs]
 
     def sweep(index):
         bench, frequency = benches[index], results[index]
         try:
             bench.open()
-            for band in GROUPS[index]:
-                for fine in FINE_CODES:
-                    guess = predict(frequency, band, fine)
-                    frequency[band, fine] = bench.point(band, fine, guess, FIRST_FASTEST_HZ.get(band))
-                    say(f"band {band} fine {fine}: {frequency[band, fine] / 1e6:.2f} MHz")
+            for band, fine, fastest in jobs[index][1]:
+                guess = predict(frequency, band, fine)
+                frequency[band, fine] = bench.point(band, fine, guess, fastest)
+                say(f"band {band} fine {fine}: {frequency[band, fine] / 1e6:.2f} MHz")
         except (ngspice.SimulationError, ValueError) as error:
             errors[index] = str(error)
         except SystemExit:
-            errors[index] = f"the sweep of bands {GROUPS[index][0]} to {GROUPS[index][-1]} stopped"
+            errors[index] = f"session {jobs[index][0]} stopped"
         finally:
             bench.close()
 
-    threads = [threading.Thread(target=sweep, args=(index,)) for index in range(len(GROUPS))]
+    threads = [threading.Thread(target=sweep, args=(index,)) for index in range(len(jobs))]
     for thread in threads:
         thread.start()
     for thread in threads:
@@ -320,12 +315,35 @@ def main():
     for error in errors:
         if error is not None:
             fail(error)
-    frequency = {key: value for group in results for key, value in group.items()}
-    if sorted(frequency) != sorted((band, fine) for band in BANDS for fine in FINE_CODES):
-        fail("the sweep left codes unmeasured")
+    return {key: value for group in results for key, value in group.items()}
+
+
+def report_cpu(started):
     children = os.times()
     say(f"ngspice used {(children.children_user + children.children_system) / 60:.2f} CPU minutes,"
         f" the bench {(time.process_time() - started) / 60:.2f}")
+
+
+def ends(header, netlist, work):
+    """band_low and band_high from the two end points."""
+    jobs = [(f"ring_{name}", [point]) for name, point in ENDS.items()]
+    frequency = run_sessions(header, netlist, work, jobs)
+    low_band, low_fine, _ = ENDS["low"]
+    high_band, high_fine, _ = ENDS["high"]
+    if (low_band, low_fine) not in frequency or (high_band, high_fine) not in frequency:
+        fail("an end point was not measured")
+    print(f"band_min_mhz = {frequency[low_band, low_fine] / 1e6:.2f}")
+    print(f"band_max_mhz = {frequency[high_band, high_fine] / 1e6:.2f}")
+
+
+def bands(header, netlist, work):
+    """Every band at both ends of the fine code, each group of bands in its own session."""
+    jobs = [(f"ring_bands{group[0]}to{group[-1]}",
+             [(band, fine, FIRST_FASTEST_HZ.get(band) if fine == FINE_CODES[0] else None)
+              for band in group for fine in FINE_CODES]) for group in GROUPS]
+    frequency = run_sessions(header, netlist, work, jobs)
+    if sorted(frequency) != sorted((band, fine) for band in BANDS for fine in FINE_CODES):
+        fail("the sweep left codes unmeasured")
 
     # write the tuning curve
     table = work / "ring_tuning.csv"
@@ -347,8 +365,7 @@ def main():
         share = tuning.lsb_share(frequency[band, FINE_CODES[0]], frequency[band, FINE_CODES[-1]],
                                  FINE_CODES[-1] - FINE_CODES[0])
         say(f"band {band}: fine LSB {share * 100:.3f} % of f")
-    print(f"band_min_mhz = {low / 1e6:.2f}")
-    print(f"band_max_mhz = {high / 1e6:.2f}")
+    say(f"band 0 at fine 0 {low / 1e6:.2f} MHz, band 15 at fine 63 {high / 1e6:.2f} MHz")
     print(f"band_overlap_pct = {min(overlaps):.2f}")
 
     # fine step at the ends of the specified range
@@ -362,6 +379,23 @@ def main():
                                  FINE_CODES[-1] - FINE_CODES[0])
         say(f"{target / 1e6:.0f} MHz lies in band {band}")
         print(f"fine_lsb_{target / 1e6:.0f}_pct = {share * 100:.4f}")
+
+
+def main():
+    modes = {"ends": ends, "bands": bands}
+    mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    if mode not in modes:
+        fail(f"usage: ring.py {{{' | '.join(modes)}}}")
+    try:
+        header, netlist = ngspice.signoff_paths()
+    except ngspice.SimulationError as error:
+        fail(str(error))
+    work = ngspice.work_dir()
+    corner = os.environ.get("SIGNOFF_CORNER", header.stem)
+    say(f"{mode}: corner {corner}, header {header}, netlist {netlist}, work {work}")
+    started = time.process_time()
+    modes[mode](header, netlist, work)
+    report_cpu(started)
 
 
 if __name__ == "__main__":
