@@ -18,9 +18,9 @@ from molinj import measure, model, ngspice  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
-# Sign-off runs the short shape, 25 cycles with the step at cycle 8, to keep each corner's run
-# under 30 minutes alone; make loop-plot runs the long one with LOOP_RUN=long.
-RUN_SHAPES = {"short": (25, 8, (15, 25)), "long": (40, 20, (30, 40))}
+# Sign-off runs the short shape, 20 cycles with the step at cycle 5 so that 15 follow it and the
+# last 10 are judged; make loop-plot runs the long one with LOOP_RUN=long.
+RUN_SHAPES = {"short": (20, 5, (10, 20)), "long": (40, 20, (30, 40))}
 RUN_SHAPE = os.environ.get("LOOP_RUN", "short")
 if RUN_SHAPE not in RUN_SHAPES:
     sys.exit(f"loop: LOOP_RUN must be one of {', '.join(RUN_SHAPES)}, not {RUN_SHAPE!r}")
@@ -28,6 +28,10 @@ CYCLES, STEP_CYCLE, JUDGED = RUN_SHAPES[RUN_SHAPE]
 STEP_S = 100e-12
 # cycles after the step over which the model and the transistors are compared
 COMPARED = 15
+# The model runs this many more cycles before its step than the transistors, at the trim the
+# transistors froze, so that it holds its lock point when the step comes: at ff, N = 15 the model
+# was still drifting at the transistors' step, which made about half of its difference.
+MODEL_SETTLE = 10
 PRESET_STEPS = 8
 # The search starts from the ladder as the ring bench measures it at tt: band 0 near 300 MHz at mid
 # fine code, each band about 11 % above the one below, and one fine code about 0.19 % of f. Short
@@ -552,7 +556,11 @@ class Bench:
 
 
 def model_comparison(bench, band, word, dly, offset, phases):
-    """The model's run from the same codes with the same step, and its largest difference from phases."""
+    """The model's run from the same codes with the same step, and its largest difference from phases.
+
+    dly is the trim the transistors froze at; the model holds it, with its alignment off, and takes
+    the step MODEL_SETTLE cycles later. Its table is returned from the cycle that matches the
+    transistors' first."""
     spec = importlib.util.spec_from_file_location("injection_bench", ROOT / "benches/injection.py")
     injection = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(injection)
@@ -564,11 +572,18 @@ def model_comparison(bench, band, word, dly, offset, phases):
     osdi = model.oscillator_library(bench.work)
     loop_model = model.LoopModel(block, bench.vdd, bench.work, osdi, FIRST_EDGE, GO_TIME, HOLD_TIME,
                                  (PRE_RISE, PRE_FALL))
-    _, _, table, _ = loop_model.run(CYCLES, offset, STEP_CYCLE, STEP_S, word, dly, ftl_enable=1, align_enable=1,
-                                    align_until=bench.align_until(offset))
+    _, _, table, _ = loop_model.run(CYCLES + MODEL_SETTLE, offset, STEP_CYCLE + MODEL_SETTLE, STEP_S, word, dly,
+                                    ftl_enable=1, align_enable=0)
+    table = table[MODEL_SETTLE:]
     model_phases = [phase for _, phase in table]
+    say(f"model before its step: {pre_step_drift(model_phases) * 1e12:+.1f} ps a cycle")
     error = model.step_response_error(phases, model_phases, STEP_CYCLE - 1, COMPARED, STEP_S)
     return table, error
+
+
+def pre_step_drift(phases):
+    """Phase change over the last cycle before the step, from a table whose row 0 is cycle 1."""
+    return phases[STEP_CYCLE - 2] - phases[STEP_CYCLE - 3]
 
 
 def dly_code(time, dly_bits, vdd):
@@ -602,6 +617,7 @@ def main():
         print(f"preset_dly = {dly}")
         print(f"clk_out_edges_before_release = {bench.early_clk_edges}")
         print(f"start_phase_error_ps = {table[1][1] * 1e12:.1f}")
+        print(f"pre_step_drift_ps = {pre_step_drift([phase for _, phase in table[1:]]) * 1e12:.2f}")
         print(f"phase_error_ps = {phase * 1e12:.2f}")
         print(f"settled_cycles = {settled}")
         print(f"ref_spur_dbc = {spur:.2f}")
@@ -614,7 +630,9 @@ def main():
     # model_error_pct unprinted, which fails its row.
     try:
         phases = [cycle_phase for _, cycle_phase in table[1:]]
-        model_table, error = model_comparison(bench, band, word, dly, offset, phases)
+        # the alignment is frozen from before the step, so the last trim is the frozen one
+        frozen = dly_code(time, dly_bits, bench.vdd)
+        model_table, error = model_comparison(bench, band, word, frozen, offset, phases)
         rows = ["cycle,edges,phase_ps,model_edges,model_phase_ps"]
         for k, ((count, cycle_phase), (model_count, model_phase)) in enumerate(zip(table[1:], model_table), start=1):
             say(f"cycle {k:2d}: transistors {cycle_phase * 1e12:7.1f} ps, model {model_phase * 1e12:7.1f} ps"
