@@ -1,10 +1,14 @@
 # molinj build and checks
 
+# the set-up's Python packages, when build/venv holds them, for every bench that signoff starts
+ifneq ($(wildcard build/venv/bin/python),)
+export PATH := $(abspath build/venv/bin):$(PATH)
+endif
 PYTHON ?= python3
 CORNER ?= tt_25C_1v80
 CONFIG := signoff/molinj.toml
 
-.PHONY: all tables test rtl-test osdi ring counter loop injection dither noise model loop-plot logic synth signoff pending clean
+.PHONY: all tables test rtl-test osdi ring bands counter loop injection dither noise model loop-plot logic synth signoff pending clean
 
 all: test
 
@@ -47,6 +51,9 @@ synth:
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER) --out build/sim/ring_$(CORNER)
 
+bands:
+	signoff sim $(CONFIG) bands --corner $(CORNER) --out build/sim/bands_$(CORNER)
+
 counter:
 	signoff sim $(CONFIG) counter --corner $(CORNER) --out build/sim/counter_$(CORNER)
 
@@ -78,10 +85,9 @@ dither:
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(RATIO) --out build/sim/loop_$(CORNER)
 
-# locked loop at tt with its lock-transient plot
+# locked loop at tt with its lock-transient plot in build/plots
 loop-plot:
-	LOOP_RUN=long signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(RATIO) --out build/sim/loop_long_$(CORNER)
-	$(PYTHON) scripts/plot_loop.py $$(dirname $$(ls build/sim/loop_long_$(CORNER)/*/loop/*/cycles.csv | head -1))
+	$(PYTHON) scripts/loop_plot.py --corner $(CORNER) --ratio $(RATIO)
 
 # whole sign-off
 signoff:
