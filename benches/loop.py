@@ -73,7 +73,10 @@ FIRST_EDGE = GO_TIME + T_REF + 0.5e-9
 START_LIMIT = T_REF / 2
 # a static point runs through the release cycle and one whole reference cycle
 STATIC_CYCLES = 2
-START_ERROR = 0.2
+# The run starts a twentieth of an output period late. With the step at cycle 5 the start must have
+# settled by cycle 4: from a fifth of a period (267 ps at tt, N = 15) the phase was still moving 33 ps
+# a cycle there, and the comparison with the settled model read 36 %.
+START_ERROR = 0.05
 METHOD = os.environ.get("LOOP_METHOD", "trap")
 # KLU took a fifth off a three-cycle locked run at tt, N = 15 (132 to 104 s of analysis)
 SOLVER = "klu"
