@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt_25C_1v80
 CONFIG := signoff/molinj.toml
 
-.PHONY: all tables test rtl-test osdi ring counter loop injection dither noise model loop-plot logic synth signoff pending clean
+.PHONY: all tables test rtl-test osdi ring counter loop injection dither noise powerup model loop-plot logic synth signoff pending clean
 
 all: test
 
@@ -74,6 +74,15 @@ dither:
 	mkdir -p build
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'scripts'); from pathlib import Path; import os; from sizing_tables import write_header; write_header('$(CORNER)', Path(os.environ.get('PDK_ROOT', '/opt/pdk')), Path('build'))"
 	$(PYTHON) benches/dither.py --corner $(CORNER) --band $(DITHER_BAND) --work build/sim/dither_$(CORNER)
+
+# bias DAC power-up from a fast and a slow supply ramp at each corner
+POWERUP_CORNERS ?= tt_25C_1v80 ss_125C_1v71 ff_n40C_1v89
+powerup:
+	mkdir -p build
+	@status=0; for corner in $(POWERUP_CORNERS); do \
+		$(PYTHON) -c "import sys; sys.path.insert(0, 'scripts'); from pathlib import Path; import os; from sizing_tables import write_header; write_header('$$corner', Path(os.environ.get('PDK_ROOT', '/opt/pdk')), Path('build'))" && \
+		$(PYTHON) benches/powerup.py --corner $$corner --work build/sim/powerup_$$corner || status=1; \
+	done; exit $$status
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(RATIO) --out build/sim/loop_$(CORNER)
