@@ -133,6 +133,22 @@ xkick y kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xrefout nref y vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnref nref nref vdd vss biasdac_atom fingers=18
 
+* reference diode fill
+* nref carries about 40 pF of ladder gates, which the core current alone charged to within 2 mV
+* 35 to 42 us after the start of a 1 us supply ramp. fill is coupled high by the supply's rise and
+* opens a pull-up on nref until eight atoms at nref discharge it, within about 25 mV of the diode's
+* level. fill then rests at vss and fillb at vdd, so nothing conducts until the next power-up.
+* 50 fF holds fill at 0.93 of the supply through a 1 us and a 100 us ramp
+xfillcap fill vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* the diode's own atom, so the trip tracks nref over the corners
+xfillsense fill nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
+* minimum size, it drives one gate
+xfillinvn fillb fill vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfillinvp fillb fill vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L = 2 limits the pull-up to 4 uA at ss and 8 uA at ff, so nref overshoots by 40 mV at most
+* (ff, band 15)
+xfillup nref fillb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * band ladder
 * Each band is about 8.3 % of f above the one below at ss, 125 C, from 365 MHz at band 0, fine 0
 * to 1.32 GHz at band 15, fine 63, on the core's loads. The ring's f(I) flattens from f ~ I^0.63 at
