@@ -57,13 +57,14 @@ injection:
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'scripts'); from pathlib import Path; import os; from sizing_tables import write_header; write_header('$(CORNER)', Path(os.environ.get('PDK_ROOT', '/opt/pdk')), Path('build'))"
 	$(PYTHON) benches/injection.py --corner $(CORNER) --netlist spice/ring.spice --netlist spice/injarray.spice --work build/sim/injection_$(CORNER) --ratios $(INJECTION_RATIOS)
 
-# jitter budget at one corner, with doc/phase_noise.png
+# jitter budget at one corner, its plot in build/sim/noise_$(CORNER) and a copy in NOISE_PLOT
+NOISE_PLOT ?= doc/phase_noise.png
 noise:
 	mkdir -p build/noise
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'scripts'); from pathlib import Path; import os; from sizing_tables import write_header; write_header('$(CORNER)', Path(os.environ.get('PDK_ROOT', '/opt/pdk')), Path('build'))"
 	cat spice/ring.spice spice/biasdac.spice spice/pulsegate.spice spice/outbuf.spice > build/noise/cells.spice
 	SIGNOFF_HEADER=build/header_$(CORNER).spice SIGNOFF_NETLIST=build/noise/cells.spice SIGNOFF_DIR=build/sim/noise_$(CORNER) \
-		SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m molinj.noise
+		SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m molinj.noise --command "make noise CORNER=$(CORNER)" $(if $(NOISE_PLOT),--plot $(NOISE_PLOT))
 
 model: osdi
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model_$(CORNER)

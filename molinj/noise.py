@@ -52,7 +52,10 @@ KICKS = 30
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 20e-12
 KICK_EVERY = 3
-LEAD_CYCLES = 8
+# The ring's period is within 0.05 % of its last value at the first kick six cycles after the start
+# (tt, band 11), and the kicks measure edge shifts against the same run without them.
+LEAD_CYCLES = 6
+LEAD_TOLERANCE = 1e-3
 LINEARITY_NODE = "r5"
 LINEARITY_TOLERANCE = 0.1
 RING_NODES = ("r1", "r2", "r3", "r4", "r5")
@@ -61,6 +64,7 @@ RING_HELD = ("run", "pbias", "nbias") + RING_NODES
 # bias points of the cycle
 NOISE_PHASES = 30
 NOISE_SWEEP = "dec 10 1e3 1e9"
+RESISTOR_SWEEP = "dec 1 1e3 1e4"
 WHITE_FROM = 1e8
 CONTRIBUTION_AT = 1e5
 PHASE_GRID = 400
@@ -98,7 +102,7 @@ CHAIN_LOADS = [("c_refx_next", "refx", "35f", "injection array gates and wire"),
                ("c_win_next", "win", "25f", "injection array and gates and wire"),
                ("c_refb_next", "refb", "5f", "lag sampler and wire")]
 # ref edge at the kit clock buffer's input
-REF_EDGE = 3e-9
+REF_EDGE = 0.5e-9
 REF_RISE = 100e-12
 
 # output buffer, r5 to clk_out
@@ -113,9 +117,25 @@ FINE_FILTER = ("pfine", "pfinef")
 HELD = 1e-3
 FREE = 1e12
 
+KIT_RESISTOR = re.compile(r"^sky130_fd_pr__res_\w+$", re.IGNORECASE)
+# test current and plain resistor of the resistor noise deck
+RESISTOR_CURRENT = 1e-9
+PLAIN_RESISTOR = 1e6
+
 KIT = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16"]
 
-SOURCES = ("ring", "bias", "reference_chain", "fine_quantization", "output_buffer")
+# images of each side summed into the sampled spectra, out to 3.2 GHz
+ALIASES = 64
+
+SOURCES = ("bias", "ring", "chain", "quantization", "ftl", "output_buffer")
+
+# FTL in tracking gear
+# early is resampled twice on refc, and the word and then the modulator's code each take one more
+# edge, so a decision reaches the fine filter four cycles after its edge.
+FTL_DELAY = 4
+# grid of the early sampler's jitter
+SAMPLER_LOW = 10.0
+SAMPLER_POINTS = 1200
 
 
 def say(text):
@@ -129,15 +149,144 @@ def unit_delay(frequency, f_ref=F_REF):
 
 
 def h_oscillator(frequency, slope, f_ref=F_REF):
-    """Ring noise to clk_out under injection once a reference cycle."""
+    """Ring noise to the edge before injection, sampled once a reference cycle."""
     z1 = unit_delay(frequency, f_ref)
     return (1 - z1) / (1 - (1 - slope) * z1)
 
 
 def h_reference(frequency, slope, f_ref=F_REF):
-    """Timing noise of refx to clk_out."""
+    """Timing noise of refx to the edge before injection."""
     z1 = unit_delay(frequency, f_ref)
     return slope * z1 / (1 - (1 - slope) * z1)
+
+
+def bang_bang_gain(sigma):
+    """Mean output of a +-1 decision on a Gaussian timing error, per second of that error."""
+    if not sigma > 0:
+        raise ValueError(f"a bang-bang gain needs a positive rms error, not {sigma}")
+    return math.sqrt(2 / math.pi) / sigma
+
+
+def white_alias_sum(frequency, f_ref=F_REF):
+    """Sum over k != 0 of 1 / (2 pi (f + k f_ref))^2, the aliases of a white frequency noise."""
+    frequency = np.asarray(frequency, dtype=float)
+    x = np.pi * frequency / f_ref
+    # 1/sin^2 x - 1/x^2 cancels badly for small x, so its series is taken there
+    small = np.abs(x) < 0.05
+    safe = np.where(small, 0.5, x)
+    direct = 1 / np.sin(safe) ** 2 - 1 / safe ** 2
+    series = 1 / 3 + x ** 2 / 15 + 2 * x ** 4 / 189
+    return np.where(small, series, direct) * (np.pi / f_ref) ** 2 / (2 * np.pi) ** 2
+
+
+class InjectionLoop:
+    """Injection once a reference cycle, with the FTL around it, from each source to every clk_out edge.
+
+    The pre-injection error x_m of the edge at reference edge m moves by (1 - s) x_m at injection
+    and drifts with the ring's free-running excess time between injections. The FTL's word steps
+    one LSB a cycle on the sign of x_m, d cycles later and through the fine pole, and the ring
+    integrates the frequency it sets. The output is the injected staircase held over each cycle and
+    the FTL's phase interpolated across it, so every edge of the cycle is counted. gain is the
+    FTL's frequency step per second of x_m (0 leaves the FTL out).
+    """
+
+    def __init__(self, slope, gain=0.0, delay=4, pole=math.inf, f_ref=F_REF):
+        if not 0 < slope < 2:
+            raise ValueError(f"the injection slope must lie between 0 and 2, not {slope}")
+        if gain < 0 or delay < 0:
+            raise ValueError("the FTL needs a gain and a delay of zero or more")
+        self.slope, self.gain, self.delay, self.pole, self.f_ref = slope, gain, delay, pole, f_ref
+
+    def parts(self, frequency):
+        """z^-1, the FTL's phase per unit of x_m (F), the loop's determinant, the hold and the ramp."""
+        frequency = np.asarray(frequency, dtype=float)
+        period = 1 / self.f_ref
+        z1 = unit_delay(frequency, self.f_ref)
+        hold = np.sinc(frequency * period) * np.exp(-1j * np.pi * frequency * period)
+        ramp = np.sinc(frequency * period) ** 2
+        pole = 1 / (1 + 1j * frequency / self.pole)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            ftl = period * self.gain * pole * z1 ** (self.delay + 1) / (1 - z1) ** 2
+        ftl = np.where(self.gain > 0, ftl, 0)
+        determinant = (1 - z1) * (1 + ftl) + self.slope * z1
+        return z1, ftl, determinant, hold, ramp
+
+    def frequency_transfer(self, frequency):
+        """M: clk_out excess time less the ring's own, per unit of the sampled free-running excess time."""
+        z1, ftl, determinant, hold, ramp = self.parts(frequency)
+        return -(ramp * ftl * (1 - z1) + hold * self.slope) / determinant
+
+    def reference_transfer(self, frequency):
+        """clk_out excess time per unit of refx timing error."""
+        z1, ftl, determinant, hold, ramp = self.parts(frequency)
+        return self.slope * (hold * (1 + ftl) - ramp * ftl * z1) / determinant
+
+    def dither_transfer(self, frequency):
+        """clk_out excess time per unit of the decision's residue, referred to x_m."""
+        z1, ftl, determinant, hold, ramp = self.parts(frequency)
+        return ftl * (hold * self.slope - ramp * ((1 - z1) + self.slope * z1)) / determinant
+
+    def sampled_transfers(self, frequency):
+        """x_m per unit of sampled excess time, of refx error and of the referred residue."""
+        z1, ftl, determinant, _, _ = self.parts(frequency)
+        return (1 - z1) / determinant, self.slope * z1 / determinant, -(1 - z1) * ftl / determinant
+
+    def every_edge(self, frequency, own, folded):
+        """Excess-time PSD at clk_out, every edge, of a free-running excess time and its aliases."""
+        transfer = self.frequency_transfer(frequency)
+        return np.abs(1 + transfer) ** 2 * own + np.abs(transfer) ** 2 * folded
+
+    def sampled(self, frequency, own, folded):
+        """PSD of x_m, the edge the early sampler reads, of a free-running excess time and its aliases."""
+        return np.abs(self.sampled_transfers(frequency)[0]) ** 2 * (own + folded)
+
+
+def aliased(frequency, spectrum, white=0.0, aliases=ALIASES, f_ref=F_REF):
+    """Free-running excess-time PSD of a fractional frequency noise at f, and the sum of its aliases.
+
+    spectrum(f) is the one-sided PSD (1/Hz) less its white level, whose aliases are summed in
+    closed form; the rest is summed over the first aliases images on each side.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    own = excess_time(spectrum(frequency) + white, frequency)
+    folded = white * white_alias_sum(frequency, f_ref)
+    for k in range(1, aliases + 1):
+        for image in (frequency + k * f_ref, np.abs(frequency - k * f_ref)):
+            folded = folded + excess_time(spectrum(image), image)
+    return own, folded
+
+
+def settle_bang_bang(frequency, sampled, step, slope, delay, pole, f_ref=F_REF, iterations=60, tolerance=1e-6):
+    """FTL gain and rms x_m at which the bang-bang linearization holds its own jitter.
+
+    sampled is the PSD of x_m from every source but the FTL, on a log frequency grid up to half
+    the reference rate, taken with the FTL at each trial gain by the caller's function
+    sampled(loop). step is the fractional frequency of one word LSB. The decision's residue is
+    white with variance 1 - 2/pi, referred to x_m through the gain.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = InjectionLoop(slope, 0.0, delay, pole, f_ref)
+    variance = band_power(frequency, sampled(loop))
+    for _ in range(iterations):
+        sigma = math.sqrt(variance)
+        gain = bang_bang_gain(sigma) * step
+        loop = InjectionLoop(slope, gain, delay, pole, f_ref)
+        residue = 2 * (1 - 2 / math.pi) / f_ref * sigma ** 2 * math.pi / 2
+        share = band_power(frequency, np.abs(loop.sampled_transfers(frequency)[2]) ** 2 * residue) / variance
+        if share >= 1:
+            raise ValueError("the FTL's decisions would carry all of the sampled jitter; no linear solution")
+        updated = band_power(frequency, sampled(loop)) / (1 - share)
+        if abs(updated - variance) <= tolerance * variance:
+            return loop, sigma, residue
+        variance = updated
+    raise ValueError(f"the FTL's gain did not settle in {iterations} iterations")
+
+
+def band_power(frequency, psd):
+    """Integral of a one-sided PSD over its grid, trapezoids in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    integrand = np.asarray(psd, dtype=float) * frequency
+    return float(np.sum(np.diff(np.log(frequency)) * (integrand[1:] + integrand[:-1]) / 2))
 
 
 def quantization_spectrum(frequency, lsb_share, f_pole, f_ref=F_REF):
@@ -265,6 +414,24 @@ def isf_from_edges(reference_edges, kicked_edges, kick_times, charge, width):
     return np.array(phases), np.array(gammas), np.array(settling)
 
 
+def settling_error(edges, instant):
+    """Relative difference of the period around an instant from the median of the last ten periods."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 12 or not edges[0] <= instant < edges[-1]:
+        raise ValueError("the settling check needs twelve edges or more around the instant")
+    periods = np.diff(edges)
+    final = float(np.median(periods[-10:]))
+    return abs(float(periods[np.searchsorted(edges, instant, side="right") - 1]) - final) / final
+
+
+def lsb_partner(fine, simulated):
+    """Fine code to measure the LSB against: one already simulated in the band at least half a span away, or a new one."""
+    near = [code for code in simulated if abs(code - fine) >= LSB_SPAN // 2 and abs(code - fine) <= 2 * LSB_SPAN]
+    if near:
+        return min(near, key=lambda code: (abs(abs(code - fine) - LSB_SPAN), code))
+    return fine - LSB_SPAN if fine >= LSB_SPAN else fine + LSB_SPAN
+
+
 def periodic_resample(phase, value, grid):
     order = np.argsort(phase)
     return np.interp(grid, np.asarray(phase)[order], np.asarray(value)[order], period=1.0)
@@ -310,6 +477,82 @@ def body_nets(lines):
     return nets
 
 
+def instance_parts(line):
+    """Name, nodes, model and parameter text of a subcircuit instance line."""
+    words = line.split()
+    count = next((k for k, word in enumerate(words) if "=" in word), len(words))
+    if count < 4:
+        raise ngspice.SimulationError(f"the instance line '{line.strip()}' has too few nodes")
+    return words[0], words[1:count - 1], words[count - 1], " ".join(words[count:])
+
+
+def kit_resistors(text):
+    """Every kit resistor instance in every .subckt of a netlist, as (cell, name, nodes, model, parameters)."""
+    found = []
+    cell = None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            cell = words[1].lower()
+        elif keyword.startswith(".ends"):
+            cell = None
+        elif keyword.startswith("x") and any(KIT_RESISTOR.match(word) for word in words):
+            name, nodes, model, parameters = instance_parts(line)
+            if not KIT_RESISTOR.match(model):
+                raise ngspice.SimulationError(f"cannot read the kit resistor line '{line.strip()}'")
+            found.append((cell, name, nodes, model.lower(), parameters))
+    return found
+
+
+def generator_resistance(resistance, kit_share):
+    """Plain resistor whose short-circuit noise current supplies the thermal noise a kit model leaves out.
+
+    kit_share is the kit model's own noise power as a share of 4kT/R; None means that the model
+    carries its full thermal noise.
+    """
+    if not (resistance > 0 and math.isfinite(resistance)):
+        raise ValueError(f"a kit resistor measured {resistance} ohm")
+    if not (math.isfinite(kit_share) and -0.01 <= kit_share <= 1.05):
+        raise ValueError(f"a kit resistor's own noise is {kit_share:.3g} of 4kT/R, which no resistor gives")
+    if kit_share >= 0.99:
+        return None
+    return resistance / (1 - max(kit_share, 0.0))
+
+
+def with_generators(text, generators):
+    """The netlist with a thermal noise generator across every kit resistor that needs one.
+
+    generators maps (model, parameters) to the generator's resistance or None. The generator is a
+    plain resistor held at 0 V by its own source, whose current a CCCS puts across the kit
+    resistor. It carries no current at the operating point and in transient, so only .noise sees it.
+    """
+    lines = []
+    cell = None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        lines.append(line)
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            cell = words[1].lower()
+        elif keyword.startswith(".ends"):
+            cell = None
+        elif keyword.startswith("x") and any(KIT_RESISTOR.match(word) for word in words):
+            name, nodes, model, parameters = instance_parts(line)
+            key = (model.lower(), parameters)
+            if key not in generators:
+                raise ngspice.SimulationError(f"no noise figure for the kit resistor {name} in {cell or 'the top level'}")
+            value = generators[key]
+            if value is not None:
+                lines += [f"r_thermal_{name} thermal_{name} 0 {value:.6e}", f"v_thermal_{name} thermal_{name} 0 dc 0",
+                          f"f_thermal_{name} {nodes[0]} {nodes[1]} v_thermal_{name} 1"]
+    return "\n".join(lines) + "\n"
+
+
 def supply_voltage(header):
     match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
     if not match:
@@ -326,9 +569,9 @@ RING_LOADS = [
 ]
 
 
-def noise_spectrum(session, output, name, workdir):
+def noise_spectrum(session, output, name, workdir, sweep=NOISE_SWEEP):
     """Run one .noise and return frequency and output noise PSD."""
-    session.command(f"noise v({output}) v_noise_input {NOISE_SWEEP}")
+    session.command(f"noise v({output}) v_noise_input {sweep}")
     session.command("setplot previous")
     session.command(f"wrdata {name}.dat onoise_spectrum")
     session.command("destroy all")
@@ -386,11 +629,60 @@ class Budget:
         self.figures = {}
         self.runs = 0
         self.stage_frequency = None
+        self.resistors = kit_resistors(self.text)
+        self.noise_text = self.text
+        self.noise_netlist = self.netlist
 
-    def preamble(self, title):
+    def preamble(self, title, netlist=None):
         # .noise needs an input with an AC value; this one drives nothing
-        return (f"{title}\n.include {self.header}\n.include {self.netlist}\n{self.kit}\nv_supply vdd 0 {self.vdd}\n"
+        return (f"{title}\n.include {self.header}\n.include {netlist or self.netlist}\n{self.kit}\nv_supply vdd 0 {self.vdd}\n"
                 f"v_noise_input noise_input 0 dc 0 ac 1\n")
+
+    # kit resistors
+
+    def thermal_generators(self):
+        """Measure each kit resistor's own noise against 4kT/R and write the netlist for the noise decks."""
+        kinds = sorted({(model, parameters, len(nodes)) for _, _, nodes, model, parameters in self.resistors})
+        generators = {}
+        if kinds:
+            cells = "\n".join(f"i_resistor{k} 0 resistor{k} dc {RESISTOR_CURRENT:g}\n"
+                              f"x_resistor{k} resistor{k} {' '.join(['0'] * (count - 1))} {model} {parameters}"
+                              for k, (model, parameters, count) in enumerate(kinds))
+            deck = f"""{self.preamble('noise budget kit resistors')}
+* a plain resistor, whose noise gives 4kT at the deck's temperature
+i_plain 0 plain dc 0
+r_plain plain 0 {PLAIN_RESISTOR:g}
+* each kit resistor alone at a small current
+{cells}
+.end
+"""
+            with ngspice.Session(deck, self.work, "resistors") as session:
+                names = " ".join(f"v(resistor{k})" for k in range(len(kinds)))
+                output = session.command(f"op\nprint {names}")
+                session.command("destroy all")
+                voltages = [float(value) for value in
+                            re.findall(r"v\(resistor\d+\)\s*=\s*([-+0-9.eE]+)", output, re.IGNORECASE)]
+                if len(voltages) != len(kinds):
+                    raise ngspice.SimulationError("the kit resistor deck printed no voltage for every resistor")
+                _, plain = noise_spectrum(session, "plain", "resistor_plain", self.work, RESISTOR_SWEEP)
+                self.runs += 1
+                thermal = plain[0] / PLAIN_RESISTOR
+                for k, ((model, parameters, _), voltage) in enumerate(zip(kinds, voltages)):
+                    resistance = voltage / RESISTOR_CURRENT
+                    _, own = noise_spectrum(session, f"resistor{k}", f"resistor{k}", self.work, RESISTOR_SWEEP)
+                    self.runs += 1
+                    share = own[0] / (thermal * resistance)
+                    generators[model, parameters] = generator_resistance(resistance, share)
+                    say(f"{model} {parameters}: {resistance / 1e3:.2f} kohm, its model's noise {share * 100:.1f} % of 4kT/R,"
+                        f" {'no generator' if generators[model, parameters] is None else 'generator added'}")
+        for cell, name, _, model, parameters in self.resistors:
+            say(f"{cell or 'top level'} {name}: {'thermal noise from the kit model' if generators[model, parameters] is None else 'thermal noise generator'}")
+        self.noise_text = with_generators(self.text, generators)
+        self.noise_netlist = self.work / "cells_thermal.spice"
+        self.noise_netlist.write_text(f"* cells with thermal noise generators on the kit resistors, written by molinj.noise\n{self.noise_text}")
+        self.figures["thermal_generators"] = sum(generators[model, parameters] is not None
+                                                 for _, _, _, model, parameters in self.resistors)
+        return generators
 
     def code_sources(self, band, fine):
         bits = [(band >> k) & 1 for k in range(BAND_BITS)] + [(fine >> k) & 1 for k in range(FINE_BITS)]
@@ -516,8 +808,8 @@ xring run r1 r2 r3 r4 r5 pbias nbias vdd 0 ring
                 raise ngspice.SimulationError(f"no code within three LSB below the target: band {band} fine {fine} at {f0 / 1e6:.3f} MHz")
 
             # measure the fine LSB at the operating code
-            other = fine - LSB_SPAN if fine >= LSB_SPAN else fine + LSB_SPAN
-            lsb = (max(at(band, fine), at(band, other)) / min(at(band, fine), at(band, other))) ** (1 / LSB_SPAN) - 1
+            other = lsb_partner(fine, [code for code_band, code in points if code_band == band])
+            lsb = (max(at(band, fine), at(band, other)) / min(at(band, fine), at(band, other))) ** (1 / abs(fine - other)) - 1
 
             # measure the ring's gain on each rail
             gains = {}
@@ -559,6 +851,11 @@ xring run r1 r2 r3 r4 r5 pbias nbias vdd 0 ring
 
             say("running the unkicked reference")
             time, waves, reference = run("isf_reference")
+            lead = settling_error(reference, kicks[0])
+            self.figures["isf_lead_settling"] = lead
+            if lead > LEAD_TOLERANCE:
+                raise ngspice.SimulationError(f"the ring's period is still {lead * 100:.3f} % off at the first kick;"
+                                              f" raise LEAD_CYCLES")
             for node in RING_NODES:
                 say(f"kicking {node} with {KICK_CHARGE * 1e15:.2f} fC {KICKS} times")
                 _, _, kicked = run(f"isf_{node}", node)
@@ -597,7 +894,7 @@ xring run r1 r2 r3 r4 r5 pbias nbias vdd 0 ring
         """White and flicker noise current into each ring node at each phase."""
         held = "\n".join(f"v_{net} {net} 0 dc {points[net][0]:.6f}" for net in RING_HELD)
         probes = "\n".join(f"h_{node} probe_{node} 0 v_{node} 1" for node in RING_NODES)
-        deck = f"""{self.preamble('noise budget ring stages at the cycle bias points')}
+        deck = f"""{self.preamble('noise budget ring stages at the cycle bias points', self.noise_netlist)}
 * every ring node and rail held at one phase of the unkicked cycle
 {held}
 * output current of each stage
@@ -624,10 +921,14 @@ xring run r1 r2 r3 r4 r5 pbias nbias vdd 0 ring
             f" flicker {flicker[:, :, at].mean() * 1e24:.3g} pA^2/Hz mean at {frequency[at] / 1e6:.2f} MHz")
         return frequency, white, flicker
 
-    def bias_noise(self, band, fine, f0, gains):
-        """Fractional frequency noise of the bias DAC through the ring's gain on each rail."""
+    def bias_noise(self, band, fine, f0, gains, kit_models=False):
+        """Fractional frequency noise of the bias DAC through the ring's gain on each rail.
+
+        kit_models leaves out the thermal noise generators, to show what they add.
+        """
         sources, pins = self.code_sources(band, fine)
-        deck = f"""{self.preamble('noise budget bias DAC')}
+        name = "bias_noise_kit" if kit_models else "bias_noise"
+        deck = f"""{self.preamble('noise budget bias DAC', self.netlist if kit_models else self.noise_netlist)}
 * codes
 {sources}
 * the stopped ring as the load on the rails
@@ -640,9 +941,11 @@ e_pbias_share weighted 0 pbias 0 {gains['pbias'] / f0:.6e}
 e_nbias_share frequency weighted nbias 0 {gains['nbias'] / f0:.6e}
 .end
 """
-        with ngspice.Session(deck, self.work, "bias_noise") as session:
-            frequency, psd = noise_spectrum(session, "frequency", "bias_noise_spectrum", self.work)
+        with ngspice.Session(deck, self.work, name) as session:
+            frequency, psd = noise_spectrum(session, "frequency", f"{name}_spectrum", self.work)
             self.runs += 1
+            if kit_models:
+                return frequency, psd
 
             # list the largest device contributions at one offset
             session.command("set filetype=ascii")
@@ -654,10 +957,11 @@ e_nbias_share frequency weighted nbias 0 {gains['nbias'] / f0:.6e}
         say(f"bias noise: {math.sqrt(psd[0]) * 1e6:.3g} ppm/rtHz at {frequency[0]:.0f} Hz,"
             f" {math.sqrt(psd[-1]) * 1e9:.3g} ppb/rtHz at {frequency[-1]:.3g} Hz")
         shares = device_shares(self.work / "bias_noise_devices.raw")
-        for name, share in shares[:4]:
-            device = re.sub(r"^onoise(_r)?\.(m\.)?|\.msky130_fd_pr__\w+", "", name)
+        for device_name, share in shares[:6]:
+            device = re.sub(r"^onoise(_r)?\.(m\.)?|\.msky130_fd_pr__\w+", "", device_name)
             say(f"bias noise at {CONTRIBUTION_AT / 1e3:.0f} kHz: {share * 100:.1f} % from {device}")
         self.figures["bias_largest_share_pct"] = shares[0][1] * 100
+        self.figures["bias_generator_share_pct"] = 100 * sum(share for device_name, share in shares if "thermal_" in device_name)
         return frequency, psd
 
     def fine_pole(self, band, fine):
@@ -728,7 +1032,7 @@ wrdata {name}.dat {' '.join(vectors)}
 
     def stage_noise(self, name, cell, fixed, timing):
         """Per-stage white and flicker noise current and current at each stage's switching point."""
-        _, lines = subckt_body(self.text, cell)
+        _, lines = subckt_body(self.noise_text, cell)
         nets = body_nets(lines)
         stage_nets = sorted({net for pair in timing for net in pair})
         for net in stage_nets:
@@ -736,7 +1040,7 @@ wrdata {name}.dat {' '.join(vectors)}
                 raise ngspice.SimulationError(f"{cell} has no net {net}; update the stage list")
         holds = "\n".join(f"r_hold_{net} {net} hold_{net} {FREE:g}\nv_hold_{net} hold_{net} 0 dc {self.vdd}\n"
                           f"h_probe_{net} probe_{net} 0 v_hold_{net} 1" for net in stage_nets)
-        deck = f"""{self.preamble(f'noise budget {cell} stages')}
+        deck = f"""{self.preamble(f'noise budget {cell} stages', self.noise_netlist)}
 v_ground vss 0 0
 {fixed}
 * a hold on each stage net, released at {FREE:g} ohm and closed at {HELD:g} ohm
@@ -843,18 +1147,20 @@ c_load load_out 0 {BUFFER_LOAD}
 
 
 def jitter_budget(header, netlist, work, ratio=RATIO, slope=DEFAULT_SLOPE):
-    """Jitter of clk_out from 10 kHz to 25 MHz by source, ps rms.
+    """Jitter of clk_out from 10 kHz to 25 MHz by source, ps rms, over every clk_out edge.
 
     The figures are an estimate from simulated sensitivities and device noise: ngspice devices are
     silent in transient, so the ring's impulse sensitivity comes from small charge kicks and the
-    sources from .noise at the cycle's bias points. Returns a dict with jitter_rms_ps, sources (ps
-    rms each), figures (the measured parameters), the phase-noise curves by source (dBc/Hz against
-    offset) and the CPU minutes of the run.
+    sources from .noise at the cycle's bias points, with a thermal noise generator on each kit
+    resistor whose model leaves it out. The injection, the FTL (linearized about its own sampled
+    jitter) and the hold between injections are applied to each source. Returns a dict with
+    jitter_rms_ps, sources (ps rms each), figures (the measured parameters), the phase-noise curves
+    by source (dBc/Hz against offset) and the CPU minutes of the run.
 
-    Left out: the FTL's tracking of slow wander (its 1/256 LSB steps slew too slowly to matter in
-    the band), the injection array's own noise, and the bias rails' noise on the chain's delay,
-    which adds coherently to the bias term about s times the chain's delay over a reference period
-    (6 % at tt).
+    Left out: the injection array's own noise, the reference chain's noise on the early sampler's
+    decisions, the alignment loop (held by its dead band), and the bias rails' noise on the chain's
+    delay, which adds coherently to the bias term about s times the chain's delay over a reference
+    period (6 % at tt).
     """
     if not 0 < slope < 2:
         raise ValueError(f"the injection slope must lie between 0 and 2, not {slope}")
@@ -863,6 +1169,9 @@ def jitter_budget(header, netlist, work, ratio=RATIO, slope=DEFAULT_SLOPE):
     wall = clock.time()
     budget = Budget(header, netlist, work, ratio)
     figures = budget.figures
+
+    # add the kit resistors' thermal noise
+    budget.thermal_generators()
 
     # find the operating code
     band, fine, f0, lsb, gains = budget.operating_code()
@@ -884,8 +1193,9 @@ def jitter_budget(header, netlist, work, ratio=RATIO, slope=DEFAULT_SLOPE):
     ring_white, ring_flicker = ring_frequency_noise(gamma, white_grid, flicker_grid, rising)
     figures["ring_white_per_hz"] = ring_white
 
-    # measure the bias DAC's noise and the fine pole
+    # measure the bias DAC's noise, with and without the generators, and the fine pole
     bias_frequency, bias_psd = budget.bias_noise(band, fine, f0, gains)
+    kit_frequency, kit_psd = budget.bias_noise(band, fine, f0, gains, kit_models=True)
     pole = budget.fine_pole(band, fine)
     figures["fine_pole_mhz"] = pole / 1e6
 
@@ -896,38 +1206,64 @@ def jitter_budget(header, netlist, work, ratio=RATIO, slope=DEFAULT_SLOPE):
     buffer_delay, buffer_variance, buffer_flicker = budget.output_buffer(*r5_cycle)
     figures["buffer_delay_ps"] = buffer_delay * 1e12
 
-    # sum the excess time at clk_out by source
+    # spectra of the free-running ring by source, with their aliases
     f = offset_grid()
-    h_osc = np.abs(h_oscillator(f, slope)) ** 2
-    h_ref = np.abs(h_reference(f, slope)) ** 2
-    _, refx_variance, refx_flicker = paths["refx"]
-    free = {
-        "ring": excess_time(ring_white + tabulated(f, noise_frequency, ring_flicker), f),
-        "bias": excess_time(log_interpolate(f, bias_frequency, bias_psd), f),
-        "fine_quantization": excess_time(quantization_spectrum(f, lsb, pole), f),
-    }
-    spectra = {name: value * h_osc for name, value in free.items()}
+    sampler = np.geomspace(SAMPLER_LOW, F_REF / 2, SAMPLER_POINTS)
     stage_frequency = budget.stage_frequency
-    spectra["reference_chain"] = edge_train_spectrum(refx_variance, tabulated(f, stage_frequency, refx_flicker), F_REF) * h_ref
-    spectra["output_buffer"] = edge_train_spectrum(buffer_variance, tabulated(f, stage_frequency, buffer_flicker), f0)
+    _, refx_variance, refx_flicker = paths["refx"]
+    frequency_sources = {
+        "bias": (lambda x: log_interpolate(x, bias_frequency, bias_psd), 0.0),
+        "ring": (lambda x: tabulated(x, noise_frequency, ring_flicker), ring_white),
+        "quantization": (lambda x: quantization_spectrum(x, lsb, pole), 0.0),
+    }
+    folded = {name: aliased(f, *source) for name, source in frequency_sources.items()}
+    folded_sampler = {name: aliased(sampler, *source) for name, source in frequency_sources.items()}
+    chain = edge_train_spectrum(refx_variance, tabulated(f, stage_frequency, refx_flicker), F_REF)
+    chain_sampler = edge_train_spectrum(refx_variance, tabulated(sampler, stage_frequency, refx_flicker), F_REF)
 
-    # integrate each source, then the white and flicker parts of the ring and chain
+    # settle the FTL on the jitter its early sampler reads
+    def sampled(loop):
+        total = np.abs(loop.sampled_transfers(sampler)[1]) ** 2 * chain_sampler
+        return total + sum(loop.sampled(sampler, *pair) for pair in folded_sampler.values())
+
+    loop, sigma, residue = settle_bang_bang(sampler, sampled, lsb / 256, slope, FTL_DELAY, pole)
+    figures.update(early_sigma_ps=sigma * 1e12, ftl_gain_per_s=loop.gain)
+    say(f"FTL: x at the early sampler {sigma * 1e12:.2f} ps rms, bang-bang gain {loop.gain:.4g} /s of frequency a second")
+
+    # sum the excess time at clk_out by source
+    spectra = {name: loop.every_edge(f, *folded[name]) for name in frequency_sources}
+    spectra["chain"] = np.abs(loop.reference_transfer(f)) ** 2 * chain
+    spectra["ftl"] = np.abs(loop.dither_transfer(f)) ** 2 * residue
+    spectra["output_buffer"] = edge_train_spectrum(buffer_variance, tabulated(f, stage_frequency, buffer_flicker), f0)
     sources = {name: integrated_rms(f, spectra[name]) * 1e12 for name in SOURCES}
-    figures["jitter_ring_white_ps"] = integrated_rms(f, excess_time(np.full_like(f, ring_white), f) * h_osc) * 1e12
-    figures["jitter_ring_flicker_ps"] = integrated_rms(
-        f, excess_time(tabulated(f, noise_frequency, ring_flicker), f) * h_osc) * 1e12
-    figures["jitter_reference_chain_white_ps"] = integrated_rms(f, np.full_like(f, 2 * refx_variance / F_REF) * h_ref) * 1e12
+    total = math.sqrt(sum(value ** 2 for value in sources.values()))
+
+    # split the ring and chain, and show what each correction moved
+    open_loop = InjectionLoop(slope, 0.0, FTL_DELAY, pole)
+    figures["jitter_ring_white_ps"] = integrated_rms(f, loop.every_edge(f, *aliased(f, lambda x: 0 * x, ring_white))) * 1e12
+    figures["jitter_ring_flicker_ps"] = integrated_rms(f, loop.every_edge(f, *aliased(f, frequency_sources["ring"][0]))) * 1e12
+    figures["jitter_chain_white_ps"] = integrated_rms(f, np.abs(loop.reference_transfer(f)) ** 2 * 2 * refx_variance / F_REF) * 1e12
     figures["refx_edge_white_fs"] = math.sqrt(refx_variance) * 1e15
+    figures["jitter_bias_kit_models_ps"] = integrated_rms(
+        f, loop.every_edge(f, *aliased(f, lambda x: log_interpolate(x, kit_frequency, kit_psd)))) * 1e12
+    without_ftl = {name: open_loop.every_edge(f, *folded[name]) for name in frequency_sources}
+    without_ftl["chain"] = np.abs(open_loop.reference_transfer(f)) ** 2 * chain
+    figures["jitter_without_ftl_ps"] = math.sqrt(sum(integrated_rms(f, value) ** 2 for value in without_ftl.values())
+                                                 + sources["output_buffer"] ** 2 * 1e-24) * 1e12
+    h_osc = np.abs(h_oscillator(f, slope)) ** 2
+    before = [integrated_rms(f, excess_time(source(f) + white_level, f) * h_osc) for source, white_level in frequency_sources.values()]
+    before.append(integrated_rms(f, np.abs(h_reference(f, slope)) ** 2 * chain))
+    figures["jitter_edge_before_injection_ps"] = math.sqrt(sum(value ** 2 for value in before)
+                                                           + sources["output_buffer"] ** 2 * 1e-24) * 1e12
     for row, node in enumerate(RING_NODES):
         part = slice(row, row + 1)
         node_white, node_flicker = ring_frequency_noise(gamma[part], white_grid[part], flicker_grid[part], rising[part])
-        node_spectrum = excess_time(node_white + tabulated(f, noise_frequency, node_flicker), f) * h_osc
+        node_spectrum = loop.every_edge(f, *aliased(f, lambda x: tabulated(x, noise_frequency, node_flicker), node_white))
         figures[f"jitter_ring_{node}_ps"] = integrated_rms(f, node_spectrum) * 1e12
-    total = math.sqrt(sum(value ** 2 for value in sources.values()))
 
     # collect the phase-noise curves
-    curves = {"offset_hz": f, "ring_free_running": phase_noise_dbc(free["ring"], f0)}
-    curves.update({name: phase_noise_dbc(spectra[name], f0) for name in SOURCES})
+    curves = {"offset_hz": f, "ring_free_running": phase_noise_dbc(folded["ring"][0], f0)}
+    curves.update({name: phase_noise_dbc(np.maximum(spectra[name], 1e-60), f0) for name in SOURCES})
     curves["total"] = phase_noise_dbc(sum(spectra.values()), f0)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -950,9 +1286,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Jitter budget of clk_out, " + ESTIMATE)
     parser.add_argument("--ratio", type=int, default=RATIO)
     parser.add_argument("--slope", type=float, default=DEFAULT_SLOPE)
-    parser.add_argument("--plot", default=str(ROOT / "doc" / "phase_noise.png"))
-    parser.add_argument("--run-name", default=os.environ.get("SIGNOFF_CORNER", ""),
-                        help="run named on the plot")
+    parser.add_argument("--plot", action="append", default=[],
+                        help="a further copy of the phase-noise plot, which is always written in the work folder")
+    parser.add_argument("--command", default=" ".join(["python3 -m molinj.noise"] + sys.argv[1:]),
+                        help="the command named on the plot")
     args = parser.parse_args(argv)
     try:
         header, netlist = ngspice.signoff_paths()
@@ -976,14 +1313,15 @@ def main(argv=None):
     # plot the curves
     table = Path(work) / "phase_noise.csv"
     write_curves(result["curves"], table)
-    run_name = args.run_name or Path(header).stem
-    run_name = f"{run_name}, make noise"
-    command = [sys.executable, str(ROOT / "scripts" / "plot_noise.py"), str(table), args.plot,
-               "--title", f"clk_out at {result['figures']['f_ring_mhz']:.0f} MHz, schematic, {run_name},"
-               f" slope {args.slope:g}: {result['jitter_rms_ps']:.2f} ps rms (estimate)"]
-    if subprocess.run(command).returncode != 0:
-        print("noise: error: the phase-noise plot failed", file=sys.stderr)
-        return 1
+    corner = os.environ.get("SIGNOFF_CORNER") or Path(header).stem
+    title = (f"clk_out at {result['figures']['f_ring_mhz']:.0f} MHz, {corner}, schematic, slope {args.slope:g}:"
+             f" {result['jitter_rms_ps']:.2f} ps rms over every edge (estimate)")
+    for plot in [Path(work) / "phase_noise.png"] + [Path(path) for path in args.plot]:
+        command = [sys.executable, str(ROOT / "scripts" / "plot_noise.py"), str(table), str(plot),
+                   "--title", title, "--command", args.command]
+        if subprocess.run(command).returncode != 0:
+            print("noise: error: the phase-noise plot failed", file=sys.stderr)
+            return 1
     return 0
 
 

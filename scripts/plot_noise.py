@@ -12,10 +12,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 LABELS = {
-    "ring": "ring devices",
     "bias": "bias DAC",
-    "reference_chain": "reference chain and receiver",
-    "fine_quantization": "fine quantization",
+    "ring": "ring devices",
+    "chain": "pulse gate chain and receiver",
+    "quantization": "fine quantization",
+    "ftl": "FTL decisions",
     "output_buffer": "output buffer",
     "total": "total",
     "ring_free_running": "ring, free-running",
@@ -27,6 +28,7 @@ def main():
     parser.add_argument("table", type=Path, help="phase_noise.csv of a jitter budget run")
     parser.add_argument("out", type=Path)
     parser.add_argument("--title", default="clk_out phase noise by source (estimate)")
+    parser.add_argument("--command", required=True, help="the command that ran the budget, named on the plot")
     args = parser.parse_args()
 
     # read the curves
@@ -50,8 +52,8 @@ def main():
     axis.set_xlabel("offset from the carrier (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
     axis.set_title(args.title, fontsize=8)
-    axis.text(0.01, 0.01, "estimate from simulated impulse sensitivity and .noise device spectra",
-              transform=axis.transAxes, fontsize=7, color="grey")
+    axis.text(0.01, 0.01, f"estimate from simulated impulse sensitivity and .noise device spectra; made by {args.command}",
+              transform=axis.transAxes, fontsize=6, color="grey")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
