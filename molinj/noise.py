@@ -553,6 +553,17 @@ def with_generators(text, generators):
     return "\n".join(lines) + "\n"
 
 
+def anchored_includes(text, folder):
+    """The netlist with each relative .include or .lib path made absolute from the netlist's folder."""
+    def anchor(match):
+        path = match.group(3).strip("'\"")
+        if Path(path).is_absolute():
+            return match.group(0)
+        return f"{match.group(1)}{match.group(2)}{(Path(folder) / path).resolve()}{match.group(4)}"
+
+    return re.sub(r"^(\s*\.(?:include|inc|lib)\b)(\s+)(\S+)(.*)$", anchor, text, flags=re.MULTILINE | re.IGNORECASE)
+
+
 def supply_voltage(header):
     match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
     if not match:
@@ -677,7 +688,8 @@ r_plain plain 0 {PLAIN_RESISTOR:g}
                         f" {'no generator' if generators[model, parameters] is None else 'generator added'}")
         for cell, name, _, model, parameters in self.resistors:
             say(f"{cell or 'top level'} {name}: {'thermal noise from the kit model' if generators[model, parameters] is None else 'thermal noise generator'}")
-        self.noise_text = with_generators(self.text, generators)
+        # The copy lives in the work folder, so its includes are anchored where the netlist was.
+        self.noise_text = with_generators(anchored_includes(self.text, self.netlist.parent), generators)
         self.noise_netlist = self.work / "cells_thermal.spice"
         self.noise_netlist.write_text(f"* cells with thermal noise generators on the kit resistors, written by molinj.noise\n{self.noise_text}")
         self.figures["thermal_generators"] = sum(generators[model, parameters] is not None

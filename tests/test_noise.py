@@ -473,3 +473,9 @@ def test_settling_error_reads_the_period_around_the_instant():
         noise.settling_error(edges[:5], edges[2])
     with pytest.raises(ValueError):
         noise.settling_error(edges, edges[-1] + 1e-9)
+
+
+def test_relative_includes_are_anchored_at_the_netlist():
+    text = ".include cells/ring.spice\n.lib '/opt/models.lib' tt\n.INC ../up.spice\nr1 a b 1k\n"
+    lines = noise.anchored_includes(text, "/work/deck").splitlines()
+    assert lines == [".include /work/deck/cells/ring.spice", ".lib '/opt/models.lib' tt", ".INC /work/up.spice", "r1 a b 1k"]
