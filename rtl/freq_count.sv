@@ -9,6 +9,7 @@ module freq_count (
   input  logic        start,
   input  logic        long_count,
   output logic [4:0]  cycles,
+  output logic [4:0]  reading,
   output logic        busy,
   output logic        done,
   output logic [10:0] total
@@ -28,8 +29,13 @@ module freq_count (
       gray <= count;
   end
 
-  // decode Gray to binary
-  assign cycles = {gray[4], gray[4] ^ gray[3], ^gray[4:2], ^gray[4:1], ^gray[4:0]};
+  // decode Gray to binary, the held read and the present one
+  function automatic logic [4:0] binary(input logic [4:0] code);
+    return {code[4], code[4] ^ code[3], ^code[4:2], ^code[4:1], ^code[4:0]};
+  endfunction
+
+  assign cycles  = binary(gray);
+  assign reading = binary(count);
 
   // accumulate 32 or 64 reads
   always_ff @(posedge refc or negedge rst_n) begin

@@ -17,7 +17,8 @@ module ftl_gear #(
   input  logic        slip_slow,
   input  logic        slip_fast,
   output logic [13:0] word,
-  output logic [3:0]  gear
+  output logic [3:0]  gear,
+  output logic        balanced
 );
 
   localparam logic [13:0] WORD_MAX = 14'h3fff;
@@ -29,6 +30,10 @@ module ftl_gear #(
   logic [DWELL_BITS-1:0] dwell;
   logic [13:0] step;
   logic [1:0] masked;
+  logic [3:0] decisions;
+  logic [2:0] heard;
+  logic crossed;
+  logic reversal;
 
   assign step = 14'd1 << gear;
 
@@ -50,23 +55,47 @@ module ftl_gear #(
     end
   end
 
-  // step the word, halving the step on a schedule
-  // Each gear is held for GEAR_CYCLES decisions, about twice the loop's delay
-  // through the resampling flops, the modulator and the fine pole, so the
-  // word is within reach of the next, smaller step before it is taken. In
-  // acquisition a slipped cycle on the counter outranks the early sampler,
-  // whose decisions mean nothing while the ring slips, and holds the gear.
+  // keep the last four decisions since the load
+  // The loop is balanced once they hold two of each, so the edge has crossed
+  // the early sampler's instant and come back.
   always_ff @(posedge refc or negedge rst_n) begin
     if (!rst_n) begin
-      word   <= PRESET_WORD;
-      gear   <= 4'd0;
-      dwell  <= '0;
-      masked <= 2'd0;
+      decisions <= 4'd0;
+      heard     <= 3'd0;
+    end else if (load || !enable) begin
+      heard <= 3'd0;
+    end else if (filled[1]) begin
+      decisions <= {decisions[2:0], early_sync};
+      if (heard != 3'd4)
+        heard <= heard + 3'd1;
+    end
+  end
+
+  assign reversal = heard != 3'd0 && early_sync != decisions[0];
+  assign balanced = heard == 3'd4
+                    && 3'(decisions[0]) + 3'(decisions[1]) + 3'(decisions[2]) + 3'(decisions[3]) == 3'd2;
+
+  // step the word, halving the step on a schedule
+  // After a load the first gear slews until the decisions first reverse.
+  // From then each gear is held for GEAR_CYCLES decisions, about twice the
+  // loop's delay through the resampling flops, the modulator and the fine
+  // pole, so the word is within reach of the next, smaller step before it is
+  // taken. In acquisition a slipped cycle on the counter outranks the early
+  // sampler, whose decisions mean nothing while the ring slips, and holds the
+  // gear.
+  always_ff @(posedge refc or negedge rst_n) begin
+    if (!rst_n) begin
+      word    <= PRESET_WORD;
+      gear    <= 4'd0;
+      dwell   <= '0;
+      masked  <= 2'd0;
+      crossed <= 1'b0;
     end else if (load) begin
-      word   <= load_word;
-      gear   <= load_gear;
-      dwell  <= '0;
-      masked <= 2'd3;
+      word    <= load_word;
+      gear    <= load_gear;
+      dwell   <= '0;
+      masked  <= 2'd3;
+      crossed <= 1'b0;
     end else if (enable && filled[1]) begin
       if (masked != 2'd0)
         masked <= masked - 2'd1;
@@ -80,7 +109,9 @@ module ftl_gear #(
         word <= (word > step) ? word - step : 14'd0;
       else
         word <= (WORD_MAX - word > step) ? word + step : WORD_MAX;
-      if (gear != 4'd0 && !(masked == 2'd0 && (slip_fast || slip_slow))) begin
+      if (reversal)
+        crossed <= 1'b1;
+      if (gear != 4'd0 && (crossed || reversal) && !(masked == 2'd0 && (slip_fast || slip_slow))) begin
         if (dwell == DWELL_BITS'(GEAR_CYCLES - 1)) begin
           dwell <= '0;
           gear  <= gear - 4'd1;

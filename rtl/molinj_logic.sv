@@ -36,11 +36,11 @@ module molinj_logic #(
   logic [5:0] override_fine;
   logic [2:0] table_select;
 
-  logic [4:0] cycles;
+  logic [4:0] cycles, reading;
   logic meas_busy, meas_done, seq_meas_start, bs_meas_start, bs_meas_long;
   logic [10:0] meas_total;
 
-  logic detect, locked, lost, lock_lost;
+  logic detect, warm, locked, locking, steady, lost, lock_lost;
 
   logic bs_abort, bs_start_full, bs_start_fine, bs_active, bs_fast, bs_done, bs_ok, bs_park_oe;
   logic bs_hint_valid, bs_reuse_valid;
@@ -52,6 +52,7 @@ module molinj_logic #(
   logic ftl_run, ftl_load;
   logic [13:0] word, ftl_load_word;
   logic [3:0] gear, ftl_load_gear;
+  logic balanced;
   logic [5:0] dithered;
 
   logic align_run, align_load, align_acquire, align_tracking;
@@ -121,19 +122,24 @@ module molinj_logic #(
     .start      (bs_meas_start || seq_meas_start),
     .long_count (bs_active ? bs_meas_long : 1'b1),
     .cycles     (cycles),
+    .reading    (reading),
     .busy       (meas_busy),
     .done       (meas_done),
     .total      (meas_total)
   );
 
   lock_detect detector (
-    .refc   (refc),
-    .rst_n  (reset_n),
-    .enable (detect),
-    .ratio  ({1'b1, div_p}),
-    .cycles (cycles),
-    .locked (locked),
-    .lost   (lost)
+    .refc    (refc),
+    .rst_n   (reset_n),
+    .enable  (detect),
+    .warm    (warm),
+    .ratio   ({1'b1, div_p}),
+    .cycles  (reading),
+    .early   (early),
+    .locked  (locked),
+    .lost    (lost),
+    .locking (locking),
+    .steady  (steady)
   );
 
   // band search
@@ -180,7 +186,8 @@ module molinj_logic #(
     .slip_slow (detect && cycles < {2'd1, div_p}),
     .slip_fast (detect && cycles > {2'd1, div_p}),
     .word      (word),
-    .gear      (gear)
+    .gear      (gear),
+    .balanced  (balanced)
   );
 
   dsm modulator (
@@ -267,8 +274,11 @@ module molinj_logic #(
     .override_band         (override_band),
     .override_fine         (override_fine),
     .locked                (locked),
+    .locking               (locking),
+    .steady                (steady),
     .lost                  (lost),
     .detect                (detect),
+    .warm                  (warm),
     .bs_abort              (bs_abort),
     .bs_start_full         (bs_start_full),
     .bs_start_fine         (bs_start_fine),
@@ -294,6 +304,7 @@ module molinj_logic #(
     .meas_busy             (meas_busy),
     .word                  (word),
     .gear                  (gear),
+    .balanced              (balanced),
     .ftl_run               (ftl_run),
     .ftl_load              (ftl_load),
     .ftl_load_word         (ftl_load_word),

@@ -3,7 +3,8 @@
 `timescale 1ps/1ps
 
 module sequencer #(
-  parameter int ACQ_SHORT_CYCLES = 24,
+  parameter int WAKE_FAST        = 2,
+  parameter int MOVE_FAST        = 8,
   parameter int REFRESH_RUN      = 20,
   parameter int ACQ_TIMEOUT      = 240,
   parameter int LOCK_TIMEOUT     = 64,
@@ -30,8 +31,11 @@ module sequencer #(
   input  logic [5:0]  override_fine,
 
   input  logic        locked,
+  input  logic        locking,
+  input  logic        steady,
   input  logic        lost,
   output logic        detect,
+  output logic        warm,
 
   output logic        bs_abort,
   output logic        bs_start_full,
@@ -60,6 +64,7 @@ module sequencer #(
 
   input  logic [13:0] word,
   input  logic [3:0]  gear,
+  input  logic        balanced,
   output logic        ftl_run,
   output logic        ftl_load,
   output logic [13:0] ftl_load_word,
@@ -120,8 +125,7 @@ module sequencer #(
   } state_t;
 
   typedef enum logic [3:0] {
-    LOAD_NONE, LOAD_FRESH, LOAD_DRIFT, LOAD_STEP_UP, LOAD_STEP_DOWN, LOAD_SEARCH, LOAD_PARK, LOAD_FIXED,
-    LOAD_REFRESH
+    LOAD_NONE, LOAD_FRESH, LOAD_DRIFT, LOAD_STEP_UP, LOAD_STEP_DOWN, LOAD_SEARCH, LOAD_PARK, LOAD_FIXED
   } load_t;
 
   localparam logic [13:0] WORD_MAX     = 14'h3fff;
@@ -135,7 +139,12 @@ module sequencer #(
   logic   move_stop;
   logic   move_start;
   logic   move_low;
-  logic [2:0] move_step;
+  logic [1:0] move_step;
+  logic   restarting;
+  logic   move_short;
+  logic [3:0] fast_left;
+  logic   hold_tail;
+  logic   kept;
   logic [8:0] timer;
   logic   locked_once;
   logic   search_full;
@@ -155,6 +164,14 @@ module sequencer #(
 
   logic signed [18:0] drift;
   logic signed [18:0] moved;
+  logic [14:0] drift_size;
+  logic        drift_down;
+  logic        scale_start;
+  logic        scale_busy;
+  logic        scale_done;
+  logic        scale_ready;
+  logic        scale_down;
+  logic [15:0] scaled;
   logic [13:0] held_word;
   logic [6:0]  rounded;
   logic [5:0]  rounded_code;
@@ -190,15 +207,47 @@ module sequencer #(
   assign rounded      = {1'b0, held_word[13:8]} + {6'd0, held_word[7]};
   assign rounded_code = rounded[6] ? 6'd63 : rounded[5:0];
 
-  // carry the drift since calibration in fine codes, unscaled
-  assign drift = $signed({5'd0, word}) - $signed({5'd0, present_word}) + $signed({{2{carry[16]}}, carry});
-  assign moved = $signed({5'd0, entry_word}) + drift;
+  // carry the drift since calibration into the new entry's codes
+  // A fine code is nearly but not exactly the same share of f in every band,
+  // so the drift is scaled by the ratio of the two entries' band steps in
+  // their own codes.
+  function automatic logic [13:0] band_step(input logic [13:0] up, input logic [13:0] down);
+    logic [14:0] total;
+    total = {1'b0, up} + {1'b0, down};
+    if (up == 14'd0)
+      return down;
+    else if (down == 14'd0)
+      return up;
+    else
+      return total[14:1];
+  endfunction
+
+  assign drift      = $signed({5'd0, word}) - $signed({5'd0, present_word}) + $signed({{2{carry[16]}}, carry});
+  assign drift_down = drift < 0;
+  assign drift_size = (drift_down ? -drift : drift) > 19'sd32767 ? 15'h7fff
+                      : 15'(drift_down ? -drift : drift);
+
+  code_scale #(.VALUE_BITS(15), .STEP_BITS(14)) scaler (
+    .refc      (refc),
+    .rst_n     (rst_n),
+    .start     (scale_start),
+    .value     (drift_size),
+    .step_to   (band_step(entry_step_up, entry_step_down)),
+    .step_from (band_step(present_step_up, present_step_down)),
+    .busy      (scale_busy),
+    .done      (scale_done),
+    .scaled    (scaled)
+  );
+
+  assign moved = scale_down ? $signed({5'd0, entry_word}) - $signed({3'd0, scaled})
+                            : $signed({5'd0, entry_word}) + $signed({3'd0, scaled});
 
   // choose the measured step of the band crossed
   assign step_for_up   = (band == present_band - 4'd1) ? present_step_down : present_step_up;
   assign step_for_down = (band == present_band + 4'd1) ? present_step_up : present_step_down;
 
   assign settled  = locked && gear == 4'd0 && align_tracking;
+  assign warm     = kept;
   assign parked   = state == STANDBY;
   assign detect   = go && (state == CAL_ACQ || state == ACQ_SHORT || state == TRACK || state == RECOVER_ACQ
                            || state == REFRESH);
@@ -254,19 +303,44 @@ module sequencer #(
   // start a move: stop the ring, load codes, restart it
   task automatic begin_move(input state_t target, input load_t kind, input logic stop, input logic start,
                             input logic to_low);
-    state      <= MOVE;
-    resume     <= target;
-    load_kind  <= kind;
-    move_stop  <= stop;
-    move_start <= start;
-    move_low   <= to_low;
-    move_step  <= 3'd0;
-    ftl_run    <= 1'b0;
-    align_run  <= 1'b0;
+    state       <= MOVE;
+    resume      <= target;
+    load_kind   <= kind;
+    move_stop   <= stop;
+    move_start  <= start;
+    move_low    <= to_low;
+    move_step   <= stop ? 2'd0 : 2'd1;
+    move_short  <= 1'b0;
+    restarting  <= 1'b0;
+    ftl_run     <= 1'b0;
+    align_run   <= 1'b0;
+    scale_start <= kind == LOAD_DRIFT;
+    scale_ready <= 1'b0;
+    kept        <= 1'b0;
     if (stop) begin
       oe      <= 1'b0;
       lock    <= 1'b0;
       go_next <= 1'b0;
+    end
+  endtask
+
+  // restart the stopped ring on the codes it holds
+  // fast and the full bias come on at once, go is armed so that the chain
+  // releases run on the edge where fast ends, and the modulator gives the
+  // rounded word until a cycle after that.
+  task automatic begin_restart(input state_t target, input logic short_fast);
+    state      <= MOVE;
+    resume     <= target;
+    restarting <= 1'b1;
+    move_short <= short_fast;
+    low        <= 1'b0;
+    op_fast    <= 1'b1;
+    fast_left  <= short_fast ? 4'(WAKE_FAST - 1) : 4'(MOVE_FAST - 1);
+    if (short_fast ? WAKE_FAST <= 2 : MOVE_FAST <= 2)
+      go_next <= 1'b1;
+    if (!(target == PARK || target == OVERRIDE || target == CAL_SEARCH)) begin
+      op_hold <= 1'b1;
+      op_fine <= rounded_code;
     end
   endtask
 
@@ -350,11 +424,6 @@ module sequencer #(
         op_hold <= 1'b1;
         str     <= 4'd0;
       end
-      LOAD_REFRESH: begin
-        ftl_load      <= 1'b1;
-        ftl_load_word <= word;
-        ftl_load_gear <= REFRESH_GEAR;
-      end
       LOAD_FIXED: begin
         op_band <= override_band;
         op_fine <= override_fine;
@@ -366,10 +435,14 @@ module sequencer #(
   endtask
 
   // finish a move in its target state
+  // The held code is let go a cycle later, unless the target holds codes.
   task automatic finish_move();
     state       <= resume;
     timer       <= 9'd0;
     locked_once <= 1'b0;
+    restarting  <= 1'b0;
+    hold_tail   <= !(resume == PARK || resume == OVERRIDE || resume == CAL_SEARCH || resume == STANDBY
+                     || resume == IDLE);
     case (resume)
       ACQ_SHORT: begin
         ftl_run <= 1'b1;
@@ -393,32 +466,41 @@ module sequencer #(
   // step through a move
   // oe drops first and go one cycle later, so the output buffer ends its
   // pulse before the ring stops. The codes load a cycle later still, once a
-  // table write of the cycle before has landed. A restart holds fast and the
-  // full bias for two cycles, then raises go, and the next reference edge
-  // releases run.
+  // table write of the cycle before has landed and a drift has been scaled.
+  // New codes get fast for MOVE_FAST cycles, the bias settling time.
   task automatic run_move();
-    move_step <= move_step + 3'd1;
-    case (move_step)
-      3'd1: load_codes();
-      3'd2: begin
-        if (move_low) begin
-          low     <= 1'b1;
-          op_hold <= 1'b1;
-          op_fine <= rounded_code;
+    if (scale_done)
+      scale_ready <= 1'b1;
+    if (restarting) begin
+      fast_left <= fast_left - 4'd1;
+      if (fast_left == 4'd2)
+        go_next <= 1'b1;
+      if (fast_left == 4'd0) begin
+        op_fast <= 1'b0;
+        finish_move();
+      end
+    end else begin
+      case (move_step)
+        2'd0: move_step <= 2'd1;
+        2'd1: begin
+          if (load_kind != LOAD_DRIFT || scale_ready) begin
+            load_codes();
+            move_step <= 2'd2;
+          end
         end
-        if (!move_start)
-          finish_move();
-      end
-      3'd3: begin
-        low     <= 1'b0;
-        op_fast <= 1'b1;
-        op_hold <= resume == PARK || resume == OVERRIDE || resume == CAL_SEARCH;
-      end
-      3'd4: go_next <= 1'b1;
-      3'd5: op_fast <= 1'b0;
-      3'd7: finish_move();
-      default: ;
-    endcase
+        default: begin
+          if (move_low) begin
+            low     <= 1'b1;
+            op_hold <= 1'b1;
+            op_fine <= rounded_code;
+          end
+          if (!move_start)
+            finish_move();
+          else
+            begin_restart(resume, 1'b0);
+        end
+      endcase
+    end
   endtask
 
   // raise oe and track
@@ -507,7 +589,15 @@ module sequencer #(
       move_stop       <= 1'b0;
       move_start      <= 1'b0;
       move_low        <= 1'b0;
-      move_step       <= 3'd0;
+      move_step       <= 2'd0;
+      restarting      <= 1'b0;
+      move_short      <= 1'b0;
+      fast_left       <= 4'd0;
+      hold_tail       <= 1'b0;
+      kept            <= 1'b0;
+      scale_start     <= 1'b0;
+      scale_ready     <= 1'b0;
+      scale_down      <= 1'b0;
       timer           <= 9'd0;
       locked_once     <= 1'b0;
       search_full     <= 1'b0;
@@ -565,10 +655,19 @@ module sequencer #(
       bs_start_fine <= 1'b0;
       meas_start    <= 1'b0;
       table_write   <= 1'b0;
+      scale_start   <= 1'b0;
       timer         <= timer + 9'd1;
-      lock          <= locked && state == TRACK;
+      lock          <= locking && state == TRACK;
       if (locked)
         locked_once <= 1'b1;
+      if (scale_start)
+        scale_down <= drift_down;
+      if (hold_tail) begin
+        hold_tail <= 1'b0;
+        op_hold   <= 1'b0;
+      end
+      if (state == TRACK && locked)
+        kept <= 1'b0;
 
       // leave for calibration, disable or override from any state
       // A search under way is abandoned, so its result never lands in the
@@ -652,10 +751,17 @@ module sequencer #(
 
           MOVE: run_move();
 
-          // let the FTL acquire with oe low, then raise oe
+          // let the FTL acquire with oe low until early balances on exact
+          // reads, then raise oe
           ACQ_SHORT: begin
-            if (timer == 9'(ACQ_SHORT_CYCLES)) begin
+            if (balanced && steady) begin
               enter_track();
+            end else if (timer == 9'(ACQ_TIMEOUT)) begin
+              ftl_run     <= 1'b0;
+              align_run   <= 1'b0;
+              str         <= 4'd0;
+              search_full <= 1'b0;
+              state       <= RECOVER_FINE;
             end
           end
 
@@ -664,6 +770,7 @@ module sequencer #(
             align_run <= align_enable;
             str       <= inj_enable ? strength : 4'd0;
             if (lost || (!locked_once && timer == 9'(LOCK_TIMEOUT))) begin
+              kept        <= 1'b0;
               lock_lost   <= 1'b1;
               oe          <= 1'b0;
               lock        <= 1'b0;
@@ -674,6 +781,7 @@ module sequencer #(
               state       <= RECOVER_FINE;
             end else if (standby) begin
               begin_move(STANDBY, LOAD_NONE, 1'b1, 1'b0, 1'b1);
+              kept <= locked;
             end else if (requested != present_entry) begin
               begin_move(ACQ_SHORT, LOAD_DRIFT, 1'b1, 1'b1, 1'b0);
             end else if (word[13:8] >= STEP_HIGH && band != 4'd15) begin
@@ -691,9 +799,12 @@ module sequencer #(
               else if (present_failed)
                 begin_move(PARK, LOAD_PARK, 1'b0, 1'b1, 1'b0);
               else
-                begin_move(TRACK, LOAD_NONE, 1'b0, 1'b1, 1'b0);
+                begin_restart(TRACK, 1'b1);
             end else if (refresh_due && !present_failed) begin
-              begin_move(REFRESH, LOAD_REFRESH, 1'b0, 1'b1, 1'b0);
+              ftl_load      <= 1'b1;
+              ftl_load_word <= word;
+              ftl_load_gear <= REFRESH_GEAR;
+              begin_restart(REFRESH, 1'b1);
             end
           end
 
@@ -704,8 +815,10 @@ module sequencer #(
           REFRESH: begin
             ftl_run <= ftl_enable;
             str     <= inj_enable ? strength : 4'd0;
-            if (timer == 9'(REFRESH_RUN))
+            if (timer == 9'(REFRESH_RUN)) begin
               begin_move(STANDBY, LOAD_NONE, 1'b1, 1'b0, 1'b1);
+              kept <= locked;
+            end
           end
 
           // rerun the fine search in the present band

@@ -111,29 +111,53 @@
     #100;
   endtask
 
-  task automatic wake(output int taken);
-    int fast_cycles;
+  // wake and count reference cycles from the pin
+  // The pin falls 1 ns after a refc edge, so the first resampling edge is
+  // almost a whole cycle away, the slowest case.
+  task automatic wake(input real lock_limit, output real release_cycles, output real lock_cycles);
+    real t_pin, t_release;
+    int fast_cycles, armed_cycles, releases_before, edges;
+    releases_before = core.releases;
+    @(posedge refc);
+    #1000;
     standby = 1'b0;
+    t_pin = $realtime;
+    t_release = -1.0;
     fast_cycles = 0;
-    while (!go && fast_cycles < 20) begin
+    armed_cycles = 0;
+    edges = 0;
+    while (!lock && edges < 200) begin
       @(posedge refc);
+      edges++;
+      if (t_release < 0.0 && core.releases != releases_before)
+        t_release = $realtime;
       #100;
-      if (fast && !go)
-        fast_cycles++;
+      if (t_release < 0.0) begin
+        if (fast)
+          fast_cycles++;
+        if (go)
+          armed_cycles++;
+      end
     end
+    release_cycles = (t_release - t_pin) / T_REF;
+    lock_cycles = lock ? (lock_rose - t_pin) / T_REF : 1.0e9;
+    if (t_release < 0.0)
+      fail("run never released after the wake");
+    else if (release_cycles > 5.0)
+      fail($sformatf("run released %0.2f cycles after the pin", release_cycles));
     if (fast_cycles != 2)
-      fail($sformatf("fast held for %0d cycles before go", fast_cycles));
-    taken = 0;
-    while (!lock && taken < 100) begin
-      cycles(1);
-      taken++;
-    end
+      fail($sformatf("fast high for %0d cycles before the release", fast_cycles));
+    if (armed_cycles < 1)
+      fail("go not armed a cycle before the release");
     if (!lock)
-      fail("no lock 100 cycles after wake");
+      fail("no lock 200 cycles after the pin");
+    else if (lock_cycles > lock_limit)
+      fail($sformatf("lock %0.2f cycles after the pin, more than %0.0f", lock_cycles, lock_limit));
   endtask
 
   task automatic case_standby_wake();
-    int go_delay, taken;
+    int go_delay, taken, rises_before;
+    real release_cycles, lock_cycles;
     logic [13:0] word_before;
     start_locked(4'd12);
     cycles(100);
@@ -150,10 +174,23 @@
     cycles(500);
     if (go || oe)
       fail("ring running in standby");
-    wake(taken);
-    $display("%s: lock %0d cycles after go", case_name, taken);
+    wake(8.0, release_cycles, lock_cycles);
+    $display("%s: release %0.2f cycles and lock %0.2f cycles after the pin", case_name, release_cycles,
+             lock_cycles);
     cycles(200);
     expect_locked("200 cycles after wake");
+
+    // a second standby with one refresh in it
+    enter_standby(go_delay);
+    rises_before = go_rises;
+    cycles(51000);
+    if (go_rises - rises_before != 1)
+      fail($sformatf("%0d refreshes in 51000 cycles of standby", go_rises - rises_before));
+    wake(8.0, release_cycles, lock_cycles);
+    $display("%s: after a refreshed standby, release %0.2f cycles and lock %0.2f cycles after the pin",
+             case_name, release_cycles, lock_cycles);
+    cycles(200);
+    expect_locked("200 cycles after the second wake");
 
     // change the ratio while parked, so the wake is a ratio change
     enter_standby(go_delay);
@@ -177,6 +214,7 @@
   // drift while parked, with refreshes
   task automatic case_standby_refresh();
     int go_delay, taken, rises_before;
+    real release_cycles, lock_cycles;
     start_locked(4'd15);
     cycles(100);
     enter_standby(go_delay);
@@ -186,9 +224,9 @@
     $display("%s: %0d refreshes in 3 ms", case_name, go_rises - rises_before);
     if (go_rises - rises_before < 2 || go_rises - rises_before > 4)
       fail($sformatf("%0d refreshes in 3 ms", go_rises - rises_before));
-    wake(taken);
-    $display("%s: lock %0d cycles after go, word %0.3f against %0.3f stored", case_name, taken,
-             dut.word / 256.0, dut.entries.word[7] / 256.0);
+    wake(8.0, release_cycles, lock_cycles);
+    $display("%s: release %0.2f cycles and lock %0.2f cycles after the pin, word %0.3f against %0.3f stored",
+             case_name, release_cycles, lock_cycles, dut.word / 256.0, dut.entries.word[7] / 256.0);
     cycles(200);
     expect_locked("200 cycles after wake");
   endtask
@@ -370,6 +408,7 @@
   // standby during calibration
   task automatic case_standby_calibrating();
     int taken;
+    real release_cycles, lock_cycles;
     ratio = 4'd9;
     reset_logic();
     cycles(500);
@@ -380,7 +419,12 @@
       fail("ring running after calibration with standby requested");
     check_table();
     cycles(200);
-    wake(taken);
+    // codes that never locked take the full count
+    wake(26.0, release_cycles, lock_cycles);
+    $display("%s: cold wake, release %0.2f cycles and lock %0.2f cycles after the pin", case_name,
+             release_cycles, lock_cycles);
+    if (lock_cycles < 20.0)
+      fail($sformatf("a wake on codes that never locked declared lock %0.2f cycles after the pin", lock_cycles));
     cycles(100);
     expect_locked("after wake");
   endtask

@@ -96,9 +96,11 @@ module tb_logic;
 
   // Runts are checked on every pulse, periods and rate while lock is low,
   // over windows that start after lock fell.
-  real lock_fell;
+  real lock_fell, lock_rose;
   initial lock_fell = -1.0e18;
+  initial lock_rose = -1.0e18;
   always @(negedge lock) lock_fell = $realtime;
+  always @(posedge lock) lock_rose = $realtime;
 
   always @(posedge clk_out) begin
     target = T_REF / (div_p + 8);
@@ -160,6 +162,41 @@ module tb_logic;
     prev_oe   = oe;
     prev_go   = go;
     prev_band = band;
+  end
+
+  // the modulator's code from the rise of fast to a cycle after its fall
+  // A restart into the loops must give the rounded word, so the bypassed
+  // fine filter holds no single dithered code when fast falls.
+  bit holding;
+  int restarts_held;
+  logic [5:0] held_code;
+  initial begin
+    holding = 1'b0;
+    restarts_held = 0;
+  end
+
+  function automatic logic [5:0] rounded_word(input logic [13:0] value);
+    return (value >= 14'h3f80) ? 6'd63 : 6'((value + 14'd128) >> 8);
+  endfunction
+
+  always @(posedge refc) begin
+    #100;
+    if (rst_n !== 1'b1 || (dut.control.searching && dut.bs_active)) begin
+      holding = 1'b0;
+    end else if (!holding && fast) begin
+      holding   = 1'b1;
+      held_code = fine;
+      restarts_held++;
+      if ((dut.control.resume == dut.control.TRACK || dut.control.resume == dut.control.ACQ_SHORT
+           || dut.control.resume == dut.control.REFRESH || dut.control.resume == dut.control.CAL_ACQ
+           || dut.control.resume == dut.control.RECOVER_ACQ) && fine != rounded_word(dut.word))
+        fail($sformatf("fine %0d at the rise of fast, not the rounded word %0.3f", fine, dut.word / 256.0));
+    end else if (holding) begin
+      if (fine != held_code)
+        fail($sformatf("fine moved from %0d to %0d with fast high or a cycle after its fall", held_code, fine));
+      if (!fast)
+        holding = 1'b0;
+    end
   end
 
   // clk_lag against the lag sampler's instant over the last 16 cycles, kept
@@ -352,6 +389,7 @@ module tb_logic;
     end
     #1;
     run_case(case_name);
+    $display("%s: %0d restarts held the code through fast", case_name, restarts_held);
     $display("case %s: %0d failures, %0d clk_out edges, %0d oe changes, %0d injections",
              case_name, failures, clock_checks, oe_changes, core.injections);
     $finish;

@@ -9,13 +9,16 @@ module tb_lock_detect;
   logic refc = 1'b0;
   logic rst_n;
   logic enable = 1'b0;
+  logic warm = 1'b0;
+  logic early = 1'b0;
   logic [4:0] cycles = 5'd0;
-  logic locked, lost;
+  logic locked, lost, locking, steady;
   int passed = 0;
   int failed = 0;
 
   lock_detect detector (
-    .refc(refc), .rst_n(rst_n), .enable(enable), .ratio(4'd12), .cycles(cycles), .locked(locked), .lost(lost)
+    .refc(refc), .rst_n(rst_n), .enable(enable), .warm(warm), .ratio(4'd12), .cycles(cycles), .early(early),
+    .locked(locked), .lost(lost), .locking(locking), .steady(steady)
   );
 
   always #HALF_PERIOD refc = ~refc;
@@ -30,13 +33,31 @@ module tb_lock_detect;
   endtask
 
   // feed one read a cycle, then look after the last edge
-  task automatic reads(input int value, input int number);
+  // locking must announce, before each edge, what locked becomes at it.
+  task automatic read_with(input int value, input int number, input logic decision);
+    logic announced;
     repeat (number) begin
       @(negedge refc);
       cycles = 5'(value);
+      early = decision;
+      #1;
+      announced = locking;
+      @(posedge refc);
+      #1;
+      if (locked !== announced) begin
+        failed++;
+        $display("FAIL: locking %b before the edge, locked %b after it", announced, locked);
+      end
     end
-    @(posedge refc);
-    #1;
+  endtask
+
+  task automatic reads(input int value, input int number);
+    read_with(value, number, early);
+  endtask
+
+  // a read with the early sampler's decision
+  task automatic sampled(input int value, input logic decision);
+    read_with(value, 1, decision);
   endtask
 
   initial begin
@@ -77,6 +98,72 @@ module tb_lock_detect;
     enable = 1'b0;
     reads(12, 1);
     check(!locked && !lost, "lock or loss while disabled");
+
+    // steady after four exact reads
+    enable = 1'b1;
+    reads(11, 1);
+    reads(12, 3);
+    check(!steady, "steady after three reads");
+    reads(12, 1);
+    check(steady, "not steady after four reads");
+    enable = 1'b0;
+    reads(12, 1);
+
+    // warm: two exact reads with early read both ways, the partial first read aside
+    warm = 1'b1;
+    reads(0, 1);
+    enable = 1'b1;
+    sampled(1, 1'b0);
+    sampled(12, 1'b1);
+    check(!locked, "warm lock after one exact read");
+    sampled(12, 1'b1);
+    check(locked, "no warm lock after two exact reads with early balanced");
+    enable = 1'b0;
+    reads(0, 1);
+
+    // warm, but early never read early: the full count
+    enable = 1'b1;
+    sampled(1, 1'b0);
+    sampled(12, 1'b0);
+    sampled(12, 1'b0);
+    check(!locked, "warm lock with early one-sided");
+    sampled(12, 1'b1);
+    check(locked, "no warm lock once early balances");
+    enable = 1'b0;
+    reads(0, 1);
+
+    // warm, but early never read late
+    early = 1'b1;
+    enable = 1'b1;
+    reads(12, 5);
+    check(!locked, "warm lock with early high throughout");
+    enable = 1'b0;
+    reads(0, 1);
+
+    // a slip after an exact read voids the warm count
+    enable = 1'b1;
+    sampled(1, 1'b0);
+    sampled(12, 1'b1);
+    sampled(13, 1'b0);
+    sampled(12, 1'b1);
+    sampled(12, 1'b0);
+    check(!locked, "warm lock after a slip");
+    reads(12, 13);
+    check(!locked, "lock before sixteen reads after a slip");
+    reads(12, 1);
+    check(locked, "no lock sixteen reads after a slip");
+    warm = 1'b0;
+    enable = 1'b0;
+    reads(0, 1);
+
+    // cold, with early balanced, still sixteen reads
+    enable = 1'b1;
+    sampled(12, 1'b0);
+    sampled(12, 1'b1);
+    reads(12, 13);
+    check(!locked, "cold lock before sixteen reads");
+    reads(12, 1);
+    check(locked, "no cold lock after sixteen reads");
 
     $display("tb_lock_detect: %0d passed, %0d failed", passed, failed);
     $finish;
