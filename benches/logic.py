@@ -13,7 +13,7 @@ BENCH = ROOT / "tests/logic"
 CASES_DIR = ROOT / "tests/cases"
 INJECTION = CASES_DIR / "logic_injection_tt_25C_1v80.txt"
 RING = {
-    "ring": CASES_DIR / "logic_ring_tt_25C_1v80.txt",
+    "ring": CASES_DIR / "logic_fine_tt_25C_1v80.txt",
     "ladder": CASES_DIR / "logic_ring_ladder.txt",
 }
 
@@ -21,8 +21,10 @@ RING = {
 CASES = [
     ("cold_calibration", "ring"),
     ("cold_calibration", "ladder"),
-    ("ratio_steps", "ladder"),
-    ("ratio_steps", "ring"),
+    ("ratio_steps_up", "ring"),
+    ("ratio_steps_down", "ring"),
+    ("ratio_steps_up", "ladder"),
+    ("ratio_steps_down", "ladder"),
     ("standby_wake", "ring"),
     ("standby_refresh", "ladder"),
     ("band_step", "ladder"),
@@ -86,7 +88,7 @@ def run(work):
     work.mkdir(parents=True, exist_ok=True)
     for path in [INJECTION, *RING.values()]:
         if not path.is_file():
-            raise BenchError(f"{path} is missing; run scripts/logic_model_table.py")
+            raise BenchError(f"{path} is missing; run scripts/logic_model_table.py --fine-dac")
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
 
     # compile

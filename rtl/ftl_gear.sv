@@ -18,7 +18,8 @@ module ftl_gear #(
   input  logic        slip_fast,
   output logic [13:0] word,
   output logic [3:0]  gear,
-  output logic        balanced
+  output logic        balanced,
+  output logic        mixed
 );
 
   localparam logic [13:0] WORD_MAX = 14'h3fff;
@@ -33,6 +34,8 @@ module ftl_gear #(
   logic [3:0] decisions;
   logic [2:0] heard;
   logic crossed;
+  logic [3:0] since_early;
+  logic [3:0] since_late;
   logic reversal;
 
   assign step = 14'd1 << gear;
@@ -55,23 +58,31 @@ module ftl_gear #(
     end
   end
 
-  // keep the last four decisions since the load
-  // The loop is balanced once they hold two of each, so the edge has crossed
-  // the early sampler's instant and come back.
+  // keep the last four decisions since the load, and the age of each kind
+  // The loop is balanced once the four hold two of each, so the edge has
+  // crossed the early sampler's instant and come back, and mixed while each
+  // kind was decided within the last 15.
   always_ff @(posedge refc or negedge rst_n) begin
     if (!rst_n) begin
-      decisions <= 4'd0;
-      heard     <= 3'd0;
+      decisions   <= 4'd0;
+      heard       <= 3'd0;
+      since_early <= 4'd15;
+      since_late  <= 4'd15;
     end else if (load || !enable) begin
-      heard <= 3'd0;
+      heard       <= 3'd0;
+      since_early <= 4'd15;
+      since_late  <= 4'd15;
     end else if (filled[1]) begin
       decisions <= {decisions[2:0], early_sync};
       if (heard != 3'd4)
         heard <= heard + 3'd1;
+      since_early <= early_sync ? 4'd0 : (since_early == 4'd15 ? 4'd15 : since_early + 4'd1);
+      since_late  <= !early_sync ? 4'd0 : (since_late == 4'd15 ? 4'd15 : since_late + 4'd1);
     end
   end
 
   assign reversal = heard != 3'd0 && early_sync != decisions[0];
+  assign mixed    = since_early != 4'd15 && since_late != 4'd15;
   assign balanced = heard == 3'd4
                     && 3'(decisions[0]) + 3'(decisions[1]) + 3'(decisions[2]) + 3'(decisions[3]) == 3'd2;
 

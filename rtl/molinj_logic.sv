@@ -52,7 +52,7 @@ module molinj_logic #(
   logic ftl_run, ftl_load;
   logic [13:0] word, ftl_load_word;
   logic [3:0] gear, ftl_load_gear;
-  logic balanced;
+  logic balanced, mixed;
   logic [5:0] dithered;
 
   logic align_run, align_load, align_acquire, align_tracking;
@@ -135,7 +135,6 @@ module molinj_logic #(
     .warm    (warm),
     .ratio   ({1'b1, div_p}),
     .cycles  (reading),
-    .early   (early),
     .locked  (locked),
     .lost    (lost),
     .locking (locking),
@@ -187,7 +186,8 @@ module molinj_logic #(
     .slip_fast (detect && cycles > {2'd1, div_p}),
     .word      (word),
     .gear      (gear),
-    .balanced  (balanced)
+    .balanced  (balanced),
+    .mixed     (mixed)
   );
 
   dsm modulator (
@@ -305,6 +305,7 @@ module molinj_logic #(
     .word                  (word),
     .gear                  (gear),
     .balanced              (balanced),
+    .mixed                 (mixed),
     .ftl_run               (ftl_run),
     .ftl_load              (ftl_load),
     .ftl_load_word         (ftl_load_word),

@@ -6,6 +6,7 @@ module sequencer #(
   parameter int WAKE_FAST        = 2,
   parameter int MOVE_FAST        = 8,
   parameter int REFRESH_RUN      = 20,
+  parameter int REFRESH_LIMIT    = 64,
   parameter int ACQ_TIMEOUT      = 240,
   parameter int LOCK_TIMEOUT     = 64,
   parameter logic [3:0] CAL_GEAR   = 4'd4,
@@ -65,6 +66,7 @@ module sequencer #(
   input  logic [13:0] word,
   input  logic [3:0]  gear,
   input  logic        balanced,
+  input  logic        mixed,
   output logic        ftl_run,
   output logic        ftl_load,
   output logic [13:0] ftl_load_word,
@@ -781,7 +783,7 @@ module sequencer #(
               state       <= RECOVER_FINE;
             end else if (standby) begin
               begin_move(STANDBY, LOAD_NONE, 1'b1, 1'b0, 1'b1);
-              kept <= locked;
+              kept <= locked && mixed;
             end else if (requested != present_entry) begin
               begin_move(ACQ_SHORT, LOAD_DRIFT, 1'b1, 1'b1, 1'b0);
             end else if (word[13:8] >= STEP_HIGH && band != 4'd15) begin
@@ -809,15 +811,18 @@ module sequencer #(
           end
 
           // touch up the word with oe low
-          // The refresh starts at 1/32 code and halves after 12 cycles, so
-          // 20 cycles can follow 0.5 code, while the tracking step alone would
-          // follow 20/256 code, less than a ms of drift at 0.05 % a ms.
+          // The refresh starts at 1/32 code and slews until the early sampler
+          // reverses, then halves every 12 cycles, while the tracking step
+          // alone would follow 20/256 code in 20 cycles, less than a ms of
+          // drift at 0.05 % a ms. It runs 20 cycles, or on to 64 until the
+          // loop is locked with early read both ways, and only then are the
+          // codes kept for a short relock at wake.
           REFRESH: begin
             ftl_run <= ftl_enable;
             str     <= inj_enable ? strength : 4'd0;
-            if (timer == 9'(REFRESH_RUN)) begin
+            if ((timer >= 9'(REFRESH_RUN) && locked && mixed) || timer == 9'(REFRESH_LIMIT)) begin
               begin_move(STANDBY, LOAD_NONE, 1'b1, 1'b0, 1'b1);
-              kept <= locked;
+              kept <= locked && mixed;
             end
           end
 

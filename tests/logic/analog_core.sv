@@ -35,7 +35,8 @@ module analog_core (
   localparam real LOW_ERROR  = -0.01;
   localparam real NEVER      = 1.0e18;
 
-  // ring tuning, one row a band
+  // ring frequency at every band and fine code, and each band's ends
+  real f_code [16][64];
   real f_low [16];
   real f_high [16];
 
@@ -71,7 +72,7 @@ module analog_core (
   // load the tables
   function automatic void load_ring(input string path);
     int file, band_index, status;
-    real low_mhz, high_mhz;
+    real value;
     string header;
     file = $fopen(path, "r");
     if (file == 0) begin
@@ -80,13 +81,21 @@ module analog_core (
     end
     status = $fgets(header, file);
     for (int row = 0; row < 16; row++) begin
-      status = $fscanf(file, "%d %f %f\n", band_index, low_mhz, high_mhz);
-      if (status != 3 || band_index != row) begin
+      status = $fscanf(file, "%d", band_index);
+      if (status != 1 || band_index != row) begin
         $display("FATAL: ring table %s row %0d unreadable", path, row);
         $fatal(1);
       end
-      f_low[row]  = low_mhz;
-      f_high[row] = high_mhz;
+      for (int code = 0; code < 64; code++) begin
+        status = $fscanf(file, "%f", value);
+        if (status != 1 || value <= 0.0) begin
+          $display("FATAL: ring table %s band %0d code %0d unreadable", path, row, code);
+          $fatal(1);
+        end
+        f_code[row][code] = value;
+      end
+      f_low[row]  = f_code[row][0];
+      f_high[row] = f_code[row][63];
     end
     $fclose(file);
   endfunction
@@ -120,9 +129,14 @@ module analog_core (
     $fclose(file);
   endfunction
 
-  // free-running frequency of a code, in MHz
+  // free-running frequency of a code, in MHz, geometric between whole codes
   function automatic real code_mhz(input int band_code, input real fine_code);
-    return f_low[band_code] * ((f_high[band_code] / f_low[band_code]) ** (fine_code / 63.0)) * scale * (1.0 + drift);
+    int below;
+    real fraction;
+    below    = (fine_code >= 63.0) ? 62 : (fine_code <= 0.0) ? 0 : int'($floor(fine_code));
+    fraction = fine_code - below;
+    return f_code[band_code][below] * ((f_code[band_code][below + 1] / f_code[band_code][below]) ** fraction)
+           * scale * (1.0 + drift);
   endfunction
 
   function automatic real between(input real first, input real second, input real fraction);

@@ -52,12 +52,20 @@
   endtask
 
   // ratio steps after drift, both ways
+  // The restart error is the loaded word against the word the loop holds
+  // 200 cycles after lock, in fine codes.
   task automatic ratio_step(input logic [3:0] n);
     int taken;
     int oe_low_cycles;
+    int fast_cycles;
+    int releases_before;
+    real loaded;
     ratio = n;
     oe_low_cycles = 0;
+    fast_cycles = 0;
+    releases_before = core.releases;
     taken = 0;
+    loaded = -1.0;
     while (oe && taken < 10) begin
       cycles(1);
       taken++;
@@ -65,10 +73,20 @@
     while (!oe && oe_low_cycles < 400) begin
       cycles(1);
       oe_low_cycles++;
+      #100;
+      if (fast && core.releases == releases_before)
+        fast_cycles++;
+      if (loaded < 0.0 && dut.control.state == dut.control.ACQ_SHORT)
+        loaded = dut.word / 256.0;
     end
+    if (fast_cycles != 8)
+      fail($sformatf("fast high for %0d cycles before the release into N = %0d", fast_cycles, n));
     wait_lock(200, taken);
-    $display("%s: N = %0d, oe low for %0d cycles, lock %0d cycles later, band %0d word %0.3f", case_name, n,
-             oe_low_cycles, taken, band, dut.word / 256.0);
+    cycles(200);
+    $display("%s: N = %0d, oe low for %0d cycles, lock %0d cycles later (%0d in all), band %0d, word loaded %0.3f,"
+             , case_name, n, oe_low_cycles, taken, oe_low_cycles + taken, band, loaded,
+             " held %0.3f, restart error %+0.3f codes", dut.word / 256.0, loaded - dut.word / 256.0);
+    expect_locked($sformatf("200 cycles after the step to N = %0d", n));
     if (oe_low_cycles < 20)
       fail($sformatf("oe rose %0d cycles into the ratio change", oe_low_cycles));
     if (oe_low_cycles + taken > 100)
@@ -77,21 +95,16 @@
       fail($sformatf("div_p %0d for N = %0d", div_p, n));
   endtask
 
-  task automatic case_ratio_steps();
+  task automatic case_ratio_steps(input real total);
     start_locked(4'd8);
-    ramp_drift(-0.0065, 2000);
+    ramp_drift(total, 2000);
     cycles(200);
     expect_locked("after the drift at N = 8");
-    $display("%s: drift -0.65 %%, N = 8 word %0.3f against %0.3f stored", case_name, dut.word / 256.0,
-             dut.entries.word[0] / 256.0);
+    $display("%s: drift %+0.2f %%, N = 8 word %0.3f against %0.3f stored", case_name, total * 100.0,
+             dut.word / 256.0, dut.entries.word[0] / 256.0);
     ratio_step(4'd15);
-    cycles(200);
-    expect_locked("200 cycles after the step to N = 15");
-    ramp_drift(0.0065, 2000);
-    cycles(200);
     ratio_step(4'd8);
-    cycles(200);
-    expect_locked("200 cycles after the step to N = 8");
+    ratio_step(4'd15);
   endtask
 
   // standby and wake
@@ -508,7 +521,8 @@
 
   task automatic run_case(input string name);
     if (name == "cold_calibration") case_cold_calibration();
-    else if (name == "ratio_steps") case_ratio_steps();
+    else if (name == "ratio_steps_up") case_ratio_steps(0.01);
+    else if (name == "ratio_steps_down") case_ratio_steps(-0.01);
     else if (name == "standby_wake") case_standby_wake();
     else if (name == "standby_refresh") case_standby_refresh();
     else if (name == "band_step") case_band_step();

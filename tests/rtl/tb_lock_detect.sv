@@ -10,14 +10,13 @@ module tb_lock_detect;
   logic rst_n;
   logic enable = 1'b0;
   logic warm = 1'b0;
-  logic early = 1'b0;
   logic [4:0] cycles = 5'd0;
   logic locked, lost, locking, steady;
   int passed = 0;
   int failed = 0;
 
   lock_detect detector (
-    .refc(refc), .rst_n(rst_n), .enable(enable), .warm(warm), .ratio(4'd12), .cycles(cycles), .early(early),
+    .refc(refc), .rst_n(rst_n), .enable(enable), .warm(warm), .ratio(4'd12), .cycles(cycles),
     .locked(locked), .lost(lost), .locking(locking), .steady(steady)
   );
 
@@ -34,12 +33,11 @@ module tb_lock_detect;
 
   // feed one read a cycle, then look after the last edge
   // locking must announce, before each edge, what locked becomes at it.
-  task automatic read_with(input int value, input int number, input logic decision);
+  task automatic reads(input int value, input int number);
     logic announced;
     repeat (number) begin
       @(negedge refc);
       cycles = 5'(value);
-      early = decision;
       #1;
       announced = locking;
       @(posedge refc);
@@ -51,14 +49,6 @@ module tb_lock_detect;
     end
   endtask
 
-  task automatic reads(input int value, input int number);
-    read_with(value, number, early);
-  endtask
-
-  // a read with the early sampler's decision
-  task automatic sampled(input int value, input logic decision);
-    read_with(value, 1, decision);
-  endtask
 
   initial begin
     rst_n = 1'b0;
@@ -109,44 +99,24 @@ module tb_lock_detect;
     enable = 1'b0;
     reads(12, 1);
 
-    // warm: two exact reads with early read both ways, the partial first read aside
+    // warm: two exact reads, the partial first read aside
     warm = 1'b1;
     reads(0, 1);
     enable = 1'b1;
-    sampled(1, 1'b0);
-    sampled(12, 1'b1);
+    reads(1, 1);
+    reads(12, 1);
     check(!locked, "warm lock after one exact read");
-    sampled(12, 1'b1);
-    check(locked, "no warm lock after two exact reads with early balanced");
-    enable = 1'b0;
-    reads(0, 1);
-
-    // warm, but early never read early: the full count
-    enable = 1'b1;
-    sampled(1, 1'b0);
-    sampled(12, 1'b0);
-    sampled(12, 1'b0);
-    check(!locked, "warm lock with early one-sided");
-    sampled(12, 1'b1);
-    check(locked, "no warm lock once early balances");
-    enable = 1'b0;
-    reads(0, 1);
-
-    // warm, but early never read late
-    early = 1'b1;
-    enable = 1'b1;
-    reads(12, 5);
-    check(!locked, "warm lock with early high throughout");
+    reads(12, 1);
+    check(locked, "no warm lock after two exact reads");
     enable = 1'b0;
     reads(0, 1);
 
     // a slip after an exact read voids the warm count
     enable = 1'b1;
-    sampled(1, 1'b0);
-    sampled(12, 1'b1);
-    sampled(13, 1'b0);
-    sampled(12, 1'b1);
-    sampled(12, 1'b0);
+    reads(1, 1);
+    reads(12, 1);
+    reads(13, 1);
+    reads(12, 2);
     check(!locked, "warm lock after a slip");
     reads(12, 13);
     check(!locked, "lock before sixteen reads after a slip");
@@ -156,11 +126,9 @@ module tb_lock_detect;
     enable = 1'b0;
     reads(0, 1);
 
-    // cold, with early balanced, still sixteen reads
+    // cold, still sixteen reads
     enable = 1'b1;
-    sampled(12, 1'b0);
-    sampled(12, 1'b1);
-    reads(12, 13);
+    reads(12, 15);
     check(!locked, "cold lock before sixteen reads");
     reads(12, 1);
     check(locked, "no cold lock after sixteen reads");
