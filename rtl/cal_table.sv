@@ -34,52 +34,50 @@ module cal_table (
   output logic [4:0]  view_dly
 );
 
-  logic        failed    [8];
-  logic        park_oe   [8];
-  logic [3:0]  band      [8];
-  logic [13:0] word      [8];
-  logic [4:0]  dly       [8];
-  logic [13:0] step_up   [8];
-  logic [13:0] step_down [8];
+  localparam int ROW_BITS = 53;
+
+  logic        present_park_oe, view_failed, view_park_oe;
+  logic [4:0]  present_dly;
+  logic [13:0] view_step_up, view_step_down;
+
+  logic [ROW_BITS-1:0] rows [8];
+  logic                failed    [8];
+  logic                park_oe   [8];
+  logic [3:0]          band      [8];
+  logic [13:0]         word      [8];
+  logic [4:0]          dly       [8];
+  logic [13:0]         step_up   [8];
+  logic [13:0]         step_down [8];
 
   // store one entry
-  always_ff @(posedge refc or negedge rst_n) begin
-    if (!rst_n) begin
-      for (int entry = 0; entry < 8; entry++) begin
-        failed[entry]    <= 1'b0;
-        park_oe[entry]   <= 1'b0;
-        band[entry]      <= 4'd0;
-        word[entry]      <= 14'd0;
-        dly[entry]       <= 5'd16;
-        step_up[entry]   <= 14'd0;
-        step_down[entry] <= 14'd0;
-      end
-    end else if (write) begin
-      failed[write_entry]    <= write_failed;
-      park_oe[write_entry]   <= write_park_oe;
-      band[write_entry]      <= write_band;
-      word[write_entry]      <= write_word;
-      dly[write_entry]       <= write_dly;
-      step_up[write_entry]   <= write_step_up;
-      step_down[write_entry] <= write_step_down;
+  // Each entry's flops are clocked only on a write to it, through its own
+  // clock gate, so they need no enable and take no clock power otherwise.
+  for (genvar entry = 0; entry < 8; entry++) begin : slot
+    logic clock;
+    logic [ROW_BITS-1:0] stored;
+
+    sky130_fd_sc_hd__dlclkp_1 gate (
+      .CLK  (refc),
+      .GATE (write && write_entry == 3'(entry)),
+      .GCLK (clock)
+    );
+
+    always_ff @(posedge clock or negedge rst_n) begin
+      if (!rst_n)
+        stored <= {1'b0, 1'b0, 4'd0, 14'd0, 5'd16, 14'd0, 14'd0};
+      else
+        stored <= {write_failed, write_park_oe, write_band, write_word, write_dly, write_step_up, write_step_down};
     end
+
+    assign rows[entry] = stored;
+    assign {failed[entry], park_oe[entry], band[entry], word[entry], dly[entry], step_up[entry], step_down[entry]}
+           = stored;
   end
 
   // read the requested, present and viewed entries
-  assign read_failed    = failed[read_entry];
-  assign read_park_oe   = park_oe[read_entry];
-  assign read_band      = band[read_entry];
-  assign read_word      = word[read_entry];
-  assign read_dly       = dly[read_entry];
-  assign read_step_up   = step_up[read_entry];
-  assign read_step_down = step_down[read_entry];
-  assign present_failed    = failed[present_entry];
-  assign present_band      = band[present_entry];
-  assign present_word      = word[present_entry];
-  assign present_step_up   = step_up[present_entry];
-  assign present_step_down = step_down[present_entry];
-  assign view_band      = band[view_entry];
-  assign view_word      = word[view_entry];
-  assign view_dly       = dly[view_entry];
+  assign {read_failed, read_park_oe, read_band, read_word, read_dly, read_step_up, read_step_down} = rows[read_entry];
+  assign {present_failed, present_park_oe, present_band, present_word, present_dly, present_step_up, present_step_down}
+         = rows[present_entry];
+  assign {view_failed, view_park_oe, view_band, view_word, view_dly, view_step_up, view_step_down} = rows[view_entry];
 
 endmodule

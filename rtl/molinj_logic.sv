@@ -70,7 +70,7 @@ module molinj_logic #(
   logic [13:0] present_word, present_step_up, present_step_down, view_word;
   logic [4:0] entry_dly, view_dly;
 
-  logic standby_request, refresh_due, parked;
+  logic standby_request, refresh_due, parked, dozing, sleep, core_clock;
   logic fine_hold;
   logic [5:0] fine_code;
   logic cal_done, cal_failed, ratio_error;
@@ -81,6 +81,19 @@ module molinj_logic #(
     .refc       (refc),
     .rst_n      (rst_n),
     .rst_sync_n (reset_n)
+  );
+
+  // stop the core's clock while parked
+  // The reset synchroniser, the register port, the standby timer and
+  // synchroniser and the table's own gates stay on refc. The gate opens for
+  // a wake, a refresh, a register change the sequencer acts on, or a new
+  // ratio, so the sequencer sees each of them on the next edge.
+  assign sleep = dozing && standby_request && !refresh_due && enable && !start_cal && !override;
+
+  sky130_fd_sc_hd__dlclkp_1 core_gate (
+    .CLK  (refc),
+    .GATE (!sleep),
+    .GCLK (core_clock)
   );
 
   // registers
@@ -116,7 +129,7 @@ module molinj_logic #(
 
   // ring-cycle counts
   freq_count frequency (
-    .refc       (refc),
+    .refc       (core_clock),
     .rst_n      (reset_n),
     .count      (count),
     .start      (bs_meas_start || seq_meas_start),
@@ -129,7 +142,7 @@ module molinj_logic #(
   );
 
   lock_detect detector (
-    .refc    (refc),
+    .refc    (core_clock),
     .rst_n   (reset_n),
     .enable  (detect),
     .warm    (warm),
@@ -143,7 +156,7 @@ module molinj_logic #(
 
   // band search
   band_search search (
-    .refc       (refc),
+    .refc       (core_clock),
     .rst_n      (reset_n),
     .abort      (bs_abort),
     .start_full (bs_start_full),
@@ -175,7 +188,7 @@ module molinj_logic #(
 
   // frequency tracking
   ftl_gear frequency_loop (
-    .refc      (refc),
+    .refc      (core_clock),
     .rst_n     (reset_n),
     .enable    (ftl_run),
     .load      (ftl_load),
@@ -191,7 +204,7 @@ module molinj_logic #(
   );
 
   dsm modulator (
-    .refc  (refc),
+    .refc  (core_clock),
     .rst_n (reset_n),
     .word  (word),
     .fine  (dithered)
@@ -201,7 +214,7 @@ module molinj_logic #(
 
   // alignment
   align_gear alignment (
-    .refc     (refc),
+    .refc     (core_clock),
     .rst_n    (reset_n),
     .enable   (align_run),
     .load     (align_load),
@@ -258,12 +271,13 @@ module molinj_logic #(
 
   // sequence
   sequencer control (
-    .refc                  (refc),
+    .refc                  (core_clock),
     .rst_n                 (reset_n),
     .ratio                 (ratio),
     .standby               (standby_request),
     .refresh_due           (refresh_due),
     .parked                (parked),
+    .dozing                (dozing),
     .enable                (enable),
     .start_cal             (start_cal),
     .ftl_enable            (ftl_enable),

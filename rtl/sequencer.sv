@@ -20,6 +20,7 @@ module sequencer #(
   input  logic        standby,
   input  logic        refresh_due,
   output logic        parked,
+  output logic        dozing,
 
   input  logic        enable,
   input  logic        start_cal,
@@ -251,6 +252,10 @@ module sequencer #(
   assign settled  = locked && gear == 4'd0 && align_tracking;
   assign warm     = kept;
   assign parked   = state == STANDBY;
+
+  // let the clock stop once parked and settled on the requested ratio
+  assign dozing   = state == STANDBY && timer >= 9'd4 && ratio == ratio_held
+                    && (!ratio_held[3] || ratio_held[2:0] == requested) && ratio_error == !ratio_held[3];
   assign detect   = go && (state == CAL_ACQ || state == ACQ_SHORT || state == TRACK || state == RECOVER_ACQ
                            || state == REFRESH);
 

@@ -199,6 +199,55 @@ module tb_logic;
     end
   end
 
+  // clock edges let through the gates
+  // The core's clock may run for a few cycles after each entry to standby,
+  // for each refresh and for the wake, and each table entry's clock only on
+  // a write to it.
+  int table_clocks [8];
+  int table_writes [8];
+  int parked_edges, parked_core_edges, parkings, ratio_moves;
+  initial ratio_moves = 0;
+  always @(ratio) if (dut.parked) ratio_moves += 4;
+  initial begin
+    parked_edges = 0;
+    parked_core_edges = 0;
+    parkings = 0;
+    for (int entry = 0; entry < 8; entry++) begin
+      table_clocks[entry] = 0;
+      table_writes[entry] = 0;
+    end
+  end
+
+  for (genvar entry = 0; entry < 8; entry++) begin : table_clock
+    always @(posedge dut.entries.slot[entry].clock)
+      table_clocks[entry]++;
+  end
+
+  always @(posedge refc) begin
+    if (dut.table_write && rst_n === 1'b1)
+      table_writes[dut.table_write_entry]++;
+    if (dut.parked)
+      parked_edges++;
+  end
+
+  always @(posedge dut.core_clock)
+    if (dut.parked)
+      parked_core_edges++;
+
+  always @(posedge dut.parked)
+    parkings++;
+
+  task automatic check_gating();
+    $display("%s: core clock ran %0d of %0d edges parked, over %0d parkings and refreshes", case_name,
+             parked_core_edges, parked_edges, parkings);
+    if (parked_core_edges > 10 * parkings + ratio_moves)
+      fail($sformatf("core clock ran %0d edges parked over %0d parkings", parked_core_edges, parkings));
+    for (int entry = 0; entry < 8; entry++)
+      if (table_clocks[entry] != table_writes[entry])
+        fail($sformatf("table entry %0d clocked %0d times for %0d writes", entry, table_clocks[entry],
+                       table_writes[entry]));
+  endtask
+
   // clk_lag against the lag sampler's instant over the last 16 cycles, kept
   // for each entry as the calibration stores it
   real lag_offsets [16];
@@ -389,6 +438,7 @@ module tb_logic;
     end
     #1;
     run_case(case_name);
+    check_gating();
     $display("%s: %0d restarts held the code through fast", case_name, restarts_held);
     $display("case %s: %0d failures, %0d clk_out edges, %0d oe changes, %0d injections",
              case_name, failures, clock_checks, oe_changes, core.injections);
