@@ -32,7 +32,13 @@ module band_search #(
   output logic [13:0] step_up,
   output logic [13:0] step_down,
   output logic [13:0] park_word,
-  output logic        park_oe
+  output logic        park_oe,
+  input  logic        scale_start,
+  input  logic [12:0] scale_value,
+  input  logic [12:0] scale_to,
+  input  logic [12:0] scale_from,
+  output logic        scale_done,
+  output logic [14:0] scale_result
 );
 
   typedef enum logic [3:0] {
@@ -81,6 +87,10 @@ module band_search #(
   logic [25:0] top_product;
   logic [25:0] bottom_product;
   logic [39:0] numerator;
+  logic [25:0] denominator;
+  logic scaling;
+  logic [12:0] factor;
+  logic [12:0] multiplier;
   logic divide_start;
   logic divide_busy;
   logic divide_done;
@@ -128,17 +138,26 @@ module band_search #(
   assign difference      = (upper > lower) ? upper - lower : 13'd0;
   assign span_sum        = {1'b0, count_fine_high, 1'b0} + {1'b0, count_fine_low, 1'b0};
   assign span_difference = {1'b0, count_fine_high, 1'b0} - {1'b0, count_fine_low, 1'b0};
-  assign top_product     = difference * span_sum;
   assign bottom_product  = (upper + lower) * span_difference;
-  assign numerator       = top_product * CODE_SCALE;
   assign quotient_word   = quotient[14] ? WORD_MAX : quotient[13:0];
+
+  // lend the multiplier and divider to a ratio change
+  // Outside a search they give scale_value x scale_to / scale_from, for the
+  // sequencer's drift in the new entry's codes.
+  assign factor       = scaling ? scale_value : difference;
+  assign multiplier   = scaling ? scale_to : span_sum;
+  assign top_product  = factor * multiplier;
+  assign numerator    = scaling ? {14'd0, top_product} : top_product * CODE_SCALE;
+  assign denominator  = scaling ? {13'd0, scale_from} : bottom_product;
+  assign scale_done   = scaling && divide_done;
+  assign scale_result = quotient;
 
   code_divide #(.NUM_BITS(40), .DEN_BITS(26), .QUOTIENT_BITS(15)) divider (
     .refc        (refc),
     .rst_n       (rst_n),
     .start       (divide_start),
     .numerator   (numerator),
-    .denominator (bottom_product),
+    .denominator (denominator),
     .busy        (divide_busy),
     .done        (divide_done),
     .quotient    (quotient)
@@ -176,6 +195,7 @@ module band_search #(
       park_oe         <= 1'b0;
       divide_start    <= 1'b0;
       dividing        <= 1'b0;
+      scaling         <= 1'b0;
       fail_low        <= 1'b0;
       fail_high       <= 1'b0;
       reuse           <= 1'b0;
@@ -193,10 +213,18 @@ module band_search #(
         settle   <= 3'd0;
       end
 
+      if (scale_start && phase == IDLE) begin
+        scaling      <= 1'b1;
+        divide_start <= 1'b1;
+      end else if (scaling && divide_done) begin
+        scaling <= 1'b0;
+      end
+
       if (abort) begin
         phase     <= IDLE;
         measuring <= 1'b0;
         dividing  <= 1'b0;
+        scaling   <= 1'b0;
       end else case (phase)
         IDLE: begin
           have_low  <= 1'b0;

@@ -48,6 +48,9 @@ module molinj_logic #(
   logic [3:0] bs_ratio, bs_band_in, bs_band, bs_hint_band;
   logic [5:0] bs_fine;
   logic [13:0] bs_word, bs_step_up, bs_step_down, bs_park_word;
+  logic scale_start, scale_done;
+  logic [12:0] scale_value, scale_to, scale_from;
+  logic [14:0] scale_result;
 
   logic ftl_run, ftl_load;
   logic [13:0] word, ftl_load_word;
@@ -183,7 +186,13 @@ module molinj_logic #(
     .step_up    (bs_step_up),
     .step_down  (bs_step_down),
     .park_word  (bs_park_word),
-    .park_oe    (bs_park_oe)
+    .park_oe    (bs_park_oe),
+    .scale_start  (scale_start),
+    .scale_value  (scale_value),
+    .scale_to     (scale_to),
+    .scale_from   (scale_from),
+    .scale_done   (scale_done),
+    .scale_result (scale_result)
   );
 
   // frequency tracking
@@ -303,6 +312,12 @@ module molinj_logic #(
     .bs_reuse_valid        (bs_reuse_valid),
     .bs_hint_step_up       (bs_hint_step_up),
     .bs_hint_step_down     (bs_hint_step_down),
+    .scale_start           (scale_start),
+    .scale_value           (scale_value),
+    .scale_to              (scale_to),
+    .scale_from            (scale_from),
+    .scale_done            (scale_done),
+    .scale_result          (scale_result),
     .bs_active             (bs_active),
     .bs_band               (bs_band),
     .bs_fine               (bs_fine),

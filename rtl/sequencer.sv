@@ -49,6 +49,12 @@ module sequencer #(
   output logic        bs_reuse_valid,
   output logic [13:0] bs_hint_step_up,
   output logic [13:0] bs_hint_step_down,
+  output logic        scale_start,
+  output logic [12:0] scale_value,
+  output logic [12:0] scale_to,
+  output logic [12:0] scale_from,
+  input  logic        scale_done,
+  input  logic [14:0] scale_result,
   input  logic        bs_active,
   input  logic [3:0]  bs_band,
   input  logic [5:0]  bs_fine,
@@ -169,12 +175,14 @@ module sequencer #(
   logic signed [18:0] moved;
   logic [14:0] drift_size;
   logic        drift_down;
-  logic        scale_start;
-  logic        scale_busy;
-  logic        scale_done;
+  logic signed [18:0] drift_magnitude;
+  logic        scale_begin;
   logic        scale_ready;
   logic        scale_down;
-  logic [15:0] scaled;
+  logic        scale_plain;
+  logic [13:0] step_to;
+  logic [13:0] step_from;
+  logic [16:0] scaled;
   logic [13:0] held_word;
   logic [6:0]  rounded;
   logic [5:0]  rounded_code;
@@ -227,23 +235,21 @@ module sequencer #(
 
   assign drift      = $signed({5'd0, word}) - $signed({5'd0, present_word}) + $signed({{2{carry[16]}}, carry});
   assign drift_down = drift < 0;
-  assign drift_size = (drift_down ? -drift : drift) > 19'sd32767 ? 15'h7fff
-                      : 15'(drift_down ? -drift : drift);
+  assign drift_magnitude = (drift ^ {19{drift_down}}) + 19'(drift_down);
+  assign drift_size = drift_magnitude > 19'sd32767 ? 15'h7fff : drift_magnitude[14:0];
 
-  code_scale #(.VALUE_BITS(15), .STEP_BITS(14)) scaler (
-    .refc      (refc),
-    .rst_n     (rst_n),
-    .start     (scale_start),
-    .value     (drift_size),
-    .step_to   (band_step(entry_step_up, entry_step_down)),
-    .step_from (band_step(present_step_up, present_step_down)),
-    .busy      (scale_busy),
-    .done      (scale_done),
-    .scaled    (scaled)
-  );
+  // scale on the band search's divider, in 1/64 code
+  // A step of zero, or a ratio of two or more, leaves the drift unscaled.
+  assign step_to     = band_step(entry_step_up, entry_step_down);
+  assign step_from   = band_step(present_step_up, present_step_down);
+  assign scale_plain = step_from == 14'd0 || {1'b0, step_to} >= {step_from, 1'b0};
+  assign scale_start = scale_begin && !scale_plain;
+  assign scale_value = drift_size[14:2];
+  assign scale_to    = step_to[13:1];
+  assign scale_from  = step_from[13:1];
 
-  assign moved = scale_down ? $signed({5'd0, entry_word}) - $signed({3'd0, scaled})
-                            : $signed({5'd0, entry_word}) + $signed({3'd0, scaled});
+
+  assign moved = $signed({5'd0, entry_word}) + ($signed({2'd0, scaled} ^ {19{scale_down}}) + 19'(scale_down));
 
   // choose the measured step of the band crossed
   assign step_for_up   = (band == present_band - 4'd1) ? present_step_down : present_step_up;
@@ -321,7 +327,7 @@ module sequencer #(
     restarting  <= 1'b0;
     ftl_run     <= 1'b0;
     align_run   <= 1'b0;
-    scale_start <= kind == LOAD_DRIFT;
+    scale_begin <= kind == LOAD_DRIFT;
     scale_ready <= 1'b0;
     kept        <= 1'b0;
     if (stop) begin
@@ -476,8 +482,6 @@ module sequencer #(
   // table write of the cycle before has landed and a drift has been scaled.
   // New codes get fast for MOVE_FAST cycles, the bias settling time.
   task automatic run_move();
-    if (scale_done)
-      scale_ready <= 1'b1;
     if (restarting) begin
       fast_left <= fast_left - 4'd1;
       if (fast_left == 4'd2)
@@ -602,9 +606,10 @@ module sequencer #(
       fast_left       <= 4'd0;
       hold_tail       <= 1'b0;
       kept            <= 1'b0;
-      scale_start     <= 1'b0;
+      scale_begin     <= 1'b0;
       scale_ready     <= 1'b0;
       scale_down      <= 1'b0;
+      scaled          <= 17'd0;
       timer           <= 9'd0;
       locked_once     <= 1'b0;
       search_full     <= 1'b0;
@@ -662,13 +667,22 @@ module sequencer #(
       bs_start_fine <= 1'b0;
       meas_start    <= 1'b0;
       table_write   <= 1'b0;
-      scale_start   <= 1'b0;
+      scale_begin   <= 1'b0;
       timer         <= timer + 9'd1;
       lock          <= locking && state == TRACK;
       if (locked)
         locked_once <= 1'b1;
-      if (scale_start)
+      if (scale_begin) begin
         scale_down <= drift_down;
+        if (scale_plain) begin
+          scale_ready <= 1'b1;
+          scaled      <= {2'd0, drift_size};
+        end
+      end
+      if (scale_done) begin
+        scale_ready <= 1'b1;
+        scaled      <= {scale_result, 2'd0};
+      end
       if (hold_tail) begin
         hold_tail <= 1'b0;
         op_hold   <= 1'b0;

@@ -60,12 +60,14 @@
     int fast_cycles;
     int releases_before;
     real loaded;
+    int scalings_before;
     ratio = n;
     oe_low_cycles = 0;
     fast_cycles = 0;
     releases_before = core.releases;
     taken = 0;
     loaded = -1.0;
+    scalings_before = scalings;
     while (oe && taken < 10) begin
       cycles(1);
       taken++;
@@ -79,6 +81,10 @@
       if (loaded < 0.0 && dut.control.state == dut.control.ACQ_SHORT)
         loaded = dut.word / 256.0;
     end
+    if (scalings != scalings_before + 1)
+      fail($sformatf("%0d drifts scaled in the step to N = %0d", scalings - scalings_before, n));
+    else if (scaled_word > 0.0 && scaled_word < 63.9 && (loaded - scaled_word > 0.05 || loaded - scaled_word < -0.05))
+      fail($sformatf("word loaded %0.3f against %0.3f, the drift scaled by the entries' steps", loaded, scaled_word));
     if (fast_cycles != 8)
       fail($sformatf("fast high for %0d cycles before the release into N = %0d", fast_cycles, n));
     wait_lock(200, taken);

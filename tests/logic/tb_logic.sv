@@ -199,6 +199,23 @@ module tb_logic;
     end
   end
 
+  // the word a ratio change must load: the stored word and the drift since
+  // calibration, scaled by the ratio of the two entries' band steps
+  int scalings;
+  real scaled_word;
+  initial scalings = 0;
+  always @(posedge refc) begin
+    #50;
+    if (dut.control.scale_begin) begin
+      real drift_codes;
+      scalings++;
+      drift_codes = dut.control.drift / 256.0;
+      if (dut.control.step_from != 0 && dut.control.step_to < 2 * dut.control.step_from)
+        drift_codes = drift_codes * dut.control.step_to / dut.control.step_from;
+      scaled_word = dut.entry_word / 256.0 + drift_codes;
+    end
+  end
+
   // clock edges let through the gates
   // The core's clock may run for a few cycles after each entry to standby,
   // for each refresh and for the wake, and each table entry's clock only on
