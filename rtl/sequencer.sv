@@ -150,7 +150,6 @@ module sequencer #(
   logic   move_low;
   logic [1:0] move_step;
   logic   restarting;
-  logic   move_short;
   logic [3:0] fast_left;
   logic   hold_tail;
   logic   kept;
@@ -182,6 +181,7 @@ module sequencer #(
   logic        scale_plain;
   logic [13:0] step_to;
   logic [13:0] step_from;
+  logic        unscaled;
   logic [16:0] scaled;
   logic [13:0] held_word;
   logic [6:0]  rounded;
@@ -249,6 +249,7 @@ module sequencer #(
   assign scale_from  = step_from[13:1];
 
 
+  assign scaled = unscaled ? {2'd0, drift_size} : {scale_result, 2'd0};
   assign moved = $signed({5'd0, entry_word}) + ($signed({2'd0, scaled} ^ {19{scale_down}}) + 19'(scale_down));
 
   // choose the measured step of the band crossed
@@ -323,7 +324,6 @@ module sequencer #(
     move_start  <= start;
     move_low    <= to_low;
     move_step   <= stop ? 2'd0 : 2'd1;
-    move_short  <= 1'b0;
     restarting  <= 1'b0;
     ftl_run     <= 1'b0;
     align_run   <= 1'b0;
@@ -345,7 +345,6 @@ module sequencer #(
     state      <= MOVE;
     resume     <= target;
     restarting <= 1'b1;
-    move_short <= short_fast;
     low        <= 1'b0;
     op_fast    <= 1'b1;
     fast_left  <= short_fast ? 4'(WAKE_FAST - 1) : 4'(MOVE_FAST - 1);
@@ -602,14 +601,13 @@ module sequencer #(
       move_low        <= 1'b0;
       move_step       <= 2'd0;
       restarting      <= 1'b0;
-      move_short      <= 1'b0;
       fast_left       <= 4'd0;
       hold_tail       <= 1'b0;
       kept            <= 1'b0;
       scale_begin     <= 1'b0;
       scale_ready     <= 1'b0;
       scale_down      <= 1'b0;
-      scaled          <= 17'd0;
+      unscaled      <= 1'b0;
       timer           <= 9'd0;
       locked_once     <= 1'b0;
       search_full     <= 1'b0;
@@ -674,15 +672,12 @@ module sequencer #(
         locked_once <= 1'b1;
       if (scale_begin) begin
         scale_down <= drift_down;
-        if (scale_plain) begin
+        unscaled <= scale_plain;
+        if (scale_plain)
           scale_ready <= 1'b1;
-          scaled      <= {2'd0, drift_size};
-        end
       end
-      if (scale_done) begin
+      if (scale_done)
         scale_ready <= 1'b1;
-        scaled      <= {scale_result, 2'd0};
-      end
       if (hold_tail) begin
         hold_tail <= 1'b0;
         op_hold   <= 1'b0;
