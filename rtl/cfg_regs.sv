@@ -54,14 +54,22 @@ module cfg_regs #(
   logic [5:0] view_code;
   logic [7:0] count_low;
   logic [2:0] count_high;
+  logic       write_clock;
 
   // round the stored word to a code
   assign rounded   = {1'b0, view_word[13:8]} + {6'd0, view_word[7]};
   assign view_code = rounded[6] ? 6'd63 : rounded[5:0];
 
+  // clock the registers only when one can change
+  sky130_fd_sc_hd__dlclkp_1 write_gate (
+    .CLK  (refc),
+    .GATE (cfg_write || start_cal || lost || ratio_error),
+    .GCLK (write_clock)
+  );
+
   // write the control registers
   // STATUS bits 1 and 4 are sticky and cleared by writing 1.
-  always_ff @(posedge refc or negedge rst_n) begin
+  always_ff @(posedge write_clock or negedge rst_n) begin
     if (!rst_n) begin
       enable        <= 1'b1;
       start_cal     <= 1'b0;

@@ -13,9 +13,16 @@ module standby_ctrl #(
   output logic refresh_due
 );
 
-  localparam int TIMER_BITS = $clog2(REFRESH_CYCLES + 1);
+  // The timer counts ticks of a 16-cycle prescaler on a gated clock, so only
+  // the prescaler and the synchroniser toggle on every edge while parked.
+  localparam int PRESCALE   = 16;
+  localparam int TICKS      = REFRESH_CYCLES / PRESCALE;
+  localparam int TIMER_BITS = $clog2(TICKS + 1);
 
   logic meta;
+  logic [3:0] prescale;
+  logic tick;
+  logic timer_clock;
   logic [TIMER_BITS-1:0] timer;
 
   // resample the request
@@ -29,17 +36,34 @@ module standby_ctrl #(
     end
   end
 
+  // divide the parked reference by 16
+  always_ff @(posedge refc or negedge rst_n) begin
+    if (!rst_n)
+      prescale <= 4'd0;
+    else
+      prescale <= parked ? prescale + 4'd1 : 4'd0;
+  end
+
+  assign tick = parked && prescale == 4'(PRESCALE - 1);
+
+  // clock the timer on each tick, and once more to clear it after parking
+  sky130_fd_sc_hd__dlclkp_1 timer_gate (
+    .CLK  (refc),
+    .GATE (tick || (!parked && (timer != '0 || refresh_due))),
+    .GCLK (timer_clock)
+  );
+
   // time the refresh while the ring is parked
   // 1 degree C a ms moves the ring about 0.05 % a ms, a third of a fine code,
   // so one refresh a ms keeps the drift at wake well inside the hold range.
-  always_ff @(posedge refc or negedge rst_n) begin
+  always_ff @(posedge timer_clock or negedge rst_n) begin
     if (!rst_n) begin
       timer       <= '0;
       refresh_due <= 1'b0;
     end else if (!parked) begin
       timer       <= '0;
       refresh_due <= 1'b0;
-    end else if (timer == TIMER_BITS'(REFRESH_CYCLES - 1)) begin
+    end else if (timer == TIMER_BITS'(TICKS - 1)) begin
       timer       <= '0;
       refresh_due <= 1'b1;
     end else begin

@@ -251,12 +251,28 @@ module tb_logic;
     if (dut.parked)
       parked_core_edges++;
 
+  int parked_timer_edges, parked_register_edges;
+  initial begin
+    parked_timer_edges = 0;
+    parked_register_edges = 0;
+  end
+  always @(posedge dut.standby_control.timer_clock)
+    if (dut.parked)
+      parked_timer_edges++;
+  always @(posedge dut.registers.write_clock)
+    if (dut.parked)
+      parked_register_edges++;
+
   always @(posedge dut.parked)
     parkings++;
 
   task automatic check_gating();
     $display("%s: core clock ran %0d of %0d edges parked, over %0d parkings and refreshes", case_name,
              parked_core_edges, parked_edges, parkings);
+    $display("%s: parked, the refresh timer's clock ran %0d edges and the registers' %0d", case_name,
+             parked_timer_edges, parked_register_edges);
+    if (parked_timer_edges > parked_edges / 16 + parkings + 1)
+      fail($sformatf("refresh timer clocked %0d times in %0d parked edges", parked_timer_edges, parked_edges));
     if (parked_core_edges > 10 * parkings + ratio_moves)
       fail($sformatf("core clock ran %0d edges parked over %0d parkings", parked_core_edges, parkings));
     for (int entry = 0; entry < 8; entry++)

@@ -7,11 +7,11 @@ rtl="$(cd "$here/../../rtl" && pwd)"
 build="$(mktemp -d "${TMPDIR:-/tmp}/molinj_rtl.XXXXXX")"
 trap 'rm -rf "$build"' EXIT
 
-sources=("$rtl/ftl.sv" "$rtl/dsm.sv" "$rtl/align.sv" "$rtl/molinj_track.sv" "$rtl/code_divide.sv" "$rtl/lock_detect.sv" "$rtl/sky130_fd_sc_hd__dlclkp_1.sv")
+sources=("$rtl/ftl.sv" "$rtl/dsm.sv" "$rtl/align.sv" "$rtl/molinj_track.sv" "$rtl/code_divide.sv" "$rtl/lock_detect.sv" "$rtl/sky130_fd_sc_hd__dlclkp_1.sv" "$rtl/standby_ctrl.sv")
 total_passed=0
 total_failed=0
 
-for bench in tb_ftl tb_dsm tb_align tb_track tb_code_divide tb_lock_detect tb_clock_gate; do
+for bench in tb_ftl tb_dsm tb_align tb_track tb_code_divide tb_lock_detect tb_clock_gate tb_standby; do
   # compile
   echo "compiling $bench"
   iverilog -g2012 -Wall -o "$build/$bench.vvp" -s "$bench" "${sources[@]}" "$here/$bench.sv"
