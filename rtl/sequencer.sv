@@ -248,7 +248,6 @@ module sequencer #(
   assign scale_to    = step_to[13:1];
   assign scale_from  = step_from[13:1];
 
-
   assign scaled = unscaled ? {2'd0, drift_size} : {scale_result, 2'd0};
   assign moved = $signed({5'd0, entry_word}) + ($signed({2'd0, scaled} ^ {19{scale_down}}) + 19'(scale_down));
 
@@ -348,7 +347,7 @@ module sequencer #(
     low        <= 1'b0;
     op_fast    <= 1'b1;
     fast_left  <= short_fast ? 4'(WAKE_FAST - 1) : 4'(MOVE_FAST - 1);
-    if (short_fast ? WAKE_FAST <= 2 : MOVE_FAST <= 2)
+    if ((short_fast ? WAKE_FAST : MOVE_FAST) <= 2)
       go_next <= 1'b1;
     if (!(target == PARK || target == OVERRIDE || target == CAL_SEARCH)) begin
       op_hold <= 1'b1;
@@ -607,7 +606,7 @@ module sequencer #(
       scale_begin     <= 1'b0;
       scale_ready     <= 1'b0;
       scale_down      <= 1'b0;
-      unscaled      <= 1'b0;
+      unscaled        <= 1'b0;
       timer           <= 9'd0;
       locked_once     <= 1'b0;
       search_full     <= 1'b0;
@@ -672,7 +671,7 @@ module sequencer #(
         locked_once <= 1'b1;
       if (scale_begin) begin
         scale_down <= drift_down;
-        unscaled <= scale_plain;
+        unscaled   <= scale_plain;
         if (scale_plain)
           scale_ready <= 1'b1;
       end
@@ -796,6 +795,7 @@ module sequencer #(
               search_full <= 1'b0;
               state       <= RECOVER_FINE;
             end else if (standby) begin
+              // keep the codes only if the loop holds lock on both sides
               begin_move(STANDBY, LOAD_NONE, 1'b1, 1'b0, 1'b1);
               kept <= locked && mixed;
             end else if (requested != present_entry) begin
@@ -808,6 +808,9 @@ module sequencer #(
           end
 
           // wait parked, refreshing the word at each interval
+          // A wake on the same entry restarts on the first edge that sees
+          // the resampled request, so run is released on the fifth edge
+          // after the pin, and kept codes relock on the detector's short count.
           STANDBY: begin
             if (!standby) begin
               if (requested != present_entry)
