@@ -837,7 +837,10 @@ module sequencer #(
           REFRESH: begin
             ftl_run <= ftl_enable;
             str     <= inj_enable ? strength : 4'd0;
-            if ((timer >= 9'(REFRESH_RUN) && locked && mixed) || timer == 9'(REFRESH_LIMIT)) begin
+            if (!standby && locked) begin
+              // a wake during the refresh takes the running loop as it is
+              enter_track();
+            end else if ((timer >= 9'(REFRESH_RUN) && locked && mixed) || timer == 9'(REFRESH_LIMIT)) begin
               begin_move(STANDBY, LOAD_NONE, 1'b1, 1'b0, 1'b1);
               kept <= locked && mixed;
             end

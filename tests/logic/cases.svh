@@ -174,6 +174,27 @@
       fail($sformatf("lock %0.2f cycles after the pin, more than %0.0f", lock_cycles, lock_limit));
   endtask
 
+  // wake while the ring runs, counting from the pin
+  task automatic wake_running(output real lock_cycles);
+    real t_pin;
+    int edges;
+    @(posedge refc);
+    #1000;
+    standby = 1'b0;
+    t_pin = $realtime;
+    edges = 0;
+    while (!lock && edges < 200) begin
+      @(posedge refc);
+      edges++;
+      #100;
+    end
+    lock_cycles = lock ? (lock_rose - t_pin) / T_REF : 1.0e9;
+    if (!lock)
+      fail("no lock 200 cycles after the pin");
+    else if (lock_cycles > 8.0)
+      fail($sformatf("lock %0.2f cycles after the pin, more than 8", lock_cycles));
+  endtask
+
   task automatic case_standby_wake();
     int go_delay, taken, rises_before;
     real release_cycles, lock_cycles;
@@ -248,6 +269,17 @@
              case_name, release_cycles, lock_cycles, dut.word / 256.0, dut.entries.word[7] / 256.0);
     cycles(200);
     expect_locked("200 cycles after wake");
+
+    // wake three cycles into a refresh
+    enter_standby(go_delay);
+    rises_before = go_rises;
+    while (go_rises == rises_before)
+      cycles(1);
+    cycles(2);
+    wake_running(lock_cycles);
+    $display("%s: a wake 3 cycles into a refresh, lock %0.2f cycles after the pin", case_name, lock_cycles);
+    cycles(200);
+    expect_locked("200 cycles after a wake during a refresh");
   endtask
 
   // band step in tracking, made as a ratio change
