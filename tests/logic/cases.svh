@@ -273,8 +273,13 @@
     // wake three cycles into a refresh
     enter_standby(go_delay);
     rises_before = go_rises;
-    while (go_rises == rises_before)
+    taken = 0;
+    while (go_rises == rises_before && taken < 60000) begin
       cycles(1);
+      taken++;
+    end
+    if (go_rises == rises_before)
+      fail("no refresh in 60000 cycles of standby");
     cycles(2);
     wake_running(lock_cycles);
     $display("%s: a wake 3 cycles into a refresh, lock %0.2f cycles after the pin", case_name, lock_cycles);
