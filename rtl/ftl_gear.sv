@@ -17,7 +17,9 @@ module ftl_gear #(
   input  logic        slip_slow,
   input  logic        slip_fast,
   output logic [13:0] word,
-  output logic [3:0]  gear
+  output logic [3:0]  gear,
+  output logic        balanced,
+  output logic        mixed
 );
 
   localparam logic [13:0] WORD_MAX = 14'h3fff;
@@ -29,6 +31,12 @@ module ftl_gear #(
   logic [DWELL_BITS-1:0] dwell;
   logic [13:0] step;
   logic [1:0] masked;
+  logic [3:0] decisions;
+  logic [2:0] heard;
+  logic crossed;
+  logic [3:0] since_early;
+  logic [3:0] since_late;
+  logic reversal;
 
   assign step = 14'd1 << gear;
 
@@ -50,23 +58,55 @@ module ftl_gear #(
     end
   end
 
-  // step the word, halving the step on a schedule
-  // Each gear is held for GEAR_CYCLES decisions, about twice the loop's delay
-  // through the resampling flops, the modulator and the fine pole, so the
-  // word is within reach of the next, smaller step before it is taken. In
-  // acquisition a slipped cycle on the counter outranks the early sampler,
-  // whose decisions mean nothing while the ring slips, and holds the gear.
+  // keep the last four decisions since the load, and the age of each kind
+  // The loop is balanced once the four hold two of each, so the edge has
+  // crossed the early sampler's instant and come back, and mixed while each
+  // kind was decided within the last 15.
   always_ff @(posedge refc or negedge rst_n) begin
     if (!rst_n) begin
-      word   <= PRESET_WORD;
-      gear   <= 4'd0;
-      dwell  <= '0;
-      masked <= 2'd0;
+      decisions   <= 4'd0;
+      heard       <= 3'd0;
+      since_early <= 4'd15;
+      since_late  <= 4'd15;
+    end else if (load || !enable) begin
+      heard       <= 3'd0;
+      since_early <= 4'd15;
+      since_late  <= 4'd15;
+    end else if (filled[1]) begin
+      decisions <= {decisions[2:0], early_sync};
+      if (heard != 3'd4)
+        heard <= heard + 3'd1;
+      since_early <= early_sync ? 4'd0 : (since_early == 4'd15 ? 4'd15 : since_early + 4'd1);
+      since_late  <= !early_sync ? 4'd0 : (since_late == 4'd15 ? 4'd15 : since_late + 4'd1);
+    end
+  end
+
+  assign reversal = heard != 3'd0 && early_sync != decisions[0];
+  assign mixed    = since_early != 4'd15 && since_late != 4'd15;
+  assign balanced = heard == 3'd4
+                    && 3'(decisions[0]) + 3'(decisions[1]) + 3'(decisions[2]) + 3'(decisions[3]) == 3'd2;
+
+  // step the word, halving the step on a schedule
+  // After a load the first gear slews until the decisions first reverse.
+  // From then each gear is held for GEAR_CYCLES decisions, about twice the
+  // loop's delay through the resampling flops, the modulator and the fine
+  // pole, so the word is within reach of the next, smaller step before it is
+  // taken. In acquisition a slipped cycle on the counter outranks the early
+  // sampler, whose decisions mean nothing while the ring slips, and holds the
+  // gear.
+  always_ff @(posedge refc or negedge rst_n) begin
+    if (!rst_n) begin
+      word    <= PRESET_WORD;
+      gear    <= 4'd0;
+      dwell   <= '0;
+      masked  <= 2'd0;
+      crossed <= 1'b0;
     end else if (load) begin
-      word   <= load_word;
-      gear   <= load_gear;
-      dwell  <= '0;
-      masked <= 2'd3;
+      word    <= load_word;
+      gear    <= load_gear;
+      dwell   <= '0;
+      masked  <= 2'd3;
+      crossed <= 1'b0;
     end else if (enable && filled[1]) begin
       if (masked != 2'd0)
         masked <= masked - 2'd1;
@@ -80,7 +120,9 @@ module ftl_gear #(
         word <= (word > step) ? word - step : 14'd0;
       else
         word <= (WORD_MAX - word > step) ? word + step : WORD_MAX;
-      if (gear != 4'd0 && !(masked == 2'd0 && (slip_fast || slip_slow))) begin
+      if (reversal)
+        crossed <= 1'b1;
+      if (gear != 4'd0 && (crossed || reversal) && !(masked == 2'd0 && (slip_fast || slip_slow))) begin
         if (dwell == DWELL_BITS'(GEAR_CYCLES - 1)) begin
           dwell <= '0;
           gear  <= gear - 4'd1;

@@ -36,11 +36,11 @@ module molinj_logic #(
   logic [5:0] override_fine;
   logic [2:0] table_select;
 
-  logic [4:0] cycles;
+  logic [4:0] cycles, reading;
   logic meas_busy, meas_done, seq_meas_start, bs_meas_start, bs_meas_long;
   logic [10:0] meas_total;
 
-  logic detect, locked, lost, lock_lost;
+  logic detect, warm, locked, locking, steady, lost, lock_lost;
 
   logic bs_abort, bs_start_full, bs_start_fine, bs_active, bs_fast, bs_done, bs_ok, bs_park_oe;
   logic bs_hint_valid, bs_reuse_valid;
@@ -48,10 +48,14 @@ module molinj_logic #(
   logic [3:0] bs_ratio, bs_band_in, bs_band, bs_hint_band;
   logic [5:0] bs_fine;
   logic [13:0] bs_word, bs_step_up, bs_step_down, bs_park_word;
+  logic scale_start, scale_done;
+  logic [12:0] scale_value, scale_to, scale_from;
+  logic [14:0] scale_result;
 
   logic ftl_run, ftl_load;
   logic [13:0] word, ftl_load_word;
   logic [3:0] gear, ftl_load_gear;
+  logic balanced, mixed;
   logic [5:0] dithered;
 
   logic align_run, align_load, align_acquire, align_tracking;
@@ -69,7 +73,7 @@ module molinj_logic #(
   logic [13:0] present_word, present_step_up, present_step_down, view_word;
   logic [4:0] entry_dly, view_dly;
 
-  logic standby_request, refresh_due, parked;
+  logic standby_request, refresh_due, parked, dozing, sleep, core_clock;
   logic fine_hold;
   logic [5:0] fine_code;
   logic cal_done, cal_failed, ratio_error;
@@ -80,6 +84,19 @@ module molinj_logic #(
     .refc       (refc),
     .rst_n      (rst_n),
     .rst_sync_n (reset_n)
+  );
+
+  // stop the core's clock while parked
+  // The reset synchroniser, the register port, the standby timer and
+  // synchroniser and the table's own gates stay on refc. The gate opens for
+  // a wake, a refresh, a register change the sequencer acts on, or a new
+  // ratio, so the sequencer sees each of them on the next edge.
+  assign sleep = dozing && standby_request && !refresh_due && enable && !start_cal && !override;
+
+  sky130_fd_sc_hd__dlclkp_1 core_gate (
+    .CLK  (refc),
+    .GATE (!sleep),
+    .GCLK (core_clock)
   );
 
   // registers
@@ -115,30 +132,34 @@ module molinj_logic #(
 
   // ring-cycle counts
   freq_count frequency (
-    .refc       (refc),
+    .refc       (core_clock),
     .rst_n      (reset_n),
     .count      (count),
     .start      (bs_meas_start || seq_meas_start),
     .long_count (bs_active ? bs_meas_long : 1'b1),
     .cycles     (cycles),
+    .reading    (reading),
     .busy       (meas_busy),
     .done       (meas_done),
     .total      (meas_total)
   );
 
   lock_detect detector (
-    .refc   (refc),
-    .rst_n  (reset_n),
-    .enable (detect),
-    .ratio  ({1'b1, div_p}),
-    .cycles (cycles),
-    .locked (locked),
-    .lost   (lost)
+    .refc    (core_clock),
+    .rst_n   (reset_n),
+    .enable  (detect),
+    .warm    (warm),
+    .ratio   ({1'b1, div_p}),
+    .cycles  (reading),
+    .locked  (locked),
+    .lost    (lost),
+    .locking (locking),
+    .steady  (steady)
   );
 
   // band search
   band_search search (
-    .refc       (refc),
+    .refc       (core_clock),
     .rst_n      (reset_n),
     .abort      (bs_abort),
     .start_full (bs_start_full),
@@ -165,12 +186,18 @@ module molinj_logic #(
     .step_up    (bs_step_up),
     .step_down  (bs_step_down),
     .park_word  (bs_park_word),
-    .park_oe    (bs_park_oe)
+    .park_oe    (bs_park_oe),
+    .scale_start  (scale_start),
+    .scale_value  (scale_value),
+    .scale_to     (scale_to),
+    .scale_from   (scale_from),
+    .scale_done   (scale_done),
+    .scale_result (scale_result)
   );
 
   // frequency tracking
   ftl_gear frequency_loop (
-    .refc      (refc),
+    .refc      (core_clock),
     .rst_n     (reset_n),
     .enable    (ftl_run),
     .load      (ftl_load),
@@ -180,11 +207,13 @@ module molinj_logic #(
     .slip_slow (detect && cycles < {2'd1, div_p}),
     .slip_fast (detect && cycles > {2'd1, div_p}),
     .word      (word),
-    .gear      (gear)
+    .gear      (gear),
+    .balanced  (balanced),
+    .mixed     (mixed)
   );
 
   dsm modulator (
-    .refc  (refc),
+    .refc  (core_clock),
     .rst_n (reset_n),
     .word  (word),
     .fine  (dithered)
@@ -194,7 +223,7 @@ module molinj_logic #(
 
   // alignment
   align_gear alignment (
-    .refc     (refc),
+    .refc     (core_clock),
     .rst_n    (reset_n),
     .enable   (align_run),
     .load     (align_load),
@@ -251,12 +280,13 @@ module molinj_logic #(
 
   // sequence
   sequencer control (
-    .refc                  (refc),
+    .refc                  (core_clock),
     .rst_n                 (reset_n),
     .ratio                 (ratio),
     .standby               (standby_request),
     .refresh_due           (refresh_due),
     .parked                (parked),
+    .dozing                (dozing),
     .enable                (enable),
     .start_cal             (start_cal),
     .ftl_enable            (ftl_enable),
@@ -267,8 +297,11 @@ module molinj_logic #(
     .override_band         (override_band),
     .override_fine         (override_fine),
     .locked                (locked),
+    .locking               (locking),
+    .steady                (steady),
     .lost                  (lost),
     .detect                (detect),
+    .warm                  (warm),
     .bs_abort              (bs_abort),
     .bs_start_full         (bs_start_full),
     .bs_start_fine         (bs_start_fine),
@@ -279,6 +312,12 @@ module molinj_logic #(
     .bs_reuse_valid        (bs_reuse_valid),
     .bs_hint_step_up       (bs_hint_step_up),
     .bs_hint_step_down     (bs_hint_step_down),
+    .scale_start           (scale_start),
+    .scale_value           (scale_value),
+    .scale_to              (scale_to),
+    .scale_from            (scale_from),
+    .scale_done            (scale_done),
+    .scale_result          (scale_result),
     .bs_active             (bs_active),
     .bs_band               (bs_band),
     .bs_fine               (bs_fine),
@@ -294,6 +333,8 @@ module molinj_logic #(
     .meas_busy             (meas_busy),
     .word                  (word),
     .gear                  (gear),
+    .balanced              (balanced),
+    .mixed                 (mixed),
     .ftl_run               (ftl_run),
     .ftl_load              (ftl_load),
     .ftl_load_word         (ftl_load_word),

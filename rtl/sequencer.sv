@@ -3,8 +3,10 @@
 `timescale 1ps/1ps
 
 module sequencer #(
-  parameter int ACQ_SHORT_CYCLES = 24,
+  parameter int WAKE_FAST        = 2,
+  parameter int MOVE_FAST        = 8,
   parameter int REFRESH_RUN      = 20,
+  parameter int REFRESH_LIMIT    = 64,
   parameter int ACQ_TIMEOUT      = 240,
   parameter int LOCK_TIMEOUT     = 64,
   parameter logic [3:0] CAL_GEAR   = 4'd4,
@@ -18,6 +20,7 @@ module sequencer #(
   input  logic        standby,
   input  logic        refresh_due,
   output logic        parked,
+  output logic        dozing,
 
   input  logic        enable,
   input  logic        start_cal,
@@ -30,8 +33,11 @@ module sequencer #(
   input  logic [5:0]  override_fine,
 
   input  logic        locked,
+  input  logic        locking,
+  input  logic        steady,
   input  logic        lost,
   output logic        detect,
+  output logic        warm,
 
   output logic        bs_abort,
   output logic        bs_start_full,
@@ -43,6 +49,12 @@ module sequencer #(
   output logic        bs_reuse_valid,
   output logic [13:0] bs_hint_step_up,
   output logic [13:0] bs_hint_step_down,
+  output logic        scale_start,
+  output logic [12:0] scale_value,
+  output logic [12:0] scale_to,
+  output logic [12:0] scale_from,
+  input  logic        scale_done,
+  input  logic [14:0] scale_result,
   input  logic        bs_active,
   input  logic [3:0]  bs_band,
   input  logic [5:0]  bs_fine,
@@ -60,6 +72,8 @@ module sequencer #(
 
   input  logic [13:0] word,
   input  logic [3:0]  gear,
+  input  logic        balanced,
+  input  logic        mixed,
   output logic        ftl_run,
   output logic        ftl_load,
   output logic [13:0] ftl_load_word,
@@ -120,8 +134,7 @@ module sequencer #(
   } state_t;
 
   typedef enum logic [3:0] {
-    LOAD_NONE, LOAD_FRESH, LOAD_DRIFT, LOAD_STEP_UP, LOAD_STEP_DOWN, LOAD_SEARCH, LOAD_PARK, LOAD_FIXED,
-    LOAD_REFRESH
+    LOAD_NONE, LOAD_FRESH, LOAD_DRIFT, LOAD_STEP_UP, LOAD_STEP_DOWN, LOAD_SEARCH, LOAD_PARK, LOAD_FIXED
   } load_t;
 
   localparam logic [13:0] WORD_MAX     = 14'h3fff;
@@ -135,7 +148,11 @@ module sequencer #(
   logic   move_stop;
   logic   move_start;
   logic   move_low;
-  logic [2:0] move_step;
+  logic [1:0] move_step;
+  logic   restarting;
+  logic [3:0] fast_left;
+  logic   hold_tail;
+  logic   kept;
   logic [8:0] timer;
   logic   locked_once;
   logic   search_full;
@@ -155,6 +172,17 @@ module sequencer #(
 
   logic signed [18:0] drift;
   logic signed [18:0] moved;
+  logic [14:0] drift_size;
+  logic        drift_down;
+  logic signed [18:0] drift_magnitude;
+  logic        scale_begin;
+  logic        scale_ready;
+  logic        scale_down;
+  logic        scale_plain;
+  logic [13:0] step_to;
+  logic [13:0] step_from;
+  logic        unscaled;
+  logic [16:0] scaled;
   logic [13:0] held_word;
   logic [6:0]  rounded;
   logic [5:0]  rounded_code;
@@ -190,16 +218,50 @@ module sequencer #(
   assign rounded      = {1'b0, held_word[13:8]} + {6'd0, held_word[7]};
   assign rounded_code = rounded[6] ? 6'd63 : rounded[5:0];
 
-  // carry the drift since calibration in fine codes, unscaled
-  assign drift = $signed({5'd0, word}) - $signed({5'd0, present_word}) + $signed({{2{carry[16]}}, carry});
-  assign moved = $signed({5'd0, entry_word}) + drift;
+  // carry the drift since calibration into the new entry's codes
+  // A fine code is nearly but not exactly the same share of f in every band,
+  // so the drift is scaled by the ratio of the two entries' band steps in
+  // their own codes.
+  function automatic logic [13:0] band_step(input logic [13:0] up, input logic [13:0] down);
+    logic [14:0] total;
+    total = {1'b0, up} + {1'b0, down};
+    if (up == 14'd0)
+      return down;
+    else if (down == 14'd0)
+      return up;
+    else
+      return total[14:1];
+  endfunction
+
+  assign drift      = $signed({5'd0, word}) - $signed({5'd0, present_word}) + $signed({{2{carry[16]}}, carry});
+  assign drift_down = drift < 0;
+  assign drift_magnitude = (drift ^ {19{drift_down}}) + 19'(drift_down);
+  assign drift_size = drift_magnitude > 19'sd32767 ? 15'h7fff : drift_magnitude[14:0];
+
+  // scale on the band search's divider, in 1/64 code
+  // A step of zero, or a ratio of two or more, leaves the drift unscaled.
+  assign step_to     = band_step(entry_step_up, entry_step_down);
+  assign step_from   = band_step(present_step_up, present_step_down);
+  assign scale_plain = step_from == 14'd0 || {1'b0, step_to} >= {step_from, 1'b0};
+  assign scale_start = scale_begin && !scale_plain;
+  assign scale_value = drift_size[14:2];
+  assign scale_to    = step_to[13:1];
+  assign scale_from  = step_from[13:1];
+
+  assign scaled = unscaled ? {2'd0, drift_size} : {scale_result, 2'd0};
+  assign moved = $signed({5'd0, entry_word}) + ($signed({2'd0, scaled} ^ {19{scale_down}}) + 19'(scale_down));
 
   // choose the measured step of the band crossed
   assign step_for_up   = (band == present_band - 4'd1) ? present_step_down : present_step_up;
   assign step_for_down = (band == present_band + 4'd1) ? present_step_up : present_step_down;
 
   assign settled  = locked && gear == 4'd0 && align_tracking;
+  assign warm     = kept;
   assign parked   = state == STANDBY;
+
+  // let the clock stop once parked and settled on the requested ratio
+  assign dozing   = state == STANDBY && timer >= 9'd4 && ratio == ratio_held
+                    && (!ratio_held[3] || ratio_held[2:0] == requested) && ratio_error == !ratio_held[3];
   assign detect   = go && (state == CAL_ACQ || state == ACQ_SHORT || state == TRACK || state == RECOVER_ACQ
                            || state == REFRESH);
 
@@ -254,19 +316,42 @@ module sequencer #(
   // start a move: stop the ring, load codes, restart it
   task automatic begin_move(input state_t target, input load_t kind, input logic stop, input logic start,
                             input logic to_low);
-    state      <= MOVE;
-    resume     <= target;
-    load_kind  <= kind;
-    move_stop  <= stop;
-    move_start <= start;
-    move_low   <= to_low;
-    move_step  <= 3'd0;
-    ftl_run    <= 1'b0;
-    align_run  <= 1'b0;
+    state       <= MOVE;
+    resume      <= target;
+    load_kind   <= kind;
+    move_stop   <= stop;
+    move_start  <= start;
+    move_low    <= to_low;
+    move_step   <= stop ? 2'd0 : 2'd1;
+    restarting  <= 1'b0;
+    ftl_run     <= 1'b0;
+    align_run   <= 1'b0;
+    scale_begin <= kind == LOAD_DRIFT;
+    scale_ready <= 1'b0;
+    kept        <= 1'b0;
     if (stop) begin
       oe      <= 1'b0;
       lock    <= 1'b0;
       go_next <= 1'b0;
+    end
+  endtask
+
+  // restart the stopped ring on the codes it holds
+  // fast and the full bias come on at once, go is armed so that the chain
+  // releases run on the edge where fast ends, and the modulator gives the
+  // rounded word until a cycle after that.
+  task automatic begin_restart(input state_t target, input logic short_fast);
+    state      <= MOVE;
+    resume     <= target;
+    restarting <= 1'b1;
+    low        <= 1'b0;
+    op_fast    <= 1'b1;
+    fast_left  <= short_fast ? 4'(WAKE_FAST - 1) : 4'(MOVE_FAST - 1);
+    if ((short_fast ? WAKE_FAST : MOVE_FAST) <= 2)
+      go_next <= 1'b1;
+    if (!(target == PARK || target == OVERRIDE || target == CAL_SEARCH)) begin
+      op_hold <= 1'b1;
+      op_fine <= rounded_code;
     end
   endtask
 
@@ -350,11 +435,6 @@ module sequencer #(
         op_hold <= 1'b1;
         str     <= 4'd0;
       end
-      LOAD_REFRESH: begin
-        ftl_load      <= 1'b1;
-        ftl_load_word <= word;
-        ftl_load_gear <= REFRESH_GEAR;
-      end
       LOAD_FIXED: begin
         op_band <= override_band;
         op_fine <= override_fine;
@@ -366,10 +446,14 @@ module sequencer #(
   endtask
 
   // finish a move in its target state
+  // The held code is let go a cycle later, unless the target holds codes.
   task automatic finish_move();
     state       <= resume;
     timer       <= 9'd0;
     locked_once <= 1'b0;
+    restarting  <= 1'b0;
+    hold_tail   <= !(resume == PARK || resume == OVERRIDE || resume == CAL_SEARCH || resume == STANDBY
+                     || resume == IDLE);
     case (resume)
       ACQ_SHORT: begin
         ftl_run <= 1'b1;
@@ -393,32 +477,39 @@ module sequencer #(
   // step through a move
   // oe drops first and go one cycle later, so the output buffer ends its
   // pulse before the ring stops. The codes load a cycle later still, once a
-  // table write of the cycle before has landed. A restart holds fast and the
-  // full bias for two cycles, then raises go, and the next reference edge
-  // releases run.
+  // table write of the cycle before has landed and a drift has been scaled.
+  // New codes get fast for MOVE_FAST cycles, the bias settling time.
   task automatic run_move();
-    move_step <= move_step + 3'd1;
-    case (move_step)
-      3'd1: load_codes();
-      3'd2: begin
-        if (move_low) begin
-          low     <= 1'b1;
-          op_hold <= 1'b1;
-          op_fine <= rounded_code;
+    if (restarting) begin
+      fast_left <= fast_left - 4'd1;
+      if (fast_left == 4'd2)
+        go_next <= 1'b1;
+      if (fast_left == 4'd0) begin
+        op_fast <= 1'b0;
+        finish_move();
+      end
+    end else begin
+      case (move_step)
+        2'd0: move_step <= 2'd1;
+        2'd1: begin
+          if (load_kind != LOAD_DRIFT || scale_ready) begin
+            load_codes();
+            move_step <= 2'd2;
+          end
         end
-        if (!move_start)
-          finish_move();
-      end
-      3'd3: begin
-        low     <= 1'b0;
-        op_fast <= 1'b1;
-        op_hold <= resume == PARK || resume == OVERRIDE || resume == CAL_SEARCH;
-      end
-      3'd4: go_next <= 1'b1;
-      3'd5: op_fast <= 1'b0;
-      3'd7: finish_move();
-      default: ;
-    endcase
+        default: begin
+          if (move_low) begin
+            low     <= 1'b1;
+            op_hold <= 1'b1;
+            op_fine <= rounded_code;
+          end
+          if (!move_start)
+            finish_move();
+          else
+            begin_restart(resume, 1'b0);
+        end
+      endcase
+    end
   endtask
 
   // raise oe and track
@@ -507,7 +598,15 @@ module sequencer #(
       move_stop       <= 1'b0;
       move_start      <= 1'b0;
       move_low        <= 1'b0;
-      move_step       <= 3'd0;
+      move_step       <= 2'd0;
+      restarting      <= 1'b0;
+      fast_left       <= 4'd0;
+      hold_tail       <= 1'b0;
+      kept            <= 1'b0;
+      scale_begin     <= 1'b0;
+      scale_ready     <= 1'b0;
+      scale_down      <= 1'b0;
+      unscaled        <= 1'b0;
       timer           <= 9'd0;
       locked_once     <= 1'b0;
       search_full     <= 1'b0;
@@ -565,10 +664,25 @@ module sequencer #(
       bs_start_fine <= 1'b0;
       meas_start    <= 1'b0;
       table_write   <= 1'b0;
+      scale_begin   <= 1'b0;
       timer         <= timer + 9'd1;
-      lock          <= locked && state == TRACK;
+      lock          <= locking && state == TRACK;
       if (locked)
         locked_once <= 1'b1;
+      if (scale_begin) begin
+        scale_down <= drift_down;
+        unscaled   <= scale_plain;
+        if (scale_plain)
+          scale_ready <= 1'b1;
+      end
+      if (scale_done)
+        scale_ready <= 1'b1;
+      if (hold_tail) begin
+        hold_tail <= 1'b0;
+        op_hold   <= 1'b0;
+      end
+      if (state == TRACK && locked)
+        kept <= 1'b0;
 
       // leave for calibration, disable or override from any state
       // A search under way is abandoned, so its result never lands in the
@@ -652,10 +766,17 @@ module sequencer #(
 
           MOVE: run_move();
 
-          // let the FTL acquire with oe low, then raise oe
+          // let the FTL acquire with oe low until early balances on exact
+          // reads, then raise oe
           ACQ_SHORT: begin
-            if (timer == 9'(ACQ_SHORT_CYCLES)) begin
+            if (balanced && steady) begin
               enter_track();
+            end else if (timer == 9'(ACQ_TIMEOUT)) begin
+              ftl_run     <= 1'b0;
+              align_run   <= 1'b0;
+              str         <= 4'd0;
+              search_full <= 1'b0;
+              state       <= RECOVER_FINE;
             end
           end
 
@@ -664,6 +785,7 @@ module sequencer #(
             align_run <= align_enable;
             str       <= inj_enable ? strength : 4'd0;
             if (lost || (!locked_once && timer == 9'(LOCK_TIMEOUT))) begin
+              kept        <= 1'b0;
               lock_lost   <= 1'b1;
               oe          <= 1'b0;
               lock        <= 1'b0;
@@ -673,7 +795,9 @@ module sequencer #(
               search_full <= 1'b0;
               state       <= RECOVER_FINE;
             end else if (standby) begin
+              // keep the codes only if the loop holds lock on both sides
               begin_move(STANDBY, LOAD_NONE, 1'b1, 1'b0, 1'b1);
+              kept <= locked && mixed;
             end else if (requested != present_entry) begin
               begin_move(ACQ_SHORT, LOAD_DRIFT, 1'b1, 1'b1, 1'b0);
             end else if (word[13:8] >= STEP_HIGH && band != 4'd15) begin
@@ -684,6 +808,9 @@ module sequencer #(
           end
 
           // wait parked, refreshing the word at each interval
+          // A wake on the same entry restarts on the first edge that sees
+          // the resampled request, so run is released on the fifth edge
+          // after the pin, and kept codes relock on the detector's short count.
           STANDBY: begin
             if (!standby) begin
               if (requested != present_entry)
@@ -691,21 +818,32 @@ module sequencer #(
               else if (present_failed)
                 begin_move(PARK, LOAD_PARK, 1'b0, 1'b1, 1'b0);
               else
-                begin_move(TRACK, LOAD_NONE, 1'b0, 1'b1, 1'b0);
+                begin_restart(TRACK, 1'b1);
             end else if (refresh_due && !present_failed) begin
-              begin_move(REFRESH, LOAD_REFRESH, 1'b0, 1'b1, 1'b0);
+              ftl_load      <= 1'b1;
+              ftl_load_word <= word;
+              ftl_load_gear <= REFRESH_GEAR;
+              begin_restart(REFRESH, 1'b1);
             end
           end
 
           // touch up the word with oe low
-          // The refresh starts at 1/32 code and halves after 12 cycles, so
-          // 20 cycles can follow 0.5 code, while the tracking step alone would
-          // follow 20/256 code, less than a ms of drift at 0.05 % a ms.
+          // The refresh starts at 1/32 code and slews until the early sampler
+          // reverses, then halves every 12 cycles, while the tracking step
+          // alone would follow 20/256 code in 20 cycles, less than a ms of
+          // drift at 0.05 % a ms. It runs 20 cycles, or on to 64 until the
+          // loop is locked with early read both ways, and only then are the
+          // codes kept for a short relock at wake.
           REFRESH: begin
             ftl_run <= ftl_enable;
             str     <= inj_enable ? strength : 4'd0;
-            if (timer == 9'(REFRESH_RUN))
+            if (!standby && locked) begin
+              // a wake during the refresh takes the running loop as it is
+              enter_track();
+            end else if ((timer >= 9'(REFRESH_RUN) && locked && mixed) || timer == 9'(REFRESH_LIMIT)) begin
               begin_move(STANDBY, LOAD_NONE, 1'b1, 1'b0, 1'b1);
+              kept <= locked && mixed;
+            end
           end
 
           // rerun the fine search in the present band

@@ -52,12 +52,22 @@
   endtask
 
   // ratio steps after drift, both ways
+  // The restart error is the loaded word against the word the loop holds
+  // 200 cycles after lock, in fine codes.
   task automatic ratio_step(input logic [3:0] n);
     int taken;
     int oe_low_cycles;
+    int fast_cycles;
+    int releases_before;
+    real loaded;
+    int scalings_before;
     ratio = n;
     oe_low_cycles = 0;
+    fast_cycles = 0;
+    releases_before = core.releases;
     taken = 0;
+    loaded = -1.0;
+    scalings_before = scalings;
     while (oe && taken < 10) begin
       cycles(1);
       taken++;
@@ -65,10 +75,24 @@
     while (!oe && oe_low_cycles < 400) begin
       cycles(1);
       oe_low_cycles++;
+      #100;
+      if (fast && core.releases == releases_before)
+        fast_cycles++;
+      if (loaded < 0.0 && dut.control.state == dut.control.ACQ_SHORT)
+        loaded = dut.word / 256.0;
     end
+    if (scalings != scalings_before + 1)
+      fail($sformatf("%0d drifts scaled in the step to N = %0d", scalings - scalings_before, n));
+    else if (scaled_word > 0.0 && scaled_word < 63.9 && (loaded - scaled_word > 0.05 || loaded - scaled_word < -0.05))
+      fail($sformatf("word loaded %0.3f against %0.3f, the drift scaled by the entries' steps", loaded, scaled_word));
+    if (fast_cycles != 8)
+      fail($sformatf("fast high for %0d cycles before the release into N = %0d", fast_cycles, n));
     wait_lock(200, taken);
-    $display("%s: N = %0d, oe low for %0d cycles, lock %0d cycles later, band %0d word %0.3f", case_name, n,
-             oe_low_cycles, taken, band, dut.word / 256.0);
+    cycles(200);
+    $display("%s: N = %0d, oe low for %0d cycles, lock %0d cycles later (%0d in all), band %0d, word loaded %0.3f,"
+             , case_name, n, oe_low_cycles, taken, oe_low_cycles + taken, band, loaded,
+             " held %0.3f, restart error %+0.3f codes", dut.word / 256.0, loaded - dut.word / 256.0);
+    expect_locked($sformatf("200 cycles after the step to N = %0d", n));
     if (oe_low_cycles < 20)
       fail($sformatf("oe rose %0d cycles into the ratio change", oe_low_cycles));
     if (oe_low_cycles + taken > 100)
@@ -77,21 +101,16 @@
       fail($sformatf("div_p %0d for N = %0d", div_p, n));
   endtask
 
-  task automatic case_ratio_steps();
+  task automatic case_ratio_steps(input real total);
     start_locked(4'd8);
-    ramp_drift(-0.0065, 2000);
+    ramp_drift(total, 2000);
     cycles(200);
     expect_locked("after the drift at N = 8");
-    $display("%s: drift -0.65 %%, N = 8 word %0.3f against %0.3f stored", case_name, dut.word / 256.0,
-             dut.entries.word[0] / 256.0);
+    $display("%s: drift %+0.2f %%, N = 8 word %0.3f against %0.3f stored", case_name, total * 100.0,
+             dut.word / 256.0, dut.entries.word[0] / 256.0);
     ratio_step(4'd15);
-    cycles(200);
-    expect_locked("200 cycles after the step to N = 15");
-    ramp_drift(0.0065, 2000);
-    cycles(200);
     ratio_step(4'd8);
-    cycles(200);
-    expect_locked("200 cycles after the step to N = 8");
+    ratio_step(4'd15);
   endtask
 
   // standby and wake
@@ -111,29 +130,74 @@
     #100;
   endtask
 
-  task automatic wake(output int taken);
-    int fast_cycles;
+  // wake and count reference cycles from the pin
+  // The pin falls 1 ns after a refc edge, so the first resampling edge is
+  // almost a whole cycle away, the slowest case.
+  task automatic wake(input real lock_limit, output real release_cycles, output real lock_cycles);
+    real t_pin, t_release;
+    int fast_cycles, armed_cycles, releases_before, edges;
+    releases_before = core.releases;
+    @(posedge refc);
+    #1000;
     standby = 1'b0;
+    t_pin = $realtime;
+    t_release = -1.0;
     fast_cycles = 0;
-    while (!go && fast_cycles < 20) begin
+    armed_cycles = 0;
+    edges = 0;
+    while (!lock && edges < 200) begin
       @(posedge refc);
+      edges++;
+      if (t_release < 0.0 && core.releases != releases_before)
+        t_release = $realtime;
       #100;
-      if (fast && !go)
-        fast_cycles++;
+      if (t_release < 0.0) begin
+        if (fast)
+          fast_cycles++;
+        if (go)
+          armed_cycles++;
+      end
     end
+    release_cycles = (t_release - t_pin) / T_REF;
+    lock_cycles = lock ? (lock_rose - t_pin) / T_REF : 1.0e9;
+    if (t_release < 0.0)
+      fail("run never released after the wake");
+    else if (release_cycles > 5.0)
+      fail($sformatf("run released %0.2f cycles after the pin", release_cycles));
     if (fast_cycles != 2)
-      fail($sformatf("fast held for %0d cycles before go", fast_cycles));
-    taken = 0;
-    while (!lock && taken < 100) begin
-      cycles(1);
-      taken++;
-    end
+      fail($sformatf("fast high for %0d cycles before the release", fast_cycles));
+    if (armed_cycles < 1)
+      fail("go not armed a cycle before the release");
     if (!lock)
-      fail("no lock 100 cycles after wake");
+      fail("no lock 200 cycles after the pin");
+    else if (lock_cycles > lock_limit)
+      fail($sformatf("lock %0.2f cycles after the pin, more than %0.0f", lock_cycles, lock_limit));
+  endtask
+
+  // wake while the ring runs, counting from the pin
+  task automatic wake_running(output real lock_cycles);
+    real t_pin;
+    int edges;
+    @(posedge refc);
+    #1000;
+    standby = 1'b0;
+    t_pin = $realtime;
+    edges = 0;
+    while (!lock && edges < 200) begin
+      @(posedge refc);
+      edges++;
+      #100;
+    end
+    lock_cycles = lock ? (lock_rose - t_pin) / T_REF : 1.0e9;
+    if (!lock)
+      fail("no lock 200 cycles after the pin");
+    else if (lock_cycles > 8.0)
+      fail($sformatf("lock %0.2f cycles after the pin, more than 8", lock_cycles));
   endtask
 
   task automatic case_standby_wake();
-    int go_delay, taken;
+    int go_delay, taken, rises_before;
+    real release_cycles, lock_cycles;
     logic [13:0] word_before;
     start_locked(4'd12);
     cycles(100);
@@ -150,10 +214,23 @@
     cycles(500);
     if (go || oe)
       fail("ring running in standby");
-    wake(taken);
-    $display("%s: lock %0d cycles after go", case_name, taken);
+    wake(8.0, release_cycles, lock_cycles);
+    $display("%s: release %0.2f cycles and lock %0.2f cycles after the pin", case_name, release_cycles,
+             lock_cycles);
     cycles(200);
     expect_locked("200 cycles after wake");
+
+    // a second standby with one refresh in it
+    enter_standby(go_delay);
+    rises_before = go_rises;
+    cycles(51000);
+    if (go_rises - rises_before != 1)
+      fail($sformatf("%0d refreshes in 51000 cycles of standby", go_rises - rises_before));
+    wake(8.0, release_cycles, lock_cycles);
+    $display("%s: after a refreshed standby, release %0.2f cycles and lock %0.2f cycles after the pin",
+             case_name, release_cycles, lock_cycles);
+    cycles(200);
+    expect_locked("200 cycles after the second wake");
 
     // change the ratio while parked, so the wake is a ratio change
     enter_standby(go_delay);
@@ -177,6 +254,7 @@
   // drift while parked, with refreshes
   task automatic case_standby_refresh();
     int go_delay, taken, rises_before;
+    real release_cycles, lock_cycles;
     start_locked(4'd15);
     cycles(100);
     enter_standby(go_delay);
@@ -186,11 +264,27 @@
     $display("%s: %0d refreshes in 3 ms", case_name, go_rises - rises_before);
     if (go_rises - rises_before < 2 || go_rises - rises_before > 4)
       fail($sformatf("%0d refreshes in 3 ms", go_rises - rises_before));
-    wake(taken);
-    $display("%s: lock %0d cycles after go, word %0.3f against %0.3f stored", case_name, taken,
-             dut.word / 256.0, dut.entries.word[7] / 256.0);
+    wake(8.0, release_cycles, lock_cycles);
+    $display("%s: release %0.2f cycles and lock %0.2f cycles after the pin, word %0.3f against %0.3f stored",
+             case_name, release_cycles, lock_cycles, dut.word / 256.0, dut.entries.word[7] / 256.0);
     cycles(200);
     expect_locked("200 cycles after wake");
+
+    // wake three cycles into a refresh
+    enter_standby(go_delay);
+    rises_before = go_rises;
+    taken = 0;
+    while (go_rises == rises_before && taken < 60000) begin
+      cycles(1);
+      taken++;
+    end
+    if (go_rises == rises_before)
+      fail("no refresh in 60000 cycles of standby");
+    cycles(2);
+    wake_running(lock_cycles);
+    $display("%s: a wake 3 cycles into a refresh, lock %0.2f cycles after the pin", case_name, lock_cycles);
+    cycles(200);
+    expect_locked("200 cycles after a wake during a refresh");
   endtask
 
   // band step in tracking, made as a ratio change
@@ -370,6 +464,7 @@
   // standby during calibration
   task automatic case_standby_calibrating();
     int taken;
+    real release_cycles, lock_cycles;
     ratio = 4'd9;
     reset_logic();
     cycles(500);
@@ -380,7 +475,12 @@
       fail("ring running after calibration with standby requested");
     check_table();
     cycles(200);
-    wake(taken);
+    // codes that never locked take the full count
+    wake(26.0, release_cycles, lock_cycles);
+    $display("%s: cold wake, release %0.2f cycles and lock %0.2f cycles after the pin", case_name,
+             release_cycles, lock_cycles);
+    if (lock_cycles < 20.0)
+      fail($sformatf("a wake on codes that never locked declared lock %0.2f cycles after the pin", lock_cycles));
     cycles(100);
     expect_locked("after wake");
   endtask
@@ -464,7 +564,8 @@
 
   task automatic run_case(input string name);
     if (name == "cold_calibration") case_cold_calibration();
-    else if (name == "ratio_steps") case_ratio_steps();
+    else if (name == "ratio_steps_up") case_ratio_steps(0.01);
+    else if (name == "ratio_steps_down") case_ratio_steps(-0.01);
     else if (name == "standby_wake") case_standby_wake();
     else if (name == "standby_refresh") case_standby_refresh();
     else if (name == "band_step") case_band_step();

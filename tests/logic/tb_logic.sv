@@ -96,9 +96,11 @@ module tb_logic;
 
   // Runts are checked on every pulse, periods and rate while lock is low,
   // over windows that start after lock fell.
-  real lock_fell;
+  real lock_fell, lock_rose;
   initial lock_fell = -1.0e18;
+  initial lock_rose = -1.0e18;
   always @(negedge lock) lock_fell = $realtime;
+  always @(posedge lock) lock_rose = $realtime;
 
   always @(posedge clk_out) begin
     target = T_REF / (div_p + 8);
@@ -161,6 +163,123 @@ module tb_logic;
     prev_go   = go;
     prev_band = band;
   end
+
+  // the modulator's code from the rise of fast to a cycle after its fall
+  // A restart into the loops must give the rounded word, so the bypassed
+  // fine filter holds no single dithered code when fast falls.
+  bit holding;
+  int restarts_held;
+  logic [5:0] held_code;
+  initial begin
+    holding = 1'b0;
+    restarts_held = 0;
+  end
+
+  function automatic logic [5:0] rounded_word(input logic [13:0] value);
+    return (value >= 14'h3f80) ? 6'd63 : 6'((value + 14'd128) >> 8);
+  endfunction
+
+  always @(posedge refc) begin
+    #100;
+    if (rst_n !== 1'b1 || (dut.control.searching && dut.bs_active)) begin
+      holding = 1'b0;
+    end else if (!holding && fast) begin
+      holding   = 1'b1;
+      held_code = fine;
+      restarts_held++;
+      if ((dut.control.resume == dut.control.TRACK || dut.control.resume == dut.control.ACQ_SHORT
+           || dut.control.resume == dut.control.REFRESH || dut.control.resume == dut.control.CAL_ACQ
+           || dut.control.resume == dut.control.RECOVER_ACQ) && fine != rounded_word(dut.word))
+        fail($sformatf("fine %0d at the rise of fast, not the rounded word %0.3f", fine, dut.word / 256.0));
+    end else if (holding) begin
+      if (fine != held_code)
+        fail($sformatf("fine moved from %0d to %0d with fast high or a cycle after its fall", held_code, fine));
+      if (!fast)
+        holding = 1'b0;
+    end
+  end
+
+  // the word a ratio change must load: the stored word and the drift since
+  // calibration, scaled by the ratio of the two entries' band steps
+  int scalings;
+  real scaled_word;
+  initial scalings = 0;
+  always @(posedge refc) begin
+    #50;
+    if (dut.control.scale_begin) begin
+      real drift_codes;
+      scalings++;
+      drift_codes = dut.control.drift / 256.0;
+      if (dut.control.step_from != 0 && dut.control.step_to < 2 * dut.control.step_from)
+        drift_codes = drift_codes * dut.control.step_to / dut.control.step_from;
+      scaled_word = dut.entry_word / 256.0 + drift_codes;
+    end
+  end
+
+  // clock edges let through the gates
+  // The core's clock may run for a few cycles after each entry to standby,
+  // for each refresh and for the wake, and each table entry's clock only on
+  // a write to it.
+  int table_clocks [8];
+  int table_writes [8];
+  int parked_edges, parked_core_edges, parkings, ratio_moves;
+  initial ratio_moves = 0;
+  always @(ratio) if (dut.parked) ratio_moves += 4;
+  initial begin
+    parked_edges = 0;
+    parked_core_edges = 0;
+    parkings = 0;
+    for (int entry = 0; entry < 8; entry++) begin
+      table_clocks[entry] = 0;
+      table_writes[entry] = 0;
+    end
+  end
+
+  for (genvar entry = 0; entry < 8; entry++) begin : table_clock
+    always @(posedge dut.entries.slot[entry].clock)
+      table_clocks[entry]++;
+  end
+
+  always @(posedge refc) begin
+    if (dut.table_write && rst_n === 1'b1)
+      table_writes[dut.table_write_entry]++;
+    if (dut.parked)
+      parked_edges++;
+  end
+
+  always @(posedge dut.core_clock)
+    if (dut.parked)
+      parked_core_edges++;
+
+  int parked_timer_edges, parked_register_edges;
+  initial begin
+    parked_timer_edges = 0;
+    parked_register_edges = 0;
+  end
+  always @(posedge dut.standby_control.timer_clock)
+    if (dut.parked)
+      parked_timer_edges++;
+  always @(posedge dut.registers.write_clock)
+    if (dut.parked)
+      parked_register_edges++;
+
+  always @(posedge dut.parked)
+    parkings++;
+
+  task automatic check_gating();
+    $display("%s: core clock ran %0d of %0d edges parked, over %0d parkings and refreshes", case_name,
+             parked_core_edges, parked_edges, parkings);
+    $display("%s: parked, the refresh timer's clock ran %0d edges and the registers' %0d", case_name,
+             parked_timer_edges, parked_register_edges);
+    if (parked_timer_edges > parked_edges / 16 + parkings + 1)
+      fail($sformatf("refresh timer clocked %0d times in %0d parked edges", parked_timer_edges, parked_edges));
+    if (parked_core_edges > 10 * parkings + ratio_moves)
+      fail($sformatf("core clock ran %0d edges parked over %0d parkings", parked_core_edges, parkings));
+    for (int entry = 0; entry < 8; entry++)
+      if (table_clocks[entry] != table_writes[entry])
+        fail($sformatf("table entry %0d clocked %0d times for %0d writes", entry, table_clocks[entry],
+                       table_writes[entry]));
+  endtask
 
   // clk_lag against the lag sampler's instant over the last 16 cycles, kept
   // for each entry as the calibration stores it
@@ -352,6 +471,8 @@ module tb_logic;
     end
     #1;
     run_case(case_name);
+    check_gating();
+    $display("%s: %0d restarts held the code through fast", case_name, restarts_held);
     $display("case %s: %0d failures, %0d clk_out edges, %0d oe changes, %0d injections",
              case_name, failures, clock_checks, oe_changes, core.injections);
     $finish;

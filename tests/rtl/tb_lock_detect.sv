@@ -9,13 +9,15 @@ module tb_lock_detect;
   logic refc = 1'b0;
   logic rst_n;
   logic enable = 1'b0;
+  logic warm = 1'b0;
   logic [4:0] cycles = 5'd0;
-  logic locked, lost;
+  logic locked, lost, locking, steady;
   int passed = 0;
   int failed = 0;
 
   lock_detect detector (
-    .refc(refc), .rst_n(rst_n), .enable(enable), .ratio(4'd12), .cycles(cycles), .locked(locked), .lost(lost)
+    .refc(refc), .rst_n(rst_n), .enable(enable), .warm(warm), .ratio(4'd12), .cycles(cycles),
+    .locked(locked), .lost(lost), .locking(locking), .steady(steady)
   );
 
   always #HALF_PERIOD refc = ~refc;
@@ -30,14 +32,23 @@ module tb_lock_detect;
   endtask
 
   // feed one read a cycle, then look after the last edge
+  // locking must announce, before each edge, what locked becomes at it.
   task automatic reads(input int value, input int number);
+    logic announced;
     repeat (number) begin
       @(negedge refc);
       cycles = 5'(value);
+      #1;
+      announced = locking;
+      @(posedge refc);
+      #1;
+      if (locked !== announced) begin
+        failed++;
+        $display("FAIL: locking %b before the edge, locked %b after it", announced, locked);
+      end
     end
-    @(posedge refc);
-    #1;
   endtask
+
 
   initial begin
     rst_n = 1'b0;
@@ -77,6 +88,50 @@ module tb_lock_detect;
     enable = 1'b0;
     reads(12, 1);
     check(!locked && !lost, "lock or loss while disabled");
+
+    // steady after four exact reads
+    enable = 1'b1;
+    reads(11, 1);
+    reads(12, 3);
+    check(!steady, "steady after three reads");
+    reads(12, 1);
+    check(steady, "not steady after four reads");
+    enable = 1'b0;
+    reads(12, 1);
+
+    // warm: two exact reads, the partial first read aside
+    warm = 1'b1;
+    reads(0, 1);
+    enable = 1'b1;
+    reads(1, 1);
+    reads(12, 1);
+    check(!locked, "warm lock after one exact read");
+    reads(12, 1);
+    check(locked, "no warm lock after two exact reads");
+    enable = 1'b0;
+    reads(0, 1);
+
+    // a slip after an exact read voids the warm count
+    enable = 1'b1;
+    reads(1, 1);
+    reads(12, 1);
+    reads(13, 1);
+    reads(12, 2);
+    check(!locked, "warm lock after a slip");
+    reads(12, 13);
+    check(!locked, "lock before sixteen reads after a slip");
+    reads(12, 1);
+    check(locked, "no lock sixteen reads after a slip");
+    warm = 1'b0;
+    enable = 1'b0;
+    reads(0, 1);
+
+    // cold, still sixteen reads
+    enable = 1'b1;
+    reads(12, 15);
+    check(!locked, "cold lock before sixteen reads");
+    reads(12, 1);
+    check(locked, "no cold lock after sixteen reads");
 
     $display("tb_lock_detect: %0d passed, %0d failed", passed, failed);
     $finish;
