@@ -8,22 +8,33 @@ xswitch out enable mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xatom mid gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={fingers}
 .ends
 
+* slow switch driver
+.subckt biasdac_slow_inv in out vdd vss
+* L = 4 stretches the switch gate's edges, so the channel charge of a switch leaves and returns
+* through out rather than the small node under it. With L = 2 the modulator's sequence at word 15.71
+* read +0.28 codes of mean error, with L = 4 +0.02, and with minimum inverters +0.73 (dither bench,
+* ff, band 9).
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
 * steered fine unit
-* The unit's current goes to out or to dump through a switch and a cascode on each side, so the
-* node between the switches holds still whatever out and dump do. One minimum switch a side serves
-* all of a bit's fingers, because every switch that toggles moves the fine filter: with a switch a
-* finger the modulator's dither at the major carry read +6.4 codes (dither bench, tt, band 9, 40
-* cycles), with one a bit +0.15 codes (80 cycles).
-.subckt biasdac_steer out dump gate cascode enable enable_bar vss fingers=1
+* The cascode holds the unit's drain, and the two switches above it steer the current into out or
+* dump. The node between them always has one switch on into a diode node, so no node floats while a
+* bit is off. With the switches under the cascodes, an idle bit's cascode sources floated up and the
+* bit's first use took that charge from out: at ff, band 9, word 32.71, the first code 31 after 38
+* cycles left pfinef 0.55 codes high.
+.subckt biasdac_steer out dump gate cascode enable enable_bar vdd vss fingers=1
 * W/L = 1/4 keeps 5 to 450 nA a unit in weak to moderate inversion with the area of an atom
 xunit mid gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={fingers}
-* At ss, band 15 the 32 units of bit 5 draw 12 uA through theirs and drop 87 mV, which leaves the
-* static step at the major carry 12 % short there
-xswitch out_side enable mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdump dump_side enable_bar mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* short cascodes, so the switched nodes carry little charge
-xcascode_out out cascode out_side vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
-xcascode_dump dump cascode dump_side vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
+* short cascodes, so the shared node above them carries little charge
+xcascode top cascode mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={fingers}
+* One minimum switch a side serves all of a bit's fingers, because each switch that toggles puts
+* its channel charge on out or dump.
+xswitch out gate_out top vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdump dump gate_dump top vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdriver_out enable_bar gate_out vdd vss biasdac_slow_inv
+xdriver_dump enable gate_dump vdd vss biasdac_slow_inv
 .ends
 
 * current atom behind two switches
@@ -194,14 +205,14 @@ xnfref nfref nfref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 * fine DAC
 * A unit is 1/32 of the fine reference, 5.2 nA at band 0 and tt, 7.6 nA at band 3. The idle units keep the fine diode
 * conducting at code 0, and as many on the dump diode keep the two near one voltage.
-xfineidle pfine pfine nfref ncas vdd vss vss biasdac_steer fingers=16
-xdumpidle pdump pdump nfref ncas vdd vss vss biasdac_steer fingers=16
-xfine0 pfine pdump nfref ncas fine0 fine0b vss biasdac_steer fingers=1
-xfine1 pfine pdump nfref ncas fine1 fine1b vss biasdac_steer fingers=2
-xfine2 pfine pdump nfref ncas fine2 fine2b vss biasdac_steer fingers=4
-xfine3 pfine pdump nfref ncas fine3 fine3b vss biasdac_steer fingers=8
-xfine4 pfine pdump nfref ncas fine4 fine4b vss biasdac_steer fingers=16
-xfine5 pfine pdump nfref ncas fine5 fine5b vss biasdac_steer fingers=32
+xfineidle pfine pfine nfref ncas vdd vss vdd vss biasdac_steer fingers=16
+xdumpidle pdump pdump nfref ncas vdd vss vdd vss biasdac_steer fingers=16
+xfine0 pfine pdump nfref ncas fine0 fine0b vdd vss biasdac_steer fingers=1
+xfine1 pfine pdump nfref ncas fine1 fine1b vdd vss biasdac_steer fingers=2
+xfine2 pfine pdump nfref ncas fine2 fine2b vdd vss biasdac_steer fingers=4
+xfine3 pfine pdump nfref ncas fine3 fine3b vdd vss biasdac_steer fingers=8
+xfine4 pfine pdump nfref ncas fine4 fine4b vdd vss biasdac_steer fingers=16
+xfine5 pfine pdump nfref ncas fine5 fine5b vdd vss biasdac_steer fingers=32
 
 * fine code inverters
 xinvfine0 fine0 fine0b vdd vss biasdac_inv
