@@ -68,12 +68,13 @@ noise:
 model: osdi
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model_$(CORNER)
 
-# fine DAC under dither at the band nearest 750 MHz
+# fine DAC static sweep and the modulator's sequences at each major carry, at the band nearest 750 MHz
 DITHER_BAND ?= 9
+DITHER_ARGS ?=
 dither:
 	mkdir -p build
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'scripts'); from pathlib import Path; import os; from sizing_tables import write_header; write_header('$(CORNER)', Path(os.environ.get('PDK_ROOT', '/opt/pdk')), Path('build'))"
-	$(PYTHON) benches/dither.py --corner $(CORNER) --band $(DITHER_BAND) --work build/sim/dither_$(CORNER)
+	$(PYTHON) benches/dither.py --corner $(CORNER) --band $(DITHER_BAND) --work build/sim/dither_$(CORNER)_band$(DITHER_BAND) $(DITHER_ARGS)
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(RATIO) --out build/sim/loop_$(CORNER)
