@@ -24,7 +24,10 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42
 * bit is off. With the switches under the cascodes, an idle bit's cascode sources floated up and the
 * bit's first use took that charge from out: at ff, band 9, word 32.71, code 31 after 38 cycles
 * left pfinef 0.51 codes high, decaying with the filter. Here the same visit reads 0.22 codes for
-* about two cycles (dither bench).
+* about two cycles (dither bench). A mean error is left where many bits toggle away from code 32:
+* -0.49 codes at ff, band 9, word 47.71, and +0.52 at tt, word 15.71. The node between the switches
+* moves by the difference of pfine and pdump at each toggle, which has the same sign, but that cause
+* has not been tested.
 .subckt biasdac_steer out dump gate cascode enable enable_bar vdd vss fingers=1
 * W/L = 1/4 keeps 5 to 450 nA a unit in weak to moderate inversion with the area of an atom
 xunit mid gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={fingers}
