@@ -76,12 +76,13 @@ noise:
 model: osdi
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model_$(CORNER)
 
-# fine DAC under dither at the band nearest 750 MHz
+# fine DAC static sweep and the modulator's sequences at each major carry, at the band nearest 750 MHz
 DITHER_BAND ?= 9
+DITHER_ARGS ?=
 dither:
 	mkdir -p build
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'scripts'); from pathlib import Path; import os; from sizing_tables import write_header; write_header('$(CORNER)', Path(os.environ.get('PDK_ROOT', '/opt/pdk')), Path('build'))"
-	$(PYTHON) benches/dither.py --corner $(CORNER) --band $(DITHER_BAND) --work build/sim/dither_$(CORNER)
+	$(PYTHON) benches/dither.py --corner $(CORNER) --band $(DITHER_BAND) --work build/sim/dither_$(CORNER)_band$(DITHER_BAND) $(DITHER_ARGS)
 
 # bias DAC power-up from a fast and a slow supply ramp at each corner
 POWERUP_CORNERS ?= tt_25C_1v80 ss_125C_1v71 ff_n40C_1v89
