@@ -156,8 +156,12 @@ def least_squares(residual, guess, iterations=60):
         gradient = jacobian.T @ r
         while True:
             trial = x - np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), gradient)
-            r_trial = residual(trial)
-            cost_trial = float(r_trial @ r_trial)
+            # a step that overflows the model counts as a worse one
+            try:
+                r_trial = residual(trial)
+                cost_trial = float(r_trial @ r_trial)
+            except OverflowError:
+                cost_trial = math.inf
             if np.isfinite(cost_trial) and cost_trial < cost:
                 converged = cost - cost_trial < 1e-12 * max(cost, 1e-30)
                 x, r, cost = trial, r_trial, cost_trial
