@@ -202,3 +202,124 @@ def test_step_response_error_refuses_a_short_or_garbled_record():
         model.step_response_error([0.0, 0.0, float("nan"), 0.0, 0.0, 0.0], [0.0] * 6, 2, 4, 100e-12)
     with pytest.raises(ValueError):
         model.step_response_error([0.0] * 6, [0.0] * 6, 2, 4, 0.0)
+
+
+# logic wrapper's event log
+
+def test_read_events_parses_every_kind(tmp_path):
+    log = tmp_path / "run.events"
+    log.write_text("r 1500\nr 2833\nlock 40000 1\noe 20000 1\nrefresh 60000\n"
+                   "entry 7 0 9 14155 11 13696 13000\ncal_done 70000\n")
+    events = model.read_events(log)
+    assert events.r5 == pytest.approx([1.5e-9, 2.833e-9])
+    assert events.changes["lock"] == [(pytest.approx(40e-9), 1)]
+    assert events.marks["refresh"] == [pytest.approx(60e-9)]
+    assert events.entries[7] == (0, model.TableEntry(9, 14155, 11, 13696, 13000))
+    assert events.marks["cal_done"] == [pytest.approx(70e-9)]
+
+
+@pytest.mark.parametrize("text", ["r\n", "lock 400 high\n", "spike 400 1\n"])
+def test_read_events_refuses_a_garbled_line(tmp_path, text):
+    log = tmp_path / "run.events"
+    log.write_text("r 1500\n" + text)
+    with pytest.raises(model.ngspice.SimulationError):
+        model.read_events(log)
+
+
+def test_read_events_refuses_a_missing_log(tmp_path):
+    with pytest.raises(model.ngspice.SimulationError):
+        model.read_events(tmp_path / "none.events")
+
+
+def test_level_at_and_first_change_follow_the_log():
+    changes = [(1e-9, 1), (3e-9, 0), (5e-9, 1)]
+    assert model.level_at(changes, 0.5e-9) == 0
+    assert model.level_at(changes, 4e-9) == 0
+    assert model.level_at(changes, 6e-9) == 1
+    assert model.first_change(changes, 2e-9, 1) == pytest.approx(5e-9)
+    assert model.first_change(changes, 6e-9, 1) is None
+
+
+# standby bias
+
+def standby_record(parked, tau_fast, left, fast_time=40e-9, wake=50e-9):
+    time = np.arange(0, 400e-9, 0.5e-9)
+    offset = np.where(time < wake, parked, parked * np.exp(-(time - wake) / tau_fast))
+    after = time >= wake + fast_time
+    offset = np.where(after, left * np.exp(-(time - wake - fast_time) / 100e-9), offset + left * (time >= wake)
+                      * (1 - np.exp(-(time - wake) / tau_fast)))
+    return time, np.vstack([offset * 0.9, offset * 1.1])
+
+
+def test_fit_standby_recovers_the_offset_the_pole_and_the_rest():
+    time, offsets = standby_record(-900.0, 3e-9, 1.4)
+    fit = model.fit_standby(time, offsets, 50e-9, 40e-9, 0.002)
+    assert fit.low_gain == pytest.approx(-1.8, rel=1e-3)
+    assert fit.tau_fast == pytest.approx(3e-9, rel=0.1)
+    assert fit.wake_gain == pytest.approx(1.4 * 0.002, rel=0.02)
+
+
+def test_fit_standby_keeps_the_sign_of_what_fast_leaves():
+    time, offsets = standby_record(-900.0, 6e-9, -1.4)
+    fit = model.fit_standby(time, offsets, 50e-9, 40e-9, 0.002)
+    assert fit.wake_gain == pytest.approx(-1.4 * 0.002, rel=0.02)
+    assert fit.tau_fast == pytest.approx(6e-9, rel=0.1)
+
+
+def test_fit_standby_refuses_a_flat_or_garbled_record():
+    time = np.arange(0, 400e-9, 0.5e-9)
+    with pytest.raises(ValueError):
+        model.fit_standby(time, np.zeros((2, len(time))), 50e-9, 40e-9, 0.002)
+    slow = np.vstack([np.full(len(time), -900.0)])
+    with pytest.raises(ValueError):
+        model.fit_standby(time, slow, 50e-9, 40e-9, 0.002)
+    garbled = np.full((1, len(time)), -900.0)
+    garbled[0, 10] = np.nan
+    with pytest.raises(ValueError):
+        model.fit_standby(time, garbled, 50e-9, 40e-9, 0.002)
+
+
+# wake and ratio step timing
+
+def logic_model(ratio):
+    blocks = model.RatioBlocks(ratio, 9, 55 * 256, 16, 0.998 * ratio * 50e6, ratio * 50e6, 55, 0.002, 0.1, 100e-9,
+                               {"buffer": 0.0}, None, 1 / (ratio * 50e6) / 10)
+    loop_model = model.LogicModel.__new__(model.LogicModel)
+    loop_model.blocks = blocks
+    loop_model.ratio = ratio
+    loop_model.t_out = 1 / (ratio * 50e6)
+    return loop_model
+
+
+def ring_edges(ratio, cycles, phase_of_cycle, stopped=()):
+    """Output edges of a ring locked to the reference, with a phase a reference cycle and stopped cycles."""
+    edges = []
+    t_out = 1 / (ratio * 50e6)
+    for k in range(cycles):
+        if k in stopped:
+            continue
+        start = model.ref_edge_time(k) + phase_of_cycle(k)
+        edges += [start + j * t_out for j in range(ratio)]
+    return np.array(edges)
+
+
+def test_wake_cycles_takes_the_later_of_lock_and_the_phase():
+    ratio = 15
+    wake_cycle = 10
+    pin_fall = model.ref_edge_time(wake_cycle) + model.T_REF / 2
+    # the ring stops for cycles 5 to 12 and restarts 200 ps late, settling 40 ps a cycle
+    def phase(k):
+        return max(200e-12 - 40e-12 * (k - 13), 0.0) if k >= 13 else 0.0
+    edges = ring_edges(ratio, 80, phase, stopped=range(5, 13))
+    loop_model = logic_model(ratio)
+    # the phase stays within 50 ps from cycle 17 on, 6.5 cycles after the pin
+    for lock_cycle, expected in ((14, 7), (30, 20)):
+        events = model.Events(edges, {"lock": [(model.ref_edge_time(lock_cycle) + 1e-9, 1)]}, {}, {})
+        assert loop_model.wake_cycles(events, pin_fall) == expected
+
+
+def test_wake_cycles_reports_a_wake_without_lock_as_the_whole_window():
+    ratio = 8
+    edges = ring_edges(ratio, 80, lambda k: 0.0)
+    events = model.Events(edges, {}, {}, {})
+    assert logic_model(ratio).wake_cycles(events, model.ref_edge_time(10) + model.T_REF / 2) == model.WAKE_CYCLES
