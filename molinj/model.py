@@ -790,7 +790,6 @@ class LoopModel:
         self.ratio = blocks.ratio
         self.t_out = 1 / (self.ratio * F_REF)
         self.runs = 0
-        self.drift = 0.0
 
     def first_ring_edge(self):
         """Time from run to the first rising r5 edge of a ring that runs at f_center from its start.
@@ -877,7 +876,7 @@ class LoopModel:
     def oscillator(self):
         b = self.blocks
         d = b.delays
-        f = b.f_center * (1 + self.drift)
+        f = b.f_center
         rest = 2 * math.pi * (1 - (b.f_center * self.first_ring_edge()) % 1)
         fine_code = " + ".join(f"{2 ** k}*v(fine{k})" for k in range(6))
         return "\n".join([
@@ -1016,9 +1015,7 @@ def cpu_seconds():
 # model bench
 
 SWEEP_PHASES = 16
-SWEEP_CYCLES = 40
 SWEEP_JUDGED = 10
-SWEEP_LONG = 80
 LOCK_TOLERANCE = 25e-12
 WAKE_TOLERANCE = 50e-12
 # A parked ring drifts about 0.05 % in the 1 ms between standby refreshes (1 degree C a ms).
@@ -1079,14 +1076,6 @@ def lock_cycles(table, ratio, tolerance=WAKE_TOLERANCE, judged=SWEEP_JUDGED):
     return last_outside + 2, settled
 
 
-def wake_cycles(table, ratio, lock_phase):
-    """Lock time of a restart, or the run's length where it never settles on the lock point."""
-    cycles, settled = lock_cycles(table, ratio)
-    if cycles is None or abs(settled - lock_phase) > LOCK_TOLERANCE:
-        return len(table) + 1
-    return cycles
-
-
 def bench(loop, work):
     """Measure the blocks at the bench's corner, fit the model and run its loop."""
     spec = importlib.util.spec_from_file_location("injection_bench", ROOT / "benches/injection.py")
@@ -1135,35 +1124,23 @@ def bench(loop, work):
                 print(f"model_settled_cycles = {settled}")
                 print(f"model_phase_error_ps = {lock_phase * 1e12:.2f}")
 
-            # sweep the start phase over one output period
-            wrong = 0
-            starts = []
-            for k in range(SWEEP_PHASES):
-                start_offset = k / SWEEP_PHASES * loop_model.t_out
-                _, _, sweep_table, _ = loop_model.run(SWEEP_CYCLES, start_offset)
-                phase, held = judge(sweep_table, ratio, (SWEEP_CYCLES - 1 - SWEEP_JUDGED, SWEEP_CYCLES - 1))
-                # An early start drifts back only at the ring's detuning, so one that has not settled
-                # runs again for longer before it is judged.
-                if held < SWEEP_JUDGED:
-                    say(f"N = {ratio} start {k:2d}: not settled after {SWEEP_CYCLES} cycles, run for {SWEEP_LONG}")
-                    _, _, sweep_table, _ = loop_model.run(SWEEP_LONG, start_offset)
-                    phase, held = judge(sweep_table, ratio, (SWEEP_LONG - 1 - SWEEP_JUDGED, SWEEP_LONG - 1))
-                locked = held >= SWEEP_JUDGED and abs(phase - lock_phase) <= LOCK_TOLERANCE
-                wrong += not locked
-                taken = wake_cycles(sweep_table, ratio, lock_phase)
-                starts.append(taken)
-                say(f"N = {ratio} start {k:2d} ({start_offset * 1e12:6.1f} ps): settles at {phase * 1e12:7.1f} ps,"
-                    f" {held} cycles held{'' if locked else ', not the lock point'}, within 50 ps after {taken} cycles")
+            # sweep the start phase over one output period, each start a wake through molinj_logic
+            entry = TableEntry(block.band, block.word, block.trim, 0, 0)
+            sweep_model = LogicModel(block, core.vdd, work, osdi, blocks.standby_fit, START_REFRESH_CYCLES)
+            part_start = cpu_seconds()
+            starts, _ = sweep_model.start_sweep(entry)
+            print(f"model_starts_n{ratio}_cpu_minutes = {(cpu_seconds() - part_start) / 60:.2f}")
+            wrong = sum(not locked for locked, _ in starts)
             print(f"false_locks_n{ratio} = {wrong}")
             false_locks += wrong
-
-            print(f"start_lock_cycles_n{ratio} = {max(starts)}")
-            start_lock = max(start_lock, max(starts))
+            print(f"start_lock_cycles_n{ratio} = {max(cycles for _, cycles in starts)}")
+            start_lock = max(start_lock, max(cycles for _, cycles in starts))
 
             # wake from the standby pin through molinj_logic, after a parked interval with a refresh
             logic_model = LogicModel(block, core.vdd, work, osdi, blocks.standby_fit, MODEL_REFRESH_CYCLES)
-            entry = TableEntry(block.band, block.word, block.trim, 0, 0)
+            part_start = cpu_seconds()
             taken, _ = logic_model.wake_scenario(entry)
+            print(f"model_wake_n{ratio}_cpu_minutes = {(cpu_seconds() - part_start) / 60:.2f}")
             for drift, cycles in zip((WAKE_DRIFT, -WAKE_DRIFT), taken):
                 say(f"N = {ratio} wake from the pin after a drift of {drift * 100:+.3f} % while parked: {cycles} cycles")
             print(f"wake_lock_cycles_n{ratio} = {max(taken)}")
@@ -1174,7 +1151,9 @@ def bench(loop, work):
         for ratio, block in measured.items():
             start_ratio = 8 if ratio == 15 else 15
             logic_model = LogicModel(block, core.vdd, work, osdi, blocks.standby_fit, MODEL_REFRESH_CYCLES)
+            part_start = cpu_seconds()
             steps[start_ratio, ratio] = logic_model.ratio_step(start_ratio)
+            print(f"model_ratio_step_n{ratio}_cpu_minutes = {(cpu_seconds() - part_start) / 60:.2f}")
         for (start_ratio, ratio), taken in steps.items():
             if taken is not None and (start_ratio, ratio) != (8, 15):
                 print(f"ratio_step_{start_ratio}_to_{ratio}_us = {taken * 1e6:.3f}")
@@ -1192,7 +1171,9 @@ def bench(loop, work):
         corner = os.environ.get("SIGNOFF_CORNER", "")
         if corner.startswith("tt"):
             header, netlist = ngspice.signoff_paths()
+            part_start = cpu_seconds()
             budget = noise.jitter_budget(header, netlist, Path(work) / "noise")
+            print(f"model_noise_cpu_minutes = {(cpu_seconds() - part_start) / 60:.2f}")
             print(f"jitter_rms_ps = {budget['jitter_rms_ps']:.3f}")
             for name, value in budget["sources"].items():
                 print(f"jitter_{name}_ps = {value:.3f}")
@@ -1244,6 +1225,11 @@ MODEL_REFRESH_CYCLES = 20
 # ratio steps: the first at this cycle, each judged this long
 STEP_FIRST = 80
 STEP_CYCLES = 110
+# start sweep: each start parked this long, without a refresh, and judged this long
+START_PARKED = 8
+START_CYCLES = 60
+START_JUDGED = 10
+START_REFRESH_CYCLES = 1000
 CONTROL_PINS = (["rst_n", "standby", "cfg_write"] + [f"ratio{k}" for k in (3, 2, 1, 0)]
                 + [f"addr{k}" for k in (3, 2, 1, 0)] + [f"wdata{k}" for k in range(7, -1, -1)])
 
@@ -1510,14 +1496,17 @@ class LogicModel(LoopModel):
         # row k of the table is the cycle of edges[k]
         return edges[taken - 1] - start, settled
 
-    def wake_cycles(self, run, pin_fall):
-        """Reference cycles from the standby pin's fall to lock high and the phase settled within 50 ps."""
-        settled_after, settled = self.settling(run, pin_fall, WAKE_CYCLES, self.ratio)
+    def wake_cycles(self, run, pin_fall, window=WAKE_CYCLES):
+        """Reference cycles from the standby pin's fall to lock high and the phase settled within 50 ps.
+
+        A wake that does not do both within the window reads as the window's length.
+        """
+        settled_after, settled = self.settling(run, pin_fall, window, self.ratio)
         lock_rise = first_change(run.changes.get("lock", []), pin_fall, 1)
         if lock_rise is None or settled_after is None:
             say(f"N = {self.ratio}: the wake at {pin_fall * 1e6:.3f} us did not"
-                f" {'raise lock' if lock_rise is None else 'settle'} within {WAKE_CYCLES} cycles")
-            return WAKE_CYCLES
+                f" {'raise lock' if lock_rise is None else 'settle'} within {window} cycles")
+            return window
         taken = int(math.ceil(max(settled_after, lock_rise - pin_fall) / T_REF - 1e-9))
         say(f"N = {self.ratio}: wake at {pin_fall * 1e6:.3f} us: phase within 50 ps of {settled * 1e12:.1f} ps from"
             f" {settled_after / T_REF:.1f} cycles, lock after {(lock_rise - pin_fall) / T_REF:.1f}: {taken} cycles")
@@ -1574,3 +1563,42 @@ class LogicModel(LoopModel):
         say(f"{name}: the step to N = {self.ratio} settles within 50 ps of {settled * 1e12:.1f} ps"
             f" after {taken * 1e6:.3f} us")
         return taken
+
+    # start phases
+
+    def start_sweep(self, entry, phases=SWEEP_PHASES):
+        """Lock from the stored entry, then wake from short standbys with the ring's rest angle moved a step each time.
+
+        Returns, for each start, whether it settled within 25 ps of the first start's phase and the
+        reference cycles from the standby pin's fall to the later of lock high and the phase within
+        50 ps, with the first start's phase.
+        """
+        table = {k: entry for k in range(8)}
+        events = [(self.ref_edge(RESET_CYCLES) + T_REF / 2, "rst_n", 1)]
+        events += [(0, f"ratio{k}", (self.ratio >> k) & 1) for k in range(4)]
+        rest_points = [(0, 0.0)]
+        wakes = []
+        cycle = WAKE_FIRST_STANDBY
+        for k in range(phases):
+            park, wake = cycle, cycle + START_PARKED
+            events += [(self.ref_edge(park) + T_REF / 2, "standby", 1), (self.ref_edge(wake) + T_REF / 2, "standby", 0)]
+            # the rest angle moves while the ring is parked, a share of a period each start
+            angle = 2 * math.pi * k / phases
+            rest_points += [(self.ref_edge(park + 1), rest_points[-1][1]), (self.ref_edge(park + 2), angle)]
+            wakes.append(self.ref_edge(wake) + T_REF / 2)
+            cycle = wake + START_CYCLES
+        name = f"starts_n{self.ratio}"
+        run = self.run_deck(name, cycle, events, rest_points=rest_points, table=table)
+        # The lock point is the settled phase of the first start, whose rest angle is the product's own.
+        settles = [self.settling(run, pin_fall, START_CYCLES, self.ratio) for pin_fall in wakes]
+        if settles[0][0] is None:
+            raise ngspice.SimulationError(f"{name}: the start from the product's own rest angle does not settle")
+        lock_phase = settles[0][1]
+        results = []
+        for k, (pin_fall, (taken, settled)) in enumerate(zip(wakes, settles)):
+            locked = taken is not None and abs(settled - lock_phase) <= LOCK_TOLERANCE
+            cycles = self.wake_cycles(run, pin_fall, START_CYCLES)
+            say(f"N = {self.ratio} start {k:2d} ({k / phases * self.t_out * 1e12:6.1f} ps): settles at"
+                f" {settled * 1e12:7.1f} ps{'' if locked else ', not the lock point'}, {cycles} cycles from the pin")
+            results.append((locked, cycles))
+        return results, lock_phase

@@ -323,3 +323,17 @@ def test_wake_cycles_reports_a_wake_without_lock_as_the_whole_window():
     edges = ring_edges(ratio, 80, lambda k: 0.0)
     events = model.Events(edges, {}, {}, {})
     assert logic_model(ratio).wake_cycles(events, model.ref_edge_time(10) + model.T_REF / 2) == model.WAKE_CYCLES
+
+
+def test_settling_follows_a_ratio_step_to_the_new_count():
+    # N = 8 until cycle 20, stopped for 6 cycles, then N = 15 from 150 ps early, 30 ps less each cycle
+    before = ring_edges(8, 20, lambda k: 0.0)
+    after = ring_edges(15, 120, lambda k: min(-150e-12 + 30e-12 * (k - 26), 0.0), stopped=range(0, 26))
+    events = model.Events(np.concatenate([before, after]), {}, {}, {})
+    loop_model = logic_model(15)
+    step = model.ref_edge_time(18) + model.T_REF / 2
+    taken, settled = loop_model.settling(events, step, 100, 15)
+    # within 50 ps from cycle 30 on (-30 ps), 11.5 cycles after the pin
+    assert settled == pytest.approx(0.0, abs=1e-15)
+    assert taken == pytest.approx(11.5 * model.T_REF)
+    assert loop_model.settling(events, step, 100, 8)[0] is None
