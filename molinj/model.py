@@ -132,38 +132,60 @@ def pole_fit(time, signal, start):
 @dataclass
 class StandbyFit:
     low_gain: float
-    wake_gain: float
     tau_fast: float
+    tail_gain: float
+    tail_tau: float
+    spike_gain: float
+    spike_tau: float
 
 
-def fit_standby(time, offsets, wake, fast_time, fine_gain):
-    """Standby offset, fast pole and the offset fast leaves, from the rails' offsets in fine codes.
+def residue(time, offset, start):
+    """Value at start and moment time constant (its integral over its value) of a decaying record."""
+    after = time >= start
+    value = float(np.interp(start, time, offset))
+    if abs(value) < 1e-3:
+        raise ValueError(f"the residue at {start * 1e9:.1f} ns is {value:.5f} codes, too little to fit its pole")
+    pole = float(np.trapezoid(offset[after], time[after])) / value
+    if not pole > 0:
+        raise ValueError(f"the residue after {start * 1e9:.1f} ns changes sign, so it has no single pole")
+    return value, pole
 
-    offsets holds one row a rail, sampled at time, with the DAC parked in low before wake and fast
-    from wake for fast_time. The rails' mean is taken. The fast pole is the time the offset takes to
-    fall to 1/e of its parked value; the offset left when fast ends is returned apart, because it
-    need not have the parked offset's sign.
+
+def fit_standby(time, parked_offsets, fast_offsets, wake, fast_time, fine_gain):
+    """Standby offset, fast pole and what a restart's fast cycles leave, from the rails' offsets in fine codes.
+
+    parked_offsets holds one row a rail of the DAC parked in low until wake and fast from wake for
+    fast_time; fast_offsets the same with low held low, which is every restart's own residue (the
+    tail). What the parked run leaves beyond it is the spike of a wake from standby. The rails' mean
+    is taken. The fast pole is the time the parked offset takes to fall to 1/e while fast is high,
+    and each residue's pole is its integral from the fall of fast over its value there, so that it
+    moves the ring's phase by as much as the record does.
     """
     time = _finite_array(time, "time", 8)
-    offsets = np.atleast_2d(np.asarray(offsets, dtype=float))
-    if offsets.shape[1] != len(time) or not np.all(np.isfinite(offsets)):
-        raise ValueError("the offsets do not match the times or hold NaN or inf")
+    records = []
+    for name, offsets in (("parked offsets", parked_offsets), ("fast offsets", fast_offsets)):
+        offsets = np.atleast_2d(np.asarray(offsets, dtype=float))
+        if offsets.shape[1] != len(time) or not np.all(np.isfinite(offsets)):
+            raise ValueError(f"the {name} do not match the times or hold NaN or inf")
+        records.append(offsets.mean(axis=0))
+    parked_record, fast_record = records
     if not math.isfinite(fine_gain) or fine_gain <= 0 or not fast_time > 0:
         raise ValueError("the fine LSB and the fast time must be positive")
-    offset = offsets.mean(axis=0)
-    parked = float(np.interp(wake, time, offset))
+    parked = float(np.interp(wake, time, parked_record))
     if abs(parked) < 1e-3:
         raise ValueError(f"low moves the rails by {parked:.5f} codes, too little to fit the fast pole")
     during = (time >= wake) & (time <= wake + fast_time)
-    fallen = np.flatnonzero(during & (offset / parked < 1 / math.e))
-    if len(fallen) == 0:
+    fallen = np.flatnonzero(during & (parked_record / parked < 1 / math.e))
+    if len(fallen) == 0 or fallen[0] == 0:
         raise ValueError("the rails do not fall to 1/e of their parked offset while fast is high")
     k = fallen[0]
     t0, t1 = time[k - 1], time[k]
-    r0, r1 = offset[k - 1] / parked, offset[k] / parked
-    crossing = t0 + (r0 - 1 / math.e) * (t1 - t0) / (r0 - r1) if r0 != r1 else t1
-    left = float(np.interp(wake + fast_time, time, offset))
-    return StandbyFit(parked * fine_gain, left * fine_gain, max(crossing - wake, 1e-12))
+    r0, r1 = parked_record[k - 1] / parked, parked_record[k] / parked
+    crossing = t0 + (r0 - 1 / math.e) * (t1 - t0) / (r0 - r1)
+    end = wake + fast_time
+    tail, tail_tau = residue(time, fast_record, end)
+    spike, spike_tau = residue(time, parked_record - fast_record, end)
+    return StandbyFit(parked * fine_gain, crossing - wake, tail * fine_gain, tail_tau, spike * fine_gain, spike_tau)
 
 
 def sampler_instant(offsets, decisions):
@@ -674,37 +696,44 @@ class Blocks:
     # standby scaling and the fast bypass
 
     def standby_bias(self, band, fine, fine_gain):
-        """The bias DAC's standby offset and what the wake's fast cycles leave of it, in shares of f.
+        """The bias DAC's standby offset and what a restart's fast cycles leave, in shares of f.
 
-        The DAC starts settled in low with the ring stopped, takes the wake's low fall and fast cycles,
-        and a fine step of one code later gives the rails' move a code, so each rail's offset reads in
-        fine codes and the fine LSB turns it into frequency.
+        The DAC takes a restart's fast cycles once from low, settled with the ring stopped, and once
+        with low held low, and a fine step of one code later gives the rails' move a code, so each
+        rail's offset reads in fine codes and the fine LSB turns it into frequency.
         """
         core = self.core
-        parts = [core.preamble("molinj standby bias and fast bypass")]
-        for bit, level in enumerate(bits(band, 4)):
-            parts.append(core.buffered(f"band{bit}", f"dc {self.vdd * level}"))
         step = STANDBY_WAKE + FAST_CYCLES * T_REF + STANDBY_SETTLE
-        for bit in range(6):
-            parts.append(core.driven(f"fine{bit}", [step], [(fine >> bit) & 1, ((fine + 1) >> bit) & 1]))
-        parts.append(core.driven("low", [STANDBY_WAKE], [1, 0]))
-        parts.append(core.driven("fast", [STANDBY_WAKE, STANDBY_WAKE + FAST_CYCLES * T_REF], [0, 1, 0]))
-        parts.append("xbias band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fast low pbias nbias vdda 0"
-                     " biasdac\n* ring loads\ncpbias pbias vdda 1p\ncnbias nbias 0 1p\n")
-        parts.append(core.control(step + STANDBY_SETTLE, STANDBY_STEP, ["v(pbias)", "v(nbias)"], "standby_bias"))
-        ngspice.run("\n".join(parts), self.work, "standby_bias")
-        time, rails = ngspice.read_wrdata(self.work / "standby_bias.dat", 2)
-        (self.work / "standby_bias.dat").unlink()
-        rails = np.array(rails)
-        settled, stepped = (rails[:, k] for k in np.searchsorted(time, [step - 1e-9, step + STANDBY_SETTLE - 1e-9]))
-        per_code = stepped - settled
-        if np.any(np.abs(per_code) < 1e-5):
-            raise ngspice.SimulationError("a fine step of one code does not move the rails")
-        before = time < step
-        offsets = (rails[:, before] - settled[:, None]) / per_code[:, None]
-        fit = fit_standby(time[before], offsets, STANDBY_WAKE, FAST_CYCLES * T_REF, fine_gain)
-        say(f"standby bias: low puts the ring {fit.low_gain * 100:+.3f} % off, fast falls to 1/e of it in"
-            f" {fit.tau_fast * 1e9:.2f} ns and leaves {fit.wake_gain * 100:+.4f} % after {FAST_CYCLES} cycles")
+        records = []
+        for parked in (1, 0):
+            name = f"standby_bias_low{parked}"
+            parts = [core.preamble("molinj standby bias and fast bypass")]
+            for bit, level in enumerate(bits(band, 4)):
+                parts.append(core.buffered(f"band{bit}", f"dc {self.vdd * level}"))
+            for bit in range(6):
+                parts.append(core.driven(f"fine{bit}", [step], [(fine >> bit) & 1, ((fine + 1) >> bit) & 1]))
+            parts.append(core.driven("low", [STANDBY_WAKE], [parked, 0]))
+            parts.append(core.driven("fast", [STANDBY_WAKE, STANDBY_WAKE + FAST_CYCLES * T_REF], [0, 1, 0]))
+            parts.append("xbias band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fast low pbias nbias vdda 0"
+                         " biasdac\n* ring loads\ncpbias pbias vdda 1p\ncnbias nbias 0 1p\n")
+            parts.append(core.control(step + STANDBY_SETTLE, STANDBY_STEP, ["v(pbias)", "v(nbias)"], name))
+            ngspice.run("\n".join(parts), self.work, name)
+            time, rails = ngspice.read_wrdata(self.work / f"{name}.dat", 2)
+            (self.work / f"{name}.dat").unlink()
+            rails = np.array(rails)
+            settled, stepped = (rails[:, k] for k in np.searchsorted(time, [step - 1e-9, step + STANDBY_SETTLE - 1e-9]))
+            per_code = stepped - settled
+            if np.any(np.abs(per_code) < 1e-5):
+                raise ngspice.SimulationError("a fine step of one code does not move the rails")
+            before = time < step - 1e-9
+            records.append((time[before], (rails[:, before] - settled[:, None]) / per_code[:, None]))
+        (time, parked_offsets), (fast_time, fast_offsets) = records
+        fast_offsets = np.array([np.interp(time, fast_time, rail) for rail in fast_offsets])
+        fit = fit_standby(time, parked_offsets, fast_offsets, STANDBY_WAKE, FAST_CYCLES * T_REF, fine_gain)
+        say(f"standby bias: low puts the ring {fit.low_gain * 100:+.3f} % off, fast takes it to 1/e in"
+            f" {fit.tau_fast * 1e9:.2f} ns, and a restart leaves {fit.tail_gain * 100:+.4f} % through"
+            f" {fit.tail_tau * 1e9:.1f} ns, {fit.spike_gain * 100:+.4f} % more through {fit.spike_tau * 1e9:.1f} ns"
+            f" from standby")
         return fit
 
     # one ratio at codes found elsewhere
@@ -1100,7 +1129,10 @@ def bench(loop, work):
         wake_lock = 0
         fit = blocks.standby_fit
         print(f"model_low_shift_pct = {fit.low_gain * 100:.4f}")
-        print(f"model_wake_shift_pct = {fit.wake_gain * 100:.4f}")
+        print(f"model_restart_tail_pct = {fit.tail_gain * 100:.4f}")
+        print(f"model_restart_tail_ns = {fit.tail_tau * 1e9:.2f}")
+        print(f"model_wake_spike_pct = {fit.spike_gain * 100:.4f}")
+        print(f"model_wake_spike_ns = {fit.spike_tau * 1e9:.2f}")
         print(f"model_tau_fast_ns = {fit.tau_fast * 1e9:.3f}")
         for ratio, block in measured.items():
             report_blocks(block)
@@ -1377,7 +1409,8 @@ class LogicModel(LoopModel):
             f".model molinj_oscillator molinj_oscillator f_center={b.f_center:.9e} band_center={b.band}"
             f" fine_center={b.fine_center} band_gain={b.band_gain:.6e} fine_gain={b.fine_gain:.6e}"
             f" tau_band={b.tau_fine:.4e} tau_fine={b.tau_fine:.4e} tau_fast={fit.tau_fast:.4e}"
-            f" low_gain={fit.low_gain:.6e} wake_gain={fit.wake_gain:.6e}"
+            f" low_gain={fit.low_gain:.6e} tail_gain={fit.tail_gain:.6e} tail_tau={fit.tail_tau:.4e}"
+            f" spike_gain={fit.spike_gain:.6e} spike_tau={fit.spike_tau:.4e}"
             f" coupling={b.injection.coupling:.6e} weight=1"
             f" theta_center={b.injection.theta_center:.6f} kappa={b.injection.kappa:.4f} shape={b.injection.shape:.4f}"
             f" retard={b.injection.retard:.6f} shift={b.injection.shift:.6f}"

@@ -242,41 +242,52 @@ def test_level_at_and_first_change_follow_the_log():
 
 # standby bias
 
-def standby_record(parked, tau_fast, left, fast_time=40e-9, wake=50e-9):
-    time = np.arange(0, 400e-9, 0.5e-9)
-    offset = np.where(time < wake, parked, parked * np.exp(-(time - wake) / tau_fast))
-    after = time >= wake + fast_time
-    offset = np.where(after, left * np.exp(-(time - wake - fast_time) / 100e-9), offset + left * (time >= wake)
-                      * (1 - np.exp(-(time - wake) / tau_fast)))
-    return time, np.vstack([offset * 0.9, offset * 1.1])
+WAKE = 50e-9
+FAST = 40e-9
 
 
-def test_fit_standby_recovers_the_offset_the_pole_and_the_rest():
-    time, offsets = standby_record(-900.0, 3e-9, 1.4)
-    fit = model.fit_standby(time, offsets, 50e-9, 40e-9, 0.002)
+def standby_records(parked, tau_fast, tail, tail_tau, spike, spike_tau):
+    """Rails' offsets in codes, parked in low and with low held low, each restarted by fast at WAKE."""
+    time = np.arange(0, 1.5e-6, 0.5e-9)
+    after = time >= WAKE + FAST
+    since = np.maximum(time - WAKE - FAST, 0)
+    fast_only = np.where(after, tail * np.exp(-since / tail_tau), tail * (time >= WAKE) * (1 - np.exp(-(time - WAKE) / 2e-9)))
+    parked_record = np.where(time < WAKE, parked, parked * np.exp(-np.maximum(time - WAKE, 0) / tau_fast))
+    parked_record = np.where(after, fast_only + spike * np.exp(-since / spike_tau), parked_record + fast_only)
+    return time, np.vstack([parked_record * 0.9, parked_record * 1.1]), np.vstack([fast_only, fast_only])
+
+
+def test_fit_standby_recovers_the_offset_the_pole_and_both_residues():
+    time, parked, fast = standby_records(-900.0, 3e-9, -0.7, 76e-9, 2.1, 8e-9)
+    fit = model.fit_standby(time, parked, fast, WAKE, FAST, 0.002)
     assert fit.low_gain == pytest.approx(-1.8, rel=1e-3)
     assert fit.tau_fast == pytest.approx(3e-9, rel=0.1)
-    assert fit.wake_gain == pytest.approx(1.4 * 0.002, rel=0.02)
+    assert fit.tail_gain == pytest.approx(-0.7 * 0.002, rel=0.01)
+    assert fit.tail_tau == pytest.approx(76e-9, rel=0.03)
+    assert fit.spike_gain == pytest.approx(2.1 * 0.002, rel=0.01)
+    assert fit.spike_tau == pytest.approx(8e-9, rel=0.05)
 
 
-def test_fit_standby_keeps_the_sign_of_what_fast_leaves():
-    time, offsets = standby_record(-900.0, 6e-9, -1.4)
-    fit = model.fit_standby(time, offsets, 50e-9, 40e-9, 0.002)
-    assert fit.wake_gain == pytest.approx(-1.4 * 0.002, rel=0.02)
+def test_fit_standby_keeps_the_sign_of_each_residue():
+    time, parked, fast = standby_records(-900.0, 6e-9, 0.7, 40e-9, -1.0, 16e-9)
+    fit = model.fit_standby(time, parked, fast, WAKE, FAST, 0.002)
+    assert fit.tail_gain == pytest.approx(0.7 * 0.002, rel=0.01)
+    assert fit.spike_gain == pytest.approx(-1.0 * 0.002, rel=0.01)
     assert fit.tau_fast == pytest.approx(6e-9, rel=0.1)
 
 
-def test_fit_standby_refuses_a_flat_or_garbled_record():
-    time = np.arange(0, 400e-9, 0.5e-9)
+def test_fit_standby_refuses_a_flat_slow_or_garbled_record():
+    time, parked, fast = standby_records(-900.0, 3e-9, -0.7, 76e-9, 2.1, 8e-9)
     with pytest.raises(ValueError):
-        model.fit_standby(time, np.zeros((2, len(time))), 50e-9, 40e-9, 0.002)
-    slow = np.vstack([np.full(len(time), -900.0)])
+        model.fit_standby(time, np.zeros_like(parked), fast, WAKE, FAST, 0.002)
     with pytest.raises(ValueError):
-        model.fit_standby(time, slow, 50e-9, 40e-9, 0.002)
-    garbled = np.full((1, len(time)), -900.0)
+        model.fit_standby(time, np.full_like(parked, -900.0), fast, WAKE, FAST, 0.002)
+    with pytest.raises(ValueError):
+        model.fit_standby(time, parked, np.zeros_like(fast), WAKE, FAST, 0.002)
+    garbled = parked.copy()
     garbled[0, 10] = np.nan
     with pytest.raises(ValueError):
-        model.fit_standby(time, garbled, 50e-9, 40e-9, 0.002)
+        model.fit_standby(time, garbled, fast, WAKE, FAST, 0.002)
 
 
 # wake and ratio step timing
