@@ -134,6 +134,7 @@ module model_logic #(
   always @(run) $fdisplay(events, "run %0t %0d", $time, run);
   always @(standby) $fdisplay(events, "standby %0t %0d", $time, standby);
   always @(ratio) $fdisplay(events, "ratio %0t %0d", $time, ratio);
+  always @(dly) $fdisplay(events, "dly %0t %0d", $time, dly);
   always @(posedge refc) if (logic_core.control.state == 4'd8) $fdisplay(events, "refresh %0t", $time);
   always @(posedge logic_core.cal_done) begin
     $fdisplay(events, "cal_done %0t", $time);

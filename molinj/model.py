@@ -1262,6 +1262,8 @@ START_PARKED = 8
 START_CYCLES = 60
 START_JUDGED = 10
 START_REFRESH_CYCLES = 1000
+# CTRL with enable, the FTL and injection on and the alignment off
+CTRL_NO_ALIGNMENT = 0x15
 CONTROL_PINS = (["rst_n", "standby", "cfg_write"] + [f"ratio{k}" for k in (3, 2, 1, 0)]
                 + [f"addr{k}" for k in (3, 2, 1, 0)] + [f"wdata{k}" for k in range(7, -1, -1)])
 
@@ -1303,7 +1305,7 @@ def read_events(path):
         try:
             if kind == "r":
                 r5.append(int(fields[1]) * 1e-12)
-            elif kind in ("lock", "oe", "go", "run", "standby", "ratio"):
+            elif kind in ("lock", "oe", "go", "run", "standby", "ratio", "dly"):
                 changes.setdefault(kind, []).append((int(fields[1]) * 1e-12, int(fields[2])))
             elif kind == "entry":
                 entry, failed, band, word, dly, up, down = (int(value) for value in fields[1:8])
@@ -1602,6 +1604,8 @@ class LogicModel(LoopModel):
     def start_sweep(self, entry, phases=SWEEP_PHASES):
         """Lock from the stored entry, then wake from short standbys with the ring's rest angle moved a step each time.
 
+        The alignment is disabled through CTRL before the first standby, because its trim steps
+        (about 31 ps at N = 8) would otherwise move the lock point between starts.
         Returns, for each start, whether it settled within 25 ps of the first start's phase and the
         reference cycles from the standby pin's fall to the later of lock high and the phase within
         50 ps, with the first start's phase.
@@ -1609,6 +1613,11 @@ class LogicModel(LoopModel):
         table = {k: entry for k in range(8)}
         events = [(self.ref_edge(RESET_CYCLES) + T_REF / 2, "rst_n", 1)]
         events += [(0, f"ratio{k}", (self.ratio >> k) & 1) for k in range(4)]
+        # CTRL without the alignment's enable freezes the trim before the first standby, so that every
+        # start is judged against one lock point
+        write = self.ref_edge(WAKE_FIRST_STANDBY - START_JUDGED) + T_REF / 2
+        events += [(write, "cfg_write", 1), (write + T_REF, "cfg_write", 0)]
+        events += [(write, f"wdata{k}", (CTRL_NO_ALIGNMENT >> k) & 1) for k in range(8)]
         rest_points = [(0, 0.0)]
         wakes = []
         cycle = WAKE_FIRST_STANDBY
@@ -1622,6 +1631,9 @@ class LogicModel(LoopModel):
             cycle = wake + START_CYCLES
         name = f"starts_n{self.ratio}"
         run = self.run_deck(name, cycle, events, rest_points=rest_points, table=table)
+        moved = [time for time, _ in run.changes.get("dly", []) if time > write + T_REF]
+        if moved:
+            raise ngspice.SimulationError(f"{name}: the trim moved at {moved[0] * 1e6:.3f} us with the alignment disabled")
         # The lock point is the settled phase of the first start, whose rest angle is the product's own.
         settles = [self.settling(run, pin_fall, START_CYCLES, self.ratio) for pin_fall in wakes]
         if settles[0][0] is None:
