@@ -293,6 +293,32 @@ Bias DAC
        they saturate and release part of it into sum, whose long gates recover slowly.
      - W = 2, L = 2 fingers: 0.2 LSB at 40 ns at tt (0.65 at ss). They gave 38.2 against 30.8 ps of bias jitter
        at equal currents, which the sum at Iu/2 and the six-unit rail diodes win back.
+   * - After a 1 µs supply ramp nref took 35 to 42 µs to come within 2 mV of its operating point at every
+       corner. About 10 µs in at ff it sat at 0.37 V with pfine at 1.81 V, the state that an operating-point
+       run had reported as a second DC solution (``make powerup``, schematic).
+     - nref drives about 40 pF of ladder gates and is charged only by one copy of the core current, 0.36 to
+       0.41 µA. It has one DC solution: every operating-point method run at ff gives nref 0.584 V.
+     - A one-shot fill: a 50 fF MIM capacitor lifts a node with the supply, which opens a W = 0.42, L = 2
+       pull-up on nref until eight of the diode's own atoms pull it back. The reference then lands within 15.4
+       µs of a 1 µs ramp at every corner and draws only leakage once started.
+   * - At ff, N = 15 one dithered sample of code 31 left the fine DAC about 5 codes short for 10 ns, and the
+       locked edge climbed 55 ps. The dither bench on the modulator's own sequences read 0.51 codes of
+       excursion at ff, band 9, word 32.71.
+     - Each bit's two switches sat under its cascodes, so while a bit was off its cascode sources floated up,
+       and its first use after a rest drew that charge from pfine.
+     - The unit feeds one cascode and both switches sit above it, so the node between them always has one
+       switch on into a diode node. The excursion at word 32.71 is now −0.22 codes at ff and reads the same at
+       each visit of code 31.
+   * - With minimum drivers on the new switches the mean error under dither was +0.73 codes at ff, band 9,
+       word 15.71.
+     - Each switch's channel charge lands on pfine at every toggle.
+     - Long-channel driver inverters (W = 0.42, L = 4) make slow switch edges, so the charge flows back and
+       forth: +0.28 codes with L = 2, +0.02 with L = 4.
+   * - Switching the cascode gates between the cascode bias and ground, with 1 pF on that bias, gave −39 codes
+       of mean error at ff, word 15.71.
+     - The drivers drew more charge from the cascode bias than its current restores.
+     - Dropped for the switches above the cascodes. The mean error under dither near the 15/16 and 47/48
+       carries is still up to 0.58 codes (``fine_dac_dither``).
 
 Divider
 -------
@@ -499,6 +525,12 @@ Loop bench and integration
        measured and above it, so it swung between the two codes.
      - A code above that is already measured decides the bracket at once. ``tests/test_loop_search.py`` runs the
        search on a made-up ladder with that step and fails on the former search.
+   * - With 20 cycles and the step at cycle 5, the loop at tt, N = 15 was still moving 33 ps a cycle at the
+       step, and the comparison with the model, which settles ten cycles longer, read 36.4 %.
+     - The start error of a fifth of an output period (267 ps) took more than the four cycles before the step
+       to settle.
+     - The run starts a twentieth of an output period late. At tt, N = 15 it moved 3.3 ps in the cycle before
+       the step, and the comparison read 11.45 % (development run on the former pulse gate).
 
 Stand-ins and swaps
 -------------------
@@ -702,6 +734,24 @@ Control logic
      - refx moved later faster than the edge could follow, because the edge follows only by the slow ring's
        drift.
      - It starts from the previous ratio's trim, with steps of 2 and 16-cycle dwells that vote on the last 8.
+   * - A wake took 28 reference cycles from the ``standby`` pin to ``lock``, against the 8 that the wake row
+       allows.
+     - Two resampling flops, the move's idle steps, ``fast`` at step 3, ``go`` at step 5, then 16 exact reads.
+     - The sequencer acts on the first resampled fall, raises ``fast`` and full bias at once and arms ``go``
+       in the second ``fast`` cycle, so ``run`` is released on edge 5. After a standby that kept its codes,
+       ``lock`` comes on 2 exact whole reads (the read in the release cycle is always partial); a cold lock
+       keeps 16. The logic bench reads 7.95 cycles from the pin.
+   * - A wake that relocked on ``early`` read both ways after the release waited 10 cycles or more.
+     - The held rounded code leaves the ring up to half a code off for the fine filter's few cycles.
+     - The codes count as kept only if the loop had ``early`` both ways within its last 15 cycles at standby
+       entry or at the end of a refresh.
+   * - A fixed 20-cycle refresh ended with ``early`` one-sided after 0.06 % of drift.
+     - 20 cycles in tracking gear move the word too little for that drift.
+     - The refresh runs at least 20 cycles and on until it is locked both ways, at most 64.
+   * - A ratio restart 0.86 code fast was not acquired before the gear fell to tracking (137 cycles).
+     - A fixed 12-cycle first gear ended before the word had crossed the target.
+     - The first gear slews until its decisions first reverse, and the short acquisition ends when the last 4
+       decisions hold 2 of each on 4 exact reads, with a timeout into recovery.
 
 Noise budget
 ------------
@@ -744,6 +794,23 @@ Noise budget
        every sink finger still gives 62 ps.
      - Open (``bias_noise`` in ``signoff/pending``): a filter at the ring's starving gates with a pole well
        below 10 kHz, bypassed by ``fast``, with larger devices or currents after it.
+   * - The budget sampled only the edge before each injection, which read about 1.3 times the jitter over
+       every ``clk_out`` edge.
+     - The ring's noise between injections folds back into the band from around every multiple of 50 MHz, and
+       the correction is held across the whole reference cycle.
+     - The budget holds the injection's correction across each cycle and adds the aliased noise; a pytest
+       compares it with a time-domain loop within 4 %. At tt the total went from 33.42 ps (edge before
+       injection, resistor noise added) to 25.22 ps over every edge.
+   * - The ``res_xhigh_po`` filter resistors were noiseless in ``.noise``, while the 190 kΩ ``res_high_po``
+       reference resistor already carried its 4kT/R.
+     - Only the ``res_xhigh_po`` body is set not noisy in the kit's models on this machine.
+     - The budget measures each kit resistor's noise against 4kT/R and, where it falls short, feeds the
+       missing share through a plain resistor held at 0 V in the noise decks only, so no pole moves. This
+       closes the former ``noise_filter_resistors`` row.
+   * - The FTL was missing from the budget.
+     - Its loop removes low-frequency ring noise, and its decisions add noise of their own.
+     - The bang-bang sampler is linearized about the jitter it sees, iterated to consistency, with its four-
+       cycle delay from the RTL and the fine pole: 6.5 % less at tt, and 1.24 ps of decision noise.
 
 Loop model
 ----------
@@ -789,3 +856,20 @@ Loop model
        point of c(δ) is fitted. At tt the fit reads −9.3 ps where c(δ) reads −8.6, and the comparison of the
        same runs gives 8.0 % at N = 15. At N = 8 it gives 140.9 %, because the transistor loop's phase
        moves on by about 130 ps after the step while the model's settles back (``n8_major_carry``).
+   * - A restart's two cycles of ``fast`` left the rails off, and the first fit, one +0.28 % offset through
+       the 219 ns fine pole, moved the model's phase the wrong way.
+     - The bias DAC alone shows two parts: −0.69 fine codes (−0.138 %) decaying in 78 ns after every restart,
+       and +2.1 codes more (+0.417 %) decaying in 8 ns after standby.
+     - Each part is fitted at the corner from a short run of the bias DAC and applied through its own pole.
+   * - The model's ring-cycle counter on r5's rising edge read N ± 1, and the model lost lock.
+     - The locked edge sits at ``refs``, where the counter is read.
+     - The counter counts r5's falling edges, as the core's counter on r4 is half a period away.
+   * - The start sweep read 4 false locks at N = 8.
+     - The alignment's trim steps of about 31 ps between wakes moved the settled phase (21 to 58 ps against
+       −7.4 ps).
+     - The sweep turns the alignment off through CTRL first, and fails if the trim moves; all 16 starts then
+       settle within 8 ps of each other.
+   * - A fitting step of the injection fit overflowed ``math.exp`` with the numpy on this machine, so the
+       doubled-curve test failed.
+     - Levenberg-Marquardt tried a step long enough to overflow the model.
+     - A step whose residual overflows is rejected like one that costs more.
