@@ -418,12 +418,6 @@ xclose2 close1 close2 pbias nbias vdd vss pulsegate_stage
 xclose3 close2 armed done_bar window_close pbias nbias vdd vss pulsegate_close_gate
 xwindow window_open_bar window_close win pbias nbias vdd vss pulsegate_window
 
-* rail load
-* Sixty units of starving gates that never switch, the units the ten-stage copy and its taps held
-* on the bias rails, so that the ring's edges and the injection move the rails as before.
-xmp_rail_load vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=60
-xmn_rail_load vss nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=60
-
 * wire loads
 * estimated at 0.1 fF/um on met1 for the run of each net
 c_ref_bar ref_bar vss 0.5f
