@@ -118,10 +118,11 @@ module model_logic #(
     end
   end
 
+  // The calibration flag is set a step after the entries, so the table logged on it is the loaded one.
   initial begin
     if (PRELOAD) begin
       @(posedge logic_core.reset_n);
-      logic_core.control.cal_done = 1'b1;
+      #1 logic_core.control.cal_done = 1'b1;
     end
   end
 
