@@ -653,6 +653,34 @@ Pulse gate
        about 105 ps faster.
      - The gate, cut off from the rail, was pulled up 90 mV during each edge.
      - Dropped for the NAND, which is a copy of a ring stage.
+   * - At N = 8 the first r5 edge after a release landed 0.6τ before ``refs`` at tt (pulse gate bench with the
+       ring copy's edges probed, schematic).
+     - The ring copy's second pass ran through stages fresh from rest, 308 ps a stage, while the ring's runs
+       through switched stages, 239 ps.
+     - Open in the product. A development design made the copy the ring's own five stages running one lap at
+       each rising edge: the first edge then landed +0.13 to +0.19τ after ``refs`` at every corner and ratio
+       (its own pulse gate bench, schematic).
+   * - At N = 8 the window opened 1.3τ before ``refx``, and the loop locked on a shallow shelf of c(δ).
+     - The AND gate from ``win`` to g adds about 150 ps that does not scale with τ.
+     - Open in the product. The same development design passed ``refs``, ``refx`` and ``run`` through AND
+       gates like the array's and starved every stage after the copy: g opened −0.85τ and −0.80τ before
+       ``refx`` at N = 8 and 15 at tt, but −0.63 to −1.18τ over the corners, and the close did not scale
+       (+1.40 to +2.94τ).
+   * - The falling reference edge kicked the ring through the chain's stages on its bias rails, as hard as the
+       injection at ff, N = 15.
+     - Every stage of the chain passed both edges of the reference.
+     - Open in the product. The development design let the chain pass the rising edge only and rest once the
+       window closed: the ring's short period 13 ns after the rising edge was gone at tt, N = 15, but the
+       injection's own kick grew (periods 2 and 3 short by 15.0 and 15.9 ps against 10.9 and 13.8).
+   * - With that development design merged, the loop bench's 20-cycle run at tt gave N = 8 +79.2 ps with no
+       settled cycle and −23.4 dBc, and N = 15 +30.8 ps, 12 settled cycles and −31.1 dBc (−32.9 dBc before),
+       and its own bench stopped with a time step too small at ss, N = 15.
+     - Not traced. At N = 15 the trim preset sat at 0, the bottom of its range, because ``refs`` now passes an
+       AND gate, and the window closed later (+2.94τ against about +2.5τ); at N = 8 the phase moved late again
+       over the last cycles. The model's reference path still takes ``go`` on the chain's falling edge, while
+       the design takes it when the chain returns to rest.
+     - Taken out of the product until the model follows it and the loop has run at every corner
+       (``pulsegate_window`` in ``signoff/pending``).
 
 Output buffer
 -------------
