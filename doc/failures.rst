@@ -531,6 +531,12 @@ Loop bench and integration
        to settle.
      - The run starts a twentieth of an output period late. At tt, N = 15 it moved 3.3 ps in the cycle before
        the step, and the comparison read 11.45 % (development run on the former pulse gate).
+   * - A fresh-clone CI run in sixteen jobs had five ngspice processes killed by the kernel's out-of-memory
+       killer within 15 minutes, and the model at ff lost N = 15.
+     - Each ngspice session of the whole core holds about 1.2 GB (1.5 GB for a locked loop), and sixteen jobs
+       opened 24 such sessions on a 23 GB machine: the band sweep alone opens three a corner.
+     - Eight jobs, with the band sweeps and the model listed first so that they start first: at most 14
+       sessions at once.
 
 Stand-ins and swaps
 -------------------
