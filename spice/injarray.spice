@@ -24,8 +24,8 @@ xn_starve n3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 * pull-up stack
 * r5 next to r1, so p1 is cut from r1 while r5 is high and the edges of gb cannot kick
 * a falling r1; minimum widths for the load on r5 and r1
-* gb is low only while refx is high, so this half carries no current from vdd, yet it is
-* kept: without it c(delta) at the default word falls by about 30 ps at N = 15 and 70 to
+* gb can fall before refx (142 ps at ff, 22 ps at tt, in the core), but r5 is still high
+* then, so this half carries no current from vdd before the edge; it is kept: without it c(delta) at the default word falls by about 30 ps at N = 15 and 70 to
 * 90 ps at N = 8 on the slope (injection bench, tt), and at N = 15 c reaches 20 ps at
 * -1.11 tau in place of -1.56 tau, the early sampler's instant
 * it costs 7 fF on r5, 11 fF on r1 and 7 % of the core's top (band 15, fine 63, tt)
@@ -51,8 +51,8 @@ xp_g reset g m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 * inverted enable
 
 * gb = NAND(g, delayed g). It falls about 300 ps after g rises (210 ps at ff, 420 ps at
-* ss), so after refx has risen, and rises one gate after g falls, so gb is never low
-* while refx is low.
+* ss) and rises one gate after g falls. g opens before refx in the core, so gb falls 22 ps
+* before refx at tt and 142 ps before it at ff, while r5 is still high.
 .subckt injarray_gb g gb vdd vss
 * delay pair; minimum widths, L = 0.5 sets the delay
 xn_a a g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -69,8 +69,8 @@ xp_g gb g vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 
 .subckt injarray r5 refx win str0 str1 str2 str3 r1 pbias nbias vdd vss
 * enables
-* win on input A, next to the output; drive grows with the group, so g of every group
-* settles within 25 ps of the others
+* win on input A, next to the output; drive grows with the group, yet group 1's g, the
+* slowest, reaches 0.9 VDD 38 to 45 ps after refx in the injection bench
 xand0 win str0 vss vss vdd vdd g0 sky130_fd_sc_hd__and2_1
 xand1 win str1 vss vss vdd vdd g1 sky130_fd_sc_hd__and2_1
 xand2 win str2 vss vss vdd vdd g2 sky130_fd_sc_hd__and2_2
