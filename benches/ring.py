@@ -56,8 +56,10 @@ GROUPS = [list(range(0, 3)), list(range(3, 8)), list(range(8, 16))]
 FIRST_FASTEST_HZ = {0: 450e6, 3: 600e6, 8: 900e6}
 FIRST_SPAN = 1.15
 RETRIES = 2
-# A first point keeps its run unless its ring gets more than twice STEPS_PER_CYCLE, because a finer
-# step reads the frequency no worse; only a slower run is run again at the step its frequency gives.
+# An end point keeps its run unless its ring gets more than twice STEPS_PER_CYCLE, because a finer
+# step reads the frequency no worse. The sweep runs each session's first point again at the step the
+# others get: kept at its finer step, band 3's first point at tt read about 0.2 % apart from the rest
+# and moved the overlap of bands 2 and 3 from 16.3 to 14.4 %.
 FIRST_STEP_SPAN = 2.0
 
 # The two end points that band_low and band_high read, each in its own session, with the fastest
@@ -199,9 +201,9 @@ class Bench:
         self.session.command("destroy all")
         return ngspice.read_wrdata(self.work / f"{name}.dat", 2)
 
-    def point(self, band, fine, guess, fastest=None):
+    def point(self, band, fine, guess, fastest=None, keep_first=False):
         """Free-running frequency at one code; guess is a predicted frequency, or None and the fastest
-        frequency the point may have."""
+        frequency the point may have. keep_first keeps a first point's run at its finer step."""
         # a point without a prediction runs long enough for a ring half as fast as the fastest
         step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * (guess or fastest))
         period_bound = LENGTH_MARGIN / guess if guess else 2 / fastest
@@ -236,7 +238,8 @@ class Bench:
                     period_bound = LENGTH_MARGIN / frequency
                     continue
                 fail(f"band {band} fine {fine}: only {steps:.0f} steps a cycle after {RETRIES} reruns")
-            if guess is None and attempt == 0 and steps > STEPS_PER_CYCLE * FIRST_STEP_SPAN:
+            span = FIRST_STEP_SPAN if keep_first else 1.0 / 0.9
+            if guess is None and attempt == 0 and steps > STEPS_PER_CYCLE * span:
                 # The first point's step was sized for the fastest ring; one much slower is run again
                 # at the step every other point gets from its prediction.
                 guess = frequency
@@ -286,7 +289,7 @@ def predict(frequency, band, fine):
     return frequency[(band - 1, low)] * (frequency[(band - 1, high)] / frequency[(band - 1, low)]) ** 0.7
 
 
-def run_sessions(header, netlist, work, jobs):
+def run_sessions(header, netlist, work, jobs, keep_first=False):
     """Run each job (name, [(band, fine, fastest), ...]) in its own ngspice session, side by side."""
     results = [{} for _ in jobs]
     errors = [None for _ in jobs]
@@ -298,7 +301,7 @@ def run_sessions(header, netlist, work, jobs):
             bench.open()
             for band, fine, fastest in jobs[index][1]:
                 guess = predict(frequency, band, fine)
-                frequency[band, fine] = bench.point(band, fine, guess, fastest)
+                frequency[band, fine] = bench.point(band, fine, guess, fastest, keep_first)
                 say(f"band {band} fine {fine}: {frequency[band, fine] / 1e6:.2f} MHz")
         except (ngspice.SimulationError, ValueError) as error:
             errors[index] = str(error)
@@ -327,7 +330,7 @@ def report_cpu(started):
 def ends(header, netlist, work):
     """band_low and band_high from the two end points."""
     jobs = [(f"ring_{name}", [point]) for name, point in ENDS.items()]
-    frequency = run_sessions(header, netlist, work, jobs)
+    frequency = run_sessions(header, netlist, work, jobs, keep_first=True)
     low_band, low_fine, _ = ENDS["low"]
     high_band, high_fine, _ = ENDS["high"]
     if (low_band, low_fine) not in frequency or (high_band, high_fine) not in frequency:
