@@ -890,15 +890,15 @@ Loop model
        point of c(δ) is fitted. At tt the fit reads −9.3 ps where c(δ) reads −8.6, and the comparison of the
        same runs gives 8.0 % at N = 15. At N = 8 it gives 140.9 %, because the transistor loop's phase
        moves on by about 130 ps after the step while the model's settles back (``n8_major_carry``).
-   * - A restart's two cycles of ``fast`` left the rails off, and the first fit, one +0.28 % offset through
+   * - In the model's run of ``molinj_logic``, since taken out, a restart's two cycles of ``fast`` left the rails off, and the first fit, one +0.28 % offset through
        the 219 ns fine pole, moved the model's phase the wrong way.
      - The bias DAC alone shows two parts: −0.69 fine codes (−0.138 %) decaying in 78 ns after every restart,
        and +2.1 codes more (+0.417 %) decaying in 8 ns after standby.
      - Each part is fitted at the corner from a short run of the bias DAC and applied through its own pole.
-   * - The model's ring-cycle counter on r5's rising edge read N ± 1, and the model lost lock.
+   * - In the model's run of ``molinj_logic``, since taken out, its ring-cycle counter on r5's rising edge read N ± 1, and the model lost lock.
      - The locked edge sits at ``refs``, where the counter is read.
      - The counter counts r5's falling edges, as the core's counter on r4 is half a period away.
-   * - The start sweep read 4 false locks at N = 8.
+   * - In the model's run of ``molinj_logic``, since taken out, the start sweep read 4 false locks at N = 8.
      - The alignment's trim steps of about 31 ps between wakes moved the settled phase (21 to 58 ps against
        −7.4 ps).
      - The sweep turns the alignment off through CTRL first, and fails if the trim moves; all 16 starts then
@@ -907,3 +907,14 @@ Loop model
        doubled-curve test failed.
      - Levenberg-Marquardt tried a step long enough to overflow the model.
      - A step whose residual overflows is rejected like one that costs more.
+   * - With the logic's new wake, the model's run of ``molinj_logic`` stopped in the fresh-clone sign-off run
+       at tt: one of the 16 wake starts, each from a rest angle moved a share of a period, declared ``lock``
+       at 14.16 µs, lost it at 14.18 µs and went into recovery, which ignores ``standby`` and ran the
+       alignment, so the trim that the sweep had frozen through CTRL moved.
+     - After a standby that kept its codes the lock detector now declares lock on 2 exact reads, while a start
+       from a moved rest angle is still being pulled in and slips a count; recovery's acquisition runs the
+       alignment whatever CTRL says.
+     - Open: the model's run of ``molinj_logic`` was taken out again, and the model bench runs the tracking
+       RTL and its restart sweep as before (``model_wake_sequence``). A short relock needs a guard against a
+       slip soon after it (for example falling back to the cold count before recovery), and recovery should
+       keep CTRL's alignment enable.
