@@ -380,3 +380,141 @@ The revised plan was read with the first loop's files and its cases worked by ar
      - The top is budgeted at 1.3 GHz or more at ss on the core's loads before extraction.
      - Ring bench (fresh-clone CI run): band 15, fine 63 at 1583, 1238 and 2045 MHz at tt, ss and ff. The 1.3 GHz at ss
        is not met (``ring_top_ss`` in ``signoff/pending``).
+
+Review of the logic, model and corners
+--------------------------------------
+
+The third revision was read as a whole, with the loop, model, pulse gate and noise benches rerun at the
+corners where the findings showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - A wake counted on ``refc`` from the fall of ``standby`` released ``run`` at edge 10 and raised ``lock``
+       at edge 28, against the 8 the wake row allows, while the logic bench's wake case allowed 100 cycles and
+       the model's wake was a restart counted from its own release.
+     - blocks ``wake_lock``
+     - The sequencer acts on the first resampled fall, raises ``fast`` and full bias at once and arms ``go``
+       in the second ``fast`` cycle, so ``run`` is released on edge 5. After a standby that kept its codes,
+       ``lock`` comes on 2 exact whole reads; a cold lock keeps 16. The model's run of ``molinj_logic`` is
+       still to come.
+     - Logic bench ``standby_wake`` and ``standby_refresh`` (fail past 8 cycles from the pin): release 4.95
+       and ``lock`` 7.95 cycles after the pin. The model's run of ``molinj_logic`` from the pin was built and
+       taken out again, because a wake start from a moved rest angle lost its short-count lock and recovery
+       moved the frozen trim (``model_wake_sequence``); the model bench still restarts on the stored codes
+       (slowest start 32, 28 and 53 cycles at tt, ss and ff in development runs of the head's model bench, ``wake_lock``).
+   * - F2
+     - ``fast`` fell on the edge where the modulator updates, so the bypassed fine filter was left on one
+       dithered code, up to 1.67 codes off.
+     - blocks ``wake_lock``, ``ratio_step_lock``
+     - The modulator holds the rounded code from the rise of ``fast`` until a cycle after its fall.
+     - A logic bench monitor checks the held code at every restart (it caught the hold removed); the model's
+       wake and ratio step run the same RTL.
+   * - F3
+     - The drift carried in unscaled fine codes restarts a step from N = 15 to N = 8 0.33 % fast after 1 % of
+       drift, and the logic bench could not show it on a core that is geometric within a band.
+     - blocks ``ratio_step_lock``
+     - Each entry stores its band steps measured at calibration, the drift is scaled by the ratio of the two
+       entries' steps, ``fast`` is held 8 cycles, and the short acquisition ends when the FTL's decisions
+       balance. The logic bench's core reads a table of every code of every band from the bias DAC's DC
+       currents.
+     - Logic bench ``ratio_steps_up`` and ``ratio_steps_down`` after +1 % and −1 % drift on the measured
+       table: restart error 0.11 to 0.19 codes, ``lock`` 45 to 51 cycles after the change. The model's ratio
+       step is not in main (``ratio_step_lock``, ``case_ratio_drift``).
+   * - F4
+     - At N = 8 the window opened 1.3τ before ``refx`` because the AND from ``win`` to g adds a fixed 150 ps,
+       and the loop locked on a shallow shelf of c(δ); the injection bench and the model assumed a window of
+       their own.
+     - blocks ``phase_error``, ``lock_corners``, ``model_agreement`` at N = 8
+     - Open in the product. A development pulse gate passed ``refs``, ``refx`` and ``run`` through AND gates
+       like the array's and starved every stage after the ring copy, which it made the ring's own five stages
+       running one lap. It was taken out again (see F5).
+     - That design's own pulse gate bench at N = 8 and 15: g opened −0.85 and −0.80τ before ``refx`` at tt and
+       −0.63 to −1.18τ over the corners, and the close did not scale (+1.40 to +2.94τ). The injection bench
+       through the core's window ran in development only (``injection_core_window``); ``pulsegate_window`` in
+       ``signoff/pending``.
+   * - F5
+     - At N = 8 the first r5 edge after a release landed 0.6τ before ``refs``, because the ring copy's second
+       pass ran through stages fresh from rest.
+     - blocks ``wake_lock`` at N = 8
+     - Open in the product. The development design's one-lap copy runs the second pass through switched stages
+       as the ring's does.
+     - That design's pulse gate bench: the first edge landed +0.13 to +0.19τ after ``refs`` at every corner
+       and ratio. With it, the loop at tt gave N = 8 +79.2 ps with 0 settled cycles and N = 15 −31.1 dBc, and
+       its bench stopped on a time step at ss, N = 15, so it was taken out (``pulsegate_window``, the
+       failures' pulse gate section).
+   * - F6
+     - The jitter budget sampled only the edge before injection, left out the kit resistors' thermal noise and
+       the FTL, and the bias chain's frequency noise is a hundred times the ring's own.
+     - blocks ``jitter``
+     - The budget integrates over every edge, adds the missing thermal noise of the ``res_xhigh_po`` filter
+       resistors (the ``res_high_po`` reference resistor is noisy in the kit's model) and includes the FTL.
+       The bias chain's redesign is still to come.
+     - ``make noise`` at tt: 23.51 ps, 23.10 of it from the bias DAC, in the head's model bench at tt (development run), against 30.90 by the former budget (``bias_noise``).
+   * - F7
+     - CI spent about 550 CPU minutes: the ring sweep at every corner, a first point of each session run
+       twice, the loop's 25 cycles and its own bracket of static points, and the model's block measurements
+       again in every loop run.
+     - blocks every later landing
+     - ``ring`` measures the two end points and ``bands`` the sweep, so the ring fault runs in CI; an end
+       point keeps its first run unless its step was more than twice as fine (the sweep still reruns each
+       session's first point, because a finer first point moved the overlap at tt from 16.3 to 14.4 %); the
+       transistor loop runs 20 cycles with the step at cycle 5. The loop's codes still come from its own
+       search (``loop_presets_own_search``).
+     - CI's wall time and each bench's CPU minutes in the README (the CI run of 79fbbf9 took 51 minutes and 297 CPU minutes with its model runs stopped, the two end points 2.5 to 3.9 CPU minutes a corner, and the ring fault was caught in it).
+   * - F8
+     - The pull-up enables ``gb`` fall before ``refx`` at tt and ff, contrary to the array's comments.
+     - none (r5 is high then)
+     - The injection array's comments now say that ``gb`` falls before ``refx`` in the core (22 ps at tt, 142
+       ps at ff) while r5 is still high, and that group 1's g reaches 0.9 VDD 38 to 45 ps after ``refx``.
+     - Read against the findings' transistor runs; the injection bench's overlap check still uses the bench's
+       own window (``injection_core_window``).
+   * - F9
+     - At ff the bias DAC was reported to have two DC solutions, and no supply ramp had been run.
+     - risks a tile that never starts
+     - The reference has one DC solution; the reported state was nref still charging about 40 pF after a fast
+       ramp. A one-shot fill lifts nref at power-up and draws only leakage after.
+     - ``make powerup`` at tt, ss and ff, 1 µs and 100 µs ramps at two bands: settled 13.3, 15.4 and 13.1 µs
+       after a 1 µs ramp, by the end of a 100 µs one.
+   * - F10
+     - The logic had 1,021 flops in 7,780 cells and no clock gating, about 2 mW of clock power in standby.
+     - blocks ``standby_power``
+     - The kit's clock gate stops the core logic in standby, each table entry is clocked only on a write to
+       it, the register port only when a register can change, and the refresh timer from a 16-cycle prescaler.
+     - ``make synth``: 1,058 flops and 11 clock gates in 8,187 cells, 8 flops clocked on every edge in
+       standby. The power bench is not built (``standby_power``).
+   * - F11
+     - At ff, N = 15 one dithered sample of the major carry left the fine DAC 5 codes short for 10 ns and cost
+       lock there; the model's comparison started while the model still drifted.
+     - blocks ``lock_corners``, ``model_agreement``
+     - The fine bits' switches sit above their cascodes, driven by L = 4 inverters, so no idle node charges
+       when a bit turns on. The model runs ten cycles longer before its step at the trim the transistors
+       froze, and the transistor loop starts a twentieth of a period late so it holds its lock point at the
+       step.
+     - Dither bench on the modulator's own sequences at 15/16, 31/32 and 47/48, every corner: largest
+       excursion 0.27 codes (0.61 before), mean error up to 0.58 codes at 15/16 and 47/48
+       (``fine_dac_dither``). Loop at ff, N = 15 (ff, N = 15 in the CI run of 79fbbf9: −26.8 ps and 11 settled cycles, against 7 before).
+   * - F12
+     - The falling reference edge passed the pulse gate's chain on the ring's bias rails and kicked the ring
+       as hard as the injection, making the second-order sideband the largest at ff, N = 15.
+     - blocks ``ref_spur``
+     - Open in the product. The development design let the chain pass the rising edge only and rest once the
+       window closed.
+     - That design in the loop at tt, N = 15: the period ending 13 ns after the rising edge was no longer
+       short (−4.9 ps before), but the injection's periods 2 and 3 grew from 10.9 and 13.8 to 15.0 and 15.9 ps
+       short and the spur read −29.5 dBc; ``pulsegate_window`` and ``spur_second_order`` in
+       ``signoff/pending``.
+   * - F13
+     - The model scaled the injection's coupling linearly with the strength word while the plateau of c(δ)
+       saturates with it, and words below 8 were not characterized.
+     - risks any run at another word
+     - The injection bench characterizes every word through the pulse gate's own window; it is not in the
+       product yet, and every figure uses the default word.
+     - Open (``injection_core_window``).

@@ -27,31 +27,34 @@ trim, keeps them in a table, and runs standby, wake and ratio changes.
 
 Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads
 between blocks) or from the model fitted to it; nothing has been extracted from a layout yet. Unless a
-row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit 2c24249 (`signoff run
--j 13 signoff/molinj.toml`), whose whole table is in `build/signoff/molinj/spec/table.md` after such a
-run. The head differs from 2c24249 in documents, in the reasons in `signoff/pending` and in a
-refactor of `molinj/model.py` and `benches/loop.py` after which a model deck built from the same
-blocks is the same text.
+row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit 79fbbf9 (`signoff run
+-j 8 signoff/molinj.toml`), whose whole table is in `build/signoff/molinj/spec/table.md` after such a
+run. The head differs from 79fbbf9 in three ways. Its model bench is the earlier one with the tracking
+RTL, because the model then in main stopped at tt and was taken out (its three runs were stopped in
+that CI run), so the model rows come from development runs of the head's model bench at each corner.
+The band sweep runs each session's first point again at the others' step, as before 79fbbf9. The rest
+is documents and comments.
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source |
 |---|---|---|---|---|---|
-| band_low, band 0 at fine 0 | at most 390 MHz | 268.6 MHz | 315.5 MHz | 245.0 MHz | schematic, ring bench |
-| band_high, band 15 at fine 63 | at least 770 MHz | 1581.3 MHz | 1236.8 MHz | 2042.6 MHz | schematic, ring bench (the 1.3 GHz budgeted at ss for extraction is not met, `ring_top_ss`) |
-| band_overlap | at least 10 % | 16.31 % | 16.72 % | 16.51 % | schematic, ring bench |
-| lock_typical, settled cycles at tt, N = 15 | at least 10 cycles | 14 cycles | | | schematic, loop bench |
-| phase_error, N = 15 | ±70 ps | −36.6 ps | +23.3 ps | +6.1 ps | schematic, loop bench |
-| phase_error, N = 8 | ±70 ps | −191.4 ps, missed | −45.8 ps | +136.8 ps, missed | schematic, loop bench (`n8_major_carry`) |
-| lock_corners, N = 15 and 8 | at least 10 cycles | 14 and 17 cycles | 14 and 12 cycles | 7 and 0 cycles, missed | schematic, loop bench |
-| ref_spur, N = 15 | at most −35 dBc | −34.2 dBc, missed | −35.5 dBc | −28.4 dBc | schematic, loop bench (the row is judged at tt) |
-| model_agreement, N = 15 and 8 | at most 20 % | 15.1 % and 126.2 % | 9.2 % and 48.9 % | 50.6 % and 91.9 % | the loop bench's transistor run against the model from the same codes, alignment frozen in both |
-| analog supply power, N = 15 and 8 | | 1.68 mW, 0.94 mW | 1.61 mW, 0.88 mW | 1.78 mW, 1.04 mW | schematic, loop bench (core without the logic) |
-| false_lock, 16 starts at N = 8 and 15 | 0 starts | 0 | 0 | 0 | model bench |
-| wake_lock, slowest of the starts | at most 8 cycles | 32 cycles, missed | 27 cycles, missed | 48 cycles, missed | model bench: the slowest of 16 starts over an output period; a wake from the product's own restart phase, also after a ±0.05 % drift, settled in 1 cycle at N = 15 and 3 to 4 at N = 8 in the development runs on the former mirror chain |
-| jitter, 10 kHz to 25 MHz at 750 MHz | at most 8 ps | 30.9 ps, missed | | | model bench's noise budget, an estimate; 30.3 ps of it from the bias DAC (`bias_noise`), 79.5 ps in all with the former mirror chain |
-| logic_bench, logic_cases, logic_reset | 0 failures, 8 cases or more, 0 unknown outputs | 0, 15, 0 | | | RTL, logic bench (Icarus, no corners) |
+| band_low, band 0 at fine 0 | at most 390 MHz | 269.2 MHz | 316.0 MHz | 245.5 MHz | schematic, ring bench |
+| band_high, band 15 at fine 63 | at least 770 MHz | 1583.2 MHz | 1239.1 MHz | 2043.1 MHz | schematic, ring bench (the 1.3 GHz budgeted at ss for extraction is not met, `ring_top_ss`) |
+| band_overlap | at least 10 % | 16.31 % | | | schematic, a development run of the whole sweep on this fine DAC with first points rerun, as the head runs it; 79fbbf9, whose first points kept a finer step, read 14.39, 14.90 and 14.46 % (band 2 to 3 at tt) |
+| lock_typical, settled cycles at tt, N = 15 | at least 10 cycles | 12 cycles | | | schematic, loop bench |
+| phase_error, N = 15 | ±70 ps | −8.9 ps | +30.2 ps | −26.8 ps | schematic, loop bench |
+| phase_error, N = 8 | ±70 ps | −152.0 ps, missed | −62.9 ps | +11.0 ps | schematic, loop bench (`n8_major_carry`) |
+| lock_corners, N = 15 and 8 | at least 10 cycles | 12 and 2 cycles, missed | 12 and 9 cycles, missed | 11 and 0 cycles, missed | schematic, loop bench |
+| ref_spur, N = 15 | at most −35 dBc | −30.1 dBc, missed | −33.5 dBc | −29.3 dBc | schematic, loop bench (the row is judged at tt) |
+| model_agreement, N = 15 and 8 | at most 20 % | 20.9 and 38.8 %, missed | 6.6 and 44.1 %, missed | 34.7 and 219.9 %, missed | the loop bench's transistor run against the model then in main, from the same codes; the head's comparison runs the earlier model |
+| analog supply power, N = 15 and 8 | | 1.68, 0.95 mW | 1.62, 0.88 mW | 1.78, 1.04 mW | schematic, loop bench (core without the logic) |
+| false_lock, 16 starts at N = 8 and 15 | 0 starts | 0 | 0 | 0 | model bench on the head, development runs |
+| wake_lock, slowest of the starts | at most 8 cycles | 32 cycles, missed | 28 cycles, missed | 53 cycles, missed | model bench on the head, development runs: a restart on the stored codes through the tracking RTL; the logic bench's wake from the pin raises `lock` 7.95 cycles after it |
+| jitter, 10 kHz to 25 MHz at 750 MHz | at most 8 ps | 23.51 ps, missed | | | model bench on the head at tt, the noise budget's estimate over every edge; 23.10 ps of it from the bias DAC (`bias_noise`) |
+| logic_bench, logic_cases, logic_reset | 0 failures, 8 cases or more, 0 unknown outputs | 0, 17, 0 | | | RTL, logic bench (Icarus, no corners) |
 
 The ratio step, the band table's check, the power rows, the duty cycle and the logic's flow are not
-built yet, and are listed in `signoff/pending`.
+built yet, and are listed in `signoff/pending`. The planted ring and logic faults were both caught in
+that run.
 
 The loop bench finds its codes on its own deck at each corner and ratio (scouted points, then a
 bracket of static points, then the fractional word between the bracket's codes); the model's
@@ -59,7 +62,9 @@ calibration does not drive it yet. The blocks without rows:
 
 | figure | value | source and run |
 |---|---|---|
-| fine DAC error under dither, tt, at 15/16, 31/32 and 55/56 | band 9: +0.154, +0.140 and +0.108 codes; band 3: +0.160, −0.017 and +0.123 codes | schematic, `make dither` on the present mirror chain at band 9, and `make dither DITHER_BAND=3` on the former one, 80 cycles averaged over the last 40 (with a switch a finger, band 9 read +2.5, +6.4 and +1.0 on the former 40-cycle window) |
+| fine DAC under the modulator's own sequences at band 9, largest excursion and mean error | excursion at most 0.27 codes at every carry and corner (0.61 before); mean error +0.52, +0.58 and +0.02 codes at word 15.71 and −0.35, −0.42 and −0.49 at 47.71 at tt, ss and ff, within 0.23 elsewhere | schematic, `make dither` at each corner on this fine DAC (`fine_dac_dither`) |
+| fine DAC static steps | within 0.006 LSB of the mean step at tt, bands 9 and 3; −0.30 LSB at ss, band 15 | schematic, `make dither`'s DC sweep |
+| bias DAC power-up, 1 µs and 100 µs ramps at two bands | within 13.3, 15.4 and 13.1 µs of a 1 µs ramp at tt, ss and ff, by the end of a 100 µs ramp; one DC solution | schematic, `make powerup` on this revision |
 | pulse gate, tt, at band 9, fine 49: edges with `go` low, standby power, `refs` after `ref` | 0, 6.8 µW, 2.52 ns | schematic, `signoff sim signoff/molinj.toml pulsegate --corner tt_25C_1v80` on the former mirror chain |
 | output buffer at tt, ss and ff: shortest `clk_out` pulse over 16 `oe` phases, runts, `clk_lag` skew, duty | 666.6, 653.6 and 654.5 ps, 0 runts, 0.25, 0.31 and 0.17 ps, 50.0, 49.0 and 50.9 % | schematic, `signoff sim ... outbuf` at each corner on this revision |
 | output buffer at power-up, tt, ss and ff: the held enable forced high with `run` low, then `clk_out`'s fall, its edges and its highest level until `run` rises | falls after 330.7, 456.8 and 241.2 ps, then 0 edges and at most 0.2 mV | schematic, `signoff sim ... outbuf` at each corner on this revision |
@@ -70,11 +75,13 @@ Rows of the specification that are not met or not built yet are listed, each wit
 `doc/failures.rst`, and the review of the plan is in `doc/design_review.rst`.
 
 The plots: the tuning curves are the ring bench's at tt and ss on the geometric band ladder
-(schematic, the bias DAC's development runs in one ngspice session); the lock transient at N = 15 is the
-first loop's 40-cycle loop bench run at tt on an earlier bias DAC (schematic), not yet redrawn; the lock
-transient at N = 8 is a development run of the loop bench at tt on the former mirror chain, the
-transistors beside the model from the same codes, the step at cycle 8; the phase noise by source is the
-noise budget's estimate at tt on the present mirror chain (`make noise`).
+(schematic, the bias DAC's development runs in one ngspice session, `scripts/plot_tuning.py`); the lock
+transient at N = 15 is the first loop's 40-cycle run at tt on an earlier bias DAC (schematic, the main
+job of that revision, `make loop-plot`), not yet redrawn; the lock transient at N = 8 is a development
+run of the loop bench at tt on the former mirror chain, the transistors beside the model from the same
+codes, the step at cycle 8 (`scripts/plot_loop.py`); the phase noise by source is the noise budget's
+estimate at tt over every edge, with the filter resistors' thermal noise and the FTL, on the fine DAC
+before its switches moved above the cascodes (`make noise`, 23.57 ps).
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -115,16 +122,21 @@ while parked. `wake_lock_cycles` is the largest number of reference cycles, over
 starts, before the phase stays within 50 ps of its settled value. At tt it also runs the noise budget.
 
 The noise budget (`molinj/noise.py`, `make noise`) is an estimate: the ring's impulse sensitivity from
-small charge kicks, device noise from `.noise` at the cycle's bias points, the injection's per-cycle
-transfer and the ΔΣ quantization through the fine pole, integrated from 10 kHz to 25 MHz at 750 MHz.
+small charge kicks, device noise from `.noise` at the cycle's bias points, the thermal noise that the
+`res_xhigh_po` models leave out, the injection's per-cycle transfer held across each reference cycle,
+the FTL linearized about the jitter its sampler sees, and the ΔΣ quantization through the fine pole,
+integrated over every `clk_out` edge from 10 kHz to 25 MHz at 750 MHz. It prints the bias, ring, chain,
+quantization, FTL and output buffer terms.
 
 The loop bench compares the model with the transistors. After its transistor run it measures the
 blocks the model needs at its own band and fine code (one static point for the delays, the samplers,
 the fine pole and c(δ)), takes the frequency and fine step from its own bracket of static points, and
-runs the model from the same band, fine word and trim, with the same start error and step. In both
-runs the alignment is frozen half a reference cycle before the step and the FTL stays in tracking
-gear. `model_error_pct` is the largest difference of the two phase responses over the 15 cycles after
-the step, each taken from its own phase in the cycle before it, as a share of the 100 ps step.
+runs the model from the same band and fine word at the trim the transistors froze, with its alignment
+off, the FTL in tracking gear and the step ten cycles later than the transistors', so that it holds
+its lock point when the step comes. `model_error_pct` is the largest difference of the two phase
+responses over the 15 cycles after the step, each taken from its own phase in the cycle before it, as a
+share of the 100 ps step. The transistor run starts a twentieth of an output period late and prints
+`pre_step_drift_ps`, its phase change in the cycle before the step.
 
 ## Blocks
 
@@ -134,41 +146,43 @@ the step, each taken from its own phase in the cycle before it, as a share of th
 | injarray | `spice/injarray.spice` | 15 XNOR-enabled tristate stacks from r5 to r1 in groups of 1, 2, 4 and 8 |
 | pulsegate | `spice/pulsegate.spice` | reference receiver, τ-scaled chain with 5-bit trim, taps for `refs`, `refx`, `win` and the `run` release; `go` low rests the chain |
 | sampler | `spice/sampler.spice` | early sampler (r5 at `refs`) and lag sampler (`clk_lag` through a receiver replica at `refb`) |
-| biasdac | `spice/biasdac.spice` | PTAT reference, band ladder of products of the band bits, fine DAC whose unit is a share of the band current, filters with `fast` bypass, standby scaling |
+| biasdac | `spice/biasdac.spice` | PTAT reference with a one-shot fill at power-up, band ladder of products of the band bits, fine DAC whose unit is a share of the band current, each bit steered by switches above its cascode from L = 4 drivers, filters with `fast` bypass, standby scaling |
 | divider | `spice/divider.spice` | three ÷2/3 cells, the first in TSPC logic |
 | outbuf | `spice/outbuf.spice` | output buffer with `oe` retimed by a flop clocked from r5 and cleared while `run` is low, and the ungated copy `clk_lag` |
 | counter | `spice/counter.spice` | five-bit Gray counter of ring cycles on r4, cleared once a reference cycle |
 | core | `spice/molinj_core.spice` | the analog level above the blocks, with the wire loads between them |
-| logic | `rtl/*.sv` | `molinj_logic`: sequencer, frequency count, band search and table, FTL with its gear and ΔΣ, alignment with its gear, lock detector, standby, registers |
+| logic | `rtl/*.sv` | `molinj_logic`: sequencer, frequency count, band search and table, FTL with its gear and ΔΣ, alignment with its gear, lock detector, standby with the kit's clock gate, registers; 1,058 flops and 11 clock gates in 8,187 sky130hd cells after `make synth`, 8 flops clocked on every edge in standby |
 
 The sizing comments beside the devices cite the tables in `tables/`, which `scripts/sizing_tables.py`
 generates from ngspice sweeps of the kit's devices (`make tables`).
 
 ## Benches
 
-`signoff run` runs only the benches that the specification's rows read: the ring, model and loop
-benches at every corner and the logic bench once. The pulse gate, output buffer and counter benches
+`signoff run` runs only the benches that the specification's rows read: the ring, bands, model and
+loop benches at every corner and the logic bench once. The pulse gate, output buffer and counter benches
 print figures that no row judges, so they are run by hand (`signoff sim`), and their figures below come
 from such runs. The minutes are wall or CPU minutes on this machine, as each row says, with other
 simulations sharing it.
 
 | bench | command | what it does | minutes |
 |---|---|---|---|
-| ring | `make ring CORNER=...` | the ring inside the core on its real loads (injection off, the pulse gate at rest), every band at fine codes 0 and 63, in three ngspice sessions, each point on its earliest settled window; prints `band_min_mhz`, `band_max_mhz`, `band_overlap_pct` and the fine LSB at 400 and 750 MHz | 39, 40 and 56 wall at tt, ss and ff in the CI run of 2c24249; 33.5 CPU at tt in one session in a development run; at ff a point takes about twice as long (40 s of operating point) |
+| ring | `make ring CORNER=...` | the ring inside the core on its real loads (injection off, the pulse gate at rest) at band 0, fine 0 and band 15, fine 63, one ngspice session each; prints `band_min_mhz` and `band_max_mhz` | 2.7, 2.5 and 3.9 ngspice CPU at tt, ss and ff in the CI run of 79fbbf9 |
+| bands | `make bands CORNER=...` | every band at fine codes 0 and 63 on the same deck, in three ngspice sessions, each point on its earliest settled window, a session's first point kept unless its step was more than twice as fine as the others'; prints `band_overlap_pct` and the fine LSB at 400 and 750 MHz | 29.5, 27.1 and 49.8 ngspice CPU at tt, ss and ff, 21, 20 and 29 wall, in the CI run of 79fbbf9, whose first points kept their finer step; rerunning them adds a point a session |
 | pulsegate | `signoff sim signoff/molinj.toml pulsegate` | the core with `go` low for two reference cycles, then the release; prints `rest_edges`, `early_r5_edges`, `standby_uw` and the delays of `refs`, `refx`, `win` and the release | 4.5 |
 | outbuf | `signoff sim signoff/molinj.toml outbuf` | the output buffer at 750 MHz with `oe` swept over 16 phases of the output period, and a power-up run with the held enable forced high while `run` is low; prints `min_pulse_ps`, `runt_count`, `lag_skew_ps`, `duty_pct`, `rest_clear_ps`, `rest_clk_out_edges` and `rest_clk_out_mv` | 2.0 CPU at each corner |
 | counter | `make counter CORNER=...` | the ring-cycle counter at N = 8 and 15 with one slipped window each way; prints `reads_exact`, `count_errors` and its power | 1.7 |
-| logic | `make logic` | the self-checking logic bench in Icarus around a behavioural core, 15 named cases and the reset test; prints `failures`, `cases` and `reset_unknown_outputs` (no corners) | 1.3 |
-| loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the tracking logic through d_cosim: presets from short scouted points, a bracket of static points on the same deck and the fractional word between them, then 25 reference cycles with a 100 ps reference step at cycle 8, the alignment frozen half a cycle before it, judged on the last 10; then the model at the same codes, with the same start and step, and the comparison; prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw`, `model_error_pct`, the presets and `clk_out_edges_before_release` | 50 to 67 wall in the CI run of 2c24249 (ff the longest), the model's part about 7 CPU minutes of each; 25 (N = 8) and 35 (N = 15) wall at tt in development runs |
-| model | `make model CORNER=...` | the block measurements on transistors for N = 8 and 15, the fits and the behavioural loop: the locked run, 16 starts over one output period and two wakes after a drift, and, at tt, the noise budget; prints `false_locks`, `wake_lock_cycles` and, at tt, `jitter_rms_ps` | 55 to 68 wall in the CI run of 2c24249; 46.4, 32.2 and 41.8 CPU at tt, ss and ff (21.6, 22.9 and 30.6 of block measurements; at tt the noise budget took about 13) |
+| logic | `make logic` | the self-checking logic bench in Icarus around a behavioural core whose ring reads a table of every code of every band, 17 named cases and the reset test; prints `failures`, `cases` and `reset_unknown_outputs` (no corners) | 0.85 CPU |
+| loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the tracking logic through d_cosim: presets from short scouted points, a bracket of static points on the same deck and the fractional word between them, then 20 reference cycles from a start a twentieth of a period late, with a 100 ps reference step at cycle 5, the alignment frozen half a cycle before it, judged on the last 10; then the model at the same codes, settled ten cycles longer, and the comparison; prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw`, `model_error_pct`, `pre_step_drift_ps`, the presets and `clk_out_edges_before_release` | 22 to 32 wall in the CI run of 79fbbf9 beside seven other runs; 21 CPU at tt, N = 15 in a development run |
+| model | `make model CORNER=...` | the block measurements on transistors for N = 8 and 15, the fits and the behavioural loop with the tracking RTL: the locked run, 16 starts over one output period and two wakes after a drift, and, at tt, the noise budget; prints `false_locks`, `wake_lock_cycles` and, at tt, `jitter_rms_ps` with its terms | 25.3, 16.3 and 21.7 CPU at tt, ss and ff in development runs of the head (at tt about 8 of them for the noise budget) |
 
 These are not run by the sign-off:
 
 | bench | command | what it does | minutes |
 |---|---|---|---|
-| dither | `make dither` | the fine DAC with the ring in the core as load, codes alternating every reference cycle for 80 cycles at 15/16, 31/32 and 55/56 | 16 to 17 CPU at bands 3 and 9 in development runs, with six other simulations running |
-| noise | `make noise` | the jitter budget at one corner and `doc/phase_noise.png` | 12.9 to 13.6 wall at tt, beside one or two other runs |
-| injection | `make injection CORNER=...` | c(δ) of one injection at N = 8 and 15, default word and word 15 | not timed in this revision |
+| dither | `make dither` | the fine DAC with the stopped ring as load: a static sweep of every code, then the modulator's own sequences at words k + 0.71 and k + 1.71 around 15/16, 31/32 and 47/48, 60 cycles each; prints the largest excursion and the mean error in codes | 9.9, 10.9 and 9.0 CPU at tt, ss and ff |
+| noise | `make noise` | the jitter budget at one corner, its plot in `build/sim/noise_CORNER` and a copy in `doc/phase_noise.png` (`NOISE_PLOT=` leaves it out) | 8.5 CPU at tt |
+| powerup | `make powerup` | the bias DAC with the stopped ring as load, the supply ramped from 0 in 1 µs and in 100 µs at band 0, fine 0 and band 15, fine 63, at each corner; prints nref, pfine and the reference current against the operating point, the settle time and `powerup_landed` | 0.6 CPU a corner |
+| injection | `make injection CORNER=...` | c(δ) of one injection at N = 8 and 15, default word and word 15, with a window of the bench's own (the core's own window is not in it yet) | not timed in this revision |
 
 ## Running it
 
@@ -183,12 +197,21 @@ Set up the Python packages once:
 python3 -m venv build/venv && build/venv/bin/pip install numpy scipy matplotlib pytest && export PATH=$PWD/build/venv/bin:$PATH
 ```
 
-Run the main job, the locked transistor loop at the typical corner, 40 reference cycles with its
-lock-transient plot (`doc/lock_transient.png` is made this way):
+Make runs every bench with `build/venv` first on its `PATH` when that folder exists, so the set-up
+holds in a new shell. Run the main job, the locked transistor loop at the typical corner for 40
+reference cycles with the step at cycle 20, which prints the bench's progress as it runs, then its
+figures, draws its lock-transient plot in `build/plots/lock_transient_tt_25C_1v80_n15.png` whatever
+the verdict, and exits with the run's status:
 
 ```
 make loop-plot
 ```
+
+The main job takes about 40 to 45 minutes alone. The last 40-cycle run on record is of an earlier
+revision (9eb0551, before the fine DAC's switches moved and the power-up fill): −38.7 ps over cycles 30
+to 40, 17 settled cycles, −34.95 dBc, a model difference of 15.8 %, in 42.6 minutes. A run of this
+revision was stopped before its end, when the sign-off needed the machine's memory, so its figures
+are not known yet.
 
 Run the tests:
 
@@ -196,20 +219,20 @@ Run the tests:
 make test
 ```
 
-`bash .ci/run` does both set-up and tests, then runs `signoff run -j 13 signoff/molinj.toml` whole
-(thirteen jobs, so that every loop, model and ring run and the logic bench start at once) and prints
-`signoff/pending`. The planted ring fault
-runs only with `signoff run --release` (`fault_ring_release` in `signoff/pending`).
+`bash .ci/run` does both set-up and tests, then runs `signoff run -j 16 signoff/molinj.toml` whole
+(sixteen jobs, so that every bench run starts at once), the planted ring and logic faults among it, and
+prints `signoff/pending`.
 
-A fresh-clone run of `bash .ci/run` with an empty HOME took 77 minutes for commit 2c24249 on this
-machine's eight cores: a minute of tests, then 68.7 minutes of rows and 79 s of faults, with the loop
-runs taking 50 to 67 minutes of wall time, the model runs 55 to 68 and the ring runs 39 to 56 beside
-each other. That is over the 75 minutes budgeted (`ci_time`). The ring fault, whose rerun of the ring
-bench at every corner would add about 100 CPU minutes, runs only with `signoff run --release`
-(`fault_ring_release` in `signoff/pending`).
+The fresh-clone run of `bash .ci/run` of 79fbbf9 with an empty HOME took 51 minutes on this machine's
+eight cores and 297 CPU minutes: a minute of tests, then 45 minutes of rows and 4 minutes of faults.
+Its three model runs were stopped after 15 to 20 CPU minutes each, because the model they ran was
+taken out of main. The head's model bench took 25.3, 16.3 and 21.7 CPU minutes at tt, ss and ff in
+development runs, so a whole run of the head is expected to take about 70 minutes and 310 CPU minutes,
+over the 60 and 300 budgeted (`ci_time`). A first run in sixteen jobs ran out of memory (each ngspice session of the
+whole core holds about 1.2 GB), so the sign-off runs eight.
 
-Other targets: `make ring CORNER=ss_125C_1v71` runs one bench at one corner, `make loop RATIO=8`, `make
-model`, `make counter`, `make logic`, `make synth` (the logic to sky130hd cells with Yosys, failing on any
+Other targets: `make ring CORNER=ss_125C_1v71` runs one bench at one corner, `make bands`, `make loop RATIO=8`, `make
+model`, `make powerup`, `make counter`, `make logic`, `make synth` (the logic to sky130hd cells with Yosys, failing on any
 latch or warning), `make noise`, `make dither`, `make injection` and `make tables`. `make rtl-test` runs the
 logic's unit testbenches alone. `scripts/swap_study.py` runs the loop with behavioural stand-ins
 (`tests/cases/standins`) in place of any set of blocks.
