@@ -39,7 +39,7 @@ is documents and comments.
 |---|---|---|---|---|---|
 | band_low, band 0 at fine 0 | at most 390 MHz | 269.2 MHz | 316.0 MHz | 245.5 MHz | schematic, ring bench |
 | band_high, band 15 at fine 63 | at least 770 MHz | 1583.2 MHz | 1239.1 MHz | 2043.1 MHz | schematic, ring bench (the 1.3 GHz budgeted at ss for extraction is not met, `ring_top_ss`) |
-| band_overlap | at least 10 % | 16.31 % | 16.90 % | | schematic, development runs of the whole sweep on this fine DAC with first points rerun, as the head runs it (`make bands` at ss on the head, 27.4 ngspice CPU minutes); 79fbbf9, whose first points kept a finer step, read 14.39, 14.90 and 14.46 % (band 2 to 3 at tt) |
+| band_overlap | at least 10 % | 16.31 % | 16.90 % | 16.41 % | schematic, development runs of the whole sweep on this fine DAC with first points rerun, as the head runs it (`make bands` at ss and ff on the head, 27.4 and 56.6 ngspice CPU minutes); 79fbbf9, whose first points kept a finer step, read 14.39, 14.90 and 14.46 % (band 2 to 3 at tt) |
 | lock_typical, settled cycles at tt, N = 15 | at least 10 cycles | 12 cycles | | | schematic, loop bench |
 | phase_error, N = 15 | ±70 ps | −8.9 ps | +30.2 ps | −26.8 ps | schematic, loop bench |
 | phase_error, N = 8 | ±70 ps | −152.0 ps, missed | −62.9 ps | +11.0 ps | schematic, loop bench (`n8_major_carry`) |
