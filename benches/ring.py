@@ -208,7 +208,7 @@ class Bench:
         step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * (guess or fastest))
         period_bound = LENGTH_MARGIN / guess if guess else 2 / fastest
         skip = self.skip
-        # a first point reruns only when its step was far finer than the others get
+        # a first point reruns at the others' step, an end point only when its step was far finer
         last = RETRIES + (guess is None)
         for attempt in range(last + 1):
             fall = GO_TIME + CODE_EDGE + GO_PERIODS * period_bound
