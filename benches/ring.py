@@ -187,7 +187,10 @@ class Bench:
     def open(self):
         say("loading the core deck")
         self.session = ngspice.Session(self.deck(), self.work, self.name)
-        self.session.command("option method=trap klu")
+        # At ff_n40C_1v89 every operating point failed both gmin stepping methods before source stepping
+        # found it, 32 s of 42 at a point; going straight to source stepping gives the same solution in
+        # 10 s there and costs 3 s at tt.
+        self.session.command("option method=trap klu gminsteps=0")
         # keep only the traces a point reads
         self.session.command("save v(xcore.r5) v(ref_pin)")
 
