@@ -68,12 +68,15 @@ RINGBUF_JOBS ?= 2
 ringbuf:
 	signoff sim $(CONFIG) ringbuf --corner $(CORNER) --samples $(RINGBUF_SAMPLES) -j $(RINGBUF_JOBS) --out build/sim/ringbuf_$(CORNER)
 
+# c(delta) through the pulse gate's window over every word of the INJ register, on the drawn cells
 INJECTION_RATIOS ?= 15,8
+INJECTION_WORDS ?= 0-15
+INJECTION_NETLISTS ?= $(LAYOUT_CELLS:%=build/extracted/%.merged.spice)
 
-injection:
+injection: extract
 	mkdir -p build
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'scripts'); from pathlib import Path; import os; from sizing_tables import write_header; write_header('$(CORNER)', Path(os.environ.get('PDK_ROOT', '/opt/pdk')), Path('build'))"
-	$(PYTHON) benches/injection.py --corner $(CORNER) --netlist spice/ring.spice --netlist spice/injarray.spice --work build/sim/injection_$(CORNER) --ratios $(INJECTION_RATIOS)
+	$(PYTHON) benches/injection.py --corner $(CORNER) $(INJECTION_NETLISTS:%=--netlist %) --work build/sim/injection_$(CORNER) --ratios $(INJECTION_RATIOS) --words $(INJECTION_WORDS)
 
 # jitter budget at one corner, its plot in build/sim/noise_$(CORNER) and a copy in NOISE_PLOT
 NOISE_PLOT ?= doc/phase_noise.png
