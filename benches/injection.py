@@ -351,7 +351,7 @@ class Bench:
         stop_run = fall + STOP_AFTER_FALL_TAU[falling] * period / 10
         return stop_run + REST_TAU * period / 10, stop_run
 
-    def sweep(self, case, unit_current, word, period, timing, targets, falling=False):
+    def sweep(self, case, unit_current, word, period, targets, falling=False):
         """Advance of the r5 edge after one injection in each start of the ring.
 
         The first start leaves the operating point and is not used, while the first reference edge arms the
@@ -360,8 +360,7 @@ class Bench:
         the two edges checked before it both follow the ring's first transition after the start, whose
         timing depends on the rest by about 1.5 ps a tau. The last start runs without a reference edge, as
         the reference. Returns delta, the advance of the following edge of the same sense and the further
-        advance of the one after it. The model bench still passes the array's enable timing, which the
-        pulse gate's own window has made unnecessary here."""
+        advance of the one after it."""
         tau = period / 10
         first = FIRST_EDGE + 1 if falling else FIRST_EDGE
         length, stop_run = self.segments(unit_current, period, falling)
@@ -753,7 +752,7 @@ def run_bench(bench, words, ratios=RATIOS):
             minutes = cpu_minutes()
             try:
                 curve = Curve(tau)
-                curve.add(*bench.sweep(label, current, word, period, timing, rising_targets(tau)))
+                curve.add(*bench.sweep(label, current, word, period, rising_targets(tau)))
                 # Word 0 sees refx and win pass the array with every enable low. What they move is also in
                 # the core's static points with injection off, from which the model takes the ring's
                 # frequency, so each word's figures are taken on its advance less word 0's.
@@ -768,7 +767,7 @@ def run_bench(bench, words, ratios=RATIOS):
                 curves[label] = net
                 window = bench.windows[label]
                 if word == FULL_WORD:
-                    falling_max = max(falling_max, falling_sweep(bench, ratio, current, period, timing, window, curves,
+                    falling_max = max(falling_max, falling_sweep(bench, ratio, current, period, window, curves,
                                                                  failures))
                 result = curve_figures(net, window)
                 pull_up_first = min(pull_up_first, pull_up_check(window, result["lock_delta_ps"] * 1e-12) / tau)
@@ -800,14 +799,14 @@ def run_bench(bench, words, ratios=RATIOS):
     return figures, curves, failures
 
 
-def falling_sweep(bench, ratio, current, period, timing, window, curves, failures):
+def falling_sweep(bench, ratio, current, period, window, curves, failures):
     """Largest advance of a falling r5 edge inside the window at word 15; a failed sweep is kept in failures."""
     tau = period / 10
     label = f"n{ratio}_falling"
     minutes = cpu_minutes()
     try:
         falling = Curve(tau)
-        falling.add(*bench.sweep(label, current, FULL_WORD, period, timing, falling_targets(tau), falling=True))
+        falling.add(*bench.sweep(label, current, FULL_WORD, period, falling_targets(tau), falling=True))
         falling.save(bench.work / f"c_delta_{label}.csv")
         inside = (falling.delta >= -0.5 * tau) & (falling.delta <= float(np.median(window["close"])))
         if np.count_nonzero(inside) < 8:

@@ -31,14 +31,20 @@ BAND_TRIES = 3
 SETTLE_TIME = 8e-9
 STEPS_PER_PERIOD = 40
 
-# injection sweep in tau, finer on the slope
-SWEEP_SLOPE = (-2.25, 0.5, 0.125)
-SWEEP_PLATEAU = (0.5, 3.0, 0.5)
+# injection words the model runs: the INJ register's reset value
+MODEL_WORDS = (DEFAULT_WORD,)
+# Word 0's sweep gives what refx and win move with every enable low (up to 11 ps at tt, N = 15), which
+# is taken off each word's curve. It is smooth, so it runs on a 0.5 tau grid, which follows the finer
+# sweeps there within 0.35 ps.
+OFF_SWEEP = (-6.0, 3.0, 0.5)
+# Each word's sweep takes the injection bench's own points and these earlier ones, so that the fit
+# covers 9 tau of the period: the drawn array at tt, N = 15 still retards an edge 3.5 tau early by
+# 91 ps, and the model's starts meet every phase. The sweep stops 6 tau early, because the edge after
+# one 6.5 tau early rises as the window closes.
+EARLY_POINTS_TAU = (-6.0, -5.5, -5.0, -4.5, -4.25, -4.0, -3.75)
 
 # window edges of the model, both in the fit and in the deck
 WINDOW_RAMP = 20e-12
-# The injection bench's window closes 2.5 tau after refx.
-FIT_WINDOW_TAU = 2.5
 FIT_STEPS = 400
 FOOT_WEIGHT = 3.0
 FIT_ITERATIONS = 100
@@ -239,11 +245,11 @@ def least_squares(residual, guess, iterations=60):
     return x
 
 
-def window_shape(time, close, ramp):
-    """Injection window from 0 to close, each edge a linear ramp centred on its instant."""
-    opening = np.clip((time + ramp / 2) / ramp, 0, 1)
-    closing = np.clip((close + ramp / 2 - time) / ramp, 0, 1)
-    return opening * closing
+def window_shape(time, opening, close, ramp):
+    """Injection window from opening to close, each edge a linear ramp centred on its instant."""
+    rise = np.clip((time - opening + ramp / 2) / ramp, 0, 1)
+    fall = np.clip((close + ramp / 2 - time) / ramp, 0, 1)
+    return rise * fall
 
 
 def sensitivity(theta, theta_center, kappa, shape=1.0, retard=0.0, shift=0.0):
@@ -253,19 +259,22 @@ def sensitivity(theta, theta_center, kappa, shape=1.0, retard=0.0, shift=0.0):
     return bump(theta_center) - retard * bump(theta_center + shift)
 
 
-def injection_advance(delta, frequency, coupling, theta_center, kappa, close, shape=1.0, retard=0.0, shift=0.0,
-                      ramp=WINDOW_RAMP, steps=FIT_STEPS):
+def injection_advance(delta, frequency, coupling, theta_center, kappa, opening, close, shape=1.0, retard=0.0,
+                      shift=0.0, ramp=WINDOW_RAMP, steps=FIT_STEPS):
     """Edge time after the window opens and the advance of the next edge, from the phase equation.
 
-    delta is where each edge would fall without injection."""
+    delta is where each edge would fall without injection, and the window's edges, like delta, are
+    times after refx."""
     delta = np.asarray(delta, dtype=float)
     omega = 2 * math.pi * frequency
-    start, stop = -ramp, close + ramp
+    if not close > opening:
+        raise ValueError(f"the window closes at {close * 1e12:.1f} ps, not after it opens at {opening * 1e12:.1f} ps")
+    start, stop = opening - ramp, close + ramp
     dt = (stop - start) / steps
 
     def rate(time, theta):
-        return omega + coupling * window_shape(time, close, ramp) * sensitivity(theta, theta_center, kappa, shape,
-                                                                               retard, shift)
+        return omega + coupling * window_shape(time, opening, close, ramp) * sensitivity(theta, theta_center, kappa,
+                                                                                        shape, retard, shift)
 
     # advance the phase through the window (RK4)
     theta = omega * (start - delta)
@@ -295,10 +304,12 @@ class InjectionFit:
     retard: float
     shift: float
     rms: float
+    opening: float
+    close: float
 
-    def advance(self, delta, frequency, close):
-        return injection_advance(delta, frequency, self.coupling, self.theta_center, self.kappa, close, self.shape,
-                                 self.retard, self.shift)
+    def advance(self, delta, frequency):
+        return injection_advance(delta, frequency, self.coupling, self.theta_center, self.kappa, self.opening,
+                                 self.close, self.shape, self.retard, self.shift)
 
 
 def shape_of(x):
@@ -306,11 +317,14 @@ def shape_of(x):
     return 1 + (SHAPE_MAX - 1) * x * x / (1 + x * x)
 
 
-def fit_injection(delta, advance, frequency, close):
-    """Fit the phase equation's injection term to a measured c(delta)."""
+def fit_injection(delta, advance, frequency, opening, close):
+    """Fit the phase equation's injection term to a measured c(delta) and the window it was measured with."""
     delta = _finite_array(delta, "delta", 8)
     advance = _finite_array(advance, "advance", 8)
     frequency = float(frequency)
+    opening, close = float(opening), float(close)
+    if not (math.isfinite(opening) and math.isfinite(close) and close > opening):
+        raise ValueError(f"window from {opening} to {close} s is not a window")
     if len(delta) != len(advance):
         raise ValueError(f"{len(delta)} delta values but {len(advance)} advances")
     if not math.isfinite(frequency) or frequency <= 0:
@@ -360,14 +374,15 @@ def fit_injection(delta, advance, frequency, close):
 
     def residual(x):
         coupling, centre, kappa, shape, retard, shift = unpack(x)
-        edge, model = injection_advance(delta, frequency, coupling, centre, kappa, close, shape, retard, shift)
+        edge, model = injection_advance(delta, frequency, coupling, centre, kappa, opening, close, shape, retard,
+                                        shift)
         # the measured delta is the edge's own time, so compare at the model's own edge times
         return weight * (np.interp(delta, edge, model) - advance) / scale
 
     best = least_squares(residual, guess, iterations=FIT_ITERATIONS)
     coupling, theta_center, kappa, shape, retard, shift = unpack(best)
     rms = float(np.sqrt(np.mean((residual(best) / weight) ** 2)) * scale)
-    return InjectionFit(coupling, theta_center, kappa, shape, retard, shift, rms)
+    return InjectionFit(coupling, theta_center, kappa, shape, retard, shift, rms, opening, close)
 
 
 # block measurements
@@ -393,8 +408,30 @@ class RatioBlocks:
     band_gain: float
     tau_fine: float
     delays: dict
-    injection: InjectionFit
+    # one fit for each word the model runs
+    injection: dict
     tau: float
+
+    def fit(self, word):
+        if word not in self.injection:
+            raise ngspice.SimulationError(f"N = {self.ratio}: c(delta) of word {word} was not measured, only of"
+                                          f" {', '.join(str(known) for known in sorted(self.injection))}")
+        return self.injection[word]
+
+
+def window_edges(window):
+    """Opening and close of g at the array after refx, the medians over one sweep's injections.
+
+    A window that opens before refx is kept as it is, although only the pull-up half can conduct
+    then: at tt, N = 8 on the drawn cells (g opening 0.23 tau early) the fit read 9.4 ps rms with it
+    and 11.4 ps with the window opened at refx."""
+    opened, closed = (np.asarray(window[key], dtype=float) for key in ("open", "close"))
+    if len(opened) == 0 or len(closed) != len(opened) or not np.all(np.isfinite(np.concatenate([opened, closed]))):
+        raise ngspice.SimulationError("the injection sweep measured no whole window at every injection")
+    opening, close = float(np.median(opened)), float(np.median(closed))
+    if close <= opening:
+        raise ngspice.SimulationError(f"the window closes {close * 1e12:.1f} ps after refx, before it opens")
+    return opening, close
 
 
 def edges_after(edges, time, limit):
@@ -410,8 +447,9 @@ class Blocks:
     VECTORS = ["v(ref_pin)", "v(clk_out)", "v(xcore.r5)", "v(xcore.refs)", "v(xcore.refx)", "v(xcore.win)",
                "v(xcore.run)", "v(xcore.refb)", "v(refc)", "v(fdiv)"]
 
-    def __init__(self, core, injection_module, work, first_edge, go_time, lock_correction, ladder):
+    def __init__(self, core, injection_module, work, first_edge, go_time, lock_correction, ladder, words=MODEL_WORDS):
         self.core = core
+        self.words = tuple(words)
         self.ladder = ladder
         self.injection_module = injection_module
         self.work = Path(work)
@@ -423,7 +461,6 @@ class Blocks:
         self.session = None
         self.minutes = {}
         self.bench = None
-        self.timing = None
         self.failures = {}
         self.standby_fit = None
 
@@ -613,28 +650,41 @@ class Blocks:
     # c(delta) on the ring and injection array
 
     def injection(self, ratio):
+        """c(delta) through the pulse gate's own window at each word the model runs, and its fits."""
         bench = self.injection_bench()
+        module = self.injection_module
         current, period, _ = bench.calibrate(ratio * F_REF)
         tau = period / 10
-        grid = list(np.arange(*SWEEP_SLOPE)) + list(np.arange(SWEEP_PLATEAU[0], SWEEP_PLATEAU[1] + 0.01, SWEEP_PLATEAU[2]))
-        targets = sorted(set(round(value * tau * 1e15) / 1e15 for value in grid))
-        delta, advance, _ = bench.sweep(f"model_n{ratio}", current, DEFAULT_WORD, period, self.timing, targets)
-        order = np.argsort(delta)
-        delta, advance = delta[order], advance[order]
-        np.savetxt(self.work / f"c_delta_model_n{ratio}.csv", np.column_stack([delta * 1e12, advance * 1e12]),
-                   delimiter=",", fmt="%.4f", header="delta_ps,advance_ps")
-        close = FIT_WINDOW_TAU * tau
-        fit = fit_injection(delta, advance, 1 / period, close)
-        say(f"N = {ratio}: c(delta) fit with coupling {fit.coupling:.4g} rad/s, centre {fit.theta_center:.3f} rad,"
-            f" kappa {fit.kappa:.2f}, shape {fit.shape:.2f}, retard {fit.retard:.3f} at {fit.shift:.3f} rad later,"
-            f" rms {fit.rms * 1e12:.2f} ps over {len(delta)} points")
-        return fit, tau, (delta, advance)
+
+        # measure what refx and win move with every enable low
+        off = module.Curve(tau)
+        grid = np.arange(OFF_SWEEP[0], OFF_SWEEP[1] + OFF_SWEEP[2] / 2, OFF_SWEEP[2]) * tau
+        off.add(*bench.sweep(f"model_n{ratio}_w0", current, 0, period, list(grid)))
+        off.save(self.work / f"c_delta_model_n{ratio}_w0.csv")
+        say(f"N = {ratio}: word 0 moves an edge by at most {np.max(np.abs(off.advance)) * 1e12:.2f} ps")
+
+        # fit each word less word 0, in the window its own sweep saw
+        fits, curves = {}, {}
+        for word in self.words:
+            label = f"model_n{ratio}_w{word}"
+            curve = module.Curve(tau)
+            targets = sorted([value * tau for value in EARLY_POINTS_TAU] + module.rising_targets(tau))
+            curve.add(*bench.sweep(label, current, word, period, targets))
+            net = curve.less(off)
+            curve.save(self.work / f"c_delta_{label}.csv", net)
+            opening, close = window_edges(bench.windows[label])
+            fit = fit_injection(net.delta, net.advance, 1 / period, opening, close)
+            say(f"N = {ratio}, word {word}: window {opening / tau:.2f} to {close / tau:.2f} tau from refx, c(delta)"
+                f" fit with coupling {fit.coupling:.4g} rad/s, centre {fit.theta_center:.3f} rad, kappa"
+                f" {fit.kappa:.2f}, shape {fit.shape:.2f}, retard {fit.retard:.3f} at {fit.shift:.3f} rad later, rms"
+                f" {fit.rms * 1e12:.2f} ps over {len(net.delta)} points")
+            fits[word], curves[word] = fit, net
+        return fits, tau, curves
 
     def injection_bench(self):
         if self.bench is None:
             header, netlist = ngspice.signoff_paths()
             self.bench = self.injection_module.Bench(header, [netlist], self.work / "injection")
-            self.timing = self.bench.enable_timing()
         return self.bench
 
     # samplers
@@ -746,19 +796,23 @@ class Blocks:
             self.timed("ring and pulse gate", self.close)
         instants = self.timed("samplers", self.sampler_instants)
         tau_fine = self.timed("bias filter", self.bias_poles, band, code)
-        fit, tau, _ = self.timed("injection", self.injection, ratio)
-        delays = self.path_delays(point, instants)
+        fits, tau, _ = self.timed("injection", self.injection, ratio)
+        delays = self.path_delays(point, instants, fits)
         for part, minutes in self.minutes.items():
             say(f"{part}: {minutes:.2f} CPU minutes")
         return RatioBlocks(ratio, band, word, trim, self.f_target(ratio), f_low, code, math.log(f_high / f_low),
-                           math.log(self.ladder[1]), tau_fine, delays, fit, tau)
+                           math.log(self.ladder[1]), tau_fine, delays, fits, tau)
 
-    def path_delays(self, point, instants):
-        """A static point's delays with the samplers' instants and the window's edges added."""
+    def path_delays(self, point, instants, fits):
+        """A static point's delays with the samplers' instants and the default word's window added.
+
+        The window's edges are times after refx at the array, as the injection bench saw them through
+        the pulse gate."""
         delays = dict(point.delays)
         delays.update({f"sampler_{name}": value for name, value in instants.items()})
-        delays["window_open"] = self.timing["g3_rise"] - self.timing["win"]
-        delays["window_close"] = self.timing["g3_fall"] - self.timing["win"]
+        fit = fits[DEFAULT_WORD] if DEFAULT_WORD in fits else next(iter(fits.values()))
+        delays["window_open"] = fit.opening
+        delays["window_close"] = fit.close
         return delays
 
     # all of one corner
@@ -787,15 +841,15 @@ class Blocks:
         blocks = {}
         for ratio in results:
             band, code, near, fine_gain, band_gain = results[ratio]
-            fit, tau, _ = self.timed("injection", self.injection, ratio)
-            delays = self.path_delays(near, instants)
+            fits, tau, _ = self.timed("injection", self.injection, ratio)
+            delays = self.path_delays(near, instants, fits)
             say(f"N = {ratio}: trim step {delays['trim_step'] * 1e12:.2f} ps,"
                 f" {delays['trim_step'] * near.frequency * 100:.2f} % of the period")
             t_out = 1 / (ratio * F_REF)
             predicted = (delays["refs"] + delays["buffer"] + t_out / 2) % t_out - t_out / 2
             trim = int(np.clip(TRIM_CENTER - round(predicted / delays["trim_step"]), 0, 31))
             blocks[ratio] = RatioBlocks(ratio, band, code * 256, trim, self.f_target(ratio), near.frequency,
-                                        near.fine, fine_gain, band_gain, tau_fine, delays, fit, tau)
+                                        near.fine, fine_gain, band_gain, tau_fine, delays, fits, tau)
         for part, minutes in self.minutes.items():
             say(f"{part}: {minutes:.2f} CPU minutes")
         return blocks
@@ -844,8 +898,10 @@ class LoopModel:
         # half a ramp after their events.
         base = TRIM_CENTER * step + REF_RAMP / 2 + 2 * GATE_DELAY + 2 * TRIM_BITS * GATE_DELAY
         receiver = REF_RAMP / 2 + GATE_DELAY
-        opening = max(d["refx"], d["win"] + d["window_open"]) - base - WINDOW_RAMP / 2 - GATE_DELAY
-        closing = d["win_close"] + d["window_close"] - base - WINDOW_RAMP / 2 - 2 * GATE_DELAY
+        # the window's edges after refx, as the injection bench saw them with this strength
+        fit = self.blocks.fit(self.strength)
+        opening = d["refx"] + fit.opening - base - WINDOW_RAMP / 2 - GATE_DELAY
+        closing = d["refx"] + fit.close - base - WINDOW_RAMP / 2 - 2 * GATE_DELAY
         # Each sampler's instant is put on its clock; its data arrives two gate delays after the edge.
         early_clock = d["refs"] - base + d["sampler_early"] + 2 * GATE_DELAY
         lag_clock = d["refb"] - receiver + d["sampler_lag"] + GATE_DELAY
@@ -904,8 +960,8 @@ class LoopModel:
 
     def oscillator(self):
         b = self.blocks
-        d = b.delays
         f = b.f_center
+        fit = b.fit(self.strength)
         rest = 2 * math.pi * (1 - (b.f_center * self.first_ring_edge()) % 1)
         fine_code = " + ".join(f"{2 ** k}*v(fine{k})" for k in range(6))
         return "\n".join([
@@ -926,9 +982,9 @@ class LoopModel:
             f".model molinj_oscillator molinj_oscillator f_center={f:.9e} band_center={b.band}"
             f" fine_center={b.fine_center} band_gain={b.band_gain:.6e} fine_gain={b.fine_gain:.6e}"
             f" tau_band={b.tau_fine:.4e} tau_fine={b.tau_fine:.4e} tau_fast=2e-9"
-            f" coupling={b.injection.coupling:.6e} weight={self.strength / DEFAULT_WORD}"
-            f" theta_center={b.injection.theta_center:.6f} kappa={b.injection.kappa:.4f} shape={b.injection.shape:.4f}"
-            f" retard={b.injection.retard:.6f} shift={b.injection.shift:.6f}"
+            f" coupling={fit.coupling:.6e} weight=1"
+            f" theta_center={fit.theta_center:.6f} kappa={fit.kappa:.4f} shape={fit.shape:.4f}"
+            f" retard={fit.retard:.6f} shift={fit.shift:.6f}"
             f" theta_rest={rest:.6f} vdd={self.vdd} sharpness={OUTPUT_SHARPNESS}",
             "a_r5 [r5] [r5_d] bridge_in",
         ])
@@ -1215,11 +1271,16 @@ def report_blocks(block):
         ("f_center_mhz", block.f_center / 1e6), ("fine_center", block.fine_center),
         ("fine_lsb_pct", block.fine_gain * 100), ("band_step_pct", block.band_gain * 100),
         ("tau_fine_ns", block.tau_fine * 1e9), ("tau_ps", block.tau * 1e12),
-        ("coupling_grad_s", block.injection.coupling / 1e9), ("theta_center", block.injection.theta_center),
-        ("kappa", block.injection.kappa), ("shape", block.injection.shape), ("retard", block.injection.retard),
-        ("shift", block.injection.shift), ("c_fit_rms_ps", block.injection.rms * 1e12),
         ("trim_step_ps", d["trim_step"] * 1e12),
     ]
+    for word, fit in sorted(block.injection.items()):
+        suffix = "" if word == DEFAULT_WORD else f"_w{word}"
+        figures += [
+            (f"coupling_grad_s{suffix}", fit.coupling / 1e9), (f"theta_center{suffix}", fit.theta_center),
+            (f"kappa{suffix}", fit.kappa), (f"shape{suffix}", fit.shape), (f"retard{suffix}", fit.retard),
+            (f"shift{suffix}", fit.shift), (f"c_fit_rms_ps{suffix}", fit.rms * 1e12),
+            (f"window_open_tau{suffix}", fit.opening / block.tau), (f"window_close_tau{suffix}", fit.close / block.tau),
+        ]
     figures += [(f"{name}_ps", d[name] * 1e12) for name in
                 ("refs", "refx", "win", "win_close", "refb", "refc", "release", "first_edge", "cycle_edge", "buffer",
                  "divider", "sampler_early", "sampler_lag")]
@@ -1375,6 +1436,7 @@ class LogicModel(LoopModel):
     def oscillator(self, drift_points, rest_points):
         b = self.blocks
         fit = self.standby_fit
+        injection = b.fit(self.strength)
         rest = 2 * math.pi * (1 - (b.f_center * self.first_ring_edge()) % 1)
         band_code = " + ".join(f"{2 ** k}*v(band{k})" for k in range(4))
         fine_code = " + ".join(f"{2 ** k}*v(fine{k})" for k in range(6))
@@ -1398,9 +1460,9 @@ class LogicModel(LoopModel):
             f" tau_band={b.tau_fine:.4e} tau_fine={b.tau_fine:.4e} tau_fast={fit.tau_fast:.4e}"
             f" low_gain={fit.low_gain:.6e} tail_gain={fit.tail_gain:.6e} tail_tau={fit.tail_tau:.4e}"
             f" spike_gain={fit.spike_gain:.6e} spike_tau={fit.spike_tau:.4e}"
-            f" coupling={b.injection.coupling:.6e} weight=1"
-            f" theta_center={b.injection.theta_center:.6f} kappa={b.injection.kappa:.4f} shape={b.injection.shape:.4f}"
-            f" retard={b.injection.retard:.6f} shift={b.injection.shift:.6f}"
+            f" coupling={injection.coupling:.6e} weight=1"
+            f" theta_center={injection.theta_center:.6f} kappa={injection.kappa:.4f} shape={injection.shape:.4f}"
+            f" retard={injection.retard:.6f} shift={injection.shift:.6f}"
             f" theta_rest={rest:.6f} vdd={self.vdd} sharpness={OUTPUT_SHARPNESS}",
             "a_r5 [r5] [r5_d] bridge_in",
         ])

@@ -1,18 +1,22 @@
 """Loop model fit tests."""
 
+import importlib.util
 import math
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from molinj import model  # noqa: E402
 
 F_RING = 750e6
 TAU = 1 / F_RING / 10
+OPENING = 0.0
 CLOSE = 2.5 * TAU
 
 
@@ -91,14 +95,14 @@ def test_weak_injection_advances_by_the_integral_of_the_sensitivity():
     coupling, centre, kappa = 1e8, 0.3, 40.0
     # with shape 1 the sensitivity is a von Mises bump, whose integral is known
     omega = 2 * math.pi * F_RING
-    _, advance = model.injection_advance(np.array([0.0]), F_RING, coupling, centre, kappa, CLOSE)
+    _, advance = model.injection_advance(np.array([0.0]), F_RING, coupling, centre, kappa, OPENING, CLOSE)
     expected = coupling / omega ** 2 * 2 * math.pi * math.exp(-kappa) * np.i0(kappa)
     assert advance[0] == pytest.approx(expected, rel=0.02)
 
 
 def test_injection_only_advances_edges_inside_the_window():
     delta = np.array([-3 * TAU, 0.0, 4 * TAU])
-    _, advance = model.injection_advance(delta, F_RING, 5e9, 0.3, 50.0, CLOSE)
+    _, advance = model.injection_advance(delta, F_RING, 5e9, 0.3, 50.0, OPENING, CLOSE)
     assert advance[1] > 20e-12
     assert abs(advance[0]) < 1e-15
     assert abs(advance[2]) < 1e-15
@@ -106,14 +110,15 @@ def test_injection_only_advances_edges_inside_the_window():
 
 def synthetic_curve(coupling, centre, kappa, shape=2.5, retard=0.0, shift=0.0):
     delta = np.arange(-2.25, 3.01, 0.125) * TAU
-    edge, advance = model.injection_advance(delta, F_RING, coupling, centre, kappa, CLOSE, shape, retard, shift)
+    edge, advance = model.injection_advance(delta, F_RING, coupling, centre, kappa, OPENING, CLOSE, shape, retard,
+                                            shift)
     return edge, advance
 
 
 def test_fit_injection_recovers_known_parameters():
     coupling, centre, kappa, shape = 6e9, 0.6, 8.0, 2.5
     delta, advance = synthetic_curve(coupling, centre, kappa, shape)
-    fit = model.fit_injection(delta, advance, F_RING, CLOSE)
+    fit = model.fit_injection(delta, advance, F_RING, OPENING, CLOSE)
     assert fit.coupling == pytest.approx(coupling, rel=0.02)
     assert fit.theta_center == pytest.approx(centre, abs=0.01)
     assert fit.kappa == pytest.approx(kappa, rel=0.05)
@@ -126,19 +131,20 @@ def test_fit_injection_recovers_a_retarding_lobe():
     coupling, centre, kappa, shape, retard, shift = 6e9, 0.6, 8.0, 1.5, 0.1, 0.8
     delta, advance = synthetic_curve(coupling, centre, kappa, shape, retard, shift)
     assert advance.min() < -3e-12
-    fit = model.fit_injection(delta, advance, F_RING, CLOSE)
+    fit = model.fit_injection(delta, advance, F_RING, OPENING, CLOSE)
     assert fit.retard == pytest.approx(retard, rel=0.1)
     assert fit.shift == pytest.approx(shift, rel=0.05)
     assert fit.rms < 0.5e-12
     # the one-bump term cannot make the retarded edges
-    plain = model.injection_advance(delta, F_RING, fit.coupling, fit.theta_center, fit.kappa, CLOSE, fit.shape)[1]
+    plain = model.injection_advance(delta, F_RING, fit.coupling, fit.theta_center, fit.kappa, OPENING, CLOSE,
+                                    fit.shape)[1]
     assert plain.min() > -0.5e-12
 
 
 def test_fit_injection_tells_a_doubled_curve_apart():
     delta, advance = synthetic_curve(3e9, 0.6, 8.0)
-    single = model.fit_injection(delta, advance, F_RING, CLOSE)
-    double = model.fit_injection(delta, 2 * advance, F_RING, CLOSE)
+    single = model.fit_injection(delta, advance, F_RING, OPENING, CLOSE)
+    double = model.fit_injection(delta, 2 * advance, F_RING, OPENING, CLOSE)
     assert double.coupling > 1.7 * single.coupling
 
 
@@ -155,7 +161,104 @@ def test_fit_injection_refuses_a_garbled_curve(garble):
     else:
         delta, advance = delta[:4], advance[:4]
     with pytest.raises(ValueError):
-        model.fit_injection(delta, advance, F_RING, CLOSE)
+        model.fit_injection(delta, advance, F_RING, OPENING, CLOSE)
+
+
+def test_window_shape_opens_and_closes_on_its_own_edges():
+    print("window from 100 to 300 ps with 20 ps ramps")
+    time = np.array([50e-12, 100e-12, 200e-12, 300e-12, 350e-12])
+    shape = model.window_shape(time, 100e-12, 300e-12, 20e-12)
+    assert shape == pytest.approx([0.0, 0.5, 1.0, 0.5, 0.0])
+
+
+def test_injection_advance_moves_with_its_window():
+    print("a window and its edges shifted together by 0.7 tau give the same advance")
+    delta = np.arange(-2.0, 2.01, 0.25) * TAU
+    shift = 0.7 * TAU
+    _, advance = model.injection_advance(delta, F_RING, 5e9, 0.6, 8.0, OPENING, CLOSE)
+    _, moved = model.injection_advance(delta + shift, F_RING, 5e9, 0.6, 8.0, OPENING + shift, CLOSE + shift)
+    assert moved == pytest.approx(advance, abs=0.05e-12)
+    assert np.max(advance) > 20e-12
+
+
+def test_a_later_opening_leaves_the_early_edges_alone():
+    print("opening at 1 tau instead of 0 takes the advance off the edges whose bump it misses")
+    delta = np.array([-1.5 * TAU])
+    _, early = model.injection_advance(delta, F_RING, 5e9, 0.6, 8.0, OPENING, CLOSE)
+    _, late = model.injection_advance(delta, F_RING, 5e9, 0.6, 8.0, 1.0 * TAU, CLOSE)
+    assert early[0] > 10e-12
+    assert abs(late[0]) < 0.1 * early[0]
+
+
+def test_fit_injection_keeps_the_window_it_was_given():
+    print("a curve made with a window from 0.3 to 1.9 tau, fitted in that window")
+    delta = np.arange(-2.25, 3.01, 0.125) * TAU
+    _, advance = model.injection_advance(delta, F_RING, 6e9, 0.6, 8.0, 0.3 * TAU, 1.9 * TAU, 2.5)
+    fit = model.fit_injection(delta, advance, F_RING, 0.3 * TAU, 1.9 * TAU)
+    assert (fit.opening, fit.close) == (0.3 * TAU, 1.9 * TAU)
+    assert fit.coupling == pytest.approx(6e9, rel=0.05)
+    assert fit.rms < 0.3e-12
+    again = model.injection_advance(delta, F_RING, fit.coupling, fit.theta_center, fit.kappa, 0.3 * TAU, 1.9 * TAU,
+                                    fit.shape, fit.retard, fit.shift)[1]
+    assert fit.advance(delta, F_RING)[1] == pytest.approx(again, abs=1e-18)
+
+
+@pytest.mark.parametrize("opening, close", [(CLOSE, OPENING), (OPENING, OPENING), (OPENING, math.nan)])
+def test_fit_injection_refuses_a_window_that_is_not_one(opening, close):
+    delta, advance = synthetic_curve(6e9, 0.6, 8.0)
+    with pytest.raises(ValueError):
+        model.fit_injection(delta, advance, F_RING, opening, close)
+
+
+def sweep_window(opened, closed):
+    return {"open": np.array(opened), "close": np.array(closed)}
+
+
+def test_window_edges_take_the_medians_on_either_side_of_refx():
+    print("g opening 1.3 tau before refx and 0.15 tau after it")
+    opening, close = model.window_edges(sweep_window([-1.3 * TAU, -1.2 * TAU, -1.4 * TAU], [1.8 * TAU, 1.9 * TAU,
+                                                                                         5.0 * TAU]))
+    assert opening == pytest.approx(-1.3 * TAU)
+    assert close == pytest.approx(1.9 * TAU)
+    opening, _ = model.window_edges(sweep_window([0.2 * TAU, 0.1 * TAU, 0.15 * TAU], [2.0 * TAU] * 3))
+    assert opening == pytest.approx(0.15 * TAU)
+
+
+@pytest.mark.parametrize("opened, closed", [([], []), ([0.1 * TAU, math.nan], [2 * TAU, 2 * TAU]),
+                                            ([0.1 * TAU], [2 * TAU, 2 * TAU]), ([0.5 * TAU], [0.2 * TAU])])
+def test_window_edges_refuse_a_missing_or_garbled_window(opened, closed):
+    with pytest.raises(model.ngspice.SimulationError):
+        model.window_edges(sweep_window(opened, closed))
+
+
+def injection_fit(coupling, opening=0.1 * TAU):
+    return model.InjectionFit(coupling, 0.6, 8.0, 2.0, 0.0, 0.0, 0.1e-12, opening, 1.9 * TAU)
+
+
+def ratio_blocks(fits, ratio=15):
+    delays = {"cycle_edge": 2e-9, "cycle_count": 1, "buffer": 100e-12, "refx": 2.2e-9, "trim_step": 30e-12}
+    return model.RatioBlocks(ratio, 9, 55 * 256, 16, 0.998 * ratio * 50e6, ratio * 50e6, 55, 0.002, 0.1, 100e-9,
+                             delays, fits, 1 / (ratio * 50e6) / 10)
+
+
+@pytest.mark.parametrize("words", [(8, 15), (15, 8)])
+def test_the_oscillator_takes_its_own_word_coupling_unscaled(words):
+    print(f"fits of words {words} with unequal couplings")
+    fits = {words[0]: injection_fit(3e9 if words[0] == 8 else 5e9), words[1]: injection_fit(3e9 if words[1] == 8
+                                                                                             else 5e9)}
+    for strength, coupling in ((8, 3e9), (15, 5e9)):
+        loop_model = model.LoopModel(ratio_blocks(fits), 1.8, Path("."), Path("x.osdi"), 0.0, 0.0, 0.0, (0.0, 0.0),
+                                     strength)
+        deck = loop_model.oscillator()
+        assert f"coupling={coupling:.6e} weight=1 " in deck
+
+
+def test_the_model_refuses_a_word_it_has_not_measured():
+    blocks = ratio_blocks({8: injection_fit(3e9)})
+    assert blocks.fit(8).coupling == 3e9
+    loop_model = model.LoopModel(blocks, 1.8, Path("."), Path("x.osdi"), 0.0, 0.0, 0.0, (0.0, 0.0), 4)
+    with pytest.raises(model.ngspice.SimulationError):
+        loop_model.oscillator()
 
 
 def test_lock_cycles_counts_from_the_release_edge():
@@ -367,3 +470,44 @@ def test_settling_follows_a_ratio_step_to_the_new_count():
     assert taken == pytest.approx(11.5 * model.T_REF)
     assert loop_model.settling(events, step, 100, 8)[0] is None
 
+
+
+class FakeInjectionBench:
+    """Sweeps from the phase equation, with a word-0 offset added to every word."""
+
+    def __init__(self, opening, close):
+        self.windows = {}
+        self.opening, self.close = opening, close
+        self.words = []
+
+    def calibrate(self, frequency):
+        return 30e-6, 1 / F_RING, None
+
+    @staticmethod
+    def offset(delta):
+        return -15e-12 + 4e-12 * delta / TAU
+
+    def sweep(self, case, current, word, period, targets):
+        delta = np.array(targets)
+        advance = self.offset(delta)
+        if word:
+            _, injected = model.injection_advance(delta, F_RING, 6e9, 0.6, 8.0, self.opening, self.close, 2.5)
+            advance = advance + injected
+            self.windows[case] = {"open": np.full(len(delta), self.opening), "close": np.full(len(delta), self.close)}
+        self.words.append(word)
+        return delta, advance, np.zeros(len(delta))
+
+
+def test_blocks_fit_each_word_less_word_zero_in_its_own_window(tmp_path):
+    print("a word-8 curve of known coupling on a word-0 offset of -15 ps, window from -0.2 to 2.8 tau")
+    spec = importlib.util.spec_from_file_location("injection_bench", ROOT / "benches/injection.py")
+    injection = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(injection)
+    blocks = model.Blocks(types.SimpleNamespace(vdd=1.8), injection, tmp_path, 0.0, 0.0, 0.1, (215e6, 1.11))
+    blocks.bench = FakeInjectionBench(-0.2 * TAU, 2.8 * TAU)
+    fits, tau, curves = blocks.injection(15)
+    assert blocks.bench.words == [0, 8]
+    assert list(fits) == [8]
+    assert (fits[8].opening, fits[8].close) == (-0.2 * TAU, 2.8 * TAU)
+    assert fits[8].coupling == pytest.approx(6e9, rel=0.05)
+    assert np.min(curves[8].advance) > -1e-12
