@@ -38,6 +38,8 @@ FINE_MIDDLE = 32
 FINE_TOP = 63
 # fine codes between the two runs that measure the fine LSB
 LSB_SPAN = 8
+# steps of the search for the code just below the target
+CODE_TRIES = 8
 
 # free-running runs of the code search
 SEARCH_STEPS = 60
@@ -424,6 +426,28 @@ def settling_error(edges, instant):
     return abs(float(periods[np.searchsorted(edges, instant, side="right") - 1]) - final) / final
 
 
+def code_below(frequency_at, fine, target, lsb, tries=CODE_TRIES):
+    """Highest fine code whose frequency is at or below target, searched from a predicted code.
+
+    Each step is predicted from the LSB of the last two codes run, because a band's LSB can differ
+    from the one it was predicted with: on the drawn ring at tt band 13 steps 0.39 % a code from
+    fine 3 to 7, where band 12's 0.22 % put the first guess more than four codes low."""
+    here = frequency_at(fine)
+    for _ in range(tries):
+        if here > target and fine > 0:
+            step = min(-1, math.floor(math.log(target / here) / math.log1p(lsb)))
+        elif fine < FINE_TOP and frequency_at(fine + 1) <= target:
+            step = max(1, math.floor(math.log(target / here) / math.log1p(lsb)))
+        else:
+            return fine
+        code = min(max(fine + step, 0), FINE_TOP)
+        there = frequency_at(code)
+        if there > 0 and here > 0 and (there - here) * (code - fine) > 0:
+            lsb = (there / here) ** (1 / (code - fine)) - 1
+        fine, here = code, there
+    raise ngspice.SimulationError(f"no fine code found below {target / 1e6:.3f} MHz in {tries} steps")
+
+
 def lsb_partner(fine, simulated):
     """Fine code to measure the LSB against: one already simulated in the band at least half a span away, or a new one."""
     near = [code for code in simulated if abs(code - fine) >= LSB_SPAN // 2 and abs(code - fine) <= 2 * LSB_SPAN]
@@ -807,14 +831,7 @@ xring run r1 r2 r3 r4 r5 pbias nbias vdd 0 ring
                     raise ngspice.SimulationError(f"band {band} fine {FINE_TOP} cannot reach {self.f_target / 1e6:.0f} MHz")
                 band += 1
                 fine = FINE_MIDDLE + math.floor(math.log(self.f_target / at(band, FINE_MIDDLE)) / math.log1p(lsb))
-            fine = min(max(fine, 0), FINE_TOP)
-            for _ in range(4):
-                if at(band, fine) > self.f_target and fine > 0:
-                    fine -= 1
-                elif fine < FINE_TOP and at(band, fine + 1) <= self.f_target:
-                    fine += 1
-                else:
-                    break
+            fine = code_below(lambda code: at(band, code), min(max(fine, 0), FINE_TOP), self.f_target, lsb)
             f0 = at(band, fine)
             if f0 > self.f_target or f0 < self.f_target * (1 - 3 * lsb):
                 raise ngspice.SimulationError(f"no code within three LSB below the target: band {band} fine {fine} at {f0 / 1e6:.3f} MHz")

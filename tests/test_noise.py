@@ -479,3 +479,23 @@ def test_relative_includes_are_anchored_at_the_netlist():
     text = ".include cells/ring.spice\n.lib '/opt/models.lib' tt\n.INC ../up.spice\nr1 a b 1k\n"
     lines = noise.anchored_includes(text, "/work/deck").splitlines()
     assert lines == [".include /work/deck/cells/ring.spice", ".lib '/opt/models.lib' tt", ".INC /work/up.spice", "r1 a b 1k"]
+
+
+@pytest.mark.parametrize("start", [3, 40])
+def test_code_below_finds_the_last_code_under_the_target_on_a_steeper_ladder(start):
+    print(f"a ladder of 0.35 % a code searched from fine {start} with a predicted LSB of 0.22 %")
+    def frequency_at(code):
+        return 700e6 * 1.0035 ** code
+    runs = []
+    def counted(code):
+        runs.append(code)
+        return frequency_at(code)
+    fine = noise.code_below(counted, start, 750e6, 0.0022)
+    assert fine == math.floor(math.log(750 / 700) / math.log(1.0035))
+    assert frequency_at(fine) <= 750e6 < frequency_at(fine + 1)
+    assert len(set(runs)) <= 6
+
+
+def test_code_below_gives_up_when_the_search_does_not_settle():
+    with pytest.raises(noise.ngspice.SimulationError):
+        noise.code_below(lambda code: 700e6 * 1.0035 ** code, 3, 750e6, 0.0022, tries=1)
