@@ -72,27 +72,32 @@ PHASE_GRID = 400
 START_DELAY = 1e-9
 START_EDGE = 50e-12
 
-# reference chain, ref pin to refx and refs, as (input net, output net, paths)
+# reference chain, ref pin to refx and refs, as (input net, output net, paths), in the order the
+# edge passes them
+# The ring copy runs one lap, so its five stages pass the edge twice and refs and refx come off the
+# second pass. Each stage of the second pass is counted with the delay and noise of the first,
+# taken at the first pass's switching point.
+COPY_PASS = [("copy_r1", "copy_r2", "refx refs"), ("copy_r2", "copy_r3", "refx refs"),
+             ("copy_r3", "copy_r4", "refx refs")]
 CHAIN_STAGES = [
-    ("ref", "ref_bar", "refx refs"),
-    ("ref_bar", "refb", "refx refs"),
-    ("refb", "trim1", "refx refs"),
+    ("ref", "ref_chain_bar", "refx refs"),
+    ("ref_chain_bar", "chain_in", "refx refs"),
+    ("chain_in", "trim1", "refx refs"),
     ("trim1", "trim2", "refx refs"),
     ("trim2", "release", "refx refs"),
-    ("release", "run_replica", "refx refs"),
+    ("release", "run_copy", "refx refs"),
+    ("run_copy", "run_replica", "refx refs"),
     ("run_replica", "copy_r1", "refx refs"),
-    ("copy_r1", "copy_r2", "refx refs"),
-    ("copy_r2", "copy_r3", "refx refs"),
-    ("copy_r3", "copy_r4", "refx refs"),
+    *COPY_PASS,
     ("copy_r4", "copy_r5", "refx refs"),
-    ("copy_r5", "copy_r6", "refx refs"),
-    ("copy_r6", "copy_r7", "refx refs"),
-    ("copy_r7", "copy_r8", "refx refs"),
-    ("copy_r8", "copy_r9", "refx refs"),
-    ("copy_r9", "copy_r10", "refx"),
-    ("copy_r10", "refx_early", "refx"),
-    ("refx_early", "refx", "refx"),
-    ("copy_r9", "refs", "refs"),
+    ("copy_r5", "copy_r1", "refx refs"),
+    *COPY_PASS,
+    ("copy_r4", "refs_early", "refs"),
+    ("refs_early", "refs", "refs"),
+    ("copy_r4", "copy_r5", "refx"),
+    ("copy_r5", "refx_bar", "refx"),
+    ("refx_bar", "refx_sharp", "refx"),
+    ("refx_sharp", "refx", "refx"),
 ]
 # middle trim word
 CHAIN_TRIM = 16
@@ -1024,12 +1029,22 @@ wrdata {name}.dat {' '.join(vectors)}
         self.runs += 1
         time, values = ngspice.read_wrdata(self.work / f"{name}.dat", len(vectors))
         waves = dict(zip(probes, values))
-        half = self.vdd / 2
-        timing = {}
+        return self.chain_timing(time, waves, stages, self.vdd / 2, start, name)
+
+    @classmethod
+    def chain_timing(cls, time, waves, stages, half, start, name):
+        """Delay of each stage and its input's level at the output's crossing, in the chain's order.
+
+        Each stage starts from the crossing at which the chain last reached its input, so a stage the
+        edge passes twice is found again on its second pass; the first pass's figures are kept."""
+        timing, reached = {}, {}
         for source, target in stages:
-            t_in = self.first_crossing(time, waves[source], half, start, f"{name} {source}")
-            t_out = self.first_crossing(time, waves[target], half, t_in, f"{name} {target}")
-            timing[source, target] = (t_out - t_in, float(np.interp(t_out, time, waves[source])))
+            t_in = reached.get(source)
+            if t_in is None:
+                t_in = cls.first_crossing(time, waves[source], half, start, f"{name} {source}")
+            t_out = cls.first_crossing(time, waves[target], half, t_in, f"{name} {target}")
+            reached[target] = t_out
+            timing.setdefault((source, target), (t_out - t_in, float(np.interp(t_out, time, waves[source]))))
         return timing
 
     @staticmethod

@@ -10,7 +10,6 @@ xmn_bias pull_down nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.
 * half of ring stage 2's switches, the same per unit, so the delay follows the ring's tau
 xmp_switch out in pull_up vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xmn_switch out in pull_down vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-
 .ends
 
 .subckt pulsegate_ring_first r5 run out pbias nbias vdd vss
@@ -25,7 +24,23 @@ xmp_switch out r5 pull_up vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1
 xmn_switch out r5 run_stack vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xmn_run run_stack run pull_down vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.3 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xmp_run out run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
 
+.subckt pulsegate_copy_second in stop out pbias nbias vdd vss
+* starving devices
+* copy of ring stage 2, six units
+xmp_bias pull_up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=6
+xmn_bias pull_down nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
+
+* nor with stop
+* The ring's switches. stop rises once the lap's second pass has left this stage and holds the
+* output low, so the copy's r1 falling a third time starts no second lap. Its pfet sits above the
+* switch, twice as wide, so the timed rise meets little of it and no node of the starved side moves
+* when stop falls; its nfet shares the starving device, so it adds no current to a fall.
+xmp_stop stop_mid stop pull_up vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98
+xmp_switch out in stop_mid vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmn_switch out in pull_down vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xmn_stop out stop pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
 .subckt pulsegate_ring_second in out pbias nbias vdd vss
@@ -38,7 +53,6 @@ xmn_bias pull_down nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.
 * the ring's switches
 xmp_switch out in pull_up vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xmn_switch out in pull_down vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-
 .ends
 
 .subckt pulsegate_ring_third in out pbias nbias vdd vss
@@ -51,7 +65,6 @@ xmn_bias pull_down nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.
 * the ring's switches
 xmp_switch out in pull_up vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xmn_switch out in pull_down vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-
 .ends
 
 .subckt pulsegate_ring_fourth in out pbias nbias vdd vss
@@ -64,7 +77,6 @@ xmn_bias pull_down nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.
 * the ring's switches
 xmp_switch out in pull_up vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn_switch out in pull_down vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
 .ends
 
 .subckt pulsegate_ring_fifth in out pbias nbias vdd vss
@@ -77,39 +89,46 @@ xmn_bias pull_down nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.
 * the ring's switches
 xmp_switch out in pull_up vdd sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 ad=2.204 as=2.204 pd=15.78 ps=15.78
 xmn_switch out in pull_down vss sky130_fd_pr__nfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18
-
 .ends
 
-.subckt pulsegate_load_r1 node vdd vss
-* injection stack drains
-* 15 units, each with an nfet of 0.5 um and a pfet of 0.42 um on r1
-xmn_stack node vss vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15
-xmp_stack node vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+.subckt pulsegate_tap in out pbias nbias vdd vss
+* starving devices
+* two units of Iu set the tap's delay into its load
+xmp_bias pull_up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2
+xmn_bias pull_down nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 
+* switch pair
+* about the ring's 0.6 and 0.3 um a unit, so the starving devices set the delay and it scales with tau
+xmp_switch out in pull_up vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmn_switch out in pull_down vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+.ends
+
+.subckt pulsegate_load_r1 node r5 vdd vss
+* injection stack drains
+* 15 units, each with an nfet of 0.42 um on r1 and the pull-up's top pfet, whose gate is r5, so r1
+* shares charge with the pull-up's first node as r5 falls, as in the array
+xmn_stack node vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+xmp_stack node r5 stack_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+xmp_stack_enable stack_top vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
 .ends
 
 .subckt pulsegate_load_r3 node vdd vss
 * divider clock input
-xmn_clock vss node vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_clock vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
+* the lap enable's and gate takes 0.42 um of each, so the rest of the pfet is left here
+xmp_clock vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
 .subckt pulsegate_load_r5 node vdd vss
 * injection stack gates
-* 15 units, each with an nfet of 0.5 um and a pfet of 0.42 um on r5
-xmn_stack vss node vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15
-xmp_stack vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+* 3 of the 15 units, each with an nfet of 0.5 um and a pfet of 0.42 um on r5; the refx tap, the
+* window gate, the first closing stage and the lap latch stand in for the rest, the output
+* buffer's input and most of the sampler's. The copy's r5 carries about 6 fF less than the ring's,
+* so refx and g come earlier against refs; see the injection reference.
+xmn_stack vss node vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
+xmp_stack vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3
 
 * early sampler data input
-xmn_sampler vss node vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_sampler vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* output buffer input
-* estimated at 5 fF until the buffer is drawn
-xmn_buffer vss node vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmp_buffer vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-
+xmp_sampler vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
 .ends
 
 .subckt pulsegate_bank_one node enable enable_bar vdd vss
@@ -167,40 +186,51 @@ xmp_switch node enable_bar bank vdd sky130_fd_pr__pfet_01v8 w=2.73 l=0.15 ad=0.7
 xmn_load vss bank vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13
 .ends
 
-.subckt pulsegate_close_gate in armed_bar out pbias nbias vdd vss
+.subckt pulsegate_window_allow close armed_bar done out pbias nbias vdd vss
 * starving devices
-* copy of ring stage 2, six units
-xmp_bias pull_up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=6
-xmn_bias pull_down nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
+* three units, as a closing stage
+xmp_bias pull_up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=3
+xmn_bias pull_down nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
 
-* nor with armed_bar
-* the ring's switches, so the window closes as before once armed
-xmp_switch out in gate_mid vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xmn_switch out in pull_down vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-* Series device above the switch, off the output, so the timed fall keeps its load. It is
-* static once armed and only the untimed rise passes it, so 1.8 um suffices.
-xmp_armed gate_mid armed_bar pull_up vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-* holds the close input low, and so the window shut, until the arm flop is set; minimum width
-xmn_armed out armed_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
+* nor
+* Only the fall with close is timed. The series pfets rise while the copy's r5 is low, long before
+* the next opening.
+xmp_done allow_top done pull_up vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xmp_armed allow_mid armed_bar allow_top vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xmp_close out close allow_mid vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xmn_close out close pull_down vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmn_armed out armed_bar pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_done out done pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
-.subckt pulsegate_window open close window_bar pbias nbias vdd vss
+.subckt pulsegate_window_gate open allow out pbias nbias vdd vss
 * starving devices
-* 6 units; with the load on window_bar they set when g opens
-xmp_bias pull_up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=6
-xmn_bias pull_down nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
+* five units on the opening fall through the series pair set where g opens, three on the rise
+xmp_bias pull_up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=3
+xmn_bias pull_down nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
 
 * nand
-* 3 um each carries the ten units with little drop, and keeps the load on the copy's r5 small
-xmp_open window_bar open pull_up vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmp_close window_bar close pull_up vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmn_open window_bar open pull_mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmn_close pull_mid close pull_down vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
+* open next to the output, so the window opens on the copy's r5 edge; allow is static then
+xmp_allow out allow pull_up vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xmp_open out open pull_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_open out open gate_mid vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xmn_allow gate_mid allow pull_down vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 .ends
 
 .subckt pulsegate ref dly0 dly1 dly2 dly3 dly4 go refb refs refx win run refc pbias nbias vdd vss
+* chain rails
+* Every starved stage of the gate runs on pbias_chain and nbias_chain, fed from the ring's rails
+* through long transmission gates and held by their own gate capacitance. On the shared rails
+* the ring copy's lap and the chain's return to rest slowed the ring by up to 66 ps a period with
+* the injection off (N = 8, tt); the gates draw no current, so the rails match at DC.
+xn_pbias pbias vdd pbias_chain vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_pbias pbias vss pbias_chain vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_nbias nbias vdd nbias_chain vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_nbias nbias vss nbias_chain vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* about 1 pF on pbias_chain beside the stages' own 2.4 pF, and 2 pF on nbias_chain
+xc_pbias vdd pbias_chain vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 m=2
+xc_nbias vss nbias_chain vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 m=5
+
 * receiver
 xmn_receiver_first ref_bar ref vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmp_receiver_first ref_bar ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -221,90 +251,121 @@ xcoarse_two_bar dly4 vss vss vdd vdd coarse2_bar sky130_fd_sc_hd__inv_1
 xcoarse_three_bar dly3 dly4 vss vss vdd vdd coarse3_bar sky130_fd_sc_hd__nand2_1
 xcoarse_three coarse3_bar vss vss vdd vdd coarse3 sky130_fd_sc_hd__inv_1
 
+* chain gate
+* The chain passes the rising reference edge only. Once the window has closed, done shuts the gate
+* and the chain's stages return to rest, a few stages after the injection; the falling edge then
+* reaches static gates alone, because its pass through stages on the ring's bias rails once kicked
+* the ring as hard as the injection. The chain's own receiver stage keeps refb's load as it was.
+xmn_chain_receiver ref_chain_bar ref vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmp_chain_receiver ref_chain_bar ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xhalt go done_bar vss vss vdd vdd halt sky130_fd_sc_hd__nand2_1
+xchain halt ref_chain_bar vss vss vdd vdd chain_in sky130_fd_sc_hd__nor2_2
+
+* chain done
+* set from the second closing stage, while the window closes, and cleared while ref is low
+xdone_keep enable close2 done vss vss vdd vdd done_bar sky130_fd_sc_hd__a21oi_1
+xdone ref_chain_bar done_bar vss vss vdd vdd done sky130_fd_sc_hd__nor2_1
+
 * trim chain
 * Banks sit on the two nodes that fall at the reference's rising edge, because a unit there
 * gives a larger and more even step than on a rising node.
 * The first stage is a copy of ring stage 1, a nand with go, so go low holds trim1 high and
-* release high, as between a falling and a rising reference edge: the chain, the ring copy and
-* the window then rest, and go rising while ref is low passes no edge.
-xtrim1 refb go trim1 pbias nbias vdd vss pulsegate_ring_first
-xtrim2 trim1 trim2 pbias nbias vdd vss pulsegate_ring_second
-xtrim3 trim2 release pbias nbias vdd vss pulsegate_ring_fourth
+* release high, as while the chain rests: the chain, the ring copy and the window then rest.
+xtrim1 chain_in go trim1 pbias_chain nbias_chain vdd vss pulsegate_ring_first
+xtrim2 trim1 trim2 pbias_chain nbias_chain vdd vss pulsegate_ring_second
+xtrim3 trim2 release pbias_chain nbias_chain vdd vss pulsegate_ring_fourth
 xfine_one trim1 dly0 dly0_bar vdd vss pulsegate_bank_one
 xfine_two trim1 dly1 dly1_bar vdd vss pulsegate_bank_two
 xfine_four trim1 dly2 dly2_bar vdd vss pulsegate_bank_four
 xcoarse_first trim1 coarse1 coarse1_bar vdd vss pulsegate_bank_eight
 xcoarse_second release dly4 coarse2_bar vdd vss pulsegate_bank_release
 xcoarse_third release coarse3 coarse3_bar vdd vss pulsegate_bank_release
-* The nand's stack junctions share trim1's charge and take nearly a stage off its falling edge,
-* so trim units, always on, give that delay back in units that scale with tau: six on trim1 and
-* one on the rising trim2, where a unit gives a smaller step, because seven on trim1 overshoot.
-xfixed_four trim1 vdd vss vdd vss pulsegate_bank_four
-xfixed_two trim1 vdd vss vdd vss pulsegate_bank_two
-xfixed_one trim2 vdd vss vdd vss pulsegate_bank_one
 
 * run release
-* go is taken on the reference's falling edge, half a cycle from the refc edge that moves it,
-* and held a stage after the next rising edge, once release has set run; go low clears both at once.
-* go must rise a reference cycle or more before the release edge, so the chain's first edges after
-* rest have passed and its bias has settled before it times the restart.
+* go is taken when the chain returns to rest after the window, and held a stage after the next
+* rising edge, once release has set run; go low clears both at once. go must rise a reference cycle
+* or more before the release edge, so the chain's first edges after rest have passed and its bias
+* has settled before it times the restart.
 xarm release go go vss vss vdd vdd armed armed_bar sky130_fd_sc_hd__dfrbp_1
-xhold_stage release hold_clock pbias nbias vdd vss pulsegate_stage
+xhold_stage release hold_clock pbias_chain nbias_chain vdd vss pulsegate_stage
 xhold hold_clock armed go vss vss vdd vdd held held_bar sky130_fd_sc_hd__dfrbp_1
 * run = armed and (release edge or held)
-xrun release held_bar armed_bar vss vss vdd vdd run sky130_fd_sc_hd__a21oi_2
+xrun_gate release held_bar armed_bar vss vss vdd vdd run_gate sky130_fd_sc_hd__a21oi_1
+* run passes two and gates, one for the and gate on refs and one as the copy's own, so the ring's
+* first edge keeps its place against refs
+xrun_late run_gate go vss vss vdd vdd run_late sky130_fd_sc_hd__and2_4
+xrun run_late go vss vss vdd vdd run sky130_fd_sc_hd__and2_4
+* the early sampler's clock, the counter's refs input and the load on refs
+xmn_load_run_late vss run_late vss vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.15 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
+xmp_load_run_late vdd run_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_load_run_late_refs vss run_late vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ring copy
-* A copy of the release gate drives nine stages that copy the ring from rest, two passes of its
-* five stages with the ring's outside loads, so the copy's r4 falls a fixed number of tau before
-* the ring's first rising r5 edge at every corner and bias. Both gates share the release input.
-xrun_replica release vdd vss vss vss vdd vdd run_replica sky130_fd_sc_hd__a21oi_2
+* A copy of the ring's five stages with its outside loads runs one lap from rest at every rising
+* edge, as the ring's first lap after run, so its second pass runs through switched stages as the
+* ring's does. The lap ends with the copy's r1 falling a third time, which stop keeps from its r2,
+* and once the chain rests the copy's run brings r1 back high, as in the stopped ring.
+xrun_copy release vdd vss vss vss vdd vdd run_copy sky130_fd_sc_hd__a21oi_1
+xrun_replica run_copy vdd vss vss vdd vdd run_replica sky130_fd_sc_hd__and2_4
 * divider reset inputs
 xmn_load_run_replica vss run_replica vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_load_run_replica vdd run_replica vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcopy_first vdd run_replica copy_r1 pbias nbias vdd vss pulsegate_ring_first
-xcopy_second copy_r1 copy_r2 pbias nbias vdd vss pulsegate_ring_second
-xcopy_third copy_r2 copy_r3 pbias nbias vdd vss pulsegate_ring_third
-xcopy_fourth copy_r3 copy_r4 pbias nbias vdd vss pulsegate_ring_fourth
-xcopy_fifth copy_r4 copy_r5 pbias nbias vdd vss pulsegate_ring_fifth
-xcopy_sixth copy_r5 vdd copy_r6 pbias nbias vdd vss pulsegate_ring_first
-xcopy_seventh copy_r6 copy_r7 pbias nbias vdd vss pulsegate_ring_second
-xcopy_eighth copy_r7 copy_r8 pbias nbias vdd vss pulsegate_ring_third
-xcopy_ninth copy_r8 copy_r9 pbias nbias vdd vss pulsegate_ring_fourth
-xload_r1 copy_r1 vdd vss pulsegate_load_r1
+xcopy_first copy_r5 run_replica copy_r1 pbias_chain nbias_chain vdd vss pulsegate_ring_first
+xcopy_second copy_r1 stop copy_r2 pbias_chain nbias_chain vdd vss pulsegate_copy_second
+xcopy_third copy_r2 copy_r3 pbias_chain nbias_chain vdd vss pulsegate_ring_third
+xcopy_fourth copy_r3 copy_r4 pbias_chain nbias_chain vdd vss pulsegate_ring_fourth
+xcopy_fifth copy_r4 copy_r5 pbias_chain nbias_chain vdd vss pulsegate_ring_fifth
+xload_r1 copy_r1 copy_r5 vdd vss pulsegate_load_r1
 xload_r3 copy_r3 vdd vss pulsegate_load_r3
 xload_r5 copy_r5 vdd vss pulsegate_load_r5
-xload_r6 copy_r6 vdd vss pulsegate_load_r1
-xload_r8 copy_r8 vdd vss pulsegate_load_r3
-xcopy_tenth copy_r9 copy_r10 pbias nbias vdd vss pulsegate_ring_fifth
-xload_r10 copy_r10 vdd vss pulsegate_load_r5
+
+* lap latch
+* set while the copy's r5 is low, cleared once the chain rests
+xlap_keep lapped copy_r5 vss vss vdd vdd lap_keep sky130_fd_sc_hd__nor2b_1
+xlapped release lap_keep vss vss vdd vdd lapped sky130_fd_sc_hd__nor2_1
+* enable of the lap's second half, from the copy's r3 rising again until the chain rests
+xenable lapped copy_r3 vss vss vdd vdd enable sky130_fd_sc_hd__and2_1
+* stop rises after the copy's r2 has fallen again and before its r1 falls a third time, and done
+* holds it until ref is low
+xstop enable done vss vss vdd vdd stop sky130_fd_sc_hd__or2_1
 
 * sampler clock
-* one stage after the copy's r4, a quarter tau less than the ring's stage 5, so the first rising
-* r5 edge lands a quarter tau late of refs
-xrefs copy_r9 refs pbias nbias vdd vss pulsegate_ring_second
+* A tap on the copy's r4 and an and gate with its latched enable, so refs rises at the lap's second
+* r4 edge and falls while ref is low, and stays high for most of a reference cycle, as the counter
+* needs. The lap latch sets the enable four stages ahead of that edge.
+xrefs_tap copy_r4 refs_early pbias_chain nbias_chain vdd vss pulsegate_tap
+* puts the first r5 edge after the release about a quarter tau after refs
+xmn_load_refs_early vss refs_early vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xrefs_keep lapped refs_enable vss vss vdd vdd refs_enable_bar sky130_fd_sc_hd__nor2_1
+xrefs_enable ref_chain_bar refs_enable_bar vss vss vdd vdd refs_enable sky130_fd_sc_hd__nor2_1
+xrefs refs_early refs_enable vss vss vdd vdd refs sky130_fd_sc_hd__and2_4
+* With the array's 37 fF on refx its and gate is 49 ps slower than on refs alone, which put refs
+* 0.17 tau nearer refx at N = 8 than at N = 15, so refs carries about the same load.
+xmn_load_refs vss refs vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * injection reference
-* A stage after the copy's r5, which follows the copy's r4 by a ring stage, so most of the lead
-* of refs over refx is a ring-stage time at every corner. A static inverter gives refx a sharp edge.
-xrefx copy_r10 refx_early pbias nbias vdd vss pulsegate_ring_fifth
-* 2.5 um of nfet for about 35 fF of array gates and wire
-xmn_refx refx refx_early vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmp_refx refx refx_early vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* A starved inverter, a kit inverter and an and gate as the array's, the same path as from the
+* copy's r5 to g, so g opens a fixed share of tau before refx at every band. The kit inverter
+* carries most of the array's load on win, because its delay into 19 fF against 2 fF put g
+* 0.35 tau later at N = 15 than at N = 8. It carries about 6 fF less, and with the lighter
+* copy r5 that took the loop's phase error at tt from +74.9 to +15.8 ps at N = 8 and from +52.2
+* to +9.4 ps at N = 15, with the lock sitting after refs.
+* the tap is a copy of ring stage 2
+xrefx_tap copy_r5 refx_bar pbias_chain nbias_chain vdd vss pulsegate_ring_second
+xrefx_inverter refx_bar vss vss vdd vdd refx_sharp sky130_fd_sc_hd__inv_2
+xmn_load_refx_sharp vss refx_sharp vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmp_load_refx_sharp vdd refx_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrefx refx_sharp enable vss vss vdd vdd refx sky130_fd_sc_hd__and2_4
 
 * window
-* Opened by the copy's r3 through a starved nand and an inverter, and closed three stages later.
-* The array's and gates add a fixed delay that the opening leads by at tt. The closing stage
-* holds the window shut until the arm flop is set, so the edge that settles the chain after go
-* rises opens no window on the stopped ring.
-xclose1 copy_r8 close1 pbias nbias vdd vss pulsegate_stage
-xclose2 close1 close2 pbias nbias vdd vss pulsegate_stage
-xclose3 close2 armed_bar window_close pbias nbias vdd vss pulsegate_close_gate
-xmn_load_close1 vss close1 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xmn_load_close2 vss close2 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xwindow copy_r8 window_close window_bar pbias nbias vdd vss pulsegate_window
-xmn_load_window_bar vss window_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* about 25 fF of and and nor inputs in the array and wire
-xmn_win win window_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_win win window_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The window opens on the copy's r5 rising edge through a starved nand and a kit inverter, and
+* closes once two stages and a nor have passed the same edge. allow holds the window shut until
+* the arm flop is set, so the edge that settles the chain after go rises opens no window on the
+* stopped ring, and again once done is set, so the lap's second r5 edge opens none. Each stage
+* swings rail to rail; a heavily loaded tap that never fell below 0.3 V set the window before.
+xclose1 copy_r5 close1 pbias_chain nbias_chain vdd vss pulsegate_stage
+xclose2 close1 close2 pbias_chain nbias_chain vdd vss pulsegate_stage
+xallow close2 armed_bar done window_allow pbias_chain nbias_chain vdd vss pulsegate_window_allow
+xwindow copy_r5 window_allow window_bar pbias_chain nbias_chain vdd vss pulsegate_window_gate
+xwindow_inverter window_bar vss vss vdd vdd win sky130_fd_sc_hd__inv_2
 .ends

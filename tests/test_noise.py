@@ -479,3 +479,32 @@ def test_relative_includes_are_anchored_at_the_netlist():
     text = ".include cells/ring.spice\n.lib '/opt/models.lib' tt\n.INC ../up.spice\nr1 a b 1k\n"
     lines = noise.anchored_includes(text, "/work/deck").splitlines()
     assert lines == [".include /work/deck/cells/ring.spice", ".lib '/opt/models.lib' tt", ".INC /work/up.spice", "r1 a b 1k"]
+
+
+def step_wave(time, edges):
+    """A wave that toggles between 0 and 1 at each edge, with 1 ps ramps."""
+    level = np.zeros_like(time)
+    for k, edge in enumerate(edges):
+        ramp = np.clip((time - edge) / 1e-12 + 0.5, 0, 1)
+        level = level + (ramp if k % 2 == 0 else -ramp)
+    return level
+
+
+def test_chain_timing_finds_the_second_pass_of_a_lap():
+    time = np.linspace(0, 2e-9, 20001)
+    # a two-stage lap: a passes to b, b back to a, then b again; out comes off b's second pass
+    waves = {"a": step_wave(time, [100e-12, 500e-12]), "b": step_wave(time, [300e-12, 700e-12]),
+             "out": step_wave(time, [750e-12])}
+    stages = [("a", "b"), ("b", "a"), ("a", "b"), ("b", "out")]
+    timing = noise.Budget.chain_timing(time, waves, stages, 0.5, 0.0, "lap")
+    assert timing["a", "b"][0] == pytest.approx(200e-12, abs=0.2e-12)
+    assert timing["b", "a"][0] == pytest.approx(200e-12, abs=0.2e-12)
+    # from b's second crossing at 700 ps, not its first at 300 ps
+    assert timing["b", "out"][0] == pytest.approx(50e-12, abs=0.2e-12)
+
+
+def test_chain_timing_fails_on_a_stage_that_never_switches():
+    time = np.linspace(0, 1e-9, 1001)
+    waves = {"a": step_wave(time, [100e-12]), "b": np.zeros_like(time)}
+    with pytest.raises(ngspice.SimulationError):
+        noise.Budget.chain_timing(time, waves, [("a", "b")], 0.5, 0.0, "dead")
