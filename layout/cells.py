@@ -177,10 +177,17 @@ VDD_Y = 22.6
 TRACKS = {5: 6.2, 2: 7.0, 3: 7.8, 4: 8.6, 1: 9.4}
 VDD_RAIL = (VDD_Y - 0.24, VDD_Y + 0.24)
 VSS_RAIL = (VSS_Y - 0.24, VSS_Y + 0.24)
+# stop pfet row and its bar over the switch, in the pulse gate's copy of stage 2
+STOP_MID = (13.3, 13.6)
+STOP_ROW = 13.95
 
 
-def ring_stage(drawing, stage, x0):
-    """Draw one starved stage with its left edge at x0; return its pins."""
+def ring_stage(drawing, stage, x0, stop=False):
+    """Draw one starved stage with its left edge at x0; return its pins.
+
+    With stop, the switch pfet's source goes to a bar under a stop pfet from the pull-up, and a
+    stop nfet joins the output to the pull-down, as in the pulse gate's copy of stage 2.
+    """
     spec = RING_STAGES[stage]
     units = spec["units"]
     side = INPUT_SIDE[stage]
@@ -203,9 +210,17 @@ def ring_stage(drawing, stage, x0):
     # place the switch pair at the end nearer its driver
     switch_x = x0 if side == "left" else right - (2 * 0.15 + 3 * STRIP)
     switch_n = drawing.transistor("n", switch_x, 6.2, spec["nfet"] / 2, 0.15, 2, "top", source=switch_source, drain=OUTPUT, pad=side)
-    switch_p = drawing.transistor("p", switch_x, 11.25, spec["pfet"] / 2, 0.15, 2, "bottom", source=PULL_UP, drain=OUTPUT, pad=side)
+    switch_p = drawing.transistor("p", switch_x, 11.25, spec["pfet"] / 2, 0.15, 2, "bottom", source=STOP_MID if stop else PULL_UP, drain=OUTPUT, pad=side)
     pins["input"] = switch_p["gate"]
     pins["input_low"] = switch_n["gate"]
+
+    # stack the stop pfet over the switch, and set the stop nfet beside it
+    if stop:
+        stop_p = drawing.transistor("p", switch_x, STOP_ROW, 0.9, 0.15, 8, "bottom", source=PULL_UP, drain=STOP_MID, pad="right")
+        drawing.rect("met1", switch_x + 0.065, STOP_MID[0], stop_p["right"] - 0.065, STOP_MID[1])
+        stop_n = drawing.transistor("n", switch_x + SWITCH_SPAN + 0.65, 6.2, 0.42, 0.15, 1, "top", source=PULL_DOWN, drain=OUTPUT, pad="right")
+        pins["stop_high"] = stop_p["gate"]
+        pins["stop_low"] = stop_n["gate"]
 
     # join the stacked devices across the stage
     for bar in (PULL_DOWN, RUN_STACK, PULL_UP) if stage == 1 else (PULL_DOWN, PULL_UP):
@@ -225,32 +240,15 @@ def ring_stage(drawing, stage, x0):
     return pins
 
 
-def draw_ring():
-    drawing = Drawing("ring")
+def draw_ring_core(drawing, left, stop=False, labels=True):
+    """Draw the five stages and their links with the block's left edge at left; return pins and right edge."""
     gap = 1.4
-    x = 1.6
+    x = left + 1.6
     pins = {}
     for stage in RING_ORDER:
-        pins[stage] = ring_stage(drawing, stage, x)
+        pins[stage] = ring_stage(drawing, stage, x, stop=stop and stage == 2)
         x = pins[stage]["right"] + gap
-    left, right = 0.0, x - gap + 0.6
-
-    # draw rails, taps and well
-    drawing.tap("p", left, right, VSS_Y)
-    drawing.tap("n", left, right, VDD_Y)
-    drawing.rect("nwell", left - 0.2, 10.4, right + 0.2, VDD_Y + 0.4)
-    drawing.label("met1", "vss", left + 0.3, VSS_Y)
-    drawing.label("met1", "vdd", left + 0.3, VDD_Y)
-
-    # Run both bias buses on met3, at the heights the pulse gate's chain uses, so that the two
-    # cells share them when placed side by side.
-    for name in ("nbias", "pbias"):
-        points = [pins[stage][name] for stage in RING_ORDER]
-        for point in points:
-            drawing.via1(*point)
-            drawing.via2(*point)
-        drawing.wire("met3", points[0][0], points[0][1], points[-1][0], points[0][1], 0.4)
-        drawing.label("met3", name, points[0][0], points[0][1])
+    right = x - gap + 0.6
 
     # link each output to the next input on met3, tapped where its bar is nearest
     links = {}
@@ -262,7 +260,8 @@ def draw_ring():
         links[stage] = (out_x, in_x)
     track_lengths = {stage: abs(out_x - in_x) for stage, (out_x, in_x) in links.items()}
     longest = max(track_lengths.values())
-    print("ring: link tracks " + ", ".join(f"r{stage} {length:.2f}" for stage, length in track_lengths.items()) + " um")
+    if labels:
+        print("ring: link tracks " + ", ".join(f"r{stage} {length:.2f}" for stage, length in track_lengths.items()) + " um")
 
     for stage, (out_x, in_x) in links.items():
         following = stage % 5 + 1
@@ -286,7 +285,8 @@ def draw_ring():
         if not left + 0.3 < end_x < right - 0.3:
             start_x, end_x = out_x - direction * extra, in_x
         drawing.wire("met3", start_x, track, end_x, track, 0.3)
-        drawing.label("met3", f"r{stage}", out_x, track)
+        if labels:
+            drawing.label("met3", f"r{stage}", out_x, track)
 
     # drop the hold drain to the r1 link
     hold_x, hold_y = pins[1]["hold_drain"]
@@ -305,7 +305,34 @@ def draw_ring():
     drawing.wire("met2", high[0], high[1], run_x, high[1], 0.32)
     drawing.wire("met2", run_x, high[1], run_x, low[1], 0.32)
     drawing.wire("met2", run_x, low[1], low[0], low[1], 0.32)
-    drawing.label("met2", "run", run_x, (high[1] + low[1]) / 2)
+    if labels:
+        drawing.label("met2", "run", run_x, (high[1] + low[1]) / 2)
+    pins["run"] = (run_x, high[1])
+    pins["links"] = [x for link in links.values() for x in link] + [hold_x, run_x]
+    return pins, right
+
+
+def draw_ring():
+    drawing = Drawing("ring")
+    left = 0.0
+    pins, right = draw_ring_core(drawing, left)
+
+    # draw rails, taps and well
+    drawing.tap("p", left, right, VSS_Y)
+    drawing.tap("n", left, right, VDD_Y)
+    drawing.rect("nwell", left - 0.2, 10.4, right + 0.2, VDD_Y + 0.4)
+    drawing.label("met1", "vss", left + 0.3, VSS_Y)
+    drawing.label("met1", "vdd", left + 0.3, VDD_Y)
+
+    # Run both bias buses on met3, at the heights the pulse gate's chain uses, so that the two
+    # cells share them when placed side by side.
+    for name in ("nbias", "pbias"):
+        points = [pins[stage][name] for stage in RING_ORDER]
+        for point in points:
+            drawing.via1(*point)
+            drawing.via2(*point)
+        drawing.wire("met3", points[0][0], points[0][1], points[-1][0], points[0][1], 0.4)
+        drawing.label("met3", name, points[0][0], points[0][1])
     return drawing.cell
 
 
@@ -616,10 +643,13 @@ def draw_injarray():
 # pulse gate
 
 # main row bars and rows, as in the ring
-GATE_MID = (13.25, 13.55)
+# the window's series pfet bars, and the bar between the load stacks' pfets
+ALLOW_MID = (11.95, 12.25)
+ALLOW_TOP = (13.3, 13.6)
+STACK_TOP = (11.9, 12.2)
 # raised from the ring's so that it clears the run device's pad on the right
 STACK = (5.76, 6.06)
-ROW_A, ROW_B, ROW_C, ROW_C2 = 2.7, 6.2, 11.25, 14.25
+ROW_A, ROW_B, ROW_C = 2.7, 6.2, 11.25
 SWITCH_SPAN = length_of(2, 0.15)
 
 # contact points on the li1 pins of the kit cells, from the kit's LEF (RESET_B lands on its met1)
@@ -630,10 +660,18 @@ CELL_PINS = {
     "sky130_fd_sc_hd__nand2_1": {"B": (0.26, 1.19), "Y": (0.685, 1.2), "A": (1.11, 1.2)},
     "sky130_fd_sc_hd__dfrbp_1": {"CLK": (0.265, 1.5), "D": (1.645, 0.75), "RESET_B": (7.19, 1.05),
                                  "Q": (8.84, 0.8), "Q_N": (10.33, 1.1)},
-    "sky130_fd_sc_hd__a21oi_2": {"A2": (0.395, 1.265), "A1": (1.12, 1.16), "Y": (2.465, 1.45), "B1": (2.94, 1.3)},
+    "sky130_fd_sc_hd__a21oi_1": {"B1": (0.215, 1.0), "Y": (0.72, 0.55), "A1": (1.15, 1.16), "A2": (1.6, 1.16)},
+    "sky130_fd_sc_hd__nor2_2": {"A": (0.3, 1.175), "B": (1.4, 1.175), "Y": (2.03, 1.2)},
+    "sky130_fd_sc_hd__nor2b_1": {"B_N": (0.21, 1.0), "A": (1.14, 1.2), "Y": (2.125, 1.3)},
+    "sky130_fd_sc_hd__or2_1": {"B": (0.32, 1.0), "A": (1.14, 1.0), "X": (2.02, 1.3)},
+    "sky130_fd_sc_hd__inv_2": {"A": (0.27, 1.2), "Y": (0.73, 1.2)},
+    "sky130_fd_sc_hd__and2_1": AND_PINS["sky130_fd_sc_hd__and2_1"],
+    "sky130_fd_sc_hd__and2_4": AND_PINS["sky130_fd_sc_hd__and2_4"],
 }
 CELL_WIDTH = {"sky130_fd_sc_hd__clkbuf_4": 2.76, "sky130_fd_sc_hd__inv_1": 1.38, "sky130_fd_sc_hd__nor2_1": 1.38,
-              "sky130_fd_sc_hd__nand2_1": 1.38, "sky130_fd_sc_hd__dfrbp_1": 10.58, "sky130_fd_sc_hd__a21oi_2": 3.22,
+              "sky130_fd_sc_hd__nand2_1": 1.38, "sky130_fd_sc_hd__dfrbp_1": 10.58, "sky130_fd_sc_hd__a21oi_1": 1.84,
+              "sky130_fd_sc_hd__nor2_2": 2.3, "sky130_fd_sc_hd__nor2b_1": 2.3, "sky130_fd_sc_hd__or2_1": 2.3,
+              "sky130_fd_sc_hd__inv_2": 1.38, "sky130_fd_sc_hd__and2_1": 2.3, "sky130_fd_sc_hd__and2_4": 3.22,
               TAP_CELL: 0.46}
 
 
@@ -656,13 +694,13 @@ class Row:
             self.drawing.wire("met2", x, lower, x, y, 0.32)
         self.pins.append((net, x, y))
 
-    def bias(self, units):
+    def bias(self, units, units_p=None):
         x0 = self.x
         bias_n = self.drawing.transistor("n", x0, 0.6, 1.0, 0.5, units, "top", source=VSS_RAIL, drain=PULL_DOWN)
-        bias_p = self.drawing.transistor("p", x0, 16.0, 6.0, 0.5, units, "bottom", source=VDD_RAIL, drain=PULL_UP)
+        bias_p = self.drawing.transistor("p", x0, 16.0, 6.0, 0.5, units_p or units, "bottom", source=VDD_RAIL, drain=PULL_UP)
         self.nbias.append(bias_n["gate"])
         self.pbias.append(bias_p["gate"])
-        right = bias_p["right"]
+        right = max(bias_n["right"], bias_p["right"])
         for bar in (PULL_DOWN, PULL_UP):
             self.drawing.rect("met1", x0 + 0.065, bar[0], right - 0.065, bar[1])
         return right
@@ -671,7 +709,7 @@ class Row:
         self.x = extent + 1.4
         self.after_bank = False
 
-    def stage(self, units, wn, wp, net_in, net_out, run=None, hold=None, output_at=None, side="right"):
+    def stage(self, units, wn, wp, net_in, net_out, run=None, hold=None, output_at=None, side="right", fingers_n=2):
         """A starved inverter, or with run a nand whose run device sits under the switch and whose hold
         pfet pulls the output up while run is low.
 
@@ -690,7 +728,7 @@ class Row:
             self.pin(run, *device["gate"])
             source = STACK
         # Raise the switch nfet to just under the well, which shortens the output's drain strip and the input's join.
-        low = d.transistor("n", switch_x, max(ROW_B, 9.5 - wn / 2), wn / 2, 0.15, 2, "top", source=source, drain=OUTPUT, pad=side)
+        low = d.transistor("n", switch_x, max(ROW_B, 9.5 - wn / fingers_n), wn / fingers_n, 0.15, fingers_n, "top", source=source, drain=OUTPUT, pad=side)
         high = d.transistor("p", switch_x, ROW_C, wp / 2, 0.15, 2, "bottom", source=PULL_UP, drain=OUTPUT, pad=side)
         self.pin(net_in, high["gate"][0], high["gate"][1], low["gate"][1])
         d.rect("met1", x0 + 0.065, OUTPUT[0], right - 0.065, OUTPUT[1])
@@ -704,37 +742,123 @@ class Row:
             extent = device["right"] + 0.3
         self.close(extent)
 
-    def close_gate(self, net_in, armed_bar, net_out):
+    def window_allow(self, net_close, armed_bar, done, net_out):
+        """A starved nor of close, armed_bar and done: three pfets in series over the switch, close
+        next to the output, and three nfets side by side."""
         d, x0 = self.drawing, self.x
-        right = self.bias(6)
-        switch_x = right - SWITCH_SPAN
-        low = d.transistor("n", switch_x, ROW_B, 0.9, 0.15, 2, "top", source=PULL_DOWN, drain=OUTPUT, pad="right")
-        high = d.transistor("p", switch_x, ROW_C, 1.8, 0.15, 2, "bottom", source=GATE_MID, drain=OUTPUT, pad="right")
-        armed = d.transistor("p", right - length_of(4, 0.15), ROW_C2, 0.45, 0.15, 4, "bottom", source=PULL_UP, drain=GATE_MID)
-        clamp = d.transistor("n", right + 1.0, ROW_B, 0.42, 0.15, 1, "top", source=VSS_RAIL, drain=OUTPUT, pad="right")
-        d.rect("met1", right - length_of(4, 0.15) + 0.065, GATE_MID[0], right - 0.065, GATE_MID[1])
-        d.rect("met1", x0 + 0.065, OUTPUT[0], clamp["right"] - 0.065, OUTPUT[1])
-        self.pin(net_in, high["gate"][0], high["gate"][1], low["gate"][1])
-        self.pin(armed_bar, *armed["gate"])
-        self.pin(armed_bar, *clamp["gate"])
-        self.pin(net_out, x0 + 1.2, sum(OUTPUT) / 2)
-        self.close(clamp["gate"][0] + 0.3)
+        right = self.bias(3)
+        px = x0 + 0.6
+        close_p = d.transistor("p", px, ROW_C, 0.45, 0.15, 4, "bottom", source=ALLOW_MID, drain=OUTPUT)
+        armed_p = d.transistor("p", px, 12.6, 0.45, 0.15, 4, "bottom", source=ALLOW_TOP, drain=ALLOW_MID, pad="right")
+        done_p = d.transistor("p", px + 1.8, 13.95, 0.45, 0.15, 4, "bottom", source=PULL_UP, drain=ALLOW_TOP, pad="right")
+        close_n = d.transistor("n", px, 8.6, 0.9, 0.15, 1, "top", source=PULL_DOWN, drain=OUTPUT)
+        armed_n = d.transistor("n", armed_p["right"] - length_of(1, 0.15), 9.08, 0.42, 0.15, 1, "top", source=PULL_DOWN, drain=OUTPUT, pad="right")
+        done_n = d.transistor("n", done_p["right"] - length_of(1, 0.15), 9.08, 0.42, 0.15, 1, "top", source=PULL_DOWN, drain=OUTPUT, pad="right")
+        extent = done_p["right"]
+        d.rect("met1", px + 0.065, ALLOW_MID[0], close_p["right"] - 0.065, ALLOW_MID[1])
+        d.rect("met1", px + 0.065, ALLOW_TOP[0], done_p["right"] - 0.065, ALLOW_TOP[1])
+        for bar in (PULL_DOWN, OUTPUT, PULL_UP):
+            d.rect("met1", x0 + 0.065, bar[0], max(right, extent) - 0.065, bar[1])
+        self.pin(net_close, close_p["gate"][0], close_p["gate"][1], close_n["gate"][1])
+        self.pin(armed_bar, armed_p["gate"][0], armed_p["gate"][1], armed_n["gate"][1])
+        self.pin(done, done_p["gate"][0], done_p["gate"][1], done_n["gate"][1])
+        self.pin(net_out, px + 1.8, sum(OUTPUT) / 2)
+        self.close(done_p["gate"][0] + 0.3)
 
-    def window(self, net_open, net_close, net_out):
+    def window_gate(self, net_open, allow, net_out):
+        """A starved nand, open next to the output, on five nfet and three pfet units."""
         d, x0 = self.drawing, self.x
-        right = self.bias(6)
-        open_x = right - SWITCH_SPAN
-        close_x = open_x - 1.6 - SWITCH_SPAN
-        close_low = d.transistor("n", close_x, ROW_A, 1.5, 0.15, 2, "top", source=PULL_DOWN, drain=STACK)
-        open_low = d.transistor("n", open_x, ROW_B, 1.5, 0.15, 2, "top", source=STACK, drain=OUTPUT, pad="right")
-        open_high = d.transistor("p", open_x, ROW_C, 1.5, 0.15, 2, "bottom", source=PULL_UP, drain=OUTPUT, pad="right")
-        close_high = d.transistor("p", close_x, ROW_C, 1.5, 0.15, 2, "bottom", source=PULL_UP, drain=OUTPUT)
-        d.rect("met1", x0 + 0.065, STACK[0], right - 0.065, STACK[1])
-        d.rect("met1", x0 + 0.065, OUTPUT[0], right - 0.065, OUTPUT[1])
+        right = self.bias(5, 3)
+        allow_x = x0 + 0.6
+        open_x = allow_x + SWITCH_SPAN + 1.0
+        allow_low = d.transistor("n", allow_x, ROW_A, 0.9, 0.15, 2, "top", source=PULL_DOWN, drain=STACK)
+        open_low = d.transistor("n", open_x, ROW_B, 0.9, 0.15, 2, "top", source=STACK, drain=OUTPUT, pad="right")
+        open_high = d.transistor("p", open_x + SWITCH_SPAN - length_of(1, 0.15), ROW_C, 0.42, 0.15, 1, "bottom", source=PULL_UP, drain=OUTPUT, pad="right")
+        allow_high = d.transistor("p", allow_x, ROW_C, 0.9, 0.15, 2, "bottom", source=PULL_UP, drain=OUTPUT)
+        extent = max(right, open_low["right"])
+        d.rect("met1", allow_x + 0.065, STACK[0], open_low["right"] - 0.065, STACK[1])
+        for bar in (PULL_DOWN, OUTPUT, PULL_UP):
+            d.rect("met1", x0 + 0.065, bar[0], extent - 0.065, bar[1])
         self.pin(net_open, open_high["gate"][0], open_high["gate"][1], open_low["gate"][1])
-        self.pin(net_close, close_high["gate"][0], close_high["gate"][1], close_low["gate"][1])
-        self.pin(net_out, open_x - 0.8, sum(OUTPUT) / 2)
-        self.close(right + 0.6)
+        self.pin(allow, allow_high["gate"][0], allow_high["gate"][1], allow_low["gate"][1])
+        self.pin(net_out, open_x - 0.5, sum(OUTPUT) / 2)
+        self.close(open_low["gate"][0] + 0.3)
+
+    def rail_feed(self, rail, chain, bus):
+        """A transmission gate of L = 2 um from a bias rail to its chain rail, both halves on.
+
+        The chain side reaches the chain's bus at the height of its pads (bus "n" or "p").
+        """
+        d, x0 = self.drawing, self.x + 0.6
+        length = 2.0
+        chain_y = 1.95 if bus == "n" else 15.65
+        reach = (min(chain_y - 0.15, 6.2), 11.6) if bus == "n" else (6.2, chain_y + 0.15)
+        low = d.transistor("n", x0, 6.2, 0.42, length, 1, "top", source=(6.2, 11.6), drain=reach, pad="left")
+        high = d.transistor("p", x0, ROW_C, 0.42, length, 1, "bottom", source=(10.0, 11.6), drain=(10.0, 11.6), pad="right")
+        # tie the nfet's gate to vdd and the pfet's to vss
+        pad_x, pad_y = low["gate"]
+        d.rect("met1", pad_x - 0.16, pad_y, pad_x + 0.16, VDD_Y)
+        pad_x, pad_y = high["gate"]
+        d.rect("met1", pad_x - 0.16, VSS_Y, pad_x + 0.16, pad_y)
+        d.label("met1", rail, low["sources"][0], 9.0)
+        (self.nbias if bus == "n" else self.pbias).append((low["drains"][0], chain_y))
+        self.close(pad_x + 0.3)
+
+    def chain_caps(self, width_n, fingers_n, width_p, fingers_p):
+        """MOS capacitors of L = 5 um from each chain rail to its supply, the nfet under the pfet."""
+        d, x0 = self.drawing, self.x + 0.6
+        low = d.transistor("n", x0, 0.6, width_n, 5.0, fingers_n, "top", source=VSS_RAIL, drain=VSS_RAIL)
+        high = d.transistor("p", x0, 11.6, width_p, 5.0, fingers_p, "bottom", source=VDD_RAIL, drain=VDD_RAIL)
+        for (pad_x, pad_y), bus, bus_y in ((low["gate"], self.nbias, 1.95), (high["gate"], self.pbias, 15.65)):
+            d.via1(pad_x, pad_y)
+            d.wire("met2", pad_x, pad_y, pad_x, bus_y, 0.32)
+            bus.append((pad_x, bus_y))
+        self.close(max(low["right"], high["right"]))
+
+    def stack_load(self, fingers, net, gate):
+        """Drains of off nfets on net, and pfet pairs from net to vdd whose lower gate is gate and
+        upper gate vdd, as the injection stacks load r1."""
+        d, x0 = self.drawing, self.x + 0.2
+        low = d.transistor("n", x0, 9.08, 0.42, 0.15, fingers, "top", source=VSS_RAIL, drain=OUTPUT, pad="right")
+        lower = d.transistor("p", x0, ROW_C, 0.42, 0.15, fingers, "bottom", source=STACK_TOP, drain=OUTPUT, pad="right")
+        upper = d.transistor("p", x0, 12.7, 0.42, 0.15, fingers, "bottom", source=VDD_RAIL, drain=STACK_TOP, pad="left")
+        pad_x, pad_y = low["gate"]
+        d.rect("met1", pad_x - 0.16, VSS_Y, pad_x + 0.16, pad_y)
+        pad_x, pad_y = upper["gate"]
+        d.rect("met1", pad_x - 0.16, pad_y, pad_x + 0.16, VDD_Y)
+        d.rect("met1", x0 + 0.065, STACK_TOP[0], low["right"] - 0.065, STACK_TOP[1])
+        d.rect("met1", x0 + 0.065, OUTPUT[0], low["right"] - 0.065, OUTPUT[1])
+        self.pin(net, x0 + 0.3, sum(OUTPUT) / 2)
+        self.pin(gate, *lower["gate"])
+        self.close(low["gate"][0] + 0.3)
+
+    def ring_copy(self, names, run):
+        """A copy of the drawn ring, its stages, links and run route as in the ring cell, with the stop
+        pair in stage 2; names maps the nodes that leave it (r1 to r5) and stop to nets. Each such node
+        is tapped on its output bar clear of the links."""
+        d = self.drawing
+        left = self.x - 0.6
+        pins, right = draw_ring_core(d, left, stop=True, labels=False)
+        for stage in RING_ORDER:
+            self.nbias.append(pins[stage]["nbias"])
+            self.pbias.append(pins[stage]["pbias"])
+        taken = pins["links"] + [pins[2]["stop_high"][0], pins[2]["stop_low"][0]]
+        for stage in RING_ORDER:
+            if f"r{stage}" not in names:
+                continue
+            low, high = pins[stage]["output_span"]
+            middle = (low + high) / 2
+            for step in range(200):
+                x = middle + step // 2 * 0.1 * (1 if step % 2 else -1)
+                if all(abs(x - other) > 0.7 for other in taken):
+                    break
+            else:
+                raise SystemExit(f"pulsegate: no clear tap on the copy's r{stage}")
+            self.pin(names[f"r{stage}"], x, sum(OUTPUT) / 2)
+        self.pin(names["stop"], *pins[2]["stop_high"])
+        self.pin(names["stop"], *pins[2]["stop_low"])
+        self.pin(run, *pins["run"])
+        self.close(right - 0.6)
 
     def inverter(self, wn, wp, fingers, net_in, net_out):
         """A plain inverter on the rails, with no starving devices."""
@@ -748,7 +872,8 @@ class Row:
         self.close(high["gate"][0] + 0.3)
 
     def caps(self, devices):
-        """MOS capacitors, each (kind, width, fingers, net), its channel and body on the rail.
+        """MOS capacitors, each (kind, width, fingers, net) or with a length after the net, its channel
+        and body on the rail.
 
         An nfet followed by a pfet on the same net shares a column with it, the pfet above.
         """
@@ -761,11 +886,12 @@ class Row:
             if following and column[0][0] == "n" and following[0] == "p" and following[3] == column[0][3]:
                 column.append(following)
             pads = []
-            for kind, width, fingers, net in column:
+            for kind, width, fingers, net, *length in column:
+                length = length[0] if length else 0.15
                 if kind == "n":
-                    device = d.transistor("n", x, ROW_B, width, 0.15, fingers, "top", source=VSS_RAIL, drain=VSS_RAIL, pad="right")
+                    device = d.transistor("n", x, ROW_B, width, length, fingers, "top", source=VSS_RAIL, drain=VSS_RAIL, pad="right")
                 else:
-                    device = d.transistor("p", x, ROW_C, width, 0.15, fingers, "bottom", source=VDD_RAIL, drain=VDD_RAIL, pad="right")
+                    device = d.transistor("p", x, ROW_C, width, length, fingers, "bottom", source=VDD_RAIL, drain=VDD_RAIL, pad="right")
                 self.pin(net, *device["gate"])
                 pads.append(device["gate"][0])
             x = max(pads) + 0.6 + 0.3
@@ -969,7 +1095,7 @@ def route_row(drawing, pins, keep):
             drawing.rect("met2", x - width / 2, track - 0.185, x + width / 2, track + 0.185)
             drawing.square("met3", x, track, 0.4)
         xs = [x for x, _ in points]
-        drawing.wire("met3", min(xs), track, max(xs), track, 0.3)
+        drawing.wire("met3", min(xs), track, max(xs), track, 0.4)
         length = max(xs) - min(xs) + sum(abs(track - y) for _, y in points)
         print(f"pulsegate: {net} joined in the row with {length:.1f} um of met2 and met3")
 
@@ -989,75 +1115,59 @@ def draw_pulsegate():
     drawing = Drawing("pulsegate")
     row = Row(drawing)
 
-    # draw the receiver
+    # feed the chain rails from the bias rails and hold them on MOS capacitors
+    row.rail_feed("pbias", "pbias_chain", "p")
+    row.rail_feed("nbias", "nbias_chain", "n")
+    row.chain_caps(6.25, 8, 10.0, 2)
+
+    # draw the receiver and the chain's own receiver stage
     row.inverter(0.65, 1.3, 1, "ref", "ref_bar")
     row.inverter(1.3, 2.6, 1, "ref_bar", "refb")
+    row.inverter(0.65, 1.3, 1, "ref", "ref_chain_bar")
 
     # draw the trim chain and its banks
-    row.stage(6, 1.8, 3.6, "refb", "trim1", run="go", hold="go")
+    row.stage(6, 1.8, 3.6, "chain_in", "trim1", run="go", hold="go")
     row.bank("trim1", "dly0", "dly0_bar", 0.42, 1)
     row.bank("trim1", "dly1", "dly1_bar", 0.42, 2)
     row.bank("trim1", "dly2", "dly2_bar", 0.84, 4)
     row.bank("trim1", "coarse1", "coarse1_bar", 1.68, 8)
-    row.bank("trim1", "vdd_tie1", "vss_tie1", 0.84, 4)
-    row.bank("trim1", "vdd_tie2", "vss_tie2", 0.42, 2)
     row.stage(6, 1.8, 3.6, "trim1", "trim2", side="left")
-    row.bank("trim2", "vdd_tie3", "vss_tie3", 0.42, 1)
     row.stage(10, 3.0, 6.0, "trim2", "release", side="left")
     row.bank("release", "dly4", "coarse2_bar", 2.73, 13)
     row.bank("release", "coarse3", "coarse3_bar", 2.73, 13)
 
-    # draw the run release stage
+    # draw the run release stage and the loads on run_late
     row.stage(3, 0.9, 1.8, "release", "hold_clock")
+    row.caps([("n", 1.07, 1, "run_late"), ("p", 2.0, 1, "run_late"), ("n", 2.0, 4, "run_late", 0.3)])
 
-    # copy the ring with its outside loads
+    # copy the ring as drawn, with its outside loads
     row.caps([("n", 0.42, 1, "run_replica"), ("p", 1.68, 1, "run_replica")])
-    row.stage(6, 1.8, 3.6, "vdd_tie4", "copy_r1", run="run_replica", hold="run_replica")
-    load_r3 = [("n", 0.42, 1, "{}"), ("p", 0.84, 1, "{}")]
-    load_r5 = [("n", 0.5, 15, "{}"), ("p", 0.42, 15, "{}"), ("n", 0.42, 1, "{}"), ("p", 1.0, 1, "{}"),
-               ("n", 0.65, 1, "{}"), ("p", 1.3, 1, "{}")]
-    fill = lambda devices, net: [(kind, width, fingers, net) for kind, width, fingers, _ in devices]
-    row.drains(0.5, 0.42, 15, "copy_r1")
-    row.stage(6, 1.8, 3.6, "copy_r1", "copy_r2", side="left")
-    row.stage(8, 2.4, 4.8, "copy_r2", "copy_r3", side="left")
-    row.caps(fill(load_r3, "copy_r3"))
-    row.stage(10, 3.0, 6.0, "copy_r3", "copy_r4", side="left")
-    row.stage(17, 6.8, 7.6, "copy_r4", "copy_r5", side="left")
-    row.caps(fill(load_r5, "copy_r5"))
-    row.stage(6, 1.8, 3.6, "copy_r5", "copy_r6", run="vdd_tie5", hold="vdd_tie6")
-    row.drains(0.5, 0.42, 15, "copy_r6")
-    row.stage(6, 1.8, 3.6, "copy_r6", "copy_r7", side="left")
-    row.stage(8, 2.4, 4.8, "copy_r7", "copy_r8", side="left")
-    row.caps(fill(load_r3, "copy_r8"))
+    row.stack_load(15, "copy_r1", "copy_r5")
+    row.ring_copy({"r1": "copy_r1", "r3": "copy_r3", "r4": "copy_r4", "r5": "copy_r5", "stop": "stop"}, "run_replica")
+    row.caps([("p", 0.42, 1, "copy_r3")])
+    row.caps([("n", 0.5, 3, "copy_r5"), ("p", 0.42, 3, "copy_r5"), ("p", 0.58, 1, "copy_r5")])
 
-    # open and close the window beside copy_r8, which drives it
-    row.stage(3, 0.9, 1.8, "copy_r8", "close1", side="left")
-    row.caps([("n", 2.2, 1, "close1")])
+    # tap the copy for refs and refx
+    row.stage(2, 0.65, 1.3, "copy_r4", "refs_early", side="left", fingers_n=1)
+    row.caps([("n", 1.4, 1, "refs_early")])
+    row.stage(6, 1.8, 3.6, "copy_r5", "refx_bar", side="left")
+    row.caps([("n", 2.5, 1, "refx_sharp"), ("p", 2.5, 2, "refx_sharp")])
+    row.caps([("n", 2.0, 4, "refs", 0.3)])
+
+    # open and close the window on the copy's r5 edge
+    row.stage(3, 0.9, 1.8, "copy_r5", "close1", side="left")
     row.stage(3, 0.9, 1.8, "close1", "close2", side="left")
-    row.caps([("n", 2.2, 1, "close2")])
-    row.close_gate("close2", "armed_bar", "window_close")
-    row.window("copy_r8", "window_close", "window_bar")
-    row.caps([("n", 2.0, 1, "window_bar")])
-    row.inverter(2.0, 4.0, 2, "window_bar", "win")
-
-    # finish the copy's second pass
-    row.stage(10, 3.0, 6.0, "copy_r8", "copy_r9", side="left")
-    row.stage(17, 6.8, 7.6, "copy_r9", "copy_r10", side="left")
-    row.caps(fill(load_r5, "copy_r10"))
-
-    # drive the sampler clock and injection reference
-    row.stage(6, 1.8, 3.6, "copy_r9", "refs", side="left")
-    row.stage(17, 6.8, 7.6, "copy_r10", "refx_early", side="left")
-    row.inverter(2.5, 5.0, 2, "refx_early", "refx")
+    row.window_allow("close2", "armed_bar", "done", "window_allow")
+    row.window_gate("copy_r5", "window_allow", "window_bar")
     right = row.x
 
-    # run the bias buses on met3, draw taps and well
-    for name, points in (("nbias", row.nbias), ("pbias", row.pbias)):
+    # run the chain's bias buses on met3, draw taps and well
+    for points in (row.nbias, row.pbias):
         for point in points:
             drawing.via1(*point)
             drawing.via2(*point)
-        drawing.wire("met3", points[0][0], points[0][1], points[-1][0], points[0][1], 0.4)
-        drawing.label("met3", name, points[0][0], points[0][1])
+        xs = [x for x, _ in points]
+        drawing.wire("met3", min(xs), points[0][1], max(xs), points[0][1], 0.4)
     drawing.tap("p", 0.0, right, VSS_Y)
     drawing.tap("n", 0.0, right, VDD_Y)
     drawing.rect("nwell", -0.2, 10.4, right + 0.2, VDD_Y + 0.4)
@@ -1066,11 +1176,13 @@ def draw_pulsegate():
 
     # place the kit cells: clock buffer, trim decoder, run gates, arm and hold flops
     cells = kit_cells(tuple(CELL_WIDTH))
-    lower_count, upper_count = 3, 7
+    lower_count, upper_count = 3, 8
     bottom = 23.8
     base = bottom + 0.8 * (lower_count + upper_count) + 0.6
     placements = [
         ("sky130_fd_sc_hd__clkbuf_4", {"A": "refb", "X": "refc"}),
+        ("sky130_fd_sc_hd__nand2_1", {"A": "go", "B": "done_bar", "Y": "halt"}),
+        ("sky130_fd_sc_hd__nor2_2", {"A": "halt", "B": "ref_chain_bar", "Y": "chain_in"}),
         ("sky130_fd_sc_hd__inv_1", {"A": "dly0", "Y": "dly0_bar"}),
         ("sky130_fd_sc_hd__inv_1", {"A": "dly1", "Y": "dly1_bar"}),
         ("sky130_fd_sc_hd__inv_1", {"A": "dly2", "Y": "dly2_bar"}),
@@ -1079,10 +1191,25 @@ def draw_pulsegate():
         ("sky130_fd_sc_hd__inv_1", {"A": "dly4", "Y": "coarse2_bar"}),
         ("sky130_fd_sc_hd__nand2_1", {"A": "dly3", "B": "dly4", "Y": "coarse3_bar"}),
         ("sky130_fd_sc_hd__inv_1", {"A": "coarse3_bar", "Y": "coarse3"}),
-        ("sky130_fd_sc_hd__a21oi_2", {"A1": "release", "A2": "vdd_tie7", "B1": "vss_tie7", "Y": "run_replica"}),
-        ("sky130_fd_sc_hd__a21oi_2", {"A1": "release", "A2": "held_bar", "B1": "armed_bar", "Y": "run"}),
         ("sky130_fd_sc_hd__dfrbp_1", {"CLK": "release", "D": "go", "RESET_B": "go", "Q": "armed", "Q_N": "armed_bar"}),
         ("sky130_fd_sc_hd__dfrbp_1", {"CLK": "hold_clock", "D": "armed", "RESET_B": "go", "Q": "held", "Q_N": "held_bar"}),
+        ("sky130_fd_sc_hd__a21oi_1", {"A1": "release", "A2": "held_bar", "B1": "armed_bar", "Y": "run_gate"}),
+        ("sky130_fd_sc_hd__and2_4", {"A": "run_gate", "B": "go", "X": "run_late"}),
+        ("sky130_fd_sc_hd__and2_4", {"A": "run_late", "B": "go", "X": "run"}),
+        ("sky130_fd_sc_hd__a21oi_1", {"A1": "release", "A2": "vdd_tie1", "B1": "vss_tie1", "Y": "run_copy"}),
+        ("sky130_fd_sc_hd__and2_4", {"A": "run_copy", "B": "vdd_tie2", "X": "run_replica"}),
+        ("sky130_fd_sc_hd__nor2_1", {"A": "release", "B": "lap_keep", "Y": "lapped"}),
+        ("sky130_fd_sc_hd__nor2b_1", {"A": "lapped", "B_N": "copy_r5", "Y": "lap_keep"}),
+        ("sky130_fd_sc_hd__and2_1", {"A": "lapped", "B": "copy_r3", "X": "enable"}),
+        ("sky130_fd_sc_hd__or2_1", {"A": "enable", "B": "done", "X": "stop"}),
+        ("sky130_fd_sc_hd__nor2_1", {"A": "lapped", "B": "refs_enable", "Y": "refs_enable_bar"}),
+        ("sky130_fd_sc_hd__nor2_1", {"A": "ref_chain_bar", "B": "refs_enable_bar", "Y": "refs_enable"}),
+        ("sky130_fd_sc_hd__and2_4", {"A": "refs_early", "B": "refs_enable", "X": "refs"}),
+        ("sky130_fd_sc_hd__inv_2", {"A": "refx_bar", "Y": "refx_sharp"}),
+        ("sky130_fd_sc_hd__and2_4", {"A": "refx_sharp", "B": "enable", "X": "refx"}),
+        ("sky130_fd_sc_hd__a21oi_1", {"A1": "enable", "A2": "close2", "B1": "done", "Y": "done_bar"}),
+        ("sky130_fd_sc_hd__nor2_1", {"A": "ref_chain_bar", "B": "done_bar", "Y": "done"}),
+        ("sky130_fd_sc_hd__inv_2", {"A": "window_bar", "Y": "win"}),
     ]
     # Place the cells by their timing nets only: go is static and armed_bar settles long before close2.
     targets = {}
