@@ -35,7 +35,7 @@ STEP = 20e-12
 # run prints the ring's frequency to show how near each lies.
 RATIOS = (8, 15)
 CODES = {
-    "tt": {8: (6, 29), 15: (12, 32)},
+    "tt": {8: (7, 8), 15: (12, 35)},
     "ss": {8: (2, 24), 15: (9, 49)},
     "ff": {8: (3, 58), 15: (9, 32)},
 }

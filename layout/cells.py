@@ -662,17 +662,17 @@ CELL_PINS = {
                                  "Q": (8.84, 0.8), "Q_N": (10.33, 1.1)},
     "sky130_fd_sc_hd__a21oi_1": {"B1": (0.215, 1.0), "Y": (0.72, 0.55), "A1": (1.15, 1.16), "A2": (1.6, 1.16)},
     "sky130_fd_sc_hd__nor2_2": {"A": (0.3, 1.175), "B": (1.4, 1.175), "Y": (2.03, 1.2)},
-    "sky130_fd_sc_hd__nor2b_1": {"B_N": (0.21, 1.0), "A": (1.14, 1.2), "Y": (2.125, 1.3)},
-    "sky130_fd_sc_hd__or2_1": {"B": (0.32, 1.0), "A": (1.14, 1.0), "X": (2.02, 1.3)},
-    "sky130_fd_sc_hd__inv_2": {"A": (0.27, 1.2), "Y": (0.73, 1.2)},
-    "sky130_fd_sc_hd__and2_1": AND_PINS["sky130_fd_sc_hd__and2_1"],
+    "sky130_fd_sc_hd__inv_4": {"A": (0.4, 1.2), "Y": (2.04, 1.2)},
     "sky130_fd_sc_hd__and2_4": AND_PINS["sky130_fd_sc_hd__and2_4"],
+    "sky130_fd_sc_hd__nor2b_2": {"A": (0.7, 1.17), "Y": (1.54, 1.5), "B_N": (3.02, 1.6)},
+    "sky130_fd_sc_hd__nor3b_1": {"Y": (0.3, 1.8), "B": (1.185, 1.3), "A": (1.645, 1.3), "C_N": (2.16, 1.3)},
+    "sky130_fd_sc_hd__or2_4": {"B": (0.22, 1.0), "A": (1.05, 1.16), "X": (2.96, 1.2)},
 }
 CELL_WIDTH = {"sky130_fd_sc_hd__clkbuf_4": 2.76, "sky130_fd_sc_hd__inv_1": 1.38, "sky130_fd_sc_hd__nor2_1": 1.38,
               "sky130_fd_sc_hd__nand2_1": 1.38, "sky130_fd_sc_hd__dfrbp_1": 10.58, "sky130_fd_sc_hd__a21oi_1": 1.84,
-              "sky130_fd_sc_hd__nor2_2": 2.3, "sky130_fd_sc_hd__nor2b_1": 2.3, "sky130_fd_sc_hd__or2_1": 2.3,
-              "sky130_fd_sc_hd__inv_2": 1.38, "sky130_fd_sc_hd__and2_1": 2.3, "sky130_fd_sc_hd__and2_4": 3.22,
-              TAP_CELL: 0.46}
+              "sky130_fd_sc_hd__nor2_2": 2.3, "sky130_fd_sc_hd__inv_4": 2.3, "sky130_fd_sc_hd__and2_4": 3.22,
+              "sky130_fd_sc_hd__nor2b_2": 3.22, "sky130_fd_sc_hd__or2_4": 3.22,
+              "sky130_fd_sc_hd__nor3b_1": 2.76, TAP_CELL: 0.46}
 
 
 class Row:
@@ -685,6 +685,7 @@ class Row:
         self.pbias = []
         self.x = 1.6
         self.after_bank = False
+        self.taps = {}
 
     def pin(self, net, x, y, lower=None):
         """A channel pin at a gate pad or bar, joined on met2 to a second pad below it."""
@@ -855,6 +856,7 @@ class Row:
             else:
                 raise SystemExit(f"pulsegate: no clear tap on the copy's r{stage}")
             self.pin(names[f"r{stage}"], x, sum(OUTPUT) / 2)
+            self.taps[f"{names[f'r{stage}']}_tap"] = x
         self.pin(names["stop"], *pins[2]["stop_high"])
         self.pin(names["stop"], *pins[2]["stop_low"])
         self.pin(run, *pins["run"])
@@ -949,13 +951,15 @@ class Row:
 def cell_row(drawing, cells, placements, base, targets=None):
     """Kit cells on their own rails, a tap cell before each; return their pins as (net, x, y).
 
-    A cell moves right to sit over the row pins of its nets (targets, by net), or abuts the one before.
+    A cell moves right to sit over the row pins of its nets (targets, by net), or of the nets that a
+    third item names, or abuts the one before.
     """
     pins = []
     x = 1.6
-    for name, nets in placements:
+    for name, nets, *placed_by in placements:
         # Leave a gap of 1.4 um or none, which keeps the cells' wells apart or merged.
-        places = [x_pin for net in nets.values() for x_pin in (targets or {}).get(net, [])]
+        chosen = placed_by[0] if placed_by else nets.values()
+        places = [x_pin for net in chosen for x_pin in (targets or {}).get(net, [])]
         if places:
             wanted = sum(places) / len(places) - (CELL_WIDTH[name] + CELL_WIDTH[TAP_CELL]) / 2
             if wanted > x + 1.4:
@@ -1151,7 +1155,7 @@ def draw_pulsegate():
     row.stage(2, 0.65, 1.3, "copy_r4", "refs_early", side="left", fingers_n=1)
     row.caps([("n", 1.4, 1, "refs_early")])
     row.stage(6, 1.8, 3.6, "copy_r5", "refx_bar", side="left")
-    row.caps([("n", 2.5, 1, "refx_sharp"), ("p", 2.5, 2, "refx_sharp")])
+    row.caps([("n", 2.5, 3, "refx_sharp"), ("p", 2.5, 5, "refx_sharp")])
     row.caps([("n", 2.0, 4, "refs", 0.3)])
 
     # open and close the window on the copy's r5 edge
@@ -1176,12 +1180,14 @@ def draw_pulsegate():
 
     # place the kit cells: clock buffer, trim decoder, run gates, arm and hold flops
     cells = kit_cells(tuple(CELL_WIDTH))
-    lower_count, upper_count = 3, 8
+    lower_count, upper_count = 3, 10
     bottom = 23.8
     base = bottom + 0.8 * (lower_count + upper_count) + 0.6
+    # The lap latch sits over the copy's r5 tap, because its wiring once made it too slow to stop the
+    # lap at N = 15.
     placements = [
         ("sky130_fd_sc_hd__clkbuf_4", {"A": "refb", "X": "refc"}),
-        ("sky130_fd_sc_hd__nand2_1", {"A": "go", "B": "done_bar", "Y": "halt"}),
+        ("sky130_fd_sc_hd__nand2_1", {"A": "go", "B": "done_bar", "Y": "halt"}, ["ref_chain_bar"]),
         ("sky130_fd_sc_hd__nor2_2", {"A": "halt", "B": "ref_chain_bar", "Y": "chain_in"}),
         ("sky130_fd_sc_hd__inv_1", {"A": "dly0", "Y": "dly0_bar"}),
         ("sky130_fd_sc_hd__inv_1", {"A": "dly1", "Y": "dly1_bar"}),
@@ -1192,27 +1198,27 @@ def draw_pulsegate():
         ("sky130_fd_sc_hd__nand2_1", {"A": "dly3", "B": "dly4", "Y": "coarse3_bar"}),
         ("sky130_fd_sc_hd__inv_1", {"A": "coarse3_bar", "Y": "coarse3"}),
         ("sky130_fd_sc_hd__dfrbp_1", {"CLK": "release", "D": "go", "RESET_B": "go", "Q": "armed", "Q_N": "armed_bar"}),
-        ("sky130_fd_sc_hd__dfrbp_1", {"CLK": "hold_clock", "D": "armed", "RESET_B": "go", "Q": "held", "Q_N": "held_bar"}),
-        ("sky130_fd_sc_hd__a21oi_1", {"A1": "release", "A2": "held_bar", "B1": "armed_bar", "Y": "run_gate"}),
-        ("sky130_fd_sc_hd__and2_4", {"A": "run_gate", "B": "go", "X": "run_late"}),
-        ("sky130_fd_sc_hd__and2_4", {"A": "run_late", "B": "go", "X": "run"}),
-        ("sky130_fd_sc_hd__a21oi_1", {"A1": "release", "A2": "vdd_tie1", "B1": "vss_tie1", "Y": "run_copy"}),
-        ("sky130_fd_sc_hd__and2_4", {"A": "run_copy", "B": "vdd_tie2", "X": "run_replica"}),
-        ("sky130_fd_sc_hd__nor2_1", {"A": "release", "B": "lap_keep", "Y": "lapped"}),
-        ("sky130_fd_sc_hd__nor2b_1", {"A": "lapped", "B_N": "copy_r5", "Y": "lap_keep"}),
-        ("sky130_fd_sc_hd__and2_1", {"A": "lapped", "B": "copy_r3", "X": "enable"}),
-        ("sky130_fd_sc_hd__or2_1", {"A": "enable", "B": "done", "X": "stop"}),
-        ("sky130_fd_sc_hd__nor2_1", {"A": "lapped", "B": "refs_enable", "Y": "refs_enable_bar"}),
-        ("sky130_fd_sc_hd__nor2_1", {"A": "ref_chain_bar", "B": "refs_enable_bar", "Y": "refs_enable"}),
-        ("sky130_fd_sc_hd__and2_4", {"A": "refs_early", "B": "refs_enable", "X": "refs"}),
-        ("sky130_fd_sc_hd__inv_2", {"A": "refx_bar", "Y": "refx_sharp"}),
-        ("sky130_fd_sc_hd__and2_4", {"A": "refx_sharp", "B": "enable", "X": "refx"}),
-        ("sky130_fd_sc_hd__a21oi_1", {"A1": "enable", "A2": "close2", "B1": "done", "Y": "done_bar"}),
-        ("sky130_fd_sc_hd__nor2_1", {"A": "ref_chain_bar", "B": "done_bar", "Y": "done"}),
-        ("sky130_fd_sc_hd__inv_2", {"A": "window_bar", "Y": "win"}),
+        ("sky130_fd_sc_hd__dfrbp_1", {"CLK": "hold_clock", "D": "armed", "RESET_B": "go", "Q": "held", "Q_N": "held_bar"}, []),
+        ("sky130_fd_sc_hd__a21oi_1", {"A1": "release", "A2": "held_bar", "B1": "armed_bar", "Y": "run_gate"}, []),
+        ("sky130_fd_sc_hd__and2_4", {"A": "run_gate", "B": "go", "X": "run_late"}, []),
+        ("sky130_fd_sc_hd__and2_4", {"A": "run_late", "B": "go", "X": "run"}, []),
+        ("sky130_fd_sc_hd__a21oi_1", {"A1": "release", "A2": "vdd_tie1", "B1": "vss_tie1", "Y": "run_copy"}, []),
+        ("sky130_fd_sc_hd__and2_4", {"A": "run_copy", "B": "vdd_tie2", "X": "run_replica"}, ["run_replica"]),
+        ("sky130_fd_sc_hd__nor2b_2", {"A": "lapped", "B_N": "copy_r5", "Y": "lap_keep"}, ["copy_r5_tap"]),
+        ("sky130_fd_sc_hd__nor2_2", {"A": "release", "B": "lap_keep", "Y": "lapped"}, []),
+        ("sky130_fd_sc_hd__and2_4", {"A": "lapped", "B": "copy_r3", "X": "enable"}, []),
+        ("sky130_fd_sc_hd__or2_4", {"A": "enable", "B": "done", "X": "stop"}, ["stop"]),
+        ("sky130_fd_sc_hd__nor2_1", {"A": "lapped", "B": "refs_enable", "Y": "refs_enable_bar"}, []),
+        ("sky130_fd_sc_hd__nor2_1", {"A": "ref_chain_bar", "B": "refs_enable_bar", "Y": "refs_enable"}, []),
+        ("sky130_fd_sc_hd__and2_4", {"A": "refs_early", "B": "refs_enable", "X": "refs"}, ["refs_early"]),
+        ("sky130_fd_sc_hd__inv_4", {"A": "refx_bar", "Y": "refx_sharp"}),
+        ("sky130_fd_sc_hd__and2_4", {"A": "refx_sharp", "B": "enable", "X": "refx"}, ["refx_sharp"]),
+        ("sky130_fd_sc_hd__a21oi_1", {"A1": "enable", "A2": "close2", "B1": "done", "Y": "done_bar"}, ["close2"]),
+        ("sky130_fd_sc_hd__nor3b_1", {"A": "ref_chain_bar", "B": "done_bar", "C_N": "go", "Y": "done"}, []),
+        ("sky130_fd_sc_hd__inv_4", {"A": "window_bar", "Y": "win"}),
     ]
     # Place the cells by their timing nets only: go is static and armed_bar settles long before close2.
-    targets = {}
+    targets = {net: [x] for net, x in row.taps.items()}
     for net, x, _ in below:
         if net not in ("go", "armed_bar"):
             targets.setdefault(net, []).append(x)

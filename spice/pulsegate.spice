@@ -262,9 +262,11 @@ xhalt go done_bar vss vss vdd vdd halt sky130_fd_sc_hd__nand2_1
 xchain halt ref_chain_bar vss vss vdd vdd chain_in sky130_fd_sc_hd__nor2_2
 
 * chain done
-* set from the second closing stage, while the window closes, and cleared while ref is low
+* Set from the second closing stage, while the window closes, and cleared while ref is low or go is
+* low. With ref high and go low the latch once held either state at the operating point, and set, it
+* kept the first edge after go from passing the chain, so the release was not armed.
 xdone_keep enable close2 done vss vss vdd vdd done_bar sky130_fd_sc_hd__a21oi_1
-xdone ref_chain_bar done_bar vss vss vdd vdd done sky130_fd_sc_hd__nor2_1
+xdone ref_chain_bar done_bar go vss vss vdd vdd done sky130_fd_sc_hd__nor3b_1
 
 * trim chain
 * Banks sit on the two nodes that fall at the reference's rising edge, because a unit there
@@ -320,14 +322,16 @@ xload_r3 copy_r3 vdd vss pulsegate_load_r3
 xload_r5 copy_r5 vdd vss pulsegate_load_r5
 
 * lap latch
-* set while the copy's r5 is low, cleared once the chain rests
-xlap_keep lapped copy_r5 vss vss vdd vdd lap_keep sky130_fd_sc_hd__nor2b_1
-xlapped release lap_keep vss vss vdd vdd lapped sky130_fd_sc_hd__nor2_1
+* Set while the copy's r5 is low, cleared once the chain rests. The latch, the enable and stop are
+* sized for their drawn wires: with the smallest cells, stop rose after the copy's r1 had fallen a
+* third time at N = 15 on the extraction, and the copy ran a second lap.
+xlap_keep lapped copy_r5 vss vss vdd vdd lap_keep sky130_fd_sc_hd__nor2b_2
+xlapped release lap_keep vss vss vdd vdd lapped sky130_fd_sc_hd__nor2_2
 * enable of the lap's second half, from the copy's r3 rising again until the chain rests
-xenable lapped copy_r3 vss vss vdd vdd enable sky130_fd_sc_hd__and2_1
+xenable lapped copy_r3 vss vss vdd vdd enable sky130_fd_sc_hd__and2_4
 * stop rises after the copy's r2 has fallen again and before its r1 falls a third time, and done
 * holds it until ref is low
-xstop enable done vss vss vdd vdd stop sky130_fd_sc_hd__or2_1
+xstop enable done vss vss vdd vdd stop sky130_fd_sc_hd__or2_4
 
 * sampler clock
 * A tap on the copy's r4 and an and gate with its latched enable, so refs rises at the lap's second
@@ -352,9 +356,11 @@ xmn_load_refs vss refs vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32
 * to +9.4 ps at N = 15, with the lock sitting after refs.
 * the tap is a copy of ring stage 2
 xrefx_tap copy_r5 refx_bar pbias_chain nbias_chain vdd vss pulsegate_ring_second
-xrefx_inverter refx_bar vss vss vdd vdd refx_sharp sky130_fd_sc_hd__inv_2
-xmn_load_refx_sharp vss refx_sharp vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmp_load_refx_sharp vdd refx_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrefx_inverter refx_bar vss vss vdd vdd refx_sharp sky130_fd_sc_hd__inv_4
+* On the extraction win carries about 32 fF of wire, 28 fF of it in the array, and 13 fF of gates, so
+* refx_sharp carries about 6 fF less than that in MOS capacitors beside its own wire.
+xmn_load_refx_sharp vss refx_sharp vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmp_load_refx_sharp vdd refx_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 ad=3.625 as=3.625 pd=25.58 ps=25.58
 xrefx refx_sharp enable vss vss vdd vdd refx sky130_fd_sc_hd__and2_4
 
 * window
@@ -367,5 +373,7 @@ xclose1 copy_r5 close1 pbias_chain nbias_chain vdd vss pulsegate_stage
 xclose2 close1 close2 pbias_chain nbias_chain vdd vss pulsegate_stage
 xallow close2 armed_bar done window_allow pbias_chain nbias_chain vdd vss pulsegate_window_allow
 xwindow copy_r5 window_allow window_bar pbias_chain nbias_chain vdd vss pulsegate_window_gate
-xwindow_inverter window_bar vss vss vdd vdd win sky130_fd_sc_hd__inv_2
+* An inv_2 took 250 ps to raise win on the extraction at N = 15, and the window had closed again
+* before g3 could rise.
+xwindow_inverter window_bar vss vss vdd vdd win sky130_fd_sc_hd__inv_4
 .ends

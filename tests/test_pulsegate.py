@@ -94,8 +94,9 @@ def test_ring_frequency_counts_whole_periods():
 
 def test_corner_codes_by_header_name():
     print("codes at tt and ff, and a corner the table lacks")
-    assert pulsegate.corner_codes("tt_25C_1v80") == {8: (3, 36), 15: (9, 52)}
-    assert pulsegate.corner_codes("ff_n40C_1v89")[15] == (9, 32)
+    assert pulsegate.corner_codes("tt_25C_1v80") == pulsegate.CODES["tt"]
+    assert pulsegate.corner_codes("ff_n40C_1v89") == pulsegate.CODES["ff"]
+    assert pulsegate.CODES["tt"] != pulsegate.CODES["ff"]
     with pytest.raises(ValueError, match="nokit"):
         pulsegate.corner_codes("nokit_25C_1v80")
 
