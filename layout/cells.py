@@ -664,14 +664,13 @@ CELL_PINS = {
     "sky130_fd_sc_hd__nor2_2": {"A": (0.3, 1.175), "B": (1.4, 1.175), "Y": (2.03, 1.2)},
     "sky130_fd_sc_hd__inv_4": {"A": (0.4, 1.2), "Y": (2.04, 1.2)},
     "sky130_fd_sc_hd__and2_4": AND_PINS["sky130_fd_sc_hd__and2_4"],
-    "sky130_fd_sc_hd__nor2b_2": {"A": (0.7, 1.17), "Y": (1.54, 1.5), "B_N": (3.02, 1.6)},
     "sky130_fd_sc_hd__nor3b_1": {"Y": (0.3, 1.8), "B": (1.185, 1.3), "A": (1.645, 1.3), "C_N": (2.16, 1.3)},
     "sky130_fd_sc_hd__or2_4": {"B": (0.22, 1.0), "A": (1.05, 1.16), "X": (2.96, 1.2)},
 }
 CELL_WIDTH = {"sky130_fd_sc_hd__clkbuf_4": 2.76, "sky130_fd_sc_hd__inv_1": 1.38, "sky130_fd_sc_hd__nor2_1": 1.38,
               "sky130_fd_sc_hd__nand2_1": 1.38, "sky130_fd_sc_hd__dfrbp_1": 10.58, "sky130_fd_sc_hd__a21oi_1": 1.84,
               "sky130_fd_sc_hd__nor2_2": 2.3, "sky130_fd_sc_hd__inv_4": 2.3, "sky130_fd_sc_hd__and2_4": 3.22,
-              "sky130_fd_sc_hd__nor2b_2": 3.22, "sky130_fd_sc_hd__or2_4": 3.22,
+              "sky130_fd_sc_hd__or2_4": 3.22,
               "sky130_fd_sc_hd__nor3b_1": 2.76, TAP_CELL: 0.46}
 
 
@@ -1140,16 +1139,16 @@ def draw_pulsegate():
     row.bank("release", "dly4", "coarse2_bar", 2.73, 13)
     row.bank("release", "coarse3", "coarse3_bar", 2.73, 13)
 
-    # draw the run release stage and the loads on run_late
+    # draw the run release stage, the run delay and the loads on run_late
     row.stage(3, 0.9, 1.8, "release", "hold_clock")
+    row.stage(6, 1.8, 3.6, "run_gate", "run_delay_bar")
+    row.stage(6, 1.8, 3.6, "run_delay_bar", "run_delay", side="left")
     row.caps([("n", 1.07, 1, "run_late"), ("p", 2.0, 1, "run_late"), ("n", 2.0, 4, "run_late", 0.3)])
 
     # copy the ring as drawn, with its outside loads
     row.caps([("n", 0.42, 1, "run_replica"), ("p", 1.68, 1, "run_replica")])
     row.stack_load(15, "copy_r1", "copy_r5")
     row.ring_copy({"r1": "copy_r1", "r3": "copy_r3", "r4": "copy_r4", "r5": "copy_r5", "stop": "stop"}, "run_replica")
-    row.caps([("p", 0.42, 1, "copy_r3")])
-    row.caps([("n", 0.5, 3, "copy_r5"), ("p", 0.42, 3, "copy_r5"), ("p", 0.58, 1, "copy_r5")])
 
     # tap the copy for refs and refx
     row.stage(2, 0.65, 1.3, "copy_r4", "refs_early", side="left", fingers_n=1)
@@ -1183,8 +1182,8 @@ def draw_pulsegate():
     lower_count, upper_count = 3, 10
     bottom = 23.8
     base = bottom + 0.8 * (lower_count + upper_count) + 0.6
-    # The lap latch sits over the copy's r5 tap, because its wiring once made it too slow to stop the
-    # lap at N = 15.
+    # The lap latch and the enable sit over the copy's r4 and r3 taps, because their wiring once made
+    # them too slow to stop the lap at N = 15.
     placements = [
         ("sky130_fd_sc_hd__clkbuf_4", {"A": "refb", "X": "refc"}),
         ("sky130_fd_sc_hd__nand2_1", {"A": "go", "B": "done_bar", "Y": "halt"}, ["ref_chain_bar"]),
@@ -1199,14 +1198,14 @@ def draw_pulsegate():
         ("sky130_fd_sc_hd__inv_1", {"A": "coarse3_bar", "Y": "coarse3"}),
         ("sky130_fd_sc_hd__dfrbp_1", {"CLK": "release", "D": "go", "RESET_B": "go", "Q": "armed", "Q_N": "armed_bar"}),
         ("sky130_fd_sc_hd__dfrbp_1", {"CLK": "hold_clock", "D": "armed", "RESET_B": "go", "Q": "held", "Q_N": "held_bar"}, []),
-        ("sky130_fd_sc_hd__a21oi_1", {"A1": "release", "A2": "held_bar", "B1": "armed_bar", "Y": "run_gate"}, []),
-        ("sky130_fd_sc_hd__and2_4", {"A": "run_gate", "B": "go", "X": "run_late"}, []),
+        ("sky130_fd_sc_hd__a21oi_1", {"A1": "release", "A2": "held_bar", "B1": "armed_bar", "Y": "run_gate"}, ["run_gate"]),
+        ("sky130_fd_sc_hd__and2_4", {"A": "run_delay", "B": "go", "X": "run_late"}, []),
         ("sky130_fd_sc_hd__and2_4", {"A": "run_late", "B": "go", "X": "run"}, []),
         ("sky130_fd_sc_hd__a21oi_1", {"A1": "release", "A2": "vdd_tie1", "B1": "vss_tie1", "Y": "run_copy"}, []),
         ("sky130_fd_sc_hd__and2_4", {"A": "run_copy", "B": "vdd_tie2", "X": "run_replica"}, ["run_replica"]),
-        ("sky130_fd_sc_hd__nor2b_2", {"A": "lapped", "B_N": "copy_r5", "Y": "lap_keep"}, ["copy_r5_tap"]),
+        ("sky130_fd_sc_hd__nor2_2", {"A": "lapped", "B": "copy_r4", "Y": "lap_keep"}, ["copy_r4_tap"]),
         ("sky130_fd_sc_hd__nor2_2", {"A": "release", "B": "lap_keep", "Y": "lapped"}, []),
-        ("sky130_fd_sc_hd__and2_4", {"A": "lapped", "B": "copy_r3", "X": "enable"}, []),
+        ("sky130_fd_sc_hd__and2_4", {"A": "lapped", "B": "copy_r3", "X": "enable"}, ["copy_r3_tap"]),
         ("sky130_fd_sc_hd__or2_4", {"A": "enable", "B": "done", "X": "stop"}, ["stop"]),
         ("sky130_fd_sc_hd__nor2_1", {"A": "lapped", "B": "refs_enable", "Y": "refs_enable_bar"}, []),
         ("sky130_fd_sc_hd__nor2_1", {"A": "ref_chain_bar", "B": "refs_enable_bar", "Y": "refs_enable"}, []),

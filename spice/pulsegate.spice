@@ -112,25 +112,6 @@ xmp_stack node r5 stack_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xmp_stack_enable stack_top vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
 .ends
 
-.subckt pulsegate_load_r3 node vdd vss
-* divider clock input
-* the lap enable's and gate takes 0.42 um of each, so the rest of the pfet is left here
-xmp_clock vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends
-
-.subckt pulsegate_load_r5 node vdd vss
-* injection stack gates
-* 3 of the 15 units, each with an nfet of 0.5 um and a pfet of 0.42 um on r5; the refx tap, the
-* window gate, the first closing stage and the lap latch stand in for the rest, the output
-* buffer's input and most of the sampler's. The copy's r5 carries about 6 fF less than the ring's,
-* so refx and g come earlier against refs; see the injection reference.
-xmn_stack vss node vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
-xmp_stack vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3
-
-* early sampler data input
-xmp_sampler vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
-.ends
-
 .subckt pulsegate_bank_one node enable enable_bar vdd vss
 * switch
 * minimum transmission gate, its RC far below tau
@@ -293,9 +274,14 @@ xhold_stage release hold_clock pbias_chain nbias_chain vdd vss pulsegate_stage
 xhold hold_clock armed go vss vss vdd vdd held held_bar sky130_fd_sc_hd__dfrbp_1
 * run = armed and (release edge or held)
 xrun_gate release held_bar armed_bar vss vss vdd vdd run_gate sky130_fd_sc_hd__a21oi_1
-* run passes two and gates, one for the and gate on refs and one as the copy's own, so the ring's
-* first edge keeps its place against refs
-xrun_late run_gate go vss vss vdd vdd run_late sky130_fd_sc_hd__and2_4
+* run passes two starved stages and two and gates, one for the and gate on refs and one as the copy's
+* own, so the ring's first edge keeps its place against refs. Without the stages it landed 1.1 and
+* 1.3 tau before refs at N = 15 and 8 on the extraction, because the copy's drawn wires make its lap
+* about 10 % slower than the ring's.
+* Copies of ring stage 2: two stages of three units put it 0.6 and 1.1 tau after refs.
+xrun_delay_first run_gate run_delay_bar pbias_chain nbias_chain vdd vss pulsegate_ring_second
+xrun_delay_second run_delay_bar run_delay pbias_chain nbias_chain vdd vss pulsegate_ring_second
+xrun_late run_delay go vss vss vdd vdd run_late sky130_fd_sc_hd__and2_4
 xrun run_late go vss vss vdd vdd run sky130_fd_sc_hd__and2_4
 * the early sampler's clock, the counter's refs input and the load on refs
 xmn_load_run_late vss run_late vss vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.15 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
@@ -317,15 +303,16 @@ xcopy_second copy_r1 stop copy_r2 pbias_chain nbias_chain vdd vss pulsegate_copy
 xcopy_third copy_r2 copy_r3 pbias_chain nbias_chain vdd vss pulsegate_ring_third
 xcopy_fourth copy_r3 copy_r4 pbias_chain nbias_chain vdd vss pulsegate_ring_fourth
 xcopy_fifth copy_r4 copy_r5 pbias_chain nbias_chain vdd vss pulsegate_ring_fifth
+* The copy's r3 and r5 carry their drawn wires in place of the divider's clock input and of the
+* array's, sampler's and buffer's gates. With those gates too, the copy's lap on the extraction ran
+* 17 to 19 % slower than the ring's first lap at tt.
 xload_r1 copy_r1 copy_r5 vdd vss pulsegate_load_r1
-xload_r3 copy_r3 vdd vss pulsegate_load_r3
-xload_r5 copy_r5 vdd vss pulsegate_load_r5
 
 * lap latch
-* Set while the copy's r5 is low, cleared once the chain rests. The latch, the enable and stop are
-* sized for their drawn wires: with the smallest cells, stop rose after the copy's r1 had fallen a
-* third time at N = 15 on the extraction, and the copy ran a second lap.
-xlap_keep lapped copy_r5 vss vss vdd vdd lap_keep sky130_fd_sc_hd__nor2b_2
+* Set once the copy's r4 has risen, cleared once the chain rests. The latch, the enable and stop are
+* sized for their drawn wires: set from the copy's r5 through the smallest cells, stop rose after the
+* copy's r1 had fallen a third time at N = 15 on the extraction, and the copy ran a second lap.
+xlap_keep lapped copy_r4 vss vss vdd vdd lap_keep sky130_fd_sc_hd__nor2_2
 xlapped release lap_keep vss vss vdd vdd lapped sky130_fd_sc_hd__nor2_2
 * enable of the lap's second half, from the copy's r3 rising again until the chain rests
 xenable lapped copy_r3 vss vss vdd vdd enable sky130_fd_sc_hd__and2_4
