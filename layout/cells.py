@@ -899,20 +899,6 @@ class Row:
             index += len(column)
         self.close(x - 0.6)
 
-    def drains(self, width_n, width_p, fingers, net):
-        """Drains of off devices on net, as the injection stacks load r1: gate and source on the rails."""
-        d, x0 = self.drawing, self.x + 0.2
-
-        # raise the nfet to just under the well to keep its drain strips short
-        low = d.transistor("n", x0, 9.5 - width_n, width_n, 0.15, fingers, "top", source=VSS_RAIL, drain=OUTPUT, pad="right")
-        high = d.transistor("p", x0, ROW_C, width_p, 0.15, fingers, "bottom", source=VDD_RAIL, drain=OUTPUT, pad="right")
-        pad_x = low["gate"][0]
-        d.rect("met1", pad_x - 0.16, VSS_Y, pad_x + 0.16, low["gate"][1])
-        d.rect("met1", pad_x - 0.16, high["gate"][1], pad_x + 0.16, VDD_Y)
-        d.rect("met1", x0 + 0.065, OUTPUT[0], low["right"] - 0.065, OUTPUT[1])
-        self.pin(net, x0 + 0.3, sum(OUTPUT) / 2)
-        self.close(pad_x + 0.3)
-
     def bank(self, node, enable, enable_bar, switch_width, loads):
         """A transmission gate from node to its bank of nfet loads."""
         # pull a bank in to 0.6 um from the bank before it

@@ -323,9 +323,8 @@ xstop enable done vss vss vdd vdd stop sky130_fd_sc_hd__or2_4
 * sampler clock
 * A tap on the copy's r4 and an and gate with its latched enable, so refs rises at the lap's second
 * r4 edge and falls while ref is low, and stays high for most of a reference cycle, as the counter
-* needs. The lap latch sets the enable four stages ahead of that edge.
+* needs. The lap latch sets the enable five stages ahead of that edge.
 xrefs_tap copy_r4 refs_early pbias_chain nbias_chain vdd vss pulsegate_tap
-* puts the first r5 edge after the release about a quarter tau after refs
 xmn_load_refs_early vss refs_early vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xrefs_keep lapped refs_enable vss vss vdd vdd refs_enable_bar sky130_fd_sc_hd__nor2_1
 xrefs_enable ref_chain_bar refs_enable_bar vss vss vdd vdd refs_enable sky130_fd_sc_hd__nor2_1
@@ -337,11 +336,8 @@ xmn_load_refs vss refs vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32
 * injection reference
 * A starved inverter, a kit inverter and an and gate as the array's, the same path as from the
 * copy's r5 to g, so g opens a fixed share of tau before refx at every band. The kit inverter
-* carries most of the array's load on win, because its delay into 19 fF against 2 fF put g
-* 0.35 tau later at N = 15 than at N = 8. It carries about 6 fF less, and with the lighter
-* copy r5 that took the loop's phase error at tt from +74.9 to +15.8 ps at N = 8 and from +52.2
-* to +9.4 ps at N = 15, with the lock sitting after refs.
-* the tap is a copy of ring stage 2
+* carries most of the array's load on win, because on the schematic its delay into 19 fF against
+* 2 fF put g 0.35 tau later at N = 15 than at N = 8. The tap is a copy of ring stage 2.
 xrefx_tap copy_r5 refx_bar pbias_chain nbias_chain vdd vss pulsegate_ring_second
 xrefx_inverter refx_bar vss vss vdd vdd refx_sharp sky130_fd_sc_hd__inv_4
 * On the extraction win carries about 32 fF of wire, 28 fF of it in the array, and 13 fF of gates, so
