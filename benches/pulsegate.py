@@ -28,14 +28,14 @@ FALL_EDGE = RELEASE_EDGE + T_REF / 2
 AFTER_FALL = 4e-9
 STEP = 20e-12
 
-# The band and the whole fine code below the word that each ratio locks at. tt is the loop bench's
-# ladder on the drawn cells (band 0 near 215 MHz at fine 32, 11 % a band, 0.19 % a code); ss and ff
-# are still the schematic's, from the fresh-clone CI run of 2c24249, where the ss presets at N = 15
-# are not recorded and band 9, fine 49 is the ladder's estimate from band 2, fine 24 at N = 8. The
-# run prints the ring's frequency to show how near each lies.
+# The band and the whole fine code below the word that each ratio locks at. tt comes from the loop
+# bench's presets on the drawn cells; ss and ff are still the schematic's, from the fresh-clone CI
+# run of 2c24249, where the ss presets at N = 15 are not recorded and band 9, fine 49 is the ladder's
+# estimate from band 2, fine 24 at N = 8. The run prints the ring's frequency to show how near each
+# lies.
 RATIOS = (8, 15)
 CODES = {
-    "tt": {8: (7, 8), 15: (12, 35)},
+    "tt": {8: (7, 13), 15: (12, 35)},
     "ss": {8: (2, 24), 15: (9, 49)},
     "ff": {8: (3, 58), 15: (9, 32)},
 }

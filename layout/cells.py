@@ -1121,7 +1121,12 @@ def draw_pulsegate():
     row.bank("trim1", "dly2", "dly2_bar", 0.84, 4)
     row.bank("trim1", "coarse1", "coarse1_bar", 1.68, 8)
     row.stage(6, 1.8, 3.6, "trim1", "trim2", side="left")
-    row.stage(10, 3.0, 6.0, "trim2", "release", side="left")
+    previous = "trim2"
+    for index in range(1, 7):
+        row.stage(6, 1.8, 3.6, previous, f"chain_delay{index}", side="left")
+        row.caps([("n", 0.42, 6, f"chain_delay{index}")])
+        previous = f"chain_delay{index}"
+    row.stage(10, 3.0, 6.0, previous, "release", side="left")
     row.bank("release", "dly4", "coarse2_bar", 2.73, 13)
     row.bank("release", "coarse3", "coarse3_bar", 2.73, 13)
 

@@ -256,7 +256,23 @@ xdone ref_chain_bar done_bar go vss vss vdd vdd done sky130_fd_sc_hd__nor3b_1
 * release high, as while the chain rests: the chain, the ring copy and the window then rest.
 xtrim1 chain_in go trim1 pbias_chain nbias_chain vdd vss pulsegate_ring_first
 xtrim2 trim1 trim2 pbias_chain nbias_chain vdd vss pulsegate_ring_second
-xtrim3 trim2 release pbias_chain nbias_chain vdd vss pulsegate_ring_fourth
+* Six copies of ring stage 2, each loaded with six units, lengthen the chain by about 4.6 tau at
+* N = 8 and 5.0 tau at N = 15, so that clk_out meets the ref pin within the trim's range. Without them
+* the fixed delays of the drawn chain, about 0.6 ns, put the trim at 31 at N = 15 and at 0 at N = 8
+* (tt, extraction); four of them added 3.0 and 3.4 tau.
+xchain_delay1 trim2 chain_delay1 pbias_chain nbias_chain vdd vss pulsegate_ring_second
+xchain_delay2 chain_delay1 chain_delay2 pbias_chain nbias_chain vdd vss pulsegate_ring_second
+xchain_delay3 chain_delay2 chain_delay3 pbias_chain nbias_chain vdd vss pulsegate_ring_second
+xchain_delay4 chain_delay3 chain_delay4 pbias_chain nbias_chain vdd vss pulsegate_ring_second
+xchain_delay5 chain_delay4 chain_delay5 pbias_chain nbias_chain vdd vss pulsegate_ring_second
+xchain_delay6 chain_delay5 chain_delay6 pbias_chain nbias_chain vdd vss pulsegate_ring_second
+xmn_load_chain_delay1 vss chain_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6
+xmn_load_chain_delay2 vss chain_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6
+xmn_load_chain_delay3 vss chain_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6
+xmn_load_chain_delay4 vss chain_delay4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6
+xmn_load_chain_delay5 vss chain_delay5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6
+xmn_load_chain_delay6 vss chain_delay6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6
+xtrim3 chain_delay6 release pbias_chain nbias_chain vdd vss pulsegate_ring_fourth
 xfine_one trim1 dly0 dly0_bar vdd vss pulsegate_bank_one
 xfine_two trim1 dly1 dly1_bar vdd vss pulsegate_bank_two
 xfine_four trim1 dly2 dly2_bar vdd vss pulsegate_bank_four
