@@ -324,8 +324,7 @@ def draw_ring():
     drawing.label("met1", "vss", left + 0.3, VSS_Y)
     drawing.label("met1", "vdd", left + 0.3, VDD_Y)
 
-    # Run both bias buses on met3, at the heights the pulse gate's chain uses, so that the two
-    # cells share them when placed side by side.
+    # run both bias buses on met3 at the height of the stages' bias pads
     for name in ("nbias", "pbias"):
         points = [pins[stage][name] for stage in RING_ORDER]
         for point in points:
