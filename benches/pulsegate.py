@@ -23,9 +23,10 @@ RELEASE_EDGE = SETTLE_EDGE + T_REF
 GO_LEAD = 1e-9
 GO_TIME = SETTLE_EDGE - GO_LEAD
 # The run goes on past the release edge's falling edge, by long enough for an edge to pass the whole
-# chain at the slowest corner, so that any stage the falling edge reaches is seen.
+# chain at the slowest corner, so that any stage the falling edge reaches is seen, and for the ring
+# to give three whole periods after its first edge at N = 8 (4 ns gave two on the extraction at tt).
 FALL_EDGE = RELEASE_EDGE + T_REF / 2
-AFTER_FALL = 4e-9
+AFTER_FALL = 8e-9
 STEP = 20e-12
 
 # The band and the whole fine code below the word that each ratio locks at. tt comes from the loop
