@@ -11,7 +11,14 @@ module model_logic #(
   parameter logic [39:0] PRELOAD_DLY = 40'd0,
   parameter logic [111:0] PRELOAD_STEP_UP = 112'd0,
   parameter logic [111:0] PRELOAD_STEP_DOWN = 112'd0,
-  parameter string EVENTS = "events.txt"
+  parameter string EVENTS = "events.txt",
+  // after the calibration (or the loaded table) read the table back through the register port,
+  // and once locked and SETTLE_CYCLES later step the ratio to 15 and back to 8, each held
+  // STEP_CYCLES, then raise finished
+  parameter bit READ_BACK = 1'b0,
+  parameter bit STEPS = 1'b0,
+  parameter int SETTLE_CYCLES = 20,
+  parameter int STEP_CYCLES = 110
 ) (
   input  logic       refc,
   input  logic       rst_n,
@@ -35,7 +42,8 @@ module model_logic #(
   output logic [3:0] str,
   output logic [4:0] dly,
   output logic [2:0] div_p,
-  output logic [7:0] cfg_rdata
+  output logic [7:0] cfg_rdata,
+  output logic       finished
 );
 
   int events;
@@ -77,14 +85,28 @@ module model_logic #(
     return binary ^ (binary >> 1);
   endfunction
 
+  // the pins, or the read-back and ratio steps once they run
+  logic       scripted;
+  logic [3:0] script_ratio, script_addr;
+  logic [7:0] script_wdata;
+  logic       script_write;
+  logic [3:0] ratio_used, addr_used;
+  logic [7:0] wdata_used;
+  logic       write_used;
+
+  assign ratio_used = scripted ? script_ratio : ratio;
+  assign addr_used  = scripted ? script_addr : cfg_addr;
+  assign wdata_used = scripted ? script_wdata : cfg_wdata;
+  assign write_used = scripted ? script_write : cfg_write;
+
   molinj_logic #(.REFRESH_CYCLES(REFRESH_CYCLES)) logic_core (
     .refc      (refc),
     .rst_n     (rst_n),
-    .ratio     (ratio),
+    .ratio     (ratio_used),
     .standby   (standby),
-    .cfg_addr  (cfg_addr),
-    .cfg_wdata (cfg_wdata),
-    .cfg_write (cfg_write),
+    .cfg_addr  (addr_used),
+    .cfg_wdata (wdata_used),
+    .cfg_write (write_used),
     .cfg_rdata (cfg_rdata),
     .lock      (lock),
     .band      (band),
@@ -126,6 +148,49 @@ module model_logic #(
     end
   end
 
+  // read the table back and step the ratio
+  // Each change is made on a falling refc edge, so the logic samples it half a cycle later.
+  initial begin
+    scripted     = 1'b0;
+    finished     = 1'b0;
+    script_ratio = 4'd8;
+    script_addr  = 4'd0;
+    script_wdata = 8'd0;
+    script_write = 1'b0;
+    if (READ_BACK || STEPS) begin
+      wait (logic_core.cal_done === 1'b1);
+      @(negedge refc);
+      script_ratio = ratio;
+      scripted     = 1'b1;
+      if (READ_BACK) begin
+        for (int entry = 0; entry < 8; entry++) begin
+          script_addr  = 4'd3;
+          script_wdata = 8'(entry);
+          script_write = 1'b1;
+          @(negedge refc);
+          script_write = 1'b0;
+          for (int address = 4; address <= 6; address++) begin
+            script_addr = 4'(address);
+            @(negedge refc);
+            $fdisplay(events, "read %0t %0d %0d %0d", $time, entry, address, cfg_rdata);
+          end
+        end
+        script_addr = 4'd0;
+      end
+      if (STEPS) begin
+        wait (lock === 1'b1);
+        repeat (SETTLE_CYCLES) @(negedge refc);
+        script_ratio = 4'd15;
+        repeat (STEP_CYCLES) @(negedge refc);
+        script_ratio = 4'd8;
+        repeat (STEP_CYCLES) @(negedge refc);
+      end
+      repeat (2) @(negedge refc);
+      $fflush(events);
+      finished = 1'b1;
+    end
+  end
+
   // log the events the bench measures
   initial begin
     events = $fopen(EVENTS, "w");
@@ -137,11 +202,17 @@ module model_logic #(
   always @(go) $fdisplay(events, "go %0t %0d", $time, go);
   always @(run) $fdisplay(events, "run %0t %0d", $time, run);
   always @(standby) $fdisplay(events, "standby %0t %0d", $time, standby);
-  always @(ratio) $fdisplay(events, "ratio %0t %0d", $time, ratio);
+  always @(ratio_used) if (!$isunknown(ratio_used)) $fdisplay(events, "ratio %0t %0d", $time, ratio_used);
   always @(dly) $fdisplay(events, "dly %0t %0d", $time, dly);
   always @(posedge refc) if (logic_core.control.state == 4'd8) $fdisplay(events, "refresh %0t", $time);
+  always @(posedge refc) if (logic_core.table_write) $fdisplay(events, "stored %0t %0d", $time, logic_core.table_write_entry);
+  always @(cfg_rdata) if (!$isunknown(cfg_rdata)) $fdisplay(events, "rdata %0t %0d", $time, cfg_rdata);
+  // The last entry of a calibration is written on the edge after cal_done rises, so the table is
+  // logged a step after that edge.
   always @(posedge logic_core.cal_done) begin
     $fdisplay(events, "cal_done %0t", $time);
+    @(posedge refc);
+    #1;
     for (int entry = 0; entry < 8; entry++)
       $fdisplay(events, "entry %0d %0d %0d %0d %0d %0d %0d", entry, logic_core.entries.failed[entry],
                 logic_core.entries.band[entry], logic_core.entries.word[entry], logic_core.entries.dly[entry],

@@ -7,7 +7,7 @@ import resource
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -395,6 +395,8 @@ class RatioBlocks:
     delays: dict
     injection: InjectionFit
     tau: float
+    # least and largest advance of one injection, from the measured c(delta)
+    advance_range: tuple = (0.0, 0.0)
 
 
 def edges_after(edges, time, limit):
@@ -787,7 +789,7 @@ class Blocks:
         blocks = {}
         for ratio in results:
             band, code, near, fine_gain, band_gain = results[ratio]
-            fit, tau, _ = self.timed("injection", self.injection, ratio)
+            fit, tau, (_, advance) = self.timed("injection", self.injection, ratio)
             delays = self.path_delays(near, instants)
             say(f"N = {ratio}: trim step {delays['trim_step'] * 1e12:.2f} ps,"
                 f" {delays['trim_step'] * near.frequency * 100:.2f} % of the period")
@@ -795,13 +797,29 @@ class Blocks:
             predicted = (delays["refs"] + delays["buffer"] + t_out / 2) % t_out - t_out / 2
             trim = int(np.clip(TRIM_CENTER - round(predicted / delays["trim_step"]), 0, 31))
             blocks[ratio] = RatioBlocks(ratio, band, code * 256, trim, self.f_target(ratio), near.frequency,
-                                        near.fine, fine_gain, band_gain, tau_fine, delays, fit, tau)
+                                        near.fine, fine_gain, band_gain, tau_fine, delays, fit, tau,
+                                        (float(np.min(advance)), float(np.max(advance))))
         for part, minutes in self.minutes.items():
             say(f"{part}: {minutes:.2f} CPU minutes")
         return blocks
 
 
 # loop deck
+
+def first_ring_edge(blocks):
+    """Time from run to the first rising r5 edge of a ring that runs at f_center from its start.
+
+    It puts the model's edge on the core's own at the first reference edge after the release, so the
+    slow cycles after the start are folded into it.
+    """
+    d = blocks.delays
+    return d["cycle_edge"] - d["cycle_count"] / blocks.f_center
+
+
+def rest_angle(blocks):
+    """Phase at rest that puts the first edge first_ring_edge after run."""
+    return 2 * math.pi * (1 - (blocks.f_center * first_ring_edge(blocks)) % 1)
+
 
 class LoopModel:
     """Behavioural loop of one ratio: phase oscillator, XSPICE reference path and the RTL."""
@@ -821,13 +839,7 @@ class LoopModel:
         self.runs = 0
 
     def first_ring_edge(self):
-        """Time from run to the first rising r5 edge of a ring that runs at f_center from its start.
-
-        It puts the model's edge on the core's own at the first reference edge after the release,
-        so the slow cycles after the start are folded into it.
-        """
-        d = self.blocks.delays
-        return d["cycle_edge"] - d["cycle_count"] / self.blocks.f_center
+        return first_ring_edge(self.blocks)
 
     # reference path
 
@@ -906,7 +918,7 @@ class LoopModel:
         b = self.blocks
         d = b.delays
         f = b.f_center
-        rest = 2 * math.pi * (1 - (b.f_center * self.first_ring_edge()) % 1)
+        rest = rest_angle(b)
         fine_code = " + ".join(f"{2 ** k}*v(fine{k})" for k in range(6))
         return "\n".join([
             "* oscillator",
@@ -922,7 +934,7 @@ class LoopModel:
             "vfast fast 0 dc 0",
             "vlow low 0 dc 0",
             "vdrift drift 0 dc 0",
-            "nring r5 run win band_code fine_code fast low drift 0 molinj_oscillator",
+            "nring r5 run win band_code fine_code fast low drift 0 0 molinj_oscillator",
             f".model molinj_oscillator molinj_oscillator f_center={f:.9e} band_center={b.band}"
             f" fine_center={b.fine_center} band_gain={b.band_gain:.6e} fine_gain={b.fine_gain:.6e}"
             f" tau_band={b.tau_fine:.4e} tau_fine={b.tau_fine:.4e} tau_fast=2e-9"
@@ -1178,6 +1190,10 @@ def bench(loop, work):
             print(f"wake_lock_cycles_n{ratio} = {max(taken)}")
             wake_lock = max(wake_lock, max(taken))
             print(f"model_runs_n{ratio}_cpu_minutes = {(cpu_seconds() - runs_start) / 60:.2f}")
+
+        # calibrate every ratio through the sequencer, check its table on transistors, step the ratio
+        if not failed and not ratio_scenarios(blocks, measured, core.vdd, work, osdi):
+            failed = True
         if failed:
             for ratio, failure in blocks.failures.items():
                 say(f"N = {ratio} has no model: {failure}")
@@ -1205,6 +1221,77 @@ def bench(loop, work):
     finally:
         print(f"model_cpu_minutes = {(cpu_seconds() - start) / 60:.2f}")
     return 1 if failed else 0
+
+
+def ratio_scenarios(blocks, measured, vdd, work, osdi):
+    """Calibration of all eight ratios, the table's free-running check and the ratio steps; False if one failed."""
+    low, high = measured[8], measured[15]
+    law = ring_law(low, high)
+    print(f"model_law_band_step_pct = {law.band_gain * 100:.4f}")
+    print(f"model_law_fine_lsb_slope_pct = {law.fine_gain_slope * 100:.5f}")
+    every = {ratio: interpolated_blocks(low, high, ratio, law, blocks.f_target(ratio)) for ratio in range(8, 16)}
+    try:
+        part_start = cpu_seconds()
+        calibration = LogicModel(every, vdd, work, osdi, blocks.standby_fit, START_REFRESH_CYCLES, law)
+        run, readback, steps = calibration.calibration()
+        print(f"model_calibration_run_cpu_minutes = {(cpu_seconds() - part_start) / 60:.2f}")
+        released = ref_edge_time(RESET_CYCLES) + T_REF / 2
+        done = run.marks["cal_done"][0]
+        # An entry is logged on the edge that writes it, which for the last comes after cal_done rose.
+        times = calibration_times([(when, entry) for when, entry in run.changes.get("stored", [])
+                                   if when <= done + 1.5 * T_REF], released)
+        print(f"model_calibration_us = {(done - released) * 1e6:.3f}")
+        for entry, taken in times.items():
+            print(f"model_calibration_n{entry + 8}_us = {taken * 1e6:.3f}")
+        stored = {entry + 8: run.entries[entry] for entry in range(8) if entry in run.entries}
+        for ratio, (failed, entry) in sorted(stored.items()):
+            say(f"N = {ratio}: stored band {entry.band}, word {entry.word / 256:.3f}, trim {entry.dly}, band steps"
+                f" {entry.step_up / 256:.2f} and {entry.step_down / 256:.2f} codes{', failed' if failed else ''};"
+                f" read back {readback[ratio]}")
+
+        # run the transistor ring free at each read-back code
+        part_start = cpu_seconds()
+        frequencies = {}
+        try:
+            for ratio in range(8, 16):
+                band, code, _ = readback[ratio]
+                frequencies[ratio] = blocks.point(band, code, ratio, ratio * F_REF).frequency
+        finally:
+            blocks.close()
+        print(f"model_table_check_cpu_minutes = {(cpu_seconds() - part_start) / 60:.2f}")
+        ranges = {ratio: lock_range(every[ratio]) for ratio in every}
+        wrong = table_errors(readback, stored, frequencies, ranges)
+        for ratio in range(8, 16):
+            lowest, highest = ranges[ratio]
+            print(f"model_table_n{ratio}_mhz = {frequencies[ratio] / 1e6:.3f}")
+            say(f"N = {ratio}: the transistor ring runs {frequencies[ratio] / 1e6:.3f} MHz at band {readback[ratio][0]},"
+                f" fine {readback[ratio][1]}, lock range {lowest / 1e6:.3f} to {highest / 1e6:.3f} MHz"
+                f"{', outside' if ratio in wrong else ''}")
+        print(f"band_table_errors = {len(wrong)}")
+    except (ngspice.SimulationError, ValueError) as failure:
+        say(f"the calibration of every ratio failed: {failure}")
+        return False
+
+    # step the ratio from the calibrated table, with the ring drifted each way since calibration
+    table = {entry - 8: value for entry, (_, value) in stored.items()}
+    taken = {(start, ratio, 0.0): value for (start, ratio), value in steps.items()}
+    try:
+        part_start = cpu_seconds()
+        stepper = LogicModel({8: low, 15: high}, vdd, work, osdi, blocks.standby_fit, START_REFRESH_CYCLES, law)
+        for drift in STEP_DRIFTS:
+            for (start, ratio), value in stepper.ratio_steps(table, drift).items():
+                taken[start, ratio, drift] = value
+        print(f"model_ratio_steps_cpu_minutes = {(cpu_seconds() - part_start) / 60:.2f}")
+    except (ngspice.SimulationError, ValueError) as failure:
+        say(f"the ratio steps failed: {failure}")
+        return False
+    for (start, ratio, drift), value in taken.items():
+        if value is not None:
+            print(f"ratio_step_{start}_to_{ratio}{drift_name(drift)}_us = {value * 1e6:.3f}")
+    worst = worst_step(taken)
+    if worst is not None:
+        print(f"ratio_step_lock_us = {worst * 1e6:.3f}")
+    return True
 
 
 def report_blocks(block):
@@ -1246,6 +1333,16 @@ START_PARKED = 8
 START_CYCLES = 50
 START_JUDGED = 10
 START_REFRESH_CYCLES = 1000
+# Calibration of every ratio must end within its budget of 100 us. Once the loop is locked at N = 8
+# and has tracked STEP_SETTLE cycles, the wrapper reads the table back (TBAND, TFINE and TDLY of each
+# entry) and steps the ratio, each step judged STEP_CYCLES; a lock later than STEP_LOCK_LIMIT
+# cycles leaves the run without steps.
+CAL_CYCLES = 5000
+TABLE_ADDRESSES = (4, 5, 6)
+STEP_SETTLE = 20
+STEP_CYCLES = 110
+STEP_LOCK_LIMIT = 300
+STEP_DRIFTS = (0.01, -0.01)
 # CTRL with enable, the FTL and injection on and the alignment off
 CTRL_NO_ALIGNMENT = 0x15
 CONTROL_PINS = (["rst_n", "standby", "cfg_write"] + [f"ratio{k}" for k in (3, 2, 1, 0)]
@@ -1262,12 +1359,164 @@ class TableEntry:
 
 
 @dataclass
+class RingLaw:
+    """Free-running frequency of every band and fine code, as the oscillator model computes it."""
+    f_center: float
+    band_center: float
+    fine_center: float
+    band_gain: float
+    fine_gain: float
+    fine_gain_slope: float = 0.0
+
+    def frequency(self, band, code):
+        gain = self.fine_gain + self.fine_gain_slope * (band - self.band_center)
+        return self.f_center * math.exp(self.band_gain * (band - self.band_center) + gain * (code - self.fine_center))
+
+    def code(self, band, frequency):
+        """Fine code, not rounded, that puts one band at a frequency."""
+        gain = self.fine_gain + self.fine_gain_slope * (band - self.band_center)
+        if gain <= 0:
+            raise ValueError(f"the fine LSB at band {band} is not positive")
+        return self.fine_center + (math.log(frequency / self.f_center) - self.band_gain * (band - self.band_center)) / gain
+
+
+def ring_law(low, high):
+    """Ladder through both ratios' measured points: each one's frequency and fine LSB hold at its own band.
+
+    Between the two bands ln f moves linearly with the band and the fine LSB changes linearly, which
+    is the geometric ladder the bias DAC is built for, pinned at the two measured bands.
+    """
+    if low.band == high.band:
+        return RingLaw(low.f_center, low.band, low.fine_center, low.band_gain, low.fine_gain)
+    for blocks in (low, high):
+        if not (blocks.f_center > 0 and blocks.fine_gain > 0):
+            raise ValueError(f"N = {blocks.ratio}: the ring's frequency and fine LSB must be positive")
+    bands = high.band - low.band
+    slope = (high.fine_gain - low.fine_gain) / bands
+    gain = (math.log(high.f_center / low.f_center) - high.fine_gain * (high.fine_center - low.fine_center)) / bands
+    if gain <= 0:
+        raise ValueError(f"the ring is slower at band {high.band} than at band {low.band}")
+    return RingLaw(low.f_center, low.band, low.fine_center, gain, low.fine_gain, slope)
+
+
+def period_weight(ratio, low, high):
+    """Share of the way from ratio low to ratio high, taken on the output period."""
+    if low == high:
+        return 0.0
+    return (1 / ratio - 1 / low) / (1 / high - 1 / low)
+
+
+def interpolated_blocks(low, high, ratio, law, f_target):
+    """Blocks of a ratio between two measured ones, each figure linear in the output period.
+
+    The pulse gate's chain and the injection scale with the stage delay, which the band current
+    sets, so a figure measured at N = 8 and 15 is taken on the line between them. The ring starts
+    from the first edge interpolated the same way, at the target frequency.
+    """
+    if ratio == low.ratio:
+        return low
+    if ratio == high.ratio:
+        return high
+    x = period_weight(ratio, low.ratio, high.ratio)
+
+    def between(a, b):
+        return a + x * (b - a)
+
+    delays = {name: between(low.delays[name], high.delays[name]) for name in low.delays
+              if name not in ("cycle_edge", "cycle_count")}
+    delays["cycle_edge"] = between(first_ring_edge(low), first_ring_edge(high))
+    delays["cycle_count"] = 0
+    a, b = low.injection, high.injection
+    injection = InjectionFit(between(a.coupling, b.coupling), between(a.theta_center, b.theta_center),
+                             between(a.kappa, b.kappa), between(a.shape, b.shape), between(a.retard, b.retard),
+                             between(a.shift, b.shift), max(a.rms, b.rms))
+    band = min(range(16), key=lambda k: abs(law.code(k, f_target) - FINE_CENTER))
+    code = law.code(band, f_target)
+    gain = law.fine_gain + law.fine_gain_slope * (band - law.band_center)
+    advance = (between(low.advance_range[0], high.advance_range[0]), between(low.advance_range[1], high.advance_range[1]))
+    t_out = 1 / (ratio * F_REF)
+    predicted = (delays["refs"] + delays["buffer"] + t_out / 2) % t_out - t_out / 2
+    trim = int(np.clip(TRIM_CENTER - round(predicted / delays["trim_step"]), 0, 31))
+    return RatioBlocks(ratio, band, int(math.floor(code * 256)), trim, f_target, f_target, code, gain, law.band_gain,
+                       low.tau_fine, delays, injection, t_out / 10, advance)
+
+
+def lock_range(blocks):
+    """Free-running frequencies whose slip in a reference cycle one injection can take back.
+
+    A ring slow by more than c(delta)'s plateau, or fast by more than its deepest retard, cannot
+    be held.
+    """
+    least, largest = blocks.advance_range
+    if not least < largest or largest <= 0:
+        raise ValueError(f"N = {blocks.ratio}: c(delta) spans {least * 1e12:.1f} to {largest * 1e12:.1f} ps")
+    n = blocks.ratio
+    return n / (T_REF + largest), n / (T_REF + min(least, 0.0))
+
+
+def table_errors(readback, stored, frequencies, ranges):
+    """Ratios whose read-back codes differ from the stored entry or whose ring runs outside its lock range.
+
+    readback: ratio -> (band, fine code, trim) from the register block; stored: ratio -> (failed,
+    TableEntry) from the calibration; frequencies: ratio -> the transistor ring's frequency at the
+    read-back codes; ranges: ratio -> (lowest, highest) frequency.
+    """
+    wrong = []
+    for ratio in range(8, 16):
+        if ratio not in readback or ratio not in stored or ratio not in frequencies or ratio not in ranges:
+            raise ValueError(f"N = {ratio} has no read-back, stored entry, frequency or lock range")
+        failed, entry = stored[ratio]
+        band, code, trim = readback[ratio]
+        expected = (entry.band, min((entry.word + 128) >> 8, 63), entry.dly)
+        lowest, highest = ranges[ratio]
+        f = frequencies[ratio]
+        if not math.isfinite(f):
+            raise ValueError(f"N = {ratio}: the ring's frequency is not finite")
+        if failed or (band, code, trim) != expected or not lowest <= f <= highest:
+            wrong.append(ratio)
+    return wrong
+
+
+@dataclass
 class Events:
     """What the logic wrapper logged in one run, times in seconds."""
     r5: np.ndarray
     changes: dict
     entries: dict
     marks: dict
+    # register reads, (entry, address) -> value
+    reads: dict = field(default_factory=dict)
+
+
+def drift_name(drift):
+    """Suffix of a run's name for its drift."""
+    if drift == 0:
+        return ""
+    return f"_drift_{'up' if drift > 0 else 'down'}"
+
+
+def worst_step(steps):
+    """Slowest of the steps, keyed (start, target, drift), or None if any was not judged."""
+    if not steps or None in steps.values():
+        return None
+    return max(steps.values())
+
+
+def calibration_times(stored, start):
+    """Time each entry took to store, from the reset's release or the entry before it.
+
+    stored holds (time, entry) pairs from the logic's table writes; every entry must be stored once.
+    """
+    times = {}
+    previous = start
+    for when, entry in sorted(stored):
+        if entry in times:
+            raise ValueError(f"entry {entry} was stored twice during the calibration")
+        times[entry] = when - previous
+        previous = when
+    if sorted(times) != list(range(8)):
+        raise ValueError(f"the calibration stored entries {sorted(times)}, not 0 to 7")
+    return times
 
 
 def ref_edge_time(k):
@@ -1280,7 +1529,7 @@ def read_events(path):
     path = Path(path)
     if not path.is_file():
         raise ngspice.SimulationError(f"the logic wrote no event log {path}")
-    r5, changes, entries, marks = [], {}, {}, {}
+    r5, changes, entries, marks, reads = [], {}, {}, {}, {}
     for line in path.read_text().splitlines():
         fields = line.split()
         if not fields:
@@ -1289,18 +1538,21 @@ def read_events(path):
         try:
             if kind == "r":
                 r5.append(int(fields[1]) * 1e-12)
-            elif kind in ("lock", "oe", "go", "run", "standby", "ratio", "dly"):
+            elif kind in ("lock", "oe", "go", "run", "standby", "ratio", "dly", "stored", "rdata"):
                 changes.setdefault(kind, []).append((int(fields[1]) * 1e-12, int(fields[2])))
             elif kind == "entry":
                 entry, failed, band, word, dly, up, down = (int(value) for value in fields[1:8])
                 entries[entry] = (failed, TableEntry(band, word, dly, up, down))
             elif kind in ("cal_done", "refresh"):
                 marks.setdefault(kind, []).append(int(fields[1]) * 1e-12)
+            elif kind == "read":
+                entry, address, value = (int(value) for value in fields[2:5])
+                reads[entry, address] = value
             else:
                 raise ValueError(f"unknown event {kind!r}")
         except (IndexError, ValueError) as failure:
             raise ngspice.SimulationError(f"{path}: unreadable line {line!r} ({failure})")
-    return Events(np.array(r5), changes, entries, marks)
+    return Events(np.array(r5), changes, entries, marks, reads)
 
 
 def level_at(changes, time, initial=0):
@@ -1324,10 +1576,27 @@ def last_rise(changes, after, before):
 class LogicModel(LoopModel):
     """Behavioural loop run by molinj_logic itself, with a behavioural ring-cycle counter."""
 
-    def __init__(self, blocks, vdd, work, osdi, standby_fit, refresh_cycles):
-        super().__init__(blocks, vdd, work, osdi, 0.0, 0.0, 0.0, (0.0, 0.0))
+    def __init__(self, blocks, vdd, work, osdi, standby_fit, refresh_cycles, law=None):
+        """blocks is one ratio's, or a dict of the blocks of every ratio the deck runs, with their ring law.
+
+        A deck of several ratios holds a pulse gate path for each, and the ratio the logic drives on
+        div_p selects the path and the oscillator's injection.
+        """
+        deck = blocks if isinstance(blocks, dict) else {blocks.ratio: blocks}
+        if len(deck) > 1 and law is None:
+            raise ValueError("a deck of several ratios needs their ring law")
+        super().__init__(deck[max(deck)], vdd, work, osdi, 0.0, 0.0, 0.0, (0.0, 0.0))
+        self.deck_blocks = deck
+        self.law = law
         self.standby_fit = standby_fit
         self.refresh_cycles = refresh_cycles
+
+    def blocks_of(self, ratio):
+        """Blocks of a ratio in this deck, or of the deck's own ratio."""
+        return getattr(self, "deck_blocks", {}).get(ratio, self.blocks)
+
+    def several(self):
+        return len(getattr(self, "deck_blocks", {})) > 1
 
     def ref_edge(self, k):
         return ref_edge_time(k)
@@ -1365,6 +1634,8 @@ class LogicModel(LoopModel):
         ])
 
     def reference_path(self):
+        if self.several():
+            return self.ratio_paths()
         text = super().reference_path()
         # the window opens only while the logic drives a strength
         return text.replace("a_window [window_open window_close_bar d_armed] d_win gate_and",
@@ -1372,10 +1643,138 @@ class LogicModel(LoopModel):
                             f".model gate_or4 d_or(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)\n"
                             "a_window [window_open window_close_bar d_armed d_inject] d_win gate_and")
 
+    def ratio_paths(self):
+        """Pulse gate, sampler clocks and output buffer of every ratio, each enabled by its div_p code.
+
+        Each path is the single-ratio deck's with its own delays, less the gate delay of the OR that
+        joins the paths. refc, the logic's clock, takes one delay for every ratio, because a clock
+        path switched while the reference is high would add an edge.
+        """
+        lines = ["* ratio select",
+                 f".model gate_and d_and(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)",
+                 f".model gate_or d_or(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)",
+                 f".model gate_inverter d_inverter(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)",
+                 "a_go_bar d_go d_go_bar gate_inverter",
+                 "a_inject [d_str0 d_str1 d_str2 d_str3] d_inject gate_or"]
+        for bit in range(3):
+            lines.append(f"a_divp_bar{bit} d_divp{bit} d_divp_bar{bit} gate_inverter")
+        for bit in range(5):
+            lines.append(f"a_trim_bar{bit} h_dly{bit} trim_bar{bit} gate_inverter")
+        taps = {name: [] for name in ("refs_clock", "window_open", "window_close", "release", "refb_clock", "clk_out_d")}
+        refc = []
+        for ratio, blocks in sorted(self.deck_blocks.items()):
+            n = f"n{ratio}"
+            literals = [f"d_divp{bit}" if ((ratio - 8) >> bit) & 1 else f"d_divp_bar{bit}" for bit in range(3)]
+            lines.append(f"a_select_{n} [{' '.join(literals)}] select_{n} gate_and")
+            d = blocks.delays
+            step = d["trim_step"]
+            base = TRIM_CENTER * step + REF_RAMP / 2 + 2 * GATE_DELAY + 2 * TRIM_BITS * GATE_DELAY
+            receiver = REF_RAMP / 2 + GATE_DELAY
+            opening = max(d["refx"], d["win"] + d["window_open"]) - base - WINDOW_RAMP / 2 - GATE_DELAY
+            closing = d["win_close"] + d["window_close"] - base - WINDOW_RAMP / 2 - 2 * GATE_DELAY
+            early_clock = d["refs"] - base + d["sampler_early"] + 2 * GATE_DELAY
+            lag_clock = d["refb"] - receiver + d["sampler_lag"] + GATE_DELAY
+            first_edge = first_ring_edge(blocks)
+            release = d["release"] + math.floor(blocks.f_center * first_edge) / blocks.f_center
+            lines.append(f"* N = {ratio}")
+            lines.append(f"a_chain_{n} [d_ref d_go select_{n}] chain_{n} gate_and")
+            signal = f"chain_{n}"
+            for bit in range(5):
+                lines += [
+                    f"a_trim_tap{bit}_{n} {signal} trim_tap{bit}_{n} trim_step{bit}_{n}",
+                    self.delay(f"trim_step{bit}_{n}", step * 2 ** bit),
+                    f"a_trim_pick{bit}_{n} [trim_tap{bit}_{n} h_dly{bit}] trim_pick{bit}_{n} gate_and",
+                    f"a_trim_keep{bit}_{n} [{signal} trim_bar{bit}] trim_keep{bit}_{n} gate_and",
+                    f"a_trim_out{bit}_{n} [trim_pick{bit}_{n} trim_keep{bit}_{n}] trim_out{bit}_{n} gate_or",
+                ]
+                signal = f"trim_out{bit}_{n}"
+            for tap, delay in (("refs_clock", early_clock), ("window_open", opening), ("window_close", closing),
+                               ("release", release - base - WINDOW_RAMP / 2 - GATE_DELAY)):
+                lines += [f"a_{tap}_{n} {signal} {tap}_{n} path_{tap}_{n}",
+                          self.delay(f"path_{tap}_{n}", delay - GATE_DELAY)]
+                taps[tap].append(f"{tap}_{n}")
+            lines += [f"a_refb_gate_{n} [d_ref select_{n}] refb_gate_{n} gate_and",
+                      f"a_refb_{n} refb_gate_{n} refb_clock_{n} path_refb_{n}",
+                      self.delay(f"path_refb_{n}", lag_clock - 2 * GATE_DELAY),
+                      f"a_buffer_gate_{n} [r5_d select_{n}] buffer_gate_{n} gate_and",
+                      f"a_buffer_{n} buffer_gate_{n} clk_out_d_{n} path_buffer_{n}",
+                      self.delay(f"path_buffer_{n}", d["buffer"] - 3 * GATE_DELAY)]
+            taps["refb_clock"].append(f"refb_clock_{n}")
+            taps["clk_out_d"].append(f"clk_out_d_{n}")
+            refc.append(d["refc"] - receiver)
+        lines.append("* joined paths")
+        for tap, inputs in taps.items():
+            lines.append(f"a_{tap} [{' '.join(inputs)}] {tap} gate_or")
+        lines += [
+            "a_close_bar window_close window_close_bar gate_inverter",
+            "a_window [window_open window_close_bar d_armed d_inject] d_win gate_and",
+            "a_release_bar release release_bar gate_inverter",
+            "a_arm d_go release_bar NULL d_go_bar d_armed armed_bar run_flop",
+            "a_run d_armed release NULL d_go_bar d_run run_bar run_flop",
+            f".model run_flop d_dff(clk_delay={GATE_DELAY} set_delay={GATE_DELAY} reset_delay={GATE_DELAY} ic=0"
+            f" rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} data_load=0 clk_load=0 set_load=0 reset_load=0)",
+            "a_refc d_ref d_refc path_refc", self.delay("path_refc", float(np.mean(refc))),
+            "* samplers",
+            "a_early_data r5_d early_data path_early_data", self.delay("path_early_data", GATE_DELAY),
+            "a_early early_data refs_clock NULL NULL d_early early_bar flop",
+            "a_lag_data clk_out_d lag_data path_lag_data", self.delay("path_lag_data", GATE_DELAY),
+            "a_lag lag_data refb_clock NULL NULL d_lag lag_bar flop",
+            f".model flop d_dff(clk_delay={CLOCK_TO_Q} set_delay={CLOCK_TO_Q} reset_delay={CLOCK_TO_Q} ic=0"
+            f" rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} data_load=0 clk_load=0 set_load=0 reset_load=0)",
+        ]
+        return "\n".join(lines)
+
+    def several_oscillator(self, drift_points, rest_points):
+        """The oscillator on the deck's ring law, its injection and rest angle those of the ratio on div_p."""
+        law = self.law
+        fit = self.standby_fit
+        low, high = min(self.deck_blocks), max(self.deck_blocks)
+        a, b = self.deck_blocks[low].injection, self.deck_blocks[high].injection
+        band_code = " + ".join(f"{2 ** k}*v(band{k})" for k in range(4))
+        fine_code = " + ".join(f"{2 ** k}*v(fine{k})" for k in range(6))
+        ratio = f"(8 + (v(divp0) + 2*v(divp1) + 4*v(divp2))/{self.vdd})"
+        # The rest angle jumps between ratios, so it is looked up by code; the ring is stopped whenever
+        # the logic changes div_p with injection on.
+        rest = f"{rest_angle(self.deck_blocks[high]):.6f}"
+        for k in sorted(self.deck_blocks, reverse=True)[1:]:
+            rest = f"({ratio} < {k + 0.5} ? {rest_angle(self.deck_blocks[k]):.6f} : {rest})"
+        codes = [f"d_band{k}" for k in range(4)] + [f"h_fine{k}" for k in range(6)] + [f"d_divp{k}" for k in range(3)]
+        analog = [f"band{k}" for k in range(4)] + [f"fine{k}" for k in range(6)] + [f"divp{k}" for k in range(3)]
+        return "\n".join([
+            "* oscillator",
+            "a_drive [d_run d_win] [run win] drive_bridge",
+            f".model drive_bridge dac_bridge(out_low=0 out_high={self.vdd} out_undef={self.vdd / 2} input_load=0"
+            f" t_rise={WINDOW_RAMP} t_fall={WINDOW_RAMP})",
+            f"a_codes [{' '.join(codes)} d_fast d_low] [{' '.join(analog)} fast low] code_bridge",
+            f".model code_bridge dac_bridge(out_low=0 out_high={self.vdd} out_undef={self.vdd / 2} input_load=0"
+            f" t_rise={DAC_EDGE} t_fall={DAC_EDGE})",
+            f"bband band_code 0 v=({band_code})/{self.vdd}",
+            f"bfine fine_code 0 v=({fine_code})/{self.vdd}",
+            f"bselect select 0 v=(1/{ratio} - {1 / low:.9f})/({1 / high - 1 / low:.9f})",
+            f"vdrift drift 0 pwl({' '.join(f'{t:.6e} {v:.6e}' for t, v in drift_points)})",
+            f"vrest rest_moved 0 pwl({' '.join(f'{t:.6e} {v:.6f}' for t, v in rest_points)})",
+            f"brest rest 0 v=v(rest_moved) + {rest}",
+            "nring r5 run win band_code fine_code fast low drift rest select molinj_oscillator",
+            f".model molinj_oscillator molinj_oscillator f_center={law.f_center:.9e} band_center={law.band_center}"
+            f" fine_center={law.fine_center} band_gain={law.band_gain:.6e} fine_gain={law.fine_gain:.6e}"
+            f" fine_gain_slope={law.fine_gain_slope:.6e}"
+            f" tau_band={self.blocks.tau_fine:.4e} tau_fine={self.blocks.tau_fine:.4e} tau_fast={fit.tau_fast:.4e}"
+            f" low_gain={fit.low_gain:.6e} tail_gain={fit.tail_gain:.6e} tail_tau={fit.tail_tau:.4e}"
+            f" spike_gain={fit.spike_gain:.6e} spike_tau={fit.spike_tau:.4e}"
+            f" coupling={a.coupling:.6e} theta_center={a.theta_center:.6f} kappa={a.kappa:.4f} shape={a.shape:.4f}"
+            f" retard={a.retard:.6f} shift={a.shift:.6f}"
+            f" coupling_high={b.coupling:.6e} theta_center_high={b.theta_center:.6f} kappa_high={b.kappa:.4f}"
+            f" shape_high={b.shape:.4f} retard_high={b.retard:.6f} shift_high={b.shift:.6f}"
+            f" weight=1 theta_rest=0 vdd={self.vdd} sharpness={OUTPUT_SHARPNESS}",
+            "a_r5 [r5] [r5_d] bridge_in",
+        ])
+
     def oscillator(self, drift_points, rest_points):
+        if self.several():
+            return self.several_oscillator(drift_points, rest_points)
         b = self.blocks
         fit = self.standby_fit
-        rest = 2 * math.pi * (1 - (b.f_center * self.first_ring_edge()) % 1)
+        rest = rest_angle(b)
         band_code = " + ".join(f"{2 ** k}*v(band{k})" for k in range(4))
         fine_code = " + ".join(f"{2 ** k}*v(fine{k})" for k in range(6))
         codes = [f"d_band{k}" for k in range(4)] + [f"h_fine{k}" for k in range(6)]
@@ -1392,7 +1791,7 @@ class LogicModel(LoopModel):
             f"bfine fine_code 0 v=({fine_code})/{self.vdd}",
             f"vdrift drift 0 pwl({' '.join(f'{t:.6e} {v:.6e}' for t, v in drift_points)})",
             f"vrest rest 0 pwl({' '.join(f'{t:.6e} {v:.6f}' for t, v in rest_points)})",
-            "nring r5 run win band_code fine_code fast low drift rest molinj_oscillator",
+            "nring r5 run win band_code fine_code fast low drift rest 0 molinj_oscillator",
             f".model molinj_oscillator molinj_oscillator f_center={b.f_center:.9e} band_center={b.band}"
             f" fine_center={b.fine_center} band_gain={b.band_gain:.6e} fine_gain={b.fine_gain:.6e}"
             f" tau_band={b.tau_fine:.4e} tau_fine={b.tau_fine:.4e} tau_fast={fit.tau_fast:.4e}"
@@ -1405,10 +1804,12 @@ class LogicModel(LoopModel):
             "a_r5 [r5] [r5_d] bridge_in",
         ])
 
-    def logic(self, name, table=None):
+    def logic(self, name, table=None, read_back=False, steps=False):
         vvp = self.work / f"{name}.vvp"
         sources = [str(LOGIC_WRAPPER)] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-        parameters = [f"-Pmodel_logic.REFRESH_CYCLES={self.refresh_cycles}", f'-Pmodel_logic.EVENTS="{name}.events"']
+        parameters = [f"-Pmodel_logic.REFRESH_CYCLES={self.refresh_cycles}", f'-Pmodel_logic.EVENTS="{name}.events"',
+                      f"-Pmodel_logic.READ_BACK={int(read_back)}", f"-Pmodel_logic.STEPS={int(steps)}",
+                      f"-Pmodel_logic.SETTLE_CYCLES={STEP_SETTLE}", f"-Pmodel_logic.STEP_CYCLES={STEP_CYCLES}"]
         if table is not None:
             def packed(field, width):
                 return sum(getattr(table[k], field) << (width * k) for k in range(8))
@@ -1428,23 +1829,28 @@ class LogicModel(LoopModel):
         outputs = (["d_lock", "d_fast", "d_low", "d_go", "d_oe"] + [f"d_band{k}" for k in (3, 2, 1, 0)]
                    + [f"h_fine{k}" for k in range(5, -1, -1)] + [f"d_str{k}" for k in (3, 2, 1, 0)]
                    + [f"h_dly{k}" for k in range(4, -1, -1)] + [f"d_divp{k}" for k in (2, 1, 0)]
-                   + [f"d_rdata{k}" for k in range(7, -1, -1)])
+                   + [f"d_rdata{k}" for k in range(7, -1, -1)] + ["d_finished"])
         # ngspice folds model strings to lower case, so the vvp file is named relative to the run folder
         return "\n".join([
             "* molinj_logic with the ring-cycle counter",
             f"a_logic [{' '.join(inputs)}] [{' '.join(outputs)}] model_logic",
             f".model model_logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp.name}\"] delay={GATE_DELAY}",
+            "a_finished [d_finished] [finished] code_bridge",
         ])
 
-    def run_deck(self, name, cycles, pin_events, drift_points=((0, 0),), rest_points=((0, 0),), table=None):
+    def run_deck(self, name, cycles, pin_events, drift_points=((0, 0),), rest_points=((0, 0),), table=None,
+                 read_back=False, steps=False):
         stop = self.ref_edge(cycles) + 0.5 * T_REF
         parts = [f"molinj loop model with its logic, N = {self.ratio}", self.reference(cycles), self.reference_path(),
-                 self.oscillator(drift_points, rest_points), self.logic(name, table),
+                 self.oscillator(drift_points, rest_points), self.logic(name, table, read_back, steps),
                  self.pins(pin_events, stop),
                  ".control", "set num_threads=1", f"pre_osdi {self.osdi}",
                  # Trap rings on the stiff hold of the stopped phase and cuts the step to 0.1 ps for
                  # nanoseconds after a release, so the model integrates with gear.
                  "option method=gear"]
+        if read_back or steps:
+            # the run ends as soon as the wrapper has read the table and stepped the ratio
+            parts.append(f"stop when v(finished) > {self.vdd / 2}")
         # The wrapper logs every event the bench reads, so ngspice keeps one vector alone.
         parts += ["save v(r5)", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", "quit", ".endc", ".end", ""]
         say(f"running {name}")
@@ -1456,13 +1862,13 @@ class LogicModel(LoopModel):
         say(f"{name}: {(cpu_seconds() - start) / 60:.2f} CPU minutes")
         return events
 
-    def out_edges(self, events):
-        return events.r5 + self.blocks.delays["buffer"]
+    def out_edges(self, events, ratio=None):
+        return events.r5 + self.blocks_of(ratio).delays["buffer"]
 
-    def phase_table(self, events, first, last):
+    def phase_table(self, events, first, last, ratio=None):
         """Edge count and phase of clk_out against the ref pin for reference cycles first to last."""
         edges = np.array([self.ref_edge(k) for k in range(first, last + 1)])
-        return edges, measure.cycle_table(edges, self.out_edges(events))
+        return edges, measure.cycle_table(edges, self.out_edges(events, ratio))
 
     # standby and wake from the pin
 
@@ -1506,7 +1912,7 @@ class LogicModel(LoopModel):
         """
         first = int(math.ceil((start - REF_START) / T_REF))
         try:
-            edges, table = self.phase_table(run, first, first + cycles - 2)
+            edges, table = self.phase_table(run, first, first + cycles - 2, ratio)
         except ValueError as failure:
             say(f"N = {ratio}: no phase in the window after {start * 1e6:.3f} us ({failure})")
             return None, math.nan
@@ -1532,6 +1938,74 @@ class LogicModel(LoopModel):
         say(f"N = {self.ratio}: wake at {pin_fall * 1e6:.3f} us: phase within 50 ps of {settled * 1e12:.1f} ps from"
             f" {settled_after / T_REF:.1f} cycles, lock after {(lock_rise - pin_fall) / T_REF:.1f}: {taken} cycles")
         return taken
+
+    # calibration, table read-back and ratio steps
+
+    def steps_judged(self, run):
+        """Time each ratio step the wrapper made takes to settle, keyed by (from, to).
+
+        A step taken out of lock reads None, and one that does not settle within STEP_CYCLES reads as
+        the whole window. A run whose wrapper made no steps has none to judge.
+        """
+        changes = run.changes.get("ratio", [])
+        steps = [(time, before, after) for (_, before), (time, after) in zip(changes, changes[1:])]
+        if [(before, after) for _, before, after in steps] != [(8, 15), (15, 8)]:
+            raise ngspice.SimulationError(f"the ratio stepped {[(before, after) for _, before, after in steps]},"
+                                          " not from 8 to 15 and back")
+        taken = {}
+        for time, start_ratio, ratio in steps:
+            key = (start_ratio, ratio)
+            if not level_at(run.changes.get("lock", []), time):
+                say(f"N = {start_ratio} is not in lock when the ratio steps to {ratio}, so the step is not judged")
+                taken[key] = None
+                continue
+            settled_after, settled = self.settling(run, time, STEP_CYCLES, ratio)
+            if settled_after is None:
+                say(f"the step from N = {start_ratio} to {ratio} did not settle within {STEP_CYCLES} cycles")
+                taken[key] = STEP_CYCLES * T_REF
+            else:
+                say(f"the step from N = {start_ratio} to {ratio} settles within 50 ps of {settled * 1e12:.1f} ps"
+                    f" after {settled_after * 1e6:.3f} us")
+                taken[key] = settled_after
+        return taken
+
+    def calibration(self):
+        """Calibrate every ratio from reset at N = 8, read the table back through the register block, step the ratio.
+
+        Returns the run, the read-back (ratio -> band, fine code, trim) and the steps' settling times.
+        """
+        events = [(self.ref_edge(RESET_CYCLES) + T_REF / 2, "rst_n", 1)]
+        events += [(0, f"ratio{k}", (8 >> k) & 1) for k in range(4)]
+        cycles = CAL_CYCLES + 8 * 4 + STEP_LOCK_LIMIT + STEP_SETTLE + 2 * STEP_CYCLES + 4
+        run = self.run_deck("calibration", cycles, events, read_back=True, steps=True)
+        done = run.marks.get("cal_done", [])
+        if not done or done[0] > self.ref_edge(CAL_CYCLES):
+            raise ngspice.SimulationError(f"calibration: not done within {CAL_CYCLES} reference cycles")
+        readback = {}
+        for entry in range(8):
+            values = tuple(run.reads.get((entry, address)) for address in TABLE_ADDRESSES)
+            if None in values:
+                raise ngspice.SimulationError(f"calibration: no read-back of N = {entry + 8}")
+            readback[entry + 8] = values
+        try:
+            steps = self.steps_judged(run)
+        except ngspice.SimulationError as failure:
+            say(f"calibration: {failure}")
+            steps = {(8, 15): None, (15, 8): None}
+        return run, readback, steps
+
+    def ratio_steps(self, table, drift):
+        """Settling time of the steps 8 to 15 and back from a stored table, the ring drifted since calibration.
+
+        The drift holds from the start, so the loop takes it up at N = 8 before the first step and
+        each step carries it into the new entry's word.
+        """
+        events = [(self.ref_edge(RESET_CYCLES) + T_REF / 2, "rst_n", 1)]
+        events += [(0, f"ratio{k}", (8 >> k) & 1) for k in range(4)]
+        cycles = STEP_LOCK_LIMIT + STEP_SETTLE + 2 * STEP_CYCLES + 4
+        run = self.run_deck(f"ratio_steps{drift_name(drift)}", cycles, events, drift_points=((0, drift),),
+                            table=table, steps=True)
+        return self.steps_judged(run)
 
     # start phases
 

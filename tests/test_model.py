@@ -209,16 +209,20 @@ def test_step_response_error_refuses_a_short_or_garbled_record():
 def test_read_events_parses_every_kind(tmp_path):
     log = tmp_path / "run.events"
     log.write_text("r 1500\nr 2833\nlock 40000 1\noe 20000 1\nrefresh 60000\n"
-                   "entry 7 0 9 14155 11 13696 13000\ncal_done 70000\n")
+                   "entry 7 0 9 14155 11 13696 13000\ncal_done 70000\nstored 65000 7\nrdata 71000 9\n"
+                   "read 72000 3 5 41\n")
     events = model.read_events(log)
     assert events.r5 == pytest.approx([1.5e-9, 2.833e-9])
     assert events.changes["lock"] == [(pytest.approx(40e-9), 1)]
     assert events.marks["refresh"] == [pytest.approx(60e-9)]
     assert events.entries[7] == (0, model.TableEntry(9, 14155, 11, 13696, 13000))
     assert events.marks["cal_done"] == [pytest.approx(70e-9)]
+    assert events.changes["stored"] == [(pytest.approx(65e-9), 7)]
+    assert events.changes["rdata"] == [(pytest.approx(71e-9), 9)]
+    assert events.reads == {(3, 5): 41}
 
 
-@pytest.mark.parametrize("text", ["r\n", "lock 400 high\n", "spike 400 1\n"])
+@pytest.mark.parametrize("text", ["r\n", "lock 400 high\n", "spike 400 1\n", "read 400 3 5\n"])
 def test_read_events_refuses_a_garbled_line(tmp_path, text):
     log = tmp_path / "run.events"
     log.write_text("r 1500\n" + text)
@@ -367,3 +371,200 @@ def test_settling_follows_a_ratio_step_to_the_new_count():
     assert taken == pytest.approx(11.5 * model.T_REF)
     assert loop_model.settling(events, step, 100, 8)[0] is None
 
+
+
+# ring law and the blocks between the measured ratios
+
+def anchor_blocks(ratio, band, fine_center, f_center, fine_gain, delays=None, advance=(-10e-12, 120e-12)):
+    injection = model.InjectionFit(5e9, 0.6, 7.0, 1.5, 0.07, 1.9, 2e-12)
+    return model.RatioBlocks(ratio, band, fine_center * 256, 16, f_center, f_center, fine_center, fine_gain, 0.1,
+                             200e-9, delays or {}, injection, 1 / (ratio * 50e6) / 10, advance)
+
+
+def test_ring_law_holds_both_measured_points():
+    low = anchor_blocks(8, 3, 40, 401e6, 0.0024)
+    high = anchor_blocks(15, 9, 56, 750.5e6, 0.0019)
+    law = model.ring_law(low, high)
+    assert law.frequency(3, 40) == pytest.approx(401e6, rel=1e-12)
+    assert law.frequency(9, 56) == pytest.approx(750.5e6, rel=1e-12)
+    # each band keeps its own fine LSB
+    assert law.frequency(3, 41) / law.frequency(3, 40) == pytest.approx(math.exp(0.0024), rel=1e-12)
+    assert law.frequency(9, 57) / law.frequency(9, 56) == pytest.approx(math.exp(0.0019), rel=1e-12)
+    assert law.code(9, 750.5e6) == pytest.approx(56)
+    assert law.code(6, law.frequency(6, 21.5)) == pytest.approx(21.5)
+    # the same points given the other way round make the same ladder
+    swapped = model.ring_law(high, low)
+    assert swapped.frequency(6, 30) == pytest.approx(law.frequency(6, 30), rel=1e-9)
+
+
+def test_ring_law_refuses_a_ladder_that_falls():
+    low = anchor_blocks(8, 3, 40, 401e6, 0.0024)
+    with pytest.raises(ValueError):
+        model.ring_law(low, anchor_blocks(15, 9, 56, 350e6, 0.0019))
+    with pytest.raises(ValueError):
+        model.ring_law(low, anchor_blocks(15, 9, 56, 750e6, -0.0019))
+
+
+def test_period_weight_runs_from_the_low_to_the_high_ratio():
+    assert model.period_weight(8, 8, 15) == 0
+    assert model.period_weight(15, 8, 15) == pytest.approx(1)
+    # N = 10: (1/10 - 1/8) / (1/15 - 1/8) = 3/7
+    assert model.period_weight(10, 8, 15) == pytest.approx(3 / 7)
+    assert model.period_weight(10, 15, 8) == pytest.approx(4 / 7)
+
+
+def test_interpolated_blocks_take_each_figure_on_the_period():
+    names = ("refs", "refx", "win", "win_close", "refb", "refc", "release", "buffer", "trim_step")
+    low_delays = {name: 1e-9 for name in names} | {"trim_step": 20e-12, "cycle_edge": 3e-9, "cycle_count": 1}
+    high_delays = {name: 2e-9 for name in names} | {"trim_step": 10e-12, "cycle_edge": 2e-9, "cycle_count": 0}
+    low = anchor_blocks(8, 3, 40, 401e6, 0.0024, low_delays, (-70e-12, 200e-12))
+    high = anchor_blocks(15, 9, 56, 750.5e6, 0.0019, high_delays, (-10e-12, 130e-12))
+    law = model.ring_law(low, high)
+    assert model.interpolated_blocks(low, high, 8, law, 400e6) is low
+    assert model.interpolated_blocks(low, high, 15, law, 750e6) is high
+    middle = model.interpolated_blocks(low, high, 10, law, 499e6)
+    x = 3 / 7
+    assert middle.delays["refs"] == pytest.approx(1e-9 + x * 1e-9)
+    assert middle.delays["trim_step"] == pytest.approx(20e-12 - x * 10e-12)
+    assert model.first_ring_edge(middle) == pytest.approx(model.first_ring_edge(low)
+                                                          + x * (model.first_ring_edge(high) - model.first_ring_edge(low)))
+    assert middle.advance_range == pytest.approx((-70e-12 + x * 60e-12, 200e-12 - x * 70e-12))
+    assert middle.injection.coupling == pytest.approx(5e9)
+    # its preset code puts the law's ring on the target
+    assert law.frequency(middle.band, middle.fine_center) == pytest.approx(499e6, rel=1e-9)
+
+
+# lock range and the table's check
+
+def test_lock_range_spans_the_plateau_slow_and_the_retard_fast():
+    blocks = anchor_blocks(15, 9, 56, 750e6, 0.0019, advance=(-10e-12, 120e-12))
+    lowest, highest = model.lock_range(blocks)
+    assert lowest == pytest.approx(15 / (20e-9 + 120e-12))
+    assert highest == pytest.approx(15 / (20e-9 - 10e-12))
+    assert lowest < 750e6 < highest
+
+
+@pytest.mark.parametrize("advance", [(-10e-12, -1e-12), (50e-12, 20e-12), (0.0, 0.0)])
+def test_lock_range_refuses_a_curve_that_never_advances(advance):
+    with pytest.raises(ValueError):
+        model.lock_range(anchor_blocks(15, 9, 56, 750e6, 0.0019, advance=advance))
+
+
+def table_case():
+    stored = {ratio: (0, model.TableEntry(ratio - 6, 30 * 256 + 100, 16, 80 * 256, 80 * 256)) for ratio in range(8, 16)}
+    readback = {ratio: (ratio - 6, 30, 16) for ratio in range(8, 16)}
+    frequencies = {ratio: ratio * 50e6 * 0.9995 for ratio in range(8, 16)}
+    ranges = {ratio: (ratio * 50e6 * 0.994, ratio * 50e6 * 1.0005) for ratio in range(8, 16)}
+    return readback, stored, frequencies, ranges
+
+
+def test_table_errors_passes_a_good_table():
+    assert model.table_errors(*table_case()) == []
+
+
+def test_table_errors_finds_a_ring_outside_its_range_on_either_side():
+    readback, stored, frequencies, ranges = table_case()
+    frequencies[9] = 9 * 50e6 * 1.001
+    frequencies[14] = 14 * 50e6 * 0.99
+    assert model.table_errors(readback, stored, frequencies, ranges) == [9, 14]
+
+
+def test_table_errors_finds_a_wrong_read_back_or_a_failed_entry():
+    readback, stored, frequencies, ranges = table_case()
+    # a word of 30.39 codes rounds to 30, one of 30.5 to 31
+    readback[10] = (4, 31, 16)
+    readback[12] = (6, 30, 17)
+    stored[15] = (1, stored[15][1])
+    assert model.table_errors(readback, stored, frequencies, ranges) == [10, 12, 15]
+    stored[11] = (0, model.TableEntry(5, 30 * 256 + 128, 16, 0, 0))
+    readback[11] = (5, 31, 16)
+    assert 11 not in model.table_errors(readback, stored, frequencies, ranges)
+
+
+def test_table_errors_refuses_a_missing_ratio_or_a_nan():
+    readback, stored, frequencies, ranges = table_case()
+    del frequencies[13]
+    with pytest.raises(ValueError):
+        model.table_errors(readback, stored, frequencies, ranges)
+    readback, stored, frequencies, ranges = table_case()
+    frequencies[13] = float("nan")
+    with pytest.raises(ValueError):
+        model.table_errors(readback, stored, frequencies, ranges)
+
+
+# calibration times and ratio steps
+
+def test_calibration_times_take_each_entry_from_the_one_before():
+    stored = [(30e-6, 2), (10e-6, 0), (21e-6, 1)] + [(30e-6 + 10e-6 * k, k) for k in range(3, 8)]
+    times = model.calibration_times(stored, 1e-6)
+    assert times[0] == pytest.approx(9e-6)
+    assert times[1] == pytest.approx(11e-6)
+    assert times[2] == pytest.approx(9e-6)
+    assert times[7] == pytest.approx(10e-6)
+
+
+def test_calibration_times_refuse_a_missing_or_repeated_entry():
+    with pytest.raises(ValueError):
+        model.calibration_times([(1e-6 * k, k) for k in range(7)], 0.0)
+    with pytest.raises(ValueError):
+        model.calibration_times([(1e-6 * k, k) for k in range(8)] + [(9e-6, 3)], 0.0)
+
+
+def test_worst_step_takes_the_slowest_in_either_order():
+    steps = {(8, 15, 0.0): 0.4e-6, (15, 8, 0.01): 1.1e-6, (8, 15, -0.01): 0.7e-6}
+    assert model.worst_step(steps) == pytest.approx(1.1e-6)
+    swapped = {(15, 8, 0.01): 0.4e-6, (8, 15, 0.0): 1.1e-6, (8, 15, -0.01): 0.7e-6}
+    assert model.worst_step(swapped) == pytest.approx(1.1e-6)
+
+
+def test_worst_step_refuses_an_unjudged_or_missing_step():
+    assert model.worst_step({(8, 15, 0.0): 0.4e-6, (15, 8, -0.01): None}) is None
+    assert model.worst_step({}) is None
+
+
+def test_drift_name_gives_each_sign_its_own_run():
+    assert model.drift_name(0.0) == ""
+    assert model.drift_name(0.01) == "_drift_up"
+    assert model.drift_name(-0.01) == "_drift_down"
+
+
+def stepped_run(lock):
+    """N = 8 until a step at cycle 18.5, stopped 6 cycles, N = 15 from 150 ps early; back to 8 at 148.5."""
+    before = ring_edges(8, 20, lambda k: 0.0)
+    middle = ring_edges(15, 148, lambda k: min(-150e-12 + 30e-12 * (k - 26), 0.0), stopped=range(0, 26))
+    after = ring_edges(8, 290, lambda k: 0.0, stopped=range(0, 156))
+    steps = [model.ref_edge_time(18) + model.T_REF / 2, model.ref_edge_time(148) + model.T_REF / 2]
+    ratio = [(0.0, 8), (steps[0], 15), (steps[1], 8)]
+    return model.Events(np.concatenate([before, middle, after]), {"lock": lock, "ratio": ratio}, {}, {})
+
+
+def test_steps_judged_times_each_locked_step():
+    loop_model = logic_model(15)
+    loop_model.deck_blocks = {8: logic_model(8).blocks, 15: loop_model.blocks}
+    taken = loop_model.steps_judged(stepped_run([(model.ref_edge_time(16), 1)]))
+    # within 50 ps from cycle 30 on, 11.5 cycles after the step; the step back lands on its lock point
+    assert taken[8, 15] == pytest.approx(11.5 * model.T_REF)
+    assert taken[15, 8] == pytest.approx(7.5 * model.T_REF)
+
+
+def test_steps_judged_skips_a_step_out_of_lock_and_counts_one_that_never_settles():
+    loop_model = logic_model(15)
+    loop_model.deck_blocks = {8: logic_model(8).blocks, 15: loop_model.blocks}
+    lock = [(model.ref_edge_time(16), 1), (model.ref_edge_time(17), 0), (model.ref_edge_time(60), 1)]
+    taken = loop_model.steps_judged(stepped_run(lock))
+    assert taken[8, 15] is None
+    assert taken[15, 8] == pytest.approx(7.5 * model.T_REF)
+    # a run whose ring keeps counting 15 after the step back never settles at 8
+    run = stepped_run([(model.ref_edge_time(16), 1)])
+    run.r5 = run.r5[run.r5 < model.ref_edge_time(148)]
+    extra = ring_edges(15, 290, lambda k: 0.0, stopped=range(0, 156))
+    run.r5 = np.concatenate([run.r5, extra])
+    assert loop_model.steps_judged(run)[15, 8] == pytest.approx(model.STEP_CYCLES * model.T_REF)
+
+
+@pytest.mark.parametrize("ratio", [[(0.0, 8)], [(0.0, 8), (1e-6, 15)], [(0.0, 8), (1e-6, 12), (3e-6, 8)]])
+def test_steps_judged_refuses_a_run_without_both_steps(ratio):
+    loop_model = logic_model(15)
+    events = model.Events(np.array([]), {"ratio": ratio}, {}, {})
+    with pytest.raises(model.ngspice.SimulationError):
+        loop_model.steps_judged(events)
