@@ -1851,8 +1851,10 @@ class LogicModel(LoopModel):
         if read_back or steps:
             # the run ends as soon as the wrapper has read the table and stepped the ratio
             parts.append(f"stop when v(finished) > {self.vdd / 2}")
-        # The wrapper logs every event the bench reads, so ngspice keeps one vector alone.
-        parts += ["save v(r5)", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", "quit", ".endc", ".end", ""]
+        # The wrapper logs every event the bench reads, so ngspice keeps r5 alone, and finished for
+        # the stop.
+        parts += ["save v(r5) v(finished)", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", "quit", ".endc",
+                  ".end", ""]
         say(f"running {name}")
         start = cpu_seconds()
         ngspice.run("\n".join(parts), self.work, name)
