@@ -1341,7 +1341,9 @@ CAL_CYCLES = 5000
 TABLE_ADDRESSES = (4, 5, 6)
 STEP_SETTLE = 20
 STEP_CYCLES = 110
-STEP_LOCK_LIMIT = 300
+# From a table with 1 % of drift the loop at N = 8 first locked after 392 cycles at tt, through the
+# fine search of a recovery.
+STEP_LOCK_LIMIT = 600
 STEP_DRIFTS = (0.01, -0.01)
 # CTRL with enable, the FTL and injection on and the alignment off
 CTRL_NO_ALIGNMENT = 0x15
@@ -1946,8 +1948,9 @@ class LogicModel(LoopModel):
     def steps_judged(self, run):
         """Time each ratio step the wrapper made takes to settle, keyed by (from, to).
 
-        A step taken out of lock reads None, and one that does not settle within STEP_CYCLES reads as
-        the whole window. A run whose wrapper made no steps has none to judge.
+        A step taken out of lock, or one whose window the run does not hold, reads None, and one that
+        does not settle within STEP_CYCLES reads as the whole window. A run whose wrapper made no steps
+        has none to judge.
         """
         changes = run.changes.get("ratio", [])
         steps = [(time, before, after) for (_, before), (time, after) in zip(changes, changes[1:])]
@@ -1962,7 +1965,10 @@ class LogicModel(LoopModel):
                 taken[key] = None
                 continue
             settled_after, settled = self.settling(run, time, STEP_CYCLES, ratio)
-            if settled_after is None:
+            if not math.isfinite(settled):
+                say(f"the run ends before the step from N = {start_ratio} to {ratio} has been judged")
+                taken[key] = None
+            elif settled_after is None:
                 say(f"the step from N = {start_ratio} to {ratio} did not settle within {STEP_CYCLES} cycles")
                 taken[key] = STEP_CYCLES * T_REF
             else:

@@ -560,6 +560,9 @@ def test_steps_judged_skips_a_step_out_of_lock_and_counts_one_that_never_settles
     extra = ring_edges(15, 290, lambda k: 0.0, stopped=range(0, 156))
     run.r5 = np.concatenate([run.r5, extra])
     assert loop_model.steps_judged(run)[15, 8] == pytest.approx(model.STEP_CYCLES * model.T_REF)
+    # a record that ends inside the window leaves the step unjudged
+    run.r5 = run.r5[run.r5 < model.ref_edge_time(200)]
+    assert loop_model.steps_judged(run)[15, 8] is None
 
 
 @pytest.mark.parametrize("ratio", [[(0.0, 8)], [(0.0, 8), (1e-6, 15)], [(0.0, 8), (1e-6, 12), (3e-6, 8)]])
