@@ -1345,6 +1345,7 @@ STEP_CYCLES = 110
 # fine search of a recovery.
 STEP_LOCK_LIMIT = 600
 STEP_DRIFTS = (0.01, -0.01)
+STOP_CONDITION = "condition met: stop  when v(finished)"
 # CTRL with enable, the FTL and injection on and the alignment off
 CTRL_NO_ALIGNMENT = 0x15
 CONTROL_PINS = (["rst_n", "standby", "cfg_write"] + [f"ratio{k}" for k in (3, 2, 1, 0)]
@@ -1519,6 +1520,31 @@ def calibration_times(stored, start):
     if sorted(times) != list(range(8)):
         raise ValueError(f"the calibration stored entries {sorted(times)}, not 0 to 7")
     return times
+
+
+def stop_removed(lines):
+    """A log without the report of the stop on finished, which reads like a failed analysis."""
+    kept = []
+    for line in lines:
+        if line.strip() == "doAnalyses: pause requested" and kept and STOP_CONDITION in kept[-1]:
+            continue
+        kept.append(line)
+    return kept
+
+
+def run_to_finish(deck, workdir, name):
+    """Run a deck in batch mode that may end on its stop condition; raise on any other failure."""
+    workdir = Path(workdir)
+    deck_path = workdir / f"{name}.sp"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(deck)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        raise ngspice.SimulationError(f"ngspice exited {result.returncode} on {deck_path}; see {log_path}")
+    lines = log_path.read_text(errors="replace").splitlines()
+    ngspice.check_output("\n".join(stop_removed(lines)), deck_path, log_path)
 
 
 def ref_edge_time(k):
@@ -1859,7 +1885,10 @@ class LogicModel(LoopModel):
                   ".end", ""]
         say(f"running {name}")
         start = cpu_seconds()
-        ngspice.run("\n".join(parts), self.work, name)
+        if read_back or steps:
+            run_to_finish("\n".join(parts), self.work, name)
+        else:
+            ngspice.run("\n".join(parts), self.work, name)
         events = read_events(self.work / f"{name}.events")
         if table is not None and any(events.entries.get(k) != (0, table[k]) for k in range(8)):
             raise ngspice.SimulationError(f"{name}: the logic's table is not the one loaded")

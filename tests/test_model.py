@@ -571,3 +571,17 @@ def test_steps_judged_refuses_a_run_without_both_steps(ratio):
     events = model.Events(np.array([]), {"ratio": ratio}, {}, {})
     with pytest.raises(model.ngspice.SimulationError):
         loop_model.steps_judged(events)
+
+
+def test_stop_removed_takes_out_only_the_report_of_the_stop_on_finished():
+    lines = ["tran started", "1 : condition met: stop  when v(finished) > 0.9", "doAnalyses: pause requested",
+             "tran simulation interrupted"]
+    assert model.stop_removed(lines) == [lines[0], lines[1], lines[3]]
+    # the same report after anything else, or a failed analysis, stays
+    failed = ["doAnalyses: pause requested", "doAnalyses: TRAN:  Timestep too small"]
+    assert model.stop_removed(failed) == failed
+    other = ["1 : condition met: stop  when v(r5) > 0.9", "doAnalyses: pause requested"]
+    assert model.stop_removed(other) == other
+    with pytest.raises(model.ngspice.SimulationError):
+        model.ngspice.check_output("\n".join(model.stop_removed(other)), "deck.sp", "deck.log")
+    model.ngspice.check_output("\n".join(model.stop_removed(lines)), "deck.sp", "deck.log")
