@@ -87,6 +87,11 @@ noise:
 model: osdi
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model_$(CORNER)
 
+# the model bench with the calibration of every ratio, the table's check and the ratio steps
+.PHONY: model-ratios
+model-ratios: osdi
+	MODEL_RATIOS=1 signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model_ratios_$(CORNER)
+
 # fine DAC static sweep and the modulator's sequences at each major carry, at the band nearest 750 MHz
 DITHER_BAND ?= 9
 DITHER_ARGS ?=

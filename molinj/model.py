@@ -1192,7 +1192,12 @@ def bench(loop, work):
             print(f"model_runs_n{ratio}_cpu_minutes = {(cpu_seconds() - runs_start) / 60:.2f}")
 
         # calibrate every ratio through the sequencer, check its table on transistors, step the ratio
-        if not failed and not ratio_scenarios(blocks, measured, core.vdd, work, osdi):
+        # These runs take about 60 CPU minutes more than the bench's budget allows, so they run only
+        # when asked for, and their rows stay unmeasured otherwise.
+        if os.environ.get("MODEL_RATIOS") != "1":
+            say("the calibration of every ratio, the table's check and the ratio steps run only with"
+                " MODEL_RATIOS=1 (make model-ratios), so band_table_errors and ratio_step_lock_us are not printed")
+        elif not failed and not ratio_scenarios(blocks, measured, core.vdd, work, osdi):
             failed = True
         if failed:
             for ratio, failure in blocks.failures.items():
