@@ -49,7 +49,6 @@ module band_search #(
   localparam logic [13:0] PARK_MARGIN = 14'd512;
   localparam logic [13:0] WORD_MAX    = 14'h3fff;
   localparam logic [5:0]  FINE_MID    = 6'd32;
-  localparam logic [13:0] CODE_SCALE  = 14'd16128;
 
   phase_t phase;
   logic full;
@@ -84,13 +83,18 @@ module band_search #(
   logic [12:0] difference;
   logic [12:0] span_sum;
   logic [12:0] span_difference;
-  logic [25:0] top_product;
-  logic [25:0] bottom_product;
+  logic [31:0] top_product;
+  logic [32:0] bottom_product;
   logic [39:0] numerator;
   logic [25:0] denominator;
   logic scaling;
   logic [12:0] factor;
   logic [12:0] multiplier;
+  logic multiply_start;
+  logic top_busy;
+  logic top_done;
+  logic bottom_busy;
+  logic bottom_done;
   logic divide_start;
   logic divide_busy;
   logic divide_done;
@@ -138,23 +142,56 @@ module band_search #(
   assign difference      = (upper > lower) ? upper - lower : 13'd0;
   assign span_sum        = {1'b0, count_fine_high, 1'b0} + {1'b0, count_fine_low, 1'b0};
   assign span_difference = {1'b0, count_fine_high, 1'b0} - {1'b0, count_fine_low, 1'b0};
-  assign bottom_product  = (upper + lower) * span_difference;
   assign quotient_word   = quotient[14] ? WORD_MAX : quotient[13:0];
 
-  // lend the multiplier and divider to a ratio change
+  // lend the multipliers and divider to a ratio change
   // Outside a search they give scale_value x scale_to / scale_from, for the
   // sequencer's drift in the new entry's codes.
   assign factor       = scaling ? scale_value : difference;
   assign multiplier   = scaling ? scale_to : span_sum;
-  assign top_product  = factor * multiplier;
-  assign numerator    = scaling ? {14'd0, top_product} : top_product * CODE_SCALE;
-  assign denominator  = scaling ? {13'd0, scale_from} : bottom_product;
   assign scale_done   = scaling && divide_done;
   assign scale_result = quotient;
+
+  // form both products over 19 cycles, then divide
+  // Each product is latched from registers and built one digit a cycle,
+  // because a whole product in one cycle ran over 40 ns at the slow corner.
+  // A word is 16128 codes of the fraction, 63 x 256, so the lifted product
+  // times 256 is the numerator. A new product or an abort drops the one
+  // under way, so a stale result never lands.
+  code_multiply #(.A_BITS(13), .B_BITS(13)) top_multiplier (
+    .refc    (refc),
+    .rst_n   (rst_n),
+    .clear   (abort),
+    .start   (multiply_start),
+    .lift    (!scaling),
+    .a       (factor),
+    .b       (multiplier),
+    .busy    (top_busy),
+    .done    (top_done),
+    .product (top_product)
+  );
+
+  code_multiply #(.A_BITS(14), .B_BITS(13)) bottom_multiplier (
+    .refc    (refc),
+    .rst_n   (rst_n),
+    .clear   (abort),
+    .start   (multiply_start),
+    .lift    (1'b0),
+    .a       ({1'b0, upper} + {1'b0, lower}),
+    .b       (span_difference),
+    .busy    (bottom_busy),
+    .done    (bottom_done),
+    .product (bottom_product)
+  );
+
+  assign divide_start = top_done;
+  assign numerator    = scaling ? {8'd0, top_product} : {top_product, 8'd0};
+  assign denominator  = scaling ? {13'd0, scale_from} : bottom_product[25:0];
 
   code_divide #(.NUM_BITS(40), .DEN_BITS(26), .QUOTIENT_BITS(15)) divider (
     .refc        (refc),
     .rst_n       (rst_n),
+    .clear       (abort || multiply_start),
     .start       (divide_start),
     .numerator   (numerator),
     .denominator (denominator),
@@ -193,7 +230,7 @@ module band_search #(
       step_down       <= 14'd0;
       park_word       <= 14'd0;
       park_oe         <= 1'b0;
-      divide_start    <= 1'b0;
+      multiply_start  <= 1'b0;
       dividing        <= 1'b0;
       scaling         <= 1'b0;
       fail_low        <= 1'b0;
@@ -203,7 +240,7 @@ module band_search #(
       need_down_held  <= 1'b0;
     end else begin
       done         <= 1'b0;
-      divide_start <= 1'b0;
+      multiply_start <= 1'b0;
       if (measuring && !counting && settle != 3'(SETTLE_CYCLES))
         settle <= settle + 3'd1;
       if (meas_start)
@@ -214,8 +251,8 @@ module band_search #(
       end
 
       if (scale_start && phase == IDLE) begin
-        scaling      <= 1'b1;
-        divide_start <= 1'b1;
+        scaling        <= 1'b1;
+        multiply_start <= 1'b1;
       end else if (scaling && divide_done) begin
         scaling <= 1'b0;
       end
@@ -379,8 +416,8 @@ module band_search #(
                 || count_fine_high <= count_fine_low) begin
               phase <= FINISH;
             end else begin
-              divide_start <= 1'b1;
-              dividing     <= 1'b1;
+              multiply_start <= 1'b1;
+              dividing       <= 1'b1;
             end
           end else if (divide_done) begin
             dividing <= 1'b0;
@@ -396,8 +433,8 @@ module band_search #(
 
         DIVIDE_UP: begin
           if (!dividing) begin
-            divide_start <= 1'b1;
-            dividing     <= 1'b1;
+            multiply_start <= 1'b1;
+            dividing       <= 1'b1;
           end else if (divide_done) begin
             dividing <= 1'b0;
             step_up  <= quotient_word;
@@ -410,8 +447,8 @@ module band_search #(
 
         DIVIDE_DOWN: begin
           if (!dividing) begin
-            divide_start <= 1'b1;
-            dividing     <= 1'b1;
+            multiply_start <= 1'b1;
+            dividing       <= 1'b1;
           end else if (divide_done) begin
             dividing  <= 1'b0;
             step_down <= quotient_word;

@@ -9,6 +9,7 @@ module code_divide #(
 ) (
   input  logic                     refc,
   input  logic                     rst_n,
+  input  logic                     clear,
   input  logic                     start,
   input  logic [NUM_BITS-1:0]      numerator,
   input  logic [DEN_BITS-1:0]      denominator,
@@ -30,7 +31,8 @@ module code_divide #(
   assign high_part = {1'b0, numerator[NUM_BITS-1:QUOTIENT_BITS]};
 
   // restoring division, one quotient bit a cycle
-  // A quotient too wide for QUOTIENT_BITS saturates at once.
+  // A quotient too wide for QUOTIENT_BITS saturates at once. clear drops a
+  // division under way without a result.
   always_ff @(posedge refc or negedge rst_n) begin
     if (!rst_n) begin
       busy      <= 1'b0;
@@ -41,7 +43,9 @@ module code_divide #(
       quotient  <= '0;
     end else begin
       done <= 1'b0;
-      if (start) begin
+      if (clear) begin
+        busy <= 1'b0;
+      end else if (start) begin
         if ({{DEN_BITS{1'b0}}, high_part} >= {{(HIGH_BITS + 1){1'b0}}, denominator} || denominator == '0) begin
           quotient <= '1;
           done     <= 1'b1;

@@ -17,7 +17,7 @@ module tb_code_divide;
   int failed = 0;
 
   code_divide #(.NUM_BITS(40), .DEN_BITS(26), .QUOTIENT_BITS(15)) divider (
-    .refc(refc), .rst_n(rst_n), .start(start), .numerator(numerator), .denominator(denominator),
+    .refc(refc), .rst_n(rst_n), .clear(1'b0), .start(start), .numerator(numerator), .denominator(denominator),
     .busy(busy), .done(done), .quotient(quotient)
   );
 
