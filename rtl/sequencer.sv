@@ -175,6 +175,7 @@ module sequencer #(
   logic        drift_down;
   logic signed [18:0] drift_magnitude;
   logic        scale_begin;
+  logic [2:0]  scale_stage;
   logic        scale_ready;
   logic        scale_down;
   logic        scale_plain;
@@ -187,6 +188,16 @@ module sequencer #(
   logic [5:0]  rounded_code;
   logic [13:0] step_for_up;
   logic [13:0] step_for_down;
+  logic signed [14:0] drift_base;
+  logic signed [18:0] drift_held;
+  logic [14:0] drift_size_held;
+  logic [13:0] step_to_held;
+  logic [13:0] step_from_held;
+  logic signed [18:0] moved_held;
+  logic signed [15:0] entry_down_margin;
+  logic [14:0] entry_up_margin;
+  logic [13:0] step_for_up_held;
+  logic [13:0] step_for_down_held;
   logic        settled;
 
   logic [3:0] op_band;
@@ -232,23 +243,65 @@ module sequencer #(
       return total[14:1];
   endfunction
 
-  assign drift      = $signed({5'd0, word}) - $signed({5'd0, present_word}) + $signed({{2{carry[16]}}, carry});
-  assign drift_down = drift < 0;
-  assign drift_magnitude = (drift ^ {19{drift_down}}) + 19'(drift_down);
+  assign drift      = $signed({{4{drift_base[14]}}, drift_base}) + $signed({{2{carry[16]}}, carry});
+  assign drift_down = drift_held < 0;
+  assign drift_magnitude = (drift_held ^ {19{drift_down}}) + 19'(drift_down);
   assign drift_size = drift_magnitude > 19'sd32767 ? 15'h7fff : drift_magnitude[14:0];
 
   // scale on the band search's divider, in 1/64 code
   // A step of zero, or a ratio of two or more, leaves the drift unscaled.
   assign step_to     = band_step(entry_step_up, entry_step_down);
   assign step_from   = band_step(present_step_up, present_step_down);
-  assign scale_plain = step_from == 14'd0 || {1'b0, step_to} >= {step_from, 1'b0};
-  assign scale_start = scale_begin && !scale_plain;
-  assign scale_value = drift_size[14:2];
-  assign scale_to    = step_to[13:1];
-  assign scale_from  = step_from[13:1];
+  assign scale_plain = step_from_held == 14'd0 || {1'b0, step_to_held} >= {step_from_held, 1'b0};
+  assign scale_start = scale_stage[2] && !unscaled && state == MOVE;
+  assign scale_value = drift_size_held[14:2];
+  assign scale_to    = step_to_held[13:1];
+  assign scale_from  = step_from_held[13:1];
 
-  assign scaled = unscaled ? {2'd0, drift_size} : {scale_result, 2'd0};
+  assign scaled = unscaled ? {2'd0, drift_size_held} : {scale_result, 2'd0};
   assign moved = $signed({5'd0, entry_word}) + ($signed({2'd0, scaled} ^ {19{scale_down}}) + 19'(scale_down));
+
+  // stage the drift and the loaded words
+  // Each stage holds one carry chain of 19 bits or less, because the drift,
+  // its scaling and the loaded word in one cycle took over 40 ns at the slow
+  // corner. The drift takes three cycles before it is scaled, and every
+  // other register here follows inputs that hold still through a move.
+  always_ff @(posedge refc or negedge rst_n) begin
+    if (!rst_n) begin
+      scale_stage        <= 3'd0;
+      drift_base         <= '0;
+      drift_held         <= '0;
+      drift_size_held    <= 15'd0;
+      step_to_held       <= 14'd0;
+      step_from_held     <= 14'd0;
+      scale_down         <= 1'b0;
+      unscaled           <= 1'b0;
+      moved_held         <= '0;
+      entry_down_margin  <= '0;
+      entry_up_margin    <= 15'd0;
+      step_for_up_held   <= 14'd0;
+      step_for_down_held <= 14'd0;
+    end else begin
+      scale_stage <= state == MOVE ? {scale_stage[1:0], scale_begin} : 3'd0;
+      if (scale_begin) begin
+        drift_base     <= $signed({1'b0, word}) - $signed({1'b0, present_word});
+        step_to_held   <= step_to;
+        step_from_held <= step_from;
+      end
+      if (scale_stage[0])
+        drift_held <= drift;
+      if (scale_stage[1]) begin
+        drift_size_held <= drift_size;
+        scale_down      <= drift_down;
+        unscaled        <= scale_plain;
+      end
+      moved_held         <= moved;
+      entry_down_margin  <= $signed({2'd0, entry_step_down}) - $signed({2'd0, SLOW_MARGIN});
+      entry_up_margin    <= {1'b0, entry_step_up} + {1'b0, SLOW_MARGIN};
+      step_for_up_held   <= step_for_up;
+      step_for_down_held <= step_for_down;
+    end
+  end
 
   // choose the measured step of the band crossed
   assign step_for_up   = (band == present_band - 4'd1) ? present_step_down : present_step_up;
@@ -381,34 +434,34 @@ module sequencer #(
           carry          <= '0;
           ftl_load_word  <= entry_word;
           if (load_kind == LOAD_DRIFT) begin
-            if (moved < 0 && entry_band != 4'd0) begin
+            if (moved_held < 0 && entry_band != 4'd0) begin
               op_band <= entry_band - 4'd1;
               carry   <= -$signed({3'd0, entry_step_down});
-              ftl_load_word <= clamp_word(moved + $signed({5'd0, entry_step_down}) - $signed({5'd0, SLOW_MARGIN}));
-            end else if (moved > $signed({5'd0, WORD_MAX}) && entry_band != 4'd15) begin
+              ftl_load_word <= clamp_word(moved_held + $signed({{3{entry_down_margin[15]}}, entry_down_margin}));
+            end else if (moved_held > $signed({5'd0, WORD_MAX}) && entry_band != 4'd15) begin
               op_band <= entry_band + 4'd1;
               carry   <= $signed({3'd0, entry_step_up});
-              ftl_load_word <= clamp_word(moved - $signed({5'd0, entry_step_up}) - $signed({5'd0, SLOW_MARGIN}));
+              ftl_load_word <= clamp_word(moved_held - $signed({4'd0, entry_up_margin}));
             end else begin
-              ftl_load_word <= clamp_word(moved);
+              ftl_load_word <= clamp_word(moved_held);
             end
           end
         end
       end
       LOAD_STEP_UP: begin
         op_band       <= band + 4'd1;
-        carry         <= carry + $signed({3'd0, step_for_up});
+        carry         <= carry + $signed({3'd0, step_for_up_held});
         ftl_load      <= 1'b1;
         ftl_load_gear <= SHORT_GEAR;
-        ftl_load_word <= clamp_word($signed({5'd0, word}) - $signed({5'd0, step_for_up})
+        ftl_load_word <= clamp_word($signed({5'd0, word}) - $signed({5'd0, step_for_up_held})
                                     - $signed({5'd0, SLOW_MARGIN}));
       end
       LOAD_STEP_DOWN: begin
         op_band       <= band - 4'd1;
-        carry         <= carry - $signed({3'd0, step_for_down});
+        carry         <= carry - $signed({3'd0, step_for_down_held});
         ftl_load      <= 1'b1;
         ftl_load_gear <= SHORT_GEAR;
-        ftl_load_word <= clamp_word($signed({5'd0, word}) + $signed({5'd0, step_for_down})
+        ftl_load_word <= clamp_word($signed({5'd0, word}) + $signed({5'd0, step_for_down_held})
                                     - $signed({5'd0, SLOW_MARGIN}));
       end
       LOAD_SEARCH: begin
@@ -607,8 +660,6 @@ module sequencer #(
       kept            <= 1'b0;
       scale_begin     <= 1'b0;
       scale_ready     <= 1'b0;
-      scale_down      <= 1'b0;
-      unscaled        <= 1'b0;
       timer           <= 9'd0;
       search_full     <= 1'b0;
       searching       <= 1'b0;
@@ -668,12 +719,8 @@ module sequencer #(
       scale_begin   <= 1'b0;
       timer         <= timer + 9'd1;
       lock          <= locking && state == TRACK;
-      if (scale_begin) begin
-        scale_down <= drift_down;
-        unscaled   <= scale_plain;
-        if (scale_plain)
-          scale_ready <= 1'b1;
-      end
+      if (scale_stage[2] && unscaled)
+        scale_ready <= 1'b1;
       if (scale_done)
         scale_ready <= 1'b1;
       if (hold_tail) begin

@@ -209,7 +209,7 @@ module tb_logic;
     if (dut.control.scale_begin) begin
       real drift_codes;
       scalings++;
-      drift_codes = dut.control.drift / 256.0;
+      drift_codes = (real'(dut.control.word) - real'(dut.present_word) + real'(dut.control.carry)) / 256.0;
       if (dut.control.step_from != 0 && dut.control.step_to < 2 * dut.control.step_from)
         drift_codes = drift_codes * dut.control.step_to / dut.control.step_from;
       scaled_word = dut.entry_word / 256.0 + drift_codes;
