@@ -55,6 +55,7 @@ module cfg_regs #(
   logic [7:0] count_low;
   logic [2:0] count_high;
   logic       write_clock;
+  logic [7:0] read_value;
 
   // round the stored word to a code
   assign rounded   = {1'b0, view_word[13:8]} + {6'd0, view_word[7]};
@@ -119,21 +120,32 @@ module cfg_regs #(
   // read back
   always_comb begin
     case (cfg_addr)
-      CTRL:    cfg_rdata = {3'd0, inj_enable, align_enable, ftl_enable, 1'b0, enable};
-      INJ:     cfg_rdata = {4'd0, strength};
-      STATUS:  cfg_rdata = {state, ratio_sticky, cal_failed, cal_done, lost_sticky, lock};
-      TSEL:    cfg_rdata = {5'd0, table_select};
-      TBAND:   cfg_rdata = {4'd0, view_band};
-      TFINE:   cfg_rdata = {2'd0, view_code};
-      TDLY:    cfg_rdata = {3'd0, view_dly};
-      CODE:    cfg_rdata = {2'd0, code};
-      OVR:     cfg_rdata = {7'd0, override};
-      OBAND:   cfg_rdata = {4'd0, override_band};
-      OFINE:   cfg_rdata = {2'd0, override_fine};
-      FCNTL:   cfg_rdata = count_low;
-      FCNTH:   cfg_rdata = {5'd0, count_high};
-      default: cfg_rdata = 8'd0;
+      CTRL:    read_value = {3'd0, inj_enable, align_enable, ftl_enable, 1'b0, enable};
+      INJ:     read_value = {4'd0, strength};
+      STATUS:  read_value = {state, ratio_sticky, cal_failed, cal_done, lost_sticky, lock};
+      TSEL:    read_value = {5'd0, table_select};
+      TBAND:   read_value = {4'd0, view_band};
+      TFINE:   read_value = {2'd0, view_code};
+      TDLY:    read_value = {3'd0, view_dly};
+      CODE:    read_value = {2'd0, code};
+      OVR:     read_value = {7'd0, override};
+      OBAND:   read_value = {4'd0, override_band};
+      OFINE:   read_value = {2'd0, override_fine};
+      FCNTL:   read_value = count_low;
+      FCNTH:   read_value = {5'd0, count_high};
+      default: read_value = 8'd0;
     endcase
+  end
+
+  // register the read data
+  // cfg_rdata shows the register addressed at the edge before, so the tile
+  // has a whole cycle on either side of this port. These eight flops stay
+  // on refc in standby with the rest of the port.
+  always_ff @(posedge refc or negedge rst_n) begin
+    if (!rst_n)
+      cfg_rdata <= 8'd0;
+    else
+      cfg_rdata <= read_value;
   end
 
 endmodule

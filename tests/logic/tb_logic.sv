@@ -340,6 +340,7 @@ module tb_logic;
   task automatic read_register(input logic [3:0] address, output logic [7:0] value);
     @(negedge refc);
     cfg_addr = address;
+    @(posedge refc);
     #1000;
     value = cfg_rdata;
   endtask
