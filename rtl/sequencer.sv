@@ -263,9 +263,10 @@ module sequencer #(
 
   // stage the drift and the loaded words
   // Each stage holds one carry chain of 19 bits or less, because the drift,
-  // its scaling and the loaded word in one cycle took over 40 ns at the slow
-  // corner. The drift takes three cycles before it is scaled, and every
-  // other register here follows inputs that hold still through a move.
+  // its scaling and the loaded word in one cycle took 42 ns at the slow
+  // corner before placement. The drift takes three cycles before it is
+  // scaled, and every other register here follows inputs that hold still
+  // through a move.
   always_ff @(posedge refc or negedge rst_n) begin
     if (!rst_n) begin
       scale_stage        <= 3'd0;
