@@ -76,7 +76,10 @@ Ports
 Registers
 ---------
 
-A write takes effect on the rising edge of ``refc`` with ``cfg_write`` high. Reads are combinational.
+A write takes effect on the rising edge of ``refc`` with ``cfg_write`` high. Reads are registered:
+``cfg_rdata`` shows the register that ``cfg_addr`` selected at the previous rising edge, so you can
+drive ``cfg_addr`` from a flop and sample ``cfg_rdata`` in a flop, each with a whole cycle. A register
+written at one edge reads back its new value from the next edge on.
 
 .. list-table::
    :header-rows: 1
