@@ -152,7 +152,7 @@ module band_search #(
   assign scale_done   = scaling && divide_done;
   assign scale_result = quotient;
 
-  // form both products over 19 cycles, then divide
+  // form both products, then divide
   // Each product is latched from registers and built one digit a cycle,
   // because a whole product in one cycle ran over 40 ns at the slow corner.
   // A word is 16128 codes of the fraction, 63 x 256, so the lifted product

@@ -37,14 +37,14 @@ module code_multiply #(
   // take one digit a cycle, least significant first
   // With lift the digits are b(j-6) - b(j), which sum to 63 b, so the
   // product is a x b x 63. Each cycle adds at most one copy of a into the
-  // top of the accumulator, so no carry runs wider than a. Without lift the
-  // last six digits are zero, which keeps the product in the same place.
+  // top of the accumulator, so no carry runs wider than a. Without lift only
+  // the digits of b are taken, and the product sits six places higher.
   assign up   = lifting ? history[5] && !pending[0] : pending[0];
   assign down = lifting && pending[0] && !history[5];
   assign term = up ? $signed({2'b00, held}) : down ? -$signed({2'b00, held}) : '0;
   assign sum  = top + term;
 
-  assign product = {top[A_BITS-1:0], low};
+  assign product = lifting ? {top[A_BITS-1:0], low} : {6'd0, top[A_BITS-1:0], low[DIGITS-1:6]};
 
   always_ff @(posedge refc or negedge rst_n) begin
     if (!rst_n) begin
@@ -67,7 +67,7 @@ module code_multiply #(
         pending <= b;
         history <= '0;
         lifting <= lift;
-        steps   <= STEP_BITS'(DIGITS);
+        steps   <= lift ? STEP_BITS'(DIGITS) : STEP_BITS'(B_BITS);
         top     <= '0;
         low     <= '0;
       end else if (busy) begin

@@ -54,7 +54,7 @@ module tb_code_multiply;
       waited++;
     end
     check(done, $sformatf("%0d x %0d never finished", left, right));
-    check(waited == 20, $sformatf("%0d x %0d took %0d cycles, not 20", left, right, waited));
+    check(waited == (times63 ? 20 : 14), $sformatf("%0d x %0d took %0d cycles", left, right, waited));
     check(product == 32'(expected),
           $sformatf("%0d x %0d%s gave %0d, not %0d", left, right, times63 ? " x 63" : "", product, expected));
   endtask
