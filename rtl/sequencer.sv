@@ -253,7 +253,7 @@ module sequencer #(
   assign step_to     = band_step(entry_step_up, entry_step_down);
   assign step_from   = band_step(present_step_up, present_step_down);
   assign scale_plain = step_from_held == 14'd0 || {1'b0, step_to_held} >= {step_from_held, 1'b0};
-  assign scale_start = scale_stage[2] && !unscaled && state == MOVE;
+  assign scale_start = scale_stage[1] && !scale_plain && state == MOVE;
   assign scale_value = drift_size_held[14:2];
   assign scale_to    = step_to_held[13:1];
   assign scale_from  = step_from_held[13:1];
@@ -264,9 +264,9 @@ module sequencer #(
   // stage the drift and the loaded words
   // Each stage holds one carry chain of 19 bits or less, because the drift,
   // its scaling and the loaded word in one cycle took 42 ns at the slow
-  // corner before placement. The drift takes three cycles before it is
-  // scaled, and every other register here follows inputs that hold still
-  // through a move.
+  // corner before placement. The scaling starts two cycles after the drift
+  // is taken and latches its operands a cycle later still, and every other
+  // register here follows inputs that hold still through a move.
   always_ff @(posedge refc or negedge rst_n) begin
     if (!rst_n) begin
       scale_stage        <= 3'd0;
