@@ -27,6 +27,9 @@ export PLACE_DENSITY = 0.40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 
+# global routing
+export FASTROUTE_TCL = $(MOLINJ_ROOT)/flow/fastroute.tcl
+
 # timing repair
 # The rows read the worst slack, and the worst path is repaired whatever the share, so setup
 # repair stops after the worst 5 % of violating endpoints. At the stock 100 % the global-route
