@@ -30,7 +30,8 @@ GRID_FIRST = -2.5
 GRID_LAST = 3.0
 GRID_STEP = 1 / 32
 RATIOS = (8, 15)
-WORDS = ("default", "w15")
+# the INJ reset value and the strongest word, as the injection bench names its curves
+WORDS = ("w8", "w15")
 
 
 # sense devices of the fine DAC's DC sweep, one unit of the ring's starving pair each
@@ -191,9 +192,10 @@ def read_curve(path):
             tau = float(line.split()[2])
     if tau is None or tau <= 0:
         raise ValueError(f"{path}: no tau line")
+    # A curve written with word 0's sweep beside it has two more columns; the table keeps the whole advance.
     table = np.loadtxt(path, delimiter=",", comments="#", ndmin=2)
-    if table.shape[1] != 4 or len(table) < 10:
-        raise ValueError(f"{path}: expected four columns and ten or more rows")
+    if table.shape[1] not in (4, 6) or len(table) < 10:
+        raise ValueError(f"{path}: expected four or six columns and ten or more rows")
     delta = table[:, 1]
     advance = table[:, 2] / tau
     order = np.argsort(delta)
@@ -214,14 +216,14 @@ def injection(folder):
                 delta, advance = read_curve(path)
                 curves[(ratio, word)] = np.interp(grid, delta, advance, left=0.0, right=0.0)
     for ratio in RATIOS:
-        if (ratio, "default") not in curves:
-            raise ValueError(f"{folder}: no c_delta_n{ratio}_default.csv")
+        if (ratio, "w8") not in curves:
+            raise ValueError(f"{folder}: no c_delta_n{ratio}_w8.csv")
         if (ratio, "w15") not in curves:
             other = [r for r in RATIOS if r != ratio and (r, "w15") in curves]
             if not other:
                 raise ValueError(f"{folder}: no word-15 curve at any ratio")
-            gain = np.max(curves[(other[0], "w15")]) / np.max(curves[(other[0], "default")])
-            curves[(ratio, "w15")] = curves[(ratio, "default")] * gain
+            gain = np.max(curves[(other[0], "w15")]) / np.max(curves[(other[0], "w8")])
+            curves[(ratio, "w15")] = curves[(ratio, "w8")] * gain
             notes.append(f"N = {ratio} word 15 is its default curve times {gain:.3f}, the plateau ratio at N = {other[0]}")
     return grid, [curves[(ratio, word)] for ratio in RATIOS for word in WORDS], notes
 

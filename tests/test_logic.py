@@ -114,3 +114,34 @@ def test_band_ends_are_read_and_garbled_ones_fail(tmp_path):
         bad.write_text(text)
         with pytest.raises(ValueError):
             tables.read_ends(bad)
+
+
+def write_curve(path, tau_ps, plateau, columns=4):
+    delta = np.linspace(-3.0, 2.0, 21)
+    advance = plateau * np.clip(1.0 - (delta + 1.0) ** 2, 0.0, None)
+    rows = [delta * tau_ps, delta, advance * tau_ps, advance * tau_ps / 2]
+    names = "delta_ps,delta_tau,advance_ps,next_period_advance_ps"
+    if columns == 6:
+        rows += [advance * tau_ps * 0.9, advance * tau_ps * 0.45]
+        names += ",net_advance_ps,net_next_period_advance_ps"
+    np.savetxt(path, np.column_stack(rows), delimiter=",", fmt="%.4f", header=f"tau {tau_ps:.3f} ps\n{names}")
+
+
+def test_injection_curves_are_read_by_word_and_a_missing_word_15_is_scaled(tmp_path):
+    write_curve(tmp_path / "c_delta_n8_w8.csv", 250.0, 0.8, columns=6)
+    write_curve(tmp_path / "c_delta_n15_w8.csv", 133.0, 0.5)
+    write_curve(tmp_path / "c_delta_n15_w15.csv", 133.0, 1.0)
+    grid, curves, notes = tables.injection(tmp_path)
+    n8_w8, n8_w15, n15_w8, n15_w15 = curves
+    peak = np.argmin(np.abs(grid + 1.0))
+    assert n8_w8[peak] == pytest.approx(0.8, abs=0.01)
+    assert n15_w15[peak] == pytest.approx(1.0, abs=0.01)
+    assert n8_w15[peak] == pytest.approx(1.6, abs=0.02)
+    assert len(notes) == 1 and "N = 8" in notes[0]
+
+
+def test_injection_without_the_reset_word_fails(tmp_path):
+    write_curve(tmp_path / "c_delta_n15_w8.csv", 133.0, 0.5)
+    write_curve(tmp_path / "c_delta_n15_w15.csv", 133.0, 1.0)
+    with pytest.raises(ValueError, match="c_delta_n8_w8"):
+        tables.injection(tmp_path)
