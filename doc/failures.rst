@@ -173,6 +173,11 @@ Ring
        stepping (gminsteps 0, 25 s) lands on another solution (nref 0.36 V against 0.58 V, pfine 1.82 V
        against 0.94 V, with the reference core's nodes the same), so it was not taken.
      - Not cut. The CI's ring run at ff is its longest.
+   * - At ff the ring bench spent about 32 s of each point's 42 s of operating point in two failed gmin
+       stepping methods before source stepping found it.
+     - Not traced; the same deck converges by dynamic gmin stepping at tt and directly at ss.
+     - The ring bench goes straight to source stepping, which gives the same solution: the ring bench at ff
+       took 4.28 CPU minutes against 7.60, with the same figures (development run on 8479133).
 
 Bias DAC
 --------
@@ -719,6 +724,26 @@ Pulse gate
    * - The pulse gate bench stopped with a time step too small at ss, N = 15, on the reference's falling edge.
      - Trapezoidal integration at that breakpoint.
      - The bench integrates with gear in that design.
+   * - The drawn pulse gate on rails of its own ran its ring copy a second lap at N = 15, and ``refs`` and
+       ``refx`` came late (development branch, extraction, tt).
+     - The lap latch, its enable and the stop were minimum kit cells on 14 to 19 fF of drawn wire; the lap
+       signal rose 820 ps after the copy's r5 fell.
+     - Larger kit cells placed over the copy's taps, set from the copy's r4.
+   * - In that design the window closed before group 3's enable rose at N = 15.
+     - An inv_2 took 250 ps to raise ``win``'s extracted load.
+     - inv_4 cells on ``win`` and the sharpened ``refx``, with the latter loaded like ``win``.
+   * - The drawn ring copy lapped 17 to 19 % slower than the ring, and its first edge came 1.9 to 2.3τ before
+       ``refs``.
+     - The schematic's stand-in loads stayed on top of the copy's drawn wires.
+     - The stand-ins on r3 and r5 were dropped and ``run`` was delayed by two copies of ring stage 2.
+   * - The drawn design put N = 15 at trim 31 and N = 8 at trim 0, then, with six more loaded stages in its
+       chain, read +136.6 ps at trim 4 and −77.7 ps at trim 30 (loop bench, tt), while the spur at N = 15 read
+       −39.57 dBc.
+     - About 0.6 to 0.9 ns of fixed delay in kit gates, the receiver and the buffer separates the two ratios
+       by about 2.2τ, and the drawn trim step is narrower than the τ/8 the loop bench's preset assumes (an
+       inference from two runs).
+     - Open (``pulsegate_window``, ``pulsegate_drawn_delay``): the design is kept in the history without its
+       changes (commit 72186e7) until its fixed delay is cut and it has run at ss and ff.
 
 Output buffer
 -------------
@@ -833,6 +858,33 @@ Control logic
      - The short count had no guard, and recovery's acquisition forced the alignment on.
      - See the loop model's rows: the short lock is provisional until 16 reads, and recovery keeps CTRL's
        alignment enable (``short_relock_slip``, ``recover_align_off``).
+   * - The band search formed both products and the word's scale in the cycle that loads its divider, 42.5 ns
+       at the slow corner in a 20 ns cycle (flow bench, CI run of 2bfd389).
+     - Two multiplications and a division in one combinational path from the table's mux.
+     - Both products are built one signed digit a cycle from latched operands before the division, with the
+       word's factor of 63 × 256 folded into the digits; the divider keeps +5.78 ns at slow after routing
+       (make flow on f6582b9).
+   * - The sequencer formed the drift through the table's mux, its magnitude, the scaling operands and the
+       loaded word in one cycle, 42 ns at slow before placement.
+     - Four carry chains in series.
+     - Each has its own register stage, and the worst register-to-register path keeps +3.96 ns at slow. A
+       ratio change now takes 61 to 65 cycles in the logic bench, against 45 to 51.
+   * - The combinational register read left −1.23 ns at the fast corner.
+     - The constraints give ``cfg_addr`` and ``cfg_rdata`` half the cycle each.
+     - The read data is registered and comes a cycle after the address, which the port's synchronous timing
+       allows; it keeps +5.9 ns at slow.
+   * - The flow still reads −3.496 ns at slow and −0.009 ns at fast (make flow on f6582b9).
+     - The 21 code outputs must settle 2 ns after ``refc``, but clock tree synthesis places every flop 2.4 ns
+       after ``refc`` at slow and clock-to-Q adds 0.9 to 1.2 ns.
+     - Open (``logic_setup_slack``): the budget has to be restated, or the codes need a short clock branch.
+   * - On ring tables made from the extracted core the logic bench failed 12,505 checks in 4 of 19 cases:
+       entry N = 15 failed its acquisition, and N = 13 was stored with ``clk_lag`` 483.5 ps off the reference.
+     - The FTL drops a gear every 12 decisions after its first reversal, whatever the decisions say, so it
+       reaches gear 0 with the word still about 1.6 codes fast, and the walk left takes about 400 cycles
+       against the sequencer's 240.
+     - Open (``logic_calibration_timeout``). With 480 cycles every drift tried locks and only the N = 13 trim
+       fails (not traced). A dwell restarted on four one-sided decisions made the bench far worse (36,962
+       failures) and was dropped.
 
 Noise budget
 ------------
@@ -992,6 +1044,34 @@ Loop model
        is not traced (the drawn enables carry 16 to 21 fF of wiring against 0.5 to 2.3 fF estimated).
      - Open (``injection_core_window``): the injection bench is to drive the array through the pulse gate's
        own window.
+   * - On the drawn array the model bench stopped at every corner in its injection measurement (CI run of
+       2bfd389).
+     - The injection bench drove the array with a window of its own and required g settled by ``refx``; on the
+       drawn array g settles 27 ps after it.
+     - c(δ) is measured through the pulse gate's own window, as the core drives it, and the model fits it
+       within g's measured opening and close, one fit a strength word less word 0's sweep: at tt the model
+       bench ran to its end (49.5 CPU minutes, development run on 1976cc3).
+   * - The noise budget stopped on the drawn cells at tt with no code within three LSB below its target.
+     - It guessed each code with the step of the band below (0.22 %), while band 13 of the drawn ring steps
+       0.39 % a code.
+     - Each step is predicted from the last two codes run.
+   * - The model's first injection point, at −3.5τ, lay on the falling side of the retarding lobe, so the fit
+       extrapolated the lobe.
+     - The sweep started too late.
+     - The model's sweep starts at −6τ, and the fit went from 6.99 to 6.42 ps rms at N = 15.
+   * - A development deck holding every ratio (commit 520c8a0) read entry 7 of the calibrated table back as 0.
+     - The wrapper logged the table when ``cal_done`` rose, but the last entry is written on the next edge.
+     - The table is logged one edge later (on that branch).
+   * - On that branch the model's ratio step from 15 to 8 after −1 % of drift did not settle within 110
+       cycles.
+     - The alignment stepped the trim four times, each step of about 40 ps moving the phase 40 to 80 ps, as in
+       the wake.
+     - Open (``ratio_step_lock``).
+   * - On that branch the model bench with the calibration of all eight ratios passed its 90 minutes at ff.
+     - The calibration runs about 100 us of the model with the whole logic at a 4 ps step (42.9 CPU minutes at
+       tt); an 8 ps step changed the stored table.
+     - Open (``model_ratio_deck``): the new runs stayed behind a switch, and the branch is kept in the history
+       without its changes.
 
 Layout
 ------
@@ -1081,7 +1161,13 @@ Power bench
        76.1 µW in standby at tt on the schematic (development run on 389be93, 31.8 ngspice CPU minutes).
    * - On the extracted cells the power bench stopped in the sign-off: the gate-level calibration found no
        lock within 20,000 cycles (fresh-clone CI run of 2bfd389).
-     - Not traced. The drawn ring runs at 532.6 MHz at band 9, fine 48, 28.9 % below the table, and the
-       gate-level run scales the whole table by that much before its reset; with the 1.25 % of the
-       schematic it calibrated and locked.
-     - Open (``power``, ``logic_table_calibration``): the table is to come from the extracted core.
+     - Two causes, found on a development branch (commit 01b5a10). The kit's Verilog models read
+       ``UNIT_DELAY`` in their own 1 ns timescale, so at gate level every code reached the core model, which
+       reads the codes 10 ps after ``refc``, a reference cycle late. The calibration's acquisition also times
+       out at isolated drifts (``logic_calibration_timeout``).
+     - On that branch the flops switch 1 ps after ``refc`` and the replay moves their changes to 1 ns, the
+       tables come from the extracted core, and the bench read 3.01 mW and 105.0 µW at tt (34.6 CPU minutes).
+       It is not in the product, because on those tables the logic bench fails 4 of its 19 cases.
+   * - On that branch a run with 5 cycles held 61 ``clk_out`` edges in its last 4.
+     - The ring restarts from the wake 0.27 % fast and holds 16 edges in its first whole cycle.
+     - The core and the slices run 6 reference cycles and average the last 4.
