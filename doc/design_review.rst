@@ -409,8 +409,8 @@ corners where the findings showed.
      - Logic bench ``standby_wake`` and ``standby_refresh`` (fail past 8 cycles from the pin): release 4.95
        and ``lock`` 7.95 cycles after the pin; ``short_relock_slip`` and ``recover_align_off`` for the guard.
        The model's wakes from the pin after a refresh and ±0.05 % of drift: 10, 45 and 45 cycles at tt, ss
-       and ff on the schematic (development runs), spoiled by alignment trim steps after the pin
-       (``wake_lock``).
+       and ff on the schematic (development runs), spoiled by alignment trim steps after the pin, and 9 at
+       tt on the drawn cells (model bench, development run on 1976cc3) (``wake_lock``).
    * - F2
      - ``fast`` fell on the edge where the modulator updates, so the bypassed fine filter was left on one
        dithered code, up to 1.67 codes off.
@@ -427,8 +427,10 @@ corners where the findings showed.
        balance. The logic bench's core reads a table of every code of every band from the bias DAC's DC
        currents.
      - Logic bench ``ratio_steps_up`` and ``ratio_steps_down`` after +1 % and −1 % drift on the measured
-       table: restart error 0.11 to 0.19 codes, ``lock`` 45 to 51 cycles after the change. The model's ratio
-       step is not in main (``ratio_step_lock``, ``case_ratio_drift``).
+       table: restart error 0.11 to 0.19 codes, ``lock`` 61 to 65 cycles after the change since the
+       sequencer's arithmetic was pipelined (45 to 51 before). The model's ratio step ran in one deck holding
+       every ratio on a development branch, 2.2 µs at tt on the schematic, and is not in the product
+       (``ratio_step_lock``, ``model_ratio_deck``).
    * - F4
      - At N = 8 the window opened 1.3τ before ``refx`` because the AND from ``win`` to g adds a fixed 150 ps,
        and the loop locked on a shallow shelf of c(δ); the injection bench and the model assumed a window of
@@ -439,10 +441,11 @@ corners where the findings showed.
        running one lap. It was taken out again (see F5).
      - That design's own pulse gate bench at N = 8 and 15: g opened −0.85 and −0.80τ before ``refx`` at tt and
        −0.63 to −1.18τ over the corners, and the close did not scale (+1.40 to +2.94τ). The injection bench
-       through the core's window ran in development only (``injection_core_window``). A second attempt, on
-       rails of its own with g opened on the copy's r5 edge, opened g −0.11 to +0.10τ from ``refx`` at every
-       corner and gave −11.7 ps and 13 settled cycles at tt, N = 8 on the schematic; it is kept in the
-       history but not in the product, because it is not drawn (``pulsegate_window``).
+       now drives the array through the pulse gate's own window, and the model fits what the core does. A
+       second attempt, on rails of its own with g opened on the copy's r5 edge, opened g −0.11 to +0.10τ from
+       ``refx`` at every corner and gave −11.7 ps and 13 settled cycles at tt, N = 8 on the schematic. Drawn
+       (commit 72186e7, kept in the history without its changes), its g opened +0.12 and +0.39τ after
+       ``refx`` at N = 8 and 15 at tt, and the loop read −77.7 and +136.6 ps (``pulsegate_window``).
    * - F5
      - At N = 8 the first r5 edge after a release landed 0.6τ before ``refs``, because the ring copy's second
        pass ran through stages fresh from rest.
@@ -452,8 +455,8 @@ corners where the findings showed.
      - That design's pulse gate bench: the first edge landed +0.13 to +0.19τ after ``refs`` at every corner
        and ratio. With it, the loop at tt gave N = 8 +79.2 ps with 0 settled cycles and N = 15 −31.1 dBc, and
        its bench stopped on a time step at ss, N = 15, so it was taken out. The second attempt's first edge
-       landed +0.15 to +0.24τ after ``refs`` at every corner and ratio (its own bench, schematic); it is
-       not drawn (``pulsegate_window``, the failures' pulse gate section).
+       landed +0.15 to +0.24τ after ``refs`` at every corner and ratio (its own bench, schematic). Drawn, it
+       landed +0.15τ after ``refs`` at N = 8 and +0.86τ at N = 15 at tt (``pulsegate_window``).
    * - F6
      - The jitter budget sampled only the edge before injection, left out the kit resistors' thermal noise and
        the FTL, and the bias chain's frequency noise is a hundred times the ring's own.
@@ -461,7 +464,9 @@ corners where the findings showed.
      - The budget integrates over every edge, adds the missing thermal noise of the ``res_xhigh_po`` filter
        resistors (the ``res_high_po`` reference resistor is noisy in the kit's model) and includes the FTL.
        The bias chain's redesign is still to come.
-     - ``make noise`` at tt: 23.51 ps, 23.10 of it from the bias DAC, in the head's model bench at tt (development run), against 30.90 by the former budget (``bias_noise``).
+     - ``make noise`` at tt: 23.51 ps, 23.10 of it from the bias DAC, on the schematic, against 30.90 by the
+       former budget, and 16.99 ps, 16.62 of it from the bias DAC, on the drawn cells (development run on
+       1976cc3) (``bias_noise``).
    * - F7
      - CI spent about 550 CPU minutes: the ring sweep at every corner, a first point of each session run
        twice, the loop's 25 cycles and its own bracket of static points, and the model's block measurements
@@ -478,8 +483,9 @@ corners where the findings showed.
      - none (r5 is high then)
      - The injection array's comments now say that ``gb`` falls before ``refx`` in the core (22 ps at tt, 142
        ps at ff) while r5 is still high, and that group 1's g reaches 0.9 VDD 38 to 45 ps after ``refx``.
-     - Read against the findings' transistor runs; the injection bench's overlap check still uses the bench's
-       own window (``injection_core_window``).
+     - Read against the findings' transistor runs. The injection bench now drives the array through the pulse
+       gate's own window, and on the drawn cells at tt its pull-up half never conducted in the sweeps of words
+       0 and 8 (``make injection``, development run on 62300ae).
    * - F9
      - At ff the bias DAC was reported to have two DC solutions, and no supply ramp had been run.
      - risks a tile that never starts
@@ -492,9 +498,10 @@ corners where the findings showed.
      - blocks ``standby_power``
      - The kit's clock gate stops the core logic in standby, each table entry is clocked only on a write to
        it, the register port only when a register can change, and the refresh timer from a 16-cycle prescaler.
-     - ``make synth``: 1,057 flops and 11 clock gates in 8,194 cells, 8 flops clocked on every edge in
-       standby. The power bench read 76.1 µW in standby at tt on the schematic (logic 18.8 µW parked), and
-       stopped on the drawn cells in the CI run of 2bfd389 (``standby_power``).
+     - ``make synth``: 1,353 flops and 11 clock gates in 7,306 cells after the arithmetic was pipelined, 16
+       flops clocked on every edge in standby now that register reads are registered (8 before). The power
+       bench read 76.1 µW in standby at tt on the schematic (logic 18.8 µW parked), and 105.0 µW on the
+       drawn cells on a development branch before the read register (``standby_power``).
    * - F11
      - At ff, N = 15 one dithered sample of the major carry left the fine DAC 5 codes short for 10 ns and cost
        lock there; the model's comparison started while the model still drifted.
@@ -515,12 +522,16 @@ corners where the findings showed.
      - That design in the loop at tt, N = 15: the period ending 13 ns after the rising edge was no longer
        short (−4.9 ps before), but the injection's periods 2 and 3 grew from 10.9 and 13.8 to 15.0 and 15.9 ps
        short and the spur read −29.5 dBc. The second attempt, whose chain also passes only the rising edge,
-       read −42.4 dBc at tt, N = 15 on the schematic; it is not drawn (``pulsegate_window``,
+       read −42.4 dBc at tt, N = 15 on the schematic and −39.57 dBc drawn and extracted (loop bench,
+       development run); it is kept in the history without its changes (``pulsegate_window``,
        ``spur_second_order``).
    * - F13
      - The model scaled the injection's coupling linearly with the strength word while the plateau of c(δ)
        saturates with it, and words below 8 were not characterized.
      - risks any run at another word
-     - The injection bench characterizes every word through the pulse gate's own window; it is not in the
-       product yet, and every figure uses the default word.
-     - Open (``injection_core_window``).
+     - The injection bench characterizes every word through the pulse gate's own window (``make
+       injection``), and the model fits one curve for each word it runs, less word 0's sweep, and refuses a
+       word it has not measured. The sign-off runs word 8, the reset value.
+     - ``make injection`` on the drawn cells at tt for words 0 and 8 (20.0 CPU minutes, development run on
+       62300ae); the every-word run and word 15 at N = 8 have not run on the drawn cells
+       (``injection_bench_n8_word15``).
