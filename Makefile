@@ -148,3 +148,22 @@ pending:
 
 clean:
 	rm -rf build
+
+# wake and ratio step on transistors at tt with the whole logic, outside the sign-off
+# The presets of each ratio come from the loop bench's own search, one run a ratio.
+EVENTS_CORNER := tt_25C_1v80
+EVENTS_PRESETS = $(wildcard build/sim/events_presets_n$(1)/spec/events_presets/*/presets_n$(1).txt)
+.PHONY: events-presets wake-transistor ratio-step-transistor
+
+events-presets:
+	signoff sim $(CONFIG) events_presets --corner $(EVENTS_CORNER) --at ratio=$(RATIO) --out build/sim/events_presets_n$(RATIO)
+
+wake-transistor:
+	@test -n "$(call EVENTS_PRESETS,15)" || { echo "wake-transistor: run make events-presets RATIO=15 first"; exit 1; }
+	TRANSIENT_PRESETS="$(abspath $(call EVENTS_PRESETS,15))" \
+		signoff sim $(CONFIG) wake_transistor --corner $(EVENTS_CORNER) --out build/sim/wake_transistor
+
+ratio-step-transistor:
+	@test -n "$(call EVENTS_PRESETS,8)" -a -n "$(call EVENTS_PRESETS,15)" || { echo "ratio-step-transistor: run make events-presets RATIO=8 and RATIO=15 first"; exit 1; }
+	TRANSIENT_PRESETS="$(abspath $(call EVENTS_PRESETS,8) $(call EVENTS_PRESETS,15))" \
+		signoff sim $(CONFIG) ratio_step_transistor --corner $(EVENTS_CORNER) --out build/sim/ratio_step_transistor
