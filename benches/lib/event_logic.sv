@@ -136,6 +136,15 @@ module event_logic #(
   always @(ratio) begin $fdisplay(events, "ratio %0t %0d", $time, ratio); $fflush(events); end
   always @(dly) begin $fdisplay(events, "dly %0t %0d", $time, dly); $fflush(events); end
   always @(posedge refc) if (logic_core.control.state == 4'd8) $fdisplay(events, "refresh %0t", $time);
+
+  // trace the sequencer, the counter's read, early and the FTL word on every refc edge
+  int trace;
+  initial trace = $fopen({EVENTS, ".cycles"}, "w");
+  always @(posedge refc) begin
+    $fdisplay(trace, "%0t %0d %0d %0d %0d %0d %0d", $time, logic_core.control.state, logic_core.reading, early,
+              logic_core.word, logic_core.gear, lock);
+    $fflush(trace);
+  end
   always @(posedge logic_core.cal_done) begin
     $fdisplay(events, "cal_done %0t", $time);
     for (int entry = 0; entry < 8; entry++)
