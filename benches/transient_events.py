@@ -28,6 +28,12 @@ WRAPPER = ROOT / "benches/lib/event_logic.sv"
 REF_START = 2e-9
 REF_EDGE = 150e-12
 RESET_TIME = REF_START + 3.5 * T_REF
+# The bias codes are held at the loaded entry's band and rounded fine code, with low off, until the
+# sequencer has loaded that entry and begun its restart (about cycle 11). The operating point then
+# finds the bias DAC at those codes, as a calibration leaves it. Without the hold, the logic's reset
+# codes (band 0, low high) came first, and the ring ran 819 to 836 MHz after its release in place of
+# the static point's 750 MHz at band 12, fine 37 (tt, N = 15), too fast for the FTL to acquire.
+HOLD_TIME = REF_START + 12.5 * T_REF
 TOLERANCE = model.WAKE_TOLERANCE
 JUDGED = model.SWEEP_JUDGED
 # cycles of lock before the event, parked cycles, and cycles of lock after it before the run ends
@@ -35,9 +41,9 @@ HOLD_CYCLES = 3
 PARKED_CYCLES = 4
 AFTER_CYCLES = 14
 # Hard limits on the record, in reference cycles from the start (TRANSIENT_CYCLES sets a shorter one
-# to time a run). A cold start from the table took
-# about 40 cycles to lock in the logic's own testbench, the wake is budgeted 8 and the ratio step 45
-# to 51, so each limit leaves room for a slow lock before the run is cut.
+# to time a run). The ring is released about 18 cycles after the start, the logic bench's ratio
+# changes lock 45 to 51 cycles after the change, and the wake is budgeted 8, so each limit leaves
+# some room for a slow first lock before the run is cut.
 LIMIT_CYCLES = {"wake": 90, "ratio-step": 140}
 # 40 steps an output period at N = 15 in both runs, as the loop bench's locked run
 STEPS_PER_PERIOD = 40
@@ -50,7 +56,8 @@ OUTPUT_PINS = (["lock", "fast", "low", "go", "oe"] + [f"band{k}" for k in (3, 2,
                + [f"dly{k}" for k in range(4, -1, -1)] + [f"divp{k}" for k in (2, 1, 0)] + ["done"])
 # logic outputs that no core pin takes
 UNBUFFERED = {"lock", "done"}
-VECTORS = ["v(ref_pin)", "v(clk_out)", "v(xcore.run)", "v(xcore.xbias.pfinef)"]
+VECTORS = (["v(ref_pin)", "v(clk_out)", "v(xcore.run)", "v(xcore.xbias.pfinef)", "v(xcore.r5)", "v(early)", "v(refc)"]
+           + [f"v({net})" for net in COUNT_NETS])
 PRESET_NAMES = ("preset_band", "preset_word", "preset_dly", "fine_lsb_pct")
 # the pause that ends a run on its done pin
 STOP_LINES = ("doAnalyses: pause requested", "tran simulation interrupted")
@@ -203,6 +210,19 @@ class EventBench:
             "xreset_release refc_in vddd rst_pin 0 0 vddd vddd rst_held sky130_fd_sc_hd__dfrtp_1",
             "c_rst_held rst_held 0 1f",
         ]
+        lines += [
+            f"v_start start 0 pwl(0 0 {HOLD_TIME:.4e} 0 {HOLD_TIME + 100e-12:.4e} {{vdd}})",
+            "a_start [start] [d_start] event_adc",
+            "a_start_bar d_start d_start_bar event_inverter",
+            ".model event_inverter d_inverter(rise_delay=1p fall_delay=1p)",
+            ".model event_and d_and(rise_delay=1p fall_delay=1p)",
+            ".model event_or d_or(rise_delay=1p fall_delay=1p)",
+        ]
+        for pin, level in self.held_codes().items():
+            if level:
+                lines.append(f"a_hold_{pin} [q_{pin} d_start_bar] h_{pin} event_or")
+            else:
+                lines.append(f"a_hold_{pin} [q_{pin} d_start] h_{pin} event_and")
         analog = ["refc_in", "rst_held", "early_in", "lag_in", "fdiv_buf"] + [f"{net}_buf" for net in reversed(COUNT_NETS)]
         digital = [f"d_{node}" for node in analog]
         # One threshold, because a gap between in_low and in_high passes every edge through X.
@@ -211,7 +231,7 @@ class EventBench:
             f".model event_adc adc_bridge(in_low={self.vdd / 2} in_high={self.vdd / 2} rise_delay=1p fall_delay=1p)",
             f"a_logic [{' '.join(digital)}] [{' '.join('q_' + pin for pin in OUTPUT_PINS)}] event_logic",
             f".model event_logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp.name}\"] delay=1p",
-            f"a_outputs [{' '.join('q_' + pin for pin in OUTPUT_PINS)}]"
+            f"a_outputs [{' '.join(self.driven_by(pin) for pin in OUTPUT_PINS)}]"
             f" [{' '.join(pin if pin in UNBUFFERED else pin + '_drive' for pin in OUTPUT_PINS)}] event_dac",
             f".model event_dac dac_bridge(out_low=0 out_high={self.vdd} out_undef={self.vdd / 2} input_load=1f"
             " t_rise=50p t_fall=50p)",
@@ -224,6 +244,18 @@ class EventBench:
                 lines.append(f"c_{pin}_drive {pin}_drive 0 1f")
                 lines.append(f"xout_{pin} {pin}_drive 0 0 vddd vddd {pin} sky130_fd_sc_hd__buf_2")
         return "\n".join(lines) + "\n"
+
+    def held_codes(self):
+        """Levels of the bias code pins until the hold ends: the first entry's band and rounded fine code, low off."""
+        entry = self.entries[self.first_ratio - 8]
+        fine = min(63, (entry.word + 128) >> 8)
+        levels = {f"band{k}": (entry.band >> k) & 1 for k in range(4)}
+        levels.update({f"fine{k}": (fine >> k) & 1 for k in range(6)})
+        levels["low"] = 0
+        return levels
+
+    def driven_by(self, pin):
+        return f"h_{pin}" if pin in self.held_codes() else f"q_{pin}"
 
     def reference(self):
         points = ["0 0"]
@@ -331,7 +363,7 @@ def run_event(scenario, presets_paths, work):
         cycles = int(os.environ["TRANSIENT_CYCLES"])
         say(f"the record is cut to {cycles} reference cycles")
     bench = EventBench(scenario, entries, first, second, work, cycles)
-    events, sim_time, (ref, clk, run_net, fine_filter), ended = bench.simulate()
+    events, sim_time, (ref, clk, *_), ended = bench.simulate()
     minutes = cpu_minutes(start)
     print(f"{bench.name}_cpu_minutes = {minutes:.2f}")
     end = sim_time[-1]

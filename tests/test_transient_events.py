@@ -166,3 +166,20 @@ def test_wrapper_compiles(tmp_path):
     result = subprocess.run(["iverilog", "-g2012", "-s", "event_logic", "-o", str(tmp_path / "logic.vvp"),
                              "-Pevent_logic.SCENARIO=1", *sources], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+
+
+def test_held_codes_are_the_first_entry_rounded():
+    from types import SimpleNamespace
+    entries = {k: events.model.TableEntry(12, 9393, 27, 1, 1) for k in range(8)}
+    entries[0] = events.model.TableEntry(7, 3779, 31, 1, 1)
+    bench = SimpleNamespace(entries=entries, first_ratio=8)
+    levels = events.EventBench.held_codes(bench)
+    # band 7, word 14.76 rounds to fine 15
+    assert [levels[f"band{k}"] for k in range(4)] == [1, 1, 1, 0]
+    assert [levels[f"fine{k}"] for k in range(6)] == [1, 1, 1, 1, 0, 0]
+    assert levels["low"] == 0
+    bench.first_ratio = 15
+    levels = events.EventBench.held_codes(bench)
+    # band 12, word 36.69 rounds to fine 37
+    assert [levels[f"band{k}"] for k in range(4)] == [0, 0, 1, 1]
+    assert [levels[f"fine{k}"] for k in range(6)] == [1, 0, 1, 0, 0, 1]
