@@ -41,10 +41,11 @@ HOLD_CYCLES = 3
 PARKED_CYCLES = 4
 AFTER_CYCLES = 14
 # Hard limits on the record, in reference cycles from the start (TRANSIENT_CYCLES sets a shorter one
-# to time a run). The ring is released about 18 cycles after the start, the logic bench's ratio
-# changes lock 45 to 51 cycles after the change, and the wake is budgeted 8, so each limit leaves
-# some room for a slow first lock before the run is cut.
-LIMIT_CYCLES = {"wake": 90, "ratio-step": 140}
+# to time a run). At tt, N = 15 the ring was released at cycle 18 and, from the loop bench's preset
+# word, the FTL's first gear slewed until cycle 60 before early reversed, so the first lock came at
+# cycle 66 and the wake's pin fell at cycle 74.5. The logic bench's ratio changes lock 45 to 51
+# cycles after the change, to which the acquisition at N = 8 adds its own slew.
+LIMIT_CYCLES = {"wake": 110, "ratio-step": 200}
 # 40 steps an output period at N = 15 in both runs, as the loop bench's locked run
 STEPS_PER_PERIOD = 40
 TRUNCATION_TOLERANCE = loop.TRUNCATION_TOLERANCE
@@ -381,7 +382,8 @@ def run_event(scenario, presets_paths, work):
         print_figure("wake_transistor_lock_cycles", figures["lock_cycles"], "{:.2f}")
         print_figure("wake_transistor_settle_cycles", figures["settle_cycles"], "{:.2f}")
         print_figure("wake_transistor_cycles", figures["cycles"], "{}")
-        print(f"wake_transistor_phase_error_ps = {figures['phase'] * 1e12:.2f}")
+        print_figure("wake_transistor_phase_error_ps", None if figures["settle_cycles"] is None
+                     else figures["phase"] * 1e12, "{:.2f}")
         origin = pin_fall
     else:
         change = change_time(events.changes.get("ratio", []), second)
@@ -391,7 +393,8 @@ def run_event(scenario, presets_paths, work):
         print_figure("ratio_step_transistor_settle_us", None if figures["settle_cycles"] is None
                      else figures["settle_cycles"] * T_REF * 1e6, "{:.3f}")
         print_figure("ratio_step_transistor_cycles", figures["cycles"], "{}")
-        print(f"ratio_step_transistor_phase_error_ps = {figures['phase'] * 1e12:.2f}")
+        print_figure("ratio_step_transistor_phase_error_ps", None if figures["settle_cycles"] is None
+                     else figures["phase"] * 1e12, "{:.2f}")
         origin = change
 
     # cycle table from the event on
