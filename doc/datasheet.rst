@@ -155,6 +155,14 @@ balanced, 7.95 cycles after the pin in the logic bench. That lock holds only unt
 come: a slipped count before then drops ``lock`` and counts the 16 reads again in tracking, without a
 recovery.
 
+On transistors at tt (the extracted ring, array and pulse gate, the other blocks' schematics and the whole
+``molinj_logic`` through d_cosim, ``make wake-transistor``, one run of 43.0 CPU minutes), a wake into
+N = 15 after a park of a few cycles without drift released the ring 3.5 cycles and raised ``lock`` 7.50
+cycles after the pin. The run ended 15.5 cycles after the pin, before the bench's own rule (the last 10
+cycles settled) could be judged, so its settling time is not printed; in the cycles it holds, the phase
+stays within 50 ps of about −81 ps from about 6.5 cycles after the pin. The model's wake on the drawn
+cells took 9 cycles at tt after a refresh and ±0.05 % of drift (model bench, development run).
+
 Ratio change
 ~~~~~~~~~~~~
 
@@ -162,7 +170,12 @@ Writing a new ``ratio`` is a short standby. The ring stops, the new entry and di
 loaded, and the stored fine word is corrected by the drift since calibration, scaled by the ratio of
 the two entries' band steps and carried into the band where it leaves 0 to 63. The ring restarts as on
 a wake with ``fast`` held for 8 cycles, and a short FTL acquisition with ``oe`` low ends when ``early``
-balances. ``clk_out`` has no edges while this runs and never runs fast.
+balances. ``clk_out`` has no edges while this runs and never runs fast. In the logic bench ``lock``
+returns 61 to 65 cycles after the change, after +1 % and −1 % of drift.
+
+The ratio step on transistors (``make ratio-step-transistor``, 8 to 15 at tt) has not been run: it needs
+up to 200 reference cycles, about 113 CPU minutes by the wake run's pace. The model's ratio step is not in
+the product; a development deck holding every ratio read 2.2 µs at tt on the schematic.
 
 Loss of lock and recovery
 ~~~~~~~~~~~~~~~~~~~~~~~~~
