@@ -555,6 +555,18 @@ Loop bench and integration
      - At N = 8 the drawn pulse gate's chain and the output path's fixed delay need about −2.35τ of trim at tt
        against the trim's ±2τ; the ss figure at N = 15 is not traced.
      - Open (``pulsegate_drawn_delay``).
+   * - A wake on transistors with the whole logic (make wake-transistor, tt) never raised ``oe``: after a
+       start from reset with a preloaded table the ring ran at 813 to 836 MHz against the static point's 750
+       MHz at band 12, fine 37, and the FTL's slip steps never balanced within 90 cycles.
+     - Not separated: the operating point found the bias DAC at code 0 with ``low`` high during reset, and the
+       band then jumped from 0 to 12 with 8 ``fast`` cycles only.
+     - The bench holds the bias codes at the entry's values until the restart, as a calibration leaves them;
+       lock then came 7.50 cycles after the pin. A ratio step jumps the band the same way and has not been run
+       on transistors (``transistor_ratio_step``).
+   * - In that run the FTL slewed 42 cycles before its acquisition ended.
+     - The table's word came from the loop bench's preset, which sits 0.1τ a cycle slow, not from a
+       calibration.
+     - Open: the table is to come from the model's calibration.
 
 Stand-ins and swaps
 -------------------
