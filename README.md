@@ -122,8 +122,10 @@ as OSDI.
 - Phase: dθ/dt = 2π f + K · w(t) · [h(θ − θ_c) − r · h(θ − θ_c − Δ)] with h(x) = exp(−[κ (1 − cos x)]^s),
   the extended-Adler injection term, where w(t) is the pulse gate's window. The second bump, r as large
   and Δ later in phase, retards the edges that arrive well before `refx`. K, θ_c, κ, the shape exponent
-  s, r and Δ are fitted to c(δ), the injection bench's advance of one edge against its offset δ, the
-  slope's foot weighing three times. While `run` is low the phase is held at its rest angle. The phase is carried as the point (cos θ, sin θ), so every
+  s, r and Δ are fitted, one set for each strength word the model runs, to c(δ), the injection bench's
+  advance of one edge against its offset δ with the array driven through the pulse gate's own window,
+  less the same sweep at word 0 (`refx` alone), the slope's foot weighing three times. w(t) opens and
+  closes where g does at the array in that sweep, and the model refuses a word it has not measured. While `run` is low the phase is held at its rest angle. The phase is carried as the point (cos θ, sin θ), so every
   state stays bounded over thousands of cycles.
 - Start: the chain rests while `go` is low, go is taken on the chain's falling edge, and the next
   rising edge sets `run`, as in the pulse gate. The first edge is placed so that the model's edge
@@ -173,7 +175,7 @@ share of the 100 ps step. The transistor run starts a twentieth of an output per
 | outbuf | `spice/outbuf.spice` | output buffer with `oe` retimed by a flop clocked from r5 and cleared while `run` is low, and the ungated copy `clk_lag` |
 | counter | `spice/counter.spice` | five-bit Gray counter of ring cycles on r4, cleared once a reference cycle |
 | core | `spice/molinj_core.spice` | the analog level above the blocks, with the wire loads between them |
-| logic | `rtl/*.sv` | `molinj_logic`: sequencer, frequency count, band search and table, FTL with its gear and ΔΣ, alignment with its gear, lock detector (a lock on the short count after a kept standby holds only until the full 16 reads), standby with the kit's clock gate, registers; 1,057 flops and 11 clock gates in 8,194 sky130hd cells after `make synth`, 8 flops clocked on every edge in standby |
+| logic | `rtl/*.sv` | `molinj_logic`: sequencer, frequency count, band search and table, FTL with its gear and ΔΣ, alignment with its gear, lock detector (a lock on the short count after a kept standby holds only until the full 16 reads), standby with the kit's clock gate, registers read a cycle after the address; the band search's products built a digit a cycle before its divider, and the sequencer's drift and scaling in register stages; 1,353 flops and 11 clock gates in 7,306 sky130hd cells after `make synth`, 16 flops clocked on every edge in standby |
 
 The sizing comments beside the devices cite the tables in `tables/`, which `scripts/sizing_tables.py`
 generates from ngspice sweeps of the kit's devices (`make tables`).
@@ -210,7 +212,8 @@ These are not run by the sign-off:
 | dither | `make dither` | the fine DAC with the stopped ring as load: a static sweep of every code, then the modulator's own sequences at words k + 0.71 and k + 1.71 around 15/16, 31/32 and 47/48, 60 cycles each; prints the largest excursion and the mean error in codes | 9.9, 10.9 and 9.0 CPU at tt, ss and ff |
 | noise | `make noise` | the jitter budget at one corner, its plot in `build/sim/noise_CORNER` and a copy in `doc/phase_noise.png` (`NOISE_PLOT=` leaves it out) | 8.5 CPU at tt |
 | powerup | `make powerup` | the bias DAC with the stopped ring as load, the supply ramped from 0 in 1 µs and in 100 µs at band 0, fine 0 and band 15, fine 63, at each corner; prints nref, pfine and the reference current against the operating point, the settle time and `powerup_landed` | 0.6 CPU a corner |
-| injection | `make injection CORNER=...` | c(δ) of one injection at N = 8 and 15, default word and word 15, with a window of the bench's own (the core's own window is not in it yet) | not timed in this revision |
+| injection | `make injection CORNER=...` | c(δ) of one injection at N = 8 and 15 with the array driven through the pulse gate's own window, at every INJ word (`INJECTION_WORDS=` picks some), each word's curve also less word 0's | 20.0 CPU at tt for words 0 and 8 on the drawn cells (development run on 62300ae); about 155 for every word by estimate |
+| events | `make events-presets RATIO=...`, `make wake-transistor`, `make ratio-step-transistor` | the core on transistors with the whole `molinj_logic` through d_cosim from a preloaded table (the loop bench's presets): a wake into N = 15 from the `standby` pin, and a ratio step from 8 to 15; prints the cycles from the pin to `lock` and to the phase within 50 ps of its settled value, or the microseconds of the step | 3.5 and 6.9 CPU for the presets at tt; 43.0 for a wake of 90 cycles |
 
 ## Running it
 
