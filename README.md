@@ -29,13 +29,10 @@ The ring, the injection array and the pulse gate are drawn (`layout/cells.py`) a
 (`signoff/molinj_osc.toml`), and every bench of the core simulates their extraction (capacitance only,
 with each transistor's parallel fingers merged by `scripts/merge_fingers.py`); the sampler, bias DAC,
 divider, output buffer and counter are still schematics with estimated wire loads between blocks. Unless
-a row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit 2bfd389 (`signoff run
+a row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit 01dfe88 (`signoff run
 -j 8 signoff/molinj.toml`, then `signoff run -j 3 signoff/molinj_osc.toml`), whose whole tables are in
-`build/signoff/*/spec/table.md` after such a run. The head differs from 2bfd389 in documents, the
-pending list, the history of the pulse gate's second attempt and of the injection bench through the
-core's window (both kept without their changes), and the loop bench's band search, which stopped that
-run at ff, N = 15 and now starts its bracket at a band's end (the run of dd86859 then read −29.61 ps,
-13 settled cycles and −31.99 dBc there).
+`build/signoff/*/spec/table.md` after such a run. The head differs from 01dfe88 in documents and the
+pending list's wording.
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source |
 |---|---|---|---|---|---|
@@ -66,9 +63,12 @@ run at ff, N = 15 and now starts its bracket at a band's end (the run of dd86859
 | injarray | 2,454.8 µm² | 340.6 fF | 0 errors in both | match |
 | pulsegate | 11,198.8 µm² | 1,221.2 fF | 0 errors in both | match |
 
-The ratio step and the band table's check are not built, and the power bench stopped on the extracted
-cells (below); they are listed in `signoff/pending`. The planted bias, logic and layout faults were all
-caught in that run.
+The model's ratio step and the band table's check are not in the product: a development branch built
+them in one model deck holding every ratio, but its runs passed the model bench's 90 minutes at ff
+(`ratio_step_lock`, `band_table` and `model_ratio_deck` in `signoff/pending`). Two other development
+branches are kept in the history without their changes: the pulse gate on rails of its own, drawn
+(`pulsegate_window`), and the power bench's fix of its gate-level timing with tables from the extracted
+core, on which the logic bench fails (`logic_calibration_timeout`).
 
 The loop bench finds its codes on its own deck at each corner and ratio (scouted points, then a
 bracket of static points, then the fractional word between the bracket's codes); the model's
