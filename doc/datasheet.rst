@@ -211,7 +211,9 @@ Electrical characteristics
 
 The ring, the injection array and the pulse gate are drawn and simulated from their extraction
 (capacitance only); the other blocks are schematics with estimated wire loads between blocks. Unless a
-row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run`` of commit 2bfd389, and
+row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run`` of commit 01dfe88 (its model
+bench at ss and ff, flow, faults and drawn configuration had not ended when this was written, so those
+rows name the development runs they come from), and
 "schematic" marks a development run on the schematic blocks, named in the README.
 
 .. list-table::
@@ -238,8 +240,8 @@ row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run``
      - extracted ring, array and pulse gate, other blocks schematic, ring bench
    * - band_overlap
      - at least 10 %
-     - 16.43 %
-     - 17.31 %
+     - 16.42 %
+     - 17.16 %
      - 16.41 %
      - extracted ring, array and pulse gate, other blocks schematic, bands bench
    * - duty_cycle, every mismatch sample
@@ -258,7 +260,7 @@ row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run``
      - ±70 ps
      - +11.2 ps
      - +105.0 ps, missed
-     - not printed (the band search stopped)
+     - −29.6 ps
      - extracted ring, array and pulse gate, other blocks schematic, loop bench
    * - phase_error, N = 8
      - ±70 ps
@@ -270,56 +272,56 @@ row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run``
      - at least 10 cycles
      - 13 and 13 cycles
      - 12 and 14 cycles
-     - not printed and 6 cycles, missed
+     - 13 and 6 cycles, missed
      - extracted ring, array and pulse gate, other blocks schematic, loop bench
    * - ref_spur, N = 15
      - at most −35 dBc
      - −32.7 dBc, missed
      - −34.6 dBc
-     - not printed (the band search stopped)
+     - −32.0 dBc
      - extracted ring, array and pulse gate, other blocks schematic, loop bench (the row is judged at tt)
    * - model_agreement, N = 15 and 8
      - at most 20 %
-     - not printed and 24.2 %, missed
-     - not printed and not printed
-     - not printed and 92.1 %, missed
-     - the loop bench's transistor run against the model from the same codes; the other runs' comparison stopped on the model's injection measurement (``injection_core_window``)
+     - 9.2 % and 23.5 %, missed
+     - 11.6 % and 17.5 %
+     - not printed and 91.3 %, missed
+     - the loop bench's transistor run against the model from the same codes, the model fitted to c(δ) through the pulse gate's own window, extracted ring, array and pulse gate, other blocks schematic
    * - analog supply power, N = 15 and 8
      -
      - 2.14 mW, 1.15 mW
      - 2.29 mW, 1.08 mW
-     - not printed, 1.26 mW
+     - 2.21 mW, 1.26 mW
      - extracted ring, array and pulse gate, other blocks schematic, loop bench (core without the logic)
    * - power, whole IP at 750 MHz
      - at most 10 mW
-     - not printed (the bench stopped), 2.53 mW on the schematic
+     - not printed (the bench stopped on 61 ``clk_out`` edges in its last 4 cycles); 3.01 mW in a development run on 01b5a10
      -
      -
-     - extracted ring, array and pulse gate, other blocks schematic, power bench, the logic in kit-cell slices; the schematic's figure from a development run on 389be93
+     - extracted ring, array and pulse gate, other blocks schematic, power bench, the logic in kit-cell slices replayed from a gate-level run
    * - standby_power
      - at most 100 µW
-     - not printed (the bench stopped), 76.1 µW on the schematic
+     - not printed (the bench stopped); 105.0 µW, missed, in a development run on 01b5a10
      -
      -
      - extracted ring, array and pulse gate, other blocks schematic, power bench
    * - jitter, 10 kHz to 25 MHz at 750 MHz
      - at most 8 ps
-     - not printed (the model bench stopped), 23.51 ps on the schematic, missed
+     - 16.99 ps, missed (development run on 1976cc3; the CI run's model bench had not ended)
      -
      -
-     - model bench, the noise budget's estimate; the model bench stopped on the drawn array in this run, and the schematic's figures are development runs of the head's model
+     - model bench, the noise budget's estimate, extracted ring, array and pulse gate, other blocks schematic
    * - false_lock, 16 starts at N = 8 and 15
      - 0 starts
-     - not printed; 0 on the schematic
-     - not printed; 0
-     - not printed; 0
-     - model bench (molinj_logic); the model bench stopped on the drawn array in this run, and the schematic's figures are development runs of the head's model
+     - 13, missed (development run on 1976cc3)
+     - not ended
+     - not ended
+     - model bench (molinj_logic), extracted ring, array and pulse gate, other blocks schematic
    * - wake_lock, from the standby pin
      - at most 8 cycles
-     - not printed; 10 on the schematic, missed
-     - not printed; 45, missed
-     - not printed; 45, missed
-     - model bench (molinj_logic, after a refresh and ±0.05 % of drift); the model bench stopped on the drawn array in this run, and the schematic's figures are development runs of the head's model
+     - 9 cycles, missed (development run on 1976cc3)
+     - not ended
+     - not ended
+     - model bench (molinj_logic, after a refresh and ±0.05 % of drift), extracted ring, array and pulse gate, other blocks schematic
    * - logic_bench, logic_cases, logic_reset
      - 0, at least 8, 0
      - 0, 19, 0
@@ -328,13 +330,13 @@ row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run``
      - RTL, logic bench (Icarus, no corners)
    * - logic_setup_slack, logic_hold_slack
      - at least 0 ns
-     - −20.962 ns, missed, +0.050 ns
+     - −3.496 ns, missed, +0.067 ns (``make flow`` on f6582b9 by hand; the CI run's flow had not ended)
      -
      -
      - routed logic, flow bench (slow and fast libraries)
    * - logic_routing, logic_derate
      - 0 violations, at least 5 %
-     - 0, 5.00 %
+     - 0, 5.00 % (the same run)
      -
      -
      - flow bench
@@ -343,9 +345,9 @@ row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run``
      - 1174.0 MHz
      - 922.4 MHz
      - 1484.2 MHz
-     - extracted ring, array and pulse gate, osc bench of the drawn configuration
+     - extracted ring, array and pulse gate, osc bench of the drawn configuration in the CI run of 2bfd389 (the cells have not changed since)
 
-The drawn cells, from the sign-off of the drawn configuration in the same run:
+The drawn cells, from the sign-off of the drawn configuration in the fresh-clone run of 2bfd389 (the cells have not changed since):
 
 .. list-table::
    :header-rows: 1

@@ -1180,6 +1180,8 @@ Power bench
      - On that branch the flops switch 1 ps after ``refc`` and the replay moves their changes to 1 ns, the
        tables come from the extracted core, and the bench read 3.01 mW and 105.0 µW at tt (34.6 CPU minutes).
        It is not in the product, because on those tables the logic bench fails 4 of its 19 cases.
-   * - On that branch a run with 5 cycles held 61 ``clk_out`` edges in its last 4.
+   * - With the pipelined logic the gate-level calibration locked on the drawn cells, and the power bench
+       then stopped with 61 ``clk_out`` edges in the last 4 of its 5 cycles (fresh-clone CI run of 01dfe88).
      - The ring restarts from the wake 0.27 % fast and holds 16 edges in its first whole cycle.
-     - The core and the slices run 6 reference cycles and average the last 4.
+     - Open (``power``). On the development branch (01b5a10) the core and the slices run 6 reference cycles and
+       average the last 4.

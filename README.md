@@ -31,31 +31,33 @@ with each transistor's parallel fingers merged by `scripts/merge_fingers.py`); t
 divider, output buffer and counter are still schematics with estimated wire loads between blocks. Unless
 a row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit 01dfe88 (`signoff run
 -j 8 signoff/molinj.toml`, then `signoff run -j 3 signoff/molinj_osc.toml`), whose whole tables are in
-`build/signoff/*/spec/table.md` after such a run. The head differs from 01dfe88 in documents and the
-pending list's wording.
+`build/signoff/*/spec/table.md` after such a run. That run had not ended when this was written: its
+model bench at ss and ff, its flow, its faults and the drawn configuration were still running, so those
+rows give the development runs they name. The head differs from 01dfe88 in documents and the pending
+list, which holds the power row again after the power bench stopped in that run.
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source |
 |---|---|---|---|---|---|
 | band_low, band 0 at fine 0 | at most 390 MHz | 181.6 MHz | 212.0 MHz | 164.6 MHz | extracted ring, array and pulse gate, other blocks schematic, ring bench |
 | band_high, band 15 at fine 63 | at least 770 MHz | 1174.3 MHz | 923.1 MHz | 1483.2 MHz | extracted ring, array and pulse gate, other blocks schematic, ring bench |
-| band_overlap | at least 10 % | 16.43 % | 17.31 % | 16.41 % | extracted ring, array and pulse gate, other blocks schematic, bands bench |
+| band_overlap | at least 10 % | 16.42 % | 17.16 % | 16.41 % | extracted ring, array and pulse gate, other blocks schematic, bands bench |
 | duty_cycle, every mismatch sample | 45 to 55 % |  | 48.42 to 50.38 % over 20 samples |  | extracted ring, array and pulse gate, other blocks schematic, ringbuf bench, seeds 1 to 20 |
 | lock_typical, settled cycles at tt, N = 15 | at least 10 cycles | 13 cycles |  |  | extracted ring, array and pulse gate, other blocks schematic, loop bench |
-| phase_error, N = 15 | ±70 ps | +11.2 ps | +105.0 ps, missed | not printed (the band search stopped) | extracted ring, array and pulse gate, other blocks schematic, loop bench |
+| phase_error, N = 15 | ±70 ps | +11.2 ps | +105.0 ps, missed | −29.6 ps | extracted ring, array and pulse gate, other blocks schematic, loop bench |
 | phase_error, N = 8 | ±70 ps | −209.8 ps, missed | −63.9 ps | −331.6 ps, missed | extracted ring, array and pulse gate, other blocks schematic, loop bench |
-| lock_corners, N = 15 and 8 | at least 10 cycles | 13 and 13 cycles | 12 and 14 cycles | not printed and 6 cycles, missed | extracted ring, array and pulse gate, other blocks schematic, loop bench |
-| ref_spur, N = 15 | at most −35 dBc | −32.7 dBc, missed | −34.6 dBc | not printed (the band search stopped) | extracted ring, array and pulse gate, other blocks schematic, loop bench (the row is judged at tt) |
-| model_agreement, N = 15 and 8 | at most 20 % | not printed and 24.2 %, missed | not printed and not printed | not printed and 92.1 %, missed | the loop bench's transistor run against the model from the same codes; the other runs' comparison stopped on the model's injection measurement (`injection_core_window`) |
-| analog supply power, N = 15 and 8 |  | 2.14 mW, 1.15 mW | 2.29 mW, 1.08 mW | not printed, 1.26 mW | extracted ring, array and pulse gate, other blocks schematic, loop bench (core without the logic) |
-| power, whole IP at 750 MHz | at most 10 mW | not printed (the bench stopped), 2.53 mW on the schematic |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench, the logic in kit-cell slices; the schematic's figure from a development run on 389be93 |
-| standby_power | at most 100 µW | not printed (the bench stopped), 76.1 µW on the schematic |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench |
-| jitter, 10 kHz to 25 MHz at 750 MHz | at most 8 ps | not printed (the model bench stopped), 23.51 ps on the schematic, missed |  |  | model bench, the noise budget's estimate; the model bench stopped on the drawn array in this run, and the schematic's figures are development runs of the head's model |
-| false_lock, 16 starts at N = 8 and 15 | 0 starts | not printed; 0 on the schematic | not printed; 0 | not printed; 0 | model bench (molinj_logic); the model bench stopped on the drawn array in this run, and the schematic's figures are development runs of the head's model |
-| wake_lock, from the standby pin | at most 8 cycles | not printed; 10 on the schematic, missed | not printed; 45, missed | not printed; 45, missed | model bench (molinj_logic, after a refresh and ±0.05 % of drift); the model bench stopped on the drawn array in this run, and the schematic's figures are development runs of the head's model |
+| lock_corners, N = 15 and 8 | at least 10 cycles | 13 and 13 cycles | 12 and 14 cycles | 13 and 6 cycles, missed | extracted ring, array and pulse gate, other blocks schematic, loop bench |
+| ref_spur, N = 15 | at most −35 dBc | −32.7 dBc, missed | −34.6 dBc | −32.0 dBc | extracted ring, array and pulse gate, other blocks schematic, loop bench (the row is judged at tt) |
+| model_agreement, N = 15 and 8 | at most 20 % | 9.2 % and 23.5 %, missed | 11.6 % and 17.5 % | not printed and 91.3 %, missed | the loop bench's transistor run against the model from the same codes, the model fitted to c(δ) through the pulse gate's own window, extracted ring, array and pulse gate, other blocks schematic |
+| analog supply power, N = 15 and 8 |  | 2.14 mW, 1.15 mW | 2.29 mW, 1.08 mW | 2.21 mW, 1.26 mW | extracted ring, array and pulse gate, other blocks schematic, loop bench (core without the logic) |
+| power, whole IP at 750 MHz | at most 10 mW | not printed (the bench stopped on 61 `clk_out` edges in its last 4 cycles); 3.01 mW in a development run on 01b5a10 |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench, the logic in kit-cell slices replayed from a gate-level run |
+| standby_power | at most 100 µW | not printed (the bench stopped); 105.0 µW, missed, in a development run on 01b5a10 |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench |
+| jitter, 10 kHz to 25 MHz at 750 MHz | at most 8 ps | 16.99 ps, missed (development run on 1976cc3; the CI run's model bench had not ended) |  |  | model bench, the noise budget's estimate, extracted ring, array and pulse gate, other blocks schematic |
+| false_lock, 16 starts at N = 8 and 15 | 0 starts | 13, missed (development run on 1976cc3) | not ended | not ended | model bench (molinj_logic), extracted ring, array and pulse gate, other blocks schematic |
+| wake_lock, from the standby pin | at most 8 cycles | 9 cycles, missed (development run on 1976cc3) | not ended | not ended | model bench (molinj_logic, after a refresh and ±0.05 % of drift), extracted ring, array and pulse gate, other blocks schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 19, 0 |  |  | RTL, logic bench (Icarus, no corners) |
-| logic_setup_slack, logic_hold_slack | at least 0 ns | −20.962 ns, missed, +0.050 ns |  |  | routed logic, flow bench (slow and fast libraries) |
-| logic_routing, logic_derate | 0 violations, at least 5 % | 0, 5.00 % |  |  | flow bench |
-| drawn_ring_top | at least 770 MHz | 1174.0 MHz | 922.4 MHz | 1484.2 MHz | extracted ring, array and pulse gate, osc bench of the drawn configuration |
+| logic_setup_slack, logic_hold_slack | at least 0 ns | −3.496 ns, missed, +0.067 ns (`make flow` on f6582b9 by hand; the CI run's flow had not ended) |  |  | routed logic, flow bench (slow and fast libraries) |
+| logic_routing, logic_derate | 0 violations, at least 5 % | 0, 5.00 % (the same run) |  |  | flow bench |
+| drawn_ring_top | at least 770 MHz | 1174.0 MHz | 922.4 MHz | 1484.2 MHz | extracted ring, array and pulse gate, osc bench of the drawn configuration in the CI run of 2bfd389 (the cells have not changed since) |
 
 | drawn cell | area | extracted wiring | DRC (KLayout, Magic) | LVS |
 |---|---|---|---|---|
