@@ -259,12 +259,12 @@ among it, then `signoff run -j 3 signoff/molinj_osc.toml` with its layout fault,
 about 1.1 GB and eight jobs already use most of the machine's 23 GB.
 
 The fresh-clone run of `bash .ci/run` of 2bfd389 with an empty HOME took 72 minutes on this machine's
-eight cores: a minute of tests and drawing, 60 minutes of the main configuration's rows, 6 of its
-faults and 4 of the drawn configuration. It kept no CPU total, and the machine's load over it puts it at
-about 450 to 500 CPU minutes, over the 60 minutes and 300 CPU minutes budgeted (`ci_time`). The
-sign-off starts the flow bench after every other row's runs, so its 26 minutes end the run. Its verdict
-was SIGNOFF FAIL only because the pending list did not yet hold `false_lock`, which the model bench's
-stop on the drawn array left unmeasured; the drawn configuration ended in SIGNOFF PASS.
+eight cores, and the machine's load over it puts it at about 450 to 500 CPU minutes, over the 60
+minutes and 300 CPU minutes budgeted (`ci_time`). Its model bench stopped on the drawn array at every
+corner. It now runs to its end there, about 50 CPU minutes a corner, so the fresh-clone run of 01dfe88
+had not ended after 63 minutes, with the model bench at ss and ff, the flow, the faults and the drawn
+configuration still running, and its verdict is not known yet. The landing of this revision runs it
+whole.
 
 Other targets: `make ring CORNER=ss_125C_1v71` runs one bench at one corner, `make bands`, `make loop RATIO=8`, `make
 model`, `make powerup`, `make counter`, `make logic`, `make synth` (the logic to sky130hd cells with Yosys, failing on any
