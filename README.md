@@ -194,14 +194,14 @@ wall, with other simulations sharing it.
 
 | bench | command | what it does | minutes |
 |---|---|---|---|
-| ring | `make ring CORNER=...` | the ring inside the core on its real loads (injection off, the pulse gate at rest) at band 0, fine 0 and band 15, fine 63, one ngspice session each; prints `band_min_mhz` and `band_max_mhz` | 2.97, 2.75 and 6.70 ngspice CPU at tt, ss and ff in the CI run of 2bfd389 |
-| bands | `make bands CORNER=...` | every band at fine codes 0 and 63 on the same deck, in three ngspice sessions (bands 0 to 3, 4 to 8 and 9 to 15), each point on its earliest settled window, a session's first point run again at the others' step; prints `band_overlap_pct` and the fine LSB at 400 and 750 MHz | 32.5, 29.7 and 60.7 ngspice CPU at tt, ss and ff in the CI run of 2bfd389 |
-| ringbuf | `make ringbuf CORNER=ss_125C_1v71` | the ring on its loads with injection off, the samplers and the output buffer into the pad load, the divider and counter as the capacitors their taps draw, biased by the bias DAC at the codes that a count of r5 periods puts within 0.5 % of 750 MHz, `oe` high; one run a mismatch sample; prints `duty_pct` over the last 24 periods | 0.80 to 2.39 ngspice CPU a sample, 21.5 for the 20, in the CI run of 2bfd389 |
+| ring | `make ring CORNER=...` | the ring inside the core on its real loads (injection off, the pulse gate at rest) at band 0, fine 0 and band 15, fine 63, one ngspice session each; prints `band_min_mhz` and `band_max_mhz` | 3.64, 3.45 and 6.48 ngspice CPU at tt, ss and ff beside the other jobs in the CI run of 01dfe88 (7.60 at ff before the ring bench went straight to source stepping, 4.28 alone after) |
+| bands | `make bands CORNER=...` | every band at fine codes 0 and 63 on the same deck, in three ngspice sessions (bands 0 to 3, 4 to 8 and 9 to 15), each point on its earliest settled window, a session's first point run again at the others' step; prints `band_overlap_pct` and the fine LSB at 400 and 750 MHz | 37.8, 35.5 and 49.7 ngspice CPU at tt, ss and ff beside the other jobs in the CI run of 01dfe88 (32.5, 29.7 and 60.7 in that of 2bfd389) |
+| ringbuf | `make ringbuf CORNER=ss_125C_1v71` | the ring on its loads with injection off, the samplers and the output buffer into the pad load, the divider and counter as the capacitors their taps draw, biased by the bias DAC at the codes that a count of r5 periods puts within 0.5 % of 750 MHz, `oe` high; one run a mismatch sample; prints `duty_pct` over the last 24 periods | 24.8 ngspice CPU for the 20 samples in the CI run of 01dfe88 |
 | loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the tracking logic through d_cosim: presets from short scouted points, a bracket of static points on the same deck and the fractional word between them, then 20 reference cycles from a start a twentieth of a period late, with a 100 ps reference step at cycle 5, the alignment frozen half a cycle before it, judged on the last 10; then the model at the same codes, settled ten cycles longer, and the comparison; prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw`, `model_error_pct`, `pre_step_drift_ps`, the presets and `clk_out_edges_before_release` | 22, 25, 19, 23 and 30 wall at tt and ss (N = 8, 15) and ff (N = 8) beside the other runs in the CI run of 2bfd389; 21 CPU at tt, N = 15 on the schematic |
-| model | `make model CORNER=...` | the block measurements on transistors for N = 8 and 15, the fits, the behavioural loop's locked run with the tracking RTL, 16 wakes of `molinj_logic` from rest angles over one output period and its wakes from the `standby` pin after a refresh and a drift, and, at tt, the noise budget; prints `false_locks`, `start_lock_cycles`, `wake_lock_cycles` and, at tt, `jitter_rms_ps` with its terms | 10 to 12 wall before it stopped at each corner in the CI run of 2bfd389; 33.2, 24.6 and 28.5 CPU at tt, ss and ff on the schematic in development runs, 9.2 of them at tt for the noise budget |
+| model | `make model CORNER=...` | the block measurements on transistors for N = 8 and 15, the fits, the behavioural loop's locked run with the tracking RTL, 16 wakes of `molinj_logic` from rest angles over one output period and its wakes from the `standby` pin after a refresh and a drift, and, at tt, the noise budget; prints `false_locks`, `start_lock_cycles`, `wake_lock_cycles` and, at tt, `jitter_rms_ps` with its terms | 49.5 CPU at tt on the drawn cells (development run on 1976cc3), 35.7 of them for the block measurements and 26.0 of those for c(δ); 33.2, 24.6 and 28.5 CPU at tt, ss and ff on the schematic with the former injection bench |
 | power | `make power` | at tt: the core on transistors started on the stored codes the product's way, 5 reference cycles with the last 4 averaged, and the synthesised logic as kit cells in 73 transistor-level slices, each replayed from a gate-level run of the same netlist (one deck of the whole logic does not load in 23 GB); active at N = 15 and parked with one refresh's energy over its interval; prints `active_mw`, `standby_uw` and their parts | 3 wall before it stopped in the CI run of 2bfd389; 31.8 ngspice CPU and 33 wall on the schematic (development run) |
 | logic | `make logic` | the self-checking logic bench in Icarus around a behavioural core whose ring reads a table of every code of every band, 19 named cases and the reset test; prints `failures`, `cases` and `reset_unknown_outputs` (no corners) | 0.8 |
-| flow | `make flow` | the kit's stock OpenROAD flow on `molinj_logic` (sky130hd, CORNERS = slow fast, a 5 % derate on cells and nets, 50 MHz on `refc`, two threads); prints `setup_slack_ns`, `hold_slack_ns`, `route_violations` and `derate_pct` from the flow's own reports (no corners) | 26 wall in the CI run of 2bfd389, as the run's last job; 56 CPU and 35 wall by hand beside eight other jobs |
+| flow | `make flow` | the kit's stock OpenROAD flow on `molinj_logic` (sky130hd, CORNERS = slow fast, a 5 % derate on cells and nets, 50 MHz on `refc`, two threads); prints `setup_slack_ns`, `hold_slack_ns`, `route_violations` and `derate_pct` from the flow's own reports (no corners) | 41.3 CPU and 26.6 wall by hand on f6582b9 beside other jobs, with met1 held back from the global route; 26 wall in the CI run of 2bfd389 before it |
 | osc | `make osc CORNER=...` | the drawn configuration's bench: the extracted ring, array and pulse gate with injection off, biased by copies of the bias DAC's output diodes at its band 15, fine 63 currents at that corner; prints `ring_top_mhz` and the two currents | about 3 ngspice CPU a corner; the drawn configuration took 4 wall in the CI run of 2bfd389 |
 | pulsegate | `signoff sim signoff/molinj.toml pulsegate` | the core with `go` low for two reference cycles, then the release; prints `rest_edges`, `early_r5_edges`, `standby_uw` and the delays of `refs`, `refx`, `win` and the release | 2.1 to 3.1 a corner |
 | outbuf | `signoff sim signoff/molinj.toml outbuf` | the output buffer at 750 MHz with `oe` swept over 16 phases of the output period, and a power-up run with the held enable forced high while `run` is low; prints `min_pulse_ps`, `runt_count`, `lag_skew_ps`, `duty_pct`, `rest_clear_ps`, `rest_clk_out_edges` and `rest_clk_out_mv` | 2.0 a corner |
