@@ -212,7 +212,7 @@ Electrical characteristics
 The ring, the injection array and the pulse gate are drawn and simulated from their extraction
 (capacitance only); the other blocks are schematics with estimated wire loads between blocks. Unless a
 row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run`` of commit 01dfe88 (its model
-bench at ss and ff, flow, faults and drawn configuration had not ended when this was written, so those
+bench at ss and ff, faults and drawn configuration had not ended when this was written, so those
 rows name the development runs they come from), and
 "schematic" marks a development run on the schematic blocks, named in the README.
 
@@ -312,13 +312,13 @@ rows name the development runs they come from), and
      - model bench, the noise budget's estimate, extracted ring, array and pulse gate, other blocks schematic
    * - false_lock, 16 starts at N = 8 and 15
      - 0 starts
-     - 13, missed (development run on 1976cc3)
+     - 13, missed (0 at N = 15, 13 at N = 8)
      - not ended
      - not ended
      - model bench (molinj_logic), extracted ring, array and pulse gate, other blocks schematic
    * - wake_lock, from the standby pin
      - at most 8 cycles
-     - 9 cycles, missed (development run on 1976cc3)
+     - 9 cycles, missed
      - not ended
      - not ended
      - model bench (molinj_logic, after a refresh and ±0.05 % of drift), extracted ring, array and pulse gate, other blocks schematic
@@ -330,13 +330,13 @@ rows name the development runs they come from), and
      - RTL, logic bench (Icarus, no corners)
    * - logic_setup_slack, logic_hold_slack
      - at least 0 ns
-     - −3.496 ns, missed, +0.067 ns (``make flow`` on f6582b9 by hand; the CI run's flow had not ended)
+     - −3.496 ns, missed, +0.067 ns
      -
      -
      - routed logic, flow bench (slow and fast libraries)
    * - logic_routing, logic_derate
      - 0 violations, at least 5 %
-     - 0, 5.00 % (the same run)
+     - 0, 5.00 %
      -
      -
      - flow bench

@@ -32,8 +32,8 @@ divider, output buffer and counter are still schematics with estimated wire load
 a row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit 01dfe88 (`signoff run
 -j 8 signoff/molinj.toml`, then `signoff run -j 3 signoff/molinj_osc.toml`), whose whole tables are in
 `build/signoff/*/spec/table.md` after such a run. That run had not ended when this was written: its
-model bench at ss and ff, its flow, its faults and the drawn configuration were still running, so those
-rows give the development runs they name. The head differs from 01dfe88 in documents and the pending
+model bench at ss and ff, its faults and the drawn configuration were still running, so those rows give
+the development runs they name or say that they had not ended. The head differs from 01dfe88 in documents and the pending
 list, which holds the power row again after the power bench stopped in that run.
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source |
@@ -52,11 +52,11 @@ list, which holds the power row again after the power bench stopped in that run.
 | power, whole IP at 750 MHz | at most 10 mW | not printed (the bench stopped on 61 `clk_out` edges in its last 4 cycles); 3.01 mW in a development run on 01b5a10 |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench, the logic in kit-cell slices replayed from a gate-level run |
 | standby_power | at most 100 µW | not printed (the bench stopped); 105.0 µW, missed, in a development run on 01b5a10 |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench |
 | jitter, 10 kHz to 25 MHz at 750 MHz | at most 8 ps | 16.99 ps, missed (development run on 1976cc3; the CI run's model bench had not ended) |  |  | model bench, the noise budget's estimate, extracted ring, array and pulse gate, other blocks schematic |
-| false_lock, 16 starts at N = 8 and 15 | 0 starts | 13, missed (development run on 1976cc3) | not ended | not ended | model bench (molinj_logic), extracted ring, array and pulse gate, other blocks schematic |
-| wake_lock, from the standby pin | at most 8 cycles | 9 cycles, missed (development run on 1976cc3) | not ended | not ended | model bench (molinj_logic, after a refresh and ±0.05 % of drift), extracted ring, array and pulse gate, other blocks schematic |
+| false_lock, 16 starts at N = 8 and 15 | 0 starts | 13, missed (0 at N = 15, 13 at N = 8) | not ended | not ended | model bench (molinj_logic), extracted ring, array and pulse gate, other blocks schematic |
+| wake_lock, from the standby pin | at most 8 cycles | 9 cycles, missed | not ended | not ended | model bench (molinj_logic, after a refresh and ±0.05 % of drift), extracted ring, array and pulse gate, other blocks schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 19, 0 |  |  | RTL, logic bench (Icarus, no corners) |
-| logic_setup_slack, logic_hold_slack | at least 0 ns | −3.496 ns, missed, +0.067 ns (`make flow` on f6582b9 by hand; the CI run's flow had not ended) |  |  | routed logic, flow bench (slow and fast libraries) |
-| logic_routing, logic_derate | 0 violations, at least 5 % | 0, 5.00 % (the same run) |  |  | flow bench |
+| logic_setup_slack, logic_hold_slack | at least 0 ns | −3.496 ns, missed, +0.067 ns |  |  | routed logic, flow bench (slow and fast libraries) |
+| logic_routing, logic_derate | 0 violations, at least 5 % | 0, 5.00 % |  |  | flow bench |
 | drawn_ring_top | at least 770 MHz | 1174.0 MHz | 922.4 MHz | 1484.2 MHz | extracted ring, array and pulse gate, osc bench of the drawn configuration in the CI run of 2bfd389 (the cells have not changed since) |
 
 | drawn cell | area | extracted wiring | DRC (KLayout, Magic) | LVS |
