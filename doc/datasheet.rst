@@ -306,7 +306,7 @@ rows name the development runs they come from), and
      - extracted ring, array and pulse gate, other blocks schematic, power bench
    * - jitter, 10 kHz to 25 MHz at 750 MHz
      - at most 8 ps
-     - 16.99 ps, missed (development run on 1976cc3; the CI run's model bench had not ended)
+     - 16.99 ps, missed (bias 16.63, ring 2.92, FTL 1.38, quantization 1.24, chain 0.42)
      -
      -
      - model bench, the noise budget's estimate, extracted ring, array and pulse gate, other blocks schematic

@@ -51,7 +51,7 @@ list, which holds the power row again after the power bench stopped in that run.
 | analog supply power, N = 15 and 8 |  | 2.14 mW, 1.15 mW | 2.29 mW, 1.08 mW | 2.21 mW, 1.26 mW | extracted ring, array and pulse gate, other blocks schematic, loop bench (core without the logic) |
 | power, whole IP at 750 MHz | at most 10 mW | not printed (the bench stopped on 61 `clk_out` edges in its last 4 cycles); 3.01 mW in a development run on 01b5a10 |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench, the logic in kit-cell slices replayed from a gate-level run |
 | standby_power | at most 100 µW | not printed (the bench stopped); 105.0 µW, missed, in a development run on 01b5a10 |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench |
-| jitter, 10 kHz to 25 MHz at 750 MHz | at most 8 ps | 16.99 ps, missed (development run on 1976cc3; the CI run's model bench had not ended) |  |  | model bench, the noise budget's estimate, extracted ring, array and pulse gate, other blocks schematic |
+| jitter, 10 kHz to 25 MHz at 750 MHz | at most 8 ps | 16.99 ps, missed (bias 16.63, ring 2.92, FTL 1.38, quantization 1.24, chain 0.42) |  |  | model bench, the noise budget's estimate, extracted ring, array and pulse gate, other blocks schematic |
 | false_lock, 16 starts at N = 8 and 15 | 0 starts | 13, missed (0 at N = 15, 13 at N = 8) | not ended | not ended | model bench (molinj_logic), extracted ring, array and pulse gate, other blocks schematic |
 | wake_lock, from the standby pin | at most 8 cycles | 9 cycles, missed | not ended | not ended | model bench (molinj_logic, after a refresh and ±0.05 % of drift), extracted ring, array and pulse gate, other blocks schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 19, 0 |  |  | RTL, logic bench (Icarus, no corners) |
@@ -198,7 +198,7 @@ wall, with other simulations sharing it.
 | bands | `make bands CORNER=...` | every band at fine codes 0 and 63 on the same deck, in three ngspice sessions (bands 0 to 3, 4 to 8 and 9 to 15), each point on its earliest settled window, a session's first point run again at the others' step; prints `band_overlap_pct` and the fine LSB at 400 and 750 MHz | 37.8, 35.5 and 49.7 ngspice CPU at tt, ss and ff beside the other jobs in the CI run of 01dfe88 (32.5, 29.7 and 60.7 in that of 2bfd389) |
 | ringbuf | `make ringbuf CORNER=ss_125C_1v71` | the ring on its loads with injection off, the samplers and the output buffer into the pad load, the divider and counter as the capacitors their taps draw, biased by the bias DAC at the codes that a count of r5 periods puts within 0.5 % of 750 MHz, `oe` high; one run a mismatch sample; prints `duty_pct` over the last 24 periods | 24.8 ngspice CPU for the 20 samples in the CI run of 01dfe88 |
 | loop | `make loop CORNER=... RATIO=...` | the whole core on transistors with the tracking logic through d_cosim: presets from short scouted points, a bracket of static points on the same deck and the fractional word between them, then 20 reference cycles from a start a twentieth of a period late, with a 100 ps reference step at cycle 5, the alignment frozen half a cycle before it, judged on the last 10; then the model at the same codes, settled ten cycles longer, and the comparison; prints `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw`, `model_error_pct`, `pre_step_drift_ps`, the presets and `clk_out_edges_before_release` | 22, 25, 19, 23 and 30 wall at tt and ss (N = 8, 15) and ff (N = 8) beside the other runs in the CI run of 2bfd389; 21 CPU at tt, N = 15 on the schematic |
-| model | `make model CORNER=...` | the block measurements on transistors for N = 8 and 15, the fits, the behavioural loop's locked run with the tracking RTL, 16 wakes of `molinj_logic` from rest angles over one output period and its wakes from the `standby` pin after a refresh and a drift, and, at tt, the noise budget; prints `false_locks`, `start_lock_cycles`, `wake_lock_cycles` and, at tt, `jitter_rms_ps` with its terms | 49.5 CPU at tt on the drawn cells (development run on 1976cc3), 35.7 of them for the block measurements and 26.0 of those for c(δ); 33.2, 24.6 and 28.5 CPU at tt, ss and ff on the schematic with the former injection bench |
+| model | `make model CORNER=...` | the block measurements on transistors for N = 8 and 15, the fits, the behavioural loop's locked run with the tracking RTL, 16 wakes of `molinj_logic` from rest angles over one output period and its wakes from the `standby` pin after a refresh and a drift, and, at tt, the noise budget; prints `false_locks`, `start_lock_cycles`, `wake_lock_cycles` and, at tt, `jitter_rms_ps` with its terms | 57.8 CPU at tt on the drawn cells beside the other jobs in the CI run of 01dfe88, 36.0 of them for the block measurements and 28.2 of those for c(δ); 33.2, 24.6 and 28.5 CPU at tt, ss and ff on the schematic with the former injection bench |
 | power | `make power` | at tt: the core on transistors started on the stored codes the product's way, 5 reference cycles with the last 4 averaged, and the synthesised logic as kit cells in 73 transistor-level slices, each replayed from a gate-level run of the same netlist (one deck of the whole logic does not load in 23 GB); active at N = 15 and parked with one refresh's energy over its interval; prints `active_mw`, `standby_uw` and their parts | 3 wall before it stopped in the CI run of 2bfd389; 31.8 ngspice CPU and 33 wall on the schematic (development run) |
 | logic | `make logic` | the self-checking logic bench in Icarus around a behavioural core whose ring reads a table of every code of every band, 19 named cases and the reset test; prints `failures`, `cases` and `reset_unknown_outputs` (no corners) | 0.8 |
 | flow | `make flow` | the kit's stock OpenROAD flow on `molinj_logic` (sky130hd, CORNERS = slow fast, a 5 % derate on cells and nets, 50 MHz on `refc`, two threads); prints `setup_slack_ns`, `hold_slack_ns`, `route_violations` and `derate_pct` from the flow's own reports (no corners) | 41.3 CPU and 26.6 wall by hand on f6582b9 beside other jobs, with met1 held back from the global route; 26 wall in the CI run of 2bfd389 before it |
