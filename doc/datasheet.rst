@@ -313,13 +313,13 @@ rows name the development runs they come from), and
    * - false_lock, 16 starts at N = 8 and 15
      - 0 starts
      - 13, missed (0 at N = 15, 13 at N = 8)
-     - not ended
+     - 15, missed
      - not ended
      - model bench (molinj_logic), extracted ring, array and pulse gate, other blocks schematic
    * - wake_lock, from the standby pin
      - at most 8 cycles
      - 9 cycles, missed
-     - not ended
+     - 24 cycles, missed
      - not ended
      - model bench (molinj_logic, after a refresh and ±0.05 % of drift), extracted ring, array and pulse gate, other blocks schematic
    * - logic_bench, logic_cases, logic_reset

@@ -32,7 +32,7 @@ divider, output buffer and counter are still schematics with estimated wire load
 a row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit 01dfe88 (`signoff run
 -j 8 signoff/molinj.toml`, then `signoff run -j 3 signoff/molinj_osc.toml`), whose whole tables are in
 `build/signoff/*/spec/table.md` after such a run. That run had not ended when this was written: its
-model bench at ss and ff, its faults and the drawn configuration were still running, so those rows give
+model bench at ff, its faults and the drawn configuration were still running, so those rows give
 the development runs they name or say that they had not ended. The head differs from 01dfe88 in documents and the pending
 list, which holds the power row again after the power bench stopped in that run.
 
@@ -52,8 +52,8 @@ list, which holds the power row again after the power bench stopped in that run.
 | power, whole IP at 750 MHz | at most 10 mW | not printed (the bench stopped on 61 `clk_out` edges in its last 4 cycles); 3.01 mW in a development run on 01b5a10 |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench, the logic in kit-cell slices replayed from a gate-level run |
 | standby_power | at most 100 µW | not printed (the bench stopped); 105.0 µW, missed, in a development run on 01b5a10 |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench |
 | jitter, 10 kHz to 25 MHz at 750 MHz | at most 8 ps | 16.99 ps, missed (bias 16.63, ring 2.92, FTL 1.38, quantization 1.24, chain 0.42) |  |  | model bench, the noise budget's estimate, extracted ring, array and pulse gate, other blocks schematic |
-| false_lock, 16 starts at N = 8 and 15 | 0 starts | 13, missed (0 at N = 15, 13 at N = 8) | not ended | not ended | model bench (molinj_logic), extracted ring, array and pulse gate, other blocks schematic |
-| wake_lock, from the standby pin | at most 8 cycles | 9 cycles, missed | not ended | not ended | model bench (molinj_logic, after a refresh and ±0.05 % of drift), extracted ring, array and pulse gate, other blocks schematic |
+| false_lock, 16 starts at N = 8 and 15 | 0 starts | 13, missed (0 at N = 15, 13 at N = 8) | 15, missed | not ended | model bench (molinj_logic), extracted ring, array and pulse gate, other blocks schematic |
+| wake_lock, from the standby pin | at most 8 cycles | 9 cycles, missed | 24 cycles, missed | not ended | model bench (molinj_logic, after a refresh and ±0.05 % of drift), extracted ring, array and pulse gate, other blocks schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 19, 0 |  |  | RTL, logic bench (Icarus, no corners) |
 | logic_setup_slack, logic_hold_slack | at least 0 ns | −3.496 ns, missed, +0.067 ns |  |  | routed logic, flow bench (slow and fast libraries) |
 | logic_routing, logic_derate | 0 violations, at least 5 % | 0, 5.00 % |  |  | flow bench |
