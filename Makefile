@@ -53,19 +53,19 @@ flow:
 	$(PYTHON) benches/flow.py --read build/flow
 
 # one bench at one corner
-ring:
+ring: extract
 	signoff sim $(CONFIG) ring --corner $(CORNER) --out build/sim/ring_$(CORNER)
 
-bands:
+bands: extract
 	signoff sim $(CONFIG) bands --corner $(CORNER) --out build/sim/bands_$(CORNER)
 
-counter:
+counter: extract
 	signoff sim $(CONFIG) counter --corner $(CORNER) --out build/sim/counter_$(CORNER)
 
 # ring and output buffer duty cycle, mismatch samples two at a time
 RINGBUF_SAMPLES ?= 20
 RINGBUF_JOBS ?= 2
-ringbuf:
+ringbuf: extract
 	signoff sim $(CONFIG) ringbuf --corner $(CORNER) --samples $(RINGBUF_SAMPLES) -j $(RINGBUF_JOBS) --out build/sim/ringbuf_$(CORNER)
 
 # c(delta) through the pulse gate's window over every word of the INJ register, on the drawn cells
@@ -87,7 +87,7 @@ noise:
 	SIGNOFF_HEADER=build/header_$(CORNER).spice SIGNOFF_NETLIST=build/noise/cells.spice SIGNOFF_DIR=build/sim/noise_$(CORNER) \
 		SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m molinj.noise --command "make noise CORNER=$(CORNER)" $(if $(NOISE_PLOT),--plot $(NOISE_PLOT))
 
-model: osdi
+model: osdi extract
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model_$(CORNER)
 
 # fine DAC static sweep and the modulator's sequences at each major carry, at the band nearest 750 MHz
@@ -107,11 +107,12 @@ powerup:
 		$(PYTHON) benches/powerup.py --corner $$corner --work build/sim/powerup_$$corner || status=1; \
 	done; exit $$status
 
-loop:
+loop: extract
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(RATIO) --out build/sim/loop_$(CORNER)
 
 # locked loop at tt with its lock-transient plot in build/plots
-loop-plot:
+# The bench reads the drawn cells' extraction, so the layout is drawn and extracted first.
+loop-plot: extract
 	$(PYTHON) scripts/loop_plot.py --corner $(CORNER) --ratio $(RATIO)
 
 # drawn ring, injection array and pulse gate, and their plot
@@ -139,7 +140,7 @@ logic-spice: synth
 	$(PYTHON) scripts/logic_spice.py build/synth/molinj_logic.v --out build/power/molinj_logic.spice
 
 # whole IP at tt, active in lock at 750 MHz and parked, the logic in kit cells in slices
-power:
+power: extract
 	signoff sim $(CONFIG) power --corner tt_25C_1v80 --out build/sim/power_tt_25C_1v80
 
 # whole sign-off
@@ -158,7 +159,7 @@ EVENTS_CORNER := tt_25C_1v80
 EVENTS_PRESETS = $(wildcard build/sim/events_presets_n$(1)/spec/events_presets/*/presets_n$(1).txt)
 .PHONY: events-presets wake-transistor ratio-step-transistor
 
-events-presets:
+events-presets: extract
 	signoff sim $(CONFIG) events_presets --corner $(EVENTS_CORNER) --at ratio=$(RATIO) --out build/sim/events_presets_n$(RATIO)
 
 wake-transistor:

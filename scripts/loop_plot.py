@@ -75,7 +75,7 @@ def main():
         return result.returncode or 1
     plotted = subprocess.run([sys.executable, str(ROOT / "scripts/plot_loop.py"), str(tables[0].parent),
                               "--out", str(plot), "--step", str(step), "--judged", *map(str, judged),
-                              "--title", f"transistor loop, {args.corner}, N = {args.ratio} (schematic)"])
+                              "--title", f"transistor loop, {args.corner}, N = {args.ratio} (extracted ring, array and pulse gate)"])
     return result.returncode or plotted.returncode
 
 

@@ -16,7 +16,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="folder of a loop bench run, holding cycles.csv")
     parser.add_argument("--out", type=Path, default=Path("build/plots/lock_transient.png"))
-    parser.add_argument("--title", default="transistor loop, tt_25C_1v80, N = 15 (schematic)")
+    parser.add_argument("--title", default="transistor loop, tt_25C_1v80, N = 15 (extracted ring, array and pulse gate)")
     parser.add_argument("--step", type=int, default=20, help="cycle that takes the reference step")
     parser.add_argument("--judged", type=int, nargs=2, default=(30, 40), help="first and last judged cycles")
     args = parser.parse_args()

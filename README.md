@@ -227,7 +227,7 @@ and holds each figure to the specification. Only a last line of `SIGNOFF PASS` i
 Set up the Python packages once:
 
 ```
-python3 -m venv build/venv && build/venv/bin/pip install numpy scipy matplotlib pytest && export PATH=$PWD/build/venv/bin:$PATH
+python3 -m venv build/venv && build/venv/bin/pip install numpy scipy matplotlib pytest gdstk
 ```
 
 Make runs every bench with `build/venv` first on its `PATH` when that folder exists, so the set-up
