@@ -244,6 +244,8 @@ def main():
     parser.add_argument("--corner", default="tt_25C_1v80")
     parser.add_argument("--fine-dac", action="store_true",
                         help="run the fine DAC's DC sweep and write the table of every band and code")
+    parser.add_argument("--sweep-log", help="with --fine-dac, read this log of an earlier DC sweep in place of running it")
+    parser.add_argument("--ring-source", help="the ring run that the tables name, default the ring bench at the corner")
     parser.add_argument("--work", default=str(ROOT / "build/sim/logic_fine"))
     parser.add_argument("--out", default=str(ROOT / "tests/cases"))
     args = parser.parse_args()
@@ -254,19 +256,23 @@ def main():
         measured = read_ring(args.ring) if from_bench else read_ends(args.ring)
         if args.injection is not None:
             grid, columns, notes = injection(args.injection)
-        if args.fine_dac:
+        if args.fine_dac and args.sweep_log:
+            say(f"reading the fine DAC's DC sweep from {args.sweep_log}")
+            currents = parse_sweep(Path(args.sweep_log).read_text())
+        elif args.fine_dac:
             currents = run_sweep(args.corner, Path(args.work))
     except (OSError, ValueError, ngspice.SimulationError) as error:
         say(f"error: {error}")
         return 1
 
+    ring_source = args.ring_source or f"the ring bench at {args.corner}"
     if from_bench:
-        write_ring(out / f"logic_ring_{args.corner}.txt", measured, f"the ring bench at {args.corner}")
+        write_ring(out / f"logic_ring_{args.corner}.txt", measured, ring_source)
     write_codes(out / "logic_ring_ladder.txt", geometric_codes(ladder()),
                 f"a geometric ladder (band 0 at {LADDER_BOTTOM_MHZ} MHz, {LADDER_STEP} a band, LSB {LADDER_LSB * 100:g} %)")
     if args.fine_dac:
         write_codes(out / f"logic_fine_{args.corner}.txt", measured_codes(measured, currents),
-                    f"the ring bench's band ends at {args.corner} and the bias DAC's DC output at every code"
+                    f"the band ends of {ring_source} and the bias DAC's DC output at every code"
                     " (one unit of each starving device, their currents combined as a stage's delay adds them),"
                     " mapped through each band's f = f0 (I/I0)^g")
     if args.injection is None:
