@@ -37,6 +37,9 @@ module ftl_gear #(
   logic [3:0] since_early;
   logic [3:0] since_late;
   logic reversal;
+  logic counted;
+  logic unmasked;
+  logic reversed;
 
   assign step = 14'd1 << gear;
 
@@ -86,30 +89,42 @@ module ftl_gear #(
   assign balanced = heard == 3'd4
                     && 3'(decisions[0]) + 3'(decisions[1]) + 3'(decisions[2]) + 3'(decisions[3]) == 3'd2;
 
+  // count a reversal only between two unmasked decisions
+  // The restart after a load lands late on purpose, so the masked decisions
+  // read the restart and not the word.
+  assign counted = reversal && unmasked;
+
   // step the word, halving the step on a schedule
   // After a load the first gear slews until the decisions first reverse.
-  // From then each gear is held for GEAR_CYCLES decisions, about twice the
-  // loop's delay through the resampling flops, the modulator and the fine
-  // pole, so the word is within reach of the next, smaller step before it is
-  // taken. In acquisition a slipped cycle on the counter outranks the early
-  // sampler, whose decisions mean nothing while the ring slips, and holds the
-  // gear.
+  // From then each gear is held for dwells of GEAR_CYCLES decisions, about
+  // twice the loop's delay through the resampling flops, the modulator and
+  // the fine pole, so the word is within reach of the next, smaller step
+  // before it is taken. A gear drops only at the end of a dwell that held a
+  // reversal, so a word still slewing one way keeps its step. In acquisition
+  // a slipped cycle on the counter outranks the early sampler, whose
+  // decisions mean nothing while the ring slips, and restarts the dwell.
   always_ff @(posedge refc or negedge rst_n) begin
     if (!rst_n) begin
-      word    <= PRESET_WORD;
-      gear    <= 4'd0;
-      dwell   <= '0;
-      masked  <= 2'd0;
-      crossed <= 1'b0;
+      word     <= PRESET_WORD;
+      gear     <= 4'd0;
+      dwell    <= '0;
+      masked   <= 2'd0;
+      unmasked <= 1'b0;
+      crossed  <= 1'b0;
+      reversed <= 1'b0;
     end else if (load) begin
-      word    <= load_word;
-      gear    <= load_gear;
-      dwell   <= '0;
-      masked  <= 2'd3;
-      crossed <= 1'b0;
+      word     <= load_word;
+      gear     <= load_gear;
+      dwell    <= '0;
+      masked   <= 2'd3;
+      unmasked <= 1'b0;
+      crossed  <= 1'b0;
+      reversed <= 1'b0;
     end else if (enable && filled[1]) begin
       if (masked != 2'd0)
         masked <= masked - 2'd1;
+      else
+        unmasked <= 1'b1;
       if (gear != 4'd0 && masked == 2'd0 && slip_fast) begin
         word  <= (word > SLIP_STEP) ? word - SLIP_STEP : 14'd0;
         dwell <= '0;
@@ -120,14 +135,20 @@ module ftl_gear #(
         word <= (word > step) ? word - step : 14'd0;
       else
         word <= (WORD_MAX - word > step) ? word + step : WORD_MAX;
-      if (reversal)
+      if (counted)
         crossed <= 1'b1;
-      if (gear != 4'd0 && (crossed || reversal) && !(masked == 2'd0 && (slip_fast || slip_slow))) begin
+      if (gear != 4'd0 && masked == 2'd0 && (slip_fast || slip_slow)) begin
+        reversed <= 1'b0;
+      end else if (gear != 4'd0 && (crossed || counted)) begin
         if (dwell == DWELL_BITS'(GEAR_CYCLES - 1)) begin
-          dwell <= '0;
-          gear  <= gear - 4'd1;
+          dwell    <= '0;
+          reversed <= 1'b0;
+          if (reversed || counted)
+            gear <= gear - 4'd1;
         end else begin
           dwell <= dwell + 1'b1;
+          if (counted)
+            reversed <= 1'b1;
         end
       end
     end

@@ -488,6 +488,7 @@
   // registers and the override sweep
   task automatic case_registers();
     logic [7:0] value;
+    logic [5:0] whole_low, whole_high;
     int expected, counted;
     start_locked(4'd12);
     read_register(4'd0, value);
@@ -505,9 +506,16 @@
     read_register(4'd2, value);
     if (value[0] != 1'b1 || value[2] != 1'b1 || value[7:5] != 3'd3)
       fail($sformatf("STATUS reads %02x in lock", value));
+    // CODE holds the modulator's code of a cycle before, which the MASH 1-1
+    // places anywhere from one code below the word's whole code to two above,
+    // so it is checked against that span of the word before and after the read.
+    whole_low = dut.word[13:8];
     read_register(4'd7, value);
-    if (value != {2'd0, fine} && value != {2'd0, fine} + 1 && value + 1 != {2'd0, fine})
-      fail($sformatf("CODE reads %0d against fine %0d", value, fine));
+    whole_high = dut.word[13:8];
+    if (whole_high < whole_low)
+      {whole_low, whole_high} = {whole_high, whole_low};
+    if (int'(value) < int'(whole_low) - 1 || int'(value) > int'(whole_high) + 2)
+      fail($sformatf("CODE reads %0d against the word %0.3f", value, dut.word / 256.0));
     write_register(4'd3, 8'd4);
     read_register(4'd3, value);
     if (value != 8'd4)
