@@ -38,6 +38,7 @@ CASES = [
     ("registers", "ring"),
     ("short_relock_slip", "ring"),
     ("recover_align_off", "ring"),
+    ("trim_end_stop", "ring"),
 ]
 
 CASE_LINE = re.compile(r"^case (\w+): (\d+) failures, (\d+) clk_out edges, (\d+) oe changes, (\d+) injections$")

@@ -16,7 +16,8 @@ module align_gear #(
   input  logic [1:0] load_gear,
   input  logic       lag,
   output logic [4:0] dly,
-  output logic       tracking
+  output logic       tracking,
+  output logic       stopped
 );
 
   localparam int WIDTH = $clog2(DEAD_BAND + 1) + 1;
@@ -35,6 +36,7 @@ module align_gear #(
   logic last_up;
   logic have_last;
   logic up;
+  logic end_stop;
   logic [4:0] step;
   logic [5:0] raised;
 
@@ -58,12 +60,15 @@ module align_gear #(
   assign step       = 5'd1 << gear;
   assign up         = votes > DWELL_BITS'(DWELL / 4) || (votes == DWELL_BITS'(DWELL / 4) && lag_sync);
   assign raised     = {1'b0, dly} + {1'b0, step};
+  assign end_stop   = up ? dly == 5'd31 : dly == 5'd0;
 
   // acquire by halving steps, then track with a dead band
   // In acquisition the last half of each dwell votes, because the locked
   // edge takes several reference cycles to follow a trim step that moves
   // refx later: injection only advances edges, so the edge waits for the
-  // slow ring's own drift.
+  // slow ring's own drift. A vote past an end of the trim counts as a
+  // reversal, so a target out of range still ends in tracking, and stopped
+  // stays high until the trim next moves.
   always_ff @(posedge refc or negedge rst_n) begin
     if (!rst_n) begin
       dly       <= PRESET_DLY;
@@ -74,6 +79,7 @@ module align_gear #(
       votes     <= '0;
       last_up   <= 1'b0;
       have_last <= 1'b0;
+      stopped   <= 1'b0;
     end else if (load) begin
       dly       <= load_dly;
       tracking  <= !acquire;
@@ -82,6 +88,7 @@ module align_gear #(
       dwell     <= '0;
       votes     <= '0;
       have_last <= 1'b0;
+      stopped   <= 1'b0;
     end else if (!enable) begin
       tally <= '0;
       dwell <= '0;
@@ -89,11 +96,13 @@ module align_gear #(
     end else if (filled[1]) begin
       if (tracking) begin
         if (tally_next == DEAD_BAND) begin
-          tally <= '0;
+          tally   <= '0;
+          stopped <= dly == 5'd31;
           if (dly != 5'd31)
             dly <= dly + 5'd1;
         end else if (tally_next == -DEAD_BAND) begin
-          tally <= '0;
+          tally   <= '0;
+          stopped <= dly == 5'd0;
           if (dly != 5'd0)
             dly <= dly - 5'd1;
         end else begin
@@ -107,7 +116,8 @@ module align_gear #(
           votes     <= '0;
           last_up   <= up;
           have_last <= 1'b1;
-          if (have_last && up != last_up) begin
+          stopped   <= end_stop;
+          if ((have_last && up != last_up) || end_stop) begin
             if (gear == 2'd0)
               tracking <= 1'b1;
             else

@@ -31,7 +31,8 @@ module cal_table (
   input  logic [2:0]  view_entry,
   output logic [3:0]  view_band,
   output logic [13:0] view_word,
-  output logic [4:0]  view_dly
+  output logic [4:0]  view_dly,
+  output logic        view_stopped
 );
 
   localparam int ROW_BITS = 53;
@@ -75,9 +76,11 @@ module cal_table (
   end
 
   // read the requested, present and viewed entries
+  // A calibrated entry stores its trim's end stop as park_oe low.
   assign {read_failed, read_park_oe, read_band, read_word, read_dly, read_step_up, read_step_down} = rows[read_entry];
   assign {present_failed, present_park_oe, present_band, present_word, present_dly, present_step_up, present_step_down}
          = rows[present_entry];
   assign {view_failed, view_park_oe, view_band, view_word, view_dly, view_step_up, view_step_down} = rows[view_entry];
+  assign view_stopped = !view_failed && !view_park_oe;
 
 endmodule

@@ -20,6 +20,9 @@ module cfg_regs #(
   input  logic [3:0]  view_band,
   input  logic [13:0] view_word,
   input  logic [4:0]  view_dly,
+  input  logic        view_stopped,
+  input  logic [4:0]  trim,
+  input  logic        trim_stopped,
   input  logic [5:0]  code,
   input  logic [10:0] frequency_count,
   output logic        enable,
@@ -47,6 +50,7 @@ module cfg_regs #(
   localparam logic [3:0] OFINE  = 4'd10;
   localparam logic [3:0] FCNTL  = 4'd11;
   localparam logic [3:0] FCNTH  = 4'd12;
+  localparam logic [3:0] TRIM   = 4'd13;
 
   logic lost_sticky;
   logic ratio_sticky;
@@ -126,13 +130,14 @@ module cfg_regs #(
       TSEL:    read_value = {5'd0, table_select};
       TBAND:   read_value = {4'd0, view_band};
       TFINE:   read_value = {2'd0, view_code};
-      TDLY:    read_value = {3'd0, view_dly};
+      TDLY:    read_value = {2'd0, view_stopped, view_dly};
       CODE:    read_value = {2'd0, code};
       OVR:     read_value = {7'd0, override};
       OBAND:   read_value = {4'd0, override_band};
       OFINE:   read_value = {2'd0, override_fine};
       FCNTL:   read_value = count_low;
       FCNTH:   read_value = {5'd0, count_high};
+      TRIM:    read_value = {2'd0, trim_stopped, trim};
       default: read_value = 8'd0;
     endcase
   end

@@ -58,7 +58,7 @@ module molinj_logic #(
   logic balanced, mixed;
   logic [5:0] dithered;
 
-  logic align_run, align_load, align_acquire, align_tracking;
+  logic align_run, align_load, align_acquire, align_tracking, align_stopped;
   logic [4:0] align_load_dly;
   logic [1:0] align_load_gear;
 
@@ -72,6 +72,7 @@ module molinj_logic #(
   logic [13:0] entry_word, entry_step_up, entry_step_down;
   logic [13:0] present_word, present_step_up, present_step_down, view_word;
   logic [4:0] entry_dly, view_dly;
+  logic view_stopped;
 
   logic standby_request, refresh_due, parked, dozing, sleep, core_clock;
   logic fine_hold;
@@ -116,6 +117,9 @@ module molinj_logic #(
     .view_band       (view_band),
     .view_word       (view_word),
     .view_dly        (view_dly),
+    .view_stopped    (view_stopped),
+    .trim            (dly),
+    .trim_stopped    (align_stopped),
     .code            (fine),
     .frequency_count (meas_total),
     .enable          (enable),
@@ -232,7 +236,8 @@ module molinj_logic #(
     .load_gear (align_load_gear),
     .lag      (lag),
     .dly      (dly),
-    .tracking (align_tracking)
+    .tracking (align_tracking),
+    .stopped  (align_stopped)
   );
 
   // stored entries
@@ -265,7 +270,8 @@ module molinj_logic #(
     .view_entry        (table_select),
     .view_band         (view_band),
     .view_word         (view_word),
-    .view_dly          (view_dly)
+    .view_dly          (view_dly),
+    .view_stopped      (view_stopped)
   );
 
   // standby
@@ -341,6 +347,7 @@ module molinj_logic #(
     .ftl_load_gear         (ftl_load_gear),
     .dly                   (dly),
     .align_tracking        (align_tracking),
+    .align_stopped         (align_stopped),
     .align_run             (align_run),
     .align_load            (align_load),
     .align_load_dly        (align_load_dly),

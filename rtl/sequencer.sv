@@ -81,6 +81,7 @@ module sequencer #(
 
   input  logic [4:0]  dly,
   input  logic        align_tracking,
+  input  logic        align_stopped,
   output logic        align_run,
   output logic        align_load,
   output logic [4:0]  align_load_dly,
@@ -591,11 +592,13 @@ module sequencer #(
   endtask
 
   // store a calibrated entry
+  // A calibrated entry never parks, so its park_oe bit is free and holds
+  // the trim's range instead: low when the alignment ended on an end stop.
   task automatic store_entry(input logic [2:0] entry);
     table_write           <= 1'b1;
     table_write_entry     <= entry;
     table_write_failed    <= 1'b0;
-    table_write_park_oe   <= 1'b1;
+    table_write_park_oe   <= !align_stopped;
     table_write_band      <= band;
     table_write_word      <= word;
     table_write_dly       <= dly;

@@ -51,8 +51,11 @@ module analog_core (
   real c_step;
 
   // bench knobs
+  // lag_shift moves the lag sampler's instant, in tau, and with it the
+  // alignment's target, by eight trim steps a tau.
   real drift;
   real scale;
+  real lag_shift;
   int  seed;
   int  injections;
   int  releases;
@@ -198,6 +201,7 @@ module analog_core (
     int which;
     drift      = 0.0;
     scale      = 1.0;
+    lag_shift  = 0.0;
     seed       = 1;
     injections = 0;
     releases   = 0;
@@ -262,7 +266,7 @@ module analog_core (
           refc       = 1'b1;
           t_ref_fall = t_ref + T_REF / 2.0;
           t_codes    = t_ref + 10.0;
-          t_lag      = t_ref + T_RECEIVER - T_BUFFER;
+          t_lag      = t_ref + T_RECEIVER - T_BUFFER + lag_shift * tau;
           if (armed && !running) begin
             armed   = 1'b0;
             running = 1'b1;

@@ -722,6 +722,59 @@
       fail($sformatf("CTRL reads %02x after the recoveries", value));
   endtask
 
+  // calibrate with the alignment's target past an end of the trim
+  // Each entry must be stored calibrated, on the end, with its end stop
+  // flagged in TDLY, and the locked loop must show the end stop in TRIM.
+  task automatic calibrate_past_trim(input real shift, input logic [4:0] end_code);
+    logic [7:0] value;
+    int taken;
+    core.lag_shift = shift;
+    $display("%s: lag sampler moved %0.2f tau, the trim's end at %0d", case_name, shift, end_code);
+    wait_calibrated(100.0);
+    read_register(4'd2, value);
+    if (value[3] || !value[2])
+      fail($sformatf("STATUS reads %02x after calibrating past the trim's end", value));
+    for (int entry = 0; entry < 8; entry++) begin
+      $display("%s: N = %0d failed %0d trim %0d end stop %0d", case_name, entry + 8, dut.entries.failed[entry],
+               dut.entries.dly[entry], !dut.entries.park_oe[entry]);
+      if (dut.entries.failed[entry])
+        fail($sformatf("N = %0d stored as failed with the target past the trim's end", entry + 8));
+      write_register(4'd3, 8'(entry));
+      read_register(4'd6, value);
+      if (value != {2'd0, 1'b1, end_code})
+        fail($sformatf("TDLY reads %02x for N = %0d, not the end stop at %0d", value, entry + 8, end_code));
+    end
+    wait_lock(200, taken);
+    cycles(100);
+    expect_locked("with the trim on its end stop");
+    read_register(4'd13, value);
+    if (value != {2'd0, 1'b1, end_code})
+      fail($sformatf("TRIM reads %02x in lock, not the end stop at %0d", value, end_code));
+    read_register(4'd2, value);
+    if (value != 8'h65)
+      fail($sformatf("STATUS reads %02x in lock with the trim on its end stop", value));
+  endtask
+
+  // alignment target past the top of the trim, then past its bottom
+  // The bottom is reached a whole period later, 6.5 tau on, because the
+  // model cannot sample lag before the reference edge.
+  task automatic case_trim_end_stop();
+    logic [7:0] value_trim;
+    ratio = 4'd12;
+    reset_logic();
+    calibrate_past_trim(2.0, 5'd31);
+    write_register(4'd0, 8'h1f);
+    cycles(2);
+    if (dut.cal_done)
+      fail("CTRL.start did not restart calibration");
+    calibrate_past_trim(6.5, 5'd0);
+    core.lag_shift = 0.0;
+    cycles(400);
+    read_register(4'd13, value_trim);
+    if (value_trim[5] || value_trim[4:0] == 5'd0)
+      fail($sformatf("TRIM reads %02x 400 cycles after the target came back in range", value_trim));
+  endtask
+
   task automatic run_case(input string name);
     if (name == "cold_calibration") case_cold_calibration();
     else if (name == "ratio_steps_up") case_ratio_steps(0.01);
@@ -738,6 +791,7 @@
     else if (name == "registers") case_registers();
     else if (name == "short_relock_slip") case_short_relock_slip();
     else if (name == "recover_align_off") case_recover_align_off();
+    else if (name == "trim_end_stop") case_trim_end_stop();
     else begin
       $display("FATAL: no case %s", name);
       $fatal(1);

@@ -409,8 +409,8 @@ module tb_logic;
       if (value != {4'd0, dut.entries.band[entry]})
         fail($sformatf("TBAND reads %0d for N = %0d", value, n));
       read_register(4'd6, value);
-      if (value != {3'd0, dut.entries.dly[entry]})
-        fail($sformatf("TDLY reads %0d for N = %0d", value, n));
+      if (value != {2'd0, !dut.entries.park_oe[entry], dut.entries.dly[entry]})
+        fail($sformatf("TDLY reads %02x for N = %0d", value, n));
       read_register(4'd5, value);
       if (value > 8'd63 || (value - dut.entries.word[entry] / 256.0) > 0.51 || (value - dut.entries.word[entry] / 256.0) < -0.51)
         fail($sformatf("TFINE reads %0d for word %0.3f", value, dut.entries.word[entry] / 256.0));
