@@ -8,19 +8,19 @@ build="$(mktemp -d "${TMPDIR:-/tmp}/molinj_rtl.XXXXXX")"
 trap 'rm -rf "$build"' EXIT
 
 model="$(cd "$here/../../model" && pwd)"
-sources=("$rtl/ftl.sv" "$rtl/dsm.sv" "$rtl/align.sv" "$rtl/molinj_track.sv" "$rtl/code_divide.sv" "$rtl/code_multiply.sv" "$rtl/lock_detect.sv" "$rtl/sky130_fd_sc_hd__dlclkp_1.sv" "$rtl/standby_ctrl.sv")
+sources=("$rtl/ftl.sv" "$rtl/ftl_gear.sv" "$rtl/dsm.sv" "$rtl/align.sv" "$rtl/align_gear.sv" "$rtl/molinj_track.sv" "$rtl/code_divide.sv" "$rtl/code_multiply.sv" "$rtl/lock_detect.sv" "$rtl/sky130_fd_sc_hd__dlclkp_1.sv" "$rtl/standby_ctrl.sv")
 # the model's wrapper holds the whole of molinj_logic
 model_sources=("$rtl"/*.sv "$model/model_logic.sv")
 total_passed=0
 total_failed=0
 
-for bench in tb_ftl tb_dsm tb_align tb_track tb_code_divide tb_code_multiply tb_lock_detect tb_clock_gate tb_standby tb_model_logic; do
+for bench in tb_ftl tb_gears tb_dsm tb_align tb_track tb_code_divide tb_code_multiply tb_lock_detect tb_clock_gate tb_standby tb_model_logic; do
   # compile
   echo "compiling $bench"
   if [[ "$bench" == tb_model_logic ]]; then
-    iverilog -g2012 -Wall -o "$build/$bench.vvp" -s "$bench" "${model_sources[@]}" "$here/$bench.sv"
+    iverilog -g2012 -Wall -I "$here" -o "$build/$bench.vvp" -s "$bench" "${model_sources[@]}" "$here/$bench.sv"
   else
-    iverilog -g2012 -Wall -o "$build/$bench.vvp" -s "$bench" "${sources[@]}" "$here/$bench.sv"
+    iverilog -g2012 -Wall -I "$here" -o "$build/$bench.vvp" -s "$bench" "${sources[@]}" "$here/$bench.sv"
   fi
 
   # run, keeping the exit code of vvp

@@ -31,14 +31,7 @@ module tb_align;
 
   always #HALF_PERIOD refc = ~refc;
 
-  task automatic check(input bit condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL at %0t ps: %s", $time, what);
-    end
-  endtask
+  `include "check.svh"
 
   // count exactly the given decisions
   // Enable rises two cycles after the first decision and falls two cycles

@@ -37,14 +37,7 @@ module tb_clock_gate;
     end
   end
 
-  task automatic check(input bit condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL: %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   initial begin
     // closed: no edges

@@ -23,14 +23,7 @@ module tb_code_divide;
 
   always #HALF_PERIOD refc = ~refc;
 
-  task automatic check(input bit condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL: %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // divide once and wait for the result
   task automatic divide(input longint top, input longint bottom, input longint expected);

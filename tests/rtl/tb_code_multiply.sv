@@ -25,14 +25,7 @@ module tb_code_multiply;
 
   always #HALF_PERIOD refc = ~refc;
 
-  task automatic check(input bit condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL: %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // multiply once and wait for the result
   task automatic multiply(input int left, input int right, input bit times63);

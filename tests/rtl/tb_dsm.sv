@@ -22,14 +22,7 @@ module tb_dsm;
 
   always #HALF_PERIOD refc = ~refc;
 
-  task automatic check(input bit condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL at %0t ps: %s", $time, what);
-    end
-  endtask
+  `include "check.svh"
 
   // allowed span of one output for a given word
   function automatic bit in_span(input logic [13:0] value, input logic [5:0] code);

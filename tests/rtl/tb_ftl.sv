@@ -34,14 +34,7 @@ module tb_ftl;
 
   always #HALF_PERIOD refc = ~refc;
 
-  task automatic check(input bit condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL at %0t ps: %s", $time, what);
-    end
-  endtask
+  `include "check.svh"
 
   task automatic tick();
     @(posedge refc);

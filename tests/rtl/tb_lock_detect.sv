@@ -22,14 +22,7 @@ module tb_lock_detect;
 
   always #HALF_PERIOD refc = ~refc;
 
-  task automatic check(input bit condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL: %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // feed one read a cycle, then look after the last edge
   // locking must announce, before each edge, what locked becomes at it.

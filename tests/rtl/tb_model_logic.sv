@@ -55,14 +55,7 @@ module tb_model_logic;
     #100 r5 = 1'b1;
   end
 
-  task automatic check(input bit condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL: %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   function automatic logic [4:0] gray(input int value);
     return 5'(value) ^ (5'(value) >> 1);

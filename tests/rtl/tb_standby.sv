@@ -21,14 +21,7 @@ module tb_standby;
 
   always #HALF_PERIOD refc = ~refc;
 
-  task automatic check(input bit condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL: %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // edges from now to the next rise of refresh_due, at most a limit
   task automatic edges_to_refresh(input int limit, output int edges);
