@@ -889,11 +889,11 @@ module sequencer #(
 
           // touch up the word with oe low
           // The refresh starts at 1/32 code and slews until the early sampler
-          // reverses, then halves every 12 cycles, while the tracking step
-          // alone would follow 20/256 code in 20 cycles, less than a ms of
-          // drift at 0.05 % a ms. It runs 20 cycles, or on to 64 until the
-          // loop is locked with early read both ways, and only then are the
-          // codes kept for a short relock at wake.
+          // reverses, then halves after each 12 cycles that hold a reversal,
+          // while the tracking step alone would follow 20/256 code in 20
+          // cycles, less than a ms of drift at 0.05 % a ms. It runs 20 cycles,
+          // or on to 64 until the loop is locked with early read both ways,
+          // and only then are the codes kept for a short relock at wake.
           REFRESH: begin
             ftl_run <= ftl_enable;
             str     <= inj_enable ? strength : 4'd0;
