@@ -81,6 +81,7 @@ module sequencer #(
 
   input  logic [4:0]  dly,
   input  logic        align_tracking,
+  input  logic        align_stopped,
   output logic        align_run,
   output logic        align_load,
   output logic [4:0]  align_load_dly,
@@ -591,11 +592,13 @@ module sequencer #(
   endtask
 
   // store a calibrated entry
+  // A calibrated entry never parks, so its park_oe bit is free and holds
+  // the trim's range instead: low when the alignment ended on an end stop.
   task automatic store_entry(input logic [2:0] entry);
     table_write           <= 1'b1;
     table_write_entry     <= entry;
     table_write_failed    <= 1'b0;
-    table_write_park_oe   <= 1'b1;
+    table_write_park_oe   <= !align_stopped;
     table_write_band      <= band;
     table_write_word      <= word;
     table_write_dly       <= dly;
@@ -886,11 +889,11 @@ module sequencer #(
 
           // touch up the word with oe low
           // The refresh starts at 1/32 code and slews until the early sampler
-          // reverses, then halves every 12 cycles, while the tracking step
-          // alone would follow 20/256 code in 20 cycles, less than a ms of
-          // drift at 0.05 % a ms. It runs 20 cycles, or on to 64 until the
-          // loop is locked with early read both ways, and only then are the
-          // codes kept for a short relock at wake.
+          // reverses, then halves after each 12 cycles that hold a reversal,
+          // while the tracking step alone would follow 20/256 code in 20
+          // cycles, less than a ms of drift at 0.05 % a ms. It runs 20 cycles,
+          // or on to 64 until the loop is locked with early read both ways,
+          // and only then are the codes kept for a short relock at wake.
           REFRESH: begin
             ftl_run <= ftl_enable;
             str     <= inj_enable ? strength : 4'd0;
