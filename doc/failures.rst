@@ -894,9 +894,19 @@ Control logic
      - The FTL drops a gear every 12 decisions after its first reversal, whatever the decisions say, so it
        reaches gear 0 with the word still about 1.6 codes fast, and the walk left takes about 400 cycles
        against the sequencer's 240.
-     - Open (``logic_calibration_timeout``). With 480 cycles every drift tried locks and only the N = 13 trim
-       fails (not traced). A dwell restarted on four one-sided decisions made the bench far worse (36,962
-       failures) and was dropped.
+     - The masked decision after a load also counted as the first reversal. A reversal now counts only
+       between two unmasked decisions, and a gear drops only at the end of a 12-decision dwell that held one
+       (``rtl/ftl_gear.sv``). The logic bench reads 0 failures in 20 cases on the extracted core's tables
+       (development run on the change). Raising the timeout to 480 cycles had left the N = 13 trim failing,
+       and a dwell restarted on four one-sided decisions made the bench far worse (36,962 failures), so
+       both were dropped. The N = 15 failure of ``lost_lock`` on the old RTL came from the same timeout,
+       which set the sticky calibration-failed bit before the recovery.
+   * - With the alignment's target past an end of the trim, ``up`` never reversed, so the alignment's gear
+       never dropped and the calibration stored the ratio as failed at its timeout (read in the RTL, then
+       shown by the logic bench's ``trim_end_stop`` case on the old RTL, which stored N = 8 to 11 as failed).
+     - An end stop was not a reversal.
+     - A vote past code 0 or 31 counts as a reversal, and the entry is stored calibrated on that end with the
+       end stop flagged (TDLY bit 5, and the TRIM register for the present trim). STATUS has no spare bit.
 
 Noise budget
 ------------
