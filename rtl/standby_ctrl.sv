@@ -19,21 +19,22 @@ module standby_ctrl #(
   localparam int TICKS      = REFRESH_CYCLES / PRESCALE;
   localparam int TIMER_BITS = $clog2(TICKS + 1);
 
-  logic meta;
   logic [3:0] prescale;
   logic tick;
   logic timer_clock;
   logic [TIMER_BITS-1:0] timer;
 
   // resample the request
+  // One flop only, because a second would cost the wake a cycle of its 8.
+  // Its output has the rest of the 20 ns reference cycle, after the clock
+  // gate's latch and the sequencer's logic it feeds, to resolve, where a kit
+  // flip-flop's resolution time constant is tens of ps, so a metastable
+  // request that outlasts it is far rarer than one in the part's life.
   always_ff @(posedge refc or negedge rst_n) begin
-    if (!rst_n) begin
-      meta    <= 1'b0;
+    if (!rst_n)
       request <= 1'b0;
-    end else begin
-      meta    <= standby;
-      request <= meta;
-    end
+    else
+      request <= standby;
   end
 
   // divide the parked reference by 16

@@ -38,15 +38,24 @@ module tb_standby;
     #(3 * HALF_PERIOD);
     rst_n = 1'b1;
 
-    // the request follows the pin on the second edge
+    // the request follows the pin on the first edge, either way
+    @(posedge refc);
+    #1000 standby = 1'b1;
+    #1;
+    check(!request, "request before an edge");
+    @(posedge refc);
+    #1;
+    check(request, "no request on the first edge");
+    @(posedge refc);
+    #1000 standby = 1'b0;
+    @(posedge refc);
+    #1;
+    check(!request, "request kept on the first edge after the pin fell");
     @(posedge refc);
     #1000 standby = 1'b1;
     @(posedge refc);
     #1;
-    check(!request, "request on the first edge");
-    @(posedge refc);
-    #1;
-    check(request, "no request on the second edge");
+    check(request, "no request on the first edge after the pin rose again");
 
     // a refresh every INTERVAL parked edges, none while running
     repeat (3 * INTERVAL) @(posedge refc);
