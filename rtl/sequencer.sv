@@ -207,6 +207,12 @@ module sequencer #(
   logic       op_fast;
   logic       go_next;
   logic       go_hold_n;
+  logic       calibrate_now;
+  logic       disable_now;
+  logic       override_now;
+  logic       park_recovery;
+  logic       sequence_now;
+  logic       wake_now;
 
   // sample the requested ratio
   // Values below 8 are ignored, so the present ratio stays and the sticky
@@ -358,13 +364,25 @@ module sequencer #(
     end
   end
 
+  // decide which branch of the sequence this edge takes
+  assign calibrate_now = start_cal && enable;
+  assign disable_now   = !enable && state != IDLE && !(state == MOVE && resume == IDLE);
+  assign override_now  = override && !cal_running && state != OVERRIDE && !(state == MOVE && resume == OVERRIDE);
+  assign park_recovery = standby && (state == RECOVER_FINE || state == RECOVER_BAND || state == RECOVER_ACQ);
+  assign sequence_now  = !calibrate_now && !disable_now && !override_now && !park_recovery;
+
+  // wake on the kept entry
+  assign wake_now = sequence_now && state == STANDBY && !standby && requested == present_entry && !present_failed;
+
   // drop go a cycle after reset drops oe
   // The go flop has no asynchronous reset. It holds through the first edge
   // in reset and drops on the second, so the output buffer has a whole
-  // reference cycle to hold clk_out low before the ring stops.
+  // reference cycle to hold clk_out low before the ring stops. A wake raises
+  // go on the edge that first sees the request fall, together with fast, so
+  // the chain releases run on the next edge.
   always_ff @(posedge refc) begin
     go_hold_n <= rst_n;
-    go        <= go_hold_n && (rst_n ? go_next : go);
+    go        <= go_hold_n && (rst_n ? go_next || wake_now : go);
   end
 
   // start a move: stop the ring, load codes, restart it
@@ -391,9 +409,11 @@ module sequencer #(
   endtask
 
   // restart the stopped ring on the codes it holds
-  // fast and the full bias come on at once, go is armed so that the chain
-  // releases run on the edge where fast ends, and the modulator gives the
-  // rounded word until a cycle after that.
+  // fast and the full bias come on at once, and the modulator gives the
+  // rounded word until a cycle after fast ends. After a move go is armed so
+  // that the chain releases run on the edge where fast ends. A wake raises
+  // go with fast instead, so run is released a cycle into its two fast
+  // cycles.
   task automatic begin_restart(input state_t target, input logic short_fast);
     state      <= MOVE;
     resume     <= target;
@@ -737,7 +757,7 @@ module sequencer #(
       // leave for calibration, disable or override from any state
       // A search under way is abandoned, so its result never lands in the
       // state that follows.
-      if (start_cal && enable) begin
+      if (calibrate_now) begin
         bs_abort    <= 1'b1;
         searching   <= 1'b0;
         cal_running <= 1'b1;
@@ -749,17 +769,16 @@ module sequencer #(
         lock        <= 1'b0;
         ftl_run     <= 1'b0;
         align_run   <= 1'b0;
-      end else if (!enable && state != IDLE && !(state == MOVE && resume == IDLE)) begin
+      end else if (disable_now) begin
         bs_abort    <= 1'b1;
         searching   <= 1'b0;
         cal_running <= 1'b0;
         begin_move(IDLE, LOAD_NONE, 1'b1, 1'b0, 1'b1);
-      end else if (override && !cal_running && state != OVERRIDE
-                   && !(state == MOVE && resume == OVERRIDE)) begin
+      end else if (override_now) begin
         bs_abort  <= 1'b1;
         searching <= 1'b0;
         begin_move(OVERRIDE, LOAD_FIXED, 1'b1, 1'b1, 1'b0);
-      end else if (standby && (state == RECOVER_FINE || state == RECOVER_BAND || state == RECOVER_ACQ)) begin
+      end else if (park_recovery) begin
         // park a recovery on the stored entry
         bs_abort  <= 1'b1;
         searching <= 1'b0;
@@ -869,16 +888,17 @@ module sequencer #(
 
           // wait parked, refreshing the word at each interval
           // A wake on the same entry restarts on the first edge that sees
-          // the resampled request, so run is released on the fifth edge
-          // after the pin, and kept codes relock on the detector's short count.
+          // the resampled request, the second after the pin, so run is
+          // released on the third and kept codes relock on the detector's
+          // short count by the sixth.
           STANDBY: begin
-            if (!standby) begin
+            if (wake_now) begin
+              begin_restart(TRACK, 1'b1);
+            end else if (!standby) begin
               if (requested != present_entry)
                 begin_move(ACQ_SHORT, LOAD_DRIFT, 1'b0, 1'b1, 1'b0);
-              else if (present_failed)
-                begin_move(PARK, LOAD_PARK, 1'b0, 1'b1, 1'b0);
               else
-                begin_restart(TRACK, 1'b1);
+                begin_move(PARK, LOAD_PARK, 1'b0, 1'b1, 1'b0);
             end else if (refresh_due && !present_failed) begin
               ftl_load      <= 1'b1;
               ftl_load_word <= word;
