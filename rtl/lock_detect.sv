@@ -40,9 +40,11 @@ module lock_detect #(
   assign provisional = locked && warm_left && run < 5'(LOCK_CYCLES);
 
   // count cycles that read exactly N
-  // One read of any other count drops lock at once. The short warm count is
-  // allowed only until the first slip after the first exact read, so a
-  // restart that slips waits for the full count.
+  // One read of any other count drops lock at once. A slip before the short
+  // warm count is reached starts the short count again, because a restart
+  // still being pulled in can read a cycle off before it settles, and the
+  // full count would then miss the wake's 8 cycles. Only a slip after a
+  // short-count lock voids the short count, so lock then waits for 16 reads.
   always_ff @(posedge refc or negedge rst_n) begin
     if (!rst_n) begin
       run        <= 5'd0;
@@ -59,7 +61,7 @@ module lock_detect #(
       lost       <= locked && !exact && !provisional;
       if (!exact) begin
         run <= 5'd0;
-        if (run != 5'd0)
+        if (locked)
           warm_left <= 1'b0;
       end else if (run != 5'd31) begin
         run <= run + 5'd1;

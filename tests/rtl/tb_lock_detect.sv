@@ -129,27 +129,56 @@ module tb_lock_detect;
     enable = 1'b0;
     reads(0, 1);
 
-    // a slip after an exact read voids the warm count
+    // a slip during the warm count starts the warm count again
     enable = 1'b1;
     reads(1, 1);
     reads(12, 1);
     reads(13, 1);
-    reads(12, 2);
-    check(!locked, "warm lock after a slip");
-    reads(12, 13);
-    check(!locked, "lock before sixteen reads after a slip");
+    check(!locked && !lost, "lock or loss on a slip during the warm count");
     reads(12, 1);
-    check(locked, "no lock sixteen reads after a slip");
+    check(!locked, "warm lock one exact read after a slip");
+    reads(12, 1);
+    check(locked, "no warm lock two exact reads after a slip during the warm count");
+    enable = 1'b0;
+    reads(0, 1);
+
+    // as often as it slips, each slip before two exact reads in a row
+    enable = 1'b1;
+    reads(1, 1);
+    repeat (5) begin
+      reads(12, 1);
+      reads(11, 1);
+    end
+    check(!locked && !lost, "lock or loss with every other read slipped");
+    reads(12, 2);
+    check(locked, "no warm lock two exact reads after repeated slips");
+
+    // and the lock it gives is provisional like the first
+    reads(13, 1);
+    check(!locked && !lost, "a slip after a retried warm lock reported a loss or kept lock");
+    reads(12, 15);
+    check(!locked, "lock before sixteen reads after a retried warm lock slipped");
+    reads(12, 1);
+    check(locked, "no lock sixteen reads after a retried warm lock slipped");
     warm = 1'b0;
     enable = 1'b0;
     reads(0, 1);
 
-    // cold, still sixteen reads
+    // cold, still sixteen reads, and sixteen again after a slip
     enable = 1'b1;
     reads(12, 15);
     check(!locked, "cold lock before sixteen reads");
     reads(12, 1);
     check(locked, "no cold lock after sixteen reads");
+    enable = 1'b0;
+    reads(0, 1);
+    enable = 1'b1;
+    reads(12, 3);
+    reads(13, 1);
+    reads(12, 15);
+    check(!locked, "cold lock before sixteen reads after a slip");
+    reads(12, 1);
+    check(locked, "no cold lock sixteen reads after a slip");
 
     $display("tb_lock_detect: %0d passed, %0d failed", passed, failed);
     $finish;
