@@ -39,6 +39,7 @@ CASES = [
     ("short_relock_slip", "ring"),
     ("recover_align_off", "ring"),
     ("trim_end_stop", "ring"),
+    ("short_count_slip", "ring"),
 ]
 
 CASE_LINE = re.compile(r"^case (\w+): (\d+) failures, (\d+) clk_out edges, (\d+) oe changes, (\d+) injections$")

@@ -132,7 +132,8 @@
 
   // wake and count reference cycles from the pin
   // The pin falls 1 ns after a refc edge, so the first resampling edge is
-  // almost a whole cycle away, the slowest case.
+  // almost a whole cycle away, the slowest case. fast and go rise together
+  // on the second edge and the chain releases run on the third.
   task automatic wake(input real lock_limit, output real release_cycles, output real lock_cycles);
     real t_pin, t_release;
     int fast_cycles, armed_cycles, releases_before, edges;
@@ -162,9 +163,9 @@
     lock_cycles = lock ? (lock_rose - t_pin) / T_REF : 1.0e9;
     if (t_release < 0.0)
       fail("run never released after the wake");
-    else if (release_cycles > 5.0)
+    else if (release_cycles > 3.0)
       fail($sformatf("run released %0.2f cycles after the pin", release_cycles));
-    if (fast_cycles != 2)
+    if (fast_cycles != 1)
       fail($sformatf("fast high for %0d cycles before the release", fast_cycles));
     if (armed_cycles < 1)
       fail("go not armed a cycle before the release");
@@ -191,8 +192,8 @@
     lock_cycles = lock ? (lock_rose - t_pin) / T_REF : 1.0e9;
     if (!lock)
       fail("no lock 200 cycles after the pin");
-    else if (lock_cycles > 8.0)
-      fail($sformatf("lock %0.2f cycles after the pin, more than 8", lock_cycles));
+    else if (lock_cycles > 6.0)
+      fail($sformatf("lock %0.2f cycles after the pin, more than 6", lock_cycles));
   endtask
 
   task automatic case_standby_wake();
@@ -214,7 +215,7 @@
     cycles(500);
     if (go || oe)
       fail("ring running in standby");
-    wake(8.0, release_cycles, lock_cycles);
+    wake(6.0, release_cycles, lock_cycles);
     $display("%s: release %0.2f cycles and lock %0.2f cycles after the pin", case_name, release_cycles,
              lock_cycles);
     cycles(200);
@@ -226,7 +227,7 @@
     cycles(51000);
     if (go_rises - rises_before != 1)
       fail($sformatf("%0d refreshes in 51000 cycles of standby", go_rises - rises_before));
-    wake(8.0, release_cycles, lock_cycles);
+    wake(6.0, release_cycles, lock_cycles);
     $display("%s: after a refreshed standby, release %0.2f cycles and lock %0.2f cycles after the pin",
              case_name, release_cycles, lock_cycles);
     cycles(200);
@@ -264,7 +265,7 @@
     $display("%s: %0d refreshes in 3 ms", case_name, go_rises - rises_before);
     if (go_rises - rises_before < 2 || go_rises - rises_before > 4)
       fail($sformatf("%0d refreshes in 3 ms", go_rises - rises_before));
-    wake(8.0, release_cycles, lock_cycles);
+    wake(6.0, release_cycles, lock_cycles);
     $display("%s: release %0.2f cycles and lock %0.2f cycles after the pin, word %0.3f against %0.3f stored",
              case_name, release_cycles, lock_cycles, dut.word / 256.0, dut.entries.word[7] / 256.0);
     cycles(200);
@@ -475,12 +476,13 @@
       fail("ring running after calibration with standby requested");
     check_table();
     cycles(200);
-    // codes that never locked take the full count
+    // codes that never locked take the full count, 16 exact reads after the partial one
     wake(26.0, release_cycles, lock_cycles);
     $display("%s: cold wake, release %0.2f cycles and lock %0.2f cycles after the pin", case_name,
              release_cycles, lock_cycles);
-    if (lock_cycles < 20.0)
-      fail($sformatf("a wake on codes that never locked declared lock %0.2f cycles after the pin", lock_cycles));
+    if (lock_cycles - release_cycles < 16.5)
+      fail($sformatf("a wake on codes that never locked declared lock %0.2f cycles after the release",
+                     lock_cycles - release_cycles));
     cycles(100);
     expect_locked("after wake");
   endtask
@@ -592,7 +594,7 @@
     // slip two cycles after a short relock
     enter_standby(go_delay);
     cycles(300);
-    wake(8.0, release_cycles, lock_cycles);
+    wake(6.0, release_cycles, lock_cycles);
     $display("%s: short relock %0.2f cycles after the pin", case_name, lock_cycles);
     cycles(2);
     slip_count();
@@ -629,7 +631,7 @@
     // slip after the full count, a loss that recovery handles
     enter_standby(go_delay);
     cycles(300);
-    wake(8.0, release_cycles, lock_cycles);
+    wake(6.0, release_cycles, lock_cycles);
     cycles(20);
     slip_count();
     cycles(2);
@@ -643,6 +645,63 @@
     $display("%s: a slip 20 cycles after a short relock recovered in %0d cycles", case_name, taken);
     cycles(200);
     expect_locked("200 cycles after the recovery");
+  endtask
+
+  // a slip during the short count of a wake
+  // The read after the first exact one reads N + 1 before lock has risen, so
+  // the short count starts again and lock rises on the second exact read
+  // after the slip, not after 16.
+  task automatic case_short_count_slip();
+    int go_delay, edges, recovering;
+    real t_pin, t_slip, lock_cycles, after_slip;
+    logic [7:0] value;
+    start_locked(4'd12);
+    cycles(100);
+    enter_standby(go_delay);
+    cycles(300);
+
+    // wake, and slip the read after the first exact one
+    @(posedge refc);
+    #1000;
+    standby = 1'b0;
+    t_pin = $realtime;
+    edges = 0;
+    while (dut.detector.run == 5'd0 && edges < 20) begin
+      cycles(1);
+      edges++;
+      #100;
+    end
+    if (dut.detector.run != 5'd1 || dut.locked || lock)
+      fail($sformatf("%0d exact reads and lock %0d %0d edges after the pin, not one exact read before lock",
+                     dut.detector.run, lock, edges));
+    slip_count();
+    t_slip = $realtime - T_REF / 2.0;
+
+    // lock on the short count again
+    recovering = 0;
+    edges = 0;
+    while (!lock && edges < 200) begin
+      cycles(1);
+      edges++;
+      #100;
+      if (dut.state_code != 3'd3)
+        recovering++;
+    end
+    lock_cycles = lock ? (lock_rose - t_pin) / T_REF : 1.0e9;
+    after_slip = lock ? (lock_rose - t_slip) / T_REF : 1.0e9;
+    $display("%s: a slip on the read judged %0.2f cycles after the pin, lock %0.2f cycles after the slip and %0.2f after the pin",
+             case_name, (t_slip - t_pin) / T_REF, after_slip, lock_cycles);
+    if (!lock)
+      fail("no lock 200 cycles after a slip during the short count");
+    else if (after_slip > 2.0)
+      fail($sformatf("lock %0.2f cycles after a slip during the short count, not the short count", after_slip));
+    if (recovering != 0)
+      fail($sformatf("%0d cycles outside tracking after a slip during the short count", recovering));
+    read_register(4'd2, value);
+    if (value[1])
+      fail("STATUS shows a loss of lock for a slip during the short count");
+    cycles(200);
+    expect_locked("200 cycles after a slip during the short count");
   endtask
 
   // recovery with the alignment off through CTRL, and standby during recovery
@@ -713,8 +772,9 @@
       fail("ring running in standby after a recovery");
     wake(26.0, release_cycles, lock_cycles);
     $display("%s: wake after standby in recovery, lock %0.2f cycles after the pin", case_name, lock_cycles);
-    if (lock_cycles < 16.0)
-      fail($sformatf("a wake from a parked recovery declared lock %0.2f cycles after the pin", lock_cycles));
+    if (lock_cycles - release_cycles < 16.5)
+      fail($sformatf("a wake from a parked recovery declared lock %0.2f cycles after the release",
+                     lock_cycles - release_cycles));
     cycles(200);
     expect_locked("200 cycles after a wake from a parked recovery");
     read_register(4'd0, value);
@@ -790,6 +850,7 @@
     else if (name == "standby_calibrating") case_standby_calibrating();
     else if (name == "registers") case_registers();
     else if (name == "short_relock_slip") case_short_relock_slip();
+    else if (name == "short_count_slip") case_short_count_slip();
     else if (name == "recover_align_off") case_recover_align_off();
     else if (name == "trim_end_stop") case_trim_end_stop();
     else begin
