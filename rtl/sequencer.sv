@@ -371,7 +371,7 @@ module sequencer #(
   assign park_recovery = standby && (state == RECOVER_FINE || state == RECOVER_BAND || state == RECOVER_ACQ);
   assign sequence_now  = !calibrate_now && !disable_now && !override_now && !park_recovery;
 
-  // wake on the kept entry
+  // wake on the present entry
   assign wake_now = sequence_now && state == STANDBY && !standby && requested == present_entry && !present_failed;
 
   // drop go a cycle after reset drops oe
