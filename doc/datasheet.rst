@@ -148,15 +148,20 @@ clock is gated off except for the standby timer, the wake synchroniser and the r
 once a millisecond the logic wakes the ring with ``oe`` low for a refresh in tracking gear and stores
 the result, so drift while parked stays inside the hold range.
 
-A wake acts on the first resampled fall of ``standby``. It raises ``fast`` and the full bias while
-``go`` is armed, and releases the ring 4.95 reference cycles after the pin (logic bench). After a
-standby whose refresh kept the codes, ``lock`` is declared again on two exact reads with ``early``
-balanced, 7.95 cycles after the pin in the logic bench. That lock holds only until the full 16 reads
-come: a slipped count before then drops ``lock`` and counts the 16 reads again in tracking, without a
-recovery.
+One flip-flop on ``refc`` resamples the ``standby`` pin, and a wake acts on the first edge that sees its
+fall. That edge raises ``fast``, the full bias and ``go`` together, and the next edge releases the ring
+through the chain, 2.95 reference cycles after the pin when the pin falls just after an edge (logic
+bench). ``fast`` stays high for two cycles, the second after the release. After a standby that kept the
+codes, ``lock`` is declared again on two exact ring-cycle reads after the partial read of the release
+cycle, with no condition on ``early``, so it rises on the sixth reference edge from the pin, 5.95 cycles
+after it in the logic bench. A read that slips before those two reads starts the short count again. A
+lock on the short count holds only until the full 16 reads come: a slip before then drops ``lock`` and
+counts the 16 reads again in tracking, without a recovery. Codes that never locked take the full 16
+reads, 19.95 cycles after the pin.
 
 On transistors at tt (the extracted ring, array and pulse gate, the other blocks' schematics and the whole
-``molinj_logic`` through d_cosim, ``make wake-transistor``, one run of 43.0 CPU minutes), a wake into
+``molinj_logic`` through d_cosim, ``make wake-transistor``, one run of 43.0 CPU minutes, on the former
+wake sequence with two resampling flops and the release on the fifth edge), a wake into
 N = 15 after a park of a few cycles without drift released the ring 3.5 cycles and raised ``lock`` 7.50
 cycles after the pin. The run ended 15.5 cycles after the pin, before the bench's own rule (the last 10
 cycles settled) could be judged, so its settling time is not printed; in the cycles it holds, the phase
