@@ -41,7 +41,7 @@ REST_SETTLE = 1e-9
 REST_CYCLES = 6
 REST_LOW = 0.1
 
-CORE = ROOT / "spice/molinj_core.spice"
+CORE = ROOT / "spice/molinj_analog.spice"
 WIRES = [("cw_r5", "r5"), ("cw_clk_out", "clk_out"), ("cw_clk_lag", "clk_lag")]
 BENCH_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16",
                "sky130_fd_sc_hd__conb_1"]

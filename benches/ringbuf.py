@@ -49,7 +49,7 @@ CODE_EDGE = 100e-12
 SOURCE_OHMS = 1e3
 
 CELLS = ("ring", "outbuf", "injarray", "sampler", "counter", "divider", "biasdac")
-CORE = ROOT / "spice/molinj_core.spice"
+CORE = ROOT / "spice/molinj_analog.spice"
 # The divider and the counter load r3 and r4 with one input inverter each, but their flops are most of
 # the deck's devices, so the duty runs see each as a capacitor equal to the charge its tap draws over
 # one rise and one fall of TAP_EDGE, measured in a short deck of its own.
