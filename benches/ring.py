@@ -5,7 +5,6 @@ import csv
 import os
 import re
 import sys
-import threading
 import time
 from pathlib import Path
 
@@ -17,7 +16,10 @@ from molinj import measure, ngspice, tuning  # noqa: E402
 BANDS = list(range(16))
 FINE_CODES = (0, 63)
 LSB_TARGETS_HZ = (400e6, 750e6)
-CORE = ROOT / "spice/molinj_core.spice"
+# The static-code core: the analog level with the divider and the counter cut down to the stages their
+# taps see, about half the devices of the whole core for the same ring.
+CORE = ROOT / "spice/molinj_static.spice"
+CORE_CELL = "molinj_static"
 
 # Each core pin by name: "tie" pins are held by a kit tie cell at the level given, "code" pins by an
 # altered source through a kit buffer, "load" pins drive a kit buffer, and the rest are named below.
@@ -30,14 +32,10 @@ CORE_PINS = {
     "fast": ("tie", 0), "low": ("tie", 0), "oe": ("tie", 1),
     "str0": ("tie", 0), "str1": ("tie", 0), "str2": ("tie", 0), "str3": ("tie", 0),
     "dly0": ("tie", 0), "dly1": ("tie", 0), "dly2": ("tie", 0), "dly3": ("tie", 0), "dly4": ("tie", 0),
-    "divp0": ("tie", 1), "divp1": ("tie", 1), "divp2": ("tie", 1),
-    "clk_out": ("clock", None), "early": ("load", None), "lag": ("load", None), "fdiv": ("load", None),
-    "refc": ("load", None), "cnt0": ("load", None), "cnt1": ("load", None), "cnt2": ("load", None),
-    "cnt3": ("load", None), "cnt4": ("load", None),
+    "clk_out": ("clock", None), "early": ("load", None), "lag": ("load", None), "refc": ("load", None),
 }
 
 # run from the first rising r5 edge after the release
-SKIP_CYCLES = 4
 MEASURE_CYCLES = 6
 STEPS_PER_CYCLE = 50
 # The two halves of the window must agree this closely, else the ring has not settled. The overlap
@@ -45,30 +43,32 @@ STEPS_PER_CYCLE = 50
 # three skipped with a 0.3 % tolerance moved the least overlap from 16.3 % to 13.9 %, and the same at
 # 32 steps a cycle to 13.4 %.
 SETTLE_TOLERANCE = 1e-3
+# Each point is measured on its earliest settled window, skipping SKIP_CYCLES or more, and runs as
+# long as the window of the point before needed and SLACK_CYCLES more, so that a point settling one
+# cycle later is not run again. The first point allows FIRST_SKIP.
+SKIP_CYCLES = 2
+FIRST_SKIP = 4
+SLACK_CYCLES = 1
 # A point may run this much faster than predicted (the step) or slower (the run's length).
 STEP_MARGIN = 1.03
 LENGTH_MARGIN = 1.05
-# Three ngspice sessions, one thread each, sweep bands 0 to 3, 4 to 8 and 9 to 15 side by side: the
-# lowest bands settle slowest, and at ff_n40C_1v89 a point takes about twice as long as at tt (40 s of
-# operating point and more Newton iterations a time point). Split as 0 to 2, 3 to 7 and 8 to 15, the
-# last session ran 25 minutes at ff in the CI run of 79fbbf9 and ended 10 minutes after the first. A
-# fourth session would hold 1.1 GB more at each corner, which eight sign-off jobs cannot spare. The
-# first point of each session has no prediction, so its step is sized for the fastest ring it may meet
-# and its run for one half as fast.
-GROUPS = [list(range(0, 4)), list(range(4, 9)), list(range(9, 16))]
-FIRST_FASTEST_HZ = {0: 330e6, 4: 560e6, 9: 950e6}
+# Every point runs in one ngspice session, bands up from band 0, each at fine 0 and 63, so each but
+# the first has a prediction from those before.
 FIRST_SPAN = 1.15
 RETRIES = 2
-# An end point keeps its run unless its ring gets more than twice STEPS_PER_CYCLE, because a finer
-# step reads the frequency no worse. The sweep runs each session's first point again at the step the
-# others get: kept at its finer step, band 3's first point at tt read about 0.2 % apart from the rest
-# and moved the overlap of bands 2 and 3 from 16.3 to 14.4 %.
+# The session's first point has no prediction, so its step is sized for the fastest ring it may meet
+# and its run for one half as fast. It keeps that run unless its ring gets more than twice
+# STEPS_PER_CYCLE, because a finer step reads the frequency no worse. In the sweep it is band 0 at
+# fine 0, which enters only band 0's fine span and so its overlap alone: a point 0.2 % apart there
+# moves that overlap by about 0.3 %, where the same at band 3's fine 0 moved the overlap of bands 2
+# and 3 from 16.3 to 14.4 %.
 FIRST_STEP_SPAN = 2.0
+FIRST_POINT = (0, 0, 300e6)
 
-# The two end points that band_low and band_high read, each in its own session, with the fastest
-# ring each may meet over the corners. The drawn ring runs at about 0.74 of its schematic: band 15,
-# fine 63 read 923 MHz at ss on the extracted cells, where a run sized for 2.2 GHz ended early.
-ENDS = {"low": (0, 0, 330e6), "high": (15, 63, 1700e6)}
+# The two end points that band_low and band_high read, with the fastest ring each may meet over the
+# corners: band 0 at fine 0 read 164.6 to 212.0 MHz, and band 15 at fine 63 923 to 1483 MHz on the
+# extracted ring, array and pulse gate.
+ENDS = {"low": FIRST_POINT, "high": (15, 63, 1700e6)}
 
 # The reference rests high at the operating point and go rises, which the pulse gate's first stage
 # passes down its chain as a rising reference edge. The reference falls GO_PERIODS later, once that
@@ -77,12 +77,14 @@ ENDS = {"low": (0, 0, 330e6), "high": (15, 63, 1700e6)}
 # reference falling 0.3 ns after go made a pulse that the chain swallowed, so run never rose. The
 # reference then stays high, so the chain rests while the ring is measured, and with str at 0 no
 # window reaches the ring. The chain runs on the ring's bias, so its delay and the ring's start
-# scale with the period; the run allows START_PERIODS after the release edge for the chain's pass and
-# the first r5 edge. The trim is held at 0, its shortest chain.
+# scale with the period. The first r5 edge must come within START_PERIODS of the release edge (1.6
+# to 1.9 at tt), and a point's run allows the start of the point before and START_MARGIN. The trim is
+# held at 0, its shortest chain.
 GO_TIME = 0.1e-9
 GO_PERIODS = 2.5
 ARM_PERIODS = 2.5
 START_PERIODS = 3
+START_MARGIN = 0.3
 REF_EDGE = 150e-12
 CODE_EDGE = 100e-12
 
@@ -130,24 +132,23 @@ class Bench:
         self.work = work
         self.vdd = supply_voltage(header.read_text())
         text = netlist.read_text()
-        for cell in ("ring", "biasdac", "injarray", "pulsegate", "sampler", "divider", "outbuf", "counter"):
+        for cell in ("ring", "biasdac", "injarray", "pulsegate", "sampler", "outbuf", "counter_flop"):
             if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.MULTILINE | re.IGNORECASE):
                 fail(f"{netlist} defines no .subckt {cell}")
         missing = [cell for cell in BENCH_CELLS
                    if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.MULTILINE | re.IGNORECASE)]
         self.kit_text = ngspice.kit_cells(missing) if missing else ""
-        self.pins = subckt_pins(CORE.read_text(), "molinj_core")
+        self.pins = subckt_pins(CORE.read_text(), CORE_CELL)
         unknown = [pin for pin in self.pins if pin not in CORE_PINS]
         if unknown:
             fail(f"the core has pins the bench does not drive or load: {', '.join(unknown)}")
         self.session = None
-        # The bias settles over more ring cycles at ss and ff than at tt, so each point runs long
-        # enough for the skip that the point before needed, and is measured on its earliest settled
-        # window.
-        self.skip = SKIP_CYCLES
+        # the skip and start of the point before, in its periods
+        self.skip = FIRST_SKIP
+        self.start = START_PERIODS - START_MARGIN
 
     def deck(self):
-        lines = ["ring bench on the analog core", f".include {self.header}", f".include {self.netlist}",
+        lines = ["ring bench on the static-code core", f".include {self.header}", f".include {self.netlist}",
                  f".include {CORE}", self.kit_text, "* supplies", f"vdda vdda 0 {self.vdd}",
                  f"vddd vddd 0 {self.vdd}", ""]
         nets = []
@@ -177,7 +178,7 @@ class Bench:
                 pwl = f"0 0 {GO_TIME:.4e} 0 {GO_TIME + CODE_EDGE:.4e} {self.vdd}"
                 lines += [f"v_go go_src 0 pwl({pwl})", "r_go go_src go_in 1k",
                           "x_go go_in 0 0 vddd vddd go sky130_fd_sc_hd__buf_2"]
-        lines += ["* device under test", f"xcore {' '.join(nets)} molinj_core", ".end", ""]
+        lines += ["* device under test", f"xcore {' '.join(nets)} {CORE_CELL}", ".end", ""]
         return "\n".join(lines)
 
     def reference(self, fall, low_time):
@@ -210,19 +211,18 @@ class Bench:
         self.session.command("destroy all")
         return ngspice.read_wrdata(self.work / f"{name}.dat", 2)
 
-    def point(self, band, fine, guess, fastest=None, keep_first=False):
+    def point(self, band, fine, guess, fastest=None):
         """Free-running frequency at one code; guess is a predicted frequency, or None and the fastest
-        frequency the point may have. keep_first keeps a first point's run at its finer step."""
+        frequency the point may have."""
         # a point without a prediction runs long enough for a ring half as fast as the fastest
         step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * (guess or fastest))
         period_bound = LENGTH_MARGIN / guess if guess else 2 / fastest
-        skip = self.skip
-        # a first point reruns at the others' step, an end point only when its step was far finer
-        last = RETRIES + (guess is None)
-        for attempt in range(last + 1):
+        skip, start = self.skip + SLACK_CYCLES, self.start + START_MARGIN
+        for attempt in range(RETRIES + 1):
+            last = attempt == RETRIES
             fall = GO_TIME + CODE_EDGE + GO_PERIODS * period_bound
             release = fall + ARM_PERIODS * period_bound
-            stop = release + (START_PERIODS + skip + MEASURE_CYCLES) * period_bound
+            stop = release + (start + skip + MEASURE_CYCLES) * period_bound
             times, (r5, ref) = self.run(band, fine, step, fall, release, stop)
             edges = measure.rising_edges(times, r5, self.vdd)
             rises = measure.rising_edges(times, ref, self.vdd)
@@ -232,53 +232,56 @@ class Bench:
             if len(started) == 0 or started[0] > rises[0] + START_PERIODS * period_bound:
                 fail(f"band {band} fine {fine}: the ring did not start within {START_PERIODS} periods"
                      " of the release edge")
-            if len(started) < skip + MEASURE_CYCLES + 1:
-                if attempt < last:
-                    say(f"band {band} fine {fine}: the run ended before the last counted edge, doubling it")
-                    period_bound *= 2
-                    continue
-                fail(f"band {band} fine {fine}: {len(started)} r5 edges after {RETRIES} reruns")
-            frequency, drift, used = self.settled_window(started, rises[0], skip)
+            if len(started) < SKIP_CYCLES + MEASURE_CYCLES + 1:
+                if last:
+                    fail(f"band {band} fine {fine}: {len(started)} r5 edges after {RETRIES} reruns")
+                say(f"band {band} fine {fine}: the run ended before the last counted edge, doubling it")
+                period_bound *= 2
+                continue
+            frequency, drift, used = settled_window(started, rises[0])
             steps = 1 / (frequency * step)
             if steps < STEPS_PER_CYCLE * 0.9:
-                if attempt < last:
-                    say(f"band {band} fine {fine}: only {steps:.0f} steps a cycle, rerunning finer")
-                    step = 1 / (frequency * STEPS_PER_CYCLE)
-                    period_bound = LENGTH_MARGIN / frequency
-                    continue
-                fail(f"band {band} fine {fine}: only {steps:.0f} steps a cycle after {RETRIES} reruns")
-            span = FIRST_STEP_SPAN if keep_first else 1.0 / 0.9
-            if guess is None and attempt == 0 and steps > STEPS_PER_CYCLE * span:
+                if last:
+                    fail(f"band {band} fine {fine}: only {steps:.0f} steps a cycle after {RETRIES} reruns")
+                say(f"band {band} fine {fine}: only {steps:.0f} steps a cycle, rerunning finer")
+                step = 1 / (frequency * STEPS_PER_CYCLE)
+                period_bound = LENGTH_MARGIN / frequency
+                continue
+            if guess is None and attempt == 0 and steps > STEPS_PER_CYCLE * FIRST_STEP_SPAN:
                 # The first point's step was sized for the fastest ring; one much slower is run again
                 # at the step every other point gets from its prediction.
-                guess = frequency
+                say(f"band {band} fine {fine}: {steps:.0f} steps a cycle, rerunning at the others' step")
                 step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * frequency)
                 period_bound = LENGTH_MARGIN / frequency
-                skip = used if drift <= SETTLE_TOLERANCE else skip * 2
                 continue
             if drift > SETTLE_TOLERANCE:
-                if attempt < last:
-                    say(f"band {band} fine {fine}: the period still moves by {drift * 100:.3f} % after"
-                        f" {skip} skipped cycles, skipping more")
-                    skip *= 2
-                    period_bound = LENGTH_MARGIN / frequency
-                    continue
-                fail(f"band {band} fine {fine}: the period still moves by {drift * 100:.3f} % across the window")
-            skip = used
-            self.skip = skip
+                if last:
+                    fail(f"band {band} fine {fine}: the period still moves by {drift * 100:.3f} % across"
+                         " the window")
+                say(f"band {band} fine {fine}: the period still moves by {drift * 100:.3f} % after"
+                    f" {used} skipped cycles, skipping more")
+                skip = 2 * used
+                period_bound = LENGTH_MARGIN / frequency
+                continue
+            self.skip = used
+            self.start = (started[0] - rises[0]) * frequency
             return frequency
         fail(f"band {band} fine {fine}: no result after {RETRIES} reruns")
 
-    @staticmethod
-    def settled_window(edges, start, skip):
-        """The earliest window, from SKIP_CYCLES up to skip cycles skipped, whose halves agree.
 
-        Returns its frequency, drift and skip; when none agrees, those of the last window."""
-        for used in range(min(SKIP_CYCLES, skip), skip + 1):
-            frequency, drift = tuning.ring_frequency(edges, start, used, MEASURE_CYCLES)
-            if drift <= SETTLE_TOLERANCE:
-                break
-        return frequency, drift, used
+def settled_window(edges, start):
+    """The earliest window of MEASURE_CYCLES after start, SKIP_CYCLES or more skipped, whose halves agree.
+
+    Returns its frequency, drift and skip; when none agrees, those of the last window."""
+    last = len(edges[edges > start]) - MEASURE_CYCLES - 1
+    if last < SKIP_CYCLES:
+        raise ValueError(f"{last + MEASURE_CYCLES + 1} edges after {start:.4e} s, "
+                         f"{SKIP_CYCLES + MEASURE_CYCLES + 1} needed")
+    for used in range(SKIP_CYCLES, last + 1):
+        frequency, drift = tuning.ring_frequency(edges, start, used, MEASURE_CYCLES)
+        if drift <= SETTLE_TOLERANCE:
+            break
+    return frequency, drift, used
 
 
 def predict(frequency, band, fine):
@@ -298,36 +301,21 @@ def predict(frequency, band, fine):
     return frequency[(band - 1, low)] * (frequency[(band - 1, high)] / frequency[(band - 1, low)]) ** 0.7
 
 
-def run_sessions(header, netlist, work, jobs, keep_first=False):
-    """Run each job (name, [(band, fine, fastest), ...]) in its own ngspice session, side by side."""
-    results = [{} for _ in jobs]
-    errors = [None for _ in jobs]
-    benches = [Bench(header.resolve(), netlist.resolve(), work.resolve(), name) for name, _ in jobs]
-
-    def sweep(index):
-        bench, frequency = benches[index], results[index]
-        try:
-            bench.open()
-            for band, fine, fastest in jobs[index][1]:
-                guess = predict(frequency, band, fine)
-                frequency[band, fine] = bench.point(band, fine, guess, fastest, keep_first)
-                say(f"band {band} fine {fine}: {frequency[band, fine] / 1e6:.2f} MHz")
-        except (ngspice.SimulationError, ValueError) as error:
-            errors[index] = str(error)
-        except SystemExit:
-            errors[index] = f"session {jobs[index][0]} stopped"
-        finally:
-            bench.close()
-
-    threads = [threading.Thread(target=sweep, args=(index,)) for index in range(len(jobs))]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    for error in errors:
-        if error is not None:
-            fail(error)
-    return {key: value for group in results for key, value in group.items()}
+def run_session(header, netlist, work, name, points):
+    """Measure each point (band, fine, fastest) in turn in one ngspice session."""
+    bench = Bench(header.resolve(), netlist.resolve(), work.resolve(), name)
+    frequency = {}
+    try:
+        bench.open()
+        for band, fine, fastest in points:
+            guess = predict(frequency, band, fine)
+            frequency[band, fine] = bench.point(band, fine, guess, fastest)
+            say(f"band {band} fine {fine}: {frequency[band, fine] / 1e6:.2f} MHz")
+    except (ngspice.SimulationError, ValueError) as error:
+        fail(str(error))
+    finally:
+        bench.close()
+    return frequency
 
 
 def report_cpu(started):
@@ -338,8 +326,7 @@ def report_cpu(started):
 
 def ends(header, netlist, work):
     """band_low and band_high from the two end points."""
-    jobs = [(f"ring_{name}", [point]) for name, point in ENDS.items()]
-    frequency = run_sessions(header, netlist, work, jobs, keep_first=True)
+    frequency = run_session(header, netlist, work, "ring_ends", list(ENDS.values()))
     low_band, low_fine, _ = ENDS["low"]
     high_band, high_fine, _ = ENDS["high"]
     if (low_band, low_fine) not in frequency or (high_band, high_fine) not in frequency:
@@ -349,11 +336,10 @@ def ends(header, netlist, work):
 
 
 def bands(header, netlist, work):
-    """Every band at both ends of the fine code, each group of bands in its own session."""
-    jobs = [(f"ring_bands{group[0]}to{group[-1]}",
-             [(band, fine, FIRST_FASTEST_HZ.get(band) if fine == FINE_CODES[0] else None)
-              for band in group for fine in FINE_CODES]) for group in GROUPS]
-    frequency = run_sessions(header, netlist, work, jobs)
+    """Every band at both ends of the fine code, in one session."""
+    points = [(band, fine, None) for band in BANDS for fine in FINE_CODES]
+    points[0] = FIRST_POINT
+    frequency = run_session(header, netlist, work, "ring_bands", points)
     if sorted(frequency) != sorted((band, fine) for band in BANDS for fine in FINE_CODES):
         fail("the sweep left codes unmeasured")
 
