@@ -43,12 +43,10 @@ STEPS_PER_CYCLE = 50
 # three skipped with a 0.3 % tolerance moved the least overlap from 16.3 % to 13.9 %, and the same at
 # 32 steps a cycle to 13.4 %.
 SETTLE_TOLERANCE = 1e-3
-# Each point is measured on its earliest settled window, skipping SKIP_CYCLES or more, and runs as
-# long as the window of the point before needed and SLACK_CYCLES more, so that a point settling one
-# cycle later is not run again. The first point allows FIRST_SKIP.
-SKIP_CYCLES = 2
-FIRST_SKIP = 4
-SLACK_CYCLES = 1
+# Each point is measured on its earliest settled window, SKIP_CYCLES or more skipped, and runs as long
+# as the window of the point before needed. Skipping two at tt read points up to 0.06 % below four,
+# which moved an overlap by 0.4 % of the fine span.
+SKIP_CYCLES = 4
 # A point may run this much faster than predicted (the step) or slower (the run's length).
 STEP_MARGIN = 1.03
 LENGTH_MARGIN = 1.05
@@ -144,7 +142,7 @@ class Bench:
             fail(f"the core has pins the bench does not drive or load: {', '.join(unknown)}")
         self.session = None
         # the skip and start of the point before, in its periods
-        self.skip = FIRST_SKIP
+        self.skip = SKIP_CYCLES
         self.start = START_PERIODS - START_MARGIN
 
     def deck(self):
@@ -217,7 +215,7 @@ class Bench:
         # a point without a prediction runs long enough for a ring half as fast as the fastest
         step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * (guess or fastest))
         period_bound = LENGTH_MARGIN / guess if guess else 2 / fastest
-        skip, start = self.skip + SLACK_CYCLES, self.start + START_MARGIN
+        skip, start = self.skip, self.start + START_MARGIN
         for attempt in range(RETRIES + 1):
             last = attempt == RETRIES
             fall = GO_TIME + CODE_EDGE + GO_PERIODS * period_bound

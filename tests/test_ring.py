@@ -28,7 +28,7 @@ def test_steady_ring_is_read_after_the_least_skip():
 
 
 def test_settling_ring_is_read_on_its_earliest_settled_window():
-    edges = settling_edges(1e-9, 30, 0.02, 0.5)
+    edges = settling_edges(1e-9, 30, 0.05, 0.6)
     frequency, drift, used = ring.settled_window(edges, 0.5e-9)
     assert drift <= ring.SETTLE_TOLERANCE
     # the window one cycle earlier must not have settled
