@@ -16,8 +16,8 @@ from molinj import measure, ngspice, tuning  # noqa: E402
 BANDS = list(range(16))
 FINE_CODES = (0, 63)
 LSB_TARGETS_HZ = (400e6, 750e6)
-# The static-code core: the analog level with the divider and the counter cut down to the stages their
-# taps see, about half the devices of the whole core for the same ring.
+# The static-code core: the analog level with the divider and the counter cut down to the stages on
+# their taps, 786 kit transistors against 1,303, which halves a point's CPU time for the same ring.
 CORE = ROOT / "spice/molinj_static.spice"
 CORE_CELL = "molinj_static"
 

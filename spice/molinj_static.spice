@@ -1,9 +1,10 @@
 * molinj static-code core
 
 * A static-code point needs neither the division nor the count, and the divider's and counter's flops
-* are most of the core's devices, so here each keeps the stages its tap drives, sized as in its cell,
-* and the stages those drive as the gate loads they present, drain and source on a rail. The counter
-* keeps its refs flop, because without it refs moved 8 to 13 ps.
+* are most of the core's devices, so here each keeps the first stages on its tap, sized as in its cell,
+* and the stages after them as the gate loads they present, drain and source on a rail. The counter
+* keeps its refs flop, because without it refs moved 8 to 13 ps. At tt, band 8 at fine 0 read the same
+* 427.078 MHz as on the whole core, with refs, refx and run within 0.2 ps, for half the CPU time.
 
 * divider's clock buffer
 .subckt molinj_static_divider clk run vdd vss
