@@ -5,8 +5,10 @@ import argparse
 import importlib.util
 import math
 import os
+import pickle
 import subprocess
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -32,32 +34,22 @@ COMPARED = 15
 # transistors froze, so that it holds its lock point when the step comes: at ff, N = 15 the model
 # was still drifting at the transistors' step, which made about half of its difference.
 MODEL_SETTLE = 10
-PRESET_STEPS = 8
-# The search starts from the ladder as the ring bench measures it at tt on the drawn cells: band 0
-# near 215 MHz at mid fine code (300 MHz on the schematic), each band about 11 % above the one below,
-# and one fine code about 0.19 % of f. Short scouted points at mid fine code place the band; whole
-# static points then bracket the target between two adjacent fine codes.
+# The blocks' static points start from the ladder as the ring bench measures it at tt on the drawn
+# cells: band 0 near 215 MHz at mid fine code, each band about 11 % above the one below.
 BAND_ZERO_HZ = 215e6
 BAND_STEP = 1.11
-FINE_STEP = 0.0019
-SEARCH_FINE = 32
-SCOUT_POINTS = 4
-# A scout skips the ring's first cycles after the release and counts this many after them, across
-# the next reference edge where the ratio is low (injection is off). The bias still settles then, so
-# scouts read fast (0.2 % at tt, N = 15, and 1 % at N = 8, against whole static points) and only
-# choose the band. Counted within the release cycle alone, N = 8's scouts held two cycles and read
-# band 3 1.2 % fast. Its run allows the ring's start and a ring a quarter slower than the output.
-SCOUT_SKIP = 3
-SCOUT_CYCLES = 6
-SCOUT_START = 2
-SCOUT_MARGIN = 1.25
 # The free-running ring is at least 0.1 tau a reference cycle slow, so the edge locks on the
-# slope of c(delta) rather than at its foot.
+# slope of c(delta) rather than at its foot; the blocks' static points aim there.
 LOCK_CORRECTION = 0.1
-TRIM_PRESET = 16
 # The fine filter and the fine DAC diode both start at the word's voltages, as a wake from standby
 # leaves them. The diode alone, left at the operating point's code 0, pulls the filter 3 mV in 6 ns.
-FINE_NODES = ["v(xcore.xbias.pfinef)", "v(xcore.xbias.pfine)"]
+FINE_NODES = list(model.FINE_NODES)
+# the trim's end codes, at which the alignment cannot move the edge further
+TRIM_ENDS = (0, 31)
+# A run whose phase moves this much or more in the cycle before the step has not reached its lock
+# point, so its step response is not compared with the model's: at ff, N = 8 a start transient of
+# 50 ps a cycle was once scored as model error.
+DRIFT_LIMIT = 10e-12
 # One reference pulse of half a cycle before the run: its rising edge resets the logic, go rises
 # during it, and its falling edge arms the release. The pulse gate rests its chain while go is low and
 # passes go's rise as a rising reference edge, so the falling edge must come a whole chain pass after
@@ -71,24 +63,19 @@ HOLD_TIME = 1.2e-9
 FIRST_EDGE = GO_TIME + T_REF + 0.5e-9
 # half a reference cycle, so a start a whole cycle late is caught at the slowest codes too
 START_LIMIT = T_REF / 2
-# a static point runs through the release cycle and one whole reference cycle
-STATIC_CYCLES = 2
-# The run starts a twentieth of an output period late. With the step at cycle 5 the start must have
-# settled by cycle 4: from a fifth of a period (267 ps at tt, N = 15) the phase was still moving 33 ps
-# a cycle there, and the comparison with the settled model read 36 %.
+# The model bench's locked run starts a twentieth of an output period late; the loop bench starts
+# where the model settles instead.
 START_ERROR = 0.05
 METHOD = os.environ.get("LOOP_METHOD", "trap")
 # KLU took a fifth off a three-cycle locked run at tt, N = 15 (132 to 104 s of analysis)
 SOLVER = "klu"
 # ngspice's trtol for any circuit with an XSPICE device, which the locked deck states outright: 7,
-# ngspice's own default, the same as the static points that set the presets
+# ngspice's own default, the same as the blocks' static points
 TRUNCATION_TOLERANCE = 7
 DEFAULT_WORD_STRENGTH = 8
 BENCH_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__dfrtp_1",
                "sky130_fd_sc_hd__buf_2"]
 COUNT_NETS = [f"cnt{bit}" for bit in range(5)]
-STATIC_PINS = ["band0", "band1", "band2", "band3", "fast", "low", "str0", "str1", "str2", "str3",
-               "go", "oe", "divp0", "divp1", "divp2"]
 
 
 def say(text):
@@ -112,8 +99,6 @@ class Bench:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.f_out = ratio * F_REF
         self.t_out = 1 / self.f_out
-        # the highest free-running frequency the presets may give
-        self.f_target = self.f_out / (1 + LOCK_CORRECTION * self.t_out / 10 * F_REF)
         self.kit = ngspice.kit_cells(BENCH_CELLS)
         self.runs = 0
         self.session = None
@@ -277,92 +262,6 @@ class Bench:
         time, values = ngspice.read_wrdata(self.work / f"{name}.dat", columns)
         return time, values
 
-    def cycle_frequency(self, time, clk, ref):
-        """Free-running frequency over the first whole reference cycle after the release."""
-        ref_edges = measure.rising_edges(time, ref, self.vdd)
-        ref_edges = ref_edges[ref_edges > FIRST_EDGE + T_REF / 2]
-        clk_edges = measure.rising_edges(time, clk, self.vdd)
-        if len(ref_edges) < 2:
-            raise ngspice.SimulationError(f"only {len(ref_edges)} reference edges after the release cycle")
-        # From the first clk_out edge after one reference edge to the first after the next, so the
-        # count holds exactly one pass of the reference path and its kick on the ring.
-        first = np.searchsorted(clk_edges, ref_edges[0])
-        last = np.searchsorted(clk_edges, ref_edges[1])
-        if last >= len(clk_edges) or last - first < 3:
-            raise ngspice.SimulationError(f"{max(last - first, 0)} clk_out edges in the measured reference cycle")
-        return (last - first) / (clk_edges[last] - clk_edges[first])
-
-    # preset search
-
-    def static_deck(self):
-        """The core with static codes and injection off, for one session of preset points."""
-        codes = self.static_codes(0, 0, 0)
-        for bit in range(4):
-            codes.pop(f"band{bit}")
-        parts = [self.preamble("molinj static codes"), self.ties(codes)]
-        # DC sources, which the session alters from point to point
-        parts += [self.buffered(f"band{bit}", "dc 0") for bit in range(4)]
-        parts += [self.buffered(f"fine{bit}", "dc 0") for bit in range(6)]
-        parts += [self.driven(f"dly{bit}", [], [(TRIM_PRESET >> bit) & 1]) for bit in range(5)]
-        parts.append(self.reference([FIRST_EDGE + k * T_REF for k in range(STATIC_CYCLES + 1)]))
-        parts.append(self.core([f"fine{k}" for k in range(6)], [f"dly{k}" for k in range(5)]))
-        parts.append(self.release())
-        parts.append(".end\n")
-        return "\n".join(parts)
-
-    def set_codes(self, kind, band, fine):
-        """Open the static-code session if need be and alter its code sources; return the point's name."""
-        if self.session is None:
-            say("loading the static-code deck")
-            self.session = ngspice.Session(self.static_deck(), self.work, "static")
-            self.session.command(f"option method={METHOD} {SOLVER}")
-        self.runs += 1
-        for bit in range(4):
-            self.session.command(f"alter v_band{bit} dc={self.vdd * ((band >> bit) & 1)}")
-        for bit in range(6):
-            self.session.command(f"alter v_fine{bit} dc={self.vdd * ((fine >> bit) & 1)}")
-        return f"{kind}_{band}_{fine}"
-
-    def static_point(self, band, fine):
-        """Free-running frequency and fine-path voltages at one static code, filters in place."""
-        name = self.set_codes("code", band, fine)
-        say(f"running {name}")
-
-        # each analysis starts from its own operating point at the new code
-        stop = FIRST_EDGE + STATIC_CYCLES * T_REF + 1.5 * self.t_out + 0.2e-9
-        step = self.t_out / 40
-        vectors = ["v(clk_out)", "v(ref_pin)", "v(xcore.refs)", "v(xcore.r5)", *FINE_NODES]
-        self.session.command(f"tran {step:.3e} {stop:.4e} 0 {step:.3e}")
-        self.session.command(f"wrdata {name}.dat {' '.join(vectors)}")
-        self.session.command("destroy all")
-        time, (clk, ref, refs, r5, *fine_path) = self.edges(name, len(vectors))
-        voltages = np.array([trace[0] for trace in fine_path])
-        self.check_start(time, r5)
-        frequency = self.cycle_frequency(time, clk, ref)
-        delays = self.path_delays(time, clk, ref, refs, r5)
-        say(f"band {band} fine {fine}: {frequency / 1e6:.3f} MHz, filter {voltages[0]:.4f} V,"
-            f" refs {delays[0] * 1e12:.0f} ps after ref, clk_out {delays[1] * 1e12:.0f} ps after r5")
-        return frequency, voltages, delays
-
-    def scout_point(self, band, fine):
-        """Free-running frequency at one static code, counted over the first cycles after the release."""
-        name = self.set_codes("scout", band, fine)
-        stop = FIRST_EDGE + (SCOUT_START + SCOUT_SKIP + SCOUT_CYCLES) * SCOUT_MARGIN * self.t_out
-        step = self.t_out / 40
-        self.session.command(f"tran {step:.3e} {stop:.4e} 0 {step:.3e}")
-        self.session.command(f"wrdata {name}.dat v(xcore.r5)")
-        self.session.command("destroy all")
-        time, (r5,) = self.edges(name, 1)
-        self.check_start(time, r5)
-        edges = measure.rising_edges(time, r5, self.vdd)
-        edges = edges[edges > FIRST_EDGE][SCOUT_SKIP:SCOUT_SKIP + SCOUT_CYCLES + 1]
-        if len(edges) < SCOUT_CYCLES + 1:
-            raise ngspice.SimulationError(f"band {band} fine {fine}: {max(len(edges) - 1, 0)} r5 cycles to count,"
-                                          f" not {SCOUT_CYCLES}")
-        frequency = (len(edges) - 1) / (edges[-1] - edges[0])
-        say(f"scout band {band} fine {fine}: {frequency / 1e6:.3f} MHz over {len(edges) - 1} cycles")
-        return frequency
-
     def check_start(self, time, signal):
         """The ring must start on the release edge, not a reference cycle later."""
         edges = measure.rising_edges(time, signal, self.vdd)
@@ -375,126 +274,18 @@ class Bench:
             raise ngspice.SimulationError(f"the ring started {first}, not within {START_LIMIT * 1e9:.0f} ns"
                                           f" of the release edge at {FIRST_EDGE * 1e9:.0f} ns")
 
-    def path_delays(self, time, clk, ref, refs, r5):
-        """Delay from the ref pin to refs, and from r5 to clk_out, both on rising edges."""
-        ref_edges = measure.rising_edges(time, ref, self.vdd)
-        ref_edges = ref_edges[ref_edges > GO_TIME]
-        refs_edges = measure.rising_edges(time, refs, self.vdd)
-        # the last reference edge whose refs edge falls inside the record
-        paired = [edge for edge in ref_edges if np.any((refs_edges > edge) & (refs_edges < edge + T_REF))]
-        if not paired:
-            raise ngspice.SimulationError("no reference edge with its refs edge in the record")
-        later = refs_edges[refs_edges > paired[-1]]
-        r5_edges = measure.rising_edges(time, r5, self.vdd)
-        clk_edges = measure.rising_edges(time, clk, self.vdd)
-        r5_edges = r5_edges[r5_edges > FIRST_EDGE + T_REF / 2]
-        following = np.searchsorted(clk_edges, r5_edges)
-        valid = following < len(clk_edges)
-        if valid.sum() < 3:
-            raise ngspice.SimulationError("too few r5 and clk_out edge pairs")
-        return later[0] - paired[-1], float(np.median(clk_edges[following[valid]] - r5_edges[valid]))
+    # codes
 
     def find_presets(self):
-        """Find band, fine word and the fine-path voltages from static codes on the full deck."""
-        try:
-            return self.search()
-        finally:
-            if self.session is not None:
-                self.session.close()
-                self.session = None
+        """Band, word, fine-path voltages, free-running frequency, fine LSB and trim from the model's calibration.
 
-    def search(self):
-        points = {}
-        scouts = {}
-
-        def frequency_at(band, fine):
-            if (band, fine) not in points:
-                points[band, fine] = self.static_point(band, fine)
-            return points[band, fine][0]
-
-        def scout(band, fine):
-            if (band, fine) not in scouts:
-                if len(scouts) >= SCOUT_POINTS:
-                    raise ngspice.SimulationError(f"{SCOUT_POINTS} scouted codes did not place"
-                                                  f" {self.f_target / 1e6:.3f} MHz in a band")
-                scouts[band, fine] = self.scout_point(band, fine)
-            return scouts[band, fine]
-
-        # the band whose middle fine code lies nearest the target, on the step between scouted bands
-        band = int(np.clip(round(math.log(self.f_target / BAND_ZERO_HZ) / math.log(BAND_STEP)), 0, 15))
-        while True:
-            frequency = scout(band, SEARCH_FINE)
-            others = sorted((abs(other - band), other) for other, _ in scouts if other != band)
-            step = BAND_STEP
-            if others:
-                other = others[0][1]
-                step = (frequency / scouts[other, SEARCH_FINE]) ** (1 / (band - other))
-            if not step > 1:
-                raise ngspice.SimulationError(f"bands {band} and {other} do not rise at fine {SEARCH_FINE}")
-            target_band = int(np.clip(band + round(math.log(self.f_target / frequency) / math.log(step)), 0, 15))
-            if (target_band, SEARCH_FINE) in scouts:
-                band, frequency = target_band, scouts[target_band, SEARCH_FINE]
-                break
-            band = target_band
-
-        # the first fine code from the ladder's step
-        # The drawn ring's fine step reaches 0.33 % of f at ff, against the ladder's 0.19 %, so an
-        # estimate past the band's end starts the bracket at that end, which then walks on measured
-        # steps and fails if the band cannot reach the target.
-        estimate = SEARCH_FINE + math.log(self.f_target / frequency) / math.log(1 + FINE_STEP)
-        if estimate < 0 and band > 0 or estimate > 63 and band < 15:
-            say(f"{self.f_target / 1e6:.3f} MHz lies past band {band}'s fine span on the ladder's step"
-                f" (code {estimate:.1f}), so the bracket starts at its end")
-        code = int(np.clip(np.floor(estimate), 0, 62))
-        say(f"band {band}: fine estimate {estimate:.2f}")
-
-        # Bracket the target between two adjacent static codes. The code above is run only once the
-        # code below lies within a step and a half of the target. Each move goes by the mean step over
-        # three codes or more, else the ladder's, and at least a code: one fine step of 0.011 % (band 3,
-        # codes 25 to 26 at tt) sent the former search, which moved by the step between adjacent codes,
-        # to the end of the band.
-        def fine_step():
-            # the mean step between the two whole points furthest apart, once three codes or more apart
-            codes = sorted(fine for point_band, fine in points if point_band == band)
-            if len(codes) < 2 or codes[-1] - codes[0] < 3:
-                return FINE_STEP
-            ratio = frequency_at(band, codes[-1]) / frequency_at(band, codes[0])
-            return max(ratio ** (1 / (codes[-1] - codes[0])) - 1, FINE_STEP / 4)
-
-        for attempt in range(PRESET_STEPS):
-            low = frequency_at(band, code)
-            step = math.log(1 + fine_step())
-            # A code above that is already measured decides at once: at ff, band 3, one step of 0.35 %
-            # between codes 58 and 59 read as 1.7 of the ladder's steps, and the search swung between them.
-            known_above = (band, code + 1) in points
-            if self.f_target < low:
-                code -= max(1, math.ceil(math.log(low / self.f_target) / step))
-            elif not known_above and math.log(self.f_target / low) / step > 1.5 and code < 62:
-                code += math.floor(math.log(self.f_target / low) / step)
-            else:
-                high = frequency_at(band, code + 1)
-                if self.f_target <= high:
-                    break
-                code += 1 + math.floor(math.log(self.f_target / high) / step)
-            code = int(np.clip(code, 0, 62))
-        else:
-            raise ngspice.SimulationError(
-                f"{PRESET_STEPS} steps did not bracket {self.f_target / 1e6:.3f} MHz between two fine codes of band {band}")
-        # Start on the word that puts the free-running ring on the target, between the two codes on
-        # the log of frequency, with the fine filter and diode between their voltages alike.
-        (low, low_voltages, delays), (high, high_voltages, _) = points[band, code], points[band, code + 1]
-        share = int(np.clip(round(math.log(self.f_target / low) / math.log(high / low) * 256), 0, 255))
-        word = code * 256 + share
-        voltages = [a + (b - a) * share / 256 for a, b in zip(low_voltages, high_voltages)]
-        free_running = low * (high / low) ** (share / 256)
-        lsb = (high - low) / self.f_target
-        self.bracket = (code, low, high)
-
-        # trim so that an edge locked at the early sampler's instant leaves clk_out on the ref pin
-        predicted = (delays[0] + delays[1] + self.t_out / 2) % self.t_out - self.t_out / 2
-        dly = int(np.clip(TRIM_PRESET - round(predicted / (self.t_out / 80)), 0, 31))
-        say(f"predicted phase error at trim {TRIM_PRESET}: {predicted * 1e12:.1f} ps, trim {dly}")
-        return band, word, voltages, free_running, lsb, dly
+        For the benches that start the core from the loop bench's codes: the blocks of this ratio are
+        measured and the model calibrates it through molinj_logic, as the loop bench does."""
+        codes = product_codes(self)
+        block = codes.block
+        free_running = block.f_center * math.exp(block.fine_gain * (codes.word / 256 - block.fine_center)
+                                                 + block.band_gain * (codes.band - block.band))
+        return codes.band, codes.word, codes.voltages, free_running, block.fine_gain, codes.trim
 
     # locked loop
 
@@ -561,25 +352,126 @@ class Bench:
         return table, phase, settled, spur, power
 
 
-def model_comparison(bench, band, word, dly, offset, phases):
-    """The model's run from the same codes with the same step, and its largest difference from phases.
+# codes from the model's calibration
+
+def cpu_minutes(start):
+    return (model.cpu_seconds() - start) / 60
+
+
+@dataclass
+class Codes:
+    """What the transistor run starts from, and where each part came from."""
+    block: model.RatioBlocks
+    band: int
+    word: int
+    trim: int
+    source: str
+    voltages: tuple
+    # the model's first-cycle phase from a start on the release edge, and its settled phase
+    model_start: float
+    model_settled: float
+    minutes: dict = field(default_factory=dict)
+    osdi: Path = None
+
+    @property
+    def offset(self):
+        """Reference delay after the release edge that puts the transistors' first cycle on the model's lock point.
+
+        Each reference edge after the release that comes later by the offset moves the first
+        cycle's phase earlier by as much, so the start lands where the model settles."""
+        return self.model_start - self.model_settled
+
+
+def injection_module():
+    spec = importlib.util.spec_from_file_location("injection_bench", ROOT / "benches/injection.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def loop_model(bench, codes, osdi):
+    return model.LoopModel(codes.block, bench.vdd, bench.work, osdi, FIRST_EDGE, GO_TIME, HOLD_TIME,
+                           (PRE_RISE, PRE_FALL), DEFAULT_WORD_STRENGTH, band=codes.band)
+
+
+def trim_end(trim):
+    """A line on a trim at the end of its range, or None."""
+    if trim in TRIM_ENDS:
+        side = "top" if trim == TRIM_ENDS[1] else "bottom"
+        return (f"the calibrated trim {trim} is the {side} of its range, so the alignment asked for more than"
+                f" the trim holds and the run is made at the end code")
+    return None
+
+
+def product_codes(bench):
+    """Measure the blocks of this ratio once, fit the model, calibrate the ratio through molinj_logic.
+
+    Returns the codes with the model objects and the minutes of each part."""
+    minutes = {}
+    start = model.cpu_seconds()
+    blocks = model.Blocks(bench, injection_module(), bench.work, FIRST_EDGE, GO_TIME, LOCK_CORRECTION,
+                          (BAND_ZERO_HZ, BAND_STEP))
+    # LOOP_BLOCKS, for development runs of the later parts, names the blocks.pickle of an earlier run
+    # at the same corner and ratio; the sign-off never sets it.
+    kept = os.environ.get("LOOP_BLOCKS")
+    if kept:
+        with open(kept, "rb") as file:
+            block, blocks.standby_fit, blocks.points = pickle.load(file)
+        say(f"the blocks are those of {kept}, not measured in this run")
+    else:
+        measured = blocks.measure([bench.ratio])
+        if bench.ratio not in measured:
+            raise ngspice.SimulationError(f"the blocks of N = {bench.ratio} were not measured:"
+                                          f" {blocks.failures.get(bench.ratio, 'no codes')}")
+        block = measured[bench.ratio]
+        with open(bench.work / "blocks.pickle", "wb") as file:
+            pickle.dump((block, blocks.standby_fit, blocks.points), file)
+    model.report_blocks(block)
+    for part, part_minutes in blocks.minutes.items():
+        minutes[f"blocks_{part.replace(' ', '_')}"] = part_minutes
+    minutes["blocks"] = cpu_minutes(start)
+    osdi = model.oscillator_library(bench.work)
+
+    # calibrate this ratio in the model from reset
+    start = model.cpu_seconds()
+    calibration = model.LogicModel(block, bench.vdd, bench.work, osdi, blocks.standby_fit,
+                                   model.START_REFRESH_CYCLES)
+    entry, taken, stored_phase, note, _ = calibration.calibrate()
+    source = (f"the model's calibration of N = {bench.ratio} through molinj_logic from reset (band search,"
+              f" then the FTL and the alignment acquiring), entry {bench.ratio - 8} after {taken:.0f} reference"
+              f" cycles: {'as stored' if note == 'stored' else note}")
+    minutes["calibration"] = cpu_minutes(start)
+
+    # take the fine path's voltages at the word
+    start = model.cpu_seconds()
+    voltages = blocks.fine_voltages(entry.band, entry.word, bench.ratio)
+    minutes["fine_voltages"] = cpu_minutes(start)
+
+    # settle the model from those codes on the tracking logic
+    start = model.cpu_seconds()
+    codes = Codes(block, entry.band, entry.word, entry.dly, source, voltages, math.nan, math.nan, minutes)
+    settled_run = loop_model(bench, codes, osdi)
+    _, _, table, _ = settled_run.run(CYCLES, 0.0, None, 0.0, entry.word, entry.dly, ftl_enable=1, align_enable=1)
+    first, last = JUDGED
+    codes.model_start = table[0][1]
+    codes.model_settled = float(np.mean([phase for _, phase in table[first - 1:last - 1]]))
+    say(f"the model from the calibrated codes: first cycle at {codes.model_start * 1e12:+.1f} ps from the release"
+        f" edge, settled at {codes.model_settled * 1e12:+.1f} ps (the calibration stored at"
+        f" {stored_phase * 1e12:+.1f} ps)")
+    minutes["model_start"] = cpu_minutes(start)
+    codes.osdi = osdi
+    return codes
+
+
+def model_comparison(bench, codes, dly, offset, phases):
+    """The model's run from the same codes and fits with the same step, and its largest difference from phases.
 
     dly is the trim the transistors froze at; the model holds it, with its alignment off, and takes
     the step MODEL_SETTLE cycles later. Its table is returned from the cycle that matches the
     transistors' first."""
-    spec = importlib.util.spec_from_file_location("injection_bench", ROOT / "benches/injection.py")
-    injection = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(injection)
-    code, low, high = bench.bracket
-    blocks = model.Blocks(bench, injection, bench.work, FIRST_EDGE, GO_TIME, LOCK_CORRECTION,
-                          (BAND_ZERO_HZ, BAND_STEP))
-    block = blocks.at_codes(bench.ratio, band, code, low, high, word, dly)
-    model.report_blocks(block)
-    osdi = model.oscillator_library(bench.work)
-    loop_model = model.LoopModel(block, bench.vdd, bench.work, osdi, FIRST_EDGE, GO_TIME, HOLD_TIME,
-                                 (PRE_RISE, PRE_FALL))
-    _, _, table, _ = loop_model.run(CYCLES + MODEL_SETTLE, offset, STEP_CYCLE + MODEL_SETTLE, STEP_S, word, dly,
-                                    ftl_enable=1, align_enable=0)
+    compared = loop_model(bench, codes, codes.osdi)
+    _, _, table, _ = compared.run(CYCLES + MODEL_SETTLE, offset, STEP_CYCLE + MODEL_SETTLE, STEP_S, codes.word, dly,
+                                  ftl_enable=1, align_enable=0)
     table = table[MODEL_SETTLE:]
     model_phases = [phase for _, phase in table]
     say(f"model before its step: {pre_step_drift(model_phases) * 1e12:+.1f} ps a cycle")
@@ -590,6 +482,17 @@ def model_comparison(bench, band, word, dly, offset, phases):
 def pre_step_drift(phases):
     """Phase change over the last cycle before the step, from a table whose row 0 is cycle 1."""
     return phases[STEP_CYCLE - 2] - phases[STEP_CYCLE - 3]
+
+
+def drift_refusal(drift, limit=DRIFT_LIMIT):
+    """Why a run's comparison with the model is refused, or None when its drift before the step is below limit."""
+    if not math.isfinite(drift):
+        return "the phase before the step is not a number"
+    if abs(drift) >= limit:
+        return (f"the transistors' phase moved {drift * 1e12:+.1f} ps in the cycle before the step, {limit * 1e12:.0f} ps"
+                f" or more, so the loop did not hold its lock point when the step came and its step response is"
+                f" not compared with the model's")
+    return None
 
 
 def dly_code(time, dly_bits, vdd):
@@ -603,42 +506,55 @@ def main():
     ratio = round(float(os.environ.get("SIGNOFF_RATIO", "15")))
     if args.mode == "model":
         return model.bench(sys.modules[__name__], ngspice.work_dir())
+    started = model.cpu_seconds()
     try:
         bench = Bench(ratio, ngspice.work_dir())
-        band, word, voltages, free_running, lsb, dly = bench.find_presets()
-        print(f"preset_band = {band}")
-        print(f"preset_word = {word / 256:.4f}")
-        print(f"fine_lsb_pct = {lsb * 100:.4f}")
-        print(f"preset_detuning_pct = {(free_running / bench.f_out - 1) * 100:.4f}")
-        print(f"preset_correction_ps = {(bench.f_out / free_running - 1) * T_REF * 1e12:.2f}")
-        offset = -START_ERROR * bench.t_out
-        time, ref, clk, current, dly_bits = bench.locked_run(band, word, voltages, dly, DEFAULT_WORD_STRENGTH, offset)
+        codes = product_codes(bench)
+        band, word, dly = codes.band, codes.word, codes.trim
+        say(f"code_source = {codes.source}")
+        print(f"calibrated_band = {band}")
+        print(f"calibrated_word = {word / 256:.4f}")
+        print(f"calibrated_trim = {dly}")
+        print(f"fine_lsb_pct = {codes.block.fine_gain * 100:.4f}")
+        end = trim_end(dly)
+        print(f"calibrated_trim_at_end = {int(end is not None)}")
+        if end:
+            say(end)
+        offset = codes.offset
+        print(f"start_offset_ps = {offset * 1e12:.1f}")
+        start = model.cpu_seconds()
+        time, ref, clk, current, dly_bits = bench.locked_run(band, word, codes.voltages, dly, DEFAULT_WORD_STRENGTH,
+                                                             offset)
         table, phase, settled, spur, power = bench.judge(time, ref, clk, current)
-        say(f"trim {dly} -> {dly_code(time, dly_bits, bench.vdd)}: phase error {phase * 1e12:.1f} ps, settled {settled}")
+        codes.minutes["transistors"] = cpu_minutes(start)
+        frozen = dly_code(time, dly_bits, bench.vdd)
+        say(f"trim {dly} -> {frozen}: phase error {phase * 1e12:.1f} ps, settled {settled}")
         rows = ["cycle,edges,phase_ps"]
         for k, (count, cycle_phase) in enumerate(table[1:], start=1):
             say(f"cycle {k:2d}: {count} edges, phase {cycle_phase * 1e12:7.1f} ps")
             rows.append(f"{k},{count},{cycle_phase * 1e12:.2f}")
         (bench.work / "cycles.csv").write_text("\n".join(rows) + "\n")
-        print(f"preset_dly = {dly}")
+        phases = [cycle_phase for _, cycle_phase in table[1:]]
+        drift = pre_step_drift(phases)
         print(f"clk_out_edges_before_release = {bench.early_clk_edges}")
-        print(f"start_phase_error_ps = {table[1][1] * 1e12:.1f}")
-        print(f"pre_step_drift_ps = {pre_step_drift([phase for _, phase in table[1:]]) * 1e12:.2f}")
+        print(f"start_phase_error_ps = {(table[1][1] - codes.model_settled) * 1e12:.1f}")
+        print(f"pre_step_drift_ps = {drift * 1e12:.2f}")
         print(f"phase_error_ps = {phase * 1e12:.2f}")
         print(f"settled_cycles = {settled}")
         print(f"ref_spur_dbc = {spur:.2f}")
         print(f"analog_power_mw = {power * 1e3:.3f}")
     except (ngspice.SimulationError, ValueError) as failure:
         print(f"loop: {failure}", file=sys.stderr)
+        print(f"loop_cpu_minutes = {cpu_minutes(started):.2f}")
         return 1
 
-    # The transistor figures above stand whether or not the model runs: a failed model leaves
-    # model_error_pct unprinted, which fails its row.
+    # The transistor figures above stand whether or not the model runs: a failed or refused
+    # comparison leaves model_error_pct unprinted, which fails its row.
     try:
-        phases = [cycle_phase for _, cycle_phase in table[1:]]
+        start = model.cpu_seconds()
         # the alignment is frozen from before the step, so the last trim is the frozen one
-        frozen = dly_code(time, dly_bits, bench.vdd)
-        model_table, error = model_comparison(bench, band, word, frozen, offset, phases)
+        model_table, error = model_comparison(bench, codes, frozen, offset, phases)
+        codes.minutes["comparison"] = cpu_minutes(start)
         rows = ["cycle,edges,phase_ps,model_edges,model_phase_ps"]
         for k, ((count, cycle_phase), (model_count, model_phase)) in enumerate(zip(table[1:], model_table), start=1):
             say(f"cycle {k:2d}: transistors {cycle_phase * 1e12:7.1f} ps, model {model_phase * 1e12:7.1f} ps"
@@ -648,9 +564,17 @@ def main():
         first, last = JUDGED
         model_phase = float(np.mean([phase for _, phase in model_table[first - 1:last - 1]]))
         print(f"model_phase_error_ps = {model_phase * 1e12:.2f}")
-        print(f"model_error_pct = {error * 100:.2f}")
+        refusal = drift_refusal(drift)
+        if refusal:
+            say(f"model_error_pct is not printed: {refusal}")
+        else:
+            print(f"model_error_pct = {error * 100:.2f}")
     except (ngspice.SimulationError, ValueError) as failure:
         print(f"loop: the model's comparison failed: {failure}", file=sys.stderr)
+    finally:
+        for part, minutes in codes.minutes.items():
+            print(f"loop_{part}_cpu_minutes = {minutes:.2f}")
+        print(f"loop_cpu_minutes = {cpu_minutes(started):.2f}")
     return 0
 
 

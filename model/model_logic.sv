@@ -11,7 +11,10 @@ module model_logic #(
   parameter logic [39:0] PRELOAD_DLY = 40'd0,
   parameter logic [111:0] PRELOAD_STEP_UP = 112'd0,
   parameter logic [111:0] PRELOAD_STEP_DOWN = 112'd0,
-  parameter string EVENTS = "events.txt"
+  parameter string EVENTS = "events.txt",
+  // calibrate this entry alone from reset (ratio 8 + CAL_ENTRY), or every entry when -1, and raise
+  // finished once the entry is stored
+  parameter int CAL_ENTRY = -1
 ) (
   input  logic       refc,
   input  logic       rst_n,
@@ -35,7 +38,8 @@ module model_logic #(
   output logic [3:0] str,
   output logic [4:0] dly,
   output logic [2:0] div_p,
-  output logic [7:0] cfg_rdata
+  output logic [7:0] cfg_rdata,
+  output logic       finished
 );
 
   int events;
@@ -126,6 +130,25 @@ module model_logic #(
     end
   end
 
+  // calibrate one entry alone
+  // The sequencer calibrates from entry 0 up. Once the first band search has started, from the top
+  // as it does for entry 0, the entry under calibration becomes CAL_ENTRY, so the search, the
+  // divider and the lock detector all take its ratio, and the acquisition stores it there. The run
+  // ends on that store: for CAL_ENTRY 7 the calibration would end there too, and below 7 it would go
+  // on to the next entry, which the bench does not need.
+  initial begin
+    finished = 1'b0;
+    if (CAL_ENTRY >= 0) begin
+      wait (logic_core.control.state == 4'd2 && logic_core.search.phase != 4'd0);
+      #1 logic_core.control.cal_entry = 3'(CAL_ENTRY);
+      wait (logic_core.control.table_write === 1'b1 && logic_core.control.table_write_entry == 3'(CAL_ENTRY));
+      @(posedge refc);
+      #1;
+      $fflush(events);
+      finished = 1'b1;
+    end
+  end
+
   // log the events the bench measures
   initial begin
     events = $fopen(EVENTS, "w");
@@ -140,6 +163,21 @@ module model_logic #(
   always @(ratio) $fdisplay(events, "ratio %0t %0d", $time, ratio);
   always @(dly) $fdisplay(events, "dly %0t %0d", $time, dly);
   always @(posedge refc) if (logic_core.control.state == 4'd8) $fdisplay(events, "refresh %0t", $time);
+  // each table write, with the entry's fields, on the edge that writes it, and the sequencer's state,
+  // the FTL's word and gear, the trim and the detector's lock as they stand then, so that an
+  // acquisition that timed out still shows where it got to
+  // The write was decided on the edge before, so the state logged is the one held up to that edge.
+  logic [3:0] state_decided;
+  always @(posedge refc) state_decided <= logic_core.control.state;
+
+  always @(posedge refc)
+    if (logic_core.control.table_write === 1'b1)
+      $fdisplay(events, "stored %0t %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $time,
+                logic_core.control.table_write_entry, logic_core.control.table_write_failed,
+                logic_core.control.table_write_band, logic_core.control.table_write_word,
+                logic_core.control.table_write_dly, logic_core.control.table_write_step_up,
+                logic_core.control.table_write_step_down, state_decided, logic_core.word,
+                logic_core.gear, logic_core.dly, logic_core.locked);
   always @(posedge logic_core.cal_done) begin
     $fdisplay(events, "cal_done %0t", $time);
     for (int entry = 0; entry < 8; entry++)

@@ -7,7 +7,7 @@ import resource
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -66,6 +66,9 @@ STANDBY_WAKE = 50e-9
 STANDBY_SETTLE = 1.5e-6
 STANDBY_STEP = 0.5e-9
 
+# the fine filter and the fine DAC diode, which a transistor run starts at its word's voltages
+FINE_NODES = ("v(xcore.xbias.pfinef)", "v(xcore.xbias.pfine)")
+
 # loop deck
 REF_RAMP = 1e-12
 # XSPICE's smallest delay
@@ -83,6 +86,43 @@ def say(text):
 
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
+
+
+# ngspice runs
+
+def stopped_only(text):
+    """Whether the only lines of an ngspice log that would void a run are those of a 'stop when' that ended it."""
+    bad = [line.strip() for line in text.splitlines() if ngspice.FATAL.match(line.strip())]
+    return bool(bad) and all(line == "doAnalyses: pause requested" for line in bad)
+
+
+def run_to_stop(deck, work, name):
+    """Run a deck that a 'stop when' ends, which ngspice reports as a pause; raise on anything else."""
+    try:
+        return ngspice.run(deck, work, name)
+    except ngspice.SimulationError:
+        log = Path(work) / f"{name}.log"
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        if not stopped_only(text) or "tran simulation interrupted" not in text:
+            raise
+        return text
+
+
+def read_prints(output, names):
+    """Values of ngspice 'print' lines, one for each name, in the order of names."""
+    found = {}
+    for line in output.splitlines():
+        left, equal, right = line.partition("=")
+        if not equal:
+            continue
+        try:
+            found[left.strip().lower()] = float(right.split()[0])
+        except (IndexError, ValueError):
+            continue
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise ngspice.SimulationError(f"ngspice printed no {', '.join(missing)}")
+    return tuple(found[name.lower()] for name in names)
 
 
 # fits
@@ -393,6 +433,8 @@ class CorePoint:
     fine: int
     frequency: float
     delays: dict
+    # the fine filter and the fine DAC diode at this code, from the point's operating point
+    voltages: tuple = ()
 
 
 @dataclass
@@ -445,7 +487,7 @@ class Blocks:
     """Block measurements at one corner on the core's own decks."""
 
     VECTORS = ["v(ref_pin)", "v(clk_out)", "v(xcore.r5)", "v(xcore.refs)", "v(xcore.refx)", "v(xcore.win)",
-               "v(xcore.run)", "v(xcore.refb)", "v(refc)", "v(fdiv)"]
+               "v(xcore.run)", "v(xcore.refb)", "v(refc)", "v(fdiv)", *FINE_NODES]
 
     def __init__(self, core, injection_module, work, first_edge, go_time, lock_correction, ladder, words=MODEL_WORDS):
         self.core = core
@@ -496,13 +538,7 @@ class Blocks:
         key = (band, fine)
         if key in self.points:
             return self.points[key]
-        if self.session is None:
-            say("loading the static-code deck")
-            self.session = ngspice.Session(self.static_deck(), self.work, "model_static")
-            self.session.command("option method=trap")
-        for name, value, width in (("band", band, 4), ("fine", fine, 6), ("divp", ratio - 8, 3)):
-            for bit, level in enumerate(bits(value, width)):
-                self.session.command(f"alter v_{name}{bit} dc={self.vdd * level}")
+        self.set_codes(band, fine, ratio)
         name = f"static_{band}_{fine}"
         say(f"running {name}")
         period = 1 / f_guess
@@ -513,11 +549,52 @@ class Blocks:
         self.session.command("destroy all")
         time, values = ngspice.read_wrdata(self.work / f"{name}.dat", len(self.VECTORS))
         (self.work / f"{name}.dat").unlink()
-        frequency, delays = self.analyse(time, dict(zip(self.VECTORS, values)))
+        traces = dict(zip(self.VECTORS, values))
+        frequency, delays = self.analyse(time, traces)
+        # each analysis starts from its own operating point at the new code
+        voltages = tuple(float(traces[node][0]) for node in FINE_NODES)
         say(f"band {band} fine {fine}: {frequency / 1e6:.3f} MHz, refs {delays['refs'] * 1e12:.0f} ps,"
-            f" refx {delays['refx'] * 1e12:.0f} ps, clk_out {delays['buffer'] * 1e12:.0f} ps after r5")
-        self.points[key] = CorePoint(band, fine, frequency, delays)
+            f" refx {delays['refx'] * 1e12:.0f} ps, clk_out {delays['buffer'] * 1e12:.0f} ps after r5,"
+            f" fine filter {voltages[0]:.4f} V")
+        self.points[key] = CorePoint(band, fine, frequency, delays, voltages)
         return self.points[key]
+
+    def open_session(self):
+        if self.session is None:
+            say("loading the static-code deck")
+            self.session = ngspice.Session(self.static_deck(), self.work, "model_static")
+            self.session.command("option method=trap")
+
+    def set_codes(self, band, fine, ratio):
+        self.open_session()
+        for name, value, width in (("band", band, 4), ("fine", fine, 6), ("divp", ratio - 8, 3)):
+            for bit, level in enumerate(bits(value, width)):
+                self.session.command(f"alter v_{name}{bit} dc={self.vdd * level}")
+
+    def operating_voltages(self, band, fine, ratio):
+        """The fine filter and the fine DAC diode at one code, from the static deck's operating point."""
+        for point in self.points.values():
+            if (point.band, point.fine) == (band, fine) and point.voltages:
+                return point.voltages
+        self.set_codes(band, fine, ratio)
+        self.session.command("op")
+        output = "".join(self.session.command(f"print {node}") for node in FINE_NODES)
+        self.session.command("destroy all")
+        return read_prints(output, FINE_NODES)
+
+    def fine_voltages(self, band, word, ratio):
+        """Fine-path voltages at a 14-bit word, between its two codes as the modulator shares them.
+
+        A wake from standby leaves both at the word's voltages; the diode alone, left at the
+        operating point's code 0, pulls the filter 3 mV in 6 ns."""
+        code, share = word >> 8, (word & 255) / 256
+        try:
+            low = self.timed("ring and pulse gate", self.operating_voltages, band, code, ratio)
+            high = low if share == 0 or code == 63 else self.timed("ring and pulse gate", self.operating_voltages,
+                                                                   band, code + 1, ratio)
+        finally:
+            self.timed("ring and pulse gate", self.close)
+        return tuple(a + (b - a) * share for a, b in zip(low, high))
 
     def analyse(self, time, traces):
         vdd = self.vdd
@@ -860,8 +937,11 @@ class Blocks:
 class LoopModel:
     """Behavioural loop of one ratio: phase oscillator, XSPICE reference path and the RTL."""
 
-    def __init__(self, blocks, vdd, work, osdi, first_edge, go_time, hold_time, pre_pulse, strength=DEFAULT_WORD):
+    def __init__(self, blocks, vdd, work, osdi, first_edge, go_time, hold_time, pre_pulse, strength=DEFAULT_WORD,
+                 band=None):
         self.blocks = blocks
+        # the band the run holds, which a calibration may put next to the band the law is centred on
+        self.band = blocks.band if band is None else band
         self.pre_pulse = pre_pulse
         self.vdd = vdd
         self.work = Path(work)
@@ -974,7 +1054,7 @@ class LoopModel:
             f".model code_bridge dac_bridge(out_low=0 out_high={self.vdd} out_undef={self.vdd / 2} input_load=0"
             f" t_rise={DAC_EDGE} t_fall={DAC_EDGE})",
             f"bfine fine_code 0 v=({fine_code})/{self.vdd}",
-            f"vband band_code 0 dc {b.band}",
+            f"vband band_code 0 dc {self.band}",
             "vfast fast 0 dc 0",
             "vlow low 0 dc 0",
             "vdrift drift 0 dc 0",
@@ -1307,6 +1387,12 @@ START_PARKED = 8
 START_CYCLES = 50
 START_JUDGED = 10
 START_REFRESH_CYCLES = 1000
+# the sequencer's CAL_ACQ state, whose timeout stores an entry as failed
+CAL_ACQ_STATE = 3
+# A calibration of one ratio from reset: the band search from the top takes about 500 reference
+# cycles and the acquisition at most ACQ_TIMEOUT (240) more; the run ends on the store.
+CALIBRATION_CYCLES = 1000
+CALIBRATION_SETTLED = 4
 # CTRL with enable, the FTL and injection on and the alignment off
 CTRL_NO_ALIGNMENT = 0x15
 CONTROL_PINS = (["rst_n", "standby", "cfg_write"] + [f"ratio{k}" for k in (3, 2, 1, 0)]
@@ -1329,6 +1415,18 @@ class Events:
     changes: dict
     entries: dict
     marks: dict
+    # every table write: (time, entry, failed, TableEntry, Live)
+    stored: list = field(default_factory=list)
+
+
+@dataclass
+class Live:
+    """The sequencer's state, the FTL's word and gear, the trim and the detector's lock at a table write."""
+    state: int
+    word: int
+    gear: int
+    dly: int
+    locked: int
 
 
 def ref_edge_time(k):
@@ -1341,7 +1439,7 @@ def read_events(path):
     path = Path(path)
     if not path.is_file():
         raise ngspice.SimulationError(f"the logic wrote no event log {path}")
-    r5, changes, entries, marks = [], {}, {}, {}
+    r5, changes, entries, marks, stored = [], {}, {}, {}, []
     for line in path.read_text().splitlines():
         fields = line.split()
         if not fields:
@@ -1357,11 +1455,41 @@ def read_events(path):
                 entries[entry] = (failed, TableEntry(band, word, dly, up, down))
             elif kind in ("cal_done", "refresh"):
                 marks.setdefault(kind, []).append(int(fields[1]) * 1e-12)
+            elif kind == "stored":
+                if len(fields) != 14:
+                    raise ValueError(f"{len(fields) - 1} fields, not 13")
+                time, entry, failed, band, word, dly, up, down, *live = (int(value) for value in fields[1:])
+                stored.append((time * 1e-12, entry, failed, TableEntry(band, word, dly, up, down), Live(*live)))
             else:
                 raise ValueError(f"unknown event {kind!r}")
         except (IndexError, ValueError) as failure:
             raise ngspice.SimulationError(f"{path}: unreadable line {line!r} ({failure})")
-    return Events(np.array(r5), changes, entries, marks)
+    return Events(np.array(r5), changes, entries, marks, stored)
+
+
+def calibrated_entry(events, entry):
+    """Time, codes and a note on how they were stored, from the first store of one entry in a calibration's log.
+
+    An entry stored as failed by a search that found no band has no codes to run, so it raises, as
+    does a log without the store. One stored as failed because its acquisition timed out (as one
+    whose trim needs more than its range does, the alignment never reversing at the end code) gives
+    the codes the acquisition had reached: its band, the FTL's word and the trim as they stood then."""
+    writes = [write for write in events.stored if write[1] == entry]
+    if not writes:
+        raise ngspice.SimulationError(f"the calibration stored no entry {entry}"
+                                      f" (it stored {sorted({write[1] for write in events.stored})})")
+    time, _, failed, fields, live = writes[0]
+    if not failed:
+        return time, fields, "stored"
+    if live.state != CAL_ACQ_STATE:
+        raise ngspice.SimulationError(f"the calibration's search found no band for entry {entry}: it stored it"
+                                      f" as failed at {time * 1e6:.3f} us (band {fields.band},"
+                                      f" park word {fields.word / 256:.2f})")
+    reached = TableEntry(fields.band, live.word, live.dly, fields.step_up, fields.step_down)
+    note = (f"the acquisition timed out and stored entry {entry} as failed, so the codes are those it had"
+            f" reached: the FTL at gear {live.gear}{', locked' if live.locked else ', not locked'},"
+            f" the trim at {live.dly}")
+    return time, reached, note
 
 
 def level_at(changes, time, initial=0):
@@ -1467,10 +1595,12 @@ class LogicModel(LoopModel):
             "a_r5 [r5] [r5_d] bridge_in",
         ])
 
-    def logic(self, name, table=None):
+    def logic(self, name, table=None, cal_entry=None):
         vvp = self.work / f"{name}.vvp"
         sources = [str(LOGIC_WRAPPER)] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
         parameters = [f"-Pmodel_logic.REFRESH_CYCLES={self.refresh_cycles}", f'-Pmodel_logic.EVENTS="{name}.events"']
+        if cal_entry is not None:
+            parameters.append(f"-Pmodel_logic.CAL_ENTRY={cal_entry}")
         if table is not None:
             def packed(field, width):
                 return sum(getattr(table[k], field) << (width * k) for k in range(8))
@@ -1490,28 +1620,39 @@ class LogicModel(LoopModel):
         outputs = (["d_lock", "d_fast", "d_low", "d_go", "d_oe"] + [f"d_band{k}" for k in (3, 2, 1, 0)]
                    + [f"h_fine{k}" for k in range(5, -1, -1)] + [f"d_str{k}" for k in (3, 2, 1, 0)]
                    + [f"h_dly{k}" for k in range(4, -1, -1)] + [f"d_divp{k}" for k in (2, 1, 0)]
-                   + [f"d_rdata{k}" for k in range(7, -1, -1)])
+                   + [f"d_rdata{k}" for k in range(7, -1, -1)] + ["d_finished"])
         # ngspice folds model strings to lower case, so the vvp file is named relative to the run folder
         return "\n".join([
             "* molinj_logic with the ring-cycle counter",
             f"a_logic [{' '.join(inputs)}] [{' '.join(outputs)}] model_logic",
             f".model model_logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp.name}\"] delay={GATE_DELAY}",
+            # the wrapper raises finished once a calibration of one entry has stored it
+            "a_finished [d_finished] [finished] code_bridge",
         ])
 
-    def run_deck(self, name, cycles, pin_events, drift_points=((0, 0),), rest_points=((0, 0),), table=None):
+    def run_deck(self, name, cycles, pin_events, drift_points=((0, 0),), rest_points=((0, 0),), table=None,
+                 cal_entry=None):
         stop = self.ref_edge(cycles) + 0.5 * T_REF
         parts = [f"molinj loop model with its logic, N = {self.ratio}", self.reference(cycles), self.reference_path(),
-                 self.oscillator(drift_points, rest_points), self.logic(name, table),
+                 self.oscillator(drift_points, rest_points), self.logic(name, table, cal_entry),
                  self.pins(pin_events, stop),
                  ".control", "set num_threads=1", f"pre_osdi {self.osdi}",
                  # Trap rings on the stiff hold of the stopped phase and cuts the step to 0.1 ps for
                  # nanoseconds after a release, so the model integrates with gear.
                  "option method=gear"]
-        # The wrapper logs every event the bench reads, so ngspice keeps one vector alone.
-        parts += ["save v(r5)", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", "quit", ".endc", ".end", ""]
+        if cal_entry is not None:
+            # the run ends as soon as the wrapper has seen the entry stored
+            parts.append(f"stop when v(finished) > {self.vdd / 2}")
+        # The wrapper logs every event the bench reads, so ngspice keeps one vector alone, and the
+        # calibration's stop its own.
+        saved = "v(r5) v(finished)" if cal_entry is not None else "v(r5)"
+        parts += [f"save {saved}", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", "quit", ".endc", ".end", ""]
         say(f"running {name}")
         start = cpu_seconds()
-        ngspice.run("\n".join(parts), self.work, name)
+        if cal_entry is None:
+            ngspice.run("\n".join(parts), self.work, name)
+        else:
+            run_to_stop("\n".join(parts), self.work, name)
         events = read_events(self.work / f"{name}.events")
         if table is not None and any(events.entries.get(k) != (0, table[k]) for k in range(8)):
             raise ngspice.SimulationError(f"{name}: the logic's table is not the one loaded")
@@ -1525,6 +1666,35 @@ class LogicModel(LoopModel):
         """Edge count and phase of clk_out against the ref pin for reference cycles first to last."""
         edges = np.array([self.ref_edge(k) for k in range(first, last + 1)])
         return edges, measure.cycle_table(edges, self.out_edges(events))
+
+    # calibration of one ratio
+
+    def calibrate(self, cycles=CALIBRATION_CYCLES):
+        """Calibrate this ratio's entry alone through molinj_logic from reset, the band search from the top.
+
+        Returns the entry's codes (those the acquisition reached, when it timed out), the reference
+        cycles from the reset's release to the store, the model's mean phase over the
+        CALIBRATION_SETTLED cycles before the store (the lock point it had reached), how the codes were
+        stored ("stored", or what the timeout left) and the run's events."""
+        reset = self.ref_edge(RESET_CYCLES) + T_REF / 2
+        events = [(reset, "rst_n", 1)]
+        events += [(0, f"ratio{k}", (self.ratio >> k) & 1) for k in range(4)]
+        name = f"calibration_n{self.ratio}"
+        run = self.run_deck(name, cycles, events, cal_entry=self.ratio - 8)
+        stored, entry, note = calibrated_entry(run, self.ratio - 8)
+        taken = (stored - reset) / T_REF
+        last = int(math.floor((stored - REF_START) / T_REF)) - 1
+        _, table = self.phase_table(run, last - CALIBRATION_SETTLED + 1, last)
+        counts = [count for count, _ in table]
+        if any(count != self.ratio for count in counts):
+            say(f"N = {self.ratio}: the cycles before the store counted {counts}, not {self.ratio}")
+        phases = np.array([phase for _, phase in table])
+        say(f"N = {self.ratio}: the model's calibration gave band {entry.band}, word {entry.word / 256:.4f},"
+            f" trim {entry.dly} after {taken:.0f} reference cycles, at {np.mean(phases) * 1e12:+.1f} ps"
+            f" (within {np.ptp(phases) * 1e12:.1f} ps over its last {CALIBRATION_SETTLED} cycles)")
+        if note != "stored":
+            say(f"N = {self.ratio}: {note}")
+        return entry, taken, float(np.mean(phases)), note, run
 
     # standby and wake from the pin
 

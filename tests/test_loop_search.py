@@ -1,4 +1,4 @@
-"""Loop bench preset search tests."""
+"""Loop bench tests: the codes' start, the drift refusal and the trim's end stops."""
 
 import math
 import sys
@@ -12,50 +12,35 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 
 
-class Ladder(loop.Bench):
-    """The search over a made-up ladder of static points, with no deck."""
-
-    def __init__(self, ratio, frequency):
-        self.ratio = ratio
-        self.f_out = ratio * loop.F_REF
-        self.t_out = 1 / self.f_out
-        self.f_target = self.f_out / (1 + loop.LOCK_CORRECTION * self.t_out / 10 * loop.F_REF)
-        self.frequency = frequency
-        self.session = None
-        self.measured = []
-
-    def scout_point(self, band, fine):
-        return self.frequency(band, fine)
-
-    def static_point(self, band, fine):
-        self.measured.append((band, fine))
-        return self.frequency(band, fine), [0.8, 0.8], (2.5e-9, 0.2e-9)
+def codes(start, settled):
+    return loop.Codes(None, 12, 8000, 20, "test", (0.8, 0.79), start, settled)
 
 
-def ff_band_three(band, fine):
-    # the scouted bands of ff, 12 % apart, and one large step between codes 58 and 59 of band 3
-    base = 379.075e6 * 1.1201 ** (band - 3) * 1.0019 ** (fine - 32)
-    if band == 3 and fine >= 59:
-        base *= 1.0016
-    return base
+def test_the_offset_puts_the_first_cycle_on_the_lock_point():
+    # later reference edges move the first cycle's phase earlier by as much
+    assert codes(40e-12, -15e-12).offset == pytest.approx(55e-12)
+    assert codes(-30e-12, -30e-12).offset == 0
 
 
-def test_search_brackets_a_target_inside_one_large_step():
-    bench = Ladder(8, ff_band_three)
-    band, word, _, free_running, _, _ = bench.search()
-    code, low, high = bench.bracket
-    assert band == 3
-    assert low <= bench.f_target <= high
-    assert code == word >> 8
-    assert free_running == pytest.approx(bench.f_target, rel=2e-4)
-    assert len(bench.measured) <= 4
+def phases_with_drift(drift):
+    phases = [0.0] * 20
+    phases[loop.STEP_CYCLE - 2] = drift
+    return phases
 
 
-def test_search_keeps_the_bracket_on_an_even_ladder():
-    def even(band, fine):
-        return 300e6 * 1.11 ** band * 1.0019 ** (fine - 32)
-    bench = Ladder(15, even)
-    band, word, _, _, _, _ = bench.search()
-    code, low, high = bench.bracket
-    assert low <= bench.f_target < high
-    assert math.isclose(high / low, 1.0019, rel_tol=1e-9)
+@pytest.mark.parametrize("drift", [0.0, 9.9e-12, -9.9e-12])
+def test_a_run_that_holds_its_lock_point_is_compared(drift):
+    measured = loop.pre_step_drift(phases_with_drift(drift))
+    assert measured == pytest.approx(drift)
+    assert loop.drift_refusal(measured) is None
+
+
+@pytest.mark.parametrize("drift", [10e-12, -10e-12, 50.3e-12, math.nan])
+def test_a_run_that_drifts_before_the_step_is_refused(drift):
+    reason = loop.drift_refusal(loop.pre_step_drift(phases_with_drift(drift)))
+    assert reason
+
+
+@pytest.mark.parametrize("trim, end", [(0, True), (31, True), (1, False), (16, False), (30, False)])
+def test_the_trim_end_stops_are_reported(trim, end):
+    assert (loop.trim_end(trim) is not None) == end

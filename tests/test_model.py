@@ -321,7 +321,62 @@ def test_read_events_parses_every_kind(tmp_path):
     assert events.marks["cal_done"] == [pytest.approx(70e-9)]
 
 
-@pytest.mark.parametrize("text", ["r\n", "lock 400 high\n", "spike 400 1\n"])
+def test_read_events_keeps_every_table_write_in_order(tmp_path):
+    log = tmp_path / "run.events"
+    log.write_text("r 1500\nstored 9000000 7 0 12 8000 24 13696 13000 3 8001 0 24 1\n"
+                   "stored 9500000 0 1 3 512 16 0 0 2 8192 4 16 0\n")
+    events = model.read_events(log)
+    assert events.stored == [
+        (pytest.approx(9e-6), 7, 0, model.TableEntry(12, 8000, 24, 13696, 13000), model.Live(3, 8001, 0, 24, 1)),
+        (pytest.approx(9.5e-6), 0, 1, model.TableEntry(3, 512, 16, 0, 0), model.Live(2, 8192, 4, 16, 0))]
+
+
+def calibration_events(stored):
+    return model.Events(np.array([]), {}, {}, {}, stored)
+
+
+def live(state=model.CAL_ACQ_STATE, word=8000, dly=31):
+    return model.Live(state, word, 0, dly, 1)
+
+
+def test_calibrated_entry_takes_the_first_store_of_its_entry():
+    first = model.TableEntry(12, 8000, 29, 13696, 13000)
+    events = calibration_events([(5e-6, 0, 0, model.TableEntry(3, 600, 16, 1, 1), live()),
+                                 (9e-6, 7, 0, first, live(word=8003)),
+                                 (12e-6, 7, 0, model.TableEntry(12, 8100, 30, 1, 1), live())])
+    assert model.calibrated_entry(events, 7) == (9e-6, first, "stored")
+
+
+def test_a_timed_out_acquisition_gives_the_codes_it_reached():
+    # the alignment at its end code never reverses, so the acquisition times out and parks
+    stored = model.TableEntry(12, 8704, 16, 0, 0)
+    events = calibration_events([(16.8e-6, 7, 1, stored, live(word=8811, dly=31))])
+    time, codes, note = model.calibrated_entry(events, 7)
+    assert time == 16.8e-6
+    assert codes == model.TableEntry(12, 8811, 31, 0, 0)
+    assert "timed out" in note and "31" in note
+
+
+@pytest.mark.parametrize("stored", [
+    [],
+    [(5e-6, 0, 0, model.TableEntry(3, 600, 16, 1, 1), live())],
+    # a search that found no band stores a failed entry from the search itself
+    [(9e-6, 7, 1, model.TableEntry(15, 16383, 16, 0, 0), live(state=2))],
+])
+def test_calibrated_entry_refuses_a_missing_store_or_a_failed_search(stored):
+    with pytest.raises(model.ngspice.SimulationError):
+        model.calibrated_entry(calibration_events(stored), 7)
+
+
+def test_read_prints_takes_each_named_value():
+    output = "v(xcore.xbias.pfine) = 7.912345e-01\nnoise\nv(xcore.xbias.pfinef) = 8.000000e-01\n"
+    assert model.read_prints(output, model.FINE_NODES) == pytest.approx((0.8, 0.7912345))
+    with pytest.raises(model.ngspice.SimulationError):
+        model.read_prints("v(xcore.xbias.pfine) = 0.79\n", model.FINE_NODES)
+
+
+@pytest.mark.parametrize("text", ["r\n", "lock 400 high\n", "spike 400 1\n", "stored 400 7 0 12\n",
+                                  "stored 400 7 0 12 8000 24 0 0 3 8000 0 24 1 5\n"])
 def test_read_events_refuses_a_garbled_line(tmp_path, text):
     log = tmp_path / "run.events"
     log.write_text("r 1500\n" + text)
@@ -511,3 +566,11 @@ def test_blocks_fit_each_word_less_word_zero_in_its_own_window(tmp_path):
     assert (fits[8].opening, fits[8].close) == (-0.2 * TAU, 2.8 * TAU)
     assert fits[8].coupling == pytest.approx(6e9, rel=0.05)
     assert np.min(curves[8].advance) > -1e-12
+
+
+def test_a_stop_when_pause_alone_does_not_void_a_run():
+    stopped = "Note: ...\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
+    assert model.stopped_only(stopped)
+    assert not model.stopped_only("all fine\n")
+    assert not model.stopped_only(stopped + "Error: v(finished): no such node\n")
+    assert not model.stopped_only("doAnalyses: Timestep too small\n")
