@@ -512,6 +512,9 @@ def main():
         codes = product_codes(bench)
         band, word, dly = codes.band, codes.word, codes.trim
         say(f"code_source = {codes.source}")
+        say(f"start_source = the fine filter and diode at word {word / 256:.4f} from the static deck's operating"
+            f" points at codes {word >> 8} and {(word >> 8) + 1}, and the reference placed so that the first"
+            f" cycle lands on the model's settled phase ({codes.model_settled * 1e12:+.1f} ps)")
         print(f"calibrated_band = {band}")
         print(f"calibrated_word = {word / 256:.4f}")
         print(f"calibrated_trim = {dly}")
