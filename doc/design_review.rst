@@ -215,7 +215,7 @@ unless a rerun is named.
        ss and ff) and the FTL steers the edge where only the lobe restores it. The lock point must
        depend on the ratio, about −1.2τ at N = 8.
      - Injection bench at N = 8 at tt, ss and ff (``make injection INJECTION_RATIOS=8``); a short
-       static-code core run at tt, N = 8 (``scripts/static_lock.py``). The fine LSB on the ring bench:
+       static-code core run at tt, N = 8 (a study script, removed with the loop bench's own search). The fine LSB on the ring bench:
        0.18 % of f at 400 MHz and 0.20 % at 750 MHz at tt, 0.18 % and 0.16 % at ss (0.21 % and 0.23 % at ff). In
        the core, ``refs`` sits 1.29τ before ``refx`` at N = 8 (loop bench, tt), and a ratio-selected delay of
        ``refs`` tried on a side branch did not change the N = 8 runaway, whose cause is the fine DAC's
