@@ -46,6 +46,14 @@ REPLAY_STRONG = "sky130_fd_sc_hd__clkbuf_8"
 SHORTEST_PULSE = 30
 # the gate-level trace holds six reference cycles from each dump, in ps
 TRACE_LENGTH = 6 * round(T_REF * 1e12)
+# The kit's Verilog models read UNIT_DELAY in their own 1 ns timescale, and the core model takes the
+# logic's codes 10 ps after refc. At #1 every code reached it a reference cycle late, so at some
+# drifts the FTL and alignment missed the calibration's timeout and no lock came. The flops switch
+# 1 ps after refc, and the replay moves those changes to 1 ns, where the earlier runs had them, so
+# a replayed flop input never races its clock.
+FLOP_DELAY = "#0.001"
+FLOP_DELAY_PS = 1
+OUTPUT_DELAY_PS = 1000
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 VVP_SOURCES = ["primitives.v", "sky130_fd_sc_hd.v"]
 TABLES = ROOT / "tests/cases"
@@ -131,13 +139,17 @@ class Bench:
     # replayed levels
 
     def levels(self, changes, window):
-        """Each netlist node's changes in one window of the gate-level trace."""
+        """Each netlist node's changes in one window of the gate-level trace, flop outputs delayed."""
+        if ("refc", None) not in changes[window]:
+            raise power.PowerError("the trace holds no refc")
+        rises = power.clock_rises(changes[window][("refc", None)])
         by_node = {}
         for (name, index), values in changes[window].items():
             if name not in self.logic.widths:
                 continue
             node = self.nets.node(self.nets.find((name, index)))
-            by_node.setdefault(node, values)
+            if node not in by_node:
+                by_node[node] = power.delay_outputs(values, rises, FLOP_DELAY_PS, OUTPUT_DELAY_PS)
         return by_node
 
     def driver(self, node, changes, start, fanout):
@@ -349,7 +361,7 @@ def gate_level_state(work, verilog, netlist, drift):
         f'    $fdisplay(file, "flop {instance} %b", dut.{instance}.Q);\n' for instance, _ in flops))
     vvp = work / "power_state.vvp"
     say("compiling the gate-level netlist with the kit's Verilog models")
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-I", str(work), "-o", str(vvp),
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", f"-DUNIT_DELAY={FLOP_DELAY}", "-I", str(work), "-o", str(vvp),
          "-s", "power_state", *(str(KIT_VERILOG / name) for name in VVP_SOURCES), str(verilog),
          str(ROOT / "tests/logic/analog_core.sv"), str(ROOT / "benches/lib/power_state.sv")], "iverilog")
     say(f"calibrating at N = 15, tracking, parking and waking, gate level, the core model's ring at "

@@ -107,6 +107,38 @@ def read_state(text, flop_names):
     return states, refresh, relock
 
 
+def clock_rises(changes):
+    """Times at which a clock's level rises, from its changes."""
+    return [time for (time, value), (_, before) in zip(changes[1:], changes) if value == 1 and before == 0]
+
+
+def delay_outputs(changes, rises, flop_delay, output_delay):
+    """A net's changes with those that follow a clock rise within flop_delay moved to output_delay after it.
+
+    The gate-level run's flops switch flop_delay after refc, and the replay gives them output_delay
+    instead. A net that also changes between the two instants of one cycle would lose the order of
+    its changes, so it is refused. Times are in the changes' unit.
+    """
+    if not 0 < flop_delay < output_delay:
+        raise PowerError(f"the output delay {output_delay} must exceed the flop delay {flop_delay}")
+    rises = np.asarray(sorted(rises), dtype=float)
+    moved = []
+    for number, (time, value) in enumerate(changes):
+        latest = np.searchsorted(rises, time, side="left") - 1
+        since = time - rises[latest] if latest >= 0 else None
+        if number == 0 or since is None or not 0 < since <= output_delay:
+            moved.append((time, value))
+        elif since <= flop_delay:
+            moved.append((rises[latest] + output_delay, value))
+        elif any(0 < earlier - rises[latest] <= flop_delay for earlier, _ in changes[:number]):
+            raise PowerError(f"a change at {time} falls between a flop's switch and its replayed delay")
+        else:
+            moved.append((time, value))
+    if any(later < earlier for (earlier, _), (later, _) in zip(moved, moved[1:])):
+        raise PowerError("the delayed changes are out of order")
+    return moved
+
+
 def replay_points(changes, start, vdd, edge, shortest):
     """PWL points of a logic level from its changes, with the deck's time 0 at start.
 

@@ -135,3 +135,28 @@ def test_replay_points():
         power.replay_points([(0, 0), (100, None)], 0, VDD, 50e-12, shortest=30)
     with pytest.raises(power.PowerError, match="start"):
         power.replay_points([(600, 1)], 500, VDD, 50e-12, shortest=30)
+
+
+def test_clock_rises():
+    print("power: a clock that rises at 1000 and 21000 ps")
+    changes = [(0, 0), (1000, 1), (11000, 0), (21000, 1), (31000, 0)]
+    assert power.clock_rises(changes) == [1000, 21000]
+    assert power.clock_rises([(0, 1), (500, 0)]) == []
+
+
+def test_outputs_move_from_the_flop_delay_to_the_output_delay():
+    print("power: flop switches 1 ps after each rise are replayed 1000 ps after it, other changes kept")
+    rises = [1000, 21000]
+    changes = [(0, 0), (1001, 1), (3500, 0), (21001, 1), (21150, 0)]
+    with pytest.raises(power.PowerError, match="between"):
+        power.delay_outputs(changes, rises, 1, 1000)
+    changes = [(0, 0), (1001, 1), (3500, 0), (21001, 1), (27000, 0)]
+    assert power.delay_outputs(changes, rises, 1, 1000) == [(0, 0), (2000, 1), (3500, 0), (22000, 1), (27000, 0)]
+    print("power: an input that changes 150 ps after a rise is kept where it is")
+    changes = [(0, 0), (1150, 1), (21150, 0)]
+    assert power.delay_outputs(changes, rises, 1, 1000) == changes
+    print("power: the opening level stays at the window's start, a swapped pair of delays fails")
+    changes = [(1001, 1), (2500, 0)]
+    assert power.delay_outputs(changes, rises, 1, 1000) == [(1001, 1), (2500, 0)]
+    with pytest.raises(power.PowerError, match="must exceed"):
+        power.delay_outputs(changes, rises, 1000, 1)
