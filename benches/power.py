@@ -70,6 +70,8 @@ LOGIC_PORTS_IN = ["band0", "band1", "band2", "band3", "fine0", "fine1", "fine2",
                   "fast", "low", "str0", "str1", "str2", "str3", "dly0", "dly1", "dly2", "dly3", "dly4",
                   "go", "oe", "divp0", "divp1", "divp2"]
 COUNT_NETS = [f"cnt{bit}" for bit in range(5)]
+# trim of the free-running point, the alignment's reset value
+DLY_MIDDLE = 16
 
 
 def say(text):
@@ -342,16 +344,17 @@ def synthesise(work):
     return verilog, netlist, transistors
 
 
-def table_frequency(band, fine):
-    """The logic bench's ring table at one code, in Hz."""
-    rows = RING_TABLE.read_text().splitlines()[1:]
-    for row in rows:
+def ring_table():
+    """The logic bench's ring table, {band: [Hz at each fine code]}."""
+    table = {}
+    for row in RING_TABLE.read_text().splitlines()[1:]:
         fields = row.split()
-        if fields and int(fields[0]) == band:
-            if len(fields) != 65:
-                fail(f"{RING_TABLE} band {band} holds {len(fields) - 1} codes")
-            return float(fields[1 + fine]) * 1e6
-    fail(f"{RING_TABLE} has no band {band}")
+        if len(fields) != 65:
+            fail(f"{RING_TABLE} band {fields[0] if fields else '?'} holds {len(fields) - 1} codes")
+        table[int(fields[0])] = [float(value) * 1e6 for value in fields[1:]]
+    if sorted(table) != list(range(16)):
+        fail(f"{RING_TABLE} holds bands {sorted(table)}")
+    return table
 
 
 def gate_level_state(work, verilog, netlist, drift):
@@ -395,27 +398,27 @@ def main():
         fail(f"the header {header} does not set up corner {corner}")
     say(f"corner {corner}, header {header}, netlist {netlist}, work {work}")
 
-    # logic in kit cells and a first calibration on the core model's table
+    # logic in kit cells
     try:
         verilog, logic, transistors = synthesise(work)
-        states, _, _, _, _ = gate_level_state(work, verilog, logic, 0.0)
-    except (logic_spice.NetlistError, power.PowerError, vcd.VcdError, OSError) as error:
+    except (logic_spice.NetlistError, OSError) as error:
         fail(str(error))
     bench = Bench(header.resolve(), netlist.resolve(), work, logic)
 
-    # scale the core model's ring to the transistors at the first calibration's code
-    # The table comes from the ring bench's band ends and the bias DAC's DC currents, so the ring
-    # on the whole core runs off it (1.28 % slow at band 9 in a development run). The injection can
-    # absorb only about 0.07 % a cycle, so the logic calibrates again on the scaled table.
-    first = states["wake"]["ports"]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # scale the core model's ring to the transistors at the table's code for N x 50 MHz
+    # The table's codes between a band's ends follow the bias DAC's currents, not the ring, so the
+    # ring on the whole core runs off it (1.28 % slow at band 9 on the schematic). The injection can
+    # absorb only about 0.07 % a cycle, so the logic calibrates on the scaled table.
+    table = ring_table()
     try:
-        measured = bench.free_running(first["band"], first["fine"], first["dly"])
+        band, fine = power.nearest_code(table, RATIO * F_REF)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        measured = bench.free_running(band, fine, DLY_MIDDLE)
     except (ngspice.SimulationError, power.PowerError) as error:
         fail(str(error))
-    drift = measured / table_frequency(first["band"], first["fine"]) - 1
+    drift = measured / table[band][fine] - 1
     free_cpu = cpu_seconds(before)
-    say(f"free-running at band {first['band']}, fine {first['fine']}: {measured / 1e6:.2f} MHz, "
+    say(f"free-running at band {band}, fine {fine}: {measured / 1e6:.2f} MHz, "
         f"{drift:+.3%} of the table, {free_cpu / 60:.1f} CPU minutes")
     try:
         states, refresh, relock, windows, changes = gate_level_state(work, verilog, logic, drift)

@@ -107,6 +107,22 @@ def read_state(text, flop_names):
     return states, refresh, relock
 
 
+def nearest_code(table, target):
+    """The (band, fine) whose frequency in a ring table {band: [frequency at each fine code]} lies nearest the target."""
+    best = None
+    for band, values in sorted(table.items()):
+        for fine, value in enumerate(values):
+            if not value > 0:
+                raise PowerError(f"band {band}, fine {fine} has no frequency")
+            if best is None or abs(value - target) < best[0]:
+                best = (abs(value - target), band, fine)
+    if best is None:
+        raise PowerError("the ring table is empty")
+    if not min(values[0] for values in table.values()) <= target <= max(values[-1] for values in table.values()):
+        raise PowerError(f"the ring table does not reach {target:g}")
+    return best[1], best[2]
+
+
 def clock_rises(changes):
     """Times at which a clock's level rises, from its changes."""
     return [time for (time, value), (_, before) in zip(changes[1:], changes) if value == 1 and before == 0]

@@ -160,3 +160,17 @@ def test_outputs_move_from_the_flop_delay_to_the_output_delay():
     assert power.delay_outputs(changes, rises, 1, 1000) == [(1001, 1), (2500, 0)]
     with pytest.raises(power.PowerError, match="must exceed"):
         power.delay_outputs(changes, rises, 1000, 1)
+
+
+def test_nearest_code():
+    print("power: 750 lies nearest band 1, fine 2 of a small table, in either band order")
+    table = {0: [700.0, 720.0, 740.0], 1: [730.0, 740.0, 749.0], 2: [760.0, 780.0, 800.0]}
+    assert power.nearest_code(table, 750.0) == (1, 2)
+    assert power.nearest_code(dict(reversed(list(table.items()))), 750.0) == (1, 2)
+    assert power.nearest_code(table, 701.0) == (0, 0)
+    with pytest.raises(power.PowerError, match="reach"):
+        power.nearest_code(table, 900.0)
+    with pytest.raises(power.PowerError, match="no frequency"):
+        power.nearest_code({0: [700.0, float("nan")]}, 700.0)
+    with pytest.raises(power.PowerError, match="empty"):
+        power.nearest_code({}, 700.0)
