@@ -99,7 +99,9 @@ def run(command, what, cwd=ROOT):
     result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if result.returncode != 0:
         text = (result.stdout + result.stderr).strip().splitlines()
-        fail(f"{what} failed: {text[-1] if text else 'no output'}")
+        # report the bench's own FATAL line, because Icarus ends a $fatal with its scope and time
+        reasons = [line for line in text if line.startswith("FATAL: ") and not line.rstrip().endswith(":")]
+        fail(f"{what} failed: {reasons[0] if reasons else text[-1] if text else 'no output'}")
     return result.stdout
 
 
