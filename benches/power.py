@@ -20,7 +20,9 @@ from molinj import measure, ngspice, power, vcd  # noqa: E402
 F_REF = 50e6
 T_REF = 1 / F_REF
 RATIO = 15
-CYCLES = 5
+# The release comes in the first cycle, and the first two are left out of the average: on the
+# drawn cells the ring restarted 0.27 % fast and held 16 clk_out edges in the first whole cycle.
+CYCLES = 6
 AVERAGED = 4
 # The deck starts in the low phase of refc, three quarters of a cycle after its rising edge,
 # where the gate-level run took its dump, so the first reference edge comes a quarter cycle in.
@@ -44,8 +46,8 @@ REPLAY_EDGE = 50e-12
 REPLAY_FANOUT = 6
 REPLAY_STRONG = "sky130_fd_sc_hd__clkbuf_8"
 SHORTEST_PULSE = 30
-# the gate-level trace holds six reference cycles from each dump, in ps
-TRACE_LENGTH = 6 * round(T_REF * 1e12)
+# the gate-level trace holds seven reference cycles from each dump, in ps
+TRACE_LENGTH = 7 * round(T_REF * 1e12)
 # The kit's Verilog models read UNIT_DELAY in their own 1 ns timescale, and the core model takes the
 # logic's codes 10 ps after refc. At #1 every code reached it a reference cycle late, so at some
 # drifts the FTL and alignment missed the calibration's timeout and no lock came. The flops switch

@@ -67,7 +67,7 @@ module power_state;
     end
     fork
       begin
-        #(T_REF * 6);
+        #(T_REF * 7);
         $dumpoff;
       end
     join_none
