@@ -178,3 +178,47 @@ def replay_points(changes, start, vdd, edge, shortest):
         centre = (time - start) * 1e-12
         points += [(centre - edge / 2, vdd * before), (centre + edge / 2, vdd * value)]
     return points
+
+
+def split_supplies(text, supply="vdd"):
+    """A netlist's instances each on a supply of their own behind a 0 V source, and their cell names.
+
+    Every instance line must name the supply node exactly once, so a block that a later netlist
+    puts on another rail is refused rather than left out of the parts. Returns the new text and
+    {instance: cell}; the source in front of instance x is v_x, and the current it reads is the
+    instance's draw.
+    """
+    lines, cells = [], {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0][0] not in "xX":
+            lines.append(line)
+            continue
+        instance, nodes, cell = fields[0].lower(), fields[1:-1], fields[-1]
+        if any("=" in field for field in fields) or len(fields) < 3:
+            raise PowerError(f"line {number}: cannot read the instance {line.strip()[:60]}")
+        if nodes.count(supply) != 1:
+            raise PowerError(f"line {number}: {instance} names {supply} {nodes.count(supply)} times")
+        own = f"{supply}_{instance}"
+        lines.append(" ".join([fields[0], *(own if node == supply else node for node in nodes), cell]))
+        lines.append(f"v_{instance} {supply} {own} 0")
+        cells[instance] = cell
+    if not cells:
+        raise PowerError("the netlist holds no instance")
+    return "\n".join(lines) + "\n", cells
+
+
+def charging_energies(time, current, vdd, edges):
+    """Energy a supply spends charging a load in each interval, from the current into the load, in J.
+
+    Only the current into the load draws on the supply; the charge it gives back flows to ground.
+    """
+    return cycle_energies(time, -np.clip(np.asarray(current, dtype=float), 0.0, None), vdd, edges)
+
+
+def first_rise(changes):
+    """The time at which a level first rises from 0 to 1, from its changes."""
+    for (time, value), (_, before) in zip(changes[1:], changes):
+        if value == 1 and before == 0:
+            return time
+    raise PowerError("the level never rises")

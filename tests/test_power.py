@@ -174,3 +174,50 @@ def test_nearest_code():
         power.nearest_code({0: [700.0, float("nan")]}, 700.0)
     with pytest.raises(power.PowerError, match="empty"):
         power.nearest_code({}, 700.0)
+
+
+CORE = """.subckt core ref out vdd vss
+xbias ref nbias vdd vss biasdac
+xring nbias out vdd vss ring
+cw out vss 3f
+.ends
+"""
+
+
+def test_split_supplies():
+    print("power: two blocks each behind a meter of their own, the wire load left as it is")
+    text, cells = power.split_supplies(CORE)
+    assert cells == {"xbias": "biasdac", "xring": "ring"}
+    lines = text.splitlines()
+    assert "xbias ref nbias vdd_xbias vss biasdac" in lines
+    assert "v_xbias vdd vdd_xbias 0" in lines
+    assert "v_xring vdd vdd_xring 0" in lines
+    assert "cw out vss 3f" in lines
+    print("power: a block on no supply, one on two, an instance with parameters and no instance fail")
+    with pytest.raises(power.PowerError, match="0 times"):
+        power.split_supplies(CORE.replace("nbias out vdd vss", "nbias out vddx vss"))
+    with pytest.raises(power.PowerError, match="2 times"):
+        power.split_supplies(CORE.replace("ref nbias vdd", "vdd nbias vdd"))
+    with pytest.raises(power.PowerError, match="cannot read"):
+        power.split_supplies(CORE.replace("vss ring", "vss ring m=2"))
+    with pytest.raises(power.PowerError, match="no instance"):
+        power.split_supplies(".subckt core a vdd vss\ncw a vss 3f\n.ends\n")
+
+
+def test_charging_energies():
+    print("power: 10 fC into a load and back is 18 fJ from the supply, in either order")
+    time, current = pulse_train(2, [10e-15, 10e-15])
+    into = -current
+    both = np.where(time < T_REF, into, -into)
+    energies = power.charging_energies(time, both, VDD, [0.0, T_REF, 2 * T_REF])
+    assert energies == pytest.approx([VDD * 10e-15, 0.0], rel=1e-3, abs=1e-20)
+    energies = power.charging_energies(time, -both, VDD, [0.0, T_REF, 2 * T_REF])
+    assert energies == pytest.approx([0.0, VDD * 10e-15], rel=1e-3, abs=1e-20)
+
+
+def test_first_rise():
+    print("power: lock rising at 65001 ps after a glitch-free low, and a level that never rises")
+    assert power.first_rise([(0, 0), (65001, 1), (90000, 0), (95000, 1)]) == 65001
+    assert power.first_rise([(0, 1), (100, 0), (300, 1)]) == 300
+    with pytest.raises(power.PowerError, match="never"):
+        power.first_rise([(0, 0), (100, None)])
