@@ -20,10 +20,19 @@ from molinj import measure, ngspice, power, vcd  # noqa: E402
 F_REF = 50e6
 T_REF = 1 / F_REF
 RATIO = 15
-# The release comes in the first cycle, and the first two are left out of the average: on the
-# drawn cells the ring restarted 0.27 % fast and held 16 clk_out edges in the first whole cycle.
-CYCLES = 6
+# The active state is averaged over the cycles from the first reference edge with the wake's lock
+# high, because the ring restarts on the rounded code: on the drawn cells it ran 0.27 % fast and
+# held 16 clk_out edges in its first whole cycle. Parked, the first two cycles are left out.
 AVERAGED = 4
+STANDBY_CYCLES = 6
+STANDBY_SKIPPED = STANDBY_CYCLES - AVERAGED
+# free-running point: the release, then two whole cycles of edges
+FREE_CYCLES = 3
+# gate-level trace after the standby dump, and after the wake's lock, in reference cycles
+STANDBY_RECORD = STANDBY_CYCLES + 1
+RECORD_AFTER_LOCK = AVERAGED + 3
+# reference cycles in standby before its dump, as the gate-level run counts them
+PARKED = 100
 # The deck starts in the low phase of refc, three quarters of a cycle after its rising edge,
 # where the gate-level run took its dump, so the first reference edge comes a quarter cycle in.
 FIRST_EDGE = 4.5e-9
@@ -46,8 +55,7 @@ REPLAY_EDGE = 50e-12
 REPLAY_FANOUT = 6
 REPLAY_STRONG = "sky130_fd_sc_hd__clkbuf_8"
 SHORTEST_PULSE = 30
-# the gate-level trace holds seven reference cycles from each dump, in ps
-TRACE_LENGTH = 7 * round(T_REF * 1e12)
+T_REF_PS = round(T_REF * 1e12)
 # The kit's Verilog models read UNIT_DELAY in their own 1 ns timescale, and the core model takes the
 # logic's codes 10 ps after refc. At #1 every code reached it a reference cycle late, so at some
 # drifts the FTL and alignment missed the calibration's timeout and no lock came. The flops switch
@@ -134,8 +142,9 @@ class Bench:
         self.pins = logic_spice.kit_pins()
         self.nets = logic_spice.Nets(logic)
         self.flop_cells = dict((instance, cell) for instance, cell in logic_spice.flops(logic))
-        self.stop = FIRST_EDGE + CYCLES * T_REF + SETTLE
-        self.edges = FIRST_EDGE + T_REF * np.arange(CYCLES + 1)
+        self.core_text, self.blocks = power.split_supplies((ROOT / "spice/molinj_core.spice").read_text())
+        self.core_path = work / "molinj_core_supplies.spice"
+        self.core_path.write_text(self.core_text)
         # Slices run in their own folder, whose .spiceinit sets the HSPICE-compatible parser: it
         # loaded a slice in 17 s against 3 minutes and gave the same energies to eight digits.
         self.slice_work = work / "slices"
@@ -176,14 +185,14 @@ class Bench:
             lines.append(f".ic v({name}.{high})={self.vdd * value:g} v({name}.{low})={self.vdd * (1 - value):g}")
         return lines
 
-    def control(self, step, name, saved):
+    def control(self, step, stop, name, saved):
         return [
             ".control",
             "set num_threads=1",
             "option method=trap klu",
             f"save {' '.join(saved)}",
-            f"tran {step:.4e} {self.stop:.4e} 0 {step:.4e}",
-            "rusage time",
+            f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+            "rusage time trantime",
             f"wrdata {name}.dat {' '.join(saved)}",
             "quit",
             ".endc",
@@ -191,10 +200,10 @@ class Bench:
             "",
         ]
 
-    def reference(self):
+    def reference(self, stop):
         points = ["0 0"]
         edge = FIRST_EDGE
-        while edge < self.stop:
+        while edge < stop:
             start = edge - REF_EDGE / 2
             points += [f"{start:.6e} 0", f"{start + REF_EDGE:.6e} {self.vdd}",
                        f"{start + T_REF / 2:.6e} {self.vdd}", f"{start + T_REF / 2 + REF_EDGE:.6e} 0"]
@@ -208,28 +217,39 @@ class Bench:
 
     # runs
 
-    def core_run(self, name, levels, start, active):
-        """The analog core with the logic's outputs replayed and its inputs as loads."""
+    def edges(self, cycles):
+        return FIRST_EDGE + T_REF * np.arange(cycles + 1)
+
+    def core_run(self, name, levels, start, active, cycles):
+        """The analog core with the logic's outputs replayed and its inputs as loads.
+
+        Returns each block's energy and the refc load's in every reference cycle, clk_out's rising
+        edges in each cycle and the share of each cycle with run high.
+        """
         loads = logic_spice.input_loads(self.logic, self.pin_caps, self.wire_load)
+        edges = self.edges(cycles)
+        stop = edges[-1] + SETTLE
         lines = [
             f"* molinj power bench, analog core, {name}",
             f".include {self.header}",
             f".include {self.netlist}",
-            f".include {ROOT / 'spice/molinj_core.spice'}",
+            f".include {self.core_path}",
             self.core_kit,
             "vcore vcore 0 {vdd}",
             "vbench vbench 0 {vdd}",
-            *self.reference(),
-            "* analog core",
+            *self.reference(stop),
+            "* analog core, each block on a supply of its own",
             "xcore " + " ".join(["ref_pin", *LOGIC_PORTS_IN, "clk_out", "early", "lag", "fdiv", "refc",
                                  *COUNT_NETS, "vcore", "0"]) + " molinj_core",
             "* next stage of clk_out",
             "xload clk_out 0 0 vbench vbench clk_load sky130_fd_sc_hd__clkbuf_16",
             "cload clk_load 0 200f",
-            "* the logic's inputs: its cells' pins and wires from the Liberty",
+            "* the logic's inputs: its cells' pins and wires from the Liberty, refc's through a meter",
+            "v_refc_load refc refc_load 0",
         ]
         for port in ["refc", "early", "lag", "fdiv", *COUNT_NETS]:
-            lines.append(f"c_{port} {port} 0 {loads[port]:.4e}")
+            node = "refc_load" if port == "refc" else port
+            lines.append(f"c_{port} {node} 0 {loads[port]:.4e}")
         lines.append("* the logic's outputs replayed from the gate-level trace")
         for port in LOGIC_PORTS_IN:
             if port not in levels:
@@ -241,20 +261,30 @@ class Bench:
                 for node, follows in DFRBP_NODES:
                     level = value if follows else 1 - value
                     lines.append(f".ic v({instance}.{node})={self.vdd * level:g}")
-        saved = ["i(vcore)", "v(clk_out)", "v(xcore.run)"]
+        meters = [f"i(v.xcore.v_{instance})" for instance in self.blocks]
+        saved = ["i(vcore)", "v(clk_out)", "v(xcore.run)", "i(v_refc_load)", *meters]
         step = ACTIVE_STEP if active else STANDBY_STEP
-        lines += self.control(step, name, saved)
-        say(f"{name}: analog core, {CYCLES} reference cycles, step {step * 1e12:.1f} ps")
+        lines += self.control(step, stop, name, saved)
+        say(f"{name}: analog core, {cycles} reference cycles, step {step * 1e12:.1f} ps")
         ngspice.run("\n".join(lines), self.work, name)
-        sim_time, (current, clk, run_net) = ngspice.read_wrdata(self.work / f"{name}.dat", 3)
-        energies = power.cycle_energies(sim_time, current, self.vdd, self.edges)
-        window = (sim_time >= self.edges[CYCLES - AVERAGED]) & (sim_time < self.edges[-1])
-        high = clk[window] >= self.vdd / 2
-        rises = int(np.count_nonzero(high[1:] & ~high[:-1]))
-        return energies, rises, float(np.mean(run_net[window] > self.vdd / 2))
+        sim_time, (current, clk, run_net, refc_load, *block_currents) = ngspice.read_wrdata(
+            self.work / f"{name}.dat", len(saved))
+        energies = {"total": power.cycle_energies(sim_time, current, self.vdd, edges),
+                    "refc": power.charging_energies(sim_time, refc_load, self.vdd, edges)}
+        for instance, block_current in zip(self.blocks, block_currents):
+            energies[self.blocks[instance]] = power.cycle_energies(sim_time, -block_current, self.vdd, edges)
+        parts = sum(energies[cell] for cell in self.blocks.values())
+        if not np.allclose(parts, energies["total"], rtol=1e-3, atol=1e-15):
+            fail(f"{name}: the blocks' energies add to {np.sum(parts) * 1e12:.3f} pJ, "
+                 f"the core's supply gave {np.sum(energies['total']) * 1e12:.3f} pJ")
+        rises = measure.rising_edges(sim_time, clk, self.vdd)
+        per_cycle = np.histogram(rises, bins=edges)[0]
+        running = [float(np.mean(run_net[(sim_time >= low) & (sim_time < high)] > self.vdd / 2))
+                   for low, high in zip(edges[:-1], edges[1:])]
+        return energies, per_cycle, np.array(running), rises
 
     def free_running(self, band, fine, dly):
-        """The ring's free-running frequency at one code, injection off, over the last cycles."""
+        """The ring's free-running frequency at one code, injection off, after its first cycle."""
         codes = {"band": (band, 4), "fine": (fine, 6), "fast": (0, 1), "low": (0, 1), "str": (0, 4),
                  "dly": (dly, 5), "go": (1, 1), "oe": (1, 1), "divp": (RATIO - 8, 3)}
         levels = {}
@@ -263,16 +293,14 @@ class Bench:
                 node = f"{name}{bit}" if width > 1 else name
                 levels[node] = [(0, (value >> bit) & 1)]
         name = f"free_band{band}_fine{fine}"
-        self.core_run(name, levels, 0, active=True)
-        sim_time, (_, clk, _) = ngspice.read_wrdata(self.work / f"{name}.dat", 3)
-        rises = measure.rising_edges(sim_time, clk, self.vdd)
-        rises = rises[rises > self.edges[CYCLES - AVERAGED]]
+        _, _, _, rises = self.core_run(name, levels, 0, True, FREE_CYCLES)
+        rises = rises[rises > self.edges(FREE_CYCLES)[1]]
         if len(rises) < 10:
-            fail(f"{name}: {len(rises)} clk_out edges over the last {AVERAGED} cycles")
+            fail(f"{name}: {len(rises)} clk_out edges over the last {FREE_CYCLES - 1} cycles")
         return (len(rises) - 1) / (rises[-1] - rises[0])
 
-    def slice_run(self, name, cells, state, levels, start):
-        """One slice of the logic with every level it reads replayed."""
+    def slice_run(self, name, cells, state, levels, start, cycles):
+        """One slice of the logic with every level it reads replayed; its energies and ngspice's transient CPU."""
         port_load = self.pin_caps["sky130_fd_sc_hd__buf_2"]["A"]
         text, inputs = logic_spice.write_slice(self.logic, self.pins, cells, self.wire_load, self.pin_caps,
                                                port_load)
@@ -299,42 +327,44 @@ class Bench:
         instances = [self.logic.instances[position][1] for position in cells
                      if self.logic.instances[position][1] in self.flop_cells]
         lines += ["* flop states from the gate-level run", *self.flop_ic(state, instances, "xslice")]
-        lines += self.control(SLICE_STEP, name, ["i(vlogic)"])
-        ngspice.run("\n".join(lines), self.slice_work, name)
+        edges = self.edges(cycles)
+        lines += self.control(SLICE_STEP, edges[-1] + SETTLE, name, ["i(vlogic)"])
+        log = ngspice.run("\n".join(lines), self.slice_work, name)
         sim_time, (current,) = ngspice.read_wrdata(self.slice_work / f"{name}.dat", 1)
-        return power.cycle_energies(sim_time, current, self.vdd, self.edges)
+        return power.cycle_energies(sim_time, current, self.vdd, edges), transient_seconds(log, name)
 
-    def measure(self, label, state, changes, window, active):
-        """Core and logic energy in each reference cycle of one state."""
+    def measure(self, label, state, changes, window, active, cycles):
+        """Each block's and the logic's energy in each reference cycle of one state."""
         levels = self.levels(changes, window)
         start = window[0]
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        core, rises, run_share = self.core_run(f"{label}_core", levels, start, active)
+        core, edges, running, _ = self.core_run(f"{label}_core", levels, start, active, cycles)
         core_cpu = cpu_seconds(before)
         say(f"{label}: core {core_cpu / 60:.1f} CPU minutes, cycles "
-            + ", ".join(f"{energy * 1e12:.1f}" for energy in core) + " pJ")
+            + ", ".join(f"{energy * 1e12:.1f}" for energy in core["total"]) + " pJ, clk_out edges "
+            + ", ".join(str(count) for count in edges))
         groups = logic_spice.slices(self.logic, SLICE_TRANSISTORS, logic_spice.per_cell_transistors())
-        logic = np.zeros(CYCLES)
+        logic = np.zeros(cycles)
+        transient = 0.0
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         for number, cells in enumerate(groups, start=1):
-            energies = self.slice_run(f"{label}_slice{number:03d}", cells, state, levels, start)
+            energies, seconds = self.slice_run(f"{label}_slice{number:03d}", cells, state, levels, start, cycles)
             logic += energies
+            transient += seconds
             say(f"{label}: slice {number}/{len(groups)} ({len(cells)} cells): "
                 + ", ".join(f"{energy * 1e12:.2f}" for energy in energies) + " pJ, "
                 f"{cpu_seconds(before) / 60:.1f} CPU minutes so far")
-        logic_cpu = cpu_seconds(before)
-        judged = slice(CYCLES - AVERAGED, CYCLES)
-        return {
-            "core": power.mean_power(core[judged], T_REF),
-            "logic": power.mean_power(logic[judged], T_REF),
-            "core_cycle": float(np.mean(core[judged])),
-            "logic_cycle": float(np.mean(logic[judged])),
-            "clk_out_edges": rises,
-            "run_high": run_share,
-            "core_cpu": core_cpu,
-            "logic_cpu": logic_cpu,
-            "slices": len(groups),
-        }
+        core["logic"] = logic
+        return {"energies": core, "edges": edges, "running": running, "core_cpu": core_cpu,
+                "logic_cpu": cpu_seconds(before), "logic_transient_cpu": transient, "slices": len(groups)}
+
+
+def transient_seconds(log, name):
+    """ngspice's own CPU seconds for the transient, from its rusage line."""
+    match = re.search(r"^\s*Transient analysis time\s*=\s*([0-9.eE+-]+)", log, re.MULTILINE)
+    if not match:
+        fail(f"{name}: the log holds no transient analysis time")
+    return float(match.group(1))
 
 
 def synthesise(work):
@@ -376,7 +406,8 @@ def gate_level_state(work, verilog, netlist, drift):
     dump = work / "power_state.txt"
     trace = work / "power_trace.vcd"
     text = run(["vvp", "-n", str(vvp), f"+state={dump}", f"+vcd={trace}", f"+ring_table={RING_TABLE}",
-                f"+injection_table={INJECTION_TABLE}", f"+drift={drift:.6f}"], "vvp")
+                f"+injection_table={INJECTION_TABLE}", f"+drift={drift:.6f}", f"+standby_record={STANDBY_RECORD}",
+                f"+record_after_lock={RECORD_AFTER_LOCK}", f"+parked={PARKED}"], "vvp")
     for line in text.splitlines():
         if line.startswith("power_state:"):
             say(line.split(": ", 1)[1])
@@ -384,13 +415,35 @@ def gate_level_state(work, verilog, netlist, drift):
     for name in ("wake", "standby"):
         if name not in states:
             fail(f"the gate-level run dumped no {name} state")
-    windows = {name: (round(states[name]["time"]), round(states[name]["time"]) + TRACE_LENGTH)
-               for name in ("wake", "standby")}
+    if relock is None:
+        fail("the gate-level run dumped no relock")
+    # The wake's trace runs until RECORD_AFTER_LOCK edges after the one at which lock was seen.
+    lengths = {"standby": STANDBY_RECORD, "wake": relock + RECORD_AFTER_LOCK - 1}
+    windows = {name: (round(states[name]["time"]), round(states[name]["time"]) + lengths[name] * T_REF_PS)
+               for name in lengths}
     changes = vcd.read(trace.read_text(), list(windows.values()))
     return states, refresh, relock, windows, changes
 
 
+def lock_edge(changes, window, edges):
+    """The deck's first reference edge after the logic raises lock in a window of the trace."""
+    if ("lock", None) not in changes[window]:
+        fail("the trace holds no lock")
+    try:
+        rise = power.first_rise(changes[window][("lock", None)])
+    except power.PowerError:
+        fail("lock does not rise in the wake's trace")
+    return int(np.searchsorted(edges, (rise - window[0]) * 1e-12, side="right"))
+
+
+def averaged(state, first, parts):
+    """Mean power of each part over the AVERAGED cycles from the first."""
+    judged = slice(first, first + AVERAGED)
+    return {part: power.mean_power(state["energies"][part][judged], T_REF) for part in parts}
+
+
 def main():
+    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         header, netlist = ngspice.signoff_paths()
     except ngspice.SimulationError as error:
@@ -403,11 +456,16 @@ def main():
     say(f"corner {corner}, header {header}, netlist {netlist}, work {work}")
 
     # logic in kit cells
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         verilog, logic, transistors = synthesise(work)
     except (logic_spice.NetlistError, OSError) as error:
         fail(str(error))
-    bench = Bench(header.resolve(), netlist.resolve(), work, logic)
+    synth_cpu = cpu_seconds(before)
+    try:
+        bench = Bench(header.resolve(), netlist.resolve(), work, logic)
+    except power.PowerError as error:
+        fail(str(error))
 
     # scale the core model's ring to the transistors at the table's code for N x 50 MHz
     # The table's codes between a band's ends follow the bias DAC's currents, not the ring, so the
@@ -423,56 +481,94 @@ def main():
     drift = measured / table[band][fine] - 1
     free_cpu = cpu_seconds(before)
     say(f"free-running at band {band}, fine {fine}: {measured / 1e6:.2f} MHz, "
-        f"{drift:+.3%} of the table, {free_cpu / 60:.1f} CPU minutes")
+        f"{drift:+.3%} of the table in {RING_TABLE.name}, {free_cpu / 60:.1f} CPU minutes")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         states, refresh, relock, windows, changes = gate_level_state(work, verilog, logic, drift)
     except (power.PowerError, vcd.VcdError, OSError) as error:
         fail(str(error))
+    gate_cpu = cpu_seconds(before)
     ports = states["wake"]["ports"]
     if ports.get("go") != 1 or ports.get("div_p") != RATIO - 8:
         fail(f"the wake state has go {ports.get('go')} and div_p {ports.get('div_p')}")
     say(f"codes: band {ports['band']}, fine {ports['fine']} (word {ports['word'] / 256:.2f}), dly {ports['dly']}, "
-        f"strength {ports['str']}; lock {relock} cycles after the release")
+        f"strength {ports['str']}; lock seen on the {relock}th edge after the wake's dump")
 
-    # both states on transistors
+    # active from the wake's lock, parked after the settling cycles
+    locked = lock_edge(changes, windows["wake"], bench.edges(relock + AVERAGED))
+    active_cycles = locked + AVERAGED
+    for name, cycles in (("wake", active_cycles), ("standby", STANDBY_CYCLES)):
+        if bench.edges(cycles)[-1] + SETTLE > (windows[name][1] - windows[name][0]) * 1e-12:
+            fail(f"the {name} trace ends before its {cycles} cycles")
+    say(f"active: release on the first edge, lock high from edge {locked}, averaged over cycles "
+        f"{locked} to {active_cycles - 1}; standby: averaged over cycles {STANDBY_SKIPPED} to "
+        f"{STANDBY_CYCLES - 1} of its deck")
     try:
-        active = bench.measure("active", states["wake"], changes, windows["wake"], active=True)
-        parked = bench.measure("standby", states["standby"], changes, windows["standby"], active=False)
+        active = bench.measure("active", states["wake"], changes, windows["wake"], True, active_cycles)
+        parked = bench.measure("standby", states["standby"], changes, windows["standby"], False, STANDBY_CYCLES)
     except (ngspice.SimulationError, power.PowerError, logic_spice.NetlistError) as error:
         fail(str(error))
 
     # in lock and parked as planned
-    if active["clk_out_edges"] != AVERAGED * RATIO:
-        fail(f"{active['clk_out_edges']} clk_out edges over the last {AVERAGED} cycles, not {AVERAGED * RATIO}")
-    if parked["clk_out_edges"] != 0 or parked["run_high"] > 0:
-        fail(f"parked run has {parked['clk_out_edges']} clk_out edges and run high {parked['run_high']:.0%}")
+    edges = int(np.sum(active["edges"][locked:]))
+    if edges != AVERAGED * RATIO:
+        fail(f"{edges} clk_out edges over the {AVERAGED} cycles from the lock, not {AVERAGED * RATIO}")
+    if np.any(parked["edges"]) or np.any(parked["running"] > 0):
+        fail(f"parked run has {int(np.sum(parked['edges']))} clk_out edges and run high "
+             f"{np.max(parked['running']):.0%} of a cycle")
+
+    # parts of each state
+    cells = sorted(bench.blocks.values())
+    parts = ["total", "refc", "logic", *cells]
+    on = averaged(active, locked, parts)
+    off = averaged(parked, STANDBY_SKIPPED, parts)
+    for figures in (on, off):
+        figures["core"] = figures["total"] - figures["outbuf"]
 
     # standby with one refresh over its interval
     # A refresh runs the ring with oe low, so the active cycle's energy bounds it from above.
-    active_cycle = active["core_cycle"] + active["logic_cycle"]
-    parked_cycle = parked["core_cycle"] + parked["logic_cycle"]
-    parked_power = parked["core"] + parked["logic"]
+    active_cycle = (on["total"] + on["logic"]) * T_REF
+    parked_power = off["total"] + off["logic"]
     try:
-        standby = power.standby_power(parked_power, parked_cycle, active_cycle, refresh["cycles"],
+        standby = power.standby_power(parked_power, parked_power * T_REF, active_cycle, refresh["cycles"],
                                       refresh["interval"], T_REF)
     except power.PowerError as error:
         fail(str(error))
     say(f"refresh: {refresh['cycles']} cycles at full bias every {refresh['interval']} cycles, "
         f"bounded by the active cycle's {active_cycle * 1e12:.1f} pJ")
 
-    print(f"active_mw = {(active['core'] + active['logic']) * 1e3:.4f}")
-    print(f"active_core_mw = {active['core'] * 1e3:.4f}")
-    print(f"active_logic_mw = {active['logic'] * 1e3:.4f}")
+    print(f"active_mw = {(on['total'] + on['logic']) * 1e3:.4f}")
+    for part in ["core", "outbuf", "logic", *(cell for cell in cells if cell != "outbuf"), "refc"]:
+        print(f"active_{part}_mw = {on[part] * 1e3:.4f}")
+    print(f"active_lock_cycles = {locked}")
     print(f"standby_uw = {standby * 1e6:.3f}")
     print(f"standby_parked_uw = {parked_power * 1e6:.3f}")
-    print(f"standby_core_uw = {parked['core'] * 1e6:.3f}")
-    print(f"standby_logic_uw = {parked['logic'] * 1e6:.3f}")
     print(f"standby_refresh_uw = {(standby - parked_power) * 1e6:.3f}")
+    for part in ["core", "outbuf", "logic", *(cell for cell in cells if cell != "outbuf"), "refc"]:
+        print(f"standby_{part}_uw = {off[part] * 1e6:.3f}")
+    # parked window in reference cycles after the standby pin: the gate-level dump comes one edge
+    # after the parked count, and the deck's first edge follows it
+    print(f"standby_window_cycles = {PARKED + 2 + STANDBY_SKIPPED}")
+    print(f"refresh_cycles = {refresh['cycles']}")
+    print(f"refresh_interval_cycles = {refresh['interval']}")
     print(f"logic_transistors = {transistors}")
     print(f"logic_slices = {active['slices']}")
     print(f"free_running_mhz = {measured / 1e6:.3f}")
-    print(f"core_cpu_min = {(active['core_cpu'] + parked['core_cpu'] + free_cpu) / 60:.2f}")
-    print(f"logic_cpu_min = {(active['logic_cpu'] + parked['logic_cpu']) / 60:.2f}")
+    logic_cpu = active["logic_cpu"] + parked["logic_cpu"]
+    core_cpu = active["core_cpu"] + parked["core_cpu"] + free_cpu
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_min = {(cpu_seconds(cpu_start) + own.ru_utime + own.ru_stime) / 60:.2f}")
+    print(f"core_cpu_min = {core_cpu / 60:.2f}")
+    print(f"free_running_cpu_min = {free_cpu / 60:.2f}")
+    print(f"active_core_cpu_min = {active['core_cpu'] / 60:.2f}")
+    print(f"standby_core_cpu_min = {parked['core_cpu'] / 60:.2f}")
+    print(f"logic_cpu_min = {logic_cpu / 60:.2f}")
+    print(f"logic_transient_cpu_min = {(active['logic_transient_cpu'] + parked['logic_transient_cpu']) / 60:.2f}")
+    print(f"active_logic_cpu_min = {active['logic_cpu'] / 60:.2f}")
+    print(f"standby_logic_cpu_min = {parked['logic_cpu'] / 60:.2f}")
+    print(f"synth_cpu_min = {synth_cpu / 60:.2f}")
+    print(f"gate_level_cpu_min = {gate_cpu / 60:.2f}")
+    print(f"python_cpu_min = {(own.ru_utime + own.ru_stime) / 60:.2f}")
     return 0
 
 

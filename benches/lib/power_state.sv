@@ -28,6 +28,7 @@ module power_state;
   int tracking;
   int parked;
   int refresh_start, refresh_cycles, cycle_index, interval;
+  int standby_record, record_after_lock;
   real drift;
 
   molinj_logic dut (
@@ -49,10 +50,10 @@ module power_state;
     #(T_REF * 0.75);
   endtask
 
-  // record every net of the netlist over the power bench's run
+  // record every net of the netlist, for a number of cycles or to the end
   // The first window opens the dump file and later ones switch it back on.
   bit recording;
-  task automatic record();
+  task automatic record(input int cycles);
     string path;
     if (!recording) begin
       if (!$value$plusargs("vcd=%s", path)) begin
@@ -65,12 +66,13 @@ module power_state;
     end else begin
       $dumpon;
     end
-    fork
-      begin
-        #(T_REF * 7);
-        $dumpoff;
-      end
-    join_none
+    if (cycles > 0)
+      fork
+        begin
+          #(T_REF * cycles);
+          $dumpoff;
+        end
+      join_none
   endtask
 
   // write every flop's state and the ports
@@ -106,6 +108,11 @@ module power_state;
       tracking = 300;
     if (!$value$plusargs("parked=%d", parked))
       parked = 100;
+    if (!$value$plusargs("standby_record=%d", standby_record) ||
+        !$value$plusargs("record_after_lock=%d", record_after_lock)) begin
+      $display("FATAL: no +standby_record or +record_after_lock");
+      $fatal(1);
+    end
 
     // scale the core model's ring to the transistor ring's measured frequency
     // The core model sets its own drift at time 0, so this waits a step.
@@ -154,7 +161,7 @@ module power_state;
     end
     low_phase();
     dump("standby");
-    record();
+    record(standby_record);
 
     // time one refresh from the bias's return to full power until it parks again
     refresh_start = -1;
@@ -207,7 +214,7 @@ module power_state;
       $fatal(1);
     end
     dump("wake");
-    record();
+    record(0);
     $display("power_state: release armed %0d cycles after the wake", waited);
     waited = 0;
     while (!lock && waited < 40) begin
@@ -219,7 +226,8 @@ module power_state;
       $fatal(1);
     end
     $fdisplay(file, "relock %0d", waited);
-    #(T_REF * 7);
+    repeat (record_after_lock) @(posedge refc);
+    #(T_REF / 2);
     $display("power_state: lock %0d cycles after the release", waited);
     $fclose(file);
     $finish;
