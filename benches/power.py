@@ -22,15 +22,19 @@ T_REF = 1 / F_REF
 RATIO = 15
 # The active state is averaged over the cycles from the first reference edge with the wake's lock
 # high, because the ring restarts on the rounded code: on the drawn cells it ran 0.27 % fast and
-# held 16 clk_out edges in its first whole cycle. Parked, the first two cycles are left out.
+# held 16 clk_out edges in its first whole cycle. Parked, the core's first two cycles are left out.
+# The core runs from the wake's and the standby's dumps, the logic's slices only over the averaged
+# cycles, from dumps the gate-level run takes where those begin.
 AVERAGED = 4
-STANDBY_CYCLES = 6
-STANDBY_SKIPPED = STANDBY_CYCLES - AVERAGED
-# free-running point: the release, then two whole cycles of edges
-FREE_CYCLES = 3
+STANDBY_SKIPPED = 2
+STANDBY_CYCLES = STANDBY_SKIPPED + AVERAGED
+# free-running point: the release, then a whole cycle of edges
+FREE_CYCLES = 2
 # gate-level trace after the standby dump, and after the wake's lock, in reference cycles
-STANDBY_RECORD = STANDBY_CYCLES + 1
+STANDBY_RECORD = STANDBY_CYCLES + 2
 RECORD_AFTER_LOCK = AVERAGED + 3
+# free-running points at most
+CALIBRATIONS = 4
 # reference cycles in standby before its dump, as the gate-level run counts them
 PARKED = 100
 # The deck starts in the low phase of refc, three quarters of a cycle after its rising edge,
@@ -49,11 +53,10 @@ SETTLE = 0.5e-9
 # share one deck on this machine. It runs in slices of this many transistors, each about 1.5 GB.
 SLICE_TRANSISTORS = 1200
 SLICE_INIT = "set ngbehavior=hsa\nset num_threads=1\n"
-# Replayed levels: edges of 50 ps into a kit buffer, a stronger one beyond this fanout, and the
-# unit-delay run's glitches shorter than 30 ps left out.
+# Replayed levels are sources with edges of 50 ps, and the unit-delay run's glitches shorter than
+# 30 ps are left out. A kit buffer in front of each input doubled a slice's transistors and its
+# CPU, and changed a slice's energy by 0.5 %.
 REPLAY_EDGE = 50e-12
-REPLAY_FANOUT = 6
-REPLAY_STRONG = "sky130_fd_sc_hd__clkbuf_8"
 SHORTEST_PULSE = 30
 T_REF_PS = round(T_REF * 1e12)
 # The kit's Verilog models read UNIT_DELAY in their own 1 ns timescale, and the core model takes the
@@ -134,7 +137,7 @@ class Bench:
         missing = [cell for cell in BENCH_CELLS
                    if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.MULTILINE | re.IGNORECASE)]
         self.core_kit = ngspice.kit_cells(missing) if missing else ""
-        used = sorted({cell for cell, _, _ in logic.instances} | set(BENCH_CELLS) | {REPLAY_STRONG})
+        used = sorted({cell for cell, _, _ in logic.instances})
         self.logic_kit = ngspice.kit_cells(used)
         liberty = logic_spice.LIBERTY.read_text()
         self.pin_caps = logic_spice.pin_capacitance(liberty)
@@ -167,14 +170,11 @@ class Bench:
                 by_node[node] = power.delay_outputs(values, rises, FLOP_DELAY_PS, OUTPUT_DELAY_PS)
         return by_node
 
-    def driver(self, node, changes, start, fanout):
-        """A kit buffer on the bench's supply that replays one node from the trace."""
+    def driver(self, node, changes, start):
+        """A source that replays one node from the trace."""
         points = power.replay_points(changes, start, self.vdd, REPLAY_EDGE, SHORTEST_PULSE)
         text = " ".join(f"{time:.5e} {level:.4g}" for time, level in points)
-        cell = REPLAY_STRONG if fanout > REPLAY_FANOUT else "sky130_fd_sc_hd__buf_2"
-        return (f"v_{node} {node}_src 0 pwl({text})\n"
-                f"r_{node} {node}_src {node}_in 1k\n"
-                f"x_{node} {node}_in 0 0 vbench vbench {node} {cell}\n")
+        return f"v_{node} {node} 0 pwl({text})"
 
     def flop_ic(self, state, instances, prefix):
         lines = []
@@ -254,7 +254,7 @@ class Bench:
         for port in LOGIC_PORTS_IN:
             if port not in levels:
                 fail(f"the trace holds no {port}")
-            lines.append(self.driver(port, levels[port], start, 1))
+            lines.append(self.driver(port, levels[port], start))
         if active:
             lines.append("* pulse gate arm and hold flops")
             for instance, value in PULSEGATE_FLOPS.items():
@@ -295,8 +295,8 @@ class Bench:
         name = f"free_band{band}_fine{fine}"
         _, _, _, rises = self.core_run(name, levels, 0, True, FREE_CYCLES)
         rises = rises[rises > self.edges(FREE_CYCLES)[1]]
-        if len(rises) < 10:
-            fail(f"{name}: {len(rises)} clk_out edges over the last {FREE_CYCLES - 1} cycles")
+        if len(rises) < 5:
+            fail(f"{name}: {len(rises)} clk_out edges after the first cycle")
         return (len(rises) - 1) / (rises[-1] - rises[0])
 
     def slice_run(self, name, cells, state, levels, start, cycles):
@@ -304,26 +304,19 @@ class Bench:
         port_load = self.pin_caps["sky130_fd_sc_hd__buf_2"]["A"]
         text, inputs = logic_spice.write_slice(self.logic, self.pins, cells, self.wire_load, self.pin_caps,
                                                port_load)
-        fanout = {}
-        for position in cells:
-            for pin, bit in self.logic.instances[position][2].items():
-                if pin not in logic_spice.OUTPUT_PINS and bit[0] != "const":
-                    node = self.nets.node(self.nets.find(bit))
-                    fanout[node] = fanout.get(node, 0) + 1
         lines = [
             f"* molinj power bench, logic slice, {name}",
             f".include {self.header}",
             self.logic_kit,
             text,
             "vlogic vlogic 0 {vdd}",
-            "vbench vbench 0 {vdd}",
             "xslice " + " ".join(inputs) + " vlogic 0 logic_slice",
             "* levels the slice reads, replayed from the gate-level trace",
         ]
         for node in inputs:
             if node not in levels:
                 fail(f"{name}: the trace holds no {node}")
-            lines.append(self.driver(node, levels[node], start, fanout.get(node, 1)))
+            lines.append(self.driver(node, levels[node], start))
         instances = [self.logic.instances[position][1] for position in cells
                      if self.logic.instances[position][1] in self.flop_cells]
         lines += ["* flop states from the gate-level run", *self.flop_ic(state, instances, "xslice")]
@@ -333,28 +326,36 @@ class Bench:
         sim_time, (current,) = ngspice.read_wrdata(self.slice_work / f"{name}.dat", 1)
         return power.cycle_energies(sim_time, current, self.vdd, edges), transient_seconds(log, name)
 
-    def measure(self, label, state, changes, window, active, cycles):
-        """Each block's and the logic's energy in each reference cycle of one state."""
-        levels = self.levels(changes, window)
-        start = window[0]
+    def measure(self, label, changes, core_state, logic_state, active, cycles):
+        """Each block's energy in each reference cycle of one state, and the logic's in its last AVERAGED.
+
+        Each state is (window, dump): the core's window opens cycles - AVERAGED reference cycles
+        before the logic's.
+        """
+        (core_window, _), (logic_window, flops) = core_state, logic_state
+        if logic_window[0] - core_window[0] != (cycles - AVERAGED) * T_REF_PS:
+            fail(f"{label}: the logic's window opens {logic_window[0] - core_window[0]} ps after the core's")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        core, edges, running, _ = self.core_run(f"{label}_core", levels, start, active, cycles)
+        core, edges, running, _ = self.core_run(f"{label}_core", self.levels(changes, core_window),
+                                                core_window[0], active, cycles)
         core_cpu = cpu_seconds(before)
         say(f"{label}: core {core_cpu / 60:.1f} CPU minutes, cycles "
             + ", ".join(f"{energy * 1e12:.1f}" for energy in core["total"]) + " pJ, clk_out edges "
             + ", ".join(str(count) for count in edges))
         groups = logic_spice.slices(self.logic, SLICE_TRANSISTORS, logic_spice.per_cell_transistors())
-        logic = np.zeros(cycles)
+        levels = self.levels(changes, logic_window)
+        logic = np.zeros(AVERAGED)
         transient = 0.0
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         for number, cells in enumerate(groups, start=1):
-            energies, seconds = self.slice_run(f"{label}_slice{number:03d}", cells, state, levels, start, cycles)
+            energies, seconds = self.slice_run(f"{label}_slice{number:03d}", cells, flops, levels,
+                                               logic_window[0], AVERAGED)
             logic += energies
             transient += seconds
             say(f"{label}: slice {number}/{len(groups)} ({len(cells)} cells): "
                 + ", ".join(f"{energy * 1e12:.2f}" for energy in energies) + " pJ, "
                 f"{cpu_seconds(before) / 60:.1f} CPU minutes so far")
-        core["logic"] = logic
+        core["logic"] = np.concatenate((np.full(cycles - AVERAGED, np.nan), logic))
         return {"energies": core, "edges": edges, "running": running, "core_cpu": core_cpu,
                 "logic_cpu": cpu_seconds(before), "logic_transient_cpu": transient, "slices": len(groups)}
 
@@ -407,33 +408,27 @@ def gate_level_state(work, verilog, netlist, drift):
     trace = work / "power_trace.vcd"
     text = run(["vvp", "-n", str(vvp), f"+state={dump}", f"+vcd={trace}", f"+ring_table={RING_TABLE}",
                 f"+injection_table={INJECTION_TABLE}", f"+drift={drift:.6f}", f"+standby_record={STANDBY_RECORD}",
-                f"+record_after_lock={RECORD_AFTER_LOCK}", f"+parked={PARKED}"], "vvp")
+                f"+standby_skipped={STANDBY_SKIPPED}", f"+record_after_lock={RECORD_AFTER_LOCK}",
+                f"+parked={PARKED}"], "vvp")
     for line in text.splitlines():
         if line.startswith("power_state:"):
             say(line.split(": ", 1)[1])
     states, refresh, relock = power.read_state(dump.read_text(), [instance for instance, _ in flops])
-    for name in ("wake", "standby"):
+    for name in ("wake", "locked", "standby", "parked"):
         if name not in states:
             fail(f"the gate-level run dumped no {name} state")
     if relock is None:
         fail("the gate-level run dumped no relock")
-    # The wake's trace runs until RECORD_AFTER_LOCK edges after the one at which lock was seen.
-    lengths = {"standby": STANDBY_RECORD, "wake": relock + RECORD_AFTER_LOCK - 1}
+    if states["wake"]["ports"].get("lock") != 0 or states["locked"]["ports"].get("lock") != 1:
+        fail(f"lock reads {states['wake']['ports'].get('lock')} at the wake's dump and "
+             f"{states['locked']['ports'].get('lock')} at the locked one")
+    # each window runs a cycle past its deck
+    lengths = {"wake": relock + AVERAGED + 1, "locked": AVERAGED + 1, "standby": STANDBY_CYCLES + 1,
+               "parked": AVERAGED + 1}
     windows = {name: (round(states[name]["time"]), round(states[name]["time"]) + lengths[name] * T_REF_PS)
                for name in lengths}
     changes = vcd.read(trace.read_text(), list(windows.values()))
-    return states, refresh, relock, windows, changes
-
-
-def lock_edge(changes, window, edges):
-    """The deck's first reference edge after the logic raises lock in a window of the trace."""
-    if ("lock", None) not in changes[window]:
-        fail("the trace holds no lock")
-    try:
-        rise = power.first_rise(changes[window][("lock", None)])
-    except power.PowerError:
-        fail("lock does not rise in the wake's trace")
-    return int(np.searchsorted(edges, (rise - window[0]) * 1e-12, side="right"))
+    return {name: (windows[name], states[name]) for name in lengths}, refresh, relock, changes
 
 
 def averaged(state, first, parts):
@@ -467,45 +462,67 @@ def main():
     except power.PowerError as error:
         fail(str(error))
 
-    # scale the core model's ring to the transistors at the table's code for N x 50 MHz
+    # scale the core model's ring to the transistors where the calibration will land
     # The table's codes between a band's ends follow the bias DAC's currents, not the ring, so the
-    # ring on the whole core runs off it (1.28 % slow at band 9 on the schematic). The injection can
-    # absorb only about 0.07 % a cycle, so the logic calibrates on the scaled table.
+    # ring on the whole core runs off it (1.28 % slow at band 9 on the schematic), and by another
+    # share at each band. The injection can absorb only about 0.07 % a cycle, so the ring is
+    # measured at the table's code for N x 50 MHz, and again at the scaled table's code for it
+    # until that moves by a fine code or less; the logic then calibrates once on the scaled table.
     table = ring_table()
+    free_cpu = 0.0
     try:
-        band, fine = power.nearest_code(table, RATIO * F_REF)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        measured = bench.free_running(band, fine, DLY_MIDDLE)
+        code = power.nearest_code(table, RATIO * F_REF)
+        for attempt in range(1, CALIBRATIONS + 1):
+            band, fine = code
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            measured = bench.free_running(band, fine, DLY_MIDDLE)
+            free_cpu += cpu_seconds(before)
+            drift = measured / table[band][fine] - 1
+            code = power.nearest_code({key: [value * (1 + drift) for value in values]
+                                       for key, values in table.items()}, RATIO * F_REF)
+            say(f"free-running at band {band}, fine {fine}: {measured / 1e6:.2f} MHz, {drift:+.3%} of the "
+                f"table in {RING_TABLE.name}, which puts N x 50 MHz at band {code[0]}, fine {code[1]}")
+            if code[0] == band and abs(code[1] - fine) <= 1:
+                break
+        else:
+            fail(f"the scaled table's code still moved after {CALIBRATIONS} free-running points")
     except (ngspice.SimulationError, power.PowerError) as error:
         fail(str(error))
-    drift = measured / table[band][fine] - 1
-    free_cpu = cpu_seconds(before)
-    say(f"free-running at band {band}, fine {fine}: {measured / 1e6:.2f} MHz, "
-        f"{drift:+.3%} of the table in {RING_TABLE.name}, {free_cpu / 60:.1f} CPU minutes")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        states, refresh, relock, windows, changes = gate_level_state(work, verilog, logic, drift)
+        states, refresh, relock, changes = gate_level_state(work, verilog, logic, drift)
     except (power.PowerError, vcd.VcdError, OSError) as error:
         fail(str(error))
     gate_cpu = cpu_seconds(before)
-    ports = states["wake"]["ports"]
+    landed = states["locked"][1]["ports"]
+    word = landed["word"] / 256
+    if landed["band"] != band or abs(word - fine) > 1.5:
+        fail(f"the calibration landed at band {landed['band']}, word {word:.2f}, away from the free-running "
+             f"point at band {band}, fine {fine}")
+    ports = states["wake"][1]["ports"]
     if ports.get("go") != 1 or ports.get("div_p") != RATIO - 8:
         fail(f"the wake state has go {ports.get('go')} and div_p {ports.get('div_p')}")
-    say(f"codes: band {ports['band']}, fine {ports['fine']} (word {ports['word'] / 256:.2f}), dly {ports['dly']}, "
-        f"strength {ports['str']}; lock seen on the {relock}th edge after the wake's dump")
+    say(f"wake codes: band {ports['band']}, fine {ports['fine']} (word {ports['word'] / 256:.2f}), "
+        f"dly {ports['dly']}, strength {ports['str']}; locked word {word:.2f}")
 
     # active from the wake's lock, parked after the settling cycles
-    locked = lock_edge(changes, windows["wake"], bench.edges(relock + AVERAGED))
-    active_cycles = locked + AVERAGED
-    for name, cycles in (("wake", active_cycles), ("standby", STANDBY_CYCLES)):
-        if bench.edges(cycles)[-1] + SETTLE > (windows[name][1] - windows[name][0]) * 1e-12:
-            fail(f"the {name} trace ends before its {cycles} cycles")
-    say(f"active: release on the first edge, lock high from edge {locked}, averaged over cycles "
-        f"{locked} to {active_cycles - 1}; standby: averaged over cycles {STANDBY_SKIPPED} to "
-        f"{STANDBY_CYCLES - 1} of its deck")
+    # The trace's refc rises a quarter cycle after each dump, and lock must rise in the cycle before
+    # the locked dump.
+    locked = relock
+    wake_window, locked_window = states["wake"][0], states["locked"][0]
     try:
-        active = bench.measure("active", states["wake"], changes, windows["wake"], True, active_cycles)
-        parked = bench.measure("standby", states["standby"], changes, windows["standby"], False, STANDBY_CYCLES)
+        rise = power.first_rise(changes[wake_window].get(("lock", None), []))
+    except power.PowerError:
+        fail("lock does not rise in the wake's trace")
+    if not wake_window[0] + (locked - 0.75) * T_REF_PS < rise < locked_window[0]:
+        fail(f"lock rises {rise - wake_window[0]} ps after the wake's dump, outside cycle {locked - 1}")
+    active_cycles = locked + AVERAGED
+    say(f"active: release on edge 0, lock high from edge {locked}, averaged over cycles {locked} to "
+        f"{active_cycles - 1}; standby: averaged over cycles {STANDBY_SKIPPED} to {STANDBY_CYCLES - 1} "
+        f"of its deck")
+    try:
+        active = bench.measure("active", changes, states["wake"], states["locked"], True, active_cycles)
+        parked = bench.measure("standby", changes, states["standby"], states["parked"], False, STANDBY_CYCLES)
     except (ngspice.SimulationError, power.PowerError, logic_spice.NetlistError) as error:
         fail(str(error))
 
@@ -554,6 +571,8 @@ def main():
     print(f"logic_transistors = {transistors}")
     print(f"logic_slices = {active['slices']}")
     print(f"free_running_mhz = {measured / 1e6:.3f}")
+    print(f"free_running_drift_pct = {drift * 100:.3f}")
+    print(f"free_running_points = {attempt}")
     logic_cpu = active["logic_cpu"] + parked["logic_cpu"]
     core_cpu = active["core_cpu"] + parked["core_cpu"] + free_cpu
     own = resource.getrusage(resource.RUSAGE_SELF)

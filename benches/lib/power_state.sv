@@ -28,7 +28,7 @@ module power_state;
   int tracking;
   int parked;
   int refresh_start, refresh_cycles, cycle_index, interval;
-  int standby_record, record_after_lock;
+  int standby_record, standby_skipped, record_after_lock;
   real drift;
 
   molinj_logic dut (
@@ -109,8 +109,9 @@ module power_state;
     if (!$value$plusargs("parked=%d", parked))
       parked = 100;
     if (!$value$plusargs("standby_record=%d", standby_record) ||
+        !$value$plusargs("standby_skipped=%d", standby_skipped) ||
         !$value$plusargs("record_after_lock=%d", record_after_lock)) begin
-      $display("FATAL: no +standby_record or +record_after_lock");
+      $display("FATAL: no +standby_record, +standby_skipped or +record_after_lock");
       $fatal(1);
     end
 
@@ -148,10 +149,8 @@ module power_state;
       $display("FATAL: not in lock after %0d cycles of tracking", tracking);
       $fatal(1);
     end
-    low_phase();
-    dump("active");
 
-    // park and dump the standby state
+    // park and dump the standby state, and again where the logic's window starts
     @(negedge refc);
     standby = 1'b1;
     repeat (parked) @(posedge refc);
@@ -162,6 +161,8 @@ module power_state;
     low_phase();
     dump("standby");
     record(standby_record);
+    repeat (standby_skipped) low_phase();
+    dump("parked");
 
     // time one refresh from the bias's return to full power until it parks again
     refresh_start = -1;
@@ -194,9 +195,10 @@ module power_state;
     end
     while (!low || go)
       @(posedge refc);
-    $fdisplay(file, "refresh %0d %0d %0d", refresh_start + parked, refresh_cycles, interval);
+    refresh_start = refresh_start + parked + standby_skipped + 1;
+    $fdisplay(file, "refresh %0d %0d %0d", refresh_start, refresh_cycles, interval);
     $display("power_state: refresh after %0d cycles of standby, %0d cycles at full bias, every %0d cycles",
-             refresh_start + parked, refresh_cycles, interval);
+             refresh_start, refresh_cycles, interval);
 
     // wake and dump the low phase before the release edge
     // The pulse gate has taken go on the falling edge, so the next rising
@@ -216,19 +218,22 @@ module power_state;
     dump("wake");
     record(0);
     $display("power_state: release armed %0d cycles after the wake", waited);
+
+    // dump the low phase before the first reference edge with lock high
     waited = 0;
-    while (!lock && waited < 40) begin
-      @(posedge refc);
+    do begin
+      low_phase();
       waited++;
-    end
+    end while (!lock && waited < 40);
     if (!lock) begin
       $display("FATAL: no lock within %0d cycles of the release", waited);
       $fatal(1);
     end
+    dump("locked");
     $fdisplay(file, "relock %0d", waited);
     repeat (record_after_lock) @(posedge refc);
     #(T_REF / 2);
-    $display("power_state: lock %0d cycles after the release", waited);
+    $display("power_state: lock high from reference edge %0d, the release being edge 0", waited);
     $fclose(file);
     $finish;
   end
