@@ -28,10 +28,13 @@ RATIO = 15
 AVERAGED = 4
 STANDBY_SKIPPED = 2
 STANDBY_CYCLES = STANDBY_SKIPPED + AVERAGED
+# Parked, the logic clocks its standby timer on one cycle in 16, the period of the timer's
+# prescaler, so its slices run over 16 cycles.
+STANDBY_LOGIC_CYCLES = 16
 # free-running point: the release, then a whole cycle of edges
 FREE_CYCLES = 2
 # gate-level trace after the standby dump, and after the wake's lock, in reference cycles
-STANDBY_RECORD = STANDBY_CYCLES + 2
+STANDBY_RECORD = STANDBY_SKIPPED + STANDBY_LOGIC_CYCLES + 2
 RECORD_AFTER_LOCK = AVERAGED + 3
 # free-running points at most
 CALIBRATIONS = 4
@@ -49,8 +52,8 @@ SLICE_STEP = 1e-9
 SETTLE = 0.5e-9
 # ngspice copies the kit's bin models into every transistor it expands, about 0.8 MB each and in
 # a time that grows with the square of their number (8,960 transistors: 7.0 GB and 56 s with the
-# HSPICE-compatible parser, 2,240 took 118 s with the default one), so the logic's 86,000 cannot
-# share one deck on this machine. It runs in slices of this many transistors, each about 1.5 GB.
+# HSPICE-compatible parser, 2,240 took 118 s with the default one), so the logic's 83,000 cannot
+# share one deck on this machine. It runs in slices of this many transistors, each about 0.75 GB.
 SLICE_TRANSISTORS = 1200
 SLICE_INIT = "set ngbehavior=hsa\nset num_threads=1\n"
 # Replayed levels are sources with edges of 50 ps, and the unit-delay run's glitches shorter than
@@ -326,8 +329,8 @@ class Bench:
         sim_time, (current,) = ngspice.read_wrdata(self.slice_work / f"{name}.dat", 1)
         return power.cycle_energies(sim_time, current, self.vdd, edges), transient_seconds(log, name)
 
-    def measure(self, label, changes, core_state, logic_state, active, cycles):
-        """Each block's energy in each reference cycle of one state, and the logic's in its last AVERAGED.
+    def measure(self, label, changes, core_state, logic_state, active, cycles, logic_cycles):
+        """Each block's energy in each reference cycle of one state, and the logic's in its own cycles.
 
         Each state is (window, dump): the core's window opens cycles - AVERAGED reference cycles
         before the logic's.
@@ -344,19 +347,18 @@ class Bench:
             + ", ".join(str(count) for count in edges))
         groups = logic_spice.slices(self.logic, SLICE_TRANSISTORS, logic_spice.per_cell_transistors())
         levels = self.levels(changes, logic_window)
-        logic = np.zeros(AVERAGED)
+        logic = np.zeros(logic_cycles)
         transient = 0.0
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         for number, cells in enumerate(groups, start=1):
             energies, seconds = self.slice_run(f"{label}_slice{number:03d}", cells, flops, levels,
-                                               logic_window[0], AVERAGED)
+                                               logic_window[0], logic_cycles)
             logic += energies
             transient += seconds
             say(f"{label}: slice {number}/{len(groups)} ({len(cells)} cells): "
                 + ", ".join(f"{energy * 1e12:.2f}" for energy in energies) + " pJ, "
                 f"{cpu_seconds(before) / 60:.1f} CPU minutes so far")
-        core["logic"] = np.concatenate((np.full(cycles - AVERAGED, np.nan), logic))
-        return {"energies": core, "edges": edges, "running": running, "core_cpu": core_cpu,
+        return {"energies": core, "logic": logic, "edges": edges, "running": running, "core_cpu": core_cpu,
                 "logic_cpu": cpu_seconds(before), "logic_transient_cpu": transient, "slices": len(groups)}
 
 
@@ -424,7 +426,7 @@ def gate_level_state(work, verilog, netlist, drift):
              f"{states['locked']['ports'].get('lock')} at the locked one")
     # each window runs a cycle past its deck
     lengths = {"wake": relock + AVERAGED + 1, "locked": AVERAGED + 1, "standby": STANDBY_CYCLES + 1,
-               "parked": AVERAGED + 1}
+               "parked": STANDBY_LOGIC_CYCLES + 1}
     windows = {name: (round(states[name]["time"]), round(states[name]["time"]) + lengths[name] * T_REF_PS)
                for name in lengths}
     changes = vcd.read(trace.read_text(), list(windows.values()))
@@ -432,9 +434,11 @@ def gate_level_state(work, verilog, netlist, drift):
 
 
 def averaged(state, first, parts):
-    """Mean power of each part over the AVERAGED cycles from the first."""
+    """Mean power of each of the core's parts over the AVERAGED cycles from the first, and the logic's."""
     judged = slice(first, first + AVERAGED)
-    return {part: power.mean_power(state["energies"][part][judged], T_REF) for part in parts}
+    figures = {part: power.mean_power(state["energies"][part][judged], T_REF) for part in parts}
+    figures["logic"] = power.mean_power(state["logic"], T_REF)
+    return figures
 
 
 def main():
@@ -518,11 +522,12 @@ def main():
         fail(f"lock rises {rise - wake_window[0]} ps after the wake's dump, outside cycle {locked - 1}")
     active_cycles = locked + AVERAGED
     say(f"active: release on edge 0, lock high from edge {locked}, averaged over cycles {locked} to "
-        f"{active_cycles - 1}; standby: averaged over cycles {STANDBY_SKIPPED} to {STANDBY_CYCLES - 1} "
-        f"of its deck")
+        f"{active_cycles - 1}; standby: the core averaged over cycles {STANDBY_SKIPPED} to "
+        f"{STANDBY_CYCLES - 1} of its deck, the logic over {STANDBY_LOGIC_CYCLES} cycles from {STANDBY_SKIPPED}")
     try:
-        active = bench.measure("active", changes, states["wake"], states["locked"], True, active_cycles)
-        parked = bench.measure("standby", changes, states["standby"], states["parked"], False, STANDBY_CYCLES)
+        active = bench.measure("active", changes, states["wake"], states["locked"], True, active_cycles, AVERAGED)
+        parked = bench.measure("standby", changes, states["standby"], states["parked"], False, STANDBY_CYCLES,
+                               STANDBY_LOGIC_CYCLES)
     except (ngspice.SimulationError, power.PowerError, logic_spice.NetlistError) as error:
         fail(str(error))
 
@@ -536,7 +541,7 @@ def main():
 
     # parts of each state
     cells = sorted(bench.blocks.values())
-    parts = ["total", "refc", "logic", *cells]
+    parts = ["total", "refc", *cells]
     on = averaged(active, locked, parts)
     off = averaged(parked, STANDBY_SKIPPED, parts)
     for figures in (on, off):
@@ -566,6 +571,7 @@ def main():
     # parked window in reference cycles after the standby pin: the gate-level dump comes one edge
     # after the parked count, and the deck's first edge follows it
     print(f"standby_window_cycles = {PARKED + 2 + STANDBY_SKIPPED}")
+    print(f"standby_logic_cycles = {STANDBY_LOGIC_CYCLES}")
     print(f"refresh_cycles = {refresh['cycles']}")
     print(f"refresh_interval_cycles = {refresh['interval']}")
     print(f"logic_transistors = {transistors}")
