@@ -13,6 +13,16 @@ def cycle_energies(time, current, vdd, edges):
     The current is the ngspice branch current of the supply's source, which is negative while the
     source delivers power, so the energy is -vdd times its integral.
     """
+    time, current, edges = checked_record(time, current, edges)
+
+    # integrate by trapezoids with the edges inserted as points
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    at_edges = np.interp(edges, time, charge)
+    return -vdd * np.diff(at_edges)
+
+
+def checked_record(time, current, edges):
+    """A current record and its edges as arrays, refused if they cannot be integrated."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     edges = np.asarray(edges, dtype=float)
@@ -26,11 +36,7 @@ def cycle_energies(time, current, vdd, edges):
         raise PowerError("at least two rising edge times are needed")
     if edges[0] < time[0] or edges[-1] > time[-1]:
         raise PowerError(f"edges {edges[0]:.4e} to {edges[-1]:.4e} s fall outside the record")
-
-    # integrate by trapezoids with the edges inserted as points
-    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
-    at_edges = np.interp(edges, time, charge)
-    return -vdd * np.diff(at_edges)
+    return time, current, edges
 
 
 def mean_power(energies, period):
@@ -211,9 +217,14 @@ def split_supplies(text, supply="vdd"):
 def charging_energies(time, current, vdd, edges):
     """Energy a supply spends charging a load in each interval, from the current into the load, in J.
 
-    Only the current into the load draws on the supply; the charge it gives back flows to ground.
+    Only the charge into the load draws on the supply; the charge it gives back flows to ground.
+    Each step's charge is taken before its sign, because a trapezoidal integrator's current rings
+    from point to point after an edge, and clipped points read 5 to 22 % high.
     """
-    return cycle_energies(time, -np.clip(np.asarray(current, dtype=float), 0.0, None), vdd, edges)
+    time, current, edges = checked_record(time, current, edges)
+    steps = np.clip(np.diff(time) * (current[1:] + current[:-1]) / 2, 0.0, None)
+    rising = np.concatenate(([0.0], np.cumsum(steps)))
+    return vdd * np.diff(np.interp(edges, time, rising))
 
 
 def first_rise(changes):

@@ -213,6 +213,12 @@ def test_charging_energies():
     assert energies == pytest.approx([VDD * 10e-15, 0.0], rel=1e-3, abs=1e-20)
     energies = power.charging_energies(time, -both, VDD, [0.0, T_REF, 2 * T_REF])
     assert energies == pytest.approx([0.0, VDD * 10e-15], rel=1e-3, abs=1e-20)
+    print("power: a current that rings from point to point around zero charges nothing, a nan fails")
+    time = np.linspace(0.0, T_REF, 101)
+    ringing = np.where(np.arange(101) % 2 == 0, 1e-3, -1e-3)
+    assert power.charging_energies(time, ringing, VDD, [0.0, T_REF]) == pytest.approx([0.0], abs=1e-20)
+    with pytest.raises(power.PowerError, match="not finite"):
+        power.charging_energies(time, np.where(time > T_REF / 2, np.nan, ringing), VDD, [0.0, T_REF])
 
 
 def test_first_rise():
