@@ -20,8 +20,26 @@ from molinj import measure, ngspice, power, vcd  # noqa: E402
 F_REF = 50e6
 T_REF = 1 / F_REF
 RATIO = 15
-CYCLES = 5
+# The active state is averaged over the cycles from the first reference edge with the wake's lock
+# high, because the ring restarts on the rounded code: on the drawn cells it ran 0.27 % fast and
+# held 16 clk_out edges in its first whole cycle. Parked, the core's first two cycles are left out.
+# The core runs from the wake's and the standby's dumps, the logic's slices only over the averaged
+# cycles, from dumps the gate-level run takes where those begin.
 AVERAGED = 4
+STANDBY_SKIPPED = 2
+STANDBY_CYCLES = STANDBY_SKIPPED + AVERAGED
+# Parked, the logic clocks its standby timer on one cycle in 16, the period of the timer's
+# prescaler, so its slices run over 16 cycles.
+STANDBY_LOGIC_CYCLES = 16
+# free-running point: the release, then a whole cycle of edges
+FREE_CYCLES = 2
+# gate-level trace after the standby dump, and after the wake's lock, in reference cycles
+STANDBY_RECORD = STANDBY_SKIPPED + STANDBY_LOGIC_CYCLES + 2
+RECORD_AFTER_LOCK = AVERAGED + 3
+# free-running points at most
+CALIBRATIONS = 4
+# reference cycles in standby before its dump, as the gate-level run counts them
+PARKED = 100
 # The deck starts in the low phase of refc, three quarters of a cycle after its rising edge,
 # where the gate-level run took its dump, so the first reference edge comes a quarter cycle in.
 FIRST_EDGE = 4.5e-9
@@ -34,18 +52,24 @@ SLICE_STEP = 1e-9
 SETTLE = 0.5e-9
 # ngspice copies the kit's bin models into every transistor it expands, about 0.8 MB each and in
 # a time that grows with the square of their number (8,960 transistors: 7.0 GB and 56 s with the
-# HSPICE-compatible parser, 2,240 took 118 s with the default one), so the logic's 86,000 cannot
-# share one deck on this machine. It runs in slices of this many transistors, each about 1.5 GB.
+# HSPICE-compatible parser, 2,240 took 118 s with the default one), so the logic's 83,000 cannot
+# share one deck on this machine. It runs in slices of this many transistors, each about 0.75 GB.
 SLICE_TRANSISTORS = 1200
 SLICE_INIT = "set ngbehavior=hsa\nset num_threads=1\n"
-# Replayed levels: edges of 50 ps into a kit buffer, a stronger one beyond this fanout, and the
-# unit-delay run's glitches shorter than 30 ps left out.
+# Replayed levels are sources with edges of 50 ps, and the unit-delay run's glitches shorter than
+# 30 ps are left out. A kit buffer in front of each input doubled a slice's transistors and its
+# CPU, and changed a slice's energy by 0.5 %.
 REPLAY_EDGE = 50e-12
-REPLAY_FANOUT = 6
-REPLAY_STRONG = "sky130_fd_sc_hd__clkbuf_8"
 SHORTEST_PULSE = 30
-# the gate-level trace holds six reference cycles from each dump, in ps
-TRACE_LENGTH = 6 * round(T_REF * 1e12)
+T_REF_PS = round(T_REF * 1e12)
+# The kit's Verilog models read UNIT_DELAY in their own 1 ns timescale, and the core model takes the
+# logic's codes 10 ps after refc. At #1 every code reached it a reference cycle late, so at some
+# drifts the FTL and alignment missed the calibration's timeout and no lock came. The flops switch
+# 1 ps after refc, and the replay moves those changes to 1 ns, where the earlier runs had them, so
+# a replayed flop input never races its clock.
+FLOP_DELAY = "#0.001"
+FLOP_DELAY_PS = 1
+OUTPUT_DELAY_PS = 1000
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 VVP_SOURCES = ["primitives.v", "sky130_fd_sc_hd.v"]
 TABLES = ROOT / "tests/cases"
@@ -62,6 +86,8 @@ LOGIC_PORTS_IN = ["band0", "band1", "band2", "band3", "fine0", "fine1", "fine2",
                   "fast", "low", "str0", "str1", "str2", "str3", "dly0", "dly1", "dly2", "dly3", "dly4",
                   "go", "oe", "divp0", "divp1", "divp2"]
 COUNT_NETS = [f"cnt{bit}" for bit in range(5)]
+# trim of the free-running point, the alignment's reset value
+DLY_MIDDLE = 16
 
 
 def say(text):
@@ -89,7 +115,9 @@ def run(command, what, cwd=ROOT):
     result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if result.returncode != 0:
         text = (result.stdout + result.stderr).strip().splitlines()
-        fail(f"{what} failed: {text[-1] if text else 'no output'}")
+        # report the bench's own FATAL line, because Icarus ends a $fatal with its scope and time
+        reasons = [line for line in text if line.startswith("FATAL: ") and not line.rstrip().endswith(":")]
+        fail(f"{what} failed: {reasons[0] if reasons else text[-1] if text else 'no output'}")
     return result.stdout
 
 
@@ -112,7 +140,7 @@ class Bench:
         missing = [cell for cell in BENCH_CELLS
                    if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.MULTILINE | re.IGNORECASE)]
         self.core_kit = ngspice.kit_cells(missing) if missing else ""
-        used = sorted({cell for cell, _, _ in logic.instances} | set(BENCH_CELLS) | {REPLAY_STRONG})
+        used = sorted({cell for cell, _, _ in logic.instances})
         self.logic_kit = ngspice.kit_cells(used)
         liberty = logic_spice.LIBERTY.read_text()
         self.pin_caps = logic_spice.pin_capacitance(liberty)
@@ -120,8 +148,9 @@ class Bench:
         self.pins = logic_spice.kit_pins()
         self.nets = logic_spice.Nets(logic)
         self.flop_cells = dict((instance, cell) for instance, cell in logic_spice.flops(logic))
-        self.stop = FIRST_EDGE + CYCLES * T_REF + SETTLE
-        self.edges = FIRST_EDGE + T_REF * np.arange(CYCLES + 1)
+        self.core_text, self.blocks = power.split_supplies((ROOT / "spice/molinj_core.spice").read_text())
+        self.core_path = work / "molinj_core_supplies.spice"
+        self.core_path.write_text(self.core_text)
         # Slices run in their own folder, whose .spiceinit sets the HSPICE-compatible parser: it
         # loaded a slice in 17 s against 3 minutes and gave the same energies to eight digits.
         self.slice_work = work / "slices"
@@ -131,23 +160,24 @@ class Bench:
     # replayed levels
 
     def levels(self, changes, window):
-        """Each netlist node's changes in one window of the gate-level trace."""
+        """Each netlist node's changes in one window of the gate-level trace, flop outputs delayed."""
+        if ("refc", None) not in changes[window]:
+            raise power.PowerError("the trace holds no refc")
+        rises = power.clock_rises(changes[window][("refc", None)])
         by_node = {}
         for (name, index), values in changes[window].items():
             if name not in self.logic.widths:
                 continue
             node = self.nets.node(self.nets.find((name, index)))
-            by_node.setdefault(node, values)
+            if node not in by_node:
+                by_node[node] = power.delay_outputs(values, rises, FLOP_DELAY_PS, OUTPUT_DELAY_PS)
         return by_node
 
-    def driver(self, node, changes, start, fanout):
-        """A kit buffer on the bench's supply that replays one node from the trace."""
+    def driver(self, node, changes, start):
+        """A source that replays one node from the trace."""
         points = power.replay_points(changes, start, self.vdd, REPLAY_EDGE, SHORTEST_PULSE)
         text = " ".join(f"{time:.5e} {level:.4g}" for time, level in points)
-        cell = REPLAY_STRONG if fanout > REPLAY_FANOUT else "sky130_fd_sc_hd__buf_2"
-        return (f"v_{node} {node}_src 0 pwl({text})\n"
-                f"r_{node} {node}_src {node}_in 1k\n"
-                f"x_{node} {node}_in 0 0 vbench vbench {node} {cell}\n")
+        return f"v_{node} {node} 0 pwl({text})"
 
     def flop_ic(self, state, instances, prefix):
         lines = []
@@ -158,14 +188,14 @@ class Bench:
             lines.append(f".ic v({name}.{high})={self.vdd * value:g} v({name}.{low})={self.vdd * (1 - value):g}")
         return lines
 
-    def control(self, step, name, saved):
+    def control(self, step, stop, name, saved):
         return [
             ".control",
             "set num_threads=1",
             "option method=trap klu",
             f"save {' '.join(saved)}",
-            f"tran {step:.4e} {self.stop:.4e} 0 {step:.4e}",
-            "rusage time",
+            f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+            "rusage time trantime",
             f"wrdata {name}.dat {' '.join(saved)}",
             "quit",
             ".endc",
@@ -173,10 +203,10 @@ class Bench:
             "",
         ]
 
-    def reference(self):
+    def reference(self, stop):
         points = ["0 0"]
         edge = FIRST_EDGE
-        while edge < self.stop:
+        while edge < stop:
             start = edge - REF_EDGE / 2
             points += [f"{start:.6e} 0", f"{start + REF_EDGE:.6e} {self.vdd}",
                        f"{start + T_REF / 2:.6e} {self.vdd}", f"{start + T_REF / 2 + REF_EDGE:.6e} 0"]
@@ -190,53 +220,74 @@ class Bench:
 
     # runs
 
-    def core_run(self, name, levels, start, active):
-        """The analog core with the logic's outputs replayed and its inputs as loads."""
+    def edges(self, cycles):
+        return FIRST_EDGE + T_REF * np.arange(cycles + 1)
+
+    def core_run(self, name, levels, start, active, cycles):
+        """The analog core with the logic's outputs replayed and its inputs as loads.
+
+        Returns each block's energy and the refc load's in every reference cycle, clk_out's rising
+        edges in each cycle and the share of each cycle with run high.
+        """
         loads = logic_spice.input_loads(self.logic, self.pin_caps, self.wire_load)
+        edges = self.edges(cycles)
+        stop = edges[-1] + SETTLE
         lines = [
             f"* molinj power bench, analog core, {name}",
             f".include {self.header}",
             f".include {self.netlist}",
-            f".include {ROOT / 'spice/molinj_core.spice'}",
+            f".include {self.core_path}",
             self.core_kit,
             "vcore vcore 0 {vdd}",
             "vbench vbench 0 {vdd}",
-            *self.reference(),
-            "* analog core",
+            *self.reference(stop),
+            "* analog core, each block on a supply of its own",
             "xcore " + " ".join(["ref_pin", *LOGIC_PORTS_IN, "clk_out", "early", "lag", "fdiv", "refc",
                                  *COUNT_NETS, "vcore", "0"]) + " molinj_core",
             "* next stage of clk_out",
             "xload clk_out 0 0 vbench vbench clk_load sky130_fd_sc_hd__clkbuf_16",
             "cload clk_load 0 200f",
-            "* the logic's inputs: its cells' pins and wires from the Liberty",
+            "* the logic's inputs: its cells' pins and wires from the Liberty, refc's through a meter",
+            "v_refc_load refc refc_load 0",
         ]
         for port in ["refc", "early", "lag", "fdiv", *COUNT_NETS]:
-            lines.append(f"c_{port} {port} 0 {loads[port]:.4e}")
+            node = "refc_load" if port == "refc" else port
+            lines.append(f"c_{port} {node} 0 {loads[port]:.4e}")
         lines.append("* the logic's outputs replayed from the gate-level trace")
         for port in LOGIC_PORTS_IN:
             if port not in levels:
                 fail(f"the trace holds no {port}")
-            lines.append(self.driver(port, levels[port], start, 1))
+            lines.append(self.driver(port, levels[port], start))
         if active:
             lines.append("* pulse gate arm and hold flops")
             for instance, value in PULSEGATE_FLOPS.items():
                 for node, follows in DFRBP_NODES:
                     level = value if follows else 1 - value
                     lines.append(f".ic v({instance}.{node})={self.vdd * level:g}")
-        saved = ["i(vcore)", "v(clk_out)", "v(xcore.run)"]
+        meters = [f"i(v.xcore.v_{instance})" for instance in self.blocks]
+        saved = ["i(vcore)", "v(clk_out)", "v(xcore.run)", "i(v_refc_load)", *meters]
         step = ACTIVE_STEP if active else STANDBY_STEP
-        lines += self.control(step, name, saved)
-        say(f"{name}: analog core, {CYCLES} reference cycles, step {step * 1e12:.1f} ps")
+        lines += self.control(step, stop, name, saved)
+        say(f"{name}: analog core, {cycles} reference cycles, step {step * 1e12:.1f} ps")
         ngspice.run("\n".join(lines), self.work, name)
-        sim_time, (current, clk, run_net) = ngspice.read_wrdata(self.work / f"{name}.dat", 3)
-        energies = power.cycle_energies(sim_time, current, self.vdd, self.edges)
-        window = (sim_time >= self.edges[CYCLES - AVERAGED]) & (sim_time < self.edges[-1])
-        high = clk[window] >= self.vdd / 2
-        rises = int(np.count_nonzero(high[1:] & ~high[:-1]))
-        return energies, rises, float(np.mean(run_net[window] > self.vdd / 2))
+        sim_time, (current, clk, run_net, refc_load, *block_currents) = ngspice.read_wrdata(
+            self.work / f"{name}.dat", len(saved))
+        energies = {"total": power.cycle_energies(sim_time, current, self.vdd, edges),
+                    "refc": power.charging_energies(sim_time, refc_load, self.vdd, edges)}
+        for instance, block_current in zip(self.blocks, block_currents):
+            energies[self.blocks[instance]] = power.cycle_energies(sim_time, -block_current, self.vdd, edges)
+        parts = sum(energies[cell] for cell in self.blocks.values())
+        if not np.allclose(parts, energies["total"], rtol=1e-3, atol=1e-15):
+            fail(f"{name}: the blocks' energies add to {np.sum(parts) * 1e12:.3f} pJ, "
+                 f"the core's supply gave {np.sum(energies['total']) * 1e12:.3f} pJ")
+        rises = measure.rising_edges(sim_time, clk, self.vdd)
+        per_cycle = np.histogram(rises, bins=edges)[0]
+        running = [float(np.mean(run_net[(sim_time >= low) & (sim_time < high)] > self.vdd / 2))
+                   for low, high in zip(edges[:-1], edges[1:])]
+        return energies, per_cycle, np.array(running), rises
 
     def free_running(self, band, fine, dly):
-        """The ring's free-running frequency at one code, injection off, over the last cycles."""
+        """The ring's free-running frequency at one code, injection off, after its first cycle."""
         codes = {"band": (band, 4), "fine": (fine, 6), "fast": (0, 1), "low": (0, 1), "str": (0, 4),
                  "dly": (dly, 5), "go": (1, 1), "oe": (1, 1), "divp": (RATIO - 8, 3)}
         levels = {}
@@ -245,78 +296,78 @@ class Bench:
                 node = f"{name}{bit}" if width > 1 else name
                 levels[node] = [(0, (value >> bit) & 1)]
         name = f"free_band{band}_fine{fine}"
-        self.core_run(name, levels, 0, active=True)
-        sim_time, (_, clk, _) = ngspice.read_wrdata(self.work / f"{name}.dat", 3)
-        rises = measure.rising_edges(sim_time, clk, self.vdd)
-        rises = rises[rises > self.edges[CYCLES - AVERAGED]]
-        if len(rises) < 10:
-            fail(f"{name}: {len(rises)} clk_out edges over the last {AVERAGED} cycles")
+        _, _, _, rises = self.core_run(name, levels, 0, True, FREE_CYCLES)
+        rises = rises[rises > self.edges(FREE_CYCLES)[1]]
+        if len(rises) < 5:
+            fail(f"{name}: {len(rises)} clk_out edges after the first cycle")
         return (len(rises) - 1) / (rises[-1] - rises[0])
 
-    def slice_run(self, name, cells, state, levels, start):
-        """One slice of the logic with every level it reads replayed."""
+    def slice_run(self, name, cells, state, levels, start, cycles):
+        """One slice of the logic with every level it reads replayed; its energies and ngspice's transient CPU."""
         port_load = self.pin_caps["sky130_fd_sc_hd__buf_2"]["A"]
         text, inputs = logic_spice.write_slice(self.logic, self.pins, cells, self.wire_load, self.pin_caps,
                                                port_load)
-        fanout = {}
-        for position in cells:
-            for pin, bit in self.logic.instances[position][2].items():
-                if pin not in logic_spice.OUTPUT_PINS and bit[0] != "const":
-                    node = self.nets.node(self.nets.find(bit))
-                    fanout[node] = fanout.get(node, 0) + 1
         lines = [
             f"* molinj power bench, logic slice, {name}",
             f".include {self.header}",
             self.logic_kit,
             text,
             "vlogic vlogic 0 {vdd}",
-            "vbench vbench 0 {vdd}",
             "xslice " + " ".join(inputs) + " vlogic 0 logic_slice",
             "* levels the slice reads, replayed from the gate-level trace",
         ]
         for node in inputs:
             if node not in levels:
                 fail(f"{name}: the trace holds no {node}")
-            lines.append(self.driver(node, levels[node], start, fanout.get(node, 1)))
+            lines.append(self.driver(node, levels[node], start))
         instances = [self.logic.instances[position][1] for position in cells
                      if self.logic.instances[position][1] in self.flop_cells]
         lines += ["* flop states from the gate-level run", *self.flop_ic(state, instances, "xslice")]
-        lines += self.control(SLICE_STEP, name, ["i(vlogic)"])
-        ngspice.run("\n".join(lines), self.slice_work, name)
+        edges = self.edges(cycles)
+        lines += self.control(SLICE_STEP, edges[-1] + SETTLE, name, ["i(vlogic)"])
+        log = ngspice.run("\n".join(lines), self.slice_work, name)
         sim_time, (current,) = ngspice.read_wrdata(self.slice_work / f"{name}.dat", 1)
-        return power.cycle_energies(sim_time, current, self.vdd, self.edges)
+        return power.cycle_energies(sim_time, current, self.vdd, edges), transient_seconds(log, name)
 
-    def measure(self, label, state, changes, window, active):
-        """Core and logic energy in each reference cycle of one state."""
-        levels = self.levels(changes, window)
-        start = window[0]
+    def measure(self, label, changes, core_state, logic_state, active, cycles, logic_cycles):
+        """Each block's energy in each reference cycle of one state, and the logic's in its own cycles.
+
+        Each state is (window, dump): the core's window opens cycles - AVERAGED reference cycles
+        before the logic's.
+        """
+        (core_window, _), (logic_window, flops) = core_state, logic_state
+        if logic_window[0] - core_window[0] != (cycles - AVERAGED) * T_REF_PS:
+            fail(f"{label}: the logic's window opens {logic_window[0] - core_window[0]} ps after the core's")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        core, rises, run_share = self.core_run(f"{label}_core", levels, start, active)
+        core, edges, running, _ = self.core_run(f"{label}_core", self.levels(changes, core_window),
+                                                core_window[0], active, cycles)
         core_cpu = cpu_seconds(before)
         say(f"{label}: core {core_cpu / 60:.1f} CPU minutes, cycles "
-            + ", ".join(f"{energy * 1e12:.1f}" for energy in core) + " pJ")
+            + ", ".join(f"{energy * 1e12:.1f}" for energy in core["total"]) + " pJ, clk_out edges "
+            + ", ".join(str(count) for count in edges))
         groups = logic_spice.slices(self.logic, SLICE_TRANSISTORS, logic_spice.per_cell_transistors())
-        logic = np.zeros(CYCLES)
+        levels = self.levels(changes, logic_window)
+        logic = np.zeros(logic_cycles)
+        transient = 0.0
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         for number, cells in enumerate(groups, start=1):
-            energies = self.slice_run(f"{label}_slice{number:03d}", cells, state, levels, start)
+            energies, seconds = self.slice_run(f"{label}_slice{number:03d}", cells, flops, levels,
+                                               logic_window[0], logic_cycles)
             logic += energies
+            transient += seconds
             say(f"{label}: slice {number}/{len(groups)} ({len(cells)} cells): "
                 + ", ".join(f"{energy * 1e12:.2f}" for energy in energies) + " pJ, "
                 f"{cpu_seconds(before) / 60:.1f} CPU minutes so far")
-        logic_cpu = cpu_seconds(before)
-        judged = slice(CYCLES - AVERAGED, CYCLES)
-        return {
-            "core": power.mean_power(core[judged], T_REF),
-            "logic": power.mean_power(logic[judged], T_REF),
-            "core_cycle": float(np.mean(core[judged])),
-            "logic_cycle": float(np.mean(logic[judged])),
-            "clk_out_edges": rises,
-            "run_high": run_share,
-            "core_cpu": core_cpu,
-            "logic_cpu": logic_cpu,
-            "slices": len(groups),
-        }
+        return {"energies": core, "logic": logic, "edges": edges, "running": running, "core_cpu": core_cpu,
+                "logic_cpu": cpu_seconds(before), "logic_transient_cpu": transient, "slices": len(groups)}
+
+
+def transient_seconds(log, name):
+    """ngspice's own CPU seconds for the transient, from its rusage line."""
+    match = re.search(r"^\s*Transient analysis time\s*=\s*([0-9.eE+-]+)", log, re.MULTILINE)
+    if not match:
+        fail(f"{name}: the log holds no transient analysis time")
+    return float(match.group(1))
 
 
 def synthesise(work):
@@ -330,16 +381,17 @@ def synthesise(work):
     return verilog, netlist, transistors
 
 
-def table_frequency(band, fine):
-    """The logic bench's ring table at one code, in Hz."""
-    rows = RING_TABLE.read_text().splitlines()[1:]
-    for row in rows:
+def ring_table():
+    """The logic bench's ring table, {band: [Hz at each fine code]}."""
+    table = {}
+    for row in RING_TABLE.read_text().splitlines()[1:]:
         fields = row.split()
-        if fields and int(fields[0]) == band:
-            if len(fields) != 65:
-                fail(f"{RING_TABLE} band {band} holds {len(fields) - 1} codes")
-            return float(fields[1 + fine]) * 1e6
-    fail(f"{RING_TABLE} has no band {band}")
+        if len(fields) != 65:
+            fail(f"{RING_TABLE} band {fields[0] if fields else '?'} holds {len(fields) - 1} codes")
+        table[int(fields[0])] = [float(value) * 1e6 for value in fields[1:]]
+    if sorted(table) != list(range(16)):
+        fail(f"{RING_TABLE} holds bands {sorted(table)}")
+    return table
 
 
 def gate_level_state(work, verilog, netlist, drift):
@@ -349,7 +401,7 @@ def gate_level_state(work, verilog, netlist, drift):
         f'    $fdisplay(file, "flop {instance} %b", dut.{instance}.Q);\n' for instance, _ in flops))
     vvp = work / "power_state.vvp"
     say("compiling the gate-level netlist with the kit's Verilog models")
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-I", str(work), "-o", str(vvp),
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", f"-DUNIT_DELAY={FLOP_DELAY}", "-I", str(work), "-o", str(vvp),
          "-s", "power_state", *(str(KIT_VERILOG / name) for name in VVP_SOURCES), str(verilog),
          str(ROOT / "tests/logic/analog_core.sv"), str(ROOT / "benches/lib/power_state.sv")], "iverilog")
     say(f"calibrating at N = 15, tracking, parking and waking, gate level, the core model's ring at "
@@ -357,21 +409,40 @@ def gate_level_state(work, verilog, netlist, drift):
     dump = work / "power_state.txt"
     trace = work / "power_trace.vcd"
     text = run(["vvp", "-n", str(vvp), f"+state={dump}", f"+vcd={trace}", f"+ring_table={RING_TABLE}",
-                f"+injection_table={INJECTION_TABLE}", f"+drift={drift:.6f}"], "vvp")
+                f"+injection_table={INJECTION_TABLE}", f"+drift={drift:.6f}", f"+standby_record={STANDBY_RECORD}",
+                f"+standby_skipped={STANDBY_SKIPPED}", f"+record_after_lock={RECORD_AFTER_LOCK}",
+                f"+parked={PARKED}"], "vvp")
     for line in text.splitlines():
         if line.startswith("power_state:"):
             say(line.split(": ", 1)[1])
     states, refresh, relock = power.read_state(dump.read_text(), [instance for instance, _ in flops])
-    for name in ("wake", "standby"):
+    for name in ("wake", "locked", "standby", "parked"):
         if name not in states:
             fail(f"the gate-level run dumped no {name} state")
-    windows = {name: (round(states[name]["time"]), round(states[name]["time"]) + TRACE_LENGTH)
-               for name in ("wake", "standby")}
+    if relock is None:
+        fail("the gate-level run dumped no relock")
+    if states["wake"]["ports"].get("lock") != 0 or states["locked"]["ports"].get("lock") != 1:
+        fail(f"lock reads {states['wake']['ports'].get('lock')} at the wake's dump and "
+             f"{states['locked']['ports'].get('lock')} at the locked one")
+    # each window runs a cycle past its deck
+    lengths = {"wake": relock + AVERAGED + 1, "locked": AVERAGED + 1, "standby": STANDBY_CYCLES + 1,
+               "parked": STANDBY_LOGIC_CYCLES + 1}
+    windows = {name: (round(states[name]["time"]), round(states[name]["time"]) + lengths[name] * T_REF_PS)
+               for name in lengths}
     changes = vcd.read(trace.read_text(), list(windows.values()))
-    return states, refresh, relock, windows, changes
+    return {name: (windows[name], states[name]) for name in lengths}, refresh, relock, changes
+
+
+def averaged(state, first, parts):
+    """Mean power of each of the core's parts over the AVERAGED cycles from the first, and the logic's."""
+    judged = slice(first, first + AVERAGED)
+    figures = {part: power.mean_power(state["energies"][part][judged], T_REF) for part in parts}
+    figures["logic"] = power.mean_power(state["logic"], T_REF)
+    return figures
 
 
 def main():
+    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         header, netlist = ngspice.signoff_paths()
     except ngspice.SimulationError as error:
@@ -383,77 +454,146 @@ def main():
         fail(f"the header {header} does not set up corner {corner}")
     say(f"corner {corner}, header {header}, netlist {netlist}, work {work}")
 
-    # logic in kit cells and a first calibration on the core model's table
-    try:
-        verilog, logic, transistors = synthesise(work)
-        states, _, _, _, _ = gate_level_state(work, verilog, logic, 0.0)
-    except (logic_spice.NetlistError, power.PowerError, vcd.VcdError, OSError) as error:
-        fail(str(error))
-    bench = Bench(header.resolve(), netlist.resolve(), work, logic)
-
-    # scale the core model's ring to the transistors at the first calibration's code
-    # The table comes from the ring bench's band ends and the bias DAC's DC currents, so the ring
-    # on the whole core runs off it (1.28 % slow at band 9 in a development run). The injection can
-    # absorb only about 0.07 % a cycle, so the logic calibrates again on the scaled table.
-    first = states["wake"]["ports"]
+    # logic in kit cells
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        measured = bench.free_running(first["band"], first["fine"], first["dly"])
+        verilog, logic, transistors = synthesise(work)
+    except (logic_spice.NetlistError, OSError) as error:
+        fail(str(error))
+    synth_cpu = cpu_seconds(before)
+    try:
+        bench = Bench(header.resolve(), netlist.resolve(), work, logic)
+    except power.PowerError as error:
+        fail(str(error))
+
+    # scale the core model's ring to the transistors where the calibration will land
+    # The table's codes between a band's ends follow the bias DAC's currents, not the ring, so the
+    # ring on the whole core runs off it (1.28 % slow at band 9 on the schematic), and by another
+    # share at each band. The injection can absorb only about 0.07 % a cycle, so the ring is
+    # measured at the table's code for N x 50 MHz, and again at the scaled table's code for it
+    # until that moves by a fine code or less; the logic then calibrates once on the scaled table.
+    table = ring_table()
+    free_cpu = 0.0
+    try:
+        code = power.nearest_code(table, RATIO * F_REF)
+        for attempt in range(1, CALIBRATIONS + 1):
+            band, fine = code
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            measured = bench.free_running(band, fine, DLY_MIDDLE)
+            free_cpu += cpu_seconds(before)
+            drift = measured / table[band][fine] - 1
+            code = power.nearest_code({key: [value * (1 + drift) for value in values]
+                                       for key, values in table.items()}, RATIO * F_REF)
+            say(f"free-running at band {band}, fine {fine}: {measured / 1e6:.2f} MHz, {drift:+.3%} of the "
+                f"table in {RING_TABLE.name}, which puts N x 50 MHz at band {code[0]}, fine {code[1]}")
+            if code[0] == band and abs(code[1] - fine) <= 1:
+                break
+        else:
+            fail(f"the scaled table's code still moved after {CALIBRATIONS} free-running points")
     except (ngspice.SimulationError, power.PowerError) as error:
         fail(str(error))
-    drift = measured / table_frequency(first["band"], first["fine"]) - 1
-    free_cpu = cpu_seconds(before)
-    say(f"free-running at band {first['band']}, fine {first['fine']}: {measured / 1e6:.2f} MHz, "
-        f"{drift:+.3%} of the table, {free_cpu / 60:.1f} CPU minutes")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        states, refresh, relock, windows, changes = gate_level_state(work, verilog, logic, drift)
+        states, refresh, relock, changes = gate_level_state(work, verilog, logic, drift)
     except (power.PowerError, vcd.VcdError, OSError) as error:
         fail(str(error))
-    ports = states["wake"]["ports"]
+    gate_cpu = cpu_seconds(before)
+    landed = states["locked"][1]["ports"]
+    word = landed["word"] / 256
+    if landed["band"] != band or abs(word - fine) > 1.5:
+        fail(f"the calibration landed at band {landed['band']}, word {word:.2f}, away from the free-running "
+             f"point at band {band}, fine {fine}")
+    ports = states["wake"][1]["ports"]
     if ports.get("go") != 1 or ports.get("div_p") != RATIO - 8:
         fail(f"the wake state has go {ports.get('go')} and div_p {ports.get('div_p')}")
-    say(f"codes: band {ports['band']}, fine {ports['fine']} (word {ports['word'] / 256:.2f}), dly {ports['dly']}, "
-        f"strength {ports['str']}; lock {relock} cycles after the release")
+    say(f"wake codes: band {ports['band']}, fine {ports['fine']} (word {ports['word'] / 256:.2f}), "
+        f"dly {ports['dly']}, strength {ports['str']}; locked word {word:.2f}")
 
-    # both states on transistors
+    # active from the wake's lock, parked after the settling cycles
+    # The trace's refc rises a quarter cycle after each dump, and lock must rise in the cycle before
+    # the locked dump.
+    locked = relock
+    wake_window, locked_window = states["wake"][0], states["locked"][0]
     try:
-        active = bench.measure("active", states["wake"], changes, windows["wake"], active=True)
-        parked = bench.measure("standby", states["standby"], changes, windows["standby"], active=False)
+        rise = power.first_rise(changes[wake_window].get(("lock", None), []))
+    except power.PowerError:
+        fail("lock does not rise in the wake's trace")
+    if not wake_window[0] + (locked - 0.75) * T_REF_PS < rise < locked_window[0]:
+        fail(f"lock rises {rise - wake_window[0]} ps after the wake's dump, outside cycle {locked - 1}")
+    active_cycles = locked + AVERAGED
+    say(f"active: release on edge 0, lock high from edge {locked}, averaged over cycles {locked} to "
+        f"{active_cycles - 1}; standby: the core averaged over cycles {STANDBY_SKIPPED} to "
+        f"{STANDBY_CYCLES - 1} of its deck, the logic over {STANDBY_LOGIC_CYCLES} cycles from {STANDBY_SKIPPED}")
+    try:
+        active = bench.measure("active", changes, states["wake"], states["locked"], True, active_cycles, AVERAGED)
+        parked = bench.measure("standby", changes, states["standby"], states["parked"], False, STANDBY_CYCLES,
+                               STANDBY_LOGIC_CYCLES)
     except (ngspice.SimulationError, power.PowerError, logic_spice.NetlistError) as error:
         fail(str(error))
 
     # in lock and parked as planned
-    if active["clk_out_edges"] != AVERAGED * RATIO:
-        fail(f"{active['clk_out_edges']} clk_out edges over the last {AVERAGED} cycles, not {AVERAGED * RATIO}")
-    if parked["clk_out_edges"] != 0 or parked["run_high"] > 0:
-        fail(f"parked run has {parked['clk_out_edges']} clk_out edges and run high {parked['run_high']:.0%}")
+    edges = int(np.sum(active["edges"][locked:]))
+    if edges != AVERAGED * RATIO:
+        fail(f"{edges} clk_out edges over the {AVERAGED} cycles from the lock, not {AVERAGED * RATIO}")
+    if np.any(parked["edges"]) or np.any(parked["running"] > 0):
+        fail(f"parked run has {int(np.sum(parked['edges']))} clk_out edges and run high "
+             f"{np.max(parked['running']):.0%} of a cycle")
+
+    # parts of each state
+    cells = sorted(bench.blocks.values())
+    parts = ["total", "refc", *cells]
+    on = averaged(active, locked, parts)
+    off = averaged(parked, STANDBY_SKIPPED, parts)
+    for figures in (on, off):
+        figures["core"] = figures["total"] - figures["outbuf"]
 
     # standby with one refresh over its interval
     # A refresh runs the ring with oe low, so the active cycle's energy bounds it from above.
-    active_cycle = active["core_cycle"] + active["logic_cycle"]
-    parked_cycle = parked["core_cycle"] + parked["logic_cycle"]
-    parked_power = parked["core"] + parked["logic"]
+    active_cycle = (on["total"] + on["logic"]) * T_REF
+    parked_power = off["total"] + off["logic"]
     try:
-        standby = power.standby_power(parked_power, parked_cycle, active_cycle, refresh["cycles"],
+        standby = power.standby_power(parked_power, parked_power * T_REF, active_cycle, refresh["cycles"],
                                       refresh["interval"], T_REF)
     except power.PowerError as error:
         fail(str(error))
     say(f"refresh: {refresh['cycles']} cycles at full bias every {refresh['interval']} cycles, "
         f"bounded by the active cycle's {active_cycle * 1e12:.1f} pJ")
 
-    print(f"active_mw = {(active['core'] + active['logic']) * 1e3:.4f}")
-    print(f"active_core_mw = {active['core'] * 1e3:.4f}")
-    print(f"active_logic_mw = {active['logic'] * 1e3:.4f}")
+    print(f"active_mw = {(on['total'] + on['logic']) * 1e3:.4f}")
+    for part in ["core", "outbuf", "logic", *(cell for cell in cells if cell != "outbuf"), "refc"]:
+        print(f"active_{part}_mw = {on[part] * 1e3:.4f}")
+    print(f"active_lock_cycles = {locked}")
     print(f"standby_uw = {standby * 1e6:.3f}")
     print(f"standby_parked_uw = {parked_power * 1e6:.3f}")
-    print(f"standby_core_uw = {parked['core'] * 1e6:.3f}")
-    print(f"standby_logic_uw = {parked['logic'] * 1e6:.3f}")
     print(f"standby_refresh_uw = {(standby - parked_power) * 1e6:.3f}")
+    for part in ["core", "outbuf", "logic", *(cell for cell in cells if cell != "outbuf"), "refc"]:
+        print(f"standby_{part}_uw = {off[part] * 1e6:.3f}")
+    # parked window in reference cycles after the standby pin: the gate-level dump comes one edge
+    # after the parked count, and the deck's first edge follows it
+    print(f"standby_window_cycles = {PARKED + 2 + STANDBY_SKIPPED}")
+    print(f"standby_logic_cycles = {STANDBY_LOGIC_CYCLES}")
+    print(f"refresh_cycles = {refresh['cycles']}")
+    print(f"refresh_interval_cycles = {refresh['interval']}")
     print(f"logic_transistors = {transistors}")
     print(f"logic_slices = {active['slices']}")
     print(f"free_running_mhz = {measured / 1e6:.3f}")
-    print(f"core_cpu_min = {(active['core_cpu'] + parked['core_cpu'] + free_cpu) / 60:.2f}")
-    print(f"logic_cpu_min = {(active['logic_cpu'] + parked['logic_cpu']) / 60:.2f}")
+    print(f"free_running_drift_pct = {drift * 100:.3f}")
+    print(f"free_running_points = {attempt}")
+    logic_cpu = active["logic_cpu"] + parked["logic_cpu"]
+    core_cpu = active["core_cpu"] + parked["core_cpu"] + free_cpu
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_min = {(cpu_seconds(cpu_start) + own.ru_utime + own.ru_stime) / 60:.2f}")
+    print(f"core_cpu_min = {core_cpu / 60:.2f}")
+    print(f"free_running_cpu_min = {free_cpu / 60:.2f}")
+    print(f"active_core_cpu_min = {active['core_cpu'] / 60:.2f}")
+    print(f"standby_core_cpu_min = {parked['core_cpu'] / 60:.2f}")
+    print(f"logic_cpu_min = {logic_cpu / 60:.2f}")
+    print(f"logic_transient_cpu_min = {(active['logic_transient_cpu'] + parked['logic_transient_cpu']) / 60:.2f}")
+    print(f"active_logic_cpu_min = {active['logic_cpu'] / 60:.2f}")
+    print(f"standby_logic_cpu_min = {parked['logic_cpu'] / 60:.2f}")
+    print(f"synth_cpu_min = {synth_cpu / 60:.2f}")
+    print(f"gate_level_cpu_min = {gate_cpu / 60:.2f}")
+    print(f"python_cpu_min = {(own.ru_utime + own.ru_stime) / 60:.2f}")
     return 0
 
 

@@ -13,6 +13,16 @@ def cycle_energies(time, current, vdd, edges):
     The current is the ngspice branch current of the supply's source, which is negative while the
     source delivers power, so the energy is -vdd times its integral.
     """
+    time, current, edges = checked_record(time, current, edges)
+
+    # integrate by trapezoids with the edges inserted as points
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    at_edges = np.interp(edges, time, charge)
+    return -vdd * np.diff(at_edges)
+
+
+def checked_record(time, current, edges):
+    """A current record and its edges as arrays, refused if they cannot be integrated."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     edges = np.asarray(edges, dtype=float)
@@ -26,11 +36,7 @@ def cycle_energies(time, current, vdd, edges):
         raise PowerError("at least two rising edge times are needed")
     if edges[0] < time[0] or edges[-1] > time[-1]:
         raise PowerError(f"edges {edges[0]:.4e} to {edges[-1]:.4e} s fall outside the record")
-
-    # integrate by trapezoids with the edges inserted as points
-    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
-    at_edges = np.interp(edges, time, charge)
-    return -vdd * np.diff(at_edges)
+    return time, current, edges
 
 
 def mean_power(energies, period):
@@ -107,6 +113,54 @@ def read_state(text, flop_names):
     return states, refresh, relock
 
 
+def nearest_code(table, target):
+    """The (band, fine) whose frequency in a ring table {band: [frequency at each fine code]} lies nearest the target."""
+    best = None
+    for band, values in sorted(table.items()):
+        for fine, value in enumerate(values):
+            if not value > 0:
+                raise PowerError(f"band {band}, fine {fine} has no frequency")
+            if best is None or abs(value - target) < best[0]:
+                best = (abs(value - target), band, fine)
+    if best is None:
+        raise PowerError("the ring table is empty")
+    if not min(values[0] for values in table.values()) <= target <= max(values[-1] for values in table.values()):
+        raise PowerError(f"the ring table does not reach {target:g}")
+    return best[1], best[2]
+
+
+def clock_rises(changes):
+    """Times at which a clock's level rises, from its changes."""
+    return [time for (time, value), (_, before) in zip(changes[1:], changes) if value == 1 and before == 0]
+
+
+def delay_outputs(changes, rises, flop_delay, output_delay):
+    """A net's changes with those that follow a clock rise within flop_delay moved to output_delay after it.
+
+    The gate-level run's flops switch flop_delay after refc, and the replay gives them output_delay
+    instead. A net that also changes between the two instants of one cycle would lose the order of
+    its changes, so it is refused. Times are in the changes' unit.
+    """
+    if not 0 < flop_delay < output_delay:
+        raise PowerError(f"the output delay {output_delay} must exceed the flop delay {flop_delay}")
+    rises = np.asarray(sorted(rises), dtype=float)
+    moved = []
+    for number, (time, value) in enumerate(changes):
+        latest = np.searchsorted(rises, time, side="left") - 1
+        since = time - rises[latest] if latest >= 0 else None
+        if number == 0 or since is None or not 0 < since <= output_delay:
+            moved.append((time, value))
+        elif since <= flop_delay:
+            moved.append((rises[latest] + output_delay, value))
+        elif any(0 < earlier - rises[latest] <= flop_delay for earlier, _ in changes[:number]):
+            raise PowerError(f"a change at {time} falls between a flop's switch and its replayed delay")
+        else:
+            moved.append((time, value))
+    if any(later < earlier for (earlier, _), (later, _) in zip(moved, moved[1:])):
+        raise PowerError("the delayed changes are out of order")
+    return moved
+
+
 def replay_points(changes, start, vdd, edge, shortest):
     """PWL points of a logic level from its changes, with the deck's time 0 at start.
 
@@ -130,3 +184,52 @@ def replay_points(changes, start, vdd, edge, shortest):
         centre = (time - start) * 1e-12
         points += [(centre - edge / 2, vdd * before), (centre + edge / 2, vdd * value)]
     return points
+
+
+def split_supplies(text, supply="vdd"):
+    """A netlist's instances each on a supply of their own behind a 0 V source, and their cell names.
+
+    Every instance line must name the supply node exactly once, so a block that a later netlist
+    puts on another rail is refused rather than left out of the parts. Returns the new text and
+    {instance: cell}; the source in front of instance x is v_x, and the current it reads is the
+    instance's draw.
+    """
+    lines, cells = [], {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0][0] not in "xX":
+            lines.append(line)
+            continue
+        instance, nodes, cell = fields[0].lower(), fields[1:-1], fields[-1]
+        if any("=" in field for field in fields) or len(fields) < 3:
+            raise PowerError(f"line {number}: cannot read the instance {line.strip()[:60]}")
+        if nodes.count(supply) != 1:
+            raise PowerError(f"line {number}: {instance} names {supply} {nodes.count(supply)} times")
+        own = f"{supply}_{instance}"
+        lines.append(" ".join([fields[0], *(own if node == supply else node for node in nodes), cell]))
+        lines.append(f"v_{instance} {supply} {own} 0")
+        cells[instance] = cell
+    if not cells:
+        raise PowerError("the netlist holds no instance")
+    return "\n".join(lines) + "\n", cells
+
+
+def charging_energies(time, current, vdd, edges):
+    """Energy a supply spends charging a load in each interval, from the current into the load, in J.
+
+    Only the charge into the load draws on the supply; the charge it gives back flows to ground.
+    Each step's charge is taken before its sign, because a trapezoidal integrator's current rings
+    from point to point after an edge, and clipped points read 5 to 22 % high.
+    """
+    time, current, edges = checked_record(time, current, edges)
+    steps = np.clip(np.diff(time) * (current[1:] + current[:-1]) / 2, 0.0, None)
+    rising = np.concatenate(([0.0], np.cumsum(steps)))
+    return vdd * np.diff(np.interp(edges, time, rising))
+
+
+def first_rise(changes):
+    """The time at which a level first rises from 0 to 1, from its changes."""
+    for (time, value), (_, before) in zip(changes[1:], changes):
+        if value == 1 and before == 0:
+            return time
+    raise PowerError("the level never rises")

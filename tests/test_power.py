@@ -135,3 +135,95 @@ def test_replay_points():
         power.replay_points([(0, 0), (100, None)], 0, VDD, 50e-12, shortest=30)
     with pytest.raises(power.PowerError, match="start"):
         power.replay_points([(600, 1)], 500, VDD, 50e-12, shortest=30)
+
+
+def test_clock_rises():
+    print("power: a clock that rises at 1000 and 21000 ps")
+    changes = [(0, 0), (1000, 1), (11000, 0), (21000, 1), (31000, 0)]
+    assert power.clock_rises(changes) == [1000, 21000]
+    assert power.clock_rises([(0, 1), (500, 0)]) == []
+
+
+def test_outputs_move_from_the_flop_delay_to_the_output_delay():
+    print("power: flop switches 1 ps after each rise are replayed 1000 ps after it, other changes kept")
+    rises = [1000, 21000]
+    changes = [(0, 0), (1001, 1), (3500, 0), (21001, 1), (21150, 0)]
+    with pytest.raises(power.PowerError, match="between"):
+        power.delay_outputs(changes, rises, 1, 1000)
+    changes = [(0, 0), (1001, 1), (3500, 0), (21001, 1), (27000, 0)]
+    assert power.delay_outputs(changes, rises, 1, 1000) == [(0, 0), (2000, 1), (3500, 0), (22000, 1), (27000, 0)]
+    print("power: an input that changes 150 ps after a rise is kept where it is")
+    changes = [(0, 0), (1150, 1), (21150, 0)]
+    assert power.delay_outputs(changes, rises, 1, 1000) == changes
+    print("power: the opening level stays at the window's start, a swapped pair of delays fails")
+    changes = [(1001, 1), (2500, 0)]
+    assert power.delay_outputs(changes, rises, 1, 1000) == [(1001, 1), (2500, 0)]
+    with pytest.raises(power.PowerError, match="must exceed"):
+        power.delay_outputs(changes, rises, 1000, 1)
+
+
+def test_nearest_code():
+    print("power: 750 lies nearest band 1, fine 2 of a small table, in either band order")
+    table = {0: [700.0, 720.0, 740.0], 1: [730.0, 740.0, 749.0], 2: [760.0, 780.0, 800.0]}
+    assert power.nearest_code(table, 750.0) == (1, 2)
+    assert power.nearest_code(dict(reversed(list(table.items()))), 750.0) == (1, 2)
+    assert power.nearest_code(table, 701.0) == (0, 0)
+    with pytest.raises(power.PowerError, match="reach"):
+        power.nearest_code(table, 900.0)
+    with pytest.raises(power.PowerError, match="no frequency"):
+        power.nearest_code({0: [700.0, float("nan")]}, 700.0)
+    with pytest.raises(power.PowerError, match="empty"):
+        power.nearest_code({}, 700.0)
+
+
+CORE = """.subckt core ref out vdd vss
+xbias ref nbias vdd vss biasdac
+xring nbias out vdd vss ring
+cw out vss 3f
+.ends
+"""
+
+
+def test_split_supplies():
+    print("power: two blocks each behind a meter of their own, the wire load left as it is")
+    text, cells = power.split_supplies(CORE)
+    assert cells == {"xbias": "biasdac", "xring": "ring"}
+    lines = text.splitlines()
+    assert "xbias ref nbias vdd_xbias vss biasdac" in lines
+    assert "v_xbias vdd vdd_xbias 0" in lines
+    assert "v_xring vdd vdd_xring 0" in lines
+    assert "cw out vss 3f" in lines
+    print("power: a block on no supply, one on two, an instance with parameters and no instance fail")
+    with pytest.raises(power.PowerError, match="0 times"):
+        power.split_supplies(CORE.replace("nbias out vdd vss", "nbias out vddx vss"))
+    with pytest.raises(power.PowerError, match="2 times"):
+        power.split_supplies(CORE.replace("ref nbias vdd", "vdd nbias vdd"))
+    with pytest.raises(power.PowerError, match="cannot read"):
+        power.split_supplies(CORE.replace("vss ring", "vss ring m=2"))
+    with pytest.raises(power.PowerError, match="no instance"):
+        power.split_supplies(".subckt core a vdd vss\ncw a vss 3f\n.ends\n")
+
+
+def test_charging_energies():
+    print("power: 10 fC into a load and back is 18 fJ from the supply, in either order")
+    time, current = pulse_train(2, [10e-15, 10e-15])
+    into = -current
+    both = np.where(time < T_REF, into, -into)
+    energies = power.charging_energies(time, both, VDD, [0.0, T_REF, 2 * T_REF])
+    assert energies == pytest.approx([VDD * 10e-15, 0.0], rel=1e-3, abs=1e-20)
+    energies = power.charging_energies(time, -both, VDD, [0.0, T_REF, 2 * T_REF])
+    assert energies == pytest.approx([0.0, VDD * 10e-15], rel=1e-3, abs=1e-20)
+    print("power: a current that rings from point to point around zero charges nothing, a nan fails")
+    time = np.linspace(0.0, T_REF, 101)
+    ringing = np.where(np.arange(101) % 2 == 0, 1e-3, -1e-3)
+    assert power.charging_energies(time, ringing, VDD, [0.0, T_REF]) == pytest.approx([0.0], abs=1e-20)
+    with pytest.raises(power.PowerError, match="not finite"):
+        power.charging_energies(time, np.where(time > T_REF / 2, np.nan, ringing), VDD, [0.0, T_REF])
+
+
+def test_first_rise():
+    print("power: lock rising at 65001 ps after a glitch-free low, and a level that never rises")
+    assert power.first_rise([(0, 0), (65001, 1), (90000, 0), (95000, 1)]) == 65001
+    assert power.first_rise([(0, 1), (100, 0), (300, 1)]) == 300
+    with pytest.raises(power.PowerError, match="never"):
+        power.first_rise([(0, 0), (100, None)])
