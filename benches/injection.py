@@ -40,7 +40,9 @@ REST_TAU = 16
 # rising edge after a falling edge inside the window is retarded by up to 250 ps at N = 8), so each
 # sense stops at its own point of the r5-low half.
 STOP_AFTER_FALL_TAU = {False: 1.8, True: 2.7}
-STEPS_PER_PERIOD = 200
+# 100 steps a period agreed with 200 within 0.22 ps (tt, N = 15, word 8, extracted cells) at 2.07
+# against 3.53 CPU minutes
+STEPS_PER_PERIOD = 100
 FALLING_LIMIT = 1e-12
 
 # pulse gate: centre trim, go high before the first reference edge, which arms it
