@@ -40,9 +40,11 @@ REST_TAU = 16
 # rising edge after a falling edge inside the window is retarded by up to 250 ps at N = 8), so each
 # sense stops at its own point of the r5-low half.
 STOP_AFTER_FALL_TAU = {False: 1.8, True: 2.7}
-# 100 steps a period agreed with 200 within 0.22 ps (tt, N = 15, word 8, extracted cells) at 2.07
-# against 3.53 CPU minutes
-STEPS_PER_PERIOD = 100
+# 100 steps of N = 15's period (13.3 ps) agreed with 200 within 0.22 ps (tt, N = 15, word 8, extracted
+# cells) at 2.07 against 3.53 CPU minutes. 100 steps of N = 8's period (25 ps) moved the starts' edges
+# before refx apart by up to 0.66 ps at tt and ss, past the 0.5 ps the sweeps check, so every ratio
+# takes N = 15's step.
+TIME_STEP = 1 / (15 * F_REF) / 100
 FALLING_LIMIT = 1e-12
 
 # pulse gate: centre trim, go high before the first reference edge, which arms it
@@ -386,7 +388,7 @@ class Bench:
         group = max([bit for bit in range(4) if (word >> bit) & 1], default=0)
         vectors = ["v(r5)", "v(refx)", f"v(xinj.g{group})", f"v(xinj.gb{group})"]
         time, (r5, refx, g, gb) = self.ring_deck(f"injection sweep {case}", unit_current, word, ref_edges,
-                                                 every[-1] + length, period / STEPS_PER_PERIOD, vectors, name, runs)
+                                                 every[-1] + length, TIME_STEP, vectors, name, runs)
         half = self.vdd / 2
         edges = crossings(time, r5, half, rising=not falling)
         arrivals = crossings(time, refx, half)
@@ -447,7 +449,7 @@ class Bench:
         name = f"template_{self.runs}"
         ref_edges = [(start + ARM_TIME, start + ARM_TIME + REF_HIGH_TAU * tau) for start in every[:2]]
         time, (r5, refx) = self.ring_deck("ring starts without injection", unit_current, 0, ref_edges,
-                                          every[-1] + length, period / STEPS_PER_PERIOD, ["v(r5)", "v(refx)"],
+                                          every[-1] + length, TIME_STEP, ["v(r5)", "v(refx)"],
                                           name, [(start, start + stop_run) for start in every])
         arrivals = crossings(time, refx, self.vdd / 2)
         departures = crossings(time, refx, self.vdd / 2, rising=False)
