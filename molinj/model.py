@@ -7,7 +7,7 @@ import resource
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -1216,13 +1216,21 @@ def bench(loop, work):
             entry = TableEntry(block.band, block.word, block.trim, 0, 0)
             sweep_model = LogicModel(block, core.vdd, work, osdi, blocks.standby_fit, START_REFRESH_CYCLES)
             part_start = cpu_seconds()
-            starts, _ = sweep_model.start_sweep(entry)
+            lock_phase, windows, taken, _ = sweep_model.start_sweep(entry)
             print(f"model_starts_n{ratio}_cpu_minutes = {(cpu_seconds() - part_start) / 60:.2f}")
-            wrong = sum(not locked for locked, _ in starts)
-            print(f"false_locks_n{ratio} = {wrong}")
-            false_locks += wrong
-            print(f"start_lock_cycles_n{ratio} = {max(cycles for _, cycles in starts)}")
-            start_lock = max(start_lock, max(cycles for _, cycles in starts))
+            residues, wrong = false_starts(windows, lock_phase, ratio)
+            reasons = dict(wrong)
+            print(f"false_lock_phase_ps_n{ratio} = {lock_phase * 1e12:.2f}")
+            for k, (residue, cycles) in enumerate(zip(residues, taken)):
+                say(f"N = {ratio} start {k:2d} ({k / SWEEP_PHASES * sweep_model.t_out * 1e12:6.1f} ps of rest angle):"
+                    f" settles {residue * 1e12:+6.1f} ps from the lock, {cycles} cycles from the pin"
+                    f"{', false: ' + reasons[k] if k in reasons else ''}")
+                print(f"false_lock_residue_ps_n{ratio}_k{k:02d} = {residue * 1e12:.2f}")
+            print(f"false_lock_worst_residue_ps_n{ratio} = {max(residues, key=abs) * 1e12:.2f}")
+            print(f"false_locks_n{ratio} = {len(wrong)}")
+            false_locks += len(wrong)
+            print(f"start_lock_cycles_n{ratio} = {max(taken)}")
+            start_lock = max(start_lock, max(taken))
 
             # wake from the standby pin through molinj_logic, after a parked interval with a refresh
             logic_model = LogicModel(block, core.vdd, work, osdi, blocks.standby_fit, MODEL_REFRESH_CYCLES)
@@ -1306,7 +1314,12 @@ MODEL_REFRESH_CYCLES = 20
 START_PARKED = 8
 START_CYCLES = 50
 START_JUDGED = 10
+# The first standby waits until the FTL has tracked in its last gear with mixed decisions this long.
+START_FIRST_STANDBY = 160
+START_TRACKED = 64
 START_REFRESH_CYCLES = 1000
+# the sequencer's TRACK in the wrapper's log
+TRACK_STATE = 6
 # CTRL with enable, the FTL and injection on and the alignment off
 CTRL_NO_ALIGNMENT = 0x15
 CONTROL_PINS = (["rst_n", "standby", "cfg_write"] + [f"ratio{k}" for k in (3, 2, 1, 0)]
@@ -1329,6 +1342,8 @@ class Events:
     changes: dict
     entries: dict
     marks: dict
+    # rows of time, sequencer state, FTL gear, mixed and word at each refc edge
+    loop: np.ndarray = field(default_factory=lambda: np.zeros((0, 5)))
 
 
 def ref_edge_time(k):
@@ -1341,7 +1356,7 @@ def read_events(path):
     path = Path(path)
     if not path.is_file():
         raise ngspice.SimulationError(f"the logic wrote no event log {path}")
-    r5, changes, entries, marks = [], {}, {}, {}
+    r5, changes, entries, marks, loop = [], {}, {}, {}, []
     for line in path.read_text().splitlines():
         fields = line.split()
         if not fields:
@@ -1357,11 +1372,16 @@ def read_events(path):
                 entries[entry] = (failed, TableEntry(band, word, dly, up, down))
             elif kind in ("cal_done", "refresh"):
                 marks.setdefault(kind, []).append(int(fields[1]) * 1e-12)
+            elif kind == "ftl":
+                if len(fields) != 6:
+                    raise ValueError(f"{len(fields) - 1} fields, not 5")
+                time, state, gear, mixed, word = (int(value) for value in fields[1:])
+                loop.append((time * 1e-12, state, gear, mixed, word))
             else:
                 raise ValueError(f"unknown event {kind!r}")
         except (IndexError, ValueError) as failure:
             raise ngspice.SimulationError(f"{path}: unreadable line {line!r} ({failure})")
-    return Events(np.array(r5), changes, entries, marks)
+    return Events(np.array(r5), changes, entries, marks, np.array(loop, dtype=float).reshape(-1, 5))
 
 
 def level_at(changes, time, initial=0):
@@ -1598,25 +1618,25 @@ class LogicModel(LoopModel):
     # start phases
 
     def start_sweep(self, entry, phases=SWEEP_PHASES):
-        """Lock from the stored entry, then wake from short standbys with the ring's rest angle moved a step each time.
+        """Lock from the stored entry until the FTL tracks, then wake from short standbys with the ring's rest angle moved a step each time.
 
-        The alignment is disabled through CTRL before the first standby, because its trim steps
-        (about 31 ps at N = 8) would otherwise move the lock point between starts.
-        Returns, for each start, whether it settled within 25 ps of the first start's phase and the
-        reference cycles from the standby pin's fall to the later of lock high and the phase within
-        50 ps, with the first start's phase.
+        The alignment is disabled through CTRL before the locked cycles the starts are judged against,
+        because its trim steps (about 31 ps at N = 8) would otherwise move the lock point between starts.
+        Returns the locked phase over the START_JUDGED cycles before the first standby, each start's
+        last SWEEP_JUDGED cycles as (count, phase) rows, each start's reference cycles from the standby
+        pin's fall to the later of lock high and the phase within 50 ps, and the run's events.
         """
         table = {k: entry for k in range(8)}
         events = [(self.ref_edge(RESET_CYCLES) + T_REF / 2, "rst_n", 1)]
         events += [(0, f"ratio{k}", (self.ratio >> k) & 1) for k in range(4)]
-        # CTRL without the alignment's enable freezes the trim before the first standby, so that every
-        # start is judged against one lock point
-        write = self.ref_edge(WAKE_FIRST_STANDBY - START_JUDGED) + T_REF / 2
+        # CTRL without the alignment's enable freezes the trim before the tracked cycles, so that the
+        # locked phase and every start see one trim
+        write = self.ref_edge(START_FIRST_STANDBY - START_TRACKED - 1) + T_REF / 2
         events += [(write, "cfg_write", 1), (write + T_REF, "cfg_write", 0)]
         events += [(write, f"wdata{k}", (CTRL_NO_ALIGNMENT >> k) & 1) for k in range(8)]
         rest_points = [(0, 0.0)]
         wakes = []
-        cycle = WAKE_FIRST_STANDBY
+        cycle = START_FIRST_STANDBY
         for k in range(phases):
             park, wake = cycle, cycle + START_PARKED
             events += [(self.ref_edge(park) + T_REF / 2, "standby", 1), (self.ref_edge(wake) + T_REF / 2, "standby", 0)]
@@ -1630,16 +1650,82 @@ class LogicModel(LoopModel):
         moved = [time for time, _ in run.changes.get("dly", []) if time > write + T_REF]
         if moved:
             raise ngspice.SimulationError(f"{name}: the trim moved at {moved[0] * 1e6:.3f} us with the alignment disabled")
-        # The lock point is the settled phase of the first start, whose rest angle is the product's own.
-        settles = [self.settling(run, pin_fall, START_CYCLES, self.ratio) for pin_fall in wakes]
-        if settles[0][0] is None:
-            raise ngspice.SimulationError(f"{name}: the start from the product's own rest angle does not settle")
-        lock_phase = settles[0][1]
-        results = []
-        for k, (pin_fall, (taken, settled)) in enumerate(zip(wakes, settles)):
-            locked = taken is not None and abs(settled - lock_phase) <= LOCK_TOLERANCE
-            cycles = self.wake_cycles(run, pin_fall, START_CYCLES)
-            say(f"N = {self.ratio} start {k:2d} ({k / phases * self.t_out * 1e12:6.1f} ps): settles at"
-                f" {settled * 1e12:7.1f} ps{'' if locked else ', not the lock point'}, {cycles} cycles from the pin")
-            results.append((locked, cycles))
-        return results, lock_phase
+
+        # lock point: the tracking loop's own phase before the first standby
+        standby = self.ref_edge(START_FIRST_STANDBY) + T_REF / 2
+        tracked = tracked_cycles(run.loop, standby)
+        before = run.loop[run.loop[:, 0] < standby]
+        geared = before[before[:, 2] == 0]
+        reached = f"cycle {(geared[0, 0] - REF_START) / T_REF:.0f}" if len(geared) else "no cycle"
+        say(f"N = {self.ratio}: the FTL reached its last gear at {reached} and holds word {before[-1, 4] / 256:.3f}"
+            f" at the first standby (stored {entry.word / 256:.3f}), {tracked} cycles tracked with mixed decisions")
+        if tracked < START_TRACKED:
+            raise ngspice.SimulationError(f"{name}: the FTL tracked with mixed decisions for {tracked} cycles before"
+                                          f" the first standby, not {START_TRACKED}, so the starts have no lock to meet")
+        _, locked = self.phase_table(run, START_FIRST_STANDBY - START_JUDGED, START_FIRST_STANDBY)
+        lock_phase = float(np.mean([phase for _, phase in locked]))
+        if any(count != self.ratio or abs(phase - lock_phase) > LOCK_TOLERANCE for count, phase in locked):
+            raise ngspice.SimulationError(f"{name}: the {START_JUDGED} cycles before the first standby do not hold"
+                                          f" {self.ratio} edges within {LOCK_TOLERANCE * 1e12:.0f} ps of their mean")
+        say(f"N = {self.ratio}: locked at {lock_phase * 1e12:.1f} ps before the first standby")
+
+        windows, cycles = [], []
+        for pin_fall in wakes:
+            first = int(math.ceil((pin_fall - REF_START) / T_REF))
+            _, rows = self.phase_table(run, first, first + START_CYCLES - 2)
+            windows.append(rows[-SWEEP_JUDGED:])
+            cycles.append(self.wake_cycles(run, pin_fall, START_CYCLES))
+        return lock_phase, windows, cycles, run
+
+
+def tracked_cycles(loop, before):
+    """Reference cycles up to a time through which the sequencer tracked in the FTL's last gear with mixed decisions.
+
+    loop holds the wrapper's rows of time, sequencer state, gear, mixed and word, one a refc edge.
+    """
+    loop = np.asarray(loop, dtype=float)
+    if loop.ndim != 2 or loop.shape[1] != 5 or not np.all(np.isfinite(loop)):
+        raise ValueError("the FTL log is not rows of five finite fields")
+    if np.any(np.diff(loop[:, 0]) <= 0):
+        raise ValueError("the FTL log's times do not rise")
+    rows = loop[loop[:, 0] < before]
+    if len(rows) == 0:
+        raise ValueError(f"the FTL log holds no refc edge before {before * 1e6:.3f} us")
+    tracking = (rows[:, 1] == TRACK_STATE) & (rows[:, 2] == 0) & (rows[:, 3] == 1)
+    outside = np.flatnonzero(~tracking)
+    return int(len(rows) - 1 - outside[-1]) if len(outside) else len(rows)
+
+
+def false_starts(windows, lock_phase, ratio, tolerance=LOCK_TOLERANCE):
+    """Residue of each start's settled phase from the locked phase, and the starts that settle elsewhere.
+
+    windows holds each start's judged cycles as (count, phase) rows. A start is false when a judged
+    cycle counts other than ratio edges, when its cycles spread more than tolerance from their mean,
+    or when that mean lies more than tolerance from lock_phase. Returns the residues and, for each
+    false start, its index and the reason.
+    """
+    if not math.isfinite(lock_phase):
+        raise ValueError(f"the locked phase is {lock_phase}")
+    if len(windows) == 0:
+        raise ValueError("there are no starts to judge")
+    residues, wrong = [], []
+    for k, rows in enumerate(windows):
+        if len(rows) == 0:
+            raise ValueError(f"start {k} has no judged cycles")
+        counts = [count for count, _ in rows]
+        if any(isinstance(count, bool) or not isinstance(count, (int, np.integer)) for count in counts):
+            raise ValueError(f"start {k} holds a count that is not a whole number of edges")
+        phases = np.array([phase for _, phase in rows], dtype=float)
+        if not np.all(np.isfinite(phases)):
+            raise ValueError(f"start {k} holds a phase that is NaN or inf")
+        settled = float(np.mean(phases))
+        residue = settled - lock_phase
+        residues.append(residue)
+        other = [count for count in counts if count != ratio]
+        if other:
+            wrong.append((k, f"a cycle counts {other[0]} edges, not {ratio}"))
+        elif np.max(np.abs(phases - settled)) > tolerance:
+            wrong.append((k, f"its cycles spread {np.max(np.abs(phases - settled)) * 1e12:.1f} ps from their mean"))
+        elif abs(residue) > tolerance:
+            wrong.append((k, f"it settles {residue * 1e12:+.1f} ps from the lock"))
+    return residues, wrong

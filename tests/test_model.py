@@ -321,7 +321,16 @@ def test_read_events_parses_every_kind(tmp_path):
     assert events.marks["cal_done"] == [pytest.approx(70e-9)]
 
 
-@pytest.mark.parametrize("text", ["r\n", "lock 400 high\n", "spike 400 1\n"])
+def test_read_events_parses_the_ftl_rows(tmp_path):
+    log = tmp_path / "run.events"
+    log.write_text("ftl 22000 5 3 0 14100\nftl 42000 6 0 1 14101\n")
+    events = model.read_events(log)
+    assert events.loop.shape == (2, 5)
+    assert events.loop[1] == pytest.approx([42e-9, 6, 0, 1, 14101])
+
+
+@pytest.mark.parametrize("text", ["r\n", "lock 400 high\n", "spike 400 1\n", "ftl 400 6 0 1\n",
+                                  "ftl 400 6 0 1 14100 7\n", "ftl 400 6 x 1 14100\n"])
 def test_read_events_refuses_a_garbled_line(tmp_path, text):
     log = tmp_path / "run.events"
     log.write_text("r 1500\n" + text)
@@ -511,3 +520,94 @@ def test_blocks_fit_each_word_less_word_zero_in_its_own_window(tmp_path):
     assert (fits[8].opening, fits[8].close) == (-0.2 * TAU, 2.8 * TAU)
     assert fits[8].coupling == pytest.approx(6e9, rel=0.05)
     assert np.min(curves[8].advance) > -1e-12
+
+
+# false-lock judge
+
+def tracking_log(rows):
+    """FTL log of one row a reference cycle from (state, gear, mixed) tuples."""
+    return [(model.ref_edge_time(k), state, gear, mixed, 14000) for k, (state, gear, mixed) in enumerate(rows)]
+
+
+def test_tracked_cycles_counts_back_to_the_last_cycle_outside_tracking():
+    track = model.TRACK_STATE
+    rows = [(5, 3, 0)] * 10 + [(track, 1, 1)] * 5 + [(track, 0, 0)] * 3 + [(track, 0, 1)] * 70
+    log = tracking_log(rows)
+    assert model.tracked_cycles(log, model.ref_edge_time(88)) == 70
+    # the rows at and after the time are not counted
+    assert model.tracked_cycles(log, model.ref_edge_time(50)) == 32
+
+
+def test_tracked_cycles_stops_at_a_late_gear_or_a_one_sided_decision():
+    track = model.TRACK_STATE
+    regeared = [(track, 0, 1)] * 40 + [(track, 1, 1)] + [(track, 0, 1)] * 20
+    one_sided = [(track, 0, 1)] * 40 + [(track, 0, 0)] + [(track, 0, 1)] * 20
+    standby = [(track, 0, 1)] * 40 + [(model.TRACK_STATE + 1, 0, 1)] + [(track, 0, 1)] * 20
+    for rows in (regeared, one_sided, standby):
+        assert model.tracked_cycles(tracking_log(rows), model.ref_edge_time(61)) == 20
+    assert model.tracked_cycles(tracking_log([(track, 0, 1)] * 30), model.ref_edge_time(30)) == 30
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "unordered", "empty"])
+def test_tracked_cycles_refuses_a_garbled_or_missing_log(garble):
+    log = np.array(tracking_log([(model.TRACK_STATE, 0, 1)] * 20), dtype=float)
+    if garble == "nan":
+        log[5, 3] = np.nan
+    elif garble == "short":
+        log = log[:, :4]
+    elif garble == "unordered":
+        log[[4, 5]] = log[[5, 4]]
+    else:
+        log = np.zeros((0, 5))
+    with pytest.raises(ValueError):
+        model.tracked_cycles(log, model.ref_edge_time(30))
+
+
+def settled_window(ratio, phase, spread=0.0, cycles=10):
+    return [(ratio, phase + spread * (-1) ** k) for k in range(cycles)]
+
+
+def test_false_starts_gives_each_residue_from_the_locked_phase():
+    lock = -238.8e-12
+    windows = [settled_window(8, -238.8e-12 + offset) for offset in (0.0, 3e-12, -24e-12, 26e-12, -35e-12)]
+    residues, wrong = model.false_starts(windows, lock, 8)
+    assert residues == pytest.approx([0.0, 3e-12, -24e-12, 26e-12, -35e-12], abs=1e-16)
+    assert [k for k, _ in wrong] == [3, 4]
+
+
+def test_false_starts_finds_the_same_starts_in_either_order():
+    lock = 14.6e-12
+    early, late = settled_window(15, lock - 30e-12), settled_window(15, lock + 10e-12)
+    for windows, expected in (([early, late], [0]), ([late, early], [1])):
+        residues, wrong = model.false_starts(windows, lock, 15)
+        assert [k for k, _ in wrong] == expected
+        assert max(residues, key=abs) == pytest.approx(-30e-12)
+
+
+def test_false_starts_catches_another_count_and_a_wandering_start():
+    lock = 0.0
+    slipped = settled_window(15, 0.0)
+    slipped[4] = (14, 0.0)
+    wandering = settled_window(15, 0.0, spread=30e-12)
+    residues, wrong = model.false_starts([settled_window(15, 5e-12), slipped, wandering], lock, 15)
+    assert [k for k, _ in wrong] == [1, 2]
+    assert "14 edges" in dict(wrong)[1]
+    assert residues[2] == pytest.approx(0.0, abs=1e-16)
+
+
+@pytest.mark.parametrize("garble", ["nan_phase", "nan_lock", "no_starts", "empty_start", "fractional_count"])
+def test_false_starts_refuses_a_garbled_input(garble):
+    windows = [settled_window(8, 0.0), settled_window(8, 0.0)]
+    lock = 0.0
+    if garble == "nan_phase":
+        windows[1][3] = (8, float("nan"))
+    elif garble == "nan_lock":
+        lock = float("nan")
+    elif garble == "no_starts":
+        windows = []
+    elif garble == "empty_start":
+        windows[0] = []
+    else:
+        windows[0][2] = (7.5, 0.0)
+    with pytest.raises(ValueError):
+        model.false_starts(windows, lock, 8)
