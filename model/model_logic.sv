@@ -140,8 +140,9 @@ module model_logic #(
   always @(ratio) $fdisplay(events, "ratio %0t %0d", $time, ratio);
   always @(dly) $fdisplay(events, "dly %0t %0d", $time, dly);
   always @(posedge refc) if (logic_core.control.state == 4'd8) $fdisplay(events, "refresh %0t", $time);
-  always @(posedge refc) $fdisplay(events, "ftl %0t %0d %0d %0d %0d", $time, logic_core.control.state,
-                                   logic_core.gear, logic_core.mixed, logic_core.word);
+  always @(posedge refc)
+    if (logic_core.reset_n)
+      $fdisplay(events, "ftl %0t %0d %0d %0d", $time, logic_core.control.state, logic_core.gear, logic_core.word);
   always @(posedge logic_core.cal_done) begin
     $fdisplay(events, "cal_done %0t", $time);
     for (int entry = 0; entry < 8; entry++)

@@ -1314,9 +1314,15 @@ MODEL_REFRESH_CYCLES = 20
 START_PARKED = 8
 START_CYCLES = 50
 START_JUDGED = 10
-# The first standby waits until the FTL has tracked in its last gear with mixed decisions this long.
-START_FIRST_STANDBY = 160
+# The first standby waits until the FTL has tracked in its last gear this long with at least this share
+# of its decisions each way. In its last gear the FTL rides a limit cycle of about 0.1 code, 20 to 30
+# decisions each way, so mixed decisions are taken over the whole span. From the static point's word the
+# FTL reached its last gear 0.1 to 0.7 code from its lock and walked on at 1/256 code a cycle, which
+# ended by cycle 260 in the five locks run from reset (tt and ff at N = 8 and 15, ss at N = 15,
+# extracted cells).
+START_FIRST_STANDBY = 340
 START_TRACKED = 64
+START_MIXED = 0.25
 START_REFRESH_CYCLES = 1000
 # the sequencer's TRACK in the wrapper's log
 TRACK_STATE = 6
@@ -1342,8 +1348,8 @@ class Events:
     changes: dict
     entries: dict
     marks: dict
-    # rows of time, sequencer state, FTL gear, mixed and word at each refc edge
-    loop: np.ndarray = field(default_factory=lambda: np.zeros((0, 5)))
+    # rows of time, sequencer state, FTL gear and word at each refc edge
+    loop: np.ndarray = field(default_factory=lambda: np.zeros((0, 4)))
 
 
 def ref_edge_time(k):
@@ -1373,15 +1379,15 @@ def read_events(path):
             elif kind in ("cal_done", "refresh"):
                 marks.setdefault(kind, []).append(int(fields[1]) * 1e-12)
             elif kind == "ftl":
-                if len(fields) != 6:
-                    raise ValueError(f"{len(fields) - 1} fields, not 5")
-                time, state, gear, mixed, word = (int(value) for value in fields[1:])
-                loop.append((time * 1e-12, state, gear, mixed, word))
+                if len(fields) != 5:
+                    raise ValueError(f"{len(fields) - 1} fields, not 4")
+                time, state, gear, word = (int(value) for value in fields[1:])
+                loop.append((time * 1e-12, state, gear, word))
             else:
                 raise ValueError(f"unknown event {kind!r}")
         except (IndexError, ValueError) as failure:
             raise ngspice.SimulationError(f"{path}: unreadable line {line!r} ({failure})")
-    return Events(np.array(r5), changes, entries, marks, np.array(loop, dtype=float).reshape(-1, 5))
+    return Events(np.array(r5), changes, entries, marks, np.array(loop, dtype=float).reshape(-1, 4))
 
 
 def level_at(changes, time, initial=0):
@@ -1653,15 +1659,16 @@ class LogicModel(LoopModel):
 
         # lock point: the tracking loop's own phase before the first standby
         standby = self.ref_edge(START_FIRST_STANDBY) + T_REF / 2
-        tracked = tracked_cycles(run.loop, standby)
+        tracking, raised, lowered = tracking_decisions(run.loop, standby, START_TRACKED)
         before = run.loop[run.loop[:, 0] < standby]
         geared = before[before[:, 2] == 0]
         reached = f"cycle {(geared[0, 0] - REF_START) / T_REF:.0f}" if len(geared) else "no cycle"
-        say(f"N = {self.ratio}: the FTL reached its last gear at {reached} and holds word {before[-1, 4] / 256:.3f}"
-            f" at the first standby (stored {entry.word / 256:.3f}), {tracked} cycles tracked with mixed decisions")
-        if tracked < START_TRACKED:
-            raise ngspice.SimulationError(f"{name}: the FTL tracked with mixed decisions for {tracked} cycles before"
-                                          f" the first standby, not {START_TRACKED}, so the starts have no lock to meet")
+        say(f"N = {self.ratio}: the FTL reached its last gear at {reached} and holds word {before[-1, 3] / 256:.3f}"
+            f" at the first standby (stored {entry.word / 256:.3f}); over the {START_TRACKED} cycles before it,"
+            f" {raised} decisions raised the word and {lowered} lowered it")
+        if not tracking or min(raised, lowered) < START_MIXED * START_TRACKED:
+            raise ngspice.SimulationError(f"{name}: the FTL did not track with mixed decisions over the {START_TRACKED}"
+                                          " cycles before the first standby, so the starts have no lock to meet")
         _, locked = self.phase_table(run, START_FIRST_STANDBY - START_JUDGED, START_FIRST_STANDBY)
         lock_phase = float(np.mean([phase for _, phase in locked]))
         if any(count != self.ratio or abs(phase - lock_phase) > LOCK_TOLERANCE for count, phase in locked):
@@ -1678,22 +1685,24 @@ class LogicModel(LoopModel):
         return lock_phase, windows, cycles, run
 
 
-def tracked_cycles(loop, before):
-    """Reference cycles up to a time through which the sequencer tracked in the FTL's last gear with mixed decisions.
+def tracking_decisions(loop, before, span):
+    """Whether the sequencer tracked in the FTL's last gear through the span reference cycles before a time,
+    with the decisions that raised and lowered the word over them.
 
-    loop holds the wrapper's rows of time, sequencer state, gear, mixed and word, one a refc edge.
+    loop holds the wrapper's rows of time, sequencer state, gear and word, one a refc edge; in the last
+    gear each decision moves the word one step.
     """
     loop = np.asarray(loop, dtype=float)
-    if loop.ndim != 2 or loop.shape[1] != 5 or not np.all(np.isfinite(loop)):
-        raise ValueError("the FTL log is not rows of five finite fields")
+    if loop.ndim != 2 or loop.shape[1] != 4 or not np.all(np.isfinite(loop)):
+        raise ValueError("the FTL log is not rows of four finite fields")
     if np.any(np.diff(loop[:, 0]) <= 0):
         raise ValueError("the FTL log's times do not rise")
-    rows = loop[loop[:, 0] < before]
-    if len(rows) == 0:
-        raise ValueError(f"the FTL log holds no refc edge before {before * 1e6:.3f} us")
-    tracking = (rows[:, 1] == TRACK_STATE) & (rows[:, 2] == 0) & (rows[:, 3] == 1)
-    outside = np.flatnonzero(~tracking)
-    return int(len(rows) - 1 - outside[-1]) if len(outside) else len(rows)
+    rows = loop[loop[:, 0] < before][-(span + 1):]
+    if len(rows) < span + 1:
+        raise ValueError(f"the FTL log holds {len(rows)} refc edges before {before * 1e6:.3f} us, not {span + 1}")
+    tracking = bool(np.all((rows[:, 1] == TRACK_STATE) & (rows[:, 2] == 0)))
+    steps = np.diff(rows[:, 3])
+    return tracking, int(np.sum(steps > 0)), int(np.sum(steps < 0))
 
 
 def false_starts(windows, lock_phase, ratio, tolerance=LOCK_TOLERANCE):

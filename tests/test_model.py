@@ -323,14 +323,14 @@ def test_read_events_parses_every_kind(tmp_path):
 
 def test_read_events_parses_the_ftl_rows(tmp_path):
     log = tmp_path / "run.events"
-    log.write_text("ftl 22000 5 3 0 14100\nftl 42000 6 0 1 14101\n")
+    log.write_text("ftl 22000 5 3 14100\nftl 42000 6 0 14101\n")
     events = model.read_events(log)
-    assert events.loop.shape == (2, 5)
-    assert events.loop[1] == pytest.approx([42e-9, 6, 0, 1, 14101])
+    assert events.loop.shape == (2, 4)
+    assert events.loop[1] == pytest.approx([42e-9, 6, 0, 14101])
 
 
-@pytest.mark.parametrize("text", ["r\n", "lock 400 high\n", "spike 400 1\n", "ftl 400 6 0 1\n",
-                                  "ftl 400 6 0 1 14100 7\n", "ftl 400 6 x 1 14100\n"])
+@pytest.mark.parametrize("text", ["r\n", "lock 400 high\n", "spike 400 1\n", "ftl 400 6 0\n",
+                                  "ftl 400 6 0 14100 7\n", "ftl 400 6 x x\n"])
 def test_read_events_refuses_a_garbled_line(tmp_path, text):
     log = tmp_path / "run.events"
     log.write_text("r 1500\n" + text)
@@ -524,43 +524,47 @@ def test_blocks_fit_each_word_less_word_zero_in_its_own_window(tmp_path):
 
 # false-lock judge
 
-def tracking_log(rows):
-    """FTL log of one row a reference cycle from (state, gear, mixed) tuples."""
-    return [(model.ref_edge_time(k), state, gear, mixed, 14000) for k, (state, gear, mixed) in enumerate(rows)]
+def tracking_log(steps, start=14000, state=model.TRACK_STATE, gear=0):
+    """FTL log of one row a reference cycle, the word moved by each step in turn."""
+    words = start + np.concatenate([[0], np.cumsum(steps)])
+    return np.array([(model.ref_edge_time(k), state, gear, word) for k, word in enumerate(words)], dtype=float)
 
 
-def test_tracked_cycles_counts_back_to_the_last_cycle_outside_tracking():
-    track = model.TRACK_STATE
-    rows = [(5, 3, 0)] * 10 + [(track, 1, 1)] * 5 + [(track, 0, 0)] * 3 + [(track, 0, 1)] * 70
-    log = tracking_log(rows)
-    assert model.tracked_cycles(log, model.ref_edge_time(88)) == 70
+def test_tracking_decisions_counts_each_way_over_the_span():
+    # a walk down, then a limit cycle of 10 up and 10 down
+    steps = [-1] * 40 + ([1] * 10 + [-1] * 10) * 4
+    log = tracking_log(steps)
+    assert model.tracking_decisions(log, model.ref_edge_time(121), 64) == (True, 30, 34)
     # the rows at and after the time are not counted
-    assert model.tracked_cycles(log, model.ref_edge_time(50)) == 32
+    assert model.tracking_decisions(log, model.ref_edge_time(65), 64) == (True, 14, 50)
 
 
-def test_tracked_cycles_stops_at_a_late_gear_or_a_one_sided_decision():
-    track = model.TRACK_STATE
-    regeared = [(track, 0, 1)] * 40 + [(track, 1, 1)] + [(track, 0, 1)] * 20
-    one_sided = [(track, 0, 1)] * 40 + [(track, 0, 0)] + [(track, 0, 1)] * 20
-    standby = [(track, 0, 1)] * 40 + [(model.TRACK_STATE + 1, 0, 1)] + [(track, 0, 1)] * 20
-    for rows in (regeared, one_sided, standby):
-        assert model.tracked_cycles(tracking_log(rows), model.ref_edge_time(61)) == 20
-    assert model.tracked_cycles(tracking_log([(track, 0, 1)] * 30), model.ref_edge_time(30)) == 30
+def test_tracking_decisions_catches_a_late_gear_or_another_state():
+    log = tracking_log([1, -1] * 40)
+    geared = log.copy()
+    geared[30, 2] = 1
+    parked = log.copy()
+    parked[70, 1] = model.TRACK_STATE + 1
+    assert model.tracking_decisions(log, model.ref_edge_time(81), 64)[0]
+    assert not model.tracking_decisions(geared, model.ref_edge_time(81), 64)[0]
+    assert not model.tracking_decisions(parked, model.ref_edge_time(81), 64)[0]
+    # a gear outside the span does not count
+    assert model.tracking_decisions(geared, model.ref_edge_time(81), 40)[0]
 
 
-@pytest.mark.parametrize("garble", ["nan", "short", "unordered", "empty"])
-def test_tracked_cycles_refuses_a_garbled_or_missing_log(garble):
-    log = np.array(tracking_log([(model.TRACK_STATE, 0, 1)] * 20), dtype=float)
+@pytest.mark.parametrize("garble", ["nan", "narrow", "unordered", "short"])
+def test_tracking_decisions_refuses_a_garbled_or_short_log(garble):
+    log = tracking_log([1, -1] * 40)
     if garble == "nan":
         log[5, 3] = np.nan
-    elif garble == "short":
-        log = log[:, :4]
+    elif garble == "narrow":
+        log = log[:, :3]
     elif garble == "unordered":
         log[[4, 5]] = log[[5, 4]]
     else:
-        log = np.zeros((0, 5))
+        log = log[:30]
     with pytest.raises(ValueError):
-        model.tracked_cycles(log, model.ref_edge_time(30))
+        model.tracking_decisions(log, model.ref_edge_time(81), 64)
 
 
 def settled_window(ratio, phase, spread=0.0, cycles=10):
