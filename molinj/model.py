@@ -1661,9 +1661,10 @@ class LogicModel(LoopModel):
         standby = self.ref_edge(START_FIRST_STANDBY) + T_REF / 2
         tracking, raised, lowered = tracking_decisions(run.loop, standby, START_TRACKED)
         before = run.loop[run.loop[:, 0] < standby]
-        geared = before[before[:, 2] == 0]
-        reached = f"cycle {(geared[0, 0] - REF_START) / T_REF:.0f}" if len(geared) else "no cycle"
-        say(f"N = {self.ratio}: the FTL reached its last gear at {reached} and holds word {before[-1, 3] / 256:.3f}"
+        # the gear is 0 from reset until the entry loads
+        geared = before[before[:, 2] != 0]
+        reached = f"cycle {(geared[-1, 0] - REF_START) / T_REF + 1:.0f}" if len(geared) else "reset"
+        say(f"N = {self.ratio}: the FTL took its last gear at {reached} and holds word {before[-1, 3] / 256:.3f}"
             f" at the first standby (stored {entry.word / 256:.3f}); over the {START_TRACKED} cycles before it,"
             f" {raised} decisions raised the word and {lowered} lowered it")
         if not tracking or min(raised, lowered) < START_MIXED * START_TRACKED:
