@@ -178,6 +178,10 @@ module model_logic #(
                 logic_core.control.table_write_dly, logic_core.control.table_write_step_up,
                 logic_core.control.table_write_step_down, state_decided, logic_core.word,
                 logic_core.gear, logic_core.dly, logic_core.locked);
+
+  always @(posedge refc)
+    if (logic_core.reset_n)
+      $fdisplay(events, "ftl %0t %0d %0d %0d", $time, logic_core.control.state, logic_core.gear, logic_core.word);
   always @(posedge logic_core.cal_done) begin
     $fdisplay(events, "cal_done %0t", $time);
     for (int entry = 0; entry < 8; entry++)

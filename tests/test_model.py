@@ -375,8 +375,17 @@ def test_read_prints_takes_each_named_value():
         model.read_prints("v(xcore.xbias.pfine) = 0.79\n", model.FINE_NODES)
 
 
+def test_read_events_parses_the_ftl_rows(tmp_path):
+    log = tmp_path / "run.events"
+    log.write_text("ftl 22000 5 3 14100\nftl 42000 6 0 14101\n")
+    events = model.read_events(log)
+    assert events.loop.shape == (2, 4)
+    assert events.loop[1] == pytest.approx([42e-9, 6, 0, 14101])
+
+
 @pytest.mark.parametrize("text", ["r\n", "lock 400 high\n", "spike 400 1\n", "stored 400 7 0 12\n",
-                                  "stored 400 7 0 12 8000 24 0 0 3 8000 0 24 1 5\n"])
+                                  "stored 400 7 0 12 8000 24 0 0 3 8000 0 24 1 5\n", "ftl 400 6 0\n",
+                                  "ftl 400 6 0 14100 7\n", "ftl 400 6 x x\n"])
 def test_read_events_refuses_a_garbled_line(tmp_path, text):
     log = tmp_path / "run.events"
     log.write_text("r 1500\n" + text)
@@ -574,3 +583,98 @@ def test_a_stop_when_pause_alone_does_not_void_a_run():
     assert not model.stopped_only("all fine\n")
     assert not model.stopped_only(stopped + "Error: v(finished): no such node\n")
     assert not model.stopped_only("doAnalyses: Timestep too small\n")
+
+
+# false-lock judge
+
+def tracking_log(steps, start=14000, state=model.TRACK_STATE, gear=0):
+    """FTL log of one row a reference cycle, the word moved by each step in turn."""
+    words = start + np.concatenate([[0], np.cumsum(steps)])
+    return np.array([(model.ref_edge_time(k), state, gear, word) for k, word in enumerate(words)], dtype=float)
+
+
+def test_tracking_decisions_counts_each_way_over_the_span():
+    # a walk down, then a limit cycle of 10 up and 10 down
+    steps = [-1] * 40 + ([1] * 10 + [-1] * 10) * 4
+    log = tracking_log(steps)
+    assert model.tracking_decisions(log, model.ref_edge_time(121), 64) == (True, 30, 34)
+    # the rows at and after the time are not counted
+    assert model.tracking_decisions(log, model.ref_edge_time(65), 64) == (True, 14, 50)
+
+
+def test_tracking_decisions_catches_a_late_gear_or_another_state():
+    log = tracking_log([1, -1] * 40)
+    geared = log.copy()
+    geared[30, 2] = 1
+    parked = log.copy()
+    parked[70, 1] = model.TRACK_STATE + 1
+    assert model.tracking_decisions(log, model.ref_edge_time(81), 64)[0]
+    assert not model.tracking_decisions(geared, model.ref_edge_time(81), 64)[0]
+    assert not model.tracking_decisions(parked, model.ref_edge_time(81), 64)[0]
+    # a gear outside the span does not count
+    assert model.tracking_decisions(geared, model.ref_edge_time(81), 40)[0]
+
+
+@pytest.mark.parametrize("garble", ["nan", "narrow", "unordered", "short"])
+def test_tracking_decisions_refuses_a_garbled_or_short_log(garble):
+    log = tracking_log([1, -1] * 40)
+    if garble == "nan":
+        log[5, 3] = np.nan
+    elif garble == "narrow":
+        log = log[:, :3]
+    elif garble == "unordered":
+        log[[4, 5]] = log[[5, 4]]
+    else:
+        log = log[:30]
+    with pytest.raises(ValueError):
+        model.tracking_decisions(log, model.ref_edge_time(81), 64)
+
+
+def settled_window(ratio, phase, spread=0.0, cycles=10):
+    return [(ratio, phase + spread * (-1) ** k) for k in range(cycles)]
+
+
+def test_false_starts_gives_each_residue_from_the_locked_phase():
+    lock = -238.8e-12
+    windows = [settled_window(8, -238.8e-12 + offset) for offset in (0.0, 3e-12, -24e-12, 26e-12, -35e-12)]
+    residues, wrong = model.false_starts(windows, lock, 8)
+    assert residues == pytest.approx([0.0, 3e-12, -24e-12, 26e-12, -35e-12], abs=1e-16)
+    assert [k for k, _ in wrong] == [3, 4]
+
+
+def test_false_starts_finds_the_same_starts_in_either_order():
+    lock = 14.6e-12
+    early, late = settled_window(15, lock - 30e-12), settled_window(15, lock + 10e-12)
+    for windows, expected in (([early, late], [0]), ([late, early], [1])):
+        residues, wrong = model.false_starts(windows, lock, 15)
+        assert [k for k, _ in wrong] == expected
+        assert max(residues, key=abs) == pytest.approx(-30e-12)
+
+
+def test_false_starts_catches_another_count_and_a_wandering_start():
+    lock = 0.0
+    slipped = settled_window(15, 0.0)
+    slipped[4] = (14, 0.0)
+    wandering = settled_window(15, 0.0, spread=30e-12)
+    residues, wrong = model.false_starts([settled_window(15, 5e-12), slipped, wandering], lock, 15)
+    assert [k for k, _ in wrong] == [1, 2]
+    assert "14 edges" in dict(wrong)[1]
+    assert residues[2] == pytest.approx(0.0, abs=1e-16)
+
+
+@pytest.mark.parametrize("garble", ["nan_phase", "nan_lock", "no_starts", "empty_start", "fractional_count"])
+def test_false_starts_refuses_a_garbled_input(garble):
+    windows = [settled_window(8, 0.0), settled_window(8, 0.0)]
+    lock = 0.0
+    if garble == "nan_phase":
+        windows[1][3] = (8, float("nan"))
+    elif garble == "nan_lock":
+        lock = float("nan")
+    elif garble == "no_starts":
+        windows = []
+    elif garble == "empty_start":
+        windows[0] = []
+    else:
+        windows[0][2] = (7.5, 0.0)
+    with pytest.raises(ValueError):
+        model.false_starts(windows, lock, 8)
