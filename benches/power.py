@@ -148,7 +148,7 @@ class Bench:
         self.pins = logic_spice.kit_pins()
         self.nets = logic_spice.Nets(logic)
         self.flop_cells = dict((instance, cell) for instance, cell in logic_spice.flops(logic))
-        self.core_text, self.blocks = power.split_supplies((ROOT / "spice/molinj_core.spice").read_text())
+        self.core_text, self.blocks = power.split_supplies(power.inline_includes(ROOT / "spice/molinj_core.spice"))
         self.core_path = work / "molinj_core_supplies.spice"
         self.core_path.write_text(self.core_text)
         # Slices run in their own folder, whose .spiceinit sets the HSPICE-compatible parser: it

@@ -1,5 +1,7 @@
 """Supply power from simulated currents."""
 
+from pathlib import Path
+
 import numpy as np
 
 
@@ -184,6 +186,24 @@ def replay_points(changes, start, vdd, edge, shortest):
         centre = (time - start) * 1e-12
         points += [(centre - edge / 2, vdd * before), (centre + edge / 2, vdd * value)]
     return points
+
+
+def inline_includes(path):
+    """A netlist's text with each .include of a file named relative to it replaced by that file's text."""
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".include":
+            if len(fields) != 2:
+                raise PowerError(f"{path.name}: cannot read the include {line.strip()}")
+            included = path.parent / fields[1]
+            if not included.is_file():
+                raise PowerError(f"{path.name}: there is no included file {included}")
+            lines.append(inline_includes(included).rstrip("\n"))
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def split_supplies(text, supply="vdd"):

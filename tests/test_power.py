@@ -227,3 +227,18 @@ def test_first_rise():
     assert power.first_rise([(0, 1), (100, 0), (300, 1)]) == 300
     with pytest.raises(power.PowerError, match="never"):
         power.first_rise([(0, 0), (100, None)])
+
+
+def test_inline_includes_puts_a_relative_include_in_place(tmp_path):
+    (tmp_path / "inner.spice").write_text("xinner a vdd vss inner\n")
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt top a vdd vss\n.include inner.spice\nxother a vdd vss other\n.ends\n")
+    assert power.inline_includes(top) == ".subckt top a vdd vss\nxinner a vdd vss inner\nxother a vdd vss other\n.ends\n"
+
+
+@pytest.mark.parametrize("line", [".include missing.spice", ".include a.spice b.spice"])
+def test_inline_includes_refuses_a_missing_or_garbled_include(tmp_path, line):
+    top = tmp_path / "top.spice"
+    top.write_text(f"{line}\n")
+    with pytest.raises(power.PowerError):
+        power.inline_includes(top)
