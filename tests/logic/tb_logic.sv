@@ -164,6 +164,22 @@ module tb_logic;
     prev_band = band;
   end
 
+  // analog codes move on the falling edge only
+  real ref_fell;
+  int  launch_checks;
+  initial begin
+    ref_fell = -1.0e18;
+    launch_checks = 0;
+  end
+  always @(negedge refc) ref_fell = $realtime;
+  always @(band or fine or fast or low or str or dly) begin
+    if (rst_n === 1'b1) begin
+      launch_checks++;
+      if ($realtime != ref_fell)
+        fail($sformatf("codes moved %0.1f ps after the falling edge of refc", $realtime - ref_fell));
+    end
+  end
+
   // the modulator's code from the rise of fast to a cycle after its fall
   // A restart into the loops must give the rounded word, so the bypassed
   // fine filter holds no single dithered code when fast falls.
