@@ -93,7 +93,8 @@ set_output_delay -clock refc -max [expr {$period / 2}] [get_ports {div_p[*]}]
 set_output_delay -clock refc -min 0.0 [get_ports {div_p[*]}]
 
 # tile outputs
-# cfg_rdata and lock leave on the rising edge, from flops on refc and on the core's gated copy of it.
+# cfg_rdata and lock leave on the rising edge, from flops on refc and on the core's gated copy
+# of it.
 set_output_delay -clock refc -max [expr {$period / 2}] $tile_outputs
 set_output_delay -clock refc -min 0.0 $tile_outputs
 
