@@ -490,6 +490,9 @@ module tb_logic;
     run_case(case_name);
     check_gating();
     $display("%s: %0d restarts held the code through fast", case_name, restarts_held);
+    if (launch_checks == 0)
+      fail("the analog codes never moved after reset");
+    $display("%s: the analog codes moved %0d times after reset", case_name, launch_checks);
     $display("case %s: %0d failures, %0d clk_out edges, %0d oe changes, %0d injections",
              case_name, failures, clock_checks, oe_changes, core.injections);
     $finish;
