@@ -39,6 +39,7 @@ module align_gear #(
   logic end_stop;
   logic [4:0] step;
   logic [5:0] raised;
+  logic [1:0] stale;
 
   // resample lag
   always_ff @(posedge refc or negedge rst_n) begin
@@ -63,6 +64,9 @@ module align_gear #(
   assign end_stop   = up ? dly == 5'd31 : dly == 5'd0;
 
   // acquire by halving steps, then track with a dead band
+  // A new trim leaves on the falling edge and reaches the chain on the next
+  // rising one, after that cycle's lag sample, so the three decisions after
+  // a step were taken on the old trim and are skipped.
   // In acquisition the last half of each dwell votes, because the locked
   // edge takes several reference cycles to follow a trim step that moves
   // refx later: injection only advances edges, so the edge waits for the
@@ -80,6 +84,7 @@ module align_gear #(
       last_up   <= 1'b0;
       have_last <= 1'b0;
       stopped   <= 1'b0;
+      stale     <= 2'd0;
     end else if (load) begin
       dly       <= load_dly;
       tracking  <= !acquire;
@@ -89,26 +94,33 @@ module align_gear #(
       votes     <= '0;
       have_last <= 1'b0;
       stopped   <= 1'b0;
+      stale     <= 2'd0;
     end else if (!enable) begin
       tally <= '0;
       dwell <= '0;
       votes <= '0;
     end else if (filled[1]) begin
-      if (tracking) begin
+      if (stale != 2'd0)
+        stale <= stale - 2'd1;
+      if (tracking && stale == 2'd0) begin
         if (tally_next == DEAD_BAND) begin
           tally   <= '0;
           stopped <= dly == 5'd31;
-          if (dly != 5'd31)
-            dly <= dly + 5'd1;
+          if (dly != 5'd31) begin
+            dly   <= dly + 5'd1;
+            stale <= 2'd3;
+          end
         end else if (tally_next == -DEAD_BAND) begin
           tally   <= '0;
           stopped <= dly == 5'd0;
-          if (dly != 5'd0)
-            dly <= dly - 5'd1;
+          if (dly != 5'd0) begin
+            dly   <= dly - 5'd1;
+            stale <= 2'd3;
+          end
         end else begin
           tally <= tally_next;
         end
-      end else begin
+      end else if (!tracking) begin
         dwell <= dwell + 1'b1;
         if (dwell >= DWELL_BITS'(DWELL / 2) && lag_sync)
           votes <= votes + 1'b1;
@@ -127,6 +139,8 @@ module align_gear #(
             dly <= raised[5] ? 5'd31 : raised[4:0];
           else
             dly <= (dly > step) ? dly - step : 5'd0;
+          if (!end_stop)
+            stale <= 2'd3;
         end
       end
     end
