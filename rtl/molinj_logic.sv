@@ -58,7 +58,7 @@ module molinj_logic #(
   logic balanced, mixed;
   logic [5:0] dithered;
 
-  logic align_run, align_load, align_acquire, align_tracking, align_stopped;
+  logic align_run, align_load, align_acquire, align_still, align_stopped;
   logic [4:0] align_load_dly;
   logic [1:0] align_load_gear;
 
@@ -240,8 +240,9 @@ module molinj_logic #(
     .load_gear (align_load_gear),
     .lag      (lag),
     .dly      (dly_set),
-    .tracking (align_tracking),
-    .stopped  (align_stopped)
+    .tracking (),
+    .stopped  (align_stopped),
+    .still    (align_still)
   );
 
   // stored entries
@@ -350,7 +351,7 @@ module molinj_logic #(
     .ftl_load_word         (ftl_load_word),
     .ftl_load_gear         (ftl_load_gear),
     .dly                   (dly_set),
-    .align_tracking        (align_tracking),
+    .align_still           (align_still),
     .align_stopped         (align_stopped),
     .align_run             (align_run),
     .align_load            (align_load),
