@@ -147,3 +147,48 @@ def test_liberty_pin_capacitance():
     assert logic_spice.pin_capacitance(text) == {"sky130_fd_sc_hd__inv_1": {"A": pytest.approx(2.4e-15)}}
     with pytest.raises(logic_spice.NetlistError):
         logic_spice.pin_capacitance("library (x) { }")
+
+
+def test_falling_edge_flop_listed():
+    print("logic_spice: a falling-edge flop is listed and takes its clock on CLK_N")
+    text = CASE.read_text().replace("dfrtp_1 _2_", "dfrtn_1 _2_").replace(".CLK(clk)", ".CLK_N(clk)")
+    netlist = logic_spice.Netlist(text)
+    assert logic_spice.flops(netlist) == [("_2_", "sky130_fd_sc_hd__dfrtn_1")]
+    pins = dict(PINS, sky130_fd_sc_hd__dfrtn_1=["CLK_N", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"])
+    cells = lines_of(logic_spice.write_spice(netlist, pins))
+    assert cells["xn2"][0] == "clk"
+
+
+def test_unlisted_flop_fails():
+    print("logic_spice: a flop cell with no storage nodes listed raises")
+    netlist = logic_spice.Netlist(CASE.read_text().replace("dfrtp_1 _2_", "dfrbp_1 _2_"))
+    with pytest.raises(logic_spice.NetlistError, match="dfrbp_1"):
+        logic_spice.flops(netlist)
+
+
+def inverted_by(devices, gate):
+    """Nodes that a device pair gated by one node pulls to each rail."""
+    pulled_up = {d if s == "VPWR" else s for d, g, s, model in devices
+                 if g == gate and "pfet" in model and "VPWR" in (d, s)}
+    pulled_down = {node for d, g, s, model in devices if g == gate and "nfet" in model for node in (d, s)}
+    return pulled_up & pulled_down
+
+
+def test_flop_nodes_follow_q():
+    print("logic_spice: in the kit's subcircuits each listed flop's low node inverts its high node, "
+          "and Q is two inversions from the high node")
+    subcircuits, current = {}, None
+    for line in logic_spice.KIT_CELLS.read_text().splitlines():
+        fields = line.split()
+        if line.lower().startswith(".subckt "):
+            current = fields[1]
+            subcircuits[current] = []
+        elif line.lower().startswith(".ends"):
+            current = None
+        elif current and fields and fields[0].lower().startswith("x") and len(fields) >= 6:
+            subcircuits[current].append((fields[1], fields[2], fields[3], fields[5]))
+    for cell, (high, low) in logic_spice.FLOP_NODES.items():
+        print(f"logic_spice: {cell} {high} {low}")
+        devices = subcircuits[cell]
+        assert low in inverted_by(devices, high)
+        assert any("Q" in inverted_by(devices, node) for node in inverted_by(devices, high))
