@@ -169,8 +169,12 @@ module align_gear #(
             dly <= raised[5] ? 5'd31 : raised[4:0];
           else
             dly <= (dly > step) ? dly - step : 5'd0;
-          if (!end_stop)
-            stale <= 2'd3;
+          if (!end_stop) begin
+            stale      <= 2'd3;
+            stepped    <= 1'b1;
+            stepped_up <= up;
+            turned     <= stepped && up != stepped_up;
+          end
         end
       end
     end

@@ -168,6 +168,7 @@ module tb_gears;
     end
     check(tracking && !stopped && dly != 5'd0 && dly != 5'd31,
           $sformatf("tracking %0d, trim %0d, stopped %0d with lag alternating", tracking, dly, stopped));
+    check(still, "trim not still after acquisition ended on a reversal");
 
     // tracking skips the three decisions taken on the old trim, and a trim
     // stepping one way is not still
