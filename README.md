@@ -139,13 +139,16 @@ as OSDI.
   counter and an event log) for the starts and wakes, and the tracking RTL (`rtl/molinj_track.sv`) for
   the locked run and the loop bench's comparison.
 
-The model bench runs, for N = 8 and 15, a locked run from its codes with the loop bench's start error
-and step, 16 wakes of `molinj_logic` from rest angles spread over one output period with the
-alignment frozen through CTRL (`false_locks`, each judged over 50 cycles, the slowest printed as
-`start_lock_cycles`), and two wakes from the `standby` pin after a parked interval with a refresh and
-a drift of +0.05 % and −0.05 %. `wake_lock_cycles` counts from the fall of the pin to the later of
-`lock` high and the phase within 50 ps of its settled value, the worst of the four wakes. At tt it also
-runs the noise budget.
+The model bench runs, for N = 8 and 15, a locked run from its codes with a start error and a step,
+then a sweep of 16 starts of `molinj_logic` from rest angles spread over one output period with the
+alignment frozen through CTRL. The sweep starts from a settled lock: the first standby comes only after
+the FTL has tracked in its last gear for 64 cycles with at least a quarter of its decisions each way,
+and each start is judged against that locked run's own phase in the same deck. A start is false when a
+judged cycle holds another count than N or when it settles more than 25 ps from the locked phase, and
+each start's residue is printed (`false_locks`, the slowest start as `start_lock_cycles`). Two wakes
+from the `standby` pin follow, after a parked interval with a refresh and a drift of +0.05 % and
+−0.05 % (`model.wake_lock_cycles`, which the wake row no longer reads: it reads the relock bench, not
+built yet). At tt it also runs the noise budget.
 
 The noise budget (`molinj/noise.py`, `make noise`) is an estimate: the ring's impulse sensitivity from
 small charge kicks, device noise from `.noise` at the cycle's bias points, the thermal noise that the
@@ -154,15 +157,19 @@ the FTL linearized about the jitter its sampler sees, and the ΔΣ quantization 
 integrated over every `clk_out` edge from 10 kHz to 25 MHz at 750 MHz. It prints the bias, ring, chain,
 quantization, FTL and output buffer terms.
 
-The loop bench compares the model with the transistors. After its transistor run it measures the
-blocks the model needs at its own band and fine code (one static point for the delays, the samplers,
-the fine pole and c(δ)), takes the frequency and fine step from its own bracket of static points, and
-runs the model from the same band and fine word at the trim the transistors froze, with its alignment
-off, the FTL in tracking gear and the step ten cycles later than the transistors', so that it holds
-its lock point when the step comes. `model_error_pct` is the largest difference of the two phase
-responses over the 15 cycles after the step, each taken from its own phase in the cycle before it, as a
-share of the 100 ps step. The transistor run starts a twentieth of an output period late and prints
-`pre_step_drift_ps`, its phase change in the cycle before the step.
+The loop bench runs the product's own calibration in the model and then the transistors from its
+codes. It measures the blocks of its ratio once (static points, samplers, the fine pole, the standby fit
+and c(δ)), fits the model, and runs the model with the whole `molinj_logic` from reset through the band
+search and the FTL's and the alignment's acquisition of that ratio. The band, fine word and trim of the
+stored entry (or, where the acquisition timed out, the codes it had reached) become the transistor
+run's codes, and the bench prints them with their source. The transistor run starts with the fine path
+at the word's voltages and its first cycle on the model's settled phase, runs 20 reference cycles with
+the tracking RTL, takes a 100 ps reference step at cycle 5 with the alignment frozen half a cycle
+before it, and is judged on the last 10. The model then runs from the same fits and codes, with its
+alignment off and the FTL in tracking gear. `model_error_pct` is the largest difference of the two
+phase responses over the 15 cycles after the step, each taken from its own phase in the cycle before
+it, as a share of the 100 ps step. It is refused, with the reason, when `pre_step_drift_ps`, the
+transistors' phase change in the cycle before the step, reads 10 ps or more.
 
 ## Blocks
 
