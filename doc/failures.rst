@@ -178,6 +178,16 @@ Ring
      - Not traced; the same deck converges by dynamic gmin stepping at tt and directly at ss.
      - The ring bench goes straight to source stepping, which gives the same solution: the ring bench at ff
        took 4.28 CPU minutes against 7.60, with the same figures (development run on 8479133).
+   * - A static-code point of the whole core cost 2.19 CPU minutes at tt, and the band sweep took 37.8 to
+       49.7 CPU minutes a corner in three sessions side by side.
+     - Every static point carried the whole counter and divider (1,303 transistors in all).
+     - The ring and band benches run a static-code core that keeps only the stages on the divider's and the
+       counter's taps and the counter's ``refs`` flop (786 transistors), in one session each: band 8, fine 0
+       within 0.0001 % of the whole core and ``refs``, ``refx`` and ``run`` within 0.2 ps, at half the CPU.
+   * - With two cycles skipped before a point's window the sweep read points up to 0.06 % low at tt.
+     - The ring had not settled from its release.
+     - Four cycles or more are skipped, as before.
+
 
 Bias DAC
 --------
@@ -907,6 +917,26 @@ Control logic
      - An end stop was not a reversal.
      - A vote past code 0 or 31 counts as a reversal, and the entry is stored calibrated on that end with the
        end stop flagged (TDLY bit 5, and the TRIM register for the present trim). STATUS has no spare bit.
+   * - With the analog codes launched on the falling edge of ``refc``, the trim reaches the chain a
+       cycle later, and the logic bench's calibration at N = 15 stored a trim up to 205 ps off in 3 of 6
+       seeds of ``cold_calibration`` and missed the end stop in ``trim_end_stop``.
+     - A fast slip leaves ``early`` reading late for about 25 cycles, so the FTL raised the word, counted a
+       reversal and dropped its gears 0.7 code high; the alignment then chased the edge from trim 16 to 24
+       to 28, and the entry was stored at gear 0 in the middle of the chase. The same order of events
+       stored N = 15 at trim 28 in one seed of ``ratio_steps_down`` on the former RTL, a case that does
+       not check the table.
+     - The alignment skips the three lag decisions taken on the old trim after each step, the FTL keeps a
+       slip's direction until ``early`` agrees, and an entry is stored only once the trim is still (turned
+       back, on an end stop, or unmoved for two dead bands). The logic bench reads 0 failures in 21 cases
+       at its seeds and at two other seed sets.
+   * - The codes missed their output budget by 3.496 ns at slow (flow bench).
+     - Launched on the rising edge of ``refc``, they landed 3.6 to 5.5 ns after it, inside the interval in
+       which ``dly`` loads the first trim stages and ``str`` must hold under the window.
+     - Every code the bias DAC, the array and the trim read leaves a falling-edge flop with no gate after
+       it, timed in the SDC against the next rising edge (done 2 ns before it, never before 8 ns after
+       the edge before). ``make flow`` on the first version read +2.940 ns setup at slow and +0.093 ns hold
+       at fast.
+
 
 Noise budget
 ------------
@@ -1094,6 +1124,27 @@ Loop model
        tt); an 8 ps step changed the stored table.
      - Open (``model_ratio_deck``): the new runs stayed behind a switch, and the branch is kept in the history
        without its changes.
+   * - The false-lock sweep counted 13 of 16 starts false at tt, N = 8 and 15 at ss, N = 15, with the
+       starts settling within 3 ps of each other.
+     - The judge took the first start's settled phase as the lock point, and that start came about 77
+       cycles after reset, while the FTL in its last gear still walked 0.1 to 0.7 code at 1/256 code a
+       cycle from the static point's whole-code word (until about cycle 236 at tt, N = 8).
+     - The first standby waits for 64 tracked cycles in the last gear with at least a quarter of the
+       decisions each way, and every start is judged against the phase the locked run holds before it in
+       the same deck: 0 false starts at tt, ss and ff at both ratios, worst residue 9.8 ps (model bench,
+       development runs on the judge before the logic's later changes).
+   * - c(δ) at 100 steps of N = 8's own period failed the injection sweeps' own 0.5 ps check (0.50 and
+       0.66 ps at tt and ss).
+     - At 25 ps a step, the start of the sweep's reference is placed less finely than the check asks.
+     - Every ratio takes N = 15's step, 100 steps of its period (13.3 ps), about 188 steps at N = 8.
+   * - In the loop bench the model's calibration through ``molinj_logic`` timed out at trim 31 at tt at
+       both ratios (838 reference cycles), so the entries were stored as failed.
+     - The alignment's target lies past the trim's top (review row G1 for N = 8). At N = 15 the
+       transistors settle about 54 ps later than the model at the same codes, so the model's target moves
+       past the end where the transistors' would not.
+     - The bench runs at the codes the acquisition reached and says so. The end stop now counts as a
+       reversal, so the entry is stored on the end code with its flag. The trim's range is still to widen.
+
 
 Layout
 ------
@@ -1195,3 +1246,20 @@ Power bench
      - The ring restarts from the wake 0.27 % fast and holds 16 edges in its first whole cycle.
      - Open (``power``). On the development branch (01b5a10) the core and the slices run 6 reference cycles and
        average the last 4.
+   * - The active state measured from the wake held 61 edges in 4 cycles (see above).
+     - The ring restarts 0.27 % fast and holds 16 edges in its first whole cycle.
+     - The bench averages the 4 cycles from the first reference edge with ``lock`` high and prints the
+       cycles that took (``active_lock_cycles``): 3.147 mW, 15 edges a cycle, at tt (development run on
+       726c662, 19.1 CPU minutes).
+   * - The ring ran 1.9 % fast at band 12, fine 46 with the table's drift measured at band 9.
+     - The table's error differs from band to band.
+     - The ring is measured again where the scaled table puts 750 MHz, until that code moves by one fine
+       code or less (at most 4 points).
+   * - The parked logic read 25.37 µW over 4 cycles and 27.30 over 16.
+     - The 4 cycles held no tick of the standby timer's prescaler.
+     - The parked logic is averaged over the prescaler's 16-cycle period.
+   * - The power bench's core deck stopped on a missing ``molinj_analog.spice``.
+     - The bench writes the core with each block on its own supply into its run folder, and the core now
+       includes its analog level by a relative name.
+     - The core's includes are put in place before the supplies are split.
+
