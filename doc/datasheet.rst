@@ -105,7 +105,8 @@ written at one edge reads back its new value from the next edge on.
      - bits 2:0 table entry, N − 8
    * - 4 to 6
      - TBAND, TFINE, TDLY
-     - stored band, fine code (the stored word rounded) and trim of that entry, read only
+     - stored band, fine code (the stored word rounded) and trim of that entry, read only; TDLY bit 5 is
+       set when that entry's alignment ended on an end stop of the trim
    * - 7
      - CODE
      - present fine code
@@ -116,6 +117,10 @@ written at one edge reads back its new value from the next edge on.
    * - 11, 12
      - FCNTL, FCNTH
      - last frequency count, 11 bits
+   * - 13
+     - TRIM
+     - bits 4:0 present trim, bit 5 the trim rests on an end stop with the alignment pushing further,
+       read only
 
 Operation
 ---------
@@ -126,12 +131,20 @@ Calibration
 After reset the sequencer enables the bias and calibrates every ratio with ``oe`` low, so
 ``clk_out`` stays low. For each N it finds the band by successive approximation on ring-cycle counts
 from the counter, measures the band step in fine codes, then runs injection, the FTL and the alignment
-loop in their acquisition gear until both settle, and stores band, fine word and trim. It then loads
+loop in their acquisition gear until both settle, and stores band, fine word and trim once the trim is
+still (turned back, resting on an end stop, or unmoved for two dead bands). A ratio whose alignment
+target lies past an end of the trim is stored calibrated on that end, with the end stop flagged in
+TDLY. It then loads
 the entry of the requested ratio, restarts the ring, raises ``oe`` and reports lock. Writing 1 to
 ``CTRL`` bit 1 calibrates again.
 
 Tracking
 ~~~~~~~~
+
+Every code that the bias DAC, the array and the trim read (``band``, ``fine``, ``fast``, ``low``,
+``str`` and ``dly``) leaves a flop clocked on the falling edge of ``refc``, with no gate after it, so it
+changes about 10 ns after the reference edge, when the trim and the window are quiet, and takes effect
+in the chain at the next rising edge. ``go`` and ``oe`` leave on the rising edge.
 
 In tracking the FTL integrates the early sampler's bit in steps of 1/256 fine LSB and drives ``fine``
 through a second-order delta-sigma modulator at the reference rate. The alignment loop steps ``dly``
