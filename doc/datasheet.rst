@@ -162,8 +162,8 @@ once a millisecond the logic wakes the ring with ``oe`` low for a refresh in tra
 the result, so drift while parked stays inside the hold range.
 
 One flip-flop on ``refc`` resamples the ``standby`` pin, and a wake acts on the first edge that sees its
-fall. That edge raises ``fast``, the full bias and ``go`` together, and the next edge releases the ring
-through the chain, 2.95 reference cycles after the pin when the pin falls just after an edge (logic
+fall. That edge raises ``go``, with ``fast`` and the full bias leaving on the falling edge after it,
+and the next rising edge releases the ring through the chain, 2.95 reference cycles after the pin when the pin falls just after an edge (logic
 bench). ``fast`` stays high for two cycles, the second after the release. After a standby that kept the
 codes, ``lock`` is declared again on two exact ring-cycle reads after the partial read of the release
 cycle, with no condition on ``early``, so it rises on the sixth reference edge from the pin, 5.95 cycles
