@@ -192,7 +192,9 @@ class Bench:
         return [
             ".control",
             "set num_threads=1",
-            "option method=trap klu",
+            # KLU stopped the active core deck on a time step too small in the pulse gate at tt, where
+            # ngspice's own sparse solver runs the same deck through.
+            "option method=trap",
             f"save {' '.join(saved)}",
             f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
             "rusage time trantime",
