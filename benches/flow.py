@@ -12,18 +12,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow/run.sh"
 CORNERS = ("slow", "fast")
-CHECKS = ("setup", "hold")
 STAGE = "sky130hd/molinj_logic/base"
-# path groups of flow/molinj_logic.sdc that every check at every corner must report: the analog
-# codes launched on the falling edge, go and oe, and the rest of refc's paths
-GROUPS = ("analog_codes", "release", "refc")
 
 SLACK_LINE = re.compile(r"^corner (\S+) (setup|hold) worst slack (\S+)$")
 PATH_HEADER = re.compile(r"^worst (setup|hold) path at the (\S+) corner$")
 VIOLATION_COUNT = re.compile(r"Number of violations = (\d+)")
 PATH_SLACK = re.compile(r"^\s+(-?\d+\.\d+)\s+slack \((?:MET|VIOLATED)\)$")
-PATH_GROUP = re.compile(r"^Path Group: (\S+)$")
-CPU_TIME = re.compile(r"CPU time: user (\d+\.\d+) sys (\d+\.\d+) ")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -75,76 +69,34 @@ def worst(slack, check):
     return corner, slack[corner, check]
 
 
-def parse_paths(text):
-    """Every reported path of each check and corner, each with its start, end, group and slack.
-    A section that is missing or empty, or a path without one of the four, fails."""
-    sections = {}
+def worst_path(text, check, corner, slack):
+    """Start and end points of the least-slack path reported for one check at one corner, which
+    must repeat that corner's slack."""
     section = None
+    paths = []
     for line in text.splitlines():
         header = PATH_HEADER.match(line.strip())
         if header:
             section = header.groups()
-            if section in sections:
-                raise BenchError(f"two worst {section[0]} path sections at the {section[1]} corner")
-            sections[section] = []
             continue
-        if section is None:
+        if section != (check, corner):
             continue
-        paths = sections[section]
         if line.startswith("Startpoint:"):
-            paths.append({"start": line.split(":", 1)[1].strip()})
-            continue
-        if not paths:
-            continue
-        path = paths[-1]
-        group = PATH_GROUP.match(line.strip())
-        slack = PATH_SLACK.match(line)
-        if line.startswith("Endpoint:"):
-            key, value = "end", line.split(":", 1)[1].strip()
-        elif group:
-            key, value = "group", group.group(1)
-        elif slack:
-            key, value = "slack", float(slack.group(1))
+            paths.append({"Startpoint": line.split(":", 1)[1].strip()})
+        elif line.startswith("Endpoint:") and paths:
+            paths[-1]["Endpoint"] = line.split(":", 1)[1].strip()
         else:
-            continue
-        if key in path:
-            raise BenchError(f"a {section[0]} path at the {section[1]} corner has two {key} lines")
-        path[key] = value
-    for check in CHECKS:
-        for corner in CORNERS:
-            if not sections.get((check, corner)):
-                raise BenchError(f"no worst {check} path at the {corner} corner")
-            for path in sections[check, corner]:
-                missing = [key for key in ("end", "group", "slack") if key not in path]
-                if missing:
-                    raise BenchError(f"the {check} path from {path['start']} at the {corner} corner"
-                                     f" has no {', '.join(missing)}")
-    extra = set(sections) - {(check, corner) for check in CHECKS for corner in CORNERS}
-    if extra:
-        raise BenchError(f"unexpected path sections {sorted(extra)}")
-    return sections
-
-
-def group_worst(paths, check, corner):
-    """The least-slack path of each path group in one section; each group of GROUPS must be there."""
-    worst = {}
-    for path in paths:
-        if path["group"] not in worst or path["slack"] < worst[path["group"]]["slack"]:
-            worst[path["group"]] = path
-    missing = [group for group in GROUPS if group not in worst]
-    if missing:
-        raise BenchError(f"no {check} path of the group {', '.join(missing)} at the {corner} corner")
-    return worst
-
-
-def worst_path(text, check, corner, slack):
-    """Start and end points of the least-slack path reported for one check at one corner, which
-    must repeat that corner's slack."""
-    path = min(parse_paths(text)[check, corner], key=lambda item: item["slack"])
+            match = PATH_SLACK.match(line)
+            if match and paths:
+                paths[-1]["slack"] = float(match.group(1))
+    paths = [path for path in paths if len(path) == 3]
+    if not paths:
+        raise BenchError(f"no worst {check} path at the {corner} corner")
+    path = min(paths, key=lambda item: item["slack"])
     if abs(path["slack"] - slack) > 0.006:
         raise BenchError(f"the worst {check} path at the {corner} corner has {path['slack']} ns of slack,"
                          f" the corner {slack} ns")
-    return path["start"], path["end"]
+    return path["Startpoint"], path["Endpoint"]
 
 
 def parse_violations(log_text, report_text):
@@ -194,19 +146,6 @@ def parse_derate(text):
     return min(margins)
 
 
-def parse_cpu(log_texts):
-    """CPU minutes of the flow's steps, from the time line each step's log ends with."""
-    seconds = 0.0
-    for name, text in sorted(log_texts.items()):
-        lines = CPU_TIME.findall(text)
-        if len(lines) != 1:
-            raise BenchError(f"the flow log {name} has {len(lines)} CPU time lines, not 1")
-        seconds += float(lines[0][0]) + float(lines[0][1])
-    if not log_texts:
-        raise BenchError("the flow left no step logs")
-    return seconds / 60
-
-
 def run_flow(work):
     environment = dict(os.environ, FLOW_WORK=str(work))
     log_path = work.parent / "flow.log"
@@ -229,26 +168,18 @@ def measure(work):
     slack = parse_slack(corner_text)
     violations = parse_violations(read(logs / "5_2_route.log"), read(reports / "5_route_drc.rpt"))
     derate = parse_derate(read(reports / "6_applied.sdc"))
-    cpu = parse_cpu({path.name: read(path) for path in sorted(logs.glob("*.log"))})
 
-    # log each corner, the worst path of each group and the worst paths
-    paths = parse_paths(corner_text)
+    # log each corner and the worst paths
     for corner in CORNERS:
         say(f"{corner}: setup {slack[corner, 'setup']:+.3f} ns, hold {slack[corner, 'hold']:+.3f} ns")
-        for check in CHECKS:
-            worst_paths = group_worst(paths[check, corner], check, corner)
-            for group in sorted(worst_paths):
-                path = worst_paths[group]
-                say(f"  {check} {group}: {path['slack']:+.3f} ns from {path['start']} to {path['end']}")
     figures = {}
-    for check in CHECKS:
+    for check in ("setup", "hold"):
         corner, value = worst(slack, check)
         start, end = worst_path(corner_text, check, corner, value)
         say(f"worst {check} at the {corner} corner, {value:+.3f} ns, from {start} to {end}")
         figures[f"{check}_slack_ns"] = value
     figures["route_violations"] = violations
     figures["derate_pct"] = derate
-    say(f"{cpu:.1f} CPU minutes in the flow's steps, from their logs")
     return figures
 
 
@@ -270,10 +201,9 @@ def main():
     except (BenchError, OSError) as error:
         print(f"flow: error: {error}", file=sys.stderr)
         return 1
-    if len(sys.argv) == 1:
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        say(f"{(time.monotonic() - start) / 60:.1f} wall minutes, "
-            f"{(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU minutes")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"{(time.monotonic() - start) / 60:.1f} wall minutes, "
+        f"{(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU minutes")
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
     print(f"route_violations = {figures['route_violations']}")

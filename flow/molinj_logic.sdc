@@ -58,46 +58,36 @@ set_input_delay -clock refc -min 0.0 $tile_inputs
 # recovery and removal at their reset pins bound nothing.
 set_false_path -from [get_ports rst_n]
 
-# analog codes
-# Every code the bias DAC, the array and the trim read leaves a flop on the falling edge of refc
-# with no gate after it. On the rising edge, through 2.4 ns of clock tree at slow, they landed in
-# the chain's and the window's active interval. The analog side needs each change done before the
-# next rising reference edge reaches the trim, and never inside the window. The edge enters the
-# chain about when it reaches refc, both behind the receiver and refc through one clkbuf_4, so the
-# codes must be done 2 ns before the next rising edge of refc. The window closes about 4.1 ns
-# after the reference edge at tt, N = 8, the latest ratio since it scales with tau, so no change
-# may begin before 8 ns after refc, about twice that. All of them leave on one edge, so the fine
-# bits move within their clock-to-Q and route spread of one another, which the timer does not
-# bound; the dither budget allows 2 ns.
-set analog_codes [get_ports {band[*] fine[*] fast low str[*] dly[*]}]
-set_output_delay -clock refc -max 2.0 $analog_codes
-set_output_delay -clock refc -min -8.0 $analog_codes
+# bias DAC codes
+# The dither bench switches every fine bit at the reference edge. A bit that settles t later
+# keeps its old weight for t of the 20 ns cycle, so 2 ns holds a single excursion's error to the
+# 0.1 code of the dither budget. band, fast and low share the fine code's timing.
+set_output_delay -clock refc -max [expr {$period - 2.0}] [get_ports {band[*] fine[*] fast low}]
+set_output_delay -clock refc -min 0.0 [get_ports {band[*] fine[*] fast low}]
+
+# injection strength and trim
+# str gates the window and dly trims the chain that times refs, refx and win, so both must settle
+# before the rising reference edge reaches refs, 2.2 ns after refc at tt, N = 15.
+set_output_delay -clock refc -max [expr {$period - 2.0}] [get_ports {str[*] dly[*]}]
+set_output_delay -clock refc -min 0.0 [get_ports {str[*] dly[*]}]
 
 # run release
-# go leaves on the rising edge, because the pulse gate arms it on the falling reference edge, half
-# a cycle after refc. Its dfrbp_1 needs 0.26 ns of setup at the slow corner with sharp edges, and
-# 0.5 ns is kept.
+# The pulse gate arms go on the falling reference edge, half a cycle after refc. Its dfrbp_1
+# needs 0.26 ns of setup at the slow corner with sharp edges, and 0.5 ns is kept.
 set_output_delay -clock refc -max [expr {$period / 2 + 0.5}] [get_ports go]
 set_output_delay -clock refc -min 0.0 [get_ports go]
 
 # output enable
-# oe leaves on the rising edge, because the output buffer retimes it in a flop clocked from r5, and
-# go follows oe a cycle later, so oe must settle a ring period (2.5 ns at 400 MHz) before the next
-# refc edge.
+# The output buffer retimes oe in a flop clocked from r5, and go follows oe a cycle later, so oe
+# must settle a ring period (2.5 ns at 400 MHz) before the next refc edge.
 set_output_delay -clock refc -max 2.5 [get_ports oe]
 set_output_delay -clock refc -min 0.0 [get_ports oe]
 
 # divider ratio
-# div_p leaves on the rising edge. It moves only while run is low, and the divider is reset then.
+# div_p moves only while run is low, and the divider is reset then.
 set_output_delay -clock refc -max [expr {$period / 2}] [get_ports {div_p[*]}]
 set_output_delay -clock refc -min 0.0 [get_ports {div_p[*]}]
 
 # tile outputs
-# cfg_rdata and lock leave on the rising edge, from flops on refc and on the core's gated copy
-# of it.
 set_output_delay -clock refc -max [expr {$period / 2}] $tile_outputs
 set_output_delay -clock refc -min 0.0 $tile_outputs
-
-# path groups, each reported with its worst path
-group_path -name analog_codes -to $analog_codes
-group_path -name release -to [get_ports {go oe}]

@@ -17,14 +17,12 @@ module align_gear #(
   input  logic       lag,
   output logic [4:0] dly,
   output logic       tracking,
-  output logic       stopped,
-  output logic       still
+  output logic       stopped
 );
 
   localparam int WIDTH = $clog2(DEAD_BAND + 1) + 1;
   localparam logic signed [WIDTH-1:0] ONE = 1;
   localparam int DWELL_BITS = $clog2(DWELL);
-  localparam int QUIET_BITS = $clog2(2 * DEAD_BAND + 1);
 
   logic lag_meta;
   logic lag_sync;
@@ -41,11 +39,6 @@ module align_gear #(
   logic end_stop;
   logic [4:0] step;
   logic [5:0] raised;
-  logic [1:0] stale;
-  logic [QUIET_BITS-1:0] quiet;
-  logic stepped;
-  logic stepped_up;
-  logic turned;
 
   // resample lag
   always_ff @(posedge refc or negedge rst_n) begin
@@ -68,17 +61,8 @@ module align_gear #(
   assign up         = votes > DWELL_BITS'(DWELL / 4) || (votes == DWELL_BITS'(DWELL / 4) && lag_sync);
   assign raised     = {1'b0, dly} + {1'b0, step};
   assign end_stop   = up ? dly == 5'd31 : dly == 5'd0;
-  assign still      = tracking && (stopped || quiet == QUIET_BITS'(2 * DEAD_BAND)
-                                   || (turned && dly != 5'd0 && dly != 5'd31));
 
   // acquire by halving steps, then track with a dead band
-  // A new trim leaves on the falling edge and reaches the chain on the next
-  // rising one, after that cycle's lag sample, so the three decisions after
-  // a step were taken on the old trim and are skipped. The trim is still
-  // in tracking once it rests on an end stop, has held for two dead bands
-  // of decisions, or, away from its ends, its last step reversed the one
-  // before, so a trim chasing the edge one way is never stored. A turn onto
-  // an end code waits for the end stop, which decides the stored flag.
   // In acquisition the last half of each dwell votes, because the locked
   // edge takes several reference cycles to follow a trim step that moves
   // refx later: injection only advances edges, so the edge waits for the
@@ -96,11 +80,6 @@ module align_gear #(
       last_up   <= 1'b0;
       have_last <= 1'b0;
       stopped   <= 1'b0;
-      stale     <= 2'd0;
-      quiet     <= '0;
-      stepped   <= 1'b0;
-      stepped_up <= 1'b0;
-      turned    <= 1'b0;
     end else if (load) begin
       dly       <= load_dly;
       tracking  <= !acquire;
@@ -110,47 +89,26 @@ module align_gear #(
       votes     <= '0;
       have_last <= 1'b0;
       stopped   <= 1'b0;
-      stale     <= 2'd0;
-      quiet     <= '0;
-      stepped   <= 1'b0;
-      stepped_up <= 1'b0;
-      turned    <= 1'b0;
     end else if (!enable) begin
       tally <= '0;
       dwell <= '0;
       votes <= '0;
     end else if (filled[1]) begin
-      if (stale != 2'd0)
-        stale <= stale - 2'd1;
-      if (tracking && stale == 2'd0) begin
-        if (quiet != QUIET_BITS'(2 * DEAD_BAND))
-          quiet <= quiet + 1'b1;
+      if (tracking) begin
         if (tally_next == DEAD_BAND) begin
           tally   <= '0;
           stopped <= dly == 5'd31;
-          if (dly != 5'd31) begin
-            dly        <= dly + 5'd1;
-            stale      <= 2'd3;
-            quiet      <= '0;
-            stepped    <= 1'b1;
-            stepped_up <= 1'b1;
-            turned     <= stepped && !stepped_up;
-          end
+          if (dly != 5'd31)
+            dly <= dly + 5'd1;
         end else if (tally_next == -DEAD_BAND) begin
           tally   <= '0;
           stopped <= dly == 5'd0;
-          if (dly != 5'd0) begin
-            dly        <= dly - 5'd1;
-            stale      <= 2'd3;
-            quiet      <= '0;
-            stepped    <= 1'b1;
-            stepped_up <= 1'b0;
-            turned     <= stepped && stepped_up;
-          end
+          if (dly != 5'd0)
+            dly <= dly - 5'd1;
         end else begin
           tally <= tally_next;
         end
-      end else if (!tracking) begin
+      end else begin
         dwell <= dwell + 1'b1;
         if (dwell >= DWELL_BITS'(DWELL / 2) && lag_sync)
           votes <= votes + 1'b1;
@@ -169,12 +127,6 @@ module align_gear #(
             dly <= raised[5] ? 5'd31 : raised[4:0];
           else
             dly <= (dly > step) ? dly - step : 5'd0;
-          if (!end_stop) begin
-            stale      <= 2'd3;
-            stepped    <= 1'b1;
-            stepped_up <= up;
-            turned     <= stepped && up != stepped_up;
-          end
         end
       end
     end

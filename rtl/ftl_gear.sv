@@ -27,7 +27,6 @@ module ftl_gear #(
 
   logic early_meta;
   logic early_sync;
-  logic early_last;
   logic [1:0] filled;
   logic [DWELL_BITS-1:0] dwell;
   logic [13:0] step;
@@ -41,23 +40,8 @@ module ftl_gear #(
   logic counted;
   logic unmasked;
   logic reversed;
-  logic slip_fast_taken;
-  logic slip_slow_taken;
-  logic ahead;
-  logic behind;
-  logic decision;
 
   assign step = 14'd1 << gear;
-
-  // hold the sense of a slip until early agrees
-  // A ring that slips ahead leaves the edge more than half a period before
-  // the early sampler, which then reads late until the edge has drifted
-  // round to it again, so those decisions would move the word the wrong
-  // way for half a beat. After a slip the decision keeps the slip's sense
-  // until early itself changes to it.
-  assign slip_fast_taken = gear != 4'd0 && masked == 2'd0 && slip_fast;
-  assign slip_slow_taken = gear != 4'd0 && masked == 2'd0 && !slip_fast && slip_slow;
-  assign decision = (slip_fast_taken || ahead) ? 1'b1 : (slip_slow_taken || behind) ? 1'b0 : early_sync;
 
   // resample early
   // Loading or freezing the loop empties the resampling flops, so a decision
@@ -66,12 +50,10 @@ module ftl_gear #(
     if (!rst_n) begin
       early_meta <= 1'b0;
       early_sync <= 1'b0;
-      early_last <= 1'b0;
       filled     <= 2'b00;
     end else begin
       early_meta <= early;
       early_sync <= early_meta;
-      early_last <= early_sync;
       if (load || !enable)
         filled <= 2'b00;
       else
@@ -94,15 +76,15 @@ module ftl_gear #(
       since_early <= 4'd15;
       since_late  <= 4'd15;
     end else if (filled[1]) begin
-      decisions <= {decisions[2:0], decision};
+      decisions <= {decisions[2:0], early_sync};
       if (heard != 3'd4)
         heard <= heard + 3'd1;
-      since_early <= decision ? 4'd0 : (since_early == 4'd15 ? 4'd15 : since_early + 4'd1);
-      since_late  <= !decision ? 4'd0 : (since_late == 4'd15 ? 4'd15 : since_late + 4'd1);
+      since_early <= early_sync ? 4'd0 : (since_early == 4'd15 ? 4'd15 : since_early + 4'd1);
+      since_late  <= !early_sync ? 4'd0 : (since_late == 4'd15 ? 4'd15 : since_late + 4'd1);
     end
   end
 
-  assign reversal = heard != 3'd0 && decision != decisions[0];
+  assign reversal = heard != 3'd0 && early_sync != decisions[0];
   assign mixed    = since_early != 4'd15 && since_late != 4'd15;
   assign balanced = heard == 3'd4
                     && 3'(decisions[0]) + 3'(decisions[1]) + 3'(decisions[2]) + 3'(decisions[3]) == 3'd2;
@@ -130,8 +112,6 @@ module ftl_gear #(
       unmasked <= 1'b0;
       crossed  <= 1'b0;
       reversed <= 1'b0;
-      ahead    <= 1'b0;
-      behind   <= 1'b0;
     end else if (load) begin
       word     <= load_word;
       gear     <= load_gear;
@@ -140,41 +120,24 @@ module ftl_gear #(
       unmasked <= 1'b0;
       crossed  <= 1'b0;
       reversed <= 1'b0;
-      ahead    <= 1'b0;
-      behind   <= 1'b0;
-    end else if (!enable) begin
-      ahead  <= 1'b0;
-      behind <= 1'b0;
-    end else if (filled[1]) begin
+    end else if (enable && filled[1]) begin
       if (masked != 2'd0)
         masked <= masked - 2'd1;
       else
         unmasked <= 1'b1;
-      if (slip_fast_taken) begin
-        ahead  <= 1'b1;
-        behind <= 1'b0;
-      end else if (slip_slow_taken) begin
-        ahead  <= 1'b0;
-        behind <= 1'b1;
-      end else begin
-        if (early_sync && !early_last)
-          ahead <= 1'b0;
-        if (!early_sync && early_last)
-          behind <= 1'b0;
-      end
-      if (slip_fast_taken) begin
+      if (gear != 4'd0 && masked == 2'd0 && slip_fast) begin
         word  <= (word > SLIP_STEP) ? word - SLIP_STEP : 14'd0;
         dwell <= '0;
-      end else if (slip_slow_taken) begin
+      end else if (gear != 4'd0 && masked == 2'd0 && slip_slow) begin
         word  <= (WORD_MAX - word > SLIP_STEP) ? word + SLIP_STEP : WORD_MAX;
         dwell <= '0;
-      end else if (decision)
+      end else if (early_sync)
         word <= (word > step) ? word - step : 14'd0;
       else
         word <= (WORD_MAX - word > step) ? word + step : WORD_MAX;
       if (counted)
         crossed <= 1'b1;
-      if (slip_fast_taken || slip_slow_taken) begin
+      if (gear != 4'd0 && masked == 2'd0 && (slip_fast || slip_slow)) begin
         reversed <= 1'b0;
       end else if (gear != 4'd0 && (crossed || counted)) begin
         if (dwell == DWELL_BITS'(GEAR_CYCLES - 1)) begin

@@ -58,7 +58,7 @@ module molinj_logic #(
   logic balanced, mixed;
   logic [5:0] dithered;
 
-  logic align_run, align_load, align_acquire, align_still, align_stopped;
+  logic align_run, align_load, align_acquire, align_tracking, align_stopped;
   logic [4:0] align_load_dly;
   logic [1:0] align_load_gear;
 
@@ -77,10 +77,6 @@ module molinj_logic #(
   logic standby_request, refresh_due, parked, dozing, sleep, core_clock;
   logic fine_hold;
   logic [5:0] fine_code;
-  logic [3:0] band_set, str_set;
-  logic [5:0] fine_set;
-  logic [4:0] dly_set;
-  logic fast_set, low_set;
   logic cal_done, cal_failed, ratio_error;
   logic [2:0] state_code;
 
@@ -122,9 +118,9 @@ module molinj_logic #(
     .view_word       (view_word),
     .view_dly        (view_dly),
     .view_stopped    (view_stopped),
-    .trim            (dly_set),
+    .trim            (dly),
     .trim_stopped    (align_stopped),
-    .code            (fine_set),
+    .code            (fine),
     .frequency_count (meas_total),
     .enable          (enable),
     .start_cal       (start_cal),
@@ -227,7 +223,7 @@ module molinj_logic #(
     .fine  (dithered)
   );
 
-  assign fine_set = fine_hold ? fine_code : dithered;
+  assign fine = fine_hold ? fine_code : dithered;
 
   // alignment
   align_gear alignment (
@@ -239,10 +235,9 @@ module molinj_logic #(
     .acquire  (align_acquire),
     .load_gear (align_load_gear),
     .lag      (lag),
-    .dly      (dly_set),
-    .tracking (),
-    .stopped  (align_stopped),
-    .still    (align_still)
+    .dly      (dly),
+    .tracking (align_tracking),
+    .stopped  (align_stopped)
   );
 
   // stored entries
@@ -350,8 +345,8 @@ module molinj_logic #(
     .ftl_load              (ftl_load),
     .ftl_load_word         (ftl_load_word),
     .ftl_load_gear         (ftl_load_gear),
-    .dly                   (dly_set),
-    .align_still           (align_still),
+    .dly                   (dly),
+    .align_tracking        (align_tracking),
     .align_stopped         (align_stopped),
     .align_run             (align_run),
     .align_load            (align_load),
@@ -381,12 +376,12 @@ module molinj_logic #(
     .present_step_up       (present_step_up),
     .present_step_down     (present_step_down),
     .present_entry         (present_entry),
-    .band                  (band_set),
+    .band                  (band),
     .fine_hold             (fine_hold),
     .fine_code             (fine_code),
-    .fast                  (fast_set),
-    .low                   (low_set),
-    .str                   (str_set),
+    .fast                  (fast),
+    .low                   (low),
+    .str                   (str),
     .go                    (go),
     .oe                    (oe),
     .div_p                 (div_p),
@@ -397,31 +392,5 @@ module molinj_logic #(
     .ratio_error           (ratio_error),
     .state_code            (state_code)
   );
-
-  // launch the analog codes on the falling edge
-  // Set on the rising edge, every code the bias DAC, the array and the trim
-  // read leaves from one of these flops with no gate after it, so it moves
-  // about 10 ns after refc, when the chain and the window rest, and never
-  // glitches through the selection of the band search's codes. They share
-  // the core's gated clock, whose falling edge follows every rising one, so
-  // they hold through standby. The reset values are those of the codes' own
-  // flops.
-  always_ff @(negedge core_clock or negedge reset_n) begin
-    if (!reset_n) begin
-      band <= 4'd0;
-      fine <= 6'd32;
-      fast <= 1'b0;
-      low  <= 1'b1;
-      str  <= 4'd0;
-      dly  <= 5'd16;
-    end else begin
-      band <= band_set;
-      fine <= fine_set;
-      fast <= fast_set;
-      low  <= low_set;
-      str  <= str_set;
-      dly  <= dly_set;
-    end
-  end
 
 endmodule

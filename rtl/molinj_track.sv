@@ -13,13 +13,11 @@ module molinj_track #(
   input        align_en,
   input        early,
   input        lag,
-  output logic [5:0] fine,
-  output logic [4:0] dly
+  output [5:0] fine,
+  output [4:0] dly
 );
 
   logic [13:0] word;
-  logic [5:0] fine_set;
-  logic [4:0] dly_set;
 
   // frequency tracking
   ftl #(.PRESET_WORD(PRESET_WORD)) frequency (
@@ -34,7 +32,7 @@ module molinj_track #(
     .refc  (refc),
     .rst_n (rst_n),
     .word  (word),
-    .fine  (fine_set)
+    .fine  (fine)
   );
 
   // alignment
@@ -43,18 +41,7 @@ module molinj_track #(
     .rst_n  (rst_n),
     .enable (align_en),
     .lag    (lag),
-    .dly    (dly_set)
+    .dly    (dly)
   );
-
-  // launch the codes on the falling edge, as molinj_logic does
-  always_ff @(negedge refc or negedge rst_n) begin
-    if (!rst_n) begin
-      fine <= PRESET_WORD[13:8];
-      dly  <= PRESET_DLY;
-    end else begin
-      fine <= fine_set;
-      dly  <= dly_set;
-    end
-  end
 
 endmodule

@@ -80,7 +80,7 @@ module sequencer #(
   output logic [3:0]  ftl_load_gear,
 
   input  logic [4:0]  dly,
-  input  logic        align_still,
+  input  logic        align_tracking,
   input  logic        align_stopped,
   output logic        align_run,
   output logic        align_load,
@@ -315,7 +315,7 @@ module sequencer #(
   assign step_for_up   = (band == present_band - 4'd1) ? present_step_down : present_step_up;
   assign step_for_down = (band == present_band + 4'd1) ? present_step_up : present_step_down;
 
-  assign settled  = locked && gear == 4'd0 && (align_still || !align_run);
+  assign settled  = locked && gear == 4'd0 && (align_tracking || !align_run);
   assign warm     = kept;
   assign parked   = state == STANDBY;
 

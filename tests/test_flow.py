@@ -76,57 +76,6 @@ def test_missing_worst_path_fails():
         flow.worst_path(text, "hold", "fast", 0.04)
 
 
-def test_worst_path_of_each_group():
-    paths = flow.parse_paths(CORNER_REPORT)
-    worst = flow.group_worst(paths["setup", "slow"], "setup", "slow")
-    assert sorted(worst) == ["analog_codes", "asynchronous", "refc", "release"]
-    assert worst["analog_codes"]["start"] == "band[2]$_DFF_NN0_"
-    assert worst["analog_codes"]["slack"] == pytest.approx(4.12)
-    assert worst["release"]["end"] == "go"
-    assert worst["refc"]["slack"] == pytest.approx(-3.25)
-    worst = flow.group_worst(paths["hold", "fast"], "hold", "fast")
-    assert worst["analog_codes"]["slack"] == pytest.approx(2.71)
-    assert worst["release"]["slack"] == pytest.approx(0.21)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_group_worst_in_either_order(order):
-    paths = flow.parse_paths(CORNER_REPORT)["setup", "slow"][::order]
-    worst = flow.group_worst(paths, "setup", "slow")
-    assert worst["analog_codes"]["end"] == "band[2]"
-
-
-def drop_release(text, section):
-    """The report without the release path of one section."""
-    head, body = text.split(section, 1)
-    body_head, release = body.split("Startpoint: control.go", 1)
-    rest = release.split("Startpoint:", 1)[1]
-    return head + section + body_head + "Startpoint:" + rest
-
-
-def test_missing_group_fails():
-    text = drop_release(CORNER_REPORT, "worst hold path at the fast corner")
-    paths = flow.parse_paths(text)
-    with pytest.raises(flow.BenchError, match="release"):
-        flow.group_worst(paths["hold", "fast"], "hold", "fast")
-
-
-@pytest.mark.parametrize("text", [
-    CORNER_REPORT.replace("Path Group: release\n", "", 1),
-    CORNER_REPORT.replace("8.31   slack (MET)", "8.31   slack", 1),
-    CORNER_REPORT.replace("Endpoint: go\n", "", 1),
-    CORNER_REPORT.replace("Path Group: analog_codes\n", "Path Group: analog_codes\nPath Group: refc\n", 1),
-    CORNER_REPORT + "\nworst setup path at the slow corner\n",
-    CORNER_REPORT.split("worst hold path at the fast corner")[0]
-    + "worst hold path at the fast corner\nNo paths found.\n",
-    CORNER_REPORT + "\nworst setup path at the typical corner\nStartpoint: a\nEndpoint: b\n"
-                    "Path Group: refc\n           1.00   slack (MET)\n",
-])
-def test_garbled_path_fails(text):
-    with pytest.raises(flow.BenchError):
-        flow.parse_paths(text)
-
-
 # route violations
 
 def test_violations_are_the_last_count():
@@ -182,28 +131,6 @@ def test_incomplete_derate_fails(text):
         flow.parse_derate(text)
 
 
-# CPU minutes
-
-STEP_LOG = "Elapsed time: 10:09.10[h:]min:sec. CPU time: user 1129.76 sys 2.67 (185%). Peak memory: 1053932KB.\n"
-
-
-def test_cpu_minutes_add_the_steps():
-    logs = {"5_2_route.log": STEP_LOG, "4_1_cts.log": "Elapsed time: 0:34.04[h:]min:sec."
-            " CPU time: user 27.66 sys 1.52 (85%). Peak memory: 119428KB.\n"}
-    assert flow.parse_cpu(logs) == pytest.approx((1129.76 + 2.67 + 27.66 + 1.52) / 60)
-
-
-@pytest.mark.parametrize("logs", [
-    {},
-    {"5_2_route.log": ""},
-    {"5_2_route.log": STEP_LOG.replace("sys 2.67", "sys")},
-    {"5_2_route.log": STEP_LOG + STEP_LOG},
-])
-def test_missing_cpu_time_fails(logs):
-    with pytest.raises(flow.BenchError):
-        flow.parse_cpu(logs)
-
-
 # files
 
 def flow_work(root):
@@ -214,7 +141,7 @@ def flow_work(root):
     (reports / "6_corner_slack.rpt").write_text(CORNER_REPORT)
     (reports / "5_route_drc.rpt").write_text(DRC_REPORT)
     (reports / "6_applied.sdc").write_text(APPLIED_SDC)
-    (logs / "5_2_route.log").write_text(ROUTE_LOG + STEP_LOG)
+    (logs / "5_2_route.log").write_text(ROUTE_LOG)
     return reports
 
 

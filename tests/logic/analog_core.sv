@@ -70,7 +70,7 @@ module analog_core (
   int  edges;
   int  divided;
 
-  real t_ref, t_ref_fall, t_codes, t_bias, t_refx, t_refs, t_read, t_lag, t_rise, t_fall, t_rest, t_last_rise;
+  real t_ref, t_ref_fall, t_codes, t_refx, t_refs, t_read, t_lag, t_rise, t_fall, t_rest, t_last_rise;
 
   // load the tables
   function automatic void load_ring(input string path);
@@ -235,7 +235,6 @@ module analog_core (
     t_ref    = 1000.0;
     t_ref_fall = NEVER;
     t_codes  = NEVER;
-    t_bias   = NEVER;
     t_refx   = NEVER;
     t_refs   = NEVER;
     t_read   = NEVER;
@@ -251,7 +250,6 @@ module analog_core (
       which  = 0;
       if (t_ref_fall < t_next) begin t_next = t_ref_fall; which = 1; end
       if (t_codes < t_next)    begin t_next = t_codes;    which = 2; end
-      if (t_bias < t_next)     begin t_next = t_bias;     which = 10; end
       if (t_lag < t_next)      begin t_next = t_lag;      which = 3; end
       if (t_refs < t_next)     begin t_next = t_refs;     which = 4; end
       if (t_refx < t_next)     begin t_next = t_refx;     which = 5; end
@@ -286,14 +284,18 @@ module analog_core (
         1: begin
           refc       = 1'b0;
           t_ref_fall = NEVER;
-          t_bias     = $realtime + 10.0;
         end
 
-        // go, window and samplers after the rising edge
-        // The trim and the strength are read here, so a code launched on the
-        // falling edge reaches the chain on the next rising edge.
+        // codes after the logic's edge: bias through the poles, go, window
         2: begin
+          real target;
           t_codes = NEVER;
+          target = code_mhz(band, real'(fine)) * (low ? 1.0 + LOW_ERROR : 1.0);
+          if (fast)
+            f_eff = target;
+          else
+            f_eff = f_eff + POLE_STEP * (target - f_eff);
+          set_period(1.0e6 / f_eff);
           if (!go) begin
             armed = 1'b0;
             if (running) begin
@@ -310,18 +312,6 @@ module analog_core (
           t_refx = (running && str != 0) ? t_ref - T_REF + T_RECEIVER + (CHAIN_TAU + dly / 8.0) * tau : NEVER;
           t_refs = running ? t_ref - T_REF + T_RECEIVER + (CHAIN_TAU + dly / 8.0 + EARLY_TAU) * tau : NEVER;
           t_read = (running ? t_refs + period / 2.0 : t_ref - T_REF + 3000.0);
-        end
-
-        // bias through the poles after the falling edge
-        10: begin
-          real target;
-          t_bias = NEVER;
-          target = code_mhz(band, real'(fine)) * (low ? 1.0 + LOW_ERROR : 1.0);
-          if (fast)
-            f_eff = target;
-          else
-            f_eff = f_eff + POLE_STEP * (target - f_eff);
-          set_period(1.0e6 / f_eff);
         end
 
         // lag sampler on the ungated buffer copy, through the receiver replica

@@ -76,13 +76,10 @@
       cycles(1);
       oe_low_cycles++;
       #100;
-      if (loaded < 0.0 && dut.control.state == dut.control.ACQ_SHORT)
-        loaded = dut.word / 256.0;
-      // fast leaves on the falling edge
-      @(negedge refc);
-      #100;
       if (fast && core.releases == releases_before)
         fast_cycles++;
+      if (loaded < 0.0 && dut.control.state == dut.control.ACQ_SHORT)
+        loaded = dut.word / 256.0;
     end
     if (scalings != scalings_before + 1)
       fail($sformatf("%0d drifts scaled in the step to N = %0d", scalings - scalings_before, n));
@@ -135,9 +132,8 @@
 
   // wake and count reference cycles from the pin
   // The pin falls 1 ns after a refc edge, so the first resampling edge is
-  // almost a whole cycle away, the slowest case. fast and go are set together
-  // on the second edge, go leaving on it and fast on the falling edge after,
-  // and the chain releases run on the third.
+  // almost a whole cycle away, the slowest case. fast and go rise together
+  // on the second edge and the chain releases run on the third.
   task automatic wake(input real lock_limit, output real release_cycles, output real lock_cycles);
     real t_pin, t_release;
     int fast_cycles, armed_cycles, releases_before, edges;
@@ -156,12 +152,12 @@
       if (t_release < 0.0 && core.releases != releases_before)
         t_release = $realtime;
       #100;
-      if (t_release < 0.0 && go)
-        armed_cycles++;
-      @(negedge refc);
-      #100;
-      if (t_release < 0.0 && fast)
-        fast_cycles++;
+      if (t_release < 0.0) begin
+        if (fast)
+          fast_cycles++;
+        if (go)
+          armed_cycles++;
+      end
     end
     release_cycles = (t_release - t_pin) / T_REF;
     lock_cycles = lock ? (lock_rose - t_pin) / T_REF : 1.0e9;

@@ -164,22 +164,6 @@ module tb_logic;
     prev_band = band;
   end
 
-  // analog codes move on the falling edge only
-  real ref_fell;
-  int  launch_checks;
-  initial begin
-    ref_fell = -1.0e18;
-    launch_checks = 0;
-  end
-  always @(negedge refc) ref_fell = $realtime;
-  always @(band or fine or fast or low or str or dly) begin
-    if (rst_n === 1'b1) begin
-      launch_checks++;
-      if ($realtime != ref_fell)
-        fail($sformatf("codes moved %0.1f ps after the falling edge of refc", $realtime - ref_fell));
-    end
-  end
-
   // the modulator's code from the rise of fast to a cycle after its fall
   // A restart into the loops must give the rounded word, so the bypassed
   // fine filter holds no single dithered code when fast falls.
@@ -490,9 +474,6 @@ module tb_logic;
     run_case(case_name);
     check_gating();
     $display("%s: %0d restarts held the code through fast", case_name, restarts_held);
-    if (launch_checks == 0)
-      fail("the analog codes never moved after reset");
-    $display("%s: the analog codes moved %0d times after reset", case_name, launch_checks);
     $display("case %s: %0d failures, %0d clk_out edges, %0d oe changes, %0d injections",
              case_name, failures, clock_checks, oe_changes, core.injections);
     $finish;

@@ -15,7 +15,6 @@ module tb_gears;
 
   logic ftl_load = 1'b0;
   logic early = 1'b0;
-  logic slip_fast = 1'b0;
   logic [13:0] word;
   logic [3:0] gear;
   logic balanced, mixed;
@@ -23,18 +22,17 @@ module tb_gears;
   logic align_load = 1'b0;
   logic lag = 1'b0;
   logic [4:0] dly;
-  logic tracking, stopped, still;
+  logic tracking, stopped;
 
   ftl_gear #(.GEAR_CYCLES(GEAR_CYCLES)) frequency_loop (
     .refc(refc), .rst_n(rst_n), .enable(1'b1), .load(ftl_load), .load_word(14'd8192), .load_gear(4'd4),
-    .early(early), .slip_slow(1'b0), .slip_fast(slip_fast), .word(word), .gear(gear), .balanced(balanced),
+    .early(early), .slip_slow(1'b0), .slip_fast(1'b0), .word(word), .gear(gear), .balanced(balanced),
     .mixed(mixed)
   );
 
   align_gear #(.DWELL(DWELL)) alignment (
     .refc(refc), .rst_n(rst_n), .enable(1'b1), .load(align_load), .load_dly(5'd16), .acquire(1'b1),
-    .load_gear(2'd2), .lag(lag), .dly(dly), .tracking(tracking), .stopped(stopped),
-    .still(still)
+    .load_gear(2'd2), .lag(lag), .dly(dly), .tracking(tracking), .stopped(stopped)
   );
 
   always #HALF_PERIOD refc = ~refc;
@@ -82,36 +80,8 @@ module tb_gears;
     end
   endtask
 
-  // hold early for a number of cycles, noting whether the word rose
-  task automatic hold_early(input logic level, input int number, output bit rose);
-    logic [13:0] word_before;
-    early = level;
-    rose = 1'b0;
-    for (int i = 0; i < number; i++) begin
-      word_before = word;
-      @(negedge refc);
-      if (word > word_before)
-        rose = 1'b1;
-    end
-  endtask
-
-  // hold lag, noting the cycles on which the trim stepped
-  int steps [$];
-  task automatic hold_lag(input logic level, input int number);
-    logic [4:0] dly_before;
-    lag = level;
-    steps.delete();
-    for (int i = 0; i < number; i++) begin
-      dly_before = dly;
-      @(negedge refc);
-      if (dly != dly_before)
-        steps.push_back(i);
-    end
-  endtask
-
   initial begin
     int tracked;
-    bit rose;
     rst_n = 1'b0;
     repeat (2) @(negedge refc);
     rst_n = 1'b1;
@@ -168,39 +138,6 @@ module tb_gears;
     end
     check(tracking && !stopped && dly != 5'd0 && dly != 5'd31,
           $sformatf("tracking %0d, trim %0d, stopped %0d with lag alternating", tracking, dly, stopped));
-    check(still, "trim not still after acquisition ended on a reversal");
-
-    // tracking skips the three decisions taken on the old trim, and a trim
-    // stepping one way is not still
-    $display("align gear: lag high in tracking");
-    hold_lag(1'b1, 40);
-    check(steps.size() >= 3 && steps[2] - steps[1] == 11,
-          $sformatf("%0d steps, the second and third %0d cycles apart, not 11", steps.size(),
-                    steps.size() >= 3 ? steps[2] - steps[1] : 0));
-    check(!still && dly != 5'd31, $sformatf("still %0d at trim %0d with the trim stepping up", still, dly));
-
-    // a step back down is a turn, so the trim is still
-    $display("align gear: lag low after stepping up");
-    hold_lag(1'b0, 20);
-    check(steps.size() == 1 && still, $sformatf("%0d steps, still %0d after the trim turned", steps.size(), still));
-
-    // early's late reads after a fast slip keep the slip's sense
-    $display("ftl gear: a fast slip, then 12 late reads");
-    ftl_load = 1'b1;
-    @(negedge refc);
-    ftl_load = 1'b0;
-    hold_early(1'b1, 20, rose);
-    slip_fast = 1'b1;
-    hold_early(1'b0, 1, rose);
-    slip_fast = 1'b0;
-    hold_early(1'b0, 12, rose);
-    check(!rose, "word rose on the late reads after a fast slip");
-
-    // early reading early again ends the hold
-    $display("ftl gear: early reads early, then late again");
-    hold_early(1'b1, 3, rose);
-    hold_early(1'b0, 6, rose);
-    check(rose, "word never rose on late reads after early had agreed with the slip");
 
     $display("tb_gears: %0d passed, %0d failed", passed, failed);
     $finish;

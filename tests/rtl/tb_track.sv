@@ -31,10 +31,6 @@ module tb_track;
 
   initial begin
     bit known;
-    bit steady;
-    logic [5:0] fine_before;
-    logic [4:0] dly_before;
-    logic [13:0] word_before;
     int sum;
     int word_sum;
     int first_change;
@@ -54,17 +50,13 @@ module tb_track;
     end
     check(known, "outputs stay at the presets while reset is held");
 
-    $display("tb_track: outputs known after reset with random decisions, moving on the falling edge only");
+    $display("tb_track: outputs known after reset with random decisions");
     @(negedge refc);
     rst_n = 1'b1;
     known = 1'b1;
-    steady = 1'b1;
     for (int i = 0; i < 4000; i++) begin
       @(negedge refc);
-      #1;
       known &= !($isunknown(fine) || $isunknown(dly));
-      fine_before = fine;
-      dly_before = dly;
       early = $urandom(seed) % 2;
       lag = $urandom(seed) % 2;
       if (i % 500 == 0) begin
@@ -74,12 +66,10 @@ module tb_track;
       @(posedge refc);
       #1;
       known &= !($isunknown(fine) || $isunknown(dly));
-      steady &= fine === fine_before && dly === dly_before;
     end
     check(known, "no X or Z on fine or dly in 4000 cycles after reset");
-    check(steady, "fine and dly hold through every rising edge");
 
-    $display("tb_track: first fine change on the falling edge after edge 4 from reset");
+    $display("tb_track: first fine change four edges after reset");
     rst_n = 1'b0;
     ftl_en = 1'b0;
     align_en = 1'b0;
@@ -93,28 +83,24 @@ module tb_track;
     first_change = 0;
     for (int edge_count = 1; edge_count <= 12; edge_count++) begin
       @(posedge refc);
-      @(negedge refc);
       #1;
       if (first_change == 0 && fine !== PRESET_WORD[13:8])
         first_change = edge_count;
     end
-    check(first_change == 4, $sformatf("fine first moves after edge 4 from reset, saw %0d", first_change));
+    check(first_change == 4, $sformatf("fine first moves on edge 4 after reset, saw %0d", first_change));
     check(dly === PRESET_DLY + 5'd1, "dly steps up once in 12 edges of lag high");
 
     $display("tb_track: fine follows the word while early stays low");
     for (int i = 0; i < 10 * 256; i++)
       @(posedge refc);
-    // pair each launched code with the word it was set from, a cycle before
     sum = 0;
     word_sum = 0;
-    @(negedge refc);
-    word_before = track.word;
     for (int i = 0; i < 256; i++) begin
       @(negedge refc);
+      word_sum += track.word;
+      @(posedge refc);
       #1;
       sum += fine;
-      word_sum += word_before;
-      word_before = track.word;
     end
     $display("tb_track: average fine %0d/256 LSB, average word %0d/65536 LSB", sum, word_sum);
     check(track.word > PRESET_WORD + 14'd2800, "the word kept stepping up");
