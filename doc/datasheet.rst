@@ -131,20 +131,14 @@ Calibration
 After reset the sequencer enables the bias and calibrates every ratio with ``oe`` low, so
 ``clk_out`` stays low. For each N it finds the band by successive approximation on ring-cycle counts
 from the counter, measures the band step in fine codes, then runs injection, the FTL and the alignment
-loop in their acquisition gear until both settle, and stores band, fine word and trim once the trim is
-still (turned back, resting on an end stop, or unmoved for two dead bands). A ratio whose alignment
-target lies past an end of the trim is stored calibrated on that end, with the end stop flagged in
-TDLY. It then loads
+loop in their acquisition gear until both settle, and stores band, fine word and trim. A ratio whose
+alignment target lies past an end of the trim is stored calibrated on that end, with the end stop
+flagged in TDLY. It then loads
 the entry of the requested ratio, restarts the ring, raises ``oe`` and reports lock. Writing 1 to
 ``CTRL`` bit 1 calibrates again.
 
 Tracking
 ~~~~~~~~
-
-Every code that the bias DAC, the array and the trim read (``band``, ``fine``, ``fast``, ``low``,
-``str`` and ``dly``) leaves a flop clocked on the falling edge of ``refc``, with no gate after it, so it
-changes about 10 ns after the reference edge, when the trim and the window are quiet, and takes effect
-in the chain at the next rising edge. ``go`` and ``oe`` leave on the rising edge.
 
 In tracking the FTL integrates the early sampler's bit in steps of 1/256 fine LSB and drives ``fine``
 through a second-order delta-sigma modulator at the reference rate. The alignment loop steps ``dly``
@@ -162,8 +156,8 @@ once a millisecond the logic wakes the ring with ``oe`` low for a refresh in tra
 the result, so drift while parked stays inside the hold range.
 
 One flip-flop on ``refc`` resamples the ``standby`` pin, and a wake acts on the first edge that sees its
-fall. That edge raises ``go``, with ``fast`` and the full bias leaving on the falling edge after it,
-and the next rising edge releases the ring through the chain, 2.95 reference cycles after the pin when the pin falls just after an edge (logic
+fall. That edge raises ``fast``, the full bias and ``go`` together, and the next edge releases the ring
+through the chain, 2.95 reference cycles after the pin when the pin falls just after an edge (logic
 bench). ``fast`` stays high for two cycles, the second after the release. After a standby that kept the
 codes, ``lock`` is declared again on two exact ring-cycle reads after the partial read of the release
 cycle, with no condition on ``early``, so it rises on the sixth reference edge from the pin, 5.95 cycles

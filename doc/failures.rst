@@ -917,25 +917,20 @@ Control logic
      - An end stop was not a reversal.
      - A vote past code 0 or 31 counts as a reversal, and the entry is stored calibrated on that end with the
        end stop flagged (TDLY bit 5, and the TRIM register for the present trim). STATUS has no spare bit.
-   * - With the analog codes launched on the falling edge of ``refc``, the trim reaches the chain a
-       cycle later, and the logic bench's calibration at N = 15 stored a trim up to 205 ps off in 3 of 6
-       seeds of ``cold_calibration`` and missed the end stop in ``trim_end_stop``.
-     - A fast slip leaves ``early`` reading late for about 25 cycles, so the FTL raised the word, counted a
-       reversal and dropped its gears 0.7 code high; the alignment then chased the edge from trim 16 to 24
-       to 28, and the entry was stored at gear 0 in the middle of the chase. The same order of events
-       stored N = 15 at trim 28 in one seed of ``ratio_steps_down`` on the former RTL, a case that does
-       not check the table.
-     - The alignment skips the three lag decisions taken on the old trim after each step, the FTL keeps a
-       slip's direction until ``early`` agrees, and an entry is stored only once the trim is still (turned
-       back, on an end stop, or unmoved for two dead bands). The logic bench reads 0 failures in 21 cases
-       at its seeds and at two other seed sets.
    * - The codes missed their output budget by 3.496 ns at slow (flow bench).
-     - Launched on the rising edge of ``refc``, they landed 3.6 to 5.5 ns after it, inside the interval in
+     - Launched on the rising edge of ``refc``, they land 3.6 to 5.5 ns after it, inside the interval in
        which ``dly`` loads the first trim stages and ``str`` must hold under the window.
-     - Every code the bias DAC, the array and the trim read leaves a falling-edge flop with no gate after
-       it, timed in the SDC against the next rising edge (done 2 ns before it, never before 8 ns after
-       the edge before). ``make flow`` on the first version read +2.940 ns setup at slow and +0.093 ns hold
-       at fast.
+     - Open (``logic_setup_slack``). Attempt 1 is in the history as the merge of ``dev-launch`` and its
+       revert. Every analog code left a falling-edge flop with no gate after it, timed in the SDC against
+       the next rising edge, and ``make flow`` read +2.940 ns setup at slow and +0.093 ns hold at fast. The
+       trim then reaches the chain a cycle later, and the logic bench's calibration at N = 15 stored a trim
+       up to 205 ps off in 3 of 6 seeds, because a fast slip leaves ``early`` reading late for about 25
+       cycles, the FTL dropped its gears 0.7 code high and the alignment chased the edge. With the
+       alignment skipping the three decisions taken on the old trim, the FTL holding a slip's direction
+       until ``early`` agreed and an entry stored only once the trim was still, the logic bench read 0
+       failures in 21 cases at three seed sets, but the model's calibration of N = 8 at tt then ran away
+       (the FTL at gear 3 raised the word from 14 to 20.8 codes over 240 cycles until the acquisition
+       timed out, and the transistor run from those codes never locked), so the change was taken out.
 
 
 Noise budget
@@ -1262,4 +1257,8 @@ Power bench
      - The bench writes the core with each block on its own supply into its run folder, and the core now
        includes its analog level by a relative name.
      - The core's includes are put in place before the supplies are split.
+   * - The power bench's active core deck stopped on a time step too small in the pulse gate at 26 ns (tt,
+       development run with the codes launched on the falling edge).
+     - KLU's factorization, with which the bench's decks ran.
+     - The bench's decks run on ngspice's own sparse solver, which ran the same deck through.
 
