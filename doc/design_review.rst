@@ -535,3 +535,122 @@ corners where the findings showed.
      - ``make injection`` on the drawn cells at tt for words 0 and 8 (20.0 CPU minutes, development run on
        62300ae); the every-word run and word 15 at N = 8 have not run on the drawn cells
        (``injection_bench_n8_word15``).
+
+Review of the drawn cells, the flow and the power bench
+-------------------------------------------------------
+
+Main at 40c40af was read as a whole with the pulse gate stepped over its trim at N = 8 and 15 on the
+extracted cells, the noise budget, static points with and without the counter and divider, c(δ) at 100
+and 200 steps a period, and the logic bench on ring tables from the extracted core. Rows G1, G4 to G10,
+G14, G16 and G20 to G22 belong to later revisions of the pulse gate, the bias chain and the logic and are
+listed in ``signoff/pending`` until built; G10's first attempt is in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G2
+     - The phase error measured the loop bench's own preset trim, not the product's alignment: the
+       alignment's dead band of 8 allowed no step before the bench froze it, and at ss, N = 15 the
+       +105 ps came from a preset that assumed τ/8 steps.
+     - blocks ``phase_error``
+     - The loop bench measures its ratio's blocks once, runs the model's calibration of that ratio through
+       ``molinj_logic`` from reset (band search, then the FTL and the alignment acquiring) and takes the
+       stored band, fine word and trim from it. Its own scouts, bracket and presets are gone.
+     - Loop bench at N = 8 and 15 at every corner, which prints ``calibrated_band``, ``calibrated_word``,
+       ``calibrated_trim`` and where each came from (the fresh-clone CI run named in the README).
+   * - G3
+     - With the alignment's target past the trim's end, ``up`` never reversed, so the gear never dropped and
+       the calibration stored the ratio as failed at its timeout.
+     - blocks ``band_table``
+     - An end stop counts as a reversal. The entry is stored calibrated on that end, with the end stop
+       flagged in TDLY bit 5 and in the TRIM register. STATUS has no spare bit.
+     - Logic bench case ``trim_end_stop`` (the target 2τ past the top, then 6.5τ the other way): every entry
+       stored on 31 or 0 and flagged, nothing timed out; the former RTL stored N = 8 to 11 as failed.
+   * - G10
+     - Codes launched on the rising edge of ``refc`` land 3.6 to 5.5 ns after it at slow, while ``dly``
+       loads the first trim stages and ``str`` must hold under the open window, and ``band``, ``fine`` and
+       ``fast`` leave through muxes after their flops (setup −3.496 ns at slow).
+     - blocks ``logic_setup_slack``
+     - Open. Attempt 1 launched every analog code from a falling-edge flop with no gate after it and timed
+       it against the next rising edge: ``make flow`` read +2.940 ns setup at slow and +0.093 ns hold at
+       fast, and with the alignment skipping the decisions taken on the old trim, the FTL holding a
+       slip's direction and an entry stored only once the trim was still, the logic bench passed; but the
+       model's calibration of N = 8 then ran away, so it was taken out (Design failures, Control
+       logic).
+     - Flow bench at slow and fast; logic bench; the loop bench's calibration at N = 8.
+   * - G11
+     - The false-lock judge took the first start's settled phase as the lock point, while that start came
+       77 cycles after reset with the FTL still walking (13 false at tt, N = 8; 15 at ss).
+     - blocks ``false_lock``
+     - The sweep starts from a settled lock (the FTL in tracking gear with mixed decisions over the 64
+       tracked cycles before the first standby), and each start is judged against that locked run's own
+       phase in the same deck. A start that settles on another count or more than 25 ps away is false, and
+       each residue is printed.
+     - Model bench at every corner: 0 false starts at tt, ss and ff at both ratios, worst residue 9.8 ps, in development runs on the judge; the fresh-clone CI run's figures are in the README.
+   * - G12
+     - From the pin the RTL released ``run`` at 4.95 cycles and raised ``lock`` at 7.95, which left the wake
+       row no margin, and a lost short count fell back to 16 reads (23.5 cycles at ss, N = 8).
+     - blocks ``wake_lock``
+     - One flop resamples the pin (its resolution time is given in the RTL), ``fast`` and ``go`` rise on
+       edge 2, the release comes on edge 3 and ``lock`` on edge 6. A slip during the short count starts the
+       short count again. A cold lock keeps 16 reads.
+     - Logic bench: every warm wake raises ``lock`` 5.95 cycles after the pin, and the cases fail past 6;
+       ``short_count_slip`` relocks 2 cycles after its slip. The relock bench that the row reads is not built.
+   * - G13
+     - On ring tables from the extracted core the calibration timed out in 4 cases (12,505 checks): the
+       masked decision after a load counted as the FTL's first reversal, and the gear then dropped every 12
+       decisions whatever they said.
+     - blocks ``band_table`` on the drawn cells
+     - A reversal counts only between two unmasked decisions, and a gear drops only at the end of a dwell
+       that held one. The ``registers`` case's code check was narrower than the modulator's span of −1 to +2
+       codes and was widened to it.
+     - Logic bench on the extracted core's tables: 0 failures in 21 cases; ``tb_gears`` holds the gear
+       through a masked reversal and drops it once on a real one.
+   * - G15
+     - CI took 108 minutes: the loop bench measured c(δ) twice, 17 ngspice processes ran on 8 cores, every
+       static point carried the whole counter and divider, and c(δ) ran at 200 steps a period.
+     - blocks every landing
+     - Each block is measured once a bench run, c(δ) runs at 100 steps a period, the ring and band sweeps run
+       on a static-code core that keeps only the stages on the divider's and counter's taps (786 transistors
+       against 1,303, within 0.2 ps and 0.0001 % of the whole core at tt) in one ngspice session each.
+     - CI's wall time and each bench's CPU minutes in the README (the fresh-clone CI run named there).
+   * - G17
+     - The model difference at ff, N = 8 (91 %) scored the transistors' own start transient, 50.3 ps of
+       drift in the cycle before the step.
+     - blocks ``model_agreement``
+     - The transistor loop starts at the word's fine-path voltages with its first cycle on the model's
+       settled phase, and ``model_error_pct`` is refused when ``pre_step_drift_ps`` reads 10 ps or more.
+     - Loop bench at every corner, ``pre_step_drift_ps`` beside ``model_error_pct`` (the fresh-clone CI run named in the README).
+   * - G18
+     - In a fresh clone the README's set-up and ``make loop-plot`` stopped at once, with no extraction, no
+       gdstk, and a plot titled as the schematic.
+     - blocks the main job
+     - Every bench target and the main job draw and extract the layout first, the set-up installs gdstk,
+       and the plot is titled by the extracted cells. The README's results come from one finished
+       fresh-clone run.
+     - The README's set-up and ``make loop-plot`` in a fresh clone with an empty HOME (a development run of the main job, and the fresh clone of the CI run).
+   * - G19
+     - The power bench stopped on 61 ``clk_out`` edges in its 4 averaged cycles, because the ring restarts
+       from the wake 0.27 % fast and holds 16 edges in its first whole cycle.
+     - blocks ``power``, ``standby_power``
+     - The bench wakes the core the product's way and averages the 4 cycles from the first reference edge
+       with ``lock`` high, and prints the cycles that took. The gate-level run switches its flops where the
+       core model reads the codes, and the parked logic is averaged over its timer's 16-cycle period.
+     - Power bench at tt (3.147 mW and 116.2 µW in a development run on 726c662; the fresh-clone CI run's figures are in the README).
+   * - G23
+     - The plan's bench minutes came to about 500 CPU minutes before faults.
+     - blocks every landing
+     - The plan's table gives each run a ceiling, about 290 CPU minutes in all with the faults.
+     - Each bench's CPU minutes beside its ceiling in the README (the fresh-clone CI run named there).
+   * - G24
+     - With the release at edge 4, two exact reads end at edge 7, and a condition on a balanced ``early``
+       delays ``lock`` to edge 10.
+     - blocks ``wake_lock``
+     - The release comes on edge 3 and two exact reads follow with no condition on ``early``.
+     - Logic bench wake cases, as G12.

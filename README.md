@@ -65,16 +65,9 @@ list, which holds the power row again after the power bench stopped in that run.
 | injarray | 2,454.8 µm² | 340.6 fF | 0 errors in both | match |
 | pulsegate | 11,198.8 µm² | 1,221.2 fF | 0 errors in both | match |
 
-The model's ratio step and the band table's check are not in the product: a development branch built
-them in one model deck holding every ratio, but its runs passed the model bench's 90 minutes at ff
-(`ratio_step_lock`, `band_table` and `model_ratio_deck` in `signoff/pending`). Two other development
-branches are kept in the history without their changes: the pulse gate on rails of its own, drawn
-(`pulsegate_window`), and the power bench's fix of its gate-level timing with tables from the extracted
-core, on which the logic bench fails (`logic_calibration_timeout`).
-
-The loop bench finds its codes on its own deck at each corner and ratio (scouted points, then a
-bracket of static points, then the fractional word between the bracket's codes); the model's
-calibration does not drive it yet. The blocks without rows:
+The model's ratio step and the band table's check are not built yet: the wake, ratio-step and band-table
+rows read the relock and table benches, which `signoff/pending` lists as not built. The loop bench takes
+its codes from the model's calibration of its ratio through `molinj_logic`. The blocks without rows:
 
 | figure | value | source and run |
 |---|---|---|
@@ -184,7 +177,7 @@ transistors' phase change in the cycle before the step, reads 10 ps or more.
 | outbuf | `spice/outbuf.spice` | output buffer with `oe` retimed by a flop clocked from r5 and cleared while `run` is low, and the ungated copy `clk_lag` |
 | counter | `spice/counter.spice` | five-bit Gray counter of ring cycles on r4, cleared once a reference cycle |
 | core | `spice/molinj_core.spice` | the analog level above the blocks, with the wire loads between them |
-| logic | `rtl/*.sv` | `molinj_logic`: sequencer, frequency count, band search and table, FTL with its gear and ΔΣ, alignment with its gear, lock detector (a lock on the short count after a kept standby holds only until the full 16 reads), standby with the kit's clock gate, registers read a cycle after the address; the band search's products built a digit a cycle before its divider, and the sequencer's drift and scaling in register stages; 1,353 flops and 11 clock gates in 7,306 sky130hd cells after `make synth`, 16 flops clocked on every edge in standby |
+| logic | `rtl/*.sv` | `molinj_logic`: sequencer, frequency count, band search and table, FTL with its gear and ΔΣ, alignment with its gear, lock detector (a lock on the short count after a kept standby holds only until the full 16 reads, and a slip before the short count is reached starts it again), standby with one resampling flop and the kit's clock gate, registers read a cycle after the address; the FTL's gear drops only after a dwell that held a reversal between unmasked decisions, and an end stop of the trim counts as the alignment's reversal and is flagged; 1,355 flops and 11 clock gates in 7,270 sky130hd cells after `make synth`, 15 flops clocked on every edge in standby |
 
 The sizing comments beside the devices cite the tables in `tables/`, which `scripts/sizing_tables.py`
 generates from ngspice sweeps of the kit's devices (`make tables`).
@@ -247,11 +240,11 @@ the verdict, and exits with the run's status:
 make loop-plot
 ```
 
-The main job takes about 40 to 45 minutes alone. The last 40-cycle run on record is of an earlier
-revision (9eb0551, before the fine DAC's switches moved and the power-up fill): −38.7 ps over cycles 30
-to 40, 17 settled cycles, −34.95 dBc, a model difference of 15.8 %, in 42.6 minutes. A run of this
-revision was stopped before its end, when the sign-off needed the machine's memory, so its figures
-are not known yet.
+The main job draws and extracts the layout first. A development run of its 40 cycles at tt, N = 15 on
+the model's calibrated codes (band 12, word 37.04, trim 31, with the blocks of an earlier run of the same
+revision) read +26.42 ps over cycles 30 to 40, 17 settled cycles, −38.78 dBc and a model difference of
+4.63 %, with 11.9 CPU minutes for the transistor run; measuring the blocks and calibrating adds about 12
+CPU minutes. @MAINJOB_README@
 
 Run the tests:
 
