@@ -244,7 +244,7 @@ The main job draws and extracts the layout first. A development run of its 40 cy
 the model's calibrated codes (band 12, word 37.04, trim 31, with the blocks of an earlier run of the same
 revision) read +26.42 ps over cycles 30 to 40, 17 settled cycles, −38.78 dBc and a model difference of
 4.63 %, with 11.9 CPU minutes for the transistor run; measuring the blocks and calibrating adds about 12
-CPU minutes. @MAINJOB_README@
+CPU minutes.
 
 Run the tests:
 
