@@ -1257,6 +1257,11 @@ Power bench
      - The bench writes the core with each block on its own supply into its run folder, and the core now
        includes its analog level by a relative name.
      - The core's includes are put in place before the supplies are split.
+   * - On the merged logic (the FTL's dwell, the end stop and the one-flop wake) the power bench stopped in
+       its gate-level calibration: no lock within 20,000 cycles at the measured drift of +0.1165 %.
+     - Not traced. The same gate-level run locks at drifts of 0, +0.05, +0.10, +0.11, +0.12, +0.15 and
+       +0.20 % and fails again at +0.13 %, so the calibration fails at isolated drifts.
+     - Open (``power``, ``logic_calibration_gaps``).
    * - The power bench's active core deck stopped on a time step too small in the pulse gate at 26 ns (tt,
        development run with the codes launched on the falling edge).
      - KLU's factorization, with which the bench's decks ran.
