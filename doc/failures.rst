@@ -1259,9 +1259,16 @@ Power bench
      - The core's includes are put in place before the supplies are split.
    * - On the merged logic (the FTL's dwell, the end stop and the one-flop wake) the power bench stopped in
        its gate-level calibration: no lock within 20,000 cycles at the measured drift of +0.1165 %.
-     - Not traced. The same gate-level run locks at drifts of 0, +0.05, +0.10, +0.11, +0.12, +0.15 and
-       +0.20 % and fails again at +0.13 %, so the calibration fails at isolated drifts.
-     - Open (``power``, ``logic_calibration_gaps``).
+     - In calibration the trim's acquisition starts with the FTL's. While the FTL still pulls the word in
+       after a slip, the lag sampler reads the FTL's error, and the trim climbs in steps of 2 up to ten
+       steps past its target (16 to 26 at +0.1165 %); the walk back at one step a 16-cycle dwell then
+       overruns the 240-cycle acquisition timeout, and the N = 15 entry is stored as failed and parks. The
+       RTL alone does the same: over −0.3 % to +0.3 % in 0.01 % steps, 12 of 61 drifts fail (the N = 13
+       entry at 10 more), while the logic bench's cases, at their own drifts, pass.
+     - Open (``power``, ``logic_calibration_gaps``). Holding the trim until the FTL read locked and balanced
+       left 10 of the 61 drifts failing, and until its last gear 3 (with every acquisition 40 to 60 cycles
+       longer); neither was kept. The FTL's gears drop on reversals that come from slips, so the fix is
+       likely there and in starting the trim only once the FTL's decisions are truly mixed.
    * - The power bench's active core deck stopped on a time step too small in the pulse gate at 26 ns (tt,
        development run with the codes launched on the falling edge).
      - KLU's factorization, with which the bench's decks ran.

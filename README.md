@@ -215,7 +215,7 @@ These are not run by the sign-off:
 | noise | `make noise` | the jitter budget at one corner, its plot in `build/sim/noise_CORNER` and a copy in `doc/phase_noise.png` (`NOISE_PLOT=` leaves it out) | 8.5 CPU at tt |
 | powerup | `make powerup` | the bias DAC with the stopped ring as load, the supply ramped from 0 in 1 µs and in 100 µs at band 0, fine 0 and band 15, fine 63, at each corner; prints nref, pfine and the reference current against the operating point, the settle time and `powerup_landed` | 0.6 CPU a corner |
 | injection | `make injection CORNER=...` | c(δ) of one injection at N = 8 and 15 with the array driven through the pulse gate's own window, at every INJ word (`INJECTION_WORDS=` picks some), each word's curve also less word 0's | 20.0 CPU at tt for words 0 and 8 on the drawn cells (development run on 62300ae); about 155 for every word by estimate |
-| events | `make events-presets RATIO=...`, `make wake-transistor`, `make ratio-step-transistor` | the core on transistors with the whole `molinj_logic` through d_cosim from a preloaded table (the loop bench's presets): a wake into N = 15 from the `standby` pin, and a ratio step from 8 to 15; prints the cycles from the pin to `lock` and to the phase within 50 ps of its settled value, or the microseconds of the step | 3.5 and 6.9 CPU for the presets at tt; 43.0 for a wake of 90 cycles |
+| events | `make events-presets RATIO=...`, `make wake-transistor`, `make ratio-step-transistor` | the core on transistors with the whole `molinj_logic` through d_cosim from a preloaded table (the codes of the loop bench's calibration in the model): a wake into N = 15 from the `standby` pin, and a ratio step from 8 to 15; prints the cycles from the pin to `lock` and to the phase within 50 ps of its settled value, or the microseconds of the step | 3.5 and 6.9 CPU for the presets at tt from the former search (the calibration's presets cost a block measurement, about 15); 43.0 for a wake of 90 cycles on the former wake sequence |
 
 ## Running it
 
