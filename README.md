@@ -85,14 +85,14 @@ Rows of the specification that are not met or not built yet are listed, each wit
 
 The plots: the tuning curves are the ring bench's at tt and ss on the geometric band ladder
 (schematic, the bias DAC's development runs in one ngspice session, `scripts/plot_tuning.py`); the lock
-transient at N = 15 is the first loop's 40-cycle run at tt on an earlier bias DAC (schematic, the main
-job of that revision, `make loop-plot`), not yet redrawn; the lock transient at N = 8 is a development
+transient at N = 15 is the main job's 40-cycle run at tt, the model's calibrated codes on the
+extracted ring, array and pulse gate (`make loop-plot` in a fresh clone of 2d47877 with an empty HOME); the lock transient at N = 8 is a development
 run of the loop bench at tt on the former mirror chain, the transistors beside the model from the same
 codes, the step at cycle 8 (`scripts/plot_loop.py`); the phase noise by source is the noise budget's
 estimate at tt over every edge, with the filter resistors' thermal noise and the FTL, on the fine DAC
 before its switches moved above the cascodes (`make noise`, 23.57 ps); the layout is the three drawn
-cells from the signed-off GDS (`make layout-plot`). Every plot but the layout's comes from the
-schematic.
+cells from the signed-off GDS (`make layout-plot`). The tuning curves, the lock transient at N = 8
+and the phase noise come from the schematic.
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -240,11 +240,10 @@ the verdict, and exits with the run's status:
 make loop-plot
 ```
 
-The main job draws and extracts the layout first. A development run of its 40 cycles at tt, N = 15 on
-the model's calibrated codes (band 12, word 37.04, trim 31, with the blocks of an earlier run of the same
-revision) read +26.42 ps over cycles 30 to 40, 17 settled cycles, −38.78 dBc and a model difference of
-4.63 %, with 11.9 CPU minutes for the transistor run; measuring the blocks and calibrating adds about 12
-CPU minutes.
+The main job draws and extracts the layout first. In a fresh clone of 2d47877 with an empty HOME, the
+README's set-up and `make loop-plot` ran 28.4 minutes beside a CI run (23.3 CPU minutes) and read, on
+the model's calibrated codes (band 12, word 37.05, trim 31, the trim's top), +25.72 ps over cycles 30
+to 40, 17 settled cycles, −38.79 dBc, a model difference of 5.77 % and 0.18 ps of drift before the step.
 
 Run the tests:
 
