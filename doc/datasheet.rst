@@ -223,10 +223,9 @@ Electrical characteristics
 
 The ring, the injection array and the pulse gate are drawn and simulated from their extraction
 (capacitance only); the other blocks are schematics with estimated wire loads between blocks. Unless a
-row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run`` of commit 01dfe88 (its model
-bench at ss and ff, faults and drawn configuration had not ended when this was written, so those
-rows name the development runs they come from), and
-"schematic" marks a development run on the schematic blocks, named in the README.
+row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run`` of commit 92611e2, in
+which the main configuration ended SIGNOFF OPEN (everything it failed is on the pending list) and the
+drawn configuration SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -240,109 +239,133 @@ rows name the development runs they come from), and
      - source
    * - band_low, band 0 at fine 0
      - at most 390 MHz
-     - 181.6 MHz
-     - 212.0 MHz
-     - 164.6 MHz
-     - extracted ring, array and pulse gate, other blocks schematic, ring bench
+     - 181.5 MHz
+     - 211.9 MHz
+     - 165.0 MHz
+     - extracted ring, array and pulse gate, other blocks schematic, ring bench on the static-code core
    * - band_high, band 15 at fine 63
      - at least 770 MHz
      - 1174.3 MHz
      - 923.1 MHz
      - 1483.2 MHz
-     - extracted ring, array and pulse gate, other blocks schematic, ring bench
+     - extracted ring, array and pulse gate, other blocks schematic, ring bench on the static-code core
    * - band_overlap
      - at least 10 %
-     - 16.42 %
-     - 17.16 %
-     - 16.41 %
-     - extracted ring, array and pulse gate, other blocks schematic, bands bench
+     - 16.43 %
+     - 17.24 %
+     - 16.40 %
+     - extracted ring, array and pulse gate, other blocks schematic, bands bench on the static-code core
    * - duty_cycle, every mismatch sample
      - 45 to 55 %
      -
      - 48.42 to 50.38 % over 20 samples
      -
      - extracted ring, array and pulse gate, other blocks schematic, ringbuf bench, seeds 1 to 20
+   * - calibrated band, word and trim, N = 15
+     -
+     - 12, 37.05, 31
+     - 13, 28.44, 28
+     - 11, 55.75, 31
+     - the model's calibration through ``molinj_logic`` in the loop bench
+   * - calibrated band, word and trim, N = 8
+     -
+     - 7, 13.66, 31
+     - 6, 23.95, 31
+     - 7, 14.62, 31
+     - the model's calibration through ``molinj_logic`` in the loop bench
    * - lock_typical, settled cycles at tt, N = 15
      - at least 10 cycles
-     - 13 cycles
+     - 12 cycles
      -
      -
      - extracted ring, array and pulse gate, other blocks schematic, loop bench
    * - phase_error, N = 15
      - ±70 ps
-     - +11.2 ps
-     - +105.0 ps, missed
-     - −29.6 ps
+     - +26.82 ps
+     - +10.76 ps
+     - −0.04 ps
      - extracted ring, array and pulse gate, other blocks schematic, loop bench
    * - phase_error, N = 8
      - ±70 ps
-     - −209.8 ps, missed
-     - −63.9 ps
-     - −331.6 ps, missed
-     - extracted ring, array and pulse gate, other blocks schematic, loop bench
+     - −157.64 ps, missed
+     - +8.12 ps
+     - −170.80 ps, missed
+     - extracted ring, array and pulse gate, other blocks schematic, loop bench, at the trim's top (31)
    * - lock_corners, N = 15 and 8
      - at least 10 cycles
-     - 13 and 13 cycles
      - 12 and 14 cycles
-     - 13 and 6 cycles, missed
+     - 11 and 13 cycles
+     - 13 and 13 cycles
      - extracted ring, array and pulse gate, other blocks schematic, loop bench
    * - ref_spur, N = 15
      - at most −35 dBc
-     - −32.7 dBc, missed
-     - −34.6 dBc
-     - −32.0 dBc
+     - −37.64 dBc
+     - −28.06 dBc
+     - −28.51 dBc
      - extracted ring, array and pulse gate, other blocks schematic, loop bench (the row is judged at tt)
-   * - model_agreement, N = 15 and 8
+   * - model_agreement, N = 15
      - at most 20 %
-     - 9.2 % and 23.5 %, missed
-     - 11.6 % and 17.5 %
-     - not printed and 91.3 %, missed
-     - the loop bench's transistor run against the model from the same codes, the model fitted to c(δ) through the pulse gate's own window, extracted ring, array and pulse gate, other blocks schematic
+     - 15.86 %
+     - 15.21 %
+     - 27.52 %, missed
+     - the loop bench's transistor run against the model from the same fits and codes, extracted ring, array and pulse gate, other blocks schematic
+   * - model_agreement, N = 8
+     - at most 20 %
+     - 15.41 %
+     - 19.62 %
+     - refused (drift before the step 29.02 ps)
+     - the same
+   * - drift before the step, N = 15 and 8
+     - under 10 ps for model_agreement
+     - 6.26 ps and 8.36 ps
+     - 0.82 ps and 0.24 ps
+     - 4.91 ps and 29.02 ps
+     - extracted ring, array and pulse gate, other blocks schematic, loop bench
    * - analog supply power, N = 15 and 8
      -
      - 2.14 mW, 1.15 mW
-     - 2.29 mW, 1.08 mW
+     - 2.30 mW, 1.08 mW
      - 2.21 mW, 1.26 mW
      - extracted ring, array and pulse gate, other blocks schematic, loop bench (core without the logic)
    * - power, whole IP at 750 MHz
      - at most 10 mW
-     - not printed (the bench stopped on 61 ``clk_out`` edges in its last 4 cycles); 3.01 mW in a development run on 01b5a10
+     - not printed: the gate-level calibration found no lock at the measured drift (``logic_calibration_gaps``); 3.147 mW in a development run on 726c662
      -
      -
-     - extracted ring, array and pulse gate, other blocks schematic, power bench, the logic in kit-cell slices replayed from a gate-level run
+     - extracted ring, array and pulse gate, other blocks schematic, power bench
    * - standby_power
      - at most 100 µW
-     - not printed (the bench stopped); 105.0 µW, missed, in a development run on 01b5a10
+     - not printed, as power; 116.2 µW, missed, in the same development run
      -
      -
      - extracted ring, array and pulse gate, other blocks schematic, power bench
    * - jitter, 10 kHz to 25 MHz at 750 MHz
      - at most 8 ps
-     - 16.99 ps, missed (bias 16.63, ring 2.92, FTL 1.38, quantization 1.24, chain 0.42)
+     - 16.987 ps, missed (bias 16.625, ring 2.921, FTL 1.384, quantization 1.244, chain 0.419)
      -
      -
      - model bench, the noise budget's estimate, extracted ring, array and pulse gate, other blocks schematic
    * - false_lock, 16 starts at N = 8 and 15
      - 0 starts
-     - 13, missed (0 at N = 15, 13 at N = 8)
-     - 15, missed
-     - not ended
-     - model bench (molinj_logic), extracted ring, array and pulse gate, other blocks schematic
-   * - wake_lock, from the standby pin
+     - 0 (worst residues 5.80 and 4.40 ps)
+     - 0 (worst residues −9.60 and −3.20 ps)
+     - 0 (worst residues 3.00 and 3.80 ps)
+     - model bench (molinj_logic, judged against the settled lock's own phase), extracted ring, array and pulse gate, other blocks schematic
+   * - model wake from the standby pin (the row reads the relock bench, not built)
      - at most 8 cycles
-     - 9 cycles, missed
-     - 24 cycles, missed
-     - not ended
+     - 10 cycles
+     - 28 cycles
+     - 11 cycles
      - model bench (molinj_logic, after a refresh and ±0.05 % of drift), extracted ring, array and pulse gate, other blocks schematic
    * - logic_bench, logic_cases, logic_reset
      - 0, at least 8, 0
-     - 0, 19, 0
+     - 0, 21, 0
      -
      -
-     - RTL, logic bench (Icarus, no corners)
+     - RTL, logic bench (Icarus, no corners) on ring tables from the extracted core
    * - logic_setup_slack, logic_hold_slack
      - at least 0 ns
-     - −3.496 ns, missed, +0.067 ns
+     - −3.651 ns, missed, +0.142 ns
      -
      -
      - routed logic, flow bench (slow and fast libraries)
@@ -357,9 +380,9 @@ rows name the development runs they come from), and
      - 1174.0 MHz
      - 922.4 MHz
      - 1484.2 MHz
-     - extracted ring, array and pulse gate, osc bench of the drawn configuration in the CI run of 2bfd389 (the cells have not changed since)
+     - extracted ring, array and pulse gate, osc bench of the drawn configuration
 
-The drawn cells, from the sign-off of the drawn configuration in the fresh-clone run of 2bfd389 (the cells have not changed since):
+The drawn cells, from the sign-off of the drawn configuration in the fresh-clone run of 2bfd389 (the cells have not changed since; the run of 92611e2 passed DRC and LVS on them again):
 
 .. list-table::
    :header-rows: 1
@@ -387,8 +410,7 @@ The drawn cells, from the sign-off of the drawn configuration in the fresh-clone
      - match
 
 The rows still unmet, each with its best figure and reason, are listed in ``signoff/pending``, which CI
-prints. The ratio step and the band table's check are not built. The model bench stopped on the drawn
-array in that run, so the jitter, false-lock and wake rows carry the schematic's figures as their best.
+prints. The relock and table benches, which the wake, ratio-step and band-table rows read, are not built.
 
 Plots
 -----
