@@ -5,7 +5,6 @@ import argparse
 import importlib.util
 import math
 import os
-import pickle
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -101,7 +100,6 @@ class Bench:
         self.t_out = 1 / self.f_out
         self.kit = ngspice.kit_cells(BENCH_CELLS)
         self.runs = 0
-        self.session = None
 
     # deck pieces
 
@@ -411,21 +409,11 @@ def product_codes(bench):
     start = model.cpu_seconds()
     blocks = model.Blocks(bench, injection_module(), bench.work, FIRST_EDGE, GO_TIME, LOCK_CORRECTION,
                           (BAND_ZERO_HZ, BAND_STEP))
-    # LOOP_BLOCKS, for development runs of the later parts, names the blocks.pickle of an earlier run
-    # at the same corner and ratio; the sign-off never sets it.
-    kept = os.environ.get("LOOP_BLOCKS")
-    if kept:
-        with open(kept, "rb") as file:
-            block, blocks.standby_fit, blocks.points = pickle.load(file)
-        say(f"the blocks are those of {kept}, not measured in this run")
-    else:
-        measured = blocks.measure([bench.ratio])
-        if bench.ratio not in measured:
-            raise ngspice.SimulationError(f"the blocks of N = {bench.ratio} were not measured:"
-                                          f" {blocks.failures.get(bench.ratio, 'no codes')}")
-        block = measured[bench.ratio]
-        with open(bench.work / "blocks.pickle", "wb") as file:
-            pickle.dump((block, blocks.standby_fit, blocks.points), file)
+    measured = blocks.measure([bench.ratio])
+    if bench.ratio not in measured:
+        raise ngspice.SimulationError(f"the blocks of N = {bench.ratio} were not measured:"
+                                      f" {blocks.failures.get(bench.ratio, 'no codes')}")
+    block = measured[bench.ratio]
     model.report_blocks(block)
     for part, part_minutes in blocks.minutes.items():
         minutes[f"blocks_{part.replace(' ', '_')}"] = part_minutes
