@@ -32,8 +32,9 @@ divider, output buffer and counter are still schematics with estimated wire load
 a row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit 92611e2 with an empty
 HOME (`signoff run -j 8 signoff/molinj.toml`, which ended SIGNOFF OPEN, then `signoff run -j 3
 signoff/molinj_osc.toml`, which ended SIGNOFF PASS), whose whole tables are in
-`build/signoff/*/spec/table.md` after such a run. The head differs from 92611e2 only in documents and in
-the reasons of the pending list.
+`build/signoff/*/spec/table.md` after such a run. The head differs from 92611e2 in documents, in the reasons of
+the pending list, and in the loop bench, which no longer writes or reads a file of its measured blocks; a
+run of the head's loop bench at tt, N = 15 printed the same figures as that run.
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source |
 |---|---|---|---|---|---|
