@@ -15,6 +15,7 @@ module align_gear #(
   input  logic       acquire,
   input  logic [1:0] load_gear,
   input  logic       lag,
+  input  logic       hold,
   output logic [4:0] dly,
   output logic       tracking,
   output logic       stopped
@@ -68,7 +69,8 @@ module align_gear #(
   // refx later: injection only advances edges, so the edge waits for the
   // slow ring's own drift. A vote past an end of the trim counts as a
   // reversal, so a target out of range still ends in tracking, and stopped
-  // stays high until the trim next moves.
+  // stays high until the trim next moves. hold keeps an acquisition at the
+  // start of its first dwell.
   always_ff @(posedge refc or negedge rst_n) begin
     if (!rst_n) begin
       dly       <= PRESET_DLY;
@@ -108,6 +110,9 @@ module align_gear #(
         end else begin
           tally <= tally_next;
         end
+      end else if (hold) begin
+        dwell <= '0;
+        votes <= '0;
       end else begin
         dwell <= dwell + 1'b1;
         if (dwell >= DWELL_BITS'(DWELL / 2) && lag_sync)

@@ -19,7 +19,8 @@ module ftl_gear #(
   output logic [13:0] word,
   output logic [3:0]  gear,
   output logic        balanced,
-  output logic        mixed
+  output logic        mixed,
+  output logic        crossed
 );
 
   localparam logic [13:0] WORD_MAX = 14'h3fff;
@@ -33,13 +34,16 @@ module ftl_gear #(
   logic [1:0] masked;
   logic [3:0] decisions;
   logic [2:0] heard;
-  logic crossed;
   logic [3:0] since_early;
   logic [3:0] since_late;
   logic reversal;
   logic counted;
   logic unmasked;
   logic reversed;
+  logic slip_taken;
+  logic slipping;
+  logic slip_fast_held;
+  logic [DWELL_BITS-1:0] slip_age;
 
   assign step = 14'd1 << gear;
 
@@ -89,10 +93,39 @@ module ftl_gear #(
   assign balanced = heard == 3'd4
                     && 3'(decisions[0]) + 3'(decisions[1]) + 3'(decisions[2]) + 3'(decisions[3]) == 3'd2;
 
-  // count a reversal only between two unmasked decisions
+  // count a reversal only between two unmasked decisions, slips aside
   // The restart after a load lands late on purpose, so the masked decisions
-  // read the restart and not the word.
-  assign counted = reversal && unmasked;
+  // read the restart and not the word. A slipped edge reads the wrong side
+  // of the early sampler until the ring's own error carries it back, so
+  // neither reversal around a slip says anything about the word.
+  assign slip_taken = gear != 4'd0 && masked == 2'd0 && (slip_fast || slip_slow);
+  assign counted    = reversal && unmasked && !slipping;
+
+  // ride out a slip until early reads the slipping ring's side again
+  // The counter reads a cycle one edge ahead of its resampled early
+  // decision, so the first decision after the slip is passed over. The
+  // ride ends after GEAR_CYCLES decisions at most, because the slip step
+  // alone can bring the word onto its target with the edge left on the
+  // wrong side.
+  always_ff @(posedge refc or negedge rst_n) begin
+    if (!rst_n) begin
+      slipping       <= 1'b0;
+      slip_fast_held <= 1'b0;
+      slip_age       <= '0;
+    end else if (load || !enable) begin
+      slipping <= 1'b0;
+    end else if (filled[1]) begin
+      if (slip_taken) begin
+        slipping       <= 1'b1;
+        slip_fast_held <= slip_fast;
+        slip_age       <= '0;
+      end else if (slipping) begin
+        slip_age <= slip_age + 1'b1;
+        if ((slip_age != '0 && early_sync == slip_fast_held) || slip_age == DWELL_BITS'(GEAR_CYCLES - 1))
+          slipping <= 1'b0;
+      end
+    end
+  end
 
   // step the word, halving the step on a schedule
   // After a load the first gear slews until the decisions first reverse.
@@ -103,6 +136,8 @@ module ftl_gear #(
   // reversal, so a word still slewing one way keeps its step. In acquisition
   // a slipped cycle on the counter outranks the early sampler, whose
   // decisions mean nothing while the ring slips, and restarts the dwell.
+  // The word then holds through the ride, because stepping on the wrong
+  // side undid up to 1.5 codes of a slew in calibration.
   always_ff @(posedge refc or negedge rst_n) begin
     if (!rst_n) begin
       word     <= PRESET_WORD;
@@ -125,19 +160,21 @@ module ftl_gear #(
         masked <= masked - 2'd1;
       else
         unmasked <= 1'b1;
-      if (gear != 4'd0 && masked == 2'd0 && slip_fast) begin
+      if (slip_taken && slip_fast) begin
         word  <= (word > SLIP_STEP) ? word - SLIP_STEP : 14'd0;
         dwell <= '0;
-      end else if (gear != 4'd0 && masked == 2'd0 && slip_slow) begin
+      end else if (slip_taken) begin
         word  <= (WORD_MAX - word > SLIP_STEP) ? word + SLIP_STEP : WORD_MAX;
         dwell <= '0;
-      end else if (early_sync)
-        word <= (word > step) ? word - step : 14'd0;
-      else
-        word <= (WORD_MAX - word > step) ? word + step : WORD_MAX;
+      end else if (!slipping) begin
+        if (early_sync)
+          word <= (word > step) ? word - step : 14'd0;
+        else
+          word <= (WORD_MAX - word > step) ? word + step : WORD_MAX;
+      end
       if (counted)
         crossed <= 1'b1;
-      if (gear != 4'd0 && masked == 2'd0 && (slip_fast || slip_slow)) begin
+      if (slip_taken) begin
         reversed <= 1'b0;
       end else if (gear != 4'd0 && (crossed || counted)) begin
         if (dwell == DWELL_BITS'(GEAR_CYCLES - 1)) begin

@@ -55,7 +55,7 @@ module molinj_logic #(
   logic ftl_run, ftl_load;
   logic [13:0] word, ftl_load_word;
   logic [3:0] gear, ftl_load_gear;
-  logic balanced, mixed;
+  logic balanced, mixed, crossed;
   logic [5:0] dithered;
 
   logic align_run, align_load, align_acquire, align_tracking, align_stopped;
@@ -213,7 +213,8 @@ module molinj_logic #(
     .word      (word),
     .gear      (gear),
     .balanced  (balanced),
-    .mixed     (mixed)
+    .mixed     (mixed),
+    .crossed   (crossed)
   );
 
   dsm modulator (
@@ -226,6 +227,9 @@ module molinj_logic #(
   assign fine = fine_hold ? fine_code : dithered;
 
   // alignment
+  // A trim acquisition waits for the FTL's first reversal after its load,
+  // because until then lag reads the ring's frequency error and not the
+  // alignment's phase, and the trim ran up to ten steps past its target.
   align_gear alignment (
     .refc     (core_clock),
     .rst_n    (reset_n),
@@ -235,6 +239,7 @@ module molinj_logic #(
     .acquire  (align_acquire),
     .load_gear (align_load_gear),
     .lag      (lag),
+    .hold     (!crossed),
     .dly      (dly),
     .tracking (align_tracking),
     .stopped  (align_stopped)

@@ -17,22 +17,24 @@ module tb_gears;
   logic early = 1'b0;
   logic [13:0] word;
   logic [3:0] gear;
-  logic balanced, mixed;
+  logic balanced, mixed, crossed;
+  logic slip_fast = 1'b0;
 
   logic align_load = 1'b0;
   logic lag = 1'b0;
   logic [4:0] dly;
   logic tracking, stopped;
+  logic hold = 1'b0;
 
   ftl_gear #(.GEAR_CYCLES(GEAR_CYCLES)) frequency_loop (
     .refc(refc), .rst_n(rst_n), .enable(1'b1), .load(ftl_load), .load_word(14'd8192), .load_gear(4'd4),
-    .early(early), .slip_slow(1'b0), .slip_fast(1'b0), .word(word), .gear(gear), .balanced(balanced),
-    .mixed(mixed)
+    .early(early), .slip_slow(1'b0), .slip_fast(slip_fast), .word(word), .gear(gear), .balanced(balanced),
+    .mixed(mixed), .crossed(crossed)
   );
 
   align_gear #(.DWELL(DWELL)) alignment (
     .refc(refc), .rst_n(rst_n), .enable(1'b1), .load(align_load), .load_dly(5'd16), .acquire(1'b1),
-    .load_gear(2'd2), .lag(lag), .dly(dly), .tracking(tracking), .stopped(stopped)
+    .load_gear(2'd2), .lag(lag), .hold(hold), .dly(dly), .tracking(tracking), .stopped(stopped)
   );
 
   always #HALF_PERIOD refc = ~refc;
@@ -40,19 +42,27 @@ module tb_gears;
   `include "check.svh"
 
   // load the FTL, then give one early decision a cycle from the pattern
-  // The first three decisions after the load are masked.
+  // The first three decisions after the load are masked, and an f is a
+  // late decision with a fast slip on the counter.
   int drops [$];
   logic [3:0] gear_before;
+  logic [13:0] words [$];
   task automatic run_ftl(input string pattern);
     ftl_load = 1'b1;
     @(negedge refc);
     ftl_load = 1'b0;
     drops.delete();
+    words.delete();
     for (int i = 0; i < pattern.len() + 3; i++) begin
-      if (i < pattern.len())
-        early = pattern[i] == 8'h31;
+      if (i < pattern.len()) begin
+        early     = pattern[i] == "1";
+        slip_fast = pattern[i] == "f";
+      end else begin
+        slip_fast = 1'b0;
+      end
       gear_before = gear;
       @(negedge refc);
+      words.push_back(word);
       if (gear != gear_before)
         drops.push_back(i);
     end
@@ -105,6 +115,27 @@ module tb_gears;
     if (drops.size() == 4)
       check(drops[1] - drops[0] == GEAR_CYCLES && drops[3] - drops[2] == GEAR_CYCLES,
             $sformatf("drops %0d cycles apart, not %0d", drops[1] - drops[0], GEAR_CYCLES));
+
+    // a slip's wrong-side decisions neither step the word nor count
+    $display("ftl gear: a fast slip, six late decisions, then early again");
+    run_ftl({"111", repeated("1", 10), "f", repeated("0", 6), repeated("1", 20)});
+    check(gear == 4'd4 && drops.size() == 0 && !crossed,
+          $sformatf("gear %0d, crossed %0d after %0d drops around a slip", gear, crossed, drops.size()));
+    check(words[22] == words[16], $sformatf("word moved from %0d to %0d on the slip's late decisions", words[16],
+                                            words[22]));
+
+    // a reversal after the slip's ride counts
+    $display("ftl gear: a fast slip, then a true reversal");
+    run_ftl({"111", repeated("1", 10), "f", repeated("0", 6), repeated("1", 8), repeated("0", 40)});
+    check(crossed && gear == 4'd3 && drops.size() == 1,
+          $sformatf("gear %0d, crossed %0d after %0d drops on a reversal past a slip", gear, crossed, drops.size()));
+
+    // hold keeps an acquisition at its start
+    $display("align gear: lag high from trim 16, held");
+    hold = 1'b1;
+    run_align(1'b1, 4 * DWELL, tracked);
+    check(dly == 5'd16 && !tracking, $sformatf("trim %0d, tracking %0d while held", dly, tracking));
+    hold = 1'b0;
 
     // a target past the top of the trim ends on the end stop
     $display("align gear: lag high from trim 16");
