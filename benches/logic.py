@@ -40,6 +40,7 @@ CASES = [
     ("recover_align_off", "ring"),
     ("trim_end_stop", "ring"),
     ("short_count_slip", "ring"),
+    ("calibration_drift", "ring"),
 ]
 
 CASE_LINE = re.compile(r"^case (\w+): (\d+) failures, (\d+) clk_out edges, (\d+) oe changes, (\d+) injections$")

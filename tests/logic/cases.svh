@@ -835,6 +835,66 @@
       fail($sformatf("TRIM reads %02x 400 cycles after the target came back in range", value_trim));
   endtask
 
+  // calibrate every ratio over the table's drift
+  // Drifts run from -0.3 % to +0.3 % in 0.01 % steps, then +0.1165 %, where
+  // the power bench's ring sits. Every entry must be stored calibrated and
+  // no acquisition may reach ACQ_TIMEOUT.
+  int acquisition_cycles [8];
+  int longest_acquisition [8];
+  int acquisition_timeouts;
+  initial acquisition_timeouts = 0;
+  always @(posedge refc) begin
+    #50;
+    if (rst_n === 1'b1 && dut.control.state == dut.control.CAL_ACQ) begin
+      acquisition_cycles[dut.control.cal_entry] = dut.control.timer;
+      if (dut.control.timer == 9'(dut.control.ACQ_TIMEOUT) && !dut.control.settled)
+        acquisition_timeouts++;
+    end
+  end
+
+  task automatic calibrate_at_drift(input real drift, inout int missed);
+    int failed;
+    core.drift = drift;
+    acquisition_timeouts = 0;
+    for (int entry = 0; entry < 8; entry++)
+      acquisition_cycles[entry] = 0;
+    reset_logic();
+    wait_calibrated(100.0);
+
+    // let the last entry's write land
+    cycles(2);
+    failed = 0;
+    for (int entry = 0; entry < 8; entry++) begin
+      if (dut.entries.failed[entry]) begin
+        failed++;
+        fail($sformatf("N = %0d stored as failed at a drift of %+0.4f %%", entry + 8, drift * 100.0));
+      end
+      if (acquisition_cycles[entry] > longest_acquisition[entry])
+        longest_acquisition[entry] = acquisition_cycles[entry];
+    end
+    if (acquisition_timeouts != 0)
+      fail($sformatf("%0d acquisitions timed out at a drift of %+0.4f %%", acquisition_timeouts, drift * 100.0));
+    if (failed != 0)
+      missed++;
+    $display("%s: drift %+0.4f %%, %0d entries failed, acquisitions of N = 13 and 15 took %0d and %0d cycles",
+             case_name, drift * 100.0, failed, acquisition_cycles[5], acquisition_cycles[7]);
+  endtask
+
+  task automatic case_calibration_drift();
+    int missed;
+    ratio = 4'd15;
+    missed = 0;
+    for (int entry = 0; entry < 8; entry++)
+      longest_acquisition[entry] = 0;
+    for (int step = -30; step <= 30; step++)
+      calibrate_at_drift(step * 0.0001, missed);
+    calibrate_at_drift(0.001165, missed);
+    $display("%s: %0d of 62 drifts stored a failed entry", case_name, missed);
+    for (int entry = 0; entry < 8; entry++)
+      $display("%s: N = %0d, longest acquisition %0d of %0d cycles", case_name, entry + 8, longest_acquisition[entry],
+               dut.control.ACQ_TIMEOUT);
+  endtask
+
   task automatic run_case(input string name);
     if (name == "cold_calibration") case_cold_calibration();
     else if (name == "ratio_steps_up") case_ratio_steps(0.01);
@@ -853,6 +913,7 @@
     else if (name == "short_count_slip") case_short_count_slip();
     else if (name == "recover_align_off") case_recover_align_off();
     else if (name == "trim_end_stop") case_trim_end_stop();
+    else if (name == "calibration_drift") case_calibration_drift();
     else begin
       $display("FATAL: no case %s", name);
       $fatal(1);
