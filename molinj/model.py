@@ -78,6 +78,9 @@ CLOCK_TO_Q = 50e-12
 DAC_EDGE = 50e-12
 OUTPUT_SHARPNESS = 8
 MAX_STEP = 4e-12
+# The logic deck lets the step grow to this while go is low and the ring parked. The bias filters'
+# poles (3 ns and up) then move the next start's phase by well under a femtosecond.
+PARKED_STEP = 100e-12
 
 
 def say(text):
@@ -1058,7 +1061,7 @@ class LoopModel:
             "vfast fast 0 dc 0",
             "vlow low 0 dc 0",
             "vdrift drift 0 dc 0",
-            "nring r5 run win band_code fine_code fast low drift 0 molinj_oscillator",
+            "nring r5 run win band_code fine_code fast low drift 0 go molinj_oscillator",
             f".model molinj_oscillator molinj_oscillator f_center={f:.9e} band_center={b.band}"
             f" fine_center={b.fine_center} band_gain={b.band_gain:.6e} fine_gain={b.fine_gain:.6e}"
             f" tau_band={b.tau_fine:.4e} tau_fine={b.tau_fine:.4e} tau_fast=2e-9"
@@ -1130,6 +1133,7 @@ class LoopModel:
                  # Trap rings on the stiff hold of the stopped phase and cuts the step to 0.1 ps for
                  # nanoseconds after a release, so the model integrates with gear.
                  "option method=gear",
+                 "save v(r5) v(fine_code)",
                  f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
                  f"wrdata {name}.dat v(r5) v(fine_code)", "quit", ".endc", ".end", ""]
         return "\n".join(parts)
@@ -1550,6 +1554,7 @@ class LogicModel(LoopModel):
     def pins(self, events, stop):
         """PWL sources and a bridge for the control pins, from (time, pin, level) events."""
         lines = ["* control pins"]
+        driven = []
         for pin in CONTROL_PINS:
             changes = sorted((time, level) for time, name, level in events if name == pin)
             initial = next((level for time, level in changes if time <= 0), 0)
@@ -1560,8 +1565,15 @@ class LogicModel(LoopModel):
                     continue
                 points += [f"{time:.6e} {self.vdd * level}", f"{time + 50e-12:.6e} {self.vdd * after}"]
                 level = after
+            # tie a pin that never moves, which saves its bridge's work at every iteration
+            if len(points) == 1:
+                lines.append(f"a_tie_{pin} d_{pin} {'pin_high' if initial else 'pin_low'}")
+                continue
             lines.append(f"v_{pin} {pin} 0 pwl({' '.join(points)})")
-        lines.append(f"a_pins [{' '.join(CONTROL_PINS)}] [{' '.join('d_' + pin for pin in CONTROL_PINS)}] bridge_in")
+            driven.append(pin)
+        lines += [".model pin_high d_pullup(load=0)", ".model pin_low d_pulldown(load=0)"]
+        if driven:
+            lines.append(f"a_pins [{' '.join(driven)}] [{' '.join('d_' + pin for pin in driven)}] bridge_in")
         return "\n".join(lines)
 
     def reference(self, cycles):
@@ -1598,7 +1610,7 @@ class LogicModel(LoopModel):
         analog = [f"band{k}" for k in range(4)] + [f"fine{k}" for k in range(6)]
         return "\n".join([
             "* oscillator",
-            "a_drive [d_run d_win] [run win] drive_bridge",
+            "a_drive [d_run d_win d_go] [run win go] drive_bridge",
             f".model drive_bridge dac_bridge(out_low=0 out_high={self.vdd} out_undef={self.vdd / 2} input_load=0"
             f" t_rise={WINDOW_RAMP} t_fall={WINDOW_RAMP})",
             f"a_codes [{' '.join(codes)} d_fast d_low] [{' '.join(analog)} fast low] code_bridge",
@@ -1608,7 +1620,7 @@ class LogicModel(LoopModel):
             f"bfine fine_code 0 v=({fine_code})/{self.vdd}",
             f"vdrift drift 0 pwl({' '.join(f'{t:.6e} {v:.6e}' for t, v in drift_points)})",
             f"vrest rest 0 pwl({' '.join(f'{t:.6e} {v:.6f}' for t, v in rest_points)})",
-            "nring r5 run win band_code fine_code fast low drift rest molinj_oscillator",
+            "nring r5 run win band_code fine_code fast low drift rest go molinj_oscillator",
             f".model molinj_oscillator molinj_oscillator f_center={b.f_center:.9e} band_center={b.band}"
             f" fine_center={b.fine_center} band_gain={b.band_gain:.6e} fine_gain={b.fine_gain:.6e}"
             f" tau_band={b.tau_fine:.4e} tau_fine={b.tau_fine:.4e} tau_fast={fit.tau_fast:.4e}"
@@ -1617,7 +1629,7 @@ class LogicModel(LoopModel):
             f" coupling={injection.coupling:.6e} weight=1"
             f" theta_center={injection.theta_center:.6f} kappa={injection.kappa:.4f} shape={injection.shape:.4f}"
             f" retard={injection.retard:.6f} shift={injection.shift:.6f}"
-            f" theta_rest={rest:.6f} vdd={self.vdd} sharpness={OUTPUT_SHARPNESS}",
+            f" theta_rest={rest:.6f} vdd={self.vdd} sharpness={OUTPUT_SHARPNESS} running_step={MAX_STEP:.3e}",
             "a_r5 [r5] [r5_d] bridge_in",
         ])
 
@@ -1672,7 +1684,8 @@ class LogicModel(LoopModel):
         # The wrapper logs every event the bench reads, so ngspice keeps one vector alone, and the
         # calibration's stop its own.
         saved = "v(r5) v(finished)" if cal_entry is not None else "v(r5)"
-        parts += [f"save {saved}", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", "quit", ".endc", ".end", ""]
+        # The oscillator holds the step to MAX_STEP from go to the ring's stop.
+        parts += [f"save {saved}", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {PARKED_STEP:.3e}", "quit", ".endc", ".end", ""]
         say(f"running {name}")
         start = cpu_seconds()
         if cal_entry is None:
