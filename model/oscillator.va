@@ -3,9 +3,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module molinj_oscillator(out, run, win, band, fine, fast, low, drift, rest, go);
-  inout out, run, win, band, fine, fast, low, drift, rest, go;
-  electrical out, run, win, band, fine, fast, low, drift, rest, go;
+module molinj_oscillator(out, run, win, band, fine, fast, low, drift, rest);
+  inout out, run, win, band, fine, fast, low, drift, rest;
+  electrical out, run, win, band, fine, fast, low, drift, rest;
   electrical phase_x, phase_y, band_filtered, fine_filtered, low_filtered, low_memory, tail_state, spike_state;
 
   // frequency ladder
@@ -44,9 +44,6 @@ module molinj_oscillator(out, run, win, band, fine, fast, low, drift, rest, go);
   parameter real t_hold = 1e-12 from (0:inf);
   parameter real vdd = 1.8 from (0:inf);
   parameter real sharpness = 8 from (0:inf);
-
-  // largest time step from go's rise to the ring's stop
-  parameter real running_step = 1 from (0:inf);
 
   real running, window, bypass, woken, tau_band_now, tau_fine_now, frequency, sensitivity;
   real omega_center, rate, radius, cos_shift, cos_retard, x, y, rest_angle;
@@ -97,14 +94,6 @@ module molinj_oscillator(out, run, win, band, fine, fast, low, drift, rest, go);
     I(phase_y) <+ ddt(y) / omega_center
                   - running * (rate * x + omega_center * (1 - radius) * y) / omega_center
                   - (1 - running) * (sin(rest_angle) - y) / (t_hold * omega_center);
-
-    // bound the step
-    // A parked ring holds its phase, so the deck's maximum step can be longer there. The bound
-    // returns with go, a reference cycle ahead of run, so that every release meets the fine step.
-    if (running > 1e-9 || V(go) > 1e-3 * vdd)
-      $bound_step(running_step);
-    else
-      $bound_step(1);
 
     // r5 as a smooth function of the phase
     V(out) <+ 0.5 * vdd * (1 + tanh(sharpness * y));

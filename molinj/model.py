@@ -78,9 +78,6 @@ CLOCK_TO_Q = 50e-12
 DAC_EDGE = 50e-12
 OUTPUT_SHARPNESS = 8
 MAX_STEP = 4e-12
-# The logic deck lets the step grow to this while go is low and the ring parked. The bias filters'
-# poles (3 ns and up) then move the next start's phase by well under a femtosecond.
-PARKED_STEP = 100e-12
 
 
 def say(text):
@@ -1061,7 +1058,7 @@ class LoopModel:
             "vfast fast 0 dc 0",
             "vlow low 0 dc 0",
             "vdrift drift 0 dc 0",
-            "nring r5 run win band_code fine_code fast low drift 0 go molinj_oscillator",
+            "nring r5 run win band_code fine_code fast low drift 0 molinj_oscillator",
             f".model molinj_oscillator molinj_oscillator f_center={f:.9e} band_center={b.band}"
             f" fine_center={b.fine_center} band_gain={b.band_gain:.6e} fine_gain={b.fine_gain:.6e}"
             f" tau_band={b.tau_fine:.4e} tau_fine={b.tau_fine:.4e} tau_fast=2e-9"
@@ -1610,7 +1607,7 @@ class LogicModel(LoopModel):
         analog = [f"band{k}" for k in range(4)] + [f"fine{k}" for k in range(6)]
         return "\n".join([
             "* oscillator",
-            "a_drive [d_run d_win d_go] [run win go] drive_bridge",
+            "a_drive [d_run d_win] [run win] drive_bridge",
             f".model drive_bridge dac_bridge(out_low=0 out_high={self.vdd} out_undef={self.vdd / 2} input_load=0"
             f" t_rise={WINDOW_RAMP} t_fall={WINDOW_RAMP})",
             f"a_codes [{' '.join(codes)} d_fast d_low] [{' '.join(analog)} fast low] code_bridge",
@@ -1620,7 +1617,7 @@ class LogicModel(LoopModel):
             f"bfine fine_code 0 v=({fine_code})/{self.vdd}",
             f"vdrift drift 0 pwl({' '.join(f'{t:.6e} {v:.6e}' for t, v in drift_points)})",
             f"vrest rest 0 pwl({' '.join(f'{t:.6e} {v:.6f}' for t, v in rest_points)})",
-            "nring r5 run win band_code fine_code fast low drift rest go molinj_oscillator",
+            "nring r5 run win band_code fine_code fast low drift rest molinj_oscillator",
             f".model molinj_oscillator molinj_oscillator f_center={b.f_center:.9e} band_center={b.band}"
             f" fine_center={b.fine_center} band_gain={b.band_gain:.6e} fine_gain={b.fine_gain:.6e}"
             f" tau_band={b.tau_fine:.4e} tau_fine={b.tau_fine:.4e} tau_fast={fit.tau_fast:.4e}"
@@ -1629,7 +1626,7 @@ class LogicModel(LoopModel):
             f" coupling={injection.coupling:.6e} weight=1"
             f" theta_center={injection.theta_center:.6f} kappa={injection.kappa:.4f} shape={injection.shape:.4f}"
             f" retard={injection.retard:.6f} shift={injection.shift:.6f}"
-            f" theta_rest={rest:.6f} vdd={self.vdd} sharpness={OUTPUT_SHARPNESS} running_step={MAX_STEP:.3e}",
+            f" theta_rest={rest:.6f} vdd={self.vdd} sharpness={OUTPUT_SHARPNESS}",
             "a_r5 [r5] [r5_d] bridge_in",
         ])
 
@@ -1684,8 +1681,7 @@ class LogicModel(LoopModel):
         # The wrapper logs every event the bench reads, so ngspice keeps one vector alone, and the
         # calibration's stop its own.
         saved = "v(r5) v(finished)" if cal_entry is not None else "v(r5)"
-        # The oscillator holds the step to MAX_STEP from go to the ring's stop.
-        parts += [f"save {saved}", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {PARKED_STEP:.3e}", "quit", ".endc", ".end", ""]
+        parts += [f"save {saved}", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", "quit", ".endc", ".end", ""]
         say(f"running {name}")
         start = cpu_seconds()
         if cal_entry is None:
