@@ -1551,7 +1551,6 @@ class LogicModel(LoopModel):
     def pins(self, events, stop):
         """PWL sources and a bridge for the control pins, from (time, pin, level) events."""
         lines = ["* control pins"]
-        driven = []
         for pin in CONTROL_PINS:
             changes = sorted((time, level) for time, name, level in events if name == pin)
             initial = next((level for time, level in changes if time <= 0), 0)
@@ -1562,15 +1561,8 @@ class LogicModel(LoopModel):
                     continue
                 points += [f"{time:.6e} {self.vdd * level}", f"{time + 50e-12:.6e} {self.vdd * after}"]
                 level = after
-            # tie a pin that never moves, which saves its bridge's work at every iteration
-            if len(points) == 1:
-                lines.append(f"a_tie_{pin} d_{pin} {'pin_high' if initial else 'pin_low'}")
-                continue
             lines.append(f"v_{pin} {pin} 0 pwl({' '.join(points)})")
-            driven.append(pin)
-        lines += [".model pin_high d_pullup(load=0)", ".model pin_low d_pulldown(load=0)"]
-        if driven:
-            lines.append(f"a_pins [{' '.join(driven)}] [{' '.join('d_' + pin for pin in driven)}] bridge_in")
+        lines.append(f"a_pins [{' '.join(CONTROL_PINS)}] [{' '.join('d_' + pin for pin in CONTROL_PINS)}] bridge_in")
         return "\n".join(lines)
 
     def reference(self, cycles):

@@ -678,27 +678,3 @@ def test_false_starts_refuses_a_garbled_input(garble):
         windows[0][2] = (7.5, 0.0)
     with pytest.raises(ValueError):
         model.false_starts(windows, lock, 8)
-
-
-# control pins of the logic deck
-
-def test_pins_tie_the_steady_pins_and_bridge_the_moving_ones():
-    loop_model = logic_model(15)
-    loop_model.vdd = 1.8
-    events = [(0, "ratio0", 1), (0, "ratio3", 1), (70e-9, "rst_n", 1), (1e-6, "standby", 1), (2e-6, "standby", 0)]
-    lines = loop_model.pins(events, 3e-6).splitlines()
-    bridge = [line for line in lines if line.startswith("a_pins")]
-    assert bridge == ["a_pins [rst_n standby] [d_rst_n d_standby] bridge_in"]
-    assert "a_tie_ratio0 d_ratio0 pin_high" in lines and "a_tie_ratio3 d_ratio3 pin_high" in lines
-    assert "a_tie_cfg_write d_cfg_write pin_low" in lines and "a_tie_wdata7 d_wdata7 pin_low" in lines
-    sources = [line.split()[0] for line in lines if line.startswith("v_")]
-    assert sources == ["v_rst_n", "v_standby"]
-
-
-def test_pins_need_no_bridge_when_every_pin_holds():
-    loop_model = logic_model(8)
-    loop_model.vdd = 1.8
-    lines = loop_model.pins([(0, "ratio3", 1)], 1e-6).splitlines()
-    assert not any(line.startswith(("a_pins", "v_")) for line in lines)
-    ties = [line for line in lines if line.startswith("a_tie_")]
-    assert len(ties) == len(model.CONTROL_PINS)
