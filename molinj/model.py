@@ -1130,6 +1130,7 @@ class LoopModel:
                  # Trap rings on the stiff hold of the stopped phase and cuts the step to 0.1 ps for
                  # nanoseconds after a release, so the model integrates with gear.
                  "option method=gear",
+                 "save v(r5) v(fine_code)",
                  f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
                  f"wrdata {name}.dat v(r5) v(fine_code)", "quit", ".endc", ".end", ""]
         return "\n".join(parts)
