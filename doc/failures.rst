@@ -1265,10 +1265,43 @@ Power bench
        overruns the 240-cycle acquisition timeout, and the N = 15 entry is stored as failed and parks. The
        RTL alone does the same: over −0.3 % to +0.3 % in 0.01 % steps, 12 of 61 drifts fail (the N = 13
        entry at 10 more), while the logic bench's cases, at their own drifts, pass.
-     - Open (``power``, ``logic_calibration_gaps``). Holding the trim until the FTL read locked and balanced
-       left 10 of the 61 drifts failing, and until its last gear 3 (with every acquisition 40 to 60 cycles
-       longer); neither was kept. The FTL's gears drop on reversals that come from slips, so the fix is
-       likely there and in starting the trim only once the FTL's decisions are truly mixed.
+     - Holding the trim until the FTL read locked and balanced left 10 of the 61 drifts failing, and until
+       its last gear 3 (with every acquisition 40 to 60 cycles longer); neither was kept. Traced further,
+       two faults acted together: after a slip the early sampler reads the wrong side of the edge until the
+       ring's own error carries it back, and the FTL counted both reversals around the slip and stepped its
+       word the wrong way for up to 24 decisions (up to 1.5 codes of its slew lost, so at N = 13 it could
+       circle for over 100 cycles). The FTL now holds its word and counts no reversal from a slip until
+       ``early`` reads the slipping ring's side again (at most 12 decisions), and the trim's acquisition
+       waits for the FTL's first real reversal after its load. The logic bench's ``calibration_drift`` case
+       calibrates all eight ratios at 61 drifts from −0.3 % to +0.3 % and at +0.1165 %: 0 failed entries,
+       the longest acquisition 204 of 240 cycles (25 drifts failed on the RTL before, counted once the read
+       waits for the last entry's write). The power bench then read 3.191 mW and 115.2 µW at tt
+       (development run on the branch merged as a373e67).
+   * - Ignoring the reversals around a slip alone left 2 of 62 drifts failing (N = 13 at +0.02 %, N = 12 at
+       +0.22 %), the longest acquisition 231 cycles.
+     - The FTL still stepped its word on the wrong-side decisions after a slip.
+     - The word is held as well (see above).
+   * - With the word held but the trim started with the FTL, 0 of 242 drifts failed, but the longest
+       acquisition took 227 of the 240 cycles.
+     - The trim still read the FTL's error before the FTL first crossed.
+     - The trim waits for the FTL's first reversal (longest 221 cycles over 242 drifts, 204 over the case's 62).
+   * - The first drift sweep on the RTL missed the N = 15 failures.
+     - It read the table on the edge ``cal_done`` rose, before the last entry's write had landed.
+     - The sweep reads the table two cycles later.
+   * - Releasing the trim only in the FTL's last gear, on top of the word hold, made the acquisitions longer
+       (231 to 234 cycles) and still failed 4 of 62 drifts.
+     - Once started, the trim needs at least four 16-cycle dwells.
+     - The trim starts on the FTL's first reversal instead.
+   * - A step that grows to 100 ps while the ring is parked cut the model's wakes by 31 % but moved its lock
+       before the first standby from −26.89 to −23.69 ps and the start residues by 2.4 to 4.8 ps (tt, N = 15).
+     - ngspice derives its smallest step and breakpoint tolerance from the deck's largest step, so a time
+       point at a reference edge landed about 2e-21 s off at 3.89 us and the grid shifted from there.
+     - Not kept: the model keeps its fixed 4 ps step. The co-simulation's cost is about 0.2 CPU seconds a
+       reference cycle, 45 % of it the hand-off between ngspice and the vvp thread at every time point.
+   * - A step of 8 ps outside the injection window, 4 ps near it, cut the calibration's CPU by 30 to 34 %.
+     - The free-running ring's frequency in the model depends on its step: 751.6843 MHz exact, −123 ppm at
+       4 ps (about 14 word steps of 1/256) and −508 ppm at 8 ps, so the stored word moved by 56 steps.
+     - Not kept. The model's 4 ps step is part of its calibrated word (``model_time_step``).
    * - The power bench's active core deck stopped on a time step too small in the pulse gate at 26 ns (tt,
        development run with the codes launched on the falling edge).
      - KLU's factorization, with which the bench's decks ran.
