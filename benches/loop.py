@@ -489,11 +489,12 @@ def dly_code(time, dly_bits, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["loop", "model"])
+    parser.add_argument("mode", choices=["loop", "model", "relock", "table"])
     args = parser.parse_args()
     ratio = round(float(os.environ.get("SIGNOFF_RATIO", "15")))
-    if args.mode == "model":
-        return model.bench(sys.modules[__name__], ngspice.work_dir())
+    model_benches = {"model": model.bench, "relock": model.relock_bench, "table": model.table_bench}
+    if args.mode in model_benches:
+        return model_benches[args.mode](sys.modules[__name__], ngspice.work_dir())
     started = model.cpu_seconds()
     try:
         bench = Bench(ratio, ngspice.work_dir())

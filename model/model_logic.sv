@@ -14,7 +14,18 @@ module model_logic #(
   parameter string EVENTS = "events.txt",
   // calibrate this entry alone from reset (ratio 8 + CAL_ENTRY), or every entry when -1, and raise
   // finished once the entry is stored
-  parameter int CAL_ENTRY = -1
+  parameter int CAL_ENTRY = -1,
+  // once calibrated, read the table back through the register port and raise finished
+  parameter bit READ_BACK = 1'b0,
+  // once locked and SETTLE_CYCLES later, step the ratio to STEP_HIGH and back to STEP_LOW, hold each
+  // STEP_CYCLES, and raise finished
+  parameter bit STEPS = 1'b0,
+  parameter int STEP_LOW = 8,
+  parameter int STEP_HIGH = 15,
+  parameter int SETTLE_CYCLES = 20,
+  parameter int STEP_CYCLES = 110,
+  // added to the FTL's first loaded word, in 1/256 code
+  parameter int DRIFT_WORD = 0
 ) (
   input  logic       refc,
   input  logic       rst_n,
@@ -81,14 +92,30 @@ module model_logic #(
     return binary ^ (binary >> 1);
   endfunction
 
+  // take the pins, or the script's read-back and ratio steps once it runs
+  logic       scripted;
+  logic [3:0] script_ratio, script_addr;
+  logic [7:0] script_wdata;
+  logic       script_write;
+  logic [3:0] ratio_used, addr_used;
+  logic [7:0] wdata_used;
+  logic       write_used;
+  logic       entry_finished, script_finished;
+
+  assign ratio_used = scripted ? script_ratio : ratio;
+  assign addr_used  = scripted ? script_addr : cfg_addr;
+  assign wdata_used = scripted ? script_wdata : cfg_wdata;
+  assign write_used = scripted ? script_write : cfg_write;
+  assign finished   = entry_finished || script_finished;
+
   molinj_logic #(.REFRESH_CYCLES(REFRESH_CYCLES)) logic_core (
     .refc      (refc),
     .rst_n     (rst_n),
-    .ratio     (ratio),
+    .ratio     (ratio_used),
     .standby   (standby),
-    .cfg_addr  (cfg_addr),
-    .cfg_wdata (cfg_wdata),
-    .cfg_write (cfg_write),
+    .cfg_addr  (addr_used),
+    .cfg_wdata (wdata_used),
+    .cfg_write (write_used),
     .cfg_rdata (cfg_rdata),
     .lock      (lock),
     .band      (band),
@@ -137,7 +164,7 @@ module model_logic #(
   // ends on that store: for CAL_ENTRY 7 the calibration would end there too, and below 7 it would go
   // on to the next entry, which the bench does not need.
   initial begin
-    finished = 1'b0;
+    entry_finished = 1'b0;
     if (CAL_ENTRY >= 0) begin
       wait (logic_core.control.state == 4'd2 && logic_core.search.phase != 4'd0);
       #1 logic_core.control.cal_entry = 3'(CAL_ENTRY);
@@ -145,7 +172,64 @@ module model_logic #(
       @(posedge refc);
       #1;
       $fflush(events);
-      finished = 1'b1;
+      entry_finished = 1'b1;
+    end
+  end
+
+  // start the FTL on a drifted word
+  // The sequencer's first load is the present entry's word. Moving it before the FTL takes it puts
+  // the loop where tracking would have taken it after a drift since calibration, which the FTL's
+  // tracking step would need over a thousand cycles to reach.
+  initial begin
+    if (DRIFT_WORD != 0) begin
+      wait (logic_core.control.ftl_load === 1'b1);
+      #1 logic_core.control.ftl_load_word = 14'($signed({1'b0, logic_core.control.ftl_load_word}) + DRIFT_WORD);
+    end
+  end
+
+  // read the table back and step the ratio
+  // Each change is made on a falling refc edge, half a cycle before the logic samples it. The last
+  // entry of a calibration is written on the edge after cal_done rises, so the read-back waits an
+  // edge more.
+  initial begin
+    scripted        = 1'b0;
+    script_finished = 1'b0;
+    script_ratio    = 4'(STEP_LOW);
+    script_addr     = 4'd0;
+    script_wdata    = 8'd0;
+    script_write    = 1'b0;
+    if (READ_BACK || STEPS) begin
+      wait (logic_core.cal_done === 1'b1);
+      @(posedge refc);
+      @(negedge refc);
+      script_ratio = ratio;
+      scripted     = 1'b1;
+      if (READ_BACK) begin
+        for (int entry = 0; entry < 8; entry++) begin
+          script_addr  = 4'd3;
+          script_wdata = 8'(entry);
+          script_write = 1'b1;
+          @(negedge refc);
+          script_write = 1'b0;
+          for (int address = 4; address <= 6; address++) begin
+            script_addr = 4'(address);
+            @(negedge refc);
+            $fdisplay(events, "read %0t %0d %0d %0d", $time, entry, address, cfg_rdata);
+          end
+        end
+        script_addr = 4'd0;
+      end
+      if (STEPS) begin
+        wait (lock === 1'b1);
+        repeat (SETTLE_CYCLES) @(negedge refc);
+        script_ratio = 4'(STEP_HIGH);
+        repeat (STEP_CYCLES) @(negedge refc);
+        script_ratio = 4'(STEP_LOW);
+        repeat (STEP_CYCLES) @(negedge refc);
+      end
+      repeat (2) @(negedge refc);
+      $fflush(events);
+      script_finished = 1'b1;
     end
   end
 
@@ -160,7 +244,7 @@ module model_logic #(
   always @(go) $fdisplay(events, "go %0t %0d", $time, go);
   always @(run) $fdisplay(events, "run %0t %0d", $time, run);
   always @(standby) $fdisplay(events, "standby %0t %0d", $time, standby);
-  always @(ratio) $fdisplay(events, "ratio %0t %0d", $time, ratio);
+  always @(ratio_used) if (!$isunknown(ratio_used)) $fdisplay(events, "ratio %0t %0d", $time, ratio_used);
   always @(dly) $fdisplay(events, "dly %0t %0d", $time, dly);
   always @(posedge refc) if (logic_core.control.state == 4'd8) $fdisplay(events, "refresh %0t", $time);
   // each table write, with the entry's fields, on the edge that writes it, and the sequencer's state,
@@ -182,8 +266,12 @@ module model_logic #(
   always @(posedge refc)
     if (logic_core.reset_n)
       $fdisplay(events, "ftl %0t %0d %0d %0d", $time, logic_core.control.state, logic_core.gear, logic_core.word);
+  // The last entry of a calibration is written on the edge after cal_done rises, so the table is
+  // logged a step after that edge.
   always @(posedge logic_core.cal_done) begin
     $fdisplay(events, "cal_done %0t", $time);
+    @(posedge refc);
+    #1;
     for (int entry = 0; entry < 8; entry++)
       $fdisplay(events, "entry %0d %0d %0d %0d %0d %0d %0d", entry, logic_core.entries.failed[entry],
                 logic_core.entries.band[entry], logic_core.entries.word[entry], logic_core.entries.dly[entry],

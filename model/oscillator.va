@@ -3,9 +3,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module molinj_oscillator(out, run, win, band, fine, fast, low, drift, rest);
-  inout out, run, win, band, fine, fast, low, drift, rest;
-  electrical out, run, win, band, fine, fast, low, drift, rest;
+module molinj_oscillator(out, run, win, band, fine, fast, low, drift, rest, select);
+  inout out, run, win, band, fine, fast, low, drift, rest, select;
+  electrical out, run, win, band, fine, fast, low, drift, rest, select;
   electrical phase_x, phase_y, band_filtered, fine_filtered, low_filtered, low_memory, tail_state, spike_state;
 
   // frequency ladder
@@ -14,6 +14,8 @@ module molinj_oscillator(out, run, win, band, fine, fast, low, drift, rest);
   parameter real fine_center = 32;
   parameter real band_gain = 0.09;
   parameter real fine_gain = 0.0017;
+  // change of the fine LSB, as d(ln f), from one band to the next
+  parameter real fine_gain_slope = 0;
 
   // bias filter poles
   parameter real tau_band = 200e-9 from (0:inf);
@@ -38,6 +40,13 @@ module molinj_oscillator(out, run, win, band, fine, fast, low, drift, rest);
   parameter real shape = 1 from [1:inf);
   parameter real retard = 0 from [0:inf);
   parameter real shift = 0;
+  // injection of the deck's highest ratio, reached as select goes from 0 to 1
+  parameter real coupling_high = 0 from [0:inf);
+  parameter real theta_center_high = 0.3;
+  parameter real kappa_high = 10 from (0:inf);
+  parameter real shape_high = 1 from [1:inf);
+  parameter real retard_high = 0 from [0:inf);
+  parameter real shift_high = 0;
 
   // rest and output
   parameter real theta_rest = 1.5;
@@ -47,6 +56,7 @@ module molinj_oscillator(out, run, win, band, fine, fast, low, drift, rest);
 
   real running, window, bypass, woken, tau_band_now, tau_fine_now, frequency, sensitivity;
   real omega_center, rate, radius, cos_shift, cos_retard, x, y, rest_angle;
+  real chosen, coupling_now, center_now, kappa_now, shape_now, retard_now, shift_now;
 
   analog begin
     // decode the control pins
@@ -70,9 +80,19 @@ module molinj_oscillator(out, run, win, band, fine, fast, low, drift, rest);
 
     // free-running frequency of the filtered codes, with drift as a share of f
     frequency = f_center * (1 + V(drift)) * exp(band_gain * (V(band_filtered) - band_center)
-                                                + fine_gain * (V(fine_filtered) - fine_center)
+                                                + (fine_gain + fine_gain_slope * (V(band_filtered) - band_center))
+                                                  * (V(fine_filtered) - fine_center)
                                                 + low_gain * V(low_filtered) + tail_gain * V(tail_state)
                                                 + spike_gain * V(spike_state));
+
+    // take the injection of the ratio on select
+    chosen = min(max(V(select), 0), 1);
+    coupling_now = coupling + chosen * (coupling_high - coupling);
+    center_now = theta_center + chosen * (theta_center_high - theta_center);
+    kappa_now = kappa + chosen * (kappa_high - kappa);
+    shape_now = shape + chosen * (shape_high - shape);
+    retard_now = retard + chosen * (retard_high - retard);
+    shift_now = shift + chosen * (shift_high - shift);
 
     // advance the phase, with the injection's extended-Adler term
     // The phase is held as the point (cos theta, sin theta), so every state stays bounded and the
@@ -82,11 +102,11 @@ module molinj_oscillator(out, run, win, band, fine, fast, low, drift, rest);
     x = V(phase_x);
     y = V(phase_y);
     radius = x * x + y * y;
-    cos_shift = x * cos(theta_center) + y * sin(theta_center);
-    cos_retard = x * cos(theta_center + shift) + y * sin(theta_center + shift);
-    sensitivity = exp(-pow(kappa * max(1 - cos_shift, 1e-12), shape))
-                  - retard * exp(-pow(kappa * max(1 - cos_retard, 1e-12), shape));
-    rate = `M_TWO_PI * frequency + weight * coupling * window * sensitivity;
+    cos_shift = x * cos(center_now) + y * sin(center_now);
+    cos_retard = x * cos(center_now + shift_now) + y * sin(center_now + shift_now);
+    sensitivity = exp(-pow(kappa_now * max(1 - cos_shift, 1e-12), shape_now))
+                  - retard_now * exp(-pow(kappa_now * max(1 - cos_retard, 1e-12), shape_now));
+    rate = `M_TWO_PI * frequency + weight * coupling_now * window * sensitivity;
     omega_center = `M_TWO_PI * f_center;
     I(phase_x) <+ ddt(x) / omega_center
                   - running * (-rate * y + omega_center * (1 - radius) * x) / omega_center

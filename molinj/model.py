@@ -453,6 +453,8 @@ class RatioBlocks:
     # one fit for each word the model runs
     injection: dict
     tau: float
+    # least and largest net advance of one injection at the default word, from the measured c(delta)
+    advance_range: tuple = (0.0, 0.0)
 
     def fit(self, word):
         if word not in self.injection:
@@ -918,21 +920,43 @@ class Blocks:
         blocks = {}
         for ratio in results:
             band, code, near, fine_gain, band_gain = results[ratio]
-            fits, tau, _ = self.timed("injection", self.injection, ratio)
+            fits, tau, curves = self.timed("injection", self.injection, ratio)
             delays = self.path_delays(near, instants, fits)
+            net = curves[DEFAULT_WORD] if DEFAULT_WORD in curves else next(iter(curves.values()))
             say(f"N = {ratio}: trim step {delays['trim_step'] * 1e12:.2f} ps,"
                 f" {delays['trim_step'] * near.frequency * 100:.2f} % of the period")
             t_out = 1 / (ratio * F_REF)
             predicted = (delays["refs"] + delays["buffer"] + t_out / 2) % t_out - t_out / 2
             trim = int(np.clip(TRIM_CENTER - round(predicted / delays["trim_step"]), 0, 31))
             blocks[ratio] = RatioBlocks(ratio, band, code * 256, trim, self.f_target(ratio), near.frequency,
-                                        near.fine, fine_gain, band_gain, tau_fine, delays, fits, tau)
+                                        near.fine, fine_gain, band_gain, tau_fine, delays, fits, tau,
+                                        (float(np.min(net.advance)), float(np.max(net.advance))))
         for part, minutes in self.minutes.items():
             say(f"{part}: {minutes:.2f} CPU minutes")
         return blocks
 
 
 # loop deck
+
+# chain and receiver taps of the reference path, and the nodes they drive
+TAP_NODES = {"refs": "refs_clock", "open": "window_open", "close": "window_close", "release": "release",
+             "refb": "refb_clock", "buffer": "clk_out_d"}
+
+
+def first_ring_edge(blocks):
+    """Time from run to the first rising r5 edge of a ring that runs at f_center from its start.
+
+    It puts the model's edge on the core's own at the first reference edge after the release, so the
+    slow cycles after the start are folded into it.
+    """
+    d = blocks.delays
+    return d["cycle_edge"] - d["cycle_count"] / blocks.f_center
+
+
+def rest_angle(blocks):
+    """Phase at rest that puts the first edge first_ring_edge after run."""
+    return 2 * math.pi * (1 - (blocks.f_center * first_ring_edge(blocks)) % 1)
+
 
 class LoopModel:
     """Behavioural loop of one ratio: phase oscillator, XSPICE reference path and the RTL."""
@@ -955,13 +979,7 @@ class LoopModel:
         self.runs = 0
 
     def first_ring_edge(self):
-        """Time from run to the first rising r5 edge of a ring that runs at f_center from its start.
-
-        It puts the model's edge on the core's own at the first reference edge after the release,
-        so the slow cycles after the start are folded into it.
-        """
-        d = self.blocks.delays
-        return d["cycle_edge"] - d["cycle_count"] / self.blocks.f_center
+        return first_ring_edge(self.blocks)
 
     # reference path
 
@@ -970,49 +988,62 @@ class LoopModel:
             raise ngspice.SimulationError(f"the model's {name} delay is {seconds * 1e12:.1f} ps, not positive")
         return f".model {name} d_buffer(rise_delay={seconds:.6e} fall_delay={seconds:.6e} input_load=0)"
 
-    def reference_path(self):
-        d = self.blocks.delays
-        step = d["trim_step"]
+    def tap_delays(self, blocks, joined=0.0):
+        """Delays of one ratio's taps after the trim chain's output and after the receiver.
+
+        joined is the delay of a gate that follows every tap, which each delay gives up."""
+        d = blocks.delays
         # The bridge puts each reference event at the end of its ramp, go's gate and the trim chain add
         # an and gate and an and and an or gate a bit, and the window and run bridges reach mid-swing
         # half a ramp after their events.
-        base = TRIM_CENTER * step + REF_RAMP / 2 + 2 * GATE_DELAY + 2 * TRIM_BITS * GATE_DELAY
+        base = TRIM_CENTER * d["trim_step"] + REF_RAMP / 2 + 2 * GATE_DELAY + 2 * TRIM_BITS * GATE_DELAY
         receiver = REF_RAMP / 2 + GATE_DELAY
         # the window's edges after refx, as the injection bench saw them with this strength
-        fit = self.blocks.fit(self.strength)
-        opening = d["refx"] + fit.opening - base - WINDOW_RAMP / 2 - GATE_DELAY
-        closing = d["refx"] + fit.close - base - WINDOW_RAMP / 2 - 2 * GATE_DELAY
+        fit = blocks.fit(self.strength)
         # Each sampler's instant is put on its clock; its data arrives two gate delays after the edge.
-        early_clock = d["refs"] - base + d["sampler_early"] + 2 * GATE_DELAY
-        lag_clock = d["refb"] - receiver + d["sampler_lag"] + GATE_DELAY
         # The phase holds less than one turn at rest, so whole periods between the release and the
         # model's first rising r5 edge move into the release delay.
-        first_edge = self.first_ring_edge()
-        release = d["release"] + math.floor(self.blocks.f_center * first_edge) / self.blocks.f_center
-        lines = ["* trim chain", f".model gate_and d_and(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)",
-                 f".model gate_or d_or(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)",
-                 f".model gate_inverter d_inverter(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)"]
-        # rest the chain while go is low
-        lines += ["a_chain_go [d_ref d_go] d_chain gate_and", "a_go_bar d_go d_go_bar gate_inverter"]
-        signal = "d_chain"
-        for bit in range(5):
+        first_edge = first_ring_edge(blocks)
+        release = d["release"] + math.floor(blocks.f_center * first_edge) / blocks.f_center
+        taps = {
+            "refs": d["refs"] - base + d["sampler_early"] + 2 * GATE_DELAY,
+            "open": d["refx"] + fit.opening - base - WINDOW_RAMP / 2 - GATE_DELAY,
+            "close": d["refx"] + fit.close - base - WINDOW_RAMP / 2 - 2 * GATE_DELAY,
+            "release": release - base - WINDOW_RAMP / 2 - GATE_DELAY,
+            "refb": d["refb"] - receiver + d["sampler_lag"] + GATE_DELAY,
+            "buffer": d["buffer"] - GATE_DELAY,
+        }
+        return {name: value - joined for name, value in taps.items()}, d["refc"] - receiver
+
+    def trim_chain(self, step, enable, suffix=""):
+        """Chain of five trim stages after go's gate, with the last stage's output."""
+        lines = [f"a_chain_go{suffix} {enable} d_chain{suffix} gate_and"]
+        signal = f"d_chain{suffix}"
+        for bit in range(TRIM_BITS):
             lines += [
-                f"a_trim_tap{bit} {signal} trim_tap{bit} trim_step{bit}",
-                self.delay(f"trim_step{bit}", step * 2 ** bit),
-                f"a_trim_bar{bit} h_dly{bit} trim_bar{bit} gate_inverter",
-                f"a_trim_pick{bit} [trim_tap{bit} h_dly{bit}] trim_pick{bit} gate_and",
-                f"a_trim_keep{bit} [{signal} trim_bar{bit}] trim_keep{bit} gate_and",
-                f"a_trim_out{bit} [trim_pick{bit} trim_keep{bit}] trim_out{bit} gate_or",
+                f"a_trim_tap{bit}{suffix} {signal} trim_tap{bit}{suffix} trim_step{bit}{suffix}",
+                self.delay(f"trim_step{bit}{suffix}", step * 2 ** bit),
+                f"a_trim_pick{bit}{suffix} [trim_tap{bit}{suffix} h_dly{bit}] trim_pick{bit}{suffix} gate_and",
+                f"a_trim_keep{bit}{suffix} [{signal} trim_bar{bit}] trim_keep{bit}{suffix} gate_and",
+                f"a_trim_out{bit}{suffix} [trim_pick{bit}{suffix} trim_keep{bit}{suffix}] trim_out{bit}{suffix} gate_or",
             ]
-            signal = f"trim_out{bit}"
-        lines += [
-            "* chain taps",
-            f"a_refs {signal} refs_clock path_refs", self.delay("path_refs", early_clock),
-            f"a_open {signal} window_open path_open", self.delay("path_open", opening),
-            f"a_close {signal} window_close path_close", self.delay("path_close", closing),
+            signal = f"trim_out{bit}{suffix}"
+        return lines, signal
+
+    def gate_models(self):
+        return [f".model gate_and d_and(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)",
+                f".model gate_or d_or(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)",
+                f".model gate_inverter d_inverter(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)",
+                "a_go_bar d_go d_go_bar gate_inverter"]
+
+    def window_gate(self):
+        return ["a_window [window_open window_close_bar d_armed] d_win gate_and"]
+
+    def path_tail(self, refc):
+        """Window, release flops, refc and the samplers, behind the chain's joined taps."""
+        return [
             "a_close_bar window_close window_close_bar gate_inverter",
-            "a_window [window_open window_close_bar d_armed] d_win gate_and",
-            f"a_release {signal} release path_release", self.delay("path_release", release - base - WINDOW_RAMP / 2 - GATE_DELAY),
+            *self.window_gate(),
             # go is taken on the chain's falling edge, and the next rising edge sets run; go low
             # clears both, and the window stays shut until go is taken
             "a_release_bar release release_bar gate_inverter",
@@ -1020,9 +1051,7 @@ class LoopModel:
             "a_run d_armed release NULL d_go_bar d_run run_bar run_flop",
             f".model run_flop d_dff(clk_delay={GATE_DELAY} set_delay={GATE_DELAY} reset_delay={GATE_DELAY} ic=0"
             f" rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} data_load=0 clk_load=0 set_load=0 reset_load=0)",
-            "* receiver taps",
-            "a_refb d_ref refb_clock path_refb", self.delay("path_refb", lag_clock),
-            "a_refc d_ref d_refc path_refc", self.delay("path_refc", d["refc"] - receiver),
+            "a_refc d_ref d_refc path_refc", self.delay("path_refc", refc),
             "* samplers",
             "a_early_data r5_d early_data path_early_data", self.delay("path_early_data", GATE_DELAY),
             "a_early early_data refs_clock NULL NULL d_early early_bar flop",
@@ -1030,11 +1059,26 @@ class LoopModel:
             "a_lag lag_data refb_clock NULL NULL d_lag lag_bar flop",
             f".model flop d_dff(clk_delay={CLOCK_TO_Q} set_delay={CLOCK_TO_Q} reset_delay={CLOCK_TO_Q} ic=0"
             f" rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} data_load=0 clk_load=0 set_load=0 reset_load=0)",
-            "* output buffer and divider",
-            "a_buffer r5_d clk_out_d path_buffer", self.delay("path_buffer", d["buffer"] - GATE_DELAY),
+        ]
+
+    def reference_path(self):
+        taps, refc = self.tap_delays(self.blocks)
+        lines = ["* trim chain", *self.gate_models()]
+        lines += [f"a_trim_bar{bit} h_dly{bit} trim_bar{bit} gate_inverter" for bit in range(TRIM_BITS)]
+        # rest the chain while go is low
+        chain, signal = self.trim_chain(self.blocks.delays["trim_step"], "[d_ref d_go]")
+        lines += chain
+        lines.append("* chain and receiver taps")
+        for name, node in TAP_NODES.items():
+            source = "d_ref" if name == "refb" else "r5_d" if name == "buffer" else signal
+            lines += [f"a_{name} {source} {node} path_{name}", self.delay(f"path_{name}", taps[name])]
+        lines += self.path_tail(refc)
+        lines += [
+            "* divider",
             "a_divider r5_d fdiv_d divider",
             f".model divider d_fdiv(div_factor={self.ratio} high_cycles={self.ratio // 2} i_count=0"
-            f" rise_delay={d['divider']:.6e} fall_delay={d['divider']:.6e} freq_in_load=0)",
+            f" rise_delay={self.blocks.delays['divider']:.6e} fall_delay={self.blocks.delays['divider']:.6e}"
+            " freq_in_load=0)",
         ]
         return "\n".join(lines)
 
@@ -1042,7 +1086,7 @@ class LoopModel:
         b = self.blocks
         f = b.f_center
         fit = b.fit(self.strength)
-        rest = 2 * math.pi * (1 - (b.f_center * self.first_ring_edge()) % 1)
+        rest = rest_angle(b)
         fine_code = " + ".join(f"{2 ** k}*v(fine{k})" for k in range(6))
         return "\n".join([
             "* oscillator",
@@ -1058,7 +1102,7 @@ class LoopModel:
             "vfast fast 0 dc 0",
             "vlow low 0 dc 0",
             "vdrift drift 0 dc 0",
-            "nring r5 run win band_code fine_code fast low drift 0 molinj_oscillator",
+            "nring r5 run win band_code fine_code fast low drift 0 0 molinj_oscillator",
             f".model molinj_oscillator molinj_oscillator f_center={f:.9e} band_center={b.band}"
             f" fine_center={b.fine_center} band_gain={b.band_gain:.6e} fine_gain={b.fine_gain:.6e}"
             f" tau_band={b.tau_fine:.4e} tau_fine={b.tau_fine:.4e} tau_fast=2e-9"
@@ -1241,28 +1285,36 @@ def lock_cycles(table, ratio, tolerance=WAKE_TOLERANCE, judged=SWEEP_JUDGED):
     return last_outside + 2, settled
 
 
-def bench(loop, work):
-    """Measure the blocks at the bench's corner, fit the model and run its loop."""
+def measured_blocks(loop, work, bench_name):
+    """Blocks of N = 8 and 15 at the bench's corner on transistors, their fits and the oscillator library.
+
+    Prints the measurement's CPU minutes and each part's under the bench's name."""
     spec = importlib.util.spec_from_file_location("injection_bench", ROOT / "benches/injection.py")
     injection = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(injection)
     start = cpu_seconds()
+    core = loop.Bench(RATIOS[0], work)
+    blocks = Blocks(core, injection, work, loop.FIRST_EDGE, loop.GO_TIME, loop.LOCK_CORRECTION,
+                    (loop.BAND_ZERO_HZ, loop.BAND_STEP))
+    measured = blocks.measure(RATIOS)
+    print(f"{bench_name}_measure_cpu_minutes = {(cpu_seconds() - start) / 60:.2f}")
+    for part, minutes in blocks.minutes.items():
+        print(f"{bench_name}_measure_{part.replace(' ', '_')}_cpu_minutes = {minutes:.2f}")
+    for ratio, block in measured.items():
+        report_blocks(block)
+    return core, blocks, measured, oscillator_library(work)
+
+
+def bench(loop, work):
+    """Measure the blocks at the bench's corner, fit the model and run its loop."""
+    start = cpu_seconds()
     failed = False
     try:
-        core = loop.Bench(RATIOS[0], work)
-        blocks = Blocks(core, injection, work, loop.FIRST_EDGE, loop.GO_TIME, loop.LOCK_CORRECTION,
-                        (loop.BAND_ZERO_HZ, loop.BAND_STEP))
-        measured = blocks.measure(RATIOS)
+        core, blocks, measured, osdi = measured_blocks(loop, work, "model")
         failed = bool(blocks.failures)
-        measure_minutes = (cpu_seconds() - start) / 60
-        print(f"model_measure_cpu_minutes = {measure_minutes:.2f}")
-        for part, minutes in blocks.minutes.items():
-            print(f"model_measure_{part.replace(' ', '_')}_cpu_minutes = {minutes:.2f}")
-        osdi = oscillator_library(work)
         chosen = round(float(os.environ.get("SIGNOFF_RATIO", "15")))
         false_locks = 0
         start_lock = 0
-        wake_lock = 0
         fit = blocks.standby_fit
         print(f"model_low_shift_pct = {fit.low_gain * 100:.4f}")
         print(f"model_restart_tail_pct = {fit.tail_gain * 100:.4f}")
@@ -1271,7 +1323,6 @@ def bench(loop, work):
         print(f"model_wake_spike_ns = {fit.spike_tau * 1e9:.2f}")
         print(f"model_tau_fast_ns = {fit.tau_fast * 1e9:.3f}")
         for ratio, block in measured.items():
-            report_blocks(block)
             runs_start = cpu_seconds()
             loop_model = LoopModel(block, core.vdd, work, osdi, loop.FIRST_EDGE, loop.GO_TIME, loop.HOLD_TIME,
                                    (loop.PRE_RISE, loop.PRE_FALL))
@@ -1311,16 +1362,6 @@ def bench(loop, work):
             false_locks += len(wrong)
             print(f"start_lock_cycles_n{ratio} = {max(taken)}")
             start_lock = max(start_lock, max(taken))
-
-            # wake from the standby pin through molinj_logic, after a parked interval with a refresh
-            logic_model = LogicModel(block, core.vdd, work, osdi, blocks.standby_fit, MODEL_REFRESH_CYCLES)
-            part_start = cpu_seconds()
-            taken, _ = logic_model.wake_scenario(entry)
-            print(f"model_wake_n{ratio}_cpu_minutes = {(cpu_seconds() - part_start) / 60:.2f}")
-            for drift, cycles in zip((WAKE_DRIFT, -WAKE_DRIFT), taken):
-                say(f"N = {ratio} wake from the pin after a drift of {drift * 100:+.3f} % while parked: {cycles} cycles")
-            print(f"wake_lock_cycles_n{ratio} = {max(taken)}")
-            wake_lock = max(wake_lock, max(taken))
             print(f"model_runs_n{ratio}_cpu_minutes = {(cpu_seconds() - runs_start) / 60:.2f}")
         if failed:
             for ratio, failure in blocks.failures.items():
@@ -1328,7 +1369,6 @@ def bench(loop, work):
         else:
             print(f"false_locks = {false_locks}")
             print(f"start_lock_cycles = {start_lock}")
-            print(f"wake_lock_cycles = {wake_lock}")
 
         # estimate the jitter, whose row is judged at tt alone
         corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -1384,7 +1424,11 @@ LOGIC_WRAPPER = ROOT / "model/model_logic.sv"
 REF_START = 2e-9
 RESET_CYCLES = 3
 # wake runs: standby at this cycle, parked this long with a refresh inside, then judged this long
-WAKE_FIRST_STANDBY = 80
+# From the static point's word the FTL reaches its last gear by about cycle 170 and then rides a limit
+# cycle of about 0.1 code, so the first standby comes after that, and the mean word over the cycles
+# before it serves the ratio steps as a calibrated one.
+WAKE_FIRST_STANDBY = 280
+WAKE_TRACKED = 64
 WAKE_PARKED = 62
 WAKE_CYCLES = 45
 # The refresh interval is cut from the product's 50,000 cycles so that a parked interval the model can
@@ -1406,6 +1450,10 @@ START_MIXED = 0.25
 START_REFRESH_CYCLES = 1000
 # the sequencer's CAL_ACQ state, whose timeout stores an entry as failed
 CAL_ACQ_STATE = 3
+# The calibration of every ratio has a budget of 100 us; the wrapper then reads TBAND, TFINE and TDLY
+# of each entry.
+CAL_CYCLES = 5000
+TABLE_ADDRESSES = (4, 5, 6)
 # A calibration of one ratio from reset: the band search from the top takes about 500 reference
 # cycles and the acquisition at most ACQ_TIMEOUT (240) more; the run ends on the store.
 CALIBRATION_CYCLES = 1000
@@ -1438,6 +1486,8 @@ class Events:
     stored: list = field(default_factory=list)
     # rows of time, sequencer state, FTL gear and word at each refc edge
     loop: np.ndarray = field(default_factory=lambda: np.zeros((0, 4)))
+    # register reads of the table, (entry, address) -> value
+    reads: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -1460,7 +1510,7 @@ def read_events(path):
     path = Path(path)
     if not path.is_file():
         raise ngspice.SimulationError(f"the logic wrote no event log {path}")
-    r5, changes, entries, marks, stored, loop = [], {}, {}, {}, [], []
+    r5, changes, entries, marks, stored, loop, reads = [], {}, {}, {}, [], [], {}
     for line in path.read_text().splitlines():
         fields = line.split()
         if not fields:
@@ -1486,11 +1536,16 @@ def read_events(path):
                     raise ValueError(f"{len(fields) - 1} fields, not 4")
                 time, state, gear, word = (int(value) for value in fields[1:])
                 loop.append((time * 1e-12, state, gear, word))
+            elif kind == "read":
+                if len(fields) != 5:
+                    raise ValueError(f"{len(fields) - 1} fields, not 4")
+                entry, address, value = (int(value) for value in fields[2:])
+                reads[entry, address] = value
             else:
                 raise ValueError(f"unknown event {kind!r}")
         except (IndexError, ValueError) as failure:
             raise ngspice.SimulationError(f"{path}: unreadable line {line!r} ({failure})")
-    return Events(np.array(r5), changes, entries, marks, stored, np.array(loop, dtype=float).reshape(-1, 4))
+    return Events(np.array(r5), changes, entries, marks, stored, np.array(loop, dtype=float).reshape(-1, 4), reads)
 
 
 def calibrated_entry(events, entry):
@@ -1539,10 +1594,27 @@ def last_rise(changes, after, before):
 class LogicModel(LoopModel):
     """Behavioural loop run by molinj_logic itself, with a behavioural ring-cycle counter."""
 
-    def __init__(self, blocks, vdd, work, osdi, standby_fit, refresh_cycles):
-        super().__init__(blocks, vdd, work, osdi, 0.0, 0.0, 0.0, (0.0, 0.0))
+    def __init__(self, blocks, vdd, work, osdi, standby_fit, refresh_cycles, law=None):
+        """blocks is one ratio's, or a dict of the blocks of every ratio the deck runs with their ring law.
+
+        A deck of several ratios holds a pulse gate path for each, and the ratio the logic drives on
+        div_p selects the path, the oscillator's injection and its rest angle.
+        """
+        deck = blocks if isinstance(blocks, dict) else {blocks.ratio: blocks}
+        if len(deck) > 1 and law is None:
+            raise ValueError("a deck of several ratios needs their ring law")
+        super().__init__(deck[max(deck)], vdd, work, osdi, 0.0, 0.0, 0.0, (0.0, 0.0))
+        self.deck_blocks = deck
+        self.law = law
         self.standby_fit = standby_fit
         self.refresh_cycles = refresh_cycles
+
+    def blocks_of(self, ratio=None):
+        """Blocks of a ratio in this deck, or of the deck's own ratio."""
+        return self.deck_blocks.get(ratio, self.blocks)
+
+    def several(self):
+        return len(self.deck_blocks) > 1
 
     def ref_edge(self, k):
         return ref_edge_time(k)
@@ -1579,23 +1651,86 @@ class LogicModel(LoopModel):
             f" rise_delay={GATE_DELAY} fall_delay={GATE_DELAY})",
         ])
 
-    def reference_path(self):
-        text = super().reference_path()
+    def window_gate(self):
         # the window opens only while the logic drives a strength
-        return text.replace("a_window [window_open window_close_bar d_armed] d_win gate_and",
-                            "a_inject [d_str0 d_str1 d_str2 d_str3] d_inject gate_or4\n"
-                            f".model gate_or4 d_or(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)\n"
-                            "a_window [window_open window_close_bar d_armed d_inject] d_win gate_and")
+        return ["a_inject [d_str0 d_str1 d_str2 d_str3] d_inject gate_or4",
+                f".model gate_or4 d_or(rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} input_load=0)",
+                "a_window [window_open window_close_bar d_armed d_inject] d_win gate_and"]
+
+    def reference_path(self):
+        if self.several():
+            return self.ratio_paths()
+        return super().reference_path()
+
+    def ratio_paths(self):
+        """Pulse gate path, sampler clocks and output buffer of every ratio, each enabled by its div_p code.
+
+        Each path is the one-ratio deck's with its own delays, less the delay of the or gate that joins
+        the paths. refc, the logic's clock, takes one delay for every ratio, because a clock path
+        switched while the reference is high would add an edge.
+        """
+        lines = ["* ratio select", *self.gate_models()]
+        lines += [f"a_divp_bar{bit} d_divp{bit} d_divp_bar{bit} gate_inverter" for bit in range(3)]
+        lines += [f"a_trim_bar{bit} h_dly{bit} trim_bar{bit} gate_inverter" for bit in range(TRIM_BITS)]
+        joined = {name: [] for name in TAP_NODES}
+        refc = []
+        for ratio, blocks in sorted(self.deck_blocks.items()):
+            n = f"_n{ratio}"
+            literals = [f"d_divp{bit}" if ((ratio - 8) >> bit) & 1 else f"d_divp_bar{bit}" for bit in range(3)]
+            lines += [f"* N = {ratio}", f"a_select{n} [{' '.join(literals)}] select{n} gate_and"]
+            chain, signal = self.trim_chain(blocks.delays["trim_step"], f"[d_ref d_go select{n}]", n)
+            lines += chain
+            taps, refc_delay = self.tap_delays(blocks, GATE_DELAY)
+            refc.append(refc_delay)
+            # the receiver and buffer taps pass a select gate of their own
+            for source, name in (("d_ref", "refb"), ("r5_d", "buffer")):
+                lines.append(f"a_{name}_gate{n} [{source} select{n}] {name}_gate{n} gate_and")
+                taps[name] -= GATE_DELAY
+            for name, node in TAP_NODES.items():
+                source = f"{name}_gate{n}" if name in ("refb", "buffer") else signal
+                lines += [f"a_{name}{n} {source} {node}{n} path_{name}{n}", self.delay(f"path_{name}{n}", taps[name])]
+                joined[name].append(f"{node}{n}")
+        lines.append("* joined paths")
+        for name, node in TAP_NODES.items():
+            lines.append(f"a_{name}_join [{' '.join(joined[name])}] {node} gate_or")
+        lines += self.path_tail(float(np.mean(refc)))
+        return "\n".join(lines)
 
     def oscillator(self, drift_points, rest_points):
+        """The oscillator on the ring's ladder, or in a deck of several ratios on their law with the injection
+        and rest angle of the ratio on div_p."""
         b = self.blocks
         fit = self.standby_fit
-        injection = b.fit(self.strength)
-        rest = 2 * math.pi * (1 - (b.f_center * self.first_ring_edge()) % 1)
         band_code = " + ".join(f"{2 ** k}*v(band{k})" for k in range(4))
         fine_code = " + ".join(f"{2 ** k}*v(fine{k})" for k in range(6))
         codes = [f"d_band{k}" for k in range(4)] + [f"h_fine{k}" for k in range(6)]
         analog = [f"band{k}" for k in range(4)] + [f"fine{k}" for k in range(6)]
+        rest_pwl = f"pwl({' '.join(f'{t:.6e} {v:.6f}' for t, v in rest_points)})"
+        if self.several():
+            law = self.law
+            low, high = min(self.deck_blocks), max(self.deck_blocks)
+            injection = self.deck_blocks[low].fit(self.strength)
+            top = self.deck_blocks[high].fit(self.strength)
+            ratio = f"(8 + (v(divp0) + 2*v(divp1) + 4*v(divp2))/{self.vdd})"
+            # The rest angle jumps between ratios, so it is looked up by code; the logic changes div_p
+            # only with the ring stopped.
+            rest = f"{rest_angle(self.deck_blocks[high]):.6f}"
+            for k in sorted(self.deck_blocks, reverse=True)[1:]:
+                rest = f"({ratio} < {k + 0.5} ? {rest_angle(self.deck_blocks[k]):.6f} : {rest})"
+            codes += [f"d_divp{k}" for k in range(3)]
+            analog += [f"divp{k}" for k in range(3)]
+            selected = [f"bselect select 0 v=(1/{ratio} - {1 / low:.9f})/({1 / high - 1 / low:.9f})",
+                        f"vrest rest_moved 0 {rest_pwl}", f"brest rest 0 v=v(rest_moved) + {rest}"]
+            select, theta_rest = "select", 0.0
+            extra = (f" fine_gain_slope={law.fine_gain_slope:.6e}"
+                     f" coupling_high={top.coupling:.6e} theta_center_high={top.theta_center:.6f}"
+                     f" kappa_high={top.kappa:.4f} shape_high={top.shape:.4f} retard_high={top.retard:.6f}"
+                     f" shift_high={top.shift:.6f}")
+        else:
+            law = RingLaw(b.f_center, b.band, b.fine_center, b.band_gain, b.fine_gain)
+            injection = b.fit(self.strength)
+            selected = [f"vrest rest 0 {rest_pwl}"]
+            select, theta_rest, extra = "0", rest_angle(b), ""
         return "\n".join([
             "* oscillator",
             "a_drive [d_run d_win] [run win] drive_bridge",
@@ -1607,26 +1742,27 @@ class LogicModel(LoopModel):
             f"bband band_code 0 v=({band_code})/{self.vdd}",
             f"bfine fine_code 0 v=({fine_code})/{self.vdd}",
             f"vdrift drift 0 pwl({' '.join(f'{t:.6e} {v:.6e}' for t, v in drift_points)})",
-            f"vrest rest 0 pwl({' '.join(f'{t:.6e} {v:.6f}' for t, v in rest_points)})",
-            "nring r5 run win band_code fine_code fast low drift rest molinj_oscillator",
-            f".model molinj_oscillator molinj_oscillator f_center={b.f_center:.9e} band_center={b.band}"
-            f" fine_center={b.fine_center} band_gain={b.band_gain:.6e} fine_gain={b.fine_gain:.6e}"
+            *selected,
+            f"nring r5 run win band_code fine_code fast low drift rest {select} molinj_oscillator",
+            f".model molinj_oscillator molinj_oscillator f_center={law.f_center:.9e} band_center={law.band_center}"
+            f" fine_center={law.fine_center} band_gain={law.band_gain:.6e} fine_gain={law.fine_gain:.6e}"
             f" tau_band={b.tau_fine:.4e} tau_fine={b.tau_fine:.4e} tau_fast={fit.tau_fast:.4e}"
             f" low_gain={fit.low_gain:.6e} tail_gain={fit.tail_gain:.6e} tail_tau={fit.tail_tau:.4e}"
             f" spike_gain={fit.spike_gain:.6e} spike_tau={fit.spike_tau:.4e}"
             f" coupling={injection.coupling:.6e} weight=1"
             f" theta_center={injection.theta_center:.6f} kappa={injection.kappa:.4f} shape={injection.shape:.4f}"
-            f" retard={injection.retard:.6f} shift={injection.shift:.6f}"
-            f" theta_rest={rest:.6f} vdd={self.vdd} sharpness={OUTPUT_SHARPNESS}",
+            f" retard={injection.retard:.6f} shift={injection.shift:.6f}{extra}"
+            f" theta_rest={theta_rest:.6f} vdd={self.vdd} sharpness={OUTPUT_SHARPNESS}",
             "a_r5 [r5] [r5_d] bridge_in",
         ])
 
-    def logic(self, name, table=None, cal_entry=None):
+    def logic(self, name, table=None, cal_entry=None, script=None):
         vvp = self.work / f"{name}.vvp"
         sources = [str(LOGIC_WRAPPER)] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
         parameters = [f"-Pmodel_logic.REFRESH_CYCLES={self.refresh_cycles}", f'-Pmodel_logic.EVENTS="{name}.events"']
         if cal_entry is not None:
             parameters.append(f"-Pmodel_logic.CAL_ENTRY={cal_entry}")
+        parameters += [f"-Pmodel_logic.{key}={value}" for key, value in (script or {}).items()]
         if table is not None:
             def packed(field, width):
                 return sum(getattr(table[k], field) << (width * k) for k in range(8))
@@ -1652,30 +1788,35 @@ class LogicModel(LoopModel):
             "* molinj_logic with the ring-cycle counter",
             f"a_logic [{' '.join(inputs)}] [{' '.join(outputs)}] model_logic",
             f".model model_logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp.name}\"] delay={GATE_DELAY}",
-            # the wrapper raises finished once a calibration of one entry has stored it
+            # the wrapper raises finished once a calibration of one entry has stored it, or its script is done
             "a_finished [d_finished] [finished] code_bridge",
         ])
 
     def run_deck(self, name, cycles, pin_events, drift_points=((0, 0),), rest_points=((0, 0),), table=None,
-                 cal_entry=None):
+                 cal_entry=None, script=None):
+        """Run the deck for a number of reference cycles, or until the wrapper raises finished.
+
+        script holds the wrapper's parameters of a read-back or of ratio steps."""
         stop = self.ref_edge(cycles) + 0.5 * T_REF
-        parts = [f"molinj loop model with its logic, N = {self.ratio}", self.reference(cycles), self.reference_path(),
-                 self.oscillator(drift_points, rest_points), self.logic(name, table, cal_entry),
+        ratios = ", ".join(f"N = {ratio}" for ratio in sorted(self.deck_blocks))
+        scripted = cal_entry is not None or bool(script)
+        parts = [f"molinj loop model with its logic, {ratios}", self.reference(cycles), self.reference_path(),
+                 self.oscillator(drift_points, rest_points), self.logic(name, table, cal_entry, script),
                  self.pins(pin_events, stop),
                  ".control", "set num_threads=1", f"pre_osdi {self.osdi}",
                  # Trap rings on the stiff hold of the stopped phase and cuts the step to 0.1 ps for
                  # nanoseconds after a release, so the model integrates with gear.
                  "option method=gear"]
-        if cal_entry is not None:
-            # the run ends as soon as the wrapper has seen the entry stored
+        if scripted:
+            # the run ends as soon as the wrapper is done
             parts.append(f"stop when v(finished) > {self.vdd / 2}")
         # The wrapper logs every event the bench reads, so ngspice keeps one vector alone, and the
-        # calibration's stop its own.
-        saved = "v(r5) v(finished)" if cal_entry is not None else "v(r5)"
+        # stop its own.
+        saved = "v(r5) v(finished)" if scripted else "v(r5)"
         parts += [f"save {saved}", f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", "quit", ".endc", ".end", ""]
         say(f"running {name}")
         start = cpu_seconds()
-        if cal_entry is None:
+        if not scripted:
             ngspice.run("\n".join(parts), self.work, name)
         else:
             run_to_stop("\n".join(parts), self.work, name)
@@ -1685,13 +1826,13 @@ class LogicModel(LoopModel):
         say(f"{name}: {(cpu_seconds() - start) / 60:.2f} CPU minutes")
         return events
 
-    def out_edges(self, events):
-        return events.r5 + self.blocks.delays["buffer"]
+    def out_edges(self, events, ratio=None):
+        return events.r5 + self.blocks_of(ratio).delays["buffer"]
 
-    def phase_table(self, events, first, last):
+    def phase_table(self, events, first, last, ratio=None):
         """Edge count and phase of clk_out against the ref pin for reference cycles first to last."""
         edges = np.array([self.ref_edge(k) for k in range(first, last + 1)])
-        return edges, measure.cycle_table(edges, self.out_edges(events))
+        return edges, measure.cycle_table(edges, self.out_edges(events, ratio))
 
     # calibration of one ratio
 
@@ -1728,7 +1869,8 @@ class LogicModel(LoopModel):
         """Lock from the stored entry, then two parked intervals with a refresh, drifting each way, each ended by a wake.
 
         Returns the reference cycles from each fall of the standby pin to the later of lock high and the
-        phase within WAKE_TOLERANCE of its settled value, with the events of the run.
+        phase within WAKE_TOLERANCE of its settled value, the entry with the word and trim the loop held
+        before the first standby, and the events of the run.
         """
         table = {k: entry for k in range(8)}
         reset = self.ref_edge(RESET_CYCLES) + T_REF / 2
@@ -1755,7 +1897,14 @@ class LogicModel(LoopModel):
             if not any(parked_from < time < pin_fall for time in refreshes):
                 raise ngspice.SimulationError(f"{name}: no refresh in the parked interval before {pin_fall * 1e6:.3f} us")
             results.append(self.wake_cycles(run, pin_fall))
-        return results, run
+        first = self.ref_edge(WAKE_FIRST_STANDBY) + T_REF / 2
+        tracking, raised, lowered = tracking_decisions(run.loop, first, WAKE_TRACKED)
+        word = int(round(float(np.mean(run.loop[run.loop[:, 0] < first][-WAKE_TRACKED:, 3]))))
+        trim = level_at(run.changes.get("dly", []), first, entry.dly)
+        say(f"N = {self.ratio}: before the first standby the FTL holds word {word / 256:.3f} on average (stored"
+            f" {entry.word / 256:.3f}) and the trim {trim} (stored {entry.dly}), {raised} decisions up and {lowered}"
+            f" down over {WAKE_TRACKED} cycles{'' if tracking else ', not yet tracking in its last gear'}")
+        return results, TableEntry(entry.band, word, trim, entry.step_up, entry.step_down), run
 
     def settling(self, run, start, cycles, ratio):
         """Time from start until every later cycle of the window counts ratio within 50 ps of its settled phase.
@@ -1764,7 +1913,7 @@ class LogicModel(LoopModel):
         """
         first = int(math.ceil((start - REF_START) / T_REF))
         try:
-            edges, table = self.phase_table(run, first, first + cycles - 2)
+            edges, table = self.phase_table(run, first, first + cycles - 2, ratio)
         except ValueError as failure:
             say(f"N = {ratio}: no phase in the window after {start * 1e6:.3f} us ({failure})")
             return None, math.nan
@@ -1790,6 +1939,70 @@ class LogicModel(LoopModel):
         say(f"N = {self.ratio}: wake at {pin_fall * 1e6:.3f} us: phase within 50 ps of {settled * 1e12:.1f} ps from"
             f" {settled_after / T_REF:.1f} cycles, lock after {(lock_rise - pin_fall) / T_REF:.1f}: {taken} cycles")
         return taken
+
+    # ratio steps
+
+    def ratio_steps(self, table, drift, low=8, high=15):
+        """Settling time of the steps from low to high and back from a preloaded table, the ring drifted since calibration.
+
+        The ring carries the drift from the start, and the FTL's first word carries it too, as if the
+        loop had tracked it since calibration, so the loop locks at low on the entry's own short
+        acquisition. Returns each step's figure and note, keyed (from, to), with the run's events.
+        """
+        events = [(self.ref_edge(RESET_CYCLES) + T_REF / 2, "rst_n", 1)]
+        events += [(0, f"ratio{k}", (low >> k) & 1) for k in range(4)]
+        band = table[low - 8].band
+        drift_word = round(-math.log1p(drift) / self.law.fine_gain_at(band) * 256)
+        script = {"STEPS": 1, "STEP_LOW": low, "STEP_HIGH": high, "SETTLE_CYCLES": STEP_SETTLE,
+                  "STEP_CYCLES": STEP_CYCLES, "DRIFT_WORD": drift_word}
+        cycles = RESET_CYCLES + STEP_LOCK_LIMIT + STEP_SETTLE + 2 * STEP_CYCLES + 4
+        name = f"steps_{drift_suffix(drift)}"
+        run = self.run_deck(name, cycles, events, drift_points=((0, drift),), table=table, script=script)
+        steps = ratio_steps_of(run.changes.get("ratio", []), low, high)
+        window = STEP_CYCLES * T_REF
+        figures = {}
+        for start, before, after in steps:
+            if not level_at(run.changes.get("lock", []), start):
+                say(f"{name}: the loop is not locked at N = {before} when the ratio steps to {after}")
+            first = int(math.ceil((start - REF_START) / T_REF))
+            try:
+                edges, rows = self.phase_table(run, first, first + STEP_CYCLES - 1, after)
+            except ValueError as failure:
+                say(f"{name}: no phase in the window after the step to N = {after} ({failure})")
+                edges, rows = np.zeros(0), []
+            output_from = last_rise(run.changes.get("oe", []), start, start + window)
+            figures[before, after] = step_figure(start, edges, rows, after, window, output_from)
+            lock_rise = last_rise(run.changes.get("lock", []), start, start + window)
+            say(f"{name}: after the step to N = {after} lock rises"
+                + (f" {(lock_rise - start) * 1e6:.3f} us later" if lock_rise else " not within the window"))
+        for key in ((low, high), (high, low)):
+            if key not in figures:
+                figures[key] = (window, f"the ratio never stepped from {key[0]} to {key[1]} (the loop did not lock at"
+                                        f" N = {low} within {STEP_LOCK_LIMIT} cycles), so the figure is the window's")
+        return figures, run
+
+    # calibration of every ratio
+
+    def calibration(self):
+        """Calibrate every ratio from reset at N = 8 and read the table back through the register block.
+
+        Returns the run and the read-back, ratio -> (band, fine code, trim, trim at an end stop)."""
+        events = [(self.ref_edge(RESET_CYCLES) + T_REF / 2, "rst_n", 1)]
+        events += [(0, f"ratio{k}", (8 >> k) & 1) for k in range(4)]
+        cycles = RESET_CYCLES + CAL_CYCLES + 4 * 8 + 4
+        run = self.run_deck("calibration", cycles, events, script={"READ_BACK": 1})
+        done = run.marks.get("cal_done", [])
+        if not done:
+            raise ngspice.SimulationError(f"calibration: not done within {CAL_CYCLES} reference cycles")
+        readback = {}
+        for entry in range(8):
+            values = [run.reads.get((entry, address)) for address in TABLE_ADDRESSES]
+            if None in values:
+                raise ngspice.SimulationError(f"calibration: no read-back of N = {entry + 8}")
+            band, code, trim = values
+            # TDLY holds the trim with its end-stop flag above it
+            readback[entry + 8] = (band, code, trim & 31, not (trim >> 5) & 1)
+        return run, readback
 
     # start phases
 
@@ -1909,3 +2122,341 @@ def false_starts(windows, lock_phase, ratio, tolerance=LOCK_TOLERANCE):
         elif abs(residue) > tolerance:
             wrong.append((k, f"it settles {residue * 1e12:+.1f} ps from the lock"))
     return residues, wrong
+
+
+# ratio steps
+
+# Once the loop holds lock at N = 8 and has tracked STEP_SETTLE cycles, the wrapper steps the ratio to
+# 15 and back, each step judged over STEP_CYCLES; a lock later than STEP_LOCK_LIMIT cycles leaves the
+# run without steps.
+STEP_SETTLE = 20
+STEP_CYCLES = 110
+STEP_LOCK_LIMIT = 100
+STEP_DRIFTS = (0.0, 0.01, -0.01)
+WAKE_DRIFTS = (WAKE_DRIFT, -WAKE_DRIFT)
+
+
+def drift_suffix(drift):
+    """Name of a drift in figures and runs: drift_p1 for +1 %, drift_m0_05 for -0.05 %, drift_0 for none."""
+    if not math.isfinite(drift):
+        raise ValueError(f"the drift is {drift}")
+    if drift == 0:
+        return "drift_0"
+    percent = f"{abs(drift) * 100:.4g}".replace(".", "_")
+    return f"drift_{'p' if drift > 0 else 'm'}{percent}"
+
+
+def ratio_steps_of(changes, low, high):
+    """The ratio steps, as (time, from, to), in the wrapper's log of its ratio, which starts at low.
+
+    The wrapper steps from low to high and back, so any other change, or times that do not rise, mean
+    a garbled log."""
+    if not changes:
+        raise ValueError("the log holds no ratio")
+    times = [time for time, _ in changes]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("the ratio's times do not rise")
+    if changes[0][1] != low:
+        raise ValueError(f"the ratio starts at {changes[0][1]}, not {low}")
+    steps = [(time, before, after) for (_, before), (time, after) in zip(changes, changes[1:])]
+    expected = [(low, high), (high, low)]
+    if [(before, after) for _, before, after in steps] != expected[:len(steps)]:
+        raise ValueError(f"the ratio stepped {[(before, after) for _, before, after in steps]}, not {expected}")
+    return steps
+
+
+def step_figure(start, edges, table, ratio, window, output_from):
+    """Time from a ratio step until the phase of clk_out stays within 50 ps of its settled value, and a note.
+
+    edges and table hold the reference edges and (count, phase) rows of the ring from the first edge
+    after the step, one row a cycle of the window but the last, which the next edge closes. clk_out
+    has no edges before output_from, the last rise of oe in the window (None if it never rose), so
+    its phase counts from there. A window that does not settle, or that the record does not hold
+    whole, reads as the window's length, which never passes.
+    """
+    cycles = int(round(window / T_REF))
+    if len(table) < cycles - 1:
+        return window, f"the record ends {len(table)} cycles into the {cycles}-cycle window, so the figure is the window's"
+    if output_from is None:
+        return window, f"oe does not rise within the {cycles}-cycle window, so the figure is the window's"
+    taken, settled = lock_cycles(table, ratio)
+    if taken is None:
+        return window, f"the phase does not settle at N = {ratio} within the {cycles}-cycle window, so the figure is the window's"
+    phase = float(edges[taken - 1] - start)
+    output = output_from - start
+    return max(phase, output), (f"the ring's phase within 50 ps of {settled * 1e12:.1f} ps after {phase * 1e6:.3f} us,"
+                                f" oe high after {output * 1e6:.3f} us")
+
+
+def stored_entries(measured, law):
+    """Preloaded table of N = 8 and 15 from the blocks' codes, with the law's band step in each entry.
+
+    Entries 1 to 6 hold N = 8's codes and are never selected."""
+    entries = {}
+    for ratio, block in measured.items():
+        step = round(law.band_gain / law.fine_gain_at(block.band) * 256)
+        entries[ratio] = TableEntry(block.band, block.word, block.trim, step, step)
+    return {k: entries[15] if k == 7 else entries[8] for k in range(8)}
+
+
+# ring law of several ratios
+
+@dataclass
+class RingLaw:
+    """Free-running frequency of every band and fine code, as the oscillator model computes it."""
+    f_center: float
+    band_center: float
+    fine_center: float
+    band_gain: float
+    fine_gain: float
+    fine_gain_slope: float = 0.0
+
+    def fine_gain_at(self, band):
+        return self.fine_gain + self.fine_gain_slope * (band - self.band_center)
+
+    def frequency(self, band, code):
+        return self.f_center * math.exp(self.band_gain * (band - self.band_center)
+                                        + self.fine_gain_at(band) * (code - self.fine_center))
+
+    def code(self, band, frequency):
+        """Fine code, not rounded, that puts one band at a frequency."""
+        gain = self.fine_gain_at(band)
+        if gain <= 0:
+            raise ValueError(f"the fine LSB at band {band} is not positive")
+        return self.fine_center + (math.log(frequency / self.f_center) - self.band_gain * (band - self.band_center)) / gain
+
+
+def ring_law(low, high):
+    """Ladder through both ratios' measured points: each one's frequency and fine LSB hold at its own band.
+
+    Between the two bands ln f moves linearly with the band and the fine LSB changes linearly, the
+    geometric ladder the bias DAC is built for, pinned at the two measured bands.
+    """
+    for blocks in (low, high):
+        if not (blocks.f_center > 0 and blocks.fine_gain > 0):
+            raise ValueError(f"N = {blocks.ratio}: the ring's frequency and fine LSB must be positive")
+    if low.band == high.band:
+        raise ValueError(f"N = {low.ratio} and {high.ratio} share band {low.band}, which gives the ladder no step")
+    bands = high.band - low.band
+    slope = (high.fine_gain - low.fine_gain) / bands
+    gain = (math.log(high.f_center / low.f_center) - high.fine_gain * (high.fine_center - low.fine_center)) / bands
+    if gain <= 0:
+        raise ValueError(f"the ring is slower at band {high.band} than at band {low.band}")
+    return RingLaw(low.f_center, low.band, low.fine_center, gain, low.fine_gain, slope)
+
+
+def period_weight(ratio, low, high):
+    """Share of the way from ratio low to ratio high, taken on the output period."""
+    if low == high:
+        raise ValueError(f"ratios {low} and {high} span no range")
+    return (1 / ratio - 1 / low) / (1 / high - 1 / low)
+
+
+def interpolated_blocks(low, high, ratio, law, f_target):
+    """Blocks of a ratio between two measured ones, each figure linear in the output period.
+
+    The pulse gate's chain and the injection scale with the stage delay, which the band current
+    sets, so a figure measured at N = 8 and 15 is taken on the line between them. The ring starts
+    from the first edge interpolated the same way, at the target frequency.
+    """
+    if ratio == low.ratio:
+        return low
+    if ratio == high.ratio:
+        return high
+    x = period_weight(ratio, low.ratio, high.ratio)
+
+    def between(a, b):
+        return a + x * (b - a)
+
+    delays = {name: between(low.delays[name], high.delays[name]) for name in low.delays
+              if name not in ("cycle_edge", "cycle_count")}
+    delays["cycle_edge"] = between(first_ring_edge(low), first_ring_edge(high))
+    delays["cycle_count"] = 0
+    injection = {}
+    for word in sorted(set(low.injection) & set(high.injection)):
+        a, b = low.injection[word], high.injection[word]
+        injection[word] = InjectionFit(*(between(getattr(a, name), getattr(b, name)) for name in
+                                         ("coupling", "theta_center", "kappa", "shape", "retard", "shift")),
+                                       max(a.rms, b.rms), between(a.opening, b.opening), between(a.close, b.close))
+    band = min(range(16), key=lambda k: abs(law.code(k, f_target) - FINE_CENTER))
+    code = law.code(band, f_target)
+    advance = tuple(between(a, b) for a, b in zip(low.advance_range, high.advance_range))
+    t_out = 1 / (ratio * F_REF)
+    predicted = (delays["refs"] + delays["buffer"] + t_out / 2) % t_out - t_out / 2
+    trim = int(np.clip(TRIM_CENTER - round(predicted / delays["trim_step"]), 0, 31))
+    return RatioBlocks(ratio, band, int(math.floor(code * 256)), trim, f_target, f_target, code, law.fine_gain_at(band),
+                       law.band_gain, low.tau_fine, delays, injection, t_out / 10, advance)
+
+
+def lock_range(blocks):
+    """Free-running frequencies whose slip in a reference cycle one injection can take back.
+
+    A ring slow by more than c(delta)'s largest advance, or fast by more than its deepest retard,
+    cannot be held.
+    """
+    least, largest = blocks.advance_range
+    if not (math.isfinite(least) and math.isfinite(largest)) or not least < largest or largest <= 0:
+        raise ValueError(f"N = {blocks.ratio}: c(delta) spans {least * 1e12:.1f} to {largest * 1e12:.1f} ps")
+    n = blocks.ratio
+    return n / (T_REF + largest), n / (T_REF + min(least, 0.0))
+
+
+def table_errors(readback, stored, frequencies, ranges):
+    """Ratios whose read-back codes differ from the stored entry, whose entry failed, or whose ring runs outside its lock range.
+
+    readback: ratio -> (band, fine code, trim, end stop) from the register block; stored: ratio ->
+    (failed, TableEntry) from the calibration; frequencies: ratio -> the transistor ring's frequency at
+    the read-back codes; ranges: ratio -> (lowest, highest) frequency. Returns each wrong ratio with
+    its reason.
+    """
+    wrong = {}
+    for ratio in range(8, 16):
+        if ratio not in readback or ratio not in stored or ratio not in frequencies or ratio not in ranges:
+            raise ValueError(f"N = {ratio} has no read-back, stored entry, frequency or lock range")
+        failed, entry = stored[ratio]
+        band, code, trim, _ = readback[ratio]
+        expected = (entry.band, min((entry.word + 128) >> 8, 63), entry.dly)
+        lowest, highest = ranges[ratio]
+        f = frequencies[ratio]
+        if not math.isfinite(f):
+            raise ValueError(f"N = {ratio}: the ring's frequency is not finite")
+        if failed:
+            wrong[ratio] = "the calibration stored the entry as failed"
+        elif (band, code, trim) != expected:
+            wrong[ratio] = f"the register block reads {(band, code, trim)}, not the stored {expected}"
+        elif not lowest <= f <= highest:
+            wrong[ratio] = f"{f / 1e6:.3f} MHz lies outside {lowest / 1e6:.3f} to {highest / 1e6:.3f} MHz"
+    return wrong
+
+
+def lock_margin(frequency, lock):
+    """Share of f by which a frequency lies inside its lock range, negative outside."""
+    lowest, highest = lock
+    return min(frequency - lowest, highest - frequency) / frequency
+
+
+# relock bench
+
+def model_bench(name, runs, loop, work):
+    """Measure the blocks, then run one bench's model runs, printing its CPU minutes however it ends."""
+    start = cpu_seconds()
+    try:
+        core, blocks, measured, osdi = measured_blocks(loop, work, name)
+        if blocks.failures:
+            for ratio, failure in blocks.failures.items():
+                say(f"N = {ratio} has no model at this corner, so the {name} bench's runs cannot be made: {failure}")
+            return 1
+        return runs(core, blocks, measured, osdi, work)
+    except (ngspice.SimulationError, ValueError) as failure:
+        say(str(failure))
+        return 1
+    finally:
+        print(f"{name}_cpu_minutes = {(cpu_seconds() - start) / 60:.2f}")
+
+
+def relock_bench(loop, work):
+    return model_bench("relock", relock_runs, loop, work)
+
+
+def table_bench(loop, work):
+    return model_bench("table", table_runs, loop, work)
+
+
+def relock_runs(core, blocks, measured, osdi, work):
+    """Wakes from the standby pin and ratio steps of the model through molinj_logic, from preloaded entries."""
+    law = ring_law(measured[8], measured[15])
+    table = stored_entries(measured, law)
+
+    # wake from the standby pin after a parked interval with a refresh, drifting each way
+    part_start = cpu_seconds()
+    worst = 0
+    tracked = {}
+    for ratio, block in measured.items():
+        run_start = cpu_seconds()
+        logic_model = LogicModel(block, core.vdd, work, osdi, blocks.standby_fit, MODEL_REFRESH_CYCLES)
+        taken, tracked[ratio], _ = logic_model.wake_scenario(table[ratio - 8])
+        print(f"relock_wake_n{ratio}_cpu_minutes = {(cpu_seconds() - run_start) / 60:.2f}")
+        for drift, cycles in zip(WAKE_DRIFTS, taken):
+            say(f"N = {ratio} wake from the pin after a drift of {drift * 100:+.3f} % while parked: {cycles} cycles")
+            print(f"wake_lock_cycles_n{ratio}_{drift_suffix(drift)} = {cycles}")
+        worst = max(worst, *taken)
+    print(f"relock_wakes_cpu_minutes = {(cpu_seconds() - part_start) / 60:.2f}")
+    print(f"wake_lock_cycles = {worst}")
+
+    # step the ratio from 8 to 15 and back after each drift, from the words the wakes' loops tracked
+    table = {k: tracked[15] if k == 7 else tracked[8] for k in range(8)}
+    say(f"ring law through bands {measured[8].band} and {measured[15].band}: band step"
+        f" {law.band_gain * 100:.3f} %, fine LSB {law.fine_gain * 100:.4f} % changing"
+        f" {law.fine_gain_slope * 100:+.5f} % a band")
+    stepper = LogicModel({8: measured[8], 15: measured[15]}, core.vdd, work, osdi, blocks.standby_fit,
+                         START_REFRESH_CYCLES, law)
+    rising = []
+    part_start = cpu_seconds()
+    for drift in STEP_DRIFTS:
+        run_start = cpu_seconds()
+        figures, _ = stepper.ratio_steps(table, drift)
+        print(f"relock_steps_{drift_suffix(drift)}_cpu_minutes = {(cpu_seconds() - run_start) / 60:.2f}")
+        for (before, after), (value, note) in figures.items():
+            say(f"step from N = {before} to {after} after a drift of {drift * 100:+.1f} %: {value * 1e6:.3f} us, {note}")
+            print(f"ratio_step_lock_us_{before}to{after}_{drift_suffix(drift)} = {value * 1e6:.3f}")
+        rising.append(figures[8, 15][0])
+    print(f"relock_steps_cpu_minutes = {(cpu_seconds() - part_start) / 60:.2f}")
+    print(f"ratio_step_lock_us = {max(rising) * 1e6:.3f}")
+    return 0
+
+
+# table bench
+
+def table_runs(core, blocks, measured, osdi, work):
+    """The model's calibration of every ratio, its table read back and each entry run free on transistors."""
+    low, high = measured[8], measured[15]
+    law = ring_law(low, high)
+    every = {ratio: interpolated_blocks(low, high, ratio, law, blocks.f_target(ratio)) for ratio in range(8, 16)}
+    for ratio, block in every.items():
+        say(f"N = {ratio}: law band {block.band}, fine {block.fine_center:.2f}, trim {block.trim},"
+            f" lock range from c(delta) {block.advance_range[0] * 1e12:+.1f} to {block.advance_range[1] * 1e12:+.1f} ps")
+
+    # calibrate every ratio through the sequencer and read the table back
+    part_start = cpu_seconds()
+    calibration = LogicModel(every, core.vdd, work, osdi, blocks.standby_fit, START_REFRESH_CYCLES, law)
+    run, readback = calibration.calibration()
+    print(f"table_calibration_cpu_minutes = {(cpu_seconds() - part_start) / 60:.2f}")
+    released = ref_edge_time(RESET_CYCLES) + T_REF / 2
+    print(f"table_calibration_us = {(run.marks['cal_done'][0] - released) * 1e6:.3f}")
+    previous = released
+    for time, entry, failed, _, _ in sorted(write for write in run.stored if write[0] <= run.marks["cal_done"][0]
+                                            + 1.5 * T_REF):
+        print(f"table_calibration_n{entry + 8}_us = {(time - previous) * 1e6:.3f}")
+        previous = time
+    stored = {entry + 8: run.entries[entry] for entry in range(8) if entry in run.entries}
+
+    # run the transistor ring free at each read-back code
+    part_start = cpu_seconds()
+    frequencies = {}
+    try:
+        for ratio in range(8, 16):
+            band, code, _, _ = readback[ratio]
+            frequencies[ratio] = blocks.point(band, code, ratio, ratio * F_REF).frequency
+    finally:
+        blocks.close()
+    print(f"table_points_cpu_minutes = {(cpu_seconds() - part_start) / 60:.2f}")
+    ranges = {ratio: lock_range(every[ratio]) for ratio in every}
+    wrong = table_errors(readback, stored, frequencies, ranges)
+    for ratio in range(8, 16):
+        band, code, trim, end = readback[ratio]
+        failed, entry = stored[ratio]
+        lowest, highest = ranges[ratio]
+        margin = lock_margin(frequencies[ratio], ranges[ratio])
+        say(f"N = {ratio}: stored band {entry.band}, word {entry.word / 256:.3f}, trim {entry.dly}"
+            f"{', failed' if failed else ''}; read back band {band}, fine {code}, trim {trim}"
+            f"{' at an end stop' if end else ''}; the transistor ring runs {frequencies[ratio] / 1e6:.3f} MHz in"
+            f" {lowest / 1e6:.3f} to {highest / 1e6:.3f} MHz{': ' + wrong[ratio] if ratio in wrong else ''}")
+        print(f"table_band_n{ratio} = {band}")
+        print(f"table_fine_n{ratio} = {code}")
+        print(f"table_trim_n{ratio} = {trim}")
+        print(f"table_free_mhz_n{ratio} = {frequencies[ratio] / 1e6:.3f}")
+        print(f"table_lock_low_mhz_n{ratio} = {lowest / 1e6:.3f}")
+        print(f"table_lock_high_mhz_n{ratio} = {highest / 1e6:.3f}")
+        print(f"table_margin_pct_n{ratio} = {margin * 100:.3f}")
+    print(f"band_table_errors = {len(wrong)}")
+    return 0

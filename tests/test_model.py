@@ -468,6 +468,7 @@ def logic_model(ratio):
                                {"buffer": 0.0}, None, 1 / (ratio * 50e6) / 10)
     loop_model = model.LogicModel.__new__(model.LogicModel)
     loop_model.blocks = blocks
+    loop_model.deck_blocks = {ratio: blocks}
     loop_model.ratio = ratio
     loop_model.t_out = 1 / (ratio * 50e6)
     return loop_model
@@ -534,6 +535,173 @@ def test_settling_follows_a_ratio_step_to_the_new_count():
     assert taken == pytest.approx(11.5 * model.T_REF)
     assert loop_model.settling(events, step, 100, 8)[0] is None
 
+
+
+# ratio steps
+
+def step_window(ratio, phase_of_cycle, cycles=model.STEP_CYCLES):
+    """Reference edges and cycle table of a window after a step half a cycle before edge 10."""
+    start = model.ref_edge_time(10) - model.T_REF / 2
+    edges = np.array([model.ref_edge_time(k) for k in range(10, 10 + cycles)])
+    out = ring_edges(ratio, 10 + cycles + 2, phase_of_cycle)
+    return start, edges, model.measure.cycle_table(edges, out)
+
+
+def test_step_figure_times_the_first_cycle_that_stays_within_50_ps():
+    print("a step settling 31 ps a cycle from 200 ps late")
+    start, edges, table = step_window(15, lambda k: max(200e-12 - 31e-12 * (k - 10), 0.0))
+    window = model.STEP_CYCLES * model.T_REF
+    value, note = model.step_figure(start, edges, table, 15, window, start + 2 * model.T_REF)
+    # within 50 ps from edge 15 on (45 ps), 5.5 cycles after the step
+    assert value == pytest.approx(5.5 * model.T_REF)
+    print("oe rising after the phase has settled")
+    assert model.step_figure(start, edges, table, 15, window, start + 7 * model.T_REF)[0] == pytest.approx(
+        7 * model.T_REF)
+
+
+def test_step_figure_reads_a_window_that_never_settles_or_ends_early_as_its_length():
+    window = model.STEP_CYCLES * model.T_REF
+    print("a phase that still walks 12 ps a cycle at the window's end")
+    start, edges, table = step_window(8, lambda k: 1.5e-9 - 12e-12 * k)
+    assert model.step_figure(start, edges, table, 8, window, start)[0] == window
+    print("the right phase but the other ratio's count")
+    start, edges, table = step_window(8, lambda k: 0.0)
+    assert model.step_figure(start, edges, table, 15, window, start)[0] == window
+    print("a settled phase but oe never high")
+    assert model.step_figure(start, edges, table, 8, window, None)[0] == window
+    assert model.step_figure(start, edges, table, 8, window, start)[0] == pytest.approx(0.5 * model.T_REF)
+    print("a record that ends inside the window")
+    value, note = model.step_figure(start, edges[:40], table[:39], 8, window, start)
+    assert value == window and "ends" in note
+
+
+def test_ratio_steps_of_reads_both_steps_in_order():
+    changes = [(0.0, 8), (1e-6, 15), (3.2e-6, 8)]
+    assert model.ratio_steps_of(changes, 8, 15) == [(1e-6, 8, 15), (3.2e-6, 15, 8)]
+    assert model.ratio_steps_of(changes[:2], 8, 15) == [(1e-6, 8, 15)]
+    assert model.ratio_steps_of(changes[:1], 8, 15) == []
+
+
+@pytest.mark.parametrize("changes", [
+    [],
+    [(0.0, 15), (1e-6, 8)],
+    [(0.0, 8), (1e-6, 12)],
+    [(0.0, 8), (1e-6, 15), (3.2e-6, 15)],
+    [(0.0, 8), (3.2e-6, 15), (1e-6, 8)],
+])
+def test_ratio_steps_of_refuses_a_garbled_log(changes):
+    with pytest.raises(ValueError):
+        model.ratio_steps_of(changes, 8, 15)
+
+
+@pytest.mark.parametrize("drift, name", [(0.0, "drift_0"), (0.01, "drift_p1"), (-0.01, "drift_m1"),
+                                         (5e-4, "drift_p0_05"), (-5e-4, "drift_m0_05")])
+def test_drift_suffix_names_each_sign_apart(drift, name):
+    assert model.drift_suffix(drift) == name
+
+
+def test_drift_suffix_refuses_nan():
+    with pytest.raises(ValueError):
+        model.drift_suffix(math.nan)
+
+
+# ring law and interpolated ratios
+
+def law_blocks(ratio, band, f_center, fine_center, fine_gain, advance=(-20e-12, 80e-12)):
+    delays = {"cycle_edge": 2e-9, "cycle_count": 1, "buffer": 200e-12, "refx": 2.4e-9, "refs": 2.2e-9,
+              "trim_step": 10e-12 * 15 / ratio}
+    fit = model.InjectionFit(3e9 * ratio / 15, 0.5, 4.0, 2.0, 0.3, 2.0, 5e-12, 0.1e-9, 0.4e-9 * 15 / ratio)
+    return model.RatioBlocks(ratio, band, int(fine_center * 256), 16, ratio * 50e6, f_center, fine_center, fine_gain,
+                             0.1, 200e-9, delays, {8: fit}, 1 / f_center / 10, advance)
+
+
+def test_ring_law_holds_both_measured_points():
+    low = law_blocks(8, 7, 398e6, 14, 0.00227)
+    high = law_blocks(15, 12, 751e6, 38, 0.00225)
+    law = model.ring_law(low, high)
+    assert law.frequency(7, 14) == pytest.approx(398e6, rel=1e-12)
+    assert law.frequency(12, 38) == pytest.approx(751e6, rel=1e-12)
+    assert law.fine_gain_at(12) == pytest.approx(0.00225, rel=1e-12)
+    assert law.code(12, 751e6) == pytest.approx(38, abs=1e-9)
+    with pytest.raises(ValueError):
+        model.ring_law(low, law_blocks(15, 7, 751e6, 38, 0.00225))
+    with pytest.raises(ValueError):
+        model.ring_law(law_blocks(8, 7, 398e6, 14, -0.00227), high)
+
+
+def test_period_weight_runs_from_the_low_ratio_to_the_high_one():
+    assert model.period_weight(8, 8, 15) == 0.0
+    assert model.period_weight(15, 8, 15) == pytest.approx(1.0)
+    # 12 lies nearer 15 than 8 on the period: 1/12 - 1/8 over 1/15 - 1/8
+    assert model.period_weight(12, 8, 15) == pytest.approx((1 / 12 - 1 / 8) / (1 / 15 - 1 / 8))
+    with pytest.raises(ValueError):
+        model.period_weight(8, 8, 8)
+
+
+def test_interpolated_blocks_take_the_band_nearest_mid_code_and_figures_on_the_period():
+    low = law_blocks(8, 7, 398e6, 14, 0.00227, (-30e-12, 90e-12))
+    high = law_blocks(15, 12, 751e6, 38, 0.00225, (-10e-12, 60e-12))
+    law = model.ring_law(low, high)
+    target = 11 * 50e6
+    block = model.interpolated_blocks(low, high, 11, law, target)
+    assert law.frequency(block.band, block.fine_center) == pytest.approx(target, rel=1e-9)
+    assert abs(block.fine_center - 32) < 0.5 / law.fine_gain_at(block.band) * law.band_gain + 1
+    x = model.period_weight(11, 8, 15)
+    assert block.fit(8).coupling == pytest.approx(3e9 * 8 / 15 + x * (3e9 - 3e9 * 8 / 15))
+    assert block.advance_range == pytest.approx((-30e-12 + x * 20e-12, 90e-12 - x * 30e-12))
+    assert model.interpolated_blocks(low, high, 8, law, 400e6) is low
+
+
+# band table
+
+def test_lock_range_spans_the_largest_advance_to_the_deepest_retard():
+    low, high = model.lock_range(law_blocks(15, 12, 751e6, 38, 0.00225, (-20e-12, 80e-12)))
+    assert low == pytest.approx(15 / (20e-9 + 80e-12))
+    assert high == pytest.approx(15 / (20e-9 - 20e-12))
+    # a curve that only advances reaches no higher than N x 50 MHz
+    assert model.lock_range(law_blocks(15, 12, 751e6, 38, 0.00225, (5e-12, 80e-12)))[1] == pytest.approx(750e6)
+    for advance in ((80e-12, -20e-12), (-20e-12, math.nan), (-30e-12, -5e-12)):
+        with pytest.raises(ValueError):
+            model.lock_range(law_blocks(15, 12, 751e6, 38, 0.00225, advance))
+
+
+def table_case(frequency_of):
+    entries = {ratio: (0, model.TableEntry(ratio - 1, 30 * 256 + 100, 12, 0, 0)) for ratio in range(8, 16)}
+    readback = {ratio: (ratio - 1, 30, 12, False) for ratio in range(8, 16)}
+    ranges = {ratio: (ratio * 50e6 * 0.996, ratio * 50e6 * 1.001) for ratio in range(8, 16)}
+    frequencies = {ratio: frequency_of(ratio) for ratio in range(8, 16)}
+    return readback, entries, frequencies, ranges
+
+
+def test_table_errors_counts_a_ring_outside_its_range_on_either_side():
+    readback, stored, frequencies, ranges = table_case(lambda n: n * 50e6 * 0.999)
+    assert model.table_errors(readback, stored, frequencies, ranges) == {}
+    for wrong in ((9, 0.995), (14, 1.002)):
+        frequencies = {n: n * 50e6 * (wrong[1] if n == wrong[0] else 0.999) for n in range(8, 16)}
+        assert list(model.table_errors(readback, stored, frequencies, ranges)) == [wrong[0]]
+
+
+def test_table_errors_counts_a_failed_entry_and_a_read_back_that_differs():
+    readback, stored, frequencies, ranges = table_case(lambda n: n * 50e6 * 0.999)
+    stored[10] = (1, stored[10][1])
+    readback[13] = (12, 31, 12, False)
+    assert sorted(model.table_errors(readback, stored, frequencies, ranges)) == [10, 13]
+
+
+def test_table_errors_refuses_a_missing_ratio_or_a_nan_frequency():
+    readback, stored, frequencies, ranges = table_case(lambda n: n * 50e6 * 0.999)
+    del readback[11]
+    with pytest.raises(ValueError):
+        model.table_errors(readback, stored, frequencies, ranges)
+    readback, stored, frequencies, ranges = table_case(lambda n: math.nan if n == 12 else n * 50e6)
+    with pytest.raises(ValueError):
+        model.table_errors(readback, stored, frequencies, ranges)
+
+
+def test_lock_margin_is_negative_outside_the_range():
+    assert model.lock_margin(100.0, (99.0, 102.0)) == pytest.approx(0.01)
+    assert model.lock_margin(103.0, (99.0, 102.0)) == pytest.approx(-1 / 103)
+    assert model.lock_margin(98.0, (99.0, 102.0)) == pytest.approx(-1 / 98)
 
 
 class FakeInjectionBench:
