@@ -8,7 +8,7 @@ PYTHON ?= python3
 CORNER ?= tt_25C_1v80
 CONFIG := signoff/molinj.toml
 
-.PHONY: all tables test rtl-test osdi ring bands counter ringbuf loop injection dither noise powerup power logic-spice model loop-plot logic synth flow signoff pending clean
+.PHONY: all tables test rtl-test osdi ring bands counter ringbuf loop injection dither noise powerup power logic-spice model relock table loop-plot logic synth flow signoff pending clean
 
 all: test
 
@@ -89,6 +89,13 @@ noise:
 
 model: osdi extract
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model_$(CORNER)
+
+# the model's wakes and ratio steps, and its calibration of every ratio with the table's check
+relock: osdi extract
+	signoff sim $(CONFIG) relock --corner $(CORNER) --out build/sim/relock_$(CORNER)
+
+table: osdi extract
+	signoff sim $(CONFIG) table --corner $(CORNER) --out build/sim/table_$(CORNER)
 
 # fine DAC static sweep and the modulator's sequences at each major carry, at the band nearest 750 MHz
 DITHER_BAND ?= 9

@@ -36,6 +36,24 @@ module tb_model_logic;
     .div_p(div_p), .cfg_rdata(cfg_rdata)
   );
 
+  // a second wrapper reads its loaded table back through the register port
+  logic reader_finished;
+  logic [7:0] reader_rdata;
+
+  model_logic #(
+    .PRELOAD(1'b1),
+    .PRELOAD_BAND({4'd9, 4'd8, 4'd7, 4'd6, 4'd5, 4'd4, 4'd3, 4'd2}),
+    .PRELOAD_WORD({14'd8000, 14'd7000, 14'd6000, 14'd5000, 14'd4000, 14'd3000, 14'd2000, 14'd1000}),
+    .PRELOAD_DLY({5'd23, 5'd22, 5'd21, 5'd20, 5'd19, 5'd18, 5'd17, 5'd16}),
+    .EVENTS("tb_model_logic_reader.events"),
+    .READ_BACK(1'b1)
+  ) reader (
+    .refc(refc), .rst_n(rst_n), .standby(1'b1), .cfg_write(1'b0), .r5(1'b1), .refs(refs), .run(1'b0),
+    .early(1'b0), .lag(1'b0), .ratio(4'd8), .cfg_addr(4'd2), .cfg_wdata(8'd0),
+    .lock(), .fast(), .low(), .go(), .oe(), .band(), .fine(), .str(), .dly(), .div_p(), .cfg_rdata(reader_rdata),
+    .finished(reader_finished)
+  );
+
   always #HALF_PERIOD refc = ~refc;
 
   // refs 2.6 ns after refc, high for half a cycle
@@ -60,6 +78,28 @@ module tb_model_logic;
   function automatic logic [4:0] gray(input int value);
     return 5'(value) ^ (5'(value) >> 1);
   endfunction
+
+  task automatic check_read_back();
+    int log_file, time_read, entry, address, value, reads;
+    int expected [3];
+    string kind;
+    reads = 0;
+    log_file = $fopen("tb_model_logic_reader.events", "r");
+    while (!$feof(log_file)) begin
+      if ($fscanf(log_file, "%s", kind) != 1)
+        break;
+      if (kind == "read" && $fscanf(log_file, "%d %d %d %d", time_read, entry, address, value) == 4) begin
+        expected = '{entry + 2, ((entry + 1) * 1000 + 128) / 256, entry + 16};
+        check(value == expected[address - 4], $sformatf("entry %0d address %0d reads %0d, not %0d", entry, address,
+                                                        value, expected[address - 4]));
+        reads++;
+      end else begin
+        void'($fgets(kind, log_file));
+      end
+    end
+    $fclose(log_file);
+    check(reads == 24, $sformatf("%0d table reads, not 24", reads));
+  endtask
 
   initial begin
     #(5 * HALF_PERIOD);
@@ -94,6 +134,10 @@ module tb_model_logic;
     repeat (3) @(posedge refc);
     #1;
     check(wrapper.count == gray(10), "the read changed while the ring was stopped");
+
+    // the reader's log holds TBAND, TFINE and TDLY of every entry, as loaded
+    wait (reader_finished === 1'b1);
+    check_read_back();
 
     $display("tb_model_logic: %0d passed, %0d failed", passed, failed);
     $finish;
