@@ -2329,6 +2329,29 @@ def table_errors(readback, stored, frequencies, ranges):
     return wrong
 
 
+# the sequencer's states of a calibration, by their codes in the wrapper's log
+CALIBRATION_STATES = {1: "start", 2: "search", 3: "acquisition", 4: "move"}
+
+
+def state_cycles(loop, until):
+    """Reference cycles the sequencer spent in each state of a calibration before a time.
+
+    loop holds the wrapper's rows of time, state, gear and word, one a refc edge from the reset's
+    release, IDLE's first; another state before that time means the log is not a calibration's.
+    """
+    loop = np.asarray(loop, dtype=float)
+    if loop.ndim != 2 or loop.shape[1] != 4 or not np.all(np.isfinite(loop)):
+        raise ValueError("the sequencer log is not rows of four finite fields")
+    states = loop[loop[:, 0] < until, 1].astype(int)
+    states = states[np.argmax(states != 0):] if np.any(states != 0) else states[:0]
+    if len(states) == 0:
+        raise ValueError(f"the sequencer log holds no calibration before {until * 1e6:.3f} us")
+    other = sorted(set(states.tolist()) - set(CALIBRATION_STATES))
+    if other:
+        raise ValueError(f"the sequencer takes state {other[0]} during the calibration")
+    return {name: int(np.sum(states == code)) for code, name in CALIBRATION_STATES.items()}
+
+
 def lock_margin(frequency, lock):
     """Share of f by which a frequency lies inside its lock range, negative outside."""
     lowest, highest = lock
@@ -2429,6 +2452,8 @@ def table_runs(core, blocks, measured, osdi, work):
         print(f"table_calibration_n{entry + 8}_us = {(time - previous) * 1e6:.3f}")
         previous = time
     stored = {entry + 8: run.entries[entry] for entry in range(8) if entry in run.entries}
+    for state, cycles in state_cycles(run.loop, run.marks["cal_done"][0]).items():
+        print(f"table_calibration_{state}_cycles = {cycles}")
 
     # run the transistor ring free at each read-back code
     part_start = cpu_seconds()

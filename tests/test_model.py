@@ -698,6 +698,19 @@ def test_table_errors_refuses_a_missing_ratio_or_a_nan_frequency():
         model.table_errors(readback, stored, frequencies, ranges)
 
 
+def test_state_cycles_counts_each_state_of_a_calibration_before_its_end():
+    states = [0, 0, 1, 4, 4, 2, 2, 2, 4, 3, 3, 3, 3, 2, 2, 6, 6]
+    loop = [(model.ref_edge_time(k), state, 0, 8192) for k, state in enumerate(states)]
+    cycles = model.state_cycles(loop, model.ref_edge_time(15))
+    assert cycles == {"start": 1, "search": 5, "acquisition": 4, "move": 3}
+    with pytest.raises(ValueError):
+        model.state_cycles(loop, model.ref_edge_time(17))
+    with pytest.raises(ValueError):
+        model.state_cycles([row[:3] for row in loop], model.ref_edge_time(15))
+    with pytest.raises(ValueError):
+        model.state_cycles(loop, model.ref_edge_time(1))
+
+
 def test_lock_margin_is_negative_outside_the_range():
     assert model.lock_margin(100.0, (99.0, 102.0)) == pytest.approx(0.01)
     assert model.lock_margin(103.0, (99.0, 102.0)) == pytest.approx(-1 / 103)
