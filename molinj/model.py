@@ -2001,7 +2001,7 @@ class LogicModel(LoopModel):
                 raise ngspice.SimulationError(f"calibration: no read-back of N = {entry + 8}")
             band, code, trim = values
             # TDLY holds the trim with its end-stop flag above it
-            readback[entry + 8] = (band, code, trim & 31, not (trim >> 5) & 1)
+            readback[entry + 8] = (band, code, trim & 31, bool((trim >> 5) & 1))
         return run, readback
 
     # start phases
