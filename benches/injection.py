@@ -232,10 +232,12 @@ class Bench:
         return "\n".join(lines) + "\n"
 
     def control(self, stop, step, vectors, name):
+        # Save only what is written: a sweep kept every node, 0.6 GB at N = 15, for 5 % more CPU.
         return "\n".join([
             ".control",
             "set num_threads=1",
             "option method=trap",
+            f"save {' '.join(vectors)}",
             f"tran {step / 4:.3e} {stop:.4e} 0 {step:.3e}",
             f"wrdata {name}.dat {' '.join(vectors)}",
             ".endc",
