@@ -31,12 +31,13 @@ def moved(reference, other, column):
     return other[:, column] + slope * shift - advance, shift
 
 
-def compare(reference, other, tolerance):
-    """Largest difference over every pair of files, and whether all lie within tolerance."""
+def compare(reference, other, tolerance, ratios=None):
+    """Largest difference over every pair of files, and whether all are there and lie within tolerance."""
     worst, passed = 0.0, True
-    names = sorted(path.name for path in Path(reference).glob("c_delta_model_n*_w*.csv"))
+    names = sorted(path.name for path in Path(reference).glob("c_delta_model_n*_w*.csv")
+                   if ratios is None or int(path.name.split("_n")[1].split("_")[0]) in ratios)
     if not names:
-        raise ValueError(f"no c_delta_model_n*_w*.csv in {reference}")
+        raise ValueError(f"no c_delta_model_n*_w*.csv of the ratios asked for in {reference}")
     for name in names:
         first = read_curve(Path(reference) / name)
         path = Path(other) / name
@@ -68,13 +69,16 @@ def main():
     parser.add_argument("reference", help="run folder with the reference's c_delta_model_n*_w*.csv")
     parser.add_argument("other", help="run folder with the curves to compare")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE_PS, help="largest difference in ps")
+    parser.add_argument("--ratios", help="comma-separated ratios to compare, default every one of the reference")
     args = parser.parse_args()
+    ratios = None if args.ratios is None else {int(ratio) for ratio in args.ratios.split(",")}
     try:
-        worst, passed = compare(args.reference, args.other, args.tolerance)
+        worst, passed = compare(args.reference, args.other, args.tolerance, ratios)
     except (OSError, ValueError) as failure:
         print(f"compare_c_delta: {failure}", file=sys.stderr)
         return 1
-    print(f"largest difference {worst:.3f} ps, {'within' if passed else 'outside'} {args.tolerance} ps")
+    print(f"largest difference {worst:.3f} ps; {'every curve within' if passed else 'failed against'}"
+          f" {args.tolerance} ps")
     return 0 if passed else 1
 
 
