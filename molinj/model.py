@@ -568,7 +568,9 @@ class Blocks:
         if self.session is None:
             say("loading the static-code deck")
             self.session = ngspice.Session(self.static_deck(), self.work, "model_static")
-            self.session.command("option method=trap")
+            # KLU took 42 s of CPU for the point at band 12, fine 32 against 57 s side by side, and
+            # moved its edges by less than 0.1 fs
+            self.session.command("option method=trap klu")
 
     def set_codes(self, band, fine, ratio):
         self.open_session()
