@@ -127,7 +127,7 @@ def kit_cells_missing(netlist_text, extra):
 class Bench:
     """Decks around the ring and the injection array at one corner."""
 
-    def __init__(self, header, netlists, work, rest_tau=REST_TAU):
+    def __init__(self, header, netlists, work):
         # ngspice runs inside the work folder, so relative paths would not resolve there
         self.header = Path(header).resolve()
         self.netlists = [Path(path).resolve() for path in netlists]
@@ -146,7 +146,6 @@ class Bench:
         self.gate_delay = {}
         self.first_edges = {}
         self.templates = {}
-        self.rest_tau = rest_tau
 
     # deck pieces
 
@@ -358,7 +357,7 @@ class Bench:
                                           " stop")
         fall = falls[falls > rises[FIRST_EDGE + 2]][0]
         stop_run = fall + STOP_AFTER_FALL_TAU[falling] * period / 10
-        return stop_run + self.rest_tau * period / 10, stop_run
+        return stop_run + REST_TAU * period / 10, stop_run
 
     def sweep(self, case, unit_current, word, period, targets, falling=False):
         """Advance of the r5 edge after one injection in each start of the ring.

@@ -42,11 +42,6 @@ OFF_SWEEP = (-6.0, 3.0, 0.5)
 # 91 ps, and the model's starts meet every phase. The sweep stops 6 tau early, because the edge after
 # one 6.5 tau early rises as the window closes.
 EARLY_POINTS_TAU = (-6.0, -5.5, -5.0, -4.5, -4.25, -4.0, -3.75)
-# The sweeps rest 8 tau between starts, half the injection bench's rest, which moved c(delta) by at
-# most 0.14 ps at N = 15 and 0.30 ps at N = 8 (tt, word 8) and shortened each start by 11 %. Starts
-# 56 tau apart, with the ring also stopped a period earlier, closed the pulse gate's window 1.2 ps
-# early at N = 15 and 5.6 ps at N = 8, so the starts must stay at least 66 tau apart.
-REST_TAU = 8
 
 # window edges of the model, both in the fit and in the deck
 WINDOW_RAMP = 20e-12
@@ -768,7 +763,7 @@ class Blocks:
     def injection_bench(self):
         if self.bench is None:
             header, netlist = ngspice.signoff_paths()
-            self.bench = self.injection_module.Bench(header, [netlist], self.work / "injection", REST_TAU)
+            self.bench = self.injection_module.Bench(header, [netlist], self.work / "injection")
         return self.bench
 
     # samplers

@@ -203,17 +203,3 @@ def test_slope_on_the_coarse_grid_and_too_far_from_any_point():
     assert curve.slope(-2.9 * TAU) == pytest.approx(0.2, rel=1e-6)
     with pytest.raises(injection.ngspice.SimulationError):
         curve.slope(-6 * TAU)
-
-
-def test_a_shorter_rest_shortens_each_start_by_the_difference():
-    print("segments of a ring that rises half a period after each fall, at the bench's rest and at 8 tau")
-    period = 10 * TAU
-    bench = injection.Bench.__new__(injection.Bench)
-    falls = 1e-9 + period * np.arange(9)
-    bench.first_edges = {20e-6: (falls + 0.5 * period, falls)}
-    bench.rest_tau = injection.REST_TAU
-    length, stop = bench.segments(20e-6, period)
-    bench.rest_tau = 8
-    short_length, short_stop = bench.segments(20e-6, period)
-    assert short_stop == stop
-    assert length - short_length == pytest.approx((injection.REST_TAU - 8) * TAU, abs=1e-15)
