@@ -1633,7 +1633,7 @@ class LogicModel(LoopModel):
             for time, after in changes:
                 if time <= 0 or after == level:
                     continue
-                points += [f"{time:.6e} {self.vdd * level}", f"{time + 50e-12:.6e} {self.vdd * after}"]
+                points += [f"{time:.10e} {self.vdd * level}", f"{time + 50e-12:.10e} {self.vdd * after}"]
                 level = after
             lines.append(f"v_{pin} {pin} 0 pwl({' '.join(points)})")
         lines.append(f"a_pins [{' '.join(CONTROL_PINS)}] [{' '.join('d_' + pin for pin in CONTROL_PINS)}] bridge_in")
@@ -1644,8 +1644,8 @@ class LogicModel(LoopModel):
         points = ["0 0"]
         for k in range(cycles + 1):
             start = self.ref_edge(k) - REF_RAMP / 2
-            points += [f"{start:.7e} 0", f"{start + REF_RAMP:.7e} {self.vdd}",
-                       f"{start + high:.7e} {self.vdd}", f"{start + high + REF_RAMP:.7e} 0"]
+            points += [f"{start:.10e} 0", f"{start + REF_RAMP:.10e} {self.vdd}",
+                       f"{start + high:.10e} {self.vdd}", f"{start + high + REF_RAMP:.10e} 0"]
         return "\n".join([
             "* reference pin",
             f"vref ref_pin 0 pwl({' '.join(points)})",
