@@ -94,8 +94,9 @@ model: osdi extract
 relock: osdi extract
 	signoff sim $(CONFIG) relock --corner $(CORNER) --out build/sim/relock_$(CORNER)
 
+# the table bench stands in a configuration of its own, which CI does not run
 table: osdi extract
-	signoff sim $(CONFIG) table --corner $(CORNER) --out build/sim/table_$(CORNER)
+	signoff sim signoff/molinj_table.toml table --corner $(CORNER) --out build/sim/table_$(CORNER)
 
 # fine DAC static sweep and the modulator's sequences at each major carry, at the band nearest 750 MHz
 DITHER_BAND ?= 9
