@@ -1306,4 +1306,47 @@ Power bench
        development run with the codes launched on the falling edge).
      - KLU's factorization, with which the bench's decks ran.
      - The bench's decks run on ngspice's own sparse solver, which ran the same deck through.
-
+   * - The relock bench's step from 8 to 15 at tt never raised ``oe`` within its 110 cycles.
+     - The table entries came from the static points' codes, 1.0 to 1.2 codes from where the model locks, and
+       a step carries that difference as if it were drift.
+     - The wakes' runs track to cycle 280 before their first standby, and the mean FTL word and trim of their
+       last 64 cycles become the entries the steps start from.
+   * - In the relock bench's first run every step read that its record ended.
+     - Each step's window was one row short.
+     - The window holds its full 110 cycles.
+   * - The table bench read the trim's end-stop flag of every entry inverted.
+     - Operator precedence in the decode of TDLY.
+     - The flag is read as set when bit 5 is high (before the table bench's run at tt).
+   * - The relock bench at ff missed both rows (development run on the merged branch): the step from 8 to 15
+       after −1 % of drift did not settle within 110 cycles, and the wake at N = 8 after −0.05 % took 11 cycles.
+     - The drift carry loads word 59.5, inside 0 to 63, so the load stays in its band, and the tracking band
+       step at 59 then fires as soon as tracking starts, which forces a second move whose acquisition takes
+       about 55 cycles (``oe`` 2.53 µs after the step). The wake raised ``lock`` at 5.5 cycles, but the phase
+       came within 50 ps only after 10.5.
+     - Open (``wake_lock``, ``ratio_step_lock``).
+   * - The table bench read 4 ratios outside their lock range at tt (N = 9 to 12, −0.08 to −1.40 %).
+     - The model's ring law is one ladder pinned at the N = 8 and N = 15 bands, with the ratios between
+       interpolated on the output period, and at bands 8 to 10 the transistor ring runs 0.5 to 1.4 % slower
+       than that ladder predicts, so the model calibrates those ratios on codes the transistors run slow at.
+     - Open (``band_table``): pinning the law at each band the calibration can choose would cost about 6 more
+       static points.
+   * - The table bench took 54.7 CPU minutes at tt, against a ceiling of 12 (30.4 in the calibration).
+     - 75 % of the calibration's 4,590 cycles are band search, and the co-simulation costs about 0.2 CPU
+       seconds a reference cycle whatever the ring does (the fixed 4 ps step).
+     - Open (``table_bench``): the bench runs by hand in a configuration of its own.
+   * - A planted fault that cut group 3 of the injection array to 4 units did not route in the layout script
+       (no channel track left for ``gb3``).
+     - The channel is drawn for the built groups.
+     - Not kept. The strength bits reversed at the array's gates (``injarray_strength_order.patch``) were
+       applied instead.
+   * - A rest of 4 τ between the blocks' injection starts moved c(δ) by 1.2 ps at N = 15.
+     - ``refx`` then fell after the next start.
+     - Not kept. 8 τ kept c(δ) within 0.30 ps but moved the loop's calibrated word, and was not kept either.
+   * - Stopping each injection start a period earlier closed the pulse gate's window 1.2 ps early at N = 15
+       and 5.6 ps at N = 8.
+     - The starts need to stay about 66 τ apart.
+     - Not kept.
+   * - Refitting c(δ) on 29 of its 42 slope points moved the fit by up to 7.6 ps.
+     - The fit depends on the points taken out; which of them matter was not traced.
+     - Not kept. The blocks' injection decks and static-code session solve with KLU instead, about a quarter
+       less CPU a deck (c(δ) within 0.053 ps of the default solver at N = 8 and 15, words 0 and 8, tt).
