@@ -542,7 +542,7 @@ Review of the drawn cells, the flow and the power bench
 Main at 40c40af was read as a whole with the pulse gate stepped over its trim at N = 8 and 15 on the
 extracted cells, the noise budget, static points with and without the counter and divider, c(δ) at 100
 and 200 steps a period, and the logic bench on ring tables from the extracted core. Rows G1, G4 to G10,
-G14, G16 and G20 to G22 belong to later revisions of the pulse gate, the bias chain and the logic and are
+G14 and G20 to G22 belong to later revisions of the pulse gate, the bias chain and the logic and are
 listed in ``signoff/pending`` until built; G10's first attempt is in its row.
 
 .. list-table::
@@ -601,7 +601,8 @@ listed in ``signoff/pending`` until built; G10's first attempt is in its row.
        edge 2, the release comes on edge 3 and ``lock`` on edge 6. A slip during the short count starts the
        short count again. A cold lock keeps 16 reads.
      - Logic bench: every warm wake raises ``lock`` 5.95 cycles after the pin, and the cases fail past 6;
-       ``short_count_slip`` relocks 2 cycles after its slip. The relock bench that the row reads is not built.
+       ``short_count_slip`` relocks 2 cycles after its slip. Relock bench at every corner: the wakes from
+       the pin after a refresh and ±0.05 % of drift (the fresh-clone CI run named in the README).
    * - G13
      - On ring tables from the extracted core the calibration timed out in 4 cases (12,505 checks): the
        masked decision after a load counted as the FTL's first reversal, and the gear then dropped every 12
@@ -620,6 +621,18 @@ listed in ``signoff/pending`` until built; G10's first attempt is in its row.
        on a static-code core that keeps only the stages on the divider's and counter's taps (786 transistors
        against 1,303, within 0.2 ps and 0.0001 % of the whole core at tt) in one ngspice session each.
      - CI's wall time and each bench's CPU minutes in the README (the fresh-clone CI run named there).
+   * - G16
+     - The model's ratio step and band table were left out of the product, because their one deck first
+       calibrated all eight ratios (about 100 µs at a 4 ps step, 42.9 CPU minutes at tt).
+     - blocks ``ratio_step_lock``, ``band_table``
+     - Two benches apart. The relock bench measures N = 8 and 15 once, preloads their entries (the words and
+       trims its wakes' loops tracked) and runs the wakes and the steps 8 to 15 and back after no drift and
+       ±1 % on one deck that holds both ratios' pulse gate paths, selected by ``div_p``. The table bench
+       calibrates all eight ratios through the sequencer, reads the table back through the register port
+       and runs one transistor static point a ratio.
+     - Relock bench at every corner (the fresh-clone CI run named in the README). The table bench took 54.7
+       CPU minutes at tt, over its ceiling of 12, so it runs by hand in ``signoff/molinj_table.toml`` and
+       not in CI (``table_bench``); at tt it read 4 ratios outside their lock range (``band_table``).
    * - G17
      - The model difference at ff, N = 8 (91 %) scored the transistors' own start transient, 50.3 ps of
        drift in the cycle before the step.
@@ -653,4 +666,4 @@ listed in ``signoff/pending`` until built; G10's first attempt is in its row.
        delays ``lock`` to edge 10.
      - blocks ``wake_lock``
      - The release comes on edge 3 and two exact reads follow with no condition on ``early``.
-     - Logic bench wake cases, as G12.
+     - Logic bench wake cases and the relock bench's wakes, as G12.
