@@ -131,7 +131,11 @@ Calibration
 After reset the sequencer enables the bias and calibrates every ratio with ``oe`` low, so
 ``clk_out`` stays low. For each N it finds the band by successive approximation on ring-cycle counts
 from the counter, measures the band step in fine codes, then runs injection, the FTL and the alignment
-loop in their acquisition gear until both settle, and stores band, fine word and trim. A ratio whose
+loop in their acquisition gear until both settle, and stores band, fine word and trim. The trim starts
+only once the FTL has first crossed its target, and after a slipped cycle the FTL holds its word for up to
+12 decisions, until the early sampler reads the slipping ring's side again, so a slip neither moves the
+word the wrong way nor drops a gear (logic bench: all eight ratios at 61 drifts of the table from −0.3 % to
++0.3 %, the longest acquisition 204 of its 240 cycles). A ratio whose
 alignment target lies past an end of the trim is stored calibrated on that end, with the end stop
 flagged in TDLY. It then loads
 the entry of the requested ratio, restarts the ring, raises ``oe`` and reports lock. Writing 1 to
@@ -172,8 +176,11 @@ wake sequence with two resampling flops and the release on the fifth edge), a wa
 N = 15 after a park of a few cycles without drift released the ring 3.5 cycles and raised ``lock`` 7.50
 cycles after the pin. The run ended 15.5 cycles after the pin, before the bench's own rule (the last 10
 cycles settled) could be judged, so its settling time is not printed; in the cycles it holds, the phase
-stays within 50 ps of about −81 ps from about 6.5 cycles after the pin. The model's wake on the drawn
-cells took 9 cycles at tt after a refresh and ±0.05 % of drift (model bench, development run).
+stays within 50 ps of about −81 ps from about 6.5 cycles after the pin. In the model (relock bench,
+``molinj_logic`` from preloaded entries on the drawn cells' fits), the wakes after a refresh and +0.05 %
+or −0.05 % of drift took at most 10, 7 and 12 cycles at tt, ss and ff to the later of ``lock`` and the
+phase within 50 ps, the worst each time at N = 8 after −0.05 %, where ``lock`` rises well before the phase
+settles.
 
 Ratio change
 ~~~~~~~~~~~~
@@ -185,9 +192,12 @@ a wake with ``fast`` held for 8 cycles, and a short FTL acquisition with ``oe`` 
 balances. ``clk_out`` has no edges while this runs and never runs fast. In the logic bench ``lock``
 returns 61 to 65 cycles after the change, after +1 % and −1 % of drift.
 
-The ratio step on transistors (``make ratio-step-transistor``, 8 to 15 at tt) has not been run: it needs
-up to 200 reference cycles, about 113 CPU minutes by the wake run's pace. The model's ratio step is not in
-the product; a development deck holding every ratio read 2.2 µs at tt on the schematic.
+In the model (relock bench, a deck of both ratios), the step from 8 to 15 settled within 50 ps in at most
+1.49 µs at tt and 1.55 µs at ss over no drift and ±1 %, and 15 to 8 in at most 1.39 and 1.49 µs. At ff,
+after −1 %, the step from 8 to 15 did not settle within its 110 cycles; in a development run the carried
+word stayed inside its band at 59.5 and the tracking band step then moved it again. At tt about 0.8 µs of
+a step passes before the FTL's load, almost all of it the wait for the drift's scaling (development run). The ratio step on transistors (``make ratio-step-transistor``) has not been run: it needs
+up to 200 reference cycles, about 113 CPU minutes by the wake run's pace.
 
 Loss of lock and recovery
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -205,7 +215,7 @@ Supply
    One 1.8 V ±5 % supply for the analog core and the logic. The bias DAC's reference starts from a
    supply ramp of 1 µs or 100 µs and lands within 15.4 µs of the end of a 1 µs ramp at every corner
    (power-up bench, schematic). Budget about 2.1 mW for the analog core at 750 MHz (loop bench on the
-   drawn cells at tt) and 0.8 mW for the logic (power bench on the schematic).
+   drawn cells at tt) and 1.0 mW for the logic (power bench at tt).
 
 Reference
    50 MHz, driven by a kit clock buffer or equivalent (the benches use ``sky130_fd_sc_hd__clkbuf_4``
@@ -223,7 +233,7 @@ Electrical characteristics
 
 The ring, the injection array and the pulse gate are drawn and simulated from their extraction
 (capacitance only); the other blocks are schematics with estimated wire loads between blocks. Unless a
-row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run`` of commit 92611e2, in
+row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run`` of commit e7890ff, in
 which the main configuration ended SIGNOFF OPEN (everything it failed is on the pending list) and the
 drawn configuration SIGNOFF PASS.
 
@@ -263,15 +273,15 @@ drawn configuration SIGNOFF PASS.
      - extracted ring, array and pulse gate, other blocks schematic, ringbuf bench, seeds 1 to 20
    * - calibrated band, word and trim, N = 15
      -
-     - 12, 37.05, 31
-     - 13, 28.44, 28
-     - 11, 55.75, 31
+     - 12, 37.11, 31
+     - 13, 28.41, 31
+     - 11, 55.77, 31
      - the model's calibration through ``molinj_logic`` in the loop bench
    * - calibrated band, word and trim, N = 8
      -
-     - 7, 13.66, 31
-     - 6, 23.95, 31
-     - 7, 14.62, 31
+     - 7, 13.67, 31
+     - 6, 23.99, 31
+     - 7, 14.65, 31
      - the model's calibration through ``molinj_logic`` in the loop bench
    * - lock_typical, settled cycles at tt, N = 15
      - at least 10 cycles
@@ -281,61 +291,61 @@ drawn configuration SIGNOFF PASS.
      - extracted ring, array and pulse gate, other blocks schematic, loop bench
    * - phase_error, N = 15
      - ±70 ps
-     - +26.82 ps
-     - +10.76 ps
-     - −0.04 ps
+     - +21.44 ps
+     - +43.28 ps
+     - −0.05 ps
      - extracted ring, array and pulse gate, other blocks schematic, loop bench
    * - phase_error, N = 8
      - ±70 ps
-     - −157.64 ps, missed
-     - +8.12 ps
-     - −170.80 ps, missed
+     - −157.83 ps, missed
+     - +0.85 ps
+     - −180.89 ps, missed
      - extracted ring, array and pulse gate, other blocks schematic, loop bench, at the trim's top (31)
    * - lock_corners, N = 15 and 8
      - at least 10 cycles
-     - 12 and 14 cycles
-     - 11 and 13 cycles
-     - 13 and 13 cycles
+     - 12 and 13 cycles
+     - 11 and 14 cycles
+     - 12 and 13 cycles
      - extracted ring, array and pulse gate, other blocks schematic, loop bench
    * - ref_spur, N = 15
      - at most −35 dBc
-     - −37.64 dBc
-     - −28.06 dBc
-     - −28.51 dBc
+     - −38.57 dBc
+     - −28.35 dBc
+     - −28.68 dBc
      - extracted ring, array and pulse gate, other blocks schematic, loop bench (the row is judged at tt)
    * - model_agreement, N = 15
      - at most 20 %
-     - 15.86 %
-     - 15.21 %
-     - 27.52 %, missed
+     - 17.56 %
+     - 13.82 %
+     - refused (drift before the step 15.82 ps)
      - the loop bench's transistor run against the model from the same fits and codes, extracted ring, array and pulse gate, other blocks schematic
    * - model_agreement, N = 8
      - at most 20 %
-     - 15.41 %
-     - 19.62 %
-     - refused (drift before the step 29.02 ps)
+     - refused (drift before the step 11.33 ps)
+     - 24.07 %, missed
+     - refused (drift before the step 21.80 ps)
      - the same
    * - drift before the step, N = 15 and 8
      - under 10 ps for model_agreement
-     - 6.26 ps and 8.36 ps
-     - 0.82 ps and 0.24 ps
-     - 4.91 ps and 29.02 ps
+     - 5.84 ps and 11.33 ps
+     - 1.23 ps and 3.18 ps
+     - 15.82 ps and 21.80 ps
      - extracted ring, array and pulse gate, other blocks schematic, loop bench
    * - analog supply power, N = 15 and 8
      -
      - 2.14 mW, 1.15 mW
-     - 2.30 mW, 1.08 mW
+     - 2.30 mW, 1.09 mW
      - 2.21 mW, 1.26 mW
      - extracted ring, array and pulse gate, other blocks schematic, loop bench (core without the logic)
    * - power, whole IP at 750 MHz
      - at most 10 mW
-     - not printed: the gate-level calibration found no lock at the measured drift (``logic_calibration_gaps``); 3.147 mW in a development run on 726c662
+     - 3.191 mW (core 1.914, logic 1.040, output buffer 0.237; ``lock`` high 4 cycles after the release)
      -
      -
-     - extracted ring, array and pulse gate, other blocks schematic, power bench
+     - extracted ring, array and pulse gate, other blocks schematic, power bench (the logic as kit cells in transistor-level slices)
    * - standby_power
      - at most 100 µW
-     - not printed, as power; 116.2 µW, missed, in the same development run
+     - 115.184 µW, missed (bias DAC 61.22, pulse gate 20.73 with ``refc``'s load 12.56, sampler 5.19, parked logic 26.41, refresh 1.60)
      -
      -
      - extracted ring, array and pulse gate, other blocks schematic, power bench
@@ -347,25 +357,37 @@ drawn configuration SIGNOFF PASS.
      - model bench, the noise budget's estimate, extracted ring, array and pulse gate, other blocks schematic
    * - false_lock, 16 starts at N = 8 and 15
      - 0 starts
-     - 0 (worst residues 5.80 and 4.40 ps)
-     - 0 (worst residues −9.60 and −3.20 ps)
-     - 0 (worst residues 3.00 and 3.80 ps)
+     - 0 (worst residues 4.40 and 4.40 ps)
+     - 0 (worst residues −9.60 and −4.00 ps)
+     - 0 (worst residues 4.40 and 5.20 ps)
      - model bench (molinj_logic, judged against the settled lock's own phase), extracted ring, array and pulse gate, other blocks schematic
-   * - model wake from the standby pin (the row reads the relock bench, not built)
+   * - wake_lock, the worst of four wakes
      - at most 8 cycles
-     - 10 cycles
-     - 28 cycles
-     - 11 cycles
-     - model bench (molinj_logic, after a refresh and ±0.05 % of drift), extracted ring, array and pulse gate, other blocks schematic
+     - 10 cycles, missed (N = 15: 6 and 7; N = 8: 7 and 10)
+     - 7 cycles (6, 6; 7, 6)
+     - 12 cycles, missed (10, 9; 7, 12)
+     - relock bench (molinj_logic in the model from preloaded entries, after a refresh and +0.05 % and −0.05 % of drift), extracted ring, array and pulse gate, other blocks schematic
+   * - ratio_step_lock, 8 to 15, the worst of three drifts
+     - at most 2 µs
+     - 1.49 µs (no drift 1.37, +1 % 1.11, −1 % 1.49; 15 to 8: 1.17, 1.13, 1.39)
+     - 1.55 µs (1.55, 1.13, 1.49; 15 to 8: 1.47, 1.39, 1.49)
+     - 2.2 µs, missed: after −1 % the step did not settle in its 110 cycles (no drift 1.15, +1 % 1.17; 15 to 8: 1.17, 1.15, 1.47)
+     - relock bench, the same
+   * - band_table
+     - 0 ratios
+     - not run in CI; 4 (N = 9 to 12, −0.08 to −1.40 % below their lock range) in a development run of the table bench
+     -
+     -
+     - table bench by hand (``make table``), model calibration on a ladder pinned at the N = 8 and 15 bands, transistor static points
    * - logic_bench, logic_cases, logic_reset
      - 0, at least 8, 0
-     - 0, 21, 0
+     - 0, 22, 0
      -
      -
      - RTL, logic bench (Icarus, no corners) on ring tables from the extracted core
    * - logic_setup_slack, logic_hold_slack
      - at least 0 ns
-     - −3.651 ns, missed, +0.142 ns
+     - −3.404 ns, missed, +0.067 ns
      -
      -
      - routed logic, flow bench (slow and fast libraries)
@@ -382,7 +404,7 @@ drawn configuration SIGNOFF PASS.
      - 1484.2 MHz
      - extracted ring, array and pulse gate, osc bench of the drawn configuration
 
-The drawn cells, from the sign-off of the drawn configuration in the fresh-clone run of 2bfd389 (the cells have not changed since; the run of 92611e2 passed DRC and LVS on them again):
+The drawn cells, from the sign-off of the drawn configuration in the fresh-clone run of 2bfd389 (the cells have not changed since; the run of e7890ff passed DRC and LVS on them again):
 
 .. list-table::
    :header-rows: 1
@@ -410,7 +432,7 @@ The drawn cells, from the sign-off of the drawn configuration in the fresh-clone
      - match
 
 The rows still unmet, each with its best figure and reason, are listed in ``signoff/pending``, which CI
-prints. The relock and table benches, which the wake, ratio-step and band-table rows read, are not built.
+prints. The table bench, which the band-table row reads, runs by hand and not in CI.
 
 Plots
 -----

@@ -29,12 +29,11 @@ The ring, the injection array and the pulse gate are drawn (`layout/cells.py`) a
 (`signoff/molinj_osc.toml`), and every bench of the core simulates their extraction (capacitance only,
 with each transistor's parallel fingers merged by `scripts/merge_fingers.py`); the sampler, bias DAC,
 divider, output buffer and counter are still schematics with estimated wire loads between blocks. Unless
-a row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit 92611e2 with an empty
+a row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit e7890ff with an empty
 HOME (`signoff run -j 8 signoff/molinj.toml`, which ended SIGNOFF OPEN, then `signoff run -j 3
 signoff/molinj_osc.toml`, which ended SIGNOFF PASS), whose whole tables are in
-`build/signoff/*/spec/table.md` after such a run. The head differs from 92611e2 in documents, in the reasons of
-the pending list, and in the loop bench, which no longer writes or reads a file of its measured blocks; a
-run of the head's loop bench at tt, N = 15 printed the same figures as that run.
+`build/signoff/*/spec/table.md` after such a run. The head differs from e7890ff in documents and in the
+reasons of the pending list.
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source |
 |---|---|---|---|---|---|
@@ -42,24 +41,26 @@ run of the head's loop bench at tt, N = 15 printed the same figures as that run.
 | band_high, band 15 at fine 63 | at least 770 MHz | 1174.3 MHz | 923.1 MHz | 1483.2 MHz | extracted ring, array and pulse gate, other blocks schematic, ring bench on the static-code core |
 | band_overlap | at least 10 % | 16.43 % | 17.24 % | 16.40 % | extracted ring, array and pulse gate, other blocks schematic, bands bench on the static-code core |
 | duty_cycle, every mismatch sample | 45 to 55 % |  | 48.42 to 50.38 % over 20 samples |  | extracted ring, array and pulse gate, other blocks schematic, ringbuf bench, seeds 1 to 20 |
-| calibrated band, word and trim, N = 15 |  | 12, 37.05, 31 | 13, 28.44, 28 | 11, 55.75, 31 | the model's calibration through `molinj_logic` in the loop bench |
-| calibrated band, word and trim, N = 8 |  | 7, 13.66, 31 | 6, 23.95, 31 | 7, 14.62, 31 | the model's calibration through `molinj_logic` in the loop bench |
+| calibrated band, word and trim, N = 15 |  | 12, 37.11, 31 | 13, 28.41, 31 | 11, 55.77, 31 | the model's calibration through `molinj_logic` in the loop bench |
+| calibrated band, word and trim, N = 8 |  | 7, 13.67, 31 | 6, 23.99, 31 | 7, 14.65, 31 | the model's calibration through `molinj_logic` in the loop bench |
 | lock_typical, settled cycles at tt, N = 15 | at least 10 cycles | 12 cycles |  |  | extracted ring, array and pulse gate, other blocks schematic, loop bench |
-| phase_error, N = 15 | ±70 ps | +26.82 ps | +10.76 ps | −0.04 ps | extracted ring, array and pulse gate, other blocks schematic, loop bench |
-| phase_error, N = 8 | ±70 ps | −157.64 ps, missed | +8.12 ps | −170.80 ps, missed | extracted ring, array and pulse gate, other blocks schematic, loop bench, at the trim's top (31) |
-| lock_corners, N = 15 and 8 | at least 10 cycles | 12 and 14 cycles | 11 and 13 cycles | 13 and 13 cycles | extracted ring, array and pulse gate, other blocks schematic, loop bench |
-| ref_spur, N = 15 | at most −35 dBc | −37.64 dBc | −28.06 dBc | −28.51 dBc | extracted ring, array and pulse gate, other blocks schematic, loop bench (the row is judged at tt) |
-| model_agreement, N = 15 | at most 20 % | 15.86 % | 15.21 % | 27.52 %, missed | the loop bench's transistor run against the model from the same fits and codes, extracted ring, array and pulse gate, other blocks schematic |
-| model_agreement, N = 8 | at most 20 % | 15.41 % | 19.62 % | refused (drift before the step 29.02 ps) | the same |
-| drift before the step, N = 15 and 8 | under 10 ps for model_agreement | 6.26 ps and 8.36 ps | 0.82 ps and 0.24 ps | 4.91 ps and 29.02 ps | extracted ring, array and pulse gate, other blocks schematic, loop bench |
-| analog supply power, N = 15 and 8 |  | 2.14 mW, 1.15 mW | 2.30 mW, 1.08 mW | 2.21 mW, 1.26 mW | extracted ring, array and pulse gate, other blocks schematic, loop bench (core without the logic) |
-| power, whole IP at 750 MHz | at most 10 mW | not printed: the gate-level calibration found no lock at the measured drift (`logic_calibration_gaps`); 3.147 mW in a development run on 726c662 |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench |
-| standby_power | at most 100 µW | not printed, as power; 116.2 µW, missed, in the same development run |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench |
+| phase_error, N = 15 | ±70 ps | +21.44 ps | +43.28 ps | −0.05 ps | extracted ring, array and pulse gate, other blocks schematic, loop bench |
+| phase_error, N = 8 | ±70 ps | −157.83 ps, missed | +0.85 ps | −180.89 ps, missed | extracted ring, array and pulse gate, other blocks schematic, loop bench, at the trim's top (31) |
+| lock_corners, N = 15 and 8 | at least 10 cycles | 12 and 13 cycles | 11 and 14 cycles | 12 and 13 cycles | extracted ring, array and pulse gate, other blocks schematic, loop bench |
+| ref_spur, N = 15 | at most −35 dBc | −38.57 dBc | −28.35 dBc | −28.68 dBc | extracted ring, array and pulse gate, other blocks schematic, loop bench (the row is judged at tt) |
+| model_agreement, N = 15 | at most 20 % | 17.56 % | 13.82 % | refused (drift before the step 15.82 ps) | the loop bench's transistor run against the model from the same fits and codes, extracted ring, array and pulse gate, other blocks schematic |
+| model_agreement, N = 8 | at most 20 % | refused (drift before the step 11.33 ps) | 24.07 %, missed | refused (drift before the step 21.80 ps) | the same |
+| drift before the step, N = 15 and 8 | under 10 ps for model_agreement | 5.84 ps and 11.33 ps | 1.23 ps and 3.18 ps | 15.82 ps and 21.80 ps | extracted ring, array and pulse gate, other blocks schematic, loop bench |
+| analog supply power, N = 15 and 8 |  | 2.14 mW, 1.15 mW | 2.30 mW, 1.09 mW | 2.21 mW, 1.26 mW | extracted ring, array and pulse gate, other blocks schematic, loop bench (core without the logic) |
+| power, whole IP at 750 MHz | at most 10 mW | 3.191 mW (core 1.914, logic 1.040, output buffer 0.237; `lock` high 4 cycles after the release) |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench (the logic as kit cells in transistor-level slices) |
+| standby_power | at most 100 µW | 115.184 µW, missed (bias DAC 61.22, pulse gate 20.73 with `refc`'s load 12.56, sampler 5.19, parked logic 26.41, refresh 1.60) |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench |
 | jitter, 10 kHz to 25 MHz at 750 MHz | at most 8 ps | 16.987 ps, missed (bias 16.625, ring 2.921, FTL 1.384, quantization 1.244, chain 0.419) |  |  | model bench, the noise budget's estimate, extracted ring, array and pulse gate, other blocks schematic |
-| false_lock, 16 starts at N = 8 and 15 | 0 starts | 0 (worst residues 5.80 and 4.40 ps) | 0 (worst residues −9.60 and −3.20 ps) | 0 (worst residues 3.00 and 3.80 ps) | model bench (molinj_logic, judged against the settled lock's own phase), extracted ring, array and pulse gate, other blocks schematic |
-| model wake from the standby pin (the row reads the relock bench, not built) | at most 8 cycles | 10 cycles | 28 cycles | 11 cycles | model bench (molinj_logic, after a refresh and ±0.05 % of drift), extracted ring, array and pulse gate, other blocks schematic |
-| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 21, 0 |  |  | RTL, logic bench (Icarus, no corners) on ring tables from the extracted core |
-| logic_setup_slack, logic_hold_slack | at least 0 ns | −3.651 ns, missed, +0.142 ns |  |  | routed logic, flow bench (slow and fast libraries) |
+| false_lock, 16 starts at N = 8 and 15 | 0 starts | 0 (worst residues 4.40 and 4.40 ps) | 0 (worst residues −9.60 and −4.00 ps) | 0 (worst residues 4.40 and 5.20 ps) | model bench (molinj_logic, judged against the settled lock's own phase), extracted ring, array and pulse gate, other blocks schematic |
+| wake_lock, the worst of four wakes | at most 8 cycles | 10 cycles, missed (N = 15: 6 and 7; N = 8: 7 and 10) | 7 cycles (6, 6; 7, 6) | 12 cycles, missed (10, 9; 7, 12) | relock bench (molinj_logic in the model from preloaded entries, after a refresh and +0.05 % and −0.05 % of drift), extracted ring, array and pulse gate, other blocks schematic |
+| ratio_step_lock, 8 to 15, the worst of three drifts | at most 2 µs | 1.49 µs (no drift 1.37, +1 % 1.11, −1 % 1.49; 15 to 8: 1.17, 1.13, 1.39) | 1.55 µs (1.55, 1.13, 1.49; 15 to 8: 1.47, 1.39, 1.49) | 2.2 µs, missed: after −1 % the step did not settle in its 110 cycles (no drift 1.15, +1 % 1.17; 15 to 8: 1.17, 1.15, 1.47) | relock bench, the same |
+| band_table | 0 ratios | not run in CI; 4 (N = 9 to 12, −0.08 to −1.40 % below their lock range) in a development run of the table bench |  |  | table bench by hand (`make table`), model calibration on a ladder pinned at the N = 8 and 15 bands, transistor static points |
+| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 22, 0 |  |  | RTL, logic bench (Icarus, no corners) on ring tables from the extracted core |
+| logic_setup_slack, logic_hold_slack | at least 0 ns | −3.404 ns, missed, +0.067 ns |  |  | routed logic, flow bench (slow and fast libraries) |
 | logic_routing, logic_derate | 0 violations, at least 5 % | 0, 5.00 % |  |  | flow bench |
 | drawn_ring_top | at least 770 MHz | 1174.0 MHz | 922.4 MHz | 1484.2 MHz | extracted ring, array and pulse gate, osc bench of the drawn configuration |
 
@@ -69,8 +70,9 @@ run of the head's loop bench at tt, N = 15 printed the same figures as that run.
 | injarray | 2,454.8 µm² | 340.6 fF | 0 errors in both | match |
 | pulsegate | 11,198.8 µm² | 1,221.2 fF | 0 errors in both | match |
 
-The model's ratio step and the band table's check are not built yet: the wake, ratio-step and band-table
-rows read the relock and table benches, which `signoff/pending` lists as not built. The loop bench takes
+The wake and ratio-step rows read the relock bench in the model. The band-table row reads the table bench,
+which runs by hand in `signoff/molinj_table.toml` and not in CI, because its three corners would take CI
+past its CPU minutes; `signoff/pending` lists it. The loop bench takes
 its codes from the model's calibration of its ratio through `molinj_logic`. The blocks without rows:
 
 | figure | value | source and run |
@@ -142,10 +144,23 @@ alignment frozen through CTRL. The sweep starts from a settled lock: the first s
 the FTL has tracked in its last gear for 64 cycles with at least a quarter of its decisions each way,
 and each start is judged against that locked run's own phase in the same deck. A start is false when a
 judged cycle holds another count than N or when it settles more than 25 ps from the locked phase, and
-each start's residue is printed (`false_locks`, the slowest start as `start_lock_cycles`). Two wakes
-from the `standby` pin follow, after a parked interval with a refresh and a drift of +0.05 % and
-−0.05 % (`model.wake_lock_cycles`, which the wake row no longer reads: it reads the relock bench, not
-built yet). At tt it also runs the noise budget.
+each start's residue is printed (`false_locks`, the slowest start as `start_lock_cycles`). At tt it
+also runs the noise budget.
+
+The relock bench measures the same blocks and runs `molinj_logic` from preloaded entries. Each ratio's
+wake run locks, tracks to cycle 280, then parks twice with a refresh, drifting +0.05 % and −0.05 %, and
+wakes from the `standby` pin; a wake's figure is the later of `lock` high and the phase within 50 ps of
+its settled value. The mean FTL word and trim of the last 64 cycles before the first park become the
+entries of the ratio steps, because the static points' codes sit 1.0 to 1.2 codes from the model's lock
+and a step would carry that difference as drift. The steps run on one deck that holds a pulse gate path
+for each ratio, selected by `div_p`, and an oscillator that takes the injection of the ratio on `div_p`
+and its frequency from one ladder pinned at the N = 8 and 15 bands. The wrapper steps the ratio from 8 to
+15 once the loop has locked and tracked 20 cycles, and back after 110. A drift of ±1 % is present from the
+start and already carried in the FTL's first word, as if the loop had tracked it since calibration
+(following 1 % at 1/256 code a cycle would take over a thousand cycles). A step's figure is the later
+of `oe` high and the ring's phase within 50 ps of its settled value, counted from the ratio's change, and
+one that does not settle in its 110 cycles reads as the window, 2.2 µs. The table bench calibrates all eight ratios on that deck's kind with the
+ratios between 8 and 15 interpolated on the output period.
 
 The noise budget (`molinj/noise.py`, `make noise`) is an estimate: the ring's impulse sensitivity from
 small charge kicks, device noise from `.noise` at the cycle's bias points, the thermal noise that the
@@ -189,8 +204,9 @@ generates from ngspice sweeps of the kit's devices (`make tables`).
 ## Benches
 
 `signoff run signoff/molinj.toml` runs the benches that the specification's rows read: the ring, bands,
-loop and model benches at every corner, the ringbuf bench's 20 mismatch samples at ss, the power bench
-at tt, and the logic and flow benches once. `signoff run signoff/molinj_osc.toml` checks the drawn cells
+loop, model and relock benches at every corner, the ringbuf bench's 20 mismatch samples at ss, the power bench
+at tt, and the logic and flow benches once. The table bench, which the band-table row reads, stands in
+`signoff/molinj_table.toml` and runs by hand (`make table`), so that row is open in every CI run. `signoff run signoff/molinj_osc.toml` checks the drawn cells
 (DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen, extraction) and runs the osc bench
 at every corner. The pulse gate, output buffer and counter benches print figures that no row judges, so
 they are run by hand (`signoff sim`). The minutes are CPU minutes on this machine unless a row says
@@ -198,15 +214,16 @@ wall, with other simulations sharing it.
 
 | bench | command | what it does | CPU minutes a run: ceiling, CI run |
 |---|---|---|---|
-| ring | `make ring CORNER=...` | the ring inside the static-code core (the divider and counter cut to the stages on their taps, the counter's `refs` flop kept) on its real loads, injection off, the pulse gate at rest, at band 0, fine 0 and band 15, fine 63 in one ngspice session; prints `band_min_mhz` and `band_max_mhz` | 2; 1.00, 0.93 and 1.07 at tt, ss and ff |
-| bands | `make bands CORNER=...` | every band at fine codes 0 and 63 on the same deck in one session, each point on its earliest settled window after 4 or more skipped cycles, each as long as the point before needed; prints `band_overlap_pct` and the fine LSB at 400 and 750 MHz | 10; 7.04, 7.62 and 8.64 |
-| ringbuf | `make ringbuf CORNER=ss_125C_1v71` | the ring on its loads with injection off, the samplers and the output buffer into the pad load, the divider and counter as the capacitors their taps draw, biased by the bias DAC at the codes that a count of r5 periods puts within 0.5 % of 750 MHz, `oe` high; one run a mismatch sample; prints `duty_pct` over the last 24 periods | 0.6 a sample, 20 samples; 9.4 for the 20 samples |
-| loop | `make loop CORNER=... RATIO=...` | the blocks of its ratio measured once, the model's calibration of that ratio through `molinj_logic` from reset, then 20 reference cycles of the whole core on transistors with the tracking logic through d_cosim from those codes, a 100 ps step at cycle 5, judged on the last 10, and the model's run from the same fits and codes; prints the calibrated `band`, `word` and `trim` with their source, `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw`, `pre_step_drift_ps` and `model_error_pct` | 12; 16.4 and 17.1, 16.7 and 14.9, 21.3 and 21.4 at tt, ss and ff (N = 15 and 8) |
-| model | `make model CORNER=...` | the block measurements for N = 8 and 15, the fits, the behavioural loop's locked run, 16 starts of `molinj_logic` from a settled lock judged against its own phase, two wakes from the `standby` pin, and, at tt, the noise budget; prints `false_locks` with each residue, `start_lock_cycles`, `wake_lock_cycles` and, at tt, `jitter_rms_ps` with its terms | 10 (19 at tt); 32.5, 27.0 and 28.6 |
-| power | `make power` | at tt: the core on transistors woken from the stored codes and measured over the 4 cycles from the first reference edge with `lock` high, and the synthesised logic as kit cells in transistor-level slices replayed from a gate-level run over those cycles; parked likewise, the logic over its timer's 16-cycle period, with one refresh's energy over its interval; prints `active_mw`, `standby_uw`, their parts and `active_lock_cycles` | 20; stopped in its gate-level calibration, under a minute; 16.8 and 19.1 in development runs on 726c662 |
-| logic | `make logic` | the self-checking logic bench in Icarus around a behavioural core whose ring reads tables made from the bands bench on the extracted core, 21 named cases and the reset test; prints `failures`, `cases` and `reset_unknown_outputs` (no corners) | 2; about 1 |
-| flow | `make flow` | the kit's stock OpenROAD flow on `molinj_logic` (sky130hd, CORNERS = slow fast, a 5 % derate on cells and nets, 50 MHz on `refc`, two threads); prints `setup_slack_ns`, `hold_slack_ns`, `route_violations`, `derate_pct` and the worst path of each group from the flow's own reports (no corners) | 30; 27.8 (15.1 wall) |
-| osc | `make osc CORNER=...` | the drawn configuration's bench: the extracted ring, array and pulse gate with injection off, biased by copies of the bias DAC's output diodes at its band 15, fine 63 currents at that corner; prints `ring_top_mhz` and the two currents | 2.02, 1.83 and 1.80 |
+| ring | `make ring CORNER=...` | the ring inside the static-code core (the divider and counter cut to the stages on their taps, the counter's `refs` flop kept) on its real loads, injection off, the pulse gate at rest, at band 0, fine 0 and band 15, fine 63 in one ngspice session; prints `band_min_mhz` and `band_max_mhz` | 2; 0.78, 0.82 and 0.92 at tt, ss and ff |
+| bands | `make bands CORNER=...` | every band at fine codes 0 and 63 on the same deck in one session, each point on its earliest settled window after 4 or more skipped cycles, each as long as the point before needed; prints `band_overlap_pct` and the fine LSB at 400 and 750 MHz | 10; 7.14, 6.76 and 8.54 |
+| ringbuf | `make ringbuf CORNER=ss_125C_1v71` | the ring on its loads with injection off, the samplers and the output buffer into the pad load, the divider and counter as the capacitors their taps draw, biased by the bias DAC at the codes that a count of r5 periods puts within 0.5 % of 750 MHz, `oe` high; one run a mismatch sample; prints `duty_pct` over the last 24 periods | 0.6 a sample, 20 samples; 9.38 for the 20 samples |
+| loop | `make loop CORNER=... RATIO=...` | the blocks of its ratio measured once, the model's calibration of that ratio through `molinj_logic` from reset, then 20 reference cycles of the whole core on transistors with the tracking logic through d_cosim from those codes, a 100 ps step at cycle 5, judged on the last 10, and the model's run from the same fits and codes; prints the calibrated `band`, `word` and `trim` with their source, `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw`, `pre_step_drift_ps` and `model_error_pct` | 12; 15.65 and 14.55, 14.99 and 14.04, 20.29 and 18.61 at tt, ss and ff (N = 15 and 8) |
+| model | `make model CORNER=...` | the block measurements for N = 8 and 15, the fits, the behavioural loop's locked run, 16 starts of `molinj_logic` from a settled lock judged against its own phase, and, at tt, the noise budget; prints `false_locks` with each residue, `start_lock_cycles` and, at tt, `jitter_rms_ps` with its terms | 10 (19 at tt); 26.54, 21.12 and 24.61 |
+| relock | `make relock CORNER=...` | the block measurements for N = 8 and 15, the fits, then `molinj_logic` in the model from preloaded entries (the words and trims its wakes' loops tracked): two wakes a ratio from the `standby` pin after a parked interval with a refresh and +0.05 % and −0.05 % of drift, and the ratio steps 8 to 15 and 15 to 8 after no drift and +1 % and −1 %, on one deck of both ratios; prints `wake_lock_cycles` (the later of `lock` and the phase within 50 ps), `ratio_step_lock_us` (the worst 8 to 15 step) and each wake and step | 6; 18.47, 18.30 and 21.10 |
+| power | `make power` | at tt: the core on transistors woken from the stored codes and measured over the 4 cycles from the first reference edge with `lock` high, and the synthesised logic as kit cells in transistor-level slices replayed from a gate-level run over those cycles; parked likewise, the logic over its timer's 16-cycle period, with one refresh's energy over its interval; prints `active_mw`, `standby_uw`, their parts and `active_lock_cycles` | 20; 19.09 (the logic's slices 13.96, the core 4.72) |
+| logic | `make logic` | the self-checking logic bench in Icarus around a behavioural core whose ring reads tables made from the bands bench on the extracted core, 22 named cases and the reset test; prints `failures`, `cases` and `reset_unknown_outputs` (no corners) | 2; about 2 (the calibration drift case 46.9 s) |
+| flow | `make flow` | the kit's stock OpenROAD flow on `molinj_logic` (sky130hd, CORNERS = slow fast, a 5 % derate on cells and nets, 50 MHz on `refc`, two threads); prints `setup_slack_ns`, `hold_slack_ns`, `route_violations`, `derate_pct` and the worst path of each group from the flow's own reports (no corners) | 30; 31.1 (17.2 wall) |
+| osc | `make osc CORNER=...` | the drawn configuration's bench: the extracted ring, array and pulse gate with injection off, biased by copies of the bias DAC's output diodes at its band 15, fine 63 currents at that corner; prints `ring_top_mhz` and the two currents | 1.70, 1.81 and 1.86 |
 | pulsegate | `signoff sim signoff/molinj.toml pulsegate` | the core with `go` low for two reference cycles, then the release; prints `rest_edges`, `early_r5_edges`, `standby_uw` and the delays of `refs`, `refx`, `win` and the release | 2.1 to 3.1 a corner |
 | outbuf | `signoff sim signoff/molinj.toml outbuf` | the output buffer at 750 MHz with `oe` swept over 16 phases of the output period, and a power-up run with the held enable forced high while `run` is low; prints `min_pulse_ps`, `runt_count`, `lag_skew_ps`, `duty_pct`, `rest_clear_ps`, `rest_clk_out_edges` and `rest_clk_out_mv` | 2.0 a corner |
 | counter | `make counter CORNER=...` | the ring-cycle counter at N = 8 and 15 with one slipped window each way; prints `reads_exact`, `count_errors` and its power | 1.7 |
@@ -220,6 +237,7 @@ These are not run by the sign-off:
 | powerup | `make powerup` | the bias DAC with the stopped ring as load, the supply ramped from 0 in 1 µs and in 100 µs at band 0, fine 0 and band 15, fine 63, at each corner; prints nref, pfine and the reference current against the operating point, the settle time and `powerup_landed` | 0.6 CPU a corner |
 | injection | `make injection CORNER=...` | c(δ) of one injection at N = 8 and 15 with the array driven through the pulse gate's own window, at every INJ word (`INJECTION_WORDS=` picks some), each word's curve also less word 0's | 20.0 CPU at tt for words 0 and 8 on the drawn cells (development run on 62300ae); about 155 for every word by estimate |
 | events | `make events-presets RATIO=...`, `make wake-transistor`, `make ratio-step-transistor` | the core on transistors with the whole `molinj_logic` through d_cosim from a preloaded table (the codes of the loop bench's calibration in the model): a wake into N = 15 from the `standby` pin, and a ratio step from 8 to 15; prints the cycles from the pin to `lock` and to the phase within 50 ps of its settled value, or the microseconds of the step | 3.5 and 6.9 CPU for the presets at tt from the former search (the calibration's presets cost a block measurement, about 15); 43.0 for a wake of 90 cycles on the former wake sequence |
+| table | `make table CORNER=...` (`signoff/molinj_table.toml`) | the block measurements for N = 8 and 15, the model's calibration of all eight ratios through the sequencer (the ring law one ladder pinned at the N = 8 and 15 bands, the ratios between interpolated on the output period), the table read back through the register port, and one transistor static point a ratio at its read-back codes; prints `band_table_errors`, each ratio's free-running frequency, codes and margin, and the calibration's time | 54.7 CPU at tt (development run on the branch merged for the relock bench, ceiling 12): 17.8 in the block measurements, 30.4 in the calibration's 91.85 µs, 6.5 in the static points |
 
 ## Running it
 
@@ -261,11 +279,12 @@ among it, then `signoff run -j 3 signoff/molinj_osc.toml` with its layout fault,
 `signoff/pending`. The drawn configuration runs after the main one, because a core ngspice session holds
 about 1.1 GB and eight jobs already use most of the machine's 23 GB.
 
-The fresh-clone run of `bash .ci/run` of 92611e2 with an empty HOME took 50.7 minutes on this machine's
-eight cores and 272.9 CPU minutes (user and system time of the run and every process it started),
-within the 60 minutes and 300 CPU minutes budgeted. Its longest runs were the model bench at tt (32.5 CPU
-minutes) and the loop bench at ff (21.3 and 21.4); the bench table above gives each bench's CPU minutes
-from that run beside the ceiling the architecture sets for it.
+The fresh-clone run of `bash .ci/run` of e7890ff with an empty HOME took 50.7 minutes on this machine's
+eight cores and 326.3 CPU minutes (user and system time of the run and every process it started), within
+the 60 minutes but over the 300 CPU minutes budgeted, since the relock bench added 57.9. Its longest runs
+were the model bench at tt (26.5 CPU minutes), the flow (31.1 CPU minutes on two threads, 17.2 wall) and
+the relock bench at ff (21.1); the bench table above gives each bench's CPU minutes from that run beside
+the ceiling the architecture sets for it.
 
 Other targets: `make ring CORNER=ss_125C_1v71` runs one bench at one corner, `make bands`, `make loop RATIO=8`, `make
 model`, `make powerup`, `make counter`, `make logic`, `make synth` (the logic to sky130hd cells with Yosys, failing on any
