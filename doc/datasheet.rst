@@ -375,7 +375,7 @@ drawn configuration SIGNOFF PASS.
      - relock bench, the same
    * - band_table
      - 0 ratios
-     - not run in CI; 4 (N = 9 to 12, −0.08 to −1.40 % below their lock range) in a development run of the table bench
+     - not run in CI; 4 (N = 9 to 12, −0.08 to −1.40 % below their lock range) in a development run of the table bench at tt (commit 0a3ecef, before its merge)
      -
      -
      - table bench by hand (``make table``), model calibration on a ladder pinned at the N = 8 and 15 bands, transistor static points
