@@ -445,7 +445,8 @@ Plots
 .. figure:: lock_transient.png
 
    Phase of ``clk_out`` against ``ref`` by reference cycle in the transistor loop at tt, N = 15
-   (the 40-cycle run of an earlier revision on the schematic, ``make loop-plot``).
+   (the 40-cycle run of ``make loop-plot`` in a fresh clone of a2acf3b, on the model's calibrated codes,
+   extracted ring, array and pulse gate, other blocks schematic).
 
 .. figure:: phase_noise.png
 

@@ -647,7 +647,7 @@ listed in ``signoff/pending`` until built; G10's first attempt is in its row.
      - Every bench target and the main job draw and extract the layout first, the set-up installs gdstk,
        and the plot is titled by the extracted cells. The README's results come from one finished
        fresh-clone run.
-     - The README's set-up and ``make loop-plot`` in a fresh clone with an empty HOME (a development run of the main job, and the fresh clone of the CI run).
+     - The README's set-up and ``make loop-plot`` in a fresh clone of a2acf3b with an empty HOME (20.5 minutes, +16.00 ps, 18 settled cycles), and the fresh clone of the CI run.
    * - G19
      - The power bench stopped on 61 ``clk_out`` edges in its 4 averaged cycles, because the ring restarts
        from the wake 0.27 % fast and holds 16 edges in its first whole cycle.

@@ -92,7 +92,7 @@ Rows of the specification that are not met or not built yet are listed, each wit
 The plots: the tuning curves are the ring bench's at tt and ss on the geometric band ladder
 (schematic, the bias DAC's development runs in one ngspice session, `scripts/plot_tuning.py`); the lock
 transient at N = 15 is the main job's 40-cycle run at tt, the model's calibrated codes on the
-extracted ring, array and pulse gate (`make loop-plot` in a fresh clone of 2d47877 with an empty HOME); the lock transient at N = 8 is a development
+extracted ring, array and pulse gate (`make loop-plot` in a fresh clone of a2acf3b with an empty HOME); the lock transient at N = 8 is a development
 run of the loop bench at tt on the former mirror chain, the transistors beside the model from the same
 codes, the step at cycle 8 (`scripts/plot_loop.py`); the phase noise by source is the noise budget's
 estimate at tt over every edge, with the filter resistors' thermal noise and the FTL, on the fine DAC
@@ -262,10 +262,10 @@ the verdict, and exits with the run's status:
 make loop-plot
 ```
 
-The main job draws and extracts the layout first. In a fresh clone of 2d47877 with an empty HOME, the
-README's set-up and `make loop-plot` ran 28.4 minutes beside a CI run (23.3 CPU minutes) and read, on
-the model's calibrated codes (band 12, word 37.05, trim 31, the trim's top), +25.72 ps over cycles 30
-to 40, 17 settled cycles, −38.79 dBc, a model difference of 5.77 % and 0.18 ps of drift before the step.
+The main job draws and extracts the layout first. In a fresh clone of a2acf3b with an empty HOME, the
+README's set-up and `make loop-plot` ran 20.5 minutes (20.6 CPU minutes) and read, on the model's
+calibrated codes (band 12, word 37.11, trim 31, the trim's top), +16.00 ps over cycles 30 to 40, 18
+settled cycles, −38.60 dBc, a model difference of 9.29 % and 0.11 ps of drift before the step.
 
 Run the tests:
 
