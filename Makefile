@@ -90,7 +90,7 @@ noise:
 model: osdi extract
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model_$(CORNER)
 
-# the model's wakes and ratio steps, and its calibration of every ratio with the table's check
+# the model's wakes from the standby pin and its ratio steps between N = 8 and 15
 relock: osdi extract
 	signoff sim $(CONFIG) relock --corner $(CORNER) --out build/sim/relock_$(CORNER)
 
