@@ -32,7 +32,7 @@ divider, output buffer and counter are still schematics with estimated wire load
 a row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit e7890ff with an empty
 HOME (`signoff run -j 8 signoff/molinj.toml`, which ended SIGNOFF OPEN, then `signoff run -j 3
 signoff/molinj_osc.toml`, which ended SIGNOFF PASS), whose whole tables are in
-`build/signoff/*/spec/table.md` after such a run. The head differs from e7890ff in documents and in the
+`build/signoff/*/spec/table.md` after such a run. The head differs from e7890ff in documents, a Makefile comment and the
 reasons and project rows of the pending list.
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source |
