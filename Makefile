@@ -8,7 +8,7 @@ PYTHON ?= python3
 CORNER ?= tt_25C_1v80
 CONFIG := signoff/molinj.toml
 
-.PHONY: all tables test rtl-test osdi ring bands counter ringbuf loop injection dither noise powerup power logic-spice model relock table loop-plot logic synth flow signoff pending clean
+.PHONY: all tables test rtl-test osdi ring bands counter ringbuf loop injection dither noise powerup pulsegate power logic-spice model relock table loop-plot logic synth flow signoff pending clean
 
 all: test
 
@@ -113,6 +113,15 @@ powerup:
 	@status=0; for corner in $(POWERUP_CORNERS); do \
 		$(PYTHON) -c "import sys; sys.path.insert(0, 'scripts'); from pathlib import Path; import os; from sizing_tables import write_header; write_header('$$corner', Path(os.environ.get('PDK_ROOT', '/opt/pdk')), Path('build'))" && \
 		$(PYTHON) benches/powerup.py --corner $$corner --work build/sim/powerup_$$corner || status=1; \
+	done; exit $$status
+
+# pulse gate bench at N = 8 and 15 at each corner, one corner after another, with each run's figures
+PULSEGATE_CORNERS ?= tt_25C_1v80 ss_125C_1v71 ff_n40C_1v89
+pulsegate: extract
+	@status=0; for corner in $(PULSEGATE_CORNERS); do \
+		echo "pulsegate: $$corner"; \
+		signoff sim $(CONFIG) pulsegate --corner $$corner --out build/pulsegate/$$corner || status=1; \
+		grep -E '^[a-z0-9_]+ = ' build/pulsegate/$$corner/spec/pulsegate/$$corner/command.log || status=1; \
 	done; exit $$status
 
 loop: extract
