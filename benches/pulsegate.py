@@ -84,14 +84,17 @@ def tie(pin, level):
 
 
 def reference_source(vdd):
-    """PWL points of the reference: rising edges from FIRST_REF, half a cycle high."""
+    """PWL points of the reference: rising edges from FIRST_REF, half a cycle high, then high from the release edge."""
+    # Hold the reference high after the release edge. Its falling ramp there began 26 ps after an
+    # r5 edge at ss, N = 8, and ngspice stopped on a time step too small at that breakpoint; the
+    # period tau is taken from is then the ring's own, not one the falling edge shortens through the
+    # chain on the ring's rails.
     points = ["0 0"]
-    edge = FIRST_REF
-    while edge <= RELEASE_EDGE:
-        start = edge - EDGE / 2
-        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {vdd}",
-                   f"{start + T_REF / 2:.6e} {vdd}", f"{start + T_REF / 2 + EDGE:.6e} 0"]
-        edge += T_REF
+    for k in range(REST_CYCLES + 2):
+        start = FIRST_REF + k * T_REF - EDGE / 2
+        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {vdd}"]
+        if k < REST_CYCLES + 1:
+            points += [f"{start + T_REF / 2:.6e} {vdd}", f"{start + T_REF / 2 + EDGE:.6e} 0"]
     return f"pwl({' '.join(points)})"
 
 

@@ -127,3 +127,16 @@ def test_enabled_groups_follow_the_strength_word():
     assert pulsegate.enabled_groups(8) == ["xinj.g3"]
     assert pulsegate.enabled_groups(5) == ["xinj.g0", "xinj.g2"]
     assert pulsegate.enabled_groups(0) == []
+
+
+def test_reference_rises_at_the_release_edge_and_stays_high():
+    print("reference PWL from the first edge to the release edge")
+    values = [float(word) for word in pulsegate.reference_source(VDD)[4:-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    time = np.linspace(0, pulsegate.RELEASE_EDGE + 20e-9, 200001)
+    wave = np.interp(time, times, levels)
+    rises = pulsegate.measure.rising_edges(time, wave, VDD)
+    falls = pulsegate.measure.falling_edges(time, wave, VDD)
+    assert rises == pytest.approx(pulsegate.FIRST_REF + pulsegate.T_REF * np.arange(pulsegate.REST_CYCLES + 2))
+    assert rises[-1] == pytest.approx(pulsegate.RELEASE_EDGE)
+    assert len(falls) == pulsegate.REST_CYCLES + 1 and falls[-1] < pulsegate.RELEASE_EDGE
