@@ -445,7 +445,10 @@ corners where the findings showed.
        second attempt, on rails of its own with g opened on the copy's r5 edge, opened g −0.11 to +0.10τ from
        ``refx`` at every corner and gave −11.7 ps and 13 settled cycles at tt, N = 8 on the schematic. Drawn
        (commit 72186e7, kept in the history without its changes), its g opened +0.12 and +0.39τ after
-       ``refx`` at N = 8 and 15 at tt, and the loop read −77.7 and +136.6 ps (``pulsegate_window``).
+       ``refx`` at N = 8 and 15 at tt, and the loop read −77.7 and +136.6 ps (``pulsegate_window``). The
+       product's pulse gate bench runs at N = 8 and 15 at every corner on the calibrated codes (``make
+       pulsegate`` on 2814618, extracted cells): g3 opens −0.22, +0.07 and −0.45τ from ``refx`` at N = 8
+       and +0.57, +1.18 and +0.21τ at N = 15 at tt, ss and ff, and closes +2.76 to +4.38τ after it.
    * - F5
      - At N = 8 the first r5 edge after a release landed 0.6τ before ``refs``, because the ring copy's second
        pass ran through stages fresh from rest.
@@ -456,7 +459,9 @@ corners where the findings showed.
        and ratio. With it, the loop at tt gave N = 8 +79.2 ps with 0 settled cycles and N = 15 −31.1 dBc, and
        its bench stopped on a time step at ss, N = 15, so it was taken out. The second attempt's first edge
        landed +0.15 to +0.24τ after ``refs`` at every corner and ratio (its own bench, schematic). Drawn, it
-       landed +0.15τ after ``refs`` at N = 8 and +0.86τ at N = 15 at tt (``pulsegate_window``).
+       landed +0.15τ after ``refs`` at N = 8 and +0.86τ at N = 15 at tt (``pulsegate_window``). In the
+       product the first edge lands +1.67 to +1.88τ after ``refs`` at every corner and ratio (the pulse gate
+       bench at N = 8 and 15, ``make pulsegate`` on 2814618, extracted cells).
    * - F6
      - The jitter budget sampled only the edge before injection, left out the kit resistors' thermal noise and
        the FTL, and the bias chain's frequency noise is a hundred times the ring's own.

@@ -766,6 +766,14 @@ Pulse gate
        inference from two runs).
      - Open (``pulsegate_window``, ``pulsegate_drawn_delay``): the design is kept in the history without its
        changes (commit 72186e7) until its fixed delay is cut and it has run at ss and ff.
+   * - The pulse gate bench at N = 8 and 15 stopped with a time step too small at ss, N = 8 (extracted
+       cells, ``make pulsegate`` on 61176cd), at 74.925 ns, the start of the reference's falling ramp after
+       the release edge, 26 ps after an r5 rising edge.
+     - Not traced inside ngspice: KLU, ``itl4=50`` and ``abstol=1e-11`` failed the same way on copies of
+       the deck, while the ramp moved 10 ps later or left out passed.
+     - The bench holds the reference high after the release edge, so the periods it takes τ from are the
+       ring's own, without the falling edge's kick through the chain (the period moved by up to 1.6 ps,
+       edges before 75 ns did not move).
 
 Output buffer
 -------------

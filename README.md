@@ -80,7 +80,7 @@ its codes from the model's calibration of its ratio through `molinj_logic`. The 
 | fine DAC under the modulator's own sequences at band 9, largest excursion and mean error | excursion at most 0.27 codes at every carry and corner (0.61 before); mean error +0.52, +0.58 and +0.02 codes at word 15.71 and −0.35, −0.42 and −0.49 at 47.71 at tt, ss and ff, within 0.23 elsewhere | schematic, `make dither` at each corner on this fine DAC (`fine_dac_dither`) |
 | fine DAC static steps | within 0.006 LSB of the mean step at tt, bands 9 and 3; −0.30 LSB at ss, band 15 | schematic, `make dither`'s DC sweep |
 | bias DAC power-up, 1 µs and 100 µs ramps at two bands | within 13.3, 15.4 and 13.1 µs of a 1 µs ramp at tt, ss and ff, by the end of a 100 µs ramp; one DC solution | schematic, `make powerup` on this revision |
-| pulse gate at band 9, fine 49, trim 16: release, `refs`, `refx` and `win` after `ref`, standby power | schematic 953.7, 2083.6, 2246.1 and 2029.9 ps and 5.7 µW at tt; extracted 1500.5, 3135.7, 3375.4 and 3158.2 ps and 8.7 µW at tt (1521.4, 3117.8, 3371.1, 3157.2 ps at ss; 1422.6, 3001.1, 3217.2, 3008.6 ps at ff), where the drawn ring is also about 1.35 times slower | `signoff sim signoff/molinj.toml pulsegate` at each corner, development runs on the drawn pulse gate as it stands, with `--schematic` for the schematic |
+| pulse gate at N = 8 and 15 on the loop bench's calibrated codes (trim 31): g3 (word 8) opening and closing against `refx`, the first r5 edge after a release against `refs` (the lock point) and `refx`, in τ of the measured period, standby power | N = 8: g opens −0.22, +0.07 and −0.45τ and closes +3.02, +3.44 and +2.76τ from `refx` at tt, ss and ff; the first edge lands +1.80, +1.67 and +1.83τ after `refs` (+0.60, +0.38, +0.70τ after `refx`). N = 15: g opens +0.57, +1.18 and +0.21τ and closes +3.76, +4.38 and +3.39τ; the first edge lands +1.86, +1.87 and +1.88τ after `refs` (+0.45, +0.35, +0.58τ after `refx`). Standby 8.70, 8.33 and 9.50 µW. The architecture asks for the first edge within 0 to +0.5τ of the lock point and g at one fraction of τ at every band (`pulsegate_window`) | extracted ring, array and pulse gate, other blocks schematic, `make pulsegate` on 2814618 (3.0 to 3.8 CPU minutes a corner), the codes of the CI run of e7890ff |
 | output buffer at tt, ss and ff: shortest `clk_out` pulse over 16 `oe` phases, runts, `clk_lag` skew, duty with a kit buffer's fast edges driving it | 631.9, 611.1 and 648.8 ps, 0 runts, 0.21, 0.27 and 0.15 ps, 47.4, 45.8 and 48.7 % | schematic, `signoff sim ... outbuf` at each corner after the enable gate's pfets went to 2.8 µm (development runs) |
 | output buffer at power-up, tt, ss and ff: the held enable forced high with `run` low, then `clk_out`'s fall, its edges and its highest level until `run` rises | falls after 339.5, 469.2 and 247.2 ps, then 0 edges and at most 0.25 mV | schematic, the same runs |
 | counter, tt: reads of exactly N at N = 8 and 15, count errors | all exact, 0 | schematic, `signoff sim ... counter --corner tt_25C_1v80` on this revision |
@@ -224,7 +224,7 @@ wall, with other simulations sharing it.
 | logic | `make logic` | the self-checking logic bench in Icarus around a behavioural core whose ring reads tables made from the bands bench on the extracted core, 22 named cases and the reset test; prints `failures`, `cases` and `reset_unknown_outputs` (no corners) | 2; about 2 (the calibration drift case 46.9 s) |
 | flow | `make flow` | the kit's stock OpenROAD flow on `molinj_logic` (sky130hd, CORNERS = slow fast, a 5 % derate on cells and nets, 50 MHz on `refc`, two threads); prints `setup_slack_ns`, `hold_slack_ns`, `route_violations`, `derate_pct` and the worst path of each group from the flow's own reports (no corners) | 30; 31.1 (17.2 wall) |
 | osc | `make osc CORNER=...` | the drawn configuration's bench: the extracted ring, array and pulse gate with injection off, biased by copies of the bias DAC's output diodes at its band 15, fine 63 currents at that corner; prints `ring_top_mhz` and the two currents | 1.70, 1.81 and 1.86 |
-| pulsegate | `signoff sim signoff/molinj.toml pulsegate` | the core with `go` low for two reference cycles, then the release; prints `rest_edges`, `early_r5_edges`, `standby_uw` and the delays of `refs`, `refx`, `win` and the release | 2.1 to 3.1 a corner |
+| pulsegate | `make pulsegate` (`signoff sim signoff/molinj.toml pulsegate` at each corner) | the core at N = 8 and 15 on the loop bench's calibrated codes with `go` low for two reference cycles, then the release; prints, each with `_n8` or `_n15`, `rest_edges`, `early_r5_edges`, `standby_uw`, the delays of `refs`, `refx`, `win` and the release, the enabled g's opening and closing against `refx` and the first r5 edge against `refs` and `refx`, in τ and ps | 3.0 to 3.8 a corner |
 | outbuf | `signoff sim signoff/molinj.toml outbuf` | the output buffer at 750 MHz with `oe` swept over 16 phases of the output period, and a power-up run with the held enable forced high while `run` is low; prints `min_pulse_ps`, `runt_count`, `lag_skew_ps`, `duty_pct`, `rest_clear_ps`, `rest_clk_out_edges` and `rest_clk_out_mv` | 2.0 a corner |
 | counter | `make counter CORNER=...` | the ring-cycle counter at N = 8 and 15 with one slipped window each way; prints `reads_exact`, `count_errors` and its power | 1.7 |
 
@@ -288,7 +288,7 @@ the ceiling the architecture sets for it.
 
 Other targets: `make ring CORNER=ss_125C_1v71` runs one bench at one corner, `make bands`, `make loop RATIO=8`, `make
 model`, `make powerup`, `make counter`, `make logic`, `make synth` (the logic to sky130hd cells with Yosys, failing on any
-latch or warning), `make noise`, `make dither`, `make injection`, `make tables`, `make ringbuf`, `make power`, `make flow`, `make layout` (the GDS of the drawn cells under `build/gds`), `make extract` (their extraction with parallel fingers merged, which the core's benches read), `make osc` and `make layout-plot`. `make rtl-test` runs the
+latch or warning), `make noise`, `make dither`, `make injection`, `make tables`, `make ringbuf`, `make power`, `make pulsegate` (the pulse gate bench at the three corners), `make flow`, `make layout` (the GDS of the drawn cells under `build/gds`), `make extract` (their extraction with parallel fingers merged, which the core's benches read), `make osc` and `make layout-plot`. `make rtl-test` runs the
 logic's unit testbenches alone. `scripts/swap_study.py` runs the loop with behavioural stand-ins
 (`tests/cases/standins`) in place of any set of blocks.
 
