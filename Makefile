@@ -8,7 +8,7 @@ PYTHON ?= python3
 CORNER ?= tt_25C_1v80
 CONFIG := signoff/molinj.toml
 
-.PHONY: all tables test rtl-test osdi ring bands counter ringbuf loop injection dither noise powerup power logic-spice model relock table loop-plot logic synth flow signoff pending clean
+.PHONY: all tables test rtl-test osdi cosim ring bands counter ringbuf loop injection dither noise powerup power logic-spice model relock table loop-plot logic synth flow signoff pending clean
 
 all: test
 
@@ -29,6 +29,41 @@ osdi: build/model/oscillator.osdi
 build/model/oscillator.osdi: model/oscillator.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# the loop model's logic and the tracking loops as Verilator libraries for d_cosim, the model's
+# logic once for each refresh interval the model runs
+# Built with Verilator 5.032 (the Debian package, named by path because PATH may hold another first)
+# and g++ 12: verilator --cc --exe --build --timing --x-assign 0 --x-initial 0, -O2 -fPIC, linked -shared.
+VERILATOR ?= /usr/bin/verilator
+NGSPICE_SHIM ?= /usr/local/share/ngspice/scripts/src
+COSIM_REFRESH := 20 1000
+COSIM_DIR ?= build/cosim
+COSIM_FLAGS = --cc --exe --build -j 1 --timing --x-assign 0 --x-initial 0 -Wno-fatal -Wno-lint -Wno-style \
+	--prefix Vcosim --Mdir $(basename $@) -o $(notdir $@) -LDFLAGS -shared
+LOGIC_COSIM_SOURCES := model/model_cosim.sv model/model_logic.sv $(filter-out rtl/molinj_track.sv,$(wildcard rtl/*.sv)) \
+	model/cosim_shim.cpp
+TRACK_COSIM_SOURCES := model/track_cosim.sv rtl/ftl.sv rtl/dsm.sv rtl/align.sv rtl/molinj_track.sv model/cosim_shim.cpp
+
+# one library from its top, sources, input and output pin counts and further flags, with a list of
+# the sources' digests that the benches check it by
+define cosim_library
+	rm -rf $(basename $@)
+	mkdir -p $(COSIM_DIR)
+	$(VERILATOR) $(COSIM_FLAGS) --top-module $(1) -CFLAGS "-fPIC -O2 -I$(NGSPICE_SHIM) -DCOSIM_INPUTS=$(3) -DCOSIM_OUTPUTS=$(4)" \
+		$(5) $(2) > $(basename $@).log
+	cp $(basename $@)/$(notdir $@) $@
+	sha256sum $(2) > $(basename $@).sources
+endef
+
+cosim: $(COSIM_REFRESH:%=$(COSIM_DIR)/model_logic_r%.so) $(COSIM_DIR)/track_logic.so
+
+# The wrapper's ring-cycle counter sets its window flag on refs and clears it on r5, which Verilator
+# reports as MULTIDRIVEN.
+$(COSIM_DIR)/model_logic_r%.so: $(LOGIC_COSIM_SOURCES) Makefile
+	$(call cosim_library,model_cosim,$(LOGIC_COSIM_SOURCES),25,36,-Wno-MULTIDRIVEN +define+MODEL_REFRESH_CYCLES=$*)
+
+$(COSIM_DIR)/track_logic.so: $(TRACK_COSIM_SOURCES) Makefile
+	$(call cosim_library,track_cosim,$(TRACK_COSIM_SOURCES),6,11)
 
 RATIO ?= 15
 
@@ -87,15 +122,15 @@ noise:
 	SIGNOFF_HEADER=build/header_$(CORNER).spice SIGNOFF_NETLIST=build/noise/cells.spice SIGNOFF_DIR=build/sim/noise_$(CORNER) \
 		SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m molinj.noise --command "make noise CORNER=$(CORNER)" $(if $(NOISE_PLOT),--plot $(NOISE_PLOT))
 
-model: osdi extract
+model: osdi cosim extract
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model_$(CORNER)
 
 # the model's wakes from the standby pin and its ratio steps between N = 8 and 15
-relock: osdi extract
+relock: osdi cosim extract
 	signoff sim $(CONFIG) relock --corner $(CORNER) --out build/sim/relock_$(CORNER)
 
 # the table bench stands in a configuration of its own, which CI does not run
-table: osdi extract
+table: osdi cosim extract
 	signoff sim signoff/molinj_table.toml table --corner $(CORNER) --out build/sim/table_$(CORNER)
 
 # fine DAC static sweep and the modulator's sequences at each major carry, at the band nearest 750 MHz
@@ -115,7 +150,7 @@ powerup:
 		$(PYTHON) benches/powerup.py --corner $$corner --work build/sim/powerup_$$corner || status=1; \
 	done; exit $$status
 
-loop: extract
+loop: cosim extract
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(RATIO) --out build/sim/loop_$(CORNER)
 
 # locked loop at tt with its lock-transient plot in build/plots

@@ -5,7 +5,6 @@ import argparse
 import importlib.util
 import math
 import os
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -172,16 +171,11 @@ class Bench:
                 "xref ref_in 0 0 vddd vddd ref_pin sky130_fd_sc_hd__clkbuf_4\n")
 
     def logic(self, word, dly, ftl_enable, align_enable, align_until=None):
-        """Compile the tracking logic with its presets and instantiate it through d_cosim."""
-        vvp = self.work / f"track_{self.runs}.vvp"
-        sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-        command = ["iverilog", "-g2012", "-s", "molinj_track", "-o", str(vvp),
-                   f"-Pmolinj_track.PRESET_WORD={word}", f"-Pmolinj_track.PRESET_DLY={dly}", *sources]
-        result = subprocess.run(command, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise ngspice.SimulationError(f"iverilog failed: {result.stderr.strip()}")
-        # ngspice folds model strings to lower case, so the vvp file is named relative to the run folder
-        fragment = (ROOT / "benches/lib/track_cosim.spice").read_text().replace("@VVP@", vvp.name)
+        """Instantiate the tracking logic with its presets through d_cosim."""
+        library = model.cosim_library(model.TRACK_LIBRARY, self.work)
+        # ngspice folds model strings to lower case, so the library is named relative to the run folder
+        fragment = ((ROOT / "benches/lib/track_cosim.spice").read_text().replace("@LIBRARY@", library.name)
+                    .replace("@WORD@", str(word)).replace("@DLY@", str(dly)))
         fragment = fragment.replace("\n@HOLD@\n", "\n" + self.hold(word >> 8, dly) + "\n")
         enables = self.ties_logic(ftl_enable, align_enable, align_until)
         return "\n".join([

@@ -2,8 +2,14 @@
 
 `timescale 1ps/1ps
 
+// The co-simulation build sets the refresh interval here, because Verilator 5.032 faults on a
+// specialized copy of a module that writes into generate blocks of another.
+`ifndef MODEL_REFRESH_CYCLES
+`define MODEL_REFRESH_CYCLES 50000
+`endif
+
 module model_logic #(
-  parameter int REFRESH_CYCLES = 50000,
+  parameter int REFRESH_CYCLES = `MODEL_REFRESH_CYCLES,
   // table loaded as the reset is released, from an earlier calibration run
   parameter bit          PRELOAD = 1'b0,
   parameter logic [31:0] PRELOAD_BAND = 32'd0,
@@ -54,6 +60,34 @@ module model_logic #(
 );
 
   int events;
+
+  // run settings
+  // A plusarg (+name:value) overrides each parameter, so that one build of the co-simulation
+  // library serves every run. ngspice would read an equals sign in sim_args as a parameter.
+  function automatic int setting(string name, int preset);
+    int value;
+    return $value$plusargs({name, ":%d"}, value) ? value : preset;
+  endfunction
+
+  function automatic logic [111:0] field_setting(string name, logic [111:0] preset);
+    logic [111:0] value;
+    return $value$plusargs({name, ":%h"}, value) ? value : preset;
+  endfunction
+
+  bit            load_table = bit'(setting("preload", int'(PRELOAD)));
+  logic [31:0]   load_band = 32'(field_setting("preload_band", 112'(PRELOAD_BAND)));
+  logic [111:0]  load_word = field_setting("preload_word", PRELOAD_WORD);
+  logic [39:0]   load_dly = 40'(field_setting("preload_dly", 112'(PRELOAD_DLY)));
+  logic [111:0]  load_step_up = field_setting("preload_step_up", PRELOAD_STEP_UP);
+  logic [111:0]  load_step_down = field_setting("preload_step_down", PRELOAD_STEP_DOWN);
+  int            cal_entry = setting("cal_entry", CAL_ENTRY);
+  bit            read_back = bit'(setting("read_back", int'(READ_BACK)));
+  bit            steps = bit'(setting("steps", int'(STEPS)));
+  int            step_low = setting("step_low", STEP_LOW);
+  int            step_high = setting("step_high", STEP_HIGH);
+  int            settle_cycles = setting("settle_cycles", SETTLE_CYCLES);
+  int            step_cycles = setting("step_cycles", STEP_CYCLES);
+  int            drift_word = setting("drift_word", DRIFT_WORD);
 
   logic [4:0] count;
   logic [5:0] edges;
@@ -139,19 +173,19 @@ module model_logic #(
   // sequencer then leaves IDLE as it does after its own calibration.
   for (genvar entry = 0; entry < 8; entry++) begin : preload
     initial begin
-      if (PRELOAD) begin
+      if (load_table) begin
         @(posedge logic_core.reset_n);
-        logic_core.entries.slot[entry].stored = {1'b0, 1'b1, PRELOAD_BAND[4 * entry +: 4],
-                                                 PRELOAD_WORD[14 * entry +: 14], PRELOAD_DLY[5 * entry +: 5],
-                                                 PRELOAD_STEP_UP[14 * entry +: 14],
-                                                 PRELOAD_STEP_DOWN[14 * entry +: 14]};
+        logic_core.entries.slot[entry].stored = {1'b0, 1'b1, load_band[4 * entry +: 4],
+                                                 load_word[14 * entry +: 14], load_dly[5 * entry +: 5],
+                                                 load_step_up[14 * entry +: 14],
+                                                 load_step_down[14 * entry +: 14]};
       end
     end
   end
 
   // The calibration flag is set a step after the entries, so the table logged on it is the loaded one.
   initial begin
-    if (PRELOAD) begin
+    if (load_table) begin
       @(posedge logic_core.reset_n);
       #1 logic_core.control.cal_done = 1'b1;
     end
@@ -165,10 +199,10 @@ module model_logic #(
   // on to the next entry, which the bench does not need.
   initial begin
     entry_finished = 1'b0;
-    if (CAL_ENTRY >= 0) begin
+    if (cal_entry >= 0) begin
       wait (logic_core.control.state == 4'd2 && logic_core.search.phase != 4'd0);
-      #1 logic_core.control.cal_entry = 3'(CAL_ENTRY);
-      wait (logic_core.control.table_write === 1'b1 && logic_core.control.table_write_entry == 3'(CAL_ENTRY));
+      #1 logic_core.control.cal_entry = 3'(cal_entry);
+      wait (logic_core.control.table_write === 1'b1 && logic_core.control.table_write_entry == 3'(cal_entry));
       @(posedge refc);
       #1;
       $fflush(events);
@@ -181,9 +215,9 @@ module model_logic #(
   // the loop where tracking would have taken it after a drift since calibration, which the FTL's
   // tracking step would need over a thousand cycles to reach.
   initial begin
-    if (DRIFT_WORD != 0) begin
+    if (drift_word != 0) begin
       wait (logic_core.control.ftl_load === 1'b1);
-      #1 logic_core.control.ftl_load_word = 14'($signed({1'b0, logic_core.control.ftl_load_word}) + DRIFT_WORD);
+      #1 logic_core.control.ftl_load_word = 14'($signed({1'b0, logic_core.control.ftl_load_word}) + drift_word);
     end
   end
 
@@ -194,17 +228,17 @@ module model_logic #(
   initial begin
     scripted        = 1'b0;
     script_finished = 1'b0;
-    script_ratio    = 4'(STEP_LOW);
+    script_ratio    = 4'(step_low);
     script_addr     = 4'd0;
     script_wdata    = 8'd0;
     script_write    = 1'b0;
-    if (READ_BACK || STEPS) begin
+    if (read_back || steps) begin
       wait (logic_core.cal_done === 1'b1);
       @(posedge refc);
       @(negedge refc);
       script_ratio = ratio;
       scripted     = 1'b1;
-      if (READ_BACK) begin
+      if (read_back) begin
         for (int entry = 0; entry < 8; entry++) begin
           script_addr  = 4'd3;
           script_wdata = 8'(entry);
@@ -219,13 +253,13 @@ module model_logic #(
         end
         script_addr = 4'd0;
       end
-      if (STEPS) begin
+      if (steps) begin
         wait (lock === 1'b1);
-        repeat (SETTLE_CYCLES) @(negedge refc);
-        script_ratio = 4'(STEP_HIGH);
-        repeat (STEP_CYCLES) @(negedge refc);
-        script_ratio = 4'(STEP_LOW);
-        repeat (STEP_CYCLES) @(negedge refc);
+        repeat (settle_cycles) @(negedge refc);
+        script_ratio = 4'(step_high);
+        repeat (step_cycles) @(negedge refc);
+        script_ratio = 4'(step_low);
+        repeat (step_cycles) @(negedge refc);
       end
       repeat (2) @(negedge refc);
       $fflush(events);
@@ -235,7 +269,10 @@ module model_logic #(
 
   // log the events the bench measures
   initial begin
-    events = $fopen(EVENTS, "w");
+    string name;
+    if (!$value$plusargs("events:%s", name))
+      name = EVENTS;
+    events = $fopen(name, "w");
   end
 
   always @(posedge r5) $fdisplay(events, "r %0t", $time);

@@ -1,5 +1,6 @@
 """Behavioural loop model."""
 
+import hashlib
 import importlib.util
 import math
 import os
@@ -17,6 +18,10 @@ from molinj import measure, ngspice, noise
 ROOT = Path(__file__).resolve().parent.parent
 OSCILLATOR_SOURCE = ROOT / "model/oscillator.va"
 LOGIC_FRAGMENT = ROOT / "model/track_logic.spice"
+# the tracking loops' Verilator top, built by make cosim
+TRACK_LIBRARY = "track_logic"
+TRACK_TOP = ROOT / "model/track_cosim.sv"
+TRACK_MODULES = ("ftl", "dsm", "align", "molinj_track")
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -1116,20 +1121,15 @@ class LoopModel:
         ])
 
     def logic(self, word, trim, ftl_enable, align_enable, align_until=None):
-        vvp = self.work / f"model_track_{self.ratio}_{self.runs}.vvp"
-        sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-        command = ["iverilog", "-g2012", "-s", "molinj_track", "-o", str(vvp),
-                   f"-Pmolinj_track.PRESET_WORD={word}", f"-Pmolinj_track.PRESET_DLY={trim}", *sources]
-        result = subprocess.run(command, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise ngspice.SimulationError(f"iverilog failed: {result.stderr.strip()}")
+        library = cosim_library(TRACK_LIBRARY, self.work)
         hold = []
         for name, value, width in (("fine", word >> 8, 6), ("dly", trim, 5)):
             for bit in range(width):
                 gate, start = ("track_or", "d_start_bar") if (value >> bit) & 1 else ("track_and", "d_start")
                 hold.append(f"a_hold_{name}{bit} [d_{name}{bit} {start}] h_{name}{bit} {gate}")
-        # ngspice folds model strings to lower case, so the vvp file is named relative to the run folder
-        fragment = LOGIC_FRAGMENT.read_text().replace("@VVP@", vvp.name).replace("@HOLD@", "\n".join(hold))
+        # ngspice folds model strings to lower case, so the library is named relative to the run folder
+        fragment = (LOGIC_FRAGMENT.read_text().replace("@LIBRARY@", library.name).replace("@WORD@", str(word))
+                    .replace("@DLY@", str(trim)).replace("@HOLD@", "\n".join(hold)))
         pins = " ".join(["d_refc", "d_rst_n", "d_ftl_en", "d_align_en", "d_early", "d_lag", "d_start"]
                         + [f"h_fine{k}" for k in range(6)] + [f"h_dly{k}" for k in range(5)])
         return "\n".join([
@@ -1216,6 +1216,35 @@ def oscillator_library(work):
     result = subprocess.run(["openvaf", str(OSCILLATOR_SOURCE), "-o", str(target)], capture_output=True, text=True)
     if result.returncode != 0 or not target.is_file():
         raise ngspice.SimulationError(f"openvaf failed on {OSCILLATOR_SOURCE}: {result.stderr.strip()}")
+    return target
+
+
+def cosim_sources(name):
+    """The files a Verilator library of make cosim is built from, as the Makefile lists them."""
+    if name == TRACK_LIBRARY:
+        return [TRACK_TOP, *(ROOT / "rtl" / f"{module}.sv" for module in TRACK_MODULES), COSIM_SHIM]
+    rtl = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "molinj_track.sv")
+    return [LOGIC_TOP, LOGIC_WRAPPER, *rtl, COSIM_SHIM]
+
+
+def cosim_library(name, work):
+    """Copy a Verilator library of make cosim into the run folder, once its build matches the sources."""
+    library = COSIM_BUILD / f"{name}.so"
+    stamp = COSIM_BUILD / f"{name}.sources"
+    if not library.is_file() or not stamp.is_file():
+        raise ngspice.SimulationError(f"{library} is not built; run make cosim")
+    built = {}
+    for line in stamp.read_text().splitlines():
+        digest, _, path = line.partition("  ")
+        built[(ROOT / path).resolve()] = digest
+    sources = cosim_sources(name)
+    for path in sources:
+        if built.get(path.resolve()) != hashlib.sha256(path.read_bytes()).hexdigest():
+            raise ngspice.SimulationError(f"{library} was built from another {path.relative_to(ROOT)}; run make cosim")
+    if len(built) != len(sources):
+        raise ngspice.SimulationError(f"{library} was built from another set of sources; run make cosim")
+    target = Path(work) / library.name
+    shutil.copyfile(library, target)
     return target
 
 
@@ -1423,6 +1452,10 @@ def report_blocks(block):
 # loop model with the product's logic
 
 LOGIC_WRAPPER = ROOT / "model/model_logic.sv"
+# Verilator's top and shim, built by make cosim into COSIM_BUILD
+LOGIC_TOP = ROOT / "model/model_cosim.sv"
+COSIM_SHIM = ROOT / "model/cosim_shim.cpp"
+COSIM_BUILD = ROOT / "build/cosim"
 # The reference starts after this much time, so the operating point has settled before refc runs.
 REF_START = 2e-9
 RESET_CYCLES = 3
@@ -1760,37 +1793,31 @@ class LogicModel(LoopModel):
         ])
 
     def logic(self, name, table=None, cal_entry=None, script=None):
-        vvp = self.work / f"{name}.vvp"
-        sources = [str(LOGIC_WRAPPER)] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-        parameters = [f"-Pmodel_logic.REFRESH_CYCLES={self.refresh_cycles}", f'-Pmodel_logic.EVENTS="{name}.events"']
+        library = cosim_library(f"model_logic_r{self.refresh_cycles}", self.work)
+        settings = {"events": f"{name}.events"}
         if cal_entry is not None:
-            parameters.append(f"-Pmodel_logic.CAL_ENTRY={cal_entry}")
-        parameters += [f"-Pmodel_logic.{key}={value}" for key, value in (script or {}).items()]
+            settings["cal_entry"] = cal_entry
+        settings.update({key.lower(): value for key, value in (script or {}).items()})
         if table is not None:
             def packed(field, width):
                 return sum(getattr(table[k], field) << (width * k) for k in range(8))
-            parameters += ["-Pmodel_logic.PRELOAD=1", f"-Pmodel_logic.PRELOAD_BAND={packed('band', 4)}",
-                           f"-Pmodel_logic.PRELOAD_WORD={packed('word', 14)}",
-                           f"-Pmodel_logic.PRELOAD_DLY={packed('dly', 5)}",
-                           f"-Pmodel_logic.PRELOAD_STEP_UP={packed('step_up', 14)}",
-                           f"-Pmodel_logic.PRELOAD_STEP_DOWN={packed('step_down', 14)}"]
-        command = ["iverilog", "-g2012", "-s", "model_logic", "-o", str(vvp), *parameters, *sources]
-        result = subprocess.run(command, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise ngspice.SimulationError(f"iverilog failed: {result.stderr.strip()}")
+            settings["preload"] = 1
+            for field, width in (("band", 4), ("word", 14), ("dly", 5), ("step_up", 14), ("step_down", 14)):
+                settings[f"preload_{field}"] = f"{packed(field, width):x}"
+        plusargs = " ".join(f'"+{key}:{value}"' for key, value in settings.items())
         inputs = (["d_refc", "d_rst_n", "d_standby", "d_cfg_write", "r5_d", "refs_clock", "d_run", "d_early", "d_lag"]
                   + [f"d_ratio{k}" for k in (3, 2, 1, 0)] + [f"d_addr{k}" for k in (3, 2, 1, 0)]
                   + [f"d_wdata{k}" for k in range(7, -1, -1)])
-        # The shim maps each bus most significant bit first.
+        # model_cosim packs the pins into one vector each way in this order, most significant bit first.
         outputs = (["d_lock", "d_fast", "d_low", "d_go", "d_oe"] + [f"d_band{k}" for k in (3, 2, 1, 0)]
                    + [f"h_fine{k}" for k in range(5, -1, -1)] + [f"d_str{k}" for k in (3, 2, 1, 0)]
                    + [f"h_dly{k}" for k in range(4, -1, -1)] + [f"d_divp{k}" for k in (2, 1, 0)]
                    + [f"d_rdata{k}" for k in range(7, -1, -1)] + ["d_finished"])
-        # ngspice folds model strings to lower case, so the vvp file is named relative to the run folder
+        # ngspice folds model strings to lower case, so the library is named relative to the run folder
         return "\n".join([
             "* molinj_logic with the ring-cycle counter",
             f"a_logic [{' '.join(inputs)}] [{' '.join(outputs)}] model_logic",
-            f".model model_logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp.name}\"] delay={GATE_DELAY}",
+            f".model model_logic d_cosim simulation=\"./{library.name}\" sim_args=[{plusargs}] delay={GATE_DELAY}",
             # the wrapper raises finished once a calibration of one entry has stored it, or its script is done
             "a_finished [d_finished] [finished] code_bridge",
         ])

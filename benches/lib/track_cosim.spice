@@ -1,9 +1,8 @@
 * tracking logic through d_cosim
 
-* The bench replaces @VVP@ with the path of a vvp file compiled from rtl/ with
-* iverilog -g2012 -s molinj_track and the presets as -P parameters. The root
-* must be molinj_track alone, because the Icarus shim takes the first root
-* module's ports.
+* The bench replaces @LIBRARY@ with the Verilator library of molinj_track that
+* make cosim builds, copied into the run folder, and @WORD@ and @DLY@ with the
+* presets.
 
 .subckt track_cosim refc rst_n start ftl_en align_en early lag fine0 fine1 fine2 fine3 fine4 fine5
 + dly0 dly1 dly2 dly3 dly4 vdd vss
@@ -44,11 +43,12 @@ a_inputs [refc_in rst_n_held ftl_en_in align_en_in early_in lag_in]
 
 * logic
 * The model's own delay is 1 ps, so the kit buffers set the delay from refc
-* to the codes. The shim maps each bus most significant bit first, so fine[5]
-* and dly[4] lead their groups.
+* to the codes. The shim maps the pins onto one vector each way, most
+* significant bit first, so fine[5] and dly[4] lead their groups.
 a_logic [d_refc d_rst_n d_ftl_en d_align_en d_early d_lag]
 + [d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_dly4 d_dly3 d_dly2 d_dly1 d_dly0] track_logic
-.model track_logic d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=1p
+.model track_logic d_cosim simulation="./@LIBRARY@" sim_args=["+preset_word:@WORD@" "+preset_dly:@DLY@"]
++ delay=1p
 
 * preset hold
 * d_cosim sends no output before its first input event, so at the operating point every code
