@@ -155,7 +155,7 @@ loop: cosim extract
 
 # locked loop at tt with its lock-transient plot in build/plots
 # The bench reads the drawn cells' extraction, so the layout is drawn and extracted first.
-loop-plot: extract
+loop-plot: cosim extract
 	$(PYTHON) scripts/loop_plot.py --corner $(CORNER) --ratio $(RATIO)
 
 # drawn ring, injection array and pulse gate, and their plot
@@ -202,7 +202,7 @@ EVENTS_CORNER := tt_25C_1v80
 EVENTS_PRESETS = $(wildcard build/sim/events_presets_n$(1)/spec/events_presets/*/presets_n$(1).txt)
 .PHONY: events-presets wake-transistor ratio-step-transistor
 
-events-presets: extract
+events-presets: cosim extract
 	signoff sim $(CONFIG) events_presets --corner $(EVENTS_CORNER) --at ratio=$(RATIO) --out build/sim/events_presets_n$(RATIO)
 
 wake-transistor:
