@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from molinj import model, ngspice  # noqa: E402
 
 TRACK_DECK = ROOT / "tests/cases/cosim/track.spice"
+LOGIC_DECK = ROOT / "tests/cases/cosim/logic.spice"
 PRESET_WORD = 9500
 PRESET_DLY = 23
 
@@ -61,45 +62,88 @@ def test_cosim_library_refuses_a_build_of_other_sources(tmp_path, monkeypatch):
         model.cosim_library(model.TRACK_LIBRARY, tmp_path)
 
 
-def run_codes(work, model_line):
+def run_deck(deck, work, model_line, table):
     work.mkdir()
-    ngspice.run(TRACK_DECK.read_text().replace("@MODEL@", model_line), work, "track")
-    return np.loadtxt(work / "codes.dat")
+    ngspice.run(deck.read_text().replace("@MODEL@", model_line), work, deck.stem)
+    return np.loadtxt(work / table)
 
 
-def test_verilator_gives_the_codes_of_icarus(tmp_path):
+def both_shims(tmp_path, library, top, sources, parameters, plusargs, deck, table):
+    """The deck's table through the library that make cosim builds and through Icarus, at every time point."""
     for tool in ("verilator", "iverilog", "ngspice", "make"):
         assert shutil.which(tool), f"{tool} is not installed"
 
-    # build the tracking library as make cosim does
-    say("building the tracking logic with Verilator")
+    # build the library as make cosim does
+    say(f"building {library} with Verilator")
     build = tmp_path / "build"
-    result = subprocess.run(["make", "-C", str(ROOT), f"COSIM_DIR={build}", f"{build}/track_logic.so"],
+    result = subprocess.run(["make", "-C", str(ROOT), f"COSIM_DIR={build}", f"{build}/{library}.so"],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
 
-    # compile the same logic for Icarus with the presets as parameters
-    say("compiling the tracking logic with Icarus")
+    # compile the same logic for Icarus with the settings as parameters
+    say(f"compiling {top} with Icarus")
     icarus = tmp_path / "icarus"
     icarus.mkdir()
-    sources = [str(ROOT / "rtl" / f"{module}.sv") for module in model.TRACK_MODULES]
-    result = subprocess.run(["iverilog", "-g2012", "-s", "molinj_track", "-o", str(icarus / "track.vvp"),
-                             f"-Pmolinj_track.PRESET_WORD={PRESET_WORD}", f"-Pmolinj_track.PRESET_DLY={PRESET_DLY}",
-                             *sources], capture_output=True, text=True)
+    result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(icarus / "logic.vvp"),
+                             *(f"-P{top}.{key}={value}" for key, value in parameters.items()),
+                             *map(str, sources)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
 
     # run both through d_cosim
-    say("running the deck on Icarus")
-    reference = run_codes(icarus / "run", 'simulation="ivlng" sim_args=["../track.vvp"]')
-    say("running the deck on Verilator")
-    shutil.copyfile(build / "track_logic.so", tmp_path / "track_logic.so")
-    codes = run_codes(tmp_path / "verilator",
-                      f'simulation="../track_logic.so" sim_args=["+preset_word:{PRESET_WORD}" "+preset_dly:{PRESET_DLY}"]')
+    say(f"running {deck.name} on Icarus")
+    reference = run_deck(deck, icarus / "run", 'simulation="ivlng" sim_args=["../logic.vvp"]', table)
+    say(f"running {deck.name} on Verilator")
+    shutil.copyfile(build / f"{library}.so", tmp_path / f"{library}.so")
+    arguments = " ".join(f'"+{key}:{value}"' for key, value in plusargs.items())
+    table_values = run_deck(deck, tmp_path / "verilator", f'simulation="../{library}.so" sim_args=[{arguments}]',
+                            table)
+    assert table_values.shape == reference.shape
+    return reference, table_values, icarus / "run", tmp_path / "verilator"
+
+
+def levels(table, columns):
+    """Codes of groups of logic-level columns of a wrdata table, most significant first."""
+    bits = np.round(table[:, [2 * k + 1 for k in columns]] / 1.8)
+    return bits @ (2 ** np.arange(len(columns) - 1, -1, -1))
+
+
+def test_verilator_gives_the_codes_of_icarus(tmp_path):
+    sources = [ROOT / "rtl" / f"{module}.sv" for module in model.TRACK_MODULES]
+    reference, codes, _, _ = both_shims(
+        tmp_path, model.TRACK_LIBRARY, "molinj_track", sources,
+        {"PRESET_WORD": PRESET_WORD, "PRESET_DLY": PRESET_DLY},
+        {"preset_word": PRESET_WORD, "preset_dly": PRESET_DLY}, TRACK_DECK, "codes.dat")
 
     # compare every time point
-    assert codes.shape == reference.shape
     assert np.array_equal(codes, reference)
-    fine = np.unique(np.round(codes[:, 1:12:2] / 1.8) @ (2 ** np.arange(5, -1, -1)))
-    dly = np.unique(np.round(codes[:, 13:22:2] / 1.8) @ (2 ** np.arange(4, -1, -1)))
+    fine = np.unique(levels(codes, range(6)))
+    dly = np.unique(levels(codes, range(6, 11)))
     say(f"fine codes {fine.astype(int).tolist()}, trims {dly.astype(int).tolist()}")
     assert len(fine) > 2 and len(dly) > 2
+
+
+def timed_events(path, after):
+    """The wrapper's log lines from a time on, each kind in its own order."""
+    kinds = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields[0] != "entry" and int(fields[1]) > after:
+            kinds.setdefault(fields[0], []).append(line)
+    return kinds
+
+
+def test_verilator_gives_the_logic_of_icarus(tmp_path):
+    sources = [model.LOGIC_WRAPPER, *sorted(path for path in (ROOT / "rtl").glob("*.sv")
+                                            if path.name != "molinj_track.sv")]
+    reference, outputs, icarus, verilator = both_shims(
+        tmp_path, "model_logic_r1000", "model_logic", sources,
+        {"REFRESH_CYCLES": 1000, "CAL_ENTRY": 7, "EVENTS": '"logic.events"'},
+        {"events": "logic.events", "cal_entry": 7}, LOGIC_DECK, "outputs.dat")
+
+    # compare every time point and the log from the reset's release on
+    assert np.array_equal(outputs, reference)
+    released = 100000
+    assert timed_events(verilator / "logic.events", released) == timed_events(icarus / "logic.events", released)
+    bands = np.unique(levels(outputs, range(5, 9)))
+    say(f"bands {bands.astype(int).tolist()}, go rises {int(np.sum(np.diff(levels(outputs, [3])) > 0))} times")
+    assert len(bands) > 2
