@@ -1147,7 +1147,31 @@ Loop model
        past the end where the transistors' would not.
      - The bench runs at the codes the acquisition reached and says so. The end stop now counts as a
        reversal, so the entry is stored on the end code with its flag. The trim's range is still to widen.
-
+   * - Verilator 5.032 and 5.046 stopped with an internal fault when the model's refresh interval was set
+       as a parameter (``-G``, ``-pvalue``).
+     - The module holding the cross-module writes into ``cal_table``'s generate blocks gets specialized.
+     - The interval is ``model_logic``'s default, set by a define, and one library is built for each interval
+       the model runs (``make cosim``).
+   * - ngspice refused the co-simulation's run settings as ``+events=...``.
+     - ngspice reads ``=`` inside a model string as a parameter.
+     - The settings are plusargs written ``+name:value``.
+   * - The first calibration through Verilator never left IDLE.
+     - Verilator starts its flops at 0, so the reset synchroniser's X to 0 edge, which resets everything
+       behind it under Icarus, never came, and the registers never took their reset values.
+     - The Verilator wrapper starts ``rst_sync_n`` at 1.
+   * - The Icarus testbench of the model's logic stopped compiling.
+     - A variable named ``preload`` clashed with a generate block's name.
+     - Renamed ``load_table``.
+   * - Icarus 12 returned an empty string from a string function in a variable's initializer.
+     - Not traced in Icarus.
+     - The event file's name is read in an ``initial`` block.
+   * - ngspice's vlnggen shim could not serve the model's logic.
+     - It ignores ``sim_args``, frees its Verilator context at the end of set-up, and masks bits with a
+       32-bit ``1 << n`` where the model's output vector has 36 bits.
+     - ``model/cosim_shim.cpp`` replaces it and takes the Icarus shim's timing step for step; on the CI
+       run's calibration deck at tt, N = 15 both routes gave the same events, 3,931,149 accepted and 153
+       rejected time points, in 174.3 CPU seconds through Icarus and 88.2 through Verilator (development
+       runs on the branch merged as 7d04060). This closes the former ``cosim_handoff`` row.
 
 Layout
 ------

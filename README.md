@@ -136,7 +136,12 @@ as OSDI.
   points (refs, refx, the window, the trim step, the release, the buffer's delay).
 - Logic: `molinj_logic` itself through d_cosim (`model/model_logic.sv` wraps it with a ring-cycle
   counter and an event log) for the starts and wakes, and the tracking RTL (`rtl/molinj_track.sv`) for
-  the locked run and the loop bench's comparison.
+  the locked run and the loop bench's comparison, both built by Verilator into libraries that
+  `model/cosim_shim.cpp` hands to d_cosim (`make cosim`). The shim takes the Icarus shim's timing step
+  for step: on the same decks both routes gave the same events and time points, and the co-simulated
+  decks take about half the CPU (0.113 against 0.223 CPU seconds a reference cycle at tt, development
+  runs on the branch merged as 7d04060). Icarus still runs the RTL testbenches, the logic bench and the
+  transistor event benches.
 
 The model bench runs, for N = 8 and 15, a locked run from its codes with a start error and a step,
 then a sweep of 16 starts of `molinj_logic` from rest angles spread over one output period with the
@@ -242,7 +247,9 @@ These are not run by the sign-off:
 ## Running it
 
 You need the SKY130 PDK in `$PDK_ROOT` (sky130A), ngspice 45, OpenVAF, Icarus Verilog, Yosys and the
-`signoff` tool on your `PATH`. `signoff` is the project's sign-off: it runs the benches at every corner
+`signoff` tool on your `PATH`, and Debian's Verilator in `/usr/bin/verilator` with g++ for the model's
+co-simulation (`make cosim`, which the benches that run the model build first; `bash .ci/run` installs
+both from Debian where they are missing). `signoff` is the project's sign-off: it runs the benches at every corner
 and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
 
@@ -286,7 +293,8 @@ were the model bench at tt (26.5 CPU minutes), the flow (31.1 CPU minutes on two
 the relock bench at ff (21.1); the bench table above gives each bench's CPU minutes from that run beside
 the ceiling the architecture sets for it.
 
-Other targets: `make ring CORNER=ss_125C_1v71` runs one bench at one corner, `make bands`, `make loop RATIO=8`, `make
+Other targets: `make ring CORNER=ss_125C_1v71` runs one bench at one corner, `make cosim` (the model's
+logic and the tracking loops as Verilator libraries for d_cosim, under `build/cosim`), `make bands`, `make loop RATIO=8`, `make
 model`, `make powerup`, `make counter`, `make logic`, `make synth` (the logic to sky130hd cells with Yosys, failing on any
 latch or warning), `make noise`, `make dither`, `make injection`, `make tables`, `make ringbuf`, `make power`, `make pulsegate` (the pulse gate bench at the three corners), `make flow`, `make layout` (the GDS of the drawn cells under `build/gds`), `make extract` (their extraction with parallel fingers merged, which the core's benches read), `make osc` and `make layout-plot`. `make rtl-test` runs the
 logic's unit testbenches alone. `scripts/swap_study.py` runs the loop with behavioural stand-ins
