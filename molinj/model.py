@@ -1709,6 +1709,7 @@ class LogicModel(LoopModel):
         codes = [f"d_band{k}" for k in range(4)] + [f"h_fine{k}" for k in range(6)]
         analog = [f"band{k}" for k in range(4)] + [f"fine{k}" for k in range(6)]
         rest_pwl = f"pwl({' '.join(f'{t:.6e} {v:.6f}' for t, v in rest_points)})"
+        code_sources = [f"bband band_code 0 v=({band_code})/{self.vdd}", f"bfine fine_code 0 v=({fine_code})/{self.vdd}"]
         if self.several():
             law = self.law
             low, high = min(self.deck_blocks), max(self.deck_blocks)
@@ -1725,6 +1726,9 @@ class LogicModel(LoopModel):
             selected = [f"bselect select 0 v=(1/{ratio} - {1 / low:.9f})/({1 / high - 1 / low:.9f})",
                         f"vrest rest_moved 0 {rest_pwl}", f"brest rest 0 v=v(rest_moved) + {rest}"]
             select, theta_rest = "select", 0.0
+            if isinstance(law, PinnedLaw):
+                code_sources = pinned_sources(law, band_code, fine_code, self.vdd)
+                law = RingLaw(law.f_center, 0, 0, 1.0, 1.0)
             extra = (f" fine_gain_slope={law.fine_gain_slope:.6e}"
                      f" coupling_high={top.coupling:.6e} theta_center_high={top.theta_center:.6f}"
                      f" kappa_high={top.kappa:.4f} shape_high={top.shape:.4f} retard_high={top.retard:.6f}"
@@ -1742,8 +1746,7 @@ class LogicModel(LoopModel):
             f"a_codes [{' '.join(codes)} d_fast d_low] [{' '.join(analog)} fast low] code_bridge",
             f".model code_bridge dac_bridge(out_low=0 out_high={self.vdd} out_undef={self.vdd / 2} input_load=0"
             f" t_rise={DAC_EDGE} t_fall={DAC_EDGE})",
-            f"bband band_code 0 v=({band_code})/{self.vdd}",
-            f"bfine fine_code 0 v=({fine_code})/{self.vdd}",
+            *code_sources,
             f"vdrift drift 0 pwl({' '.join(f'{t:.6e} {v:.6e}' for t, v in drift_points)})",
             *selected,
             f"nring r5 run win band_code fine_code fast low drift rest {select} molinj_oscillator",
@@ -2248,6 +2251,130 @@ def ring_law(low, high):
     return RingLaw(low.f_center, low.band, low.fine_center, gain, low.fine_gain, slope)
 
 
+def band_curve(codes, gain=None, curvature=None):
+    """Level at mid code, LSB and curvature of ln f over one band's pinned codes.
+
+    Three or more codes give the quadratic by least squares. With fewer, the curvature (and with one
+    code the LSB too) is the one given, and the rest is solved through the codes."""
+    offsets = np.array([code - FINE_CENTER for code in codes], dtype=float)
+    logs = np.log(np.array([codes[code] for code in codes], dtype=float))
+    if len(codes) >= 3:
+        curvature, gain, level = np.polyfit(offsets, logs, 2)
+        return float(level), float(gain), float(curvature)
+    if curvature is None:
+        raise ValueError("a band of fewer than three pinned codes needs a curvature")
+    flattened = logs - curvature * offsets ** 2
+    if len(codes) == 2:
+        gain = float((flattened[1] - flattened[0]) / (offsets[1] - offsets[0]))
+    elif gain is None:
+        raise ValueError("a band of one pinned code needs an LSB")
+    return float(np.mean(flattened - gain * offsets)), float(gain), float(curvature)
+
+
+class PinnedLaw:
+    """Free-running frequency of every band and fine code from static points of the transistor ring.
+
+    ln f of each band is a quadratic in the fine code through that band's points. A band of two points
+    takes the curvature of the nearest band of three or more, and a band of one point its LSB as well.
+    A band without points lies on the line between the pinned bands on either side, or steps from the
+    outermost pinned band by the ladder's band step.
+    """
+
+    def __init__(self, pins, ladder):
+        self.pins = {band: dict(codes) for band, codes in sorted(pins.items()) if codes}
+        self.ladder = ladder
+        if not self.pins:
+            raise ValueError("the ring law has no pinned band")
+        for band, codes in self.pins.items():
+            if not all(math.isfinite(f) and f > 0 for f in codes.values()):
+                raise ValueError(f"band {band}: a pinned frequency is not positive")
+        full = {band: band_curve(codes) for band, codes in self.pins.items() if len(codes) >= 3}
+        sloped = {band for band, codes in self.pins.items() if len(codes) >= 2}
+
+        def borrowed(band):
+            if not full:
+                return self.ladder.fine_gain_at(band), 0.0
+            nearest = min(full, key=lambda known: (abs(known - band), known))
+            return full[nearest][1], full[nearest][2]
+
+        pinned = {}
+        for band, codes in self.pins.items():
+            if band in full:
+                pinned[band] = full[band]
+                continue
+            gain, curvature = borrowed(band)
+            pinned[band] = band_curve(codes, gain, curvature)
+        # a one-point band takes the LSB of the nearest band that measured one
+        for band, codes in self.pins.items():
+            if len(codes) == 1 and sloped:
+                nearest = min(sloped, key=lambda known: (abs(known - band), known))
+                pinned[band] = band_curve(codes, pinned[nearest][1], pinned[nearest][2])
+        self.curves = {}
+        for band in range(16):
+            if band in pinned:
+                self.curves[band] = pinned[band]
+                continue
+            below = [known for known in pinned if known < band]
+            above = [known for known in pinned if known > band]
+            gain, curvature = borrowed(band)
+            if below and above:
+                low, high = max(below), min(above)
+                share = (band - low) / (high - low)
+                level = pinned[low][0] + share * (pinned[high][0] - pinned[low][0])
+            else:
+                edge = max(below) if below else min(above)
+                level = pinned[edge][0] + self.ladder.band_gain * (band - edge)
+            self.curves[band] = (level, gain, curvature)
+        levels = [self.curves[band][0] for band in range(16)]
+        if any(b <= a for a, b in zip(levels, levels[1:])):
+            raise ValueError("the pinned ring law does not rise from band to band at mid code")
+        self.f_center = self.ladder.f_center
+        self.band_gain = float((self.curves[max(self.pins)][0] - self.curves[min(self.pins)][0])
+                               / max(max(self.pins) - min(self.pins), 1)) if len(self.pins) > 1 else ladder.band_gain
+
+    def fine_gain_at(self, band):
+        return self.curves[int(band)][1]
+
+    def frequency(self, band, code):
+        level, gain, curvature = self.curves[int(band)]
+        offset = code - FINE_CENTER
+        return math.exp(level + gain * offset + curvature * offset ** 2)
+
+    def code(self, band, frequency):
+        """Fine code, not rounded, that puts one band at a frequency, on the rising side of its curve."""
+        level, gain, curvature = self.curves[int(band)]
+        if gain <= 0:
+            raise ValueError(f"the fine LSB at band {band} is not positive")
+        target = math.log(frequency) - level
+        if abs(curvature) < 1e-12:
+            return FINE_CENTER + target / gain
+        discriminant = gain ** 2 + 4 * curvature * target
+        if discriminant < 0:
+            raise ValueError(f"band {band} never reaches {frequency / 1e6:.3f} MHz on its fine curve")
+        return FINE_CENTER + (math.sqrt(discriminant) - gain) / (2 * curvature)
+
+    def error(self, band, code, frequency):
+        """Share by which the law runs above a measured frequency."""
+        return self.frequency(band, code) / frequency - 1
+
+
+
+def pinned_sources(law, band_code, fine_code, vdd):
+    """Sources that hand the oscillator ln f of a pinned law, split into its band and fine parts.
+
+    The oscillator then runs with unit gains about code 0, so each part passes its own filter as the
+    codes did. Between whole band codes each coefficient moves linearly, as the code's edges pass."""
+    def table(column):
+        return ", ".join(f"{band}, {law.curves[band][column]:.9e}" for band in range(16))
+
+    offset = math.log(law.f_center)
+    levels = ", ".join(f"{band}, {law.curves[band][0] - offset:.9e}" for band in range(16))
+    return [f"bband_index band_index 0 v=({band_code})/{vdd}",
+            f"bfine_offset fine_offset 0 v=({fine_code})/{vdd} - {FINE_CENTER}",
+            f"bband band_code 0 v=pwl(v(band_index), {levels})",
+            f"bfine fine_code 0 v=pwl(v(band_index), {table(1)})*v(fine_offset)"
+            f" + pwl(v(band_index), {table(2)})*v(fine_offset)*v(fine_offset)"]
+
 def period_weight(ratio, low, high):
     """Share of the way from ratio low to ratio high, taken on the output period."""
     if low == high:
@@ -2289,6 +2416,83 @@ def interpolated_blocks(low, high, ratio, law, f_target):
     trim = int(np.clip(TRIM_CENTER - round(predicted / delays["trim_step"]), 0, 31))
     return RatioBlocks(ratio, band, int(math.floor(code * 256)), trim, f_target, f_target, code, law.fine_gain_at(band),
                        law.band_gain, low.tau_fine, delays, injection, t_out / 10, advance)
+
+
+# static points of the pinned law
+
+# The band search's short measurement counts ring cycles over 32 reference cycles. Two bands whose mid
+# codes lie within 2 of its counts of equally near the target can go either way, so both are pinned.
+SEARCH_SHORT_CYCLES = 32
+NEAR_TIE_COUNTS = 2
+
+def bracket(law, ratio):
+    """Bands whose mid codes lie on either side of N x 50 MHz, or the end band the target lies beyond."""
+    target = ratio * F_REF
+    below = [band for band in range(16) if law.frequency(band, FINE_CENTER) <= target]
+    if not below:
+        return [0]
+    return [max(below)] if max(below) == 15 else [max(below), max(below) + 1]
+
+
+def chosen_bands(law, ratio):
+    """Bands the band search can take for a ratio.
+
+    It takes the band of the pair around N x 50 MHz whose mid code lies nearer, so both are kept when
+    their distances differ by less than NEAR_TIE_COUNTS of its short count."""
+    pair = bracket(law, ratio)
+    if len(pair) == 1:
+        return pair
+    target = ratio * F_REF
+    below, above = (law.frequency(band, FINE_CENTER) for band in pair)
+    closer = ((above - target) - (target - below)) * SEARCH_SHORT_CYCLES / F_REF
+    if abs(closer) < NEAR_TIE_COUNTS:
+        return pair
+    return pair[1:] if closer < 0 else pair[:1]
+
+
+def pinned_law(blocks, low, high, ratios=range(8, 16)):
+    """Ring law pinned on static points at every band and fine code the calibration of the ratios measures.
+
+    The band search counts at mid code to pick a band, and at codes 0 and 63 of the chosen band and the
+    ends of its neighbours for its word and band steps, so those points are taken from the transistor
+    ring in the blocks' static-code session. Returns the law, the chosen bands and the points added."""
+    ladder = ring_law(low, high)
+    before = set(blocks.points)
+
+    def known():
+        pins = {}
+        for (band, code), point in blocks.points.items():
+            pins.setdefault(band, {})[code] = point.frequency
+        return PinnedLaw(pins, ladder)
+
+    def pin(band, code):
+        if (band, code) in blocks.points:
+            return
+        guess = known().frequency(band, code)
+        ratio = int(np.clip(round(guess / F_REF), min(ratios), max(ratios)))
+        blocks.timed("law", blocks.point, band, code, ratio, guess)
+
+    try:
+        # pin mid code on both sides of every target
+        for ratio in ratios:
+            for attempt in range(16):
+                missing = [band for band in bracket(known(), ratio) if (band, FINE_CENTER) not in blocks.points]
+                if not missing:
+                    break
+                for band in missing:
+                    pin(band, FINE_CENTER)
+            else:
+                raise ngspice.SimulationError(f"N = {ratio}: the mid-code bands around the target moved on every pin")
+
+        # pin both ends of every band that can be chosen, and the ends its band steps measure
+        chosen = sorted({band for ratio in ratios for band in chosen_bands(known(), ratio)})
+        for band in chosen:
+            for step, code in ((0, 0), (0, 63), (1, 0), (-1, 63)):
+                if 0 <= band + step <= 15:
+                    pin(band + step, code)
+    finally:
+        blocks.timed("law", blocks.close)
+    return known(), chosen, len(set(blocks.points) - before)
 
 
 def lock_range(blocks):
@@ -2436,7 +2640,19 @@ def relock_runs(core, blocks, measured, osdi, work):
 def table_runs(core, blocks, measured, osdi, work):
     """The model's calibration of every ratio, its table read back and each entry run free on transistors."""
     low, high = measured[8], measured[15]
-    law = ring_law(low, high)
+
+    # pin the ring law at every band and code the calibration can measure
+    part_start = cpu_seconds()
+    law, chosen, added = pinned_law(blocks, low, high)
+    print(f"table_law_points = {added}")
+    print(f"table_law_cpu_minutes = {(cpu_seconds() - part_start) / 60:.2f}")
+    say(f"bands the calibration can choose for N = 8 to 15: {', '.join(str(band) for band in chosen)}")
+    for band, codes in law.pins.items():
+        level, gain, curvature = law.curves[band]
+        residue = max(abs(law.error(band, code, f)) for code, f in codes.items())
+        say(f"band {band} pinned at fine {', '.join(str(code) for code in sorted(codes))}:"
+            f" {math.exp(level) / 1e6:.3f} MHz at mid code, LSB {gain * 100:.4f} %, curvature"
+            f" {curvature * 1e6:+.3f} ppm a code squared, largest residue {residue * 100:.4f} %")
     every = {ratio: interpolated_blocks(low, high, ratio, law, blocks.f_target(ratio)) for ratio in range(8, 16)}
     for ratio, block in every.items():
         say(f"N = {ratio}: law band {block.band}, fine {block.fine_center:.2f}, trim {block.trim},"
@@ -2461,6 +2677,7 @@ def table_runs(core, blocks, measured, osdi, work):
     # run the transistor ring free at each read-back code
     part_start = cpu_seconds()
     frequencies = {}
+    shared = sum(1 for ratio in range(8, 16) if readback[ratio][:2] in blocks.points)
     try:
         for ratio in range(8, 16):
             band, code, _, _ = readback[ratio]
@@ -2468,6 +2685,7 @@ def table_runs(core, blocks, measured, osdi, work):
     finally:
         blocks.close()
     print(f"table_points_cpu_minutes = {(cpu_seconds() - part_start) / 60:.2f}")
+    print(f"table_points_shared = {shared}")
     ranges = {ratio: lock_range(every[ratio]) for ratio in every}
     wrong = table_errors(readback, stored, frequencies, ranges)
     for ratio in range(8, 16):
@@ -2486,5 +2704,6 @@ def table_runs(core, blocks, measured, osdi, work):
         print(f"table_lock_low_mhz_n{ratio} = {lowest / 1e6:.3f}")
         print(f"table_lock_high_mhz_n{ratio} = {highest / 1e6:.3f}")
         print(f"table_margin_pct_n{ratio} = {margin * 100:.3f}")
+        print(f"table_law_error_pct_n{ratio} = {law.error(band, code, frequencies[ratio]) * 100:.3f}")
     print(f"band_table_errors = {len(wrong)}")
     return 0

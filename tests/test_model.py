@@ -652,6 +652,103 @@ def test_interpolated_blocks_take_the_band_nearest_mid_code_and_figures_on_the_p
     assert model.interpolated_blocks(low, high, 8, law, 400e6) is low
 
 
+
+# pinned ring law
+
+def fine_curve(band, code):
+    """A ring whose fine DAC bends and whose bands step unevenly, as the transistor ring does."""
+    offset = code - 32
+    return 460e6 * 1.115 ** (band - 8) * (1 + 0.0004 * (band - 8) ** 2) * math.exp(0.0022 * offset
+                                                                                    - 1.1e-5 * offset ** 2)
+
+
+def test_pinned_law_holds_every_pin_and_bends_between_them():
+    low = law_blocks(8, 7, fine_curve(7, 14), 14, 0.0022)
+    high = law_blocks(15, 12, fine_curve(12, 38), 38, 0.0022)
+    pins = {band: {code: fine_curve(band, code) for code in (0, 32, 63)} for band in range(6, 14)}
+    pins[5] = {32: fine_curve(5, 32)}
+    pins[14] = {0: fine_curve(14, 0), 63: fine_curve(14, 63)}
+    law = model.PinnedLaw(pins, model.ring_law(low, high))
+    print("the law against the ring at every code of bands 5 to 14")
+    for band in range(6, 14):
+        for code in range(64):
+            assert law.frequency(band, code) == pytest.approx(fine_curve(band, code), rel=1e-9)
+        assert law.code(band, fine_curve(band, 45)) == pytest.approx(45, abs=1e-6)
+    # bands of fewer points borrow the nearest full band's curvature, which this ring shares
+    for band in (5, 14):
+        assert law.frequency(band, 32) == pytest.approx(fine_curve(band, 32), rel=1e-9)
+        assert law.frequency(band, 10) == pytest.approx(fine_curve(band, 10), rel=2e-3)
+    assert law.frequency(14, 63) == pytest.approx(fine_curve(14, 63), rel=1e-9)
+    # a band past the pins steps on by the ladder
+    assert law.frequency(15, 32) == pytest.approx(law.frequency(14, 32) * math.exp(law.ladder.band_gain))
+
+
+def test_pinned_law_refuses_a_ring_that_does_not_rise_with_the_band():
+    ladder = model.ring_law(law_blocks(8, 7, 400e6, 14, 0.0022), law_blocks(15, 12, 750e6, 38, 0.0022))
+    with pytest.raises(ValueError):
+        model.PinnedLaw({7: {32: 420e6}, 8: {32: 410e6}}, ladder)
+    with pytest.raises(ValueError):
+        model.PinnedLaw({}, ladder)
+
+
+def test_chosen_bands_take_the_nearer_mid_code_and_both_on_a_near_tie():
+    ladder = model.ring_law(law_blocks(8, 7, 400e6, 14, 0.0022), law_blocks(15, 12, 750e6, 38, 0.0022))
+    law = model.PinnedLaw({9: {32: 514e6}, 10: {32: 581e6}, 11: {32: 660e6}, 12: {32: 741e6}}, ladder)
+    assert model.bracket(law, 11) == [9, 10]
+    # 550 MHz lies 36 MHz above band 9 and 31 below band 10, 5 MHz or 3.2 short counts apart
+    assert model.chosen_bands(law, 11) == [10]
+    assert model.chosen_bands(law, 12) == [10]
+    # 700 MHz lies 40 and 41 MHz from bands 11 and 12, under 2 counts apart
+    assert model.chosen_bands(law, 14) == [11, 12]
+    assert model.bracket(law, 40) == [15]
+
+
+class PinBlocks:
+    """Static points of a made-up ring, counted as the blocks' session would take them."""
+
+    def __init__(self, known):
+        self.points = {key: model.CorePoint(*key, fine_curve(*key), {}) for key in known}
+        self.taken = []
+        self.minutes = {}
+
+    def timed(self, part, function, *args):
+        return function(*args)
+
+    def point(self, band, fine, ratio, f_guess):
+        assert 8 <= ratio <= 15 and f_guess > 0
+        self.taken.append((band, fine))
+        self.points[band, fine] = model.CorePoint(band, fine, fine_curve(band, fine), {})
+        return self.points[band, fine]
+
+    def close(self):
+        pass
+
+
+def test_pinned_law_takes_the_points_the_band_search_measures():
+    low = law_blocks(8, 7, fine_curve(7, 14), 14, 0.0022)
+    high = law_blocks(15, 12, fine_curve(12, 38), 38, 0.0022)
+    blocks = PinBlocks([(7, 32), (7, 14), (12, 32), (12, 38)])
+    law, chosen, added = model.pinned_law(blocks, low, high)
+    print(f"bands {chosen}, {added} points: {sorted(blocks.taken)}")
+    assert added == len(blocks.taken) == len(set(blocks.taken))
+    for ratio in range(8, 16):
+        assert set(model.bracket(law, ratio)) <= {band for band, code in blocks.points if code == 32}
+    for band in chosen:
+        assert {(band, 0), (band, 63), (band + 1, 0), (band - 1, 63)} <= set(blocks.points)
+        for code in range(64):
+            assert law.frequency(band, code) == pytest.approx(fine_curve(band, code), rel=1e-6)
+
+
+def test_pinned_sources_give_the_oscillator_ln_f_of_the_law():
+    ladder = model.ring_law(law_blocks(8, 7, 400e6, 14, 0.0022), law_blocks(15, 12, 750e6, 38, 0.0022))
+    law = model.PinnedLaw({band: {code: fine_curve(band, code) for code in (0, 32, 63)} for band in (9, 10)}, ladder)
+    lines = model.pinned_sources(law, "v(b)", "v(f)", 1.8)
+    band_line = next(line for line in lines if line.startswith("bband "))
+    level = math.log(fine_curve(10, 32) / law.f_center)
+    assert f"10, {level:.9e}" in band_line
+    assert any(line.startswith("bfine fine_code 0 v=pwl(v(band_index), ") for line in lines)
+
+
 # band table
 
 def test_lock_range_spans_the_largest_advance_to_the_deepest_retard():
