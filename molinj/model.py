@@ -2341,16 +2341,17 @@ class PinnedLaw:
         return math.exp(level + gain * offset + curvature * offset ** 2)
 
     def code(self, band, frequency):
-        """Fine code, not rounded, that puts one band at a frequency, on the rising side of its curve."""
+        """Fine code, not rounded, that puts one band at a frequency, on the rising side of its curve.
+
+        A band whose curve turns over below the frequency gives the code on its tangent at mid code,
+        which lies far outside the fine range, so that no band is chosen for a code it cannot reach."""
         level, gain, curvature = self.curves[int(band)]
         if gain <= 0:
             raise ValueError(f"the fine LSB at band {band} is not positive")
         target = math.log(frequency) - level
-        if abs(curvature) < 1e-12:
-            return FINE_CENTER + target / gain
         discriminant = gain ** 2 + 4 * curvature * target
-        if discriminant < 0:
-            raise ValueError(f"band {band} never reaches {frequency / 1e6:.3f} MHz on its fine curve")
+        if abs(curvature) < 1e-12 or discriminant < 0:
+            return FINE_CENTER + target / gain
         return FINE_CENTER + (math.sqrt(discriminant) - gain) / (2 * curvature)
 
     def error(self, band, code, frequency):

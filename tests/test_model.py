@@ -679,6 +679,8 @@ def test_pinned_law_holds_every_pin_and_bends_between_them():
         assert law.frequency(band, 32) == pytest.approx(fine_curve(band, 32), rel=1e-9)
         assert law.frequency(band, 10) == pytest.approx(fine_curve(band, 10), rel=2e-3)
     assert law.frequency(14, 63) == pytest.approx(fine_curve(14, 63), rel=1e-9)
+    # a band whose curve turns over short of a frequency puts it far outside the fine range
+    assert law.code(0, 450e6) > 63
     # a band past the pins steps on by the ladder
     assert law.frequency(15, 32) == pytest.approx(law.frequency(14, 32) * math.exp(law.ladder.band_gain))
 
@@ -722,6 +724,18 @@ class PinBlocks:
 
     def close(self):
         pass
+
+
+def test_interpolated_blocks_take_their_band_on_the_pinned_law():
+    low = law_blocks(8, 7, fine_curve(7, 14), 14, 0.0022)
+    high = law_blocks(15, 12, fine_curve(12, 38), 38, 0.0022)
+    pins = {band: {code: fine_curve(band, code) for code in (0, 32, 63)} for band in range(6, 14)}
+    law = model.PinnedLaw(pins, model.ring_law(low, high))
+    for ratio in range(9, 15):
+        block = model.interpolated_blocks(low, high, ratio, law, ratio * 50e6)
+        print(f"N = {ratio}: band {block.band}, fine {block.fine_center:.2f}")
+        assert 0 <= block.fine_center <= 63
+        assert law.frequency(block.band, block.fine_center) == pytest.approx(ratio * 50e6, rel=1e-9)
 
 
 def test_pinned_law_takes_the_points_the_band_search_measures():
