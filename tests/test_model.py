@@ -753,6 +753,22 @@ def test_pinned_law_takes_the_points_the_band_search_measures():
             assert law.frequency(band, code) == pytest.approx(fine_curve(band, code), rel=1e-6)
 
 
+def test_a_deck_on_the_ladder_keeps_its_linear_code_sources():
+    low = law_blocks(8, 7, 398e6, 14, 0.00227)
+    high = law_blocks(15, 12, 751e6, 38, 0.00225)
+    fit = model.StandbyFit(0.01, 2e-9, 1e-4, 100e-9, 1e-4, 10e-9)
+    deck = model.LogicModel({8: low, 15: high}, 1.8, Path("."), Path("x.osdi"), fit, 1000,
+                            model.ring_law(low, high)).oscillator(((0, 0),), ((0, 0),))
+    assert "bband band_code 0 v=(1*v(band0) + 2*v(band1) + 4*v(band2) + 8*v(band3))/1.8" in deck
+    assert "band_index" not in deck
+    pins = {band: {code: fine_curve(band, code) for code in (0, 32, 63)} for band in (7, 12)}
+    law = model.PinnedLaw(pins, model.ring_law(low, high))
+    deck = model.LogicModel({8: low, 15: high}, 1.8, Path("."), Path("x.osdi"), fit, 1000,
+                            law).oscillator(((0, 0),), ((0, 0),))
+    assert "band_center=0 fine_center=0 band_gain=1.000000e+00 fine_gain=1.000000e+00" in deck
+    assert "fine_gain_slope=0.000000e+00" in deck
+
+
 def test_pinned_sources_give_the_oscillator_ln_f_of_the_law():
     ladder = model.ring_law(law_blocks(8, 7, 400e6, 14, 0.0022), law_blocks(15, 12, 750e6, 38, 0.0022))
     law = model.PinnedLaw({band: {code: fine_curve(band, code) for code in (0, 32, 63)} for band in (9, 10)}, ladder)
