@@ -2359,7 +2359,6 @@ class PinnedLaw:
         return self.frequency(band, code) / frequency - 1
 
 
-
 def pinned_sources(law, band_code, fine_code, vdd):
     """Sources that hand the oscillator ln f of a pinned law, split into its band and fine parts.
 
@@ -2426,6 +2425,7 @@ def interpolated_blocks(low, high, ratio, law, f_target):
 SEARCH_SHORT_CYCLES = 32
 NEAR_TIE_COUNTS = 2
 
+
 def bracket(law, ratio):
     """Bands whose mid codes lie on either side of N x 50 MHz, or the end band the target lies beyond."""
     target = ratio * F_REF
@@ -2476,7 +2476,7 @@ def pinned_law(blocks, low, high, ratios=range(8, 16)):
     try:
         # pin mid code on both sides of every target
         for ratio in ratios:
-            for attempt in range(16):
+            for _ in range(16):
                 missing = [band for band in bracket(known(), ratio) if (band, FINE_CENTER) not in blocks.points]
                 if not missing:
                     break
