@@ -1360,8 +1360,13 @@ Power bench
      - The model's ring law is one ladder pinned at the N = 8 and N = 15 bands, with the ratios between
        interpolated on the output period, and at bands 8 to 10 the transistor ring runs 0.5 to 1.4 % slower
        than that ladder predicts, so the model calibrates those ratios on codes the transistors run slow at.
-     - Open (``band_table``): pinning the law at each band the calibration can choose would cost about 6 more
-       static points.
+     - The table bench's deck pins the law band by band at the static points the band search measures (19 at
+       tt, 16 at ff): 0 errors at tt and ff, margins 0.47 to 0.90 % (development runs on e01e76d, 52.9 and
+       56.9 CPU minutes).
+   * - The first table bench run on the pinned law stopped after 25.9 CPU minutes at tt: band 0 never reaches
+       449.501 MHz on its fine curve.
+     - The law raised an error where a far band's fitted curve turns over short of a frequency.
+     - Such a band gives a code off its range, so the interpolated ratios skip it (e01e76d).
    * - The table bench took 54.7 CPU minutes at tt, against a ceiling of 12 (30.4 in the calibration).
      - 75 % of the calibration's 4,590 cycles are band search, and the co-simulation costs about 0.2 CPU
        seconds a reference cycle whatever the ring does (the fixed 4 ps step).
