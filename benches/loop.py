@@ -370,6 +370,8 @@ class Codes:
     model_settled: float
     minutes: dict = field(default_factory=dict)
     osdi: Path = None
+    # each block part's CPU minutes here and whether it was read from the store
+    parts: list = field(default_factory=list)
 
     @property
     def offset(self):
@@ -408,15 +410,14 @@ def product_codes(bench):
     minutes = {}
     start = model.cpu_seconds()
     blocks = model.Blocks(bench, injection_module(), bench.work, FIRST_EDGE, GO_TIME, LOCK_CORRECTION,
-                          (BAND_ZERO_HZ, BAND_STEP))
+                          (BAND_ZERO_HZ, BAND_STEP), store=model.Store())
     measured = blocks.measure([bench.ratio])
     if bench.ratio not in measured:
         raise ngspice.SimulationError(f"the blocks of N = {bench.ratio} were not measured:"
                                       f" {blocks.failures.get(bench.ratio, 'no codes')}")
     block = measured[bench.ratio]
     model.report_blocks(block)
-    for part, part_minutes in blocks.minutes.items():
-        minutes[f"blocks_{part.replace(' ', '_')}"] = part_minutes
+    parts = model.part_figures(blocks)
     minutes["blocks"] = cpu_minutes(start)
     osdi = model.oscillator_library(bench.work)
 
@@ -437,7 +438,7 @@ def product_codes(bench):
 
     # settle the model from those codes on the tracking logic
     start = model.cpu_seconds()
-    codes = Codes(block, entry.band, entry.word, entry.dly, source, voltages, math.nan, math.nan, minutes)
+    codes = Codes(block, entry.band, entry.word, entry.dly, source, voltages, math.nan, math.nan, minutes, parts=parts)
     settled_run = loop_model(bench, codes, osdi)
     _, _, table, _ = settled_run.run(CYCLES, 0.0, None, 0.0, entry.word, entry.dly, ftl_enable=1, align_enable=1)
     first, last = JUDGED
@@ -500,6 +501,8 @@ def main():
         bench = Bench(ratio, ngspice.work_dir())
         codes = product_codes(bench)
         band, word, dly = codes.band, codes.word, codes.trim
+        for name, value in codes.parts:
+            print(f"loop_blocks_{name} = {value}")
         say(f"code_source = {codes.source}")
         say(f"start_source = the fine filter and diode at word {word / 256:.4f} from the static deck's operating"
             f" points at codes {word >> 8} and {(word >> 8) + 1}, and the reference placed so that the first"

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from molinj import measure, ngspice, noise
+from molinj.store import Store
 
 ROOT = Path(__file__).resolve().parent.parent
 OSCILLATOR_SOURCE = ROOT / "model/oscillator.va"
@@ -65,6 +66,9 @@ FAST_CYCLES = 2
 STANDBY_WAKE = 50e-9
 STANDBY_SETTLE = 1.5e-6
 STANDBY_STEP = 0.5e-9
+
+# parts of the block measurements, in the order they are measured
+PARTS = ("ring and pulse gate", "samplers", "bias filter", "injection")
 
 # the fine filter and the fine DAC diode, which a transistor run starts at its word's voltages
 FINE_NODES = ("v(xcore.xbias.pfinef)", "v(xcore.xbias.pfine)")
@@ -491,8 +495,12 @@ class Blocks:
     VECTORS = ["v(ref_pin)", "v(clk_out)", "v(xcore.r5)", "v(xcore.refs)", "v(xcore.refx)", "v(xcore.win)",
                "v(xcore.run)", "v(xcore.refb)", "v(refc)", "v(fdiv)", *FINE_NODES]
 
-    def __init__(self, core, injection_module, work, first_edge, go_time, lock_correction, ladder, words=MODEL_WORDS):
+    def __init__(self, core, injection_module, work, first_edge, go_time, lock_correction, ladder, words=MODEL_WORDS,
+                 store=None):
         self.core = core
+        self.store = store
+        # for each part, whether each of its pieces was read and the producing run's CPU minutes
+        self.sources = {}
         self.words = tuple(words)
         self.ladder = ladder
         self.injection_module = injection_module
@@ -514,6 +522,24 @@ class Blocks:
             return function(*args)
         finally:
             self.minutes[part] = self.minutes.get(part, 0.0) + (cpu_seconds() - start) / 60
+
+    def arguments(self, function, args):
+        return (function.__name__, args, self.words, self.first_edge, self.go_time, self.lock_correction, self.ladder)
+
+    def part(self, part, function, *args):
+        """One piece of a part, read from the store where another run has measured it."""
+        if self.store is None:
+            return self.timed(part, function, *args)
+
+        def measured():
+            before = self.minutes.get(part, 0.0)
+            value = self.timed(part, function, *args)
+            return value, self.minutes[part] - before
+
+        value, minutes, read = self.store.fetch(part, self.arguments(function, args), measured,
+                                                f"{function.__name__}{args}")
+        self.sources.setdefault(part, []).append((read, minutes))
+        return value
 
     # static core points
 
@@ -728,6 +754,30 @@ class Blocks:
             f" fine LSB {fine_gain * 100:.3f} %)")
         return band, code, near, fine_gain
 
+    def chain_codes(self, ratios):
+        """Codes of each ratio in turn on one static session, and the points it measured.
+
+        A ratio's codes start from the points of the ratios before it in the session, so each shorter
+        run of the ratios is offered to the store on the way."""
+        start = cpu_seconds()
+        results, failures = {}, {}
+        try:
+            for k, ratio in enumerate(ratios):
+                try:
+                    band, code, near, fine_gain = self.codes(ratio)
+                    results[ratio] = (band, code, near, fine_gain, self.band_gain())
+                except ngspice.SimulationError as failure:
+                    say(f"N = {ratio}: {failure}")
+                    failures[ratio] = str(failure)
+                if self.store is not None and k + 1 < len(ratios):
+                    shorter = (ratios[:k + 1],)
+                    self.store.offer("ring and pulse gate", self.arguments(self.chain_codes, shorter),
+                                     (results, failures, self.points), (cpu_seconds() - start) / 60,
+                                     f"chain_codes{shorter}")
+        finally:
+            self.close()
+        return results, failures, dict(self.points)
+
     # c(delta) on the ring and injection array
 
     def injection(self, ratio):
@@ -761,6 +811,13 @@ class Blocks:
                 f" {fit.rms * 1e12:.2f} ps over {len(net.delta)} points")
             fits[word], curves[word] = fit, net
         return fits, tau, curves
+
+    def injection_part(self, ratio):
+        """c(delta) fits of one ratio, the default word's least and largest net advance, and the curves' files."""
+        fits, tau, curves = self.injection(ratio)
+        net = curves[DEFAULT_WORD] if DEFAULT_WORD in curves else next(iter(curves.values()))
+        files = {path.name: path.read_text() for path in sorted(self.work.glob(f"c_delta_model_n{ratio}_w*.csv"))}
+        return fits, tau, (float(np.min(net.advance)), float(np.max(net.advance))), files
 
     def injection_bench(self):
         if self.bench is None:
@@ -900,39 +957,30 @@ class Blocks:
 
     def measure(self, ratios):
         """Blocks of every ratio that has codes; a ratio without them is kept in failures."""
-        results, self.failures = {}, {}
-        try:
-            for ratio in ratios:
-                try:
-                    band, code, near, fine_gain = self.timed("ring and pulse gate", self.codes, ratio)
-                except ngspice.SimulationError as failure:
-                    say(f"N = {ratio}: {failure}")
-                    self.failures[ratio] = str(failure)
-                    continue
-                results[ratio] = (band, code, near, fine_gain, self.band_gain())
-            if not results:
-                raise ngspice.SimulationError("no ratio has codes at this corner")
-            first = next(iter(results))
-        finally:
-            self.timed("ring and pulse gate", self.close)
-        instants = self.timed("samplers", self.sampler_instants)
-        tau_fine = self.timed("bias filter", self.bias_poles, *results[first][:2])
-        near = results[first][2]
-        self.standby_fit = self.timed("bias filter", self.standby_bias, near.band, near.fine, results[first][3])
+        results, self.failures, points = self.part("ring and pulse gate", self.chain_codes, tuple(ratios))
+        self.points.update(points)
+        if not results:
+            raise ngspice.SimulationError("no ratio has codes at this corner")
+        band, code, near, fine_gain, _ = results[next(iter(results))]
+        instants = self.part("samplers", self.sampler_instants)
+        tau_fine = self.part("bias filter", self.bias_poles, band, code)
+        self.standby_fit = self.part("bias filter", self.standby_bias, near.band, near.fine, fine_gain)
         blocks = {}
         for ratio in results:
             band, code, near, fine_gain, band_gain = results[ratio]
-            fits, tau, curves = self.timed("injection", self.injection, ratio)
+            fits, tau, advance_range, files = self.part("injection", self.injection_part, ratio)
+            # write the curves of a part read from the store into this run's folder
+            for name, text in files.items():
+                if not (self.work / name).exists():
+                    (self.work / name).write_text(text)
             delays = self.path_delays(near, instants, fits)
-            net = curves[DEFAULT_WORD] if DEFAULT_WORD in curves else next(iter(curves.values()))
             say(f"N = {ratio}: trim step {delays['trim_step'] * 1e12:.2f} ps,"
                 f" {delays['trim_step'] * near.frequency * 100:.2f} % of the period")
             t_out = 1 / (ratio * F_REF)
             predicted = (delays["refs"] + delays["buffer"] + t_out / 2) % t_out - t_out / 2
             trim = int(np.clip(TRIM_CENTER - round(predicted / delays["trim_step"]), 0, 31))
             blocks[ratio] = RatioBlocks(ratio, band, code * 256, trim, self.f_target(ratio), near.frequency,
-                                        near.fine, fine_gain, band_gain, tau_fine, delays, fits, tau,
-                                        (float(np.min(net.advance)), float(np.max(net.advance))))
+                                        near.fine, fine_gain, band_gain, tau_fine, delays, fits, tau, advance_range)
         for part, minutes in self.minutes.items():
             say(f"{part}: {minutes:.2f} CPU minutes")
         return blocks
@@ -1298,11 +1346,11 @@ def measured_blocks(loop, work, bench_name):
     start = cpu_seconds()
     core = loop.Bench(RATIOS[0], work)
     blocks = Blocks(core, injection, work, loop.FIRST_EDGE, loop.GO_TIME, loop.LOCK_CORRECTION,
-                    (loop.BAND_ZERO_HZ, loop.BAND_STEP))
+                    (loop.BAND_ZERO_HZ, loop.BAND_STEP), store=Store())
     measured = blocks.measure(RATIOS)
     print(f"{bench_name}_measure_cpu_minutes = {(cpu_seconds() - start) / 60:.2f}")
-    for part, minutes in blocks.minutes.items():
-        print(f"{bench_name}_measure_{part.replace(' ', '_')}_cpu_minutes = {minutes:.2f}")
+    for name, value in part_figures(blocks):
+        print(f"{bench_name}_measure_{name} = {value}")
     for ratio, block in measured.items():
         report_blocks(block)
     return core, blocks, measured, oscillator_library(work)
@@ -1392,6 +1440,19 @@ def bench(loop, work):
     finally:
         print(f"model_cpu_minutes = {(cpu_seconds() - start) / 60:.2f}")
     return 1 if failed else 0
+
+
+def part_figures(blocks):
+    """Each part's CPU minutes in this run, whether it was read from the store, and if so the producing run's."""
+    figures = []
+    for part in PARTS:
+        name = part.replace(" ", "_")
+        sources = blocks.sources.get(part, [])
+        read = bool(sources) and all(flag for flag, _ in sources)
+        figures += [(f"{name}_cpu_minutes", f"{blocks.minutes.get(part, 0.0):.2f}"), (f"{name}_read", str(int(read)))]
+        if read:
+            figures.append((f"{name}_producer_cpu_minutes", f"{sum(minutes for _, minutes in sources):.2f}"))
+    return figures
 
 
 def report_blocks(block):

@@ -2,10 +2,11 @@
 
 import threading
 import time
+import types
 
 import pytest
 
-from molinj import store
+from molinj import model, store
 
 HEADER = "* tt_25C_1v80\n.option seed=1\n.temp 25\n.param vdd=1.8\n"
 NETLIST = "* The cells of bench model\n.subckt ring run r1 vdd vss\nc1 r1 vss 2f\n.ends\n"
@@ -134,3 +135,64 @@ def test_a_part_found_on_the_way_is_stored_once(tmp_path):
     blocks.offer("ring and pulse gate", ((15,),), {"band": 0}, 9.0)
     assert blocks.fetch("ring and pulse gate", ((15,),), counted({}, [])) == ({"band": 12}, 1.5, True)
 
+
+class FakeBlocks(model.Blocks):
+    """Blocks whose measurements are made up, counting each call."""
+
+    def __init__(self, work, blocks_store):
+        super().__init__(types.SimpleNamespace(vdd=1.8), None, work, 0.0, 0.0, 0.1, (215e6, 1.11),
+                         store=blocks_store)
+        self.work.mkdir(parents=True)
+        self.calls = []
+
+    def codes(self, ratio):
+        self.calls.append(("codes", ratio))
+        band = 12 if ratio == 15 else 7
+        delays = {"trim_step": 10e-12, "refs": 2.2e-9, "buffer": 0.2e-9}
+        self.points[band, 32] = model.CorePoint(band, 32, ratio * 50e6, delays, (0.9, 0.8))
+        return band, 38, self.points[band, 32], 0.00225
+
+    def sampler_instants(self):
+        self.calls.append(("samplers",))
+        return {"early": 14e-12, "lag": -76e-12}
+
+    def bias_poles(self, band, fine):
+        self.calls.append(("poles", band, fine))
+        return 219e-9
+
+    def standby_bias(self, band, fine, fine_gain):
+        self.calls.append(("standby", band, fine))
+        return model.StandbyFit(-1.455, 3.1e-9, -7e-4, 40e-9, 2.5e-4, 13e-9)
+
+    def injection_part(self, ratio):
+        self.calls.append(("injection", ratio))
+        fit = model.InjectionFit(2.6e9, 0.75, 2.9, 8.0, 0.42, 2.7, 6.4e-12, 0.08e-9, 0.49e-9)
+        return {8: fit}, 1 / (ratio * 50e6) / 10, (-20e-12, 90e-12), {f"c_delta_model_n{ratio}_w8.csv": "delta\n"}
+
+
+def test_a_second_measurement_reads_every_part_and_a_single_ratio_shares_its_own(tmp_path):
+    blocks_store = store.Store(tmp_path / "blocks", "inputs")
+    first = FakeBlocks(tmp_path / "first", blocks_store)
+    measured = first.measure((15, 8))
+    assert [name for name, value in model.part_figures(first) if name.endswith("_read") and value != "0"] == []
+
+    print("the same ratios again: every part is read, and the points stay for later static points")
+    second = FakeBlocks(tmp_path / "second", blocks_store)
+    again = second.measure((15, 8))
+    assert second.calls == []
+    assert again == measured
+    assert second.points == first.points
+    assert second.standby_fit == first.standby_fit
+    assert (tmp_path / "second/c_delta_model_n8_w8.csv").read_text() == "delta\n"
+    figures = dict(model.part_figures(second))
+    assert all(figures[f"{part.replace(' ', '_')}_read"] == "1" for part in model.PARTS)
+
+    print("N = 15 alone reads its codes, the samplers, the bias filter and its c(delta)")
+    alone = FakeBlocks(tmp_path / "alone", blocks_store)
+    assert alone.measure([15])[15] == measured[15]
+    assert alone.calls == []
+
+    print("N = 8 alone shares the samplers and its c(delta), and measures its own codes and bias filter")
+    low = FakeBlocks(tmp_path / "low", blocks_store)
+    low.measure([8])
+    assert low.calls == [("codes", 8), ("poles", 7, 38), ("standby", 7, 32)]
