@@ -34,12 +34,16 @@ def deciding_text(text):
 
 
 def inputs_digest(root=ROOT):
-    """Hash of the corner's header and netlist, its variables and every source a block measurement reads."""
+    """Hash of the corner's header and netlist, its variables and every source a block measurement reads.
+
+    The project's root is hashed too, so that a patched copy of the project and its build never reads
+    the tree's entries, whichever files the patch touches."""
     digest = hashlib.sha256()
 
     def add(name, text):
         digest.update(f"{name}\0{len(text)}\0{text}\0".encode())
 
+    add("root", str(root))
     for name, path in zip(("header", "netlist"), ngspice.signoff_paths()):
         add(name, deciding_text(path.read_text()))
     for name in CORNER_VARIABLES:

@@ -1,5 +1,6 @@
 """Block store tests."""
 
+import shutil
 import threading
 import time
 import types
@@ -62,6 +63,11 @@ def test_key_follows_the_sources_the_netlist_the_header_and_the_corner(project, 
                       + ".param ratio=15\n")
     netlist.write_text(NETLIST.replace("2f", "3f").replace("bench model", "bench loop"))
     assert key(project) == corner
+
+    print("a copy of the project in another folder")
+    copy = project.parent / "patched"
+    shutil.copytree(project, copy)
+    assert key(copy) != corner
 
     print("the part's own arguments")
     blocks = store.Store(project / "blocks", store.inputs_digest(project))
