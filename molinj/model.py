@@ -770,9 +770,11 @@ class Blocks:
                     say(f"N = {ratio}: {failure}")
                     failures[ratio] = str(failure)
                 if self.store is not None and k + 1 < len(ratios):
+                    # the open session's CPU is not in rusage yet
+                    running = self.session.cpu_seconds() if self.session is not None else 0.0
                     shorter = (ratios[:k + 1],)
                     self.store.offer("ring and pulse gate", self.arguments(self.chain_codes, shorter),
-                                     (results, failures, self.points), (cpu_seconds() - start) / 60,
+                                     (results, failures, self.points), (cpu_seconds() + running - start) / 60,
                                      f"chain_codes{shorter}")
         finally:
             self.close()

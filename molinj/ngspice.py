@@ -129,6 +129,11 @@ class Session:
         check_output(output, self.deck_path, self.log_path)
         return output
 
+    def cpu_seconds(self):
+        """CPU seconds of the process so far, which rusage counts only once it has ended."""
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def close(self):
         rest = ""
         if self.process.poll() is None:
