@@ -1383,6 +1383,15 @@ Power bench
        and 5.6 ps at N = 8.
      - The starts need to stay about 66 τ apart.
      - Not kept.
+   * - The model, relock, table and loop benches measure the same block parts at a corner, each in its own
+       run: the relock bench's measurement alone added about 57 CPU minutes to the CI run of e7890ff.
+     - Each bench run stands on its own measurements, as the sign-off's runs share no results.
+     - Not kept. A store of measured parts under ``build/blocks``, keyed by the corner's header and netlist,
+       every source the measurement reads and the project's root, with a lock a key, gave every figure of
+       the model, relock and loop benches at tt and ss unchanged and took the relock bench at tt from
+       18.47 to 6.52 CPU minutes and the loop bench at N = 15 from 15.65 to 8.86 (development runs,
+       commit aeb55e2, kept in the history without its changes). The co-simulation through Verilator
+       cuts the CPU instead.
    * - Refitting c(δ) on 29 of its 42 slope points moved the fit by up to 7.6 ps.
      - The fit depends on the points taken out; which of them matter was not traced.
      - Not kept. The blocks' injection decks and static-code session solve with KLU instead, about a quarter
