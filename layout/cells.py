@@ -628,12 +628,17 @@ CELL_PINS = {
     "sky130_fd_sc_hd__inv_1": {"A": (0.485, 1.195), "Y": (0.935, 1.2)},
     "sky130_fd_sc_hd__nor2_1": {"B": (0.25, 1.2), "Y": (0.69, 1.2), "A": (1.13, 1.2)},
     "sky130_fd_sc_hd__nand2_1": {"B": (0.26, 1.19), "Y": (0.685, 1.2), "A": (1.11, 1.2)},
+    "sky130_fd_sc_hd__nor3_1": {"C": (0.26, 1.16), "B": (0.785, 1.16), "Y": (1.23, 1.16), "A": (1.67, 1.16)},
+    "sky130_fd_sc_hd__nand3_1": {"C": (0.22, 1.0), "Y": (0.68, 1.9), "B": (1.13, 1.1), "A": (1.62, 1.16)},
+    "sky130_fd_sc_hd__a21oi_1": {"B1": (0.215, 1.0), "Y": (0.72, 0.56), "A1": (1.15, 1.16), "A2": (1.6, 1.16)},
+    "sky130_fd_sc_hd__o21ai_1": {"A1": (0.28, 1.16), "A2": (0.78, 1.16), "Y": (1.23, 1.04), "B1": (1.66, 1.475)},
     "sky130_fd_sc_hd__dfrbp_1": {"CLK": (0.265, 1.5), "D": (1.645, 0.75), "RESET_B": (7.19, 1.05),
                                  "Q": (8.84, 0.8), "Q_N": (10.33, 1.1)},
     "sky130_fd_sc_hd__a21oi_2": {"A2": (0.395, 1.265), "A1": (1.12, 1.16), "Y": (2.465, 1.45), "B1": (2.94, 1.3)},
 }
 CELL_WIDTH = {"sky130_fd_sc_hd__clkbuf_4": 2.76, "sky130_fd_sc_hd__inv_1": 1.38, "sky130_fd_sc_hd__nor2_1": 1.38,
-              "sky130_fd_sc_hd__nand2_1": 1.38, "sky130_fd_sc_hd__dfrbp_1": 10.58, "sky130_fd_sc_hd__a21oi_2": 3.22,
+              "sky130_fd_sc_hd__nand2_1": 1.38, "sky130_fd_sc_hd__nor3_1": 1.84, "sky130_fd_sc_hd__nand3_1": 1.84,
+              "sky130_fd_sc_hd__a21oi_1": 1.84, "sky130_fd_sc_hd__o21ai_1": 1.84, "sky130_fd_sc_hd__dfrbp_1": 10.58, "sky130_fd_sc_hd__a21oi_2": 3.22,
               TAP_CELL: 0.46}
 
 
@@ -999,13 +1004,17 @@ def draw_pulsegate():
     row.bank("trim1", "dly1", "dly1_bar", 0.42, 2)
     row.bank("trim1", "dly2", "dly2_bar", 0.84, 4)
     row.bank("trim1", "coarse1", "coarse1_bar", 1.68, 8)
+    row.bank("trim1", "dly5", "coarse4_bar", 1.68, 8)
+    row.bank("trim1", "coarse6", "coarse6_bar", 1.68, 8)
     row.bank("trim1", "vdd_tie1", "vss_tie1", 0.84, 4)
     row.bank("trim1", "vdd_tie2", "vss_tie2", 0.42, 2)
     row.stage(6, 1.8, 3.6, "trim1", "trim2", side="left")
     row.bank("trim2", "vdd_tie3", "vss_tie3", 0.42, 1)
     row.stage(10, 3.0, 6.0, "trim2", "release", side="left")
-    row.bank("release", "dly4", "coarse2_bar", 2.73, 13)
+    row.bank("release", "coarse2", "coarse2_bar", 2.73, 13)
     row.bank("release", "coarse3", "coarse3_bar", 2.73, 13)
+    row.bank("release", "coarse5", "coarse5_bar", 2.73, 13)
+    row.bank("release", "coarse7", "coarse7_bar", 2.73, 13)
 
     # draw the run release stage
     row.stage(3, 0.9, 1.8, "release", "hold_clock")
@@ -1066,7 +1075,7 @@ def draw_pulsegate():
 
     # place the kit cells: clock buffer, trim decoder, run gates, arm and hold flops
     cells = kit_cells(tuple(CELL_WIDTH))
-    lower_count, upper_count = 3, 7
+    lower_count, upper_count = 5, 9
     bottom = 23.8
     base = bottom + 0.8 * (lower_count + upper_count) + 0.6
     placements = [
@@ -1074,11 +1083,19 @@ def draw_pulsegate():
         ("sky130_fd_sc_hd__inv_1", {"A": "dly0", "Y": "dly0_bar"}),
         ("sky130_fd_sc_hd__inv_1", {"A": "dly1", "Y": "dly1_bar"}),
         ("sky130_fd_sc_hd__inv_1", {"A": "dly2", "Y": "dly2_bar"}),
-        ("sky130_fd_sc_hd__nor2_1", {"A": "dly3", "B": "dly4", "Y": "coarse1_bar"}),
+        ("sky130_fd_sc_hd__nor3_1", {"A": "dly3", "B": "dly4", "C": "dly5", "Y": "coarse1_bar"}),
         ("sky130_fd_sc_hd__inv_1", {"A": "coarse1_bar", "Y": "coarse1"}),
-        ("sky130_fd_sc_hd__inv_1", {"A": "dly4", "Y": "coarse2_bar"}),
-        ("sky130_fd_sc_hd__nand2_1", {"A": "dly3", "B": "dly4", "Y": "coarse3_bar"}),
+        ("sky130_fd_sc_hd__inv_1", {"A": "dly5", "Y": "coarse4_bar"}),
+        ("sky130_fd_sc_hd__nand2_1", {"A": "dly4", "B": "dly5", "Y": "coarse6_bar"}),
+        ("sky130_fd_sc_hd__inv_1", {"A": "coarse6_bar", "Y": "coarse6"}),
+        ("sky130_fd_sc_hd__nor2_1", {"A": "dly4", "B": "dly5", "Y": "coarse2_bar"}),
+        ("sky130_fd_sc_hd__inv_1", {"A": "coarse2_bar", "Y": "coarse2"}),
+        ("sky130_fd_sc_hd__a21oi_1", {"A1": "dly4", "A2": "dly3", "B1": "dly5", "Y": "coarse3_bar"}),
         ("sky130_fd_sc_hd__inv_1", {"A": "coarse3_bar", "Y": "coarse3"}),
+        ("sky130_fd_sc_hd__o21ai_1", {"A1": "dly4", "A2": "dly3", "B1": "dly5", "Y": "coarse5_bar"}),
+        ("sky130_fd_sc_hd__inv_1", {"A": "coarse5_bar", "Y": "coarse5"}),
+        ("sky130_fd_sc_hd__nand3_1", {"A": "dly3", "B": "dly4", "C": "dly5", "Y": "coarse7_bar"}),
+        ("sky130_fd_sc_hd__inv_1", {"A": "coarse7_bar", "Y": "coarse7"}),
         ("sky130_fd_sc_hd__a21oi_2", {"A1": "release", "A2": "vdd_tie7", "B1": "vss_tie7", "Y": "run_replica"}),
         ("sky130_fd_sc_hd__a21oi_2", {"A1": "release", "A2": "held_bar", "B1": "armed_bar", "Y": "run"}),
         ("sky130_fd_sc_hd__dfrbp_1", {"CLK": "release", "D": "go", "RESET_B": "go", "Q": "armed", "Q_N": "armed_bar"}),
@@ -1093,7 +1110,7 @@ def draw_pulsegate():
     right = max(right, cells_right)
 
     # join the row's own nets locally so that no timing node climbs the channel
-    ports = ("ref", "dly0", "dly1", "dly2", "dly3", "dly4", "go", "refb", "refs", "refx", "win", "run", "refc")
+    ports = ("ref", "dly0", "dly1", "dly2", "dly3", "dly4", "dly5", "go", "refb", "refs", "refx", "win", "run", "refc")
     keep = {net: [] for net in ports}
     for net, x, _ in above:
         keep.setdefault(net, []).append(x)

@@ -8,7 +8,7 @@ xring run r1 r2 r3 r4 r5 pbias nbias vdd vss ring
 xinj r5 refx win str0 str1 str2 str3 r1 pbias nbias vdd vss injarray
 
 * reference path
-xgate ref dly0 dly1 dly2 dly3 dly4 go refb refs refx win run refc pbias nbias vdd vss pulsegate
+xgate ref dly0 dly1 dly2 dly3 dly4 dly5 go refb refs refx win run refc pbias nbias vdd vss pulsegate
 xsamp r5 refs early clk_lag refb lag vdd vss sampler
 
 * output

@@ -64,7 +64,7 @@ c_sampled sampled vss 0.5f
 .ends
 
 .subckt molinj_static ref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fast low
-+ str0 str1 str2 str3 dly0 dly1 dly2 dly3 dly4 go oe clk_out early lag refc vdd vss
++ str0 str1 str2 str3 dly0 dly1 dly2 dly3 dly4 dly5 go oe clk_out early lag refc vdd vss
 .include molinj_analog.spice
 
 * divider and counter inputs

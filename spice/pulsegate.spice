@@ -200,7 +200,7 @@ xmn_close pull_mid close pull_down vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.8
 
 .ends
 
-.subckt pulsegate ref dly0 dly1 dly2 dly3 dly4 go refb refs refx win run refc pbias nbias vdd vss
+.subckt pulsegate ref dly0 dly1 dly2 dly3 dly4 dly5 go refb refs refx win run refc pbias nbias vdd vss
 * receiver
 xmn_receiver_first ref_bar ref vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmp_receiver_first ref_bar ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -211,15 +211,23 @@ xmp_receiver_second refb ref_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad
 xclock refb vss vss vdd vdd refc sky130_fd_sc_hd__clkbuf_4
 
 * trim decoder
-* dly[4:3] as a thermometer over three eight-unit banks
+* dly[5:3] as a thermometer over seven eight-unit banks
 xinv0 dly0 vss vss vdd vdd dly0_bar sky130_fd_sc_hd__inv_1
 xinv1 dly1 vss vss vdd vdd dly1_bar sky130_fd_sc_hd__inv_1
 xinv2 dly2 vss vss vdd vdd dly2_bar sky130_fd_sc_hd__inv_1
-xcoarse_one_bar dly3 dly4 vss vss vdd vdd coarse1_bar sky130_fd_sc_hd__nor2_1
+xcoarse_one_bar dly3 dly4 dly5 vss vss vdd vdd coarse1_bar sky130_fd_sc_hd__nor3_1
 xcoarse_one coarse1_bar vss vss vdd vdd coarse1 sky130_fd_sc_hd__inv_1
-xcoarse_two_bar dly4 vss vss vdd vdd coarse2_bar sky130_fd_sc_hd__inv_1
-xcoarse_three_bar dly3 dly4 vss vss vdd vdd coarse3_bar sky130_fd_sc_hd__nand2_1
+xcoarse_two_bar dly4 dly5 vss vss vdd vdd coarse2_bar sky130_fd_sc_hd__nor2_1
+xcoarse_two coarse2_bar vss vss vdd vdd coarse2 sky130_fd_sc_hd__inv_1
+xcoarse_three_bar dly4 dly3 dly5 vss vss vdd vdd coarse3_bar sky130_fd_sc_hd__a21oi_1
 xcoarse_three coarse3_bar vss vss vdd vdd coarse3 sky130_fd_sc_hd__inv_1
+xcoarse_four_bar dly5 vss vss vdd vdd coarse4_bar sky130_fd_sc_hd__inv_1
+xcoarse_five_bar dly4 dly3 dly5 vss vss vdd vdd coarse5_bar sky130_fd_sc_hd__o21ai_1
+xcoarse_five coarse5_bar vss vss vdd vdd coarse5 sky130_fd_sc_hd__inv_1
+xcoarse_six_bar dly4 dly5 vss vss vdd vdd coarse6_bar sky130_fd_sc_hd__nand2_1
+xcoarse_six coarse6_bar vss vss vdd vdd coarse6 sky130_fd_sc_hd__inv_1
+xcoarse_seven_bar dly3 dly4 dly5 vss vss vdd vdd coarse7_bar sky130_fd_sc_hd__nand3_1
+xcoarse_seven coarse7_bar vss vss vdd vdd coarse7 sky130_fd_sc_hd__inv_1
 
 * trim chain
 * Banks sit on the two nodes that fall at the reference's rising edge, because a unit there
@@ -233,9 +241,15 @@ xtrim3 trim2 release pbias nbias vdd vss pulsegate_ring_fourth
 xfine_one trim1 dly0 dly0_bar vdd vss pulsegate_bank_one
 xfine_two trim1 dly1 dly1_bar vdd vss pulsegate_bank_two
 xfine_four trim1 dly2 dly2_bar vdd vss pulsegate_bank_four
+* Coarse banks alternate between trim1 and release, three and four, so that neither falling node
+* carries much more load for its drive than the other and both keep their edges.
 xcoarse_first trim1 coarse1 coarse1_bar vdd vss pulsegate_bank_eight
-xcoarse_second release dly4 coarse2_bar vdd vss pulsegate_bank_release
+xcoarse_second release coarse2 coarse2_bar vdd vss pulsegate_bank_release
 xcoarse_third release coarse3 coarse3_bar vdd vss pulsegate_bank_release
+xcoarse_fourth trim1 dly5 coarse4_bar vdd vss pulsegate_bank_eight
+xcoarse_fifth release coarse5 coarse5_bar vdd vss pulsegate_bank_release
+xcoarse_sixth trim1 coarse6 coarse6_bar vdd vss pulsegate_bank_eight
+xcoarse_seventh release coarse7 coarse7_bar vdd vss pulsegate_bank_release
 * The nand's stack junctions share trim1's charge and take nearly a stage off its falling edge,
 * so trim units, always on, give that delay back in units that scale with tau: six on trim1 and
 * one on the rising trim2, where a unit gives a smaller step, because seven on trim1 overshoot.

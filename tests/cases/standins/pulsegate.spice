@@ -1,6 +1,6 @@
 * pulse gate stand-in
 
-.subckt pulsegate ref dly0 dly1 dly2 dly3 dly4 go refb refs refx win run refc pbias nbias vdd vss
+.subckt pulsegate ref dly0 dly1 dly2 dly3 dly4 dly5 go refb refs refx win run refc pbias nbias vdd vss
 + params: tau=133p receiver=60p clock_buffer=100p and_gate=100p
 
 * logic levels 0..1
@@ -10,6 +10,7 @@ b_dly1 u_dly1 0 v = 0.5*(1+tanh(10*((v(dly1)-v(vss))/(v(vdd)-v(vss))-0.5)))
 b_dly2 u_dly2 0 v = 0.5*(1+tanh(10*((v(dly2)-v(vss))/(v(vdd)-v(vss))-0.5)))
 b_dly3 u_dly3 0 v = 0.5*(1+tanh(10*((v(dly3)-v(vss))/(v(vdd)-v(vss))-0.5)))
 b_dly4 u_dly4 0 v = 0.5*(1+tanh(10*((v(dly4)-v(vss))/(v(vdd)-v(vss))-0.5)))
+b_dly5 u_dly5 0 v = 0.5*(1+tanh(10*((v(dly5)-v(vss))/(v(vdd)-v(vss))-0.5)))
 b_go u_go 0 v = 0.5*(1+tanh(10*((v(go)-v(vss))/(v(vdd)-v(vss))-0.5)))
 
 * ideal delays as matched lossless lines, each redriven at twice its far end
@@ -26,10 +27,10 @@ t_clock clock_near 0 clock_far 0 z0=50 td={clock_buffer} rel=100 abs=100
 r_clock_load clock_far 0 50
 b_clock_out u_refc 0 v = 2*v(clock_far)
 
-* trim, 6 tau base plus code x tau/8 in binary segments
+* trim, 4 tau base plus code x tau/8 in binary segments, so the centre code 32 keeps 8 tau
 b_base base_drive 0 v = v(u_refb)
 r_base_source base_drive base_near 50
-t_base base_near 0 base_far 0 z0=50 td={6*tau} rel=100 abs=100
+t_base base_near 0 base_far 0 z0=50 td={4*tau} rel=100 abs=100
 r_base_load base_far 0 50
 b_base_out u_trim0 0 v = 2*v(base_far)
 b_bit0 bit0_drive 0 v = v(u_trim0)
@@ -62,9 +63,15 @@ t_bit4 bit4_near 0 bit4_far 0 z0=50 td={16*tau/8} rel=100 abs=100
 r_bit4_load bit4_far 0 50
 b_bit4_out u_late4 0 v = 2*v(bit4_far)
 b_pick4 u_trim5 0 v = v(u_dly4)*v(u_late4) + (1-v(u_dly4))*v(u_trim4)
+b_bit5 bit5_drive 0 v = v(u_trim5)
+r_bit5_source bit5_drive bit5_near 50
+t_bit5 bit5_near 0 bit5_far 0 z0=50 td={32*tau/8} rel=100 abs=100
+r_bit5_load bit5_far 0 50
+b_bit5_out u_late5 0 v = 2*v(bit5_far)
+b_pick5 u_trim6 0 v = v(u_dly5)*v(u_late5) + (1-v(u_dly5))*v(u_trim5)
 
 * sampler clock and injection reference
-b_refs refs_drive 0 v = v(u_trim5)
+b_refs refs_drive 0 v = v(u_trim6)
 r_refs_source refs_drive refs_near 50
 t_refs refs_near 0 refs_far 0 z0=50 td={10*tau} rel=100 abs=100
 r_refs_load refs_far 0 50
@@ -76,7 +83,7 @@ r_refx_load refx_far 0 50
 b_refx_out u_refx 0 v = 2*v(refx_far)
 
 * window, opened one and2 ahead of refx and closed 2.5 tau after it
-b_open open_drive 0 v = v(u_trim5)
+b_open open_drive 0 v = v(u_trim6)
 r_open_source open_drive open_near 50
 t_open open_near 0 open_far 0 z0=50 td={10.75*tau-and_gate} rel=100 abs=100
 r_open_load open_far 0 50
@@ -89,7 +96,7 @@ b_close_out u_close 0 v = 2*v(close_far)
 b_window u_win 0 v = v(u_open)*(1-v(u_close))
 
 * run, 0.25 tau late of the lock point
-b_late late_drive 0 v = v(u_trim5)
+b_late late_drive 0 v = v(u_trim6)
 r_late_source late_drive late_near 50
 t_late late_near 0 late_far 0 z0=50 td={0.25*tau} rel=100 abs=100
 r_late_load late_far 0 50
