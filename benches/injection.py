@@ -47,14 +47,17 @@ STOP_AFTER_FALL_TAU = {False: 1.8, True: 2.7}
 TIME_STEP = 1 / (15 * F_REF) / 100
 FALLING_LIMIT = 1e-12
 
-# pulse gate: centre trim, go high before the first reference edge, which arms it
+# pulse gate: go high before the first reference edge, which arms it
+# Trim 16, below the centre code 32: c(delta) is taken from refx, which the trim only moves, and
+# REF_HIGH_TAU was set for refx at this code.
 TRIM = 16
+TRIM_BITS = 6
 GO_TIME = 0.1e-9
 ARM_TIME = 0.3e-9
 REF_EDGE = 150e-12
 # refx stays high until the last measured edge has passed, as the core's half-cycle-long reference does
 REF_HIGH_TAU = 26
-GATE_PORTS = ["ref", "dly0", "dly1", "dly2", "dly3", "dly4", "go", "refb", "refs", "refx", "win", "run", "refc",
+GATE_PORTS = ["ref", *(f"dly{bit}" for bit in range(TRIM_BITS)), "go", "refb", "refs", "refx", "win", "run", "refc",
               "pbias", "nbias", "vdd", "vss"]
 
 # bias diodes: nfet 1 um per Iu, pfet PFET_PER_UNIT um per Iu, both L = 0.5
@@ -185,15 +188,15 @@ class Bench:
                        (fall - REF_EDGE / 2, self.vdd), (fall + REF_EDGE / 2, 0.0)]
         points.append((points[-1][0] + 1e-9, 0.0))
         text = " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
-        trim = " ".join(f"dly{bit}" for bit in range(5))
+        trim = " ".join(f"dly{bit}" for bit in range(TRIM_BITS))
         lines = [self.bias(unit_current, "gate_"),
                  "* reference through a kit clock buffer",
                  f"v_ref ref_src vss pwl({text})",
                  "r_ref ref_src ref_in 100",
                  "x_ref ref_in vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
                  self.pulses("go", [(GO_TIME, 1.0)]).rstrip(),
-                 "* centre trim"]
-        for bit in range(5):
+                 "* trim"]
+        for bit in range(TRIM_BITS):
             high, low = (f"dly{bit}", f"dly{bit}_nc") if (TRIM >> bit) & 1 else (f"dly{bit}_nc", f"dly{bit}")
             lines.append(f"xtie_dly{bit} vss vss vdd vdd {high} {low} sky130_fd_sc_hd__conb_1")
         lines += ["* pulse gate",

@@ -44,7 +44,7 @@ LOCK_CORRECTION = 0.1
 # leaves them. The diode alone, left at the operating point's code 0, pulls the filter 3 mV in 6 ns.
 FINE_NODES = list(model.FINE_NODES)
 # the trim's end codes, at which the alignment cannot move the edge further
-TRIM_ENDS = (0, 31)
+TRIM_ENDS = (0, 2 ** model.TRIM_BITS - 1)
 # A run whose phase moves this much or more in the cycle before the step has not reached its lock
 # point, so its step response is not compared with the model's: at ff, N = 8 a start transient of
 # 50 ps a cycle was once scored as model error.
@@ -193,14 +193,14 @@ class Bench:
             "x_rst rst_in 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2",
             enables,
             "xtrack refc rst_n start ftl_en align_en early lag fine0 fine1 fine2 fine3 fine4 fine5"
-            " dly0 dly1 dly2 dly3 dly4 vddd 0 track_cosim",
+            " dly0 dly1 dly2 dly3 dly4 dly5 vddd 0 track_cosim",
             "",
         ])
 
     def hold(self, fine, dly):
         """Gates that give each code bit its reset value until start rises."""
         lines = []
-        for name, value, width in (("fine", fine, 6), ("dly", dly, 5)):
+        for name, value, width in (("fine", fine, 6), ("dly", dly, model.TRIM_BITS)):
             for bit in range(width):
                 if (value >> bit) & 1:
                     lines.append(f"a_hold_{name}{bit} [d_{name}{bit} d_start_bar] h_{name}{bit} track_or")
@@ -304,11 +304,11 @@ class Bench:
         parts = [self.preamble("molinj transistor loop"), self.ties(self.static_codes(band, strength, 0))]
         parts.append(self.logic(word, dly, 1, 1, self.align_until(offset)))
         parts.append(self.reference(ref_edges))
-        parts.append(self.core([f"fine{k}" for k in range(6)], [f"dly{k}" for k in range(5)]))
+        parts.append(self.core([f"fine{k}" for k in range(6)], [f"dly{k}" for k in range(model.TRIM_BITS)]))
         parts.append(self.release())
         parts.append(".ic " + " ".join(f"{node}={value:.6f}" for node, value in zip(FINE_NODES, voltages)))
         stop = ref_edges[CYCLES] + 0.5 * self.t_out
-        vectors = ["v(ref_pin)", "v(clk_out)", "i(vdda)", "v(xcore.r5)", *FINE_NODES] + [f"v(dly{k})" for k in range(5)]
+        vectors = ["v(ref_pin)", "v(clk_out)", "i(vdda)", "v(xcore.r5)", *FINE_NODES] + [f"v(dly{k})" for k in range(model.TRIM_BITS)]
         parts.append(self.control(stop, self.t_out / 40, vectors, name))
         log = self.simulate(name, "\n".join(parts))
         if f"Override trtol to {TRUNCATION_TOLERANCE}" not in log:

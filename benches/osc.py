@@ -115,7 +115,7 @@ def ring_deck(header, netlist, vdd, kit_text, fall, release):
               f"vgo go_src 0 {go}", "rgo go_src go_in 1k", "xgo go_in 0 0 vddd vddd go sky130_fd_sc_hd__buf_2"]
 
     # tie injection off, the trim shortest, the output on and the divider at its reset ratio
-    low = ["str0", "str1", "str2", "str3", "dly0", "dly1", "dly2", "dly3", "dly4"]
+    low = ["str0", "str1", "str2", "str3", "dly0", "dly1", "dly2", "dly3", "dly4", "dly5"]
     high = ["oe", "divp0", "divp1", "divp2"]
     lines += [f"xtie_{net} 0 0 vddd vddd {net}_nc {net} sky130_fd_sc_hd__conb_1" for net in low]
     lines += [f"xtie_{net} 0 0 vddd vddd {net} {net}_nc sky130_fd_sc_hd__conb_1" for net in high]
@@ -123,7 +123,7 @@ def ring_deck(header, netlist, vdd, kit_text, fall, release):
     # instantiate the drawn blocks
     lines += ["xring run r1 r2 r3 r4 r5 pbias nbias vdda 0 ring",
               "xinj r5 refx win str0 str1 str2 str3 r1 pbias nbias vdda 0 injarray",
-              "xgate ref dly0 dly1 dly2 dly3 dly4 go refb refs refx win run refc pbias nbias vdda 0 pulsegate"]
+              "xgate ref dly0 dly1 dly2 dly3 dly4 dly5 go refb refs refx win run refc pbias nbias vdda 0 pulsegate"]
 
     # load them with their next stages as in the core
     lines += ["xsamp r5 refs early clk_lag refb lag vdda 0 sampler",

@@ -83,11 +83,11 @@ BENCH_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16", "sky13
 PULSEGATE_FLOPS = {"xcore.xgate.xarm": 1, "xcore.xgate.xhold": 0}
 DFRBP_NODES = [("a_1108_47#", 1), ("a_1283_21#", 0), ("a_761_289#", 1), ("a_543_47#", 0)]
 LOGIC_PORTS_IN = ["band0", "band1", "band2", "band3", "fine0", "fine1", "fine2", "fine3", "fine4", "fine5",
-                  "fast", "low", "str0", "str1", "str2", "str3", "dly0", "dly1", "dly2", "dly3", "dly4",
+                  "fast", "low", "str0", "str1", "str2", "str3", "dly0", "dly1", "dly2", "dly3", "dly4", "dly5",
                   "go", "oe", "divp0", "divp1", "divp2"]
 COUNT_NETS = [f"cnt{bit}" for bit in range(5)]
 # trim of the free-running point, the alignment's reset value
-DLY_MIDDLE = 16
+DLY_MIDDLE = 32
 
 
 def say(text):
@@ -291,7 +291,7 @@ class Bench:
     def free_running(self, band, fine, dly):
         """The ring's free-running frequency at one code, injection off, after its first cycle."""
         codes = {"band": (band, 4), "fine": (fine, 6), "fast": (0, 1), "low": (0, 1), "str": (0, 4),
-                 "dly": (dly, 5), "go": (1, 1), "oe": (1, 1), "divp": (RATIO - 8, 3)}
+                 "dly": (dly, 6), "go": (1, 1), "oe": (1, 1), "divp": (RATIO - 8, 3)}
         levels = {}
         for name, (value, width) in codes.items():
             for bit in range(width):

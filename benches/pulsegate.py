@@ -45,6 +45,7 @@ CALIBRATED = {
     "ff_n40C_1v89": {8: (7, 14.6484, 31), 15: (11, 55.7656, 31)},
 }
 STRENGTH = 8
+TRIM_BITS = 6
 
 BENCH_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__conb_1",
                "sky130_fd_sc_hd__buf_2"]
@@ -112,14 +113,14 @@ def deck(header, netlist, kit_text, vdd, stop, vectors, ratio, codes):
     levels = {f"band{k}": bit for k, bit in enumerate(bits(codes.band, 4))}
     levels.update({f"fine{k}": bit for k, bit in enumerate(bits(codes.fine, 6))})
     levels.update({f"str{k}": bit for k, bit in enumerate(bits(STRENGTH, 4))})
-    levels.update({f"dly{k}": bit for k, bit in enumerate(bits(codes.trim, 5))})
+    levels.update({f"dly{k}": bit for k, bit in enumerate(bits(codes.trim, TRIM_BITS))})
     levels.update({f"divp{k}": bit for k, bit in enumerate(bits(ratio - 8, 3))})
     levels.update(fast=0, low=0, oe=1)
     ties = "\n".join(tie(pin, level) for pin, level in levels.items())
     band = " ".join(f"band{k}" for k in range(4))
     fine = " ".join(f"fine{k}" for k in range(6))
     strength = " ".join(f"str{k}" for k in range(4))
-    trim = " ".join(f"dly{k}" for k in range(5))
+    trim = " ".join(f"dly{k}" for k in range(TRIM_BITS))
     divider = " ".join(f"divp{k}" for k in range(3))
     return f"""pulse gate bench at N = {ratio}
 .include {header}
@@ -204,7 +205,7 @@ def corner_codes(corner):
     codes = {}
     for ratio, (band, word, trim) in CALIBRATED[corner].items():
         codes[ratio] = Codes(band, round(word), trim, word)
-        if not (0 <= band < 16 and 0 <= codes[ratio].fine < 64 and 0 <= trim < 32):
+        if not (0 <= band < 16 and 0 <= codes[ratio].fine < 64 and 0 <= trim < 2 ** TRIM_BITS):
             raise ValueError(f"codes {codes[ratio]} at {corner}, N = {ratio} do not fit the DAC and the trim")
     return codes
 

@@ -32,6 +32,7 @@ CORE_PINS = {
     "fast": ("tie", 0), "low": ("tie", 0), "oe": ("tie", 1),
     "str0": ("tie", 0), "str1": ("tie", 0), "str2": ("tie", 0), "str3": ("tie", 0),
     "dly0": ("tie", 0), "dly1": ("tie", 0), "dly2": ("tie", 0), "dly3": ("tie", 0), "dly4": ("tie", 0),
+    "dly5": ("tie", 0),
     "clk_out": ("clock", None), "early": ("load", None), "lag": ("load", None), "refc": ("load", None),
 }
 

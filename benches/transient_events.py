@@ -54,7 +54,7 @@ COUNT_NETS = loop.COUNT_NETS
 INPUTS = ["refc", "early", "lag"]
 OUTPUT_PINS = (["lock", "fast", "low", "go", "oe"] + [f"band{k}" for k in (3, 2, 1, 0)]
                + [f"fine{k}" for k in range(5, -1, -1)] + [f"str{k}" for k in (3, 2, 1, 0)]
-               + [f"dly{k}" for k in range(4, -1, -1)] + [f"divp{k}" for k in (2, 1, 0)] + ["done"])
+               + [f"dly{k}" for k in range(model.TRIM_BITS - 1, -1, -1)] + [f"divp{k}" for k in (2, 1, 0)] + ["done"])
 # logic outputs that no core pin takes
 UNBUFFERED = {"lock", "done"}
 VECTORS = (["v(ref_pin)", "v(clk_out)", "v(xcore.run)", "v(xcore.xbias.pfinef)", "v(xcore.r5)", "v(early)", "v(refc)"]
@@ -91,7 +91,7 @@ def read_presets(text):
     band, dly, word, lsb = found["preset_band"], found["preset_dly"], found["preset_word"], found["fine_lsb_pct"]
     if band != int(band) or not 0 <= band <= 15:
         raise ValueError(f"preset band {band} is not a band")
-    if dly != int(dly) or not 0 <= dly <= 31:
+    if dly != int(dly) or not 0 <= dly < 2 ** model.TRIM_BITS:
         raise ValueError(f"preset trim {dly} is not a trim code")
     if not 0 <= word < 64:
         raise ValueError(f"preset word {word} lies outside the fine codes")
@@ -186,7 +186,7 @@ class EventBench:
                       "SECOND_RATIO": self.second_ratio, "HOLD_CYCLES": HOLD_CYCLES,
                       "PARKED_CYCLES": PARKED_CYCLES, "AFTER_CYCLES": AFTER_CYCLES,
                       "PRELOAD_BAND": packed("band", 4), "PRELOAD_WORD": packed("word", 14),
-                      "PRELOAD_DLY": packed("dly", 5), "PRELOAD_STEP_UP": packed("step_up", 14),
+                      "PRELOAD_DLY": packed("dly", model.TRIM_BITS), "PRELOAD_STEP_UP": packed("step_up", 14),
                       "PRELOAD_STEP_DOWN": packed("step_down", 14)}
         command = ["iverilog", "-g2012", "-s", "event_logic", "-o", str(vvp),
                    *(f"-Pevent_logic.{key}={value}" for key, value in parameters.items()),
@@ -272,7 +272,7 @@ class EventBench:
     def deck(self, vvp):
         title = f"molinj {self.scenario} on transistors, N = {self.first_ratio} to {self.second_ratio}"
         parts = [self.core.preamble(title), self.reference(),
-                 self.core.core([f"fine{k}" for k in range(6)], [f"dly{k}" for k in range(5)]),
+                 self.core.core([f"fine{k}" for k in range(6)], [f"dly{k}" for k in range(model.TRIM_BITS)]),
                  self.logic(vvp),
                  ".control",
                  "set num_threads=1",

@@ -21,8 +21,8 @@ LOGIC_FRAGMENT = ROOT / "model/track_logic.spice"
 F_REF = 50e6
 T_REF = 1 / F_REF
 DEFAULT_WORD = 8
-TRIM_CENTER = 16
-TRIM_PROBE = 24
+TRIM_CENTER = 32
+TRIM_PROBE = 40
 FINE_CENTER = 32
 FINE_SPAN_BAND_STEPS = 1.15
 BAND_TRIES = 3
@@ -73,7 +73,7 @@ FINE_NODES = ("v(xcore.xbias.pfinef)", "v(xcore.xbias.pfine)")
 REF_RAMP = 1e-12
 # XSPICE's smallest delay
 GATE_DELAY = 1e-12
-TRIM_BITS = 5
+TRIM_BITS = 6
 CLOCK_TO_Q = 50e-12
 DAC_EDGE = 50e-12
 OUTPUT_SHARPNESS = 8
@@ -528,10 +528,10 @@ class Blocks:
         # The release edge passes the chain at the probe trim and the timing edge at the centre trim,
         # so every point gives the trim step too.
         switch = self.first_edge + T_REF / 2
-        for bit in range(5):
+        for bit in range(TRIM_BITS):
             parts.append(core.driven(f"dly{bit}", [switch], [(TRIM_PROBE >> bit) & 1, (TRIM_CENTER >> bit) & 1]))
         parts.append(core.reference([self.first_edge, self.first_edge + T_REF]))
-        parts.append(core.core([f"fine{k}" for k in range(6)], [f"dly{k}" for k in range(5)]))
+        parts.append(core.core([f"fine{k}" for k in range(6)], [f"dly{k}" for k in range(TRIM_BITS)]))
         parts.append(core.release())
         parts.append(".end\n")
         return "\n".join(parts)
@@ -929,7 +929,7 @@ class Blocks:
                 f" {delays['trim_step'] * near.frequency * 100:.2f} % of the period")
             t_out = 1 / (ratio * F_REF)
             predicted = (delays["refs"] + delays["buffer"] + t_out / 2) % t_out - t_out / 2
-            trim = int(np.clip(TRIM_CENTER - round(predicted / delays["trim_step"]), 0, 31))
+            trim = int(np.clip(TRIM_CENTER - round(predicted / delays["trim_step"]), 0, 2 ** TRIM_BITS - 1))
             blocks[ratio] = RatioBlocks(ratio, band, code * 256, trim, self.f_target(ratio), near.frequency,
                                         near.fine, fine_gain, band_gain, tau_fine, delays, fits, tau,
                                         (float(np.min(net.advance)), float(np.max(net.advance))))
@@ -1018,7 +1018,7 @@ class LoopModel:
         return {name: value - joined for name, value in taps.items()}, d["refc"] - receiver
 
     def trim_chain(self, step, enable, suffix=""):
-        """Chain of five trim stages after go's gate, with the last stage's output."""
+        """Chain of one trim stage a bit after go's gate, with the last stage's output."""
         lines = [f"a_chain_go{suffix} {enable} d_chain{suffix} gate_and"]
         signal = f"d_chain{suffix}"
         for bit in range(TRIM_BITS):
@@ -1124,14 +1124,14 @@ class LoopModel:
         if result.returncode != 0:
             raise ngspice.SimulationError(f"iverilog failed: {result.stderr.strip()}")
         hold = []
-        for name, value, width in (("fine", word >> 8, 6), ("dly", trim, 5)):
+        for name, value, width in (("fine", word >> 8, 6), ("dly", trim, TRIM_BITS)):
             for bit in range(width):
                 gate, start = ("track_or", "d_start_bar") if (value >> bit) & 1 else ("track_and", "d_start")
                 hold.append(f"a_hold_{name}{bit} [d_{name}{bit} {start}] h_{name}{bit} {gate}")
         # ngspice folds model strings to lower case, so the vvp file is named relative to the run folder
         fragment = LOGIC_FRAGMENT.read_text().replace("@VVP@", vvp.name).replace("@HOLD@", "\n".join(hold))
         pins = " ".join(["d_refc", "d_rst_n", "d_ftl_en", "d_align_en", "d_early", "d_lag", "d_start"]
-                        + [f"h_fine{k}" for k in range(6)] + [f"h_dly{k}" for k in range(5)])
+                        + [f"h_fine{k}" for k in range(6)] + [f"h_dly{k}" for k in range(TRIM_BITS)])
         return "\n".join([
             fragment,
             "* logic controls",
@@ -1771,7 +1771,7 @@ class LogicModel(LoopModel):
                 return sum(getattr(table[k], field) << (width * k) for k in range(8))
             parameters += ["-Pmodel_logic.PRELOAD=1", f"-Pmodel_logic.PRELOAD_BAND={packed('band', 4)}",
                            f"-Pmodel_logic.PRELOAD_WORD={packed('word', 14)}",
-                           f"-Pmodel_logic.PRELOAD_DLY={packed('dly', 5)}",
+                           f"-Pmodel_logic.PRELOAD_DLY={packed('dly', TRIM_BITS)}",
                            f"-Pmodel_logic.PRELOAD_STEP_UP={packed('step_up', 14)}",
                            f"-Pmodel_logic.PRELOAD_STEP_DOWN={packed('step_down', 14)}"]
         command = ["iverilog", "-g2012", "-s", "model_logic", "-o", str(vvp), *parameters, *sources]
@@ -1784,7 +1784,7 @@ class LogicModel(LoopModel):
         # The shim maps each bus most significant bit first.
         outputs = (["d_lock", "d_fast", "d_low", "d_go", "d_oe"] + [f"d_band{k}" for k in (3, 2, 1, 0)]
                    + [f"h_fine{k}" for k in range(5, -1, -1)] + [f"d_str{k}" for k in (3, 2, 1, 0)]
-                   + [f"h_dly{k}" for k in range(4, -1, -1)] + [f"d_divp{k}" for k in (2, 1, 0)]
+                   + [f"h_dly{k}" for k in range(TRIM_BITS - 1, -1, -1)] + [f"d_divp{k}" for k in (2, 1, 0)]
                    + [f"d_rdata{k}" for k in range(7, -1, -1)] + ["d_finished"])
         # ngspice folds model strings to lower case, so the vvp file is named relative to the run folder
         return "\n".join([
@@ -2004,7 +2004,7 @@ class LogicModel(LoopModel):
                 raise ngspice.SimulationError(f"calibration: no read-back of N = {entry + 8}")
             band, code, trim = values
             # TDLY holds the trim with its end-stop flag above it
-            readback[entry + 8] = (band, code, trim & 31, bool((trim >> 5) & 1))
+            readback[entry + 8] = (band, code, trim % 2 ** TRIM_BITS, bool((trim >> TRIM_BITS) & 1))
         return run, readback
 
     # start phases
@@ -2286,7 +2286,7 @@ def interpolated_blocks(low, high, ratio, law, f_target):
     advance = tuple(between(a, b) for a, b in zip(low.advance_range, high.advance_range))
     t_out = 1 / (ratio * F_REF)
     predicted = (delays["refs"] + delays["buffer"] + t_out / 2) % t_out - t_out / 2
-    trim = int(np.clip(TRIM_CENTER - round(predicted / delays["trim_step"]), 0, 31))
+    trim = int(np.clip(TRIM_CENTER - round(predicted / delays["trim_step"]), 0, 2 ** TRIM_BITS - 1))
     return RatioBlocks(ratio, band, int(math.floor(code * 256)), trim, f_target, f_target, code, law.fine_gain_at(band),
                        law.band_gain, low.tau_fine, delays, injection, t_out / 10, advance)
 

@@ -97,7 +97,8 @@ CHAIN_STAGES = [
     ("copy_r9", "refs", "refs"),
 ]
 # middle trim word
-CHAIN_TRIM = 16
+TRIM_BITS = 6
+CHAIN_TRIM = 32
 # estimated loads outside the pulse gate
 CHAIN_LOADS = [("c_refx_next", "refx", "35f", "injection array gates and wire"),
                ("c_refs_next", "refs", "5f", "early sampler clock and wire"),
@@ -1103,11 +1104,11 @@ v_ground vss 0 0
     def reference_chain(self, rails):
         """Per-edge white variance and flicker coefficient of the refx path, and of refs."""
         ports, _ = subckt_body(self.text, "pulsegate")
-        expected = ["ref", "dly0", "dly1", "dly2", "dly3", "dly4", "go", "refb", "refs", "refx", "win",
-                    "run", "refc", "pbias", "nbias", "vdd", "vss"]
+        trim_pins = [f"dly{k}" for k in range(TRIM_BITS)]
+        expected = ["ref", *trim_pins, "go", "refb", "refs", "refx", "win", "run", "refc", "pbias", "nbias", "vdd", "vss"]
         if [port.lower() for port in ports] != expected:
             raise ngspice.SimulationError(f"the pulse gate's ports changed to {' '.join(ports)}")
-        trim = "\n".join(f"v_dly{k} dly{k} 0 dc {self.vdd * ((CHAIN_TRIM >> k) & 1)}" for k in range(5))
+        trim = "\n".join(f"v_dly{k} dly{k} 0 dc {self.vdd * ((CHAIN_TRIM >> k) & 1)}" for k in range(TRIM_BITS))
         fixed = f"""v_go go 0 dc {self.vdd}
 v_pbias pbias 0 dc {rails['pbias']:.6f}
 v_nbias nbias 0 dc {rails['nbias']:.6f}
@@ -1120,7 +1121,7 @@ v_nbias nbias 0 dc {rails['nbias']:.6f}
 {fixed}
 * ref through a kit clock buffer
 {ref}
-xpg ref dly0 dly1 dly2 dly3 dly4 go refb refs refx win run refc pbias nbias vdd 0 pulsegate
+xpg ref {' '.join(trim_pins)} go refb refs refx win run refc pbias nbias vdd 0 pulsegate
 {loads}
 """
         stages = [(source, target) for source, target, _ in CHAIN_STAGES]

@@ -3,14 +3,14 @@
 `timescale 1ps/1ps
 
 module align #(
-  parameter logic [4:0] PRESET_DLY = 5'd16,
+  parameter logic [5:0] PRESET_DLY = 6'd32,
   parameter int         DEAD_BAND  = 8
 ) (
   input  logic       refc,
   input  logic       rst_n,
   input  logic       enable,
   input  logic       lag,
-  output logic [4:0] dly
+  output logic [5:0] dly
 );
 
   localparam int WIDTH = $clog2(DEAD_BAND + 1) + 1;
@@ -50,12 +50,12 @@ module align #(
     end else if (filled[1]) begin
       if (tally_next == DEAD_BAND) begin
         tally <= '0;
-        if (dly != 5'd31)
-          dly <= dly + 5'd1;
+        if (dly != 6'd63)
+          dly <= dly + 6'd1;
       end else if (tally_next == -DEAD_BAND) begin
         tally <= '0;
-        if (dly != 5'd0)
-          dly <= dly - 5'd1;
+        if (dly != 6'd0)
+          dly <= dly - 6'd1;
       end else begin
         tally <= tally_next;
       end

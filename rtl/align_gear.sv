@@ -3,7 +3,7 @@
 `timescale 1ps/1ps
 
 module align_gear #(
-  parameter logic [4:0] PRESET_DLY = 5'd16,
+  parameter logic [5:0] PRESET_DLY = 6'd32,
   parameter int         DEAD_BAND  = 8,
   parameter int         DWELL      = 16
 ) (
@@ -11,12 +11,12 @@ module align_gear #(
   input  logic       rst_n,
   input  logic       enable,
   input  logic       load,
-  input  logic [4:0] load_dly,
+  input  logic [5:0] load_dly,
   input  logic       acquire,
   input  logic [1:0] load_gear,
   input  logic       lag,
   input  logic       hold,
-  output logic [4:0] dly,
+  output logic [5:0] dly,
   output logic       tracking,
   output logic       stopped
 );
@@ -38,8 +38,8 @@ module align_gear #(
   logic have_last;
   logic up;
   logic end_stop;
-  logic [4:0] step;
-  logic [5:0] raised;
+  logic [5:0] step;
+  logic [6:0] raised;
 
   // resample lag
   always_ff @(posedge refc or negedge rst_n) begin
@@ -58,10 +58,10 @@ module align_gear #(
   end
 
   assign tally_next = lag_sync ? tally + ONE : tally - ONE;
-  assign step       = 5'd1 << gear;
+  assign step       = 6'd1 << gear;
   assign up         = votes > DWELL_BITS'(DWELL / 4) || (votes == DWELL_BITS'(DWELL / 4) && lag_sync);
   assign raised     = {1'b0, dly} + {1'b0, step};
-  assign end_stop   = up ? dly == 5'd31 : dly == 5'd0;
+  assign end_stop   = up ? dly == 6'd63 : dly == 6'd0;
 
   // acquire by halving steps, then track with a dead band
   // In acquisition the last half of each dwell votes, because the locked
@@ -99,14 +99,14 @@ module align_gear #(
       if (tracking) begin
         if (tally_next == DEAD_BAND) begin
           tally   <= '0;
-          stopped <= dly == 5'd31;
-          if (dly != 5'd31)
-            dly <= dly + 5'd1;
+          stopped <= dly == 6'd63;
+          if (dly != 6'd63)
+            dly <= dly + 6'd1;
         end else if (tally_next == -DEAD_BAND) begin
           tally   <= '0;
-          stopped <= dly == 5'd0;
-          if (dly != 5'd0)
-            dly <= dly - 5'd1;
+          stopped <= dly == 6'd0;
+          if (dly != 6'd0)
+            dly <= dly - 6'd1;
         end else begin
           tally <= tally_next;
         end
@@ -129,9 +129,9 @@ module align_gear #(
               gear <= gear - 2'd1;
           end
           if (up)
-            dly <= raised[5] ? 5'd31 : raised[4:0];
+            dly <= raised[6] ? 6'd63 : raised[5:0];
           else
-            dly <= (dly > step) ? dly - step : 5'd0;
+            dly <= (dly > step) ? dly - step : 6'd0;
         end
       end
     end

@@ -11,7 +11,7 @@ module cal_table (
   input  logic        write_park_oe,
   input  logic [3:0]  write_band,
   input  logic [13:0] write_word,
-  input  logic [4:0]  write_dly,
+  input  logic [5:0]  write_dly,
   input  logic [13:0] write_step_up,
   input  logic [13:0] write_step_down,
   input  logic [2:0]  read_entry,
@@ -19,7 +19,7 @@ module cal_table (
   output logic        read_park_oe,
   output logic [3:0]  read_band,
   output logic [13:0] read_word,
-  output logic [4:0]  read_dly,
+  output logic [5:0]  read_dly,
   output logic [13:0] read_step_up,
   output logic [13:0] read_step_down,
   input  logic [2:0]  present_entry,
@@ -31,14 +31,14 @@ module cal_table (
   input  logic [2:0]  view_entry,
   output logic [3:0]  view_band,
   output logic [13:0] view_word,
-  output logic [4:0]  view_dly,
+  output logic [5:0]  view_dly,
   output logic        view_stopped
 );
 
-  localparam int ROW_BITS = 53;
+  localparam int ROW_BITS = 54;
 
   logic        present_park_oe, view_failed, view_park_oe;
-  logic [4:0]  present_dly;
+  logic [5:0]  present_dly;
   logic [13:0] view_step_up, view_step_down;
 
   logic [ROW_BITS-1:0] rows [8];
@@ -46,7 +46,7 @@ module cal_table (
   logic                park_oe   [8];
   logic [3:0]          band      [8];
   logic [13:0]         word      [8];
-  logic [4:0]          dly       [8];
+  logic [5:0]          dly       [8];
   logic [13:0]         step_up   [8];
   logic [13:0]         step_down [8];
 
@@ -65,7 +65,7 @@ module cal_table (
 
     always_ff @(posedge clock or negedge rst_n) begin
       if (!rst_n)
-        stored <= {1'b0, 1'b0, 4'd0, 14'd0, 5'd16, 14'd0, 14'd0};
+        stored <= {1'b0, 1'b0, 4'd0, 14'd0, 6'd32, 14'd0, 14'd0};
       else
         stored <= {write_failed, write_park_oe, write_band, write_word, write_dly, write_step_up, write_step_down};
     end

@@ -19,9 +19,9 @@ module cfg_regs #(
   input  logic [2:0]  state,
   input  logic [3:0]  view_band,
   input  logic [13:0] view_word,
-  input  logic [4:0]  view_dly,
+  input  logic [5:0]  view_dly,
   input  logic        view_stopped,
-  input  logic [4:0]  trim,
+  input  logic [5:0]  trim,
   input  logic        trim_stopped,
   input  logic [5:0]  code,
   input  logic [10:0] frequency_count,
@@ -130,14 +130,14 @@ module cfg_regs #(
       TSEL:    read_value = {5'd0, table_select};
       TBAND:   read_value = {4'd0, view_band};
       TFINE:   read_value = {2'd0, view_code};
-      TDLY:    read_value = {2'd0, view_stopped, view_dly};
+      TDLY:    read_value = {1'b0, view_stopped, view_dly};
       CODE:    read_value = {2'd0, code};
       OVR:     read_value = {7'd0, override};
       OBAND:   read_value = {4'd0, override_band};
       OFINE:   read_value = {2'd0, override_fine};
       FCNTL:   read_value = count_low;
       FCNTH:   read_value = {5'd0, count_high};
-      TRIM:    read_value = {2'd0, trim_stopped, trim};
+      TRIM:    read_value = {1'b0, trim_stopped, trim};
       default: read_value = 8'd0;
     endcase
   end

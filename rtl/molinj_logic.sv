@@ -19,7 +19,7 @@ module molinj_logic #(
   output logic       fast,
   output logic       low,
   output logic [3:0] str,
-  output logic [4:0] dly,
+  output logic [5:0] dly,
   output logic       go,
   output logic       oe,
   output logic [2:0] div_p,
@@ -59,19 +59,19 @@ module molinj_logic #(
   logic [5:0] dithered;
 
   logic align_run, align_load, align_acquire, align_tracking, align_stopped;
-  logic [4:0] align_load_dly;
+  logic [5:0] align_load_dly;
   logic [1:0] align_load_gear;
 
   logic table_write, table_write_failed, table_write_park_oe;
   logic [2:0] table_write_entry, table_entry, present_entry;
   logic [3:0] table_write_band;
   logic [13:0] table_write_word, table_write_step_up, table_write_step_down;
-  logic [4:0] table_write_dly;
+  logic [5:0] table_write_dly;
   logic entry_failed, entry_park_oe, present_failed;
   logic [3:0] entry_band, present_band, view_band;
   logic [13:0] entry_word, entry_step_up, entry_step_down;
   logic [13:0] present_word, present_step_up, present_step_down, view_word;
-  logic [4:0] entry_dly, view_dly;
+  logic [5:0] entry_dly, view_dly;
   logic view_stopped;
 
   logic standby_request, refresh_due, parked, dozing, sleep, core_clock;

@@ -4,7 +4,7 @@
 
 module molinj_track #(
   parameter logic [13:0] PRESET_WORD = 14'd8192,
-  parameter logic [4:0]  PRESET_DLY  = 5'd16,
+  parameter logic [5:0]  PRESET_DLY  = 6'd32,
   parameter int          DEAD_BAND   = 8
 ) (
   input        refc,
@@ -14,7 +14,7 @@ module molinj_track #(
   input        early,
   input        lag,
   output [5:0] fine,
-  output [4:0] dly
+  output [5:0] dly
 );
 
   logic [13:0] word;

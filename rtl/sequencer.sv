@@ -79,12 +79,12 @@ module sequencer #(
   output logic [13:0] ftl_load_word,
   output logic [3:0]  ftl_load_gear,
 
-  input  logic [4:0]  dly,
+  input  logic [5:0]  dly,
   input  logic        align_tracking,
   input  logic        align_stopped,
   output logic        align_run,
   output logic        align_load,
-  output logic [4:0]  align_load_dly,
+  output logic [5:0]  align_load_dly,
   output logic        align_acquire,
   output logic [1:0]  align_load_gear,
 
@@ -94,7 +94,7 @@ module sequencer #(
   output logic        table_write_park_oe,
   output logic [3:0]  table_write_band,
   output logic [13:0] table_write_word,
-  output logic [4:0]  table_write_dly,
+  output logic [5:0]  table_write_dly,
   output logic [13:0] table_write_step_up,
   output logic [13:0] table_write_step_down,
   output logic [2:0]  table_entry,
@@ -102,7 +102,7 @@ module sequencer #(
   input  logic        entry_park_oe,
   input  logic [3:0]  entry_band,
   input  logic [13:0] entry_word,
-  input  logic [4:0]  entry_dly,
+  input  logic [5:0]  entry_dly,
   input  logic [13:0] entry_step_up,
   input  logic [13:0] entry_step_down,
   input  logic        present_failed,
@@ -495,7 +495,7 @@ module sequencer #(
           align_load      <= 1'b1;
           align_acquire   <= 1'b1;
           if (cal_running && cal_entry == 3'd0) begin
-            align_load_dly  <= 5'd16;
+            align_load_dly  <= 6'd32;
             align_load_gear <= 2'd2;
           end else begin
             align_load_dly  <= dly;
@@ -635,7 +635,7 @@ module sequencer #(
     table_write_park_oe   <= failed_oe;
     table_write_band      <= failed_band;
     table_write_word      <= failed_word;
-    table_write_dly       <= 5'd16;
+    table_write_dly       <= 6'd32;
     table_write_step_up   <= 14'd0;
     table_write_step_down <= 14'd0;
     cal_failed            <= 1'b1;
@@ -714,7 +714,7 @@ module sequencer #(
       ftl_load_gear   <= 4'd0;
       align_run       <= 1'b0;
       align_load      <= 1'b0;
-      align_load_dly  <= 5'd16;
+      align_load_dly  <= 6'd32;
       align_acquire   <= 1'b0;
       align_load_gear <= 2'd0;
       bs_abort        <= 1'b0;
@@ -728,7 +728,7 @@ module sequencer #(
       table_write_park_oe   <= 1'b0;
       table_write_band      <= 4'd0;
       table_write_word      <= 14'd0;
-      table_write_dly       <= 5'd16;
+      table_write_dly       <= 6'd32;
       table_write_step_up   <= 14'd0;
       table_write_step_down <= 14'd0;
     end else begin

@@ -41,6 +41,6 @@ def test_a_run_that_drifts_before_the_step_is_refused(drift):
     assert reason
 
 
-@pytest.mark.parametrize("trim, end", [(0, True), (31, True), (1, False), (16, False), (30, False)])
+@pytest.mark.parametrize("trim, end", [(0, True), (63, True), (1, False), (31, False), (32, False), (62, False)])
 def test_the_trim_end_stops_are_reported(trim, end):
     assert (loop.trim_end(trim) is not None) == end

@@ -349,12 +349,12 @@ def test_calibrated_entry_takes_the_first_store_of_its_entry():
 
 def test_a_timed_out_acquisition_gives_the_codes_it_reached():
     # the alignment at its end code never reverses, so the acquisition times out and parks
-    stored = model.TableEntry(12, 8704, 16, 0, 0)
-    events = calibration_events([(16.8e-6, 7, 1, stored, live(word=8811, dly=31))])
+    stored = model.TableEntry(12, 8704, 32, 0, 0)
+    events = calibration_events([(16.8e-6, 7, 1, stored, live(word=8811, dly=63))])
     time, codes, note = model.calibrated_entry(events, 7)
     assert time == 16.8e-6
-    assert codes == model.TableEntry(12, 8811, 31, 0, 0)
-    assert "timed out" in note and "31" in note
+    assert codes == model.TableEntry(12, 8811, 63, 0, 0)
+    assert "timed out" in note and "63" in note
 
 
 @pytest.mark.parametrize("stored", [

@@ -14,7 +14,7 @@ module event_logic #(
   parameter int AFTER_CYCLES = 14,
   parameter logic [31:0] PRELOAD_BAND = 32'd0,
   parameter logic [111:0] PRELOAD_WORD = 112'd0,
-  parameter logic [39:0] PRELOAD_DLY = 40'd0,
+  parameter logic [47:0] PRELOAD_DLY = 48'd0,
   parameter logic [111:0] PRELOAD_STEP_UP = 112'd0,
   parameter logic [111:0] PRELOAD_STEP_DOWN = 112'd0,
   parameter string EVENTS = "events.txt"
@@ -33,7 +33,7 @@ module event_logic #(
   output logic [3:0] band,
   output logic [5:0] fine,
   output logic [3:0] str,
-  output logic [4:0] dly,
+  output logic [5:0] dly,
   output logic [2:0] div_p,
   output logic       done
 );
@@ -79,7 +79,7 @@ module event_logic #(
     initial begin
       @(posedge logic_core.reset_n);
       logic_core.entries.slot[entry].stored = {1'b0, 1'b1, PRELOAD_BAND[4 * entry +: 4],
-                                               PRELOAD_WORD[14 * entry +: 14], PRELOAD_DLY[5 * entry +: 5],
+                                               PRELOAD_WORD[14 * entry +: 14], PRELOAD_DLY[6 * entry +: 6],
                                                PRELOAD_STEP_UP[14 * entry +: 14],
                                                PRELOAD_STEP_DOWN[14 * entry +: 14]};
     end

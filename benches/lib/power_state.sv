@@ -19,7 +19,8 @@ module power_state;
   logic [5:0] fine;
   logic       fast, low, go, oe, early, lag, fdiv;
   logic [3:0] str;
-  logic [4:0] dly, count;
+  logic [5:0] dly;
+  logic [4:0] count;
   logic [2:0] div_p;
   logic       r5, clk_lag, clk_out;
 

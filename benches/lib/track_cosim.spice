@@ -6,7 +6,7 @@
 * module's ports.
 
 .subckt track_cosim refc rst_n start ftl_en align_en early lag fine0 fine1 fine2 fine3 fine4 fine5
-+ dly0 dly1 dly2 dly3 dly4 vdd vss
++ dly0 dly1 dly2 dly3 dly4 dly5 vdd vss
 
 * input loads
 * A kit buffer loads each input as a logic cell would, and the bridge reads
@@ -45,9 +45,9 @@ a_inputs [refc_in rst_n_held ftl_en_in align_en_in early_in lag_in]
 * logic
 * The model's own delay is 1 ps, so the kit buffers set the delay from refc
 * to the codes. The shim maps each bus most significant bit first, so fine[5]
-* and dly[4] lead their groups.
+* and dly[5] lead their groups.
 a_logic [d_refc d_rst_n d_ftl_en d_align_en d_early d_lag]
-+ [d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_dly4 d_dly3 d_dly2 d_dly1 d_dly0] track_logic
++ [d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_dly5 d_dly4 d_dly3 d_dly2 d_dly1 d_dly0] track_logic
 .model track_logic d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=1p
 
 * preset hold
@@ -62,9 +62,9 @@ a_start_bar d_start d_start_bar track_inverter
 @HOLD@
 
 * output bridges
-a_outputs [h_fine0 h_fine1 h_fine2 h_fine3 h_fine4 h_fine5 h_dly0 h_dly1 h_dly2 h_dly3 h_dly4]
+a_outputs [h_fine0 h_fine1 h_fine2 h_fine3 h_fine4 h_fine5 h_dly0 h_dly1 h_dly2 h_dly3 h_dly4 h_dly5]
 + [fine0_drive fine1_drive fine2_drive fine3_drive fine4_drive fine5_drive
-+ dly0_drive dly1_drive dly2_drive dly3_drive dly4_drive] track_dac
++ dly0_drive dly1_drive dly2_drive dly3_drive dly4_drive dly5_drive] track_dac
 .model track_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=50p t_fall=50p)
 
@@ -81,6 +81,7 @@ c_dly1_drive  dly1_drive  vss 1f
 c_dly2_drive  dly2_drive  vss 1f
 c_dly3_drive  dly3_drive  vss 1f
 c_dly4_drive  dly4_drive  vss 1f
+c_dly5_drive  dly5_drive  vss 1f
 
 * output buffers
 xout_fine0 fine0_drive vss vss vdd vdd fine0 sky130_fd_sc_hd__buf_2
@@ -94,4 +95,5 @@ xout_dly1  dly1_drive  vss vss vdd vdd dly1  sky130_fd_sc_hd__buf_2
 xout_dly2  dly2_drive  vss vss vdd vdd dly2  sky130_fd_sc_hd__buf_2
 xout_dly3  dly3_drive  vss vss vdd vdd dly3  sky130_fd_sc_hd__buf_2
 xout_dly4  dly4_drive  vss vss vdd vdd dly4  sky130_fd_sc_hd__buf_2
+xout_dly5  dly5_drive  vss vss vdd vdd dly5  sky130_fd_sc_hd__buf_2
 .ends

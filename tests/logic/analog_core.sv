@@ -9,7 +9,7 @@ module analog_core (
   input  logic       fast,
   input  logic       low,
   input  logic [3:0] str,
-  input  logic [4:0] dly,
+  input  logic [5:0] dly,
   input  logic       go,
   input  logic       oe,
   input  logic [2:0] div_p,

@@ -785,7 +785,7 @@
   // calibrate with the alignment's target past an end of the trim
   // Each entry must be stored calibrated, on the end, with its end stop
   // flagged in TDLY, and the locked loop must show the end stop in TRIM.
-  task automatic calibrate_past_trim(input real shift, input logic [4:0] end_code);
+  task automatic calibrate_past_trim(input real shift, input logic [5:0] end_code);
     logic [7:0] value;
     int taken;
     core.lag_shift = shift;
@@ -801,14 +801,14 @@
         fail($sformatf("N = %0d stored as failed with the target past the trim's end", entry + 8));
       write_register(4'd3, 8'(entry));
       read_register(4'd6, value);
-      if (value != {2'd0, 1'b1, end_code})
+      if (value != {1'b0, 1'b1, end_code})
         fail($sformatf("TDLY reads %02x for N = %0d, not the end stop at %0d", value, entry + 8, end_code));
     end
     wait_lock(200, taken);
     cycles(100);
     expect_locked("with the trim on its end stop");
     read_register(4'd13, value);
-    if (value != {2'd0, 1'b1, end_code})
+    if (value != {1'b0, 1'b1, end_code})
       fail($sformatf("TRIM reads %02x in lock, not the end stop at %0d", value, end_code));
     read_register(4'd2, value);
     if (value != 8'h65)
@@ -816,22 +816,23 @@
   endtask
 
   // alignment target past the top of the trim, then past its bottom
-  // The bottom is reached a whole period later, 6.5 tau on, because the
-  // model cannot sample lag before the reference edge.
+  // The model cannot sample lag before the reference edge, so the bottom
+  // is reached through the next period: at 7.375 tau the target lies 2 to
+  // 6 codes under 0, close enough that the centre still steps down to it.
   task automatic case_trim_end_stop();
     logic [7:0] value_trim;
     ratio = 4'd12;
     reset_logic();
-    calibrate_past_trim(2.0, 5'd31);
+    calibrate_past_trim(6.25, 6'd63);
     write_register(4'd0, 8'h1f);
     cycles(2);
     if (dut.cal_done)
       fail("CTRL.start did not restart calibration");
-    calibrate_past_trim(6.5, 5'd0);
+    calibrate_past_trim(7.375, 6'd0);
     core.lag_shift = 0.0;
     cycles(400);
     read_register(4'd13, value_trim);
-    if (value_trim[5] || value_trim[4:0] == 5'd0)
+    if (value_trim[6] || value_trim[5:0] == 6'd0)
       fail($sformatf("TRIM reads %02x 400 cycles after the target came back in range", value_trim));
   endtask
 

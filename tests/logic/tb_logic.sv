@@ -19,7 +19,8 @@ module tb_logic;
   logic [5:0] fine;
   logic       fast, low, go, oe, early, lag, fdiv;
   logic [3:0] str;
-  logic [4:0] dly, count;
+  logic [5:0] dly;
+  logic [4:0] count;
   logic [2:0] div_p;
   logic       r5, clk_lag, clk_out;
 
@@ -409,7 +410,7 @@ module tb_logic;
       if (value != {4'd0, dut.entries.band[entry]})
         fail($sformatf("TBAND reads %0d for N = %0d", value, n));
       read_register(4'd6, value);
-      if (value != {2'd0, !dut.entries.park_oe[entry], dut.entries.dly[entry]})
+      if (value != {1'b0, !dut.entries.park_oe[entry], dut.entries.dly[entry]})
         fail($sformatf("TDLY reads %02x for N = %0d", value, n));
       read_register(4'd5, value);
       if (value > 8'd63 || (value - dut.entries.word[entry] / 256.0) > 0.51 || (value - dut.entries.word[entry] / 256.0) < -0.51)

@@ -10,7 +10,7 @@ module tb_reset;
   logic       lock, fast, low, go, oe;
   logic [3:0] band, str;
   logic [5:0] fine;
-  logic [4:0] dly;
+  logic [5:0] dly;
   logic [2:0] div_p;
   int unknown;
 

@@ -5,16 +5,16 @@
 module tb_align;
 
   localparam int HALF_PERIOD = 10000;
-  localparam logic [4:0] PRESET = 5'd16;
+  localparam logic [5:0] PRESET = 6'd32;
   localparam int DEAD_BAND = 8;
-  localparam int MAX_DECISIONS = 512;
+  localparam int MAX_DECISIONS = 1024;
 
   logic refc = 1'b0;
   logic rst_n;
   logic enable = 1'b0;
   logic lag = 1'b0;
-  logic [4:0] dly;
-  logic [4:0] dly_narrow;
+  logic [5:0] dly;
+  logic [5:0] dly_narrow;
   logic pattern [MAX_DECISIONS];
   int step_at [$];
   int step_sign [$];
@@ -37,7 +37,7 @@ module tb_align;
   // Enable rises two cycles after the first decision and falls two cycles
   // after the last, so the resampling flops deliver only these decisions.
   task automatic drive(input int length);
-    logic [4:0] previous;
+    logic [5:0] previous;
     step_at.delete();
     step_sign.delete();
     for (int i = 0; i < length + 2; i++) begin
@@ -79,7 +79,7 @@ module tb_align;
 
   initial begin
     int length;
-    logic [4:0] start;
+    logic [5:0] start;
 
     $display("tb_align: reset value");
     rst_n = 1'b1;
@@ -96,9 +96,9 @@ module tb_align;
     for (int edge_count = 1; edge_count <= 26; edge_count++) begin
       @(posedge refc);
       #1;
-      check(dly === PRESET + 5'((edge_count >= 10) + (edge_count >= 18) + (edge_count >= 26)),
+      check(dly === PRESET + 6'((edge_count >= 10) + (edge_count >= 18) + (edge_count >= 26)),
             $sformatf("dly after edge %0d follows two fill edges and steps of %0d", edge_count, DEAD_BAND));
-      check(dly_narrow === PRESET + 5'((edge_count >= 5) ? (edge_count - 5) / 3 + 1 : 0),
+      check(dly_narrow === PRESET + 6'((edge_count >= 5) ? (edge_count - 5) / 3 + 1 : 0),
             $sformatf("narrow dly after edge %0d steps every 3 decisions", edge_count));
     end
     @(negedge refc);
@@ -111,7 +111,7 @@ module tb_align;
     drive(length);
     check(step_at.size() == 1 && step_at[0] == DEAD_BAND - 1 && step_sign[0] == 1,
           "lag high steps dly up once, on the last decision");
-    check(dly === start + 5'd1, "dly rose by one");
+    check(dly === start + 6'd1, "dly rose by one");
 
     $display("tb_align: one step after %0d lagging decisions", DEAD_BAND);
     start = dly;
@@ -119,7 +119,7 @@ module tb_align;
     drive(length);
     check(step_at.size() == 1 && step_at[0] == DEAD_BAND - 1 && step_sign[0] == -1,
           "lag low steps dly down once, on the last decision");
-    check(dly === start - 5'd1, "dly fell by one");
+    check(dly === start - 6'd1, "dly fell by one");
 
     $display("tb_align: no step inside the dead band");
     length = runs(DEAD_BAND - 1, 1'b1, 0, 1);
@@ -139,7 +139,7 @@ module tb_align;
     check(step_at.size() == 3, "24 leading decisions give three steps");
     if (step_at.size() == 3)
       check(step_at[0] == 7 && step_at[1] == 15 && step_at[2] == 23, "steps fall on decisions 7, 15 and 23");
-    check(dly === start + 5'd3, "dly rose by three");
+    check(dly === start + 6'd3, "dly rose by three");
 
     $display("tb_align: disabling clears the count");
     start = dly;
@@ -159,17 +159,17 @@ module tb_align;
     end
 
     $display("tb_align: saturation at both ends");
-    length = runs(40 * DEAD_BAND, 1'b1, 0, 1);
+    length = runs(80 * DEAD_BAND, 1'b1, 0, 1);
     drive(length);
-    check(dly === 5'd31, "dly saturates at 31");
+    check(dly === 6'd63, "dly saturates at 63");
     foreach (step_sign[i])
       check(step_sign[i] == 1, "no wrap on the way up");
-    length = runs(40 * DEAD_BAND, 1'b0, 0, 1);
+    length = runs(80 * DEAD_BAND, 1'b0, 0, 1);
     drive(length);
-    check(dly === 5'd0, "dly saturates at 0");
+    check(dly === 6'd0, "dly saturates at 0");
     foreach (step_sign[i])
       check(step_sign[i] == -1, "no wrap on the way down");
-    check(step_sign.size() == 31, "31 steps from 31 down to 0");
+    check(step_sign.size() == 63, "63 steps from 63 down to 0");
 
     $display("tb_align: asynchronous reset");
     #(HALF_PERIOD / 3);

@@ -22,7 +22,7 @@ module tb_gears;
 
   logic align_load = 1'b0;
   logic lag = 1'b0;
-  logic [4:0] dly;
+  logic [5:0] dly;
   logic tracking, stopped;
   logic hold = 1'b0;
 
@@ -33,7 +33,7 @@ module tb_gears;
   );
 
   align_gear #(.DWELL(DWELL)) alignment (
-    .refc(refc), .rst_n(rst_n), .enable(1'b1), .load(align_load), .load_dly(5'd16), .acquire(1'b1),
+    .refc(refc), .rst_n(rst_n), .enable(1'b1), .load(align_load), .load_dly(6'd32), .acquire(1'b1),
     .load_gear(2'd2), .lag(lag), .hold(hold), .dly(dly), .tracking(tracking), .stopped(stopped)
   );
 
@@ -131,30 +131,30 @@ module tb_gears;
           $sformatf("gear %0d, crossed %0d after %0d drops on a reversal past a slip", gear, crossed, drops.size()));
 
     // hold keeps an acquisition at its start
-    $display("align gear: lag high from trim 16, held");
+    $display("align gear: lag high from trim 32, held");
     hold = 1'b1;
     run_align(1'b1, 4 * DWELL, tracked);
-    check(dly == 5'd16 && !tracking, $sformatf("trim %0d, tracking %0d while held", dly, tracking));
+    check(dly == 6'd32 && !tracking, $sformatf("trim %0d, tracking %0d while held", dly, tracking));
     hold = 1'b0;
 
     // a target past the top of the trim ends on the end stop
-    $display("align gear: lag high from trim 16");
-    run_align(1'b1, 12 * DWELL, tracked);
-    check(tracking && tracked >= 0 && dly == 5'd31 && stopped,
+    $display("align gear: lag high from trim 32");
+    run_align(1'b1, 16 * DWELL, tracked);
+    check(tracking && tracked >= 0 && dly == 6'd63 && stopped,
           $sformatf("tracking %0d after %0d cycles, trim %0d, stopped %0d with lag high", tracking, tracked, dly,
                     stopped));
     repeat (40) @(negedge refc);
-    check(dly == 5'd31 && stopped, $sformatf("trim %0d, stopped %0d, tracking on the top end", dly, stopped));
+    check(dly == 6'd63 && stopped, $sformatf("trim %0d, stopped %0d, tracking on the top end", dly, stopped));
 
     // the trim leaving the end clears the stop
     lag = 1'b0;
     repeat (12) @(negedge refc);
-    check(dly == 5'd30 && !stopped, $sformatf("trim %0d, stopped %0d after lag fell", dly, stopped));
+    check(dly == 6'd62 && !stopped, $sformatf("trim %0d, stopped %0d after lag fell", dly, stopped));
 
     // a target past the bottom of the trim ends on the end stop
-    $display("align gear: lag low from trim 16");
-    run_align(1'b0, 12 * DWELL, tracked);
-    check(tracking && tracked >= 0 && dly == 5'd0 && stopped,
+    $display("align gear: lag low from trim 32");
+    run_align(1'b0, 16 * DWELL, tracked);
+    check(tracking && tracked >= 0 && dly == 6'd0 && stopped,
           $sformatf("tracking %0d after %0d cycles, trim %0d, stopped %0d with lag low", tracking, tracked, dly,
                     stopped));
 
@@ -167,7 +167,7 @@ module tb_gears;
       lag = (i / DWELL) % 2 == 0;
       @(negedge refc);
     end
-    check(tracking && !stopped && dly != 5'd0 && dly != 5'd31,
+    check(tracking && !stopped && dly != 6'd0 && dly != 6'd63,
           $sformatf("tracking %0d, trim %0d, stopped %0d with lag alternating", tracking, dly, stopped));
 
     $display("tb_gears: %0d passed, %0d failed", passed, failed);

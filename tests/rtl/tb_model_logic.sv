@@ -17,7 +17,7 @@ module tb_model_logic;
   logic lock, fast, low, go, oe;
   logic [3:0] band, str;
   logic [5:0] fine;
-  logic [4:0] dly;
+  logic [5:0] dly;
   logic [2:0] div_p;
   logic [7:0] cfg_rdata;
   int passed = 0;
@@ -27,7 +27,7 @@ module tb_model_logic;
     .PRELOAD(1'b1),
     .PRELOAD_BAND({4'd9, 4'd8, 4'd7, 4'd6, 4'd5, 4'd4, 4'd3, 4'd2}),
     .PRELOAD_WORD({14'd8000, 14'd7000, 14'd6000, 14'd5000, 14'd4000, 14'd3000, 14'd2000, 14'd1000}),
-    .PRELOAD_DLY({5'd23, 5'd22, 5'd21, 5'd20, 5'd19, 5'd18, 5'd17, 5'd16}),
+    .PRELOAD_DLY({6'd23, 6'd22, 6'd21, 6'd20, 6'd19, 6'd18, 6'd17, 6'd16}),
     .EVENTS("tb_model_logic.events")
   ) wrapper (
     .refc(refc), .rst_n(rst_n), .standby(1'b1), .cfg_write(1'b0), .r5(r5), .refs(refs), .run(run),
@@ -44,7 +44,7 @@ module tb_model_logic;
     .PRELOAD(1'b1),
     .PRELOAD_BAND({4'd9, 4'd8, 4'd7, 4'd6, 4'd5, 4'd4, 4'd3, 4'd2}),
     .PRELOAD_WORD({14'd8000, 14'd7000, 14'd6000, 14'd5000, 14'd4000, 14'd3000, 14'd2000, 14'd1000}),
-    .PRELOAD_DLY({5'd23, 5'd22, 5'd21, 5'd20, 5'd19, 5'd18, 5'd17, 5'd16}),
+    .PRELOAD_DLY({6'd23, 6'd22, 6'd21, 6'd20, 6'd19, 6'd18, 6'd17, 6'd16}),
     .EVENTS("tb_model_logic_reader.events"),
     .READ_BACK(1'b1)
   ) reader (
@@ -109,7 +109,7 @@ module tb_model_logic;
     repeat (4) @(posedge refc);
     #1;
     check(wrapper.logic_core.entries.band[7] == 4'd9 && wrapper.logic_core.entries.word[0] == 14'd1000
-          && wrapper.logic_core.entries.dly[3] == 5'd19, "table not loaded");
+          && wrapper.logic_core.entries.dly[3] == 6'd19, "table not loaded");
     check(wrapper.logic_core.cal_done && cfg_rdata[2], "STATUS does not read calibration done");
 
     // ten ring cycles a reference cycle read as ten, in Gray code

@@ -6,7 +6,7 @@ module tb_track;
 
   localparam int HALF_PERIOD = 10000;
   localparam logic [13:0] PRESET_WORD = 14'd20 * 14'd256;
-  localparam logic [4:0] PRESET_DLY = 5'd9;
+  localparam logic [5:0] PRESET_DLY = 6'd9;
 
   logic refc = 1'b0;
   logic rst_n;
@@ -15,7 +15,7 @@ module tb_track;
   logic early = 1'b0;
   logic lag = 1'b0;
   logic [5:0] fine;
-  logic [4:0] dly;
+  logic [5:0] dly;
   int passed = 0;
   int failed = 0;
   int seed = 5;
@@ -88,7 +88,7 @@ module tb_track;
         first_change = edge_count;
     end
     check(first_change == 4, $sformatf("fine first moves on edge 4 after reset, saw %0d", first_change));
-    check(dly === PRESET_DLY + 5'd1, "dly steps up once in 12 edges of lag high");
+    check(dly === PRESET_DLY + 6'd1, "dly steps up once in 12 edges of lag high");
 
     $display("tb_track: fine follows the word while early stays low");
     for (int i = 0; i < 10 * 256; i++)
