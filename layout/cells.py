@@ -1003,18 +1003,15 @@ def draw_pulsegate():
     row.bank("trim1", "dly0", "dly0_bar", 0.42, 1)
     row.bank("trim1", "dly1", "dly1_bar", 0.42, 2)
     row.bank("trim1", "dly2", "dly2_bar", 0.84, 4)
-    row.bank("trim1", "coarse1", "coarse1_bar", 1.68, 8)
-    row.bank("trim1", "dly5", "coarse4_bar", 1.68, 8)
-    row.bank("trim1", "coarse6", "coarse6_bar", 1.68, 8)
-    row.bank("trim1", "vdd_tie1", "vss_tie1", 0.84, 4)
-    row.bank("trim1", "vdd_tie2", "vss_tie2", 0.42, 2)
+    row.bank("trim1", "coarse1", "coarse1_bar", 0.84, 15)
+    row.bank("trim1", "dly5", "coarse4_bar", 0.84, 15)
+    row.bank("trim1", "coarse6", "coarse6_bar", 0.84, 15)
     row.stage(6, 1.8, 3.6, "trim1", "trim2", side="left")
-    row.bank("trim2", "vdd_tie3", "vss_tie3", 0.42, 1)
     row.stage(10, 3.0, 6.0, "trim2", "release", side="left")
-    row.bank("release", "coarse2", "coarse2_bar", 2.73, 13)
-    row.bank("release", "coarse3", "coarse3_bar", 2.73, 13)
-    row.bank("release", "coarse5", "coarse5_bar", 2.73, 13)
-    row.bank("release", "coarse7", "coarse7_bar", 2.73, 13)
+    row.bank("release", "coarse2", "coarse2_bar", 0.84, 18)
+    row.bank("release", "coarse3", "coarse3_bar", 0.84, 18)
+    row.bank("release", "coarse5", "coarse5_bar", 0.84, 18)
+    row.bank("release", "coarse7", "coarse7_bar", 0.84, 18)
 
     # draw the run release stage
     row.stage(3, 0.9, 1.8, "release", "hold_clock")
@@ -1075,7 +1072,7 @@ def draw_pulsegate():
 
     # place the kit cells: clock buffer, trim decoder, run gates, arm and hold flops
     cells = kit_cells(tuple(CELL_WIDTH))
-    lower_count, upper_count = 5, 9
+    lower_count, upper_count = 3, 7
     bottom = 23.8
     base = bottom + 0.8 * (lower_count + upper_count) + 0.6
     placements = [

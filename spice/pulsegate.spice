@@ -147,24 +147,26 @@ xmn_load vss bank vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 .subckt pulsegate_bank_eight node enable enable_bar vdd vss
 * switch
-* transmission gate scaled with its load so each bank settles alike
-xmn_switch node enable bank vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmp_switch node enable_bar bank vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* Half the width a scaled gate would have: its node-side junctions load trim1 at every code and
+* set the chain's delay at code 0, and its RC of a few ps stays far below tau.
+xmn_switch node enable bank vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmp_switch node enable_bar bank vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * load
-* each unit adds tau/8 to a starved stage, so the step scales with the ring's tau
-xmn_load vss bank vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+* Fifteen units make eight codes with this switch: the wider one's channel and bank-side
+* junctions had been worth about seven units when on.
+xmn_load vss bank vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
 .ends
 
 .subckt pulsegate_bank_release node enable enable_bar vdd vss
 * switch
-* transmission gate scaled with its load so each bank settles alike
-xmn_switch node enable bank vss sky130_fd_pr__nfet_01v8 w=2.73 l=0.15 ad=0.7917 as=0.7917 pd=6.04 ps=6.04
-xmp_switch node enable_bar bank vdd sky130_fd_pr__pfet_01v8 w=2.73 l=0.15 ad=0.7917 as=0.7917 pd=6.04 ps=6.04
+* the eight-unit bank's switch, for the same reason, on release's four banks
+xmn_switch node enable bank vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmp_switch node enable_bar bank vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * load
-* each unit adds tau/8 to a starved stage, so the step scales with the ring's tau
-xmn_load vss bank vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13
+* eighteen units for eight codes on release, for the same reason
+xmn_load vss bank vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=18
 .ends
 
 .subckt pulsegate_close_gate in armed_bar out pbias nbias vdd vss
@@ -250,12 +252,8 @@ xcoarse_fourth trim1 dly5 coarse4_bar vdd vss pulsegate_bank_eight
 xcoarse_fifth release coarse5 coarse5_bar vdd vss pulsegate_bank_release
 xcoarse_sixth trim1 coarse6 coarse6_bar vdd vss pulsegate_bank_eight
 xcoarse_seventh release coarse7 coarse7_bar vdd vss pulsegate_bank_release
-* The nand's stack junctions share trim1's charge and take nearly a stage off its falling edge,
-* so trim units, always on, give that delay back in units that scale with tau: six on trim1 and
-* one on the rising trim2, where a unit gives a smaller step, because seven on trim1 overshoot.
-xfixed_four trim1 vdd vss vdd vss pulsegate_bank_four
-xfixed_two trim1 vdd vss vdd vss pulsegate_bank_two
-xfixed_one trim2 vdd vss vdd vss pulsegate_bank_one
+* No trim unit is always on. Each such unit moved every ratio's need down a code, and with the
+* added banks' switches and wires on both nodes the need at N = 15 would come too close to code 0.
 
 * run release
 * go is taken on the reference's falling edge, half a cycle from the refc edge that moves it,

@@ -706,7 +706,7 @@
 
   // recovery with the alignment off through CTRL, and standby during recovery
   task automatic case_recover_align_off();
-    logic [4:0] dly_held;
+    logic [5:0] dly_held;
     logic [3:0] band_before;
     logic [7:0] value;
     int taken, trim_moves, recovering, go_delay;
