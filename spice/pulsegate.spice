@@ -160,7 +160,7 @@ xmn_load vss bank vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 .subckt pulsegate_bank_release node enable enable_bar vdd vss
 * switch
-* the eight-unit bank's switch, for the same reason, on release's four banks
+* the trim1 coarse banks' switch, for the same reason, on release's four banks
 xmn_switch node enable bank vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmp_switch node enable_bar bank vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -213,7 +213,7 @@ xmp_receiver_second refb ref_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad
 xclock refb vss vss vdd vdd refc sky130_fd_sc_hd__clkbuf_4
 
 * trim decoder
-* dly[5:3] as a thermometer over seven eight-unit banks
+* dly[5:3] as a thermometer over seven banks of eight codes
 xinv0 dly0 vss vss vdd vdd dly0_bar sky130_fd_sc_hd__inv_1
 xinv1 dly1 vss vss vdd vdd dly1_bar sky130_fd_sc_hd__inv_1
 xinv2 dly2 vss vss vdd vdd dly2_bar sky130_fd_sc_hd__inv_1
