@@ -766,6 +766,26 @@ Pulse gate
        inference from two runs).
      - Open (``pulsegate_window``, ``pulsegate_drawn_delay``): the design is kept in the history without its
        changes (commit 72186e7) until its fixed delay is cut and it has run at ss and ff.
+   * - A 6-bit trim drawn first with the 5-bit chain's bank sizes (1.68 and 2.73 µm switches) put ``refx``
+       1.36τ (about 13 codes) later at code 0 at tt, N = 8.
+     - Each added switch's junctions and wiring load the chain's node at every code.
+     - Switches of 0.84 µm and no always-on units: ``refx`` at code 0 came 0.77τ earlier than the 5-bit
+       chain's, so the need moves up about 7 codes at N = 8.
+   * - With 0.84 µm switches the eight-code banks of 9 and 15 units gave 149.8 and 174.4 ps, against about
+       205 ps for eight codes at tt, N = 8.
+     - The wide switches' own capacitance had been part of each bank's step.
+     - 15 and 18 units, which gave 206.0 and 197.0 ps.
+   * - Attempt 1 at the trim's range (``trim_range``): on the 6-bit trim (dly[5:3] a thermometer over seven
+       banks; DRC and LVS clean, 11,603.2 µm², 1,311.1 fF of wiring; logic bench 0 failures) the loop bench's
+       calibrated trims sat inside the range (49, 47 and 49 at tt, N = 8, tt, N = 15 and ff, N = 8), but the
+       phase error read +161.31, +79.02 and +189.17 ps and the model difference at tt, N = 15 rose from
+       17.56 to 20.70 % (development runs, commit 498177e).
+     - With the trim no longer clamped the alignment settles where the model finds ``clk_lag`` balanced,
+       +77.3, +23.0 and +70.7 ps, and the transistors sit 98, 54 and 145 ps later still. The model takes its
+       trim step from one bank while the drawn step grows about 10 to 20 % from the low codes to the top
+       (26.6 ps a code at N = 8 and 10.2 ps at N = 15 over codes 0 to 63), a likely part of it, not traced.
+     - Not kept: it lost the phase error at tt, N = 15 and the model difference there. It stays in the
+       history without its changes (commit 477d694 merges it so).
    * - The pulse gate bench at N = 8 and 15 stopped with a time step too small at ss, N = 8 (extracted
        cells, ``make pulsegate`` on 61176cd), at 74.925 ns, the start of the reference's falling ramp after
        the release edge, 26 ps after an r5 rising edge.
