@@ -1486,9 +1486,10 @@ START_MIXED = 0.25
 START_REFRESH_CYCLES = 1000
 # the sequencer's CAL_ACQ state, whose timeout stores an entry as failed
 CAL_ACQ_STATE = 3
-# The calibration of every ratio has a budget of 100 us; the wrapper then reads TBAND, TFINE and TDLY
-# of each entry.
-CAL_CYCLES = 5000
+# The calibration of every ratio has a budget of 100 us, but the run goes on to 120 us so that one
+# that overruns the budget is still read and its time printed (at ss the eighth entry was not stored
+# by 100 us); the wrapper then reads TBAND, TFINE and TDLY of each entry.
+CAL_CYCLES = 6000
 TABLE_ADDRESSES = (4, 5, 6)
 # A calibration of one ratio from reset: the band search from the top takes about 500 reference
 # cycles and the acquisition at most ACQ_TIMEOUT (240) more; the run ends on the store.
