@@ -233,9 +233,9 @@ Electrical characteristics
 
 The ring, the injection array and the pulse gate are drawn and simulated from their extraction
 (capacitance only); the other blocks are schematics with estimated wire loads between blocks. Unless a
-row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run`` of commit e7890ff, in
+row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run`` of commit 9d4a11f, in
 which the main configuration ended SIGNOFF OPEN (everything it failed is on the pending list) and the
-drawn configuration SIGNOFF PASS.
+drawn configuration SIGNOFF PASS; its figures equal those of the run of e7890ff.
 
 .. list-table::
    :header-rows: 1
@@ -375,10 +375,10 @@ drawn configuration SIGNOFF PASS.
      - relock bench, the same
    * - band_table
      - 0 ratios
-     - not run in CI; 4 (N = 9 to 12, −0.08 to −1.40 % below their lock range) in a development run of the table bench at tt (commit 0a3ecef, before its merge)
-     -
-     -
-     - table bench by hand (``make table``), model calibration on a ladder pinned at the N = 8 and 15 bands, transistor static points
+     - not run in CI; 0 in a development run of the table bench on e01e76d, margins 0.47 to 0.78 % inside the lock range
+     - not run
+     - not run in CI; 0 in a development run on e01e76d, margins 0.50 to 0.90 %
+     - table bench by hand (``make table``), the model's calibration of all eight ratios on a ring law pinned band by band at the static points the band search measures, transistor static points at the read-back codes
    * - logic_bench, logic_cases, logic_reset
      - 0, at least 8, 0
      - 0, 22, 0
@@ -404,7 +404,7 @@ drawn configuration SIGNOFF PASS.
      - 1484.2 MHz
      - extracted ring, array and pulse gate, osc bench of the drawn configuration
 
-The drawn cells, from the sign-off of the drawn configuration in the fresh-clone run of 2bfd389 (the cells have not changed since; the run of e7890ff passed DRC and LVS on them again):
+The drawn cells, from the sign-off of the drawn configuration in the fresh-clone run of 2bfd389 (the cells have not changed since; the runs of e7890ff and 9d4a11f passed DRC and LVS on them again):
 
 .. list-table::
    :header-rows: 1
