@@ -376,7 +376,7 @@ drawn configuration SIGNOFF PASS; its figures equal those of the run of e7890ff.
    * - band_table
      - 0 ratios
      - not run in CI; 0 in a development run of the table bench on e01e76d, margins 0.47 to 0.78 % inside the lock range
-     - not run
+     - not run in CI; 0 in a development run on 2ffb38a, margins 0.25 to 0.97 %, the calibration taking 107.63 µs
      - not run in CI; 0 in a development run on e01e76d, margins 0.50 to 0.90 %
      - table bench by hand (``make table``), the model's calibration of all eight ratios on a ring law pinned band by band at the static points the band search measures, transistor static points at the read-back codes
    * - logic_bench, logic_cases, logic_reset

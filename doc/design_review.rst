@@ -638,8 +638,8 @@ listed in ``signoff/pending`` until built; G10's first attempt is in its row.
      - Relock bench at every corner (the fresh-clone CI run named in the README). The table bench took 54.7
        CPU minutes at tt, over its ceiling of 12, so it runs by hand in ``signoff/molinj_table.toml`` and
        not in CI (``table_bench``); at tt it read 4 ratios outside their lock range (``band_table``) on a
-       ladder pinned at two bands, and 0 at tt and ff once the law was pinned band by band at the static points
-       the band search measures (development runs on e01e76d).
+       ladder pinned at two bands, and 0 at tt, ss and ff once the law was pinned band by band at the static
+       points the band search measures (development runs on e01e76d and, at ss, 2ffb38a).
    * - G17
      - The model difference at ff, N = 8 (91 %) scored the transistors' own start transient, 50.3 ps of
        drift in the cycle before the step.

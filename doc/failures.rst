@@ -1383,6 +1383,12 @@ Power bench
      - The table bench's deck pins the law band by band at the static points the band search measures (19 at
        tt, 16 at ff): 0 errors at tt and ff, margins 0.47 to 0.90 % (development runs on e01e76d, 52.9 and
        56.9 CPU minutes).
+   * - The table bench at ss stopped in the model's calibration: not done within 5000 reference cycles (43.5
+       CPU minutes, development run on 9d4a11f).
+     - The calibration of all eight ratios takes about 13 µs a ratio at ss, and the eighth entry was not
+       stored by the run's end at 100 µs, the calibration's budget.
+     - The run goes on to 120 µs (2ffb38a), so the overrun is read and printed: 107.63 µs at ss, 0 errors
+       (``calibration_time``).
    * - The first table bench run on the pinned law stopped after 25.9 CPU minutes at tt: band 0 never reaches
        449.501 MHz on its fine curve.
      - The law raised an error where a far band's fitted curve turns over short of a frequency.

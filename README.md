@@ -59,7 +59,7 @@ table bench's calibration run, which now goes on to 120 µs (commit 2ffb38a; CI 
 | false_lock, 16 starts at N = 8 and 15 | 0 starts | 0 (worst residues 4.40 and 4.40 ps) | 0 (worst residues −9.60 and −4.00 ps) | 0 (worst residues 4.40 and 5.20 ps) | model bench (molinj_logic, judged against the settled lock's own phase), extracted ring, array and pulse gate, other blocks schematic |
 | wake_lock, the worst of four wakes | at most 8 cycles | 10 cycles, missed (N = 15: 6 and 7; N = 8: 7 and 10) | 7 cycles (6, 6; 7, 6) | 12 cycles, missed (10, 9; 7, 12) | relock bench (molinj_logic in the model from preloaded entries, after a refresh and +0.05 % and −0.05 % of drift), extracted ring, array and pulse gate, other blocks schematic |
 | ratio_step_lock, 8 to 15, the worst of three drifts | at most 2 µs | 1.49 µs (no drift 1.37, +1 % 1.11, −1 % 1.49; 15 to 8: 1.17, 1.13, 1.39) | 1.55 µs (1.55, 1.13, 1.49; 15 to 8: 1.47, 1.39, 1.49) | 2.2 µs, missed: after −1 % the step did not settle in its 110 cycles (no drift 1.15, +1 % 1.17; 15 to 8: 1.17, 1.15, 1.47) | relock bench, the same |
-| band_table | 0 ratios | not run in CI; 0 in a development run of the table bench (commit e01e76d, before its merge), margins 0.47 to 0.78 % inside the lock range |  | not run in CI; 0 in a development run on e01e76d, margins 0.50 to 0.90 % | table bench by hand (`make table`), the model's calibration of all eight ratios on a ring law pinned band by band at the static points the band search measures, transistor static points at the read-back codes; ss not run |
+| band_table | 0 ratios | not run in CI; 0 in a development run of the table bench (commit e01e76d, before its merge), margins 0.47 to 0.78 % inside the lock range | not run in CI; 0 in a development run on 2ffb38a, margins 0.25 to 0.97 %, the calibration taking 107.63 µs | not run in CI; 0 in a development run on e01e76d, margins 0.50 to 0.90 % | table bench by hand (`make table`), the model's calibration of all eight ratios on a ring law pinned band by band at the static points the band search measures, transistor static points at the read-back codes |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 22, 0 |  |  | RTL, logic bench (Icarus, no corners) on ring tables from the extracted core |
 | logic_setup_slack, logic_hold_slack | at least 0 ns | −3.404 ns, missed, +0.067 ns |  |  | routed logic, flow bench (slow and fast libraries) |
 | logic_routing, logic_derate | 0 violations, at least 5 % | 0, 5.00 % |  |  | flow bench |
@@ -245,7 +245,7 @@ These are not run by the sign-off:
 | powerup | `make powerup` | the bias DAC with the stopped ring as load, the supply ramped from 0 in 1 µs and in 100 µs at band 0, fine 0 and band 15, fine 63, at each corner; prints nref, pfine and the reference current against the operating point, the settle time and `powerup_landed` | 0.6 CPU a corner |
 | injection | `make injection CORNER=...` | c(δ) of one injection at N = 8 and 15 with the array driven through the pulse gate's own window, at every INJ word (`INJECTION_WORDS=` picks some), each word's curve also less word 0's | 20.0 CPU at tt for words 0 and 8 on the drawn cells (development run on 62300ae); about 155 for every word by estimate |
 | events | `make events-presets RATIO=...`, `make wake-transistor`, `make ratio-step-transistor` | the core on transistors with the whole `molinj_logic` through d_cosim from a preloaded table (the codes of the loop bench's calibration in the model): a wake into N = 15 from the `standby` pin, and a ratio step from 8 to 15; prints the cycles from the pin to `lock` and to the phase within 50 ps of its settled value, or the microseconds of the step | 3.5 and 6.9 CPU for the presets at tt from the former search (the calibration's presets cost a block measurement, about 15); 43.0 for a wake of 90 cycles on the former wake sequence |
-| table | `make table CORNER=...` (`signoff/molinj_table.toml`) | the block measurements for N = 8 and 15, static points of the transistor ring at every band and fine code the band search measures (fine 32 at the bands on both sides of each target, fine 0 and 63 at each band it can choose, the neighbours' ends for the band steps), which pin the ring law band by band, the model's calibration of all eight ratios through the sequencer, the table read back through the register port, and one transistor static point a ratio at its read-back codes; prints `band_table_errors`, each ratio's free-running frequency, codes, margin and the law's error there, and the calibration's time | 52.9 at tt and 56.9 at ff (development runs on e01e76d, before the Verilator route, ceiling 12): block measurements 10.8 and 13.0, the law's 19 and 16 static points 9.9 and 12.1, the calibration's 98.2 and 92.5 µs 29.3 and 27.2, the read-back points 2.9 and 4.7; the calibration took 17.1 through Verilator at tt on the ladder law |
+| table | `make table CORNER=...` (`signoff/molinj_table.toml`) | the block measurements for N = 8 and 15, static points of the transistor ring at every band and fine code the band search measures (fine 32 at the bands on both sides of each target, fine 0 and 63 at each band it can choose, the neighbours' ends for the band steps), which pin the ring law band by band, the model's calibration of all eight ratios through the sequencer, the table read back through the register port, and one transistor static point a ratio at its read-back codes; prints `band_table_errors`, each ratio's free-running frequency, codes, margin and the law's error there, and the calibration's time | 52.9 at tt and 56.9 at ff (development runs on e01e76d, before the Verilator route, ceiling 12): block measurements 10.8 and 13.0, the law's 19 and 16 static points 9.9 and 12.1, the calibration's 98.2 and 92.5 µs 29.3 and 27.2, the read-back points 2.9 and 4.7; the calibration took 17.1 through Verilator at tt on the ladder law; 50.0 at ss through Verilator (development run on 2ffb38a: 12.4, 10.8, 22.7 for 107.63 µs, 4.2) |
 
 ## Running it
 
