@@ -233,9 +233,9 @@ Electrical characteristics
 
 The ring, the injection array and the pulse gate are drawn and simulated from their extraction
 (capacitance only); the other blocks are schematics with estimated wire loads between blocks. Unless a
-row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run`` of commit 9d4a11f, in
+row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run`` of commit fa91006, in
 which the main configuration ended SIGNOFF OPEN (everything it failed is on the pending list) and the
-drawn configuration SIGNOFF PASS; its figures equal those of the run of e7890ff.
+drawn configuration SIGNOFF PASS; its figures equal those of the runs of e7890ff and 9d4a11f.
 
 .. list-table::
    :header-rows: 1
@@ -404,7 +404,7 @@ drawn configuration SIGNOFF PASS; its figures equal those of the run of e7890ff.
      - 1484.2 MHz
      - extracted ring, array and pulse gate, osc bench of the drawn configuration
 
-The drawn cells, from the sign-off of the drawn configuration in the fresh-clone run of 2bfd389 (the cells have not changed since; the runs of e7890ff and 9d4a11f passed DRC and LVS on them again):
+The drawn cells, from the sign-off of the drawn configuration in the fresh-clone run of 2bfd389 (the cells have not changed since; the runs of e7890ff, 9d4a11f and fa91006 passed DRC and LVS on them again):
 
 .. list-table::
    :header-rows: 1

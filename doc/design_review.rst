@@ -482,7 +482,7 @@ corners where the findings showed.
        session's first point, because a finer first point moved the overlap at tt from 16.3 to 14.4 %); the
        transistor loop runs 20 cycles with the step at cycle 5. The loop's codes still come from its own
        search (``loop_presets_own_search``).
-     - CI's wall time and each bench's CPU minutes in the README: the CI run of 79fbbf9 took 51 minutes and 297 CPU minutes with its model runs stopped; the run of 2bfd389, on the drawn cells and with the flow, power and duty benches added, took 72 minutes and an estimated 450 to 500 CPU minutes. The run of 01dfe88, with the model bench now run to its end on the drawn cells (about 50 CPU minutes a corner), had not ended after 63 minutes; the ring bench's operating points going straight to source stepping took the band sweep at ff from 60.7 to 49.7 CPU minutes (``ci_time``). The run of e7890ff, with the relock bench, took 50.7 minutes and 326.3 CPU minutes; the run of 9d4a11f, with the model's logic through Verilator in place of Icarus (the same events, about half the co-simulation's CPU), took 56.5 minutes and 309.1 CPU minutes, still over the 300.
+     - CI's wall time and each bench's CPU minutes in the README: the CI run of 79fbbf9 took 51 minutes and 297 CPU minutes with its model runs stopped; the run of 2bfd389, on the drawn cells and with the flow, power and duty benches added, took 72 minutes and an estimated 450 to 500 CPU minutes. The run of 01dfe88, with the model bench now run to its end on the drawn cells (about 50 CPU minutes a corner), had not ended after 63 minutes; the ring bench's operating points going straight to source stepping took the band sweep at ff from 60.7 to 49.7 CPU minutes (``ci_time``). The run of e7890ff, with the relock bench, took 50.7 minutes and 326.3 CPU minutes; the run of 9d4a11f, with the model's logic through Verilator in place of Icarus (the same events, about half the co-simulation's CPU), took 56.5 minutes and 309.1 CPU minutes beside other jobs, and the run of fa91006 49.4 minutes and 297.7 CPU minutes.
    * - F8
      - The pull-up enables ``gb`` fall before ``refx`` at tt and ff, contrary to the array's comments.
      - none (r5 is high then)

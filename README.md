@@ -29,12 +29,11 @@ The ring, the injection array and the pulse gate are drawn (`layout/cells.py`) a
 (`signoff/molinj_osc.toml`), and every bench of the core simulates their extraction (capacitance only,
 with each transistor's parallel fingers merged by `scripts/merge_fingers.py`); the sampler, bias DAC,
 divider, output buffer and counter are still schematics with estimated wire loads between blocks. Unless
-a row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit 9d4a11f with an empty
+a row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit fa91006 with an empty
 HOME (`signoff run -j 8 signoff/molinj.toml`, which ended SIGNOFF OPEN, then `signoff run -j 3
 signoff/molinj_osc.toml`, which ended SIGNOFF PASS), whose whole tables are in
-`build/signoff/*/spec/table.md` after such a run. Every figure of that run equals the CI run of e7890ff's, the model's logic having moved from Icarus to
-Verilator with the same events. The head differs from 9d4a11f in documents, the pending list and the
-table bench's calibration run, which now goes on to 120 µs (commit 2ffb38a; CI does not run that bench).
+`build/signoff/*/spec/table.md` after such a run. Every figure of that run equals the CI runs of e7890ff and 9d4a11f, the model's logic having moved from
+Icarus to Verilator with the same events. The head differs from fa91006 in documents and the pending list.
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source |
 |---|---|---|---|---|---|
@@ -222,16 +221,16 @@ wall, with other simulations sharing it.
 
 | bench | command | what it does | CPU minutes a run: ceiling, CI run |
 |---|---|---|---|
-| ring | `make ring CORNER=...` | the ring inside the static-code core (the divider and counter cut to the stages on their taps, the counter's `refs` flop kept) on its real loads, injection off, the pulse gate at rest, at band 0, fine 0 and band 15, fine 63 in one ngspice session; prints `band_min_mhz` and `band_max_mhz` | 2; 0.66, 0.62 and 0.65 at tt, ss and ff |
-| bands | `make bands CORNER=...` | every band at fine codes 0 and 63 on the same deck in one session, each point on its earliest settled window after 4 or more skipped cycles, each as long as the point before needed; prints `band_overlap_pct` and the fine LSB at 400 and 750 MHz | 10; 6.46, 6.13 and 7.48 |
-| ringbuf | `make ringbuf CORNER=ss_125C_1v71` | the ring on its loads with injection off, the samplers and the output buffer into the pad load, the divider and counter as the capacitors their taps draw, biased by the bias DAC at the codes that a count of r5 periods puts within 0.5 % of 750 MHz, `oe` high; one run a mismatch sample; prints `duty_pct` over the last 24 periods | 0.6 a sample, 20 samples; 8.03 for the 20 samples |
-| loop | `make loop CORNER=... RATIO=...` | the blocks of its ratio measured once, the model's calibration of that ratio through `molinj_logic` from reset, then 20 reference cycles of the whole core on transistors with the tracking logic through d_cosim from those codes, a 100 ps step at cycle 5, judged on the last 10, and the model's run from the same fits and codes; prints the calibrated `band`, `word` and `trim` with their source, `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw`, `pre_step_drift_ps` and `model_error_pct` | 12; 12.75 and 12.75, 12.25 and 11.61, 20.20 and 17.47 at tt, ss and ff (N = 15 and 8) |
-| model | `make model CORNER=...` | the block measurements for N = 8 and 15, the fits, the behavioural loop's locked run, 16 starts of `molinj_logic` from a settled lock judged against its own phase, and, at tt, the noise budget; prints `false_locks` with each residue, `start_lock_cycles` and, at tt, `jitter_rms_ps` with its terms | 10 (19 at tt); 24.41, 18.87 and 21.40 |
-| relock | `make relock CORNER=...` | the block measurements for N = 8 and 15, the fits, then `molinj_logic` in the model from preloaded entries (the words and trims its wakes' loops tracked): two wakes a ratio from the `standby` pin after a parked interval with a refresh and +0.05 % and −0.05 % of drift, and the ratio steps 8 to 15 and 15 to 8 after no drift and +1 % and −1 %, on one deck of both ratios; prints `wake_lock_cycles` (the later of `lock` and the phase within 50 ps), `ratio_step_lock_us` (the worst 8 to 15 step) and each wake and step | 6; 17.88, 17.79 and 20.47 |
-| power | `make power` | at tt: the core on transistors woken from the stored codes and measured over the 4 cycles from the first reference edge with `lock` high, and the synthesised logic as kit cells in transistor-level slices replayed from a gate-level run over those cycles; parked likewise, the logic over its timer's 16-cycle period, with one refresh's energy over its interval; prints `active_mw`, `standby_uw`, their parts and `active_lock_cycles` | 20; 19.93 (the logic's slices 15.11, the core 4.40) |
+| ring | `make ring CORNER=...` | the ring inside the static-code core (the divider and counter cut to the stages on their taps, the counter's `refs` flop kept) on its real loads, injection off, the pulse gate at rest, at band 0, fine 0 and band 15, fine 63 in one ngspice session; prints `band_min_mhz` and `band_max_mhz` | 2; 0.90, 1.05 and 0.88 at tt, ss and ff |
+| bands | `make bands CORNER=...` | every band at fine codes 0 and 63 on the same deck in one session, each point on its earliest settled window after 4 or more skipped cycles, each as long as the point before needed; prints `band_overlap_pct` and the fine LSB at 400 and 750 MHz | 10; 7.91, 7.89 and 9.55 |
+| ringbuf | `make ringbuf CORNER=ss_125C_1v71` | the ring on its loads with injection off, the samplers and the output buffer into the pad load, the divider and counter as the capacitors their taps draw, biased by the bias DAC at the codes that a count of r5 periods puts within 0.5 % of 750 MHz, `oe` high; one run a mismatch sample; prints `duty_pct` over the last 24 periods | 0.6 a sample, 20 samples; 10.34 for the 20 samples |
+| loop | `make loop CORNER=... RATIO=...` | the blocks of its ratio measured once, the model's calibration of that ratio through `molinj_logic` from reset, then 20 reference cycles of the whole core on transistors with the tracking logic through d_cosim from those codes, a 100 ps step at cycle 5, judged on the last 10, and the model's run from the same fits and codes; prints the calibrated `band`, `word` and `trim` with their source, `phase_error_ps`, `settled_cycles`, `ref_spur_dbc`, `analog_power_mw`, `pre_step_drift_ps` and `model_error_pct` | 12; 13.68 and 13.44, 13.47 and 11.94, 18.96 and 18.59 at tt, ss and ff (N = 15 and 8) |
+| model | `make model CORNER=...` | the block measurements for N = 8 and 15, the fits, the behavioural loop's locked run, 16 starts of `molinj_logic` from a settled lock judged against its own phase, and, at tt, the noise budget; prints `false_locks` with each residue, `start_lock_cycles` and, at tt, `jitter_rms_ps` with its terms | 10 (19 at tt); 22.62, 16.77 and 17.92 |
+| relock | `make relock CORNER=...` | the block measurements for N = 8 and 15, the fits, then `molinj_logic` in the model from preloaded entries (the words and trims its wakes' loops tracked): two wakes a ratio from the `standby` pin after a parked interval with a refresh and +0.05 % and −0.05 % of drift, and the ratio steps 8 to 15 and 15 to 8 after no drift and +1 % and −1 %, on one deck of both ratios; prints `wake_lock_cycles` (the later of `lock` and the phase within 50 ps), `ratio_step_lock_us` (the worst 8 to 15 step) and each wake and step | 6; 15.32, 15.58 and 17.65 |
+| power | `make power` | at tt: the core on transistors woken from the stored codes and measured over the 4 cycles from the first reference edge with `lock` high, and the synthesised logic as kit cells in transistor-level slices replayed from a gate-level run over those cycles; parked likewise, the logic over its timer's 16-cycle period, with one refresh's energy over its interval; prints `active_mw`, `standby_uw`, their parts and `active_lock_cycles` | 20; 19.11 (the logic's slices 13.57, the core 5.16) |
 | logic | `make logic` | the self-checking logic bench in Icarus around a behavioural core whose ring reads tables made from the bands bench on the extracted core, 22 named cases and the reset test; prints `failures`, `cases` and `reset_unknown_outputs` (no corners) | 2; about 2 (the calibration drift case 46.9 s) |
-| flow | `make flow` | the kit's stock OpenROAD flow on `molinj_logic` (sky130hd, CORNERS = slow fast, a 5 % derate on cells and nets, 50 MHz on `refc`, two threads); prints `setup_slack_ns`, `hold_slack_ns`, `route_violations`, `derate_pct` and the worst path of each group from the flow's own reports (no corners) | 30; 33.6 (19.5 wall) |
-| osc | `make osc CORNER=...` | the drawn configuration's bench: the extracted ring, array and pulse gate with injection off, biased by copies of the bias DAC's output diodes at its band 15, fine 63 currents at that corner; prints `ring_top_mhz` and the two currents | 2.35, 2.29 and 2.68 |
+| flow | `make flow` | the kit's stock OpenROAD flow on `molinj_logic` (sky130hd, CORNERS = slow fast, a 5 % derate on cells and nets, 50 MHz on `refc`, two threads); prints `setup_slack_ns`, `hold_slack_ns`, `route_violations`, `derate_pct` and the worst path of each group from the flow's own reports (no corners) | 30; 28.9 (15.9 wall) |
+| osc | `make osc CORNER=...` | the drawn configuration's bench: the extracted ring, array and pulse gate with injection off, biased by copies of the bias DAC's output diodes at its band 15, fine 63 currents at that corner; prints `ring_top_mhz` and the two currents | 1.88, 1.87 and 2.18 |
 | pulsegate | `make pulsegate` (`signoff sim signoff/molinj.toml pulsegate` at each corner) | the core at N = 8 and 15 on the loop bench's calibrated codes with `go` low for two reference cycles, then the release; prints, each with `_n8` or `_n15`, `rest_edges`, `early_r5_edges`, `standby_uw`, the delays of `refs`, `refx`, `win` and the release, the enabled g's opening and closing against `refx` and the first r5 edge against `refs` and `refx`, in τ and ps | 3.0 to 3.8 a corner |
 | outbuf | `signoff sim signoff/molinj.toml outbuf` | the output buffer at 750 MHz with `oe` swept over 16 phases of the output period, and a power-up run with the held enable forced high while `run` is low; prints `min_pulse_ps`, `runt_count`, `lag_skew_ps`, `duty_pct`, `rest_clear_ps`, `rest_clk_out_edges` and `rest_clk_out_mv` | 2.0 a corner |
 | counter | `make counter CORNER=...` | the ring-cycle counter at N = 8 and 15 with one slipped window each way; prints `reads_exact`, `count_errors` and its power | 1.7 |
@@ -289,14 +288,15 @@ among it, then `signoff run -j 3 signoff/molinj_osc.toml` with its layout fault,
 `signoff/pending`. The drawn configuration runs after the main one, because a core ngspice session holds
 about 1.1 GB and eight jobs already use most of the machine's 23 GB.
 
-The fresh-clone run of `bash .ci/run` of 9d4a11f with an empty HOME took 56.5 minutes on this machine's
-eight cores and 309.1 CPU minutes (user and system time of the run and every process it started), within
-the 60 minutes but over the 300 CPU minutes budgeted (326.3 in the run of e7890ff, before the model's
-logic ran through Verilator). The model and relock benches each measure the blocks of N = 8 and 15 at
-their corner, 11.9 to 16.9 CPU minutes a run, because each bench run stands on its own measurements. Its
-longest runs were the model bench at tt (24.4 CPU minutes), the flow (33.6 CPU minutes on two threads,
-19.5 wall, started 30 minutes into the sign-off) and the relock bench at ff (20.5); the bench table above
-gives each bench's CPU minutes from that run beside the ceiling the architecture sets for it.
+The fresh-clone run of `bash .ci/run` of fa91006 with an empty HOME took 49.4 minutes on this machine's
+eight cores and 297.7 CPU minutes (user and system time of the run and every process it started), within
+the 60 minutes and the 300 CPU minutes (326.3 in the run of e7890ff, before the model's logic ran through
+Verilator; 309.1 in the run of 9d4a11f, beside two table bench runs at ss for most of its time). The
+model and relock benches each measure the blocks of N = 8 and 15 at their corner, 12.0 to 14.4 CPU
+minutes a run, because each bench run stands on its own measurements. Its longest runs were the model
+bench at tt (22.6 CPU minutes), the flow (28.9 CPU minutes on two threads, 15.9 wall) and the loop bench
+at ff, N = 15 (19.0); the bench table above gives each bench's CPU minutes from that run beside the
+ceiling the architecture sets for it.
 
 Other targets: `make ring CORNER=ss_125C_1v71` runs one bench at one corner, `make cosim` (the model's
 logic and the tracking loops as Verilator libraries for d_cosim, under `build/cosim`), `make bands`, `make loop RATIO=8`, `make
