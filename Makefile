@@ -8,7 +8,7 @@ PYTHON ?= python3
 CORNER ?= tt_25C_1v80
 CONFIG := signoff/molinj.toml
 
-.PHONY: all tables test rtl-test osdi cosim ring bands counter ringbuf loop injection dither noise powerup pulsegate power logic-spice model relock table loop-plot logic synth flow signoff pending clean
+.PHONY: all tables test rtl-test osdi cosim ring bands counter ringbuf loop injection dither noise powerup pulsegate power logic-spice model relock table rest loop-plot logic synth flow signoff pending clean
 
 all: test
 
@@ -132,6 +132,12 @@ relock: osdi cosim extract
 # the table bench stands in a configuration of its own, which CI does not run
 table: osdi cosim extract
 	signoff sim signoff/molinj_table.toml table --corner $(CORNER) --out build/sim/table_$(CORNER)
+
+# the FTL's rest at tt, N = 15 on transistors, in a configuration of its own that CI does not run;
+# REST_JOBS preset runs at once
+REST_JOBS ?= 2
+rest: osdi cosim extract
+	REST_JOBS=$(REST_JOBS) signoff sim signoff/molinj_rest.toml rest --corner tt_25C_1v80 --out build/sim/rest
 
 # fine DAC static sweep and the modulator's sequences at each major carry, at the band nearest 750 MHz
 DITHER_BAND ?= 9

@@ -512,6 +512,7 @@ class Blocks:
         self.bench = None
         self.failures = {}
         self.standby_fit = None
+        self.steps_per_period = STEPS_PER_PERIOD
 
     def timed(self, part, function, *args):
         start = cpu_seconds()
@@ -550,7 +551,7 @@ class Blocks:
         say(f"running {name}")
         period = 1 / f_guess
         stop = self.first_edge + SETTLE_TIME + T_REF + 1.5 * period + 0.3e-9
-        step = period / STEPS_PER_PERIOD
+        step = period / self.steps_per_period
         self.session.command(f"tran {step:.3e} {stop:.4e} 0 {step:.3e}")
         self.session.command(f"wrdata {name}.dat {' '.join(self.VECTORS)}")
         self.session.command("destroy all")
