@@ -57,7 +57,7 @@ SHAPE_MAX = 8.0
 
 # sampler bench
 # The lag flop reads clk_out through the receiver replica, so its instant lies a replica delay early.
-SAMPLER_OFFSETS = {"early": np.linspace(-40e-12, 64e-12, 27), "lag": np.linspace(-190e-12, -30e-12, 27)}
+SAMPLER_OFFSETS = {"early": np.linspace(-40e-12, 64e-12, 27), "lag": np.linspace(-220e-12, -60e-12, 27)}
 SAMPLER_STEP = 2e-12
 SAMPLER_SPACING = 1e-9
 SAMPLER_EDGE = 60e-12
@@ -1007,7 +1007,9 @@ class LoopModel:
         receiver = REF_RAMP / 2 + GATE_DELAY
         # the window's edges after refx, as the injection bench saw them with this strength
         fit = blocks.fit(self.strength)
-        # Each sampler's instant is put on its clock; its data arrives two gate delays after the edge.
+        # Each sampler's instant is put on its clock, and its data arrives two gate delays after the
+        # edge. The lag flop's data path inside it outlasts refb's, so its instant lies before refb
+        # and is put on its data instead.
         # The phase holds less than one turn at rest, so whole periods between the release and the
         # model's first rising r5 edge move into the release delay.
         first_edge = first_ring_edge(blocks)
@@ -1017,10 +1019,12 @@ class LoopModel:
             "open": d["refx"] + fit.opening - base - WINDOW_RAMP / 2 - GATE_DELAY,
             "close": d["refx"] + fit.close - base - WINDOW_RAMP / 2 - 2 * GATE_DELAY,
             "release": release - base - WINDOW_RAMP / 2 - GATE_DELAY,
-            "refb": d["refb"] - receiver + d["sampler_lag"] + GATE_DELAY,
+            "refb": d["refb"] - receiver + max(d["sampler_lag"], 0.0) + GATE_DELAY,
             "buffer": d["buffer"] - GATE_DELAY,
         }
-        return {name: value - joined for name, value in taps.items()}, d["refc"] - receiver
+        taps = {name: value - joined for name, value in taps.items()}
+        taps["lag_data"] = GATE_DELAY + max(-d["sampler_lag"], 0.0)
+        return taps, d["refc"] - receiver
 
     def trim_chain(self, step, enable, suffix=""):
         """Chain of five trim stages after go's gate, with the last stage's output."""
@@ -1046,7 +1050,7 @@ class LoopModel:
     def window_gate(self):
         return ["a_window [window_open window_close_bar d_armed] d_win gate_and"]
 
-    def path_tail(self, refc):
+    def path_tail(self, refc, lag_data):
         """Window, release flops, refc and the samplers, behind the chain's joined taps."""
         return [
             "a_close_bar window_close window_close_bar gate_inverter",
@@ -1062,7 +1066,7 @@ class LoopModel:
             "* samplers",
             "a_early_data r5_d early_data path_early_data", self.delay("path_early_data", GATE_DELAY),
             "a_early early_data refs_clock NULL NULL d_early early_bar flop",
-            "a_lag_data clk_out_d lag_data path_lag_data", self.delay("path_lag_data", GATE_DELAY),
+            "a_lag_data clk_out_d lag_data path_lag_data", self.delay("path_lag_data", lag_data),
             "a_lag lag_data refb_clock NULL NULL d_lag lag_bar flop",
             f".model flop d_dff(clk_delay={CLOCK_TO_Q} set_delay={CLOCK_TO_Q} reset_delay={CLOCK_TO_Q} ic=0"
             f" rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} data_load=0 clk_load=0 set_load=0 reset_load=0)",
@@ -1079,7 +1083,7 @@ class LoopModel:
         for name, node in TAP_NODES.items():
             source = "d_ref" if name == "refb" else "r5_d" if name == "buffer" else signal
             lines += [f"a_{name} {source} {node} path_{name}", self.delay(f"path_{name}", taps[name])]
-        lines += self.path_tail(refc)
+        lines += self.path_tail(refc, taps["lag_data"])
         lines += [
             "* divider",
             "a_divider r5_d fdiv_d divider",
@@ -1710,7 +1714,7 @@ class LogicModel(LoopModel):
         lines += [f"a_divp_bar{bit} d_divp{bit} d_divp_bar{bit} gate_inverter" for bit in range(3)]
         lines += [f"a_trim_bar{bit} h_dly{bit} trim_bar{bit} gate_inverter" for bit in range(TRIM_BITS)]
         joined = {name: [] for name in TAP_NODES}
-        refc = []
+        refc, lag_data = [], []
         for ratio, blocks in sorted(self.deck_blocks.items()):
             n = f"_n{ratio}"
             literals = [f"d_divp{bit}" if ((ratio - 8) >> bit) & 1 else f"d_divp_bar{bit}" for bit in range(3)]
@@ -1719,6 +1723,7 @@ class LogicModel(LoopModel):
             lines += chain
             taps, refc_delay = self.tap_delays(blocks, GATE_DELAY)
             refc.append(refc_delay)
+            lag_data.append(taps["lag_data"])
             # the receiver and buffer taps pass a select gate of their own
             for source, name in (("d_ref", "refb"), ("r5_d", "buffer")):
                 lines.append(f"a_{name}_gate{n} [{source} select{n}] {name}_gate{n} gate_and")
@@ -1730,7 +1735,7 @@ class LogicModel(LoopModel):
         lines.append("* joined paths")
         for name, node in TAP_NODES.items():
             lines.append(f"a_{name}_join [{' '.join(joined[name])}] {node} gate_or")
-        lines += self.path_tail(float(np.mean(refc)))
+        lines += self.path_tail(float(np.mean(refc)), float(np.mean(lag_data)))
         return "\n".join(lines)
 
     def oscillator(self, drift_points, rest_points):
