@@ -26,10 +26,10 @@ CYCLES = 40
 PHASE_CYCLES = 10
 SPUR_CYCLES = 20
 # Largest time step, in steps an output period. At 40 (33 ps at N = 15) the ring runs slow enough
-# that the injection moves the phase by over 100 ps; at 130 (10.3 ps) a halved step no longer moves
-# the phase or the spur. A round step such as 10 or 8 ps stopped ngspice on a time step too small at
-# a reference ramp's corner, so the step is a whole fraction of the period.
-STEPS_PER_PERIOD = int(os.environ.get("REST_STEPS", "130"))
+# that the injection moves the phase by over 100 ps, and halving 130 (10.3 ps) still moved the phase
+# by 12 ps and the spur by 1.3 dB at tt. A round step such as 10 or 8 ps stopped ngspice on a time
+# step too small at a reference ramp's corner, so the step is a whole fraction of the period.
+STEPS_PER_PERIOD = int(os.environ.get("REST_STEPS", "260"))
 # the fine code moves this long after each reference edge, as the logic's refc path gives it
 CODE_DELAY = 1e-9
 # the search's first guess of the margin's slope (tt, N = 15, development runs), its largest move and
@@ -250,7 +250,8 @@ def rest_figures(low, high):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--codes", help="band,word,trim to start from instead of the model's calibration")
-    parser.add_argument("--words", help="comma-separated preset words to run side by side, no search")
+    parser.add_argument("--words", default=os.environ.get("REST_WORDS"),
+                        help="comma-separated preset words to run side by side, no search (or REST_WORDS)")
     args = parser.parse_args()
     jobs = int(os.environ.get("REST_JOBS", "1"))
     ratio = round(float(os.environ.get("SIGNOFF_RATIO", "15")))
@@ -303,6 +304,9 @@ def main():
                     raise ngspice.SimulationError(f"early did not balance within {MAX_RUNS} preset words")
                 runs += round_of(presets, len(runs))
         low, high = rest_pair(runs)
+        if high.word - low.word > round(BRACKET * 256):
+            raise ngspice.SimulationError(f"early reads 0 at word {low.word / 256:.4f} and 1 at {high.word / 256:.4f},"
+                                          f" further apart than {BRACKET} fine LSB")
         say(f"early balances between words {low.word / 256:.4f} (reads 0) and {high.word / 256:.4f} (reads 1)")
         for name, value in rest_figures(low, high).items():
             print(f"{name} = {value}")
