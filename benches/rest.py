@@ -92,7 +92,9 @@ class RestBench(loop.Bench):
                  ".ic " + " ".join(f"{node}={value:.6f}" for node, value in zip(loop.FINE_NODES, voltages))]
         stop = edges[CYCLES] + 0.6 * T_REF
         vectors = ["v(ref_pin)", "v(clk_out)", "v(early)", "v(lag)", "v(xcore.r5)", "v(xcore.refs)"]
+        # Save only the traces read, because at 260 steps a period every node's trace took 3.3 GB.
         parts.append("\n".join([
+            ".save " + " ".join(vectors),
             ".control",
             "set num_threads=1",
             f"option method={loop.METHOD} {loop.SOLVER}",

@@ -4,10 +4,11 @@ molinj datasheet
 molinj is an injection-locked clock multiplier for SKY130 at 1.8 V. It takes a 50 MHz reference and
 delivers ``clk_out`` at N × 50 MHz, with N from 8 to 15 (400 to 750 MHz). A five-stage current-starved
 ring is pulled into phase once every reference cycle by switched-delay injection, a digital
-frequency-tracking loop (FTL) keeps the ring's free-running frequency just below N × 50 MHz, and an
-alignment loop trims the reference delay so that ``clk_out`` lines up with the ``ref`` pin. The logic
-calibrates every ratio after reset, keeps each ratio's codes in a table, and runs standby, wake and
-ratio changes on its own.
+frequency-tracking loop (FTL) holds the ring's free-running frequency where its early sampler balances,
+close to N × 50 MHz (at tt, N = 15 slightly above it, so that the injection retards the ring a little every
+cycle), and an alignment loop trims the reference delay so that ``clk_out`` lines up with the ``ref`` pin.
+The logic calibrates every ratio after reset, keeps each ratio's codes in a table, and runs standby, wake
+and ratio changes on its own.
 
 Block diagram
 -------------
@@ -149,6 +150,11 @@ through a second-order delta-sigma modulator at the reference rate. The alignmen
 when the averaged lag sampler leaves its dead band. Both are far slower than the injection's own
 correction. Lock is declared after 16 reference cycles in which the counter read exactly N.
 
+The FTL comes to rest where the early sampler balances. At tt, N = 15 that rest lies with the ring
+slightly above 750 MHz, between fine words 35.40 and 35.65 at band 12, where the injection retards the ring
+by 7.3 to 18.0 ps a cycle and the spur reads −35.61 to −33.02 dBc (rest bench at 260 steps an output
+period, extracted ring, array and pulse gate), so the spur row does not hold at the rest.
+
 Standby and wake
 ~~~~~~~~~~~~~~~~
 
@@ -213,9 +219,10 @@ Integration
 
 Supply
    One 1.8 V ±5 % supply for the analog core and the logic. The bias DAC's reference starts from a
-   supply ramp of 1 µs or 100 µs and lands within 15.4 µs of the end of a 1 µs ramp at every corner
-   (power-up bench, schematic). Budget about 2.1 mW for the analog core at 750 MHz (loop bench on the
-   drawn cells at tt) and 1.0 mW for the logic (power bench at tt).
+   supply ramp of 1 µs or 100 µs and lands (its current within 5 % and nref and pfine within 2 mV of
+   the operating point) within 15.4 µs of the end of a 1 µs ramp at every corner (power-up bench,
+   schematic). Budget about 2.1 mW for the analog core at 750 MHz (loop bench on the drawn cells at tt)
+   and 1.0 mW for the logic (power bench at tt).
 
 Reference
    50 MHz, driven by a kit clock buffer or equivalent (the benches use ``sky130_fd_sc_hd__clkbuf_4``
@@ -233,9 +240,9 @@ Electrical characteristics
 
 The ring, the injection array and the pulse gate are drawn and simulated from their extraction
 (capacitance only); the other blocks are schematics with estimated wire loads between blocks. Unless a
-row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run`` of commit fa91006, in
+row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run`` of commit b0c720d, in
 which the main configuration ended SIGNOFF OPEN (everything it failed is on the pending list) and the
-drawn configuration SIGNOFF PASS; its figures equal those of the runs of e7890ff and 9d4a11f.
+drawn configuration SIGNOFF PASS; its figures equal those of the runs of fa91006, 9d4a11f and e7890ff.
 
 .. list-table::
    :header-rows: 1
@@ -288,37 +295,43 @@ drawn configuration SIGNOFF PASS; its figures equal those of the runs of e7890ff
      - 12 cycles
      -
      -
-     - extracted ring, array and pulse gate, other blocks schematic, loop bench
+     - extracted ring, array and pulse gate, other blocks schematic, loop bench at 40 steps an output period, not converged in the time step
    * - phase_error, N = 15
      - ±70 ps
      - +21.44 ps
      - +43.28 ps
      - −0.05 ps
-     - extracted ring, array and pulse gate, other blocks schematic, loop bench
+     - extracted ring, array and pulse gate, other blocks schematic, loop bench at 40 steps an output period, not converged in the time step
    * - phase_error, N = 8
      - ±70 ps
      - −157.83 ps, missed
      - +0.85 ps
      - −180.89 ps, missed
-     - extracted ring, array and pulse gate, other blocks schematic, loop bench, at the trim's top (31)
+     - extracted ring, array and pulse gate, other blocks schematic, loop bench at 40 steps an output period, not converged in the time step, at the trim's top (31)
    * - lock_corners, N = 15 and 8
      - at least 10 cycles
      - 12 and 13 cycles
      - 11 and 14 cycles
      - 12 and 13 cycles
-     - extracted ring, array and pulse gate, other blocks schematic, loop bench
+     - extracted ring, array and pulse gate, other blocks schematic, loop bench at 40 steps an output period, not converged in the time step
    * - ref_spur, N = 15
      - at most −35 dBc
      - −38.57 dBc
      - −28.35 dBc
      - −28.68 dBc
-     - extracted ring, array and pulse gate, other blocks schematic, loop bench (the row is judged at tt)
+     - extracted ring, array and pulse gate, other blocks schematic, loop bench at 40 steps an output period, not converged in the time step (the row is judged at tt)
+   * - ref_spur_at_rest, N = 15, the worse of the two presets that put early on either side within 0.25 fine LSB
+     - at most −35 dBc
+     - −33.02 dBc, missed (early 0 at word 35.3984: −12.0 ps, the injection's advance −7.3 ps a cycle, −35.61 dBc; early 1 at 35.6484: −30.6 ps, −18.0 ps, −33.02 dBc)
+     -
+     -
+     - extracted ring, array and pulse gate, other blocks schematic, rest bench at 260 steps an output period, band 12, trim 31 (``make rest`` on b0c720d with ``REST_WORDS=35.3984,35.6484``, by hand, ``signoff/molinj_rest.toml``)
    * - model_agreement, N = 15
      - at most 20 %
      - 17.56 %
      - 13.82 %
      - refused (drift before the step 15.82 ps)
-     - the loop bench's transistor run against the model from the same fits and codes, extracted ring, array and pulse gate, other blocks schematic
+     - the loop bench's transistor run at 40 steps an output period, not converged in the time step, against the model from the same fits and codes, extracted ring, array and pulse gate, other blocks schematic
    * - model_agreement, N = 8
      - at most 20 %
      - refused (drift before the step 11.33 ps)
@@ -330,7 +343,7 @@ drawn configuration SIGNOFF PASS; its figures equal those of the runs of e7890ff
      - 5.84 ps and 11.33 ps
      - 1.23 ps and 3.18 ps
      - 15.82 ps and 21.80 ps
-     - extracted ring, array and pulse gate, other blocks schematic, loop bench
+     - extracted ring, array and pulse gate, other blocks schematic, loop bench at 40 steps an output period, not converged in the time step
    * - analog supply power, N = 15 and 8
      -
      - 2.14 mW, 1.15 mW
@@ -404,7 +417,15 @@ drawn configuration SIGNOFF PASS; its figures equal those of the runs of e7890ff
      - 1484.2 MHz
      - extracted ring, array and pulse gate, osc bench of the drawn configuration
 
-The drawn cells, from the sign-off of the drawn configuration in the fresh-clone run of 2bfd389 (the cells have not changed since; the runs of e7890ff, 9d4a11f and fa91006 passed DRC and LVS on them again):
+The loop bench's transistor runs take an output period over 40 as their largest time step (33.3 ps at
+N = 15). At that step a static point reads about 0.24 % slow of the same point at 80 steps, which is of the
+order of the injection's hold range, so the lock, phase error, spur and model agreement rows above and the
+drift before the step are figures of the model's codes at one coarse step, not of a converged loop. At
+ss, N = 15 the loop on the codes above (band 13, word 28.41, trim 31) does not hold lock at 130 steps an
+output period: none of the last 20 of 40 cycles settled (development run of the rest bench's deck on the
+extracted cells).
+
+The drawn cells, from the sign-off of the drawn configuration in the fresh-clone run of 2bfd389 (the cells have not changed since; the runs of e7890ff, 9d4a11f, fa91006 and b0c720d passed DRC and LVS on them again):
 
 .. list-table::
    :header-rows: 1

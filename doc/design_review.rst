@@ -675,3 +675,14 @@ listed in ``signoff/pending`` until built; G10's first attempt is in its row.
      - blocks ``wake_lock``
      - The release comes on edge 3 and two exact reads follow with no condition on ``early``.
      - Logic bench wake cases and the relock bench's wakes, as G12.
+   * - G25
+     - At tt, N = 15 the early sampler balances with the ring slightly fast, so at the FTL's rest the
+       injection retards every cycle and a preset on the fast side of the rest loses the spur row. The loop
+       bench never showed it: it runs at the model's calibrated word at 40 steps an output period, which
+       sits on the slow side of the rest.
+     - risks ``ref_spur``
+     - ``refs`` later, so that early balances with the ring just below N × 50 MHz, with the lag path
+       matched to the reference path. Open: attempt 1 (``ftl_rest``) lost the loop bench's spur and model
+       rows at tt, because the model's lock point lies about 50 ps early of the transistors'.
+     - Rest bench at tt, N = 15 (``make rest``, ``ref_spur_at_rest``), from presets on both sides of the
+       balance at 130 steps an output period.

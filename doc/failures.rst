@@ -577,6 +577,33 @@ Loop bench and integration
      - The table's word came from the loop bench's preset, which sits 0.1τ a cycle slow, not from a
        calibration.
      - Open: the table is to come from the model's calibration.
+   * - The core's phase on fixed codes moved with the largest time step far more than the rows allow: at
+       tt, N = 15 on the documents' codes (band 12, word 37.11, trim 31, INJ 8), with the fine code from the
+       modulator and 12 cycles from the operating point, cycle 11 read +20.5 ps at 33.3 ps (40 steps an
+       output period, the loop bench's step), −88.5 ps at 20 ps and −171.3 ps at 5 ps (development runs of
+       the rest bench's deck).
+     - At 40 steps a cycle the ring reads slow (``model_ratio_deck``), and on held codes the injection
+       turns that into phase, spur and lock.
+     - The rest bench runs at 130 steps an output period, where a halved step no longer moves its phase
+       and spur (``make rest``). The loop bench stays at 40 steps because of CI's CPU minutes, so its
+       figures are not converged in the time step (``loop_time_step``).
+   * - The rest bench's deck stopped with a time step too small at a largest step of 10 ps and of 8 ps
+       (tt, development runs): at 51.925 ns, the start of the reference's falling ramp after the release
+       cycle, at 10 ps with KLU, without it, and with ``itl4=60``, and at the run's end at 8 ps.
+     - Not traced inside ngspice. Gear passed, and so did a step of 10.0001 ps.
+     - The step is a whole fraction of the output period (130 steps, 10.26 ps at N = 15), as the loop
+       bench's 40 steps are.
+   * - Halving the rest bench's step from 130 to 260 an output period still moved its figures at tt, N = 15
+       (band 12, trim 31): at word 35.40 the phase from +0.3 to −12.0 ps, the advance from −0.6 to −7.3 ps and
+       the spur from −36.93 to −35.61 dBc, at 35.80 from −30.2 to −41.5 ps, −17.9 to −24.4 ps and −33.07 to
+       −31.58 dBc (development runs).
+     - 130 steps do not converge there; how the error falls with the step was not traced.
+     - The bench runs at 260 steps. Its halving to 520 was started, and stopped beside the CI run for memory
+       (``rest_bench``).
+   * - A round of four rest bench runs at 130 steps beside six loop runs was lost when one ngspice was
+       killed for memory, and a 260-step run held 3.3 GB.
+     - The deck kept every node's trace, and the pool gave up the whole round on one failed run.
+     - The deck saves only the six traces it reads, and each run prints its figures as it ends.
 
 Stand-ins and swaps
 -------------------
@@ -794,6 +821,30 @@ Pulse gate
      - The bench holds the reference high after the release edge, so the periods it takes τ from are the
        ring's own, without the falling edge's kick through the chain (the period moved by up to 1.6 ps,
        edges before 75 ns did not move).
+   * - Attempt 1 at the FTL's rest (``ftl_rest``): ``refs`` held about 0.17τ later by four 1 µm pfet gates
+       (21.5 ps later at tt, static point; DRC and LVS clean, 11,368 µm²), and the lag flop's data delayed so
+       that it balances with ``clk_out`` near the ref pin. In the rest bench's deck at 40 steps an output
+       period (tt, band 12, trim 31) early then balanced between words 37.05 (+11.8 ps of advance,
+       −37.28 dBc) and 37.30 (−0.8 ps, −36.86 dBc), and the lag flop between −0.2 and −19.7 ps of phase.
+       But the loop bench at tt, N = 15 read −33.10 dBc and a model difference of 20.43 % (calibrated word
+       36.82), against −38.57 dBc and 17.56 % on fa91006, so two rows that hold were lost (development
+       runs, commit b0cec0d). Two and one pfet gates read −33.76 dBc and 21.00 % (word 36.84) and −34.91 dBc
+       and 23.13 % (36.89); none read −37.83 dBc and 16.68 % (37.06).
+     - The loop bench runs at the model's calibrated word, and the model's lock point lies about 50 ps early
+       of the transistors' on the same codes (−2.6 against +46 ps at cycle 15), so the word sits about 0.3
+       fine LSB below the transistors' own rest and the run is made on the slow side of it, where the spur
+       rises. A ``refs`` shift of 5 ps moved the model's word by 0.18 LSB. c(δ) at 40 steps an output period
+       agreed with 100 within 2 ps (tt, N = 15, word 8, a copy of the injection bench with its start checks
+       widened to 5 ps), so the step of the injection fit is not the cause. The ring's period in lock
+       against its static point, from which the model takes its frequency, is the suspect; it was not traced.
+     - Not kept. The change stays in the history without it (the merge of b0cec0d); the rest bench shows the
+       rest as it is, and the model's lock point comes first.
+   * - In attempt 1 the lag flop's own data delay at L = 0.6 (against 0.25) kept its last state over about
+       100 ps: swept from −300 ps it read early up to −127 ps, started from −220 ps it never did.
+     - The slow data inverters left both inputs of the sense amplifier mid-swing when it fired.
+     - Two minimum inverters ahead of the flop at L = 0.15 gave a lag instant of −138, −182 and −106 ps at
+       tt, ss and ff (−78, −98 and −58 without them) with the same reading from both sides of the sweep,
+       within 8 ps at ss.
 
 Output buffer
 -------------

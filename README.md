@@ -5,9 +5,10 @@ takes the shared 50 MHz reference and multiplies it by N = 8 to 15, so its `clk_
 750 MHz. A five-stage current-starved inverter ring is pulled into phase once every reference cycle by
 switched-delay injection: one stage has a parallel array of tristate inverters that conducts only while the
 last ring tap equals the delayed reference, inside a short window. A slow digital frequency-tracking loop
-(FTL) keeps the free-running ring just below N × 50 MHz, a second slow loop trims the reference delay so
-that `clk_out` lines up with the `ref` pin, and a sequencer calibrates each ratio's band, fine word and
-trim, keeps them in a table, and runs standby, wake and ratio changes.
+(FTL) holds the free-running ring where its early sampler balances, close to N × 50 MHz (at tt, N = 15
+slightly above it, so that the injection retards the ring a little every cycle), a second slow loop trims
+the reference delay so that `clk_out` lines up with the `ref` pin, and a sequencer calibrates each ratio's
+band, fine word and trim, keeps them in a table, and runs standby, wake and ratio changes.
 
 ## Block diagram
 
@@ -29,11 +30,12 @@ The ring, the injection array and the pulse gate are drawn (`layout/cells.py`) a
 (`signoff/molinj_osc.toml`), and every bench of the core simulates their extraction (capacitance only,
 with each transistor's parallel fingers merged by `scripts/merge_fingers.py`); the sampler, bias DAC,
 divider, output buffer and counter are still schematics with estimated wire loads between blocks. Unless
-a row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit fa91006 with an empty
+a row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit b0c720d with an empty
 HOME (`signoff run -j 8 signoff/molinj.toml`, which ended SIGNOFF OPEN, then `signoff run -j 3
 signoff/molinj_osc.toml`, which ended SIGNOFF PASS), whose whole tables are in
-`build/signoff/*/spec/table.md` after such a run. Every figure of that run equals the CI runs of e7890ff and 9d4a11f, the model's logic having moved from
-Icarus to Verilator with the same events. The head differs from fa91006 in documents and the pending list.
+`build/signoff/*/spec/table.md` after such a run. Every figure of that run equals the CI runs of fa91006,
+9d4a11f and e7890ff. The head differs from b0c720d in documents, the pending list and the rest bench's
+deck, which now saves only the traces it reads.
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source |
 |---|---|---|---|---|---|
@@ -43,14 +45,15 @@ Icarus to Verilator with the same events. The head differs from fa91006 in docum
 | duty_cycle, every mismatch sample | 45 to 55 % |  | 48.42 to 50.38 % over 20 samples |  | extracted ring, array and pulse gate, other blocks schematic, ringbuf bench, seeds 1 to 20 |
 | calibrated band, word and trim, N = 15 |  | 12, 37.11, 31 | 13, 28.41, 31 | 11, 55.77, 31 | the model's calibration through `molinj_logic` in the loop bench |
 | calibrated band, word and trim, N = 8 |  | 7, 13.67, 31 | 6, 23.99, 31 | 7, 14.65, 31 | the model's calibration through `molinj_logic` in the loop bench |
-| lock_typical, settled cycles at tt, N = 15 | at least 10 cycles | 12 cycles |  |  | extracted ring, array and pulse gate, other blocks schematic, loop bench |
-| phase_error, N = 15 | ±70 ps | +21.44 ps | +43.28 ps | −0.05 ps | extracted ring, array and pulse gate, other blocks schematic, loop bench |
-| phase_error, N = 8 | ±70 ps | −157.83 ps, missed | +0.85 ps | −180.89 ps, missed | extracted ring, array and pulse gate, other blocks schematic, loop bench, at the trim's top (31) |
-| lock_corners, N = 15 and 8 | at least 10 cycles | 12 and 13 cycles | 11 and 14 cycles | 12 and 13 cycles | extracted ring, array and pulse gate, other blocks schematic, loop bench |
-| ref_spur, N = 15 | at most −35 dBc | −38.57 dBc | −28.35 dBc | −28.68 dBc | extracted ring, array and pulse gate, other blocks schematic, loop bench (the row is judged at tt) |
-| model_agreement, N = 15 | at most 20 % | 17.56 % | 13.82 % | refused (drift before the step 15.82 ps) | the loop bench's transistor run against the model from the same fits and codes, extracted ring, array and pulse gate, other blocks schematic |
+| lock_typical, settled cycles at tt, N = 15 | at least 10 cycles | 12 cycles |  |  | extracted ring, array and pulse gate, other blocks schematic, loop bench at 40 steps an output period, not converged in the time step |
+| phase_error, N = 15 | ±70 ps | +21.44 ps | +43.28 ps | −0.05 ps | extracted ring, array and pulse gate, other blocks schematic, loop bench at 40 steps an output period, not converged in the time step |
+| phase_error, N = 8 | ±70 ps | −157.83 ps, missed | +0.85 ps | −180.89 ps, missed | extracted ring, array and pulse gate, other blocks schematic, loop bench at 40 steps an output period, not converged in the time step, at the trim's top (31) |
+| lock_corners, N = 15 and 8 | at least 10 cycles | 12 and 13 cycles | 11 and 14 cycles | 12 and 13 cycles | extracted ring, array and pulse gate, other blocks schematic, loop bench at 40 steps an output period, not converged in the time step |
+| ref_spur, N = 15 | at most −35 dBc | −38.57 dBc | −28.35 dBc | −28.68 dBc | extracted ring, array and pulse gate, other blocks schematic, loop bench at 40 steps an output period, not converged in the time step (the row is judged at tt) |
+| ref_spur_at_rest, N = 15, the worse of the two presets that put early on either side within 0.25 fine LSB | at most −35 dBc | −33.02 dBc, missed (early 0 at word 35.3984: −12.0 ps, the injection's advance −7.3 ps a cycle, −35.61 dBc; early 1 at 35.6484: −30.6 ps, −18.0 ps, −33.02 dBc) |  |  | extracted ring, array and pulse gate, other blocks schematic, rest bench at 260 steps an output period, band 12, trim 31 (`make rest` on b0c720d with `REST_WORDS=35.3984,35.6484`; the row stands in `signoff/molinj_rest.toml`, `ftl_rest`) |
+| model_agreement, N = 15 | at most 20 % | 17.56 % | 13.82 % | refused (drift before the step 15.82 ps) | the loop bench's transistor run at 40 steps an output period, not converged in the time step, against the model from the same fits and codes, extracted ring, array and pulse gate, other blocks schematic |
 | model_agreement, N = 8 | at most 20 % | refused (drift before the step 11.33 ps) | 24.07 %, missed | refused (drift before the step 21.80 ps) | the same |
-| drift before the step, N = 15 and 8 | under 10 ps for model_agreement | 5.84 ps and 11.33 ps | 1.23 ps and 3.18 ps | 15.82 ps and 21.80 ps | extracted ring, array and pulse gate, other blocks schematic, loop bench |
+| drift before the step, N = 15 and 8 | under 10 ps for model_agreement | 5.84 ps and 11.33 ps | 1.23 ps and 3.18 ps | 15.82 ps and 21.80 ps | extracted ring, array and pulse gate, other blocks schematic, loop bench at 40 steps an output period, not converged in the time step |
 | analog supply power, N = 15 and 8 |  | 2.14 mW, 1.15 mW | 2.30 mW, 1.09 mW | 2.21 mW, 1.26 mW | extracted ring, array and pulse gate, other blocks schematic, loop bench (core without the logic) |
 | power, whole IP at 750 MHz | at most 10 mW | 3.191 mW (core 1.914, logic 1.040, output buffer 0.237; `lock` high 4 cycles after the release) |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench (the logic as kit cells in transistor-level slices) |
 | standby_power | at most 100 µW | 115.184 µW, missed (bias DAC 61.22, pulse gate 20.73 with `refc`'s load 12.56, sampler 5.19, parked logic 26.41, refresh 1.60) |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench |
@@ -70,6 +73,16 @@ Icarus to Verilator with the same events. The head differs from fa91006 in docum
 | injarray | 2,454.8 µm² | 340.6 fF | 0 errors in both | match |
 | pulsegate | 11,198.8 µm² | 1,221.2 fF | 0 errors in both | match |
 
+The loop bench's transistor runs take an output period over 40 as their largest time step (33.3 ps at
+N = 15). At that step a static point reads about 0.24 % slow of the same point at 80 steps, which is of
+the order of the injection's hold range, so the loop rows above are figures of the model's codes at one
+coarse step, not of a converged loop. On the tt codes (band 12, word 37.11, trim 31, with the fine code
+from the modulator's own sequence) the core's phase at cycle 11 read +20.5 ps at 40 steps, −88.5 ps at a
+20 ps step and −171.3 ps at 5 ps, and at ss, N = 15 the loop on the codes above (band 13, word 28.41, trim
+31) does not hold lock at 130 steps an output period: none of the last 20 of 40 cycles settled, early
+changed side within them, and the injection retarded the ring by 123.5 ps a cycle (development runs of the
+rest bench's deck on the extracted cells, `loop_time_step`).
+
 The wake and ratio-step rows read the relock bench in the model. The band-table row reads the table bench,
 which runs by hand in `signoff/molinj_table.toml` and not in CI, because its three corners would take CI
 past its CPU minutes; `signoff/pending` lists it. The loop bench takes
@@ -79,7 +92,7 @@ its codes from the model's calibration of its ratio through `molinj_logic`. The 
 |---|---|---|
 | fine DAC under the modulator's own sequences at band 9, largest excursion and mean error | excursion at most 0.27 codes at every carry and corner (0.61 before); mean error +0.52, +0.58 and +0.02 codes at word 15.71 and −0.35, −0.42 and −0.49 at 47.71 at tt, ss and ff, within 0.23 elsewhere | schematic, `make dither` at each corner on this fine DAC (`fine_dac_dither`) |
 | fine DAC static steps | within 0.006 LSB of the mean step at tt, bands 9 and 3; −0.30 LSB at ss, band 15 | schematic, `make dither`'s DC sweep |
-| bias DAC power-up, 1 µs and 100 µs ramps at two bands | within 13.3, 15.4 and 13.1 µs of a 1 µs ramp at tt, ss and ff, by the end of a 100 µs ramp; one DC solution | schematic, `make powerup` on this revision |
+| bias DAC power-up, 1 µs and 100 µs ramps at two bands | lands (the reference current within 5 % and nref and pfine within 2 mV of the operating point) within 13.3, 15.4 and 13.1 µs of a 1 µs ramp at tt, ss and ff, and by the end of a 100 µs ramp; one DC solution | schematic, `make powerup` on this revision |
 | pulse gate at N = 8 and 15 on the loop bench's calibrated codes (trim 31): g3 (word 8) opening and closing against `refx`, the first r5 edge after a release against `refs` (the lock point) and `refx`, in τ of the measured period, standby power | N = 8: g opens −0.22, +0.07 and −0.45τ and closes +3.02, +3.44 and +2.76τ from `refx` at tt, ss and ff; the first edge lands +1.80, +1.67 and +1.83τ after `refs` (+0.60, +0.38, +0.70τ after `refx`). N = 15: g opens +0.57, +1.18 and +0.21τ and closes +3.76, +4.38 and +3.39τ; the first edge lands +1.86, +1.87 and +1.88τ after `refs` (+0.45, +0.35, +0.58τ after `refx`). Standby 8.70, 8.33 and 9.50 µW. The architecture asks for the first edge within 0 to +0.5τ of the lock point and g at one fraction of τ at every band (`pulsegate_window`) | extracted ring, array and pulse gate, other blocks schematic, `make pulsegate` on 2814618 (3.0 to 3.8 CPU minutes a corner), the codes of the CI run of e7890ff |
 | output buffer at tt, ss and ff: shortest `clk_out` pulse over 16 `oe` phases, runts, `clk_lag` skew, duty with a kit buffer's fast edges driving it | 631.9, 611.1 and 648.8 ps, 0 runts, 0.21, 0.27 and 0.15 ps, 47.4, 45.8 and 48.7 % | schematic, `signoff sim ... outbuf` at each corner after the enable gate's pfets went to 2.8 µm (development runs) |
 | output buffer at power-up, tt, ss and ff: the held enable forced high with `run` low, then `clk_out`'s fall, its edges and its highest level until `run` rises | falls after 339.5, 469.2 and 247.2 ps, then 0 edges and at most 0.25 mV | schematic, the same runs |
@@ -213,7 +226,7 @@ generates from ngspice sweeps of the kit's devices (`make tables`).
 `signoff run signoff/molinj.toml` runs the benches that the specification's rows read: the ring, bands,
 loop, model and relock benches at every corner, the ringbuf bench's 20 mismatch samples at ss, the power bench
 at tt, and the logic and flow benches once. The table bench, which the band-table row reads, stands in
-`signoff/molinj_table.toml` and runs by hand (`make table`), so that row is open in every CI run. `signoff run signoff/molinj_osc.toml` checks the drawn cells
+`signoff/molinj_table.toml` and runs by hand (`make table`), so that row is open in every CI run. The rest bench, which holds the reference spur where the FTL comes to rest, stands in `signoff/molinj_rest.toml` with a row of its own (`ref_spur_at_rest`) and runs by hand (`make rest`), because its preset runs at a converged time step take about 35 CPU minutes each. `signoff run signoff/molinj_osc.toml` checks the drawn cells
 (DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen, extraction) and runs the osc bench
 at every corner. The pulse gate, output buffer and counter benches print figures that no row judges, so
 they are run by hand (`signoff sim`). The minutes are CPU minutes on this machine unless a row says
@@ -245,6 +258,7 @@ These are not run by the sign-off:
 | injection | `make injection CORNER=...` | c(δ) of one injection at N = 8 and 15 with the array driven through the pulse gate's own window, at every INJ word (`INJECTION_WORDS=` picks some), each word's curve also less word 0's | 20.0 CPU at tt for words 0 and 8 on the drawn cells (development run on 62300ae); about 155 for every word by estimate |
 | events | `make events-presets RATIO=...`, `make wake-transistor`, `make ratio-step-transistor` | the core on transistors with the whole `molinj_logic` through d_cosim from a preloaded table (the codes of the loop bench's calibration in the model): a wake into N = 15 from the `standby` pin, and a ratio step from 8 to 15; prints the cycles from the pin to `lock` and to the phase within 50 ps of its settled value, or the microseconds of the step | 3.5 and 6.9 CPU for the presets at tt from the former search (the calibration's presets cost a block measurement, about 15); 43.0 for a wake of 90 cycles on the former wake sequence |
 | table | `make table CORNER=...` (`signoff/molinj_table.toml`) | the block measurements for N = 8 and 15, static points of the transistor ring at every band and fine code the band search measures (fine 32 at the bands on both sides of each target, fine 0 and 63 at each band it can choose, the neighbours' ends for the band steps), which pin the ring law band by band, the model's calibration of all eight ratios through the sequencer, the table read back through the register port, and one transistor static point a ratio at its read-back codes; prints `band_table_errors`, each ratio's free-running frequency, codes, margin and the law's error there, and the calibration's time | 52.9 at tt and 56.9 at ff (development runs on e01e76d, before the Verilator route, ceiling 12): block measurements 10.8 and 13.0, the law's 19 and 16 static points 9.9 and 12.1, the calibration's 98.2 and 92.5 µs 29.3 and 27.2, the read-back points 2.9 and 4.7; the calibration took 17.1 through Verilator at tt on the ladder law; 50.0 at ss through Verilator (development run on 2ffb38a: 12.4, 10.8, 22.7 for 107.63 µs, 4.2) |
+| rest | `make rest` (`signoff/molinj_rest.toml`, at tt) | the model's calibration of N = 15 for its band and trim, then preset words of the whole core on transistors, each 40 reference cycles at 260 steps an output period (5.13 ps) with the fine code from the modulator's own sequence for the word and the FTL open: a first pair 0.25 fine LSB apart around the word at which two static points at the same step put the ring at 750 MHz, then pairs aimed at early's balance from each run's r5 edge against `refs`, until early reads 0 at one word and 1 at the other within 0.25 LSB, or the words named in `REST_WORDS`; prints each run's early and lag readings, phase error, r5 against `refs`, the injection's advance a cycle (positive where the ring free-runs below 750 MHz), spur and settled cycles, and `ref_spur_dbc`, the worse spur of the pair | 126.5 CPU at tt on b0c720d with `REST_WORDS` (the calibration about 8, the two preset runs 118.5, beside the CI run) |
 
 ## Running it
 
@@ -288,20 +302,22 @@ among it, then `signoff run -j 3 signoff/molinj_osc.toml` with its layout fault,
 `signoff/pending`. The drawn configuration runs after the main one, because a core ngspice session holds
 about 1.1 GB and eight jobs already use most of the machine's 23 GB.
 
-The fresh-clone run of `bash .ci/run` of fa91006 with an empty HOME took 49.4 minutes on this machine's
-eight cores and 297.7 CPU minutes (user and system time of the run and every process it started), within
-the 60 minutes and the 300 CPU minutes (326.3 in the run of e7890ff, before the model's logic ran through
-Verilator; 309.1 in the run of 9d4a11f, beside two table bench runs at ss for most of its time). The
+The fresh-clone run of `bash .ci/run` of b0c720d with an empty HOME took 75.5 minutes on this machine's
+eight cores and 374.5 CPU minutes (user and system time of the run and every process it started), beside
+two of the rest bench's 260-step runs and, for its first half hour, a third, which shared the cores and
+their memory. The run of fa91006, whose benches and figures it repeats, took 49.4 minutes and 297.7 CPU
+minutes alone, within the 60 minutes and the 300 CPU minutes (326.3 in the run of e7890ff, before the
+model's logic ran through Verilator; 309.1 in the run of 9d4a11f, beside two table bench runs at ss). The
 model and relock benches each measure the blocks of N = 8 and 15 at their corner, 12.0 to 14.4 CPU
 minutes a run, because each bench run stands on its own measurements. Its longest runs were the model
 bench at tt (22.6 CPU minutes), the flow (28.9 CPU minutes on two threads, 15.9 wall) and the loop bench
-at ff, N = 15 (19.0); the bench table above gives each bench's CPU minutes from that run beside the
-ceiling the architecture sets for it.
+at ff, N = 15 (19.0); the bench table above gives each bench's CPU minutes from the run of fa91006
+beside the ceiling the architecture sets for it.
 
 Other targets: `make ring CORNER=ss_125C_1v71` runs one bench at one corner, `make cosim` (the model's
 logic and the tracking loops as Verilator libraries for d_cosim, under `build/cosim`), `make bands`, `make loop RATIO=8`, `make
 model`, `make powerup`, `make counter`, `make logic`, `make synth` (the logic to sky130hd cells with Yosys, failing on any
-latch or warning), `make noise`, `make dither`, `make injection`, `make tables`, `make ringbuf`, `make power`, `make pulsegate` (the pulse gate bench at the three corners), `make flow`, `make layout` (the GDS of the drawn cells under `build/gds`), `make extract` (their extraction with parallel fingers merged, which the core's benches read), `make osc` and `make layout-plot`. `make rtl-test` runs the
+latch or warning), `make noise`, `make dither`, `make injection`, `make tables`, `make ringbuf`, `make power`, `make pulsegate` (the pulse gate bench at the three corners), `make rest` (the rest bench, `REST_JOBS` preset runs at once, 2 by default), `make flow`, `make layout` (the GDS of the drawn cells under `build/gds`), `make extract` (their extraction with parallel fingers merged, which the core's benches read), `make osc` and `make layout-plot`. `make rtl-test` runs the
 logic's unit testbenches alone. `scripts/swap_study.py` runs the loop with behavioural stand-ins
 (`tests/cases/standins`) in place of any set of blocks.
 
