@@ -153,7 +153,8 @@ correction. Lock is declared after 16 reference cycles in which the counter read
 The FTL comes to rest where the early sampler balances. At tt, N = 15 that rest lies with the ring
 slightly above 750 MHz, between fine words 35.40 and 35.65 at band 12, where the injection retards the ring
 by 7.3 to 18.0 ps a cycle and the spur reads −35.61 to −33.02 dBc (rest bench at 260 steps an output
-period, extracted ring, array and pulse gate), so the spur row does not hold at the rest.
+period, extracted ring, array and pulse gate; at 520 steps −35.24 and −32.66 dBc), so the spur row does not
+hold at the rest.
 
 Standby and wake
 ~~~~~~~~~~~~~~~~
@@ -240,9 +241,10 @@ Electrical characteristics
 
 The ring, the injection array and the pulse gate are drawn and simulated from their extraction
 (capacitance only); the other blocks are schematics with estimated wire loads between blocks. Unless a
-row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run`` of commit b0c720d, in
+row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run`` of commit eff7efa, in
 which the main configuration ended SIGNOFF OPEN (everything it failed is on the pending list) and the
-drawn configuration SIGNOFF PASS; its figures equal those of the runs of fa91006, 9d4a11f and e7890ff.
+drawn configuration SIGNOFF PASS; its figures equal those of the runs of b0c720d, fa91006, 9d4a11f and
+e7890ff.
 
 .. list-table::
    :header-rows: 1
@@ -425,7 +427,7 @@ ss, N = 15 the loop on the codes above (band 13, word 28.41, trim 31) does not h
 output period: none of the last 20 of 40 cycles settled (development run of the rest bench's deck on the
 extracted cells).
 
-The drawn cells, from the sign-off of the drawn configuration in the fresh-clone run of 2bfd389 (the cells have not changed since; the runs of e7890ff, 9d4a11f, fa91006 and b0c720d passed DRC and LVS on them again):
+The drawn cells, from the sign-off of the drawn configuration in the fresh-clone run of 2bfd389 (the cells have not changed since; the runs of e7890ff, 9d4a11f, fa91006, b0c720d and eff7efa passed DRC and LVS on them again):
 
 .. list-table::
    :header-rows: 1

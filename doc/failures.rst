@@ -598,8 +598,8 @@ Loop bench and integration
        the spur from −36.93 to −35.61 dBc, at 35.80 from −30.2 to −41.5 ps, −17.9 to −24.4 ps and −33.07 to
        −31.58 dBc (development runs).
      - 130 steps do not converge there; how the error falls with the step was not traced.
-     - The bench runs at 260 steps. Its halving to 520 was started, and stopped beside the CI run for memory
-       (``rest_bench``).
+     - The bench runs at 260 steps. Halving that to 520 moved the phase by −2.8 and −2.7 ps and the spur by
+       +0.37 and +0.36 dB at words 35.3984 and 35.6484, with early on the same sides (development runs).
    * - A round of four rest bench runs at 130 steps beside six loop runs was lost when one ngspice was
        killed for memory, and a 260-step run held 3.3 GB.
      - The deck kept every node's trace, and the pool gave up the whole round on one failed run.
@@ -829,7 +829,8 @@ Pulse gate
        But the loop bench at tt, N = 15 read −33.10 dBc and a model difference of 20.43 % (calibrated word
        36.82), against −38.57 dBc and 17.56 % on fa91006, so two rows that hold were lost (development
        runs, commit b0cec0d). Two and one pfet gates read −33.76 dBc and 21.00 % (word 36.84) and −34.91 dBc
-       and 23.13 % (36.89); none read −37.83 dBc and 16.68 % (37.06).
+       and 23.13 % (36.89); none read −37.83 dBc and 16.68 % (37.06). The lag flop's data delay does not
+       enter these: with four gates it gave the same word and figures at L = 0.25 and 0.45.
      - The loop bench runs at the model's calibrated word, and the model's lock point lies about 50 ps early
        of the transistors' on the same codes (−2.6 against +46 ps at cycle 15), so the word sits about 0.3
        fine LSB below the transistors' own rest and the run is made on the slow side of it, where the spur

@@ -30,12 +30,11 @@ The ring, the injection array and the pulse gate are drawn (`layout/cells.py`) a
 (`signoff/molinj_osc.toml`), and every bench of the core simulates their extraction (capacitance only,
 with each transistor's parallel fingers merged by `scripts/merge_fingers.py`); the sampler, bias DAC,
 divider, output buffer and counter are still schematics with estimated wire loads between blocks. Unless
-a row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit b0c720d with an empty
+a row says otherwise, the figures are from the fresh-clone `bash .ci/run` of commit eff7efa with an empty
 HOME (`signoff run -j 8 signoff/molinj.toml`, which ended SIGNOFF OPEN, then `signoff run -j 3
 signoff/molinj_osc.toml`, which ended SIGNOFF PASS), whose whole tables are in
-`build/signoff/*/spec/table.md` after such a run. Every figure of that run equals the CI runs of fa91006,
-9d4a11f and e7890ff. The head differs from b0c720d in documents, the pending list and the rest bench's
-deck, which now saves only the traces it reads.
+`build/signoff/*/spec/table.md` after such a run. Every figure of that run equals the CI runs of b0c720d,
+fa91006, 9d4a11f and e7890ff. The head differs from eff7efa in documents and the pending list.
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source |
 |---|---|---|---|---|---|
@@ -258,7 +257,7 @@ These are not run by the sign-off:
 | injection | `make injection CORNER=...` | c(δ) of one injection at N = 8 and 15 with the array driven through the pulse gate's own window, at every INJ word (`INJECTION_WORDS=` picks some), each word's curve also less word 0's | 20.0 CPU at tt for words 0 and 8 on the drawn cells (development run on 62300ae); about 155 for every word by estimate |
 | events | `make events-presets RATIO=...`, `make wake-transistor`, `make ratio-step-transistor` | the core on transistors with the whole `molinj_logic` through d_cosim from a preloaded table (the codes of the loop bench's calibration in the model): a wake into N = 15 from the `standby` pin, and a ratio step from 8 to 15; prints the cycles from the pin to `lock` and to the phase within 50 ps of its settled value, or the microseconds of the step | 3.5 and 6.9 CPU for the presets at tt from the former search (the calibration's presets cost a block measurement, about 15); 43.0 for a wake of 90 cycles on the former wake sequence |
 | table | `make table CORNER=...` (`signoff/molinj_table.toml`) | the block measurements for N = 8 and 15, static points of the transistor ring at every band and fine code the band search measures (fine 32 at the bands on both sides of each target, fine 0 and 63 at each band it can choose, the neighbours' ends for the band steps), which pin the ring law band by band, the model's calibration of all eight ratios through the sequencer, the table read back through the register port, and one transistor static point a ratio at its read-back codes; prints `band_table_errors`, each ratio's free-running frequency, codes, margin and the law's error there, and the calibration's time | 52.9 at tt and 56.9 at ff (development runs on e01e76d, before the Verilator route, ceiling 12): block measurements 10.8 and 13.0, the law's 19 and 16 static points 9.9 and 12.1, the calibration's 98.2 and 92.5 µs 29.3 and 27.2, the read-back points 2.9 and 4.7; the calibration took 17.1 through Verilator at tt on the ladder law; 50.0 at ss through Verilator (development run on 2ffb38a: 12.4, 10.8, 22.7 for 107.63 µs, 4.2) |
-| rest | `make rest` (`signoff/molinj_rest.toml`, at tt) | the model's calibration of N = 15 for its band and trim, then preset words of the whole core on transistors, each 40 reference cycles at 260 steps an output period (5.13 ps) with the fine code from the modulator's own sequence for the word and the FTL open: a first pair 0.25 fine LSB apart around the word at which two static points at the same step put the ring at 750 MHz, then pairs aimed at early's balance from each run's r5 edge against `refs`, until early reads 0 at one word and 1 at the other within 0.25 LSB, or the words named in `REST_WORDS`; prints each run's early and lag readings, phase error, r5 against `refs`, the injection's advance a cycle (positive where the ring free-runs below 750 MHz), spur and settled cycles, and `ref_spur_dbc`, the worse spur of the pair | 126.5 CPU at tt on b0c720d with `REST_WORDS` (the calibration about 8, the two preset runs 118.5, beside the CI run) |
+| rest | `make rest` (`signoff/molinj_rest.toml`, at tt) | the model's calibration of N = 15 for its band and trim, then preset words of the whole core on transistors, each 40 reference cycles at 260 steps an output period (5.13 ps) with the fine code from the modulator's own sequence for the word and the FTL open: a first pair 0.25 fine LSB apart around the word at which two static points at the same step put the ring at 750 MHz, then pairs aimed at early's balance from each run's r5 edge against `refs`, until early reads 0 at one word and 1 at the other within 0.25 LSB, or the words named in `REST_WORDS`; prints each run's early and lag readings, phase error, r5 against `refs`, the injection's advance a cycle (positive where the ring free-runs below 750 MHz), spur and settled cycles, and `ref_spur_dbc`, the worse spur of the pair; halving the step to 520 moved the phase by −2.8 and −2.7 ps and the spur by +0.37 and +0.36 dB at the two words of the run below (development runs) | 126.5 CPU at tt on b0c720d with `REST_WORDS` (the calibration about 8, the two preset runs 118.5, beside the CI run) |
 
 ## Running it
 
@@ -302,11 +301,11 @@ among it, then `signoff run -j 3 signoff/molinj_osc.toml` with its layout fault,
 `signoff/pending`. The drawn configuration runs after the main one, because a core ngspice session holds
 about 1.1 GB and eight jobs already use most of the machine's 23 GB.
 
-The fresh-clone run of `bash .ci/run` of b0c720d with an empty HOME took 75.5 minutes on this machine's
-eight cores and 374.5 CPU minutes (user and system time of the run and every process it started), beside
-two of the rest bench's 260-step runs and, for its first half hour, a third, which shared the cores and
-their memory. The run of fa91006, whose benches and figures it repeats, took 49.4 minutes and 297.7 CPU
-minutes alone, within the 60 minutes and the 300 CPU minutes (326.3 in the run of e7890ff, before the
+The fresh-clone run of `bash .ci/run` of eff7efa with an empty HOME took 79.8 minutes on this machine's
+eight cores and 408.9 CPU minutes (user and system time of the run and every process it started), beside
+two of the rest bench's 520-step runs, which shared the cores and their memory, and that of b0c720d 75.5
+minutes and 374.5 CPU minutes beside two or three. The run of fa91006, whose benches and figures they
+repeat, took 49.4 minutes and 297.7 CPU minutes alone, within the 60 minutes and the 300 CPU minutes (326.3 in the run of e7890ff, before the
 model's logic ran through Verilator; 309.1 in the run of 9d4a11f, beside two table bench runs at ss). The
 model and relock benches each measure the blocks of N = 8 and 15 at their corner, 12.0 to 14.4 CPU
 minutes a run, because each bench run stands on its own measurements. Its longest runs were the model
