@@ -584,14 +584,14 @@ Loop bench and integration
        the rest bench's deck).
      - At 40 steps a cycle the ring reads slow (``model_ratio_deck``), and on held codes the injection
        turns that into phase, spur and lock.
-     - The rest bench runs at 130 steps an output period, where a halved step no longer moves its phase
-       and spur (``make rest``). The loop bench stays at 40 steps because of CI's CPU minutes, so its
-       figures are not converged in the time step (``loop_time_step``).
+     - The rest bench runs at 260 steps an output period (``make rest``, below). The loop bench stays at 40
+       steps because of CI's CPU minutes, so its figures are not converged in the time step
+       (``loop_time_step``).
    * - The rest bench's deck stopped with a time step too small at a largest step of 10 ps and of 8 ps
        (tt, development runs): at 51.925 ns, the start of the reference's falling ramp after the release
        cycle, at 10 ps with KLU, without it, and with ``itl4=60``, and at the run's end at 8 ps.
      - Not traced inside ngspice. Gear passed, and so did a step of 10.0001 ps.
-     - The step is a whole fraction of the output period (130 steps, 10.26 ps at N = 15), as the loop
+     - The step is a whole fraction of the output period (now 260 steps, 5.13 ps at N = 15), as the loop
        bench's 40 steps are.
    * - Halving the rest bench's step from 130 to 260 an output period still moved its figures at tt, N = 15
        (band 12, trim 31): at word 35.40 the phase from +0.3 to −12.0 ps, the advance from −0.6 to −7.3 ps and
@@ -838,8 +838,8 @@ Pulse gate
        agreed with 100 within 2 ps (tt, N = 15, word 8, a copy of the injection bench with its start checks
        widened to 5 ps), so the step of the injection fit is not the cause. The ring's period in lock
        against its static point, from which the model takes its frequency, is the suspect; it was not traced.
-     - Not kept. The change stays in the history without it (the merge of b0cec0d); the rest bench shows the
-       rest as it is, and the model's lock point comes first.
+     - Not kept. The change stays in the history without it (the merge of b0cec0d). A second attempt needs
+       the model's lock point on the transistors' first, so that the loop bench runs at the FTL's rest.
    * - In attempt 1 the lag flop's own data delay at L = 0.6 (against 0.25) kept its last state over about
        100 ps: swept from −300 ps it read early up to −127 ps, started from −220 ps it never did.
      - The slow data inverters left both inputs of the sense amplifier mid-swing when it fired.
