@@ -682,7 +682,10 @@ listed in ``signoff/pending`` until built; G10's first attempt is in its row.
        sits on the slow side of the rest.
      - risks ``ref_spur``
      - ``refs`` later, so that early balances with the ring just below N × 50 MHz, with the lag path
-       matched to the reference path. Open: attempt 1 (``ftl_rest``) lost the loop bench's spur and model
-       rows at tt, because the model's lock point lies about 50 ps early of the transistors'.
+       matched to the reference path. Open (``ftl_rest``): attempt 1 lost the loop bench's spur and model
+       rows at tt, because the model's lock point lies about 50 ps early of the transistors'. Attempt 2 put
+       the model's lock point on the core's with a lock probe and met both spur rows, but with that model
+       the wake at ss reads 10 cycles, so the restart must first land at the lock point
+       (``pulsegate_window``).
      - Rest bench at tt, N = 15 (``make rest``, ``ref_spur_at_rest``), from presets on both sides of the
-       balance at 130 steps an output period.
+       balance at 260 steps an output period.

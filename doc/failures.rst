@@ -604,6 +604,14 @@ Loop bench and integration
        killed for memory, and a 260-step run held 3.3 GB.
      - The deck kept every node's trace, and the pool gave up the whole round on one failed run.
      - The deck saves only the six traces it reads, and each run prints its figures as it ends.
+   * - At tt, N = 15 the FTL came to rest with the ring above 750 MHz, so the injection retarded the ring
+       every cycle and the spur at the rest read −33.02 dBc against −35 (rest bench on b0c720d: early 0 at
+       word 35.3984 and 1 at 35.6484, the injection's advance −7.3 and −18.0 ps a cycle). The loop bench had
+       read −38.57 dBc.
+     - The early sampler balanced on the fast side of the point where the injection corrects nothing, and
+       the loop bench ran at the model's calibrated word, about 0.3 fine LSB below the transistors' own rest,
+       because the model's lock point lay about 50 ps early of the core's (Loop model, below).
+     - Open (``ftl_rest``). Attempt 1 (Pulse gate, below) and attempt 2 (Loop model, below) were not kept.
 
 Stand-ins and swaps
 -------------------
@@ -846,6 +854,19 @@ Pulse gate
      - Two minimum inverters ahead of the flop at L = 0.15 gave a lag instant of −138, −182 and −106 ps at
        tt, ss and ff (−78, −98 and −58 without them) with the same reading from both sides of the sweep,
        within 8 ps at ss.
+   * - In attempt 2 at the FTL's rest, with the model's lock point on the core's, four pfet gates on
+       ``refs`` left the loop bench's spur at tt, N = 15 at −35.20 dBc (word 37.21, trim 27), and the two
+       minimum inverters ahead of the lag flop parked ``clk_out`` at −39.27 ps at tt and −56.84 ps at ss,
+       N = 15 (development runs, extracted cells).
+     - Four gates put early's balance near zero advance at 40 steps an output period (+11.8 and −0.8 ps of
+       advance at the words on either side in attempt 1's deck), and there the loop bench's spur, read over
+       cycles 10 to 20 after a 100 ps step at cycle 5, is higher than on the slow side (−38.57 dBc at the
+       former word 37.11). The minimum inverters delayed the lag flop's data by about 60 ps at tt and 85 ps
+       at ss, past the loaded ``refb`` and the flop's own clock path.
+     - Six gates, and the two inverters at twice minimum width (12 ps less delay at tt, 25 ps at ss): the
+       loop bench then read −36.12 dBc, −22.21 ps and 13 settled cycles at tt, N = 15 (word 37.08, trim 27)
+       and −42.21 ps at ss (fresh-clone CI run of 4cb2142). Part of attempt 2, which was not kept (Loop
+       model, below).
 
 Output buffer
 -------------
@@ -1082,6 +1103,62 @@ Loop model
    * - failure
      - cause
      - fix
+   * - The model's lock point lay about 50 ps early of the core's on the same codes: at tt, N = 15 and held
+       fine code 37 (band 12, trim 31, word 8, 40 steps an output period) the core locked at +30.9 ps and the
+       model at −21.3 ps, and at the calibrated word 37.11 the core read +21.4 ps against the model's
+       −29.7 ps (development runs on the code of eff7efa). The calibrated word sat about 0.3 fine LSB below
+       the core's own rest.
+     - In lock the core loses about 25 ps a reference cycle more than c(δ) gives at its lock point, and its
+       chain puts ``refs`` about 14 ps later than its static point does. The cause inside the core was not
+       traced. The modulator's dither is not it (mean error within 0.01 code at words 35.12 to 37.11, band
+       12, tt), nor the window (g3 opened 76 to 78 ps after ``refx`` in the core's static deck against
+       76.7 ps in the injection bench), nor the rails' impedance (2 pF on ``pbias`` and ``nbias`` moved the
+       lock phase 3 ps later and the spur from −37.1 to −34.4 dBc). With the ring free-running into one
+       injection at δ = +14 ps the core's injected period matched c(δ) within 5 ps, and the periods after
+       it matched those of a run without injection.
+     - In attempt 2 each ratio's blocks took a lock probe: the core at held codes, the fine code nearest
+       N × 50 MHz, for 105 output periods from a start on the model's lock point. ``refs`` over the later
+       half against the static point's gave the chain's shift in lock, which moved the model's ``refs``
+       and window taps, and a lag, the retard a cycle the core loses beyond c(δ), was found by the secant
+       rule so that the model's twin of the same run had the core's mean phase over the same cycles. The
+       oscillator took the lag as a share of its frequency while the window is open. Not in the product
+       (attempt 2, below).
+   * - The lock probe's first judge, the core's phase over the last 2 of 7 cycles, refused N = 8 at tt and
+       ff and N = 15 at ff, because the phase still moved +11.4, −22.8 and +3.1 ps in the last cycle; at tt,
+       N = 8 it rode a limit cycle of about 10 ps over 14 cycles (development runs).
+     - At N = 8 the core pulls in slowly from the model's lock point, and the short run ends before it
+       settles.
+     - The probe ran 105 output periods (7 reference cycles at N = 15, 14 at N = 8), and the model's twin
+       the same cycles from the same start, so the two were met on the mean of the later half whether or
+       not the core had settled.
+   * - The lock probe's first version stopped on a missing ``refs`` edge.
+     - ``refs`` comes about 2.4 ns after the ref pin, so the last cycle's edge lies past the record's end.
+     - The probe read ``refs`` on every cycle but the last.
+   * - Attempt 2 at the FTL's rest (``ftl_rest``, commit 4cb2142): the lock probe, six 1 µm pfet gates on
+       ``refs`` and the lag flop's data delayed by two inverters at twice minimum width. Its fresh-clone CI
+       run met ``ref_spur`` at tt at the transistors' own rest (−36.12 dBc, word 37.08, trim 27), held every
+       loop row that holds (phase at N = 15 −22.21, −42.21 and −11.96 ps at tt, ss and ff) and met
+       ``model_agreement`` at tt and ss for both ratios (8.43 and 4.34 % at N = 15, 16.34 and 14.15 % at
+       N = 8). The lag read 24.3, 6.9 and 23.5 ps at N = 15 and 58.0, 79.8 and 39.7 ps at N = 8, and the
+       shift +14.1, +9.3 and +14.9 ps and +13.3, +25.1 and +19.2 ps, at tt, ss and ff. The rest bench on
+       its code read early 0 at word 34.8516 and 1 at 35.0703, the injection's advance +17.1 and +7.2 ps a
+       cycle, −35.78 and −37.33 dBc (``make rest``, band 12, trim 27, 260 steps an output period,
+       development run beside the CI run). But the run lost two rows that hold: ``wake_lock`` at ss read
+       10 cycles (N = 15 after −0.05 % of drift, against 8), and the model bench at ss stopped, because
+       one start of its sweep (rest angle 9/16 of a period) hung on the unstable point for about 10
+       cycles with N edges each, declared lock, slipped 15 cycles later and had its trim reloaded, so
+       ``false_lock`` was not read there. The power bench stopped too: its calibration landed at word
+       36.43 against the free-running point at fine 38.
+     - The wake's loss comes with the model: on the old circuit with the new model the relock bench at ss
+       read 10 cycles as well (N = 15 after +0.05 %), and the model bench's sweep there held no false start
+       (development runs), as on the attempt's circuit with minimum-width inverters. The wake starts far
+       late of the lock point (``pulsegate_window``), which the former model's early lock point hid. The
+       power bench's loop stops once the code moves by one or less, so its measured point can lie a code
+       from the target, and the landed word then fell 1.57 codes from it against its check's 1.5.
+     - Not kept (reverted by baaf215, both commits in the history). The loop bench needs the model's lock
+       point on the core's to run at the FTL's rest, and with it ``wake_lock`` at ss needs the restart
+       placed at the lock point first (``pulsegate_window``). The power bench's loop is to run until the
+       code stays.
    * - The model's transient cut its step to 0.1 ps for nanoseconds after each release.
      - Trapezoidal integration rings on the stiff hold that keeps the stopped oscillator's phase at rest.
      - The model deck integrates with gear (``option method=gear``); the transistor decks keep trap.
