@@ -427,7 +427,7 @@ ss, N = 15 the loop on the codes above (band 13, word 28.41, trim 31) does not h
 output period: none of the last 20 of 40 cycles settled (development run of the rest bench's deck on the
 extracted cells).
 
-The drawn cells, from the sign-off of the drawn configuration in the fresh-clone run of 2bfd389 (the cells have not changed since; the runs of e7890ff, 9d4a11f, fa91006, b0c720d and eff7efa passed DRC and LVS on them again):
+The drawn cells, from the sign-off of the drawn configuration in the fresh-clone run of 2bfd389 (the cells have not changed since; the runs of e7890ff, 9d4a11f, fa91006, b0c720d, eff7efa and ee89a75 passed DRC and LVS on them again):
 
 .. list-table::
    :header-rows: 1

@@ -34,7 +34,8 @@ a row says otherwise, the figures are from the fresh-clone `bash .ci/run` of com
 HOME (`signoff run -j 8 signoff/molinj.toml`, which ended SIGNOFF OPEN, then `signoff run -j 3
 signoff/molinj_osc.toml`, which ended SIGNOFF PASS), whose whole tables are in
 `build/signoff/*/spec/table.md` after such a run. Every figure of that run equals the CI runs of b0c720d,
-fa91006, 9d4a11f and e7890ff. The head differs from eff7efa in documents and the pending list.
+fa91006, 9d4a11f and e7890ff, and the run of ee89a75, whose product is eff7efa's (it holds attempt 2 at
+the FTL's rest, 4cb2142, and its revert). The head differs from ee89a75 in documents and the pending list.
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source |
 |---|---|---|---|---|---|
@@ -307,6 +308,9 @@ two of the rest bench's 520-step runs, which shared the cores and their memory, 
 minutes and 374.5 CPU minutes beside two or three. The run of fa91006, whose benches and figures they
 repeat, took 49.4 minutes and 297.7 CPU minutes alone, within the 60 minutes and the 300 CPU minutes (326.3 in the run of e7890ff, before the
 model's logic ran through Verilator; 309.1 in the run of 9d4a11f, beside two table bench runs at ss). The
+run of ee89a75, on the same benches and alone, took 64.9 minutes and 392.8 CPU minutes, past both: its
+loop bench took 17.84 CPU minutes at tt, N = 15 against 13.68 in the run of fa91006, so the machine ran
+about 30 % slower that day, and the flow bench ran last, alone for its final 10 minutes. The
 model and relock benches each measure the blocks of N = 8 and 15 at their corner, 12.0 to 14.4 CPU
 minutes a run, because each bench run stands on its own measurements. Its longest runs were the model
 bench at tt (22.6 CPU minutes), the flow (28.9 CPU minutes on two threads, 15.9 wall) and the loop bench
