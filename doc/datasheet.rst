@@ -243,8 +243,8 @@ The ring, the injection array and the pulse gate are drawn and simulated from th
 (capacitance only); the other blocks are schematics with estimated wire loads between blocks. Unless a
 row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run`` of commit eff7efa, in
 which the main configuration ended SIGNOFF OPEN (everything it failed is on the pending list) and the
-drawn configuration SIGNOFF PASS; its figures equal those of the runs of b0c720d, fa91006, 9d4a11f and
-e7890ff.
+drawn configuration SIGNOFF PASS; its figures equal those of the runs of ee89a75, b0c720d, fa91006,
+9d4a11f and e7890ff.
 
 .. list-table::
    :header-rows: 1
