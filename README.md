@@ -308,9 +308,9 @@ two of the rest bench's 520-step runs, which shared the cores and their memory, 
 minutes and 374.5 CPU minutes beside two or three. The run of fa91006, whose benches and figures they
 repeat, took 49.4 minutes and 297.7 CPU minutes alone, within the 60 minutes and the 300 CPU minutes (326.3 in the run of e7890ff, before the
 model's logic ran through Verilator; 309.1 in the run of 9d4a11f, beside two table bench runs at ss). The
-run of ee89a75, on the same benches and alone, took 64.9 minutes and 392.8 CPU minutes, past both: its
-loop bench took 17.84 CPU minutes at tt, N = 15 against 13.68 in the run of fa91006, so the machine ran
-about 30 % slower that day, and the flow bench ran last, alone for its final 10 minutes. The
+run of ee89a75, on the same benches and alone, took 64.9 minutes and 392.8 CPU minutes, past both, with
+its loop bench at 17.84 CPU minutes at tt, N = 15 against 13.68 in the run of fa91006, and the run of
+67b1f04, the same again, 57.5 minutes and 331.6 CPU minutes (14.66 for that loop run). The
 model and relock benches each measure the blocks of N = 8 and 15 at their corner, 12.0 to 14.4 CPU
 minutes a run, because each bench run stands on its own measurements. Its longest runs were the model
 bench at tt (22.6 CPU minutes), the flow (28.9 CPU minutes on two threads, 15.9 wall) and the loop bench
