@@ -1007,11 +1007,8 @@ def draw_pulsegate():
     row.bank("release", "dly4", "coarse2_bar", 2.73, 13)
     row.bank("release", "coarse3", "coarse3_bar", 2.73, 13)
 
-    # draw the run release stage and the copy's later release
+    # draw the run release stage
     row.stage(3, 0.9, 1.8, "release", "hold_clock")
-    row.stage(3, 0.9, 1.8, "release", "copy_delay")
-    row.caps([("n", 2.2, 1, "copy_delay")])
-    row.stage(3, 0.9, 1.8, "copy_delay", "copy_release", side="left")
 
     # copy the ring with its outside loads
     row.caps([("n", 0.42, 1, "run_replica"), ("p", 1.68, 1, "run_replica")])
@@ -1083,7 +1080,7 @@ def draw_pulsegate():
         ("sky130_fd_sc_hd__inv_1", {"A": "dly4", "Y": "coarse2_bar"}),
         ("sky130_fd_sc_hd__nand2_1", {"A": "dly3", "B": "dly4", "Y": "coarse3_bar"}),
         ("sky130_fd_sc_hd__inv_1", {"A": "coarse3_bar", "Y": "coarse3"}),
-        ("sky130_fd_sc_hd__a21oi_2", {"A1": "copy_release", "A2": "vdd_tie7", "B1": "vss_tie7", "Y": "run_replica"}),
+        ("sky130_fd_sc_hd__a21oi_2", {"A1": "release", "A2": "vdd_tie7", "B1": "vss_tie7", "Y": "run_replica"}),
         ("sky130_fd_sc_hd__a21oi_2", {"A1": "release", "A2": "held_bar", "B1": "armed_bar", "Y": "run"}),
         ("sky130_fd_sc_hd__dfrbp_1", {"CLK": "release", "D": "go", "RESET_B": "go", "Q": "armed", "Q_N": "armed_bar"}),
         ("sky130_fd_sc_hd__dfrbp_1", {"CLK": "hold_clock", "D": "armed", "RESET_B": "go", "Q": "held", "Q_N": "held_bar"}),

@@ -257,15 +257,8 @@ xrun release held_bar armed_bar vss vss vdd vdd run sky130_fd_sc_hd__a21oi_2
 * ring copy
 * A copy of the release gate drives nine stages that copy the ring from rest, two passes of its
 * five stages with the ring's outside loads, so the copy's r4 falls a fixed number of tau before
-* the ring's first rising r5 edge at every corner and bias.
-* The copy's gate takes the release edge two starved half stages after the ring's gate does, so
-* refs, refx and the window follow the restart later by about one and a half tau, which places
-* the ring's first r5 edge after a restart near refs, where r5 sits in lock.
-xcopy_delay_first release copy_delay pbias nbias vdd vss pulsegate_stage
-xcopy_delay_second copy_delay copy_release pbias nbias vdd vss pulsegate_stage
-* 2.2 um of gate on the first, as on close1, so the pair delays the copy about one and a half tau
-xmn_load_copy_delay vss copy_delay vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xrun_replica copy_release vdd vss vss vss vdd vdd run_replica sky130_fd_sc_hd__a21oi_2
+* the ring's first rising r5 edge at every corner and bias. Both gates share the release input.
+xrun_replica release vdd vss vss vss vdd vdd run_replica sky130_fd_sc_hd__a21oi_2
 * divider reset inputs
 xmn_load_run_replica vss run_replica vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_load_run_replica vdd run_replica vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
