@@ -1613,11 +1613,13 @@ RESET_CYCLES = 3
 # before it serves the ratio steps as a calibrated one.
 WAKE_FIRST_STANDBY = 280
 WAKE_TRACKED = 64
-WAKE_PARKED = 62
 WAKE_CYCLES = 45
 # The refresh interval is cut from the product's 50,000 cycles so that a parked interval the model can
-# run holds one refresh.
-MODEL_REFRESH_CYCLES = 20
+# run holds one refresh. The ring drifts over the interval, before the refresh starts, as over the
+# product's millisecond, and the wake comes after the stop's three cycles, the interval and a refresh
+# of up to 96 cycles, the sequencer's limit, but before the next refresh could start.
+MODEL_REFRESH_CYCLES = 100
+WAKE_PARKED = 205
 # start sweep: each start parked this long, without a refresh, and judged this long
 START_PARKED = 8
 START_CYCLES = 50
@@ -2069,7 +2071,8 @@ class LogicModel(LoopModel):
             park, wake = cycle, cycle + WAKE_PARKED
             # pins change half a reference cycle after an edge, away from refc
             events += [(self.ref_edge(park) + T_REF / 2, "standby", 1), (self.ref_edge(wake) + T_REF / 2, "standby", 0)]
-            drift_points += [(self.ref_edge(park), level), (self.ref_edge(wake), level + sign * drift)]
+            drift_points += [(self.ref_edge(park), level),
+                             (self.ref_edge(park + MODEL_REFRESH_CYCLES), level + sign * drift)]
             level += sign * drift
             wakes.append(self.ref_edge(wake) + T_REF / 2)
             cycle = wake + WAKE_CYCLES
