@@ -36,7 +36,7 @@ build/model/oscillator.osdi: model/oscillator.va
 # and g++ 12: verilator --cc --exe --build --timing --x-assign 0 --x-initial 0, -O2 -fPIC, linked -shared.
 VERILATOR ?= /usr/bin/verilator
 NGSPICE_SHIM ?= /usr/local/share/ngspice/scripts/src
-COSIM_REFRESH := 100 1000
+COSIM_REFRESH := 20 1000
 COSIM_DIR ?= build/cosim
 COSIM_FLAGS = --cc --exe --build -j 1 --timing --x-assign 0 --x-initial 0 -Wno-fatal -Wno-lint -Wno-style \
 	--prefix Vcosim --Mdir $(basename $@) -o $(notdir $@) -LDFLAGS -shared

@@ -402,7 +402,7 @@ def product_codes(bench):
     minutes = {}
     start = model.cpu_seconds()
     blocks = model.Blocks(bench, injection_module(), bench.work, FIRST_EDGE, GO_TIME, LOCK_CORRECTION,
-                          (BAND_ZERO_HZ, BAND_STEP), hold_time=HOLD_TIME, pre_pulse=(PRE_RISE, PRE_FALL))
+                          (BAND_ZERO_HZ, BAND_STEP))
     measured = blocks.measure([bench.ratio])
     if bench.ratio not in measured:
         raise ngspice.SimulationError(f"the blocks of N = {bench.ratio} were not measured:"

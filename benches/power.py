@@ -473,16 +473,13 @@ def main():
     # ring on the whole core runs off it (1.28 % slow at band 9 on the schematic), and by another
     # share at each band. The injection can absorb only about 0.07 % a cycle, so the ring is
     # measured at the table's code for N x 50 MHz, and again at the scaled table's code for it
-    # until that code stays, or comes back to one already measured, so that the two bracket it; the
-    # logic then calibrates once on the scaled table.
+    # until that moves by a fine code or less; the logic then calibrates once on the scaled table.
     table = ring_table()
     free_cpu = 0.0
-    measured_codes = []
     try:
         code = power.nearest_code(table, RATIO * F_REF)
         for attempt in range(1, CALIBRATIONS + 1):
             band, fine = code
-            measured_codes.append(code)
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
             measured = bench.free_running(band, fine, DLY_MIDDLE)
             free_cpu += cpu_seconds(before)
@@ -491,7 +488,7 @@ def main():
                                        for key, values in table.items()}, RATIO * F_REF)
             say(f"free-running at band {band}, fine {fine}: {measured / 1e6:.2f} MHz, {drift:+.3%} of the "
                 f"table in {RING_TABLE.name}, which puts N x 50 MHz at band {code[0]}, fine {code[1]}")
-            if code == (band, fine) or code in measured_codes:
+            if code[0] == band and abs(code[1] - fine) <= 1:
                 break
         else:
             fail(f"the scaled table's code still moved after {CALIBRATIONS} free-running points")

@@ -1047,7 +1047,6 @@ def draw_pulsegate():
 
     # drive the sampler clock and injection reference
     row.stage(6, 1.8, 3.6, "copy_r9", "refs", side="left")
-    row.caps([("p", 1.0, 6, "refs")])
     row.stage(17, 6.8, 7.6, "copy_r10", "refx_early", side="left")
     row.inverter(2.5, 5.0, 2, "refx_early", "refx")
     right = row.x

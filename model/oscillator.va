@@ -47,10 +47,6 @@ module molinj_oscillator(out, run, win, band, fine, fast, low, drift, rest, sele
   parameter real shape_high = 1 from [1:inf);
   parameter real retard_high = 0 from [0:inf);
   parameter real shift_high = 0;
-  // what the core's ring loses in lock beyond c(delta), as a share of its frequency while the window
-  // is open, measured by a locked run on transistors: the ratio on select at 0 and at 1
-  parameter real lag = 0;
-  parameter real lag_high = 0;
 
   // rest and output
   parameter real theta_rest = 1.5;
@@ -60,7 +56,7 @@ module molinj_oscillator(out, run, win, band, fine, fast, low, drift, rest, sele
 
   real running, window, bypass, woken, tau_band_now, tau_fine_now, frequency, sensitivity;
   real omega_center, rate, radius, cos_shift, cos_retard, x, y, rest_angle;
-  real chosen, coupling_now, center_now, kappa_now, shape_now, retard_now, shift_now, lag_now;
+  real chosen, coupling_now, center_now, kappa_now, shape_now, retard_now, shift_now;
 
   analog begin
     // decode the control pins
@@ -97,7 +93,6 @@ module molinj_oscillator(out, run, win, band, fine, fast, low, drift, rest, sele
     shape_now = shape + chosen * (shape_high - shape);
     retard_now = retard + chosen * (retard_high - retard);
     shift_now = shift + chosen * (shift_high - shift);
-    lag_now = lag + chosen * (lag_high - lag);
 
     // advance the phase, with the injection's extended-Adler term
     // The phase is held as the point (cos theta, sin theta), so every state stays bounded and the
@@ -111,7 +106,7 @@ module molinj_oscillator(out, run, win, band, fine, fast, low, drift, rest, sele
     cos_retard = x * cos(center_now + shift_now) + y * sin(center_now + shift_now);
     sensitivity = exp(-pow(kappa_now * max(1 - cos_shift, 1e-12), shape_now))
                   - retard_now * exp(-pow(kappa_now * max(1 - cos_retard, 1e-12), shape_now));
-    rate = `M_TWO_PI * frequency * (1 - lag_now * window) + weight * coupling_now * window * sensitivity;
+    rate = `M_TWO_PI * frequency + weight * coupling_now * window * sensitivity;
     omega_center = `M_TWO_PI * f_center;
     I(phase_x) <+ ddt(x) / omega_center
                   - running * (-rate * y + omega_center * (1 - radius) * x) / omega_center

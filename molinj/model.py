@@ -8,7 +8,6 @@ import resource
 import shutil
 import subprocess
 import sys
-import dataclasses
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -58,7 +57,7 @@ SHAPE_MAX = 8.0
 
 # sampler bench
 # The lag flop reads clk_out through the receiver replica, so its instant lies a replica delay early.
-SAMPLER_OFFSETS = {"early": np.linspace(-40e-12, 64e-12, 27), "lag": np.linspace(-220e-12, -60e-12, 27)}
+SAMPLER_OFFSETS = {"early": np.linspace(-40e-12, 64e-12, 27), "lag": np.linspace(-190e-12, -30e-12, 27)}
 SAMPLER_STEP = 2e-12
 SAMPLER_SPACING = 1e-9
 SAMPLER_EDGE = 60e-12
@@ -84,18 +83,6 @@ CLOCK_TO_Q = 50e-12
 DAC_EDGE = 50e-12
 OUTPUT_SHARPNESS = 8
 MAX_STEP = 4e-12
-# The lock probe: the core at held codes for this many output periods (7 cycles at N = 15, 14 at N = 8),
-# 40 steps an output period as the loop bench's runs. At tt, N = 15 a start 70 ps off settled within
-# 0.3 ps by the fifth cycle, while at N = 8 the core still moved by 11 ps a cycle at tt and 23 ps at ff
-# in the last of 7 cycles, and at tt it rode a limit cycle of about 10 ps. The model's own start runs
-# LOCK_MODEL_CYCLES and settles over the last LOCK_JUDGED, and the lag is found within
-# LOCK_PHASE_TOLERANCE from a first guess of LOCK_LAG_GUESS.
-LOCK_PROBE_PERIODS = 105
-LOCK_JUDGED = 5
-LOCK_MODEL_CYCLES = 25
-LOCK_LAG_GUESS = 10e-12
-LOCK_LAG_TRIES = 5
-LOCK_PHASE_TOLERANCE = 1e-12
 
 
 def say(text):
@@ -473,11 +460,6 @@ class RatioBlocks:
     tau: float
     # least and largest net advance of one injection at the default word, from the measured c(delta)
     advance_range: tuple = (0.0, 0.0)
-    # the core's lock point against the model's, from a locked run on transistors at held codes: the
-    # retard a reference cycle that the ring loses in lock beyond c(delta), and how much later the chain
-    # puts refs and the window in lock than the static point does
-    lock_lag: float = 0.0
-    lock_shift: float = 0.0
 
     def fit(self, word):
         if word not in self.injection:
@@ -514,13 +496,8 @@ class Blocks:
     VECTORS = ["v(ref_pin)", "v(clk_out)", "v(xcore.r5)", "v(xcore.refs)", "v(xcore.refx)", "v(xcore.win)",
                "v(xcore.run)", "v(xcore.refb)", "v(refc)", "v(fdiv)", *FINE_NODES]
 
-    def __init__(self, core, injection_module, work, first_edge, go_time, lock_correction, ladder, words=MODEL_WORDS,
-                 hold_time=None, pre_pulse=None):
+    def __init__(self, core, injection_module, work, first_edge, go_time, lock_correction, ladder, words=MODEL_WORDS):
         self.core = core
-        # the logic's start and the reference's pulse before the run, for the model's twin of the lock probe
-        self.hold_time = hold_time
-        self.pre_pulse = pre_pulse
-        self.osdi = None
         self.words = tuple(words)
         self.ladder = ladder
         self.injection_module = injection_module
@@ -896,110 +873,6 @@ class Blocks:
             f" from standby")
         return fit
 
-    # the lock point on transistors
-
-    def lock_run(self, block, code, trim, offset, cycles):
-        """clk_out's phase and refs after the ref pin each cycle, in a run of the core locked at held codes.
-
-        The band, fine code, trim and default word are held by tie cells and the fine path starts at the
-        code's operating point, so nothing but the injection moves the ring; the reference edges after
-        the release come offset later, as in the loop bench."""
-        core = self.core
-        ratio = block.ratio
-        try:
-            voltages = self.operating_voltages(block.band, code, ratio)
-        finally:
-            self.close()
-        codes = {}
-        for name, value, width in (("band", block.band, 4), ("fine", code, 6), ("str", DEFAULT_WORD, 4),
-                                   ("dly", trim, TRIM_BITS), ("divp", ratio - 8, 3)):
-            codes.update({f"{name}{bit}": level for bit, level in enumerate(bits(value, width))})
-        codes.update(fast=0, low=0, oe=1)
-        edges = [self.first_edge] + [self.first_edge + k * T_REF + offset for k in range(1, cycles + 2)]
-        t_out = 1 / (ratio * F_REF)
-        name = f"lock_probe_n{ratio}"
-        vectors = ["v(ref_pin)", "v(clk_out)", "v(xcore.r5)", "v(xcore.refs)"]
-        deck = "\n".join([
-            core.preamble(f"molinj lock probe, N = {ratio}, held codes"), core.ties(codes), core.reference(edges),
-            core.core([f"fine{k}" for k in range(6)], [f"dly{k}" for k in range(TRIM_BITS)]), core.release(),
-            ".ic " + " ".join(f"{node}={value:.6f}" for node, value in zip(FINE_NODES, voltages)),
-            core.control(edges[cycles] + 0.5 * t_out, t_out / self.steps_per_period, vectors, name)])
-        say(f"running {name} at band {block.band}, fine {code}, trim {trim}")
-        ngspice.run(deck, self.work, name)
-        time, (ref, clk, r5, refs) = ngspice.read_wrdata(self.work / f"{name}.dat", len(vectors))
-        (self.work / f"{name}.dat").unlink()
-        core.check_start(time, r5)
-        ref_edges = measure.rising_edges(time, ref, self.vdd)
-        ref_edges = ref_edges[ref_edges > self.go_time]
-        if len(ref_edges) < cycles + 1:
-            raise ngspice.SimulationError(f"{name}: {len(ref_edges)} reference edges, not {cycles + 1}")
-        table = measure.cycle_table(ref_edges[1:cycles + 1], measure.rising_edges(time, clk, self.vdd))
-        if any(count != ratio for count, _ in table[1:]):
-            raise ngspice.SimulationError(f"{name}: the core did not lock at held codes (edge counts"
-                                          f" {', '.join(str(count) for count, _ in table)})")
-        # refs of the last cycle comes after the record's end
-        refs_edges = measure.rising_edges(time, refs, self.vdd)
-        refs = [edges_after(refs_edges, edge, T_REF / 2) - edge for edge in ref_edges[1:cycles]]
-        return [phase for _, phase in table], refs
-
-    def lock_point(self, block):
-        """The block with the model's lock point put on the core's.
-
-        The core runs at the fine code nearest N x 50 MHz, the block's trim and the default word for
-        LOCK_PROBE_PERIODS output periods, from a start on the model's own lock point. refs after the ref
-        pin over the judged cycles (the later half), against the static point's at that trim, gives the
-        chain's shift in lock. The lag is then found so that the model's twin of the same run, from the
-        same start, has the core's mean phase over the judged cycles, so a core that settles slowly or
-        rides a small limit cycle is met on the same cycles rather than at a settled phase it may not
-        reach."""
-        if self.hold_time is None or self.pre_pulse is None:
-            raise ngspice.SimulationError("the lock probe needs the logic's start and the reference's first pulse")
-        if self.osdi is None:
-            self.osdi = oscillator_library(self.work)
-        ratio, trim = block.ratio, block.trim
-        code = int(np.clip(round(block.fine_center + math.log(ratio * F_REF / block.f_center) / block.fine_gain), 0, 63))
-        cycles = math.ceil(LOCK_PROBE_PERIODS / ratio)
-        judged = slice(cycles // 2, cycles)
-
-        def twin(trial, offset, length=cycles):
-            model = LoopModel(trial, self.vdd, self.work, self.osdi, self.first_edge, self.go_time, self.hold_time,
-                              self.pre_pulse, DEFAULT_WORD, band=block.band)
-            _, _, table, _ = model.run(length, offset, None, 0.0, code * 256, trim, ftl_enable=0, align_enable=0)
-            return [phase for _, phase in table]
-
-        # start the core where the model settles, as the loop bench starts its run
-        own = twin(block, 0.0, LOCK_MODEL_CYCLES)
-        offset = own[0] - float(np.mean(own[-LOCK_JUDGED:]))
-        phases, refs = self.lock_run(block, code, trim, offset, cycles)
-        say(f"N = {ratio}: lock probe phases {', '.join(f'{phase * 1e12:+.1f}' for phase in phases)} ps")
-        target = float(np.mean(phases[judged]))
-        static_refs = block.delays["refs"] + (trim - TRIM_CENTER) * block.delays["trim_step"]
-        shift = float(np.mean(refs[judged])) - static_refs
-        shifted = dataclasses.replace(block, lock_shift=shift)
-
-        # the lag that puts the twin's mean on the core's, by the secant rule
-        tried = [(0.0, float(np.mean(twin(shifted, offset)[judged])))]
-        lag = LOCK_LAG_GUESS
-        for _ in range(LOCK_LAG_TRIES):
-            tried.append((lag, float(np.mean(twin(dataclasses.replace(shifted, lock_lag=lag), offset)[judged]))))
-            (lag_a, phase_a), (lag_b, phase_b) = tried[-2:]
-            if abs(phase_b - target) <= LOCK_PHASE_TOLERANCE:
-                break
-            if phase_b == phase_a:
-                raise ngspice.SimulationError(f"N = {ratio}: the model's lock phase does not move with its lag")
-            lag = lag_b + (target - phase_b) * (lag_b - lag_a) / (phase_b - phase_a)
-        else:
-            raise ngspice.SimulationError(f"N = {ratio}: no lag put the model within"
-                                          f" {LOCK_PHASE_TOLERANCE * 1e12:.0f} ps of the core's phase in"
-                                          f" {LOCK_LAG_TRIES} tries")
-        lag = tried[-1][0]
-        say(f"N = {ratio}: at band {block.band}, fine {code}, trim {trim} the core's mean phase over cycles"
-            f" {judged.start + 1} to {len(phases)} is {target * 1e12:+.1f} ps and the model's {tried[0][1] * 1e12:+.1f} ps"
-            f" (settled at {np.mean(own[-LOCK_JUDGED:]) * 1e12:+.1f} ps without the shift); refs lies"
-            f" {shift * 1e12:+.1f} ps off its static point, and a lag of {lag * 1e12:.2f} ps a cycle puts the"
-            f" model at {tried[-1][1] * 1e12:+.1f} ps")
-        return dataclasses.replace(shifted, lock_lag=lag)
-
     # one ratio at codes found elsewhere
 
     def at_codes(self, ratio, band, code, f_low, f_high, word, trim):
@@ -1063,10 +936,9 @@ class Blocks:
             t_out = 1 / (ratio * F_REF)
             predicted = (delays["refs"] + delays["buffer"] + t_out / 2) % t_out - t_out / 2
             trim = int(np.clip(TRIM_CENTER - round(predicted / delays["trim_step"]), 0, 31))
-            block = RatioBlocks(ratio, band, code * 256, trim, self.f_target(ratio), near.frequency, near.fine,
-                                fine_gain, band_gain, tau_fine, delays, fits, tau,
-                                (float(np.min(net.advance)), float(np.max(net.advance))))
-            blocks[ratio] = self.timed("lock point", self.lock_point, block)
+            blocks[ratio] = RatioBlocks(ratio, band, code * 256, trim, self.f_target(ratio), near.frequency,
+                                        near.fine, fine_gain, band_gain, tau_fine, delays, fits, tau,
+                                        (float(np.min(net.advance)), float(np.max(net.advance))))
         for part, minutes in self.minutes.items():
             say(f"{part}: {minutes:.2f} CPU minutes")
         return blocks
@@ -1092,17 +964,6 @@ def first_ring_edge(blocks):
 def rest_angle(blocks):
     """Phase at rest that puts the first edge first_ring_edge after run."""
     return 2 * math.pi * (1 - (blocks.f_center * first_ring_edge(blocks)) % 1)
-
-
-def lag_share(blocks, fit):
-    """The lock lag as a share of the ring's frequency while the model's window is open.
-
-    The window stands open from its open tap to its close tap, a gate delay less than the injection
-    bench's window, so losing this share over it retards the ring by lock_lag each cycle."""
-    width = fit.close - fit.opening - GATE_DELAY
-    if width <= 0:
-        raise ngspice.SimulationError(f"N = {blocks.ratio}: the model's window is {width * 1e12:.1f} ps wide")
-    return blocks.lock_lag / width
 
 
 class LoopModel:
@@ -1147,26 +1008,20 @@ class LoopModel:
         receiver = REF_RAMP / 2 + GATE_DELAY
         # the window's edges after refx, as the injection bench saw them with this strength
         fit = blocks.fit(self.strength)
-        # Each sampler's instant is put on its clock, and its data arrives two gate delays after the
-        # edge. The lag flop's data path inside it outlasts refb's, so its instant lies before refb
-        # and is put on its data instead.
+        # Each sampler's instant is put on its clock; its data arrives two gate delays after the edge.
         # The phase holds less than one turn at rest, so whole periods between the release and the
         # model's first rising r5 edge move into the release delay.
         first_edge = first_ring_edge(blocks)
         release = d["release"] + math.floor(blocks.f_center * first_edge) / blocks.f_center
-        # refs and the window move by the chain's shift in lock
-        shift = blocks.lock_shift
         taps = {
-            "refs": d["refs"] + shift - base + d["sampler_early"] + 2 * GATE_DELAY,
-            "open": d["refx"] + shift + fit.opening - base - WINDOW_RAMP / 2 - GATE_DELAY,
-            "close": d["refx"] + shift + fit.close - base - WINDOW_RAMP / 2 - 2 * GATE_DELAY,
+            "refs": d["refs"] - base + d["sampler_early"] + 2 * GATE_DELAY,
+            "open": d["refx"] + fit.opening - base - WINDOW_RAMP / 2 - GATE_DELAY,
+            "close": d["refx"] + fit.close - base - WINDOW_RAMP / 2 - 2 * GATE_DELAY,
             "release": release - base - WINDOW_RAMP / 2 - GATE_DELAY,
-            "refb": d["refb"] - receiver + max(d["sampler_lag"], 0.0) + GATE_DELAY,
+            "refb": d["refb"] - receiver + d["sampler_lag"] + GATE_DELAY,
             "buffer": d["buffer"] - GATE_DELAY,
         }
-        taps = {name: value - joined for name, value in taps.items()}
-        taps["lag_data"] = GATE_DELAY + max(-d["sampler_lag"], 0.0)
-        return taps, d["refc"] - receiver
+        return {name: value - joined for name, value in taps.items()}, d["refc"] - receiver
 
     def trim_chain(self, step, enable, suffix=""):
         """Chain of five trim stages after go's gate, with the last stage's output."""
@@ -1192,7 +1047,7 @@ class LoopModel:
     def window_gate(self):
         return ["a_window [window_open window_close_bar d_armed] d_win gate_and"]
 
-    def path_tail(self, refc, lag_data):
+    def path_tail(self, refc):
         """Window, release flops, refc and the samplers, behind the chain's joined taps."""
         return [
             "a_close_bar window_close window_close_bar gate_inverter",
@@ -1208,7 +1063,7 @@ class LoopModel:
             "* samplers",
             "a_early_data r5_d early_data path_early_data", self.delay("path_early_data", GATE_DELAY),
             "a_early early_data refs_clock NULL NULL d_early early_bar flop",
-            "a_lag_data clk_out_d lag_data path_lag_data", self.delay("path_lag_data", lag_data),
+            "a_lag_data clk_out_d lag_data path_lag_data", self.delay("path_lag_data", GATE_DELAY),
             "a_lag lag_data refb_clock NULL NULL d_lag lag_bar flop",
             f".model flop d_dff(clk_delay={CLOCK_TO_Q} set_delay={CLOCK_TO_Q} reset_delay={CLOCK_TO_Q} ic=0"
             f" rise_delay={GATE_DELAY} fall_delay={GATE_DELAY} data_load=0 clk_load=0 set_load=0 reset_load=0)",
@@ -1225,7 +1080,7 @@ class LoopModel:
         for name, node in TAP_NODES.items():
             source = "d_ref" if name == "refb" else "r5_d" if name == "buffer" else signal
             lines += [f"a_{name} {source} {node} path_{name}", self.delay(f"path_{name}", taps[name])]
-        lines += self.path_tail(refc, taps["lag_data"])
+        lines += self.path_tail(refc)
         lines += [
             "* divider",
             "a_divider r5_d fdiv_d divider",
@@ -1261,7 +1116,7 @@ class LoopModel:
             f" tau_band={b.tau_fine:.4e} tau_fine={b.tau_fine:.4e} tau_fast=2e-9"
             f" coupling={fit.coupling:.6e} weight=1"
             f" theta_center={fit.theta_center:.6f} kappa={fit.kappa:.4f} shape={fit.shape:.4f}"
-            f" retard={fit.retard:.6f} shift={fit.shift:.6f} lag={lag_share(b, fit):.6e}"
+            f" retard={fit.retard:.6f} shift={fit.shift:.6f}"
             f" theta_rest={rest:.6f} vdd={self.vdd} sharpness={OUTPUT_SHARPNESS}",
             "a_r5 [r5] [r5_d] bridge_in",
         ])
@@ -1473,8 +1328,7 @@ def measured_blocks(loop, work, bench_name):
     start = cpu_seconds()
     core = loop.Bench(RATIOS[0], work)
     blocks = Blocks(core, injection, work, loop.FIRST_EDGE, loop.GO_TIME, loop.LOCK_CORRECTION,
-                    (loop.BAND_ZERO_HZ, loop.BAND_STEP), hold_time=loop.HOLD_TIME,
-                    pre_pulse=(loop.PRE_RISE, loop.PRE_FALL))
+                    (loop.BAND_ZERO_HZ, loop.BAND_STEP))
     measured = blocks.measure(RATIOS)
     print(f"{bench_name}_measure_cpu_minutes = {(cpu_seconds() - start) / 60:.2f}")
     for part, minutes in blocks.minutes.items():
@@ -1592,7 +1446,6 @@ def report_blocks(block):
                 ("refs", "refx", "win", "win_close", "refb", "refc", "release", "first_edge", "cycle_edge", "buffer",
                  "divider", "sampler_early", "sampler_lag")]
     figures.append(("cycle_count", d["cycle_count"]))
-    figures += [("lock_lag_ps", block.lock_lag * 1e12), ("lock_shift_ps", block.lock_shift * 1e12)]
     for name, value in figures:
         print(f"model_{name}_n{n} = {value:.6g}")
 
@@ -1613,13 +1466,11 @@ RESET_CYCLES = 3
 # before it serves the ratio steps as a calibrated one.
 WAKE_FIRST_STANDBY = 280
 WAKE_TRACKED = 64
+WAKE_PARKED = 62
 WAKE_CYCLES = 45
 # The refresh interval is cut from the product's 50,000 cycles so that a parked interval the model can
-# run holds one refresh. The ring drifts over the interval, before the refresh starts, as over the
-# product's millisecond, and the wake comes after the stop's three cycles, the interval and a refresh
-# of up to 96 cycles, the sequencer's limit, but before the next refresh could start.
-MODEL_REFRESH_CYCLES = 100
-WAKE_PARKED = 205
+# run holds one refresh.
+MODEL_REFRESH_CYCLES = 20
 # start sweep: each start parked this long, without a refresh, and judged this long
 START_PARKED = 8
 START_CYCLES = 50
@@ -1860,7 +1711,7 @@ class LogicModel(LoopModel):
         lines += [f"a_divp_bar{bit} d_divp{bit} d_divp_bar{bit} gate_inverter" for bit in range(3)]
         lines += [f"a_trim_bar{bit} h_dly{bit} trim_bar{bit} gate_inverter" for bit in range(TRIM_BITS)]
         joined = {name: [] for name in TAP_NODES}
-        refc, lag_data = [], []
+        refc = []
         for ratio, blocks in sorted(self.deck_blocks.items()):
             n = f"_n{ratio}"
             literals = [f"d_divp{bit}" if ((ratio - 8) >> bit) & 1 else f"d_divp_bar{bit}" for bit in range(3)]
@@ -1869,7 +1720,6 @@ class LogicModel(LoopModel):
             lines += chain
             taps, refc_delay = self.tap_delays(blocks, GATE_DELAY)
             refc.append(refc_delay)
-            lag_data.append(taps["lag_data"])
             # the receiver and buffer taps pass a select gate of their own
             for source, name in (("d_ref", "refb"), ("r5_d", "buffer")):
                 lines.append(f"a_{name}_gate{n} [{source} select{n}] {name}_gate{n} gate_and")
@@ -1881,7 +1731,7 @@ class LogicModel(LoopModel):
         lines.append("* joined paths")
         for name, node in TAP_NODES.items():
             lines.append(f"a_{name}_join [{' '.join(joined[name])}] {node} gate_or")
-        lines += self.path_tail(float(np.mean(refc)), float(np.mean(lag_data)))
+        lines += self.path_tail(float(np.mean(refc)))
         return "\n".join(lines)
 
     def oscillator(self, drift_points, rest_points):
@@ -1917,12 +1767,10 @@ class LogicModel(LoopModel):
             extra = (f" fine_gain_slope={law.fine_gain_slope:.6e}"
                      f" coupling_high={top.coupling:.6e} theta_center_high={top.theta_center:.6f}"
                      f" kappa_high={top.kappa:.4f} shape_high={top.shape:.4f} retard_high={top.retard:.6f}"
-                     f" shift_high={top.shift:.6f} lag_high={lag_share(self.deck_blocks[high], top):.6e}")
-            lag = lag_share(self.deck_blocks[low], injection)
+                     f" shift_high={top.shift:.6f}")
         else:
             law = RingLaw(b.f_center, b.band, b.fine_center, b.band_gain, b.fine_gain)
             injection = b.fit(self.strength)
-            lag = lag_share(b, injection)
             selected = [f"vrest rest 0 {rest_pwl}"]
             select, theta_rest, extra = "0", rest_angle(b), ""
         return "\n".join([
@@ -1944,7 +1792,7 @@ class LogicModel(LoopModel):
             f" spike_gain={fit.spike_gain:.6e} spike_tau={fit.spike_tau:.4e}"
             f" coupling={injection.coupling:.6e} weight=1"
             f" theta_center={injection.theta_center:.6f} kappa={injection.kappa:.4f} shape={injection.shape:.4f}"
-            f" retard={injection.retard:.6f} shift={injection.shift:.6f} lag={lag:.6e}{extra}"
+            f" retard={injection.retard:.6f} shift={injection.shift:.6f}{extra}"
             f" theta_rest={theta_rest:.6f} vdd={self.vdd} sharpness={OUTPUT_SHARPNESS}",
             "a_r5 [r5] [r5_d] bridge_in",
         ])
@@ -2071,8 +1919,7 @@ class LogicModel(LoopModel):
             park, wake = cycle, cycle + WAKE_PARKED
             # pins change half a reference cycle after an edge, away from refc
             events += [(self.ref_edge(park) + T_REF / 2, "standby", 1), (self.ref_edge(wake) + T_REF / 2, "standby", 0)]
-            drift_points += [(self.ref_edge(park), level),
-                             (self.ref_edge(park + MODEL_REFRESH_CYCLES), level + sign * drift)]
+            drift_points += [(self.ref_edge(park), level), (self.ref_edge(wake), level + sign * drift)]
             level += sign * drift
             wakes.append(self.ref_edge(wake) + T_REF / 2)
             cycle = wake + WAKE_CYCLES
@@ -2597,8 +2444,7 @@ def interpolated_blocks(low, high, ratio, law, f_target):
     predicted = (delays["refs"] + delays["buffer"] + t_out / 2) % t_out - t_out / 2
     trim = int(np.clip(TRIM_CENTER - round(predicted / delays["trim_step"]), 0, 31))
     return RatioBlocks(ratio, band, int(math.floor(code * 256)), trim, f_target, f_target, code, law.fine_gain_at(band),
-                       law.band_gain, low.tau_fine, delays, injection, t_out / 10, advance,
-                       between(low.lock_lag, high.lock_lag), between(low.lock_shift, high.lock_shift))
+                       law.band_gain, low.tau_fine, delays, injection, t_out / 10, advance)
 
 
 # static points of the pinned law
@@ -2683,12 +2529,11 @@ def lock_range(blocks):
     """Free-running frequencies whose slip in a reference cycle one injection can take back.
 
     A ring slow by more than c(delta)'s largest advance, or fast by more than its deepest retard,
-    each less the lag the core loses in lock, cannot be held.
+    cannot be held.
     """
-    least, largest = (advance - blocks.lock_lag for advance in blocks.advance_range)
+    least, largest = blocks.advance_range
     if not (math.isfinite(least) and math.isfinite(largest)) or not least < largest or largest <= 0:
-        raise ValueError(f"N = {blocks.ratio}: c(delta) less the lock lag spans {least * 1e12:.1f} to"
-                         f" {largest * 1e12:.1f} ps")
+        raise ValueError(f"N = {blocks.ratio}: c(delta) spans {least * 1e12:.1f} to {largest * 1e12:.1f} ps")
     n = blocks.ratio
     return n / (T_REF + largest), n / (T_REF + min(least, 0.0))
 

@@ -5,7 +5,6 @@
 module ftl_gear #(
   parameter logic [13:0] PRESET_WORD = 14'd8192,
   parameter int          GEAR_CYCLES = 12,
-  parameter int          TURN_RUN    = 4,
   parameter logic [13:0] SLIP_STEP   = 14'd64
 ) (
   input  logic        refc,
@@ -21,9 +20,7 @@ module ftl_gear #(
   output logic [3:0]  gear,
   output logic        balanced,
   output logic        mixed,
-  output logic        crossed,
-  output logic [13:0] centre,
-  output logic        centred
+  output logic        crossed
 );
 
   localparam logic [13:0] WORD_MAX = 14'h3fff;
@@ -129,46 +126,6 @@ module ftl_gear #(
       end
     end
   end
-
-  // the words at the last two turns since the load
-  // A bang-bang loop turns at the two ends of its limit cycle, which the
-  // delay through the resampling flops, the modulator and the fine pole
-  // spreads over about half a code each way at 1/32 code a cycle, so the
-  // mean of two successive turns lies nearer the word where early balances
-  // than the word at any one cycle does. A turn is a counted reversal after
-  // TURN_RUN or more decisions the same way, so that the dither's chatter
-  // where a slew ends is not taken for the limit cycle's other end.
-  logic [13:0] turn_last;
-  logic [13:0] turn_before;
-  logic [1:0]  turns;
-  logic [3:0]  run_length;
-
-  always_ff @(posedge refc or negedge rst_n) begin
-    if (!rst_n) begin
-      turn_last   <= 14'd0;
-      turn_before <= 14'd0;
-      turns       <= 2'd0;
-      run_length  <= 4'd0;
-    end else if (load) begin
-      turns      <= 2'd0;
-      run_length <= 4'd0;
-    end else if (enable && filled[1]) begin
-      if (counted) begin
-        run_length <= 4'd1;
-        if (run_length >= 4'(TURN_RUN)) begin
-          turn_before <= turn_last;
-          turn_last   <= word;
-          if (turns != 2'd2)
-            turns <= turns + 2'd1;
-        end
-      end else if (run_length != 4'd15) begin
-        run_length <= run_length + 4'd1;
-      end
-    end
-  end
-
-  assign centred = turns == 2'd2;
-  assign centre  = 14'((15'(turn_last) + 15'(turn_before)) >> 1);
 
   // step the word, halving the step on a schedule
   // After a load the first gear slews until the decisions first reverse.

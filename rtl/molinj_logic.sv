@@ -56,8 +56,6 @@ module molinj_logic #(
   logic [13:0] word, ftl_load_word;
   logic [3:0] gear, ftl_load_gear;
   logic balanced, mixed, crossed;
-  logic [13:0] centre;
-  logic centred;
   logic [5:0] dithered;
 
   logic align_run, align_load, align_acquire, align_tracking, align_stopped;
@@ -216,9 +214,7 @@ module molinj_logic #(
     .gear      (gear),
     .balanced  (balanced),
     .mixed     (mixed),
-    .crossed   (crossed),
-    .centre    (centre),
-    .centred   (centred)
+    .crossed   (crossed)
   );
 
   dsm modulator (
@@ -350,8 +346,6 @@ module molinj_logic #(
     .gear                  (gear),
     .balanced              (balanced),
     .mixed                 (mixed),
-    .centre                (centre),
-    .centred               (centred),
     .ftl_run               (ftl_run),
     .ftl_load              (ftl_load),
     .ftl_load_word         (ftl_load_word),

@@ -6,7 +6,7 @@ module sequencer #(
   parameter int WAKE_FAST        = 2,
   parameter int MOVE_FAST        = 8,
   parameter int REFRESH_RUN      = 20,
-  parameter int REFRESH_LIMIT    = 96,
+  parameter int REFRESH_LIMIT    = 64,
   parameter int ACQ_TIMEOUT      = 240,
   parameter int LOCK_TIMEOUT     = 64,
   parameter logic [3:0] CAL_GEAR   = 4'd4,
@@ -74,8 +74,6 @@ module sequencer #(
   input  logic [3:0]  gear,
   input  logic        balanced,
   input  logic        mixed,
-  input  logic [13:0] centre,
-  input  logic        centred,
   output logic        ftl_run,
   output logic        ftl_load,
   output logic [13:0] ftl_load_word,
@@ -914,26 +912,17 @@ module sequencer #(
           // reverses, then halves after each 12 cycles that hold a reversal,
           // while the tracking step alone would follow 20/256 code in 20
           // cycles, less than a ms of drift at 0.05 % a ms. It runs 20 cycles,
-          // or on to 96 until the loop is locked with early read both ways
-          // and the word has turned twice, and only then are the codes kept
-          // for a short relock at wake. The word kept is the mean of the two
-          // turns, because at 1/32 code the loop delay through the fine pole
-          // carries the word about half a code past its balance each way.
+          // or on to 64 until the loop is locked with early read both ways,
+          // and only then are the codes kept for a short relock at wake.
           REFRESH: begin
             ftl_run <= ftl_enable;
             str     <= inj_enable ? strength : 4'd0;
             if (!standby && locked) begin
               // a wake during the refresh takes the running loop as it is
               enter_track();
-            end else if ((timer >= 9'(REFRESH_RUN) && locked && mixed && centred)
-                         || timer == 9'(REFRESH_LIMIT)) begin
+            end else if ((timer >= 9'(REFRESH_RUN) && locked && mixed) || timer == 9'(REFRESH_LIMIT)) begin
               begin_move(STANDBY, LOAD_NONE, 1'b1, 1'b0, 1'b1);
               kept <= locked && mixed;
-              if (locked && mixed && centred) begin
-                ftl_load      <= 1'b1;
-                ftl_load_word <= centre;
-                ftl_load_gear <= gear;
-              end
             end
           end
 

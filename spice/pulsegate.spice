@@ -283,9 +283,6 @@ xload_r10 copy_r10 vdd vss pulsegate_load_r5
 * one stage after the copy's r4, a quarter tau less than the ring's stage 5, so the first rising
 * r5 edge lands a quarter tau late of refs
 xrefs copy_r9 refs pbias nbias vdd vss pulsegate_ring_second
-* Six 1 um pfet gates delay the refs rise, so the FTL balances early with the ring free-running just
-* below N x 50 MHz and the injection advancing it a few ps a cycle.
-xmp_load_refs vdd refs vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
 
 * injection reference
 * A stage after the copy's r5, which follows the copy's r4 by a ring stage, so most of the lead

@@ -97,23 +97,11 @@ xmp_replica_second replica replica_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0
 xmn_dummy vss replica vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp_dummy vdd replica vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* replica delay
-* Two inverters delay the data about as far as the loaded refb and the flop's own clock path trail
-* it, so the lag flop balances with clk_out near the ref pin. They are twice minimum width, because
-* minimum ones delay it 12 ps more at tt and 25 ps more at ss. A longer delay inside the flop
-* (L = 0.6) slows its input pair's edges until the latch keeps its old state.
-xmn_late_first late_first replica vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmp_late_first late_first replica vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_late_second late_second late_first vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmp_late_second late_second late_first vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * lag flop
-xlag late_second refb lag vdd vss sampler_flop
+xlag replica refb lag vdd vss sampler_flop
 
 * wire loads
 * replica runs of 5 um and 40 um, the second equal to the refb run in the pulse gate
 c_replica_mid replica_mid vss 0.5f
 c_replica replica vss 4f
-c_late_first late_first vss 0.3f
-c_late_second late_second vss 0.3f
 .ends

@@ -1,6 +1,5 @@
 """Loop model fit tests."""
 
-import dataclasses
 import importlib.util
 import math
 import sys
@@ -252,36 +251,6 @@ def test_the_oscillator_takes_its_own_word_coupling_unscaled(words):
                                      strength)
         deck = loop_model.oscillator()
         assert f"coupling={coupling:.6e} weight=1 " in deck
-
-
-def test_the_lock_lag_retards_the_ring_over_the_models_window():
-    fit = model.InjectionFit(3e9, 0.5, 4.0, 2.0, 0.3, 2.0, 5e-12, 0.1e-9, 0.4e-9)
-    blocks = dataclasses.replace(ratio_blocks({8: fit}), lock_lag=12e-12)
-    share = model.lag_share(blocks, fit)
-    # the window stands open from its open tap to its close tap, a gate delay less than the bench's
-    assert share * (0.3e-9 - model.GATE_DELAY) == pytest.approx(12e-12)
-    deck = model.LoopModel(blocks, 1.8, Path("."), Path("x.osdi"), 0.0, 0.0, 0.0, (0.0, 0.0), 8).oscillator()
-    assert f" lag={share:.6e} " in deck
-    assert model.lag_share(ratio_blocks({8: fit}), fit) == 0.0
-    with pytest.raises(model.ngspice.SimulationError):
-        model.lag_share(blocks, dataclasses.replace(fit, close=0.1e-9))
-
-
-def test_the_lock_shift_moves_refs_and_the_window_alone():
-    fit = model.InjectionFit(3e9, 0.5, 4.0, 2.0, 0.3, 2.0, 5e-12, 0.1e-9, 0.4e-9)
-    delays = {"cycle_edge": 2e-9, "cycle_count": 1, "buffer": 200e-12, "refx": 2.4e-9, "refs": 2.2e-9,
-              "trim_step": 10e-12, "release": 1e-9, "refb": 120e-12, "refc": 250e-12, "sampler_early": 14e-12,
-              "sampler_lag": -76e-12}
-    blocks = model.RatioBlocks(15, 12, 37 * 256, 16, 750e6, 751e6, 38, 0.00225, 0.1, 200e-9, delays, {8: fit},
-                               1 / 750e6 / 10)
-    loop_model = model.LoopModel(blocks, 1.8, Path("."), Path("x.osdi"), 0.0, 0.0, 0.0, (0.0, 0.0), 8)
-    before, refc = loop_model.tap_delays(blocks)
-    after, refc_after = loop_model.tap_delays(dataclasses.replace(blocks, lock_shift=7e-12))
-    for name in ("refs", "open", "close"):
-        assert after[name] - before[name] == pytest.approx(7e-12)
-    for name in ("release", "refb", "buffer"):
-        assert after[name] == before[name]
-    assert refc_after == refc
 
 
 def test_the_model_refuses_a_word_it_has_not_measured():
@@ -681,11 +650,6 @@ def test_interpolated_blocks_take_the_band_nearest_mid_code_and_figures_on_the_p
     assert block.fit(8).coupling == pytest.approx(3e9 * 8 / 15 + x * (3e9 - 3e9 * 8 / 15))
     assert block.advance_range == pytest.approx((-30e-12 + x * 20e-12, 90e-12 - x * 30e-12))
     assert model.interpolated_blocks(low, high, 8, law, 400e6) is low
-    # the lock point's corrections are taken on the period too
-    lagged = model.interpolated_blocks(dataclasses.replace(low, lock_lag=30e-12, lock_shift=-4e-12),
-                                       dataclasses.replace(high, lock_lag=20e-12, lock_shift=6e-12), 11, law, target)
-    assert lagged.lock_lag == pytest.approx(30e-12 - x * 10e-12)
-    assert lagged.lock_shift == pytest.approx(-4e-12 + x * 10e-12)
 
 
 
@@ -823,11 +787,6 @@ def test_lock_range_spans_the_largest_advance_to_the_deepest_retard():
     assert high == pytest.approx(15 / (20e-9 - 20e-12))
     # a curve that only advances reaches no higher than N x 50 MHz
     assert model.lock_range(law_blocks(15, 12, 751e6, 38, 0.00225, (5e-12, 80e-12)))[1] == pytest.approx(750e6)
-    # the lag the core loses in lock comes off both ends
-    lagged = dataclasses.replace(law_blocks(15, 12, 751e6, 38, 0.00225, (-20e-12, 80e-12)), lock_lag=25e-12)
-    assert model.lock_range(lagged) == pytest.approx((15 / (20e-9 + 55e-12), 15 / (20e-9 - 45e-12)))
-    with pytest.raises(ValueError):
-        model.lock_range(dataclasses.replace(lagged, lock_lag=80e-12))
     for advance in ((80e-12, -20e-12), (-20e-12, math.nan), (-30e-12, -5e-12)):
         with pytest.raises(ValueError):
             model.lock_range(law_blocks(15, 12, 751e6, 38, 0.00225, advance))
@@ -1027,52 +986,3 @@ def test_false_starts_refuses_a_garbled_input(garble):
         windows[0][2] = (7.5, 0.0)
     with pytest.raises(ValueError):
         model.false_starts(windows, lock, 8)
-
-
-# lock point of the model on the core's
-
-def probe_blocks(monkeypatch, tmp_path, core_phases, core_refs):
-    """Blocks whose lock run returns the given core figures and whose model settles 2 ps later per ps of lag."""
-    blocks = model.Blocks(types.SimpleNamespace(vdd=1.8), None, tmp_path, 0.0, 0.0, 0.1, (215e6, 1.11),
-                          hold_time=1e-9, pre_pulse=(0.2e-9, 10e-9))
-    blocks.osdi = tmp_path / "x.osdi"
-    monkeypatch.setattr(blocks, "lock_run", lambda block, code, trim, offset, cycles: (core_phases, core_refs))
-
-    def run(self, cycles, offset, step_cycle=None, step=0.0, word=None, trim=None, ftl_enable=1, align_enable=0):
-        settled = -20e-12 + self.blocks.lock_shift + 2.0 * self.blocks.lock_lag
-        phases = [settled + 40e-12] + [settled] * (cycles - 1)
-        return None, None, [(15, phase) for phase in phases], None
-
-    monkeypatch.setattr(model.LoopModel, "run", run)
-    return blocks
-
-
-def probed_block():
-    fit = model.InjectionFit(3e9, 0.5, 4.0, 2.0, 0.3, 2.0, 5e-12, 0.1e-9, 0.4e-9)
-    delays = {"cycle_edge": 2e-9, "cycle_count": 1, "buffer": 200e-12, "refx": 2.4e-9, "refs": 2.2e-9,
-              "trim_step": 10e-12}
-    return model.RatioBlocks(15, 12, 37 * 256, 31, 750e6, 751.684e6, 38, 0.00225, 0.1, 200e-9, delays, {8: fit},
-                             1 / 750e6 / 10)
-
-
-def test_the_lock_point_takes_the_chains_shift_and_the_lag_that_meets_the_core(monkeypatch, tmp_path):
-    # the core's later cycles average +30 ps with refs 8 ps later than the static point at trim 31
-    refs = [2.2e-9 + 15 * 10e-12 + 8e-12] * 6
-    blocks = probe_blocks(monkeypatch, tmp_path, [90e-12, 50e-12, 35e-12, 28e-12, 32e-12, 29e-12, 31e-12], refs)
-    block = blocks.lock_point(probed_block())
-    assert block.lock_shift == pytest.approx(8e-12)
-    # the twin's judged cycles sit at -20 + 8 + 2 lag, which must be +30
-    assert block.lock_lag == pytest.approx(21e-12, abs=0.5e-12)
-
-
-def test_the_lock_point_refuses_no_start_timing_or_a_lag_that_does_not_move_the_model(monkeypatch, tmp_path):
-    blocks = probe_blocks(monkeypatch, tmp_path, [90e-12, 50e-12, 35e-12, 31e-12, 30.2e-12, 30e-12, 30e-12],
-                          [2.36e-9] * 6)
-    blocks.hold_time = None
-    with pytest.raises(model.ngspice.SimulationError, match="needs"):
-        blocks.lock_point(probed_block())
-    blocks.hold_time = 1e-9
-    monkeypatch.setattr(model.LoopModel, "run", lambda self, cycles, *args, **kwargs:
-                        (None, None, [(15, 0.0)] * cycles, None))
-    with pytest.raises(model.ngspice.SimulationError, match="does not move"):
-        blocks.lock_point(probed_block())

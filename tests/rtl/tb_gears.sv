@@ -18,8 +18,6 @@ module tb_gears;
   logic [13:0] word;
   logic [3:0] gear;
   logic balanced, mixed, crossed;
-  logic [13:0] centre;
-  logic centred;
   logic slip_fast = 1'b0;
 
   logic align_load = 1'b0;
@@ -31,7 +29,7 @@ module tb_gears;
   ftl_gear #(.GEAR_CYCLES(GEAR_CYCLES)) frequency_loop (
     .refc(refc), .rst_n(rst_n), .enable(1'b1), .load(ftl_load), .load_word(14'd8192), .load_gear(4'd4),
     .early(early), .slip_slow(1'b0), .slip_fast(slip_fast), .word(word), .gear(gear), .balanced(balanced),
-    .mixed(mixed), .crossed(crossed), .centre(centre), .centred(centred)
+    .mixed(mixed), .crossed(crossed)
   );
 
   align_gear #(.DWELL(DWELL)) alignment (
@@ -76,23 +74,6 @@ module tb_gears;
     for (int i = 0; i < count; i++)
       result = {result, text};
     return result;
-  endfunction
-
-  // the mean of the lowest word and the highest after it, the two turns of a slew down and back up
-  function automatic int turns_mean();
-    int low, high, at;
-    low = words[0];
-    at = 0;
-    foreach (words[i])
-      if (words[i] < low) begin
-        low = words[i];
-        at = i;
-      end
-    high = low;
-    for (int i = at; i < words.size(); i++)
-      if (words[i] > high)
-        high = words[i];
-    return (low + high) / 2;
   endfunction
 
   // load the alignment and hold lag for a number of cycles
@@ -148,22 +129,6 @@ module tb_gears;
     run_ftl({"111", repeated("1", 10), "f", repeated("0", 6), repeated("1", 8), repeated("0", 40)});
     check(crossed && gear == 4'd3 && drops.size() == 1,
           $sformatf("gear %0d, crossed %0d after %0d drops on a reversal past a slip", gear, crossed, drops.size()));
-
-    // two turns give the mean of the words at them, one turn none
-    $display("ftl gear: a slew down, back up and down again");
-    run_ftl({"111", repeated("1", 10), repeated("0", 10), repeated("1", 4)});
-    check(centred && centre == 14'(turns_mean()),
-          $sformatf("centred %0d, centre %0d against the turns' mean %0d", centred, centre, turns_mean()));
-    $display("ftl gear: a slew down and back up");
-    run_ftl({"111", repeated("1", 10), repeated("0", 20)});
-    check(!centred, "centred after one turn");
-
-    // a reversal after a short run is chatter, not a turn
-    $display("ftl gear: a slew down, chatter, then back up and down again");
-    run_ftl({"111", repeated("1", 10), "001", repeated("0", 10), repeated("1", 4)});
-    check(centred && centre == 14'(turns_mean()),
-          $sformatf("centred %0d, centre %0d against the turns' mean %0d past chatter", centred, centre,
-                    turns_mean()));
 
     // hold keeps an acquisition at its start
     $display("align gear: lag high from trim 16, held");
