@@ -682,10 +682,12 @@ listed in ``signoff/pending`` until built; G10's first attempt is in its row.
        sits on the slow side of the rest.
      - risks ``ref_spur``
      - ``refs`` later, so that early balances with the ring just below N × 50 MHz, with the lag path
-       matched to the reference path. Open (``ftl_rest``): attempt 1 lost the loop bench's spur and model
-       rows at tt, because the model's lock point lies about 50 ps early of the transistors'. Attempt 2 put
-       the model's lock point on the core's with a lock probe and met both spur rows, but with that model
-       the wake at ss reads 10 cycles, so the restart must first land at the lock point
-       (``pulsegate_window``).
+       matched to the reference path. Open (``ftl_rest``) after three attempts: attempt 1 lost the loop
+       bench's spur and model rows at tt, because the model's lock point lies about 50 ps early of the
+       transistors'. Attempt 2 put the model's lock point on the core's with a lock probe and met both spur
+       rows, but lost the wake at ss and the model bench's starts at ss. Attempt 3 added a refresh that
+       keeps the mean of its word's last two turns, which held the wake at ss, but one start of the sweep
+       at ss still held near the unstable point, read as a lock and slipped into recovery. A start held
+       there needs the lock detector or the restart to keep it from reading as a lock.
      - Rest bench at tt, N = 15 (``make rest``, ``ref_spur_at_rest``), from presets on both sides of the
        balance at 260 steps an output period.

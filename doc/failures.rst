@@ -611,7 +611,8 @@ Loop bench and integration
      - The early sampler balanced on the fast side of the point where the injection corrects nothing, and
        the loop bench ran at the model's calibrated word, about 0.3 fine LSB below the transistors' own rest,
        because the model's lock point lay about 50 ps early of the core's (Loop model, below).
-     - Open (``ftl_rest``). Attempt 1 (Pulse gate, below) and attempt 2 (Loop model, below) were not kept.
+     - Open (``ftl_rest``). Attempt 1 (Pulse gate, below), attempt 2 and attempt 3 (Loop model, below) were
+       not kept.
 
 Stand-ins and swaps
 -------------------
@@ -867,6 +868,21 @@ Pulse gate
        loop bench then read −36.12 dBc, −22.21 ps and 13 settled cycles at tt, N = 15 (word 37.08, trim 27)
        and −42.21 ps at ss (fresh-clone CI run of 4cb2142). Part of attempt 2, which was not kept (Loop
        model, below).
+   * - In attempt 3 at the FTL's rest, two starved half stages ahead of the ring copy's gate (1.43 to
+       1.53τ) put the restart's first r5 edge −0.06 to +0.08τ from ``refs`` at every corner and ratio
+       (``make pulsegate``, extracted cells), but in the fresh-clone CI run of 6fa77cf N = 15 at ss
+       calibrated to trim 0 and read +83.12 ps against ±70, the wakes in the model still read 12, 16 and
+       16 cycles at tt, ss and ff, and the rest bench read −34.32 dBc at its slow word (34.8516, trim 3;
+       early balanced between 34.8516 and 35.0703, development run).
+     - Every tap of the chain after the copy moves later with it, so the alignment needs that much less
+       trim. The trim's 31 codes already span the two ratios' needs with little to spare
+       (``trim_range``): at N = 15 a code is about 0.05 to 0.07τ, at N = 8 about 0.1τ, so the delay that
+       brings N = 8 into the range takes N = 15 at ss out of it. Shorter pairs (1.12, 0.72, 0.44 and
+       0.29τ at tt, N = 8) place the restart 0.4 to 1.2τ after ``refs``. The wakes were slow for another
+       reason (Control logic, the refresh's word).
+     - Not kept: commit 2a8038f took it out of attempt 3, whose circuit with attempt 2's ``refs`` loads put
+       the restart +1.50 and +1.57τ after ``refs`` at tt, N = 8 and 15 (``make pulsegate`` on 0c6b382), and
+       4e3d120 took attempt 3 out whole (Loop model, below; ``pulsegate_window``).
 
 Output buffer
 -------------
@@ -972,6 +988,28 @@ Control logic
    * - A fixed 20-cycle refresh ended with ``early`` one-sided after 0.06 % of drift.
      - 20 cycles in tracking gear move the word too little for that drift.
      - The refresh runs at least 20 cycles and on until it is locked both ways, at most 64.
+   * - With the model's lock point on the core's, the wakes after a refresh at ss read 16 cycles at N = 8
+       (relock bench in the fresh-clone CI run of 6fa77cf, the restart placed at ``refs``) and 21 at N = 15
+       (attempt 2's circuit, the relock bench with one whole refresh in each parked interval, development
+       run), the phase reaching 50 ps of its settled value 10 cycles and more after ``lock``.
+     - The refresh slews at 1/32 code a cycle, and the delay through the resampling flops, the modulator
+       and the fine pole (about 12 cycles at ss) carries the word about half a code past its balance each
+       way. A refresh that stopped after 20 cycles kept a word from anywhere on that swing (at ss, N = 15
+       0.6 code off after a 20-cycle slew), and after the wake the FTL walked it back while the injection
+       held the phase off by the detuning.
+     - In attempt 3 the FTL kept the words at its last two turns and the refresh ran on, to 96 cycles at
+       most, until it had turned twice, then kept their mean (commit 4a831df). On attempt 2's circuit the
+       wakes then read 10, 7 and 8 cycles at tt, ss and ff against 10, 21 and 9 with the former refresh
+       (development runs on the same block measurements, the relock bench with one whole refresh in each
+       parked interval), and 9, 7 and 11 in the fresh-clone CI run of 0c6b382. Not in the product:
+       attempt 3 was not kept (Loop model, below), and with the former model's lock point the wakes read
+       10, 7 and 12 cycles (``wake_lock``).
+   * - The first mean of two turns kept a word about half a code from the balance at ss, N = 15, and that
+       wake read 16 cycles (development run).
+     - Where a 20-cycle slew ended, the dither made the decisions chatter, and two reversals one cycle
+       apart counted as the two turns.
+     - A turn is a reversal after four or more decisions the same way; tb_gears checked a chatter that a
+       filter of one decision would take. Part of attempt 3, not in the product.
    * - A ratio restart 0.86 code fast was not acquired before the gear fell to tracking (137 cycles).
      - A fixed 12-cycle first gear ended before the word had crossed the target.
      - The first gear slews until its decisions first reverse, and the short acquisition ends when the last 4
@@ -1151,14 +1189,49 @@ Loop model
        36.43 against the free-running point at fine 38.
      - The wake's loss comes with the model: on the old circuit with the new model the relock bench at ss
        read 10 cycles as well (N = 15 after +0.05 %), and the model bench's sweep there held no false start
-       (development runs), as on the attempt's circuit with minimum-width inverters. The wake starts far
-       late of the lock point (``pulsegate_window``), which the former model's early lock point hid. The
+       (development runs), as on the attempt's circuit with minimum-width inverters. Attempt 3 found the
+       slow wakes to come from the word a refresh keeps (Control logic), not from the restart's place. The
        power bench's loop stops once the code moves by one or less, so its measured point can lie a code
        from the target, and the landed word then fell 1.57 codes from it against its check's 1.5.
      - Not kept (reverted by baaf215, both commits in the history). The loop bench needs the model's lock
-       point on the core's to run at the FTL's rest, and with it ``wake_lock`` at ss needs the restart
-       placed at the lock point first (``pulsegate_window``). The power bench's loop is to run until the
-       code stays.
+       point on the core's to run at the FTL's rest. The start that hung is the failure attempt 3 met
+       again (below).
+   * - In attempt 3 the relock bench's wakes came during a refresh: with the refresh running on to its
+       second turn, a parked interval of 62 cycles with the model's logic refreshing every 20 parked cycles
+       no longer held a whole refresh, and such a wake took the running loop (3 cycles, development runs).
+     - The model's refresh interval was cut to 20 cycles so that one refresh fits a short parked
+       interval, and the ring drifted over the whole interval, during the refresh too.
+     - The model's logic refreshed every 100 parked cycles, the ring drifted over those 100, as a
+       millisecond's drift comes before the product's refresh, and each wake came 205 cycles after the pin,
+       after a refresh of up to 96 cycles and before the next could start (commit 0c6b382). Part of
+       attempt 3, not in the product.
+   * - Attempt 3 at the FTL's rest (``ftl_rest``, commits 7001e00 to 0c6b382): attempt 2 picked again (the
+       lock probe, six 1 µm pfet gates on ``refs``, the lag flop's data behind two inverters), the refresh
+       keeping the mean of its last two turns, the relock bench with one whole refresh in each parked
+       interval, and the power bench's free-running loop run until its code stays. Its fresh-clone CI run
+       (0c6b382, 75.9 minutes wall beside the rest bench's two runs, exit 1) repeated attempt 2's loop
+       figures (``ref_spur`` −36.12 dBc at tt; phase at N = 15 −22.21, −42.21 and −11.96 ps and at N = 8
+       −136.03, −23.41 and −161.46 ps at tt, ss and ff; ``model_agreement`` 8.43 and 4.34 % at N = 15,
+       16.34 and 14.15 % at N = 8, at tt and ss, refused at ff on 10.47 and 20.57 ps of drift), read
+       ``wake_lock`` 9, 7 and 11 cycles at tt, ss and ff (N = 8 after +0.05 % the worst at tt and ff),
+       ``ratio_step_lock`` 1.49, 1.45 and 2.2 µs, ``power`` 3.2253 mW and ``standby_power`` 116.019 µW (the
+       refresh 2.425 µW over 39 cycles), with the power bench's loop done after two free-running points,
+       and ``false_lock`` 0 at tt and ff. The rest bench on its code met ``ref_spur_at_rest`` (early 0 at
+       word 34.8516 and 1 at 35.0703, the injection's advance +17.1 and +7.2 ps a cycle, −35.78 and
+       −37.33 dBc; ``make rest`` on 0c6b382 with ``REST_WORDS``, band 12, trim 27, 109.4 CPU minutes).
+       But the model bench at ss stopped again: the start at 9/16 of a period (N = 15) came up at −565 ps,
+       about 555 ps from the lock point, held within 8 ps of −560 ps for 8 cycles with N edges each while
+       the short count raised ``lock``, slipped 13 cycles after ``lock`` rose, just past the full count's
+       16 reads, so as a loss, and went into recovery, and the next start's standby, coming during the fine
+       search, reloaded the stored trim, so ``false_lock`` was not read at ss.
+     - Not traced. The edge held where the detuning and the injection's retarding lobe balance, an unstable
+       point; with the model's lock point on the core's the FTL rests with the ring nearer N × 50 MHz, so
+       little detuning carries an edge off that point (an inference from the trace). The short count cannot
+       tell such a hold from a lock, and a slip after its 16 reads is a loss. With the former model's lock
+       point no start of the sweep came near that point.
+     - Not kept (reverted by 4e3d120, all commits in the history). Three attempts are recorded; the row
+       stays open (``ftl_rest``). A start that holds near the unstable point needs the lock detector, or
+       the restart, to keep it from reading as a lock.
    * - The model's transient cut its step to 0.1 ps for nanoseconds after each release.
      - Trapezoidal integration rings on the stiff hold that keeps the stopped oscillator's phase at rest.
      - The model deck integrates with gear (``option method=gear``); the transistor decks keep trap.
