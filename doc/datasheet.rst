@@ -136,7 +136,7 @@ loop in their acquisition gear until both settle, and stores band, fine word and
 only once the FTL has first crossed its target, and after a slipped cycle the FTL holds its word for up to
 12 decisions, until the early sampler reads the slipping ring's side again, so a slip neither moves the
 word the wrong way nor drops a gear (logic bench: all eight ratios at 61 drifts of the table from −0.3 % to
-+0.3 %, the longest acquisition 204 of its 240 cycles). A ratio whose
++0.3 %, the longest acquisition 183 of its 240 cycles). A ratio whose
 alignment target lies past an end of the trim is stored calibrated on that end, with the end stop
 flagged in TDLY. It then loads
 the entry of the requested ratio, restarts the ring, raises ``oe`` and reports lock. Writing 1 to
@@ -197,7 +197,7 @@ loaded, and the stored fine word is corrected by the drift since calibration, sc
 the two entries' band steps and carried into the band where it leaves 0 to 63. The ring restarts as on
 a wake with ``fast`` held for 8 cycles, and a short FTL acquisition with ``oe`` low ends when ``early``
 balances. ``clk_out`` has no edges while this runs and never runs fast. In the logic bench ``lock``
-returns 61 to 65 cycles after the change, after +1 % and −1 % of drift.
+returns 61 to 63 cycles after the change, after +1 % and −1 % of drift.
 
 In the model (relock bench, a deck of both ratios), the step from 8 to 15 settled within 50 ps in at most
 1.49 µs at tt and 1.55 µs at ss over no drift and ±1 %, and 15 to 8 in at most 1.39 and 1.49 µs. At ff,

@@ -538,7 +538,8 @@ corners where the findings showed.
        injection``), and the model fits one curve for each word it runs, less word 0's sweep, and refuses a
        word it has not measured. The sign-off runs word 8, the reset value.
      - ``make injection`` on the drawn cells at tt for words 0 and 8 (20.0 CPU minutes, development run on
-       62300ae); the every-word run and word 15 at N = 8 have not run on the drawn cells
+       62300ae) and for words 8 and 15 (10.98 CPU minutes, development run on c6656bc, whose curves the
+       logic bench's core model reads); the every-word run has not run on the drawn cells
        (``injection_bench_n8_word15``).
 
 Review of the drawn cells, the flow and the power bench

@@ -64,7 +64,7 @@ pending list.
 | wake_lock, the worst of four wakes | at most 8 cycles | 10 cycles, missed (N = 15: 6 and 7; N = 8: 7 and 10) | 7 cycles (6, 6; 7, 6) | 12 cycles, missed (10, 9; 7, 12) | relock bench (molinj_logic in the model from preloaded entries, after a refresh and +0.05 % and −0.05 % of drift), extracted ring, array and pulse gate, other blocks schematic |
 | ratio_step_lock, 8 to 15, the worst of three drifts | at most 2 µs | 1.49 µs (no drift 1.37, +1 % 1.11, −1 % 1.49; 15 to 8: 1.17, 1.13, 1.39) | 1.55 µs (1.55, 1.13, 1.49; 15 to 8: 1.47, 1.39, 1.49) | 2.2 µs, missed: after −1 % the step did not settle in its 110 cycles (no drift 1.15, +1 % 1.17; 15 to 8: 1.17, 1.15, 1.47) | relock bench, the same |
 | band_table | 0 ratios | not run in CI; 0 in a development run of the table bench (commit e01e76d, before its merge), margins 0.47 to 0.78 % inside the lock range | not run in CI; 0 in a development run on 2ffb38a, margins 0.25 to 0.97 %, the calibration taking 107.63 µs | not run in CI; 0 in a development run on e01e76d, margins 0.50 to 0.90 % | table bench by hand (`make table`), the model's calibration of all eight ratios on a ring law pinned band by band at the static points the band search measures, transistor static points at the read-back codes |
-| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 22, 0 |  |  | RTL, logic bench (Icarus, no corners) on ring tables from the extracted core |
+| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 22, 0 |  |  | RTL, logic bench (Icarus, no corners) on ring tables from the extracted core; on the head, whose core model reads c(δ) from the drawn cells, a development run read the same |
 | logic_setup_slack, logic_hold_slack | at least 0 ns | −3.404 ns, missed, +0.067 ns |  |  | routed logic, flow bench (slow and fast libraries) |
 | logic_routing, logic_derate | 0 violations, at least 5 % | 0, 5.00 % |  |  | flow bench |
 | drawn_ring_top | at least 770 MHz | 1174.0 MHz | 922.4 MHz | 1484.2 MHz | extracted ring, array and pulse gate, osc bench of the drawn configuration |
@@ -243,7 +243,7 @@ wall, with other simulations sharing it.
 | model | `make model CORNER=...` | the block measurements for N = 8 and 15, the fits, the behavioural loop's locked run, 16 starts of `molinj_logic` from a settled lock judged against its own phase, and, at tt, the noise budget; prints `false_locks` with each residue, `start_lock_cycles` and, at tt, `jitter_rms_ps` with its terms | 10 (19 at tt); 22.62, 16.77 and 17.92 |
 | relock | `make relock CORNER=...` | the block measurements for N = 8 and 15, the fits, then `molinj_logic` in the model from preloaded entries (the words and trims its wakes' loops tracked): two wakes a ratio from the `standby` pin after a parked interval with a refresh and +0.05 % and −0.05 % of drift, and the ratio steps 8 to 15 and 15 to 8 after no drift and +1 % and −1 %, on one deck of both ratios; prints `wake_lock_cycles` (the later of `lock` and the phase within 50 ps), `ratio_step_lock_us` (the worst 8 to 15 step) and each wake and step | 6; 15.32, 15.58 and 17.65 |
 | power | `make power` | at tt: the core on transistors woken from the stored codes and measured over the 4 cycles from the first reference edge with `lock` high, and the synthesised logic as kit cells in transistor-level slices replayed from a gate-level run over those cycles; parked likewise, the logic over its timer's 16-cycle period, with one refresh's energy over its interval; prints `active_mw`, `standby_uw`, their parts and `active_lock_cycles` | 20; 19.11 (the logic's slices 13.57, the core 5.16) |
-| logic | `make logic` | the self-checking logic bench in Icarus around a behavioural core whose ring reads tables made from the bands bench on the extracted core, 22 named cases and the reset test; prints `failures`, `cases` and `reset_unknown_outputs` (no corners) | 2; about 2 (the calibration drift case 46.9 s) |
+| logic | `make logic` | the self-checking logic bench in Icarus around a behavioural core whose ring reads tables made from the bands bench on the extracted core and whose injection reads c(δ) of words 8 and 15 at N = 8 and 15 from the injection bench on the drawn cells (`scripts/logic_model_table.py`), 22 named cases and the reset test; prints `failures`, `cases` and `reset_unknown_outputs` (no corners) | 2; about 2 (the calibration drift case 46.9 s) |
 | flow | `make flow` | the kit's stock OpenROAD flow on `molinj_logic` (sky130hd, CORNERS = slow fast, a 5 % derate on cells and nets, 50 MHz on `refc`, two threads); prints `setup_slack_ns`, `hold_slack_ns`, `route_violations`, `derate_pct` and the worst path of each group from the flow's own reports (no corners) | 30; 28.9 (15.9 wall) |
 | osc | `make osc CORNER=...` | the drawn configuration's bench: the extracted ring, array and pulse gate with injection off, biased by copies of the bias DAC's output diodes at its band 15, fine 63 currents at that corner; prints `ring_top_mhz` and the two currents | 1.88, 1.87 and 2.18 |
 | pulsegate | `make pulsegate` (`signoff sim signoff/molinj.toml pulsegate` at each corner) | the core at N = 8 and 15 on the loop bench's calibrated codes with `go` low for two reference cycles, then the release; prints, each with `_n8` or `_n15`, `rest_edges`, `early_r5_edges`, `standby_uw`, the delays of `refs`, `refx`, `win` and the release, the enabled g's opening and closing against `refx` and the first r5 edge against `refs` and `refx`, in τ and ps | 3.0 to 3.8 a corner |
@@ -257,7 +257,7 @@ These are not run by the sign-off:
 | dither | `make dither` | the fine DAC with the stopped ring as load: a static sweep of every code, then the modulator's own sequences at words k + 0.71 and k + 1.71 around 15/16, 31/32 and 47/48, 60 cycles each; prints the largest excursion and the mean error in codes | 9.9, 10.9 and 9.0 CPU at tt, ss and ff |
 | noise | `make noise` | the jitter budget at one corner, its plot in `build/sim/noise_CORNER` and a copy in `doc/phase_noise.png` (`NOISE_PLOT=` leaves it out) | 8.5 CPU at tt |
 | powerup | `make powerup` | the bias DAC with the stopped ring as load, the supply ramped from 0 in 1 µs and in 100 µs at band 0, fine 0 and band 15, fine 63, at each corner; prints nref, pfine and the reference current against the operating point, the settle time and `powerup_landed` | 0.6 CPU a corner |
-| injection | `make injection CORNER=...` | c(δ) of one injection at N = 8 and 15 with the array driven through the pulse gate's own window, at every INJ word (`INJECTION_WORDS=` picks some), each word's curve also less word 0's | 20.0 CPU at tt for words 0 and 8 on the drawn cells (development run on 62300ae); about 155 for every word by estimate |
+| injection | `make injection CORNER=...` | c(δ) of one injection at N = 8 and 15 with the array driven through the pulse gate's own window, at every INJ word (`INJECTION_WORDS=` picks some), each word's curve also less word 0's | 20.0 CPU at tt for words 0 and 8 on the drawn cells (development run on 62300ae), 10.98 for words 8 and 15 (on c6656bc, the logic bench's curves); about 155 for every word by estimate |
 | events | `make events-presets RATIO=...`, `make wake-transistor`, `make ratio-step-transistor` | the core on transistors with the whole `molinj_logic` through d_cosim from a preloaded table (the codes of the loop bench's calibration in the model): a wake into N = 15 from the `standby` pin, and a ratio step from 8 to 15; prints the cycles from the pin to `lock` and to the phase within 50 ps of its settled value, or the microseconds of the step | 3.5 and 6.9 CPU for the presets at tt from the former search (the calibration's presets cost a block measurement, about 15); 43.0 for a wake of 90 cycles on the former wake sequence |
 | table | `make table CORNER=...` (`signoff/molinj_table.toml`) | the block measurements for N = 8 and 15, static points of the transistor ring at every band and fine code the band search measures (fine 32 at the bands on both sides of each target, fine 0 and 63 at each band it can choose, the neighbours' ends for the band steps), which pin the ring law band by band, the model's calibration of all eight ratios through the sequencer, the table read back through the register port, and one transistor static point a ratio at its read-back codes; prints `band_table_errors`, each ratio's free-running frequency, codes, margin and the law's error there, and the calibration's time | 52.9 at tt and 56.9 at ff (development runs on e01e76d, before the Verilator route, ceiling 12): block measurements 10.8 and 13.0, the law's 19 and 16 static points 9.9 and 12.1, the calibration's 98.2 and 92.5 µs 29.3 and 27.2, the read-back points 2.9 and 4.7; the calibration took 17.1 through Verilator at tt on the ladder law; 50.0 at ss through Verilator (development run on 2ffb38a: 12.4, 10.8, 22.7 for 107.63 µs, 4.2) |
 | rest | `make rest` (`signoff/molinj_rest.toml`, at tt) | the model's calibration of N = 15 for its band and trim, then preset words of the whole core on transistors, each 40 reference cycles at 260 steps an output period (5.13 ps) with the fine code from the modulator's own sequence for the word and the FTL open: a first pair 0.25 fine LSB apart around the word at which two static points at the same step put the ring at 750 MHz, then pairs aimed at early's balance from each run's r5 edge against `refs`, until early reads 0 at one word and 1 at the other within 0.25 LSB, or the words named in `REST_WORDS`; prints each run's early and lag readings, phase error, r5 against `refs`, the injection's advance a cycle (positive where the ring free-runs below 750 MHz), spur and settled cycles, and `ref_spur_dbc`, the worse spur of the pair; halving the step to 520 moved the phase by −2.8 and −2.7 ps and the spur by +0.37 and +0.36 dB at the two words of the run below (development runs) | 126.5 CPU at tt on b0c720d with `REST_WORDS` (the calibration about 8, the two preset runs 118.5, beside the CI run) |
