@@ -36,8 +36,8 @@ signoff/molinj_osc.toml`, which ended SIGNOFF PASS), whose whole tables are in
 `build/signoff/*/spec/table.md` after such a run. Every figure of that run equals the CI runs of b0c720d,
 fa91006, 9d4a11f and e7890ff, and the run of ee89a75, whose product is eff7efa's (it holds attempt 2 at
 the FTL's rest, 4cb2142, and its revert). The head's product is eff7efa's too: it holds attempt 3 at the
-FTL's rest (7001e00 to 0c6b382) and its revert (4e3d120), and differs from ee89a75 in documents and the
-pending list.
+FTL's rest (7001e00 to 0c6b382) and its revert (4e3d120), and differs from ee89a75 in documents, the
+pending list and the logic bench's c(δ) table, which no other bench reads.
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source |
 |---|---|---|---|---|---|
