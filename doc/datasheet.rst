@@ -244,7 +244,7 @@ The ring, the injection array and the pulse gate are drawn and simulated from th
 row says otherwise, every figure is from the fresh-clone run of ``bash .ci/run`` of commit eff7efa, in
 which the main configuration ended SIGNOFF OPEN (everything it failed is on the pending list) and the
 drawn configuration SIGNOFF PASS; its figures equal those of the runs of ee89a75, b0c720d, fa91006,
-9d4a11f and e7890ff.
+9d4a11f and e7890ff, and those of the run of 906023a but for the two power rows, which come from that run.
 
 .. list-table::
    :header-rows: 1
@@ -354,16 +354,16 @@ drawn configuration SIGNOFF PASS; its figures equal those of the runs of ee89a75
      - extracted ring, array and pulse gate, other blocks schematic, loop bench (core without the logic)
    * - power, whole IP at 750 MHz
      - at most 10 mW
-     - 3.191 mW (core 1.914, logic 1.040, output buffer 0.237; ``lock`` high 4 cycles after the release)
+     - 3.194 mW (core 1.916, logic 1.041, output buffer 0.237; ``lock`` high 4 cycles after the release)
      -
      -
-     - extracted ring, array and pulse gate, other blocks schematic, power bench (the logic as kit cells in transistor-level slices)
+     - extracted ring, array and pulse gate, other blocks schematic, power bench (the logic as kit cells in transistor-level slices) in the fresh-clone run of 906023a, whose gate-level run of the logic reads the c(δ) table from the drawn cells (3.191 mW in the run of eff7efa on the former table)
    * - standby_power
      - at most 100 µW
-     - 115.184 µW, missed (bias DAC 61.22, pulse gate 20.73 with ``refc``'s load 12.56, sampler 5.19, parked logic 26.41, refresh 1.60)
+     - 115.185 µW, missed (bias DAC 61.22, pulse gate 20.73 with ``refc``'s load 12.56, sampler 5.19, parked logic 26.41, refresh 1.60)
      -
      -
-     - extracted ring, array and pulse gate, other blocks schematic, power bench
+     - extracted ring, array and pulse gate, other blocks schematic, power bench in the same run (115.184 µW in the run of eff7efa)
    * - jitter, 10 kHz to 25 MHz at 750 MHz
      - at most 8 ps
      - 16.987 ps, missed (bias 16.625, ring 2.921, FTL 1.384, quantization 1.244, chain 0.419)

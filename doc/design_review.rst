@@ -663,7 +663,7 @@ listed in ``signoff/pending`` until built; G10's first attempt is in its row.
      - The bench wakes the core the product's way and averages the 4 cycles from the first reference edge
        with ``lock`` high, and prints the cycles that took. The gate-level run switches its flops where the
        core model reads the codes, and the parked logic is averaged over its timer's 16-cycle period.
-     - Power bench at tt: 3.191 mW with ``lock`` high 4 cycles after the release, and 115.2 µW in standby
+     - Power bench at tt: 3.194 mW with ``lock`` high 4 cycles after the release, and 115.2 µW in standby
        (the fresh-clone CI run named in the README), once the calibration rode out the FTL's slips.
    * - G23
      - The plan's bench minutes came to about 500 CPU minutes before faults.

@@ -37,7 +37,8 @@ signoff/molinj_osc.toml`, which ended SIGNOFF PASS), whose whole tables are in
 fa91006, 9d4a11f and e7890ff, and the run of ee89a75, whose product is eff7efa's (it holds attempt 2 at
 the FTL's rest, 4cb2142, and its revert). The head's product is eff7efa's too: it holds attempt 3 at the
 FTL's rest (7001e00 to 0c6b382) and its revert (4e3d120), and differs from ee89a75 in documents, the
-pending list and the logic bench's c(δ) table, which no other bench reads.
+pending list and the c(δ) table of the logic bench's core model, which the power bench's gate-level run
+reads too, so the power rows come from the fresh-clone run of 906023a, whose other figures equal eff7efa's.
 
 | row | limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | source |
 |---|---|---|---|---|---|
@@ -57,14 +58,14 @@ pending list and the logic bench's c(δ) table, which no other bench reads.
 | model_agreement, N = 8 | at most 20 % | refused (drift before the step 11.33 ps) | 24.07 %, missed | refused (drift before the step 21.80 ps) | the same |
 | drift before the step, N = 15 and 8 | under 10 ps for model_agreement | 5.84 ps and 11.33 ps | 1.23 ps and 3.18 ps | 15.82 ps and 21.80 ps | extracted ring, array and pulse gate, other blocks schematic, loop bench at 40 steps an output period, not converged in the time step |
 | analog supply power, N = 15 and 8 |  | 2.14 mW, 1.15 mW | 2.30 mW, 1.09 mW | 2.21 mW, 1.26 mW | extracted ring, array and pulse gate, other blocks schematic, loop bench (core without the logic) |
-| power, whole IP at 750 MHz | at most 10 mW | 3.191 mW (core 1.914, logic 1.040, output buffer 0.237; `lock` high 4 cycles after the release) |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench (the logic as kit cells in transistor-level slices) |
-| standby_power | at most 100 µW | 115.184 µW, missed (bias DAC 61.22, pulse gate 20.73 with `refc`'s load 12.56, sampler 5.19, parked logic 26.41, refresh 1.60) |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench |
+| power, whole IP at 750 MHz | at most 10 mW | 3.194 mW (core 1.916, logic 1.041, output buffer 0.237; `lock` high 4 cycles after the release) |  |  | extracted ring, array and pulse gate, other blocks schematic, power bench (the logic as kit cells in transistor-level slices) in the fresh-clone CI run of 906023a, whose gate-level run of the logic reads the c(δ) table from the drawn cells; 3.191 mW and 115.184 µW in the run of eff7efa on the former table |
+| standby_power | at most 100 µW | 115.185 µW, missed (bias DAC 61.22, pulse gate 20.73 with `refc`'s load 12.56, sampler 5.19, parked logic 26.41, refresh 1.60) |  |  | extracted ring, array and pulse gate, other blocks schematic, the same run |
 | jitter, 10 kHz to 25 MHz at 750 MHz | at most 8 ps | 16.987 ps, missed (bias 16.625, ring 2.921, FTL 1.384, quantization 1.244, chain 0.419) |  |  | model bench, the noise budget's estimate, extracted ring, array and pulse gate, other blocks schematic |
 | false_lock, 16 starts at N = 8 and 15 | 0 starts | 0 (worst residues 4.40 and 4.40 ps) | 0 (worst residues −9.60 and −4.00 ps) | 0 (worst residues 4.40 and 5.20 ps) | model bench (molinj_logic, judged against the settled lock's own phase), extracted ring, array and pulse gate, other blocks schematic |
 | wake_lock, the worst of four wakes | at most 8 cycles | 10 cycles, missed (N = 15: 6 and 7; N = 8: 7 and 10) | 7 cycles (6, 6; 7, 6) | 12 cycles, missed (10, 9; 7, 12) | relock bench (molinj_logic in the model from preloaded entries, after a refresh and +0.05 % and −0.05 % of drift), extracted ring, array and pulse gate, other blocks schematic |
 | ratio_step_lock, 8 to 15, the worst of three drifts | at most 2 µs | 1.49 µs (no drift 1.37, +1 % 1.11, −1 % 1.49; 15 to 8: 1.17, 1.13, 1.39) | 1.55 µs (1.55, 1.13, 1.49; 15 to 8: 1.47, 1.39, 1.49) | 2.2 µs, missed: after −1 % the step did not settle in its 110 cycles (no drift 1.15, +1 % 1.17; 15 to 8: 1.17, 1.15, 1.47) | relock bench, the same |
 | band_table | 0 ratios | not run in CI; 0 in a development run of the table bench (commit e01e76d, before its merge), margins 0.47 to 0.78 % inside the lock range | not run in CI; 0 in a development run on 2ffb38a, margins 0.25 to 0.97 %, the calibration taking 107.63 µs | not run in CI; 0 in a development run on e01e76d, margins 0.50 to 0.90 % | table bench by hand (`make table`), the model's calibration of all eight ratios on a ring law pinned band by band at the static points the band search measures, transistor static points at the read-back codes |
-| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 22, 0 |  |  | RTL, logic bench (Icarus, no corners) on ring tables from the extracted core; on the head, whose core model reads c(δ) from the drawn cells, a development run read the same |
+| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 22, 0 |  |  | RTL, logic bench (Icarus, no corners) on ring tables from the extracted core; the run of 906023a, whose core model reads c(δ) from the drawn cells, read the same |
 | logic_setup_slack, logic_hold_slack | at least 0 ns | −3.404 ns, missed, +0.067 ns |  |  | routed logic, flow bench (slow and fast libraries) |
 | logic_routing, logic_derate | 0 violations, at least 5 % | 0, 5.00 % |  |  | flow bench |
 | drawn_ring_top | at least 770 MHz | 1174.0 MHz | 922.4 MHz | 1484.2 MHz | extracted ring, array and pulse gate, osc bench of the drawn configuration |
@@ -312,7 +313,8 @@ repeat, took 49.4 minutes and 297.7 CPU minutes alone, within the 60 minutes and
 model's logic ran through Verilator; 309.1 in the run of 9d4a11f, beside two table bench runs at ss). The
 run of ee89a75, on the same benches and alone, took 64.9 minutes and 392.8 CPU minutes, past both, with
 its loop bench at 17.84 CPU minutes at tt, N = 15 against 13.68 in the run of fa91006, and the run of
-67b1f04, the same again, 57.5 minutes and 331.6 CPU minutes (14.66 for that loop run). The
+67b1f04, the same again, 57.5 minutes and 331.6 CPU minutes (14.66 for that loop run), and the run of
+906023a, the same but for the logic bench's c(δ) table, 55.6 minutes and 333.5 CPU minutes alone. The
 model and relock benches each measure the blocks of N = 8 and 15 at their corner, 12.0 to 14.4 CPU
 minutes a run, because each bench run stands on its own measurements. Its longest runs were the model
 bench at tt (22.6 CPU minutes), the flow (28.9 CPU minutes on two threads, 15.9 wall) and the loop bench
